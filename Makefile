@@ -1,0 +1,53 @@
+# Oxwake build, tests and sign-off
+
+PYTHON ?= python3
+BUILD  := build
+RTL    := rtl/oxwake_clock_gate.sv rtl/oxwake_fsm.sv
+IVERILOG := iverilog -g2012
+CORNER ?= tt
+
+.PHONY: all deps rtl balun fsm-bench test main signoff constants clean
+
+all: rtl balun
+
+deps:
+	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet -r requirements.txt
+
+# Logic for co-simulation and the benches
+rtl: $(BUILD)/fsm/oxwake_fsm.vvp
+
+$(BUILD)/fsm/oxwake_fsm.vvp: $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s oxwake_fsm -o $@ $(RTL)
+
+# Balun search, written beside the committed copy for comparison
+balun: deps
+	$(PYTHON) -m oxwake.search --out $(BUILD)/balun/oxwake_balun.spice
+
+fsm-bench:
+	@mkdir -p $(BUILD)/fsm
+	@$(IVERILOG) -o $(BUILD)/fsm/fsm_tb.vvp $(RTL) benches/fsm_tb.sv
+	@$(IVERILOG) -o $(BUILD)/fsm/fsm_reset_tb.vvp $(RTL) benches/fsm_reset_tb.sv
+	@vvp -n $(BUILD)/fsm/fsm_tb.vvp
+	@vvp -n $(BUILD)/fsm/fsm_reset_tb.vvp
+
+test: deps rtl
+	$(PYTHON) -m pytest -q tests
+
+# Calibration and the 8-bit pattern at one corner, on transistors
+main: deps rtl
+	$(PYTHON) -m oxwake.pattern --corner $(CORNER)
+
+# Pilot level and threshold, fixed once at ss_cold
+constants: deps
+	$(PYTHON) -m oxwake.calibrate --fix-constants
+
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

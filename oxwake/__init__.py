@@ -1,0 +1,1 @@
+"""Oxwake wake-up receiver: design scripts."""

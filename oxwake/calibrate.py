@@ -1,0 +1,213 @@
+"""Start-up calibration from block simulations at one corner"""
+
+import argparse
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from oxwake import chain, measure, ngspice
+from oxwake.constants import PILOT_DBM, V_TH
+
+ROOT = chain.ROOT
+FREQUENCY = 915e6
+CODES = range(32)
+HALF_SWING = np.linspace(-0.12, 0.12, 121)
+HARNESS = [ROOT / "rtl" / "oxwake_clock_gate.sv", ROOT / "rtl" / "oxwake_fsm.sv",
+           ROOT / "model" / "oxwake_cal_harness.sv"]
+
+
+def gain_deck(corner):
+    """Differential gain from half the source EMF to the detector input at 915 MHz, every code."""
+    body = chain.receiver("Vrf rf_source 0 dc 0 ac 1", "0", 0, clock=False)
+    control = []
+    for code in CODES:
+        for bit, level in zip((4, 3, 2, 1, 0), chain.code_bits(code)):
+            control.append(f"alter Vcode{bit} dc = {level * ngspice_vdd(corner)}")
+        control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                    "let gain = mag(v(xreceiver.sec_p) - v(xreceiver.sec_n)) / 0.5",
+                    f'echo "gain_code{code} = $&gain[0]"',
+                    "destroy all"]
+    return chain.deck("* Balun gain at every code", corner, body, "\n".join(control))
+
+
+def front_deck(corner, workdir):
+    """Detector and baseband with a swept differential drive in place of the balun."""
+    body = f"""* Bench supply and bias
+Vsupply supply 0 {{vdd}}
+Rsupply supply vdd 1
+Ibias vdd ibias 100n
+Vreset bb_rst_source 0 0
+Rreset bb_rst_source bb_rst 1k
+Vthreshold vth_source 0 {{vdd/2 + {V_TH}}}
+Rthreshold vth_source vth 10k
+Vclock clk 0 0
+* Quasi-static drive: each gate moves by half_swing about the centre tap
+Vhalf half_swing 0 0
+Bplus sec_p 0 V = v(ct) + v(half_swing)
+Bminus sec_n 0 V = v(ct) - v(half_swing)
+* Small-signal current into the detector output for the baseband gain
+Iprobe 0 det_out dc 0 ac 1n
+Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
+Xdetector sec_p sec_n ct ib_det rst_n det_out vdd 0 oxwake_detector
+Xota det_out vref bb_rst ib_ota bb_out vdd 0 oxwake_ota
+Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
+"""
+    swing = HALF_SWING
+    control = f"""op
+echo "det_rest = $&v(det_out)"
+echo "vref_rest = $&v(vref)"
+echo "bb_rest = $&v(bb_out)"
+dc Vhalf {swing[0]:g} {swing[-1]:g} {swing[1] - swing[0]:g}
+wrdata {workdir}/det_sweep.txt v(det_out)
+ac dec 10 100 10meg
+meas ac ota_mid find vdb(bb_out) at=20k
+meas ac det_mid find vdb(det_out) at=20k
+let ota_gain = mag(v(bb_out)) / mag(v(det_out))
+meas ac ota_gain_mid find ota_gain at=20k
+echo "ota_gain = $&ota_gain_mid"
+"""
+    return chain.deck("* Detector conversion and baseband gain", corner, body, control)
+
+
+def ngspice_vdd(corner):
+    return ngspice.CORNERS[corner]["vdd"]
+
+
+class Blocks:
+    """Block figures at one corner and the quasi-static chain built from them."""
+
+    def __init__(self, corner, gains, half_swing, det_out, ota_gain, det_rest):
+        if len(gains) != 32 or not np.all(np.isfinite(gains)) or np.any(np.asarray(gains) <= 0):
+            raise ValueError("need a positive gain for every code")
+        if ota_gain <= 0 or not np.isfinite(ota_gain):
+            raise ValueError(f"baseband gain {ota_gain} is not positive")
+        self.corner = corner
+        self.gains = np.asarray(gains, dtype=float)
+        self.half_swing = np.asarray(half_swing, dtype=float)
+        self.det_out = np.asarray(det_out, dtype=float)
+        self.ota_gain = ota_gain
+        self.det_rest = det_rest
+
+    def detector_drop(self, amplitude):
+        """Mean fall of det_out for a differential carrier amplitude, averaged over one cycle."""
+        peak = amplitude / 2
+        if peak > self.half_swing[-1]:
+            raise ValueError(f"amplitude {amplitude:g} V beyond the swept drive")
+        phase = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+        level = np.interp(peak * np.sin(phase), self.half_swing, self.det_out)
+        return float(np.interp(0.0, self.half_swing, self.det_out) - level.mean())
+
+    def baseband(self, code, power_dbm):
+        """Steady baseband step above vref for a carrier at the RF port."""
+        amplitude = self.gains[code] * measure.available_emf(power_dbm) / 2
+        return self.ota_gain * self.detector_drop(amplitude)
+
+    def decisions(self, power_dbm):
+        return [int(self.baseband(code, power_dbm) > V_TH) for code in CODES]
+
+    def half_count_dbm(self, code):
+        """Carrier level at which the baseband just reaches the threshold at a code (bisection)."""
+        low, high = -70.0, -20.0
+        if self.baseband(code, high) <= V_TH:
+            raise ValueError(f"code {code} never reaches the threshold below {high} dBm")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.baseband(code, middle) > V_TH:
+                high = middle
+            else:
+                low = middle
+        return high
+
+
+def measure_blocks(corner, workdir):
+    workdir = Path(workdir)
+    print(f"calibrate {corner}: balun gain at 32 codes", flush=True)
+    figures = ngspice.parse_figures(ngspice.run(gain_deck(corner), workdir, "gain"))
+    missing = [code for code in CODES if f"gain_code{code}" not in figures]
+    if missing:
+        raise ngspice.SimulationError(f"no gain printed for codes {missing}")
+    gains = [figures[f"gain_code{code}"] for code in CODES]
+    print(f"calibrate {corner}: detector sweep and baseband gain", flush=True)
+    sweep_file = workdir / "det_sweep.txt"
+    sweep_file.unlink(missing_ok=True)
+    figures = ngspice.parse_figures(ngspice.run(front_deck(corner, workdir), workdir, "front"))
+    for name in ("ota_gain", "det_rest"):
+        if name not in figures:
+            raise ngspice.SimulationError(f"front deck printed no {name}")
+    sweep = measure.read_wrdata(sweep_file, ["det_out"])
+    if sweep["time"].size != HALF_SWING.size:
+        raise ngspice.SimulationError(f"{sweep_file}: {sweep['time'].size} points, expected {HALF_SWING.size}")
+    return Blocks(corner, gains, sweep["time"], sweep["det_out"], figures["ota_gain"], figures["det_rest"])
+
+
+def run_fsm(decisions, workdir):
+    """Run the FSM RTL in Icarus against per-code decisions and return its final code."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "decisions.mem").write_text("".join(f"{value}\n" for value in decisions))
+    binary = workdir / "harness.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in HARNESS],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+decisions={workdir / 'decisions.mem'}"],
+                            capture_output=True, text=True, timeout=120)
+    figures = ngspice.parse_figures(result.stdout)
+    if result.returncode != 0 or "code" not in figures:
+        raise RuntimeError(f"FSM harness failed: {result.stdout}{result.stderr}")
+    return int(figures["code"])
+
+
+def calibrate(corner, workdir, pilot_dbm=PILOT_DBM):
+    blocks = measure_blocks(corner, workdir)
+    decisions = blocks.decisions(pilot_dbm)
+    code = run_fsm(decisions, Path(workdir) / "fsm")
+    best = int(np.argmax(blocks.gains))
+    return {
+        "corner": corner,
+        "code": code,
+        "best_code": best,
+        "gain_db": [float(20 * np.log10(gain)) for gain in blocks.gains],
+        "decisions": decisions,
+        "ota_gain": blocks.ota_gain,
+        "blocks": blocks,
+    }
+
+
+def fix_constants(workdir):
+    """Threshold and pilot level from the model at ss_cold."""
+    blocks = measure_blocks("ss_cold", workdir)
+    best = int(np.argmax(blocks.gains))
+    half = blocks.half_count_dbm(best)
+    print(f"ss_cold best code {best}, half count at {half:.2f} dBm, pilot {half + 3:.2f} dBm")
+    return best, half
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Oxwake start-up calibration from block simulations")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--workdir", default=None)
+    parser.add_argument("--fix-constants", action="store_true")
+    args = parser.parse_args(argv)
+    corner = args.corner or chain.corner_name() or "tt"
+    workdir = Path(args.workdir or ngspice_workdir(corner))
+    if args.fix_constants:
+        fix_constants(workdir)
+        return 0
+    result = calibrate(corner, workdir)
+    print(f"calibrate {corner}: decisions {''.join(str(value) for value in result['decisions'])}")
+    print(f"cal_code = {result['code']}")
+    print(f"best_code = {result['best_code']}")
+    print(f"cal_loss_db = {result['gain_db'][result['best_code']] - result['gain_db'][result['code']]:.3f}")
+    return 0
+
+
+def ngspice_workdir(corner):
+    import os
+    given = os.environ.get("SIGNOFF_DIR")
+    return Path(given) / "calibration" if given else ROOT / "build" / "calibration" / corner
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+"""Netlists of the receiver for the calibration and the transistor benches"""
+
+import os
+from pathlib import Path
+
+from oxwake import ngspice
+from oxwake.constants import V_TH
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["oxwake_balun", "oxwake_capbank", "oxwake_detector", "oxwake_ota", "oxwake_comparator", "oxwake_bias"]
+AFE = ROOT / "spice" / "oxwake_afe.spice"
+
+# ngspice's default gmin of 1e-12 S across every junction outweighs the OTA's pseudo-resistors
+OPTIONS = ".option gmin=1e-15 reltol=1e-4\n"
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER")
+
+
+def models_and_cells(corner):
+    """Model header and cell netlists: signoff's where it runs the bench, else the kit's and spice/."""
+    given = ngspice.corner_header()
+    if given is not None:
+        return given
+    text = ngspice.kit_header(corner)
+    for cell in CELLS:
+        path = ROOT / "spice" / f"{cell}.spice"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: cell netlist missing")
+        text += "\n" + path.read_text()
+    return text
+
+
+def code_bits(code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} outside 0 to 31")
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def receiver(rf_source, bb_rst_source, code, clock=True):
+    """The receiver with its bench sources: supply, bias, threshold, clock, code and RF.
+
+    rf_source holds the lines that drive node rf_source, for example "Vrf rf_source 0 dc 0 ac 1".
+    """
+    lines = [
+        "* Supply and bias through their source impedances",
+        "Vsupply supply 0 {vdd}",
+        "Rsupply supply vdd 1",
+        "Ibias vdd ibias 100n",
+        f"Vthreshold vth_source 0 {{vdd/2 + {V_TH}}}",
+        "Rthreshold vth_source vth 10k",
+        "* Clock with 2 ns edges",
+        ("Vclock clock_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)" if clock else "Vclock clock_source 0 0"),
+        "Rclock clock_source clk 100",
+        "* Calibrated code, held as after done",
+    ]
+    for bit, level in zip((4, 3, 2, 1, 0), code_bits(code)):
+        lines.append(f"Vcode{bit} code{bit}_source 0 {{{level}*vdd}}")
+        lines.append(f"Rcode{bit} code{bit}_source code{bit} 1k")
+    lines += [
+        "* Baseline reset",
+        f"Vbb_rst bb_rst_source 0 {bb_rst_source}",
+        "Rbb_rst bb_rst_source bb_rst 1k",
+        "* RF port behind 50 ohm",
+        rf_source.strip(),
+        "Rrf rf_source rf_in 50",
+        "Xreceiver rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst rst_n vdd 0 oxwake_afe",
+        "Cdata data_out 0 5f",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck(title, corner, body, control):
+    """A whole deck: title, models and cells, the receiver, the bench and its control block."""
+    return (f"{title}\n{models_and_cells(corner)}\n.include {AFE}\n{OPTIONS}{body}\n"
+            f".control\nset num_threads=1\n{control}\n.endc\n.end\n")

@@ -1,0 +1,108 @@
+"""Waveform measurements for the receiver benches"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of (time, value) pairs into arrays named by columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: not a number row") from error
+        if len(values) != 2 * len(columns):
+            raise MeasurementError(f"{path}:{number}: {len(values)} fields, expected {2 * len(columns)}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    result = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        result[name] = data[:, 2 * index + 1]
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite values")
+    if np.any(np.diff(result["time"]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return result
+
+
+def _check(times, values):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size < 2 or times.shape != values.shape:
+        raise MeasurementError("waveform needs matching time and value arrays of two points or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasurementError("waveform holds non-finite values")
+    return times, values
+
+
+def value_at(times, values, when):
+    """Linearly interpolated value at one time inside the waveform."""
+    times, values = _check(times, values)
+    if when < times[0] or when > times[-1]:
+        raise MeasurementError(f"time {when:g} s lies outside the waveform")
+    return float(np.interp(when, times, values))
+
+
+def first_rise(times, values, level, after):
+    """Time at which the waveform first rises through level after a given time, or None."""
+    times, values = _check(times, values)
+    above = values > level
+    for index in range(1, times.size):
+        if times[index] <= after:
+            continue
+        if above[index] and not above[index - 1]:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            start = times[index - 1] + fraction * (times[index] - times[index - 1])
+            return max(start, after)
+    return None
+
+
+def mean_between(times, values, start, stop):
+    """Time-weighted mean of a waveform between two times."""
+    times, values = _check(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, times, values)], values[inside], [np.interp(stop, times, values)]))
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def judge_bits(times, data, vdd, bits, first_bit, bit_time, delay, offsets):
+    """Count the bits whose sliced value at any of the sample offsets differs from the pattern."""
+    if not bits or any(bit not in (0, 1) for bit in bits):
+        raise MeasurementError("pattern must be a non-empty list of 0 and 1")
+    errors = 0
+    for index, bit in enumerate(bits):
+        start = first_bit + index * bit_time + delay
+        sliced = [int(value_at(times, data, start + offset) > vdd / 2) for offset in offsets]
+        if any(value != bit for value in sliced):
+            errors += 1
+    return errors
+
+
+def agreement_db(measured, predicted):
+    """Magnitude of the ratio of two amplitudes in dB."""
+    if not (measured > 0 and predicted > 0) or not (math.isfinite(measured) and math.isfinite(predicted)):
+        raise MeasurementError(f"amplitudes must be positive and finite: {measured}, {predicted}")
+    return abs(20 * math.log10(measured / predicted))
+
+
+def available_emf(power_dbm, source_ohm=50.0):
+    """Peak source EMF that delivers the given available power into a matched load."""
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (power_dbm / 10))

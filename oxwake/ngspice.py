@@ -1,0 +1,88 @@
+"""Batch ngspice runs"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "typical", "cap": "typical"},
+    "ss_cold": {"process": "ss", "vdd": 1.62, "temp": 0, "res": "high", "cap": "high"},
+    "ff_hot": {"process": "ff", "vdd": 1.98, "temp": 70, "res": "low", "cap": "low"},
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_header(corner):
+    """Model header for a corner, for runs made outside signoff, with the same files that signoff loads."""
+    spec = CORNERS[corner]
+    nominal = {"typical": "nom"}
+    lines = [f"* {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for part, value in (("fet", spec["process"]), ("res", nominal.get(spec["res"], spec["res"])),
+                        ("cap", nominal.get(spec["cap"], spec["cap"]))):
+        lines.append(f".include {KIT}/continuous/parameters_{part}_{value}.spice")
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {KIT}/continuous/models_{part}.spice")
+    rescap = f"res_{spec['res']}__cap_{spec['cap']}"
+    lines += [f".include {KIT}/corners/{spec['process']}.spice",
+              f".include {KIT}/corners/{spec['process']}/specialized_cells.spice",
+              f".include {KIT}/rescap/{rescap}.spice",
+              f".include {KIT}/rescap/{rescap}__lin.spice",
+              f".temp {spec['temp']}",
+              f".param vdd={spec['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def corner_header():
+    """Header and cell netlist that signoff hands to a command bench, else None."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        return Path(header).read_text() + "\n" + Path(netlist).read_text()
+    return None
+
+
+def parse_figures(text):
+    """Every 'name = number' line of a log, last value winning."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck, workdir, name="run", timeout=1800):
+    """Run one deck in batch mode and return its log text."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    log = workdir / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path}: timed out after {timeout} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit {result.returncode}, see {log}")
+    for marker in ("Error:", "error:", "Transient op", "Timestep too small", "aborted", "doAnalyses"):
+        if marker in text and not _benign(text, marker):
+            raise SimulationError(f"{path}: '{marker}' in {log}")
+    return text
+
+
+def _benign(text, marker):
+    """Lines that ngspice prints in a good run too."""
+    lines = [line for line in text.splitlines() if marker in line]
+    return all("Note:" in line or "warning" in line.lower() for line in lines)

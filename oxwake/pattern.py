@@ -1,0 +1,94 @@
+"""Eight-bit pattern at -35 dBm through the transistors"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from oxwake import calibrate, chain, measure
+
+BITS = [1, 0, 1, 1, 0, 0, 1, 0]
+POWER_DBM = -35.0
+CARRIER = 915e6
+BIT_TIME = 4e-6
+FIRST_BIT = 4e-6
+RESET_END = 1.5e-6
+EDGE = 20e-9
+SAMPLES = (2e-6, 3e-6)
+PRINT_STEP = 10e-9
+MAX_STEP = 60e-12
+STOP = FIRST_BIT + len(BITS) * BIT_TIME + 2e-6
+
+
+def envelope(bits, amplitude):
+    """PWL points of the on-off keyed carrier's amplitude with 20 ns edges."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for index, bit in enumerate(bits):
+        start = FIRST_BIT + index * BIT_TIME
+        target = amplitude * bit
+        if target != level:
+            points += [(start, level), (start + EDGE, target)]
+            level = target
+    points.append((STOP, level))
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def pattern_deck(corner, code, workdir):
+    emf = measure.available_emf(POWER_DBM)
+    rf = (f"Venvelope envelope 0 pwl({envelope(BITS, emf)})\n"
+          f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {CARRIER:g} * time)")
+    reset = f"pwl(0 {{vdd}} {RESET_END:g} {{vdd}} {RESET_END + 2e-9:g} 0)"
+    body = chain.receiver(rf, reset, code)
+    control = f"""save v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)
+tran {PRINT_STEP:g} {STOP:g} 0 {MAX_STEP:g}
+linearize v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)
+wrdata {workdir}/pattern.txt v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)"""
+    return chain.deck("* Eight-bit pattern at -35 dBm", corner, body, control)
+
+
+def run(corner, workdir):
+    workdir = Path(workdir)
+    result = calibrate.calibrate(corner, workdir / "calibration")
+    code = result["code"]
+    print(f"pattern {corner}: calibrated code {code}, transient of {STOP * 1e6:.0f} us", flush=True)
+    output = workdir / "pattern.txt"
+    output.unlink(missing_ok=True)
+    from oxwake import ngspice
+    ngspice.run(pattern_deck(corner, code, workdir), workdir, "pattern", timeout=3600)
+    wave = measure.read_wrdata(output, ["bb_out", "vref", "data_out", "vth"])
+    vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
+    times = wave["time"]
+    crossing = measure.first_rise(times, wave["bb_out"] - wave["vth"], 0.0, FIRST_BIT)
+    delay = crossing - FIRST_BIT if crossing is not None else 0.0
+    errors = measure.judge_bits(times, wave["data_out"], vdd, BITS, FIRST_BIT, BIT_TIME, delay, SAMPLES)
+    sliced = [int(measure.value_at(times, wave["data_out"], FIRST_BIT + index * BIT_TIME + delay + SAMPLES[0])
+                  > vdd / 2) for index in range(len(BITS))]
+    plateau_start = FIRST_BIT + 3 * BIT_TIME + 2e-6
+    amplitude = measure.mean_between(times, wave["bb_out"] - wave["vref"], plateau_start, plateau_start + 2e-6)
+    predicted = result["blocks"].baseband(code, POWER_DBM)
+    print(f"pattern {corner}: sent {''.join(map(str, BITS))}, sliced {''.join(map(str, sliced))}")
+    print(f"code = {code}")
+    print(f"delay_us = {delay * 1e6:.4f}")
+    print(f"errors = {errors}")
+    print(f"baseband_mv = {amplitude * 1e3:.3f}")
+    print(f"model_baseband_mv = {predicted * 1e3:.3f}")
+    if amplitude > 0 and predicted > 0:
+        print(f"agreement_db = {measure.agreement_db(amplitude, predicted):.3f}")
+    else:
+        print(f"pattern {corner}: no positive baseband amplitude to compare with the model")
+    return errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Eight-bit pattern at -35 dBm on transistors")
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args(argv)
+    corner = args.corner or chain.corner_name() or "tt"
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or chain.ROOT / "build" / "pattern" / corner)
+    run(corner, workdir)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,22 @@
+* Oxwake receiver front end
+.subckt oxwake_afe rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst rst_n vdd vss
+
+* RF input and tuning
+Xbalun rf_in sec_p sec_n ct vss oxwake_balun
+Xbank sec_p sec_n code4 code3 code2 code1 code0 vdd vss oxwake_capbank
+
+* Envelope and baseband
+Xdetector sec_p sec_n ct ib_det rst_n det_out vdd vss oxwake_detector
+Xota det_out vref bb_rst ib_ota bb_out vdd vss oxwake_ota
+Xcomparator bb_out vth clk data_out vdd vss oxwake_comparator
+
+* Bias and power-on reset
+Xbias ibias ib_det ib_ota vref rst_n vdd vss oxwake_bias
+
+* Wire load estimates between blocks
+Cw_sec_p sec_p vss 5f
+Cw_sec_n sec_n vss 5f
+Cw_det_out det_out vss 5f
+Cw_bb_out bb_out vss 5f
+Cw_vref vref vss 10f
+.ends

@@ -1,0 +1,63 @@
+"""Simulator options that the OTA needs in every deck"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from oxwake import calibrate, chain, pattern, power, rf
+
+ROOT = Path(__file__).resolve().parent.parent
+GMIN = re.compile(r"^\s*\.options?\b.*\bgmin\s*=\s*([0-9.eE+-]+)", re.IGNORECASE | re.MULTILINE)
+HOLDS_OTA = re.compile(r"\boxwake_(ota|afe)\b")
+
+
+def gmin_of(text):
+    values = [float(value) for value in GMIN.findall(text)]
+    return min(values) if values else None
+
+
+@pytest.fixture
+def no_models(monkeypatch):
+    monkeypatch.setattr(chain, "models_and_cells", lambda corner: "* models\n")
+
+
+def generated_decks(workdir):
+    return {
+        "gain": calibrate.gain_deck("tt"),
+        "front": calibrate.front_deck("tt", workdir),
+        "pattern": pattern.pattern_deck("tt", 16, workdir),
+        "power": power.power_deck("tt", 16, workdir),
+        "rf": rf.rf_deck("tt", 16, workdir),
+    }
+
+
+def test_gmin_reader():
+    assert gmin_of(".option gmin=1e-15 reltol=1e-4\n") == 1e-15
+    assert gmin_of(".options reltol=1e-4 gmin=2e-16\n") == 2e-16
+    assert gmin_of("* .option gmin=1e-15\n") is None
+    assert gmin_of("no options here\n") is None
+
+
+def test_every_committed_deck_with_the_ota_sets_gmin():
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    assert decks, "no decks found in benches/"
+    for path in decks:
+        text = path.read_text()
+        if HOLDS_OTA.search(text):
+            print(f"{path.name}: holds the OTA")
+            value = gmin_of(text)
+            assert value is not None and value <= 1e-15, f"{path.name} holds the OTA without gmin <= 1e-15"
+
+
+def test_every_generated_deck_sets_gmin(no_models, tmp_path):
+    for name, text in generated_decks(tmp_path).items():
+        assert HOLDS_OTA.search(text), f"{name} deck does not hold the OTA"
+        value = gmin_of(text)
+        assert value is not None and value <= 1e-15, f"{name} deck lacks gmin <= 1e-15"
+
+
+def test_transistor_transients_begin_with_a_baseline_reset(no_models, tmp_path):
+    decks = generated_decks(tmp_path)
+    for name in ("pattern", "power"):
+        assert re.search(r"^Vbb_rst bb_rst_source 0 pwl\(0 \{vdd\}", decks[name], re.MULTILINE), name
