@@ -23,7 +23,7 @@ $(BUILD)/fsm/oxwake_fsm.vvp: $(RTL)
 
 # Balun search, written beside the committed copy for comparison
 balun: deps
-	$(PYTHON) -m oxwake.search --out $(BUILD)/balun/oxwake_balun.spice
+	$(PYTHON) -m oxwake.search --output $(BUILD)/balun/oxwake_balun.spice
 
 fsm-bench:
 	@mkdir -p $(BUILD)/fsm

@@ -7,7 +7,7 @@ from oxwake import ngspice
 from oxwake.constants import V_TH
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["oxwake_balun", "oxwake_capbank", "oxwake_detector", "oxwake_ota", "oxwake_comparator", "oxwake_bias"]
+CELLS = ["oxwake_coil", "oxwake_balun", "oxwake_capbank", "oxwake_detector", "oxwake_ota", "oxwake_comparator", "oxwake_bias"]
 AFE = ROOT / "spice" / "oxwake_afe.spice"
 
 # ngspice's default gmin of 1e-12 S across every junction outweighs the OTA's pseudo-resistors

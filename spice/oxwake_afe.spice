@@ -13,10 +13,7 @@ Xcomparator bb_out vth clk data_out vdd vss oxwake_comparator
 * Bias and power-on reset
 Xbias ibias ib_det ib_ota vref rst_n vdd vss oxwake_bias
 
-* Wire load estimates between blocks
-Cw_sec_p sec_p vss 5f
-Cw_sec_n sec_n vss 5f
-Cw_det_out det_out vss 5f
+* Route estimates between the baseband blocks
 Cw_bb_out bb_out vss 5f
 Cw_vref vref vss 10f
 .ends

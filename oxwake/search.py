@@ -1,0 +1,419 @@
+"""Balun search"""
+
+import argparse
+import itertools
+import json
+import math
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from oxwake import network
+from oxwake.load import CODES, LoadError, measure, mim
+from oxwake.transformer import Geometry, Transformer
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+MID_CODE = 16
+NEIGHBOURS = (15, 16, 17)
+RETURN_LOSS = 12.0  # budget at codes 15 to 17 at tt
+RETURN_LOSS_ROW = 10.0  # the specification's, at the calibrated code
+ROW_MARGIN = 1.0  # dB held above the row at each corner's best code
+GAIN_TT = 14.0
+GAIN_CORNER = 13.0
+TUNING = 30.0  # % either side of 915 MHz
+UP_BUDGET = 1270e6  # code 0 at tt
+DOWN_BUDGET = 600e6  # code 31 at tt
+FRONTIER_FLOOR = 6.0  # dB, lowest code-16 return loss kept for the frontier
+
+RATIOS = (1, 2, 3, 4)
+TURNS = (2, 3, 4, 5)
+WIDTHS = (4.0, 6.0, 8.0, 10.0)
+DIAMETERS = tuple(float(d) for d in range(50, 401, 10))
+
+MIM_SIDE = 30.0  # um, largest side of one device
+MIM_SMALLEST = 4.0
+LADDER = (0.1e-12, 20e-12, 1.03)  # Cs and Cp targets, geometric
+
+BAND = np.arange(902e6, 928.5e6, 1e6)
+SWEEP = np.arange(500e6, 2000.5e6, 5e6)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """Parallel copies of one square cap_mim_m3_1, side in um."""
+    count: int
+    side: float
+
+    def value(self, fit):
+        density, edge = fit
+        return self.count * density * (self.side + edge) ** 2
+
+    @property
+    def area(self):
+        return self.count * self.side ** 2
+
+    def instances(self, name, plus, minus):
+        return [f"X{name}{i + 1} {plus} {minus} sky130_fd_pr__cap_mim_m3_1 w={self.side:g} l={self.side:g}"
+                for i in range(self.count)]
+
+
+def ladder(fit):
+    """Realisable capacitors on a geometric ladder of targets, at the fit's corner."""
+    density, edge = fit
+    largest = density * (MIM_SIDE + edge) ** 2
+    low, high, step = LADDER
+    chosen = {}
+    for target in low * step ** np.arange(int(math.log(high / low) / math.log(step)) + 1):
+        count = int(math.ceil(target / largest))
+        side = round(math.sqrt(target / count / density) - edge, 1)
+        if MIM_SMALLEST <= side <= MIM_SIDE:
+            chosen[(count, side)] = Capacitor(count, side)
+    return sorted(chosen.values(), key=lambda c: c.value(fit))
+
+
+@dataclass
+class Point:
+    geometry: Geometry
+    series: Capacitor
+    shunt: Capacitor | None
+    figures: dict = field(default_factory=dict)
+
+    @property
+    def area(self):
+        return self.geometry.area + self.series.area + (self.shunt.area if self.shunt else 0.0)
+
+
+def tuning(transformer, loads):
+    """Own resonance of the secondary (primary open) at every code and corner, in Hz."""
+    z22 = transformer.two_port(SWEEP)
+    result = {}
+    for corner, load in loads.items():
+        admittance = network.own_admittance(z22, load["sweep"])
+        frequencies = []
+        for row in admittance:
+            if np.all(row.imag < 0):
+                frequencies.append(SWEEP[-1])  # above the sweep, counted at its top
+            else:
+                frequencies.append(network.resonance(SWEEP, row))
+        result[corner] = np.array(frequencies)
+    return result
+
+
+def tuning_figures(resonances):
+    figures = {}
+    for corner, frequency in resonances.items():
+        figures[f"up_pct_{corner}"] = 100 * (frequency[0] / network.CENTRE - 1)
+        figures[f"down_pct_{corner}"] = 100 * (1 - frequency[-1] / network.CENTRE)
+        figures[f"f0_mhz_{corner}"] = frequency[0] / 1e6
+        figures[f"f16_mhz_{corner}"] = frequency[MID_CODE] / 1e6
+        figures[f"f31_mhz_{corner}"] = frequency[-1] / 1e6
+    figures["down_pct"] = min(figures[f"down_pct_{c}"] for c in resonances)
+    figures["up_pct"] = min(figures[f"up_pct_{c}"] for c in resonances)
+    return figures
+
+
+def misses(figures):
+    """Every constraint a point fails, binding rows first."""
+    binding, tuned = [], []
+    for corner in CORNERS:
+        value = figures[f"return_loss_best_db_{corner}"]
+        if value < RETURN_LOSS_ROW + ROW_MARGIN:
+            binding.append(f"return loss at the best code of {corner} is {value:.2f} dB, "
+                           f"below {RETURN_LOSS_ROW + ROW_MARGIN:g} dB")
+    for code in NEIGHBOURS:
+        value = figures[f"return_loss_db_{code}"]
+        if value < RETURN_LOSS:
+            binding.append(f"return loss at code {code} is {value:.2f} dB, below {RETURN_LOSS:g} dB")
+    if figures["peak_code_tt"] != MID_CODE:
+        binding.append(f"gain peaks at code {figures['peak_code_tt']} at tt, not {MID_CODE}")
+    for corner, limit in zip(CORNERS, (GAIN_TT, GAIN_CORNER, GAIN_CORNER)):
+        value = figures[f"best_gain_db_{corner}"]
+        if value < limit:
+            binding.append(f"gain at {corner} is {value:.2f} dB, below {limit:g} dB")
+    for corner in CORNERS:
+        if figures[f"up_pct_{corner}"] < TUNING:
+            tuned.append(f"code 0 resonates {figures[f'up_pct_{corner}']:.1f}% above 915 MHz at {corner}, "
+                         f"below {TUNING:g}%")
+    if figures["f0_mhz_tt"] < UP_BUDGET / 1e6:
+        tuned.append(f"code 0 resonates at {figures['f0_mhz_tt']:.0f} MHz at tt, below {UP_BUDGET / 1e6:.0f} MHz")
+    for corner in CORNERS:
+        if figures[f"down_pct_{corner}"] < TUNING:
+            tuned.append(f"code 31 resonates {figures[f'down_pct_{corner}']:.1f}% below 915 MHz at {corner}, "
+                         f"short of {TUNING:g}%")
+    if figures["f31_mhz_tt"] > DOWN_BUDGET / 1e6:
+        tuned.append(f"code 31 resonates at {figures['f31_mhz_tt']:.0f} MHz at tt, above {DOWN_BUDGET / 1e6:.0f} MHz")
+    return binding, tuned
+
+
+def shortfall(figures):
+    """Total dB by which a point misses the gain rows, the return-loss row at each corner's best
+    code and the budget at code 16."""
+    total = max(0.0, RETURN_LOSS - figures[f"return_loss_db_{MID_CODE}"])
+    for corner in CORNERS:
+        total += max(0.0, RETURN_LOSS_ROW + ROW_MARGIN - figures[f"return_loss_best_db_{corner}"])
+    for corner, limit in zip(CORNERS, (GAIN_TT, GAIN_CORNER, GAIN_CORNER)):
+        total += max(0.0, limit - figures[f"best_gain_db_{corner}"])
+    return total
+
+
+def neighbour_shortfall(figures):
+    """Total dB by which return loss one code either side of mid-code misses its budget (R4)."""
+    return sum(max(0.0, RETURN_LOSS - figures[f"return_loss_db_{code}"]) for code in (15, 17))
+
+
+def tunes_through(figures):
+    """The bank moves the secondary's own resonance across 915 MHz at every corner."""
+    return all(figures[f"down_pct_{c}"] > 0 and figures[f"up_pct_{c}"] > 0 for c in CORNERS)
+
+
+def rank(point):
+    """Mid-code rule, then a bank that tunes through 915 MHz, then the dB short of the gain and
+    return-loss rows, then the up-range rows, down-range, the neighbouring codes' budget and area.
+    Down-range comes before the neighbouring codes because no point of the grid meets both."""
+    f = point.figures
+    _, tuned = misses(f)
+    up = sum("code 0" in text for text in tuned)
+    return (abs(f["peak_code_tt"] - MID_CODE), not tunes_through(f), round(shortfall(f), 1), up,
+            -round(f["down_pct"]), round(neighbour_shortfall(f), 1), point.area)
+
+
+def evaluate(geometry, loads, capacitors, fits):
+    """Every Cs and Cp of the ladder on one geometry. Returns the geometry's best point and its
+    frontier candidate, or None for a geometry whose coils cannot reach the specification's Q."""
+    try:
+        transformer = Transformer(geometry)
+    except ValueError:
+        return None
+    common = tuning_figures(tuning(transformer, loads))
+    series, shunts = capacitors
+
+    # Return loss at 915 MHz and code 16 over the whole grid
+    z915 = transformer.two_port([network.CENTRE])[0]
+    cs = np.array([c.value(fits["tt"]) for c in series])[:, None]
+    cp = np.array([0.0] + [c.value(fits["tt"]) for c in shunts])[None, :]
+    impedance, _ = network.balun(network.CENTRE, z915, loads["tt"]["centre"][MID_CODE], cs, cp)
+    keep = np.argwhere(network.return_loss_db(network.reflection(impedance)) >= FRONTIER_FLOOR)
+    if keep.size == 0:
+        return []
+
+    # Band and neighbouring codes for the survivors
+    zband = transformer.two_port(BAND)
+    cs_kept = cs[keep[:, 0], 0]
+    cp_kept = cp[0, keep[:, 1]]
+    losses = {}
+    for code in NEIGHBOURS:
+        impedance, _ = network.balun(BAND[None, :], zband[None], loads["tt"]["band"][code][None, :],
+                                     cs_kept[:, None], cp_kept[:, None])
+        losses[code], _ = network.min_return_loss(BAND, network.reflection(impedance))
+
+    # Gain over every code at 915 MHz and each corner, Cs and Cp at the corner's MIM
+    best_code, best_gain, best_loss = {}, {}, {}
+    for corner in CORNERS:
+        series_values = np.array([c.value(fits[corner]) for c in series])[keep[:, 0]]
+        shunt_values = np.array([0.0] + [c.value(fits[corner]) for c in shunts])[keep[:, 1]]
+        _, gain = network.balun(network.CENTRE, z915, loads[corner]["centre"][None, :],
+                                series_values[:, None], shunt_values[:, None])
+        decibels = network.gain_db(gain)
+        best_code[corner] = np.argmax(decibels, axis=1)
+        best_gain[corner] = decibels[np.arange(len(keep)), best_code[corner]]
+
+        # Return loss over the band at the corner's own best code
+        impedance, _ = network.balun(BAND[None, :], zband[None], loads[corner]["band"][best_code[corner]],
+                                     series_values[:, None], shunt_values[:, None])
+        best_loss[corner], _ = network.min_return_loss(BAND, network.reflection(impedance))
+
+    # Short of each row, vectorised as in shortfall() and neighbour_shortfall()
+    total = np.maximum(0.0, RETURN_LOSS - losses[MID_CODE])
+    for corner in CORNERS:
+        total = total + np.maximum(0.0, RETURN_LOSS_ROW + ROW_MARGIN - best_loss[corner])
+    for corner, limit in zip(CORNERS, (GAIN_TT, GAIN_CORNER, GAIN_CORNER)):
+        total = total + np.maximum(0.0, limit - best_gain[corner])
+    neighbours = sum(np.maximum(0.0, RETURN_LOSS - losses[code]) for code in (15, 17))
+    area = np.array([series[i].area + (shunts[j - 1].area if j else 0.0) for i, j in keep])
+    peak_miss = np.abs(best_code["tt"] - MID_CODE)
+    gain_met = ((best_gain["tt"] >= GAIN_TT) & (best_gain["ss_cold"] >= GAIN_CORNER)
+                & (best_gain["ff_hot"] >= GAIN_CORNER) & (peak_miss == 0))
+
+    def point(n):
+        i, j = keep[n]
+        chosen = Point(geometry, series[i], shunts[j - 1] if j else None, dict(common))
+        chosen.figures.update({f"return_loss_db_{code}": float(losses[code][n]) for code in NEIGHBOURS})
+        for corner in CORNERS:
+            chosen.figures[f"best_code_{corner}"] = int(best_code[corner][n])
+            chosen.figures[f"best_gain_db_{corner}"] = float(best_gain[corner][n])
+            chosen.figures[f"return_loss_best_db_{corner}"] = float(best_loss[corner][n])
+        chosen.figures["peak_code_tt"] = int(best_code["tt"][n])
+        return chosen
+
+    order = np.lexsort((area, np.round(neighbours, 1), np.round(total, 1), peak_miss))
+    found = [point(order[0])]
+    if gain_met.any():
+        candidates = np.nonzero(gain_met)[0]
+        found.append(point(candidates[np.argmax(losses[MID_CODE][candidates])]))
+    return found
+
+
+def frontier(points):
+    """Points not dominated on both down-range and code-16 return loss, among those meeting the gain rows."""
+    eligible = [p for p in points if not [m for m in misses(p.figures)[0] if "return loss" not in m]]
+    eligible.sort(key=lambda p: (-p.figures["down_pct"], -p.figures["return_loss_db_16"], p.area))
+    front, best_loss = [], -np.inf
+    for point in eligible:
+        if point.figures["return_loss_db_16"] > best_loss:
+            front.append(point)
+            best_loss = point.figures["return_loss_db_16"]
+    return front
+
+
+def detail(point, loads, fits):
+    """Model figures of the chosen point at every corner and code."""
+    transformer = Transformer(point.geometry)
+    zband = transformer.two_port(BAND)
+    z915 = transformer.two_port([network.CENTRE])[0]
+    resonances = tuning(transformer, loads)
+    result = {}
+    for corner in CORNERS:
+        cs = point.series.value(fits[corner])
+        cp = point.shunt.value(fits[corner]) if point.shunt else 0.0
+        codes = []
+        for code in range(CODES):
+            impedance, gain = network.balun(BAND, zband, loads[corner]["band"][code], cs, cp)
+            loss, worst = network.min_return_loss(BAND, network.reflection(impedance))
+            _, centre_gain = network.balun(network.CENTRE, z915, loads[corner]["centre"][code], cs, cp)
+            conductance = loads[corner]["centre"][code].real
+            codes.append({"code": code, "gain_db": float(network.gain_db(centre_gain)),
+                          "return_loss_db": float(loss), "worst_mhz": float(worst / 1e6),
+                          "insertion_loss_db": float(network.insertion_loss_db(centre_gain, conductance)),
+                          "own_resonance_mhz": float(resonances[corner][code] / 1e6),
+                          "load_ff": float(loads[corner]["centre"][code].imag / (2 * np.pi * network.CENTRE) * 1e15)})
+        best, fraction = network.gain_peak(np.arange(CODES), np.array([c["gain_db"] for c in codes]))
+        result[corner] = {"series_pf": cs * 1e12, "shunt_pf": cp * 1e12, "best_code": best,
+                          "peak_code": fraction, "codes": codes}
+    return transformer, result
+
+
+def netlist(point, transformer, figures, corners):
+    g = point.geometry
+    tt = corners["tt"]
+    lines = ["* Oxwake balun",
+             "* Generated by python3 -m oxwake.search. Do not edit, rerun the search instead.",
+             f"* Geometry 1:{g.ratio}, {g.turns} primary turns, {g.width:g} um width, {g.diameter:g} um outer",
+             f"* L1 {transformer.L1 * 1e9:.3f} nH, L2 {transformer.L2 * 1e9:.3f} nH, k {transformer.k:.3f}, "
+             f"coil Q 10 at 915 MHz (model)",
+             f"* Cs {point.series.count} x {point.series.side:g} um ({tt['series_pf']:.3f} pF), Cp "
+             + (f"{point.shunt.count} x {point.shunt.side:g} um ({tt['shunt_pf']:.3f} pF)" if point.shunt else "none"),
+             f"* Area {point.area:.0f} um2"]
+    for code in NEIGHBOURS:
+        entry = tt["codes"][code]
+        lines.append(f"* tt code {code}: return loss {entry['return_loss_db']:.2f} dB, gain {entry['gain_db']:.2f} dB (model)")
+    for corner in CORNERS:
+        entry = corners[corner]["codes"][corners[corner]["best_code"]]
+        lines.append(f"* {corner} best code {corners[corner]['best_code']}: gain {entry['gain_db']:.2f} dB, "
+                     f"tuning {figures[f'down_pct_{corner}']:.1f}% down, {figures[f'up_pct_{corner}']:.1f}% up (model)")
+    coil = lines[:1] + [lines[1], lines[2], lines[3], "", transformer.spice().rstrip(), ""]
+    coil[0] = "* Oxwake balun transformer"
+    lines += ["", ".subckt oxwake_balun rf_in sec_p sec_n ct vss"]
+    lines += point.series.instances("CS", "pri", "rf_in")
+    if point.shunt:
+        lines += point.shunt.instances("CP", "vss", "pri")
+    lines += ["XCOIL pri vss sec_p sec_n ct vss oxwake_coil", ".ends oxwake_balun", ""]
+    return "\n".join(lines), "\n".join(coil)
+
+
+def describe(point):
+    f = point.figures
+    shunt = f"{point.shunt.count}x{point.shunt.side:g}" if point.shunt else "none"
+    return (f"{point.geometry.label():24s} Cs {point.series.count}x{point.series.side:g} Cp {shunt:8s} "
+            f"area {point.area:7.0f} um2  RL15/16/17 {f['return_loss_db_15']:5.1f} {f['return_loss_db_16']:5.1f} "
+            f"{f['return_loss_db_17']:5.1f} dB  gain {f['best_gain_db_tt']:5.2f} dB  peak {f['peak_code_tt']:2d}  "
+            f"down {f['down_pct']:5.1f}%  up {f['up_pct']:5.1f}%")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m oxwake.search")
+    parser.add_argument("--capbank", default="spice/oxwake_capbank.spice")
+    parser.add_argument("--detector", default="spice/oxwake_detector.spice")
+    parser.add_argument("--output", default="spice/oxwake_balun.spice")
+    parser.add_argument("--coil-output", default=None, help="default: oxwake_coil.spice beside --output")
+    parser.add_argument("--json", default="build/balun/search.json")
+    parser.add_argument("--workdir", default="build/balun")
+    args = parser.parse_args(argv)
+    started = time.time()
+    workdir = Path(args.workdir)
+
+    # Measure the secondary load and the MIM spread
+    loads, fits = {}, {}
+    try:
+        for corner in CORNERS:
+            print(f"load: {corner}", flush=True)
+            load = measure(args.capbank, args.detector, corner, workdir / f"load_{corner}")
+            fits[corner] = mim(corner, workdir / f"mim_{corner}")
+            loads[corner] = {"centre": load.at(network.CENTRE)[:, 0], "band": load.at(BAND),
+                             "sweep": load.at(SWEEP)}
+            capacitance = load.capacitance() * 1e15
+            print(f"  C(0) {capacitance[0]:.0f} fF, C(16) {capacitance[16]:.0f} fF, C(31) {capacitance[31]:.0f} fF, "
+                  f"Q(16) {load.quality()[16]:.0f}, MIM {fits[corner][0] * 1e15:.3f} fF/um2", flush=True)
+    except LoadError as error:
+        print(f"search: cannot run: {error}", file=sys.stderr)
+        return 2
+
+    # Search every geometry and capacitor pair
+    series = ladder(fits["tt"])
+    capacitors = (series, series)
+    grid = [Geometry(*values) for values in itertools.product(RATIOS, TURNS, WIDTHS, DIAMETERS)]
+    grid = [g for g in grid if g.feasible]
+    print(f"search: {len(grid)} geometries, {len(series)} capacitor values", flush=True)
+    points, unreachable = [], 0
+    for n, geometry in enumerate(grid):
+        found = evaluate(geometry, loads, capacitors, fits)
+        unreachable += found is None
+        points += found or []
+        if (n + 1) % 400 == 0:
+            print(f"  {n + 1} geometries, {len(points)} points kept", flush=True)
+    print(f"search: {unreachable} geometries cannot reach Q of 10, {len(points)} points kept", flush=True)
+    if not points:
+        print("search: no point reaches the frontier's return-loss floor", file=sys.stderr)
+        return 1
+
+    # Choose and report
+    points.sort(key=rank)
+    chosen = points[0]
+    binding, tuned = misses(chosen.figures)
+    print("search: chosen " + describe(chosen))
+    for text in binding + tuned:
+        print(f"  misses: {text}")
+    print("frontier (down-range against code-16 return loss):")
+    for point in frontier(points):
+        print("  " + describe(point))
+
+    transformer, corners = detail(chosen, loads, fits)
+    for corner in CORNERS:
+        entry = corners[corner]["codes"][corners[corner]["best_code"]]
+        print(f"{corner}: best code {corners[corner]['best_code']} (peak {corners[corner]['peak_code']:.2f}), "
+              f"gain {entry['gain_db']:.2f} dB, return loss {entry['return_loss_db']:.2f} dB, "
+              f"code 0 {chosen.figures[f'f0_mhz_{corner}']:.0f} MHz, code 31 {chosen.figures[f'f31_mhz_{corner}']:.0f} MHz")
+
+    # Write the balun and the record for the calibration
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    balun_text, coil_text = netlist(chosen, transformer, chosen.figures, corners)
+    coil_output = Path(args.coil_output) if args.coil_output else Path(args.output).with_name("oxwake_coil.spice")
+    Path(args.output).write_text(balun_text)
+    coil_output.write_text(coil_text)
+    record = {"source": "model", "geometry": vars(chosen.geometry) | {"area_um2": chosen.area},
+              "L1_nH": transformer.L1 * 1e9, "L2_nH": transformer.L2 * 1e9, "k": transformer.k,
+              "series": {"count": chosen.series.count, "side_um": chosen.series.side},
+              "shunt": {"count": chosen.shunt.count, "side_um": chosen.shunt.side} if chosen.shunt else None,
+              "figures": {k: (float(v) if isinstance(v, (float, np.floating)) else v) for k, v in chosen.figures.items()},
+              "misses": binding + tuned, "corners": corners,
+              "netlists": {"capbank": str(args.capbank), "detector": str(args.detector)}}
+    Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.json).write_text(json.dumps(record, indent=1))
+    print(f"search: wrote {args.output}, {coil_output} and {args.json} in {time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

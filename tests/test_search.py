@@ -1,0 +1,114 @@
+"""Balun search tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from oxwake import search
+from oxwake.transformer import Geometry, Transformer
+
+
+def passing_figures():
+    figures = {"return_loss_db_15": 13.0, "return_loss_db_16": 16.0, "return_loss_db_17": 13.5,
+               "peak_code_tt": 16, "best_gain_db_tt": 14.5, "best_gain_db_ss_cold": 13.5,
+               "best_gain_db_ff_hot": 13.4, "f0_mhz_tt": 1300.0, "f31_mhz_tt": 590.0,
+               "return_loss_best_db_tt": 16.0, "return_loss_best_db_ss_cold": 14.0,
+               "return_loss_best_db_ff_hot": 12.5}
+    for corner, up, down in (("tt", 42.0, 35.5), ("ss_cold", 33.0, 38.0), ("ff_hot", 50.0, 31.0)):
+        figures[f"up_pct_{corner}"] = up
+        figures[f"down_pct_{corner}"] = down
+    figures["up_pct"] = 33.0
+    figures["down_pct"] = 31.0
+    return figures
+
+
+def point(figures, diameter=300.0):
+    return search.Point(Geometry(3, 4, 4.0, diameter), search.Capacitor(1, 20.0), None, figures)
+
+
+def test_passing_design_has_no_misses():
+    print("checking a design that meets every row")
+    assert search.misses(passing_figures()) == ([], [])
+
+
+def test_short_corner_tuning_is_rejected():
+    # R2: the tuning range at tt is fine, but ss_cold's code 0 sits only 25% above 915 MHz
+    short = passing_figures()
+    short["up_pct_ss_cold"] = 25.0
+    short["up_pct"] = 25.0
+    binding, tuned = search.misses(short)
+    assert binding == []
+    assert any("ss_cold" in text and "code 0" in text for text in tuned)
+    good, bad = point(passing_figures(), 400.0), point(short, 200.0)
+    assert sorted([bad, good], key=search.rank)[0] is good
+
+
+@pytest.mark.parametrize("code", [15, 17])
+def test_neighbouring_code_return_loss_is_rejected(code):
+    # R4: 12 dB at code 16 is not enough when one code away falls short
+    figures = passing_figures()
+    figures[f"return_loss_db_{code}"] = 9.0
+    binding, _ = search.misses(figures)
+    assert binding == [f"return loss at code {code} is 9.00 dB, below 12 dB"]
+    good, bad = point(passing_figures(), 400.0), point(figures, 200.0)
+    assert sorted([bad, good], key=search.rank)[0] is good
+
+
+def test_mid_code_rule_ranks_first():
+    figures = passing_figures()
+    figures["peak_code_tt"] = 18
+    assert any("code 18" in text for text in search.misses(figures)[0])
+    assert search.rank(point(figures))[0] == 2
+
+
+def test_more_down_range_wins_when_every_point_is_short():
+    low, high = passing_figures(), passing_figures()
+    for figures, value in ((low, 22.0), (high, 24.0)):
+        figures["down_pct_ff_hot"] = figures["down_pct"] = value
+    small, large = point(low, 200.0), point(high, 400.0)
+    assert sorted([small, large], key=search.rank)[0] is large
+
+
+def test_ladder_is_realisable_and_fine():
+    fit = (2.0e-15, 0.15)
+    values = search.ladder(fit)
+    assert all(search.MIM_SMALLEST <= c.side <= search.MIM_SIDE for c in values)
+    farads = np.array([c.value(fit) for c in values])
+    assert np.all(np.diff(farads) > 0)
+    assert np.max(farads[1:] / farads[:-1]) < 1.08
+    assert values[0].value(fit) < 0.15e-12 and values[-1].value(fit) > 15e-12
+    # A 30 um device of the fit holds 2 fF/um2 over (30.15 um)^2
+    assert search.Capacitor(2, 30.0).value(fit) == pytest.approx(2 * 2e-15 * 30.15 ** 2)
+
+
+def test_tuning_of_a_known_capacitor():
+    # The secondary's own resonance with an ideal 0.5 pF load lands close to 1/(2 pi sqrt(L2 C)),
+    # lowered a little by the coil's own substrate capacitance
+    transformer = Transformer(Geometry(3, 4, 4.0, 300.0))
+    omega = 2 * np.pi * search.SWEEP
+    load = np.tile(1j * omega * 0.5e-12 + 1e-5, (search.CODES, 1))
+    frequency = search.tuning(transformer, {"tt": {"sweep": load}})["tt"][0]
+    ideal = 1 / (2 * math.pi * math.sqrt(transformer.L2 * 0.5e-12))
+    assert 0.85 * ideal < frequency < ideal
+
+
+def test_return_loss_at_a_corners_best_code_is_rejected():
+    # The return-loss row holds at the calibrated code of every corner, with 1 dB to spare
+    figures = passing_figures()
+    figures["return_loss_best_db_ss_cold"] = 10.5
+    binding, _ = search.misses(figures)
+    assert binding == ["return loss at the best code of ss_cold is 10.50 dB, below 11 dB"]
+    good, bad = point(passing_figures(), 400.0), point(figures, 200.0)
+    assert sorted([bad, good], key=search.rank)[0] is good
+    assert sorted([good, bad], key=search.rank)[0] is good
+
+
+def test_down_range_ranks_ahead_of_the_neighbouring_codes():
+    wide, narrow = passing_figures(), passing_figures()
+    wide["down_pct"] = 24.0
+    wide["return_loss_db_15"] = 9.0
+    narrow["down_pct"] = 12.0
+    first, second = point(wide, 400.0), point(narrow, 200.0)
+    assert sorted([second, first], key=search.rank)[0] is first
+    assert sorted([first, second], key=search.rank)[0] is first
