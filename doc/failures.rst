@@ -41,3 +41,116 @@ Loop state lost in ngspice control blocks
 Values kept as vectors in a control loop were lost whenever an analysis opened
 a new plot, and ``$&vec[i]`` came back empty. Loop state is now kept in
 ``set`` variables.
+
+Bank stand-in without bit weights
+---------------------------------
+
+A development stand-in of the bank built its bit weights with the
+``mult`` parameter of cap_mim_m3_1, which only scales mismatch, so every bit
+had the same capacitance. Weights are made with separate instances.
+
+Slow load deck
+--------------
+
+A load deck with all 32 codes spent 50 s in set-up and operating point, which
+grew faster than the circuit. Running the codes in batches of four gives the
+same figures in 12 s a corner.
+
+Skin branch counted twice
+-------------------------
+
+The transformer model's skin-effect inductor added to the winding at low
+frequency, so Z22 read 7% above L2 at 100 MHz. It is now subtracted from the
+main inductors, and the coupling factors are raised to keep the mutual
+inductances.
+
+Q scaling diverged
+------------------
+
+Scaling the coils to a Q of 10 diverged, because met5's sheet resistance gives
+a raw Q near 1 at 915 MHz. The scaling now starts from the series-loss estimate
+and iterates on 1/Q.
+
+Balun points that never tuned
+-----------------------------
+
+Ranking the search by return-loss shortfall first picked points whose gain
+peak at code 16 came from the coupling alone, while the secondary's own
+resonance never reached the band (code 31 at 1054 MHz). Points whose bank
+cannot move the resonance through 915 MHz at every corner now rank behind all
+others.
+
+A second ranking kept the budget of 12 dB at codes 15 to 17 ahead of the
+down-range. No point of the grid meets that budget at both neighbouring codes,
+so the choice fell on a point with 7.1% down-range at tt and 0.4% at ff_hot.
+The ranking now holds the return-loss row with 1 dB of margin at each corner's
+own best code, then maximises the down-range, and only then weighs the
+neighbouring codes. The chosen point gives 5.9, 12.0 and 10.3 dB at codes 15,
+16 and 17 at tt (model), which leaves the review's R4 budget unmet at code 15.
+
+OTA gain too low
+----------------
+
+Without cascodes the OTA's open-loop gain was 140, so the closed loop gave only
+19. Output cascodes biased from long diodes on the pair sources were added and
+Cf was trimmed 4% low for the finite loop gain.
+
+bb_out pinned high
+------------------
+
+An nfet reset switch leaked 0.6 fA out of the summing node, more than the
+pseudo-resistor carries, and held bb_out at the rail. The switches and
+pseudo-resistors are pfets in a well tied to vref, so their junctions on the
+summing node sit at zero bias.
+
+Reset loop unstable
+-------------------
+
+At unity feedback in reset, Cin sits behind the detector's 500 kohm and no
+longer loads the loop, which crossed at 32 MHz with a phase margin of -22
+degrees. A second switch adds 0.5 pF on the summing node during reset only.
+
+Operating point rails bb_out
+----------------------------
+
+The operating-point solver leaves bb_out at a rail, because the pseudo-resistor
+conducts less than gmin at the cold corner (the calibration's first baseband
+gain at ss_cold read 0.03 V/V). Transients start with bb_rst high, the OTA's AC
+bench carries a 1e21 H inductor across Cf, and the calibration takes the
+baseband gain from a current step after a reset, with a second run without the
+step to remove the drift that follows the reset.
+
+False comparator decisions
+--------------------------
+
+Trapezoidal integration steps across a clock edge flipped the SR latch. Decks
+with the comparator use Gear integration, and equal inverters now sit between
+the StrongARM outputs and a NOR latch.
+
+Mirror current errors
+---------------------
+
+The narrow-width threshold shift made the 16:1 OTA tail mirror draw 2.28 uA
+and a cascode-bias copy 286 nA. Both were resized from simulated values.
+
+Pattern errors from comparator kickback
+---------------------------------------
+
+The first transistor run of the pattern at tt sliced 10111011 for 10110010
+(2 errors), and each zero after a one stayed above the threshold. The
+StrongARM's input pair kicked its gate charge onto bb_out at every clock edge.
+bb_out is the OTA's high-impedance output, so it moved by up to 0.3 V, and the
+summing node carried the disturbance through Cin onto det_out. Each comparator
+input now sits behind 250 kohm with a 46 fF hold capacitor, the same on both
+inputs, which cut the excursion at bb_out from -185..+343 mV to about
+-66..+100 mV and leaves bb_out within 15 mV of its rest at each decision
+(schematic, tt, no carrier). Larger hold capacitors gave less kick but cut the
+OTA's closed-loop bandwidth to 0.3 to 0.5 MHz.
+
+OTA bandwidth with the comparator's input network
+-------------------------------------------------
+
+With the comparator's input network on bb_out, the OTA's closed-loop bandwidth
+fell from 2.4 MHz to 0.94 MHz at tt, under the 1 MHz budget. The OTA's tail
+was doubled to 3.1 uA (W = 22), which gives 1.54 MHz at tt and 1.70 MHz at
+ss_cold (schematic, benches/ota.sp) for about 2.9 uW more listening power.

@@ -13,8 +13,15 @@ from oxwake.constants import PILOT_DBM, V_TH
 
 ROOT = chain.ROOT
 FREQUENCY = 915e6
+SENSITIVITY_DBM = -42.0
 CODES = range(32)
 HALF_SWING = np.linspace(-0.12, 0.12, 121)
+RESET_END = 1e-6
+STEP_AT = 4e-6
+STEP_SETTLE = 4e-6
+STEP_CURRENT = 2e-9
+CLIP_AT = 9e-6
+CLIP_CURRENT = 200e-9
 HARNESS = [ROOT / "rtl" / "oxwake_clock_gate.sv", ROOT / "rtl" / "oxwake_fsm.sv",
            ROOT / "model" / "oxwake_cal_harness.sv"]
 
@@ -28,46 +35,78 @@ def gain_deck(corner):
             control.append(f"alter Vcode{bit} dc = {level * ngspice_vdd(corner)}")
         control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
                     "let gain = mag(v(xreceiver.sec_p) - v(xreceiver.sec_n)) / 0.5",
-                    f'echo "gain_code{code} = $&gain[0]"',
+                    f'echo "gain_code{code} = $&gain"',
                     "destroy all"]
     return chain.deck("* Balun gain at every code", corner, body, "\n".join(control))
 
 
 def front_deck(corner, workdir):
-    """Detector and baseband with a swept differential drive in place of the balun."""
+    """Detector and baseband with a swept differential drive in place of the balun.
+
+    The baseband gain comes from a transient step after a baseline reset, not from AC: at the cold
+    corner the operating point alone leaves bb_out at a rail, because the pseudo-resistors conduct
+    less than gmin."""
     body = f"""* Bench supply and bias
 Vsupply supply 0 {{vdd}}
 Rsupply supply vdd 1
 Ibias vdd ibias 100n
-Vreset bb_rst_source 0 0
+Vreset bb_rst_source 0 pwl(0 {{vdd}} {RESET_END:g} {{vdd}} {RESET_END + 2e-9:g} 0)
 Rreset bb_rst_source bb_rst 1k
 Vthreshold vth_source 0 {{vdd/2 + {V_TH}}}
 Rthreshold vth_source vth 10k
-Vclock clk 0 0
+* Clock running, so the baseband sees the comparator's kicks as in the receiver
+Vclock clk 0 pulse(0 {{vdd}} {chain.CLOCK_FIRST_EDGE:g} 2n 2n {chain.CLOCK_PERIOD / 2 - 2e-9:g} {chain.CLOCK_PERIOD:g})
 * Quasi-static drive: each gate moves by half_swing about the centre tap
 Vhalf half_swing 0 0
 Bplus sec_p 0 V = v(ct) + v(half_swing)
 Bminus sec_n 0 V = v(ct) - v(half_swing)
-* Small-signal current into the detector output for the baseband gain
-Iprobe 0 det_out dc 0 ac 1n
+* Current step into the detector output for the baseband gain
+.param step_current={STEP_CURRENT:g}
+Iprobe 0 det_out pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 10e-9:g} {{step_current}})
+* Large pull on the detector output, far past the OTA's swing
+Iclip det_out 0 pwl(0 0 {CLIP_AT:g} 0 {CLIP_AT + 10e-9:g} {CLIP_CURRENT:g})
 Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
 Xdetector sec_p sec_n ct ib_det rst_n det_out vdd 0 oxwake_detector
 Xota det_out vref bb_rst ib_ota bb_out vdd 0 oxwake_ota
 Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
 """
     swing = HALF_SWING
+    # Each level is a mean over one clock period, which removes the comparator's kicks
+    before, after = STEP_AT, STEP_AT + STEP_SETTLE
+    clipped = CLIP_AT + STEP_SETTLE
+    period = chain.CLOCK_PERIOD
     control = f"""op
 echo "det_rest = $&v(det_out)"
 echo "vref_rest = $&v(vref)"
-echo "bb_rest = $&v(bb_out)"
 dc Vhalf {swing[0]:g} {swing[-1]:g} {swing[1] - swing[0]:g}
 wrdata {workdir}/det_sweep.txt v(det_out)
-ac dec 10 100 10meg
-meas ac ota_mid find vdb(bb_out) at=20k
-meas ac det_mid find vdb(det_out) at=20k
-let ota_gain = mag(v(bb_out)) / mag(v(det_out))
-meas ac ota_gain_mid find ota_gain at=20k
-echo "ota_gain = $&ota_gain_mid"
+tran 10n {clipped + 0.1e-6:g} 0 10n
+meas tran bb_before avg v(bb_out) from={before - period:g} to={before:g}
+meas tran bb_after avg v(bb_out) from={after - period:g} to={after:g}
+meas tran det_before avg v(det_out) from={before - period:g} to={before:g}
+meas tran det_after avg v(det_out) from={after - period:g} to={after:g}
+meas tran vref_after avg v(vref) from={after - period:g} to={after:g}
+meas tran bb_clipped avg v(bb_out) from={clipped - period:g} to={clipped:g}
+let bb_rest = bb_before - vref_after
+let swing = bb_clipped - vref_after
+echo "bb_rest = $&bb_rest"
+echo "swing = $&swing"
+let bb_step = bb_after - bb_before
+let det_step = det_before - det_after
+echo "bb_step = $&bb_step"
+echo "det_step = $&det_step"
+* Repeat without the step to remove the drift that follows the reset
+alterparam step_current=0
+reset
+tran 10n {after + 0.1e-6:g} 0 10n
+meas tran bb_before avg v(bb_out) from={before - period:g} to={before:g}
+meas tran bb_after avg v(bb_out) from={after - period:g} to={after:g}
+meas tran det_before avg v(det_out) from={before - period:g} to={before:g}
+meas tran det_after avg v(det_out) from={after - period:g} to={after:g}
+let bb_drift = bb_after - bb_before
+let det_drift = det_before - det_after
+echo "bb_drift = $&bb_drift"
+echo "det_drift = $&det_drift"
 """
     return chain.deck("* Detector conversion and baseband gain", corner, body, control)
 
@@ -79,7 +118,7 @@ def ngspice_vdd(corner):
 class Blocks:
     """Block figures at one corner and the quasi-static chain built from them."""
 
-    def __init__(self, corner, gains, half_swing, det_out, ota_gain, det_rest):
+    def __init__(self, corner, gains, half_swing, det_out, ota_gain, det_rest, swing):
         if len(gains) != 32 or not np.all(np.isfinite(gains)) or np.any(np.asarray(gains) <= 0):
             raise ValueError("need a positive gain for every code")
         if ota_gain <= 0 or not np.isfinite(ota_gain):
@@ -88,8 +127,11 @@ class Blocks:
         self.gains = np.asarray(gains, dtype=float)
         self.half_swing = np.asarray(half_swing, dtype=float)
         self.det_out = np.asarray(det_out, dtype=float)
+        if not 0 < swing < 1.5:
+            raise ValueError(f"baseband swing {swing} V is not plausible")
         self.ota_gain = ota_gain
         self.det_rest = det_rest
+        self.swing = swing
 
     def detector_drop(self, amplitude):
         """Mean fall of det_out for a differential carrier amplitude, averaged over one cycle."""
@@ -101,21 +143,23 @@ class Blocks:
         return float(np.interp(0.0, self.half_swing, self.det_out) - level.mean())
 
     def baseband(self, code, power_dbm):
-        """Steady baseband step above vref for a carrier at the RF port."""
+        """Steady baseband step above vref for a carrier at the RF port, clipped at the OTA's swing."""
         amplitude = self.gains[code] * measure.available_emf(power_dbm) / 2
-        return self.ota_gain * self.detector_drop(amplitude)
+        return min(self.ota_gain * self.detector_drop(amplitude), self.swing)
 
-    def decisions(self, power_dbm):
-        return [int(self.baseband(code, power_dbm) > V_TH) for code in CODES]
+    def decisions(self, power_dbm, threshold=V_TH):
+        return [int(self.baseband(code, power_dbm) > threshold) for code in CODES]
 
-    def half_count_dbm(self, code):
+    def half_count_dbm(self, code, threshold=V_TH):
         """Carrier level at which the baseband just reaches the threshold at a code (bisection)."""
         low, high = -70.0, -20.0
-        if self.baseband(code, high) <= V_TH:
+        if self.baseband(code, high) <= threshold:
             raise ValueError(f"code {code} never reaches the threshold below {high} dBm")
+        if self.baseband(code, low) > threshold:
+            raise ValueError(f"code {code} is above the threshold even at {low} dBm")
         for _ in range(60):
             middle = (low + high) / 2
-            if self.baseband(code, middle) > V_TH:
+            if self.baseband(code, middle) > threshold:
                 high = middle
             else:
                 low = middle
@@ -123,7 +167,7 @@ class Blocks:
 
 
 def measure_blocks(corner, workdir):
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     print(f"calibrate {corner}: balun gain at 32 codes", flush=True)
     figures = ngspice.parse_figures(ngspice.run(gain_deck(corner), workdir, "gain"))
     missing = [code for code in CODES if f"gain_code{code}" not in figures]
@@ -134,18 +178,23 @@ def measure_blocks(corner, workdir):
     sweep_file = workdir / "det_sweep.txt"
     sweep_file.unlink(missing_ok=True)
     figures = ngspice.parse_figures(ngspice.run(front_deck(corner, workdir), workdir, "front"))
-    for name in ("ota_gain", "det_rest"):
+    for name in ("det_rest", "bb_rest", "bb_step", "det_step", "bb_drift", "det_drift", "swing"):
         if name not in figures:
             raise ngspice.SimulationError(f"front deck printed no {name}")
+    figures["ota_gain"] = ((figures["bb_step"] - figures["bb_drift"])
+                           / (figures["det_step"] - figures["det_drift"]))
+    if abs(figures["bb_rest"]) > 0.1:
+        raise ngspice.SimulationError(f"bb_out rests {figures['bb_rest']:.3f} V from vref after the reset")
     sweep = measure.read_wrdata(sweep_file, ["det_out"])
     if sweep["time"].size != HALF_SWING.size:
         raise ngspice.SimulationError(f"{sweep_file}: {sweep['time'].size} points, expected {HALF_SWING.size}")
-    return Blocks(corner, gains, sweep["time"], sweep["det_out"], figures["ota_gain"], figures["det_rest"])
+    return Blocks(corner, gains, sweep["time"], sweep["det_out"], figures["ota_gain"], figures["det_rest"],
+                  figures["swing"])
 
 
 def run_fsm(decisions, workdir):
     """Run the FSM RTL in Icarus against per-code decisions and return its final code."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "decisions.mem").write_text("".join(f"{value}\n" for value in decisions))
     binary = workdir / "harness.vvp"
@@ -176,12 +225,20 @@ def calibrate(corner, workdir, pilot_dbm=PILOT_DBM):
 
 
 def fix_constants(workdir):
-    """Threshold and pilot level from the model at ss_cold."""
+    """Threshold and pilot level from the model at ss_cold's best code.
+
+    The threshold sits halfway up the baseband step that the sensitivity limit (-42 dBm) gives,
+    which balances the two error kinds of an on-off keyed signal with equal noise on both levels.
+    The pilot is 3 dB above the level at which that threshold is just reached."""
     blocks = measure_blocks("ss_cold", workdir)
     best = int(np.argmax(blocks.gains))
-    half = blocks.half_count_dbm(best)
-    print(f"ss_cold best code {best}, half count at {half:.2f} dBm, pilot {half + 3:.2f} dBm")
-    return best, half
+    threshold = blocks.baseband(best, SENSITIVITY_DBM) / 2
+    half = blocks.half_count_dbm(best, threshold)
+    print(f"ss_cold best code {best}: baseband {2 * threshold * 1e3:.2f} mV at {SENSITIVITY_DBM:g} dBm, "
+          f"half count at {half:.2f} dBm")
+    print(f"V_TH = {threshold:.4f}")
+    print(f"PILOT_DBM = {half + 3:.1f}")
+    return threshold, half + 3
 
 
 def main(argv=None):

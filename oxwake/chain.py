@@ -10,8 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["oxwake_coil", "oxwake_balun", "oxwake_capbank", "oxwake_detector", "oxwake_ota", "oxwake_comparator", "oxwake_bias"]
 AFE = ROOT / "spice" / "oxwake_afe.spice"
 
+CLOCK_FIRST_EDGE = 0.5e-6
+CLOCK_PERIOD = 1e-6
+
 # ngspice's default gmin of 1e-12 S across every junction outweighs the OTA's pseudo-resistors
-OPTIONS = ".option gmin=1e-15 reltol=1e-4\n"
+OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"
 
 
 def corner_name():
@@ -51,7 +54,8 @@ def receiver(rf_source, bb_rst_source, code, clock=True):
         f"Vthreshold vth_source 0 {{vdd/2 + {V_TH}}}",
         "Rthreshold vth_source vth 10k",
         "* Clock with 2 ns edges",
-        ("Vclock clock_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)" if clock else "Vclock clock_source 0 0"),
+        (f"Vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_FIRST_EDGE:g} 2n 2n {CLOCK_PERIOD / 2 - 2e-9:g} {CLOCK_PERIOD:g})"
+         if clock else "Vclock clock_source 0 0"),
         "Rclock clock_source clk 100",
         "* Calibrated code, held as after done",
     ]

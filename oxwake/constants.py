@@ -1,7 +1,11 @@
 """Project constants fixed from the model"""
 
-# Slicing threshold above vref (V)
-V_TH = 0.030
+# Fixed once by `make constants` (python3 -m oxwake.calibrate --fix-constants), model at
+# ss_cold's best code 14: the baseband step is 103.4 mV at -42 dBm and the threshold below is
+# reached at -45.19 dBm.
 
-# Pilot carrier level at the RF port (dBm)
-PILOT_DBM = -40.0
+# Slicing threshold above vref (V), half the baseband step at -42 dBm
+V_TH = 0.0517
+
+# Pilot carrier level at the RF port (dBm), 3 dB above half count
+PILOT_DBM = -42.2

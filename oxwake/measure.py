@@ -72,6 +72,26 @@ def first_rise(times, values, level, after):
     return None
 
 
+def first_held_rise(times, values, level, after, hold):
+    """Start of the first stretch after a given time in which the waveform stays above level for
+    at least hold seconds, or None. Short spikes, such as a clock's kick, do not count."""
+    times, values = _check(times, values)
+    start = None
+    for index in range(1, times.size):
+        if times[index] <= after:
+            continue
+        if values[index] > level:
+            if start is None:
+                previous = values[index - 1]
+                fraction = (level - previous) / (values[index] - previous) if previous <= level else 0.0
+                start = max(times[index - 1] + fraction * (times[index] - times[index - 1]), after)
+            if times[index] - start >= hold:
+                return start
+        else:
+            start = None
+    return None
+
+
 def mean_between(times, values, start, stop):
     """Time-weighted mean of a waveform between two times."""
     times, values = _check(times, values)
@@ -83,17 +103,37 @@ def mean_between(times, values, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
-def judge_bits(times, data, vdd, bits, first_bit, bit_time, delay, offsets):
-    """Count the bits whose sliced value at any of the sample offsets differs from the pattern."""
+def next_edge(when, first_edge, period):
+    """First clock edge at or after a time."""
+    if period <= 0:
+        raise MeasurementError(f"clock period {period} is not positive")
+    return first_edge + max(0, math.ceil((when - first_edge) / period - 1e-9)) * period
+
+
+def decisions(times, data, vdd, bits, first_bit, bit_time, delay, offsets, clock=None, latency=0.0):
+    """Sliced values of each bit at its sample offsets after the chain delay.
+
+    With clock = (first rising edge, period), each sample is the comparator's decision at the first
+    edge at or after the sample time, read once the latch has settled (latency after that edge)."""
     if not bits or any(bit not in (0, 1) for bit in bits):
         raise MeasurementError("pattern must be a non-empty list of 0 and 1")
-    errors = 0
-    for index, bit in enumerate(bits):
+    result = []
+    for index in range(len(bits)):
         start = first_bit + index * bit_time + delay
-        sliced = [int(value_at(times, data, start + offset) > vdd / 2) for offset in offsets]
-        if any(value != bit for value in sliced):
-            errors += 1
-    return errors
+        values = []
+        for offset in offsets:
+            when = start + offset
+            if clock is not None:
+                when = next_edge(when, *clock) + latency
+            values.append(int(value_at(times, data, when) > vdd / 2))
+        result.append(values)
+    return result
+
+
+def judge_bits(times, data, vdd, bits, first_bit, bit_time, delay, offsets, clock=None, latency=0.0):
+    """Count the bits whose sliced value at any of the sample offsets differs from the pattern."""
+    sliced = decisions(times, data, vdd, bits, first_bit, bit_time, delay, offsets, clock, latency)
+    return sum(any(value != bit for value in values) for bit, values in zip(bits, sliced))
 
 
 def agreement_db(measured, predicted):

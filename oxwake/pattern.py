@@ -11,12 +11,14 @@ BITS = [1, 0, 1, 1, 0, 0, 1, 0]
 POWER_DBM = -35.0
 CARRIER = 915e6
 BIT_TIME = 4e-6
-FIRST_BIT = 4e-6
+FIRST_BIT = 3e-6
 RESET_END = 1.5e-6
 EDGE = 20e-9
 SAMPLES = (2e-6, 3e-6)
+LATCH_LATENCY = 100e-9
+HOLD = 250e-9
 PRINT_STEP = 10e-9
-MAX_STEP = 60e-12
+MAX_STEP = 80e-12
 STOP = FIRST_BIT + len(BITS) * BIT_TIME + 2e-6
 
 
@@ -48,7 +50,7 @@ wrdata {workdir}/pattern.txt v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v
 
 
 def run(corner, workdir):
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     result = calibrate.calibrate(corner, workdir / "calibration")
     code = result["code"]
     print(f"pattern {corner}: calibrated code {code}, transient of {STOP * 1e6:.0f} us", flush=True)
@@ -59,13 +61,17 @@ def run(corner, workdir):
     wave = measure.read_wrdata(output, ["bb_out", "vref", "data_out", "vth"])
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
     times = wave["time"]
-    crossing = measure.first_rise(times, wave["bb_out"] - wave["vth"], 0.0, FIRST_BIT)
-    delay = crossing - FIRST_BIT if crossing is not None else 0.0
-    errors = measure.judge_bits(times, wave["data_out"], vdd, BITS, FIRST_BIT, BIT_TIME, delay, SAMPLES)
-    sliced = [int(measure.value_at(times, wave["data_out"], FIRST_BIT + index * BIT_TIME + delay + SAMPLES[0])
-                  > vdd / 2) for index in range(len(BITS))]
+    # The delay ends where bb_out first holds half its plateau, well above the comparator's kicks
     plateau_start = FIRST_BIT + 3 * BIT_TIME + 2e-6
     amplitude = measure.mean_between(times, wave["bb_out"] - wave["vref"], plateau_start, plateau_start + 2e-6)
+    crossing = measure.first_held_rise(times, wave["bb_out"] - wave["vref"], amplitude / 2, FIRST_BIT, HOLD)
+    delay = crossing - FIRST_BIT if crossing is not None else 0.0
+    if crossing is None:
+        print(f"pattern {corner}: bb_out never holds half its plateau, bits judged with no delay")
+    judged = dict(clock=(chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD), latency=LATCH_LATENCY)
+    errors = measure.judge_bits(times, wave["data_out"], vdd, BITS, FIRST_BIT, BIT_TIME, delay, SAMPLES, **judged)
+    sliced = [values[0] for values in measure.decisions(times, wave["data_out"], vdd, BITS, FIRST_BIT, BIT_TIME,
+                                                        delay, SAMPLES, **judged)]
     predicted = result["blocks"].baseband(code, POWER_DBM)
     print(f"pattern {corner}: sent {''.join(map(str, BITS))}, sliced {''.join(map(str, sliced))}")
     print(f"code = {code}")

@@ -23,7 +23,7 @@ wrdata {workdir}/power.txt i(Vsupply) v(supply)"""
 
 
 def run(corner, workdir):
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     result = calibrate.calibrate(corner, workdir / "calibration")
     code = result["code"]
     print(f"power {corner}: calibrated code {code}, idle transient with the clock running", flush=True)

@@ -23,7 +23,7 @@ wrdata {workdir}/rf.txt real(zin) imag(zin) gain"""
 
 
 def run(corner, workdir):
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     result = calibrate.calibrate(corner, workdir / "calibration")
     code = result["code"]
     print(f"rf {corner}: calibrated code {code}, AC over 902 to 928 MHz", flush=True)

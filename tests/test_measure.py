@@ -94,3 +94,42 @@ def test_read_wrdata(tmp_path):
     short.write_text(" 0.0 1.0 0.0\n 1e-6 2.0 1e-6\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_wrdata(short, ["a", "b"])
+
+
+def clocked_waveform(levels, first_edge, period, stop, latency=5e-9, vdd=1.8, step=1e-9):
+    """A latch output that takes levels[k] at the k-th clock edge, after a short latency."""
+    times = np.arange(0, stop, step)
+    data = np.zeros_like(times)
+    for index, level in enumerate(levels):
+        edge = first_edge + index * period
+        data[times >= edge + latency] = level * vdd
+    return times, data
+
+
+def test_next_edge():
+    assert measure.next_edge(5.3e-6, 0.5e-6, 1e-6) == pytest.approx(5.5e-6)
+    assert measure.next_edge(5.5e-6, 0.5e-6, 1e-6) == pytest.approx(5.5e-6)
+    assert measure.next_edge(0.1e-6, 0.5e-6, 1e-6) == pytest.approx(0.5e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.next_edge(1e-6, 0.5e-6, 0.0)
+
+
+def test_clocked_samples_take_the_next_decision():
+    # Edges at 0.5, 1.5, ... us; the decision at 2.5 us is 1 and at 3.5 us is 0
+    levels = [0, 0, 1, 0, 0, 0]
+    times, data = clocked_waveform(levels, 0.5e-6, 1e-6, 6e-6)
+    clock = (0.5e-6, 1e-6)
+    # A sample at 2.2 us belongs to the 2.5 us decision, one at 2.6 us to the 3.5 us decision
+    assert measure.decisions(times, data, 1.8, [1], 0.0, 4e-6, 0.2e-6, (2e-6,), clock, 0.1e-6) == [[1]]
+    assert measure.decisions(times, data, 1.8, [1], 0.0, 4e-6, 0.6e-6, (2e-6,), clock, 0.1e-6) == [[0]]
+    # Without the clock the same sample at 2.2 us still reads the 1.5 us decision
+    assert measure.decisions(times, data, 1.8, [1], 0.0, 4e-6, 0.2e-6, (2e-6,)) == [[0]]
+
+
+def test_first_held_rise_ignores_a_spike():
+    times = np.linspace(0, 4e-6, 4001)
+    values = np.where(times > 2e-6, 1.0, 0.0)
+    values[(times > 0.5e-6) & (times < 0.52e-6)] = 1.0
+    assert measure.first_rise(times, values, 0.5, 0.0) == pytest.approx(0.5e-6, abs=2e-9)
+    assert measure.first_held_rise(times, values, 0.5, 0.0, 0.25e-6) == pytest.approx(2e-6, abs=2e-9)
+    assert measure.first_held_rise(times, values, 0.5, 0.0, 3e-6) is None

@@ -1,0 +1,75 @@
+* Oxwake bias, vref and power-on reset
+
+.subckt oxwake_bias ibias ib_det ib_ota vref rst_n vdd vss
+
+* ibias diode and its mirrors
+* Long channels so the 100 nA copies match without cascodes.
+xindiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinmir gpb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbdiode gpb gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ib_ota, 100 nA sourced
+xpota ib_ota gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PTAT core
+* A beta multiplier in weak inversion at about 50 nA a branch. The 4:1
+* nfet pair puts U_T ln 4 across a res_high_po string cut like the
+* detector's load (w = 0.35, l = 124.7 segments), so the current times R_L
+* follows U_T.
+xptn1 gn gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptn2 gp gn rtop vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xptp1 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptp2 gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptr1 rtop rs1 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr4 rs3 rs4 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr5 rs4 rs5 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr6 rs5 vss vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+
+* ib_det, 100 nA at tt
+* W = 4.72 against the core pfets' 2 gives 100.0 nA into the detector's
+* diode at tt (schematic, benches/bias.sp).
+xpdet ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=4.72 l=4 ad=1.37 as=1.37 pd=10.02 ps=10.02
+
+* PTAT start-up
+* The capacitor lifts su with vdd at power-up, and xsu pulls gp down until the
+* core conducts. Once gn rises, xsuoff holds su at vss, so the start-up
+* draws no current in operation.
+xcsu vdd su sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsu gp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsuoff su gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vref divider
+* Two matched strings of about 4.8 Mohm (325 ohm/sq, model) draw 187 nA at
+* tt (schematic, benches/bias.sp).
+* The filter capacitance is split between the rails so vref follows vdd/2
+* at AC too.
+xrvt vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=4840
+xrvb vref vss vss sky130_fd_pr__res_high_po w=0.35 l=4840
+xcvt vdd vref sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcvb vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* power-on reset timer
+* The capacitor holds por high from power-up, and a 1:10 copy of ibias
+* drains it. rst_n rises when por falls through the first inverter's
+* threshold near vdd/2, 428 us after the ramp starts at tt (schematic,
+* benches/bias.sp).
+xcpor vdd por sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xpordrain por ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reset buffer
+* Long first stage because por crosses its threshold slowly.
+xpinv1p pora por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpinv1n pora por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpinv2p porb pora vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpinv2n porb pora vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpinv3p rst_n porb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpinv3n rst_n porb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire load estimates
+cw_vref vref vss 5f
+cw_gp gp vss 2f
+cw_gn gn vss 2f
+
+.ends oxwake_bias

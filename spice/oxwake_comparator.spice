@@ -1,0 +1,83 @@
+* Oxwake StrongARM comparator
+
+.subckt oxwake_comparator bb_out vth clk data_out vdd vss
+
+* buffer the clock
+* Minimum devices keep the buffer inside the comparator's 0.5 uW share.
+xbuf1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuf1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The second stage drives the tail and the four reset gates.
+xbuf2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuf2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input isolation
+* The input pair's gate charge kicks the inputs by tens of femtocoulombs at every
+* clock edge, which moved the OTA's high-impedance output by up to 0.3 V and
+* its summing node with it. Each input is held on 0.2 pF behind 500 kohm, so
+* the kick lands on the hold capacitor and reaches bb_out spread over 100 ns,
+* and both inputs see the same network. The 1.6 MHz pole is outside the OTA's
+* loop and settles to 0.7% in the 500 ns between the edges. A larger hold
+* capacitor loads bb_out below 1 MHz and slows the OTA's recovery after a one.
+xiso_bb bb_out in_bb vss sky130_fd_pr__res_high_po w=0.35 l=250
+xiso_th vth in_th vss sky130_fd_pr__res_high_po w=0.35 l=250
+xhold_bb in_bb vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xhold_th in_th vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+
+* tail
+* A narrow tail slows the integration, so the input pair sets the decision.
+xtail tail clki vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* input pair
+* 6 um2 each gives 1.4 mV of threshold mismatch a device from the kit's
+* nfet_01v8 coefficient (3.36 mV um, model). With the latch the sigma is
+* 2.4 mV (schematic, benches/comparator.sp, 30 samples at tt).
+xin1 p1 in_bb tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2 p2 in_th tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cross-coupled latch
+* Latch nfets are longer than minimum to keep their offset share small.
+xlat1n o1 o2 p1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlat2n o2 o1 p2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlat1p o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlat2p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* precharge while clk is low
+xrst1 o1 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrst2 o2 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrst3 p1 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrst4 p2 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* isolate the latch outputs
+* Equal inverters give o1 and o2 the same load in either latch state, and
+* they fire only once a latch node has fallen well past vdd/2.
+xiso1p s o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiso1n s o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiso2p r o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiso2n r o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* NOR SR latch, s high sets q
+xnr1pa nr1 r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr1pb q qb nr1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr1na q r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr1nb q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr2pa nr2 s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr2pb qb q nr2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr2na qb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr2nb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output buffer
+xoutp data_out qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoutn data_out qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire load estimates
+cw_p1 p1 vss 1f
+cw_p2 p2 vss 1f
+cw_o1 o1 vss 1f
+cw_o2 o2 vss 1f
+cw_clki clki vss 1f
+cw_s s vss 0.5f
+cw_r r vss 0.5f
+cw_q q vss 0.5f
+cw_qb qb vss 0.5f
+
+.ends oxwake_comparator

@@ -1,0 +1,123 @@
+* Oxwake baseband OTA
+
+.subckt oxwake_ota det_out vref bb_rst ib_ota bb_out vdd vss
+* The amplifier and its feedback network are separate subcircuits so that
+* the ota bench can break the loop between them for the loop-gain runs.
+xamp sum vref ib_ota bb_out vdd vss oxwake_ota_amp
+xfb det_out sum vref bb_rst bb_out vdd vss oxwake_ota_feedback
+.ends oxwake_ota
+
+.subckt oxwake_ota_amp inm inp ib_ota out vdd vss
+* Headroom at ss_cold (1.62 V, 0 C) with bb_out at rest, schematic,
+* benches/ota.sp at ss_cold (reset loop operating point):
+*   device               across      V
+*   xtail  nfet tail     sn          0.20
+*   xns    nfet pair     dn - sn     0.20
+*   xcn    nfet cascode  out - dn    0.41
+*   xcp    pfet cascode  dp - out    0.54
+*   xps    pfet pair     sp - dp     0.16
+*   xtop   pfet tail     vdd - sp    0.12
+*   xnr    nfet, ref     xr - sn     0.36
+*   xpr    pfet, ref     sp - xr     0.94
+* bb_out rests at 0.804 V and reaches 0.57 V above rest under a 30 mV
+* overdrive in the same run, with the 3.1 uA tail.
+
+* bias diode for ib_ota
+* Long channel so the tail mirror matches without cascodes.
+xdiode ib_ota ib_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nfet tail, 3.1 uA
+* W = 22 doubles the first cut's 1.56 uA, so the loop keeps 1.5 MHz of
+* closed-loop bandwidth with the comparator's input network on bb_out
+* (schematic, benches/ota.sp at tt). The ratio is 22 and not 32 because the
+* narrow diode's threshold sits 13 mV higher than the tail's.
+xtail sn ib_ota vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+
+* nfet input pair
+* W/L = 1 at L = 4 trades gm for gate capacitance on the summing node.
+xns dn inm sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnr xr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pfet input pair
+* Low-threshold and wide for weak inversion, so the pair's sources stay
+* below the supply at ss_cold with both gates at vdd/2. Their own well is
+* tied to sp to drop the body effect.
+xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpr xr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* pfet tail driven from the reference-side drain
+* Its gate closes the common-mode loop and returns the reference side's
+* signal current to the output, so both pairs' gm reach the output.
+* Sized for a source-gate drop near 0.95 V at the tail current.
+xtop sp xr vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* output cascodes
+* Wide devices in deep weak inversion leave 0.16 to 0.20 V across each input
+* device at tt. Without them the stage's own gain was 140 (schematic, tt),
+* which left the closed loop at 19.
+xcn out vcn dn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcp out vcp dp sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* cascode bias from the pair sources
+* Each gate is a narrow, long diode stacked on sn or sp at about 20 times the
+* cascode's current density, so the bias follows vref and the process.
+xbn vcn vcn sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp vcp vcp sp sp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 165 nA at tt, a copy of the pfet tail (schematic)
+xsn vcn xr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 53 nA at tt, a copy of the bias diode (schematic)
+xsp vcp ib_ota vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire load estimates
+cw_out out vss 5f
+cw_xr xr vss 2f
+
+.ends oxwake_ota_amp
+
+.subckt oxwake_ota_feedback det_out sum vref bb_rst out vdd vss
+
+* input capacitor, 0.4 pF
+xcin det_out sum sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* feedback capacitor
+* Trimmed 4% under Cin/25 (w = 2.68) for the finite loop gain, so the
+* closed-loop gain is 25.0 at tt (schematic, benches/ota.sp).
+xcf out sum sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+
+* pseudo-resistor
+* Both pfets sit in one well tied to vref, so their diffusions on sum and on
+* the middle node carry no reverse bias and no leakage or gmin current.
+* L = 0.4 gives a 0.06 Hz corner at tt (schematic, benches/ota.sp), which
+* leaves a factor of 800 for leakage growth before 50 Hz at ff_hot.
+xpra sum mid mid vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprb out mid mid vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reset switch
+* A pfet in the vref well keeps every diffusion on sum at zero bias, because
+* an nfet's junction leakage out of sum (0.6 fA, schematic at tt) exceeded
+* what the pseudo-resistor can carry and pinned bb_out high. W/L = 4.3 keeps
+* the on-resistance low enough that the reset load below acts as a capacitor.
+xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* reset load on sum
+* The reset loop runs at unity feedback, where Cin hangs on the detector's
+* 500 kohm and hides from the loop above 1 MHz. A second switch puts 0.5 pF
+* on sum during reset only. The reset loop then crosses at 4.5 MHz, not at
+* 32 MHz with 22 degrees short of stability (schematic, benches/ota.sp at
+* tt), and the listening loop keeps its bandwidth.
+xswr sum bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* charge-injection dummy
+* Driven in antiphase, it takes back most of the charge that both switches
+* leave on sum when reset ends. W = 1.6 leaves bb_out 5.7 mV under vref at
+* tt (schematic, benches/ota.sp), and each extra 0.1 um moves it up 7 mV.
+* The residue is left below vref, away from the slicing threshold.
+xdum sum bb_rst sum vref sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
+* wire load estimates
+cw_sum sum vss 3f
+
+.ends oxwake_ota_feedback
