@@ -183,19 +183,23 @@ meas tran iota avg i(vdd_ota) from=6u to=9u
 meas tran rest avg v(bb_out) from=8u to=9.9u
 meas tran vref_rest avg v(vref) from=8u to=9.9u
 meas tran peak max v(bb_out) from=10u to=15u
-let t_back = -1
-meas tran t_back when v(bb_out)=rest+0.03 fall=last from=15u
-if t_back < 0
-  echo "error: output did not return after the overdrive"
-  quit 1
-end
 let ota_current_ua = -iota*1e6
 let rest_offset_mv = (rest - vref_rest)*1000
 let swing_v = peak - rest
-let recovery_us = (t_back - 15.005u)*1e6
 echo "ota_current_ua = $&ota_current_ua"
 echo "rest_offset_mv = $&rest_offset_mv"
 echo "swing_v = $&swing_v"
-echo "recovery_us = $&recovery_us"
+
+* Recovery is a figure of its own, so a miss here leaves the loop-gain rows measured
+let t_back = -1
+meas tran t_back when v(bb_out)=rest+0.03 fall=last from=15u
+if t_back < 0
+  echo "recovered = 0"
+  echo "note: bb_out is not back under rest + 30 mV within 10 us of the overdrive"
+else
+  let recovery_us = (t_back - 15.005u)*1e6
+  echo "recovered = 1"
+  echo "recovery_us = $&recovery_us"
+end
 .endc
 .end

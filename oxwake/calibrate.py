@@ -20,8 +20,9 @@ RESET_END = 1e-6
 STEP_AT = 4e-6
 STEP_SETTLE = 4e-6
 STEP_CURRENT = 2e-9
-CLIP_AT = 9e-6
-CLIP_CURRENT = 200e-9
+STAIR_AT = 9e-6
+STAIR_STEP = 3e-6
+STAIR_CURRENTS = (5e-9, 10e-9, 20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 80e-9, 120e-9)
 HARNESS = [ROOT / "rtl" / "oxwake_clock_gate.sv", ROOT / "rtl" / "oxwake_fsm.sv",
            ROOT / "model" / "oxwake_cal_harness.sv"]
 
@@ -63,8 +64,8 @@ Bminus sec_n 0 V = v(ct) - v(half_swing)
 * Current step into the detector output for the baseband gain
 .param step_current={STEP_CURRENT:g}
 Iprobe 0 det_out pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 10e-9:g} {{step_current}})
-* Large pull on the detector output, far past the OTA's swing
-Iclip det_out 0 pwl(0 0 {CLIP_AT:g} 0 {CLIP_AT + 10e-9:g} {CLIP_CURRENT:g})
+* Staircase pull on the detector output, into the OTA's large-signal range
+Istair det_out 0 pwl({stair_points()})
 Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
 Xdetector sec_p sec_n ct ib_det rst_n det_out vdd 0 oxwake_detector
 Xota det_out vref bb_rst ib_ota bb_out vdd 0 oxwake_ota
@@ -73,24 +74,30 @@ Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
     swing = HALF_SWING
     # Each level is a mean over one clock period, which removes the comparator's kicks
     before, after = STEP_AT, STEP_AT + STEP_SETTLE
-    clipped = CLIP_AT + STEP_SETTLE
     period = chain.CLOCK_PERIOD
+    stop = STAIR_AT + len(STAIR_CURRENTS) * STAIR_STEP
+    stairs = "\n".join(
+        f"meas tran bb_stair{index} avg v(bb_out) from={end - period:g} to={end:g}\n"
+        f"meas tran det_stair{index} avg v(det_out) from={end - period:g} to={end:g}\n"
+        f"let bb_rise{index} = bb_stair{index} - bb_before\n"
+        f"let det_fall{index} = det_before - det_stair{index}\n"
+        f'echo "bb_rise{index} = $&bb_rise{index}"\n'
+        f'echo "det_fall{index} = $&det_fall{index}"'
+        for index, end in enumerate(STAIR_AT + STAIR_STEP * (1 + np.arange(len(STAIR_CURRENTS)))))
     control = f"""op
 echo "det_rest = $&v(det_out)"
 echo "vref_rest = $&v(vref)"
 dc Vhalf {swing[0]:g} {swing[-1]:g} {swing[1] - swing[0]:g}
 wrdata {workdir}/det_sweep.txt v(det_out)
-tran 10n {clipped + 0.1e-6:g} 0 10n
+tran 10n {stop + 0.1e-6:g} 0 10n
 meas tran bb_before avg v(bb_out) from={before - period:g} to={before:g}
 meas tran bb_after avg v(bb_out) from={after - period:g} to={after:g}
 meas tran det_before avg v(det_out) from={before - period:g} to={before:g}
 meas tran det_after avg v(det_out) from={after - period:g} to={after:g}
 meas tran vref_after avg v(vref) from={after - period:g} to={after:g}
-meas tran bb_clipped avg v(bb_out) from={clipped - period:g} to={clipped:g}
 let bb_rest = bb_before - vref_after
-let swing = bb_clipped - vref_after
 echo "bb_rest = $&bb_rest"
-echo "swing = $&swing"
+{stairs}
 let bb_step = bb_after - bb_before
 let det_step = det_before - det_after
 echo "bb_step = $&bb_step"
@@ -111,6 +118,15 @@ echo "det_drift = $&det_drift"
     return chain.deck("* Detector conversion and baseband gain", corner, body, control)
 
 
+def stair_points():
+    """PWL points of the staircase current, with 10 ns edges."""
+    points = [(0.0, 0.0), (STAIR_AT, 0.0)]
+    for index, current in enumerate(STAIR_CURRENTS):
+        start = STAIR_AT + index * STAIR_STEP
+        points += [(start + 10e-9, current), (start + STAIR_STEP, current)]
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
 def ngspice_vdd(corner):
     return ngspice.CORNERS[corner]["vdd"]
 
@@ -118,7 +134,7 @@ def ngspice_vdd(corner):
 class Blocks:
     """Block figures at one corner and the quasi-static chain built from them."""
 
-    def __init__(self, corner, gains, half_swing, det_out, ota_gain, det_rest, swing):
+    def __init__(self, corner, gains, half_swing, det_out, ota_gain, det_rest, det_fall, bb_rise):
         if len(gains) != 32 or not np.all(np.isfinite(gains)) or np.any(np.asarray(gains) <= 0):
             raise ValueError("need a positive gain for every code")
         if ota_gain <= 0 or not np.isfinite(ota_gain):
@@ -127,11 +143,14 @@ class Blocks:
         self.gains = np.asarray(gains, dtype=float)
         self.half_swing = np.asarray(half_swing, dtype=float)
         self.det_out = np.asarray(det_out, dtype=float)
-        if not 0 < swing < 1.5:
-            raise ValueError(f"baseband swing {swing} V is not plausible")
+        det_fall = np.asarray(det_fall, dtype=float)
+        bb_rise = np.asarray(bb_rise, dtype=float)
+        if det_fall.size < 2 or np.any(np.diff(det_fall) <= 0) or not np.all(np.isfinite(bb_rise)):
+            raise ValueError("baseband transfer needs rising detector steps and finite levels")
         self.ota_gain = ota_gain
         self.det_rest = det_rest
-        self.swing = swing
+        self.det_fall = det_fall
+        self.bb_rise = bb_rise
 
     def detector_drop(self, amplitude):
         """Mean fall of det_out for a differential carrier amplitude, averaged over one cycle."""
@@ -142,10 +161,15 @@ class Blocks:
         level = np.interp(peak * np.sin(phase), self.half_swing, self.det_out)
         return float(np.interp(0.0, self.half_swing, self.det_out) - level.mean())
 
+    def transfer(self, drop):
+        """Baseband rise for a fall of det_out, from the measured staircase through the origin,
+        held at its last level beyond the last step."""
+        return float(np.interp(drop, np.concatenate(([0.0], self.det_fall)), np.concatenate(([0.0], self.bb_rise))))
+
     def baseband(self, code, power_dbm):
-        """Steady baseband step above vref for a carrier at the RF port, clipped at the OTA's swing."""
+        """Steady baseband step above vref for a carrier at the RF port."""
         amplitude = self.gains[code] * measure.available_emf(power_dbm) / 2
-        return min(self.ota_gain * self.detector_drop(amplitude), self.swing)
+        return self.transfer(self.detector_drop(amplitude))
 
     def decisions(self, power_dbm, threshold=V_TH):
         return [int(self.baseband(code, power_dbm) > threshold) for code in CODES]
@@ -178,7 +202,8 @@ def measure_blocks(corner, workdir):
     sweep_file = workdir / "det_sweep.txt"
     sweep_file.unlink(missing_ok=True)
     figures = ngspice.parse_figures(ngspice.run(front_deck(corner, workdir), workdir, "front"))
-    for name in ("det_rest", "bb_rest", "bb_step", "det_step", "bb_drift", "det_drift", "swing"):
+    stairs = [f"{kind}{index}" for index in range(len(STAIR_CURRENTS)) for kind in ("bb_rise", "det_fall")]
+    for name in ("det_rest", "bb_rest", "bb_step", "det_step", "bb_drift", "det_drift", *stairs):
         if name not in figures:
             raise ngspice.SimulationError(f"front deck printed no {name}")
     figures["ota_gain"] = ((figures["bb_step"] - figures["bb_drift"])
@@ -188,8 +213,10 @@ def measure_blocks(corner, workdir):
     sweep = measure.read_wrdata(sweep_file, ["det_out"])
     if sweep["time"].size != HALF_SWING.size:
         raise ngspice.SimulationError(f"{sweep_file}: {sweep['time'].size} points, expected {HALF_SWING.size}")
+    det_fall = [figures[f"det_fall{index}"] for index in range(len(STAIR_CURRENTS))]
+    bb_rise = [figures[f"bb_rise{index}"] for index in range(len(STAIR_CURRENTS))]
     return Blocks(corner, gains, sweep["time"], sweep["det_out"], figures["ota_gain"], figures["det_rest"],
-                  figures["swing"])
+                  det_fall, bb_rise)
 
 
 def run_fsm(decisions, workdir):

@@ -20,7 +20,11 @@ MID_CODE = 16
 NEIGHBOURS = (15, 16, 17)
 RETURN_LOSS = 12.0  # budget at codes 15 to 17 at tt
 RETURN_LOSS_ROW = 10.0  # the specification's, at the calibrated code
-ROW_MARGIN = 1.0  # dB held above the row at each corner's best code
+ROW_MARGIN = 1.0  # dB held above the row at each corner's calibrated code
+# The pilot sits 3 dB above half count at ss_cold's best code, and the baseband is square-law, so
+# the calibration's window holds the codes within about 1.5 dB of the best voltage gain. The same
+# width is taken at every corner.
+WINDOW_DB = 1.5
 GAIN_TT = 14.0
 GAIN_CORNER = 13.0
 TUNING = 30.0  # % either side of 915 MHz
@@ -121,7 +125,7 @@ def misses(figures):
     for corner in CORNERS:
         value = figures[f"return_loss_best_db_{corner}"]
         if value < RETURN_LOSS_ROW + ROW_MARGIN:
-            binding.append(f"return loss at the best code of {corner} is {value:.2f} dB, "
+            binding.append(f"return loss at the calibrated code of {corner} is {value:.2f} dB, "
                            f"below {RETURN_LOSS_ROW + ROW_MARGIN:g} dB")
     for code in NEIGHBOURS:
         value = figures[f"return_loss_db_{code}"]
@@ -149,8 +153,8 @@ def misses(figures):
 
 
 def shortfall(figures):
-    """Total dB by which a point misses the gain rows, the return-loss row at each corner's best
-    code and the budget at code 16."""
+    """Total dB by which a point misses the gain rows, the return-loss row at each corner's
+    calibrated code and the budget at code 16."""
     total = max(0.0, RETURN_LOSS - figures[f"return_loss_db_{MID_CODE}"])
     for corner in CORNERS:
         total += max(0.0, RETURN_LOSS_ROW + ROW_MARGIN - figures[f"return_loss_best_db_{corner}"])
@@ -210,7 +214,7 @@ def evaluate(geometry, loads, capacitors, fits):
         losses[code], _ = network.min_return_loss(BAND, network.reflection(impedance))
 
     # Gain over every code at 915 MHz and each corner, Cs and Cp at the corner's MIM
-    best_code, best_gain, best_loss = {}, {}, {}
+    best_code, best_gain, best_loss, cal_code = {}, {}, {}, {}
     for corner in CORNERS:
         series_values = np.array([c.value(fits[corner]) for c in series])[keep[:, 0]]
         shunt_values = np.array([0.0] + [c.value(fits[corner]) for c in shunts])[keep[:, 1]]
@@ -220,8 +224,9 @@ def evaluate(geometry, loads, capacitors, fits):
         best_code[corner] = np.argmax(decibels, axis=1)
         best_gain[corner] = decibels[np.arange(len(keep)), best_code[corner]]
 
-        # Return loss over the band at the corner's own best code
-        impedance, _ = network.balun(BAND[None, :], zband[None], loads[corner]["band"][best_code[corner]],
+        # Return loss over the band at the code that the calibration would settle on
+        cal_code[corner] = calibrated_codes(decibels)
+        impedance, _ = network.balun(BAND[None, :], zband[None], loads[corner]["band"][cal_code[corner]],
                                      series_values[:, None], shunt_values[:, None])
         best_loss[corner], _ = network.min_return_loss(BAND, network.reflection(impedance))
 
@@ -245,6 +250,7 @@ def evaluate(geometry, loads, capacitors, fits):
             chosen.figures[f"best_code_{corner}"] = int(best_code[corner][n])
             chosen.figures[f"best_gain_db_{corner}"] = float(best_gain[corner][n])
             chosen.figures[f"return_loss_best_db_{corner}"] = float(best_loss[corner][n])
+            chosen.figures[f"cal_code_{corner}"] = int(cal_code[corner][n])
         chosen.figures["peak_code_tt"] = int(best_code["tt"][n])
         return chosen
 
@@ -254,6 +260,16 @@ def evaluate(geometry, loads, capacitors, fits):
         candidates = np.nonzero(gain_met)[0]
         found.append(point(candidates[np.argmax(losses[MID_CODE][candidates])]))
     return found
+
+
+def calibrated_codes(decibels):
+    """Code that the calibration settles on for each row of gains over codes: the midpoint, rounded
+    down, of the first and last codes within WINDOW_DB of the row's best."""
+    decibels = np.atleast_2d(decibels)
+    inside = decibels >= decibels.max(axis=1, keepdims=True) - WINDOW_DB
+    first = np.argmax(inside, axis=1)
+    last = decibels.shape[1] - 1 - np.argmax(inside[:, ::-1], axis=1)
+    return (first + last) // 2
 
 
 def frontier(points):

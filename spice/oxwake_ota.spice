@@ -85,12 +85,18 @@ xcin det_out sum sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcf out sum sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
 
 * pseudo-resistor
-* Both pfets sit in one well tied to vref, so their diffusions on sum and on
-* the middle node carry no reverse bias and no leakage or gmin current.
-* L = 0.4 gives a 0.06 Hz corner at tt (schematic, benches/ota.sp), which
-* leaves a factor of 800 for leakage growth before 50 Hz at ff_hot.
-xpra sum mid mid vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprb out mid mid vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Every pfet sits in one well tied to vref, so the diffusions on sum and on the
+* inner nodes carry no reverse bias and no leakage or gmin current. Three
+* back-to-back pairs in series leave each pair a third of the output swing,
+* so a 0.5 V one does not open the chain, and L = 1 keeps drain-induced
+* leakage low at that voltage. The corner is 0.0008 Hz at tt and 0.13 Hz at
+* ff_hot (schematic, benches/ota.sp).
+xpra1 sum mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprb1 tap1 mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpra2 tap1 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprb2 tap2 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpra3 tap2 mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprb3 out mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset switch
 * A pfet in the vref well keeps every diffusion on sum at zero bias, because
