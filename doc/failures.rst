@@ -71,22 +71,40 @@ Scaling the coils to a Q of 10 diverged, because met5's sheet resistance gives
 a raw Q near 1 at 915 MHz. The scaling now starts from the series-loss estimate
 and iterates on 1/Q.
 
-Balun points that never tuned
------------------------------
+Tuning range and return loss of the balun search
+------------------------------------------------
 
-Ranking the search by return-loss shortfall first picked points whose gain
-peak at code 16 came from the coupling alone, while the secondary's own
-resonance never reached the band (code 31 at 1054 MHz). Points whose bank
-cannot move the resonance through 915 MHz at every corner now rank behind all
-others.
+The secondary's own resonance must move at least 30% either side of 915 MHz
+(tuning_down and tuning_up). A binary bank whose gain peak sits at code 16
+reaches at most 915 sqrt(16/31) = 657 MHz at code 31 (28% down) before any
+fixed capacitance, so tuning_down cannot be met with this architecture. Four
+rankings of the search were tried. Figures are the search's model over the
+simulated bank and detector load, and the bank bench where it was run.
 
-A second ranking kept the budget of 12 dB at codes 15 to 17 ahead of the
-down-range. No point of the grid meets that budget at both neighbouring codes,
-so the choice fell on a point with 7.1% down-range at tt and 0.4% at ff_hot.
-The ranking now holds the return-loss row with 1 dB of margin at each corner's
-own best code, then maximises the down-range, and only then weighs the
-neighbouring codes. The chosen point gives 5.9, 12.0 and 10.3 dB at codes 15,
-16 and 17 at tt (model), which leaves the review's R4 budget unmet at code 15.
+1. Shortfall of return loss and gain first. The chosen point's gain peak at
+   code 16 came from the coupling alone, and its secondary never reached the
+   band (code 31 at 1054 MHz). Points whose bank cannot move the resonance
+   through 915 MHz at every corner were then ranked behind all others, which
+   chose a point with 7.1% down-range at tt and 0.4% at ff_hot.
+2. Return loss held at each corner's best code, and down-range ranked ahead of
+   the 12 dB budget at codes 15 and 17. Down-range 21.5% at tt, 26.5% at
+   ss_cold and 15.8% at ff_hot (model), 21.2% at tt on the bank bench. The rf
+   bench then measured 6.6 dB of return loss at ss_cold and 7.6 dB at ff_hot,
+   because the calibration settled one code below the best code, where return
+   loss falls by 4 to 6 dB.
+3. Return loss of 10 dB held one code either side of code 16. The chosen point
+   had 1.1% down-range at ff_hot and still missed 10 dB at the neighbouring
+   codes, so no grid point meets that budget.
+4. Return loss held with 1 dB of margin at the code that the calibration's
+   window midpoint gives at each corner (codes within 1.5 dB of the best). This
+   is the point in use: 1:2, 5 primary turns, 300 um, with 12.0, 11.4 and
+   11.6 dB at its calibrated codes and 15.5%, 20.9% and 9.5% down-range at tt,
+   ss_cold and ff_hot (model). The rf bench gives 12.0, 11.2 and 11.7 dB at
+   codes 16, 13 and 19.
+
+The return loss one code away from the calibrated code is 7 to 9 dB at every
+corner, so the return-loss row holds only while the calibration lands on the
+best code. The design review's R4 budget of 12 dB at codes 15 to 17 is not met.
 
 OTA gain too low
 ----------------
@@ -154,3 +172,49 @@ With the comparator's input network on bb_out, the OTA's closed-loop bandwidth
 fell from 2.4 MHz to 0.94 MHz at tt, under the 1 MHz budget. The OTA's tail
 was doubled to 3.1 uA (W = 22), which gives 1.54 MHz at tt and 1.70 MHz at
 ss_cold (schematic, benches/ota.sp) for about 2.9 uW more listening power.
+
+Calibration constants fixed before the baseband changed
+-------------------------------------------------------
+
+V_TH and the pilot level were first fixed from the model with the first-cut
+OTA and comparator (51.7 mV and -42.2 dBm). After the OTA's tail current and
+the comparator's input network changed, that pilot stood further above half
+count, the calibration window widened and its midpoint fell one code below the
+best code at tt and ss_cold. The constants were fixed again from the current
+blocks (45.1 mV and -41.9 dBm, model at ss_cold).
+
+Baseband amplitude model
+------------------------
+
+The first model of the baseband took the small-signal OTA gain with a hard
+clip at the OTA's static swing. At -35 dBm it predicted 545 mV at tt where the
+transistors gave 414 mV, because the OTA compresses well before its static
+swing. The calibration now measures the baseband's large-signal transfer with
+a staircase of currents out of det_out and interpolates it.
+
+OTA recovery check at ff_hot
+----------------------------
+
+The OTA bench quit when bb_out did not return under rest + 30 mV within 10 us
+of its 30 mV overdrive at ff_hot, which left the phase margin unmeasured. The
+recovery figure is now printed apart (recovered = 0 or 1) and the loop-gain
+figures stand. In the whole receiver at ff_hot, a 50 nA pull on det_out for
+4 us (about 22 mV, 270 mV at bb_out) returns to within 3 mV of the earlier
+rest level 1 us after it ends (schematic, a scratch transient). The bench's
+own miss at ff_hot is not explained yet.
+
+Pattern errors at ff_hot
+------------------------
+
+The pattern slices 10110111 for 10110010 at ff_hot (3 errors, schematic,
+signoff run), with 0 errors at tt and ss_cold. Just before each decision,
+bb_out in the zeros that follow a one sits 40 to 84 mV above vref and rises
+by 7 to 9 mV/us for several microseconds, so the later zeros slice above
+V_TH (45.1 mV). In the same transient the summing node is still 6 to 7 mV
+from vref 480 ns after each falling clock edge, and det_out moves by about
+5 mV between decisions, while ct moves by less than 20 uV. At ff_hot the OTA
+also compresses to 0.27 V at -35 dBm, against 0.40 V at tt. A 50 nA pull on
+det_out without a carrier returns to its rest level within 1 us at the same
+corner. The cause is not settled yet. The suspects are the comparator's kick
+at the faster corner and the recovery of the OTA's cascode bias after it
+compresses. This failure is open and listed in signoff/pending.

@@ -1,7 +1,6 @@
 """Start-up calibration from block simulations at one corner"""
 
 import argparse
-import json
 import subprocess
 import sys
 from pathlib import Path

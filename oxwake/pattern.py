@@ -1,11 +1,9 @@
 """Eight-bit pattern at -35 dBm through the transistors"""
 
-import argparse
 import os
 import sys
-from pathlib import Path
 
-from oxwake import calibrate, chain, measure
+from oxwake import bench, chain, measure, ngspice
 
 BITS = [1, 0, 1, 1, 0, 0, 1, 0]
 POWER_DBM = -35.0
@@ -50,15 +48,10 @@ wrdata {workdir}/pattern.txt v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v
 
 
 def run(corner, workdir):
-    workdir = Path(workdir).resolve()
-    result = calibrate.calibrate(corner, workdir / "calibration")
+    result, wave = bench.calibrated_run("pattern", corner, workdir, pattern_deck,
+                                        ["bb_out", "vref", "data_out", "vth"],
+                                        f"transient of {STOP * 1e6:.0f} us", timeout=3600)
     code = result["code"]
-    print(f"pattern {corner}: calibrated code {code}, transient of {STOP * 1e6:.0f} us", flush=True)
-    output = workdir / "pattern.txt"
-    output.unlink(missing_ok=True)
-    from oxwake import ngspice
-    ngspice.run(pattern_deck(corner, code, workdir), workdir, "pattern", timeout=3600)
-    wave = measure.read_wrdata(output, ["bb_out", "vref", "data_out", "vth"])
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
     times = wave["time"]
     # The delay ends where bb_out first holds half its plateau, well above the comparator's kicks
@@ -87,13 +80,7 @@ def run(corner, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Eight-bit pattern at -35 dBm on transistors")
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args(argv)
-    corner = args.corner or chain.corner_name() or "tt"
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or chain.ROOT / "build" / "pattern" / corner)
-    run(corner, workdir)
-    return 0
+    return bench.main("pattern", "Eight-bit pattern at -35 dBm on transistors", run, argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,8 @@
 """Listening power of the receiver on transistors"""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from oxwake import calibrate, chain, measure, ngspice
+from oxwake import bench, chain, measure
 
 RESET_END = 1.5e-6
 SETTLE = 10e-6
@@ -23,14 +20,9 @@ wrdata {workdir}/power.txt i(Vsupply) v(supply)"""
 
 
 def run(corner, workdir):
-    workdir = Path(workdir).resolve()
-    result = calibrate.calibrate(corner, workdir / "calibration")
+    result, wave = bench.calibrated_run("power", corner, workdir, power_deck, ["current", "supply"],
+                                        "idle transient with the clock running")
     code = result["code"]
-    print(f"power {corner}: calibrated code {code}, idle transient with the clock running", flush=True)
-    output = workdir / "power.txt"
-    output.unlink(missing_ok=True)
-    ngspice.run(power_deck(corner, code, workdir), workdir, "power")
-    wave = measure.read_wrdata(output, ["current", "supply"])
     # The bench's 100 nA bias source hangs from vdd, so the supply current includes it
     current = -measure.mean_between(wave["time"], wave["current"], SETTLE, STOP)
     supply = measure.mean_between(wave["time"], wave["supply"], SETTLE, STOP)
@@ -40,12 +32,7 @@ def run(corner, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Listening power on transistors")
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args(argv)
-    corner = args.corner or chain.corner_name() or "tt"
-    run(corner, Path(os.environ.get("SIGNOFF_DIR") or chain.ROOT / "build" / "power" / corner))
-    return 0
+    return bench.main("power", "Listening power on transistors", run, argv)
 
 
 if __name__ == "__main__":

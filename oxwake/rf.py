@@ -1,13 +1,11 @@
 """Return loss and balun gain at the calibrated code"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from oxwake import calibrate, chain, measure, ngspice
+from oxwake import bench, chain, measure
 
 BAND = (902e6, 928e6)
 POINTS = 27
@@ -23,14 +21,10 @@ wrdata {workdir}/rf.txt real(zin) imag(zin) gain"""
 
 
 def run(corner, workdir):
-    workdir = Path(workdir).resolve()
-    result = calibrate.calibrate(corner, workdir / "calibration")
+    result, data = bench.calibrated_run("rf", corner, workdir, rf_deck, ["zin_real", "zin_imag", "gain"],
+                                        "AC over 902 to 928 MHz")
     code = result["code"]
-    print(f"rf {corner}: calibrated code {code}, AC over 902 to 928 MHz", flush=True)
-    output = workdir / "rf.txt"
-    output.unlink(missing_ok=True)
-    ngspice.run(rf_deck(corner, code, workdir), workdir, "rf")
-    data = measure.read_wrdata(output, ["zin_real", "zin_imag", "gain"])
+    output = Path(workdir) / "rf.txt"
     frequency = data["time"]
     if frequency.size != POINTS:
         raise measure.MeasurementError(f"{output}: {frequency.size} points, expected {POINTS}")
@@ -44,12 +38,7 @@ def run(corner, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Return loss and gain at the calibrated code")
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args(argv)
-    corner = args.corner or chain.corner_name() or "tt"
-    run(corner, Path(os.environ.get("SIGNOFF_DIR") or chain.ROOT / "build" / "rf" / corner))
-    return 0
+    return bench.main("rf", "Return loss and gain at the calibrated code", run, argv)
 
 
 if __name__ == "__main__":

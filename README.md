@@ -21,9 +21,27 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 Every figure below comes from the schematic netlists (kit devices with junction areas and estimated wire loads) or from the model, as tagged, and was printed by `signoff run signoff/oxwake.toml` on the commit that holds this file. The capacitor bank and detector are not drawn yet, so no figure is extracted. A row marked "missed" is listed with its reason in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| Listening power, bench bias included, 1.8 V, 27 C | at most 12 uW | 8.87 uW at tt | schematic | met |
+| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 11.22 dB (ss_cold) to 12.04 dB (tt) | schematic | met, extracted figure pending |
+| Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 16.42 dB (ss_cold) to 16.63 dB (ff_hot) | schematic | met, extracted figure pending |
+| Bit errors, 8-bit pattern at -35 dBm, typical | 0 | 0 at tt | schematic | met |
+| Bit errors, 8-bit pattern at -35 dBm, every corner | 0 | 0 at tt and ss_cold, 3 at ff_hot | schematic | missed |
+| Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | not measured | model | the model bench is not built |
+| Sensitivity for a BER of 1e-3 | at most -42 dBm | not measured | model | the model bench is not built |
+| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.006 dB (398.6 mV model, 398.3 mV transistors) | model and schematic | met |
+| Secondary resonance at code 31 below 915 MHz | at least 30% | 9.0% (ff_hot) to 20.5% (ss_cold) | schematic | missed |
+| Secondary resonance at code 0 above 915 MHz | at least 30% | 159% (ss_cold) to 174% | schematic | met |
+| OTA phase margin, worse of listening and reset | at least 60 deg | 89.6 deg (ff_hot) | schematic | met |
+| Power-up to reset release with bias settled | at most 1000 us | 424 to 436 us | schematic | met |
+| Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | 7.43 mV at tt | schematic | met |
+| FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus | met |
+| FSM flow violations and slack | 0 and at least 0 ns | not measured | | the flow script is not built |
 
-The balun search (`python3 -m oxwake.search`, model) chose a 1:4 transformer with 2 primary turns, 4 um width and 340 um outer diameter (L1 2.12 nH, L2 33.9 nH, k 0.734), Cs of 4.52 pF and Cp of 0.29 pF, in 117,977 um2. Its model figures are written in the header of `spice/oxwake_balun.spice`.
+The calibration settled on codes 16, 13 and 19 at tt, ss_cold and ff_hot, which are the best codes of the balun model at each corner. listen_uw covers the analog blocks on transistors and the bench's bias source; the FSM's leakage is not in it.
+
+The balun search (`python3 -m oxwake.search`, model) chose a 1:2 transformer with 5 primary turns, 4 um width and 300 um outer diameter (L1 7.28 nH, L2 29.1 nH, k 0.797), Cs of 1.31 pF and Cp of 0.10 pF, in 90,693 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`. Return loss is held at the code that the calibration settles on at each corner, and one code away it falls to 7 to 9 dB (model), so the review's budget of 12 dB at codes 15 to 17 is not met.
 
 ## Set-up
 
@@ -49,7 +67,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | ota | deck, loop gain in both configurations | phase_margin_deg, gain_vv, bandwidth_mhz, highpass_hz |
 | comparator | deck, 30 mismatch samples | offset_mv, power_uw |
 | startup | deck, supply ramp with the FSM in Icarus (d_cosim) | ready_us, por_us |
-| bias, detector | decks | block figures, not judged |
+| bias, detector | decks | block figures for `signoff sim`, which no row uses, so `signoff run` skips them |
 | fsm | command, self-checking testbench and reset test in Icarus | failures, reset_unknowns |
 
 ## Calibration
