@@ -47,8 +47,12 @@ the review's hand estimates, not simulations.
      - One code away from the exact code, return loss falls to 8 to 10 dB, and
        the midpoint rule places the code only within one step.
      - serious
-     - The search holds 12 dB of return loss over the band at codes 15, 16 and
-       17.
+     - The search holds the return-loss row with 1 dB of margin at the code
+       that the calibration settles on at each corner, and weighs 12 dB at
+       codes 15 to 17 after the down-range, because no point of its grid meets
+       that budget. One code away from the calibrated code return loss is 7 to
+       9 dB (model), so the row holds only while the calibration lands on the
+       best code.
      - rf bench at the calibrated code at every corner, search test at plus
        and minus one code
    * - R5
