@@ -1,6 +1,7 @@
 """Start-up calibration from block simulations at one corner"""
 
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -83,16 +84,15 @@ Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
         f'echo "bb_rise{index} = $&bb_rise{index}"\n'
         f'echo "det_fall{index} = $&det_fall{index}"'
         for index, end in enumerate(STAIR_AT + STAIR_STEP * (1 + np.arange(len(STAIR_CURRENTS)))))
+    windows = "\n".join(f"meas tran {node}_{name} avg v({node}_out) from={end - period:g} to={end:g}"
+                        for node in ("bb", "det") for name, end in (("before", before), ("after", after)))
     control = f"""op
 echo "det_rest = $&v(det_out)"
 echo "vref_rest = $&v(vref)"
 dc Vhalf {swing[0]:g} {swing[-1]:g} {swing[1] - swing[0]:g}
 wrdata {workdir}/det_sweep.txt v(det_out)
 tran 10n {stop + 0.1e-6:g} 0 10n
-meas tran bb_before avg v(bb_out) from={before - period:g} to={before:g}
-meas tran bb_after avg v(bb_out) from={after - period:g} to={after:g}
-meas tran det_before avg v(det_out) from={before - period:g} to={before:g}
-meas tran det_after avg v(det_out) from={after - period:g} to={after:g}
+{windows}
 meas tran vref_after avg v(vref) from={after - period:g} to={after:g}
 let bb_rest = bb_before - vref_after
 echo "bb_rest = $&bb_rest"
@@ -105,10 +105,7 @@ echo "det_step = $&det_step"
 alterparam step_current=0
 reset
 tran 10n {after + 0.1e-6:g} 0 10n
-meas tran bb_before avg v(bb_out) from={before - period:g} to={before:g}
-meas tran bb_after avg v(bb_out) from={after - period:g} to={after:g}
-meas tran det_before avg v(det_out) from={before - period:g} to={before:g}
-meas tran det_after avg v(det_out) from={after - period:g} to={after:g}
+{windows}
 let bb_drift = bb_after - bb_before
 let det_drift = det_before - det_after
 echo "bb_drift = $&bb_drift"
@@ -274,7 +271,7 @@ def main(argv=None):
     parser.add_argument("--fix-constants", action="store_true")
     args = parser.parse_args(argv)
     corner = args.corner or chain.corner_name() or "tt"
-    workdir = Path(args.workdir or ngspice_workdir(corner))
+    workdir = Path(args.workdir or default_workdir(corner))
     if args.fix_constants:
         fix_constants(workdir)
         return 0
@@ -286,8 +283,7 @@ def main(argv=None):
     return 0
 
 
-def ngspice_workdir(corner):
-    import os
+def default_workdir(corner):
     given = os.environ.get("SIGNOFF_DIR")
     return Path(given) / "calibration" if given else ROOT / "build" / "calibration" / corner
 

@@ -130,10 +130,16 @@ def decisions(times, data, vdd, bits, first_bit, bit_time, delay, offsets, clock
     return result
 
 
+def count_errors(bits, sliced):
+    """Bits whose sliced value at any sample offset differs from the pattern."""
+    if len(bits) != len(sliced):
+        raise MeasurementError(f"{len(sliced)} sliced bits for a pattern of {len(bits)}")
+    return sum(any(value != bit for value in values) for bit, values in zip(bits, sliced))
+
+
 def judge_bits(times, data, vdd, bits, first_bit, bit_time, delay, offsets, clock=None, latency=0.0):
     """Count the bits whose sliced value at any of the sample offsets differs from the pattern."""
-    sliced = decisions(times, data, vdd, bits, first_bit, bit_time, delay, offsets, clock, latency)
-    return sum(any(value != bit for value in values) for bit, values in zip(bits, sliced))
+    return count_errors(bits, decisions(times, data, vdd, bits, first_bit, bit_time, delay, offsets, clock, latency))
 
 
 def agreement_db(measured, predicted):

@@ -62,11 +62,10 @@ def run(corner, workdir):
     if crossing is None:
         print(f"pattern {corner}: bb_out never holds half its plateau, bits judged with no delay")
     judged = dict(clock=(chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD), latency=LATCH_LATENCY)
-    errors = measure.judge_bits(times, wave["data_out"], vdd, BITS, FIRST_BIT, BIT_TIME, delay, SAMPLES, **judged)
-    sliced = [values[0] for values in measure.decisions(times, wave["data_out"], vdd, BITS, FIRST_BIT, BIT_TIME,
-                                                        delay, SAMPLES, **judged)]
+    sliced = measure.decisions(times, wave["data_out"], vdd, BITS, FIRST_BIT, BIT_TIME, delay, SAMPLES, **judged)
+    errors = measure.count_errors(BITS, sliced)
     predicted = result["blocks"].baseband(code, POWER_DBM)
-    print(f"pattern {corner}: sent {''.join(map(str, BITS))}, sliced {''.join(map(str, sliced))}")
+    print(f"pattern {corner}: sent {''.join(map(str, BITS))}, sliced {''.join(str(values[0]) for values in sliced)}")
     print(f"code = {code}")
     print(f"delay_us = {delay * 1e6:.4f}")
     print(f"errors = {errors}")

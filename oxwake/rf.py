@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from oxwake import bench, chain, measure
+from oxwake import bench, chain, measure, network
 
-BAND = (902e6, 928e6)
+BAND = network.BAND
 POINTS = 27
 
 
@@ -29,12 +29,11 @@ def run(corner, workdir):
     if frequency.size != POINTS:
         raise measure.MeasurementError(f"{output}: {frequency.size} points, expected {POINTS}")
     impedance = data["zin_real"] + 1j * data["zin_imag"]
-    reflection = (impedance - 50) / (impedance + 50)
-    return_loss = -20 * np.log10(np.abs(reflection))
-    gain = np.interp(915e6, frequency, data["gain"])
+    return_loss, _ = network.min_return_loss(frequency, network.reflection(impedance), BAND)
+    gain = np.interp(network.CENTRE, frequency, data["gain"])
     print(f"code = {code}")
-    print(f"return_loss_db = {return_loss.min():.3f}")
-    print(f"gain_db = {20 * np.log10(gain):.3f}")
+    print(f"return_loss_db = {return_loss:.3f}")
+    print(f"gain_db = {network.gain_db(gain):.3f}")
 
 
 def main(argv=None):
