@@ -10,8 +10,8 @@ Secondary tuning range of the capacitor bank
 Vsupply vdd 0 {vdd}
 Vbias_supply bias_supply 0 {vdd}
 Ib_det bias_supply ib_det 100n
-Vrst rst_source 0 {vdd}
-Rrst rst_source rst_n 1k
+Vhold hold_source 0 0
+Rhold hold_source ct_hold 1k
 
 * Code levels through 1 kohm
 Vcode4 code4_source 0 {vdd*bit4}
@@ -32,7 +32,7 @@ Rpri_b pri_b 0 1g
 Vbank_p sec_p bank_p 0
 Vbank_n sec_n bank_n 0
 Xbank bank_p bank_n code4 code3 code2 code1 code0 vdd 0 oxwake_capbank
-Xdetector sec_p sec_n ct ib_det rst_n det_out vdd 0 oxwake_detector
+Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
 Xload det_out 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Differential test current

@@ -10,9 +10,9 @@ Vsupply vdd 0 {vdd}
 Vbias_supply bias_supply 0 {vdd}
 Ib_det bias_supply ib_det 100n
 
-* Reset released after 50 ns
-Vrst rst_source 0 dc {vdd} pulse(0 {vdd} 50n 2n 2n 1 2)
-Rrst rst_source rst_n 1k
+* Centre-tap bypass released after 50 ns
+Vhold hold_source 0 dc 0 pulse({vdd} 0 50n 2n 2n 1 2)
+Rhold hold_source ct_hold 1k
 
 * Balanced 915 MHz source, 50 ohm a side, carrier from 1 us
 Vrf_p rf_p 0 dc 0 ac 0.5 sin(0 {vd/2} 915meg 1u 0 0)
@@ -32,10 +32,11 @@ Rreturn_n sec_n ct 1meg
 Itest 0 det_out dc 0 ac 0
 Itest_ct 0 ct dc 0 ac 0
 
-Xdut sec_p sec_n ct ib_det rst_n det_out vdd 0 oxwake_detector
+Xdut sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
 
-* OTA input capacitor stand-in
+* OTA input capacitor stand-ins
 Xload det_out 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Xload_ref det_ref 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 .control
 set num_threads=1

@@ -9,28 +9,30 @@ module fsm_reset_tb;
   logic       data = 1'b1;
   logic [4:0] code;
   logic       bb_rst;
+  logic       ct_hold;
   logic       cal_done;
   int         unknowns = 0;
   int         checks = 0;
   int         seed = 7;
 
   oxwake_fsm dut (.clk(clk), .rst_n(rst_n), .data(data), .code(code), .bb_rst(bb_rst),
-                  .cal_done(cal_done));
+                  .ct_hold(ct_hold), .cal_done(cal_done));
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
   // Count every unknown output bit
   task automatic check(input string where);
-    logic [6:0] outputs;
+    logic [7:0] outputs;
     int bad;
-    outputs = {code, bb_rst, cal_done};
+    outputs = {code, bb_rst, ct_hold, cal_done};
     bad = 0;
     checks++;
-    for (int i = 0; i < 7; i++)
+    for (int i = 0; i < 8; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) bad++;
     if (bad > 0) begin
       unknowns += bad;
-      $display("unknown output %s: code %b bb_rst %b cal_done %b", where, code, bb_rst, cal_done);
+      $display("unknown output %s: code %b bb_rst %b ct_hold %b cal_done %b", where, code, bb_rst,
+               ct_hold, cal_done);
     end
   endtask
 
@@ -57,7 +59,7 @@ module fsm_reset_tb;
     #100 rst_n = 1'b0;
     #1 check("reset asserted in the sweep");
     #2000 rst_n = 1'b1;
-    repeat (11600) @(negedge clk);
+    repeat (12100) @(negedge clk);
     check("after done");
     if (cal_done !== 1'b1) begin
       unknowns++;
@@ -67,7 +69,7 @@ module fsm_reset_tb;
     // Assert reset after done, with the clock gated
     #100 rst_n = 1'b0;
     #1 check("reset asserted after done");
-    if (cal_done !== 1'b0 || bb_rst !== 1'b1 || code !== 5'd0) begin
+    if (cal_done !== 1'b0 || bb_rst !== 1'b1 || ct_hold !== 1'b1 || code !== 5'd0) begin
       unknowns++;
       $display("reset after done did not return to start");
     end

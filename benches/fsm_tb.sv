@@ -3,9 +3,12 @@
 
 module fsm_tb;
   localparam int PERIOD_NS    = 1000;
-  localparam int SWEEP_CLOCKS = 9472;
-  localparam int DONE_CLOCKS  = 11520;
-  localparam int STEP_CLOCKS  = 288;
+  localparam int PARK_CLOCKS  = 16;
+  localparam int SETTLE_CLOCKS = 32;
+  localparam int STEP_CLOCKS  = PARK_CLOCKS + SETTLE_CLOCKS + 256;
+  localparam int SWEEP_CLOCKS = 256 + 32 * STEP_CLOCKS;
+  localparam int DONE_CLOCKS  = SWEEP_CLOCKS + 2048;
+  localparam int RELEASE_AT   = DONE_CLOCKS - 256;
   localparam int CASES        = 8;
 
   logic       clk = 1'b0;
@@ -13,10 +16,11 @@ module fsm_tb;
   logic       data = 1'b0;
   logic [4:0] code;
   logic       bb_rst;
+  logic       ct_hold;
   logic       cal_done;
 
   oxwake_fsm dut (.clk(clk), .rst_n(rst_n), .data(data), .code(code), .bb_rst(bb_rst),
-                  .cal_done(cal_done));
+                  .ct_hold(ct_hold), .cal_done(cal_done));
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -98,17 +102,18 @@ module fsm_tb;
 
   // Expected outputs after the n-th rising edge since reset release
   task automatic expected(input int which, input int n, output int exp_code, output int exp_rst,
-                          output int exp_done);
+                          output int exp_hold, output int exp_done);
     int t, k, p;
     exp_done = 0;
-    if (n < 256 + 16) begin
+    exp_hold = (n < RELEASE_AT) ? 1 : 0;
+    if (n < 256 + PARK_CLOCKS) begin
       exp_code = 0;
       exp_rst  = 1;
     end else if (n < SWEEP_CLOCKS) begin
       t = n - 256;
       k = (t - 1) / STEP_CLOCKS;
       p = (t - 1) % STEP_CLOCKS;
-      if (p >= 15 && p <= 286) begin
+      if (p >= PARK_CLOCKS - 1 && p <= STEP_CLOCKS - 2) begin
         exp_code = k;
         exp_rst  = 0;
       end else begin
@@ -133,8 +138,8 @@ module fsm_tb;
     k = t / STEP_CLOCKS;
     p = t % STEP_CLOCKS;
     if (k > 31) return n[0];
-    if (p < 32) return 1'b1;
-    group = (p - 32) / 4;
+    if (p < PARK_CLOCKS + SETTLE_CLOCKS) return 1'b1;
+    group = (p - PARK_CLOCKS - SETTLE_CLOCKS) / 4;
     return ((group + 1) * counts[which][k] / 64) > (group * counts[which][k] / 64);
   endfunction
 
@@ -144,7 +149,7 @@ module fsm_tb;
   always @(posedge dut.gated_clk) if (count_gated) gated_edges++;
 
   initial begin
-    int exp_code, exp_rst, exp_done, frozen;
+    int exp_code, exp_rst, exp_hold, exp_done, frozen;
     $display("fsm_tb: %0d cases", CASES);
     #1;
     for (int c = 0; c < CASES; c++) begin
@@ -154,14 +159,18 @@ module fsm_tb;
       rst_n = 1'b0;
       data  = 1'b0;
       repeat (3) @(posedge clk);
+      // Check that the bypass is held closed while reset is asserted
+      if (ct_hold !== 1'b1) fail($sformatf("%s: ct_hold %b under reset, expected 1", label[c], ct_hold));
       #300 rst_n = 1'b1;
       for (int n = 1; n <= DONE_CLOCKS + 200; n++) begin
         @(posedge clk);
         #10;
-        expected(c, n, exp_code, exp_rst, exp_done);
-        if (code !== 5'(exp_code) || bb_rst !== 1'(exp_rst) || cal_done !== 1'(exp_done))
-          fail($sformatf("%s: edge %0d: code %0d bb_rst %b cal_done %b, expected %0d %0d %0d",
-                         label[c], n, code, bb_rst, cal_done, exp_code, exp_rst, exp_done));
+        expected(c, n, exp_code, exp_rst, exp_hold, exp_done);
+        if (code !== 5'(exp_code) || bb_rst !== 1'(exp_rst) || ct_hold !== 1'(exp_hold) ||
+            cal_done !== 1'(exp_done))
+          fail($sformatf("%s: edge %0d: code %0d bb_rst %b ct_hold %b cal_done %b, expected %0d %0d %0d %0d",
+                         label[c], n, code, bb_rst, ct_hold, cal_done, exp_code, exp_rst, exp_hold,
+                         exp_done));
         data = decision(c, n);
         if (n == DONE_CLOCKS + 2) begin
           gated_edges = 0;

@@ -17,14 +17,14 @@ Rrf rf_in 0 50
 Vclock clock_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclock clock_source clk 100
 
-Xreceiver rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst rst_n vdd 0 oxwake_afe
+Xreceiver rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst ct_hold rst_n vdd 0 oxwake_afe
 
 * Calibration FSM in Icarus, with output resistance at its pins
 Ato_logic [clk rst_n data_out] [clk_d rst_n_d data_d] to_logic
 .model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-10 fall_delay=1e-10
-Afsm [clk_d rst_n_d data_d] [c4_d c3_d c2_d c1_d c0_d bb_rst_d done_d] fsm
+Afsm [clk_d rst_n_d data_d] [c4_d c3_d c2_d c1_d c0_d bb_rst_d ct_hold_d done_d] fsm
 .model fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/fsm/oxwake_fsm.vvp"] delay=1e-10
-Ato_analog [c4_d c3_d c2_d c1_d c0_d bb_rst_d done_d] [c4_out c3_out c2_out c1_out c0_out bb_rst_out cal_done] to_analog
+Ato_analog [c4_d c3_d c2_d c1_d c0_d bb_rst_d ct_hold_d done_d] [c4_out c3_out c2_out c1_out c0_out bb_rst_out ct_hold_out cal_done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 Rc4 c4_out code4 1k
 Rc3 c3_out code3 1k
@@ -32,10 +32,11 @@ Rc2 c2_out code2 1k
 Rc1 c1_out code1 1k
 Rc0 c0_out code0 1k
 Rbb bb_rst_out bb_rst 1k
+Rhold ct_hold_out ct_hold 1k
 
 .control
 set num_threads=1
-save v(rst_n) v(bb_rst) v(xreceiver.vref) v(xreceiver.ct) v(xreceiver.ib_det) v(xreceiver.ib_ota) v(xreceiver.det_out)
+save v(rst_n) v(bb_rst) v(ct_hold) v(xreceiver.vref) v(xreceiver.ct) v(xreceiver.ib_det) v(xreceiver.ib_ota) v(xreceiver.det_out)
 tran 50n 1.1m 0 20n
 
 * Reset release
@@ -84,5 +85,7 @@ echo "ready_us = $&ready_us"
 let start_s = por_s + 100u
 meas tran bb_rst_start find v(bb_rst) at=$&start_s
 echo "bb_rst_start_v = $&bb_rst_start"
+meas tran ct_hold_start find v(ct_hold) at=$&start_s
+echo "ct_hold_start_v = $&ct_hold_start"
 .endc
 .end

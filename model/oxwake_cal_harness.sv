@@ -3,19 +3,20 @@
 
 module oxwake_cal_harness;
   localparam int PERIOD_NS = 1000;
-  localparam int LIMIT_CLOCKS = 12000;
+  localparam int LIMIT_CLOCKS = 12500;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       data;
   logic [4:0] code;
   logic       bb_rst;
+  logic       ct_hold;
   logic       cal_done;
   logic       decision [32];
   string      path;
 
   oxwake_fsm fsm (.clk(clk), .rst_n(rst_n), .data(data), .code(code), .bb_rst(bb_rst),
-                  .cal_done(cal_done));
+                  .ct_hold(ct_hold), .cal_done(cal_done));
 
   always #(PERIOD_NS / 2) clk = ~clk;
 

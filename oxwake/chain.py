@@ -41,10 +41,11 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def receiver(rf_source, bb_rst_source, code, clock=True):
+def receiver(rf_source, bb_rst_source, code, clock=True, ct_hold_source="0"):
     """The receiver with its bench sources: supply, bias, threshold, clock, code and RF.
 
     rf_source holds the lines that drive node rf_source, for example "Vrf rf_source 0 dc 0 ac 1".
+    code is a held code, or a list of five source values for code4 to code0.
     """
     lines = [
         "* Supply and bias through their source impedances",
@@ -57,19 +58,22 @@ def receiver(rf_source, bb_rst_source, code, clock=True):
         (f"Vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_FIRST_EDGE:g} 2n 2n {CLOCK_PERIOD / 2 - 2e-9:g} {CLOCK_PERIOD:g})"
          if clock else "Vclock clock_source 0 0"),
         "Rclock clock_source clk 100",
-        "* Calibrated code, held as after done",
+        "* Code pins",
     ]
-    for bit, level in zip((4, 3, 2, 1, 0), code_bits(code)):
-        lines.append(f"Vcode{bit} code{bit}_source 0 {{{level}*vdd}}")
+    sources = [f"{{{level}*vdd}}" for level in code_bits(code)] if isinstance(code, int) else list(code)
+    for bit, source in zip((4, 3, 2, 1, 0), sources):
+        lines.append(f"Vcode{bit} code{bit}_source 0 {source}")
         lines.append(f"Rcode{bit} code{bit}_source code{bit} 1k")
     lines += [
-        "* Baseline reset",
+        "* Baseline reset and centre-tap hold",
         f"Vbb_rst bb_rst_source 0 {bb_rst_source}",
         "Rbb_rst bb_rst_source bb_rst 1k",
+        f"Vct_hold ct_hold_source 0 {ct_hold_source}",
+        "Rct_hold ct_hold_source ct_hold 1k",
         "* RF port behind 50 ohm",
         rf_source.strip(),
         "Rrf rf_source rf_in 50",
-        "Xreceiver rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst rst_n vdd 0 oxwake_afe",
+        "Xreceiver rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst ct_hold rst_n vdd 0 oxwake_afe",
         "Cdata data_out 0 5f",
     ]
     return "\n".join(lines) + "\n"

@@ -58,7 +58,7 @@ def deck(capbank, detector, corner, codes=range(CODES), header=None):
             f"* code {code}",
             f"Ib{code} vdd ib{code} {BIAS:g}",
             f"Xbank{code} sp{code} sn{code} {bits} vdd 0 oxwake_capbank",
-            f"Xdet{code} sp{code} sn{code} ct{code} ib{code} vdd out{code} vdd 0 oxwake_detector",
+            f"Xdet{code} sp{code} sn{code} ct{code} ib{code} 0 out{code} ref{code} vdd 0 oxwake_detector",
             f"Xota{code} out{code} 0 sky130_fd_pr__cap_mim_m3_1 w={OTA_INPUT:g} l={OTA_INPUT:g}",
             f"Lp{code} ct{code} sp{code} {CHOKE:g}",
             f"Ln{code} ct{code} sn{code} {CHOKE:g}",

@@ -7,13 +7,15 @@ module oxwake_fsm (
   input  logic       data,
   output logic [4:0] code,
   output logic       bb_rst,
+  output logic       ct_hold,
   output logic       cal_done
 );
   localparam int START_CLOCKS  = 256;
   localparam int PARK_CLOCKS   = 16;
-  localparam int SETTLE_CLOCKS = 16;
+  localparam int SETTLE_CLOCKS = 32;
   localparam int COUNT_CLOCKS  = 256;
   localparam int FINAL_CLOCKS  = 2048;
+  localparam int RELEASE_CLOCKS = 256;
   localparam int HALF_COUNT    = 32;
   localparam logic [4:0] LAST_CODE = 5'd31;
 
@@ -95,6 +97,7 @@ module oxwake_fsm (
       best_code  <= 5'd0;
       code       <= 5'd0;
       bb_rst     <= 1'b1;
+      ct_hold    <= 1'b1;
       cal_done   <= 1'b0;
     end else begin
       remaining <= remaining - 11'd1;
@@ -146,6 +149,8 @@ module oxwake_fsm (
         end
 
         FINAL: begin
+          // Release ct before the last baseline reset, so the bypass's charge is reset away
+          if (remaining == 11'(RELEASE_CLOCKS)) ct_hold <= 1'b0;
           if (remaining == 11'd0) begin
             state    <= DONE;
             bb_rst   <= 1'b0;

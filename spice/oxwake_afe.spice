@@ -1,13 +1,13 @@
 * Oxwake receiver front end
-.subckt oxwake_afe rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst rst_n vdd vss
+.subckt oxwake_afe rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst ct_hold rst_n vdd vss
 
 * RF input and tuning
 Xbalun rf_in sec_p sec_n ct vss oxwake_balun
 Xbank sec_p sec_n code4 code3 code2 code1 code0 vdd vss oxwake_capbank
 
 * Envelope and baseband
-Xdetector sec_p sec_n ct ib_det rst_n det_out vdd vss oxwake_detector
-Xota det_out vref bb_rst ib_ota bb_out vdd vss oxwake_ota
+Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd vss oxwake_detector
+Xota det_out det_ref vref bb_rst ib_ota bb_out vdd vss oxwake_ota
 Xcomparator bb_out vth clk data_out vdd vss oxwake_comparator
 
 * Bias and power-on reset

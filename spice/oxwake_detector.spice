@@ -1,5 +1,5 @@
 * Square-law envelope detector
-.subckt oxwake_detector sec_p sec_n ct ib_det rst_n det_out vdd vss
+.subckt oxwake_detector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd vss
 
 * Input pair, 4 units a side
 * Unit w=5 l=0.4 keeps each side in weak inversion at 500 nA for 19 fF of
@@ -38,11 +38,11 @@ Xload3 load3 det_out vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 * on a junction at ct would pull it by tens of millivolts.
 Xfeed ib_det ib_det ct vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Reset bypass
-* rst_n low turns the bypass on, and ct settles through the diode's 1/gm in about 4 us.
-Xrst_p reset rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrst_n reset rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbypass ib_det reset ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Centre-tap bypass
+* ct_hold high shorts ct to the bias diode, and ct settles through the diode's
+* 1/gm in about 6 us. Its gate is driven by ct_hold alone, so the bypass is also
+* closed while the FSM is held in reset.
+Xbypass ib_det ct_hold ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Centre-tap decoupling, 4 x 2.47 pF
 Xcct0 ct vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
@@ -50,9 +50,39 @@ Xcct1 ct vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 Xcct2 ct vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 Xcct3 ct vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
+* Replica of the DC path, a quarter of the pair
+* Two units with their gates on ct carry 1/4 of the pair's current into 4 R_L,
+* so det_ref rests where det_out does and follows vdd, the bias, ct and the
+* temperature as det_out does.
+Xrep0 det_ref ct vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrep1 det_ref ct vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrload0 vdd rload1 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload1 rload1 rload2 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload2 rload2 rload3 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload3 rload3 rload4 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload4 rload4 rload5 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload5 rload5 rload6 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload6 rload6 rload7 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload7 rload7 rload8 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload8 rload8 rload9 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload9 rload9 rload10 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload10 rload10 rload11 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload11 rload11 rload12 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload12 rload12 rload13 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload13 rload13 rload14 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload14 rload14 rload15 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+Xrload15 rload15 det_ref vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+
+* Replica filter, returned to vdd
+* 2 x 5.4 pF on about 2 Mohm puts the pole near 7.5 kHz, and the return to vdd
+* keeps det_ref on a supply step.
+Xrfilt0 vdd det_ref sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+Xrfilt1 vdd det_ref sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+
 * Wire load estimates
 Cwire_sec_p sec_p vss 2f
 Cwire_sec_n sec_n vss 2f
 Cwire_det_out det_out vss 5f
+Cwire_det_ref det_ref vss 5f
 
 .ends oxwake_detector

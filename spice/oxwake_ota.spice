@@ -1,10 +1,11 @@
 * Oxwake baseband OTA
 
-.subckt oxwake_ota det_out vref bb_rst ib_ota bb_out vdd vss
+.subckt oxwake_ota det_out det_ref vref bb_rst ib_ota bb_out vdd vss
 * The amplifier and its feedback network are separate subcircuits so that
 * the ota bench can break the loop between them for the loop-gain runs.
-xamp sum vref ib_ota bb_out vdd vss oxwake_ota_amp
+xamp sum plus ib_ota bb_out vdd vss oxwake_ota_amp
 xfb det_out sum vref bb_rst bb_out vdd vss oxwake_ota_feedback
+xref det_ref plus vref bb_rst vdd vss oxwake_ota_reference
 .ends oxwake_ota
 
 .subckt oxwake_ota_amp inm inp ib_ota out vdd vss
@@ -127,3 +128,33 @@ xdum sum bb_rst sum vref sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.
 cw_sum sum vss 3f
 
 .ends oxwake_ota_feedback
+
+.subckt oxwake_ota_reference det_ref plus vref bb_rst vdd vss
+
+* input capacitor, as Cin
+xcin det_ref plus sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* return capacitor, as Cf
+xcf plus vss sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+
+* pseudo-resistor, 26 times the feedback string's width
+* The loop divides the inverting side's time constant by nothing, while this
+* node holds (Cin + Cf + C_gate) / Cf times more charge, so its conductance is
+* raised by that ratio and both sides forget at the same rate.
+xpra1 plus mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
+xprb1 tap1 mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
+xpra2 tap1 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
+xprb2 tap2 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
+xpra3 tap2 mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
+xprb3 vref mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
+
+* reset switch and its dummy, as on the inverting side
+xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw plus bb_rst_b vref vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdum plus bb_rst plus vref sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
+* wire load estimates
+cw_plus plus vss 3f
+
+.ends oxwake_ota_reference
