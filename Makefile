@@ -6,9 +6,20 @@ RTL    := rtl/oxwake_clock_gate.sv rtl/oxwake_fsm.sv
 IVERILOG := iverilog -g2012
 CORNER ?= tt
 
-.PHONY: all deps rtl balun fsm-bench test main signoff constants clean
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-all: rtl balun
+.PHONY: all deps rtl layout balun fsm-bench test main signoff constants clean
+
+all: rtl layout balun
+
+# Drawn core, one Magic script a block, each writing build/layout/NAME.gds
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< </dev/null > $(BUILD)/layout/$*.log 2>&1 || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$<: no $@ written"; exit 1; }
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest" 2>/dev/null || \

@@ -112,3 +112,96 @@ the review's hand estimates, not simulations.
        count, the lowest on a tie.
      - fsm bench cases "no code above half count" and "counts of exactly 32
        only"
+   * - R13
+     - The bank pulled each off arm to vdd and each on arm to vss, so a code
+       change moved its arms by 1.8 V and ct by up to 600 mV, and bb_out sat
+       at a rail or the detector was off for the whole count.
+     - serious
+     - Every arm rests at one DC level whatever its bit and vdd. The FSM's
+       ct_hold keeps the bypass closed through the sweep and releases it 256
+       clocks before the final baseline reset ends.
+     - code_step bench at every corner (codes 1, 16 and 31 and the final
+       step), bank bench's ct shift figures, fsm bench's ct_hold check at
+       every clock
+   * - R14
+     - det_out hangs from vdd through R_L and the OTA compared it with vref
+       alone, so a 10 mV supply step moved bb_out by about 320 mV.
+     - serious
+     - The replica det_ref drives the OTA's non-inverting side through a
+       network matched to Cin and Cf.
+     - supply_step bench at every corner (false ones, excursion 20 us after
+       the step)
+   * - R15
+     - No run checked the core's layout or simulated the extracted core, so
+       a layout that moves return loss below 10 dB would pass.
+     - serious
+     - The bank and the detector are drawn in Magic, each with its own
+       configuration of kind analog and its layout key in the models
+       configuration.
+     - signoff/capbank.toml, signoff/detector.toml, the layout fault
+   * - R16
+     - Comparator kicks and a ringing inner loop of the OTA left bb_out 26 mV
+       above vref before the decisions at ff_hot, and the pattern sliced
+       zeros as ones there.
+     - serious
+     - Kick, reset residue and tail together stay under V_TH/3 at each
+       decision instant, and every loop of the OTA is shown stable.
+     - pattern_corners, the ota bench's inner-loop margins and recovery,
+       code_step's excursion
+   * - R17
+     - Return loss holds only at the exact code, and a window that is not
+       symmetric about the best code moves the calibration by one code.
+     - serious
+     - The balun search prints the frontier between return loss at codes 15
+       and 17 and gain, and the model's calibration with noise reports the
+       codes it lands on.
+     - the search's frontier printout (the model bench is not built yet)
+   * - R18
+     - Temperature drift after calibration moves det_out by about
+       -1.6 mV/K, about 41 mV/K at bb_out.
+     - serious (estimate)
+     - The replica tracks the same bias and resistor, so the drift cancels
+       to within their match.
+     - detector bench's drift of det_out minus det_ref between 0 and 70 C
+   * - R19
+     - A quarter-current replica carries four times the detector's noise
+       power per hertz, and a filter to vss makes det_ref lag a supply step.
+     - serious
+     - det_ref is filtered at 7.5 kHz or lower with the capacitor returned
+       to vdd.
+     - supply_step, detector bench's filter pole (the model's .noise run is
+       not built yet)
+   * - R20
+     - A plain divider on the (+) side forgets about 26 times more slowly
+       than the inverting side, which leaves bb_out off for seconds to hours
+       after a supply step.
+     - serious
+     - The (+) node's pseudo-resistor is scaled so that both sides forget
+       at the same rate, and rejection is shown by AC.
+     - supply_step's AC of bb_out over vdd and ib_det from 1 uHz to 10 MHz
+   * - R21
+     - The (+) node's sampled kT/C acts as a threshold offset of about
+       2.4 mV rms at bb_out.
+     - minor
+     - Carried as an estimate in the threshold-error budget and the model.
+     - ota bench's estimate (the sensitivity row's model is not built yet)
+   * - R22
+     - A linear chain at ss_cold still leaves 17.7 mV at bb_out 2 us after
+       a 30 mV fall ends.
+     - minor
+     - Recovery is counted from the chain's measured delay, with 4 us and
+       8 us overloads.
+     - ota bench's recovery figure at every corner
+   * - R23
+     - With the bypass closed, bit 4's switching pulse leaves a residue on
+       ct that a 16-clock settle step does not remove.
+     - minor
+     - The settle step is 32 clocks.
+     - code_step, fsm bench
+   * - R24
+     - A whole-sweep code_step run would be two to four times as long as the
+       pattern run.
+     - minor
+     - code_step runs codes 1, 16 and 31 and the final step as separate
+       runs with the FSM's own timing.
+     - the bench times printed by signoff run in CI

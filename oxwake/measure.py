@@ -152,3 +152,27 @@ def agreement_db(measured, predicted):
 def available_emf(power_dbm, source_ohm=50.0):
     """Peak source EMF that delivers the given available power into a matched load."""
     return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def decision_instants(first_edge, period, edges, before=5e-9):
+    """Times just before the comparator's decisions at the given rising-edge numbers."""
+    if period <= 0:
+        raise MeasurementError(f"clock period {period} is not positive")
+    return [first_edge + edge * period - before for edge in edges]
+
+
+def worst_excursion(times, values, reference, instants):
+    """Signed value of values - reference with the largest magnitude at the given instants."""
+    if not instants:
+        raise MeasurementError("no instants to judge")
+    times, values = _check(times, values)
+    _, reference = _check(times, reference)
+    differences = [value_at(times, values - reference, when) for when in instants]
+    return max(differences, key=abs)
+
+
+def count_high(times, data, vdd, instants):
+    """Instants at which a logic waveform is above vdd/2."""
+    if not instants:
+        raise MeasurementError("no instants to judge")
+    return sum(int(value_at(times, data, when) > vdd / 2) for when in instants)

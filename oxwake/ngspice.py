@@ -13,6 +13,8 @@ CORNERS = {
     "ff_hot": {"process": "ff", "vdd": 1.98, "temp": 70, "res": "low", "cap": "low"},
 }
 
+PROGRESS_EVERY = 60
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -67,15 +69,25 @@ def run(deck, workdir, name="run", timeout=1800):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     log = workdir / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{path}: timed out after {timeout} s") from error
-    text = result.stdout + result.stderr
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    waited = 0
+    while True:
+        try:
+            stdout, stderr = process.communicate(timeout=PROGRESS_EVERY)
+            break
+        except subprocess.TimeoutExpired:
+            waited += PROGRESS_EVERY
+            if waited >= timeout:
+                process.kill()
+                process.communicate()
+                raise SimulationError(f"{path}: timed out after {timeout} s")
+            # Report long runs, since batch ngspice prints nothing until it ends
+            print(f"{name}: ngspice still running after {waited // 60} min", flush=True)
+    text = stdout + stderr
     log.write_text(text)
-    if result.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exit {result.returncode}, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit {process.returncode}, see {log}")
     for marker in ("Error:", "error:", "Transient op", "Timestep too small", "aborted", "doAnalyses"):
         if marker in text and not _benign(text, marker):
             raise SimulationError(f"{path}: '{marker}' in {log}")

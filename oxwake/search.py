@@ -259,6 +259,7 @@ def evaluate(geometry, loads, capacitors, fits):
     if gain_met.any():
         candidates = np.nonzero(gain_met)[0]
         found.append(point(candidates[np.argmax(losses[MID_CODE][candidates])]))
+        found.append(point(candidates[np.argmax(np.minimum(losses[15], losses[17])[candidates])]))
     return found
 
 
@@ -281,6 +282,23 @@ def frontier(points):
         if point.figures["return_loss_db_16"] > best_loss:
             front.append(point)
             best_loss = point.figures["return_loss_db_16"]
+    return front
+
+
+def neighbour_loss(figures):
+    return min(figures["return_loss_db_15"], figures["return_loss_db_17"])
+
+
+def neighbour_frontier(points):
+    """Points not dominated on both tt gain and the worse return loss at codes 15 and 17, among
+    those whose gain peaks at mid-code."""
+    eligible = [p for p in points if p.figures["peak_code_tt"] == MID_CODE]
+    eligible.sort(key=lambda p: (-p.figures["best_gain_db_tt"], -neighbour_loss(p.figures), p.area))
+    front, best_loss = [], -np.inf
+    for point in eligible:
+        if neighbour_loss(point.figures) > best_loss:
+            front.append(point)
+            best_loss = neighbour_loss(point.figures)
     return front
 
 
@@ -403,6 +421,10 @@ def main(argv=None):
         print(f"  misses: {text}")
     print("frontier (down-range against code-16 return loss):")
     for point in frontier(points):
+        print("  " + describe(point))
+
+    print("frontier (return loss at codes 15 and 17 against tt gain):")
+    for point in neighbour_frontier(points):
         print("  " + describe(point))
 
     transformer, corners = detail(chosen, loads, fits)

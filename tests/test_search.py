@@ -125,3 +125,18 @@ def test_down_range_ranks_ahead_of_the_neighbouring_codes_budget():
     first, second = point(wide, 400.0), point(narrow, 200.0)
     assert sorted([second, first], key=search.rank)[0] is first
     assert sorted([first, second], key=search.rank)[0] is first
+
+
+def test_neighbour_frontier_trades_gain_for_neighbour_return_loss():
+    figures = []
+    for gain, low, high in ((16.5, 7.4, 7.9), (15.0, 9.5, 9.0), (14.0, 11.0, 12.0), (14.5, 8.0, 8.5)):
+        entry = passing_figures()
+        entry.update({"best_gain_db_tt": gain, "return_loss_db_15": low, "return_loss_db_17": high})
+        figures.append(entry)
+    off_peak = passing_figures()
+    off_peak.update({"best_gain_db_tt": 17.0, "return_loss_db_15": 13.0, "return_loss_db_17": 13.0,
+                     "peak_code_tt": 15})
+    points = [point(entry, 100.0 + 10 * n) for n, entry in enumerate(figures + [off_peak])]
+    front = search.neighbour_frontier(points[::-1])
+    assert [p.figures["best_gain_db_tt"] for p in front] == [16.5, 15.0, 14.0]
+    assert search.neighbour_frontier(points) == front

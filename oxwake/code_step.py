@@ -1,0 +1,142 @@
+"""Code steps of the calibration sweep on transistors"""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from oxwake import bench, calibrate, chain, measure, ngspice
+
+# FSM step lengths in clocks, as in rtl/oxwake_fsm.sv
+PARK_CLOCKS = 16
+SETTLE_CLOCKS = 32
+COUNT_CLOCKS = 256
+FINAL_CLOCKS = 2048
+RELEASE_CLOCKS = 256
+SAMPLE_EVERY = 4
+
+# Clocks of bb_rst held high before the sequence, so the run starts from a baseline reset
+LEAD_CLOCKS = 16
+# FSM outputs change this long after the rising clock edge, with 1 ns edges
+OUTPUT_DELAY = 5e-9
+OUTPUT_EDGE = 1e-9
+STEPPED_CODES = (1, 16, 31)
+COLUMNS = ["bb_out", "vref", "data_out", "ct", "det_out", "det_ref"]
+
+
+def edge_time(edge):
+    return chain.CLOCK_FIRST_EDGE + edge * chain.CLOCK_PERIOD
+
+
+def count_decisions(count_start):
+    """Rising edges whose decisions the FSM counts, for a count entered at edge count_start.
+
+    The FSM samples on every fourth edge the value that it registered on the falling edge before,
+    which the comparator decided on the rising edge before that."""
+    return [count_start + SAMPLE_EVERY * (index + 1) - 1 for index in range(COUNT_CLOCKS // SAMPLE_EVERY)]
+
+
+def sequence(name, result_code):
+    """Events (edge, code, bb_rst, ct_hold) of one run, and the edge at which its judged count starts."""
+    if name == "final":
+        # Code 31's count, then the final step at the result code and the first count after done
+        count_end = LEAD_CLOCKS + SETTLE_CLOCKS + COUNT_CLOCKS // 8
+        release = count_end + FINAL_CLOCKS - RELEASE_CLOCKS
+        done = count_end + FINAL_CLOCKS
+        events = [(0, 31, 1, 1), (LEAD_CLOCKS, 31, 0, 1), (count_end, result_code, 1, 1),
+                  (release, result_code, 1, 0), (done, result_code, 0, 0)]
+        return events, done
+    code = int(name.removeprefix("code"))
+    park = LEAD_CLOCKS
+    settle = park + PARK_CLOCKS
+    events = [(0, max(code - 1, 0), 1, 1), (park, 0, 1, 1), (settle, code, 0, 1)]
+    return events, settle + SETTLE_CLOCKS
+
+
+def pwl(events, level_of):
+    """PWL source of one FSM output from its events, in units of vdd."""
+    level = level_of(events[0])
+    points = [f"0 {{{level}*vdd}}"]
+    for event in events[1:]:
+        new = level_of(event)
+        if new != level:
+            start = edge_time(event[0]) + OUTPUT_DELAY
+            points += [f"{start:.10g} {{{level}*vdd}}", f"{start + OUTPUT_EDGE:.10g} {{{new}*vdd}}"]
+            level = new
+    return f"pwl({' '.join(points)})"
+
+
+def code_step_deck(corner, name, result_code, workdir):
+    events, count_start = sequence(name, result_code)
+    codes = [pwl(events, lambda event, bit=bit: (event[1] >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+    body = chain.receiver("Vrf rf_source 0 0", pwl(events, lambda event: event[2]), codes,
+                          ct_hold_source=pwl(events, lambda event: event[3]))
+    stop = edge_time(count_start + COUNT_CLOCKS) + 0.2e-6
+    keep_from = edge_time(count_start) - 2e-6
+    nodes = ("v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(xreceiver.ct) "
+             "v(xreceiver.det_out) v(xreceiver.det_ref)")
+    control = f"""save {nodes}
+tran 10n {stop:.10g} {keep_from:.10g}
+linearize {nodes}
+wrdata {workdir}/{name}.txt {nodes}"""
+    return chain.deck(f"* Code step {name}", corner, body, control), count_start
+
+
+def judge(wave, count_start, vdd):
+    """Worst bb_out - vref at the count's decisions, and the ones that the FSM would count."""
+    edges = count_decisions(count_start)
+    before = measure.decision_instants(chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD, edges)
+    latched = [edge_time(edge) + chain.CLOCK_PERIOD / 2 - 20e-9 for edge in edges]
+    excursion = measure.worst_excursion(wave["time"], wave["bb_out"], wave["vref"], before)
+    ones = measure.count_high(wave["time"], wave["data_out"], vdd, latched)
+    return excursion, ones
+
+
+def run_one(corner, name, result_code, workdir):
+    deck, count_start = code_step_deck(corner, name, result_code, workdir)
+    output = workdir / f"{name}.txt"
+    output.unlink(missing_ok=True)
+    print(f"code_step {corner}: {name} started", flush=True)
+    ngspice.run(deck, workdir, name, timeout=3000)
+    wave = measure.read_wrdata(output, COLUMNS)
+    print(f"code_step {corner}: {name} finished", flush=True)
+    return wave, count_start
+
+
+def run(corner, workdir):
+    workdir = Path(workdir).resolve()
+    result = calibrate.calibrate(corner, workdir / "calibration")
+    code = result["code"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
+    names = [f"code{code_}" for code_ in STEPPED_CODES] + ["final"]
+    print(f"code_step {corner}: calibrated code {code}, runs {', '.join(names)}", flush=True)
+
+    # Run the four sequences side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        futures = {name: pool.submit(run_one, corner, name, code, workdir) for name in names}
+        waves = {name: future.result() for name, future in futures.items()}
+
+    worst, most = 0.0, 0
+    for name in names:
+        wave, count_start = waves[name]
+        excursion, ones = judge(wave, count_start, vdd)
+        start = edge_time(count_start)
+        ct_move = measure.value_at(wave["time"], wave["ct"], start + COUNT_CLOCKS * chain.CLOCK_PERIOD) \
+            - measure.value_at(wave["time"], wave["ct"], start)
+        print(f"excursion_{name}_mv = {excursion * 1e3:.3f}")
+        print(f"ones_{name} = {ones}")
+        print(f"ct_drift_{name}_uv = {ct_move * 1e6:.2f}")
+        worst = max(worst, abs(excursion))
+        most = max(most, ones)
+    print(f"code = {code}")
+    print(f"excursion_mv = {worst * 1e3:.3f}")
+    print(f"ones = {most}")
+    return most
+
+
+def main(argv=None):
+    return bench.main("code_step", "Code steps of the calibration sweep on transistors", run, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

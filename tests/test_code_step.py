@@ -1,0 +1,116 @@
+"""Code-step bench timing and its measurements"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from oxwake import chain, code_step, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def rtl_parameters():
+    text = (ROOT / "rtl" / "oxwake_fsm.sv").read_text()
+    return {name: int(value) for name, value in re.findall(r"localparam int (\w+)\s*=\s*(\d+);", text)}
+
+
+def test_step_lengths_follow_the_rtl():
+    print("code_step timing against rtl/oxwake_fsm.sv")
+    rtl = rtl_parameters()
+    assert rtl["PARK_CLOCKS"] == code_step.PARK_CLOCKS
+    assert rtl["SETTLE_CLOCKS"] == code_step.SETTLE_CLOCKS == 32
+    assert rtl["COUNT_CLOCKS"] == code_step.COUNT_CLOCKS
+    assert rtl["FINAL_CLOCKS"] == code_step.FINAL_CLOCKS
+    assert rtl["RELEASE_CLOCKS"] == code_step.RELEASE_CLOCKS
+
+
+def test_counted_decisions():
+    edges = code_step.count_decisions(100)
+    assert len(edges) == 64
+    assert edges[0] == 103 and edges[-1] == 355
+    assert all(later - earlier == 4 for earlier, later in zip(edges, edges[1:]))
+
+
+def test_sequence_of_a_code():
+    events, count_start = code_step.sequence("code16", 20)
+    assert events[0][1:] == (15, 1, 1)
+    park = [event for event in events if event[1] == 0][0]
+    settle = [event for event in events if event[1] == 16][0]
+    assert settle[0] - park[0] == code_step.PARK_CLOCKS
+    assert settle[2:] == (0, 1)
+    assert count_start - settle[0] == code_step.SETTLE_CLOCKS
+
+
+def test_final_sequence_releases_ct_before_the_reset_ends():
+    events, done = code_step.sequence("final", 19)
+    release = [event for event in events if event[3] == 0][0]
+    assert done - release[0] == code_step.RELEASE_CLOCKS
+    assert events[-1] == (done, 19, 0, 0)
+    final = [event for event in events if event[1] == 19][0]
+    assert done - final[0] == code_step.FINAL_CLOCKS and final[2] == 1
+
+
+def test_pwl_levels_and_edges():
+    events = [(0, 1, 1, 1), (16, 0, 1, 1), (32, 3, 0, 1)]
+    text = code_step.pwl(events, lambda event: event[2])
+    start = code_step.edge_time(32) + code_step.OUTPUT_DELAY
+    assert text.startswith("pwl(0 {1*vdd}")
+    assert f"{start:.10g} {{1*vdd}} {start + code_step.OUTPUT_EDGE:.10g} {{0*vdd}}" in text
+    assert code_step.pwl(events, lambda event: event[3]) == "pwl(0 {1*vdd})"
+
+
+def test_decision_instants():
+    instants = measure.decision_instants(0.5e-6, 1e-6, [0, 3])
+    assert instants == pytest.approx([0.495e-6, 3.495e-6])
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_instants(0.5e-6, 0.0, [1])
+
+
+def test_worst_excursion_picks_the_largest_magnitude_in_both_orders():
+    times = np.linspace(0, 4e-6, 401)
+    reference = np.full_like(times, 0.9)
+    rising = 0.9 + np.where(times < 2e-6, 0.004, -0.012)
+    falling = 0.9 + np.where(times < 2e-6, -0.012, 0.004)
+    assert measure.worst_excursion(times, rising, reference, [1e-6, 3e-6]) == pytest.approx(-0.012)
+    assert measure.worst_excursion(times, falling, reference, [1e-6, 3e-6]) == pytest.approx(-0.012)
+    larger_positive = 0.9 + np.where(times < 2e-6, 0.02, -0.012)
+    assert measure.worst_excursion(times, larger_positive, reference, [1e-6, 3e-6]) == pytest.approx(0.02)
+    assert measure.worst_excursion(times, larger_positive, reference, [3e-6]) == pytest.approx(-0.012)
+
+
+def test_worst_excursion_rejects_bad_input():
+    times = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_excursion(times, times, times, [])
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_excursion(times, times[:5], times, [0.5e-6])
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_excursion(times, times, times, [2e-6])
+
+
+def test_count_high():
+    times = np.linspace(0, 8e-6, 801)
+    data = np.where((times > 2e-6) & (times < 5e-6), 1.8, 0.0)
+    assert measure.count_high(times, data, 1.8, [1e-6, 3e-6, 4e-6, 6e-6]) == 2
+    with pytest.raises(measure.MeasurementError):
+        measure.count_high(times, data, 1.8, [])
+
+
+def test_judge_on_a_made_up_count(tmp_path):
+    count_start = 10
+    times = np.arange(0, code_step.edge_time(count_start + 260), 5e-9)
+    vref = np.full_like(times, 0.9)
+    bb_out = vref + 0.002
+    # a kick of 30 mV just before the tenth counted decision
+    tenth = measure.decision_instants(chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD,
+                                      [code_step.count_decisions(count_start)[9]])[0]
+    bb_out[np.abs(times - tenth) < 20e-9] += 0.03
+    data = np.zeros_like(times)
+    second = code_step.edge_time(code_step.count_decisions(count_start)[1])
+    data[(times > second + 10e-9) & (times < second + 0.9e-6)] = 1.8
+    wave = {"time": times, "bb_out": bb_out, "vref": vref, "data_out": data}
+    excursion, ones = code_step.judge(wave, count_start, 1.8)
+    assert excursion == pytest.approx(0.032, abs=1e-4)
+    assert ones == 1

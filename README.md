@@ -78,8 +78,8 @@ The FSM (`rtl/oxwake_fsm.sv`) holds bb_rst for 256 clocks after reset, then for 
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 51.7 mV above vref | half the baseband step at -42 dBm at ss_cold's best code (model) |
-| PILOT_DBM | -42.2 dBm | 3 dB above the level at which that code reaches V_TH (model) |
+| V_TH | 45.1 mV above vref | half the baseband step at -42 dBm at ss_cold's best code (model) |
+| PILOT_DBM | -41.9 dBm | 3 dB above the level at which that code reaches V_TH (model) |
 
 ## Pins
 
