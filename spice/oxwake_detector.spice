@@ -5,8 +5,9 @@
 * Unit w=5 l=0.4 keeps each side in weak inversion at 500 nA for 19 fF of
 * differential input capacitance, and l=0.4 has just enough DIBL at det_out
 * against the diode that the 1:4 ratio gives 2 x 494 nA. det_out rests at 1.31 V
-* (schematic, tt, benches/detector.sp), and the pair stays saturated down to
-* about 0.2 V, far below the fall of about 13 mV at -35 dBm.
+* (tt, benches/detector.sp), and the pair stays saturated down to about 0.2 V,
+* far below the fall of about 13 mV at -35 dBm. The input capacitance is 19.5 fF
+* on the schematic and 22.4 fF extracted (tt, benches/detector.sp).
 Xpair_p0 det_out sec_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xpair_p1 det_out sec_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xpair_p2 det_out sec_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -21,7 +22,8 @@ Xdiode ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 p
 
 * Load, 4 x 125 kohm
 * w=0.35 keeps the body's capacitance to substrate near 20 fF for 500 kohm. The
-* PTAT reference resistor must be drawn at the same width to track R_L.
+* PTAT reference resistor must be drawn at the same width to track R_L. The
+* replica's string uses the same segment, side by side with this one.
 Xload0 vdd load1 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 Xload1 load1 load2 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 Xload2 load2 load3 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
@@ -44,11 +46,16 @@ Xfeed ib_det ib_det ct vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 * closed while the FSM is held in reset.
 Xbypass ib_det ct_hold ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Centre-tap decoupling, 4 x 2.47 pF
-Xcct0 ct vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-Xcct1 ct vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-Xcct2 ct vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-Xcct3 ct vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* Centre-tap decoupling, 6 x 1.8 pF
+* The kit's MIM generator stops at 30 um, so Cct is six 30 um units. With the
+* bypass closed and 125 fC kicked onto each secondary end, ct is back within
+* 11 uV 32 us later (extracted, tt, benches/detector.sp).
+Xcct0 ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcct1 ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcct2 ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcct3 ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcct4 ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcct5 ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Replica of the DC path, a quarter of the pair
 * Two units with their gates on ct carry 1/4 of the pair's current into 4 R_L,
@@ -74,15 +81,17 @@ Xrload14 rload14 rload15 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 Xrload15 rload15 det_ref vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 
 * Replica filter, returned to vdd
-* 2 x 5.4 pF on about 2 Mohm puts the pole near 7.5 kHz, and the return to vdd
-* keeps det_ref on a supply step.
-Xrfilt0 vdd det_ref sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-Xrfilt1 vdd det_ref sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-
-* Wire load estimates
-Cwire_sec_p sec_p vss 2f
-Cwire_sec_n sec_n vss 2f
-Cwire_det_out det_out vss 5f
-Cwire_det_ref det_ref vss 5f
+* 9 x 1.8 pF on 1.8 Mohm puts the pole at 5.0 kHz at tt and 6.2 kHz at ff_hot
+* (extracted, benches/detector.sp). det_ref takes the top plate, so the bottom plate's
+* capacitance to substrate lands on vdd and a supply step still reaches det_ref.
+Xrfilt0 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrfilt1 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrfilt2 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrfilt3 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrfilt4 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrfilt5 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrfilt6 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrfilt7 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrfilt8 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends oxwake_detector
