@@ -9,9 +9,11 @@ CORNER ?= tt
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all deps rtl layout balun fsm-bench test main signoff constants clean
+EXTRACTED := $(BUILD)/extracted/oxwake_capbank.spice $(BUILD)/extracted/oxwake_detector.spice
 
-all: rtl layout balun
+.PHONY: all deps rtl layout extract balun plots fsm-bench test main signoff constants clean
+
+all: rtl layout extract balun
 
 # Drawn core, one Magic script a block, each writing build/layout/NAME.gds
 layout: $(LAYOUTS)
@@ -22,7 +24,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "$<: no $@ written"; exit 1; }
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest, klayout.db" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # Logic for co-simulation and the benches
@@ -32,9 +34,20 @@ $(BUILD)/fsm/oxwake_fsm.vvp: $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s oxwake_fsm -o $@ $(RTL)
 
-# Balun search, written beside the committed copy for comparison
-balun: deps
+# Extracted core, for the balun search and the benches run outside signoff
+extract: $(EXTRACTED)
+
+$(BUILD)/extracted/oxwake_%.spice: $(BUILD)/layout/oxwake_%.gds signoff/%.toml spice/oxwake_%.spice
+	signoff extract signoff/$*.toml oxwake_$*
+	@test -s $@ || { echo "no $@ written"; exit 1; }
+
+# Balun search on the extracted core, written beside the committed copy for comparison
+balun: deps $(EXTRACTED)
 	$(PYTHON) -m oxwake.search --output $(BUILD)/balun/oxwake_balun.spice
+
+# Layout pictures for the documents
+plots: deps layout
+	$(PYTHON) doc/plot_layouts.py
 
 fsm-bench:
 	@mkdir -p $(BUILD)/fsm
@@ -47,7 +60,7 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # Calibration and the 8-bit pattern at one corner, on transistors
-main: deps rtl
+main: deps rtl extract
 	$(PYTHON) -m oxwake.pattern --corner $(CORNER)
 
 # Pilot level and threshold, fixed once at ss_cold

@@ -6,8 +6,8 @@ Secondary tuning range of the capacitor bank
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 
 
-* Supply and bias
-Vsupply vdd 0 {vdd}
+* Supply and bias, with the 10 mV step of the ct transient
+Vsupply vdd 0 dc {vdd} pwl(0 {vdd} 34u {vdd} 35u {vdd+0.01})
 Vbias_supply bias_supply 0 {vdd}
 Ib_det bias_supply ib_det 100n
 Vhold hold_source 0 0
@@ -19,11 +19,18 @@ Vcode3 code3_source 0 {vdd*bit3}
 Vcode2 code2_source 0 {vdd*bit2}
 Vcode1 code1_source 0 {vdd*bit1}
 Vcode0 code0_source 0 {vdd*bit0}
-Rcode4 code4_source code4 1k
-Rcode3 code3_source code3 1k
-Rcode2 code2_source code2 1k
-Rcode1 code1_source code1 1k
-Rcode0 code0_source code0 1k
+Rcode4 code4_step code4 1k
+Rcode3 code3_step code3 1k
+Rcode2 code2_step code2 1k
+Rcode1 code1_step code1 1k
+Rcode0 code0_step code0 1k
+
+* Code changes of the ct transient, 0 to 16 at 2 us and 0 to 31 at 18 us
+Vstep4 code4_step code4_source dc 0 pwl(0 0 2u 0 2.002u {vdd} 10u {vdd} 10.002u 0 18u 0 18.002u {vdd})
+Vstep3 code3_step code3_source dc 0 pwl(0 0 18u 0 18.002u {vdd} 26u {vdd} 26.002u 0)
+Vstep2 code2_step code2_source dc 0 pwl(0 0 18u 0 18.002u {vdd} 26u {vdd} 26.002u 0)
+Vstep1 code1_step code1_source dc 0 pwl(0 0 18u 0 18.002u {vdd} 26u {vdd} 26.002u 0)
+Vstep0 code0_step code0_source dc 0 pwl(0 0 18u 0 18.002u {vdd} 26u {vdd} 26.002u 0)
 
 * Secondary with the primary open
 Xcoil pri_a pri_b sec_p sec_n ct 0 oxwake_coil
@@ -34,6 +41,7 @@ Vbank_n sec_n bank_n 0
 Xbank bank_p bank_n code4 code3 code2 code1 code0 vdd 0 oxwake_capbank
 Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
 Xload det_out 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Xload_ref det_ref 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Differential test current
 Iinject sec_n sec_p dc 0 ac 1
@@ -129,6 +137,55 @@ echo "c_code31_ff = $c_code31_ff"
 echo "bank_ratio_100ff = $&bank_ratio_100ff"
 echo "q_code16 = $q_code16"
 echo "bank_monotonic = $monotonic"
+
+* Move the code and vdd with the bypass open
+* ct is read just before each change and 4 us after it, the vdd step counted
+* from the end of its 1 us edge. Code 16 is held through the vdd step.
+echo "bank: ct after code changes and a vdd step, bypass open"
+alterparam bit0=0
+alterparam bit1=0
+alterparam bit2=0
+alterparam bit3=0
+alterparam bit4=0
+reset
+save v(ct)
+tran 1n 40u 0 1n
+
+* Read the code16 shift
+let ct_before_code16_v = -1e3
+let ct_after_code16_v = -1e3
+meas tran ct_before_code16_v find v(ct) at=1.99u
+meas tran ct_after_code16_v find v(ct) at=6u
+if ( ct_before_code16_v < -10 | ct_after_code16_v < -10 )
+  echo "Error: ct measure of the code16 change failed"
+  quit 1
+end
+let shift_uv = abs(ct_after_code16_v - ct_before_code16_v)*1e6
+echo "ct_code16_uv = $&shift_uv"
+
+* Read the code31 shift
+let ct_before_code31_v = -1e3
+let ct_after_code31_v = -1e3
+meas tran ct_before_code31_v find v(ct) at=17.99u
+meas tran ct_after_code31_v find v(ct) at=22u
+if ( ct_before_code31_v < -10 | ct_after_code31_v < -10 )
+  echo "Error: ct measure of the code31 change failed"
+  quit 1
+end
+let shift_uv = abs(ct_after_code31_v - ct_before_code31_v)*1e6
+echo "ct_code31_uv = $&shift_uv"
+
+* Read the supply shift
+let ct_before_supply_v = -1e3
+let ct_after_supply_v = -1e3
+meas tran ct_before_supply_v find v(ct) at=33.99u
+meas tran ct_after_supply_v find v(ct) at=39u
+if ( ct_before_supply_v < -10 | ct_after_supply_v < -10 )
+  echo "Error: ct measure of the supply change failed"
+  quit 1
+end
+let shift_uv = abs(ct_after_supply_v - ct_before_supply_v)*1e6
+echo "ct_supply_uv = $&shift_uv"
 .endc
 
 .end

@@ -8,6 +8,7 @@ from oxwake.constants import V_TH
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["oxwake_coil", "oxwake_balun", "oxwake_capbank", "oxwake_detector", "oxwake_ota", "oxwake_comparator", "oxwake_bias"]
+DRAWN = ("oxwake_capbank", "oxwake_detector")
 AFE = ROOT / "spice" / "oxwake_afe.spice"
 
 CLOCK_FIRST_EDGE = 0.5e-6
@@ -21,17 +22,28 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER")
 
 
+def cell_netlist(cell):
+    """The extracted netlist of a drawn cell, else its schematic."""
+    if cell in DRAWN:
+        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: extracted netlist missing, run make extract")
+        return path
+    path = ROOT / "spice" / f"{cell}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: cell netlist missing")
+    return path
+
+
 def models_and_cells(corner):
-    """Model header and cell netlists: signoff's where it runs the bench, else the kit's and spice/."""
+    """Model header and cell netlists: signoff's where it runs the bench, else the kit's with the
+    extracted core and the schematics of the other blocks."""
     given = ngspice.corner_header()
     if given is not None:
         return given
     text = ngspice.kit_header(corner)
     for cell in CELLS:
-        path = ROOT / "spice" / f"{cell}.spice"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path}: cell netlist missing")
-        text += "\n" + path.read_text()
+        text += "\n" + cell_netlist(cell).read_text()
     return text
 
 

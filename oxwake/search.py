@@ -368,8 +368,8 @@ def describe(point):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m oxwake.search")
-    parser.add_argument("--capbank", default="spice/oxwake_capbank.spice")
-    parser.add_argument("--detector", default="spice/oxwake_detector.spice")
+    parser.add_argument("--capbank", default="build/extracted/oxwake_capbank.spice")
+    parser.add_argument("--detector", default="build/extracted/oxwake_detector.spice")
     parser.add_argument("--output", default="spice/oxwake_balun.spice")
     parser.add_argument("--coil-output", default=None, help="default: oxwake_coil.spice beside --output")
     parser.add_argument("--json", default="build/balun/search.json")

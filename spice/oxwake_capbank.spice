@@ -2,20 +2,33 @@
 .subckt oxwake_capbank sec_p sec_n code4 code3 code2 code1 code0 vdd vss
 
 * Each bit is a series switch between two arms of unit MIM capacitors, so an on
-* bit adds half its arm across the secondary. Sizes, for every bit:
+* bit adds half its arm across the secondary. Both secondary ends take top plates,
+* so the bottom plates' substrate capacitance sits on the arms. Sizes, every bit:
 * - unit capacitor w=l=6.5 (88 fF an arm unit), so code 16 lands near 0.75 pF
 * - switch fingers of 5 um, two a unit, about 5 ohm for bit 4 and a bank Q near
 *   50 at code 16 against about 2.5 fF of off capacitance a unit
 * - code and gate inverters at minimum size, since the codes are static
 * - arm bias res_high_po of 280 kohm (w=0.35 l=300): lower costs Q through the
-*   off bits at code 16, higher adds its own capacitance to the code-0 floor
+*   off bits at code 16, higher slows the arms' settling (0.4 us for bit 4 at tt)
 *
-* Off arms are pulled to vdd through the bias resistors and on arms to vss. The
-* reverse bias lowers an off switch's junction capacitance and keeps it off until
-* a secondary end swings about 2 V peak about its rest level (the arm must fall
-* below -vth0 against the grounded gate). A 1 V peak on each end is taken with an
-* unchanged loss, but the off arm then peaks at about 2.7 V, so strong signals
-* stress the off switch's gate oxide beyond the 1.8 V rating at the crest.
+* The layout adds about 95 fF at every code (code 0 at 209 fF, code 16 at 868 fF,
+* extracted, capbank bench, tt). Each unit gains about 6 fF of top-plate fringe,
+* and each off switch carries its own source-drain metal across it (33 fF for
+* bit 4), which the device model leaves out.
+*
+* Every arm returns to vss through its own resistor, and only the switch gate
+* carries the code. The arms then rest at 0 V whatever the code and vdd, so a code
+* change or a supply step leaves the charge on the secondary and ct unchanged once
+* the arms have settled (ct moves at most 10 uV 4 us after code 0 to 16 or 31 and
+* 8 uV after a 10 mV vdd step, extracted, bank bench, all three corners).
+*
+* The cost is headroom. An off switch has no reverse bias now, so it conducts once
+* its arm, which follows its secondary end almost one to one, swings about one
+* threshold below vss. The bank's Q holds up to 0.3 V peak on each end, and at
+* 0.5 V it falls from 73 to 12 at code 0 and from 54 to 42 at code 16 (schematic,
+* 915 MHz transient, tt). Off arms pulled to vdd kept the Q flat beyond 2 V peak,
+* but stressed the off switch's oxide above its rating there. The zero-biased off
+* junctions also add 32 fF to code 0 (schematic, bank bench, tt).
 
 * Bit 4, 16 units an arm
 Xinv4n gate_n4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,8 +36,8 @@ Xinv4p gate_n4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.243
 Xdrv4n gate4 gate_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdrv4p gate4 gate_n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsw4 arm_p4 gate4 arm_n4 vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-Xbias4p arm_p4 gate_n4 vss sky130_fd_pr__res_high_po w=0.35 l=300
-Xbias4n arm_n4 gate_n4 vss sky130_fd_pr__res_high_po w=0.35 l=300
+Xbias4p arm_p4 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+Xbias4n arm_n4 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 Xcap4p0 sec_p arm_p4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap4p1 sec_p arm_p4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap4p2 sec_p arm_p4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
@@ -41,22 +54,22 @@ Xcap4p12 sec_p arm_p4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap4p13 sec_p arm_p4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap4p14 sec_p arm_p4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap4p15 sec_p arm_p4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n0 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n1 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n2 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n3 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n4 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n5 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n6 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n7 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n8 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n9 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n10 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n11 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n12 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n13 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n14 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap4n15 arm_n4 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n0 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n1 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n2 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n3 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n4 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n5 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n6 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n7 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n8 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n9 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n10 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n11 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n12 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n13 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n14 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap4n15 sec_n arm_n4 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * Bit 3, 8 units an arm
 Xinv3n gate_n3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,8 +77,8 @@ Xinv3p gate_n3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.243
 Xdrv3n gate3 gate_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdrv3p gate3 gate_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsw3 arm_p3 gate3 arm_n3 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-Xbias3p arm_p3 gate_n3 vss sky130_fd_pr__res_high_po w=0.35 l=300
-Xbias3n arm_n3 gate_n3 vss sky130_fd_pr__res_high_po w=0.35 l=300
+Xbias3p arm_p3 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+Xbias3n arm_n3 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 Xcap3p0 sec_p arm_p3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap3p1 sec_p arm_p3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap3p2 sec_p arm_p3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
@@ -74,14 +87,14 @@ Xcap3p4 sec_p arm_p3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap3p5 sec_p arm_p3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap3p6 sec_p arm_p3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap3p7 sec_p arm_p3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap3n0 arm_n3 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap3n1 arm_n3 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap3n2 arm_n3 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap3n3 arm_n3 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap3n4 arm_n3 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap3n5 arm_n3 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap3n6 arm_n3 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap3n7 arm_n3 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap3n0 sec_n arm_n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap3n1 sec_n arm_n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap3n2 sec_n arm_n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap3n3 sec_n arm_n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap3n4 sec_n arm_n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap3n5 sec_n arm_n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap3n6 sec_n arm_n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap3n7 sec_n arm_n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * Bit 2, 4 units an arm
 Xinv2n gate_n2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,16 +102,16 @@ Xinv2p gate_n2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.243
 Xdrv2n gate2 gate_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdrv2p gate2 gate_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsw2 arm_p2 gate2 arm_n2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-Xbias2p arm_p2 gate_n2 vss sky130_fd_pr__res_high_po w=0.35 l=300
-Xbias2n arm_n2 gate_n2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+Xbias2p arm_p2 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+Xbias2n arm_n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 Xcap2p0 sec_p arm_p2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap2p1 sec_p arm_p2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap2p2 sec_p arm_p2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap2p3 sec_p arm_p2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap2n0 arm_n2 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap2n1 arm_n2 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap2n2 arm_n2 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap2n3 arm_n2 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap2n0 sec_n arm_n2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap2n1 sec_n arm_n2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap2n2 sec_n arm_n2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap2n3 sec_n arm_n2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * Bit 1, 2 units an arm
 Xinv1n gate_n1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -106,12 +119,12 @@ Xinv1p gate_n1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.243
 Xdrv1n gate1 gate_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdrv1p gate1 gate_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsw1 arm_p1 gate1 arm_n1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-Xbias1p arm_p1 gate_n1 vss sky130_fd_pr__res_high_po w=0.35 l=300
-Xbias1n arm_n1 gate_n1 vss sky130_fd_pr__res_high_po w=0.35 l=300
+Xbias1p arm_p1 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+Xbias1n arm_n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 Xcap1p0 sec_p arm_p1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xcap1p1 sec_p arm_p1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap1n0 arm_n1 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap1n1 arm_n1 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap1n0 sec_n arm_n1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcap1n1 sec_n arm_n1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * Bit 0, 1 unit an arm
 Xinv0n gate_n0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -119,13 +132,9 @@ Xinv0p gate_n0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.243
 Xdrv0n gate0 gate_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdrv0p gate0 gate_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsw0 arm_p0 gate0 arm_n0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xbias0p arm_p0 gate_n0 vss sky130_fd_pr__res_high_po w=0.35 l=300
-Xbias0n arm_n0 gate_n0 vss sky130_fd_pr__res_high_po w=0.35 l=300
+Xbias0p arm_p0 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+Xbias0n arm_n0 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 Xcap0p0 sec_p arm_p0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcap0n0 arm_n0 sec_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-
-* Wire load estimates
-Cwire_sec_p sec_p vss 5f
-Cwire_sec_n sec_n vss 5f
+Xcap0n0 sec_n arm_n0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 .ends oxwake_capbank
