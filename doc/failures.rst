@@ -218,3 +218,63 @@ det_out without a carrier returns to its rest level within 1 us at the same
 corner. The cause is not settled yet. The suspects are the comparator's kick
 at the faster corner and the recovery of the OTA's cascode bias after it
 compresses. This failure is open and listed in signoff/pending.
+
+Code changes moved the centre tap
+---------------------------------
+
+The first transient of the calibration's own timing (code_step, code 15 to
+0 to 16, schematic, tt) left bb_out 658 mV from vref at the count's decisions,
+with 9 of 64 decisions sliced as ones and no carrier. The bank pulled each off
+arm to vdd and each on arm to vss, so the code change carried about 2 pC onto
+the secondary and ct. With the bypass closed, the bias diode's 100 nA
+recharged ct at only 6.5 mV/us, so ct was still 120 mV low when the count
+began, and the baseline reset was taken with the detector off. Every arm now
+returns to vss through its own resistor and only the switch gate carries the
+code, so a code change leaves no net charge once the arms have settled
+(0.4 us at tt). ct moves at most 10 uV 4 us after code 0 to 16 or 31, and 8 uV
+after a 10 mV supply step (extracted, bank bench, every corner). The cost is
+headroom, because an off switch now conducts once its arm swings about one
+threshold below vss. The bank's Q holds to 0.3 V peak on each secondary end and
+falls at 0.5 V (schematic, 915 MHz transient, tt).
+
+Bank ratio after extraction
+---------------------------
+
+The drawn bank adds about 95 fF at every code, about 6 fF of top-plate fringe
+on each unit and the rest mostly the off switches' own source and drain metal.
+C(31)/C(0) of the bank alone falls to 5.1, 5.5 and 4.6 at tt, ss_cold and
+ff_hot (extracted, capbank bench), short of the budget of 6. With the
+detector and the coil it is about 6.4 at tt (balun search load). Thinning the
+switch metal saved only 8 fF and added series resistance, so it was left.
+
+MIM units of the detector
+-------------------------
+
+LVS of the detector failed on its 35 um and 52 um MIM units, because the kit's
+generator stops at 30 um. Cct is now six 30 um units (10.8 pF) and the replica
+filter nine (16.2 pF, a pole at 5.0 kHz at tt, extracted).
+
+Layout rule slips
+-----------------
+
+The first drawn bank broke capm.11 (3,060 errors) at a 9.0 um column pitch and
+met1.2 at the switch gate bars, and the detector broke via.5a, m4.5ab and met1
+spacing rules and the corners of its tap ring. Each was fixed in its script
+(bank column pitch 9.6 um, 0.32 um metal squares at every via1, a MIM pitch of
+31.85 um). LVS also read the bank's bias snakes as 296.85 um against 300 um,
+because the bends lose 3.1 um, so the drawn segments are 33.68 um.
+
+Replica noise with flicker
+--------------------------
+
+The replica's noise at det_ref is 36 to 40% of the pair's own noise power at
+det_out over 100 Hz to 100 MHz (extracted, detector bench), against a budget of
+10%. Above 10 kHz it is 2 to 3%, so the 7.5 kHz filter works for white noise.
+The pair's flicker noise dominates below about 70 kHz, and a quarter-size
+replica of the same units carries four times its flicker noise per hertz.
+Replicas of four times the area in a scratch deck broke the drift tracking
+(17 to 50 mV between 0 and 70 C), so the unit replica was kept. The detector's
+own noise at det_out is 0.45 mV rms over that band at tt, about twice the
+sensitivity budget's 0.23 mV, which the model bench must carry. The replica
+also draws 0.29 uA at ff_hot against a budget of 0.25 uA, because it follows
+the PTAT bias with the pair.

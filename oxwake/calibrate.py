@@ -68,7 +68,7 @@ Iprobe 0 det_out pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 10e-9:g} {{step_current}})
 Istair det_out 0 pwl({stair_points()})
 Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
 * Centre-tap bypass closed, as through the FSM's sweep
-Vct_hold ct_hold_source 0 {vdd}
+Vct_hold ct_hold_source 0 {{vdd}}
 Rct_hold ct_hold_source ct_hold 1k
 Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
 Xota det_out det_ref vref bb_rst ib_ota bb_out vdd 0 oxwake_ota

@@ -1,5 +1,6 @@
 """Secondary load from the bank and detector netlists"""
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +16,7 @@ CHOKE = 1e-3  # H, bench stand-in for the coil's DC path from ct
 OTA_INPUT = 14.0  # um, MIM side of about 0.4 pF for the OTA's Cin
 BIAS = 100e-9
 BATCH = 4
+WORKERS = 4
 
 
 class LoadError(RuntimeError):
@@ -44,7 +46,7 @@ class Load:
         return y.imag / y.real
 
 
-def deck(capbank, detector, corner, codes=range(CODES), header=None):
+def deck(capbank, detector, corner, codes=range(CODES), header=None, output="load.txt"):
     """One AC run with some codes of the bank and its detector side by side."""
     lines = [f"oxwake secondary load, {corner}", (header or kit_header(corner)).rstrip(),
              f".include {Path(capbank).resolve()}", f".include {Path(detector).resolve()}",
@@ -68,7 +70,7 @@ def deck(capbank, detector, corner, codes=range(CODES), header=None):
     saves = " ".join(f"v(sp{code}) v(sn{code})" for code in codes)
     lines += [".control", "set num_threads=1", f"save {saves}",
               f"ac lin {POINTS} {START:g} {STOP:g}",
-              f"wrdata load.txt {' '.join(probes)}", ".endc", ".end"]
+              f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -119,21 +121,24 @@ def measure(capbank, detector, corner, workdir):
     for path in (capbank, detector):
         if not Path(path).is_file():
             raise LoadError(f"{path}: no such netlist")
-    # Run the codes in small batches, because ngspice's set-up time grows faster than the netlist
+    # Run the codes in small batches side by side, because ngspice's set-up time grows faster than the netlist
     workdir = Path(workdir)
-    columns = []
-    for first in range(0, CODES, BATCH):
+
+    def batch(first):
         codes = range(first, min(first + BATCH, CODES))
-        output = workdir / "load.txt"
+        output = workdir / f"load_{first}.txt"
         output.unlink(missing_ok=True)
         try:
-            run(deck(capbank, detector, corner, codes), workdir, f"load_{first}")
+            run(deck(capbank, detector, corner, codes, output=output.name), workdir, f"load_{first}")
         except SimulationError as error:
             raise LoadError(str(error)) from error
-        frequency, values = parse(output, len(codes))
-        if columns and not np.array_equal(frequency, columns[0][0]):
-            raise LoadError(f"{output}: sweep differs between batches")
-        columns.append((frequency, values))
+        return parse(output, len(codes))
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        columns = list(pool.map(batch, range(0, CODES, BATCH)))
+    output = workdir / "load_*.txt"
+    if any(not np.array_equal(frequency, columns[0][0]) for frequency, _ in columns):
+        raise LoadError(f"{output}: sweep differs between batches")
     frequency = columns[0][0]
     impedance = np.concatenate([values for _, values in columns])
     if np.any(impedance == 0):

@@ -100,6 +100,8 @@ def tuning(transformer, loads):
         for row in admittance:
             if np.all(row.imag < 0):
                 frequencies.append(SWEEP[-1])  # above the sweep, counted at its top
+            elif np.all(row.imag >= 0):
+                frequencies.append(SWEEP[0])  # below the sweep, counted at its bottom
             else:
                 frequencies.append(network.resonance(SWEEP, row))
         result[corner] = np.array(frequencies)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from oxwake import calibrate, chain, pattern, power, rf
+from oxwake import calibrate, chain, code_step, pattern, power, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 GMIN = re.compile(r"^\s*\.options?\b.*\bgmin\s*=\s*([0-9.eE+-]+)", re.IGNORECASE | re.MULTILINE)
@@ -29,6 +29,8 @@ def generated_decks(workdir):
         "pattern": pattern.pattern_deck("tt", 16, workdir),
         "power": power.power_deck("tt", 16, workdir),
         "rf": rf.rf_deck("tt", 16, workdir),
+        "code_step": code_step.code_step_deck("tt", "code16", 16, workdir)[0],
+        "final_step": code_step.code_step_deck("tt", "final", 16, workdir)[0],
     }
 
 
@@ -61,3 +63,10 @@ def test_transistor_transients_begin_with_a_baseline_reset(no_models, tmp_path):
     decks = generated_decks(tmp_path)
     for name in ("pattern", "power"):
         assert re.search(r"^Vbb_rst bb_rst_source 0 pwl\(0 \{vdd\}", decks[name], re.MULTILINE), name
+
+
+def test_code_steps_begin_with_a_baseline_reset_and_the_bypass_closed(no_models, tmp_path):
+    decks = generated_decks(tmp_path)
+    for name in ("code_step", "final_step"):
+        assert re.search(r"^Vbb_rst bb_rst_source 0 pwl\(0 \{1\*vdd\}", decks[name], re.MULTILINE), name
+        assert re.search(r"^Vct_hold ct_hold_source 0 pwl\(0 \{1\*vdd\}", decks[name], re.MULTILINE), name

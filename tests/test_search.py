@@ -140,3 +140,14 @@ def test_neighbour_frontier_trades_gain_for_neighbour_return_loss():
     front = search.neighbour_frontier(points[::-1])
     assert [p.figures["best_gain_db_tt"] for p in front] == [16.5, 15.0, 14.0]
     assert search.neighbour_frontier(points) == front
+
+
+def test_tuning_outside_the_sweep_is_counted_at_its_ends():
+    # 20 pF resonates far below the sweep and 1 fF far above it
+    transformer = Transformer(Geometry(3, 4, 4.0, 300.0))
+    omega = 2 * np.pi * search.SWEEP
+    load = np.tile(1j * omega * 1e-15 + 1e-5, (search.CODES, 1))
+    load[-1] = 1j * omega * 20e-12 + 1e-5
+    frequency = search.tuning(transformer, {"tt": {"sweep": load}})["tt"]
+    assert frequency[0] == search.SWEEP[-1]
+    assert frequency[-1] == search.SWEEP[0]
