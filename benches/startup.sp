@@ -37,7 +37,7 @@ Rhold ct_hold_out ct_hold 1k
 .control
 set num_threads=1
 save v(rst_n) v(bb_rst) v(ct_hold) v(xreceiver.vref) v(xreceiver.ct) v(xreceiver.ib_det) v(xreceiver.ib_ota) v(xreceiver.det_out)
-tran 50n 1.1m 0 20n
+tran 50n 0.8m 0 20n
 
 * Reset release
 meas tran por_s when v(rst_n)=0.9 rise=1

@@ -278,3 +278,19 @@ own noise at det_out is 0.45 mV rms over that band at tt, about twice the
 sensitivity budget's 0.23 mV, which the model bench must carry. The replica
 also draws 0.29 uA at ff_hot against a budget of 0.25 uA, because it follows
 the PTAT bias with the pair.
+
+Switch charge kicked the centre tap
+-----------------------------------
+
+With every arm at vss, code_step still left bb_out 53 to 59 mV below vref
+through the count at codes 16 and 31 (extracted core, tt, no carrier). A
+switch that turns on takes its channel charge from both of its arms and couples
+its gate edge through the overlaps, so both arms of bit 4 jump by about 124 mV
+for 0.4 us. The kick is common mode, so it reaches ct (25 mV), the detector
+turns down by 330 mV at det_out, and the OTA clips at the very edge at which
+the baseline reset ends. The clipped loop leaves its pseudo-resistors at a
+large voltage, and the charge that they pass stays as a baseline error. Each
+arm now carries a dummy switch of half the width with its source and drain on
+the arm and its gate on the complementary drive, which returns the same charge.
+In a trial at tt (schematic bank) the kick on ct fell to 0.19 mV and the
+excursion at the count to 11 mV, most of which is the OTA's reset residue.
