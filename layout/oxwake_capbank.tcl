@@ -58,6 +58,8 @@ set driver_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
 foreach bit {0 1 2 3 4} {
     set switch($bit) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
         w 5 l 0.15 nf [expr {2 << $bit}] guard 1]
+    set dummy($bit) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+        w 5 l 0.15 nf [expr {1 << $bit}] guard 1]
 }
 load oxwake_capbank
 
@@ -206,6 +208,7 @@ foreach side {p n} {
 # which the driver rings tie down, because no current flows in them.
 puts "oxwake_capbank: drawing switches and drivers"
 array set switch_y {4 -13.0 3 -22.0 2 -31.0 1 -40.0 0 -49.0}
+set driver_y -101.0
 array set gate_x {4 -10.0 3 -5.0 2 0.0 1 5.0 0 10.0}
 foreach bit {0 1 2 3 4} {
     set y $switch_y($bit)
@@ -235,24 +238,91 @@ foreach bit {0 1 2 3 4} {
 
     # Join the gate contacts, top and bottom, round the sec_n side
     set side_x [expr {$edge + 0.3}]
-    set low_x [expr {min(-$edge + 0.24 - 0.145, $gate_x($bit) - 0.2)}]
-    set high_x [expr {max($side_x + 0.3, $gate_x($bit) + 0.2)}]
     rect m1 [expr {-$edge + 0.72 - 0.145}] [expr {$y + 2.66}] [expr {$side_x + 0.3}] [expr {$y + 2.89}]
-    rect m1 $low_x [expr {$y - 2.89}] $high_x [expr {$y - 2.66}]
-    rect m1 $side_x [expr {$y - 2.89}] [expr {$side_x + 0.3}] [expr {$y + 2.89}]
+    rect m1 [expr {-$edge + 0.24 - 0.145}] [expr {$y - 2.89}] [expr {$side_x + 0.3}] [expr {$y - 2.66}]
+    rect m1 $side_x [expr {$y - 3.9}] [expr {$side_x + 0.3}] [expr {$y + 2.89}]
 
     # Drop the gate onto its metal4 lane
+    # The run to the lane is on metal2 under the row, because a metal1 bar
+    # there would cross the gate contacts of the dummies beside the switch.
     set x $gate_x($bit)
-    rect m1 [expr {$x - 0.2}] [expr {$y - 3.9}] [expr {$x + 0.2}] [expr {$y - 2.66}]
-    via via1 $x [expr {$y - 3.6}]
+    set drop_x [expr {$side_x + 0.15}]
+    via via1 $drop_x [expr {$y - 3.6}]
+    rect m2 [expr {min($x, $drop_x) - 0.2}] [expr {$y - 3.8}] [expr {max($x, $drop_x) + 0.2}] [expr {$y - 3.4}]
     via via2 $x [expr {$y - 3.6}]
     via via3 $x [expr {$y - 3.6}]
     rect m4 [expr {$x - 0.3}] -95.7 [expr {$x + 0.3}] [expr {$y - 3.6}]
+
+    # Place a dummy of half the switch on each arm, mirrored about the switch
+    # Every strip of a dummy is on its own arm and its gate is on gate_n, so
+    # the charge that the switch moves when it turns on or off is taken back
+    # on the same arm. Each dummy has the switch's finger, orientation and row.
+    set half_fingers [expr {1 << $bit}]
+    set dummy_edge [expr {$half_fingers == 1 ? 0.365 : $half_fingers * 0.24}]
+    set dummy_ring [expr {$half_fingers == 1 ? 1.055 : $half_fingers * 0.24 + 0.835}]
+    set offset [expr {$edge + 0.835 + 1.0 + $dummy_ring}]
+    foreach side {p n} {
+        set sign [expr {$side eq "p" ? -1 : 1}]
+        set centre [expr {$sign * $offset}]
+        place $dummy($bit) dummy_${side}_$bit $centre $y
+
+        # Join every strip on metal2, on the arm's own comb row
+        set comb_y [expr {$y - $sign * 1.2}]
+        if {$half_fingers == 1} {
+            set strips [list [expr {$centre - 0.22}] [expr {$centre + 0.22}]]
+        } else {
+            set strips {}
+            for {set k 0} {$k <= $half_fingers} {incr k} {
+                lappend strips [expr {$centre + ($k - $half_fingers / 2.0) * 0.48}]
+            }
+        }
+        foreach strip $strips {
+            via via1 $strip $comb_y 0
+        }
+        rect m2 [expr {[lindex $strips 0] - 0.2}] [expr {$comb_y - 0.3}] \
+            [expr {[lindex $strips end] + 0.2}] [expr {$comb_y + 0.3}]
+
+        # Reach the arm where its lane does not already cross the dummy
+        if {abs($lane_x($bit) - $offset) > $dummy_edge + 0.5} {
+            via via2 $centre $comb_y
+        }
+
+        # Join the gate contacts on the far side from the switch
+        # The tie stands 0.9 um off the end strip. At 0.45 um its coupling to
+        # the arm exceeded the switch gate's by about 0.5 fF a bit, which left
+        # up to 0.5 mV on ct after a code change (extracted, tt).
+        set tie [expr {$centre + $sign * ($dummy_edge + 0.9)}]
+        set first [expr {$centre - ($half_fingers - 1) * 0.24}]
+        set last [expr {$centre + ($half_fingers - 1) * 0.24}]
+        set top_first [expr {$half_fingers == 1 ? $first : $first + 0.48}]
+        set top [list [expr {min($tie, $top_first) - 0.15}] [expr {max($tie, $last) + 0.15}]]
+        set bottom_last [expr {$half_fingers == 1 ? $last : $last - 0.48}]
+        set bottom [list [expr {min($tie, $first) - 0.15}] [expr {max($tie, $bottom_last) + 0.15}]]
+        rect m1 [lindex $top 0] [expr {$y + 2.66}] [lindex $top 1] [expr {$y + 2.89}]
+        rect m1 [lindex $bottom 0] [expr {$y - 2.89}] [lindex $bottom 1] [expr {$y - 2.66}]
+        rect m1 [expr {$tie - 0.15}] [expr {$y - 4.9}] [expr {$tie + 0.15}] [expr {$y + 2.89}]
+        via via1 $tie [expr {$y - 4.6}]
+        via via2 $tie [expr {$y - 4.6}]
+    }
+
+    # Run gate_n under the row to both dummies and to its metal4 lane
+    # The gate_n lane runs beside the gate lane, so that the two opposite edges
+    # couple into the same arm wires where the lanes cross them.
+    set x [expr {$gate_x($bit) - 1.52}]
+    set tie_span [expr {$offset + $dummy_edge + 0.9}]
+    rect m3 [expr {min(-$tie_span, $x) - 0.3}] [expr {$y - 4.8}] \
+        [expr {max($tie_span, $x) + 0.3}] [expr {$y - 4.4}]
+    via via3 $x [expr {$y - 4.6}]
+    rect m4 [expr {$x - 0.3}] [expr {$driver_y + 1.35}] [expr {$x + 0.3}] [expr {$y - 4.6}]
 }
 
-# Gate drivers, two inverters a bit, in one row under the resistors
-set driver_y -101.0
+# Gate drivers, three inverters a bit in two rows under the resistors
+# The upper row holds the gate_n inverter and the gate inverter, and the lower
+# row the inverter that feeds the gate inverter. Both gate and gate_n are then
+# one stage from their own input, so their edges overlap instead of following
+# one another, and the switch and its dummies trade their charge in step.
 set well_y 2.8
+set lower_y [expr {$driver_y - 7.0}]
 foreach bit {0 1 2 3 4} {
     set x [expr {$gate_x($bit) - 1.42}]
     set y $driver_y
@@ -260,25 +330,41 @@ foreach bit {0 1 2 3 4} {
     place $driver_n driver_n2_$bit [expr {$x + 1.2}] $y
     place $driver_p driver_p1_$bit [expr {$x - 1.2}] [expr {$y + $well_y}]
     place $driver_p driver_p2_$bit [expr {$x + 1.2}] [expr {$y + $well_y}]
+    place $driver_n driver_n0_$bit [expr {$x - 1.2}] $lower_y
+    place $driver_p driver_p0_$bit [expr {$x - 1.2}] [expr {$lower_y + $well_y}]
 
     # Tie gates of each inverter
     foreach dx {-1.2 1.2} {
         rect m1 [expr {$x + $dx - 0.145}] [expr {$y + 0.215}] \
             [expr {$x + $dx + 0.145}] [expr {$y + $well_y - 0.445}]
     }
+    rect m1 [expr {$x - 1.345}] [expr {$lower_y + 0.215}] \
+        [expr {$x - 1.055}] [expr {$lower_y + $well_y - 0.445}]
 
-    # Bring code in on metal2
-    rect m1 [expr {$x - 2.0}] [expr {$y + 1.15}] [expr {$x - 1.055}] [expr {$y + 1.55}]
-    via via1 [expr {$x - 1.8}] [expr {$y + 1.35}]
-    rect m2 [expr {$x - 2.0}] [expr {$y - 3.0}] [expr {$x - 1.6}] [expr {$y + 1.35}]
-    port_label code$bit m2 [expr {$x - 2.0}] [expr {$y - 3.0}] [expr {$x - 1.6}] [expr {$y - 2.6}] \
-        [expr {7 - $bit}]
+    # Bring code in on metal2 to both rows
+    foreach row_y [list $y $lower_y] {
+        rect m1 [expr {$x - 2.0}] [expr {$row_y + 1.15}] [expr {$x - 1.055}] [expr {$row_y + 1.55}]
+        via via1 [expr {$x - 1.8}] [expr {$row_y + 1.35}]
+    }
+    rect m2 [expr {$x - 2.0}] [expr {$lower_y - 3.0}] [expr {$x - 1.6}] [expr {$y + 1.35}]
+    port_label code$bit m2 [expr {$x - 2.0}] [expr {$lower_y - 3.0}] [expr {$x - 1.6}] \
+        [expr {$lower_y - 2.6}] [expr {7 - $bit}]
 
-    # Join the first drains and take them to the second gate
+    # Join the first drains and lift gate_n to its lane
     via via1 [expr {$x - 0.98}] [expr {$y - 0.155}] 0
     via via1 [expr {$x - 0.98}] [expr {$y + $well_y + 0.18}] 0
     rect m2 [expr {$x - 1.18}] [expr {$y - 0.155}] [expr {$x - 0.78}] [expr {$y + $well_y + 0.18}]
-    rect m2 [expr {$x - 0.78}] [expr {$y + 1.15}] [expr {$x + 0.82}] [expr {$y + 1.55}]
+    rect m2 [expr {$x - 0.78}] [expr {$y + 1.15}] [expr {$x + 0.2}] [expr {$y + 1.55}]
+    via via2 [expr {$x - 0.1}] [expr {$y + 1.35}]
+    via via3 [expr {$x - 0.1}] [expr {$y + 1.35}]
+
+    # Join the lower drains and take them up to the second gate
+    via via1 [expr {$x - 0.98}] [expr {$lower_y - 0.155}] 0
+    via via1 [expr {$x - 0.98}] [expr {$lower_y + $well_y + 0.18}] 0
+    rect m2 [expr {$x - 1.18}] [expr {$lower_y - 0.155}] [expr {$x - 0.78}] \
+        [expr {$lower_y + $well_y + 0.18}]
+    rect m2 [expr {$x - 0.78}] [expr {$lower_y + 1.15}] [expr {$x + 0.82}] [expr {$lower_y + 1.55}]
+    rect m2 [expr {$x + 0.42}] [expr {$lower_y + 1.15}] [expr {$x + 0.82}] [expr {$y + 1.55}]
     rect m1 [expr {$x + 0.45}] [expr {$y + 1.15}] [expr {$x + 1.055}] [expr {$y + 1.55}]
     via via1 [expr {$x + 0.62}] [expr {$y + 1.35}]
 
@@ -290,33 +376,44 @@ foreach bit {0 1 2 3 4} {
     via via3 [expr {$x + 1.42}] [expr {$y + 5.3}]
 
     # Tie sources and wells to the rails
-    foreach dx {-1.42 0.98} {
-        rect m1 [expr {$x + $dx - 0.115}] [expr {$y - 0.955}] [expr {$x + $dx + 0.115}] [expr {$y - 0.3}]
-        rect m1 [expr {$x + $dx - 0.115}] [expr {$y + $well_y + 0.5}] \
-            [expr {$x + $dx + 0.115}] [expr {$y + $well_y + 1.19}]
+    foreach {dx row_y} [list -1.42 $y 0.98 $y -1.42 $lower_y] {
+        rect m1 [expr {$x + $dx - 0.115}] [expr {$row_y - 0.955}] [expr {$x + $dx + 0.115}] [expr {$row_y - 0.3}]
+        rect m1 [expr {$x + $dx - 0.115}] [expr {$row_y + $well_y + 0.5}] \
+            [expr {$x + $dx + 0.115}] [expr {$row_y + $well_y + 1.19}]
     }
-    foreach dx {-1.2 1.2} {
-        rect m1 [expr {$x + $dx - 0.4}] [expr {$y - 1.6}] [expr {$x + $dx + 0.4}] [expr {$y - 0.725}]
-        rect m1 [expr {$x + $dx - 0.4}] [expr {$y + $well_y + 0.96}] \
-            [expr {$x + $dx + 0.4}] [expr {$y + $well_y + 1.9}]
+    foreach {dx row_y} [list -1.2 $y 1.2 $y -1.2 $lower_y] {
+        rect m1 [expr {$x + $dx - 0.4}] [expr {$row_y - 1.6}] [expr {$x + $dx + 0.4}] [expr {$row_y - 0.725}]
+        rect m1 [expr {$x + $dx - 0.4}] [expr {$row_y + $well_y + 0.96}] \
+            [expr {$x + $dx + 0.4}] [expr {$row_y + $well_y + 1.9}]
     }
 }
 set left [expr {$gate_x(4) - 1.42 - 2.4}]
 set right [expr {$gate_x(0) - 1.42 + 2.4}]
-rect nwell $left [expr {$driver_y + $well_y - 1.34}] $right [expr {$driver_y + $well_y + 1.34}]
+foreach row_y [list $driver_y $lower_y] {
+    rect nwell $left [expr {$row_y + $well_y - 1.34}] $right [expr {$row_y + $well_y + 1.34}]
+}
 
 # Supply rails
-rect m1 [expr {$left - 2.0}] [expr {$driver_y - 1.6}] [expr {$right + 1.0}] [expr {$driver_y - 1.2}]
-rect m1 [expr {$left - 2.0}] [expr {$driver_y + $well_y + 1.5}] \
-    [expr {$right + 1.0}] [expr {$driver_y + $well_y + 1.9}]
+foreach row_y [list $driver_y $lower_y] {
+    rect m1 [expr {$left - 2.0}] [expr {$row_y - 1.6}] [expr {$right + 1.0}] [expr {$row_y - 1.2}]
+    rect m1 [expr {$left - 2.0}] [expr {$row_y + $well_y + 1.5}] \
+        [expr {$right + 1.0}] [expr {$row_y + $well_y + 1.9}]
+}
 port_label vdd m1 [expr {$right + 0.2}] [expr {$driver_y + $well_y + 1.5}] \
     [expr {$right + 1.0}] [expr {$driver_y + $well_y + 1.9}] 8
 rect m1 -59.0 -94.0 59.0 -93.0
 port_label vss m1 57.0 -94.0 59.0 -93.0 9
 foreach x [list [expr {$left - 1.5}] [expr {$right + 0.5}]] {
+    via via1 $x [expr {$lower_y - 1.4}]
     via via1 $x [expr {$driver_y - 1.4}]
     via via1 $x -93.5
-    rect m2 [expr {$x - 0.2}] [expr {$driver_y - 1.4}] [expr {$x + 0.2}] -93.5
+    rect m2 [expr {$x - 0.2}] [expr {$lower_y - 1.4}] [expr {$x + 0.2}] -93.5
+}
+foreach x [list [expr {$left - 0.6}] [expr {$right - 0.4}]] {
+    via via1 $x [expr {$lower_y + $well_y + 1.7}]
+    via via1 $x [expr {$driver_y + $well_y + 1.7}]
+    rect m2 [expr {$x - 0.2}] [expr {$lower_y + $well_y + 1.7}] [expr {$x + 0.2}] \
+        [expr {$driver_y + $well_y + 1.7}]
 }
 
 # Tie the dummy ring to vss at both lower corners
