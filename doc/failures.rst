@@ -294,3 +294,12 @@ arm now carries a dummy switch of half the width with its source and drain on
 the arm and its gate on the complementary drive, which returns the same charge.
 In a trial at tt (schematic bank) the kick on ct fell to 0.19 mV and the
 excursion at the count to 11 mV, most of which is the OTA's reset residue.
+
+The dummies were first driven from the switch gate's own inverter input, so
+the gate always trailed the dummy's gate by one inverter delay and ct still
+spiked by 14 to 29 mV at every sizing tried. The gate's inverter is now fed by
+an inverter of its own on the code line, so both gates are one stage from the
+code and the spike is about 8 to 10 mV for 3 ns, with ct back within 0.33 mV
+20 ns after the edge (extracted, every corner). The dummies load every off arm,
+so code 0 rises from 112 to 268 fF (schematic, tt) and tuning_up falls from 95%
+to 43 to 53% (extracted, bank bench).

@@ -1,11 +1,13 @@
 """Balun search"""
 
 import argparse
+import os
 import itertools
 import json
 import math
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -31,6 +33,7 @@ TUNING = 30.0  # % either side of 915 MHz
 UP_BUDGET = 1270e6  # code 0 at tt
 DOWN_BUDGET = 600e6  # code 31 at tt
 FRONTIER_FLOOR = 6.0  # dB, lowest code-16 return loss kept for the frontier
+WORKERS = min(8, os.cpu_count() or 1)
 
 RATIOS = (1, 2, 3, 4)
 TURNS = (2, 3, 4, 5)
@@ -403,12 +406,15 @@ def main(argv=None):
     grid = [g for g in grid if g.feasible]
     print(f"search: {len(grid)} geometries, {len(series)} capacitor values", flush=True)
     points, unreachable = [], 0
-    for n, geometry in enumerate(grid):
-        found = evaluate(geometry, loads, capacitors, fits)
-        unreachable += found is None
-        points += found or []
-        if (n + 1) % 400 == 0:
-            print(f"  {n + 1} geometries, {len(points)} points kept", flush=True)
+    # Evaluate the geometries in worker processes, in grid order
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        results = pool.map(evaluate, grid, *(itertools.repeat(value) for value in (loads, capacitors, fits)),
+                           chunksize=20)
+        for n, found in enumerate(results):
+            unreachable += found is None
+            points += found or []
+            if (n + 1) % 400 == 0:
+                print(f"  {n + 1} geometries, {len(points)} points kept", flush=True)
     print(f"search: {unreachable} geometries cannot reach Q of 10, {len(points)} points kept", flush=True)
     if not points:
         print("search: no point reaches the frontier's return-loss floor", file=sys.stderr)
