@@ -3,17 +3,15 @@
 Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all the time at about ten microwatts and turns an on-off-keyed 250 kb/s burst from a 50 ohm antenna into sliced bits. Its first gain stage is an integrated centre-tapped balun rather than a transistor. A 5-bit capacitor bank on the balun's secondary is tuned at start-up by a calibration state machine that sweeps the bank against a pilot carrier.
 
 ```
-             balun (lumped coil model, Cs, Cp)      capacitor bank        detector
+             balun (lumped coil model, Cs, Cp)      capacitor bank        detector and replica
  rf_in --50R--Cs--+--L1 ))|(( L2--+-- sec_p --+---------------+---- gates of the pair --+
-                  Cp              ct (Cct)    | code[4:0]     |                         | det_out
-                  |               +-- sec_n --+---------------+---- gates of the pair --+
-                 vss                                                                    |
-                                                                         Cin           OTA (Cin/Cf = 25,
-                                                             det_out ----||---- sum --  pseudo-resistors,
-                                                                                        bb_rst switch) -- bb_out
-                                                                                                             |
+                  Cp              ct (Cct)    | code[4:0]     |                         | det_out --Cin-- sum (-)
+                  |               +-- sec_n --+---------------+---- gates of the pair --+                       OTA -- bb_out
+                 vss              ct -- replica gates, 4 R_L, filter to vdd ------------- det_ref --Cin'-- (+)
+                                  ct_hold -- centre-tap bypass                            Cf, Cf', pseudo-resistors,
+                                                                                          bb_rst switches
                                                           vth ------------------- comparator (StrongARM + SR) -- data_out
- ibias -- bias (mirrors, PTAT reference, vref divider, POR) -- rst_n -- FSM (gated after done) -- code[4:0], bb_rst, cal_done
+ ibias -- bias (mirrors, PTAT reference, vref divider, POR) -- rst_n -- FSM (gated after done) -- code[4:0], bb_rst, ct_hold, cal_done
  clk ---- comparator clock buffer, FSM
 ```
 
@@ -45,14 +43,14 @@ The balun search (`python3 -m oxwake.search`, model) chose a 1:2 transformer wit
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice, Icarus Verilog and the sky130A PDK under `$PDK_ROOT` must be present, as they are on the project's machines). Each installs the Python packages it needs from `requirements.txt`.
+Two commands do all the set-up on a fresh machine of this kind (ngspice, Icarus Verilog, Magic, the `signoff` command and the sky130A PDK under `$PDK_ROOT` must be present, as they are on the project's machines). Each installs the Python packages it needs from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make main` | Runs the calibration at tt from block simulations and the FSM RTL, then the 8-bit pattern at -35 dBm through the transistors, and prints the code and the sliced bits (about 20 minutes). |
+| `make main` | Draws and extracts the core, runs the calibration at tt from block simulations and the FSM RTL, then the 8-bit pattern at -35 dBm through the transistors, and prints the code and the sliced bits (about 20 minutes, with a line each minute while the transient runs). |
 | `make test` | Runs the project's tests (pytest). This is the test command that `.ci/run` calls. |
 
-`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation and reruns the balun search into `build/balun/`.
+`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core.
 
 ## Sign-off
 
@@ -63,16 +61,32 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | power | command, calibration then a 30 us transient of the receiver | listen_uw |
 | rf | command, calibration then AC at the calibrated code | return_loss_db, gain_db |
 | pattern | command, calibration then 10110010 at -35 dBm | errors, baseband_mv, agreement_db |
-| bank | deck, secondary resonance with the primary open | tune_down_pct, tune_up_pct |
-| ota | deck, loop gain in both configurations | phase_margin_deg, gain_vv, bandwidth_mhz, highpass_hz |
+| code_step | command, calibration then the FSM's own timing for codes 1, 16 and 31 and for the final step, no carrier, each a run of its own | excursion_mv, ones |
+| supply_step | deck, vdd stepped by +10 and -10 mV with code and done held, and AC of bb_out over vdd and ib_det from 1 uHz to 10 MHz | false_ones, excursion_mv, rejection_vv |
+| bank | deck, secondary resonance with the primary open, and ct after code and supply steps | tune_down_pct, tune_up_pct, ct_code16_uv, ct_code31_uv, ct_supply_uv |
+| ota | deck, loop gain of both configurations and of the inner loops, recovery from 4 us and 8 us overloads | phase_margin_deg, inner_pm_deg, recovery_us, gain_vv, bandwidth_mhz, highpass_hz |
 | comparator | deck, 30 mismatch samples | offset_mv, power_uw |
+| baseband_offset | deck, bb_out - vref after a baseline reset, 30 mismatch samples | offset_mv |
 | startup | deck, supply ramp with the FSM in Icarus (d_cosim) | ready_us, por_us |
-| bias, detector | decks | block figures for `signoff sim`, which no row uses, so `signoff run` skips them |
+| bias, detector | decks | block figures for `signoff sim`, which no row of this configuration uses |
 | fsm | command, self-checking testbench and reset test in Icarus | failures, reset_unknowns |
+
+The capacitor bank and the detector are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml` and `signoff/detector.toml`, which runs DRC, LVS and extraction and holds one row on that block alone (the bank's Q at code 16 and the detector's envelope pole). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the extracted core.
 
 ## Calibration
 
-The FSM (`rtl/oxwake_fsm.sv`) holds bb_rst for 256 clocks after reset, then for each code parks 16 clocks at code 0 with the baseline reset, settles 16 clocks at the code and counts the comparator's ones over 64 samples in 256 clocks. The result is the midpoint of the first and last codes above half count (more than 32 ones), or the first code with the highest count if none passes. It then holds the result with bb_rst high for 2,048 clocks, asserts cal_done and stops its own clock.
+The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above half count when more than 32 of its 64 samples are ones, and the result is the midpoint of the first and last codes above half count, or the first code with the highest count if none passes. The FSM then asserts cal_done and stops its own clock.
+
+| Step | Clocks | code | bb_rst | ct_hold |
+|---|---|---|---|---|
+| start | 256 | 0 | 1 | 1 |
+| park, each code k | 16 | 0 | 1 | 1 |
+| settle | 32 | k | 0 | 1 |
+| count, 64 samples | 256 | k | 0 | 1 |
+| final | 2,048 | result | 1 | 1, then 0 for the last 256 |
+| done | | result | 0 | 0 |
+
+ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
 `python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner (balun gain at every code by AC, the detector's conversion by a DC sweep averaged over a carrier cycle, and the baseband gain and swing by a transient step) and runs the FSM RTL in Icarus against the decisions that these give at the pilot level. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed once from this model at ss_cold by `make constants`.
 
@@ -99,10 +113,11 @@ The FSM (`rtl/oxwake_fsm.sv`) holds bb_rst for 256 clocks after reset, then for 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block; `oxwake_balun.spice` and `oxwake_coil.spice` are written by the search, `oxwake_afe.spice` joins the blocks |
+| layout/ | one Magic script a drawn block, run by `make layout` |
 | rtl/ | the calibration FSM and its clock gate |
 | model/ | the FSM harness of the calibration |
 | oxwake/ | the transformer model, balun search, calibration and the receiver benches |
 | benches/ | ngspice decks and the FSM testbenches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | the design review table and the design failures |
+| doc/ | the design review table, the design failures, and the layout pictures with their script (`doc/plot_layouts.py`, run by `make plots`) |
