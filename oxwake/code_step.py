@@ -17,6 +17,8 @@ SAMPLE_EVERY = 4
 
 # Clocks of bb_rst held high before the sequence, so the run starts from a baseline reset
 LEAD_CLOCKS = 16
+# Clocks of the final step that the final run keeps before ct is released
+HOLD_CLOCKS = 64
 # FSM outputs change this long after the rising clock edge, with 1 ns edges
 OUTPUT_DELAY = 5e-9
 OUTPUT_EDGE = 1e-9
@@ -39,12 +41,15 @@ def count_decisions(count_start):
 def sequence(name, result_code):
     """Events (edge, code, bb_rst, ct_hold) of one run, and the edge at which its judged count starts."""
     if name == "final":
-        # Code 31's count, then the final step at the result code and the first count after done
-        count_end = LEAD_CLOCKS + SETTLE_CLOCKS + COUNT_CLOCKS // 8
-        release = count_end + FINAL_CLOCKS - RELEASE_CLOCKS
-        done = count_end + FINAL_CLOCKS
-        events = [(0, 31, 1, 1), (LEAD_CLOCKS, 31, 0, 1), (count_end, result_code, 1, 1),
-                  (release, result_code, 1, 0), (done, result_code, 0, 0)]
+        # Step to the result code under the reset, release ct and end the reset as the FSM does.
+        # The run holds the code only HOLD_CLOCKS before the release, not the FSM's 1,792, because
+        # ct settles through the bias diode in 5.6 us, and the release, the reset's end and the
+        # count after done keep the FSM's own timing.
+        change = LEAD_CLOCKS
+        release = change + HOLD_CLOCKS
+        done = release + RELEASE_CLOCKS
+        events = [(0, 31, 1, 1), (change, result_code, 1, 1), (release, result_code, 1, 0),
+                  (done, result_code, 0, 0)]
         return events, done
     code = int(name.removeprefix("code"))
     park = LEAD_CLOCKS

@@ -49,7 +49,10 @@ def test_final_sequence_releases_ct_before_the_reset_ends():
     assert done - release[0] == code_step.RELEASE_CLOCKS
     assert events[-1] == (done, 19, 0, 0)
     final = [event for event in events if event[1] == 19][0]
-    assert done - final[0] == code_step.FINAL_CLOCKS and final[2] == 1
+    assert final[2] == 1 and final[3] == 1
+    # ct's bypass time constant is 5.6 us, so the held clocks before the release are over ten of them
+    assert release[0] - final[0] == code_step.HOLD_CLOCKS >= 10 * 5.6
+    assert code_step.HOLD_CLOCKS + code_step.RELEASE_CLOCKS <= code_step.FINAL_CLOCKS
 
 
 def test_pwl_levels_and_edges():
