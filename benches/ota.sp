@@ -1,96 +1,178 @@
-Oxwake baseband OTA loop gain, gain and current
-* Loop gain is found by Middlebrook's double injection at the amplifier's output,
-* between oxwake_ota_amp and its feedback network plus the comparator load.
-* A voltage run gives Tv = -v(return)/v(forward), a current run gives
-* Ti = i(return)/i(forward), and T = (Tv*Ti - 1)/(Tv + Ti + 2), which holds for
-* the bilateral, high-impedance capacitive network on either side of the break.
+Oxwake baseband OTA loops, gain, recovery and current
+* Loop gain is found by Middlebrook's double injection, at the amplifier's
+* output for the outer loops and at the pfet tail's gate for the common-mode
+* loop. A voltage run gives Tv = -v(return)/v(forward), a current run gives
+* Ti = i(return)/i(forward), and T = (Tv*Ti - 1)/(Tv + Ti + 2).
 
 * The summing node needs more than 120 Gohm, and ngspice's default gmin puts
 * 1 pS across every junction, so gmin is lowered for every deck with the OTA.
 .option gmin=1e-15
 
-.param vdet = {vdd - 0.5}
-
-* supplies, one per block so the OTA's own current is read
+* supplies, one for the transient copy so the OTA's own current is read
 vdd_ota vdd_ota 0 {vdd}
-vdd_cmp vdd_cmp 0 {vdd}
+vdd_aux vdd_aux 0 {vdd}
 
-* clock held low so the comparator rests in reset
+* clock held low so the comparators rest in reset
 vclk clk_src 0 0
 rclk clk_src clk 1k
-vvth vth_src 0 {vdd/2 + 0.03}
+vvth vth_src 0 {vdd/2 + 0.0451}
 rvth vth_src vth 10k
 
-* The pseudo-resistor's DC loop is too weak for the operating-point solver,
-* which settles with bb_out pinned at a rail. The AC copies therefore carry a
-* 1e21 H inductor across Cf. It shorts Cf at DC, as the bb_rst pulse does in
-* a transient, and is open (above 6e16 ohm) at every analysed frequency.
+* bias and detector
+* Each copy has its own bias block and detector, the detector's inputs quiet,
+* so vref, ib_ota, det_out and det_ref have their real impedances. Overdrive
+* and AC signals are currents into det_out or det_ref, as the detector's own
+* signal is.
+vhold hold 0 0
+
+* operating-point aid
+* The AC copies hold an inductor across Cf, shorting it at DC as a bb_rst
+* pulse does in a transient. At 1e30 H it is 6e25 ohm at 10 uHz, far above
+* every other path at sum, and 1e25 H gave the same corners and margins to
+* six digits at tt.
 
 * Closed loop, transient copy
-* det_out is the detector's load resistor from a source at its DC level.
-* bb_rst is high from the start, then falls at 2 us. A 30 mV input step at
-* 10 us overdrives the output, and recovery ends when bb_out is back under
-* the slicing threshold (rest + 30 mV).
-vdet det_src 0 pwl(0 {vdet} 10u {vdet} 10.005u {vdet - 0.03} 15u {vdet - 0.03} 15.005u {vdet})
-xrdet det_src det_out 0 sky130_fd_pr__res_high_po w=1 l=1538
-vref vref_src 0 {vdd/2}
-xrref vref_src vref 0 sky130_fd_pr__res_high_po w=1 l=307
-ibias vdd_ota ib_ota 100n
+* bb_rst falls at 2 us. det_out falls by 30 mV for 4 us at 10 us and for 8 us
+* at 30 us, which overdrives bb_out. The pull is scaled to the detector's
+* output resistance before the run.
+xdet_t sp_t sn_t ct_t ib_det_t hold det_t ref_t vdd_aux 0 oxwake_detector
+xsec_p_t sp_t ct_t 0 sky130_fd_pr__res_high_po w=1 l=3
+xsec_n_t sn_t ct_t 0 sky130_fd_pr__res_high_po w=1 l=3
+vshape shape 0 pwl(0 0 10u 0 10.005u 1 14.005u 1 14.01u 0 30u 0 30.005u 1 38.005u 1 38.01u 0)
+vscale scale 0 60n
+bpull det_t 0 i = v(shape)*v(scale)
+iprobe det_t 0 dc 0
+ibias_t vdd_aux ibias_t 100n
+xbias_t ibias_t ib_det_t ib_ota vref rst_n_t vdd_aux 0 oxwake_bias
 vrst rst_src 0 pulse({vdd} 0 2u 2n 2n 1 2)
 rrst rst_src bb_rst 1k
-xdut det_out vref bb_rst ib_ota bb_out vdd_ota 0 oxwake_ota
-xcmp bb_out vth clk data_out vdd_cmp 0 oxwake_comparator
+xdut det_t ref_t vref bb_rst ib_ota bb_out vdd_ota 0 oxwake_ota
+xcmp bb_out vth clk data_out vdd_aux 0 oxwake_comparator
+cw_t bb_out 0 5f
 
-* Closed loop, AC copy
-vdet_a det_src_a 0 dc {vdet} ac 1
-xrdet_a det_src_a det_a 0 sky130_fd_pr__res_high_po w=1 l=1538
-xrref_a vref_src vref_a 0 sky130_fd_pr__res_high_po w=1 l=307
-ibias_a vdd_cmp ib_a 100n
-xamp_a sum_a vref_a ib_a out_a vdd_cmp 0 oxwake_ota_amp
-xfb_a det_a sum_a vref_a 0 out_a vdd_cmp 0 oxwake_ota_feedback
-lop_a sum_a out_a 1e21
-xcmp_a out_a vth clk data_a vdd_cmp 0 oxwake_comparator
+* Closed loop, AC current into det_out
+xdet_a sp_a sn_a ct_a ib_det_a hold det_a ref_a vdd_aux 0 oxwake_detector
+xsec_p_a sp_a ct_a 0 sky130_fd_pr__res_high_po w=1 l=3
+xsec_n_a sn_a ct_a 0 sky130_fd_pr__res_high_po w=1 l=3
+iac_a 0 det_a dc 0 ac 1
+ibias_a vdd_aux ibias_a 100n
+xbias_a ibias_a ib_det_a ib_a vref_a rst_n_a vdd_aux 0 oxwake_bias
+xamp_a sum_a plus_a ib_a out_a vdd_aux 0 oxwake_ota_amp
+xfb_a det_a sum_a vref_a 0 out_a vdd_aux 0 oxwake_ota_feedback
+xref_a ref_a plus_a vref_a 0 vdd_aux 0 oxwake_ota_reference
+lop_a sum_a out_a 1e30
+xcmp_a out_a vth clk data_a vdd_aux 0 oxwake_comparator
+cw_a out_a 0 5f
 
-* Listening loop, reset switch open
-vdet_l det_src_l 0 {vdet}
-xrdet_l det_src_l det_l 0 sky130_fd_pr__res_high_po w=1 l=1538
-xrref_l vref_src vref_l 0 sky130_fd_pr__res_high_po w=1 l=307
-ibias_l vdd_cmp ib_l 100n
-xamp_l sum_l vref_l ib_l ret_l vdd_cmp 0 oxwake_ota_amp
+* Closed loop, AC current into det_ref
+xdet_b sp_b sn_b ct_b ib_det_b hold det_b ref_b vdd_aux 0 oxwake_detector
+xsec_p_b sp_b ct_b 0 sky130_fd_pr__res_high_po w=1 l=3
+xsec_n_b sn_b ct_b 0 sky130_fd_pr__res_high_po w=1 l=3
+iac_b 0 ref_b dc 0 ac 1
+ibias_b vdd_aux ibias_b 100n
+xbias_b ibias_b ib_det_b ib_b vref_b rst_n_b vdd_aux 0 oxwake_bias
+xamp_b sum_b plus_b ib_b out_b vdd_aux 0 oxwake_ota_amp
+xfb_b det_b sum_b vref_b 0 out_b vdd_aux 0 oxwake_ota_feedback
+xref_b ref_b plus_b vref_b 0 vdd_aux 0 oxwake_ota_reference
+lop_b sum_b out_b 1e30
+xcmp_b out_b vth clk data_b vdd_aux 0 oxwake_comparator
+cw_b out_b 0 5f
+
+* Closed loop, AC current into the (+) node for its capacitance and noise gain
+iplus_k 0 plus_k dc 0 ac 1
+xdet_k sp_k sn_k ct_k ib_det_k hold det_k ref_k vdd_aux 0 oxwake_detector
+xsec_p_k sp_k ct_k 0 sky130_fd_pr__res_high_po w=1 l=3
+xsec_n_k sn_k ct_k 0 sky130_fd_pr__res_high_po w=1 l=3
+ibias_k vdd_aux ibias_k 100n
+xbias_k ibias_k ib_det_k ib_k vref_k rst_n_k vdd_aux 0 oxwake_bias
+xamp_k sum_k plus_k ib_k out_k vdd_aux 0 oxwake_ota_amp
+xfb_k det_k sum_k vref_k 0 out_k vdd_aux 0 oxwake_ota_feedback
+xref_k ref_k plus_k vref_k 0 vdd_aux 0 oxwake_ota_reference
+lop_k sum_k out_k 1e30
+xcmp_k out_k vth clk data_k vdd_aux 0 oxwake_comparator
+cw_k out_k 0 5f
+btemp temp_c 0 v = temper
+
+* Listening loop, reset switch open, broken at the output
+xdet_l sp_l sn_l ct_l ib_det_l hold det_l ref_l vdd_aux 0 oxwake_detector
+xsec_p_l sp_l ct_l 0 sky130_fd_pr__res_high_po w=1 l=3
+xsec_n_l sn_l ct_l 0 sky130_fd_pr__res_high_po w=1 l=3
+ibias_l vdd_aux ibias_l 100n
+xbias_l ibias_l ib_det_l ib_l vref_l rst_n_l vdd_aux 0 oxwake_bias
+xamp_l sum_l plus_l ib_l ret_l vdd_aux 0 oxwake_ota_amp
 vprobe_l fwd_l ret_l dc 0 ac 1
 iinj_l 0 fwd_l dc 0 ac 0
-xfb_l det_l sum_l vref_l 0 fwd_l vdd_cmp 0 oxwake_ota_feedback
-lop_l sum_l fwd_l 1e21
-xcmp_l fwd_l vth clk data_l vdd_cmp 0 oxwake_comparator
+xfb_l det_l sum_l vref_l 0 fwd_l vdd_aux 0 oxwake_ota_feedback
+xref_l ref_l plus_l vref_l 0 vdd_aux 0 oxwake_ota_reference
+lop_l sum_l fwd_l 1e30
+xcmp_l fwd_l vth clk data_l vdd_aux 0 oxwake_comparator
+cw_l fwd_l 0 5f
 
-* Reset loop, reset switch closed
-vdet_r det_src_r 0 {vdet}
-xrdet_r det_src_r det_r 0 sky130_fd_pr__res_high_po w=1 l=1538
-xrref_r vref_src vref_r 0 sky130_fd_pr__res_high_po w=1 l=307
-ibias_r vdd_cmp ib_r 100n
+* Reset loop, reset switch closed, broken at the output
+xdet_r sp_r sn_r ct_r ib_det_r hold det_r ref_r vdd_aux 0 oxwake_detector
+xsec_p_r sp_r ct_r 0 sky130_fd_pr__res_high_po w=1 l=3
+xsec_n_r sn_r ct_r 0 sky130_fd_pr__res_high_po w=1 l=3
+ibias_r vdd_aux ibias_r 100n
+xbias_r ibias_r ib_det_r ib_r vref_r rst_n_r vdd_aux 0 oxwake_bias
 vrst_r rst_r 0 {vdd}
-xamp_r sum_r vref_r ib_r ret_r vdd_cmp 0 oxwake_ota_amp
+xamp_r sum_r plus_r ib_r ret_r vdd_aux 0 oxwake_ota_amp
 vprobe_r fwd_r ret_r dc 0 ac 1
 iinj_r 0 fwd_r dc 0 ac 0
-xfb_r det_r sum_r vref_r rst_r fwd_r vdd_cmp 0 oxwake_ota_feedback
-xcmp_r fwd_r vth clk data_r vdd_cmp 0 oxwake_comparator
+xfb_r det_r sum_r vref_r rst_r fwd_r vdd_aux 0 oxwake_ota_feedback
+xref_r ref_r plus_r vref_r rst_r vdd_aux 0 oxwake_ota_reference
+xcmp_r fwd_r vth clk data_r vdd_aux 0 oxwake_comparator
+cw_r fwd_r 0 5f
+
+* Common-mode loop, listening, broken at the pfet tail's gate
+xdet_cl sp_cl sn_cl ct_cl ib_det_cl hold det_cl ref_cl vdd_aux 0 oxwake_detector
+xsec_p_cl sp_cl ct_cl 0 sky130_fd_pr__res_high_po w=1 l=3
+xsec_n_cl sn_cl ct_cl 0 sky130_fd_pr__res_high_po w=1 l=3
+ibias_cl vdd_aux ibias_cl 100n
+xbias_cl ibias_cl ib_det_cl ib_cl vref_cl rst_n_cl vdd_aux 0 oxwake_bias
+xcore_cl sum_cl plus_cl ib_cl out_cl ret_cl fwd_cl vdd_aux 0 oxwake_ota_core
+vprobe_cl fwd_cl ret_cl dc 0 ac 1
+iinj_cl 0 fwd_cl dc 0 ac 0
+xfb_cl det_cl sum_cl vref_cl 0 out_cl vdd_aux 0 oxwake_ota_feedback
+xref_cl ref_cl plus_cl vref_cl 0 vdd_aux 0 oxwake_ota_reference
+lop_cl sum_cl out_cl 1e30
+xcmp_cl out_cl vth clk data_cl vdd_aux 0 oxwake_comparator
+cw_cl out_cl 0 5f
+
+* Common-mode loop, reset, broken at the pfet tail's gate
+xdet_cr sp_cr sn_cr ct_cr ib_det_cr hold det_cr ref_cr vdd_aux 0 oxwake_detector
+xsec_p_cr sp_cr ct_cr 0 sky130_fd_pr__res_high_po w=1 l=3
+xsec_n_cr sn_cr ct_cr 0 sky130_fd_pr__res_high_po w=1 l=3
+ibias_cr vdd_aux ibias_cr 100n
+xbias_cr ibias_cr ib_det_cr ib_cr vref_cr rst_n_cr vdd_aux 0 oxwake_bias
+xcore_cr sum_cr plus_cr ib_cr out_cr ret_cr fwd_cr vdd_aux 0 oxwake_ota_core
+vprobe_cr fwd_cr ret_cr dc 0 ac 1
+iinj_cr 0 fwd_cr dc 0 ac 0
+xfb_cr det_cr sum_cr vref_cr rst_r out_cr vdd_aux 0 oxwake_ota_feedback
+xref_cr ref_cr plus_cr vref_cr rst_r vdd_aux 0 oxwake_ota_reference
+xcmp_cr out_cr vth clk data_cr vdd_aux 0 oxwake_comparator
+cw_cr out_cr 0 5f
 
 .control
 set num_threads=1
-save v(xamp_r.sn) v(xamp_r.dn) v(xamp_r.dp) v(xamp_r.sp) v(xamp_r.xr) v(vdd_cmp) v(vref_r) v(out_a) v(det_a) v(bb_out) v(fwd_l) v(ret_l) i(vprobe_l) v(fwd_r) v(ret_r) i(vprobe_r) v(vref) i(vdd_ota)
+save v(xamp_r.xcore.sn) v(xamp_r.xcore.dn) v(xamp_r.xcore.dp) v(xamp_r.xcore.sp) v(xamp_r.xr) v(vdd_aux) v(vref_r) v(plus_r) v(fwd_r) v(ret_r) i(vprobe_r)
++ v(out_a) v(det_a) v(out_b) v(ref_b) v(out_k) v(plus_k) v(temp_c) v(plus_l) v(vref_l)
++ v(fwd_l) v(ret_l) i(vprobe_l) v(fwd_cl) v(ret_cl) i(vprobe_cl) v(fwd_cr) v(ret_cr) i(vprobe_cr)
++ v(bb_out) v(vref) i(vdd_ota) v(det_t)
 
 * amplifier offset and headroom in the reset loop
 op
-let offset_mv = (v(fwd_r) - v(vref_r))*1000
+let offset_mv = (v(fwd_r) - v(plus_r))*1000
 echo "amp_offset_mv = $&offset_mv"
-let head_tail_n_v = v(xamp_r.sn)
-let head_pair_n_v = v(xamp_r.dn) - v(xamp_r.sn)
-let head_casc_n_v = v(fwd_r) - v(xamp_r.dn)
-let head_casc_p_v = v(xamp_r.dp) - v(fwd_r)
-let head_pair_p_v = v(xamp_r.sp) - v(xamp_r.dp)
-let head_tail_p_v = v(vdd_cmp) - v(xamp_r.sp)
-let head_ref_n_v = v(xamp_r.xr) - v(xamp_r.sn)
-let head_ref_p_v = v(xamp_r.sp) - v(xamp_r.xr)
+let plus_op_mv = (v(plus_l) - v(vref_l))*1000
+echo "plus_op_mv = $&plus_op_mv"
+let head_tail_n_v = v(xamp_r.xcore.sn)
+let head_pair_n_v = v(xamp_r.xcore.dn) - v(xamp_r.xcore.sn)
+let head_casc_n_v = v(fwd_r) - v(xamp_r.xcore.dn)
+let head_casc_p_v = v(xamp_r.xcore.dp) - v(fwd_r)
+let head_pair_p_v = v(xamp_r.xcore.sp) - v(xamp_r.xcore.dp)
+let head_tail_p_v = v(vdd_aux) - v(xamp_r.xcore.sp)
+let head_ref_n_v = v(xamp_r.xr) - v(xamp_r.xcore.sn)
+let head_ref_p_v = v(xamp_r.xcore.sp) - v(xamp_r.xr)
 echo "head_tail_n_v = $&head_tail_n_v"
 echo "head_pair_n_v = $&head_pair_n_v"
 echo "head_casc_n_v = $&head_casc_n_v"
@@ -99,33 +181,58 @@ echo "head_pair_p_v = $&head_pair_p_v"
 echo "head_tail_p_v = $&head_tail_p_v"
 echo "head_ref_n_v = $&head_ref_n_v"
 echo "head_ref_p_v = $&head_ref_p_v"
+let temp_k = v(temp_c) + 273.15
+let det_rest = v(det_t)
 
 * voltage injection
 ac dec 20 1e-5 1g
 let tv_l = -v(ret_l)/v(fwd_l)
 let tv_r = -v(ret_r)/v(fwd_r)
+let tv_cl = -v(ret_cl)/v(fwd_cl)
+let tv_cr = -v(ret_cr)/v(fwd_cr)
 let closed = v(out_a)/v(det_a)
+let closed_plus = v(out_b)/v(ref_b)
+let zplus = v(plus_k)
+let plus_gain = v(out_k)/v(plus_k)
 
 * current injection
 alter vprobe_l acmag = 0
 alter vprobe_r acmag = 0
+alter vprobe_cl acmag = 0
+alter vprobe_cr acmag = 0
 alter iinj_l acmag = 1
 alter iinj_r acmag = 1
+alter iinj_cl acmag = 1
+alter iinj_cr acmag = 1
 ac dec 20 1e-5 1g
 let ti_l = i(vprobe_l)/(1 - i(vprobe_l))
 let ti_r = i(vprobe_r)/(1 - i(vprobe_r))
+let ti_cl = i(vprobe_cl)/(1 - i(vprobe_cl))
+let ti_cr = i(vprobe_cr)/(1 - i(vprobe_cr))
 
 * combine the two injections
 let t_l = (ac1.tv_l*ti_l - 1)/(ac1.tv_l + ti_l + 2)
 let t_r = (ac1.tv_r*ti_r - 1)/(ac1.tv_r + ti_r + 2)
+let t_cl = (ac1.tv_cl*ti_cl - 1)/(ac1.tv_cl + ti_cl + 2)
+let t_cr = (ac1.tv_cr*ti_cr - 1)/(ac1.tv_cr + ti_cr + 2)
 let mag_l = abs(t_l)
 let mag_r = abs(t_r)
+let mag_cl = abs(t_cl)
+let mag_cr = abs(t_cr)
 let ph_l = cph(t_l)*180/pi
 let ph_r = cph(t_r)*180/pi
+let ph_cl = cph(t_cl)*180/pi
+let ph_cr = cph(t_cr)*180/pi
+
+* unity crossings, each checked before it is used
 let fc_l = -1
 let fc_r = -1
+let fc_cl = -1
+let fc_cr = -1
 meas ac fc_l when mag_l=1 fall=last
 meas ac fc_r when mag_r=1 fall=last
+meas ac fc_cl when mag_cl=1 fall=last
+meas ac fc_cr when mag_cr=1 fall=last
 if fc_l < 0
   echo "error: listening loop gain never crosses unity"
   quit 1
@@ -134,8 +241,22 @@ if fc_r < 0
   echo "error: reset loop gain never crosses unity"
   quit 1
 end
+if fc_cl < 0
+  echo "error: common-mode loop gain (listening) never crosses unity"
+  quit 1
+end
+if fc_cr < 0
+  echo "error: common-mode loop gain (reset) never crosses unity"
+  quit 1
+end
 meas ac phl find ph_l at=fc_l
 meas ac phr find ph_r at=fc_r
+meas ac phcl find ph_cl at=fc_cl
+meas ac phcr find ph_cr at=fc_cr
+meas ac dc_cl find mag_cl at=1
+meas ac dc_cr find mag_cr at=1
+
+* outer loops
 let pm_listen_deg = 180 + phl
 let pm_reset_deg = 180 + phr
 let phase_margin_deg = pm_listen_deg
@@ -150,7 +271,24 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "crossover_listen_mhz = $&crossover_listen_mhz"
 echo "crossover_reset_mhz = $&crossover_reset_mhz"
 
-* closed-loop gain and corners
+* common-mode loop through the pfet tail
+let pm_cm_listen_deg = 180 + phcl
+let pm_cm_reset_deg = 180 + phcr
+let inner_pm_deg = pm_cm_listen_deg
+if pm_cm_reset_deg < pm_cm_listen_deg
+  let inner_pm_deg = pm_cm_reset_deg
+end
+let crossover_cm_listen_mhz = fc_cl/1e6
+let crossover_cm_reset_mhz = fc_cr/1e6
+echo "cm_loop_gain_listen = $&dc_cl"
+echo "cm_loop_gain_reset = $&dc_cr"
+echo "pm_cm_listen_deg = $&pm_cm_listen_deg"
+echo "pm_cm_reset_deg = $&pm_cm_reset_deg"
+echo "crossover_cm_listen_mhz = $&crossover_cm_listen_mhz"
+echo "crossover_cm_reset_mhz = $&crossover_cm_reset_mhz"
+echo "inner_pm_deg = $&inner_pm_deg"
+
+* closed-loop gain and corners of the inverting side
 let cmag = abs(ac1.closed)
 meas ac gmid find cmag at=10k
 let gain_vv = gmid
@@ -173,16 +311,62 @@ echo "gain_vv = $&gain_vv"
 echo "bandwidth_mhz = $&bandwidth_mhz"
 echo "highpass_hz = $&highpass_hz"
 
-* current, rest level and clipping after a bb_rst pulse
-* The AC copies' inductors are cut to 1 H first, because 1e21 H stalls the
-* transient's timestep.
+* closed-loop gain and high-pass corner of the (+) side
+let pmag = abs(ac1.closed_plus)
+meas ac pmid find pmag at=10k
+let gain_plus_vv = pmid
+let p3 = pmid/sqrt(2)
+let fp_lo = -1
+meas ac fp_lo when pmag=p3 rise=1
+if fp_lo < 0
+  echo "error: no high-pass corner found on the (+) side"
+  quit 1
+end
+let highpass_plus_hz = fp_lo
+let highpass_ratio = fp_lo/f_lo
+echo "gain_plus_vv = $&gain_plus_vv"
+echo "highpass_plus_hz = $&highpass_plus_hz"
+echo "highpass_ratio = $&highpass_ratio"
+
+* sampled kT/C of the (+) node, referred to bb_out
+* This is an estimate, because ngspice has no periodic noise analysis. The
+* reset switch freezes kT/C on the node's own capacitance, read at 10 kHz from
+* its impedance, and the loop carries it to bb_out with the node's noise gain.
+let zabs = abs(ac1.zplus)
+let gabs = abs(ac1.plus_gain)
+meas ac zmid find zabs at=10k
+meas ac gplus find gabs at=10k
+let cplus = 1/(2*pi*1e4*zmid)
+let cplus_ff = cplus*1e15
+let plus_ktc_mv = sqrt(1.380649e-23*op1.temp_k/cplus)*gplus*1000
+echo "plus_node_ff = $&cplus_ff"
+echo "plus_noise_gain = $&gplus"
+echo "plus_ktc_mv = $&plus_ktc_mv"
+
+* scale the overdrive to a 30 mV fall of det_out
+alter iprobe dc = 60n
+op
+let det_ohm = (op1.det_rest - v(det_t))/60n
+let det_kohm = det_ohm/1000
+echo "det_out_kohm = $&det_kohm"
+alter iprobe dc = 0
+let pull = 0.03/det_ohm
+alter vscale dc = $&pull
+
+* current, rest level, clipping and recovery after a bb_rst pulse
+* The inductors are cut to 1 H first, because 1e30 H stalls the timestep.
 alter lop_a 1
+alter lop_b 1
+alter lop_k 1
 alter lop_l 1
-tran 5n 25u
+alter lop_cl 1
+tran 5n 50u 0 5n
 meas tran iota avg i(vdd_ota) from=6u to=9u
-meas tran rest avg v(bb_out) from=8u to=9.9u
-meas tran vref_rest avg v(vref) from=8u to=9.9u
-meas tran peak max v(bb_out) from=10u to=15u
+meas tran rest avg v(bb_out) from=6u to=9.9u
+meas tran vref_rest avg v(vref) from=6u to=9.9u
+meas tran peak max v(bb_out) from=10u to=14.01u
+meas tran rest_long avg v(bb_out) from=26u to=29.9u
+meas tran plateau avg v(bb_out) from=34u to=38u
 let ota_current_ua = -iota*1e6
 let rest_offset_mv = (rest - vref_rest)*1000
 let swing_v = peak - rest
@@ -190,16 +374,53 @@ echo "ota_current_ua = $&ota_current_ua"
 echo "rest_offset_mv = $&rest_offset_mv"
 echo "swing_v = $&swing_v"
 
-* Recovery is a figure of its own, so a miss here leaves the loop-gain rows measured
-let t_back = -1
-meas tran t_back when v(bb_out)=rest+0.03 fall=last from=15u
-if t_back < 0
-  echo "recovered = 0"
-  echo "note: bb_out is not back under rest + 30 mV within 10 us of the overdrive"
-else
-  let recovery_us = (t_back - 15.005u)*1e6
-  echo "recovered = 1"
-  echo "recovery_us = $&recovery_us"
+* delay of the chain, from the start of the long fall to half its plateau
+let half = (plateau + rest_long)/2
+let above = v(bb_out) gt half
+let after = time gt 30u
+let before = time lt 38u
+let rising = above * after * before
+if vecmax(rising) < 0.5
+  echo "error: bb_out never reaches half its plateau"
+  quit 1
 end
+let first = vecmin(time + 1 - rising)
+let delay_us = (first - 30u)*1e6
+echo "delay_us = $&delay_us"
+
+* recovery after each fall, from its end plus the delay
+* A band of V_TH/3 (45.1 mV / 3) about the rest level before the fall. The
+* last sample outside the band before the window ends sets the recovery, and
+* a fall that never comes back prints 1000 us.
+let band = 0.0451/3
+let start_short = 14.005u + first - 30u
+let outside_short = (abs(v(bb_out) - rest) gt band) * (time gt start_short) * (time lt 29.9u)
+let last_short = vecmax(time * outside_short)
+let recovery_short_us = (last_short - start_short)*1e6
+if last_short < start_short
+  let recovery_short_us = 0
+end
+if last_short > 29.5u
+  let recovery_short_us = 1000
+  echo "note: bb_out is not back within V_TH/3 of rest after the 4 us fall"
+end
+let start_long = 38.005u + first - 30u
+let outside_long = (abs(v(bb_out) - rest_long) gt band) * (time gt start_long)
+let last_long = vecmax(time * outside_long)
+let recovery_long_us = (last_long - start_long)*1e6
+if last_long < start_long
+  let recovery_long_us = 0
+end
+if last_long > 49.5u
+  let recovery_long_us = 1000
+  echo "note: bb_out is not back within V_TH/3 of rest after the 8 us fall"
+end
+let recovery_us = recovery_short_us
+if recovery_long_us > recovery_us
+  let recovery_us = recovery_long_us
+end
+echo "recovery_short_us = $&recovery_short_us"
+echo "recovery_long_us = $&recovery_long_us"
+echo "recovery_us = $&recovery_us"
 .endc
 .end

@@ -50,7 +50,7 @@ wrdata {workdir}/pattern.txt v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v
 def run(corner, workdir):
     result, wave = bench.calibrated_run("pattern", corner, workdir, pattern_deck,
                                         ["bb_out", "vref", "data_out", "vth"],
-                                        f"transient of {STOP * 1e6:.0f} us", timeout=3600)
+                                        f"transient of {STOP * 1e6:.0f} us", timeout=5400)
     code = result["code"]
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
     times = wave["time"]

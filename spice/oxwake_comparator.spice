@@ -6,16 +6,15 @@
 * Minimum devices keep the buffer inside the comparator's 0.5 uW share.
 xbuf1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The second stage drives the tail and the four reset gates.
+* The second stage drives the tail, the four reset gates and the kick
+* cancellation.
 xbuf2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbuf2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input isolation
-* The input pair's gate charge kicks the inputs by tens of femtocoulombs at every
-* clock edge, which moved the OTA's high-impedance output by up to 0.3 V and
-* its summing node with it. Each input is held on 0.2 pF behind 500 kohm, so
-* the kick lands on the hold capacitor and reaches bb_out spread over 100 ns,
-* and both inputs see the same network. The 1.6 MHz pole is outside the OTA's
+* Each input is held on 0.2 pF behind 500 kohm, so what is left of the kick
+* lands on the hold capacitor and reaches bb_out spread over 100 ns, and both
+* inputs see the same network. The 1.6 MHz pole is outside the OTA's
 * loop and settles to 0.7% in the 500 ns between the edges. A larger hold
 * capacitor loads bb_out below 1 MHz and slows the OTA's recovery after a one.
 xiso_bb bb_out in_bb vss sky130_fd_pr__res_high_po w=0.35 l=250
@@ -33,6 +32,19 @@ xtail tail clki vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * 2.4 mV (schematic, benches/comparator.sp, 30 samples at tt).
 xin1 p1 in_bb tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2 p2 in_th tail vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* kick cancellation
+* The input pair's channel forms when the tail turns on and vanishes at
+* precharge, which pulled its gate charge out of each input at every rising
+* clock edge and gave it back at every falling one. bb_out then moved by up to
+* 160 mV at ff_hot, and its tail through the summing node and det_out moved
+* bb_out by -27 mV at the next decision (-15 mV at tt). A device of the pair's size on each input,
+* its channel driven by clki, forms its channel when the pair's vanishes and
+* the reverse, so the inputs keep their charge. The clock then moves bb_out
+* at the decisions by about 1 mV at tt and ff_hot (schematic, receiver without
+* carrier), for 0.12 uW of clock power (benches/comparator.sp at tt).
+xkbb clki in_bb clki vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkth clki in_th clki vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch
 * Latch nfets are longer than minimum to keep their offset share small.

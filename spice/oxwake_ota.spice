@@ -1,38 +1,42 @@
 * Oxwake baseband OTA
 
 .subckt oxwake_ota det_out det_ref vref bb_rst ib_ota bb_out vdd vss
-* The amplifier and its feedback network are separate subcircuits so that
-* the ota bench can break the loop between them for the loop-gain runs.
+* The amplifier, its feedback network and its reference side are separate
+* subcircuits so that the ota bench can break each loop for its loop gain.
 xamp sum plus ib_ota bb_out vdd vss oxwake_ota_amp
 xfb det_out sum vref bb_rst bb_out vdd vss oxwake_ota_feedback
 xref det_ref plus vref bb_rst vdd vss oxwake_ota_reference
 .ends oxwake_ota
 
 .subckt oxwake_ota_amp inm inp ib_ota out vdd vss
+* The pfet tail's gate is a port of the core, where the ota bench breaks the
+* common-mode loop.
+xcore inm inp ib_ota out xr xr vdd vss oxwake_ota_core
+.ends oxwake_ota_amp
+
+.subckt oxwake_ota_core inm inp ib_ota out xr tail_gate vdd vss
 * Headroom at ss_cold (1.62 V, 0 C) with bb_out at rest, schematic,
 * benches/ota.sp at ss_cold (reset loop operating point):
 *   device               across      V
 *   xtail  nfet tail     sn          0.20
 *   xns    nfet pair     dn - sn     0.20
 *   xcn    nfet cascode  out - dn    0.41
-*   xcp    pfet cascode  dp - out    0.54
+*   xcp    pfet cascode  dp - out    0.53
 *   xps    pfet pair     sp - dp     0.16
 *   xtop   pfet tail     vdd - sp    0.12
 *   xnr    nfet, ref     xr - sn     0.36
 *   xpr    pfet, ref     sp - xr     0.94
-* bb_out rests at 0.804 V and reaches 0.57 V above rest under a 30 mV
-* overdrive in the same run, with the 3.1 uA tail.
+* bb_out reaches 0.57 V above rest under a 30 mV overdrive in the same run.
 
 * bias diode for ib_ota
 * Long channel so the tail mirror matches without cascodes.
 xdiode ib_ota ib_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nfet tail, 3.1 uA
-* W = 22 doubles the first cut's 1.56 uA, so the loop keeps 1.5 MHz of
-* closed-loop bandwidth with the comparator's input network on bb_out
-* (schematic, benches/ota.sp at tt). The ratio is 22 and not 32 because the
-* narrow diode's threshold sits 13 mV higher than the tail's.
-xtail sn ib_ota vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* nfet tail, 3.0 uA
+* W = 21 keeps the OTA's supply current at 3.1 uA with the cascode bias
+* branch. The ratio is 21 and not 30 because the narrow diode's threshold sits
+* 13 mV higher than the tail's.
+xtail sn ib_ota vss vss sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * nfet input pair
 * W/L = 1 at L = 4 trades gm for gate capacitance on the summing node.
@@ -50,7 +54,7 @@ xpr xr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=
 * Its gate closes the common-mode loop and returns the reference side's
 * signal current to the output, so both pairs' gm reach the output.
 * Sized for a source-gate drop near 0.95 V at the tail current.
-xtop sp xr vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtop sp tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * output cascodes
 * Wide devices in deep weak inversion leave 0.16 to 0.20 V across each input
@@ -65,7 +69,7 @@ xcp out vcp dp sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.5
 xbn vcn vcn sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp vcp vcp sp sp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 165 nA at tt, a copy of the pfet tail (schematic)
-xsn vcn xr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn vcn tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 53 nA at tt, a copy of the bias diode (schematic)
 xsp vcp ib_ota vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -73,7 +77,14 @@ xsp vcp ib_ota vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd
 cw_out out vss 5f
 cw_xr xr vss 2f
 
-.ends oxwake_ota_amp
+* common-mode loop compensation
+* Without it the loop through the pfet tail crossed at 78 MHz with 8 degrees
+* of margin and rang at 70 MHz after every comparator edge. 0.3 pF on the
+* tail's gate brings its crossover to about 17 MHz with 61 degrees at tt and
+* 58 at ff_hot (schematic, benches/ota.sp), well above the outer loop's 3 MHz.
+xcc vdd xr sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+.ends oxwake_ota_core
 
 .subckt oxwake_ota_feedback det_out sum vref bb_rst out vdd vss
 
@@ -81,9 +92,9 @@ cw_xr xr vss 2f
 xcin det_out sum sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * feedback capacitor
-* Trimmed 4% under Cin/25 (w = 2.68) for the finite loop gain, so the
+* Trimmed under Cin/25 (w = 2.68) for the loop gain of about 13, so the
 * closed-loop gain is 25.0 at tt (schematic, benches/ota.sp).
-xcf out sum sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+xcf out sum sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 
 * pseudo-resistor
 * Every pfet sits in one well tied to vref, so the diffusions on sum and on the
@@ -92,6 +103,12 @@ xcf out sum sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
 * so a 0.5 V one does not open the chain, and L = 1 keeps drain-induced
 * leakage low at that voltage. The corner is 0.0008 Hz at tt and 0.13 Hz at
 * ff_hot (schematic, benches/ota.sp).
+* Note that in the kit's models the string conducts about 1e-24 S end to end
+* at tt, far less than the 1e-14 S that each diffusion on sum leaks into the
+* vref well at zero bias. The corner above is therefore set by that leakage and the
+* amplifier's gain of about 350, and the loop has no DC feedback, so over
+* minutes bb_out drifts by the amplifier's offset times that gain. The
+* supply_step bench's 2.5 V/V at 1 uHz (schematic, tt) comes from this path.
 xpra1 sum mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprb1 tap1 mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpra2 tap1 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -119,9 +136,8 @@ xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * charge-injection dummy
 * Driven in antiphase, it takes back most of the charge that both switches
-* leave on sum when reset ends. W = 1.6 leaves bb_out 5.7 mV under vref at
-* tt (schematic, benches/ota.sp), and each extra 0.1 um moves it up 7 mV.
-* The residue is left below vref, away from the slicing threshold.
+* leave on sum when reset ends, and the reference side's copy cancels most of
+* the rest.
 xdum sum bb_rst sum vref sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * wire load estimates
@@ -130,29 +146,40 @@ cw_sum sum vss 3f
 .ends oxwake_ota_feedback
 
 .subckt oxwake_ota_reference det_ref plus vref bb_rst vdd vss
+* This side copies the feedback network with Cf returned to vss. While the
+* loop holds plus and sum together, det_ref reaches bb_out with det_out's gain
+* at every frequency when plus sees the same capacitance and the same
+* conductance to AC ground as sum, Cf, the string and the switch diffusions
+* included. A string 26 times wider gave this side 2.6 V/V at 0.01 Hz against
+* the inverting side's 24 V/V (schematic, benches/ota.sp at tt).
 
 * input capacitor, as Cin
 xcin det_ref plus sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * return capacitor, as Cf
-xcf plus vss sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+xcf plus vss sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 
-* pseudo-resistor, 26 times the feedback string's width
-* The loop divides the inverting side's time constant by nothing, while this
-* node holds (Cin + Cf + C_gate) / Cf times more charge, so its conductance is
-* raised by that ratio and both sides forget at the same rate.
-xpra1 plus mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
-xprb1 tap1 mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
-xpra2 tap1 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
-xprb2 tap2 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
-xpra3 tap2 mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
-xprb3 vref mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=10.92 l=1 ad=3.17 as=3.17 pd=22.7 ps=22.7
+* pseudo-resistor, as the feedback string
+xpra1 plus mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprb1 tap1 mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpra2 tap1 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprb2 tap2 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpra3 tap2 mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprb3 vref mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reset switch and its dummy, as on the inverting side
+* reset switches and load, as on the inverting side
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsw plus bb_rst_b vref vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdum plus bb_rst plus vref sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xswr plus bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* charge-injection dummy
+* Charge left on plus reaches bb_out with the same weight as charge left on
+* sum and the opposite sign, so the two sides' residues cancel. W = 1.5 leaves
+* bb_out within 5 mV of vref at each corner in the receiver with the clock
+* stopped (schematic), where 1.6 left it 7 mV under at tt.
+xdum plus bb_rst plus vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * wire load estimates
 cw_plus plus vss 3f
