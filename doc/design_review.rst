@@ -3,8 +3,10 @@ Design review findings
 
 The plan was reviewed before design work by working concrete cases through it.
 Each finding below gives the failing case, its severity, the change that
-answers it and the test or run that covers it. Figures in the failing cases are
-the review's hand estimates, not simulations.
+answers it and the test or run that covers it. Figures in the failing cases of
+R1 to R12 and R19 to R24 are hand estimates of the reviews of the plan. Those
+of R13 to R18 come from short transients of the first cut's schematics, with
+the code, the supply and the clock moved as the row benches never moved them.
 
 .. list-table::
    :header-rows: 1
@@ -117,20 +119,22 @@ the review's hand estimates, not simulations.
        change moved its arms by 1.8 V and ct by up to 600 mV, and bb_out sat
        at a rail or the detector was off for the whole count.
      - serious
-     - Every arm rests at one DC level whatever its bit and vdd. The FSM's
-       ct_hold keeps the bypass closed through the sweep and releases it 256
-       clocks before the final baseline reset ends.
+     - Every arm rests at vss whatever its bit and vdd, and half-size
+       dummies in antiphase cancel each switch's charge. The FSM's ct_hold
+       keeps the bypass closed through the sweep and releases it 256 clocks
+       before the final baseline reset ends.
      - code_step bench at every corner (codes 1, 16 and 31 and the final
-       step), bank bench's ct shift figures, fsm bench's ct_hold check at
-       every clock
+       step, own rows code_step_excursion and code_step_ones), bank bench's
+       ct figures (own rows bank_code_charge and bank_supply_charge), fsm
+       bench's ct_hold check at every clock
    * - R14
      - det_out hangs from vdd through R_L and the OTA compared it with vref
        alone, so a 10 mV supply step moved bb_out by about 320 mV.
      - serious
      - The replica det_ref drives the OTA's non-inverting side through a
        network matched to Cin and Cf.
-     - supply_step bench at every corner (false ones, excursion 20 us after
-       the step)
+     - supply_step bench at every corner (own rows supply_false_ones and
+       supply_excursion)
    * - R15
      - No run checked the core's layout or simulated the extracted core, so
        a layout that moves return loss below 10 dB would pass.
@@ -144,10 +148,12 @@ the review's hand estimates, not simulations.
        above vref before the decisions at ff_hot, and the pattern sliced
        zeros as ones there.
      - serious
-     - Kick, reset residue and tail together stay under V_TH/3 at each
-       decision instant, and every loop of the OTA is shown stable.
-     - pattern_corners, the ota bench's inner-loop margins and recovery,
-       code_step's excursion
+     - The comparator's inputs carry clocked dummies that cancel the input
+       pair's channel charge, and 0.3 pF compensates the OTA's common-mode
+       loop through the pfet tail. Every loop of the OTA is shown stable.
+     - pattern_corners, the ota bench's inner-loop margins (own row
+       ota_inner_margin) and recovery (own row ota_recovery), code_step's
+       excursion
    * - R17
      - Return loss holds only at the exact code, and a window that is not
        symmetric about the best code moves the calibration by one code.
@@ -176,22 +182,26 @@ the review's hand estimates, not simulations.
        than the inverting side, which leaves bb_out off for seconds to hours
        after a supply step.
      - serious
-     - The (+) node's pseudo-resistor is scaled so that both sides forget
-       at the same rate, and rejection is shown by AC.
+     - The (+) side is a copy of the feedback network. The scaled
+       pseudo-resistor of the plan was wrong, because below the high-pass
+       corner the loop's gain from the (+) node falls to one too. Rejection
+       is shown by AC.
      - supply_step's AC of bb_out over vdd and ib_det from 1 uHz to 10 MHz
+       (own row supply_rejection, unmet and listed in signoff/pending)
    * - R21
      - The (+) node's sampled kT/C acts as a threshold offset of about
        2.4 mV rms at bb_out.
      - minor
      - Carried as an estimate in the threshold-error budget and the model.
-     - ota bench's estimate (the sensitivity row's model is not built yet)
+     - ota bench's plus_ktc_mv estimate (the sensitivity row's model is not
+       built yet)
    * - R22
      - A linear chain at ss_cold still leaves 17.7 mV at bb_out 2 us after
        a 30 mV fall ends.
      - minor
      - Recovery is counted from the chain's measured delay, with 4 us and
        8 us overloads.
-     - ota bench's recovery figure at every corner
+     - ota bench's recovery_us at every corner (own row ota_recovery)
    * - R23
      - With the bypass closed, bit 4's switching pulse leaves a residue on
        ct that a 16-clock settle step does not remove.
@@ -203,5 +213,5 @@ the review's hand estimates, not simulations.
        pattern run.
      - minor
      - code_step runs codes 1, 16 and 31 and the final step as separate
-       runs with the FSM's own timing.
+       runs with the FSM's own timing, side by side.
      - the bench times printed by signoff run in CI

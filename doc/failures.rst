@@ -303,3 +303,93 @@ code and the spike is about 8 to 10 mV for 3 ns, with ct back within 0.33 mV
 20 ns after the edge (extracted, every corner). The dummies load every off arm,
 so code 0 rises from 112 to 268 fF (schematic, tt) and tuning_up falls from 95%
 to 43 to 53% (extracted, bank bench).
+
+Reference side forgot at the wrong rate
+---------------------------------------
+
+The OTA's (+) node was first given a pseudo-resistor of 26 times the feedback
+string's width, so that it would forget at the loop's rate. Below the
+high-pass corner the loop's gain from (+) to bb_out falls to one as well, so
+the (+) node must see exactly the summing node's admittance, not a scaled
+one. The scaled string gave 2.6 V/V from det_ref to bb_out at 0.01 Hz against
+24 V/V from det_out, and its 10.92 um devices fell in another model bin and
+broke the operating point at ss_cold. The (+) side is now a copy of the
+feedback network, with Cf' returned to vss (benches/ota.sp: high-pass corners
+of 7.6e-4 and 8.0e-4 Hz at tt on the two sides, schematic).
+
+Reference reset residue
+-----------------------
+
+With one reset switch and a 1.6 um dummy on the (+) node against two switches
+and a 1.6 um dummy on the summing node, the reset left bb_out 67 mV below vref
+at tt and 121 mV at ff_hot, because charge on either node weighs the same at
+bb_out. The (+) side now copies the second switch and its reset load, and both
+dummies are 1.5 um. The residue with the clock stopped is +1.3, +4.9 and
+-2.8 mV at tt, ff_hot and ss_cold (schematic, receiver without carrier).
+
+Common-mode loop rang at 70 MHz
+-------------------------------
+
+The loop that the pfet tail closes through the reference-side drain had 8
+degrees of phase margin at 78 MHz (ff_hot), which was the 70 MHz ringing seen
+after each clock edge. 0.3 pF from that drain to vdd gives it 58.5 to 65.5
+degrees at every corner (benches/ota.sp, inner_pm_deg, schematic).
+
+Comparator kick at the clock edges
+----------------------------------
+
+The StrongARM's input pair forms its channel when the tail turns on and loses
+it at precharge, so it took charge out of each input at every rising edge and
+returned it at every falling one. bb_out moved by up to 160 mV at ff_hot, and
+through the summing node and det_out it was still -27 mV off at the next
+decision (-15 mV at tt). A device of the pair's size on each input, with its
+source and drain on the buffered clock, forms its channel when the pair's
+vanishes. The clock now moves bb_out by about 1 mV at the decisions at tt and
+ff_hot (schematic, receiver without carrier) for 0.12 uW of clock power. With
+this and the common-mode compensation, the pattern at ff_hot sliced 10110010
+with no error and the zeros 0.5 to 5.3 mV above vref at the decisions
+(extracted core, calibrated code 18, one run of the pattern deck).
+
+OTA bench's own reference bounced
+---------------------------------
+
+The ota bench read a reset residue of -102 mV where the receiver read +3 mV,
+because its vref came through 100 kohm with no filter capacitor and bounced at
+the reset edge. Every copy in the bench now takes vref from the bias block and
+its input from the detector.
+
+Supply-step operating point
+---------------------------
+
+The first supply_step run reported 46 false ones and 178 mV at ss_cold without
+any error. The operating point had failed at reltol=1e-4 and fallen back to a
+transient one with the detector off. The deck now keeps the default reltol and
+quits when det_out or bb_out sits away from its expected level after the
+operating point.
+
+Supply rejection
+----------------
+
+supply_step's AC gives 4.9 to 9.1 V/V from vdd or ib_det to bb_out against
+1.5 V/V (schematic OTA, extracted core). Two attempts are recorded above (the
+scaled pseudo-resistor, then the copied network). Three causes remain. Below
+1 Hz the kit's pseudo-resistor string conducts about 1e-24 S end to end, less
+than the diffusions on the summing node leak into the vref well, so the loop
+has no DC feedback and each side's high-pass corner is set by leakage, and the
+two corners differ by 6% in opposite directions at tt and ff_hot. ib_det moves
+det_out and det_ref together with a large gain, so that difference gives about
+9 V/V near 4 mHz at tt. Above 10 kHz det_ref follows vdd one to one, because
+its filter capacitor is returned to vdd alone, while det_out follows at 0.9 and
+falls further above 800 kHz, which gives up to 6 V/V and the 12 to 15 mV left
+20 us after a 10 mV step. The next attempts are a pseudo-resistor that conducts
+more than the junction leakage at every corner, and the replica's filter
+capacitor split between vdd and vss in det_out's ratio.
+
+Baseband offset
+---------------
+
+bb_out - vref after a baseline reset spreads by 18.4 mV at 3 sigma over 30
+samples at tt (schematic, baseband_offset), against 5 mV. The mismatch of the
+reset switches' charge between the two sides gives 6.0 mV sigma and the
+amplifier 1.6 mV. A two-phase reset, in which a small switch opens last, or
+fewer and smaller switches would reduce it.
