@@ -393,3 +393,16 @@ samples at tt (schematic, baseband_offset), against 5 mV. The mismatch of the
 reset switches' charge between the two sides gives 6.0 mV sigma and the
 amplifier 1.6 mV. A two-phase reset, in which a small switch opens last, or
 fewer and smaller switches would reduce it.
+
+Pattern run over its time limit
+-------------------------------
+
+On the extracted core the pattern transient did not finish within the bench's
+90 minutes at any corner in a whole signoff run, so pattern_typical,
+pattern_corners and model_agreement gave no value. With reltol at 1e-4 the
+first 6 us of the tt run (3 us of carrier) took more than 10 minutes alone,
+against 3.6 minutes with ngspice's default reltol, and both settings gave the
+same bb_out before the carrier. The carrier transient now keeps the default
+reltol, and the bench's limit is 110 minutes. A maximum step of 120 ps instead
+of 80 ps was no faster and moved bb_out by 13%, so the step was kept. The whole
+pattern has not been rerun with the new setting in this change.

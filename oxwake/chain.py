@@ -16,6 +16,9 @@ CLOCK_PERIOD = 1e-6
 
 # ngspice's default gmin of 1e-12 S across every junction outweighs the OTA's pseudo-resistors
 OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"
+# The carrier transient keeps ngspice's default reltol, because 1e-4 more than doubles its run time
+# on the extracted core
+CARRIER_OPTIONS = ".option gmin=1e-15 method=gear\n"
 
 
 def corner_name():
@@ -91,7 +94,7 @@ def receiver(rf_source, bb_rst_source, code, clock=True, ct_hold_source="0"):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, corner, body, control):
+def deck(title, corner, body, control, options=OPTIONS):
     """A whole deck: title, models and cells, the receiver, the bench and its control block."""
-    return (f"{title}\n{models_and_cells(corner)}\n.include {AFE}\n{OPTIONS}{body}\n"
+    return (f"{title}\n{models_and_cells(corner)}\n.include {AFE}\n{options}{body}\n"
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
