@@ -400,9 +400,9 @@ Pattern run over its time limit
 On the extracted core the pattern transient did not finish within the bench's
 90 minutes at any corner in a whole signoff run, so pattern_typical,
 pattern_corners and model_agreement gave no value. With reltol at 1e-4 the
-first 6 us of the tt run (3 us of carrier) took more than 10 minutes alone,
-against 3.6 minutes with ngspice's default reltol, and both settings gave the
-same bb_out before the carrier. The carrier transient now keeps the default
+first 6 us of the tt run (3 us of carrier) had not finished after 10 minutes
+alone, against 3.6 minutes with ngspice's default reltol, so the two settings
+could not be compared there. The carrier transient now keeps the default
 reltol, and the bench's limit is 110 minutes. A maximum step of 120 ps instead
 of 80 ps was no faster and moved bb_out by 13%, so the step was kept. The whole
 pattern has not been rerun with the new setting in this change.
