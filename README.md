@@ -17,29 +17,45 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-Every figure below comes from the schematic netlists (kit devices with junction areas and estimated wire loads) or from the model, as tagged, and was printed by `signoff run signoff/oxwake.toml` on the commit that holds this file. The capacitor bank and detector are not drawn yet, so no figure is extracted. A row marked "missed" is listed with its reason in `signoff/pending`.
+The figures below were printed by one `signoff run signoff/oxwake.toml` (with `signoff/capbank.toml` and `signoff/detector.toml`) through `.ci/run` on a clean clone of commit 831120b. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), and the balun, OTA, comparator and bias as schematics (schematic). A row that is missed is listed with its reason in `signoff/pending`.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Listening power, bench bias included, 1.8 V, 27 C | at most 12 uW | 8.87 uW at tt | schematic | met |
-| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 11.22 dB (ss_cold) to 12.04 dB (tt) | schematic | met, extracted figure pending |
-| Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 16.42 dB (ss_cold) to 16.63 dB (ff_hot) | schematic | met, extracted figure pending |
-| Bit errors, 8-bit pattern at -35 dBm, typical | 0 | 0 at tt | schematic | met |
-| Bit errors, 8-bit pattern at -35 dBm, every corner | 0 | 0 at tt and ss_cold, 3 at ff_hot | schematic | missed |
+| Listening power, bench bias included, 1.8 V, 27 C | at most 12 uW | 9.04 uW at tt | extracted core | met |
+| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.92 (tt), 10.24 (ss_cold), 7.68 dB (ff_hot) | extracted core | missed at ff_hot |
+| Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 16.05 (ss_cold) to 16.23 dB (tt) | extracted core | met |
+| Bit errors, 8-bit pattern at -35 dBm, typical and every corner | 0 | not measured, the transient did not finish in 90 minutes | extracted core | open, see below |
+| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | not measured, as above | model and extracted core | open |
 | Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | not measured | model | the model bench is not built |
 | Sensitivity for a BER of 1e-3 | at most -42 dBm | not measured | model | the model bench is not built |
-| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.006 dB (398.6 mV model, 398.3 mV transistors) | model and schematic | met |
-| Secondary resonance at code 31 below 915 MHz | at least 30% | 9.0% (ff_hot) to 20.5% (ss_cold) | schematic | missed |
-| Secondary resonance at code 0 above 915 MHz | at least 30% | 159% (ss_cold) to 174% | schematic | met |
-| OTA phase margin, worse of listening and reset | at least 60 deg | 89.6 deg (ff_hot) | schematic | met |
-| Power-up to reset release with bias settled | at most 1000 us | 424 to 436 us | schematic | met |
-| Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | 7.43 mV at tt | schematic | met |
+| Secondary resonance at code 31 below 915 MHz | at least 30% | 8.6% (ff_hot) to 19.4% (ss_cold) | extracted bank | missed |
+| Secondary resonance at code 0 above 915 MHz | at least 30% | 50.6% (ss_cold) to 60.2% (ff_hot) | extracted bank | met |
+| OTA phase margin, worse of listening and reset | at least 60 deg | 83.1 deg (ff_hot) | schematic | met |
+| Power-up to reset release with bias settled | at most 1000 us | 424 to 436 us | extracted core | met |
+| Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | -6.0 and +5.5 mV at tt | schematic | met |
 | FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus | met |
 | FSM flow violations and slack | 0 and at least 0 ns | not measured | | the flow script is not built |
 
-The calibration settled on codes 16, 13 and 19 at tt, ss_cold and ff_hot, which are the best codes of the balun model at each corner. listen_uw covers the analog blocks on transistors and the bench's bias source; the FSM's leakage is not in it.
+The project's own rows, in the same run:
 
-The balun search (`python3 -m oxwake.search`, model) chose a 1:2 transformer with 5 primary turns, 4 um width and 300 um outer diameter (L1 7.28 nH, L2 29.1 nH, k 0.797), Cs of 1.31 pF and Cp of 0.10 pF, in 90,693 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`. Return loss is held at the code that the calibration settles on at each corner, and one code away it falls to 7 to 9 dB (model), so the review's budget of 12 dB at codes 15 to 17 is not met.
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| code_step excursion at the counted decisions | at most 11 mV | 11.4 (tt), 13.7 (ss_cold), 14.3 mV (ff_hot) | missed |
+| code_step ones without carrier | 0 | 0 | met |
+| ct moved by a code change, bypass open | at most 40 uV | 0.1 uV | met |
+| ct moved by a 10 mV supply step, bypass open | at most 20 uV | 8.4 to 11 uV | met |
+| supply_step false ones | 0 | 0 | met |
+| supply_step excursion 20 us after the step | at most 15 mV | 12.1 to 14.5 mV | met |
+| supply_step rejection from 1 uHz to 10 MHz | at most 1.5 V/V | 4.9 to 9.1 V/V | missed |
+| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 0.86 to 1.07 us | met |
+| OTA inner-loop phase margin | at least 45 deg | 58.5 deg (ff_hot) | met |
+| Baseband offset, 3 sigma of 30 samples | within 5 mV | -16.9 and +18.4 mV | missed |
+
+The drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 27,771 um2.
+
+In that run the pattern transient took longer than its 90-minute limit at every corner, with reltol at 1e-4. The carrier transient now keeps ngspice's default reltol and has 110 minutes, and its figures will come from the next run. An earlier run of the pattern deck at ff_hot on the extracted core, made while the balun and the OTA were still changing, sliced 10110010 with no error.
+
+The calibration settled on codes 16, 13 and 19 at tt, ss_cold and ff_hot. At ff_hot the balun model's best code is 20, with 13.1 dB of return loss (model), and at code 19 the rf bench measured 7.7 dB, which is R17's case. The balun search (`python3 -m oxwake.search`, model, on the extracted core) chose a 1:4 transformer with 2 primary turns, 8 um width and 380 um outer diameter, in 146,644 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. listen_uw covers the analog blocks and the bench's bias source; the FSM's leakage is not in it.
 
 ## Set-up
 
