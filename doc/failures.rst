@@ -399,10 +399,11 @@ Pattern run over its time limit
 
 On the extracted core the pattern transient did not finish within the bench's
 90 minutes at any corner in a whole signoff run, so pattern_typical,
-pattern_corners and model_agreement gave no value. With reltol at 1e-4 the
-first 6 us of the tt run (3 us of carrier) had not finished after 10 minutes
-alone, against 3.6 minutes with ngspice's default reltol, so the two settings
-could not be compared there. The carrier transient now keeps the default
-reltol, and the bench's limit is 110 minutes. A maximum step of 120 ps instead
-of 80 ps was no faster and moved bb_out by 13%, so the step was kept. The whole
-pattern has not been rerun with the new setting in this change.
+pattern_corners and model_agreement gave no value. The first 6 us of the tt
+run (3 us of carrier) took 8.9 minutes with reltol at 1e-4 and 3.6 minutes with
+ngspice's default, but the default left bb_out at 210 mV against 396 mV with
+1e-4, and a maximum step of 120 ps instead of 80 ps gave 182 mV. Both shortcuts
+are too coarse for the detector, so the deck keeps reltol at 1e-4 and the
+80 ps step. The bench's limit is 115 minutes, and code_step runs its four
+sequences two at a time to leave cores for the pattern. The whole pattern has
+not been rerun with these settings.

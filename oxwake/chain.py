@@ -16,9 +16,6 @@ CLOCK_PERIOD = 1e-6
 
 # ngspice's default gmin of 1e-12 S across every junction outweighs the OTA's pseudo-resistors
 OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"
-# The carrier transient keeps ngspice's default reltol, because 1e-4 more than doubles its run time
-# on the extracted core
-CARRIER_OPTIONS = ".option gmin=1e-15 method=gear\n"
 
 
 def corner_name():

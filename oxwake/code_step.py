@@ -23,6 +23,7 @@ HOLD_CLOCKS = 64
 OUTPUT_DELAY = 5e-9
 OUTPUT_EDGE = 1e-9
 STEPPED_CODES = (1, 16, 31)
+WORKERS = 2
 COLUMNS = ["bb_out", "vref", "data_out", "ct", "det_out", "det_ref"]
 
 
@@ -116,8 +117,8 @@ def run(corner, workdir):
     names = [f"code{code_}" for code_ in STEPPED_CODES] + ["final"]
     print(f"code_step {corner}: calibrated code {code}, runs {', '.join(names)}", flush=True)
 
-    # Run the four sequences side by side, one ngspice thread each
-    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+    # Run the sequences two at a time, one ngspice thread each, to leave cores for the pattern bench
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_one, corner, name, code, workdir) for name in names}
         waves = {name: future.result() for name, future in futures.items()}
 

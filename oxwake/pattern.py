@@ -44,13 +44,13 @@ def pattern_deck(corner, code, workdir):
 tran {PRINT_STEP:g} {STOP:g} 0 {MAX_STEP:g}
 linearize v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)
 wrdata {workdir}/pattern.txt v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)"""
-    return chain.deck("* Eight-bit pattern at -35 dBm", corner, body, control, options=chain.CARRIER_OPTIONS)
+    return chain.deck("* Eight-bit pattern at -35 dBm", corner, body, control)
 
 
 def run(corner, workdir):
     result, wave = bench.calibrated_run("pattern", corner, workdir, pattern_deck,
                                         ["bb_out", "vref", "data_out", "vth"],
-                                        f"transient of {STOP * 1e6:.0f} us", timeout=6600)
+                                        f"transient of {STOP * 1e6:.0f} us", timeout=6900)
     code = result["code"]
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
     times = wave["time"]

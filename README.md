@@ -53,7 +53,7 @@ The project's own rows, in the same run:
 
 The drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 27,771 um2.
 
-In that run the pattern transient took longer than its 90-minute limit at every corner, with reltol at 1e-4. The carrier transient now keeps ngspice's default reltol and has 110 minutes, and its figures will come from the next run. An earlier run of the pattern deck at ff_hot on the extracted core, made while the balun and the OTA were still changing, sliced 10110010 with no error.
+In that run the pattern transient took longer than its 90-minute limit at every corner. Its limit is now 115 minutes with the same simulator settings, because a looser reltol or a longer time step halved bb_out in a short run, and its figures will come from the next run. An earlier run of the pattern deck at ff_hot on the extracted core, made while the balun and the OTA were still changing, sliced 10110010 with no error.
 
 The calibration settled on codes 16, 13 and 19 at tt, ss_cold and ff_hot. At ff_hot the balun model's best code is 20, with 13.1 dB of return loss (model), and at code 19 the rf bench measured 7.7 dB, which is R17's case. The balun search (`python3 -m oxwake.search`, model, on the extracted core) chose a 1:4 transformer with 2 primary turns, 8 um width and 380 um outer diameter, in 146,644 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. listen_uw covers the analog blocks and the bench's bias source; the FSM's leakage is not in it.
 
