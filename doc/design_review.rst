@@ -213,5 +213,5 @@ the code, the supply and the clock moved as the row benches never moved them.
        pattern run.
      - minor
      - code_step runs codes 1, 16 and 31 and the final step as separate
-       runs with the FSM's own timing, side by side.
+       runs with the FSM's own timing, two at a time.
      - the bench times printed by signoff run in CI

@@ -36,7 +36,7 @@ The figures below were printed by one `signoff run signoff/oxwake.toml` (with `s
 | FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus | met |
 | FSM flow violations and slack | 0 and at least 0 ns | not measured | | the flow script is not built |
 
-The project's own rows, in the same run:
+The project's own rows, in the same run, on the extracted core with the schematic OTA and comparator:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
