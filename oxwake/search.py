@@ -24,9 +24,10 @@ RETURN_LOSS = 12.0  # budget at codes 15 to 17 at tt
 RETURN_LOSS_ROW = 10.0  # the specification's, at the calibrated code
 ROW_MARGIN = 1.0  # dB held above the row at each corner's calibrated code
 # The pilot sits 3 dB above half count at ss_cold's best code, and the baseband is square-law, so
-# the calibration's window holds the codes within about 1.5 dB of the best voltage gain. The same
-# width is taken at every corner.
-WINDOW_DB = 1.5
+# the calibration's window holds the codes within about 3 dB of the best voltage gain. The
+# transistor calibrations took in codes from 2.8 to 3.8 dB down, depending on corner and pilot,
+# so every window from 2.5 to 4.5 dB is taken as one that the calibration could use.
+WINDOWS_DB = np.arange(2.5, 4.5001, 0.05)
 GAIN_TT = 14.0
 GAIN_CORNER = 13.0
 TUNING = 30.0  # % either side of 915 MHz
@@ -130,7 +131,7 @@ def misses(figures):
     for corner in CORNERS:
         value = figures[f"return_loss_best_db_{corner}"]
         if value < RETURN_LOSS_ROW + ROW_MARGIN:
-            binding.append(f"return loss at the calibrated code of {corner} is {value:.2f} dB, "
+            binding.append(f"return loss at the calibrated codes of {corner} is {value:.2f} dB, "
                            f"below {RETURN_LOSS_ROW + ROW_MARGIN:g} dB")
     for code in NEIGHBOURS:
         value = figures[f"return_loss_db_{code}"]
@@ -219,7 +220,7 @@ def evaluate(geometry, loads, capacitors, fits):
         losses[code], _ = network.min_return_loss(BAND, network.reflection(impedance))
 
     # Gain over every code at 915 MHz and each corner, Cs and Cp at the corner's MIM
-    best_code, best_gain, best_loss, cal_code = {}, {}, {}, {}
+    best_code, best_gain, best_loss, cal_code, low_code, high_code = {}, {}, {}, {}, {}, {}
     for corner in CORNERS:
         series_values = np.array([c.value(fits[corner]) for c in series])[keep[:, 0]]
         shunt_values = np.array([0.0] + [c.value(fits[corner]) for c in shunts])[keep[:, 1]]
@@ -229,11 +230,17 @@ def evaluate(geometry, loads, capacitors, fits):
         best_code[corner] = np.argmax(decibels, axis=1)
         best_gain[corner] = decibels[np.arange(len(keep)), best_code[corner]]
 
-        # Return loss over the band at the code that the calibration would settle on
+        # Worst return loss over the band at the lowest and highest codes that the calibration
+        # could settle on
         cal_code[corner] = calibrated_codes(decibels)
-        impedance, _ = network.balun(BAND[None, :], zband[None], loads[corner]["band"][cal_code[corner]],
-                                     series_values[:, None], shunt_values[:, None])
-        best_loss[corner], _ = network.min_return_loss(BAND, network.reflection(impedance))
+        settled = np.stack([calibrated_codes(decibels, width) for width in WINDOWS_DB])
+        best_loss[corner] = np.full(len(keep), np.inf)
+        for codes in (settled.min(axis=0), settled.max(axis=0)):
+            impedance, _ = network.balun(BAND[None, :], zband[None], loads[corner]["band"][codes],
+                                         series_values[:, None], shunt_values[:, None])
+            loss, _ = network.min_return_loss(BAND, network.reflection(impedance))
+            best_loss[corner] = np.minimum(best_loss[corner], loss)
+        low_code[corner], high_code[corner] = settled.min(axis=0), settled.max(axis=0)
 
     # Short of each row, vectorised as in shortfall() and neighbour_shortfall()
     total = np.maximum(0.0, RETURN_LOSS - losses[MID_CODE])
@@ -256,6 +263,7 @@ def evaluate(geometry, loads, capacitors, fits):
             chosen.figures[f"best_gain_db_{corner}"] = float(best_gain[corner][n])
             chosen.figures[f"return_loss_best_db_{corner}"] = float(best_loss[corner][n])
             chosen.figures[f"cal_code_{corner}"] = int(cal_code[corner][n])
+            chosen.figures[f"cal_codes_{corner}"] = [int(low_code[corner][n]), int(high_code[corner][n])]
         chosen.figures["peak_code_tt"] = int(best_code["tt"][n])
         return chosen
 
@@ -268,11 +276,11 @@ def evaluate(geometry, loads, capacitors, fits):
     return found
 
 
-def calibrated_codes(decibels):
+def calibrated_codes(decibels, window_db=3.5):
     """Code that the calibration settles on for each row of gains over codes: the midpoint, rounded
-    down, of the first and last codes within WINDOW_DB of the row's best."""
+    down, of the first and last codes within window_db of the row's best."""
     decibels = np.atleast_2d(decibels)
-    inside = decibels >= decibels.max(axis=1, keepdims=True) - WINDOW_DB
+    inside = decibels >= decibels.max(axis=1, keepdims=True) - window_db
     first = np.argmax(inside, axis=1)
     last = decibels.shape[1] - 1 - np.argmax(inside[:, ::-1], axis=1)
     return (first + last) // 2

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from oxwake import calibrate, chain, code_step, pattern, power, rf
+from oxwake import calibrate, chain, code_step, constants, pattern, power, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 GMIN = re.compile(r"^\s*\.options?\b.*\bgmin\s*=\s*([0-9.eE+-]+)", re.IGNORECASE | re.MULTILINE)
@@ -70,3 +70,16 @@ def test_code_steps_begin_with_a_baseline_reset_and_the_bypass_closed(no_models,
     for name in ("code_step", "final_step"):
         assert re.search(r"^Vbb_rst bb_rst_source 0 pwl\(0 \{1\*vdd\}", decks[name], re.MULTILINE), name
         assert re.search(r"^Vct_hold ct_hold_source 0 pwl\(0 \{1\*vdd\}", decks[name], re.MULTILINE), name
+
+
+def test_committed_decks_slice_at_the_project_threshold():
+    threshold = re.compile(r"^[VB]\S*threshold\S*\s.*?/\s*2\s*\+\s*([0-9.]+)|^vvth\s.*\{vdd/2 \+ ([0-9.]+)\}",
+                           re.IGNORECASE | re.MULTILINE)
+    found = 0
+    for path in sorted((ROOT / "benches").glob("*.sp")):
+        for match in threshold.finditer(path.read_text()):
+            value = float(match.group(1) or match.group(2))
+            print(f"{path.name}: threshold {value * 1e3:.1f} mV")
+            assert value == constants.V_TH, f"{path.name} slices at {value} V, not V_TH = {constants.V_TH} V"
+            found += 1
+    assert found >= 3, f"only {found} threshold sources found in benches/"

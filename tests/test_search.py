@@ -94,15 +94,17 @@ def test_tuning_of_a_known_capacitor():
 
 
 def test_calibrated_code_is_the_window_midpoint():
-    # Gains peak at code 14; codes 11 to 15 lie within 1.5 dB, so the calibration lands on 13
+    # Gains peak at code 14; codes 11 to 16 lie within 3 dB, so the calibration lands on 13
     gains = np.full(32, 5.0)
-    gains[10:17] = [13.0, 15.3, 15.8, 16.2, 16.6, 15.2, 14.9]
-    assert list(search.calibrated_codes(gains)) == [13]
-    # Mirrored, the window is codes 16 to 20 and the midpoint 18
-    assert list(search.calibrated_codes(gains[::-1])) == [18]
-    # Windows touching code 0 (codes 0 to 2) and code 31 (codes 29 to 31)
+    gains[10:18] = [13.0, 15.3, 15.8, 16.2, 16.6, 15.2, 14.9, 13.5]
+    assert list(search.calibrated_codes(gains, 3.0)) == [13]
+    # Mirrored, the window is codes 15 to 20 and the midpoint 17
+    assert list(search.calibrated_codes(gains[::-1], 3.0)) == [17]
+    # Windows touching code 0 (codes 0 to 4) and code 31 (codes 27 to 31)
     edge = np.linspace(20.0, 0.0, 32)
-    assert list(search.calibrated_codes(np.vstack([edge, edge[::-1]]))) == [1, 30]
+    assert list(search.calibrated_codes(np.vstack([edge, edge[::-1]]), 3.0)) == [2, 29]
+    # A wider window takes in code 17 as well
+    assert list(search.calibrated_codes(gains, 3.5)) == [14]
 
 
 def test_return_loss_at_a_corners_best_code_is_rejected():
@@ -110,7 +112,7 @@ def test_return_loss_at_a_corners_best_code_is_rejected():
     figures = passing_figures()
     figures["return_loss_best_db_ss_cold"] = 10.5
     binding, _ = search.misses(figures)
-    assert binding == ["return loss at the calibrated code of ss_cold is 10.50 dB, below 11 dB"]
+    assert binding == ["return loss at the calibrated codes of ss_cold is 10.50 dB, below 11 dB"]
     good, bad = point(passing_figures(), 400.0), point(figures, 200.0)
     assert sorted([bad, good], key=search.rank)[0] is good
     assert sorted([good, bad], key=search.rank)[0] is good
