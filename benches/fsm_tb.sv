@@ -114,7 +114,7 @@ module fsm_tb;
       k = (t - 1) / STEP_CLOCKS;
       p = (t - 1) % STEP_CLOCKS;
       if (p >= PARK_CLOCKS - 1 && p <= STEP_CLOCKS - 2) begin
-        exp_code = k;
+        exp_code = (p == PARK_CLOCKS - 1) ? 0 : k;
         exp_rst  = 0;
       end else begin
         exp_code = 0;

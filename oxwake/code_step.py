@@ -23,7 +23,7 @@ HOLD_CLOCKS = 64
 OUTPUT_DELAY = 5e-9
 OUTPUT_EDGE = 1e-9
 STEPPED_CODES = (1, 16, 31)
-WORKERS = 2
+WORKERS = 4
 COLUMNS = ["bb_out", "vref", "data_out", "ct", "det_out", "det_ref"]
 
 
@@ -55,7 +55,8 @@ def sequence(name, result_code):
     code = int(name.removeprefix("code"))
     park = LEAD_CLOCKS
     settle = park + PARK_CLOCKS
-    events = [(0, max(code - 1, 0), 1, 1), (park, 0, 1, 1), (settle, code, 0, 1)]
+    # The reset ends at the settle step's first edge and the code steps one clock later
+    events = [(0, max(code - 1, 0), 1, 1), (park, 0, 1, 1), (settle, 0, 0, 1), (settle + 1, code, 0, 1)]
     return events, settle + SETTLE_CLOCKS
 
 
@@ -117,7 +118,7 @@ def run(corner, workdir):
     names = [f"code{code_}" for code_ in STEPPED_CODES] + ["final"]
     print(f"code_step {corner}: calibrated code {code}, runs {', '.join(names)}", flush=True)
 
-    # Run the sequences two at a time, one ngspice thread each, to leave cores for the pattern bench
+    # Run the four sequences side by side, one ngspice thread each
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_one, corner, name, code, workdir) for name in names}
         waves = {name: future.result() for name, future in futures.items()}

@@ -113,12 +113,14 @@ module oxwake_fsm (
           if (remaining == 11'd0) begin
             state     <= SETTLE;
             remaining <= 11'(SETTLE_CLOCKS - 1);
-            code      <= sweep_code;
             bb_rst    <= 1'b0;
           end
         end
 
         SETTLE: begin
+          // Step the code one clock after the reset ends, so the baseline is taken before the
+          // bank switches and their transient on ct settles inside this step
+          if (remaining == 11'(SETTLE_CLOCKS - 1)) code <= sweep_code;
           if (remaining == 11'd0) begin
             state     <= COUNT;
             remaining <= 11'(COUNT_CLOCKS - 1);

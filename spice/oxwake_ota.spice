@@ -4,9 +4,31 @@
 * The amplifier, its feedback network and its reference side are separate
 * subcircuits so that the ota bench can break each loop for its loop gain.
 xamp sum plus ib_ota bb_out vdd vss oxwake_ota_amp
-xfb det_out sum vref bb_rst bb_out vdd vss oxwake_ota_feedback
-xref det_ref plus vref bb_rst vdd vss oxwake_ota_reference
+xfb det_out sum vref rst_late bb_out vdd vss oxwake_ota_feedback
+xref det_ref plus vref rst_late vdd vss oxwake_ota_reference
+xdelay bb_rst rst_late vdd vss oxwake_ota_reset_delay
 .ends oxwake_ota
+
+.subckt oxwake_ota_reset_delay bb_rst rst_late vdd vss
+* The FSM moves bb_rst 5 ns after a rising clock edge, while the comparator's
+* kick is still on bb_out and sum, and a reset that opened then kept -10.8 mV
+* of it as the baseline (code_step, tt, schematic OTA). Both sides' switches
+* therefore open through one RC delay, 240 to 380 ns after the edge at
+* ff_hot and ss_cold, between the kicks of the two clock edges.
+
+* RC of 0.44 us
+xr bb_rst rc vss sky130_fd_pr__res_high_po w=0.35 l=340
+xc rc vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+
+* long-channel inverter on the slow ramp
+xp1 mid rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1 mid rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* driver of both sides' switch inverters and dummies
+* The dummies cancel the switches' charge only with an edge as sharp as a
+* logic driver's. A minimum inverter here left +13 mV at bb_out (tt).
+xp2 rst_late mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 rst_late mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends oxwake_ota_reset_delay
 
 .subckt oxwake_ota_amp inm inp ib_ota out vdd vss
 * The pfet tail's gate is a port of the core, where the ota bench breaks the
@@ -119,11 +141,13 @@ xprb3 out mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 
 * reset switch
 * A pfet in the vref well keeps every diffusion on sum at zero bias, because
 * an nfet's junction leakage out of sum (0.6 fA, schematic at tt) exceeded
-* what the pseudo-resistor can carry and pinned bb_out high. W/L = 4.3 keeps
-* the on-resistance low enough that the reset load below acts as a capacitor.
+* what the pseudo-resistor can carry and pinned bb_out high. W/L = 2.1 keeps
+* the on-resistance low enough that the reset load below acts as a capacitor,
+* and halving W from 1.5 cut the two sides' charge mismatch at bb_out from 6.0
+* to 4.3 mV sigma (baseband_offset, tt).
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * reset load on sum
 * The reset loop runs at unity feedback, where Cin hangs on the detector's
@@ -131,14 +155,14 @@ xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0
 * on sum during reset only. The reset loop then crosses at 4.5 MHz, not at
 * 32 MHz with 22 degrees short of stability (schematic, benches/ota.sp at
 * tt), and the listening loop keeps its bandwidth.
-xswr sum bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xswr sum bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * charge-injection dummy
 * Driven in antiphase, it takes back most of the charge that both switches
 * leave on sum when reset ends, and the reference side's copy cancels most of
 * the rest.
-xdum sum bb_rst sum vref sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdum sum bb_rst sum vref sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * wire load estimates
 cw_sum sum vss 3f
@@ -170,16 +194,16 @@ xprb3 vref mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 * reset switches and load, as on the inverting side
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw plus bb_rst_b vref vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xswr plus bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw plus bb_rst_b vref vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xswr plus bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * charge-injection dummy
 * Charge left on plus reaches bb_out with the same weight as charge left on
-* sum and the opposite sign, so the two sides' residues cancel. W = 1.5 leaves
-* bb_out within 5 mV of vref at each corner in the receiver with the clock
-* stopped (schematic), where 1.6 left it 7 mV under at tt.
-xdum plus bb_rst plus vref sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* sum and the opposite sign, so the two sides' residues cancel. W = 0.75,
+* against 0.8 on sum, leaves bb_out within 4 mV of vref through the count
+* after a code step at every corner (code_step at code 16, extracted core).
+xdum plus bb_rst plus vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * wire load estimates
 cw_plus plus vss 3f

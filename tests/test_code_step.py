@@ -37,10 +37,14 @@ def test_sequence_of_a_code():
     events, count_start = code_step.sequence("code16", 20)
     assert events[0][1:] == (15, 1, 1)
     park = [event for event in events if event[1] == 0][0]
-    settle = [event for event in events if event[1] == 16][0]
-    assert settle[0] - park[0] == code_step.PARK_CLOCKS
-    assert settle[2:] == (0, 1)
-    assert count_start - settle[0] == code_step.SETTLE_CLOCKS
+    reset_end = [event for event in events if event[2] == 0][0]
+    step = [event for event in events if event[1] == 16][0]
+    # The reset ends after the park step at code 0, and the code steps one clock later
+    assert reset_end[0] - park[0] == code_step.PARK_CLOCKS
+    assert reset_end[1:] == (0, 0, 1)
+    assert step[0] - reset_end[0] == 1
+    assert step[2:] == (0, 1)
+    assert count_start - reset_end[0] == code_step.SETTLE_CLOCKS
 
 
 def test_final_sequence_releases_ct_before_the_reset_ends():
