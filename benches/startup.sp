@@ -9,7 +9,7 @@ Power-up of the receiver with the calibration FSM from reset
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 1
 Ibias vdd ibias pwl(0 0 10u 100n)
-Bthreshold vth_source 0 V = v(supply) / 2 + 0.030
+Bthreshold vth_source 0 V = v(supply) / 2 + 0.0421
 Rthreshold vth_source vth 10k
 Rrf rf_in 0 50
 
@@ -37,7 +37,7 @@ Rhold ct_hold_out ct_hold 1k
 .control
 set num_threads=1
 save v(rst_n) v(bb_rst) v(ct_hold) v(xreceiver.vref) v(xreceiver.ct) v(xreceiver.ib_det) v(xreceiver.ib_ota) v(xreceiver.det_out)
-tran 50n 0.8m 0 20n
+tran 50n 0.8m 0 100n
 
 * Reset release
 meas tran por_s when v(rst_n)=0.9 rise=1

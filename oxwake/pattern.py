@@ -17,6 +17,10 @@ LATCH_LATENCY = 100e-9
 HOLD = 250e-9
 PRINT_STEP = 10e-9
 MAX_STEP = 80e-12
+# Trapezoidal steps keep the tank's amplitude. Over the first 3 us of carrier at tt this setting
+# gave bb_out 2% under runs at 40 ps or reltol 1e-4, in 40% of their time, where Gear at reltol
+# 1e-4 and 80 ps lost 3% to its damping in 2.4 times the time.
+OPTIONS = ".option gmin=1e-15 reltol=1e-3 method=trap\n"
 STOP = FIRST_BIT + len(BITS) * BIT_TIME + 2e-6
 
 
@@ -44,13 +48,13 @@ def pattern_deck(corner, code, workdir):
 tran {PRINT_STEP:g} {STOP:g} 0 {MAX_STEP:g}
 linearize v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)
 wrdata {workdir}/pattern.txt v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)"""
-    return chain.deck("* Eight-bit pattern at -35 dBm", corner, body, control)
+    return chain.deck("* Eight-bit pattern at -35 dBm", corner, body, control, OPTIONS)
 
 
 def run(corner, workdir):
     result, wave = bench.calibrated_run("pattern", corner, workdir, pattern_deck,
                                         ["bb_out", "vref", "data_out", "vth"],
-                                        f"transient of {STOP * 1e6:.0f} us", timeout=6900)
+                                        f"transient of {STOP * 1e6:.0f} us", timeout=3600)
     code = result["code"]
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
     times = wave["time"]
