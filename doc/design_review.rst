@@ -158,10 +158,12 @@ the code, the supply and the clock moved as the row benches never moved them.
      - Return loss holds only at the exact code, and a window that is not
        symmetric about the best code moves the calibration by one code.
      - serious
-     - The balun search prints the frontier between return loss at codes 15
-       and 17 and gain, and the model's calibration with noise reports the
-       codes it lands on.
-     - the search's frontier printout (the model bench is not built yet)
+     - The balun search holds return loss at the lowest and highest codes
+       that any calibration window from 2.5 to 4.5 dB would settle on, and
+       prints the frontier between return loss at codes 15 and 17 and gain.
+       The model's calibration with noise is to report the codes it lands on.
+     - rf bench at every corner, and the search's printout (the model bench
+       is not built yet)
    * - R18
      - Temperature drift after calibration moves det_out by about
        -1.6 mV/K, about 41 mV/K at bb_out.
@@ -213,5 +215,5 @@ the code, the supply and the clock moved as the row benches never moved them.
        pattern run.
      - minor
      - code_step runs codes 1, 16 and 31 and the final step as separate
-       runs with the FSM's own timing, two at a time.
+       runs with the FSM's own timing, side by side.
      - the bench times printed by signoff run in CI

@@ -96,15 +96,36 @@ simulated bank and detector load, and the bank bench where it was run.
    had 1.1% down-range at ff_hot and still missed 10 dB at the neighbouring
    codes, so no grid point meets that budget.
 4. Return loss held with 1 dB of margin at the code that the calibration's
-   window midpoint gives at each corner (codes within 1.5 dB of the best). This
-   is the point in use: 1:2, 5 primary turns, 300 um, with 12.0, 11.4 and
-   11.6 dB at its calibrated codes and 15.5%, 20.9% and 9.5% down-range at tt,
-   ss_cold and ff_hot (model). The rf bench gives 12.0, 11.2 and 11.7 dB at
-   codes 16, 13 and 19.
+   window midpoint gives at each corner (codes within 1.5 dB of the best).
+   The point was 1:4, 2 primary turns, 8 um width, 380 um, and the rf bench
+   gave 12.9 and 10.2 dB at codes 16 and 13 at tt and ss_cold, but 7.7 dB at
+   ff_hot, where the calibration settled on code 19 and the model's best code
+   is 20 (extracted core, signoff run on 831120b).
 
 The return loss one code away from the calibrated code is 7 to 9 dB at every
 corner, so the return-loss row holds only while the calibration lands on the
-best code. The design review's R4 budget of 12 dB at codes 15 to 17 is not met.
+code that the search expects. The design review's R4 budget of 12 dB at codes
+15 to 17 is not met.
+
+Calibrated code one off at ff_hot
+---------------------------------
+
+A pilot 3 dB above half count takes in the codes within about 3 dB of the best
+voltage gain, not 1.5 dB, because the baseband is square-law in the voltage
+gain. The transistor calibrations took in codes 2.8 to 3.8 dB down, depending
+on the corner, and ff_hot's window edge sits so close to a code that the
+result moved between codes 19 and 20 when the pilot moved by 0.2 dB (rf
+bench, 8.2 and 12.9 dB of return loss). A window fixed at 3.0 dB and then at
+3.5 dB, each with a spread of 0.5 dB, still predicted code 20 alone at
+ff_hot, where the transistors settled on 19. The search now takes every window
+from 2.5 to 4.5 dB in steps of 0.05 dB as one that the calibration could use,
+and holds the return loss at the lowest and the highest code that these
+windows give. It chose a 1:3 transformer with 2 primary turns, 4 um width and
+350 um, whose window midpoints stay on one code at tt and ff_hot. The rf bench
+gives 12.3, 13.6 and 11.7 dB at codes 16, 13 and 21 at tt, ss_cold and ff_hot
+(extracted core, one run a corner outside signoff), for 15.2 to 15.3 dB of
+gain. The down-range fell to 6.9% at tt and 0.6% at ff_hot (model), and V_TH
+and the pilot were fixed again from the model (42.1 mV, -42.1 dBm).
 
 OTA gain too low
 ----------------
@@ -381,29 +402,83 @@ det_out and det_ref together with a large gain, so that difference gives about
 9 V/V near 4 mHz at tt. Above 10 kHz det_ref follows vdd one to one, because
 its filter capacitor is returned to vdd alone, while det_out follows at 0.9 and
 falls further above 800 kHz, which gives up to 6 V/V and the 12 to 15 mV left
-20 us after a 10 mV step. The next attempts are a pseudo-resistor that conducts
-more than the junction leakage at every corner, and the replica's filter
-capacitor split between vdd and vss in det_out's ratio.
+20 us after a 10 mV step.
+
+A third attempt moved one and then two of the replica filter's nine MIM units
+from vdd to vss in a copy of the extracted detector netlist (supply_step AC
+alone, ff_hot). The worst gain over vdd fell from 6.3 to 5.0 and 4.1 V/V, at
+500 to 630 kHz, where det_out has passed its own pole, while the gain over
+ib_det stayed at 4.0 V/V near 0.4 Hz and the gain over vdd at 2.9 V/V at
+1 uHz, both from the leakage floor. The split was not drawn, because it leaves
+the row missed and the replica's filter is meant to return to vdd. What is
+left to try is a feedback element that conducts more than the junction
+leakage at every corner.
 
 Baseband offset
 ---------------
 
-bb_out - vref after a baseline reset spreads by 18.4 mV at 3 sigma over 30
-samples at tt (schematic, baseband_offset), against 5 mV. The mismatch of the
-reset switches' charge between the two sides gives 6.0 mV sigma and the
-amplifier 1.6 mV. A two-phase reset, in which a small switch opens last, or
-fewer and smaller switches would reduce it.
+bb_out - vref after a baseline reset spread by 18.4 mV at 3 sigma over 30
+samples at tt (schematic, baseband_offset, signoff run on 831120b), against
+5 mV. The mismatch of the reset switches' charge between the two sides gave
+6.0 mV sigma and the amplifier 1.6 mV. The (+) side's copied switches and the
+trimmed dummies (Reference reset residue above) cancel the systematic charge
+only. One attempt on the spread is recorded so far. The reset switches and
+dummies were halved to 0.75 and 0.8 um at the same length, which cut the
+charge mismatch to 4.3 mV sigma and the offset to 13.2 mV at 3 sigma
+(baseband_offset, tt), with 90 degrees of phase margin left in the reset loop
+(ota bench, tt). This is the design in use. The amplifier's own offset of
+1.6 mV sigma gives 4.9 mV at 3 sigma alone, so the row also needs an input
+pair of several times the area, or an offset-cancelled reset, besides
+switches with still less charge.
 
 Pattern run over its time limit
 -------------------------------
 
 On the extracted core the pattern transient did not finish within the bench's
-90 minutes at any corner in a whole signoff run, so pattern_typical,
-pattern_corners and model_agreement gave no value. The first 6 us of the tt
-run (3 us of carrier) took 8.9 minutes with reltol at 1e-4 and 3.6 minutes with
-ngspice's default, but the default left bb_out at 210 mV against 396 mV with
-1e-4, and a maximum step of 120 ps instead of 80 ps gave 182 mV. Both shortcuts
-are too coarse for the detector, so the deck keeps reltol at 1e-4 and the
-80 ps step. The bench's limit is 115 minutes, and code_step runs its four
-sequences two at a time to leave cores for the pattern. The whole pattern has
-not been rerun with these settings.
+90 minutes at any corner in a whole signoff run on 831120b, so
+pattern_typical, pattern_corners and model_agreement gave no value. The deck
+then used Gear integration at reltol 1e-4 with an 80 ps step. Gear damps the
+balun's high-Q tank at that step. Over the first 3 us of carrier at tt
+(balun of the search before last, extracted core), bb_out settled at the
+levels below.
+
+=========================  ==========  ==========
+Method, reltol, step       bb_out      Time
+=========================  ==========  ==========
+Gear, 1e-4, 80 ps          385.0 mV    342 s
+Gear, 1e-4, 40 ps          387.2 mV    385 s
+Gear, 1e-3, 40 ps          375.5 mV    290 s
+Trapezoidal, 1e-4, 80 ps   396.6 mV    252 s
+Trapezoidal, 1e-3, 40 ps   396.7 mV    266 s
+Trapezoidal, 1e-3, 60 ps   394.3 mV    182 s
+Trapezoidal, 1e-3, 80 ps   388.3 mV    141 s
+Trapezoidal, 1e-3, 120 ps  351.7 mV    99 s
+=========================  ==========  ==========
+
+The two trapezoidal runs at 40 ps and at reltol 1e-4 agree to 0.1 mV, so
+they are taken as converged. The pattern deck now uses trapezoidal steps at
+reltol 1e-3 and 80 ps, 2% under that level, in 40% of the former time. The
+comparator's latch, which once flipped under trapezoidal steps, sliced every
+bit right in these runs. The other receiver decks keep Gear at reltol 1e-4,
+because code_step moved from -10.8 to -13.5 mV under the pattern's setting.
+One run a corner outside signoff, on the current balun, took about 20
+minutes each with eight runs on eight cores and sliced 10110010 at every
+corner.
+
+Baseline taken in the clock's kick and the bank's transient
+-----------------------------------------------------------
+
+With the comparator's kick cancelled and the bank's switch charge cancelled,
+code_step still left bb_out 10.8 mV below vref through the count at codes 1,
+16 and 31 and 11.5 mV after the final step (tt, schematic OTA, extracted
+core), against 11 mV. With the code held, the same run gave -1.9 mV, and
+with the code step and the reset's end moved 250 ns after the clock edge it
+gave +1.2 mV. The FSM ends the reset 5 ns after a rising clock edge, while
+the comparator's kick is still on bb_out and sum. The first fix delayed the
+reset's end alone by an RC of 0.44 us in the OTA, which gave +12.2 mV at tt
+and +17.6 mV at ff_hot, because the reset then opened 300 ns after the code
+step and took the bank's transient on ct as the baseline. The FSM now steps
+the code one clock after the reset ends, and the OTA's reset opens 240 to
+380 ns after the edge through that delay. code_step at code 16 gives -1.9,
+-5.6 and +0.3 mV at tt, ss_cold and ff_hot (one run a corner outside
+signoff).

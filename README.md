@@ -97,19 +97,19 @@ The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above h
 |---|---|---|---|---|
 | start | 256 | 0 | 1 | 1 |
 | park, each code k | 16 | 0 | 1 | 1 |
-| settle | 32 | k | 0 | 1 |
+| settle | 32 | 0 for the first clock, then k | 0 | 1 |
 | count, 64 samples | 256 | k | 0 | 1 |
 | final | 2,048 | result | 1 | 1, then 0 for the last 256 |
 | done | | result | 0 | 0 |
 
-ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
+The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
 `python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner (balun gain at every code by AC, the detector's conversion by a DC sweep averaged over a carrier cycle, and the baseband gain and swing by a transient step) and runs the FSM RTL in Icarus against the decisions that these give at the pilot level. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed once from this model at ss_cold by `make constants`.
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 45.1 mV above vref | half the baseband step at -42 dBm at ss_cold's best code (model) |
-| PILOT_DBM | -41.9 dBm | 3 dB above the level at which that code reaches V_TH (model) |
+| V_TH | 42.1 mV above vref | half the baseband step at -42 dBm at ss_cold's best code (model) |
+| PILOT_DBM | -42.1 dBm | 3 dB above the level at which that code reaches V_TH (model) |
 
 ## Pins
 
