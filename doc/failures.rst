@@ -409,10 +409,16 @@ from vdd to vss in a copy of the extracted detector netlist (supply_step AC
 alone, ff_hot). The worst gain over vdd fell from 6.3 to 5.0 and 4.1 V/V, at
 500 to 630 kHz, where det_out has passed its own pole, while the gain over
 ib_det stayed at 4.0 V/V near 0.4 Hz and the gain over vdd at 2.9 V/V at
-1 uHz, both from the leakage floor. The split was not drawn, because it leaves
-the row missed and the replica's filter is meant to return to vdd. What is
-left to try is a feedback element that conducts more than the junction
-leakage at every corner.
+1 uHz, both from the leakage floor. The same copy with one unit moved took
+bb_out only 2.5 mV from rest 20 us after a 10 mV step at ff_hot, against
+14.4 mV, and sliced no false one. The whole signoff run on a61b4aa had sliced
+one at ff_hot, because V_TH had fallen to 42.1 mV and vref follows half the
+step while vth is held. A unit cannot move from the filter's sheet to vss in
+the drawn array, because MIM spacing to unrelated metal3 must be 1.34 um and
+the units stand 1.85 um apart, so a tenth unit on vss now stands beside Cct
+on Cct's sheet (layout/oxwake_detector.tcl, 32,599 um2). This leaves the row
+missed at the leakage floor. What is left to try is a feedback element that
+conducts more than the junction leakage at every corner.
 
 Baseband offset
 ---------------

@@ -227,9 +227,20 @@ set sheet_bottom [expr {$cap_y - 15.5}]
 set sheet_top [expr {$cap_y + 2 * $cap_pitch + 15.5}]
 set bar_y [expr {$cap_y + 2 * $cap_pitch + 15.6}]
 rect metal3 [expr {[cap_column 0] - 16.25}] $sheet_bottom [expr {[cap_column 2] + 15.93}] $sheet_top
-rect metal3 [expr {[cap_column 3] - 16.25}] $sheet_bottom [expr {[cap_column 4] + 16.1}] $sheet_top
+rect metal3 [expr {[cap_column 3] - 16.25}] $sheet_bottom [expr {[cap_column 5] + 16.1}] $sheet_top
 rect metal4 [expr {[cap_column 0] - 1.5}] $bar_y [expr {[cap_column 2] + 0.5}] [expr {$bar_y + 1.0}]
 rect metal4 [expr {[cap_column 3] - 1.5}] $bar_y [expr {[cap_column 4] + 0.5}] [expr {$bar_y + 1.0}]
+
+# Add the filter's unit on vss beside Cct, on Cct's sheet
+# det_out follows vdd at about 0.9 above the filter's pole, so a tenth of the
+# filter returns to vss. Its top plate joins the filter's bar over Cct's.
+set extra_x [cap_column 5]
+set extra_y [expr {$cap_y + 2 * $cap_pitch}]
+place oxwake_detector_cap $extra_x $extra_y
+set over_y [expr {$bar_y + 2.5}]
+rect metal4 [expr {[cap_column 2] - 1.5}] $bar_y [expr {[cap_column 2] + 0.5}] [expr {$over_y + 1.0}]
+rect metal4 [expr {[cap_column 2] - 1.5}] $over_y [expr {$extra_x + 0.5}] [expr {$over_y + 1.0}]
+rect metal4 [expr {$extra_x - 1.5}] [expr {$extra_y + 14.5}] [expr {$extra_x + 0.5}] [expr {$over_y + 1.0}]
 
 # Take det_ref up to the filter's top plates
 via via2 2.0 $ref_y $v2

@@ -81,9 +81,13 @@ Xrload14 rload14 rload15 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 Xrload15 rload15 det_ref vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 
 * Replica filter, returned to vdd
-* 9 x 1.8 pF on 1.8 Mohm puts the pole at 5.0 kHz at tt and 6.2 kHz at ff_hot
-* (extracted, benches/detector.sp). det_ref takes the top plate, so the bottom plate's
+* 9 x 1.8 pF on 1.8 Mohm put the pole at 5.0 kHz at tt and 6.2 kHz at ff_hot
+* (extracted, benches/detector.sp), and the tenth unit lowers it by a tenth. det_ref takes the top plate, so the bottom plate's
 * capacitance to substrate lands on vdd and a supply step still reaches det_ref.
+* det_out follows vdd at about 0.9 through the pair's output resistance, so a
+* tenth unit returns to vss. With nine units on vdd alone, a +10 mV step at
+* ff_hot took bb_out 38 mV above vref and sliced a one (supply_step, extracted
+* core).
 Xrfilt0 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xrfilt1 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xrfilt2 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -93,5 +97,6 @@ Xrfilt5 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xrfilt6 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xrfilt7 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xrfilt8 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrfilt9 det_ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends oxwake_detector

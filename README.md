@@ -51,7 +51,7 @@ The project's own rows, in the same run, on the extracted core with the schemati
 | OTA inner-loop phase margin | at least 45 deg | 58.5 deg (ff_hot) | met |
 | Baseband offset, 3 sigma of 30 samples | within 5 mV | -16.9 and +18.4 mV | missed |
 
-The drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 27,771 um2.
+The drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 32,599 um2.
 
 In that run the pattern transient took longer than its 90-minute limit at every corner. Its limit is now 115 minutes with the same simulator settings, because a looser reltol or a longer time step halved bb_out in a short run, and its figures will come from the next run. An earlier run of the pattern deck at ff_hot on the extracted core, made while the balun and the OTA were still changing, sliced 10110010 with no error.
 
