@@ -430,9 +430,13 @@ samples at tt (schematic, baseband_offset, signoff run on 831120b), against
 trimmed dummies (Reference reset residue above) cancel the systematic charge
 only. One attempt on the spread is recorded so far. The reset switches and
 dummies were halved to 0.75 and 0.8 um at the same length, which cut the
-charge mismatch to 4.3 mV sigma and the offset to 13.2 mV at 3 sigma
-(baseband_offset, tt), with 90 degrees of phase margin left in the reset loop
-(ota bench, tt). This is the design in use. The amplifier's own offset of
+charge mismatch to 4.3 mV sigma and the offset to 13.2 mV at 3 sigma over the
+same 30 samples (baseband_offset, tt), with 90 degrees of phase margin left in
+the reset loop (ota bench, tt). This is the design in use. Once the detector
+gained its tenth filter unit, the samples drawn for the OTA changed, and the
+signoff run on 081357d gave 5.5 mV sigma of charge mismatch and -16.4 and
++18.1 mV at 3 sigma. Thirty samples therefore set the 3-sigma figure only to
+within about a third. The amplifier's own offset of
 1.6 mV sigma gives 4.9 mV at 3 sigma alone, so the row also needs an input
 pair of several times the area, or an offset-cancelled reset, besides
 switches with still less charge.
