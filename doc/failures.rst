@@ -428,18 +428,31 @@ samples at tt (schematic, baseband_offset, signoff run on 831120b), against
 5 mV. The mismatch of the reset switches' charge between the two sides gave
 6.0 mV sigma and the amplifier 1.6 mV. The (+) side's copied switches and the
 trimmed dummies (Reference reset residue above) cancel the systematic charge
-only. One attempt on the spread is recorded so far. The reset switches and
-dummies were halved to 0.75 and 0.8 um at the same length, which cut the
-charge mismatch to 4.3 mV sigma and the offset to 13.2 mV at 3 sigma over the
-same 30 samples (baseband_offset, tt), with 90 degrees of phase margin left in
-the reset loop (ota bench, tt). This is the design in use. Once the detector
-gained its tenth filter unit, the samples drawn for the OTA changed, and the
-signoff run on 081357d gave 5.5 mV sigma of charge mismatch and -16.4 and
-+18.1 mV at 3 sigma. Thirty samples therefore set the 3-sigma figure only to
-within about a third. The amplifier's own offset of
-1.6 mV sigma gives 4.9 mV at 3 sigma alone, so the row also needs an input
-pair of several times the area, or an offset-cancelled reset, besides
-switches with still less charge.
+only. Three attempts on the spread are recorded, each at tt with the 30
+samples of baseband_offset.
+
+1. Reset switches and dummies halved to 0.75 and 0.8 um at the same length.
+   Over the same samples the charge mismatch fell from 6.0 to 4.3 mV sigma
+   and the offset to 13.2 mV at 3 sigma, with 90 degrees of phase margin in
+   the reset loop (ota bench). Once the detector gained its tenth filter
+   unit, the samples drawn for the OTA changed, and the signoff run on
+   081357d gave 5.5 mV sigma and -16.4 and +18.1 mV at 3 sigma, so thirty
+   samples set the 3-sigma figure only to within about a third.
+2. Reset switches and dummies at the minimum width, 0.42 and 0.45 um. Over the
+   samples of the run on 081357d the charge mismatch fell to 4.1 mV sigma and
+   the offset to 13.8 mV at 3 sigma, with 96 degrees in the reset loop and
+   code_step within 4.4 mV at code 16 at every corner. This is the design in
+   use.
+3. Both input pairs at twice the width and length, on top of attempt 1. The
+   amplifier's offset halved to 0.86 mV sigma, but the charge mismatch stayed
+   at 5.1 mV sigma (15.8 mV at 3 sigma), and the inner loop's phase margin
+   fell to 25 degrees, so this was not kept.
+
+The charge that the reset switches leave sets the spread, and even with the
+amplifier's offset halved the row would stay near 13 mV. It needs a reset
+whose charge does not reach bb_out through Cf, such as an offset-cancelled
+reset that stores the amplifier's offset and samples the residue on a larger
+capacitor.
 
 Pattern run over its time limit
 -------------------------------

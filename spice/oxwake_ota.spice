@@ -141,13 +141,13 @@ xprb3 out mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 
 * reset switch
 * A pfet in the vref well keeps every diffusion on sum at zero bias, because
 * an nfet's junction leakage out of sum (0.6 fA, schematic at tt) exceeded
-* what the pseudo-resistor can carry and pinned bb_out high. W/L = 2.1 keeps
-* the on-resistance low enough that the reset load below acts as a capacitor,
-* and halving W from 1.5 cut the two sides' charge mismatch at bb_out from 6.0
-* to 4.3 mV sigma (baseband_offset, tt).
+* what the pseudo-resistor can carry and pinned bb_out high. Even at the
+* minimum width the on-resistance is low enough that the reset load below acts
+* as a capacitor, and each step down from W = 1.5 cut the two sides' charge
+* mismatch at bb_out (baseband_offset, tt, doc/failures.rst).
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset load on sum
 * The reset loop runs at unity feedback, where Cin hangs on the detector's
@@ -155,14 +155,14 @@ xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as
 * on sum during reset only. The reset loop then crosses at 4.5 MHz, not at
 * 32 MHz with 22 degrees short of stability (schematic, benches/ota.sp at
 * tt), and the listening loop keeps its bandwidth.
-xswr sum bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xswr sum bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * charge-injection dummy
 * Driven in antiphase, it takes back most of the charge that both switches
 * leave on sum when reset ends, and the reference side's copy cancels most of
 * the rest.
-xdum sum bb_rst sum vref sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xdum sum bb_rst sum vref sky130_fd_pr__pfet_01v8_lvt w=0.45 l=0.35 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * wire load estimates
 cw_sum sum vss 3f
@@ -194,16 +194,16 @@ xprb3 vref mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 * reset switches and load, as on the inverting side
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw plus bb_rst_b vref vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xswr plus bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xsw plus bb_rst_b vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswr plus bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * charge-injection dummy
 * Charge left on plus reaches bb_out with the same weight as charge left on
-* sum and the opposite sign, so the two sides' residues cancel. W = 0.75,
-* against 0.8 on sum, leaves bb_out within 4 mV of vref through the count
+* sum and the opposite sign, so the two sides' residues cancel. W = 0.42,
+* against 0.45 on sum, leaves bb_out within 4.5 mV of vref through the count
 * after a code step at every corner (code_step at code 16, extracted core).
-xdum plus bb_rst plus vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xdum plus bb_rst plus vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
 cw_plus plus vss 3f
