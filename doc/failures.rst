@@ -440,9 +440,9 @@ samples of baseband_offset.
    samples set the 3-sigma figure only to within about a third.
 2. Reset switches and dummies at the minimum width, 0.42 and 0.45 um. Over the
    samples of the run on 081357d the charge mismatch fell to 4.1 mV sigma and
-   the offset to 13.8 mV at 3 sigma, with 96 degrees in the reset loop and
-   code_step within 4.4 mV at code 16 at every corner. This is the design in
-   use.
+   the offset to 13.8 mV at 3 sigma, with 96 degrees in the reset loop (ota
+   bench, tt). The signoff run on c786acb gave the same figures and code_step
+   within 4.8 mV at every corner. This is the design in use.
 3. Both input pairs at twice the width and length, on top of attempt 1. The
    amplifier's offset halved to 0.86 mV sigma, but the charge mismatch stayed
    at 5.1 mV sigma (15.8 mV at 3 sigma), and the inner loop's phase margin

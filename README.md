@@ -17,20 +17,20 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by one `signoff run signoff/oxwake.toml` (with `signoff/capbank.toml` and `signoff/detector.toml`) through `.ci/run` on a clean clone of commit 081357d, which took 28.5 minutes on 8 cores. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), and the balun, OTA, comparator and bias as schematics (schematic). A row that is missed is listed with its reason in `signoff/pending`.
+The figures below were printed by one `signoff run signoff/oxwake.toml` (with `signoff/capbank.toml` and `signoff/detector.toml`) through `.ci/run` on a clean clone of commit c786acb, which took 34 minutes on 8 cores. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), and the balun, OTA, comparator and bias as schematics (schematic). A row that is missed is listed with its reason in `signoff/pending`.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | Listening power, bench bias included, 1.8 V, 27 C | at most 12 uW | 9.04 uW at tt | extracted core | met |
-| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.28 (tt), 13.61 (ss_cold), 11.70 dB (ff_hot) | extracted core | met |
+| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.28 (tt), 13.60 (ss_cold), 11.70 dB (ff_hot) | extracted core | met |
 | Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.16 (ss_cold) to 15.34 dB (tt) | extracted core | met |
 | Bit errors, 8-bit pattern at -35 dBm, typical and every corner | 0 | 0 at every corner | extracted core | met |
-| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.14 dB (371 mV against 377 mV) | model and extracted core | met |
+| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.17 dB (371 mV against 378 mV) | model and extracted core | met |
 | Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | not measured | model | the model bench is not built |
 | Sensitivity for a BER of 1e-3 | at most -42 dBm | not measured | model | the model bench is not built |
 | Secondary resonance at code 31 below 915 MHz | at least 30% | 0.3% (ff_hot), 6.6% (tt), 12.2% (ss_cold) | extracted bank | missed |
 | Secondary resonance at code 0 above 915 MHz | at least 30% | 67.2% (ss_cold) to 78.7% (ff_hot) | extracted bank | met |
-| OTA phase margin, worse of listening and reset | at least 60 deg | 85.1 deg (ff_hot) | schematic | met |
+| OTA phase margin, worse of listening and reset | at least 60 deg | 88.0 deg (ff_hot) | schematic | met |
 | Power-up to reset release with bias settled | at most 1000 us | 424 to 436 us | extracted core | met |
 | Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | -6.0 and +5.5 mV at tt | schematic | met |
 | FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus | met |
@@ -40,20 +40,20 @@ The project's own rows, in the same run, on the extracted core with the schemati
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| code_step excursion at the counted decisions | at most 11 mV | 1.5 (tt), 4.3 (ss_cold), 2.4 mV (ff_hot) | met |
+| code_step excursion at the counted decisions | at most 11 mV | 2.4 (tt), 4.8 (ss_cold), 0.9 mV (ff_hot) | met |
 | code_step ones without carrier | 0 | 0 | met |
 | ct moved by a code change, bypass open | at most 40 uV | 0 uV | met |
 | ct moved by a 10 mV supply step, bypass open | at most 20 uV | 9.4 to 12.3 uV | met |
 | supply_step false ones | 0 | 0 | met |
-| supply_step excursion 20 us after the step | at most 15 mV | 1.6 (tt), 2.1 (ss_cold), 3.4 mV (ff_hot) | met |
-| supply_step rejection from 1 uHz to 10 MHz | at most 1.5 V/V | 10.0 (tt), 3.9 (ss_cold), 5.0 V/V (ff_hot) | missed |
+| supply_step excursion 20 us after the step | at most 15 mV | 2.3 (tt), 2.1 (ss_cold), 3.3 mV (ff_hot) | met |
+| supply_step rejection from 1 uHz to 10 MHz | at most 1.5 V/V | 10.4 (tt), 3.9 (ss_cold), 5.0 V/V (ff_hot) | missed |
 | OTA recovery after a 4 us and an 8 us overload | at most 2 us | 0.89 to 1.13 us | met |
-| OTA inner-loop phase margin | at least 45 deg | 59.0 deg (ff_hot) | met |
-| Baseband offset, 3 sigma of 30 samples | within 5 mV | -16.4 and +18.1 mV | missed |
+| OTA inner-loop phase margin | at least 45 deg | 59.8 deg (ff_hot) | met |
+| Baseband offset, 3 sigma of 30 samples | within 5 mV | -13.8 and +13.2 mV | missed |
 
 The drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 32,599 um2.
 
-The pattern sliced 10110010 at every corner with baseband steps of 371, 332 and 240 mV at tt, ss_cold and ff_hot. Its transient uses trapezoidal integration at reltol 1e-3 with an 80 ps step, which stays within 2% of the converged amplitude (doc/failures.rst). In that run the slowest benches took about 25 minutes (pattern), 14 minutes (code_step), 12 minutes (startup) and 10 minutes (supply_step) at their slowest corner.
+The pattern sliced 10110010 at every corner with baseband steps of 371, 330 and 240 mV at tt, ss_cold and ff_hot. Its transient uses trapezoidal integration at reltol 1e-3 with an 80 ps step, which stays within 2% of the converged amplitude (doc/failures.rst). In that run the slowest benches took about 29 minutes (pattern), 18 minutes (code_step), 13 minutes (supply_step) and 12 minutes (startup) at their slowest corner.
 
 The calibration settled on codes 16, 13 and 21 at tt, ss_cold and ff_hot. The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. listen_uw covers the analog blocks and the bench's bias source; the FSM's leakage is not in it.
 
