@@ -494,13 +494,14 @@ Baseline taken in the clock's kick and the bank's transient
 With the comparator's kick cancelled and the bank's switch charge cancelled,
 code_step still left bb_out 10.8 mV below vref through the count at codes 1,
 16 and 31 and 11.5 mV after the final step (tt, schematic OTA, extracted
-core), against 11 mV. With the code held, the same run gave -1.9 mV, and
-with the code step and the reset's end moved 250 ns after the clock edge it
-gave +1.2 mV. The FSM ends the reset 5 ns after a rising clock edge, while
-the comparator's kick is still on bb_out and sum. The first fix delayed the
-reset's end alone by an RC of 0.44 us in the OTA, which gave +12.2 mV at tt
-and +17.6 mV at ff_hot, because the reset then opened 300 ns after the code
-step and took the bank's transient on ct as the baseline. The FSM now steps
+core), against 11 mV. With the code step and the reset's end both moved
+250 ns after the clock edge it gave +1.2 mV. The FSM ends the reset 5 ns
+after a rising clock edge, while the comparator's kick is still on bb_out and
+sum. The first fix delayed the reset's end alone by an RC of 0.44 us in the
+OTA, which gave +13.3 mV at tt and +17.9 mV at ff_hot, and +12.2 and +17.6 mV
+with a stronger driver after the RC. With the code held and the same delay
+the run gave -1.9 mV, so the reset, opening 300 ns after the code step, took
+the bank's transient on ct as the baseline. The FSM now steps
 the code one clock after the reset ends, and the OTA's reset opens 240 to
 380 ns after the edge through that delay. code_step at code 16 gives -1.9,
 -5.6 and +0.3 mV at tt, ss_cold and ff_hot (one run a corner outside

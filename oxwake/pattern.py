@@ -18,8 +18,8 @@ HOLD = 250e-9
 PRINT_STEP = 10e-9
 MAX_STEP = 80e-12
 # Trapezoidal steps keep the tank's amplitude. Over the first 3 us of carrier at tt this setting
-# gave bb_out 2% under runs at 40 ps or reltol 1e-4, in 40% of their time, where Gear at reltol
-# 1e-4 and 80 ps lost 3% to its damping in 2.4 times the time.
+# gave bb_out 2% under runs at 40 ps or reltol 1e-4, in about half their time, where Gear at
+# reltol 1e-4 and 80 ps lost 3% to its damping in 2.4 times the time.
 OPTIONS = ".option gmin=1e-15 reltol=1e-3 method=trap\n"
 STOP = FIRST_BIT + len(BITS) * BIT_TIME + 2e-6
 

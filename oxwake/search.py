@@ -27,6 +27,7 @@ ROW_MARGIN = 1.0  # dB held above the row at each corner's calibrated code
 # the calibration's window holds the codes within about 3 dB of the best voltage gain. The
 # transistor calibrations took in codes from 2.8 to 3.8 dB down, depending on corner and pilot,
 # so every window from 2.5 to 4.5 dB is taken as one that the calibration could use.
+WINDOW_DB = 3.5
 WINDOWS_DB = np.arange(2.5, 4.5001, 0.05)
 GAIN_TT = 14.0
 GAIN_CORNER = 13.0
@@ -234,13 +235,13 @@ def evaluate(geometry, loads, capacitors, fits):
         # could settle on
         cal_code[corner] = calibrated_codes(decibels)
         settled = np.stack([calibrated_codes(decibels, width) for width in WINDOWS_DB])
+        low_code[corner], high_code[corner] = settled.min(axis=0), settled.max(axis=0)
         best_loss[corner] = np.full(len(keep), np.inf)
-        for codes in (settled.min(axis=0), settled.max(axis=0)):
+        for codes in (low_code[corner], high_code[corner]):
             impedance, _ = network.balun(BAND[None, :], zband[None], loads[corner]["band"][codes],
                                          series_values[:, None], shunt_values[:, None])
             loss, _ = network.min_return_loss(BAND, network.reflection(impedance))
             best_loss[corner] = np.minimum(best_loss[corner], loss)
-        low_code[corner], high_code[corner] = settled.min(axis=0), settled.max(axis=0)
 
     # Short of each row, vectorised as in shortfall() and neighbour_shortfall()
     total = np.maximum(0.0, RETURN_LOSS - losses[MID_CODE])
@@ -276,7 +277,7 @@ def evaluate(geometry, loads, capacitors, fits):
     return found
 
 
-def calibrated_codes(decibels, window_db=3.5):
+def calibrated_codes(decibels, window_db=WINDOW_DB):
     """Code that the calibration settles on for each row of gains over codes: the midpoint, rounded
     down, of the first and last codes within window_db of the row's best."""
     decibels = np.atleast_2d(decibels)

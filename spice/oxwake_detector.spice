@@ -80,10 +80,11 @@ Xrload13 rload13 rload14 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 Xrload14 rload14 rload15 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 Xrload15 rload15 det_ref vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 
-* Replica filter, returned to vdd
+* Replica filter, nine units to vdd and one to vss
 * 9 x 1.8 pF on 1.8 Mohm put the pole at 5.0 kHz at tt and 6.2 kHz at ff_hot
-* (extracted, benches/detector.sp), and the tenth unit lowers it by a tenth. det_ref takes the top plate, so the bottom plate's
-* capacitance to substrate lands on vdd and a supply step still reaches det_ref.
+* (extracted, benches/detector.sp), and the tenth unit lowers it by a tenth.
+* det_ref takes the top plates, so the bottom plates' capacitance to substrate
+* lands on vdd and a supply step still reaches det_ref.
 * det_out follows vdd at about 0.9 through the pair's output resistance, so a
 * tenth unit returns to vss. With nine units on vdd alone, a +10 mV step at
 * ff_hot took bb_out 38 mV above vref and sliced a one (supply_step, extracted

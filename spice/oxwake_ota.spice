@@ -14,18 +14,20 @@ xdelay bb_rst rst_late vdd vss oxwake_ota_reset_delay
 * kick is still on bb_out and sum, and a reset that opened then kept -10.8 mV
 * of it as the baseline (code_step, tt, schematic OTA). Both sides' switches
 * therefore open through one RC delay, 240 to 380 ns after the edge at
-* ff_hot and ss_cold, between the kicks of the two clock edges.
+* ff_hot and ss_cold (the delay alone, schematic), between the kicks of the
+* two clock edges. The FSM steps the code one clock later.
 
 * RC of 0.44 us
 xr bb_rst rc vss sky130_fd_pr__res_high_po w=0.35 l=340
 xc rc vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * long-channel inverter on the slow ramp
+* L = 1 limits the crowbar current while the ramp crosses the threshold.
 xp1 mid rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn1 mid rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * driver of both sides' switch inverters and dummies
-* The dummies cancel the switches' charge only with an edge as sharp as a
-* logic driver's. A minimum inverter here left +13 mV at bb_out (tt).
+* Sized as a logic driver, so the dummies see an edge of a few ns, as they
+* did when the bench drove bb_rst directly.
 xp2 rst_late mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 rst_late mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends oxwake_ota_reset_delay
@@ -152,9 +154,10 @@ xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as
 * reset load on sum
 * The reset loop runs at unity feedback, where Cin hangs on the detector's
 * 500 kohm and hides from the loop above 1 MHz. A second switch puts 0.5 pF
-* on sum during reset only. The reset loop then crosses at 4.5 MHz, not at
-* 32 MHz with 22 degrees short of stability (schematic, benches/ota.sp at
-* tt), and the listening loop keeps its bandwidth.
+* on sum during reset only. With the first, wider switches the reset loop
+* then crossed at 4.5 MHz, not at 32 MHz with 22 degrees short of stability,
+* and with the minimum switches it crosses at 7.1 MHz with 96 degrees
+* (schematic, benches/ota.sp at tt). The listening loop keeps its bandwidth.
 xswr sum bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
