@@ -285,6 +285,12 @@ spacing rules and the corners of its tap ring. Each was fixed in its script
 31.85 um). LVS also read the bank's bias snakes as 296.85 um against 300 um,
 because the bends lose 3.1 um, so the drawn segments are 33.68 um.
 
+The first try at a tenth filter unit on vss cut the filter's metal3 sheet
+between two units. It shorted vdd to vss through the unit's own bottom plate,
+which reaches past the gap, and broke capm.11. The unit now stands on Cct's
+sheet. Its top-plate route first ran 0.25 um above Cct's column bars and broke
+m4.2, and it now runs 2.5 um above the bar.
+
 Replica noise with flicker
 --------------------------
 

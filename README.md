@@ -51,11 +51,11 @@ The project's own rows, in the same run, on the extracted core with the schemati
 | OTA inner-loop phase margin | at least 45 deg | 59.8 deg (ff_hot) | met |
 | Baseband offset, 3 sigma of 30 samples | within 5 mV | -13.8 and +13.2 mV | missed |
 
-The drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 32,599 um2.
+In the same run the drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 32,599 um2.
 
-The pattern sliced 10110010 at every corner with baseband steps of 371, 330 and 240 mV at tt, ss_cold and ff_hot. Its transient uses trapezoidal integration at reltol 1e-3 with an 80 ps step, which stays within 2% of the converged amplitude (doc/failures.rst). In that run the slowest benches took about 29 minutes (pattern), 18 minutes (code_step), 13 minutes (supply_step) and 12 minutes (startup) at their slowest corner.
+The pattern sliced 10110010 at every corner with baseband steps of 371, 330 and 240 mV at tt, ss_cold and ff_hot (extracted core, same run). Its transient uses trapezoidal integration at reltol 1e-3 with an 80 ps step, which stayed within 2% of the converged amplitude in short runs at tt outside signoff (extracted core, recorded in doc/failures.rst). In that run the slowest benches took about 29 minutes (pattern), 18 minutes (code_step), 13 minutes (supply_step) and 12 minutes (startup) at their slowest corner.
 
-The calibration settled on codes 16, 13 and 21 at tt, ss_cold and ff_hot. The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. listen_uw covers the analog blocks and the bench's bias source; the FSM's leakage is not in it.
+In the same run the calibration settled on codes 16, 13 and 21 at tt, ss_cold and ff_hot. The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. listen_uw covers the analog blocks and the bench's bias source; the FSM's leakage is not in it.
 
 ## Set-up
 
