@@ -11,9 +11,25 @@ LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl
 
 EXTRACTED := $(BUILD)/extracted/oxwake_capbank.spice $(BUILD)/extracted/oxwake_detector.spice
 
-.PHONY: all deps rtl layout extract balun plots fsm-bench test main signoff constants clean
+.PHONY: all deps rtl flow layout extract balun plots fsm-bench test main signoff constants clean
 
-all: rtl layout extract balun
+all: rtl flow layout extract balun
+
+# FSM through the stock OpenROAD flow on sky130hd, into build/flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(abspath $(BUILD)/flow)
+FLOW_FINAL := $(FLOW_WORK)/results/sky130hd/oxwake_fsm/base/6_final.odb
+
+flow: $(FLOW_WORK)/finished
+
+# The stamp is written last, so a run that fails after 6_final.odb is started again from scratch
+$(FLOW_WORK)/finished: flow/config.mk flow/oxwake.sdc flow/post_cts.tcl flow/oxwake_clock_gate.v rtl/oxwake_fsm.sv
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	  DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(FLOW_WORK) finish
+	@test -s $(FLOW_FINAL) || { echo "no $(FLOW_FINAL) written"; exit 1; }
+	@touch $@
 
 # Drawn core, one Magic script a block, each writing build/layout/NAME.gds
 layout: $(LAYOUTS)
@@ -53,8 +69,10 @@ fsm-bench:
 	@mkdir -p $(BUILD)/fsm
 	@$(IVERILOG) -o $(BUILD)/fsm/fsm_tb.vvp $(RTL) benches/fsm_tb.sv
 	@$(IVERILOG) -o $(BUILD)/fsm/fsm_reset_tb.vvp $(RTL) benches/fsm_reset_tb.sv
+	@$(IVERILOG) -o $(BUILD)/fsm/fsm_model_tb.vvp $(RTL) model/oxwake_chain.sv benches/fsm_model_tb.sv
 	@vvp -n $(BUILD)/fsm/fsm_tb.vvp
 	@vvp -n $(BUILD)/fsm/fsm_reset_tb.vvp
+	@vvp -n $(BUILD)/fsm/fsm_model_tb.vvp +params=tests/cases/model_blocks.txt
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests

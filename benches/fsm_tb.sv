@@ -49,7 +49,7 @@ module fsm_tb;
         best = k;
       end
     end
-    return (first >= 0) ? (first + last) >> 1 : best;
+    return (first >= 0) ? (first + last + 1) >> 1 : best;
   endfunction
 
   // Fill the case table
@@ -74,17 +74,17 @@ module fsm_tb;
 
     label[0] = "middle window";
     window(0, 10, "10 25 40 55 64 64 64 60 48 36 20 5");
-    answer[0] = 15;
+    answer[0] = 16;
     label[1] = "window touching code 0";
     window(1, 0, "64 64 50 40 20");
-    answer[1] = 1;
+    answer[1] = 2;
     label[2] = "window touching code 31";
     window(2, 27, "20 40 64 64 64");
-    answer[2] = 29;
+    answer[2] = 30;
     label[3] = "split window";
     window(3, 4, "20 40 50 45 30 10");
     window(3, 21, "30 40 50 34 12");
-    answer[3] = 14;
+    answer[3] = 15;
     label[4] = "no code above half count";
     window(4, 7, "12 28 30 29 20");
     window(4, 18, "25 29 30 22");

@@ -25,8 +25,8 @@ the code, the supply and the clock moved as the row benches never moved them.
      - The detector current comes from a weak-inversion PTAT reference with a
        res_high_po resistor drawn like R_L, so I_b R_L follows U_T. The model
        must show 1 dB of pilot margin at every corner and coil scale.
-     - cal_gain row and the model bench's pilot margin (the real-number
-       model is not built yet, see signoff/pending)
+     - cal_gain row and the model bench's pilot_margin_db at every corner
+       and coil scale (2.4 to 4.6 dB in the chain model)
    * - R2
      - MIM density and junction spread move a bank that just meets the tuning
        range at tt out of range at ss_cold and ff_hot.
@@ -63,7 +63,8 @@ the code, the supply and the clock moved as the row benches never moved them.
      - serious
      - Detector 2 x 500 nA, balun gain 14 dB at tt and 13 dB at every corner,
        PTAT bias, comparator 3-sigma offset 10 mV, 1 dB margin at ff_hot.
-     - sensitivity row (model, not built yet) and comparator_offset row
+     - sensitivity row (model bench, unmet and listed in signoff/pending)
+       and comparator_offset row
    * - R6
      - At -35 dBm the slow envelope and baseband poles leave a 0 after a 1
        above threshold.
@@ -83,8 +84,9 @@ the code, the supply and the clock moved as the row benches never moved them.
      - serious
      - High-pass corner of at most 50 Hz at ff_hot, and the droop is part of
        the model.
-     - ota bench's highpass_hz at every corner, the model's calibration at
-       ff_hot (not built yet)
+     - ota bench's highpass_hz at every corner, and the model bench's
+       droop_pct, from its baseband at the first and last sample of the best
+       code's count
    * - R9
      - ngspice's default gmin swamps the pseudo-resistor and moves bb_out
        above the threshold.
@@ -98,15 +100,18 @@ the code, the supply and the clock moved as the row benches never moved them.
      - ct is fed through a high resistance with a corner below 10 Hz, bypassed
        while the POR holds reset, and its noise at det_out stays under 20% of
        the detector's shot noise power.
-     - .noise run in the model bench (not built yet)
+     - the model bench's .noise run, which lists the contributors and prints
+       ct_share_pct
    * - R11
      - After the sweep the last baseline was taken at the code-0 park with the
        pilot on, so bb_out sits below rest when the pilot ends.
      - minor
      - A final step holds the result code with bb_rst high for 2,048 clocks
        and the FSM registers data_out on the falling clock edge.
-     - fsm bench (timing of every output against the step table), the model
-       crossing done (not built yet)
+     - fsm bench (timing of every output against the step table), and the
+       model bench's calibration, which ends the pilot inside the final step
+       (pilot_in_final) and slices data after done (handover_errors,
+       idle_ones, code_changes)
    * - R12
      - A fixed fallback to code 16 loses about 4 dB where no code passes.
      - minor
@@ -161,9 +166,12 @@ the code, the supply and the clock moved as the row benches never moved them.
      - The balun search holds return loss at the lowest and highest codes
        that any calibration window from 2.5 to 4.5 dB would settle on, and
        prints the frontier between return loss at codes 15 and 17 and gain.
-       The model's calibration with noise is to report the codes it lands on.
-     - rf bench at every corner, and the search's printout (the model bench
-       is not built yet)
+       The FSM rounds a half-code midpoint up, because the chain model's
+       window at ss_cold reaches further below the best code than above it
+       and return loss holds there at the best code alone. The model's
+       calibration with noise reports the codes it lands on.
+     - rf bench at every corner, the search's printout, and the model bench's
+       landing codes of 20 seeds with the return loss at each
    * - R18
      - Temperature drift after calibration moves det_out by about
        -1.6 mV/K, about 41 mV/K at bb_out.
@@ -177,8 +185,8 @@ the code, the supply and the clock moved as the row benches never moved them.
      - serious
      - det_ref is filtered at 7.5 kHz or lower with the capacitor returned
        to vdd.
-     - supply_step, detector bench's filter pole (the model's .noise run is
-       not built yet)
+     - supply_step, detector bench's filter pole, and the model bench's
+       .noise run (replica_share_pct, 37 to 42% against the 10% budget)
    * - R20
      - A plain divider on the (+) side forgets about 26 times more slowly
        than the inverting side, which leaves bb_out off for seconds to hours
@@ -195,8 +203,9 @@ the code, the supply and the clock moved as the row benches never moved them.
        2.4 mV rms at bb_out.
      - minor
      - Carried as an estimate in the threshold-error budget and the model.
-     - ota bench's plus_ktc_mv estimate (the sensitivity row's model is not
-       built yet)
+     - ota bench's plus_ktc_mv estimate, and the model bench, which draws a
+       fresh (+) node sample at every reset in its seeded calibrations and
+       carries 3 sigma of it in the sensitivity's threshold error
    * - R22
      - A linear chain at ss_cold still leaves 17.7 mV at bb_out 2 us after
        a 30 mV fall ends.

@@ -512,3 +512,58 @@ the code one clock after the reset ends, and the OTA's reset opens 240 to
 380 ns after the edge through that delay. code_step at code 16 gives -1.9,
 -5.6 and +0.3 mV at tt, ss_cold and ff_hot (one run a corner outside
 signoff).
+
+Pilot fixed from the quasi-static chain
+---------------------------------------
+
+The first calibration model took each code's baseband as the steady step that
+its carrier gives against no carrier. The FSM takes its baseline at the code-0
+park with the pilot on, so the real step is that of code k less that of code
+0. In the real-number model the pilot of -42.1 dBm then sat only 1.7 dB above
+half count at ss_cold's best code, where the rule asks for 3 dB, and the
+window at ss_cold held codes 10 to 15 (model, extracted core). The constants
+were fixed again from the real-number model with ``make constants``: V_TH is
+41.2 mV and the pilot -40.9 dBm, which gives 3.0 dB at that code.
+
+Calibrated code one below the best at ss_cold
+---------------------------------------------
+
+With the pilot fixed again, the window at ss_cold runs from code 8 to code 17,
+and (first + last) >> 1 gives code 12. Return loss is 9.7 dB there against
+13.6 dB at the best code 13 (band deck of the model bench, extracted core),
+because the gain falls more slowly below the best code than above it and
+return loss holds 10 dB at code 13 alone. Two balun searches were tried first
+and dropped. Windows from 2.0 to 4.5 dB with the same rule chose a 1:3
+transformer of 380 um, whose return loss at ss_cold's code 13 is 9.95 dB in
+the band deck. The same windows with a midpoint rounded up chose a 1:4
+transformer of 300 um with 8.8 dB at ff_hot (search model). The FSM now
+rounds a half-code midpoint up, (first + last + 1) >> 1, with the balun kept,
+which lands on codes 17, 13 and 21 at tt, ss_cold and ff_hot with 12.1, 13.6
+and 11.7 dB (model). Note that the search still ranks the balun with the
+rounded-down rule.
+
+Soft limit fitted only inside the staircase
+-------------------------------------------
+
+The model's soft limit is fitted to the baseband's staircase into the
+amplifier's limit. With a feedback capacitor three times too large the
+staircase of up to 120 nA never reached the limit, and the fit stopped the
+model bench, which a planted fault must not do. Two steps of 200 nA and 300 nA
+were added. The fit is then within 21 mV over the whole staircase at tt
+against 7.8 mV before, and the model's baseband at -35 dBm moved from 367 to
+357 mV at code 17.
+
+Sensitivity limited by the noise on the zeros
+---------------------------------------------
+
+Attempt 1, the design as built. bb_out carries 12.8 mV rms at tt from 10 Hz to
+100 MHz (.noise of the listening receiver, extracted core), against the 5.8 mV
+that the budget's 0.23 mV at det_out would give. Two thirds of that power is
+flicker noise of the detector pair and of its replica (41% of the power), and
+the replica's share is four times its 10% budget. With the threshold error of
+12.8 mV at 3 sigma (the comparator's 10 mV and 8.0 mV of the (+) node's kT/C),
+V_TH of 41.2 mV sits 2.2 sigma above the zeros, and the bit error rate of the
+zeros alone is 1.3e-2 at any input level (model bench at tt). Without the
+threshold error the floor would be 6e-4. Larger pair and replica devices, to
+lower their flicker noise, would need the detector drawn again, and no second
+attempt has been made yet.

@@ -91,7 +91,8 @@ def receiver(rf_source, bb_rst_source, code, clock=True, ct_hold_source="0"):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, corner, body, control, options=OPTIONS):
+def deck(title, corner, body, control, options=OPTIONS, cells=None):
     """A whole deck: title, models and cells, the receiver, the bench and its control block."""
-    return (f"{title}\n{models_and_cells(corner)}\n.include {AFE}\n{options}{body}\n"
+    cells = models_and_cells(corner) if cells is None else cells
+    return (f"{title}\n{cells}\n.include {AFE}\n{options}{body}\n"
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")

@@ -68,7 +68,8 @@ def run(corner, workdir):
     judged = dict(clock=(chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD), latency=LATCH_LATENCY)
     sliced = measure.decisions(times, wave["data_out"], vdd, BITS, FIRST_BIT, BIT_TIME, delay, SAMPLES, **judged)
     errors = measure.count_errors(BITS, sliced)
-    predicted = result["blocks"].baseband(code, POWER_DBM)
+    _, figures = result["model"].margins(code, POWER_DBM, bits=len(BITS), pattern=True)
+    predicted = figures["plateau_mv"] * 1e-3
     print(f"pattern {corner}: sent {''.join(map(str, BITS))}, sliced {''.join(str(values[0]) for values in sliced)}")
     print(f"code = {code}")
     print(f"delay_us = {delay * 1e6:.4f}")

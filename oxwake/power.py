@@ -1,8 +1,9 @@
 """Listening power of the receiver on transistors"""
 
 import sys
+from pathlib import Path
 
-from oxwake import bench, chain, measure
+from oxwake import bench, chain, flow, measure
 
 RESET_END = 1.5e-6
 SETTLE = 10e-6
@@ -20,6 +21,9 @@ wrdata {workdir}/power.txt i(Vsupply) v(supply)"""
 
 
 def run(corner, workdir):
+    # Read the FSM's leakage first, so a missing flow fails before the transient
+    leakage = flow.fsm_leakage_uw(Path(workdir) / "fsm")
+    print(f"power {corner}: FSM leakage {leakage:.6f} uW at {flow.TYPICAL} (routed layout)", flush=True)
     result, wave = bench.calibrated_run("power", corner, workdir, power_deck, ["current", "supply"],
                                         "idle transient with the clock running")
     code = result["code"]
@@ -28,7 +32,8 @@ def run(corner, workdir):
     supply = measure.mean_between(wave["time"], wave["supply"], SETTLE, STOP)
     print(f"code = {code}")
     print(f"supply_ua = {current * 1e6:.4f}")
-    print(f"listen_uw = {current * supply * 1e6:.4f}")
+    print(f"fsm_leakage_uw = {leakage:.6f}")
+    print(f"listen_uw = {current * supply * 1e6 + leakage:.4f}")
 
 
 def main(argv=None):

@@ -80,7 +80,9 @@ module oxwake_fsm (
     end
   end
 
-  assign window_sum = {1'b0, first_next} + {1'b0, last_next};
+  // Round a half-code midpoint up. The window reaches further below the best code than above it
+  // at ss_cold, where return loss holds at the best code alone, so rounding down lands one low.
+  assign window_sum = {1'b0, first_next} + {1'b0, last_next} + 6'd1;
   assign result     = found_next ? window_sum[5:1] : best_code_next;
 
   // Step through start, park, settle, count, final and done

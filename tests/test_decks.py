@@ -5,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from oxwake import calibrate, chain, code_step, constants, pattern, power, rf
+from oxwake import calibrate, chain, code_step, constants, model, pattern, power, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 GMIN = re.compile(r"^\s*\.options?\b.*\bgmin\s*=\s*([0-9.eE+-]+)", re.IGNORECASE | re.MULTILINE)
-HOLDS_OTA = re.compile(r"\boxwake_(ota|afe)\b")
+HOLDS_OTA = re.compile(r"\boxwake_(ota|afe)(_amp|_feedback|_reference)?\b")
 
 
 def gmin_of(text):
@@ -24,7 +24,8 @@ def no_models(monkeypatch):
 
 def generated_decks(workdir):
     return {
-        "gain": calibrate.gain_deck("tt"),
+        "band": model.band_deck("tt", "* models\n"),
+        "small_signal": model.small_signal_deck("tt", "* models\n"),
         "front": calibrate.front_deck("tt", workdir),
         "pattern": pattern.pattern_deck("tt", 16, workdir),
         "power": power.power_deck("tt", 16, workdir),

@@ -1,0 +1,153 @@
+// Oxwake receiver chain, real-number model
+`timescale 1ns / 1ps
+
+module oxwake_chain (
+  input  logic       clk,
+  input  real        emf,
+  input  int         channel,
+  input  logic [4:0] code,
+  input  logic       bb_rst,
+  output logic       data_out,
+  output real        bb
+);
+  localparam int CODES = 32;
+  localparam int CHANNELS = 3;
+
+  // Balun and bank, differential gain from half the EMF at 902, 915 and 928 MHz
+  real gain [CHANNELS][CODES];
+
+  // Detector, cycle-averaged fall of det_out = k2 a^2 + k4 a^4 for a differential amplitude a
+  real k2, k4, tau_env;
+
+  // Baseband amplifier
+  real ota_gain, tau_hp, tau_plus, tau_bw, swing, knee, reset_delay;
+
+  // Comparator and its reference
+  real threshold, bb_rest, offset, noise_rms, ktc_rms;
+
+  real step_ns;
+  int  seed;
+  bit  noisy, sampled_noise;
+
+  real amplitude, drop, envelope, baseline, linear, plus_offset, decay_env, decay_hp, decay_plus, decay_bw;
+  real reset_seen;
+  logic in_reset;
+
+  // Read the block figures, one "name value" pair a line
+  task automatic load(input string path);
+    int file, status, index, which;
+    string name, line;
+    real value;
+    int seen;
+    seen = 0;
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("error: cannot open %s", path);
+      $fatal(1);
+    end
+    while (!$feof(file)) begin
+      line = "";
+      status = $fgets(line, file);
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      if ($sscanf(line, "%s %f", name, value) != 2) begin
+        $display("error: unreadable line in %s: %s", path, line);
+        $fatal(1);
+      end
+      seen++;
+      if ($sscanf(name, "gain%dc%d", which, index) == 2 && which < CHANNELS && index < CODES)
+        gain[which][index] = value;
+      else if (name == "k2") k2 = value;
+      else if (name == "k4") k4 = value;
+      else if (name == "tau_env") tau_env = value;
+      else if (name == "ota_gain") ota_gain = value;
+      else if (name == "tau_hp") tau_hp = value;
+      else if (name == "tau_plus") tau_plus = value;
+      else if (name == "tau_bw") tau_bw = value;
+      else if (name == "swing") swing = value;
+      else if (name == "knee") knee = value;
+      else if (name == "reset_delay") reset_delay = value;
+      else if (name == "threshold") threshold = value;
+      else if (name == "bb_rest") bb_rest = value;
+      else if (name == "noise_rms") noise_rms = value;
+      else if (name == "ktc_rms") ktc_rms = value;
+      else begin
+        $display("error: unknown parameter %s in %s", name, path);
+        $fatal(1);
+      end
+    end
+    $fclose(file);
+    if (seen != CHANNELS * CODES + 14) begin
+      $display("error: %0d parameters in %s, expected %0d", seen, path, CHANNELS * CODES + 14);
+      $fatal(1);
+    end
+  endtask
+
+  function automatic real gauss();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  initial begin
+    string path;
+    if (!$value$plusargs("params=%s", path)) begin
+      $display("error: no +params=FILE");
+      $fatal(1);
+    end
+    load(path);
+    if (!$value$plusargs("step_ns=%f", step_ns)) step_ns = 20.0;
+    if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    noisy = $test$plusargs("noise");
+    sampled_noise = $test$plusargs("ktc");
+    decay_env  = $exp(-step_ns * 1e-9 / tau_env);
+    decay_hp   = $exp(-step_ns * 1e-9 / tau_hp);
+    decay_plus = $exp(-step_ns * 1e-9 / tau_plus);
+    decay_bw   = $exp(-step_ns * 1e-9 / tau_bw);
+    envelope = 0.0;
+    baseline = 0.0;
+    linear = 0.0;
+    plus_offset = 0.0;
+    bb = 0.0;
+    data_out = 1'b0;
+    in_reset = 1'b1;
+    reset_seen = 0.0;
+  end
+
+  // The reset switches open one RC delay after bb_rst falls
+  always @(negedge bb_rst) reset_seen = $realtime;
+
+  // Advance the chain by one step, half a step off the clock's edges
+  initial begin
+    #(0.5);
+    #(step_ns / 2.0);
+    forever begin
+      in_reset = bb_rst || ($realtime - reset_seen < reset_delay * 1e9);
+
+      amplitude = gain[channel][code] * emf / 2.0;
+      drop = k2 * amplitude * amplitude + k4 * amplitude * amplitude * amplitude * amplitude;
+      envelope = drop + (envelope - drop) * decay_env;
+
+      // Baseline reset: the input capacitor takes the present level, the output returns to vref
+      if (in_reset) begin
+        baseline = envelope;
+        linear = 0.0;
+        plus_offset = sampled_noise ? ktc_rms * gauss() : 0.0;
+      end else begin
+        baseline = envelope + (baseline - envelope) * decay_hp;
+        plus_offset = plus_offset * decay_plus;
+        linear = ota_gain * (envelope - baseline) + plus_offset
+                 + (linear - ota_gain * (envelope - baseline) - plus_offset) * decay_bw;
+      end
+
+      // Soft limit of the output swing
+      bb = linear / ((1.0 + (((linear < 0.0) ? -linear : linear) / swing) ** knee) ** (1.0 / knee));
+      #(step_ns);
+    end
+  end
+
+  // StrongARM decision on the rising clock edge
+  always @(posedge clk) begin
+    real sampled;
+    sampled = bb + bb_rest + offset + (noisy ? noise_rms * gauss() : 0.0);
+    data_out <= (sampled > threshold);
+  end
+endmodule

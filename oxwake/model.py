@@ -1,0 +1,581 @@
+"""Real-number model of the receiver, fed from block simulations at one corner"""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+from scipy.special import erfc
+
+from oxwake import chain, ngspice
+from oxwake.constants import PILOT_DBM, V_TH
+
+ROOT = chain.ROOT
+SOURCES = [ROOT / "rtl" / "oxwake_clock_gate.sv", ROOT / "rtl" / "oxwake_fsm.sv",
+           ROOT / "model" / "oxwake_chain.sv", ROOT / "model" / "oxwake_model_tb.sv"]
+CODES = 32
+CHANNELS = (902e6, 915e6, 928e6)
+BAND_POINTS = 27
+CENTRE = 1
+HALF_COUNT = 32
+STEP_NS = 20
+RESET_DELAY = 0.3e-6
+DETECTOR_FIT = 0.06
+SMALL_SIGNAL_AT = 1e4
+TIMEOUT = 600
+# reltol stays at its default here, because at 1e-4 the listening operating point fails at ss_cold
+SMALL_SIGNAL_OPTIONS = ".option gmin=1e-15 method=gear\n"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# Block figures
+
+@dataclass
+class Parameters:
+    """Figures of the blocks at one corner, as the chain model reads them."""
+    gains: np.ndarray  # (channel, code), differential gain from half the EMF to the detector input
+    return_loss: np.ndarray  # worst over 902 to 928 MHz, each code, dB
+    k2: float
+    k4: float
+    tau_env: float
+    ota_gain: float
+    tau_hp: float
+    tau_plus: float
+    tau_bw: float
+    swing: float
+    knee: float
+    threshold: float
+    bb_rest: float
+    noise_rms: float = 0.0
+    ktc_rms: float = 0.0
+    notes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.gains = np.asarray(self.gains, dtype=float)
+        self.return_loss = np.asarray(self.return_loss, dtype=float)
+        if self.gains.shape != (len(CHANNELS), CODES) or not np.all(self.gains > 0):
+            raise ModelError(f"need a positive gain at every code and channel, got shape {self.gains.shape}")
+        if self.return_loss.shape != (CODES,) or not np.all(np.isfinite(self.return_loss)):
+            raise ModelError("need a finite return loss at every code")
+        for name in ("k2", "tau_env", "ota_gain", "tau_hp", "tau_plus", "tau_bw", "swing", "knee", "threshold"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or value <= 0:
+                raise ModelError(f"{name} = {value} must be positive")
+        for name in ("k4", "bb_rest", "noise_rms", "ktc_rms"):
+            if not np.isfinite(getattr(self, name)):
+                raise ModelError(f"{name} is not finite")
+
+    def best_code(self):
+        return int(np.argmax(self.gains[CENTRE]))
+
+    def gain_db(self, code):
+        return float(20 * np.log10(self.gains[CENTRE][code]))
+
+    def lines(self):
+        lines = [f"gain{channel}c{code} {self.gains[channel][code]:.9g}"
+                 for channel in range(len(CHANNELS)) for code in range(CODES)]
+        for name in ("k2", "k4", "tau_env", "ota_gain", "tau_hp", "tau_plus", "tau_bw", "swing", "knee",
+                     "threshold", "bb_rest", "noise_rms", "ktc_rms"):
+            lines.append(f"{name} {getattr(self, name):.9g}")
+        lines.append(f"reset_delay {RESET_DELAY:.9g}")
+        return lines
+
+    def write(self, path):
+        Path(path).write_text("\n".join(self.lines()) + "\n")
+        return Path(path)
+
+
+def fit_detector(half_swing, det_out, limit=DETECTOR_FIT):
+    """Square-law coefficients of the cycle-averaged fall of det_out.
+
+    The swept det_out(v), for each gate moved by v about the centre tap, is fitted by a sixth-order
+    polynomial. A carrier of differential amplitude a moves each gate by (a/2) sin(wt), whose
+    averages are <v^2> = a^2/8 and <v^4> = 3 a^4/128, and the odd terms average to zero."""
+    half_swing = np.asarray(half_swing, dtype=float)
+    det_out = np.asarray(det_out, dtype=float)
+    if half_swing.size < 9 or half_swing.size != det_out.size or not np.all(np.isfinite(det_out)):
+        raise ModelError("detector sweep needs at least 9 finite points")
+    inside = np.abs(half_swing) <= limit
+    if inside.sum() < 9 or half_swing[inside].min() > -limit / 2 or half_swing[inside].max() < limit / 2:
+        raise ModelError(f"detector sweep does not cover +-{limit} V")
+    coefficients = np.polynomial.polynomial.polyfit(half_swing[inside], det_out[inside], 6)
+    k2 = -coefficients[2] / 8
+    k4 = -3 * coefficients[4] / 128
+    if k2 <= 0:
+        raise ModelError(f"detector sweep gives no square-law fall (k2 = {k2:g})")
+    return float(k2), float(k4)
+
+
+def soft_limit(linear, swing, knee):
+    return linear / (1 + (np.abs(linear) / swing) ** knee) ** (1 / knee)
+
+
+def fit_limit(det_fall, bb_rise, gain):
+    """Output swing and knee of the soft limit bb = g x / (1 + (g x / swing)^knee)^(1/knee)."""
+    det_fall = np.asarray(det_fall, dtype=float)
+    bb_rise = np.asarray(bb_rise, dtype=float)
+    if det_fall.size < 3 or det_fall.size != bb_rise.size or np.any(np.diff(det_fall) <= 0):
+        raise ModelError("the limit needs at least 3 rising detector steps")
+    linear = gain * det_fall
+    if not np.any(bb_rise < 0.8 * linear):
+        raise ModelError("the staircase never reaches the amplifier's limit")
+
+    def residual(values):
+        return soft_limit(linear, values[0], values[1]) - bb_rise
+
+    fit = least_squares(residual, x0=[bb_rise.max(), 2.0], bounds=([0.05, 0.5], [2.0, 20.0]))
+    if not fit.success:
+        raise ModelError(f"soft-limit fit failed: {fit.message}")
+    return float(fit.x[0]), float(fit.x[1]), float(np.max(np.abs(fit.fun)))
+
+
+def scale_coil(netlist, scale):
+    """The netlist with every inductance of the coil subcircuit scaled, couplings kept. signoff's
+    netlist holds the coil once as a cell and once beside the balun, and each copy is scaled."""
+    pattern = re.compile(r"(^\.subckt\s+oxwake_coil\b.*?^\.ends\b[^\n]*)", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    found = pattern.findall(netlist)
+    if not found:
+        raise ModelError("the netlist holds no oxwake_coil subcircuit")
+
+    def scaled(block):
+        lines = []
+        count = 0
+        for line in block.group(0).splitlines():
+            fields = line.split()
+            if fields and fields[0][0] in "lL" and len(fields) == 4:
+                fields[3] = f"{float(fields[3]) * scale:.9g}"
+                line = " ".join(fields)
+                count += 1
+            lines.append(line)
+        if count == 0:
+            raise ModelError("the coil subcircuit has no inductor to scale")
+        return "\n".join(lines)
+
+    return pattern.sub(scaled, netlist)
+
+
+def cells(corner, coil_scale=1.0):
+    text = chain.models_and_cells(corner)
+    return scale_coil(text, coil_scale) if coil_scale != 1.0 else text
+
+
+def band_deck(corner, netlist):
+    """Gain at 902, 915 and 928 MHz and the worst return loss over the band, every code."""
+    body = chain.receiver("Vrf rf_source 0 dc 0 ac 1", "0", 0, clock=False)
+    control = []
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    last = BAND_POINTS - 1
+    for code in range(CODES):
+        for bit, level in zip((4, 3, 2, 1, 0), chain.code_bits(code)):
+            control.append(f"alter Vcode{bit} dc = {level * vdd}")
+        control += [f"ac lin {BAND_POINTS} {CHANNELS[0]:g} {CHANNELS[-1]:g}",
+                    "let gain = mag(v(xreceiver.sec_p) - v(xreceiver.sec_n)) / 0.5",
+                    "let zin = v(rf_in) / (-i(Vrf))",
+                    "let reflection = mag((zin - 50) / (zin + 50))",
+                    "let worst = vecmax(reflection)",
+                    "let rl = -db(worst)",
+                    f"let g0 = gain[0]", f"let g1 = gain[{last // 2}]", f"let g2 = gain[{last}]",
+                    f'echo "gain0_code{code} = $&g0"', f'echo "gain1_code{code} = $&g1"',
+                    f'echo "gain2_code{code} = $&g2"', f'echo "rl_code{code} = $&rl"',
+                    "destroy all"]
+    title = "* Balun gain and return loss at every code"
+    return f"{title}\n{netlist}\n.include {chain.AFE}\n{chain.OPTIONS}{body}\n.control\nset num_threads=1\n" \
+           + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def small_signal_deck(corner, netlist):
+    """det_out's impedance and the baseband amplifier's two sides, by AC current into det_out and det_ref.
+
+    The OTA is opened into its parts so that a 1e30 H inductor can short Cf at DC, as a bb_rst pulse
+    does in a transient, and set the listening operating point."""
+    body = f"""* Supply, bias and held pins
+Vsupply supply 0 {{vdd}}
+Rsupply supply vdd 1
+Ibias vdd ibias 100n
+Vlow low 0 0
+Vhigh high 0 {{vdd}}
+Vthreshold vth_source 0 {{vdd/2 + {V_TH}}}
+Rthreshold vth_source vth 10k
+Rclock low clk 100
+Rc4 high c4 1k
+Rc3 low c3 1k
+Rc2 low c2 1k
+Rc1 low c1 1k
+Rc0 low c0 1k
+Rbb_rst low bb_rst 1k
+Rct_hold low ct_hold 1k
+Rrf rf 0 50
+* Receiver at code 16, the OTA in its parts
+Xbalun rf sec_p sec_n ct 0 oxwake_balun
+Xbank sec_p sec_n c4 c3 c2 c1 c0 vdd 0 oxwake_capbank
+Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
+Xamp sum plus ib_ota bb_out vdd 0 oxwake_ota_amp
+Xfeedback det_out sum vref bb_rst bb_out vdd 0 oxwake_ota_feedback
+Xreference det_ref plus vref bb_rst vdd 0 oxwake_ota_reference
+Xcomparator bb_out vth clk data vdd 0 oxwake_comparator
+Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
+Cw_bb_out bb_out 0 5f
+Cw_vref vref 0 10f
+Laid sum bb_out 1e30
+Iout 0 det_out dc 0 ac 1
+Iref 0 det_ref dc 0 ac 0
+"""
+    control = f"""op
+if v(det_out) > v(vdd) - 0.1
+  echo "error: det_out at the supply in the operating point"
+  quit 1
+end
+if abs(v(bb_out) - v(vref)) > 0.05
+  echo "error: bb_out away from vref in the operating point"
+  quit 1
+end
+ac dec 20 1e-6 1e8
+let zdet = mag(v(det_out))
+let forward = mag(v(bb_out) / v(det_out))
+alter Iout acmag = 0
+alter Iref acmag = 1
+ac dec 20 1e-6 1e8
+let plus_side = mag(v(bb_out) / v(det_ref))
+setplot ac1
+meas ac zmid find zdet at={SMALL_SIGNAL_AT:g}
+meas ac gmid find forward at={SMALL_SIGNAL_AT:g}
+let z3 = zmid / sqrt(2)
+let g3 = gmid / sqrt(2)
+meas ac envelope_pole when zdet=z3 fall=last
+meas ac highpass when forward=g3 rise=1
+meas ac bandwidth when forward=g3 fall=last
+setplot ac2
+meas ac pmid find plus_side at={SMALL_SIGNAL_AT:g}
+let p3 = pmid / sqrt(2)
+meas ac highpass_plus when plus_side=p3 rise=1
+echo "det_ohm = $&ac1.zmid"
+echo "ota_gain = $&ac1.gmid"
+echo "envelope_pole_hz = $&ac1.envelope_pole"
+echo "highpass_hz = $&ac1.highpass"
+echo "bandwidth_hz = $&ac1.bandwidth"
+echo "plus_gain = $&pmid"
+echo "highpass_plus_hz = $&highpass_plus"
+"""
+    title = "* det_out impedance and baseband response"
+    return f"{title}\n{netlist}\n{SMALL_SIGNAL_OPTIONS}{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
+
+
+def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
+    """Block simulations at one corner, turned into the chain model's parameters."""
+    from oxwake import calibrate
+
+    workdir = Path(workdir).resolve()
+    netlist = cells(corner, coil_scale)
+    print(f"model {corner}: balun gain and return loss at 32 codes, coil scale {coil_scale:g}", flush=True)
+    figures = ngspice.parse_figures(ngspice.run(band_deck(corner, netlist), workdir, "band"))
+    names = [f"gain{channel}_code{code}" for channel in range(len(CHANNELS)) for code in range(CODES)]
+    names += [f"rl_code{code}" for code in range(CODES)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ngspice.SimulationError(f"band deck printed no {missing[:4]}")
+    gains = [[figures[f"gain{channel}_code{code}"] for code in range(CODES)] for channel in range(len(CHANNELS))]
+    return_loss = [figures[f"rl_code{code}"] for code in range(CODES)]
+
+    print(f"model {corner}: det_out impedance and the amplifier's two sides", flush=True)
+    small = ngspice.parse_figures(ngspice.run(small_signal_deck(corner, netlist), workdir, "small_signal"))
+    for name in ("det_ohm", "ota_gain", "envelope_pole_hz", "highpass_hz", "bandwidth_hz", "highpass_plus_hz"):
+        if name not in small or not small[name] > 0:
+            raise ngspice.SimulationError(f"small-signal deck gave no positive {name}")
+
+    print(f"model {corner}: detector sweep and the amplifier's staircase", flush=True)
+    blocks = calibrate.measure_front(corner, workdir, netlist)
+    k2, k4 = fit_detector(blocks["half_swing"], blocks["det_out"])
+    swing, knee, limit_error = fit_limit(blocks["det_fall"], blocks["bb_rise"], small["ota_gain"])
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    notes = dict(small)
+    notes.update(limit_error=limit_error, vref=blocks["vref_rest"], step_gain=blocks["ota_gain"])
+    parameters = Parameters(
+        gains=gains, return_loss=return_loss, k2=k2, k4=k4,
+        tau_env=1 / (2 * np.pi * small["envelope_pole_hz"]),
+        ota_gain=small["ota_gain"],
+        tau_hp=1 / (2 * np.pi * small["highpass_hz"]),
+        tau_plus=1 / (2 * np.pi * small["highpass_plus_hz"]),
+        tau_bw=1 / (2 * np.pi * small["bandwidth_hz"]),
+        swing=swing, knee=knee,
+        threshold=V_TH + vdd / 2 - blocks["vref_rest"],
+        bb_rest=blocks["bb_rest"], notes=notes)
+    if noise:
+        from oxwake import noise as noise_runs
+        figures = noise_runs.measure(corner, workdir / "noise")
+        for line in noise_runs.report(figures):
+            print(line)
+        parameters.noise_rms = figures["noise_total_uv"] * 1e-6
+        parameters.ktc_rms = figures["plus_ktc_uv"] * 1e-6
+        parameters.notes["noise"] = figures
+    return parameters
+
+
+# The chain model in Icarus
+
+class Model:
+    """The compiled chain model and FSM, run in one folder."""
+
+    def __init__(self, parameters, workdir):
+        self.parameters = parameters
+        self.workdir = Path(workdir).resolve()
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.params = parameters.write(self.workdir / "params.txt")
+        self.binary = self.workdir / "model.vvp"
+        result = subprocess.run(["iverilog", "-g2012", "-s", "oxwake_model_tb", "-o", str(self.binary)]
+                                + [str(path) for path in SOURCES], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise ModelError(f"iverilog failed: {result.stdout}{result.stderr}")
+        self.runs = 0
+
+    def run(self, mode, **plusargs):
+        arguments = [f"+mode={mode}", f"+params={self.params}", f"+step_ns={STEP_NS}"]
+        for name, value in plusargs.items():
+            arguments.append(f"+{name}" if value is True else f"+{name}={value}")
+        result = subprocess.run(["vvp", "-n", str(self.binary)] + arguments, capture_output=True, text=True,
+                                timeout=TIMEOUT, cwd=self.workdir)
+        self.runs += 1
+        text = result.stdout + result.stderr
+        if result.returncode != 0 or "error:" in text or "FATAL" in text:
+            raise ModelError(f"model run {mode} {plusargs} failed: {text[-2000:]}")
+        return ngspice.parse_figures(text), text
+
+    def calibrate(self, pilot_dbm=PILOT_DBM, **plusargs):
+        figures, text = self.run("calibrate", pilot_dbm=f"{pilot_dbm:.4f}", **plusargs)
+        counts = [figures.get(f"count{code}") for code in range(CODES)]
+        if any(count is None for count in counts) or "code" not in figures:
+            raise ModelError(f"calibration printed no code or a missing count: {text[-1000:]}")
+        figures["counts"] = [int(count) for count in counts]
+        figures["code"] = int(figures["code"])
+        return figures
+
+    def count(self, code, dbm):
+        figures, _ = self.run("count", code=code, dbm=f"{dbm:.5f}")
+        if "count" not in figures:
+            raise ModelError("count run printed no count")
+        return int(figures["count"])
+
+    def half_count_dbm(self, code, low=-70.0, high=-20.0, resolution=0.01):
+        """Lowest pilot level at which a code counts more than half of its samples (bisection)."""
+        if self.count(code, high) <= HALF_COUNT:
+            raise ModelError(f"code {code} never counts above half at {high} dBm")
+        if self.count(code, low) > HALF_COUNT:
+            raise ModelError(f"code {code} counts above half even at {low} dBm")
+        while high - low > resolution:
+            middle = (low + high) / 2
+            if self.count(code, middle) > HALF_COUNT:
+                high = middle
+            else:
+                low = middle
+        return high
+
+    def margins(self, code, dbm, bits=511, pattern=False, **plusargs):
+        """Per bit: its value and the noise-free margins over the threshold at its two judged decisions."""
+        path = self.workdir / f"margins_{code}_{dbm:.3f}.txt"
+        path.unlink(missing_ok=True)
+        options = dict(code=code, dbm=f"{dbm:.5f}", bits=bits, dump=path, **plusargs)
+        if pattern:
+            options["pattern"] = True
+        figures, _ = self.run("bits", **options)
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape != (bits, 3):
+            raise ModelError(f"{path}: {data.shape}, expected ({bits}, 3)")
+        return data, figures
+
+
+# Bit errors
+
+def q_function(x):
+    return 0.5 * erfc(np.asarray(x, dtype=float) / np.sqrt(2))
+
+
+def bit_error_rate(margins, sigma, error=0.0):
+    """Mean bit error rate of bits judged on two decisions with Gaussian noise on each.
+
+    margins holds rows (bit, first, second), the noise-free sampled level over the threshold. A
+    threshold error adds to each sampled level, and the worse of +error and -error is taken."""
+    margins = np.asarray(margins, dtype=float)
+    if margins.ndim != 2 or margins.shape[1] != 3 or margins.shape[0] == 0:
+        raise ModelError("margins must be rows of (bit, first, second)")
+    if not set(np.unique(margins[:, 0])) <= {0.0, 1.0}:
+        raise ModelError("bit values must be 0 or 1")
+    if not sigma > 0:
+        raise ModelError(f"noise sigma {sigma} must be positive")
+    sign = np.where(margins[:, :1] > 0.5, 1.0, -1.0)
+    worst = 0.0
+    for shift in {error, -error}:
+        wrong = q_function(sign * (margins[:, 1:] + shift) / sigma)
+        rate = float(np.mean(1 - np.prod(1 - wrong, axis=1)))
+        worst = max(worst, rate)
+    return worst
+
+
+def sensitivity_dbm(margins_at, sigma, error, target=1e-3, low=-60.0, high=-30.0, resolution=0.02):
+    """Lowest input level whose bit error rate is at most the target (bisection on level)."""
+    if bit_error_rate(margins_at(high), sigma, error) > target:
+        raise ModelError(f"bit error rate above {target:g} even at {high} dBm")
+    if bit_error_rate(margins_at(low), sigma, error) <= target:
+        raise ModelError(f"bit error rate below {target:g} already at {low} dBm")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if bit_error_rate(margins_at(middle), sigma, error) <= target:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def poisson_band(expected, sigmas=3.0):
+    """Range of counts within sigmas of a Poisson mean, by the normal approximation."""
+    spread = sigmas * np.sqrt(max(expected, 1e-12))
+    return max(0.0, expected - spread), expected + spread
+
+
+# The model bench
+
+SEEDS = 20
+COMPARATOR_OFFSET_3SIGMA = 10e-3  # the comparator_offset row's bound, as the sensitivity budget takes it
+COUNTED_ERRORS = 20
+SENSITIVITY_BITS = 511
+TARGET_BER = 1e-3
+CURVE_DBM = np.arange(-50.0, -29.0, 2.0)
+CHECK_DBM = -40.0
+
+
+def threshold_error(parameters):
+    """3-sigma threshold error: the comparator's offset and the (+) node's sampled kT/C together."""
+    return 3 * np.hypot(COMPARATOR_OFFSET_3SIGMA / 3, parameters.ktc_rms)
+
+
+def landing(chain_model, parameters, seeds=SEEDS, pilot_dbm=PILOT_DBM):
+    """Codes that the calibration lands on with noise, a fresh (+) node sample at each reset and a
+    comparator offset drawn for each seed."""
+    codes = []
+    for seed in range(1, seeds + 1):
+        offset = np.random.default_rng(seed).normal(0.0, COMPARATOR_OFFSET_3SIGMA / 3)
+        figures = chain_model.calibrate(pilot_dbm, seed=seed, offset=f"{offset:.6e}", noise=True, ktc=True)
+        codes.append(figures["code"])
+    return codes
+
+
+def run(corner, workdir, coil_scale=1.0, sensitivity=True):
+    workdir = Path(workdir).resolve()
+    parameters = measure_blocks(corner, workdir, coil_scale=coil_scale, noise=True)
+    notes = parameters.notes
+    print(f"model {corner}: det_out {notes['det_ohm'] / 1e3:.0f} kohm with its envelope pole at "
+          f"{notes['envelope_pole_hz'] / 1e3:.0f} kHz, baseband {parameters.ota_gain:.2f} V/V to "
+          f"{notes['bandwidth_hz'] / 1e6:.2f} MHz, high-pass {notes['highpass_hz']:.3g} Hz and "
+          f"{notes['highpass_plus_hz']:.3g} Hz on the (+) side (schematic OTA, extracted core)")
+    print(f"model {corner}: detector k2 {parameters.k2:.4g} /V, k4 {parameters.k4:.4g} /V3, swing "
+          f"{parameters.swing * 1e3:.0f} mV with knee {parameters.knee:.2f} (fit within "
+          f"{notes['limit_error'] * 1e3:.1f} mV of the staircase)")
+    print(f"model {corner}: noise {parameters.noise_rms * 1e6:.0f} uV rms a decision, (+) node "
+          f"{parameters.ktc_rms * 1e6:.0f} uV rms at each reset (estimates from .noise)")
+    chain_model = Model(parameters, workdir / "model")
+    best = parameters.best_code()
+
+    # Calibration without noise, from power-up through done and into data
+    figures = chain_model.calibrate()
+    code = figures["code"]
+    print(f"model {corner}: counts {' '.join(str(count) for count in figures['counts'])}")
+    (workdir / "counts.txt").write_text("".join(f"{index} {count} {parameters.gain_db(index):.4f}\n"
+                                                for index, count in enumerate(figures["counts"])))
+    droop = 100 * (1 - figures[f"bb_last{best}_mv"] / figures[f"bb_first{best}_mv"])
+    half = chain_model.half_count_dbm(best)
+    inside = figures["final_us"] < figures["pilot_end_us"] < figures["release_us"]
+    print(f"cal_code = {code}")
+    print(f"best_code = {best}")
+    print(f"pilot_margin_db = {PILOT_DBM - half:.3f}")
+    print(f"droop_pct = {droop:.4f}")
+    print(f"done_us = {figures['done_us']:.3f}")
+    print(f"pilot_in_final = {int(inside)}")
+    print(f"handover_errors = {int(figures['handover_errors'])}")
+    print(f"idle_ones = {int(figures['idle_ones'])}")
+    print(f"code_changes = {int(figures['code_changes'])}")
+    print(f"cal_return_loss_db = {parameters.return_loss[code]:.3f}")
+
+    # Calibration with noise, one run a seed
+    codes = landing(chain_model, parameters)
+    losses = {landed: parameters.gain_db(best) - parameters.gain_db(landed) for landed in set(codes) | {code}}
+    print(f"model {corner}: landing codes of {len(codes)} seeds: {' '.join(str(landed) for landed in codes)}")
+    for landed in sorted(set(codes)):
+        print(f"model {corner}: code {landed}: {codes.count(landed)} seeds, return loss "
+              f"{parameters.return_loss[landed]:.2f} dB, {losses[landed]:.3f} dB under the best code")
+    print(f"landing_rl_min_db = {min(parameters.return_loss[landed] for landed in codes):.3f}")
+    print(f"landing_spread = {max(codes) - min(codes)}")
+    print(f"cal_loss_db = {max(losses.values()):.4f}")
+
+    if not sensitivity:
+        print(f"model {corner}: sensitivity is found at the nominal coil only")
+        return
+
+    # Bit error rate against input power at the calibrated code
+    sigma = parameters.noise_rms
+    error = threshold_error(parameters)
+    print(f"model {corner}: bits judged on the third and fourth decisions after each bit starts, "
+          f"noise {sigma * 1e6:.0f} uV rms, threshold error {error * 1e3:.2f} mV at 3 sigma")
+    cache = {}
+
+    def margins_at(dbm):
+        key = round(dbm, 4)
+        if key not in cache:
+            cache[key] = chain_model.margins(code, dbm, bits=SENSITIVITY_BITS)[0]
+        return cache[key]
+
+    curve = [(dbm, bit_error_rate(margins_at(dbm), sigma, error)) for dbm in CURVE_DBM]
+    for dbm, rate in curve:
+        print(f"model {corner}: {dbm:.1f} dBm, bit error rate {rate:.3e}")
+    (workdir / "ber.txt").write_text("".join(f"{dbm:.2f} {rate:.6e}\n" for dbm, rate in curve))
+    floor = bit_error_rate(margins_at(CURVE_DBM[-1]), sigma, error)
+    print(f"ber_floor = {floor:.4e}")
+    if floor > TARGET_BER:
+        # The zeros alone miss the target, so no input level gives a bit error rate of 1e-3
+        print(f"model {corner}: the bit error rate stays above {TARGET_BER:g} up to {CURVE_DBM[-1]:g} dBm, "
+              "so sensitivity_dbm is not printed")
+        level = CHECK_DBM
+    else:
+        level = sensitivity_dbm(margins_at, sigma, error, high=CURVE_DBM[-1])
+        print(f"sensitivity_dbm = {level:.3f}")
+
+    # Count errors with noise on, at that level or on the floor, with the worse sign of the threshold error
+    rates = {sign: bit_error_rate(margins_at(level), sigma, sign * error) for sign in (1.0, -1.0)}
+    sign = max(rates, key=rates.get)
+    bits = int(np.ceil(COUNTED_ERRORS / min(max(rates[sign], TARGET_BER), 1.0)))
+    counted, _ = chain_model.run("bits", code=code, dbm=f"{level:.5f}", bits=bits, noise=True, seed=1,
+                                 offset=f"{sign * error:.6e}")
+    errors = int(counted["errors"])
+    low, high = poisson_band(rates[sign] * bits)
+    print(f"model {corner}: {errors} errors in {bits} bits at {level:.2f} dBm against {rates[sign] * bits:.1f} "
+          f"estimated ({low:.0f} to {high:.0f} at 3 sigma)")
+    print(f"ber_counted = {errors / bits:.4e}")
+    print(f"ber_estimate = {rates[sign]:.4e}")
+
+    # Baseband at -35 dBm, for the comparison with the transistors
+    _, pattern = chain_model.margins(code, -35.0, bits=8, pattern=True)
+    print(f"baseband_mv = {pattern['plateau_mv']:.3f}")
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Real-number model of the receiver at one corner")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--coil-scale", type=float, default=None)
+    args = parser.parse_args(argv)
+    corner = args.corner or chain.corner_name() or "tt"
+    given = os.environ.get("SIGNOFF_COIL_SCALE")
+    scale = args.coil_scale if args.coil_scale is not None else float(given) if given else 1.0
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / f"{corner}_{scale:g}")
+    # The coil-scale runs judge the calibration only, so only the nominal run finds sensitivity
+    run(corner, workdir, coil_scale=scale, sensitivity=given is None)
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -1,0 +1,919 @@
+"""Receiver noise for the real-number model"""
+
+import argparse
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from oxwake import chain, ngspice
+from oxwake import measure as waveform
+from oxwake.constants import V_TH
+
+BOLTZMANN = 1.380649e-23
+LISTEN_CODE = 16
+
+# The comparator samples bb_out once a microsecond, so everything up to the OTA's roll-off near
+# 1 MHz aliases into each decision, and 100 MHz leaves well under 1% of the power out. The band
+# starts at 10 Hz, the inverse of 100 ms, which holds 25,000 bits at 250 kb/s and so enough
+# decisions to count a BER of 1e-3. Slower noise moves a whole count alike, as an offset does.
+# The OTA's high-pass corners lie far below 10 Hz at every corner, so this edge cuts the
+# detector's flicker noise, and bb_lowest_decade_uv tells what each decade further down adds.
+BAND = (10.0, 100e6)
+POINTS_PER_DECADE = 20
+
+# The receiver's deck keeps reltol at its default, because at the 1e-4 of chain.OPTIONS the
+# listening operating point failed at ss_cold
+RECEIVER_OPTIONS = ".option gmin=1e-15\n"
+
+# AC probe of the (+) node, above the high-pass corners and below the OTA's roll-off
+PROBE_FREQUENCY = 10e3
+
+# Comparator timing run around its first clock edge
+COMPARATOR_DIFFERENCE = 1e-3
+COMPARATOR_STEP = 10e-12
+
+# Nodes of the listening receiver that the testbench reaches from the top level
+PROBES = ("det_out", "det_ref", "bb_out", "vref", "ct", "plus")
+
+# Comparator nodes inside and at the edge of its input stage
+STAGE_INTERNAL = ("in_bb", "in_th", "tail")
+STAGE_PORTS = ("bb_out", "vth", "clki", "p1", "p2", "vss")
+
+DETECTOR = "detector pair and loads"
+REPLICA = "replica and its filter"
+FEED = "centre-tap feed"
+OTA_PAIR = "OTA input pair"
+OTA_LOAD = "OTA load and tail"
+PSEUDO = "pseudo-resistors"
+SWITCHES = "OTA reset switches"
+BIAS = "bias"
+COMPARATOR = "comparator"
+FRONT = "balun and bank"
+BENCH = "bench sources"
+GROUPS = (DETECTOR, REPLICA, FEED, OTA_PAIR, OTA_LOAD, PSEUDO, SWITCHES, BIAS, COMPARATOR, FRONT, BENCH)
+
+OTA_PAIR_DEVICES = {"xns", "xnr", "xps", "xpr"}
+KIT_PREFIX = "sky130_fd_pr__"
+TOTAL = re.compile(r"^\s*onoise_total([._](\S+))?\s*=\s*(\S+)\s*$")
+
+# Node count of each primitive element, by its letter
+PRIMITIVE_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "h": 2, "f": 2,
+                   "e": 4, "g": 4, "m": 4, "q": 3, "k": 0}
+
+
+class NoiseError(ngspice.SimulationError):
+    pass
+
+
+# Spectra
+
+def integrate(frequency, density, low=None, high=None):
+    """Noise power (V^2) of a density spectrum (V/sqrt(Hz)) between two frequencies.
+
+    Each interval is taken as a power law between its end points, which is exact for white,
+    1/f and 1/f^2 stretches and is how ngspice integrates a .noise run."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise NoiseError("spectrum needs matching frequency and density arrays of two points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise NoiseError("spectrum holds non-finite values")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("spectrum frequencies must be positive and rising")
+    if np.any(density < 0):
+        raise NoiseError("spectrum holds a negative density")
+    low = frequency[0] if low is None else low
+    high = frequency[-1] if high is None else high
+    if not frequency[0] * (1 - 1e-9) <= low < high <= frequency[-1] * (1 + 1e-9):
+        raise NoiseError(f"band {low:g} to {high:g} Hz lies outside the spectrum")
+    power = density ** 2
+
+    # clip to the band
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate(([low], frequency[inside], [high]))
+    values = [_power_at(frequency, power, point) for point in points]
+
+    # add up the intervals
+    return sum(_interval(start, stop, first, last)
+               for start, stop, first, last in zip(points[:-1], points[1:], values[:-1], values[1:]))
+
+
+def _power_at(frequency, power, point):
+    index = int(np.searchsorted(frequency, point))
+    if index < frequency.size and math.isclose(frequency[index], point, rel_tol=1e-12):
+        return power[index]
+    index = min(max(index, 1), frequency.size - 1)
+    start, stop = frequency[index - 1], frequency[index]
+    first, last = power[index - 1], power[index]
+    if first <= 0 or last <= 0:
+        return first + (last - first) * (point - start) / (stop - start)
+    return first * (point / start) ** (math.log(last / first) / math.log(stop / start))
+
+
+def _interval(start, stop, first, last):
+    if first <= 0 or last <= 0:
+        return 0.5 * (first + last) * (stop - start)
+    slope = math.log(last / first) / math.log(stop / start)
+    if abs(slope + 1) < 1e-9:
+        return first * start * math.log(stop / start)
+    return first * start / (slope + 1) * ((stop / start) ** (slope + 1) - 1)
+
+
+def read_spectrum(path):
+    """Frequency and density columns of a wrdata file of one spectrum."""
+    try:
+        data = waveform.read_wrdata(path, ["density"])
+    except waveform.MeasurementError as error:
+        raise NoiseError(str(error)) from error
+    if np.any(data["density"] < 0):
+        raise NoiseError(f"{path}: negative density")
+    return data["time"], data["density"]
+
+
+def window_bandwidth(integration_time):
+    """One-sided noise bandwidth of a current integrated over a window T, 1/(2T).
+
+    The window's response is sinc(f T), and the integral of its square over f is 1/(2T), so white
+    noise of density S integrated for T gives the error of S/(2T) on the mean."""
+    if not integration_time > 0:
+        raise NoiseError(f"integration time {integration_time} is not positive")
+    return 1 / (2 * integration_time)
+
+
+def ktc(temperature_k, capacitance):
+    """rms voltage of kT/C."""
+    if not (temperature_k > 0 and capacitance > 0):
+        raise NoiseError(f"kT/C needs a positive temperature and capacitance, not {temperature_k} and {capacitance}")
+    return math.sqrt(BOLTZMANN * temperature_k / capacitance)
+
+
+# Device contributions
+
+def contributions(text, section):
+    """Total and device contributions (rms V) of one .noise run in a log.
+
+    A run's table is the 'onoise_total... = value' lines after the line 'noise section NAME'. The
+    parts of a device (its id or 1overf noise) are returned apart, each with its device."""
+    values = {}
+    for line in _section(text, section):
+        match = TOTAL.match(line)
+        if not match:
+            continue
+        name = (match.group(2) or "").lower()
+        try:
+            value = float(match.group(3))
+        except ValueError as error:
+            raise NoiseError(f"section {section}: unreadable value in '{line.strip()}'") from error
+        if not math.isfinite(value) or value < 0:
+            raise NoiseError(f"section {section}: {name or 'onoise_total'} is {value}")
+        values[name] = value
+    if "" not in values:
+        raise NoiseError(f"section {section}: no onoise_total line")
+    total = values.pop("")
+
+    # split devices from their parts
+    devices, parts = {}, {}
+    for name, value in values.items():
+        parent = _parent(name, values)
+        if parent is None:
+            devices[name] = value
+        else:
+            parts[name] = (parent, name[len(parent) + 1:], value)
+    if not devices:
+        raise NoiseError(f"section {section}: no device contributions")
+
+    summed = sum(value ** 2 for value in devices.values())
+    if not math.isclose(summed, total ** 2, rel_tol=0.02):
+        raise NoiseError(f"section {section}: devices add up to {math.sqrt(summed):.4g} V, "
+                         f"onoise_total is {total:.4g} V")
+    return {"total": total, "devices": devices, "parts": parts}
+
+
+def _section(text, section):
+    lines = text.splitlines()
+    marker = f"noise section {section}"
+    starts = [index for index, line in enumerate(lines) if line.strip() == marker]
+    if len(starts) != 1:
+        raise NoiseError(f"log holds {len(starts)} sections named {section}, expected one")
+    block = []
+    for line in lines[starts[0] + 1:]:
+        if line.strip().startswith("noise section "):
+            break
+        block.append(line)
+    return block
+
+
+def _parent(name, names):
+    for index, character in enumerate(name):
+        if character in "._" and name[:index] in names:
+            return name[:index]
+    return None
+
+
+def part_power(result, devices, part):
+    """Power of one part of the noise (id, 1overf) added up over the given devices."""
+    return sum(value ** 2 for parent, kind, value in result["parts"].values()
+               if parent in devices and kind == part)
+
+
+# Netlists
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    model: str
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    instances: dict = field(default_factory=dict)
+
+
+@dataclass
+class Location:
+    cells: list
+    instance: Instance
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_instance(line):
+    """Name, nodes and model of an element line, or None for a kind that has no nodes to read."""
+    words = line.lower().split()
+    name = words[0]
+    if name.startswith("x"):
+        cut = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        if cut < len(words) and words[cut].startswith("="):
+            cut -= 1
+        plain = words[1:cut]
+        if not plain:
+            raise NoiseError(f"instance without a subcircuit: {line}")
+        return Instance(name, plain[:-1], plain[-1])
+    count = PRIMITIVE_NODES.get(name[0])
+    if count is None:
+        return None
+    model = words[count + 1] if name[0] in "mqd" and len(words) > count + 1 else name[0]
+    return Instance(name, words[1:count + 1], model)
+
+
+def parse_netlist(text):
+    """Cells of a netlist by lower-case name, with the top level as the cell ''."""
+    cells = {"": Cell("", [])}
+    current = cells[""]
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = Cell(words[1], [word for word in words[2:] if "=" not in word])
+            cells[current.name] = current
+        elif words[0] == ".ends":
+            current = cells[""]
+        elif not words[0].startswith("."):
+            instance = parse_instance(line)
+            if instance is not None:
+                current.instances[instance.name] = instance
+    return cells
+
+
+def parse_block(text, name):
+    """Ports and element lines of the one subcircuit of that name in a netlist."""
+    found = []
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1].lower() == name:
+            current = ([word.lower() for word in words[2:] if "=" not in word], [])
+            found.append(current)
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current[1].append(line)
+    if len(found) != 1:
+        raise NoiseError(f"{len(found)} definitions of subcircuit {name}, expected one")
+    return found[0]
+
+
+def locate(device, cells):
+    """Cells above a noise source, and its element line in the lowest project cell.
+
+    ngspice names a source by its element letter, the instance path and the element, for example
+    m.xreceiver.xdetector.x1.msky130_fd_pr__nfet_01v8, and the walk stops at the first kit device."""
+    parts = device.split(".")
+    path = parts[1:-1] if len(parts) > 2 else []
+    cell = cells[""]
+    above = []
+    for step in path:
+        instance = cell.instances.get(step)
+        if instance is None:
+            raise NoiseError(f"{device}: no instance {step} in cell '{cell.name}'")
+        if instance.model.startswith(KIT_PREFIX) or instance.model not in cells:
+            return Location(above + [cell.name], instance)
+        above.append(cell.name)
+        cell = cells[instance.model]
+    instance = cell.instances.get(parts[-1])
+    if instance is None:
+        raise NoiseError(f"{device}: no element {parts[-1]} in cell '{cell.name}'")
+    return Location(above + [cell.name], instance)
+
+
+# Groups
+
+def detector_group(instance, cell):
+    """Group of a detector device by its connections, which the extracted netlist keeps."""
+    model, nodes = instance.model, instance.nodes
+    if "fet" in model:
+        drain, gate, source = nodes[:3]
+        if gate in ("sec_p", "sec_n") or len(set(nodes)) == 1:
+            return DETECTOR
+        if gate == "ct" and "det_ref" in (drain, source):
+            return REPLICA
+        if "ct" in (drain, source):
+            return FEED
+        if gate == "ib_det":
+            return BIAS
+    if "res" in model:
+        strings = resistor_strings(cell)
+        if instance.name in strings:
+            return strings[instance.name]
+    raise NoiseError(f"detector device {instance.name} ({model} on {' '.join(nodes)}) fits no group")
+
+
+def resistor_strings(cell):
+    """Resistors of the detector by string: det_out's load, det_ref's, or dummies with both ends
+    on one node, which go with the load."""
+    resistors = {name: instance.nodes[:2] for name, instance in cell.instances.items() if "res" in instance.model}
+    ports = set(cell.ports)
+    groups = {}
+    for end, group in (("det_out", DETECTOR), ("det_ref", REPLICA)):
+        reached = {end}
+        grown = True
+        while grown:
+            grown = False
+            for name, ends in resistors.items():
+                if name in groups or not reached.intersection(ends):
+                    continue
+                groups[name] = group
+                reached.update(node for node in ends if node not in ports)
+                grown = True
+    for name, ends in resistors.items():
+        if name not in groups and ends[0] == ends[1]:
+            groups[name] = DETECTOR
+    return groups
+
+
+def group_of(location, cells):
+    names, instance = location.cells, location.instance
+    if len(names) < 2:
+        return BENCH
+    block = names[-1]
+    if block == "oxwake_detector":
+        return detector_group(instance, cells[block])
+    if block == "oxwake_ota_core":
+        return OTA_PAIR if instance.name in OTA_PAIR_DEVICES else OTA_LOAD
+    if block in ("oxwake_ota_feedback", "oxwake_ota_reference"):
+        diode = "pfet" in instance.model and instance.nodes[1] in (instance.nodes[0], instance.nodes[2])
+        return PSEUDO if diode else SWITCHES
+    if block == "oxwake_ota_reset_delay":
+        return SWITCHES
+    if block == "oxwake_bias":
+        return BIAS
+    if block == "oxwake_comparator":
+        return COMPARATOR
+    if block in ("oxwake_balun", "oxwake_coil", "oxwake_capbank"):
+        return FRONT
+    raise NoiseError(f"device {instance.name} in {' / '.join(names)} fits no group")
+
+
+def group_powers(devices, group_of_device):
+    """Noise power of each group, in the order of GROUPS, from rms device contributions."""
+    powers = {group: 0.0 for group in GROUPS}
+    for name, value in devices.items():
+        group = group_of_device(name)
+        if group not in powers:
+            raise NoiseError(f"{name}: unknown group {group}")
+        powers[group] += value ** 2
+    return powers
+
+
+def shares(powers):
+    """Share in percent of each entry of a table of powers."""
+    if any(not math.isfinite(value) or value < 0 for value in powers.values()):
+        raise NoiseError("a noise power is negative or not finite")
+    total = sum(powers.values())
+    if not total > 0:
+        raise NoiseError(f"total noise power {total} is not positive")
+    return {name: 100 * value / total for name, value in powers.items()}
+
+
+def table(title, powers, limit=None):
+    """Lines of a contributor table, largest first: rms uV, power in uV^2 and share."""
+    share = shares(powers)
+    rows = sorted(powers, key=lambda name: powers[name], reverse=True)[:limit]
+    width = max(len("contributor"), *(len(name) for name in rows))
+    lines = [title, f"  {'contributor':<{width}}  {'uV rms':>9}  {'uV^2':>12}  {'share %':>7}"]
+    for name in rows:
+        lines.append(f"  {name:<{width}}  {math.sqrt(powers[name]) * 1e6:9.2f}  {powers[name] * 1e12:12.2f}"
+                     f"  {share[name]:7.2f}")
+    return lines
+
+
+# Decks
+
+def listening_afe(cells_text):
+    """The front end as oxwake_afe_listening, with the OTA opened into its parts and the probe
+    nodes added as ports.
+
+    Cf is shorted at DC by a 1e30 H inductor, as in benches/supply_step.sp, because the
+    pseudo-resistors conduct less than the junctions on the summing node, and the operating point
+    alone would leave bb_out at a rail. At 10 Hz the inductor is 6e31 ohm."""
+    afe_ports, afe_lines = parse_block(chain.AFE.read_text(), "oxwake_afe")
+    ota_ports, ota_lines = parse_block(cells_text, "oxwake_ota")
+    afe_nodes = set(afe_ports)
+    for line in afe_lines:
+        instance = parse_instance(line)
+        if instance is not None:
+            afe_nodes.update(instance.nodes)
+
+    # replace the OTA by its parts
+    lines = []
+    opened = 0
+    for line in afe_lines:
+        instance = parse_instance(line)
+        if instance is None or instance.model != "oxwake_ota":
+            lines.append(line)
+            continue
+        opened += 1
+        if len(instance.nodes) != len(ota_ports):
+            raise NoiseError(f"{instance.name}: {len(instance.nodes)} nodes for the OTA's {len(ota_ports)} ports")
+        mapping = dict(zip(ota_ports, instance.nodes))
+        for inner_line in ota_lines:
+            inner = parse_instance(inner_line)
+            if inner is None or not inner.name.startswith("x"):
+                raise NoiseError(f"oxwake_ota holds '{inner_line}', and only subcircuits are opened")
+            for node in inner.nodes:
+                if node not in mapping and node in afe_nodes:
+                    raise NoiseError(f"OTA node {node} clashes with a front-end node")
+            nodes = [mapping.get(node, node) for node in inner.nodes]
+            lines.append(" ".join([f"xota_{inner.name[1:]}", *nodes, inner.model]))
+    if opened != 1:
+        raise NoiseError(f"{chain.AFE}: {opened} instances of oxwake_ota, expected one")
+
+    # check the probes and the summing node
+    inside = set()
+    for line in lines:
+        instance = parse_instance(line)
+        if instance is not None:
+            inside.update(instance.nodes)
+    missing = [node for node in (*PROBES, "sum") if node not in inside]
+    if missing:
+        raise NoiseError(f"nodes {', '.join(missing)} are not in the opened front end")
+    return "\n".join([f".subckt oxwake_afe_listening {' '.join(afe_ports + list(PROBES))}", *lines,
+                      "* operating-point aid across Cf", "Laid sum bb_out 1e30",
+                      ".ends oxwake_afe_listening"]) + "\n"
+
+
+def listening_receiver(corner):
+    """Bench sources and the listening receiver: bb_rst and ct_hold low, code 16 held, clock
+    stopped, no carrier."""
+    lines = chain.receiver("Vrf rf_source 0 0", "0", LISTEN_CODE, clock=False).splitlines()
+    found = [index for index, line in enumerate(lines)
+             if line.lower().startswith("xreceiver ") and line.split()[-1].lower() == "oxwake_afe"]
+    if len(found) != 1:
+        raise NoiseError("chain.receiver gave no single Xreceiver line")
+    words = lines[found[0]].split()
+    lines[found[0]] = " ".join(words[:-1] + list(PROBES) + ["oxwake_afe_listening"])
+    return "\n".join(lines) + "\n" + listening_afe(chain.models_and_cells(corner))
+
+
+def noise_run(section, output, source, stop, workdir, run):
+    """Control lines of the run-th .noise run of a deck from BAND's low edge, with its spectrum
+    file and device table."""
+    return f"""noise {output} {source} dec {POINTS_PER_DECADE} {BAND[0]:g} {stop:.6g} 1
+setplot noise{2 * run - 1}
+wrdata {workdir}/{section}_spectrum.txt onoise_spectrum
+setplot noise{2 * run}
+echo "noise section {section}"
+print all
+echo "noise section end"
+"""
+
+
+def receiver_deck(corner, workdir):
+    body = listening_receiver(corner) + """* Probes
+* A current into det_out is the noise input, and currents into plus and ct give their impedances.
+Idet 0 det_out dc 0 ac 0
+Iplus 0 plus dc 0 ac 0
+Ict 0 ct dc 0 ac 0
+Btemperature temperature 0 V = temper
+"""
+    control = f"""* check the listening operating point
+* A failed one falls back to a transient one, which leaves the detector off.
+op
+if v(det_out) > v(vdd) - 0.1
+  echo "error: det_out at the supply in the operating point"
+  quit 1
+end
+if v(det_ref) > v(vdd) - 0.1
+  echo "error: det_ref at the supply in the operating point"
+  quit 1
+end
+if abs(v(bb_out) - v(vref)) > 0.05
+  echo "error: bb_out away from vref in the operating point"
+  quit 1
+end
+let det_out_v = v(det_out)
+let det_ref_mv = (v(det_ref) - v(det_out))*1000
+let bb_offset_mv = (v(bb_out) - v(vref))*1000
+let temperature_k = v(temperature) + 273.15
+echo "det_out_v = $&det_out_v"
+echo "det_ref_mv = $&det_ref_mv"
+echo "bb_offset_mv = $&bb_offset_mv"
+echo "temperature_k = $&temperature_k"
+
+* noise at bb_out, at det_out - det_ref and at det_out
+* bb_out is taken against ground, as the comparator compares it with the vth pin, so vref's own
+* noise is included.
+{noise_run("bb", "v(bb_out)", "idet", BAND[1], workdir, 1)}
+{noise_run("det", "v(det_out,det_ref)", "idet", BAND[1], workdir, 2)}
+{noise_run("det_out", "v(det_out)", "idet", BAND[1], workdir, 3)}
+
+* impedance and noise gain of the (+) node
+alter iplus acmag = 1
+ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+let admittance = 1/v(plus)
+let plus_farad = imag(admittance)/(2*pi*{PROBE_FREQUENCY:g})
+let plus_noise_gain = abs(v(bb_out)/v(plus))
+echo "plus_farad = $&plus_farad"
+echo "plus_noise_gain = $&plus_noise_gain"
+
+* conductance of ct at 1 mHz and the transfer from a current at ct to det_out
+alter iplus acmag = 0
+alter ict acmag = 1
+ac lin 1 1m 1m
+let ct_conductance = real(1/v(ct))
+echo "ct_conductance = $&ct_conductance"
+ac dec {POINTS_PER_DECADE} {BAND[0]:g} {BAND[1]:g}
+wrdata {workdir}/ct_transfer.txt mag(v(det_out))
+"""
+    return chain.deck("* Listening receiver noise", corner, body, control, RECEIVER_OPTIONS)
+
+
+def comparator_input_stage(cells_text):
+    """The comparator's input stage as oxwake_comparator_input: every element on the hold nodes
+    of its inputs and on its tail, copied from the comparator's netlist."""
+    _, lines = parse_block(cells_text, "oxwake_comparator")
+    kept = []
+    for line in lines:
+        instance = parse_instance(line)
+        if instance is None or not set(instance.nodes).intersection(STAGE_INTERNAL):
+            continue
+        beyond = set(instance.nodes) - set(STAGE_INTERNAL) - set(STAGE_PORTS)
+        if beyond:
+            raise NoiseError(f"comparator element {instance.name} reaches {', '.join(sorted(beyond))} "
+                             "beyond the input stage")
+        kept.append(line)
+    if not kept:
+        raise NoiseError("no comparator element on the input stage's nodes")
+    return "\n".join([f".subckt oxwake_comparator_input {' '.join(STAGE_PORTS)}", *kept,
+                      ".ends oxwake_comparator_input"]) + "\n"
+
+
+def latch_device(cells_text):
+    """ngspice's name of the transistor of the latch nfet from o1 to p1."""
+    _, lines = parse_block(cells_text, "oxwake_comparator")
+    for line in lines:
+        instance = parse_instance(line)
+        if instance is not None and "nfet" in instance.model and instance.nodes[0:3:2] == ["o1", "p1"]:
+            return f"m.xcomparator.{instance.name}.m{instance.model}"
+    raise NoiseError("no latch nfet from o1 to p1 in the comparator")
+
+
+def timing_deck(corner, workdir):
+    """The comparator alone at its threshold around its first clock edge."""
+    device = latch_device(chain.models_and_cells(corner))
+    body = f"""* Bench sources, the input 1 mV above the threshold
+Vsupply vdd 0 {{vdd}}
+Vinput bb_out 0 {{vdd/2 + {V_TH} + {COMPARATOR_DIFFERENCE:g}}}
+Vthreshold vth 0 {{vdd/2 + {V_TH}}}
+Vclock clock_source 0 pulse(0 {{vdd}} {chain.CLOCK_FIRST_EDGE:g} 2n 2n {chain.CLOCK_PERIOD / 2 - 2e-9:g} {chain.CLOCK_PERIOD:g})
+Rclock clock_source clk 100
+Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
+Cdata data_out 0 5f
+"""
+    start = chain.CLOCK_FIRST_EDGE - 50e-9
+    stop = chain.CLOCK_FIRST_EDGE + 100e-9
+    control = f"""* read the latch nfet's threshold in precharge, its source at vdd
+op
+let latch_vth = @{device}[vth]
+let supply_v = v(vdd)
+echo "latch_vth_v = $&latch_vth"
+echo "supply_v = $&supply_v"
+
+* run through the first decision
+tran {COMPARATOR_STEP:g} {stop:g} {start:g} {COMPARATOR_STEP:g}
+linearize v(xcomparator.clki) v(xcomparator.p1) v(xcomparator.p2)
+wrdata {workdir}/timing.txt v(xcomparator.clki) v(xcomparator.p1) v(xcomparator.p2)"""
+    return chain.deck("* Comparator integration phase", corner, body, control)
+
+
+def integration_phase(times, clock, first, second, supply, latch_vth, after):
+    """Start, end and mean drain level of the comparator's integration phase.
+
+    It starts when the buffered clock rises through vdd/2 and turns the tail on. It ends when the
+    mean of p1 and p2 has fallen a latch nfet's threshold below vdd, because the latch then
+    conducts and regenerates, and the input pair's noise after that hardly moves the decision."""
+    start = waveform.first_rise(times, clock, supply / 2, after)
+    if start is None:
+        raise NoiseError("the comparator's clock never rises")
+    level = supply - latch_vth
+    if not 0 < level < supply:
+        raise NoiseError(f"a latch threshold of {latch_vth} V leaves no integration level")
+    drains = (np.asarray(first, dtype=float) + np.asarray(second, dtype=float)) / 2
+    end = waveform.first_rise(times, -drains, -level, start)
+    if end is None or end <= start:
+        raise NoiseError("the comparator's drains never fall to the latch threshold")
+    return start, end, waveform.mean_between(times, drains, start, end)
+
+
+def stage_deck(corner, workdir, drain_v, bandwidth):
+    """The input stage at an operating point of the evaluation phase: tail on, both inputs at the
+    threshold, both drains at the integration phase's mean level. The difference of the drain
+    currents is read as a voltage through two current-controlled sources."""
+    body = comparator_input_stage(chain.models_and_cells(corner)) + f"""* Bench sources
+Vinput bb_out 0 dc {{vdd/2 + {V_TH}}} ac 1
+Vthreshold vth 0 dc {{vdd/2 + {V_TH}}}
+Vclock clki 0 {{vdd}}
+Vdrain drain 0 {drain_v:.6g}
+Vsense1 drain p1 0
+Vsense2 drain p2 0
+Xstage bb_out vth clki p1 p2 0 oxwake_comparator_input
+Hfirst difference half Vsense1 1
+Hsecond half 0 Vsense2 -1
+"""
+    control = f"""op
+let pair_ua = i(vsense1)*1e6
+echo "comparator_pair_ua = $&pair_ua"
+
+* transconductance below the input filters' pole
+ac lin 1 {BAND[0]:g} {BAND[0]:g}
+let transconductance = abs(v(difference))
+echo "transconductance_s = $&transconductance"
+
+* noise of the drain currents up to the window's bandwidth
+{noise_run("comparator", "v(difference)", "vinput", bandwidth, workdir, 1)}"""
+    return chain.deck("* Comparator input stage noise", corner, body, control)
+
+
+# Measurement
+
+def run_deck(deck, workdir, name, needed):
+    """Run a deck and return its log and figures, every needed figure present and finite."""
+    log = ngspice.run(deck, workdir, name, timeout=600)
+    figures = ngspice.parse_figures(log)
+    missing = [figure for figure in needed if figure not in figures]
+    if missing:
+        raise NoiseError(f"{name} deck printed no {', '.join(missing)}")
+    bad = [figure for figure in needed if not math.isfinite(figures[figure])]
+    if bad:
+        raise NoiseError(f"{name} deck printed non-finite {', '.join(bad)}")
+    return log, figures
+
+
+def checked_run(log, section, spectrum_path):
+    """Device table and spectrum of one .noise run, whose integral must match ngspice's total."""
+    result = contributions(log, section)
+    frequency, density = read_spectrum(spectrum_path)
+    power = integrate(frequency, density)
+    if not math.isclose(power, result["total"] ** 2, rel_tol=0.01):
+        raise NoiseError(f"{section}: the spectrum integrates to {math.sqrt(power):.4g} V, "
+                         f"ngspice's total is {result['total']:.4g} V")
+    result["power"] = power
+    result["spectrum"] = (frequency, density)
+    return result
+
+
+def grouped(result, cells):
+    return group_powers(result["devices"], lambda name: group_of(locate(name, cells), cells))
+
+
+def pair_sources(devices, cells):
+    """Noise sources of the detector's input pair, whose gates are on the secondary."""
+    found = set()
+    for name in devices:
+        location = locate(name, cells)
+        instance = location.instance
+        if location.cells[-1] == "oxwake_detector" and "fet" in instance.model \
+                and instance.nodes[1] in ("sec_p", "sec_n"):
+            found.add(name)
+    if not found:
+        raise NoiseError("no detector pair device among the noise sources")
+    return found
+
+
+def thermal_power(transfer_path, temperature_k, conductance):
+    """Power at det_out of 4kTG at ct, through the transfer from a current at ct.
+
+    The kit's BSIM4 gives the feed, a weak-inversion channel at zero bias, about 1/300 of the
+    4kT gds that a channel in equilibrium must show (ct_share_kit_pct against ct_share_pct at tt,
+    extracted detector). The feed's share is therefore also taken from ct's own conductance at
+    1 mHz, and the larger of the two is kept."""
+    if not (conductance > 0 and math.isfinite(conductance)):
+        raise NoiseError(f"ct's conductance {conductance} is not positive")
+    try:
+        data = waveform.read_wrdata(transfer_path, ["transfer"])
+    except waveform.MeasurementError as error:
+        raise NoiseError(str(error)) from error
+    density = math.sqrt(4 * BOLTZMANN * temperature_k * conductance) * np.abs(data["transfer"])
+    return integrate(data["time"], density)
+
+
+def measure_receiver(corner, workdir):
+    deck = receiver_deck(corner, workdir)
+    needed = ["det_out_v", "det_ref_mv", "bb_offset_mv", "temperature_k", "plus_farad", "plus_noise_gain",
+              "ct_conductance"]
+    for name in ("bb_spectrum", "det_spectrum", "det_out_spectrum", "ct_transfer"):
+        (workdir / f"{name}.txt").unlink(missing_ok=True)
+    log, figures = run_deck(deck, workdir, "receiver", needed)
+    cells = parse_netlist(deck)
+    runs = {section: checked_run(log, section, workdir / f"{section}_spectrum.txt")
+            for section in ("bb", "det", "det_out")}
+
+    # weigh the centre-tap feed against the pair's channel noise at det_out
+    shot = part_power(runs["det_out"], pair_sources(runs["det_out"]["devices"], cells), "id")
+    if not shot > 0:
+        raise NoiseError("the detector pair shows no channel noise at det_out")
+    feed_kit = grouped(runs["det_out"], cells)[FEED]
+    feed_thermal = thermal_power(workdir / "ct_transfer.txt", figures["temperature_k"], figures["ct_conductance"])
+
+    frequency, density = runs["bb"]["spectrum"]
+    return {
+        "figures": figures,
+        "bb": runs["bb"],
+        "det": runs["det"],
+        "bb_groups": grouped(runs["bb"], cells),
+        "det_groups": grouped(runs["det"], cells),
+        "shot": shot,
+        "ct_share_pct": 100 * max(feed_kit, feed_thermal) / shot,
+        "ct_share_kit_pct": 100 * feed_kit / shot,
+        "lowest_decade": integrate(frequency, density, BAND[0], 10 * BAND[0]),
+    }
+
+
+def measure_comparator(corner, workdir):
+    timing_file = workdir / "timing.txt"
+    timing_file.unlink(missing_ok=True)
+    _, figures = run_deck(timing_deck(corner, workdir), workdir, "timing", ["latch_vth_v", "supply_v"])
+    wave = waveform.read_wrdata(timing_file, ["clki", "p1", "p2"])
+    start, end, drain_v = integration_phase(wave["time"], wave["clki"], wave["p1"], wave["p2"],
+                                            figures["supply_v"], figures["latch_vth_v"],
+                                            chain.CLOCK_FIRST_EDGE - 20e-9)
+    bandwidth = window_bandwidth(end - start)
+    if bandwidth <= 10 * BAND[0]:
+        raise NoiseError(f"comparator noise bandwidth of {bandwidth:g} Hz is below the band")
+
+    # refer the drain currents' noise to the inputs
+    # The stage's spectrum runs from the band's low edge up to 1/(2T) and is divided by the
+    # transconductance at 10 Hz, so the pair's flicker noise counts and the input filters' roll-off
+    # does not raise the referred noise.
+    spectrum = workdir / "comparator_spectrum.txt"
+    spectrum.unlink(missing_ok=True)
+    deck = stage_deck(corner, workdir, drain_v, bandwidth)
+    log, stage = run_deck(deck, workdir, "stage", ["comparator_pair_ua", "transconductance_s"])
+    transconductance = stage["transconductance_s"]
+    if not transconductance > 0:
+        raise NoiseError("the comparator's input stage has no transconductance")
+    result = checked_run(log, "comparator", spectrum)
+    cells = parse_netlist(deck)
+    devices = {}
+    for name, value in result["devices"].items():
+        instance = locate(name, cells).instance.name
+        devices[instance] = devices.get(instance, 0.0) + (value / transconductance) ** 2
+    return {
+        "integration_s": end - start,
+        "drain_v": drain_v,
+        "bandwidth_hz": bandwidth,
+        "pair_ua": stage["comparator_pair_ua"],
+        "transconductance_s": transconductance,
+        "power": result["power"] / transconductance ** 2,
+        "devices": devices,
+    }
+
+
+def netlist_source():
+    if ngspice.corner_header() is not None:
+        return "signoff's models and netlist"
+    return "extracted capacitor bank and detector, schematic balun, OTA, comparator and bias"
+
+
+def measure(corner, workdir):
+    """Noise figures of the listening receiver at one corner. Figures named _uv are rms
+    microvolts, and the contributor tables hold powers in V^2."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    began = time.monotonic()
+    print(f"noise {corner}: listening receiver, .noise at bb_out, det_out - det_ref and det_out", flush=True)
+    receiver = measure_receiver(corner, workdir)
+    print(f"noise {corner}: comparator integration phase and input stage", flush=True)
+    comparator = measure_comparator(corner, workdir)
+
+    figures = receiver["figures"]
+    bb_uv = math.sqrt(receiver["bb"]["power"]) * 1e6
+    comparator_uv = math.sqrt(comparator["power"]) * 1e6
+    result = {
+        "corner": corner,
+        "source": netlist_source(),
+        "band_low_hz": BAND[0],
+        "band_high_hz": BAND[1],
+        "det_out_v": figures["det_out_v"],
+        "bb_offset_mv": figures["bb_offset_mv"],
+        "bb_noise_uv": bb_uv,
+        "bb_lowest_decade_uv": math.sqrt(receiver["lowest_decade"]) * 1e6,
+        "det_noise_uv": math.sqrt(receiver["det"]["power"]) * 1e6,
+        "pair_shot_uv": math.sqrt(receiver["shot"]) * 1e6,
+        "ct_gohm": 1e-9 / figures["ct_conductance"],
+        "ct_share_pct": receiver["ct_share_pct"],
+        "ct_share_kit_pct": receiver["ct_share_kit_pct"],
+        "replica_share_pct": shares(receiver["bb_groups"])[REPLICA],
+        "comparator_noise_uv": comparator_uv,
+        "comparator_bandwidth_mhz": comparator["bandwidth_hz"] / 1e6,
+        "comparator_integration_ps": comparator["integration_s"] * 1e12,
+        "comparator_drain_v": comparator["drain_v"],
+        "comparator_pair_ua": comparator["pair_ua"],
+        "comparator_gm_us": comparator["transconductance_s"] * 1e6,
+        "plus_node_ff": figures["plus_farad"] * 1e15,
+        "plus_noise_gain": figures["plus_noise_gain"],
+        "plus_ktc_uv": ktc(figures["temperature_k"], figures["plus_farad"]) * figures["plus_noise_gain"] * 1e6,
+        "noise_total_uv": math.hypot(bb_uv, comparator_uv),
+        "contributors": receiver["bb_groups"],
+        "contributor_shares": shares(receiver["bb_groups"]),
+        "det_contributors": receiver["det_groups"],
+        "comparator_contributors": comparator["devices"],
+    }
+    result["run_s"] = time.monotonic() - began
+    return result
+
+
+FIGURES = ("band_low_hz", "band_high_hz", "det_out_v", "bb_offset_mv", "bb_noise_uv", "bb_lowest_decade_uv",
+           "det_noise_uv", "pair_shot_uv", "ct_gohm", "ct_share_pct", "ct_share_kit_pct", "replica_share_pct",
+           "comparator_noise_uv", "comparator_bandwidth_mhz", "comparator_integration_ps", "comparator_drain_v",
+           "comparator_pair_ua", "comparator_gm_us", "plus_node_ff", "plus_noise_gain", "plus_ktc_uv",
+           "noise_total_uv", "run_s")
+
+
+def report(result):
+    """Printed lines of a result: the tables and notes, then a 'name = value' line a figure."""
+    corner = result["corner"]
+    lines = [*table(f"bb_out noise by contributor, {corner}, {BAND[0]:g} Hz to {BAND[1] / 1e6:g} MHz",
+                    result["contributors"]),
+             *table(f"det_out - det_ref noise by contributor, {corner}", result["det_contributors"]),
+             *table(f"comparator input stage referred to its inputs, {corner}", result["comparator_contributors"],
+                    limit=6),
+             f"noise {corner}: {result['source']}",
+             f"noise {corner}: bb_out is taken against ground, so vref's own noise is included",
+             f"noise {corner}: ct_share_pct takes the larger of the kit's feed noise and 4kT times ct's conductance",
+             f"noise {corner}: comparator_noise_uv is an estimate, from .noise of the input stage at an operating "
+             f"point of its evaluation phase over a {result['comparator_integration_ps']:.0f} ps window",
+             f"noise {corner}: plus_ktc_uv is an estimate, a fresh offset at each baseline reset, "
+             "and is left out of noise_total_uv"]
+    lines += [f"{name} = {result[name]:.6g}" for name in FIGURES]
+    return lines
+
+
+def default_workdir(corner):
+    return chain.ROOT / "build" / "noise" / corner
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Noise of the listening receiver for the real-number model")
+    parser.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS))
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args(argv)
+    corner = args.corner or chain.corner_name() or "tt"
+    workdir = Path(args.workdir) if args.workdir else default_workdir(corner)
+    for line in report(measure(corner, workdir)):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,179 @@
+"""Chain model parameters, bit error rate and the model in Icarus"""
+
+import numpy as np
+import pytest
+
+from oxwake import model
+
+SWING = np.linspace(-0.12, 0.12, 121)
+
+
+def parameters(**changes):
+    gains = np.full((3, 32), 2.0)
+    gains[1] = 2.0 + 4.0 * np.exp(-0.5 * ((np.arange(32) - 11) / 3.0) ** 2)
+    figures = dict(gains=gains, return_loss=np.full(32, 12.0), k2=16.0, k4=40.0, tau_env=2.2e-7,
+                   ota_gain=25.0, tau_hp=300.0, tau_plus=300.0, tau_bw=1.6e-7, swing=0.5, knee=3.0,
+                   threshold=0.0412, bb_rest=0.0)
+    figures.update(changes)
+    return model.Parameters(**figures)
+
+
+def test_detector_fit_of_a_known_polynomial():
+    print("square-law fit of det_out(v) = 1.3 - 2 v^2 + 0.5 v^3 - 40 v^4")
+    det_out = 1.3 - 2.0 * SWING ** 2 + 0.5 * SWING ** 3 - 40.0 * SWING ** 4
+    k2, k4 = model.fit_detector(SWING, det_out)
+    assert k2 == pytest.approx(2.0 / 8, rel=1e-6)
+    assert k4 == pytest.approx(3 * 40.0 / 128, rel=1e-6)
+
+
+def test_detector_fit_against_the_cycle_average():
+    print("k2 a^2 + k4 a^4 against a numerical average over one carrier cycle")
+    det_out = 1.3 - 2.0 * SWING ** 2 - 40.0 * SWING ** 4
+    k2, k4 = model.fit_detector(SWING, det_out)
+    amplitude = 0.05
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    gate = amplitude / 2 * np.sin(phase)
+    averaged = np.mean(2.0 * gate ** 2 + 40.0 * gate ** 4)
+    assert k2 * amplitude ** 2 + k4 * amplitude ** 4 == pytest.approx(averaged, rel=1e-6)
+
+
+def test_detector_fit_rejects_bad_sweeps():
+    with pytest.raises(model.ModelError):
+        model.fit_detector(SWING[:5], SWING[:5] ** 2)
+    with pytest.raises(model.ModelError):
+        model.fit_detector(SWING, 1.3 + 2.0 * SWING ** 2)
+    with pytest.raises(model.ModelError):
+        model.fit_detector(SWING[SWING > 0], 1.3 - SWING[SWING > 0] ** 2)
+    garbled = 1.3 - 2.0 * SWING ** 2
+    garbled[10] = np.nan
+    with pytest.raises(model.ModelError):
+        model.fit_detector(SWING, garbled)
+
+
+def test_soft_limit_fit_recovers_its_parameters():
+    print("soft limit with a 0.5 V swing and a knee of 3")
+    det_fall = np.array([1.3, 3.6, 8.1, 12.6, 17.1, 21.6, 26.1, 35.1, 53.1]) * 1e-3
+    bb_rise = model.soft_limit(25.0 * det_fall, 0.5, 3.0)
+    swing, knee, error = model.fit_limit(det_fall, bb_rise, 25.0)
+    assert swing == pytest.approx(0.5, rel=1e-3)
+    assert knee == pytest.approx(3.0, rel=1e-3)
+    assert error < 1e-6
+
+
+def test_soft_limit_fit_needs_a_limit_and_rising_steps():
+    det_fall = np.array([1e-3, 2e-3, 3e-3])
+    with pytest.raises(model.ModelError):
+        model.fit_limit(det_fall, 25.0 * det_fall, 25.0)
+    with pytest.raises(model.ModelError):
+        model.fit_limit(det_fall[::-1], 10.0 * det_fall, 25.0)
+
+
+COIL = """* a coil
+.subckt oxwake_coil pri_a pri_b sec_p sec_n ct vss
+R1 pri_a p1 1.3
+LS1 p1 p2 6e-11
+L1 p2 pri_b 2.5e-09
+L2A a2 ct 6.5e-09
+K1A L1 L2A 0.65
+.ends oxwake_coil
+.subckt other a b
+L9 a b 1e-9
+.ends other
+"""
+
+
+def test_coil_scale_moves_only_the_coil_inductors():
+    print("coil inductances at 0.9 of nominal, couplings and other cells untouched")
+    scaled = model.scale_coil(COIL, 0.9)
+    assert "L1 p2 pri_b 2.25e-09" in scaled
+    assert "LS1 p1 p2 5.4e-11" in scaled
+    assert "L2A a2 ct 5.85e-09" in scaled
+    assert "K1A L1 L2A 0.65" in scaled
+    assert "R1 pri_a p1 1.3" in scaled
+    assert "L9 a b 1e-9" in scaled
+
+
+def test_coil_scale_moves_every_copy_and_needs_a_coil():
+    scaled = model.scale_coil(COIL + COIL, 1.1)
+    assert scaled.count("L1 p2 pri_b 2.75e-09") == 2
+    assert "2.5e-09" not in scaled
+    with pytest.raises(model.ModelError):
+        model.scale_coil(COIL.replace("oxwake_coil", "nokit_coil"), 1.1)
+
+
+def test_bit_error_rate_of_a_known_case():
+    print("two decisions at 3.09 sigma on every bit: 2e-3")
+    sigma = 1e-3
+    margin = 3.0902 * sigma
+    margins = np.array([[1, margin, margin], [0, -margin, -margin]] * 50)
+    assert model.bit_error_rate(margins, sigma) == pytest.approx(1 - (1 - 1e-3) ** 2, rel=1e-3)
+    # A threshold error of one sigma moves one level to 2.09 sigma and the other to 4.09 sigma
+    expected = 0.5 * (1 - (1 - model.q_function(2.0902)) ** 2) + 0.5 * (1 - (1 - model.q_function(4.0902)) ** 2)
+    assert model.bit_error_rate(margins, sigma, sigma) == pytest.approx(expected, rel=1e-6)
+
+
+def test_bit_error_rate_takes_the_worse_sign():
+    sigma = 1e-3
+    ones_low = np.array([[1, 2e-3, 2e-3], [0, -6e-3, -6e-3]])
+    zeros_low = np.array([[1, 6e-3, 6e-3], [0, -2e-3, -2e-3]])
+    assert model.bit_error_rate(ones_low, sigma, 1e-3) == pytest.approx(model.bit_error_rate(zeros_low, sigma, 1e-3))
+    alone = 0.5 * (1 - (1 - model.q_function(1.0)) ** 2)
+    assert model.bit_error_rate(ones_low, sigma, 1e-3) == pytest.approx(alone, rel=1e-2)
+
+
+def test_bit_error_rate_rejects_garbled_margins():
+    with pytest.raises(model.ModelError):
+        model.bit_error_rate(np.zeros((0, 3)), 1e-3)
+    with pytest.raises(model.ModelError):
+        model.bit_error_rate(np.array([[2, 1e-3, 1e-3]]), 1e-3)
+    with pytest.raises(model.ModelError):
+        model.bit_error_rate(np.array([[1, 1e-3]]), 1e-3)
+    with pytest.raises(model.ModelError):
+        model.bit_error_rate(np.array([[1, 1e-3, 1e-3]]), 0.0)
+
+
+def test_sensitivity_of_a_linear_detector():
+    print("ones rise 10 mV a dB above -50 dBm, zeros sit 40 mV under the threshold")
+    sigma = 1e-3
+
+    def margins_at(dbm):
+        one = 10e-3 * (dbm + 50.0)
+        return np.array([[1, one, one], [0, -40e-3, -40e-3]])
+
+    # BER 1e-3 of the mean over the two bits needs the ones' two decisions at 2e-3 each: Q(x) = 1e-3
+    level = model.sensitivity_dbm(margins_at, sigma, 0.0, resolution=1e-4)
+    assert level == pytest.approx(-50.0 + 0.30902 / 1.0, abs=2e-3)
+    assert model.sensitivity_dbm(margins_at, sigma, 5e-3, resolution=1e-4) == pytest.approx(level + 0.5, abs=2e-3)
+    with pytest.raises(model.ModelError):
+        model.sensitivity_dbm(margins_at, sigma, 0.0, low=-45.0)
+
+
+def test_parameters_reject_missing_figures():
+    with pytest.raises(model.ModelError):
+        parameters(gains=np.full((3, 31), 2.0))
+    with pytest.raises(model.ModelError):
+        parameters(tau_env=0.0)
+    with pytest.raises(model.ModelError):
+        parameters(k4=np.nan)
+
+
+def test_model_settles_on_a_known_peak(tmp_path):
+    print("chain model and FSM in Icarus, gain peaked at code 11")
+    chain_model = model.Model(parameters(), tmp_path)
+    figures = chain_model.calibrate(-40.9)
+    window = [code for code, count in enumerate(figures["counts"]) if count > 32]
+    print(f"window {window[0]} to {window[-1]}, code {figures['code']}")
+    assert window == list(range(window[0], window[-1] + 1))
+    assert window[0] + window[-1] == 22
+    assert figures["code"] == 11
+    assert figures["handover_errors"] == 0 and figures["code_changes"] == 0
+
+
+def test_model_run_fails_on_a_garbled_parameter_file(tmp_path):
+    chain_model = model.Model(parameters(), tmp_path)
+    chain_model.params.write_text(chain_model.params.read_text().replace("k2 ", "k2x "))
+    with pytest.raises(model.ModelError):
+        chain_model.calibrate()
+    chain_model.params.write_text("\n".join(chain_model.params.read_text().splitlines()[:-3]) + "\n")
+    with pytest.raises(model.ModelError):
+        chain_model.calibrate()

@@ -85,13 +85,15 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | baseband_offset | deck, bb_out - vref after a baseline reset, 30 mismatch samples | offset_mv |
 | startup | deck, supply ramp with the FSM in Icarus (d_cosim) | ready_us, por_us |
 | bias, detector | decks | block figures for `signoff sim`, which no row of this configuration uses |
-| fsm | command, self-checking testbench and reset test in Icarus | failures, reset_unknowns |
+| model | command, block simulations and .noise at the corner and coil scale, then the real-number model with the FSM: calibration without noise and with 20 seeds, and bit error rate against input power | cal_loss_db, pilot_margin_db, droop_pct, sensitivity_dbm, landing codes |
+| fsm | command, self-checking testbenches (decision streams, and the FSM inside the model) and the reset test in Icarus | failures, reset_unknowns |
+| flow | command, the FSM's routed layout from the stock OpenROAD flow (`make flow`), timed at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, fsm_leakage_uw |
 
 The capacitor bank and the detector are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml` and `signoff/detector.toml`, which runs DRC, LVS and extraction and holds one row on that block alone (the bank's Q at code 16 and the detector's envelope pole). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the extracted core.
 
 ## Calibration
 
-The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above half count when more than 32 of its 64 samples are ones, and the result is the midpoint of the first and last codes above half count, or the first code with the highest count if none passes. The FSM then asserts cal_done and stops its own clock.
+The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above half count when more than 32 of its 64 samples are ones, and the result is the midpoint of the first and last codes above half count, a half code rounded up, or the first code with the highest count if none passes. The midpoint is rounded up because at ss_cold the window reaches further below the best code than above it, and return loss holds 10 dB there at the best code alone. The FSM then asserts cal_done and stops its own clock.
 
 | Step | Clocks | code | bb_rst | ct_hold |
 |---|---|---|---|---|
@@ -104,12 +106,12 @@ The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above h
 
 The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
-`python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner (balun gain at every code by AC, the detector's conversion by a DC sweep averaged over a carrier cycle, and the baseband gain and swing by a transient step) and runs the FSM RTL in Icarus against the decisions that these give at the pilot level. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed once from this model at ss_cold by `make constants`.
+The calibration runs in the real-number model of the chain (`model/oxwake_chain.sv`), with the FSM RTL in the loop, in Icarus. `python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner on the extracted core (balun gain and return loss at every code by AC, det_out's impedance and the OTA's gain, bandwidth and both high-pass corners by AC, the detector's conversion by a DC sweep, and the baseband's limit by a transient staircase) and runs the model from power-up through done with the pilot on until 11.0 ms. Every transistor bench that involves the bank uses the code that this gives at its corner. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed once from the model at ss_cold by `make constants`.
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 42.1 mV above vref | half the baseband step at -42 dBm at ss_cold's best code (model) |
-| PILOT_DBM | -42.1 dBm | 3 dB above the level at which that code reaches V_TH (model) |
+| V_TH | 41.2 mV above vref | half the baseband step at -42 dBm at ss_cold's best code (model) |
+| PILOT_DBM | -40.9 dBm | 3 dB above the level at which that code reaches half count after the code-0 park (model) |
 
 ## Pins
 
@@ -131,7 +133,8 @@ The code steps one clock after bb_rst falls, so the baseline is taken before the
 | spice/ | one subcircuit a block; `oxwake_balun.spice` and `oxwake_coil.spice` are written by the search, `oxwake_afe.spice` joins the blocks |
 | layout/ | one Magic script a drawn block, run by `make layout` |
 | rtl/ | the calibration FSM and its clock gate |
-| model/ | the FSM harness of the calibration |
+| model/ | the real-number model of the chain and its testbench |
+| flow/ | the FSM's configuration, constraints and clock gate for the stock OpenROAD flow |
 | oxwake/ | the transformer model, balun search, calibration and the receiver benches |
 | benches/ | ngspice decks and the FSM testbenches |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
