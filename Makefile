@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl
 
 EXTRACTED := $(BUILD)/extracted/oxwake_capbank.spice $(BUILD)/extracted/oxwake_detector.spice
 
-.PHONY: all deps rtl flow layout extract balun plots fsm-bench test main signoff constants clean
+.PHONY: all deps rtl flow layout extract balun plots datasheet-plots fsm-bench test main signoff constants clean
 
 all: rtl flow layout extract balun
 
@@ -64,6 +64,10 @@ balun: deps $(EXTRACTED)
 # Layout pictures for the documents
 plots: deps layout
 	$(PYTHON) doc/plot_layouts.py
+
+# Datasheet curves from the benches of the last signoff run of signoff/oxwake.toml
+datasheet-plots: deps
+	$(PYTHON) doc/plot_datasheet.py --run $(BUILD)/signoff/oxwake/spec
 
 fsm-bench:
 	@mkdir -p $(BUILD)/fsm

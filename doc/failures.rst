@@ -564,6 +564,23 @@ the replica's share is four times its 10% budget. With the threshold error of
 12.8 mV at 3 sigma (the comparator's 10 mV and 8.0 mV of the (+) node's kT/C),
 V_TH of 41.2 mV sits 2.2 sigma above the zeros, and the bit error rate of the
 zeros alone is 1.3e-2 at any input level (model bench at tt). Without the
-threshold error the floor would be 6e-4. Larger pair and replica devices, to
-lower their flicker noise, would need the detector drawn again, and no second
-attempt has been made yet.
+threshold error the floor would be 6e-4.
+
+Attempts 2 and 3 were run through the model bench at tt on copies of the
+design with the detector simulated as a schematic, where the unchanged
+schematic gives the same 12.8 mV and 1.3e-2.
+
+- Attempt 2. The pair, its bias diode and the replica at four times the gate
+  area (W 10 um, L 0.8 um, the same W/L) brought bb_out to 9.3 mV rms and the
+  replica's share to 23%, and the floor to 1.1e-3, still above 1e-3.
+- Attempt 3. The same devices with 0.3 pF more on bb_out gave 7.9 mV rms and a
+  floor of 1.5e-4, and sensitivities of -42.4 dBm at tt and -42.5 dBm at
+  ss_cold. At ff_hot the noise is 8.6 mV and the floor 2.7e-3, so the row
+  is still missed there. The larger gates also moved ss_cold's calibrated
+  code from 13 to 12.
+
+A run with sixteen times the gate area (W 20 um, L 1.6 um) gave 7.8 mV rms and
+-42.8 dBm at tt, with the best code moved to 10. Each of these needs the
+detector drawn again and the balun searched again on its new input
+capacitance, so none is in the design yet, and the row stays in
+signoff/pending.

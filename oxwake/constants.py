@@ -1,7 +1,7 @@
 """Project constants fixed from the model"""
 
 # Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model at ss_cold's
-# best code 13: the baseband step is 82.34 mV at -42 dBm, and with the threshold below that code
+# best code 13: the baseband step is 82.35 mV at -42 dBm, and with the threshold below that code
 # reaches half count at -43.88 dBm.
 
 # Slicing threshold above vref (V), half the baseband step at -42 dBm

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 from scipy.special import erfc
 
@@ -23,7 +24,7 @@ CENTRE = 1
 HALF_COUNT = 32
 STEP_NS = 20
 RESET_DELAY = 0.3e-6
-DETECTOR_FIT = 0.06
+DETECTOR_FIT = 0.06  # V, the largest differential amplitude fitted, about -30 dBm at the best code
 SMALL_SIGNAL_AT = 1e4
 TIMEOUT = 600
 # reltol stays at its default here, because at 1e-4 the listening operating point fails at ss_cold
@@ -91,22 +92,24 @@ class Parameters:
         return Path(path)
 
 
-def fit_detector(half_swing, det_out, limit=DETECTOR_FIT):
-    """Square-law coefficients of the cycle-averaged fall of det_out.
+def fit_detector(half_swing, det_out, largest=DETECTOR_FIT):
+    """Square-law coefficients of the cycle-averaged fall of det_out, drop = k2 a^2 + k4 a^4.
 
-    The swept det_out(v), for each gate moved by v about the centre tap, is fitted by a sixth-order
-    polynomial. A carrier of differential amplitude a moves each gate by (a/2) sin(wt), whose
-    averages are <v^2> = a^2/8 and <v^4> = 3 a^4/128, and the odd terms average to zero."""
+    A carrier of differential amplitude a moves each gate by (a/2) sin(wt) about the centre tap. The
+    swept det_out(v) is interpolated by a cubic spline, averaged over one cycle at amplitudes up to
+    largest, and the two coefficients are fitted to those falls with equal relative weight."""
     half_swing = np.asarray(half_swing, dtype=float)
     det_out = np.asarray(det_out, dtype=float)
     if half_swing.size < 9 or half_swing.size != det_out.size or not np.all(np.isfinite(det_out)):
         raise ModelError("detector sweep needs at least 9 finite points")
-    inside = np.abs(half_swing) <= limit
-    if inside.sum() < 9 or half_swing[inside].min() > -limit / 2 or half_swing[inside].max() < limit / 2:
-        raise ModelError(f"detector sweep does not cover +-{limit} V")
-    coefficients = np.polynomial.polynomial.polyfit(half_swing[inside], det_out[inside], 6)
-    k2 = -coefficients[2] / 8
-    k4 = -3 * coefficients[4] / 128
+    if np.any(np.diff(half_swing) <= 0) or half_swing[0] > -largest / 2 or half_swing[-1] < largest / 2:
+        raise ModelError(f"detector sweep does not cover +-{largest / 2} V in rising steps")
+    curve = CubicSpline(half_swing, det_out)
+    phase = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+    amplitudes = np.linspace(largest / 16, largest, 16)
+    drops = np.array([curve(0.0) - np.mean(curve(amplitude / 2 * np.sin(phase))) for amplitude in amplitudes])
+    basis = np.stack([amplitudes ** 2, amplitudes ** 4], axis=1) / drops[:, None]
+    (k2, k4), *_ = np.linalg.lstsq(basis, np.ones_like(drops), rcond=None)
     if k2 <= 0:
         raise ModelError(f"detector sweep gives no square-law fall (k2 = {k2:g})")
     return float(k2), float(k4)
@@ -406,13 +409,15 @@ def bit_error_rate(margins, sigma, error=0.0):
         raise ModelError("bit values must be 0 or 1")
     if not sigma > 0:
         raise ModelError(f"noise sigma {sigma} must be positive")
+    return max(shifted_error_rate(margins, sigma, shift) for shift in (error, -error))
+
+
+def shifted_error_rate(margins, sigma, shift):
+    """Mean bit error rate with every sampled level moved by shift."""
+    margins = np.asarray(margins, dtype=float)
     sign = np.where(margins[:, :1] > 0.5, 1.0, -1.0)
-    worst = 0.0
-    for shift in {error, -error}:
-        wrong = q_function(sign * (margins[:, 1:] + shift) / sigma)
-        rate = float(np.mean(1 - np.prod(1 - wrong, axis=1)))
-        worst = max(worst, rate)
-    return worst
+    wrong = q_function(sign * (margins[:, 1:] + shift) / sigma)
+    return float(np.mean(1 - np.prod(1 - wrong, axis=1)))
 
 
 def sensitivity_dbm(margins_at, sigma, error, target=1e-3, low=-60.0, high=-30.0, resolution=0.02):
@@ -498,6 +503,8 @@ def run(corner, workdir, coil_scale=1.0, sensitivity=True):
     print(f"idle_ones = {int(figures['idle_ones'])}")
     print(f"code_changes = {int(figures['code_changes'])}")
     print(f"cal_return_loss_db = {parameters.return_loss[code]:.3f}")
+    edges = [20 * np.log10(parameters.gains[channel][code]) for channel in (0, len(CHANNELS) - 1)]
+    print(f"band_droop_db = {parameters.gain_db(code) - min(edges):.3f}")
 
     # Calibration with noise, one run a seed
     codes = landing(chain_model, parameters)
@@ -543,7 +550,7 @@ def run(corner, workdir, coil_scale=1.0, sensitivity=True):
         print(f"sensitivity_dbm = {level:.3f}")
 
     # Count errors with noise on, at that level or on the floor, with the worse sign of the threshold error
-    rates = {sign: bit_error_rate(margins_at(level), sigma, sign * error) for sign in (1.0, -1.0)}
+    rates = {sign: shifted_error_rate(margins_at(level), sigma, sign * error) for sign in (1.0, -1.0)}
     sign = max(rates, key=rates.get)
     bits = int(np.ceil(COUNTED_ERRORS / min(max(rates[sign], TARGET_BER), 1.0)))
     counted, _ = chain_model.run("bits", code=code, dbm=f"{level:.5f}", bits=bits, noise=True, seed=1,

@@ -279,7 +279,10 @@ def evaluate(geometry, loads, capacitors, fits):
 
 def calibrated_codes(decibels, window_db=WINDOW_DB):
     """Code that the calibration settles on for each row of gains over codes: the midpoint, rounded
-    down, of the first and last codes within window_db of the row's best."""
+    down, of the first and last codes within window_db of the row's best.
+
+    The FSM rounds a half-code midpoint up. The search keeps the rule that chose the committed balun,
+    and the model bench prints the return loss at the codes that the FSM lands on at every corner."""
     decibels = np.atleast_2d(decibels)
     inside = decibels >= decibels.max(axis=1, keepdims=True) - window_db
     first = np.argmax(inside, axis=1)

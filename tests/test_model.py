@@ -22,8 +22,8 @@ def test_detector_fit_of_a_known_polynomial():
     print("square-law fit of det_out(v) = 1.3 - 2 v^2 + 0.5 v^3 - 40 v^4")
     det_out = 1.3 - 2.0 * SWING ** 2 + 0.5 * SWING ** 3 - 40.0 * SWING ** 4
     k2, k4 = model.fit_detector(SWING, det_out)
-    assert k2 == pytest.approx(2.0 / 8, rel=1e-6)
-    assert k4 == pytest.approx(3 * 40.0 / 128, rel=1e-6)
+    assert k2 == pytest.approx(2.0 / 8, rel=1e-5)
+    assert k4 == pytest.approx(3 * 40.0 / 128, rel=1e-3)
 
 
 def test_detector_fit_against_the_cycle_average():
@@ -34,7 +34,7 @@ def test_detector_fit_against_the_cycle_average():
     phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
     gate = amplitude / 2 * np.sin(phase)
     averaged = np.mean(2.0 * gate ** 2 + 40.0 * gate ** 4)
-    assert k2 * amplitude ** 2 + k4 * amplitude ** 4 == pytest.approx(averaged, rel=1e-6)
+    assert k2 * amplitude ** 2 + k4 * amplitude ** 4 == pytest.approx(averaged, rel=1e-5)
 
 
 def test_detector_fit_rejects_bad_sweeps():
@@ -44,6 +44,8 @@ def test_detector_fit_rejects_bad_sweeps():
         model.fit_detector(SWING, 1.3 + 2.0 * SWING ** 2)
     with pytest.raises(model.ModelError):
         model.fit_detector(SWING[SWING > 0], 1.3 - SWING[SWING > 0] ** 2)
+    with pytest.raises(model.ModelError):
+        model.fit_detector(SWING[::-1], 1.3 - SWING ** 2)
     garbled = 1.3 - 2.0 * SWING ** 2
     garbled[10] = np.nan
     with pytest.raises(model.ModelError):
@@ -121,6 +123,18 @@ def test_bit_error_rate_takes_the_worse_sign():
     assert model.bit_error_rate(ones_low, sigma, 1e-3) == pytest.approx(alone, rel=1e-2)
 
 
+def test_shifted_error_rate_keeps_its_sign():
+    print("a negative shift hurts the ones, a positive one the zeros")
+    sigma = 1e-3
+    margins = np.array([[1, 2e-3, 2e-3], [0, -6e-3, -6e-3]])
+    lower = model.shifted_error_rate(margins, sigma, -1e-3)
+    higher = model.shifted_error_rate(margins, sigma, 1e-3)
+    assert lower == pytest.approx(0.5 * (1 - (1 - model.q_function(1.0)) ** 2), rel=1e-2)
+    assert higher == pytest.approx(0.5 * (1 - (1 - model.q_function(3.0)) ** 2), rel=1e-2)
+    assert model.bit_error_rate(margins, sigma, 1e-3) == pytest.approx(lower)
+    assert model.bit_error_rate(margins[::-1], sigma, 1e-3) == pytest.approx(lower)
+
+
 def test_bit_error_rate_rejects_garbled_margins():
     with pytest.raises(model.ModelError):
         model.bit_error_rate(np.zeros((0, 3)), 1e-3)
@@ -177,3 +191,14 @@ def test_model_run_fails_on_a_garbled_parameter_file(tmp_path):
     chain_model.params.write_text("\n".join(chain_model.params.read_text().splitlines()[:-3]) + "\n")
     with pytest.raises(model.ModelError):
         chain_model.calibrate()
+
+
+def test_transistor_benches_take_the_model_code(monkeypatch, tmp_path):
+    print("calibrate.calibrate returns the code of the chain model's calibration")
+    from oxwake import calibrate
+
+    monkeypatch.setattr(model, "measure_blocks", lambda corner, workdir: parameters())
+    result = calibrate.calibrate("tt", tmp_path, pilot_dbm=-40.9)
+    direct = model.Model(parameters(), tmp_path / "direct").calibrate(-40.9)
+    assert result["code"] == direct["code"] == 11
+    assert result["counts"] == direct["counts"]
