@@ -137,12 +137,141 @@ inside the final step, and the last baseline reset is taken without it.
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
+of commit bf54165 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+own configurations). Its source is tagged extracted (the capacitor bank and the
+detector extracted from their layouts, the other blocks as schematics),
+schematic, or model (the real-number model of the chain, fed from block
+simulations of the extracted core at the same corner). The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 30 12 10
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Source
+     - Status
+   * - Listening power, bench bias and FSM leakage included, 1.8 V, 27 C
+     - at most 12 uW
+     - 9.04 uW
+     - extracted
+     - met
+   * - Return loss over 902 to 928 MHz at the calibrated code
+     - at least 10 dB
+     - 12.07 (tt), 13.62 (ss_cold), 11.70 dB (ff_hot)
+     - extracted
+     - met
+   * - Gain from half the source EMF to the detector input at 915 MHz
+     - at least 8 dB
+     - 15.16 to 15.26 dB
+     - extracted
+     - met
+   * - Bit errors, 8-bit pattern at -35 dBm
+     - 0
+     - 0 at every corner
+     - extracted
+     - met
+   * - Calibrated code's gain under the best code's, coil at 0.9, 1.0 and 1.1
+     - at most 1 dB
+     - 0.19 dB at worst
+     - model
+     - met
+   * - Sensitivity for a bit error rate of 1e-3, threshold error at 3 sigma
+     - at most -42 dBm
+     - -41.76 dBm (ss_cold), floors of 1.3e-2 (tt) and 4.6e-2 (ff_hot)
+     - model
+     - missed
+   * - Baseband amplitude at -35 dBm, model against transistors, tt
+     - at most 1.5 dB
+     - 0.09 dB
+     - model, extracted
+     - met
+   * - Secondary resonance at code 31 below 915 MHz
+     - at least 30%
+     - 0.3 to 12.2%
+     - extracted
+     - missed
+   * - Secondary resonance at code 0 above 915 MHz
+     - at least 30%
+     - 67.2 to 78.7%
+     - extracted
+     - met
+   * - OTA phase margin, listening and reset
+     - at least 60 deg
+     - 88.0 deg
+     - schematic
+     - met
+   * - Power-up to reset release
+     - at most 1000 us
+     - 424 to 436 us
+     - extracted
+     - met
+   * - Comparator offset, 3 sigma of 30 samples, tt
+     - within 10 mV
+     - -6.0 and +5.5 mV
+     - schematic
+     - met
+   * - Baseband offset after a reset, 3 sigma of 30 samples, tt
+     - within 5 mV
+     - -13.8 and +13.2 mV
+     - schematic
+     - missed
+   * - Supply rejection at bb_out, 1 uHz to 10 MHz
+     - at most 1.5 V/V
+     - 3.9 to 10.4 V/V
+     - extracted
+     - missed
+   * - FSM flow, violations and slack with a 5% derate
+     - 0, at least 0 ns
+     - 0, 16.95 ns setup, 0.225 ns hold
+     - routed FSM
+     - met
+
+The calibration settles on codes 17, 13 and 21 at tt, ss_cold and ff_hot. The
+pilot sits 3.8, 3.0 and 3.9 dB above half count at the best code, and 2.4 dB
+at the least over the coil scales (model). With noise and 20 seeds a corner
+the calibration lands within one code of these with the nominal coil, and the
+return loss of every landing code is at least 9.7 dB there (model). The
+noise at bb_out is 12.8 mV rms at tt, 9.9 mV at ss_cold and 14.3 mV at ff_hot
+from 10 Hz to 100 MHz (.noise), with the comparator's 0.76 mV (tt) added as
+an estimate, because ngspice has no periodic noise analysis. The (+) node
+holds a fresh 2.7 mV rms (tt) after each baseline reset, also an estimate.
+That noise, mostly flicker noise of the detector pair and its replica, sets
+the floor of the bit error rate. The sensitivity's threshold error is 3 sigma
+of the comparator's offset, taken at its 10 mV bound, and of the (+) node's
+sample together, 12.8 mV at tt, applied with the worse sign. The missed rows and their attempts are
+recorded in ``doc/failures.rst`` and listed in ``signoff/pending``.
 
 Area
 ----
 
-AREA_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - Coil and its two capacitors (1:3, 2 turns, 4 um, 350 um outer)
+     - 125,288 um2
+     - balun search, model
+   * - Capacitor bank
+     - 23,718 um2 (118.0 x 201.0 um)
+     - layout
+   * - Envelope detector and replica
+     - 32,599 um2 (215.0 x 151.6 um)
+     - layout
+   * - Drawn core, bank and detector
+     - 56,317 um2
+     - layout
+   * - FSM with its clock gate (312 cells, 3,705 um2 of cells)
+     - 8,016 um2 (89.5 um square)
+     - routed by the stock flow
+
+The OTA, the comparator and the bias block are not drawn yet, so their area is
+not given.
 
 Curves
 ------

@@ -564,7 +564,9 @@ the replica's share is four times its 10% budget. With the threshold error of
 12.8 mV at 3 sigma (the comparator's 10 mV and 8.0 mV of the (+) node's kT/C),
 V_TH of 41.2 mV sits 2.2 sigma above the zeros, and the bit error rate of the
 zeros alone is 1.3e-2 at any input level (model bench at tt). Without the
-threshold error the floor would be 6e-4.
+threshold error the floor would be 6e-4. In the sign-off run on bf54165 the floor
+is 1.3e-2 at tt and 4.6e-2 at ff_hot, and ss_cold, with 9.9 mV of noise, reaches
+1e-3 at -41.76 dBm and levels off at 5.4e-4.
 
 Attempts 2 and 3 were run through the model bench at tt on copies of the
 design with the detector simulated as a schematic, where the unchanged

@@ -51,13 +51,15 @@ def plot_rf(run):
 
 
 def plot_counts(run):
-    figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
+    figure, axes = plt.subplots(len(CORNERS), 1, figsize=(6.4, 4.8), sharex=True)
+    for axis, corner in zip(axes, CORNERS):
         data = np.loadtxt(bench_dir(run, "model", corner) / "counts.txt", ndmin=2)
-        axis.step(data[:, 0], data[:, 1], where="mid", color=COLOURS[corner], label=corner)
-    axis.axhline(32, color="grey", linestyle="--", linewidth=0.8)
-    axis.set(xlabel="Code", ylabel="Ones of 64 samples", title="Counts during calibration (model)")
-    axis.legend()
+        axis.bar(data[:, 0], data[:, 1], color=COLOURS[corner], width=0.8)
+        axis.axhline(32, color="grey", linestyle="--", linewidth=0.8)
+        axis.set(ylabel="Ones", ylim=(0, 70))
+        axis.text(0.01, 0.8, corner, transform=axis.transAxes)
+    axes[0].set_title("Ones of 64 samples at each code during calibration (model)")
+    axes[-1].set(xlabel="Code")
     save(figure, "datasheet_counts.png")
 
 

@@ -14,6 +14,22 @@ AFE = ROOT / "spice" / "oxwake_afe.spice"
 CLOCK_FIRST_EDGE = 0.5e-6
 CLOCK_PERIOD = 1e-6
 
+# Operating point of the listening receiver, checked before every small-signal run
+# A failed one falls back to a transient one, which leaves the detector off.
+LISTENING_OP = """op
+if v(det_out) > v(vdd) - 0.1
+  echo "error: det_out at the supply in the operating point"
+  quit 1
+end
+if v(det_ref) > v(vdd) - 0.1
+  echo "error: det_ref at the supply in the operating point"
+  quit 1
+end
+if abs(v(bb_out) - v(vref)) > 0.05
+  echo "error: bb_out away from vref in the operating point"
+  quit 1
+end"""
+
 # ngspice's default gmin of 1e-12 S across every junction outweighs the OTA's pseudo-resistors
 OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"
 

@@ -229,15 +229,7 @@ Laid sum bb_out 1e30
 Iout 0 det_out dc 0 ac 1
 Iref 0 det_ref dc 0 ac 0
 """
-    control = f"""op
-if v(det_out) > v(vdd) - 0.1
-  echo "error: det_out at the supply in the operating point"
-  quit 1
-end
-if abs(v(bb_out) - v(vref)) > 0.05
-  echo "error: bb_out away from vref in the operating point"
-  quit 1
-end
+    control = f"""{chain.LISTENING_OP}
 ac dec 20 1e-6 1e8
 let zdet = mag(v(det_out))
 let forward = mag(v(bb_out) / v(det_out))

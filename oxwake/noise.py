@@ -526,21 +526,7 @@ Iplus 0 plus dc 0 ac 0
 Ict 0 ct dc 0 ac 0
 Btemperature temperature 0 V = temper
 """
-    control = f"""* check the listening operating point
-* A failed one falls back to a transient one, which leaves the detector off.
-op
-if v(det_out) > v(vdd) - 0.1
-  echo "error: det_out at the supply in the operating point"
-  quit 1
-end
-if v(det_ref) > v(vdd) - 0.1
-  echo "error: det_ref at the supply in the operating point"
-  quit 1
-end
-if abs(v(bb_out) - v(vref)) > 0.05
-  echo "error: bb_out away from vref in the operating point"
-  quit 1
-end
+    control = f"""{chain.LISTENING_OP}
 let det_out_v = v(det_out)
 let det_ref_mv = (v(det_ref) - v(det_out))*1000
 let bb_offset_mv = (v(bb_out) - v(vref))*1000

@@ -17,56 +17,58 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by one `signoff run signoff/oxwake.toml` (with `signoff/capbank.toml` and `signoff/detector.toml`) through `.ci/run` on a clean clone of commit c786acb, which took 34 minutes on 8 cores. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), and the balun, OTA, comparator and bias as schematics (schematic). A row that is missed is listed with its reason in `signoff/pending`.
+The figures below were printed by one `signoff run signoff/oxwake.toml` (with `signoff/capbank.toml` and `signoff/detector.toml`) through `.ci/run` on a clean clone of commit bf54165, which took 33 minutes on 8 cores and ended SIGNOFF OPEN. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). A row that is missed is listed with its reason in `signoff/pending`. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Listening power, bench bias included, 1.8 V, 27 C | at most 12 uW | 9.04 uW at tt | extracted core | met |
-| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.28 (tt), 13.60 (ss_cold), 11.70 dB (ff_hot) | extracted core | met |
-| Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.16 (ss_cold) to 15.34 dB (tt) | extracted core | met |
+| Listening power, bench bias and FSM leakage included, 1.8 V, 27 C | at most 12 uW | 9.04 uW at tt | extracted core, FSM from the flow | met |
+| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.07 (tt), 13.62 (ss_cold), 11.70 dB (ff_hot) | extracted core | met |
+| Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.16 (ss_cold) to 15.26 dB (tt) | extracted core | met |
 | Bit errors, 8-bit pattern at -35 dBm, typical and every corner | 0 | 0 at every corner | extracted core | met |
-| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.17 dB (371 mV against 378 mV) | model and extracted core | met |
-| Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | not measured | model | the model bench is not built |
-| Sensitivity for a BER of 1e-3 | at most -42 dBm | not measured | model | the model bench is not built |
+| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.09 dB (356 mV against 353 mV) | model and extracted core | met |
+| Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.19 dB at worst (ff_hot, coil at 1.1) | model | met |
+| Sensitivity for a BER of 1e-3, comparator offset at 3 sigma | at most -42 dBm | -41.76 dBm at ss_cold, no level at tt (floor 1.3e-2) or ff_hot (4.6e-2) | model | missed |
 | Secondary resonance at code 31 below 915 MHz | at least 30% | 0.3% (ff_hot), 6.6% (tt), 12.2% (ss_cold) | extracted bank | missed |
 | Secondary resonance at code 0 above 915 MHz | at least 30% | 67.2% (ss_cold) to 78.7% (ff_hot) | extracted bank | met |
 | OTA phase margin, worse of listening and reset | at least 60 deg | 88.0 deg (ff_hot) | schematic | met |
 | Power-up to reset release with bias settled | at most 1000 us | 424 to 436 us | extracted core | met |
 | Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | -6.0 and +5.5 mV at tt | schematic | met |
-| FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus | met |
-| FSM flow violations and slack | 0 and at least 0 ns | not measured | | the flow script is not built |
+| FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus, and in the model | met |
+| FSM flow violations, setup and hold slack | 0, at least 0 ns | 0, 16.95 ns, 0.225 ns | routed FSM, 5% derate | met |
 
 The project's own rows, in the same run, on the extracted core with the schematic OTA and comparator:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| code_step excursion at the counted decisions | at most 11 mV | 2.4 (tt), 4.8 (ss_cold), 0.9 mV (ff_hot) | met |
+| code_step excursion at the counted decisions | at most 11 mV | 2.2 (tt), 4.7 (ss_cold), 0.9 mV (ff_hot) | met |
 | code_step ones without carrier | 0 | 0 | met |
 | ct moved by a code change, bypass open | at most 40 uV | 0 uV | met |
 | ct moved by a 10 mV supply step, bypass open | at most 20 uV | 9.4 to 12.3 uV | met |
 | supply_step false ones | 0 | 0 | met |
-| supply_step excursion 20 us after the step | at most 15 mV | 2.3 (tt), 2.1 (ss_cold), 3.3 mV (ff_hot) | met |
+| supply_step excursion 20 us after the step | at most 15 mV | 1.6 (tt), 2.1 (ss_cold), 3.3 mV (ff_hot) | met |
 | supply_step rejection from 1 uHz to 10 MHz | at most 1.5 V/V | 10.4 (tt), 3.9 (ss_cold), 5.0 V/V (ff_hot) | missed |
-| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 0.89 to 1.13 us | met |
+| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 0.90 to 1.14 us | met |
 | OTA inner-loop phase margin | at least 45 deg | 59.8 deg (ff_hot) | met |
 | Baseband offset, 3 sigma of 30 samples | within 5 mV | -13.8 and +13.2 mV | missed |
 
-In the same run the drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 32,599 um2.
+In the same run the drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 32,599 um2. Both planted faults of this configuration were caught (the FSM's half-count slip by fsm_bench, and a feedback capacitor of three units by cal_gain).
 
-The pattern sliced 10110010 at every corner with baseband steps of 371, 330 and 240 mV at tt, ss_cold and ff_hot (extracted core, same run). Its transient uses trapezoidal integration at reltol 1e-3 with an 80 ps step, which stayed within 2% of the converged amplitude in short runs at tt outside signoff (extracted core, recorded in doc/failures.rst). In that run the slowest benches took about 29 minutes (pattern), 18 minutes (code_step), 13 minutes (supply_step) and 12 minutes (startup) at their slowest corner.
+The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.8, 3.0 and 3.9 dB above half count at the best code (2.4 dB at the least, ss_cold with the coil at 0.9) and a droop of under 0.02% during a count. With noise and 20 seeds it landed within one code of these, and two codes apart at ff_hot with the coil at 0.9, where the lowest return loss of a landing code is 7.8 dB (model, band deck on the extracted core). Its noise at bb_out is 12.8 mV rms at tt from 10 Hz to 100 MHz (.noise, estimates for the comparator and the (+) node as noted in the bench's log), two thirds of it flicker noise of the detector pair and its replica, and this sets the floor of the bit error rate that misses sensitivity (doc/failures.rst).
 
-In the same run the calibration settled on codes 16, 13 and 21 at tt, ss_cold and ff_hot. The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. listen_uw covers the analog blocks and the bench's bias source; the FSM's leakage is not in it.
+The pattern sliced 10110010 at every corner with baseband steps of 353, 331 and 240 mV at tt, ss_cold and ff_hot (extracted core, same run). The model gives 356, 393 and 240 mV, so model and transistors agree within 0.1 dB at tt and ff_hot and differ by 1.5 dB at ss_cold. The pattern's transient uses trapezoidal integration at reltol 1e-3 with an 80 ps step, which stayed within 2% of the converged amplitude in short runs at tt outside signoff (extracted core, recorded in doc/failures.rst).
+
+The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. The FSM through the stock flow takes 312 cells and 3,705 um2 on a die of 89.5 um square, and leaks 1.7 nW at tt, which listen_uw includes.
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice, Icarus Verilog, Magic, the `signoff` command and the sky130A PDK under `$PDK_ROOT` must be present, as they are on the project's machines). Each installs the Python packages it needs from `requirements.txt`.
+Two commands do all the set-up on a fresh machine of this kind (ngspice, Icarus Verilog, Magic, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the `signoff` command and the sky130A PDK under `$PDK_ROOT` must be present, as they are on the project's machines). Each installs the Python packages it needs from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make main` | Draws and extracts the core, runs the calibration at tt from block simulations and the FSM RTL, then the 8-bit pattern at -35 dBm through the transistors, and prints the code and the sliced bits (about 20 minutes, with a line each minute while the transient runs). |
+| `make main` | Draws and extracts the core, runs the calibration at tt in the real-number model from block simulations, with the FSM RTL, then the 8-bit pattern at -35 dBm through the transistors, and prints the code and the sliced bits (about 20 minutes, with a line each minute while the transient runs). |
 | `make test` | Runs the project's tests (pytest). This is the test command that `.ci/run` calls. |
 
-`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core.
+`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, takes it through the stock OpenROAD flow into `build/flow/` (`make flow`, about 2.5 minutes), draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core, and `make datasheet-plots` writes the datasheet's curves from the benches of the last `signoff run signoff/oxwake.toml`. `python3 -m oxwake.model --corner CORNER [--coil-scale S]` runs the model bench outside signoff.
 
 ## Sign-off
 
