@@ -8,7 +8,7 @@ module fsm_model_tb;
   localparam int CASES = 5;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n;
   real        emf = 0.0;
   logic [4:0] code;
   logic       bb_rst;
@@ -23,6 +23,9 @@ module fsm_model_tb;
 
   oxwake_chain chain (.clk(clk), .emf(emf), .channel(1), .code(code), .bb_rst(bb_rst),
                       .data_out(data_out), .bb(bb));
+
+  // Assert reset with an edge, as the POR does, so the FSM's outputs are known from the start
+  initial #0.1 rst_n = 1'b0;
 
   initial begin
     #500;

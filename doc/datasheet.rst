@@ -2,7 +2,8 @@ Oxwake wake-up receiver
 =======================
 
 Oxwake is a 915 MHz wake-up receiver for SKY130. It listens all the time at
-about 9 uW and turns an on-off-keyed 250 kb/s burst from a 50 ohm antenna
+about 9 uW (9.04 uW at tt, extracted core, in the run that the results name)
+and turns an on-off-keyed 250 kb/s burst from a 50 ohm antenna
 into sliced bits on ``data_out``. Its first gain stage is an integrated
 centre-tapped balun, whose secondary is tuned by a 5-bit capacitor bank. At
 start-up a calibration state machine sweeps the bank against a pilot carrier,
@@ -84,7 +85,8 @@ Start-up
 --------
 
 After power-up the POR holds the FSM in reset until every bias node has
-settled, 424 to 436 us at the three corners (startup bench). The FSM then
+settled, 424 to 436 us at the three corners (startup bench, extracted core,
+run on bf54165). The FSM then
 runs the steps below. You must apply the pilot from power-up until 11.0 ms
 and send data only after ``cal_done`` has risen.
 
@@ -131,7 +133,8 @@ A code is above half count when more than 32 of its 64 samples are ones. The
 result is the midpoint of the first and last codes above half count, a half
 code rounded up, or the first code with the highest count if no code passes.
 The sweep ends 9,984 clocks after reset is released and ``cal_done`` rises
-2,048 clocks later, about 12.4 ms after power-up. The pilot therefore ends
+2,048 clocks later, about 12.4 ms after power-up (12.83 ms in the model
+bench with the POR at 800 us). The pilot therefore ends
 inside the final step, and the last baseline reset is taken without it.
 
 Results

@@ -586,3 +586,40 @@ A run with sixteen times the gate area (W 20 um, L 1.6 um) gave 7.8 mV rms and
 detector drawn again and the balun searched again on its new input
 capacitance, so none is in the design yet, and the row stays in
 signoff/pending.
+
+Detector fit unstable at ss_cold
+--------------------------------
+
+The first fit of the detector sweep was a sixth-order polynomial of det_out(v)
+over plus and minus 60 mV. At ss_cold the pair leaves the square-law region
+well inside that range, and two sweeps that differed by under 1 mV gave k2 of
+16.6 and 5.7. The second, in the sign-off run on 3ffc2f4, left no code above
+half count, so the calibration fell back to code 0 and return loss and gain
+failed at ss_cold. The fit now averages a spline of the sweep over a carrier
+cycle at 16 amplitudes up to 60 mV differential and fits k2 and k4 to those
+falls, which gives 16.58 and 16.56 for the same two sweeps.
+
+Bit errors counted with the better sign
+---------------------------------------
+
+The check that counts bit errors with noise in the model took the sign of the
+threshold error from a function that already returned the worse of both signs,
+so both signs scored alike and the count ran with the first, which helps the
+ones. At the sensitivity of a trial design it counted 2 errors where the
+estimate gave 20. Each sign is now scored on its own, and the count runs with
+the worse.
+
+Coil scaled in one copy only
+----------------------------
+
+signoff's netlist holds the coil twice, once as its own cell and once beside
+the balun, and the coil scaling first insisted on a single copy, so every
+coil-scale run of the model bench stopped. Every copy is now scaled.
+
+Model testbenches without a reset edge
+--------------------------------------
+
+Both model testbenches started with rst_n already low, so the FSM's
+asynchronous reset saw no edge, and its outputs stayed unknown until the first
+clock edge 500 ns later. The chain took the unknown bb_rst as listening during
+that time. rst_n now falls at 0.1 ns, as the POR pulls it low.

@@ -13,7 +13,7 @@ module oxwake_model_tb;
   localparam logic [7:0] PATTERN = 8'b10110010;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n;
   real        emf = 0.0;
   int         channel = 1;
   logic [4:0] code;
@@ -37,6 +37,9 @@ module oxwake_model_tb;
 
   oxwake_chain chain (.clk(clk), .emf(emf), .channel(channel), .code(code), .bb_rst(bb_rst),
                       .data_out(data_out), .bb(bb));
+
+  // Assert reset with an edge, as the POR does, so the FSM's outputs are known from the start
+  initial #0.1 rst_n = 1'b0;
 
   initial begin
     #(FIRST_EDGE_NS);

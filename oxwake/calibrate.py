@@ -108,10 +108,6 @@ def stair_points():
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
 
-def ngspice_vdd(corner):
-    return ngspice.CORNERS[corner]["vdd"]
-
-
 def measure_front(corner, workdir, netlist=None):
     """Detector sweep, the baseband's step gain and its staircase into the limit."""
     workdir = Path(workdir).resolve()

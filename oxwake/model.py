@@ -187,9 +187,7 @@ def band_deck(corner, netlist):
                     f'echo "gain0_code{code} = $&g0"', f'echo "gain1_code{code} = $&g1"',
                     f'echo "gain2_code{code} = $&g2"', f'echo "rl_code{code} = $&rl"',
                     "destroy all"]
-    title = "* Balun gain and return loss at every code"
-    return f"{title}\n{netlist}\n.include {chain.AFE}\n{chain.OPTIONS}{body}\n.control\nset num_threads=1\n" \
-           + "\n".join(control) + "\n.endc\n.end\n"
+    return chain.deck("* Balun gain and return loss at every code", corner, body, "\n".join(control), cells=netlist)
 
 
 def small_signal_deck(corner, netlist):
@@ -326,7 +324,6 @@ class Model:
                                 + [str(path) for path in SOURCES], capture_output=True, text=True)
         if result.returncode != 0:
             raise ModelError(f"iverilog failed: {result.stdout}{result.stderr}")
-        self.runs = 0
 
     def run(self, mode, **plusargs):
         arguments = [f"+mode={mode}", f"+params={self.params}", f"+step_ns={STEP_NS}"]
@@ -334,7 +331,6 @@ class Model:
             arguments.append(f"+{name}" if value is True else f"+{name}={value}")
         result = subprocess.run(["vvp", "-n", str(self.binary)] + arguments, capture_output=True, text=True,
                                 timeout=TIMEOUT, cwd=self.workdir)
-        self.runs += 1
         text = result.stdout + result.stderr
         if result.returncode != 0 or "error:" in text or "FATAL" in text:
             raise ModelError(f"model run {mode} {plusargs} failed: {text[-2000:]}")
@@ -530,7 +526,7 @@ def run(corner, workdir, coil_scale=1.0, sensitivity=True):
     for dbm, rate in curve:
         print(f"model {corner}: {dbm:.1f} dBm, bit error rate {rate:.3e}")
     (workdir / "ber.txt").write_text("".join(f"{dbm:.2f} {rate:.6e}\n" for dbm, rate in curve))
-    floor = bit_error_rate(margins_at(CURVE_DBM[-1]), sigma, error)
+    floor = curve[-1][1]
     print(f"ber_floor = {floor:.4e}")
     if floor > TARGET_BER:
         # The zeros alone miss the target, so no input level gives a bit error rate of 1e-3

@@ -57,7 +57,7 @@ The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its 
 
 The pattern sliced 10110010 at every corner with baseband steps of 353, 331 and 240 mV at tt, ss_cold and ff_hot (extracted core, same run). The model gives 356, 393 and 240 mV, so model and transistors agree within 0.1 dB at tt and ff_hot and differ by 1.5 dB at ss_cold. The pattern's transient uses trapezoidal integration at reltol 1e-3 with an 80 ps step, which stayed within 2% of the converged amplitude in short runs at tt outside signoff (extracted core, recorded in doc/failures.rst).
 
-The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. The FSM through the stock flow takes 312 cells and 3,705 um2 on a die of 89.5 um square, and leaks 1.7 nW at tt, which listen_uw includes.
+The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. In the same run the FSM through the stock flow took 312 cells and 3,705 um2 on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
 ## Set-up
 
@@ -95,7 +95,7 @@ The capacitor bank and the detector are drawn (`layout/`), and each has its own 
 
 ## Calibration
 
-The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above half count when more than 32 of its 64 samples are ones, and the result is the midpoint of the first and last codes above half count, a half code rounded up, or the first code with the highest count if none passes. The midpoint is rounded up because at ss_cold the window reaches further below the best code than above it, and return loss holds 10 dB there at the best code alone. The FSM then asserts cal_done and stops its own clock.
+The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above half count when more than 32 of its 64 samples are ones, and the result is the midpoint of the first and last codes above half count, a half code rounded up, or the first code with the highest count if none passes. The midpoint is rounded up because at ss_cold the window reaches further below the best code than above it, and return loss holds 10 dB there at the best code alone (model bench's band deck, extracted core, run on bf54165). The FSM then asserts cal_done and stops its own clock.
 
 | Step | Clocks | code | bb_rst | ct_hold |
 |---|---|---|---|---|
@@ -106,14 +106,14 @@ The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above h
 | final | 2,048 | result | 1 | 1, then 0 for the last 256 |
 | done | | result | 0 | 0 |
 
-The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
+The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge at ff_hot and ss_cold (the delay alone, schematic, in short runs outside signoff) and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
 The calibration runs in the real-number model of the chain (`model/oxwake_chain.sv`), with the FSM RTL in the loop, in Icarus. `python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner on the extracted core (balun gain and return loss at every code by AC, det_out's impedance and the OTA's gain, bandwidth and both high-pass corners by AC, the detector's conversion by a DC sweep, and the baseband's limit by a transient staircase) and runs the model from power-up through done with the pilot on until 11.0 ms. Every transistor bench that involves the bank uses the code that this gives at its corner. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed once from the model at ss_cold by `make constants`.
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 41.2 mV above vref | half the baseband step at -42 dBm at ss_cold's best code (model) |
-| PILOT_DBM | -40.9 dBm | 3 dB above the level at which that code reaches half count after the code-0 park (model) |
+| V_TH | 41.2 mV above vref | half the baseband step at -42 dBm at ss_cold's best code (model, `make constants` on the extracted core) |
+| PILOT_DBM | -40.9 dBm | 3 dB above the level at which that code reaches half count after the code-0 park (model, `make constants` on the extracted core) |
 
 ## Pins
 
