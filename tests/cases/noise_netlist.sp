@@ -1,4 +1,4 @@
-* Listening receiver for the contributor groups, with a detector as Magic extracts it
+* Listening receiver for the contributor groups, typed with device names and nets in the form of Magic's extraction
 Rsupply supply vdd 1
 Xreceiver rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst ct_hold rst_n vdd 0 det_out det_ref bb_out vref ct plus oxwake_afe_listening
 
