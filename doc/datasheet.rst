@@ -86,7 +86,7 @@ Start-up
 
 After power-up the POR holds the FSM in reset until every bias node has
 settled, 424 to 436 us at the three corners (startup bench, extracted core,
-run on bf54165). The FSM then
+run on 59ae05a). The FSM then
 runs the steps below. You must apply the pilot from power-up until 11.0 ms
 and send data only after ``cal_done`` has risen.
 
@@ -141,7 +141,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit bf54165 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit 59ae05a (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank and the
 detector extracted from their layouts, the other blocks as schematics),
 schematic, or model (the real-number model of the chain, fed from block
@@ -179,7 +179,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Calibrated code's gain under the best code's, coil at 0.9, 1.0 and 1.1
      - at most 1 dB
-     - 0.19 dB at worst
+     - 0.20 dB at worst
      - model
      - met
    * - Sensitivity for a bit error rate of 1e-3, threshold error at 3 sigma

@@ -8,7 +8,7 @@ R1 to R12 and R19 to R24 are hand estimates of the reviews of the plan. Those
 of R13 to R18 come from short transients of the first cut's schematics, with
 the code, the supply and the clock moved as the row benches never moved them.
 The model bench that now covers R1, R8, R10, R11, R17, R19 and R21 ran at
-every corner and coil scale in the sign-off run on commit bf54165.
+every corner and coil scale in the sign-off run on commit 59ae05a.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by one `signoff run signoff/oxwake.toml` (with `signoff/capbank.toml` and `signoff/detector.toml`) through `.ci/run` on a clean clone of commit bf54165, which took 33 minutes on 8 cores and ended SIGNOFF OPEN. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). A row that is missed is listed with its reason in `signoff/pending`. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by one `signoff run signoff/oxwake.toml` (with `signoff/capbank.toml` and `signoff/detector.toml`) through `.ci/run` on a clean clone of commit 59ae05a, which took 31 minutes on 8 cores and ended SIGNOFF OPEN. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). A row that is missed is listed with its reason in `signoff/pending`. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ The figures below were printed by one `signoff run signoff/oxwake.toml` (with `s
 | Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.16 (ss_cold) to 15.26 dB (tt) | extracted core | met |
 | Bit errors, 8-bit pattern at -35 dBm, typical and every corner | 0 | 0 at every corner | extracted core | met |
 | Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.09 dB (356 mV against 353 mV) | model and extracted core | met |
-| Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.19 dB at worst (ff_hot, coil at 1.1) | model | met |
+| Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.20 dB at worst (tt, coil at 0.9, over the nominal and 20 seeded calibrations) | model | met |
 | Sensitivity for a BER of 1e-3, comparator offset at 3 sigma | at most -42 dBm | -41.76 dBm at ss_cold, no level at tt (floor 1.3e-2) or ff_hot (4.6e-2) | model | missed |
 | Secondary resonance at code 31 below 915 MHz | at least 30% | 0.3% (ff_hot), 6.6% (tt), 12.2% (ss_cold) | extracted bank | missed |
 | Secondary resonance at code 0 above 915 MHz | at least 30% | 67.2% (ss_cold) to 78.7% (ff_hot) | extracted bank | met |
@@ -53,7 +53,7 @@ The project's own rows, in the same run, on the extracted core with the schemati
 
 In the same run the drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 32,599 um2. Both planted faults of this configuration were caught (the FSM's half-count slip by fsm_bench, and a feedback capacitor of three units by cal_gain).
 
-The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.8, 3.0 and 3.9 dB above half count at the best code (2.4 dB at the least, ss_cold with the coil at 0.9) and a droop of under 0.02% during a count. With noise and 20 seeds it landed within one code of these, and two codes apart at ff_hot with the coil at 0.9, where the lowest return loss of a landing code is 7.8 dB (model, band deck on the extracted core). Its noise at bb_out is 12.8 mV rms at tt from 10 Hz to 100 MHz (.noise, estimates for the comparator and the (+) node as noted in the bench's log), two thirds of it flicker noise of the detector pair and its replica, and this sets the floor of the bit error rate that misses sensitivity (doc/failures.rst).
+The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.8, 3.0 and 3.9 dB above half count at the best code (2.4 dB at the least, ss_cold with the coil at 0.9) and a droop of under 0.02% during a count. With noise and 20 seeds it landed within one code of these with the nominal coil, and spread over two codes at tt and ff_hot with the coil at 0.9, where the lowest return loss of a landing code is 7.8 dB (ff_hot, model, band deck on the extracted core). Note that 20 seeds set these spreads only roughly: the runs on bf54165 and 59ae05a, whose seeded draws differ, gave worst cal_gain figures of 0.19 and 0.20 dB at different coil scales. Its noise at bb_out is 12.8 mV rms at tt from 10 Hz to 100 MHz (.noise, estimates for the comparator and the (+) node as noted in the bench's log), two thirds of it flicker noise of the detector pair and its replica, and this sets the floor of the bit error rate that misses sensitivity (doc/failures.rst).
 
 The pattern sliced 10110010 at every corner with baseband steps of 353, 331 and 240 mV at tt, ss_cold and ff_hot (extracted core, same run). The model gives 356, 393 and 240 mV, so model and transistors agree within 0.1 dB at tt and ff_hot and differ by 1.5 dB at ss_cold. The pattern's transient uses trapezoidal integration at reltol 1e-3 with an 80 ps step, which stayed within 2% of the converged amplitude in short runs at tt outside signoff (extracted core, recorded in doc/failures.rst).
 
@@ -95,7 +95,7 @@ The capacitor bank and the detector are drawn (`layout/`), and each has its own 
 
 ## Calibration
 
-The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above half count when more than 32 of its 64 samples are ones, and the result is the midpoint of the first and last codes above half count, a half code rounded up, or the first code with the highest count if none passes. The midpoint is rounded up because at ss_cold the window reaches further below the best code than above it, and return loss holds 10 dB there at the best code alone (model bench's band deck, extracted core, run on bf54165). The FSM then asserts cal_done and stops its own clock.
+The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above half count when more than 32 of its 64 samples are ones, and the result is the midpoint of the first and last codes above half count, a half code rounded up, or the first code with the highest count if none passes. The midpoint is rounded up because at ss_cold the window reaches further below the best code than above it, and return loss holds 10 dB there at the best code alone (model bench's band deck, extracted core, run on 59ae05a). The FSM then asserts cal_done and stops its own clock.
 
 | Step | Clocks | code | bb_rst | ct_hold |
 |---|---|---|---|---|
