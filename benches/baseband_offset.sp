@@ -6,7 +6,7 @@ Oxwake baseband offset after a baseline reset
 * this figure, because ngspice's devices are silent in a transient, and is
 * carried beside it as an estimate.
 
-* The OTA's pseudo-resistors need gmin far below ngspice's default
+* The OTA's DC path needs gmin far below ngspice's default
 .option gmin=1e-15 reltol=1e-4 method=gear
 
 * supplies and bench bias

@@ -4,8 +4,8 @@ Oxwake baseband OTA loops, gain, recovery and current
 * loop. A voltage run gives Tv = -v(return)/v(forward), a current run gives
 * Ti = i(return)/i(forward), and T = (Tv*Ti - 1)/(Tv + Ti + 2).
 
-* The summing node needs more than 120 Gohm, and ngspice's default gmin puts
-* 1 pS across every junction, so gmin is lowered for every deck with the OTA.
+* The DC path across Cf conducts about 1e-11 S, and ngspice's default gmin
+* puts 1 pS across every junction, so gmin is lowered for every deck with the OTA.
 .option gmin=1e-15
 
 * supplies, one for the transient copy so the OTA's own current is read
@@ -24,12 +24,6 @@ rvth vth_src vth 10k
 * and AC signals are currents into det_out or det_ref, as the detector's own
 * signal is.
 vhold hold 0 0
-
-* operating-point aid
-* The AC copies hold an inductor across Cf, shorting it at DC as a bb_rst
-* pulse does in a transient. At 1e30 H it is 6e25 ohm at 10 uHz, far above
-* every other path at sum, and 1e25 H gave the same corners and margins to
-* six digits at tt.
 
 * Closed loop, transient copy
 * bb_rst falls at 2 us. det_out falls by 30 mV for 4 us at 10 us and for 8 us
@@ -58,9 +52,9 @@ iac_a 0 det_a dc 0 ac 1
 ibias_a vdd_aux ibias_a 100n
 xbias_a ibias_a ib_det_a ib_a vref_a rst_n_a vdd_aux 0 oxwake_bias
 xamp_a sum_a plus_a ib_a out_a vdd_aux 0 oxwake_ota_amp
-xfb_a det_a sum_a vref_a 0 out_a vdd_aux 0 oxwake_ota_feedback
-xref_a ref_a plus_a vref_a 0 vdd_aux 0 oxwake_ota_reference
-lop_a sum_a out_a 1e30
+xfb_a det_a sum_a vref_a 0 out_a dcn_a dcp_a vdd_aux 0 oxwake_ota_feedback
+xref_a ref_a plus_a vref_a 0 dcn_a dcp_a vdd_aux 0 oxwake_ota_reference
+xdcb_a ib_a vref_a dcn_a dcp_a vdd_aux 0 oxwake_ota_dc_bias
 xcmp_a out_a vth clk data_a vdd_aux 0 oxwake_comparator
 cw_a out_a 0 5f
 
@@ -72,9 +66,9 @@ iac_b 0 ref_b dc 0 ac 1
 ibias_b vdd_aux ibias_b 100n
 xbias_b ibias_b ib_det_b ib_b vref_b rst_n_b vdd_aux 0 oxwake_bias
 xamp_b sum_b plus_b ib_b out_b vdd_aux 0 oxwake_ota_amp
-xfb_b det_b sum_b vref_b 0 out_b vdd_aux 0 oxwake_ota_feedback
-xref_b ref_b plus_b vref_b 0 vdd_aux 0 oxwake_ota_reference
-lop_b sum_b out_b 1e30
+xfb_b det_b sum_b vref_b 0 out_b dcn_b dcp_b vdd_aux 0 oxwake_ota_feedback
+xref_b ref_b plus_b vref_b 0 dcn_b dcp_b vdd_aux 0 oxwake_ota_reference
+xdcb_b ib_b vref_b dcn_b dcp_b vdd_aux 0 oxwake_ota_dc_bias
 xcmp_b out_b vth clk data_b vdd_aux 0 oxwake_comparator
 cw_b out_b 0 5f
 
@@ -86,9 +80,9 @@ xsec_n_k sn_k ct_k 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_k vdd_aux ibias_k 100n
 xbias_k ibias_k ib_det_k ib_k vref_k rst_n_k vdd_aux 0 oxwake_bias
 xamp_k sum_k plus_k ib_k out_k vdd_aux 0 oxwake_ota_amp
-xfb_k det_k sum_k vref_k 0 out_k vdd_aux 0 oxwake_ota_feedback
-xref_k ref_k plus_k vref_k 0 vdd_aux 0 oxwake_ota_reference
-lop_k sum_k out_k 1e30
+xfb_k det_k sum_k vref_k 0 out_k dcn_k dcp_k vdd_aux 0 oxwake_ota_feedback
+xref_k ref_k plus_k vref_k 0 dcn_k dcp_k vdd_aux 0 oxwake_ota_reference
+xdcb_k ib_k vref_k dcn_k dcp_k vdd_aux 0 oxwake_ota_dc_bias
 xcmp_k out_k vth clk data_k vdd_aux 0 oxwake_comparator
 cw_k out_k 0 5f
 btemp temp_c 0 v = temper
@@ -102,9 +96,9 @@ xbias_l ibias_l ib_det_l ib_l vref_l rst_n_l vdd_aux 0 oxwake_bias
 xamp_l sum_l plus_l ib_l ret_l vdd_aux 0 oxwake_ota_amp
 vprobe_l fwd_l ret_l dc 0 ac 1
 iinj_l 0 fwd_l dc 0 ac 0
-xfb_l det_l sum_l vref_l 0 fwd_l vdd_aux 0 oxwake_ota_feedback
-xref_l ref_l plus_l vref_l 0 vdd_aux 0 oxwake_ota_reference
-lop_l sum_l fwd_l 1e30
+xfb_l det_l sum_l vref_l 0 fwd_l dcn_l dcp_l vdd_aux 0 oxwake_ota_feedback
+xref_l ref_l plus_l vref_l 0 dcn_l dcp_l vdd_aux 0 oxwake_ota_reference
+xdcb_l ib_l vref_l dcn_l dcp_l vdd_aux 0 oxwake_ota_dc_bias
 xcmp_l fwd_l vth clk data_l vdd_aux 0 oxwake_comparator
 cw_l fwd_l 0 5f
 
@@ -118,8 +112,9 @@ vrst_r rst_r 0 {vdd}
 xamp_r sum_r plus_r ib_r ret_r vdd_aux 0 oxwake_ota_amp
 vprobe_r fwd_r ret_r dc 0 ac 1
 iinj_r 0 fwd_r dc 0 ac 0
-xfb_r det_r sum_r vref_r rst_r fwd_r vdd_aux 0 oxwake_ota_feedback
-xref_r ref_r plus_r vref_r rst_r vdd_aux 0 oxwake_ota_reference
+xfb_r det_r sum_r vref_r rst_r fwd_r dcn_r dcp_r vdd_aux 0 oxwake_ota_feedback
+xref_r ref_r plus_r vref_r rst_r dcn_r dcp_r vdd_aux 0 oxwake_ota_reference
+xdcb_r ib_r vref_r dcn_r dcp_r vdd_aux 0 oxwake_ota_dc_bias
 xcmp_r fwd_r vth clk data_r vdd_aux 0 oxwake_comparator
 cw_r fwd_r 0 5f
 
@@ -132,9 +127,9 @@ xbias_cl ibias_cl ib_det_cl ib_cl vref_cl rst_n_cl vdd_aux 0 oxwake_bias
 xcore_cl sum_cl plus_cl ib_cl out_cl ret_cl fwd_cl vdd_aux 0 oxwake_ota_core
 vprobe_cl fwd_cl ret_cl dc 0 ac 1
 iinj_cl 0 fwd_cl dc 0 ac 0
-xfb_cl det_cl sum_cl vref_cl 0 out_cl vdd_aux 0 oxwake_ota_feedback
-xref_cl ref_cl plus_cl vref_cl 0 vdd_aux 0 oxwake_ota_reference
-lop_cl sum_cl out_cl 1e30
+xfb_cl det_cl sum_cl vref_cl 0 out_cl dcn_cl dcp_cl vdd_aux 0 oxwake_ota_feedback
+xref_cl ref_cl plus_cl vref_cl 0 dcn_cl dcp_cl vdd_aux 0 oxwake_ota_reference
+xdcb_cl ib_cl vref_cl dcn_cl dcp_cl vdd_aux 0 oxwake_ota_dc_bias
 xcmp_cl out_cl vth clk data_cl vdd_aux 0 oxwake_comparator
 cw_cl out_cl 0 5f
 
@@ -147,8 +142,9 @@ xbias_cr ibias_cr ib_det_cr ib_cr vref_cr rst_n_cr vdd_aux 0 oxwake_bias
 xcore_cr sum_cr plus_cr ib_cr out_cr ret_cr fwd_cr vdd_aux 0 oxwake_ota_core
 vprobe_cr fwd_cr ret_cr dc 0 ac 1
 iinj_cr 0 fwd_cr dc 0 ac 0
-xfb_cr det_cr sum_cr vref_cr rst_r out_cr vdd_aux 0 oxwake_ota_feedback
-xref_cr ref_cr plus_cr vref_cr rst_r vdd_aux 0 oxwake_ota_reference
+xfb_cr det_cr sum_cr vref_cr rst_r out_cr dcn_cr dcp_cr vdd_aux 0 oxwake_ota_feedback
+xref_cr ref_cr plus_cr vref_cr rst_r dcn_cr dcp_cr vdd_aux 0 oxwake_ota_reference
+xdcb_cr ib_cr vref_cr dcn_cr dcp_cr vdd_aux 0 oxwake_ota_dc_bias
 xcmp_cr out_cr vth clk data_cr vdd_aux 0 oxwake_comparator
 cw_cr out_cr 0 5f
 
@@ -354,12 +350,6 @@ let pull = 0.03/det_ohm
 alter vscale dc = $&pull
 
 * current, rest level, clipping and recovery after a bb_rst pulse
-* The inductors are cut to 1 H first, because 1e30 H stalls the timestep.
-alter lop_a 1
-alter lop_b 1
-alter lop_k 1
-alter lop_l 1
-alter lop_cl 1
 tran 5n 50u 0 5n
 meas tran iota avg i(vdd_ota) from=6u to=9u
 meas tran rest avg v(bb_out) from=6u to=9.9u

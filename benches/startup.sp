@@ -1,6 +1,6 @@
 Power-up of the receiver with the calibration FSM from reset
 
-* The OTA's pseudo-resistors need gmin far below ngspice's default
+* The OTA's DC path needs gmin far below ngspice's default
 .option gmin=1e-15 reltol=1e-4 method=gear
 
 .include $ROOT/spice/oxwake_afe.spice

@@ -1,6 +1,6 @@
 Oxwake supply steps and supply rejection of the listening receiver
 
-* The OTA's pseudo-resistors need gmin far below ngspice's default. reltol
+* The OTA's DC path conducts about 1e-11 S, so gmin stays far below ngspice's default. reltol
 * stays at its default, because at 1e-4 the operating point failed at ss_cold
 * and fell back to a transient one with the detector off. The excursions at
 * tt moved by 0.2 mV between the two settings.
@@ -14,9 +14,9 @@ Vcode_high code_high 0 {vdd}
 Vcode_low code_low 0 0
 
 * Receiver for the steps
-* It listens without carrier at code 16 with done held, and its supply steps
-* by +10 mV in one run and by -10 mV in another, each with a 1 us edge at
-* 6 us.
+* It listens without carrier at code 16 with done held, from its listening
+* operating point with bb_rst low, and its supply steps by +10 mV in one run
+* and by -10 mV in another, each with a 1 us edge at 6 us.
 Vsupply supply_dc 0 {vdd}
 Vstep supply supply_dc pwl(0 0 6u 0 7u 0.01)
 Rsupply supply vdd 1
@@ -29,18 +29,17 @@ Rc3 code_low code3 1k
 Rc2 code_low code2 1k
 Rc1 code_low code1 1k
 Rc0 code_low code0 1k
-Vbb_rst bb_rst_source 0 pwl(0 {vdd} 1.5u {vdd} 1.502u 0)
-Rbb_rst bb_rst_source bb_rst 1k
+Rbb_rst code_low bb_rst 1k
 Rct_hold code_low ct_hold 1k
 Rrf rf_in 0 50
 Xreceiver rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst ct_hold rst_n vdd 0 oxwake_afe
 Cdata data_out 0 5f
 
 * Receiver for the AC
-* The netlist of oxwake_afe with the OTA opened into its three parts, so
-* that an operating-point aid can sit across Cf. bb_rst and the clock are
-* low, so the AC sees the listening receiver. vdd carries a 1 V AC source in
-* one run and ib_det a 1 A AC current in the next.
+* The blocks of oxwake_afe joined at the bench, so that ib_det is a node
+* of its own. bb_rst and the clock are low, so the AC sees the listening
+* receiver at its own operating point. vdd carries a 1 V AC source in one
+* run and ib_det a 1 A AC current in the next.
 Vsupply_ac supply_ac 0 dc {vdd} ac 1
 Rsupply_ac supply_ac vdd_ac 1
 Ibias_ac vdd_ac ibias_ac 100n
@@ -58,19 +57,11 @@ Rrf_ac rf_ac 0 50
 Xbalun_ac rf_ac sec_p_ac sec_n_ac ct_ac 0 oxwake_balun
 Xbank_ac sec_p_ac sec_n_ac c4_ac c3_ac c2_ac c1_ac c0_ac vdd_ac 0 oxwake_capbank
 Xdetector_ac sec_p_ac sec_n_ac ct_ac ib_det_ac ct_hold_ac det_out_ac det_ref_ac vdd_ac 0 oxwake_detector
-Xamp_ac sum_ac plus_ac ib_ota_ac bb_out_ac vdd_ac 0 oxwake_ota_amp
-Xfeedback_ac det_out_ac sum_ac vref_ac bb_rst_ac bb_out_ac vdd_ac 0 oxwake_ota_feedback
-Xreference_ac det_ref_ac plus_ac vref_ac bb_rst_ac vdd_ac 0 oxwake_ota_reference
+Xota_ac det_out_ac det_ref_ac vref_ac bb_rst_ac ib_ota_ac bb_out_ac vdd_ac 0 oxwake_ota
 Xcomparator_ac bb_out_ac vth_ac clk_ac data_ac vdd_ac 0 oxwake_comparator
 Xbias_ac ibias_ac ib_det_ac ib_ota_ac vref_ac rst_n_ac vdd_ac 0 oxwake_bias
 Cw_bb_out_ac bb_out_ac 0 5f
 Cw_vref_ac vref_ac 0 10f
-
-* operating-point aid
-* Shorts Cf of the AC receiver at DC as the bb_rst pulse does in a transient. At 1e30 H it is
-* 6e24 ohm at 1 uHz, far above every path at sum, and 1e25 H moved the worst
-* rejections by under 0.2% at tt.
-Laid sum_ac bb_out_ac 1e30
 
 .control
 set num_threads=1
@@ -110,9 +101,6 @@ echo "bias_rejection_vv = $&bias_rejection_vv"
 echo "rejection_vv = $&rejection_vv"
 
 * step up
-* The AC receiver idles here, and its aid is cut to 1 H, because 1e30 H and
-* 1e12 H stalled the timestep.
-alter laid 1
 tran 2n 32u 0 2n
 if v(xreceiver.det_out)[0] > v(vdd)[0] - 0.1
   echo "error: det_out at the supply at the start of the transient"

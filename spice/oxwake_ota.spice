@@ -4,8 +4,9 @@
 * The amplifier, its feedback network and its reference side are separate
 * subcircuits so that the ota bench can break each loop for its loop gain.
 xamp sum plus ib_ota bb_out vdd vss oxwake_ota_amp
-xfb det_out sum vref rst_late bb_out vdd vss oxwake_ota_feedback
-xref det_ref plus vref rst_late vdd vss oxwake_ota_reference
+xfb det_out sum vref rst_late bb_out dc_n dc_p vdd vss oxwake_ota_feedback
+xref det_ref plus vref rst_late dc_n dc_p vdd vss oxwake_ota_reference
+xdcbias ib_ota vref dc_n dc_p vdd vss oxwake_ota_dc_bias
 xdelay bb_rst rst_late vdd vss oxwake_ota_reset_delay
 .ends oxwake_ota
 
@@ -70,8 +71,10 @@ xnr xr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 * pfet input pair
 * Low-threshold and wide for weak inversion, so the pair's sources stay
 * below the supply at ss_cold with both gates at vdd/2. Their own well is
-* tied to sp to drop the body effect.
-xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* tied to sp to drop the body effect. xps is 5% wider than xpr because xr
+* sits lower than out, and with equal widths the listening bb_out rested
+* 1.8 mV below vref at tt (listen bench, schematic).
+xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=10.5 l=2 ad=3.045 as=3.045 pd=21.58 ps=21.58
 xpr xr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pfet tail driven from the reference-side drain
@@ -110,7 +113,7 @@ xcc vdd xr sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 .ends oxwake_ota_core
 
-.subckt oxwake_ota_feedback det_out sum vref bb_rst out vdd vss
+.subckt oxwake_ota_feedback det_out sum vref bb_rst out dc_n dc_p vdd vss
 
 * input capacitor, 0.4 pF
 xcin det_out sum sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -120,33 +123,15 @@ xcin det_out sum sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * closed-loop gain is 25.0 at tt (schematic, benches/ota.sp).
 xcf out sum sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 
-* pseudo-resistor
-* Every pfet sits in one well tied to vref, so the diffusions on sum and on the
-* inner nodes carry no reverse bias and no leakage or gmin current. Three
-* back-to-back pairs in series leave each pair a third of the output swing,
-* so a 0.5 V one does not open the chain, and L = 1 keeps drain-induced
-* leakage low at that voltage. The corner is 0.0008 Hz at tt and 0.13 Hz at
-* ff_hot (schematic, benches/ota.sp).
-* Note that in the kit's models the string conducts about 1e-24 S end to end
-* at tt, far less than the 1e-14 S that each diffusion on sum leaks into the
-* vref well at zero bias. The corner above is therefore set by that leakage and the
-* amplifier's gain of about 350, and the loop has no DC feedback, so over
-* minutes bb_out drifts by the amplifier's offset times that gain. The
-* supply_step bench's 2.5 V/V at 1 uHz (schematic, tt) comes from this path.
-xpra1 sum mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprb1 tap1 mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpra2 tap1 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprb2 tap2 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpra3 tap2 mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprb3 out mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DC path across Cf
+xdc sum out dc_n dc_p vdd vss oxwake_ota_dc_path
 
 * reset switch
-* A pfet in the vref well keeps every diffusion on sum at zero bias, because
-* an nfet's junction leakage out of sum (0.6 fA, schematic at tt) exceeded
-* what the pseudo-resistor can carry and pinned bb_out high. Even at the
-* minimum width the on-resistance is low enough that the reset load below acts
-* as a capacitor, and each step down from W = 1.5 cut the two sides' charge
-* mismatch at bb_out (baseband_offset, tt, doc/failures.rst).
+* A pfet in the vref well keeps the switch's diffusions on sum at zero bias,
+* so they leak nothing into the summing node. Even at the minimum width the
+* on-resistance is low enough that the reset load below acts as a capacitor,
+* and each step down from W = 1.5 cut the two sides' charge mismatch at
+* bb_out (baseband_offset, tt, doc/failures.rst).
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -172,13 +157,12 @@ cw_sum sum vss 3f
 
 .ends oxwake_ota_feedback
 
-.subckt oxwake_ota_reference det_ref plus vref bb_rst vdd vss
+.subckt oxwake_ota_reference det_ref plus vref bb_rst dc_n dc_p vdd vss
 * This side copies the feedback network with Cf returned to vss. While the
 * loop holds plus and sum together, det_ref reaches bb_out with det_out's gain
 * at every frequency when plus sees the same capacitance and the same
-* conductance to AC ground as sum, Cf, the string and the switch diffusions
-* included. A string 26 times wider gave this side 2.6 V/V at 0.01 Hz against
-* the inverting side's 24 V/V (schematic, benches/ota.sp at tt).
+* conductance to AC ground as sum, Cf, the DC path and the switch diffusions
+* included.
 
 * input capacitor, as Cin
 xcin det_ref plus sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -186,13 +170,8 @@ xcin det_ref plus sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * return capacitor, as Cf
 xcf plus vss sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 
-* pseudo-resistor, as the feedback string
-xpra1 plus mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprb1 tap1 mid1 mid1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpra2 tap1 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprb2 tap2 mid2 mid2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpra3 tap2 mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprb3 vref mid3 mid3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DC path to vref, as across Cf
+xdc plus vref dc_n dc_p vdd vss oxwake_ota_dc_path
 
 * reset switches and load, as on the inverting side
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -212,3 +191,58 @@ xdum plus bb_rst plus vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 a
 cw_plus plus vss 3f
 
 .ends oxwake_ota_reference
+
+.subckt oxwake_ota_dc_path a b dc_n dc_p vdd vss
+* An nfet and a pfet in series, each with its gate held a fixed drive from
+* vref. Whichever way the voltage across the pair points, one device has its
+* source on the vref side at the fixed drive and saturates, while the other
+* has growing drive and closes, so the current is limited to about 1 pA in
+* either direction (0.65 pA down, 1.0 pA up at tt) and the charge of an
+* overload stays bounded. Near zero volts both are in series, about
+* 1.6e-11 S, which sets the high-pass corner with Cf. Bodies sit at the rails
+* so that no junction forward-biases when bb_out swings 0.55 V above vref.
+xn a dc_n mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp mid dc_p b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* middle node capacitor
+* The middle node has under 1 fF of its own between two picoamp devices, so
+* a reset edge coupled through the overlaps threw it far enough that a
+* mismatch sample at ff_hot stopped on 'Timestep too small' (listen bench).
+* 8 fF holds it, and its corner with the path, near 300 Hz, sits where Cf
+* already carries the feedback.
+xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends oxwake_ota_dc_path
+
+.subckt oxwake_ota_dc_bias ib_ota vref dc_n dc_p vdd vss
+* The gate drives come from copies of the DC devices at 100 times the width,
+* each carrying 68 pA (nfet) or 48 pA (pfet) between its gate and vref, so
+* the DC path's conductance follows the reference current over U_T at every
+* corner. The shares differ because the pfet's current rises more with its
+* drain voltage once it saturates, and with equal shares the path passed
+* 1.3 pA one way and 0.6 pA the other (dc_path bench, tt, schematic). The two currents meet in vref, and their difference
+* moves vref by microvolts through the divider.
+
+* 10 nA from ib_ota
+* W = 0.5 because the kit's bin at W = 0.42 and L = 20 fails its parameter
+* check at ss.
+xsink pd ib_ota vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pfet divider, 1:147 and 7:147
+xpdiode pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=147 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn dc_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpnd nd pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* nfet divider, 1:10
+xndiode nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnp dc_p nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* replicas of the DC devices
+xrn dc_n dc_n vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=100 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp vref dc_p dc_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=100 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate filters
+* The gates hang on about 500 Mohm, so bb_out's swing through the pfet's
+* overlap would move them without these.
+xcn dc_n vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcp dc_p vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends oxwake_ota_dc_bias
