@@ -64,9 +64,11 @@ xdiode ib_ota ib_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 xtail sn ib_ota vss vss sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * nfet input pair
-* W/L = 1 at L = 4 trades gm for gate capacitance on the summing node.
-xns dn inm sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnr xr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W = 8 at L = 4 for matching, because the listening baseline holds the
+* amplifier's own offset (3 sigma of 3.6 mV with both pairs at this size,
+* against 4.9 mV at half the width, listen bench at tt).
+xns dn inm sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnr xr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pfet input pair
 * Low-threshold and wide for weak inversion, so the pair's sources stay
@@ -74,8 +76,8 @@ xnr xr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 * tied to sp to drop the body effect. xps is 5% wider than xpr because xr
 * sits lower than out, and with equal widths the listening bb_out rested
 * 1.8 mV below vref at tt (listen bench, schematic).
-xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=10.5 l=2 ad=3.045 as=3.045 pd=21.58 ps=21.58
-xpr xr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xpr xr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pfet tail driven from the reference-side drain
 * Its gate closes the common-mode loop and returns the reference side's
