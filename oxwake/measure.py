@@ -103,6 +103,57 @@ def mean_between(times, values, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
+def runs_of_ones(bits):
+    """(first bit, length) of each run of ones in a pattern."""
+    if not bits or any(bit not in (0, 1) for bit in bits):
+        raise MeasurementError("pattern must be a non-empty list of 0 and 1")
+    runs = []
+    for index, bit in enumerate(bits):
+        if bit and (index == 0 or not bits[index - 1]):
+            runs.append([index, 0])
+        if bit:
+            runs[-1][1] += 1
+    if not runs:
+        raise MeasurementError("pattern has no ones")
+    return [tuple(run) for run in runs]
+
+
+def plateau_windows(bits, first_bit, bit_time, delay, settle, guard):
+    """Plateau of each run of ones, from settle after its delayed start to guard before its delayed end."""
+    if settle < 0 or guard < 0 or settle + guard >= bit_time:
+        raise MeasurementError(f"settle {settle:g} s and guard {guard:g} s leave no plateau in a {bit_time:g} s bit")
+    windows = []
+    for first, length in runs_of_ones(bits):
+        start = first_bit + first * bit_time + delay
+        windows.append((start + settle, start + length * bit_time - guard))
+    return windows
+
+
+def ones_plateau(times, values, bits, first_bit, bit_time, delay, settle, guard):
+    """Time-weighted mean of the waveform over the plateaus of the pattern's runs of ones."""
+    windows = plateau_windows(bits, first_bit, bit_time, delay, settle, guard)
+    total = sum(mean_between(times, values, start, stop) * (stop - start) for start, stop in windows)
+    return total / sum(stop - start for start, stop in windows)
+
+
+def ones_step(times, values, bits, first_bit, bit_time, settle, guard, hold):
+    """Step of the waveform on the pattern's ones and the chain's delay, as (step, delay).
+
+    The delay ends where the waveform first holds half the step for hold seconds after the first run
+    of ones starts. The step is first read over plateaus with no delay to place that level, then
+    again over the plateaus moved by the delay."""
+    first, _ = runs_of_ones(bits)[0]
+    start = first_bit + first * bit_time
+    rough = ones_plateau(times, values, bits, first_bit, bit_time, 0.0, settle, guard)
+    if not rough > 0:
+        raise MeasurementError(f"no positive step on the ones ({rough * 1e3:.3f} mV)")
+    crossing = first_held_rise(times, values, rough / 2, start, hold)
+    if crossing is None:
+        raise MeasurementError(f"the waveform never holds half its step ({rough * 1e3:.3f} mV) after the first one")
+    delay = crossing - start
+    return ones_plateau(times, values, bits, first_bit, bit_time, delay, settle, guard), delay
+
+
 def next_edge(when, first_edge, period):
     """First clock edge at or after a time."""
     if period <= 0:

@@ -10,11 +10,15 @@ POWER_DBM = -35.0
 CARRIER = 915e6
 BIT_TIME = 4e-6
 FIRST_BIT = 3e-6
-RESET_END = 1.5e-6
 EDGE = 20e-9
 SAMPLES = (2e-6, 3e-6)
 LATCH_LATENCY = 100e-9
 HOLD = 250e-9
+# Each run of ones is read from its first sample to half a microsecond before it ends
+SETTLE = SAMPLES[0]
+GUARD = 0.5e-6
+# Largest bb_out - vref in the listening operating point that still counts as the listening state
+LISTENING_OFFSET = 0.05
 PRINT_STEP = 10e-9
 MAX_STEP = 80e-12
 # Trapezoidal steps keep the tank's amplitude. Over the first 3 us of carrier at tt this setting
@@ -42,32 +46,46 @@ def pattern_deck(corner, code, workdir):
     emf = measure.available_emf(POWER_DBM)
     rf = (f"Venvelope envelope 0 pwl({envelope(BITS, emf)})\n"
           f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {CARRIER:g} * time)")
-    reset = f"pwl(0 {{vdd}} {RESET_END:g} {{vdd}} {RESET_END + 2e-9:g} 0)"
-    body = chain.receiver(rf, reset, code)
-    control = f"""save v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)
+    # Hold bb_rst low and start from the DC solution, as the receiver listens long after done
+    body = chain.receiver(rf, "0", code)
+    control = f"""save v(xreceiver.bb_out) v(xreceiver.vref) v(xreceiver.det_out) v(xreceiver.det_ref) v(vdd) v(data_out) v(vth)
+op
+if v(xreceiver.det_out) > v(vdd) - 0.1
+  echo "error: det_out at the supply in the listening operating point"
+  quit 1
+end
+if v(xreceiver.det_ref) > v(vdd) - 0.1
+  echo "error: det_ref at the supply in the listening operating point"
+  quit 1
+end
+if abs(v(xreceiver.bb_out) - v(xreceiver.vref)) > {LISTENING_OFFSET:g}
+  echo "error: bb_out away from vref in the listening operating point"
+  quit 1
+end
 tran {PRINT_STEP:g} {STOP:g} 0 {MAX_STEP:g}
 linearize v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)
 wrdata {workdir}/pattern.txt v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)"""
     return chain.deck("* Eight-bit pattern at -35 dBm", corner, body, control, OPTIONS)
 
 
+def judge(wave, vdd, bits=BITS):
+    """Baseband step on the ones, chain delay, sliced bits and bit errors of one run."""
+    times = wave["time"]
+    baseband = wave["bb_out"] - wave["vref"]
+    # The hold keeps the comparator's kicks from ending the delay early
+    amplitude, delay = measure.ones_step(times, baseband, bits, FIRST_BIT, BIT_TIME, SETTLE, GUARD, HOLD)
+    judged = dict(clock=(chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD), latency=LATCH_LATENCY)
+    sliced = measure.decisions(times, wave["data_out"], vdd, bits, FIRST_BIT, BIT_TIME, delay, SAMPLES, **judged)
+    return amplitude, delay, sliced, measure.count_errors(bits, sliced)
+
+
 def run(corner, workdir):
     result, wave = bench.calibrated_run("pattern", corner, workdir, pattern_deck,
                                         ["bb_out", "vref", "data_out", "vth"],
-                                        f"transient of {STOP * 1e6:.0f} us", timeout=3600)
+                                        f"listening operating point, then a transient of {STOP * 1e6:.0f} us")
     code = result["code"]
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
-    times = wave["time"]
-    # The delay ends where bb_out first holds half its plateau, well above the comparator's kicks
-    plateau_start = FIRST_BIT + 3 * BIT_TIME + 2e-6
-    amplitude = measure.mean_between(times, wave["bb_out"] - wave["vref"], plateau_start, plateau_start + 2e-6)
-    crossing = measure.first_held_rise(times, wave["bb_out"] - wave["vref"], amplitude / 2, FIRST_BIT, HOLD)
-    delay = crossing - FIRST_BIT if crossing is not None else 0.0
-    if crossing is None:
-        print(f"pattern {corner}: bb_out never holds half its plateau, bits judged with no delay")
-    judged = dict(clock=(chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD), latency=LATCH_LATENCY)
-    sliced = measure.decisions(times, wave["data_out"], vdd, BITS, FIRST_BIT, BIT_TIME, delay, SAMPLES, **judged)
-    errors = measure.count_errors(BITS, sliced)
+    amplitude, delay, sliced, errors = judge(wave, vdd)
     _, figures = result["model"].margins(code, POWER_DBM, bits=len(BITS), pattern=True)
     predicted = figures["plateau_mv"] * 1e-3
     print(f"pattern {corner}: sent {''.join(map(str, BITS))}, sliced {''.join(str(values[0]) for values in sliced)}")
@@ -76,10 +94,10 @@ def run(corner, workdir):
     print(f"errors = {errors}")
     print(f"baseband_mv = {amplitude * 1e3:.3f}")
     print(f"model_baseband_mv = {predicted * 1e3:.3f}")
-    if amplitude > 0 and predicted > 0:
+    if predicted > 0:
         print(f"agreement_db = {measure.agreement_db(amplitude, predicted):.3f}")
     else:
-        print(f"pattern {corner}: no positive baseband amplitude to compare with the model")
+        print(f"pattern {corner}: the model gives no positive baseband step to compare with")
     return errors
 
 

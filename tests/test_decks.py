@@ -60,10 +60,33 @@ def test_every_generated_deck_sets_gmin(no_models, tmp_path):
         assert value is not None and value <= 1e-15, f"{name} deck lacks gmin <= 1e-15"
 
 
-def test_transistor_transients_begin_with_a_baseline_reset(no_models, tmp_path):
-    decks = generated_decks(tmp_path)
-    for name in ("pattern", "power"):
-        assert re.search(r"^Vbb_rst bb_rst_source 0 pwl\(0 \{vdd\}", decks[name], re.MULTILINE), name
+def test_power_transient_begins_with_a_baseline_reset(no_models, tmp_path):
+    deck = generated_decks(tmp_path)["power"]
+    assert re.search(r"^Vbb_rst bb_rst_source 0 pwl\(0 \{vdd\}", deck, re.MULTILINE)
+
+
+def test_pattern_starts_from_the_listening_operating_point(no_models, tmp_path):
+    print("pattern deck: bb_rst low throughout, operating point checked, no uic")
+    deck = generated_decks(tmp_path)["pattern"]
+    lines = deck.splitlines()
+    assert "Vbb_rst bb_rst_source 0 0" in lines
+    assert not re.search(r"^\.ic\b|^\.nodeset\b", deck, re.IGNORECASE | re.MULTILINE)
+    control = deck.split(".control")[1].split(".endc")[0].splitlines()
+    analyses = [line.split()[0] for line in control if re.match(r"^(op|tran|ac|dc|noise)\b", line)]
+    assert analyses == ["op", "tran"]
+    tran = [line for line in control if line.startswith("tran ")][0]
+    assert "uic" not in tran.split()
+    assert tran.split()[1:] == [f"{pattern.PRINT_STEP:g}", f"{pattern.STOP:g}", "0", f"{pattern.MAX_STEP:g}"]
+    # The run quits before its transient unless bb_out rests near vref and the detector is on
+    checks = "\n".join(control[control.index("op"):control.index(tran)])
+    assert re.search(r"^if abs\(v\(xreceiver\.bb_out\) - v\(xreceiver\.vref\)\) > 0\.05$", checks, re.MULTILINE)
+    for node in ("det_out", "det_ref"):
+        assert re.search(rf"^if v\(xreceiver\.{node}\) > v\(vdd\) - 0\.1$", checks, re.MULTILINE), node
+    assert checks.count("quit 1") == 3
+    # Bits start after the clock has run a few cycles and end before the stop time
+    assert pattern.FIRST_BIT >= 2 * chain.CLOCK_PERIOD
+    assert pattern.STOP >= pattern.FIRST_BIT + len(pattern.BITS) * pattern.BIT_TIME + 1e-6
+    assert pattern.BITS == [1, 0, 1, 1, 0, 0, 1, 0]
 
 
 def test_code_steps_begin_with_a_baseline_reset_and_the_bypass_closed(no_models, tmp_path):
