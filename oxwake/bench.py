@@ -7,7 +7,7 @@ from pathlib import Path
 from oxwake import calibrate, chain, measure, ngspice
 
 
-def calibrated_run(name, corner, workdir, make_deck, columns, what, timeout=1800):
+def calibrated_run(name, corner, workdir, make_deck, columns, what):
     """Calibrate at the corner, run the bench's deck at the chosen code and read its waveform."""
     workdir = Path(workdir).resolve()
     result = calibrate.calibrate(corner, workdir / "calibration")
@@ -15,7 +15,7 @@ def calibrated_run(name, corner, workdir, make_deck, columns, what, timeout=1800
     print(f"{name} {corner}: calibrated code {code}, {what}", flush=True)
     output = workdir / f"{name}.txt"
     output.unlink(missing_ok=True)
-    ngspice.run(make_deck(corner, code, workdir), workdir, name, timeout=timeout)
+    ngspice.run(make_deck(corner, code, workdir), workdir, name)
     return result, measure.read_wrdata(output, columns)
 
 

@@ -104,7 +104,7 @@ def run_one(corner, name, result_code, workdir):
     output = workdir / f"{name}.txt"
     output.unlink(missing_ok=True)
     print(f"code_step {corner}: {name} started", flush=True)
-    ngspice.run(deck, workdir, name, timeout=3000)
+    ngspice.run(deck, workdir, name)
     wave = measure.read_wrdata(output, COLUMNS)
     print(f"code_step {corner}: {name} finished", flush=True)
     return wave, count_start

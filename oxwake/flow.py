@@ -17,7 +17,6 @@ LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky13
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 TYPICAL = "tt_025C_1v80"
 DERATE = 0.05
-TIMEOUT = 600
 DONE = "flow checks done"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -130,11 +129,9 @@ def run_tool(command, script, workdir, name):
     script_path.write_text(script + f'\nputs "{DONE}"\n')
     try:
         result = subprocess.run([command, "-no_init", "-exit", str(script_path)], cwd=workdir, capture_output=True,
-                                text=True, timeout=TIMEOUT)
+                                text=True)
     except FileNotFoundError as error:
         raise FlowError(f"{command} not found") from error
-    except subprocess.TimeoutExpired as error:
-        raise FlowError(f"{name}: {command} timed out after {TIMEOUT} s") from error
     log = result.stdout + result.stderr
     log_path.write_text(log)
     errors = [line for line in log.splitlines() if line.startswith("Error") or line.startswith("[ERROR")]

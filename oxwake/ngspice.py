@@ -62,8 +62,12 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, workdir, name="run", timeout=1800):
-    """Run one deck in batch mode and return its log text."""
+def run(deck, workdir, name="run"):
+    """Run one deck in batch mode and return its log text.
+
+    The run ends when ngspice does, at its stop time or on its own error. It has no time limit of its
+    own, so that a loaded machine cannot fail a sound run, and only signoff's minutes for the bench
+    bound it."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
@@ -74,15 +78,11 @@ def run(deck, workdir, name="run", timeout=1800):
     waited = 0
     while True:
         try:
+            # The wait only paces the progress line, since batch ngspice prints nothing until it ends
             stdout, stderr = process.communicate(timeout=PROGRESS_EVERY)
             break
         except subprocess.TimeoutExpired:
             waited += PROGRESS_EVERY
-            if waited >= timeout:
-                process.kill()
-                process.communicate()
-                raise SimulationError(f"{path}: timed out after {timeout} s")
-            # Report long runs, since batch ngspice prints nothing until it ends
             print(f"{name}: ngspice still running after {waited // 60} min", flush=True)
     text = stdout + stderr
     log.write_text(text)
