@@ -1,11 +1,11 @@
 """Code steps of the calibration sweep on transistors"""
 
+import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from oxwake import bench, calibrate, chain, measure, ngspice
+from oxwake import calibrate, chain, measure, ngspice
 
 # FSM step lengths in clocks, as in rtl/oxwake_fsm.sv
 PARK_CLOCKS = 16
@@ -22,8 +22,8 @@ HOLD_CLOCKS = 64
 # FSM outputs change this long after the rising clock edge, with 1 ns edges
 OUTPUT_DELAY = 5e-9
 OUTPUT_EDGE = 1e-9
-STEPPED_CODES = (1, 16, 31)
-WORKERS = 4
+# Each sequence is a bench of its own in signoff, so every bench runs one ngspice at a time
+SEQUENCES = {"1": "code1", "16": "code16", "31": "code31", "final": "final"}
 COLUMNS = ["bb_out", "vref", "data_out", "ct", "det_out", "det_ref"]
 
 
@@ -110,39 +110,37 @@ def run_one(corner, name, result_code, workdir):
     return wave, count_start
 
 
-def run(corner, workdir):
+def run(corner, workdir, sequence):
+    """Calibrate at the corner, then run one sequence at the calibrated code and judge its count."""
     workdir = Path(workdir).resolve()
+    name = SEQUENCES[sequence]
     result = calibrate.calibrate(corner, workdir / "calibration")
     code = result["code"]
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
-    names = [f"code{code_}" for code_ in STEPPED_CODES] + ["final"]
-    print(f"code_step {corner}: calibrated code {code}, runs {', '.join(names)}", flush=True)
+    print(f"code_step {corner}: calibrated code {code}, sequence {name}", flush=True)
 
-    # Run the four sequences side by side, one ngspice thread each
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_one, corner, name, code, workdir) for name in names}
-        waves = {name: future.result() for name, future in futures.items()}
-
-    worst, most = 0.0, 0
-    for name in names:
-        wave, count_start = waves[name]
-        excursion, ones = judge(wave, count_start, vdd)
-        start = edge_time(count_start)
-        ct_move = measure.value_at(wave["time"], wave["ct"], start + COUNT_CLOCKS * chain.CLOCK_PERIOD) \
-            - measure.value_at(wave["time"], wave["ct"], start)
-        print(f"excursion_{name}_mv = {excursion * 1e3:.3f}")
-        print(f"ones_{name} = {ones}")
-        print(f"ct_drift_{name}_uv = {ct_move * 1e6:.2f}")
-        worst = max(worst, abs(excursion))
-        most = max(most, ones)
+    wave, count_start = run_one(corner, name, code, workdir)
+    excursion, ones = judge(wave, count_start, vdd)
+    start = edge_time(count_start)
+    ct_move = measure.value_at(wave["time"], wave["ct"], start + COUNT_CLOCKS * chain.CLOCK_PERIOD) \
+        - measure.value_at(wave["time"], wave["ct"], start)
+    print(f"code_step {corner}: {name} worst bb_out - vref {excursion * 1e3:+.3f} mV at the counted decisions")
     print(f"code = {code}")
-    print(f"excursion_mv = {worst * 1e3:.3f}")
-    print(f"ones = {most}")
-    return most
+    print(f"excursion_mv = {abs(excursion) * 1e3:.3f}")
+    print(f"ones = {ones}")
+    print(f"ct_drift_uv = {ct_move * 1e6:.2f}")
+    return ones
 
 
 def main(argv=None):
-    return bench.main("code_step", "Code steps of the calibration sweep on transistors", run, argv)
+    parser = argparse.ArgumentParser(description="One code step of the calibration sweep on transistors")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--sequence", required=True, choices=list(SEQUENCES))
+    args = parser.parse_args(argv)
+    corner = args.corner or chain.corner_name() or "tt"
+    workdir = os.environ.get("SIGNOFF_DIR") or chain.ROOT / "build" / f"code_step_{args.sequence}" / corner
+    run(corner, workdir, args.sequence)
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Code-step bench timing and its measurements"""
 
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -121,3 +122,61 @@ def test_judge_on_a_made_up_count(tmp_path):
     excursion, ones = code_step.judge(wave, count_start, 1.8)
     assert excursion == pytest.approx(0.032, abs=1e-4)
     assert ones == 1
+
+
+def made_up_sequence(count_start, excursion, one_at=None):
+    """Waves of a sequence whose bb_out sits excursion from vref, with one decision high if asked."""
+    times = np.arange(0, code_step.edge_time(count_start + code_step.COUNT_CLOCKS + 2), 5e-9)
+    vref = np.full_like(times, 0.9)
+    data = np.zeros_like(times)
+    if one_at is not None:
+        edge = code_step.edge_time(code_step.count_decisions(count_start)[one_at])
+        data[(times > edge + 10e-9) & (times < edge + 0.9e-6)] = 1.8
+    ct = 0.5 + 2e-6 * (times > code_step.edge_time(count_start + 100))
+    return {"time": times, "bb_out": vref + excursion, "vref": vref, "data_out": data, "ct": ct,
+            "det_out": vref, "det_ref": vref}
+
+
+@pytest.mark.parametrize("sequence, excursion, one_at", [("16", -0.0123, None), ("final", 0.0047, 5)])
+def test_one_sequence_a_bench(monkeypatch, tmp_path, capsys, sequence, excursion, one_at):
+    runs = []
+
+    def fake_run_one(corner, name, result_code, workdir):
+        runs.append((corner, name, result_code))
+        return made_up_sequence(40, excursion, one_at), 40
+
+    monkeypatch.setattr(code_step.calibrate, "calibrate", lambda corner, workdir: {"code": 19})
+    monkeypatch.setattr(code_step, "run_one", fake_run_one)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert code_step.main(["--corner", "ss_cold", "--sequence", sequence]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", printed, re.MULTILINE))
+    assert runs == [("ss_cold", code_step.SEQUENCES[sequence], 19)]
+    assert float(figures["excursion_mv"]) == pytest.approx(abs(excursion) * 1e3, abs=1e-3)
+    assert int(float(figures["ones"])) == (0 if one_at is None else 1)
+    assert float(figures["ct_drift_uv"]) == pytest.approx(2.0, abs=0.01)
+    assert int(float(figures["code"])) == 19
+
+
+def test_unknown_sequence_fails(capsys):
+    with pytest.raises(SystemExit):
+        code_step.main(["--sequence", "17"])
+    with pytest.raises(SystemExit):
+        code_step.main([])
+
+
+def test_signoff_runs_each_sequence_as_its_own_bench():
+    print("code_step benches and rows in signoff/oxwake.toml")
+    config = tomllib.loads((ROOT / "signoff" / "oxwake.toml").read_text())
+    benches = {bench["name"]: bench for bench in config["bench"] if bench["name"].startswith("code_step")}
+    rows = {row["name"]: row for row in config["spec"] if row["name"].startswith("code_step")}
+    assert sorted(benches) == sorted(f"code_step_{sequence}" for sequence in code_step.SEQUENCES)
+    for sequence in code_step.SEQUENCES:
+        bench = benches[f"code_step_{sequence}"]
+        assert bench["command"] == f"python3 -m oxwake.code_step --sequence {sequence}"
+        assert rows[f"code_step_excursion_{sequence}"]["figure"] == f"code_step_{sequence}.excursion_mv"
+        assert rows[f"code_step_excursion_{sequence}"]["max"] == 11
+        assert rows[f"code_step_ones_{sequence}"]["figure"] == f"code_step_{sequence}.ones"
+        assert rows[f"code_step_ones_{sequence}"]["max"] == 0
+    assert len(rows) == 2 * len(code_step.SEQUENCES)
