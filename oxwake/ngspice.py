@@ -65,9 +65,9 @@ def parse_figures(text):
 def run(deck, workdir, name="run"):
     """Run one deck in batch mode and return its log text.
 
-    The run ends when ngspice does, at its stop time or on its own error. It has no time limit of its
-    own, so that a loaded machine cannot fail a sound run, and only signoff's minutes for the bench
-    bound it."""
+    The run has no time limit of its own and ends at its stop time or on an ngspice error. Only
+    signoff's minutes for the bench bound it, because a wall-clock limit here failed sound runs on a
+    loaded machine."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
