@@ -1,7 +1,6 @@
 """Real-number model of the receiver, fed from block simulations at one corner"""
 
 import os
-import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,24 +10,19 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 from scipy.special import erfc
 
-from oxwake import chain, ngspice
+from oxwake import blocks, chain, ngspice
+from oxwake.blocks import CHANNELS, CODES
 from oxwake.constants import PILOT_DBM, V_TH
 
 ROOT = chain.ROOT
 SOURCES = [ROOT / "rtl" / "oxwake_clock_gate.sv", ROOT / "rtl" / "oxwake_fsm.sv",
            ROOT / "model" / "oxwake_chain.sv", ROOT / "model" / "oxwake_model_tb.sv"]
-CODES = 32
-CHANNELS = (902e6, 915e6, 928e6)
-BAND_POINTS = 27
 CENTRE = 1
 HALF_COUNT = 32
 STEP_NS = 20
 RESET_DELAY = 0.3e-6
 DETECTOR_FIT = 0.06  # V, the largest differential amplitude fitted, about -30 dBm at the best code
-SMALL_SIGNAL_AT = 1e4
 TIMEOUT = 600
-# reltol stays at its default here, because at 1e-4 the listening operating point fails at ss_cold
-SMALL_SIGNAL_OPTIONS = ".option gmin=1e-15 method=gear\n"
 
 
 class ModelError(RuntimeError):
@@ -138,175 +132,34 @@ def fit_limit(det_fall, bb_rise, gain):
     return float(fit.x[0]), float(fit.x[1]), float(np.max(np.abs(fit.fun)))
 
 
-def scale_coil(netlist, scale):
-    """The netlist with every inductance of the coil subcircuit scaled, couplings kept. signoff's
-    netlist holds the coil once as a cell and once beside the balun, and each copy is scaled."""
-    pattern = re.compile(r"(^\.subckt\s+oxwake_coil\b.*?^\.ends\b[^\n]*)", re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    found = pattern.findall(netlist)
-    if not found:
-        raise ModelError("the netlist holds no oxwake_coil subcircuit")
-
-    def scaled(block):
-        lines = []
-        count = 0
-        for line in block.group(0).splitlines():
-            fields = line.split()
-            if fields and fields[0][0] in "lL" and len(fields) == 4:
-                fields[3] = f"{float(fields[3]) * scale:.9g}"
-                line = " ".join(fields)
-                count += 1
-            lines.append(line)
-        if count == 0:
-            raise ModelError("the coil subcircuit has no inductor to scale")
-        return "\n".join(lines)
-
-    return pattern.sub(scaled, netlist)
-
-
-def cells(corner, coil_scale=1.0):
-    text = chain.models_and_cells(corner)
-    return scale_coil(text, coil_scale) if coil_scale != 1.0 else text
-
-
-def band_deck(corner, netlist):
-    """Gain at 902, 915 and 928 MHz and the worst return loss over the band, every code."""
-    body = chain.receiver("Vrf rf_source 0 dc 0 ac 1", "0", 0, clock=False)
-    control = []
-    vdd = ngspice.CORNERS[corner]["vdd"]
-    last = BAND_POINTS - 1
-    for code in range(CODES):
-        for bit, level in zip((4, 3, 2, 1, 0), chain.code_bits(code)):
-            control.append(f"alter Vcode{bit} dc = {level * vdd}")
-        control += [f"ac lin {BAND_POINTS} {CHANNELS[0]:g} {CHANNELS[-1]:g}",
-                    "let gain = mag(v(xreceiver.sec_p) - v(xreceiver.sec_n)) / 0.5",
-                    "let zin = v(rf_in) / (-i(Vrf))",
-                    "let reflection = mag((zin - 50) / (zin + 50))",
-                    "let worst = vecmax(reflection)",
-                    "let rl = -db(worst)",
-                    f"let g0 = gain[0]", f"let g1 = gain[{last // 2}]", f"let g2 = gain[{last}]",
-                    f'echo "gain0_code{code} = $&g0"', f'echo "gain1_code{code} = $&g1"',
-                    f'echo "gain2_code{code} = $&g2"', f'echo "rl_code{code} = $&rl"',
-                    "destroy all"]
-    return chain.deck("* Balun gain and return loss at every code", corner, body, "\n".join(control), cells=netlist)
-
-
-def small_signal_deck(corner, netlist):
-    """det_out's impedance and the baseband amplifier's two sides, by AC current into det_out and det_ref.
-
-    The OTA is opened into its parts so that a 1e30 H inductor can short Cf at DC, as a bb_rst pulse
-    does in a transient, and set the listening operating point."""
-    body = f"""* Supply, bias and held pins
-Vsupply supply 0 {{vdd}}
-Rsupply supply vdd 1
-Ibias vdd ibias 100n
-Vlow low 0 0
-Vhigh high 0 {{vdd}}
-Vthreshold vth_source 0 {{vdd/2 + {V_TH}}}
-Rthreshold vth_source vth 10k
-Rclock low clk 100
-Rc4 high c4 1k
-Rc3 low c3 1k
-Rc2 low c2 1k
-Rc1 low c1 1k
-Rc0 low c0 1k
-Rbb_rst low bb_rst 1k
-Rct_hold low ct_hold 1k
-Rrf rf 0 50
-* Receiver at code 16, the OTA in its parts
-Xbalun rf sec_p sec_n ct 0 oxwake_balun
-Xbank sec_p sec_n c4 c3 c2 c1 c0 vdd 0 oxwake_capbank
-Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
-Xamp sum plus ib_ota bb_out vdd 0 oxwake_ota_amp
-Xfeedback det_out sum vref bb_rst bb_out vdd 0 oxwake_ota_feedback
-Xreference det_ref plus vref bb_rst vdd 0 oxwake_ota_reference
-Xcomparator bb_out vth clk data vdd 0 oxwake_comparator
-Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
-Cw_bb_out bb_out 0 5f
-Cw_vref vref 0 10f
-Laid sum bb_out 1e30
-Iout 0 det_out dc 0 ac 1
-Iref 0 det_ref dc 0 ac 0
-"""
-    control = f"""{chain.LISTENING_OP}
-ac dec 20 1e-6 1e8
-let zdet = mag(v(det_out))
-let forward = mag(v(bb_out) / v(det_out))
-alter Iout acmag = 0
-alter Iref acmag = 1
-ac dec 20 1e-6 1e8
-let plus_side = mag(v(bb_out) / v(det_ref))
-setplot ac1
-meas ac zmid find zdet at={SMALL_SIGNAL_AT:g}
-meas ac gmid find forward at={SMALL_SIGNAL_AT:g}
-let z3 = zmid / sqrt(2)
-let g3 = gmid / sqrt(2)
-meas ac envelope_pole when zdet=z3 fall=last
-meas ac highpass when forward=g3 rise=1
-meas ac bandwidth when forward=g3 fall=last
-setplot ac2
-meas ac pmid find plus_side at={SMALL_SIGNAL_AT:g}
-let p3 = pmid / sqrt(2)
-meas ac highpass_plus when plus_side=p3 rise=1
-echo "det_ohm = $&ac1.zmid"
-echo "ota_gain = $&ac1.gmid"
-echo "envelope_pole_hz = $&ac1.envelope_pole"
-echo "highpass_hz = $&ac1.highpass"
-echo "bandwidth_hz = $&ac1.bandwidth"
-echo "plus_gain = $&pmid"
-echo "highpass_plus_hz = $&highpass_plus"
-"""
-    title = "* det_out impedance and baseband response"
-    return f"{title}\n{netlist}\n{SMALL_SIGNAL_OPTIONS}{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
-
-
-def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
-    """Block simulations at one corner, turned into the chain model's parameters."""
-    from oxwake import calibrate
-
-    workdir = Path(workdir).resolve()
-    netlist = cells(corner, coil_scale)
-    print(f"model {corner}: balun gain and return loss at 32 codes, coil scale {coil_scale:g}", flush=True)
-    figures = ngspice.parse_figures(ngspice.run(band_deck(corner, netlist), workdir, "band"))
-    names = [f"gain{channel}_code{code}" for channel in range(len(CHANNELS)) for code in range(CODES)]
-    names += [f"rl_code{code}" for code in range(CODES)]
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ngspice.SimulationError(f"band deck printed no {missing[:4]}")
-    gains = [[figures[f"gain{channel}_code{code}"] for code in range(CODES)] for channel in range(len(CHANNELS))]
-    return_loss = [figures[f"rl_code{code}"] for code in range(CODES)]
-
-    print(f"model {corner}: det_out impedance and the amplifier's two sides", flush=True)
-    small = ngspice.parse_figures(ngspice.run(small_signal_deck(corner, netlist), workdir, "small_signal"))
-    for name in ("det_ohm", "ota_gain", "envelope_pole_hz", "highpass_hz", "bandwidth_hz", "highpass_plus_hz"):
-        if name not in small or not small[name] > 0:
-            raise ngspice.SimulationError(f"small-signal deck gave no positive {name}")
-
-    print(f"model {corner}: detector sweep and the amplifier's staircase", flush=True)
-    blocks = calibrate.measure_front(corner, workdir, netlist)
-    k2, k4 = fit_detector(blocks["half_swing"], blocks["det_out"])
-    swing, knee, limit_error = fit_limit(blocks["det_fall"], blocks["bb_rise"], small["ota_gain"])
+def parameters_from(corner, figures):
+    """The chain model's parameters from the block figures at one corner."""
+    small, front = figures["small"], figures["front"]
+    k2, k4 = fit_detector(front["half_swing"], front["det_out"])
+    swing, knee, limit_error = fit_limit(front["det_fall"], front["bb_rise"], small["ota_gain"])
     vdd = ngspice.CORNERS[corner]["vdd"]
     notes = dict(small)
-    notes.update(limit_error=limit_error, vref=blocks["vref_rest"], step_gain=blocks["ota_gain"])
+    notes.update(limit_error=limit_error, vref=front["vref_rest"], step_gain=front["ota_gain"])
     parameters = Parameters(
-        gains=gains, return_loss=return_loss, k2=k2, k4=k4,
+        gains=figures["gains"], return_loss=figures["return_loss"], k2=k2, k4=k4,
         tau_env=1 / (2 * np.pi * small["envelope_pole_hz"]),
         ota_gain=small["ota_gain"],
         tau_hp=1 / (2 * np.pi * small["highpass_hz"]),
         tau_plus=1 / (2 * np.pi * small["highpass_plus_hz"]),
         tau_bw=1 / (2 * np.pi * small["bandwidth_hz"]),
         swing=swing, knee=knee,
-        threshold=V_TH + vdd / 2 - blocks["vref_rest"],
-        bb_rest=blocks["bb_rest"], notes=notes)
-    if noise:
-        from oxwake import noise as noise_runs
-        figures = noise_runs.measure(corner, workdir / "noise")
-        for line in noise_runs.report(figures):
-            print(line)
-        parameters.noise_rms = figures["noise_total_uv"] * 1e-6
-        parameters.ktc_rms = figures["plus_ktc_uv"] * 1e-6
-        parameters.notes["noise"] = figures
+        threshold=V_TH + vdd / 2 - front["vref_rest"],
+        bb_rest=front["bb_rest"], notes=notes)
+    if "noise" in figures:
+        parameters.noise_rms = figures["noise"]["noise_total_uv"] * 1e-6
+        parameters.ktc_rms = figures["noise"]["plus_ktc_uv"] * 1e-6
+        parameters.notes["noise"] = figures["noise"]
     return parameters
+
+
+def measure_parameters(corner, workdir, coil_scale=1.0, noise=False):
+    """Block simulations at one corner, turned into the chain model's parameters."""
+    return parameters_from(corner, blocks.measure_blocks(corner, workdir, coil_scale=coil_scale, noise=noise))
 
 
 # The chain model in Icarus
@@ -458,7 +311,7 @@ def landing(chain_model, parameters, seeds=SEEDS, pilot_dbm=PILOT_DBM):
 
 def run(corner, workdir, coil_scale=1.0, sensitivity=True):
     workdir = Path(workdir).resolve()
-    parameters = measure_blocks(corner, workdir, coil_scale=coil_scale, noise=True)
+    parameters = measure_parameters(corner, workdir, coil_scale=coil_scale, noise=True)
     notes = parameters.notes
     print(f"model {corner}: det_out {notes['det_ohm'] / 1e3:.0f} kohm with its envelope pole at "
           f"{notes['envelope_pole_hz'] / 1e3:.0f} kHz, baseband {parameters.ota_gain:.2f} V/V to "

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from oxwake import calibrate, chain, code_step, constants, model, pattern, power, rf
+from oxwake import blocks, chain, code_step, constants, pattern, power, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 GMIN = re.compile(r"^\s*\.options?\b.*\bgmin\s*=\s*([0-9.eE+-]+)", re.IGNORECASE | re.MULTILINE)
@@ -24,9 +24,9 @@ def no_models(monkeypatch):
 
 def generated_decks(workdir):
     return {
-        "band": model.band_deck("tt", "* models\n"),
-        "small_signal": model.small_signal_deck("tt", "* models\n"),
-        "front": calibrate.front_deck("tt", workdir),
+        "band": blocks.band_deck("tt", "* models\n"),
+        "small_signal": blocks.small_signal_deck("tt", "* models\n"),
+        "front": blocks.front_deck("tt", workdir),
         "pattern": pattern.pattern_deck("tt", 16, workdir),
         "power": power.power_deck("tt", 16, workdir),
         "rf": rf.rf_deck("tt", 16, workdir),

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from oxwake import model
+from oxwake import blocks, model
 
 SWING = np.linspace(-0.12, 0.12, 121)
 
@@ -86,7 +86,7 @@ L9 a b 1e-9
 
 def test_coil_scale_moves_only_the_coil_inductors():
     print("coil inductances at 0.9 of nominal, couplings and other cells untouched")
-    scaled = model.scale_coil(COIL, 0.9)
+    scaled = blocks.scale_coil(COIL, 0.9)
     assert "L1 p2 pri_b 2.25e-09" in scaled
     assert "LS1 p1 p2 5.4e-11" in scaled
     assert "L2A a2 ct 5.85e-09" in scaled
@@ -96,11 +96,11 @@ def test_coil_scale_moves_only_the_coil_inductors():
 
 
 def test_coil_scale_moves_every_copy_and_needs_a_coil():
-    scaled = model.scale_coil(COIL + COIL, 1.1)
+    scaled = blocks.scale_coil(COIL + COIL, 1.1)
     assert scaled.count("L1 p2 pri_b 2.75e-09") == 2
     assert "2.5e-09" not in scaled
-    with pytest.raises(model.ModelError):
-        model.scale_coil(COIL.replace("oxwake_coil", "nokit_coil"), 1.1)
+    with pytest.raises(blocks.BlockError):
+        blocks.scale_coil(COIL.replace("oxwake_coil", "nokit_coil"), 1.1)
 
 
 def test_bit_error_rate_of_a_known_case():
@@ -197,7 +197,7 @@ def test_transistor_benches_take_the_model_code(monkeypatch, tmp_path):
     print("calibrate.calibrate returns the code of the chain model's calibration")
     from oxwake import calibrate
 
-    monkeypatch.setattr(model, "measure_blocks", lambda corner, workdir: parameters())
+    monkeypatch.setattr(model, "measure_parameters", lambda corner, workdir: parameters())
     result = calibrate.calibrate("tt", tmp_path, pilot_dbm=-40.9)
     direct = model.Model(parameters(), tmp_path / "direct").calibrate(-40.9)
     assert result["code"] == direct["code"] == 11

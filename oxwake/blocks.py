@@ -1,0 +1,309 @@
+"""Block simulations that feed the chain model"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from oxwake import chain, measure, ngspice
+from oxwake import noise as receiver_noise
+from oxwake.constants import V_TH
+
+CODES = 32
+CHANNELS = (902e6, 915e6, 928e6)
+BAND_POINTS = 27
+SMALL_SIGNAL_AT = 1e4
+# reltol stays at its default here, because at 1e-4 the listening operating point fails at ss_cold
+SMALL_SIGNAL_OPTIONS = ".option gmin=1e-15 method=gear\n"
+
+HALF_SWING = np.linspace(-0.12, 0.12, 121)
+RESET_END = 1e-6
+STEP_AT = 4e-6
+STEP_SETTLE = 4e-6
+STEP_CURRENT = 2e-9
+STAIR_AT = 9e-6
+STAIR_STEP = 3e-6
+STAIR_CURRENTS = (5e-9, 10e-9, 20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 80e-9, 120e-9, 200e-9, 300e-9)
+
+
+class BlockError(ngspice.SimulationError):
+    pass
+
+
+# Netlists
+
+def scale_coil(netlist, scale):
+    """The netlist with every inductance of the coil subcircuit scaled, couplings kept. signoff's
+    netlist holds the coil once as a cell and once beside the balun, and each copy is scaled."""
+    pattern = re.compile(r"(^\.subckt\s+oxwake_coil\b.*?^\.ends\b[^\n]*)", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    found = pattern.findall(netlist)
+    if not found:
+        raise BlockError("the netlist holds no oxwake_coil subcircuit")
+
+    def scaled(block):
+        lines = []
+        count = 0
+        for line in block.group(0).splitlines():
+            fields = line.split()
+            if fields and fields[0][0] in "lL" and len(fields) == 4:
+                fields[3] = f"{float(fields[3]) * scale:.9g}"
+                line = " ".join(fields)
+                count += 1
+            lines.append(line)
+        if count == 0:
+            raise BlockError("the coil subcircuit has no inductor to scale")
+        return "\n".join(lines)
+
+    return pattern.sub(scaled, netlist)
+
+
+def cells(corner, coil_scale=1.0):
+    text = chain.models_and_cells(corner)
+    return scale_coil(text, coil_scale) if coil_scale != 1.0 else text
+
+
+# Decks
+
+def band_deck(corner, netlist):
+    """Gain at 902, 915 and 928 MHz and the worst return loss over the band, every code."""
+    body = chain.receiver("Vrf rf_source 0 dc 0 ac 1", "0", 0, clock=False)
+    control = []
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    last = BAND_POINTS - 1
+    for code in range(CODES):
+        for bit, level in zip((4, 3, 2, 1, 0), chain.code_bits(code)):
+            control.append(f"alter Vcode{bit} dc = {level * vdd}")
+        control += [f"ac lin {BAND_POINTS} {CHANNELS[0]:g} {CHANNELS[-1]:g}",
+                    "let gain = mag(v(xreceiver.sec_p) - v(xreceiver.sec_n)) / 0.5",
+                    "let zin = v(rf_in) / (-i(Vrf))",
+                    "let reflection = mag((zin - 50) / (zin + 50))",
+                    "let worst = vecmax(reflection)",
+                    "let rl = -db(worst)",
+                    f"let g0 = gain[0]", f"let g1 = gain[{last // 2}]", f"let g2 = gain[{last}]",
+                    f'echo "gain0_code{code} = $&g0"', f'echo "gain1_code{code} = $&g1"',
+                    f'echo "gain2_code{code} = $&g2"', f'echo "rl_code{code} = $&rl"',
+                    "destroy all"]
+    return chain.deck("* Balun gain and return loss at every code", corner, body, "\n".join(control), cells=netlist)
+
+
+def small_signal_deck(corner, netlist):
+    """det_out's impedance and the baseband amplifier's two sides, by AC current into det_out and det_ref.
+
+    The OTA is opened into its parts so that a 1e30 H inductor can short Cf at DC, as a bb_rst pulse
+    does in a transient, and set the listening operating point."""
+    body = f"""* Supply, bias and held pins
+Vsupply supply 0 {{vdd}}
+Rsupply supply vdd 1
+Ibias vdd ibias 100n
+Vlow low 0 0
+Vhigh high 0 {{vdd}}
+Vthreshold vth_source 0 {{vdd/2 + {V_TH}}}
+Rthreshold vth_source vth 10k
+Rclock low clk 100
+Rc4 high c4 1k
+Rc3 low c3 1k
+Rc2 low c2 1k
+Rc1 low c1 1k
+Rc0 low c0 1k
+Rbb_rst low bb_rst 1k
+Rct_hold low ct_hold 1k
+Rrf rf 0 50
+* Receiver at code 16, the OTA in its parts
+Xbalun rf sec_p sec_n ct 0 oxwake_balun
+Xbank sec_p sec_n c4 c3 c2 c1 c0 vdd 0 oxwake_capbank
+Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
+Xamp sum plus ib_ota bb_out vdd 0 oxwake_ota_amp
+Xfeedback det_out sum vref bb_rst bb_out vdd 0 oxwake_ota_feedback
+Xreference det_ref plus vref bb_rst vdd 0 oxwake_ota_reference
+Xcomparator bb_out vth clk data vdd 0 oxwake_comparator
+Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
+Cw_bb_out bb_out 0 5f
+Cw_vref vref 0 10f
+Laid sum bb_out 1e30
+Iout 0 det_out dc 0 ac 1
+Iref 0 det_ref dc 0 ac 0
+"""
+    control = f"""{chain.LISTENING_OP}
+ac dec 20 1e-6 1e8
+let zdet = mag(v(det_out))
+let forward = mag(v(bb_out) / v(det_out))
+alter Iout acmag = 0
+alter Iref acmag = 1
+ac dec 20 1e-6 1e8
+let plus_side = mag(v(bb_out) / v(det_ref))
+setplot ac1
+meas ac zmid find zdet at={SMALL_SIGNAL_AT:g}
+meas ac gmid find forward at={SMALL_SIGNAL_AT:g}
+let z3 = zmid / sqrt(2)
+let g3 = gmid / sqrt(2)
+meas ac envelope_pole when zdet=z3 fall=last
+meas ac highpass when forward=g3 rise=1
+meas ac bandwidth when forward=g3 fall=last
+setplot ac2
+meas ac pmid find plus_side at={SMALL_SIGNAL_AT:g}
+let p3 = pmid / sqrt(2)
+meas ac highpass_plus when plus_side=p3 rise=1
+echo "det_ohm = $&ac1.zmid"
+echo "ota_gain = $&ac1.gmid"
+echo "envelope_pole_hz = $&ac1.envelope_pole"
+echo "highpass_hz = $&ac1.highpass"
+echo "bandwidth_hz = $&ac1.bandwidth"
+echo "plus_gain = $&pmid"
+echo "highpass_plus_hz = $&highpass_plus"
+"""
+    title = "* det_out impedance and baseband response"
+    return f"{title}\n{netlist}\n{SMALL_SIGNAL_OPTIONS}{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
+
+
+def front_deck(corner, workdir, netlist=None):
+    """Detector and baseband with a swept differential drive in place of the balun.
+
+    The baseband gain comes from a transient step after a baseline reset, not from AC: at the cold
+    corner the operating point alone leaves bb_out at a rail, because the pseudo-resistors conduct
+    less than gmin."""
+    body = f"""* Bench supply and bias
+Vsupply supply 0 {{vdd}}
+Rsupply supply vdd 1
+Ibias vdd ibias 100n
+Vreset bb_rst_source 0 pwl(0 {{vdd}} {RESET_END:g} {{vdd}} {RESET_END + 2e-9:g} 0)
+Rreset bb_rst_source bb_rst 1k
+Vthreshold vth_source 0 {{vdd/2 + {V_TH}}}
+Rthreshold vth_source vth 10k
+* Clock running, so the baseband sees the comparator's kicks as in the receiver
+Vclock clk 0 pulse(0 {{vdd}} {chain.CLOCK_FIRST_EDGE:g} 2n 2n {chain.CLOCK_PERIOD / 2 - 2e-9:g} {chain.CLOCK_PERIOD:g})
+* Quasi-static drive: each gate moves by half_swing about the centre tap
+Vhalf half_swing 0 0
+Bplus sec_p 0 V = v(ct) + v(half_swing)
+Bminus sec_n 0 V = v(ct) - v(half_swing)
+* Current step into the detector output for the baseband gain
+.param step_current={STEP_CURRENT:g}
+Iprobe 0 det_out pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 10e-9:g} {{step_current}})
+* Staircase pull on the detector output, into the OTA's large-signal range
+Istair det_out 0 pwl({stair_points()})
+Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
+* Centre-tap bypass closed, as through the FSM's sweep
+Vct_hold ct_hold_source 0 {{vdd}}
+Rct_hold ct_hold_source ct_hold 1k
+Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
+Xota det_out det_ref vref bb_rst ib_ota bb_out vdd 0 oxwake_ota
+Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
+"""
+    swing = HALF_SWING
+    # Each level is a mean over one clock period, which removes the comparator's kicks
+    before, after = STEP_AT, STEP_AT + STEP_SETTLE
+    period = chain.CLOCK_PERIOD
+    stop = STAIR_AT + len(STAIR_CURRENTS) * STAIR_STEP
+    stairs = "\n".join(
+        f"meas tran bb_stair{index} avg v(bb_out) from={end - period:g} to={end:g}\n"
+        f"meas tran det_stair{index} avg v(det_out) from={end - period:g} to={end:g}\n"
+        f"let bb_rise{index} = bb_stair{index} - bb_before\n"
+        f"let det_fall{index} = det_before - det_stair{index}\n"
+        f'echo "bb_rise{index} = $&bb_rise{index}"\n'
+        f'echo "det_fall{index} = $&det_fall{index}"'
+        for index, end in enumerate(STAIR_AT + STAIR_STEP * (1 + np.arange(len(STAIR_CURRENTS)))))
+    windows = "\n".join(f"meas tran {node}_{name} avg v({node}_out) from={end - period:g} to={end:g}"
+                        for node in ("bb", "det") for name, end in (("before", before), ("after", after)))
+    control = f"""op
+echo "det_rest = $&v(det_out)"
+echo "vref_rest = $&v(vref)"
+dc Vhalf {swing[0]:g} {swing[-1]:g} {swing[1] - swing[0]:g}
+wrdata {workdir}/det_sweep.txt v(det_out)
+tran 10n {stop + 0.1e-6:g} 0 10n
+{windows}
+meas tran vref_after avg v(vref) from={after - period:g} to={after:g}
+let bb_rest = bb_before - vref_after
+echo "bb_rest = $&bb_rest"
+{stairs}
+let bb_step = bb_after - bb_before
+let det_step = det_before - det_after
+echo "bb_step = $&bb_step"
+echo "det_step = $&det_step"
+* Repeat without the step to remove the drift that follows the reset
+alterparam step_current=0
+reset
+tran 10n {after + 0.1e-6:g} 0 10n
+{windows}
+let bb_drift = bb_after - bb_before
+let det_drift = det_before - det_after
+echo "bb_drift = $&bb_drift"
+echo "det_drift = $&det_drift"
+"""
+    return chain.deck("* Detector conversion and baseband gain", corner, body, control, cells=netlist)
+
+
+def stair_points():
+    """PWL points of the staircase current, with 10 ns edges."""
+    points = [(0.0, 0.0), (STAIR_AT, 0.0)]
+    for index, current in enumerate(STAIR_CURRENTS):
+        start = STAIR_AT + index * STAIR_STEP
+        points += [(start + 10e-9, current), (start + STAIR_STEP, current)]
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+# Measurements
+
+def measure_front(corner, workdir, netlist=None):
+    """Detector sweep, the baseband's step gain and its staircase into the limit."""
+    workdir = Path(workdir).resolve()
+    sweep_file = workdir / "det_sweep.txt"
+    sweep_file.unlink(missing_ok=True)
+    figures = ngspice.parse_figures(ngspice.run(front_deck(corner, workdir, netlist), workdir, "front"))
+    stairs = [f"{kind}{index}" for index in range(len(STAIR_CURRENTS)) for kind in ("bb_rise", "det_fall")]
+    for name in ("det_rest", "vref_rest", "bb_rest", "bb_step", "det_step", "bb_drift", "det_drift", *stairs):
+        if name not in figures:
+            raise ngspice.SimulationError(f"front deck printed no {name}")
+    if abs(figures["bb_rest"]) > 0.1:
+        raise ngspice.SimulationError(f"bb_out rests {figures['bb_rest']:.3f} V from vref after the reset")
+    sweep = measure.read_wrdata(sweep_file, ["det_out"])
+    if sweep["time"].size != HALF_SWING.size:
+        raise ngspice.SimulationError(f"{sweep_file}: {sweep['time'].size} points, expected {HALF_SWING.size}")
+    return {
+        "half_swing": sweep["time"],
+        "det_out": sweep["det_out"],
+        "det_fall": [figures[f"det_fall{index}"] for index in range(len(STAIR_CURRENTS))],
+        "bb_rise": [figures[f"bb_rise{index}"] for index in range(len(STAIR_CURRENTS))],
+        "ota_gain": ((figures["bb_step"] - figures["bb_drift"]) / (figures["det_step"] - figures["det_drift"])),
+        "det_rest": figures["det_rest"],
+        "vref_rest": figures["vref_rest"],
+        "bb_rest": figures["bb_rest"],
+    }
+
+
+def measure_band(corner, workdir, netlist):
+    """Gain at the three channels and the worst return loss over the band, at every code."""
+    figures = ngspice.parse_figures(ngspice.run(band_deck(corner, netlist), workdir, "band"))
+    names = [f"gain{channel}_code{code}" for channel in range(len(CHANNELS)) for code in range(CODES)]
+    names += [f"rl_code{code}" for code in range(CODES)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ngspice.SimulationError(f"band deck printed no {missing[:4]}")
+    gains = [[figures[f"gain{channel}_code{code}"] for code in range(CODES)] for channel in range(len(CHANNELS))]
+    return gains, [figures[f"rl_code{code}"] for code in range(CODES)]
+
+
+def measure_small_signal(corner, workdir, netlist):
+    small = ngspice.parse_figures(ngspice.run(small_signal_deck(corner, netlist), workdir, "small_signal"))
+    for name in ("det_ohm", "ota_gain", "envelope_pole_hz", "highpass_hz", "bandwidth_hz", "highpass_plus_hz"):
+        if name not in small or not small[name] > 0:
+            raise ngspice.SimulationError(f"small-signal deck gave no positive {name}")
+    return small
+
+
+def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
+    """Figures of every block simulation at one corner, as the chain model's fits take them."""
+    workdir = Path(workdir).resolve()
+    netlist = cells(corner, coil_scale)
+    print(f"model {corner}: balun gain and return loss at 32 codes, coil scale {coil_scale:g}", flush=True)
+    gains, return_loss = measure_band(corner, workdir, netlist)
+
+    print(f"model {corner}: det_out impedance and the amplifier's two sides", flush=True)
+    small = measure_small_signal(corner, workdir, netlist)
+
+    print(f"model {corner}: detector sweep and the amplifier's staircase", flush=True)
+    front = measure_front(corner, workdir, netlist)
+    figures = {"gains": gains, "return_loss": return_loss, "small": small, "front": front}
+    if noise:
+        figures["noise"] = receiver_noise.measure(corner, workdir / "noise")
+        for line in receiver_noise.report(figures["noise"]):
+            print(line)
+    return figures
