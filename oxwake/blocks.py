@@ -1,5 +1,6 @@
 """Block simulations that feed the chain model"""
 
+import os
 import re
 from pathlib import Path
 
@@ -13,6 +14,11 @@ CODES = 32
 CHANNELS = (902e6, 915e6, 928e6)
 BAND_POINTS = 27
 SMALL_SIGNAL_AT = 1e4
+OFFSET_GAIN_AT = 1e-6
+LISTEN_CODE = 16
+
+# The listening offset is measured under mismatch at this corner alone
+REFERENCE_CORNER = "tt"
 # reltol stays at its default here, because at 1e-4 the listening operating point fails at ss_cold
 SMALL_SIGNAL_OPTIONS = ".option gmin=1e-15 method=gear\n"
 
@@ -57,6 +63,15 @@ def scale_coil(netlist, scale):
     return pattern.sub(scaled, netlist)
 
 
+def cells_at(corner):
+    """Models of a corner with the cell netlists. Where signoff runs the bench at another corner,
+    its netlist is taken with the kit's models of this one."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if ngspice.corner_header() is None or corner == chain.corner_name():
+        return chain.models_and_cells(corner)
+    return ngspice.kit_header(corner) + "\n" + Path(netlist).read_text()
+
+
 def cells(corner, coil_scale=1.0):
     text = chain.models_and_cells(corner)
     return scale_coil(text, coil_scale) if coil_scale != 1.0 else text
@@ -87,50 +102,29 @@ def band_deck(corner, netlist):
 
 
 def small_signal_deck(corner, netlist):
-    """det_out's impedance and the baseband amplifier's two sides, by AC current into det_out and det_ref.
+    """det_out's impedance, the baseband amplifier's two sides and its offset gain, by AC currents
+    into det_out, det_ref and the (+) node of the listening receiver at code 16.
 
-    The OTA is opened into its parts so that a 1e30 H inductor can short Cf at DC, as a bb_rst pulse
-    does in a transient, and set the listening operating point."""
-    body = f"""* Supply, bias and held pins
-Vsupply supply 0 {{vdd}}
-Rsupply supply vdd 1
-Ibias vdd ibias 100n
-Vlow low 0 0
-Vhigh high 0 {{vdd}}
-Vthreshold vth_source 0 {{vdd/2 + {V_TH}}}
-Rthreshold vth_source vth 10k
-Rclock low clk 100
-Rc4 high c4 1k
-Rc3 low c3 1k
-Rc2 low c2 1k
-Rc1 low c1 1k
-Rc0 low c0 1k
-Rbb_rst low bb_rst 1k
-Rct_hold low ct_hold 1k
-Rrf rf 0 50
-* Receiver at code 16, the OTA in its parts
-Xbalun rf sec_p sec_n ct 0 oxwake_balun
-Xbank sec_p sec_n c4 c3 c2 c1 c0 vdd 0 oxwake_capbank
-Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
-Xamp sum plus ib_ota bb_out vdd 0 oxwake_ota_amp
-Xfeedback det_out sum vref bb_rst bb_out vdd 0 oxwake_ota_feedback
-Xreference det_ref plus vref bb_rst vdd 0 oxwake_ota_reference
-Xcomparator bb_out vth clk data vdd 0 oxwake_comparator
-Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
-Cw_bb_out bb_out 0 5f
-Cw_vref vref 0 10f
-Laid sum bb_out 1e30
-Iout 0 det_out dc 0 ac 1
-Iref 0 det_ref dc 0 ac 0
+    The offset gain is bb_out over the (+) node at 1 uHz, far below the high-pass corner. The loop
+    holds the summing node on the (+) node, so this is the DC gain 1 + G_j/G_f from an offset at the
+    amplifier's input to bb_out, with G_j the leakage on the summing node and G_f its DC path."""
+    inside = chain.RECEIVER
+    body = chain.receiver("Vrf rf_source 0 0", "0", LISTEN_CODE, clock=False)
+    body += chain.cf_aid(f"{inside}.xota", f"{inside}.bb_out")
+    body += f"""* AC probes
+Iout 0 {inside}.det_out dc 0 ac 1
+Iref 0 {inside}.det_ref dc 0 ac 0
+Iplus 0 {inside}.xota.plus dc 0 ac 0
 """
-    control = f"""{chain.LISTENING_OP}
+    det_out, det_ref, bb_out, plus = (f"v({inside}.{node})" for node in ("det_out", "det_ref", "bb_out", "xota.plus"))
+    control = f"""{chain.listening_op(inside + ".")}
 ac dec 20 1e-6 1e8
-let zdet = mag(v(det_out))
-let forward = mag(v(bb_out) / v(det_out))
+let zdet = mag({det_out})
+let forward = mag({bb_out} / {det_out})
 alter Iout acmag = 0
 alter Iref acmag = 1
 ac dec 20 1e-6 1e8
-let plus_side = mag(v(bb_out) / v(det_ref))
+let plus_side = mag({bb_out} / {det_ref})
 setplot ac1
 meas ac zmid find zdet at={SMALL_SIGNAL_AT:g}
 meas ac gmid find forward at={SMALL_SIGNAL_AT:g}
@@ -150,9 +144,16 @@ echo "highpass_hz = $&ac1.highpass"
 echo "bandwidth_hz = $&ac1.bandwidth"
 echo "plus_gain = $&pmid"
 echo "highpass_plus_hz = $&highpass_plus"
+
+* offset gain at 1 uHz
+alter Iref acmag = 0
+alter Iplus acmag = 1
+ac lin 1 {OFFSET_GAIN_AT:g} {OFFSET_GAIN_AT:g}
+let offset_gain = mag({bb_out} / {plus})
+echo "offset_gain = $&offset_gain"
 """
-    title = "* det_out impedance and baseband response"
-    return f"{title}\n{netlist}\n{SMALL_SIGNAL_OPTIONS}{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
+    return chain.deck("* det_out impedance and baseband response", corner, body, control,
+                      options=SMALL_SIGNAL_OPTIONS, cells=netlist)
 
 
 def front_deck(corner, workdir, netlist=None):
@@ -283,14 +284,16 @@ def measure_band(corner, workdir, netlist):
 
 def measure_small_signal(corner, workdir, netlist):
     small = ngspice.parse_figures(ngspice.run(small_signal_deck(corner, netlist), workdir, "small_signal"))
-    for name in ("det_ohm", "ota_gain", "envelope_pole_hz", "highpass_hz", "bandwidth_hz", "highpass_plus_hz"):
+    for name in ("det_ohm", "ota_gain", "envelope_pole_hz", "highpass_hz", "bandwidth_hz", "highpass_plus_hz",
+                 "offset_gain"):
         if name not in small or not small[name] > 0:
             raise ngspice.SimulationError(f"small-signal deck gave no positive {name}")
     return small
 
 
 def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
-    """Figures of every block simulation at one corner, as the chain model's fits take them."""
+    """Figures of every block simulation at one corner, as the chain model's fits take them. With
+    noise, the listening receiver's noise and the offset gain at the reference corner are added."""
     workdir = Path(workdir).resolve()
     netlist = cells(corner, coil_scale)
     print(f"model {corner}: balun gain and return loss at 32 codes, coil scale {coil_scale:g}", flush=True)
@@ -303,7 +306,18 @@ def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
     front = measure_front(corner, workdir, netlist)
     figures = {"gains": gains, "return_loss": return_loss, "small": small, "front": front}
     if noise:
-        figures["noise"] = receiver_noise.measure(corner, workdir / "noise")
+        low = receiver_noise.band_low(min(small["highpass_hz"], small["highpass_plus_hz"]))
+        figures["noise"] = receiver_noise.measure(corner, workdir / "noise", low)
         for line in receiver_noise.report(figures["noise"]):
             print(line)
+        figures["reference_offset_gain"] = reference_offset_gain(corner, workdir, small)
     return figures
+
+
+def reference_offset_gain(corner, workdir, small):
+    """Offset gain of the listening receiver at the reference corner, with the nominal coil."""
+    if corner == REFERENCE_CORNER:
+        return small["offset_gain"]
+    print(f"model {corner}: offset gain at {REFERENCE_CORNER}", flush=True)
+    reference = measure_small_signal(REFERENCE_CORNER, workdir / REFERENCE_CORNER, cells_at(REFERENCE_CORNER))
+    return reference["offset_gain"]

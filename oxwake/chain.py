@@ -11,24 +11,44 @@ CELLS = ["oxwake_coil", "oxwake_balun", "oxwake_capbank", "oxwake_detector", "ox
 DRAWN = ("oxwake_capbank", "oxwake_detector")
 AFE = ROOT / "spice" / "oxwake_afe.spice"
 
+RECEIVER = "xreceiver"
+
 CLOCK_FIRST_EDGE = 0.5e-6
 CLOCK_PERIOD = 1e-6
 
-# Operating point of the listening receiver, checked before every small-signal run
-# A failed one falls back to a transient one, which leaves the detector off.
-LISTENING_OP = """op
-if v(det_out) > v(vdd) - 0.1
+
+def listening_op(prefix=""):
+    """Operating point of the listening receiver, checked before every small-signal run. A node
+    inside the front end is reached by its hierarchical name, for example xreceiver.det_out.
+
+    A failed one falls back to a transient one, which leaves the detector off."""
+    det_out, det_ref, bb_out, vref = (f"v({prefix}{node})" for node in ("det_out", "det_ref", "bb_out", "vref"))
+    return f"""op
+if {det_out} > v(vdd) - 0.1
   echo "error: det_out at the supply in the operating point"
   quit 1
 end
-if v(det_ref) > v(vdd) - 0.1
+if {det_ref} > v(vdd) - 0.1
   echo "error: det_ref at the supply in the operating point"
   quit 1
 end
-if abs(v(bb_out) - v(vref)) > 0.05
+if abs({bb_out} - {vref}) > 0.05
   echo "error: bb_out away from vref in the operating point"
   quit 1
 end"""
+
+
+LISTENING_OP = listening_op()
+
+
+def cf_aid(ota, bb_out):
+    """Operating-point aid across Cf of the OTA instance at path ota.
+
+    The pseudo-resistors conduct less than the junctions on the summing node, so the listening
+    state has no operating point of its own. A 1e30 H inductor shorts Cf at DC, as a bb_rst pulse
+    does in a transient, and is 6e25 ohm at 10 uHz."""
+    return f"Laid {ota}.sum {bb_out} 1e30\n"
+
 
 # ngspice's default gmin of 1e-12 S across every junction outweighs the OTA's pseudo-resistors
 OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"

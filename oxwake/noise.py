@@ -18,12 +18,13 @@ BOLTZMANN = 1.380649e-23
 LISTEN_CODE = 16
 
 # The comparator samples bb_out once a microsecond, so everything up to the OTA's roll-off near
-# 1 MHz aliases into each decision, and 100 MHz leaves well under 1% of the power out. The band
-# starts at 10 Hz, the inverse of 100 ms, which holds 25,000 bits at 250 kb/s and so enough
-# decisions to count a BER of 1e-3. Slower noise moves a whole count alike, as an offset does.
-# The OTA's high-pass corners lie far below 10 Hz at every corner, so this edge cuts the
-# detector's flicker noise, and bb_lowest_decade_uv tells what each decade further down adds.
-BAND = (10.0, 100e6)
+# 1 MHz aliases into each decision, and 100 MHz leaves well under 1% of the power out. Nothing
+# resets the baseline after done, so the band starts at least a hundred times below the high-pass
+# corner, where the spectrum at bb_out has fallen away and the integral converges without an edge.
+# bb_lowest_decade_uv tells what the band's lowest decade adds.
+BAND_LOW = 0.01
+BAND_HIGH = 100e6
+BELOW_HIGHPASS = 100
 POINTS_PER_DECADE = 20
 
 # The receiver's deck keeps reltol at its default, because at the 1e-4 of chain.OPTIONS the
@@ -37,8 +38,12 @@ PROBE_FREQUENCY = 10e3
 COMPARATOR_DIFFERENCE = 1e-3
 COMPARATOR_STEP = 10e-12
 
-# Nodes of the listening receiver that the testbench reaches from the top level
-PROBES = ("det_out", "det_ref", "bb_out", "vref", "ct", "plus")
+# Transconductance of the comparator's input stage, below its input filters' pole
+TRANSCONDUCTANCE_AT = 10.0
+
+# Nodes of the listening receiver that the testbench reaches by their hierarchical names
+PROBES = {node: f"{chain.RECEIVER}.{node}" for node in ("det_out", "det_ref", "bb_out", "vref", "ct")}
+PROBES["plus"] = f"{chain.RECEIVER}.xota.plus"
 
 # Comparator nodes inside and at the edge of its input stage
 STAGE_INTERNAL = ("in_bb", "in_th", "tail")
@@ -150,6 +155,13 @@ def ktc(temperature_k, capacitance):
     if not (temperature_k > 0 and capacitance > 0):
         raise NoiseError(f"kT/C needs a positive temperature and capacitance, not {temperature_k} and {capacitance}")
     return math.sqrt(BOLTZMANN * temperature_k / capacitance)
+
+
+def band_low(highpass_hz):
+    """Low edge of the noise band: BAND_LOW, or lower still where the high-pass corner is that low."""
+    if not (math.isfinite(highpass_hz) and highpass_hz > 0):
+        raise NoiseError(f"high-pass corner {highpass_hz} Hz is not positive")
+    return min(BAND_LOW, highpass_hz / BELOW_HIGHPASS)
 
 
 # Device contributions
@@ -439,76 +451,16 @@ def table(title, powers, limit=None):
 
 # Decks
 
-def listening_afe(cells_text):
-    """The front end as oxwake_afe_listening, with the OTA opened into its parts and the probe
-    nodes added as ports.
-
-    Cf is shorted at DC by a 1e30 H inductor, as in benches/supply_step.sp, because the
-    pseudo-resistors conduct less than the junctions on the summing node, and the operating point
-    alone would leave bb_out at a rail. At 10 Hz the inductor is 6e31 ohm."""
-    afe_ports, afe_lines = parse_block(chain.AFE.read_text(), "oxwake_afe")
-    ota_ports, ota_lines = parse_block(cells_text, "oxwake_ota")
-    afe_nodes = set(afe_ports)
-    for line in afe_lines:
-        instance = parse_instance(line)
-        if instance is not None:
-            afe_nodes.update(instance.nodes)
-
-    # replace the OTA by its parts
-    lines = []
-    opened = 0
-    for line in afe_lines:
-        instance = parse_instance(line)
-        if instance is None or instance.model != "oxwake_ota":
-            lines.append(line)
-            continue
-        opened += 1
-        if len(instance.nodes) != len(ota_ports):
-            raise NoiseError(f"{instance.name}: {len(instance.nodes)} nodes for the OTA's {len(ota_ports)} ports")
-        mapping = dict(zip(ota_ports, instance.nodes))
-        for inner_line in ota_lines:
-            inner = parse_instance(inner_line)
-            if inner is None or not inner.name.startswith("x"):
-                raise NoiseError(f"oxwake_ota holds '{inner_line}', and only subcircuits are opened")
-            for node in inner.nodes:
-                if node not in mapping and node in afe_nodes:
-                    raise NoiseError(f"OTA node {node} clashes with a front-end node")
-            nodes = [mapping.get(node, node) for node in inner.nodes]
-            lines.append(" ".join([f"xota_{inner.name[1:]}", *nodes, inner.model]))
-    if opened != 1:
-        raise NoiseError(f"{chain.AFE}: {opened} instances of oxwake_ota, expected one")
-
-    # check the probes and the summing node
-    inside = set()
-    for line in lines:
-        instance = parse_instance(line)
-        if instance is not None:
-            inside.update(instance.nodes)
-    missing = [node for node in (*PROBES, "sum") if node not in inside]
-    if missing:
-        raise NoiseError(f"nodes {', '.join(missing)} are not in the opened front end")
-    return "\n".join([f".subckt oxwake_afe_listening {' '.join(afe_ports + list(PROBES))}", *lines,
-                      "* operating-point aid across Cf", "Laid sum bb_out 1e30",
-                      ".ends oxwake_afe_listening"]) + "\n"
+def listening_receiver():
+    """Bench sources and the front end as it is, listening: bb_rst and ct_hold low, code 16 held,
+    clock stopped, no carrier."""
+    lines = chain.receiver("Vrf rf_source 0 0", "0", LISTEN_CODE, clock=False)
+    return lines + chain.cf_aid(f"{chain.RECEIVER}.xota", PROBES["bb_out"])
 
 
-def listening_receiver(corner):
-    """Bench sources and the listening receiver: bb_rst and ct_hold low, code 16 held, clock
-    stopped, no carrier."""
-    lines = chain.receiver("Vrf rf_source 0 0", "0", LISTEN_CODE, clock=False).splitlines()
-    found = [index for index, line in enumerate(lines)
-             if line.lower().startswith("xreceiver ") and line.split()[-1].lower() == "oxwake_afe"]
-    if len(found) != 1:
-        raise NoiseError("chain.receiver gave no single Xreceiver line")
-    words = lines[found[0]].split()
-    lines[found[0]] = " ".join(words[:-1] + list(PROBES) + ["oxwake_afe_listening"])
-    return "\n".join(lines) + "\n" + listening_afe(chain.models_and_cells(corner))
-
-
-def noise_run(section, output, source, stop, workdir, run):
-    """Control lines of the run-th .noise run of a deck from BAND's low edge, with its spectrum
-    file and device table."""
-    return f"""noise {output} {source} dec {POINTS_PER_DECADE} {BAND[0]:g} {stop:.6g} 1
+def noise_run(section, output, source, low, stop, workdir, run):
+    """Control lines of the run-th .noise run of a deck, with its spectrum file and device table."""
+    return f"""noise {output} {source} dec {POINTS_PER_DECADE} {low:.6g} {stop:.6g} 1
 setplot noise{2 * run - 1}
 wrdata {workdir}/{section}_spectrum.txt onoise_spectrum
 setplot noise{2 * run}
@@ -518,18 +470,19 @@ echo "noise section end"
 """
 
 
-def receiver_deck(corner, workdir):
-    body = listening_receiver(corner) + """* Probes
+def receiver_deck(corner, workdir, low=BAND_LOW):
+    node = {name: f"v({path})" for name, path in PROBES.items()}
+    body = listening_receiver() + f"""* Probes
 * A current into det_out is the noise input, and currents into plus and ct give their impedances.
-Idet 0 det_out dc 0 ac 0
-Iplus 0 plus dc 0 ac 0
-Ict 0 ct dc 0 ac 0
+Idet 0 {PROBES["det_out"]} dc 0 ac 0
+Iplus 0 {PROBES["plus"]} dc 0 ac 0
+Ict 0 {PROBES["ct"]} dc 0 ac 0
 Btemperature temperature 0 V = temper
 """
-    control = f"""{chain.LISTENING_OP}
-let det_out_v = v(det_out)
-let det_ref_mv = (v(det_ref) - v(det_out))*1000
-let bb_offset_mv = (v(bb_out) - v(vref))*1000
+    control = f"""{chain.listening_op(chain.RECEIVER + ".")}
+let det_out_v = {node["det_out"]}
+let det_ref_mv = ({node["det_ref"]} - {node["det_out"]})*1000
+let bb_offset_mv = ({node["bb_out"]} - {node["vref"]})*1000
 let temperature_k = v(temperature) + 273.15
 echo "det_out_v = $&det_out_v"
 echo "det_ref_mv = $&det_ref_mv"
@@ -539,16 +492,16 @@ echo "temperature_k = $&temperature_k"
 * noise at bb_out, at det_out - det_ref and at det_out
 * bb_out is taken against ground, as the comparator compares it with the vth pin, so vref's own
 * noise is included.
-{noise_run("bb", "v(bb_out)", "idet", BAND[1], workdir, 1)}
-{noise_run("det", "v(det_out,det_ref)", "idet", BAND[1], workdir, 2)}
-{noise_run("det_out", "v(det_out)", "idet", BAND[1], workdir, 3)}
+{noise_run("bb", node["bb_out"], "idet", low, BAND_HIGH, workdir, 1)}
+{noise_run("det", f"v({PROBES['det_out']},{PROBES['det_ref']})", "idet", low, BAND_HIGH, workdir, 2)}
+{noise_run("det_out", node["det_out"], "idet", low, BAND_HIGH, workdir, 3)}
 
 * impedance and noise gain of the (+) node
 alter iplus acmag = 1
 ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
-let admittance = 1/v(plus)
+let admittance = 1/{node["plus"]}
 let plus_farad = imag(admittance)/(2*pi*{PROBE_FREQUENCY:g})
-let plus_noise_gain = abs(v(bb_out)/v(plus))
+let plus_noise_gain = abs({node["bb_out"]}/{node["plus"]})
 echo "plus_farad = $&plus_farad"
 echo "plus_noise_gain = $&plus_noise_gain"
 
@@ -556,12 +509,17 @@ echo "plus_noise_gain = $&plus_noise_gain"
 alter iplus acmag = 0
 alter ict acmag = 1
 ac lin 1 1m 1m
-let ct_conductance = real(1/v(ct))
+let ct_conductance = real(1/{node["ct"]})
 echo "ct_conductance = $&ct_conductance"
-ac dec {POINTS_PER_DECADE} {BAND[0]:g} {BAND[1]:g}
-wrdata {workdir}/ct_transfer.txt mag(v(det_out))
+ac dec {POINTS_PER_DECADE} {low:.6g} {BAND_HIGH:g}
+wrdata {workdir}/ct_transfer.txt mag({node["det_out"]})
 """
     return chain.deck("* Listening receiver noise", corner, body, control, RECEIVER_OPTIONS)
+
+
+def receiver_cells(deck):
+    """Cells of a receiver deck, with the front end that the deck includes."""
+    return parse_netlist(deck + "\n" + chain.AFE.read_text())
 
 
 def comparator_input_stage(cells_text):
@@ -641,7 +599,7 @@ def integration_phase(times, clock, first, second, supply, latch_vth, after):
     return start, end, waveform.mean_between(times, drains, start, end)
 
 
-def stage_deck(corner, workdir, drain_v, bandwidth):
+def stage_deck(corner, workdir, drain_v, bandwidth, low=BAND_LOW):
     """The input stage at an operating point of the evaluation phase: tail on, both inputs at the
     threshold, both drains at the integration phase's mean level. The difference of the drain
     currents is read as a voltage through two current-controlled sources."""
@@ -661,12 +619,12 @@ let pair_ua = i(vsense1)*1e6
 echo "comparator_pair_ua = $&pair_ua"
 
 * transconductance below the input filters' pole
-ac lin 1 {BAND[0]:g} {BAND[0]:g}
+ac lin 1 {TRANSCONDUCTANCE_AT:g} {TRANSCONDUCTANCE_AT:g}
 let transconductance = abs(v(difference))
 echo "transconductance_s = $&transconductance"
 
 * noise of the drain currents up to the window's bandwidth
-{noise_run("comparator", "v(difference)", "vinput", bandwidth, workdir, 1)}"""
+{noise_run("comparator", "v(difference)", "vinput", low, bandwidth, workdir, 1)}"""
     return chain.deck("* Comparator input stage noise", corner, body, control)
 
 
@@ -674,7 +632,7 @@ echo "transconductance_s = $&transconductance"
 
 def run_deck(deck, workdir, name, needed):
     """Run a deck and return its log and figures, every needed figure present and finite."""
-    log = ngspice.run(deck, workdir, name, timeout=600)
+    log = ngspice.run(deck, workdir, name)
     figures = ngspice.parse_figures(log)
     missing = [figure for figure in needed if figure not in figures]
     if missing:
@@ -733,14 +691,14 @@ def thermal_power(transfer_path, temperature_k, conductance):
     return integrate(data["time"], density)
 
 
-def measure_receiver(corner, workdir):
-    deck = receiver_deck(corner, workdir)
+def measure_receiver(corner, workdir, low):
+    deck = receiver_deck(corner, workdir, low)
     needed = ["det_out_v", "det_ref_mv", "bb_offset_mv", "temperature_k", "plus_farad", "plus_noise_gain",
               "ct_conductance"]
     for name in ("bb_spectrum", "det_spectrum", "det_out_spectrum", "ct_transfer"):
         (workdir / f"{name}.txt").unlink(missing_ok=True)
     log, figures = run_deck(deck, workdir, "receiver", needed)
-    cells = parse_netlist(deck)
+    cells = receiver_cells(deck)
     runs = {section: checked_run(log, section, workdir / f"{section}_spectrum.txt")
             for section in ("bb", "det", "det_out")}
 
@@ -761,11 +719,11 @@ def measure_receiver(corner, workdir):
         "shot": shot,
         "ct_share_pct": 100 * max(feed_kit, feed_thermal) / shot,
         "ct_share_kit_pct": 100 * feed_kit / shot,
-        "lowest_decade": integrate(frequency, density, BAND[0], 10 * BAND[0]),
+        "lowest_decade": integrate(frequency, density, low, 10 * low),
     }
 
 
-def measure_comparator(corner, workdir):
+def measure_comparator(corner, workdir, low):
     timing_file = workdir / "timing.txt"
     timing_file.unlink(missing_ok=True)
     _, figures = run_deck(timing_deck(corner, workdir), workdir, "timing", ["latch_vth_v", "supply_v"])
@@ -774,7 +732,7 @@ def measure_comparator(corner, workdir):
                                             figures["supply_v"], figures["latch_vth_v"],
                                             chain.CLOCK_FIRST_EDGE - 20e-9)
     bandwidth = window_bandwidth(end - start)
-    if bandwidth <= 10 * BAND[0]:
+    if bandwidth <= 10 * low:
         raise NoiseError(f"comparator noise bandwidth of {bandwidth:g} Hz is below the band")
 
     # refer the drain currents' noise to the inputs
@@ -783,7 +741,7 @@ def measure_comparator(corner, workdir):
     # does not raise the referred noise.
     spectrum = workdir / "comparator_spectrum.txt"
     spectrum.unlink(missing_ok=True)
-    deck = stage_deck(corner, workdir, drain_v, bandwidth)
+    deck = stage_deck(corner, workdir, drain_v, bandwidth, low)
     log, stage = run_deck(deck, workdir, "stage", ["comparator_pair_ua", "transconductance_s"])
     transconductance = stage["transconductance_s"]
     if not transconductance > 0:
@@ -811,16 +769,16 @@ def netlist_source():
     return "extracted capacitor bank and detector, schematic balun, OTA, comparator and bias"
 
 
-def measure(corner, workdir):
-    """Noise figures of the listening receiver at one corner. Figures named _uv are rms
-    microvolts, and the contributor tables hold powers in V^2."""
+def measure(corner, workdir, low=BAND_LOW):
+    """Noise figures of the listening receiver at one corner, from low to BAND_HIGH. Figures named
+    _uv are rms microvolts, and the contributor tables hold powers in V^2."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
     print(f"noise {corner}: listening receiver, .noise at bb_out, det_out - det_ref and det_out", flush=True)
-    receiver = measure_receiver(corner, workdir)
+    receiver = measure_receiver(corner, workdir, low)
     print(f"noise {corner}: comparator integration phase and input stage", flush=True)
-    comparator = measure_comparator(corner, workdir)
+    comparator = measure_comparator(corner, workdir, low)
 
     figures = receiver["figures"]
     bb_uv = math.sqrt(receiver["bb"]["power"]) * 1e6
@@ -828,8 +786,8 @@ def measure(corner, workdir):
     result = {
         "corner": corner,
         "source": netlist_source(),
-        "band_low_hz": BAND[0],
-        "band_high_hz": BAND[1],
+        "band_low_hz": low,
+        "band_high_hz": BAND_HIGH,
         "det_out_v": figures["det_out_v"],
         "bb_offset_mv": figures["bb_offset_mv"],
         "bb_noise_uv": bb_uv,
@@ -869,8 +827,8 @@ FIGURES = ("band_low_hz", "band_high_hz", "det_out_v", "bb_offset_mv", "bb_noise
 def report(result):
     """Printed lines of a result: the tables and notes, then a 'name = value' line a figure."""
     corner = result["corner"]
-    lines = [*table(f"bb_out noise by contributor, {corner}, {BAND[0]:g} Hz to {BAND[1] / 1e6:g} MHz",
-                    result["contributors"]),
+    band = f"{result['band_low_hz']:g} Hz to {result['band_high_hz'] / 1e6:g} MHz"
+    lines = [*table(f"bb_out noise by contributor, {corner}, {band}", result["contributors"]),
              *table(f"det_out - det_ref noise by contributor, {corner}", result["det_contributors"]),
              *table(f"comparator input stage referred to its inputs, {corner}", result["comparator_contributors"],
                     limit=6),
@@ -893,10 +851,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Noise of the listening receiver for the real-number model")
     parser.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS))
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--low-hz", type=float, default=BAND_LOW)
     args = parser.parse_args(argv)
     corner = args.corner or chain.corner_name() or "tt"
     workdir = Path(args.workdir) if args.workdir else default_workdir(corner)
-    for line in report(measure(corner, workdir)):
+    for line in report(measure(corner, workdir, args.low_hz)):
         print(line)
     return 0
 

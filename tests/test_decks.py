@@ -84,3 +84,29 @@ def test_committed_decks_slice_at_the_project_threshold():
             assert value == constants.V_TH, f"{path.name} slices at {value} V, not V_TH = {constants.V_TH} V"
             found += 1
     assert found >= 3, f"only {found} threshold sources found in benches/"
+
+
+def test_small_signal_deck_probes_the_whole_ota(no_models):
+    print("small-signal deck: the front end as it is, and the offset gain at 1 uHz")
+    deck = blocks.small_signal_deck("tt", "* models\n")
+    lines = deck.splitlines()
+    receiver = [line for line in lines if line.lower().startswith("xreceiver ")]
+    assert len(receiver) == 1 and receiver[0].split()[-1] == "oxwake_afe"
+    assert not re.search(r"oxwake_ota_(amp|feedback|reference)\b", deck)
+    for line in ("Iout 0 xreceiver.det_out dc 0 ac 1", "Iref 0 xreceiver.det_ref dc 0 ac 0",
+                 "Iplus 0 xreceiver.xota.plus dc 0 ac 0", "ac lin 1 1e-06 1e-06",
+                 "let offset_gain = mag(v(xreceiver.bb_out) / v(xreceiver.xota.plus))"):
+        assert line in lines, line
+
+
+def test_model_decks_hold_no_aid_but_the_one_across_cf(no_models, tmp_path):
+    from oxwake import noise
+
+    inductors = re.compile(r"^L\w*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$", re.IGNORECASE | re.MULTILINE)
+    decks = generated_decks(tmp_path)
+    decks["noise"] = noise.receiver_deck("tt", tmp_path)
+    for name in ("band", "small_signal", "front", "noise"):
+        netlist = decks[name].split("\n.control\n")[0]
+        aids = [match.groups() for match in inductors.finditer(netlist) if float(match.group(3)) >= 1]
+        print(f"{name}: aids {aids}")
+        assert aids in ([], [("xreceiver.xota.sum", "xreceiver.bb_out", "1e30")]), name

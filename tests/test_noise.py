@@ -111,7 +111,7 @@ def test_contributions_of_a_log():
     assert result["total"] == pytest.approx(5.477226e-3)
     assert set(result["devices"]) == {
         "m.xreceiver.xdetector.x1.msky130_fd_pr__nfet_01v8", "m.xreceiver.xdetector.x30.msky130_fd_pr__nfet_01v8",
-        "r.xreceiver.xdetector.x17.x0.rbody", "m.xreceiver.xota_amp.xcore.xns.msky130_fd_pr__nfet_01v8_lvt",
+        "r.xreceiver.xdetector.x17.x0.rbody", "m.xreceiver.xota.xamp.xcore.xns.msky130_fd_pr__nfet_01v8_lvt",
         "rsupply"}
     pair = {"m.xreceiver.xdetector.x1.msky130_fd_pr__nfet_01v8"}
     assert noise.part_power(result, pair, "id") == pytest.approx(2.4e-3 ** 2)
@@ -131,12 +131,13 @@ def test_locate_walks_to_the_kit_device():
     print("noise source names down to their cell and element")
     cells = case_cells()
     location = noise.locate("m.xreceiver.xdetector.x30.msky130_fd_pr__nfet_01v8", cells)
-    assert location.cells == ["", "oxwake_afe_listening", "oxwake_detector"]
+    assert location.cells == ["", "oxwake_afe", "oxwake_detector"]
     assert location.instance.nodes == ["det_ref", "ct", "vss", "vss"]
     location = noise.locate("r.xreceiver.xdetector.x19.x0.rbody", cells)
     assert location.instance.nodes == ["vdd", "net_n22_06_142_27", "vss"]
-    location = noise.locate("m.xreceiver.xota_amp.xcore.xns.msky130_fd_pr__nfet_01v8_lvt", cells)
-    assert location.cells[-1] == "oxwake_ota_core"
+    location = noise.locate("m.xreceiver.xota.xamp.xcore.xns.msky130_fd_pr__nfet_01v8_lvt", cells)
+    assert location.cells == ["", "oxwake_afe", "oxwake_ota", "oxwake_ota_amp", "oxwake_ota_core"]
+    assert noise.group_of(location, cells) == noise.OTA_PAIR
     assert noise.group_of(noise.locate("rsupply", cells), cells) == noise.BENCH
     with pytest.raises(noise.NoiseError):
         noise.locate("m.xreceiver.xnothere.x1.msky130_fd_pr__nfet_01v8", cells)
@@ -221,29 +222,39 @@ def test_thermal_noise_through_a_transfer(tmp_path):
         noise.thermal_power(tmp_path / "none.txt", 300.0, 1e-12)
 
 
-def test_listening_front_end_opens_the_ota():
-    print("listening front end from the schematic netlists")
-    text = noise.listening_afe(schematic_cells())
-    lines = text.splitlines()
-    assert lines[0].split()[-len(noise.PROBES):] == list(noise.PROBES)
-    assert "Laid sum bb_out 1e30" in lines
-    assert not any(line.split()[-1] == "oxwake_ota" for line in lines[1:-1])
-    for part in ("xota_amp sum plus ib_ota bb_out vdd vss oxwake_ota_amp",
-                 "xota_fb det_out sum vref rst_late bb_out vdd vss oxwake_ota_feedback",
-                 "xota_ref det_ref plus vref rst_late vdd vss oxwake_ota_reference",
-                 "xota_delay bb_rst rst_late vdd vss oxwake_ota_reset_delay"):
-        assert part in lines
+def test_band_starts_far_below_the_high_pass_corner():
+    print("band's low edge: 0.01 Hz, or a hundred times below a lower corner")
+    assert noise.band_low(100.0) == pytest.approx(0.01)
+    assert noise.band_low(0.5) == pytest.approx(0.005)
+    assert noise.band_low(5.29e-4) == pytest.approx(5.29e-6)
+    for corner in (0.0, -50.0, float("nan")):
+        with pytest.raises(noise.NoiseError):
+            noise.band_low(corner)
 
 
-def test_front_end_without_one_ota_fails(monkeypatch, tmp_path):
-    print("a front end with two OTAs is refused")
-    afe = chain.AFE.read_text()
-    twice = afe.replace("Xota ", "Xota_second det_out det_ref vref bb_rst ib_ota bb_out vdd vss oxwake_ota\nXota ", 1)
-    path = tmp_path / "afe.spice"
-    path.write_text(twice)
-    monkeypatch.setattr(chain, "AFE", path)
-    with pytest.raises(noise.NoiseError):
-        noise.listening_afe(schematic_cells())
+def test_receiver_deck_keeps_the_front_end(schematic_models, tmp_path):
+    print("receiver deck: the front end as it is, probed by hierarchical names")
+    deck = noise.receiver_deck("tt", tmp_path)
+    lines = deck.splitlines()
+    receiver = [line for line in lines if line.lower().startswith("xreceiver ")]
+    assert len(receiver) == 1 and receiver[0].split()[-1] == "oxwake_afe"
+    assert f".include {chain.AFE}" in lines
+    assert ".subckt oxwake_afe" not in deck and "xota_" not in deck
+    for line in ("Idet 0 xreceiver.det_out dc 0 ac 0", "Iplus 0 xreceiver.xota.plus dc 0 ac 0",
+                 "Ict 0 xreceiver.ct dc 0 ac 0"):
+        assert line in lines
+    assert re.search(r"^if abs\(v\(xreceiver\.bb_out\) - v\(xreceiver\.vref\)\) > 0\.05$", deck, re.MULTILINE)
+
+
+def test_receiver_cells_reach_the_ota(schematic_models, tmp_path):
+    print("noise sources of the deck located through the front end and the OTA")
+    cells = noise.receiver_cells(noise.receiver_deck("tt", tmp_path))
+    location = noise.locate("m.xreceiver.xota.xamp.xcore.xnr.msky130_fd_pr__nfet_01v8_lvt", cells)
+    assert location.cells == ["", "oxwake_afe", "oxwake_ota", "oxwake_ota_amp", "oxwake_ota_core"]
+    assert noise.group_of(location, cells) == noise.OTA_PAIR
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xfb.xpra1.msky130_fd_pr__pfet_01v8", cells),
+                          cells) == noise.PSEUDO
+    assert noise.group_of(noise.locate("rsupply", cells), cells) == noise.BENCH
 
 
 def test_receiver_deck_listens(schematic_models, tmp_path):
@@ -254,9 +265,11 @@ def test_receiver_deck_listens(schematic_models, tmp_path):
     for line in ("Vbb_rst bb_rst_source 0 0", "Vct_hold ct_hold_source 0 0", "Vclock clock_source 0 0",
                  "Vcode4 code4_source 0 {1*vdd}", "Vcode0 code0_source 0 {0*vdd}", "Vrf rf_source 0 0"):
         assert line in deck.splitlines()
-    runs = re.findall(r"^noise (\S+) idet dec 20 10 1e\+08 1$", deck, re.MULTILINE)
-    assert runs == ["v(bb_out)", "v(det_out,det_ref)", "v(det_out)"]
-    assert "oxwake_afe_listening" in deck.split(".subckt oxwake_afe_listening")[0]
+    runs = re.findall(r"^noise (\S+) idet dec 20 0\.01 1e\+08 1$", deck, re.MULTILINE)
+    assert runs == ["v(xreceiver.bb_out)", "v(xreceiver.det_out,xreceiver.det_ref)", "v(xreceiver.det_out)"]
+    lower = noise.receiver_deck("tt", tmp_path, low=5e-4)
+    assert len(re.findall(r"^noise \S+ idet dec 20 0\.0005 1e\+08 1$", lower, re.MULTILINE)) == 3
+    assert re.search(r"^ac dec 20 0\.0005 1e\+08$", lower, re.MULTILINE)
 
 
 def test_comparator_input_stage(schematic_models, tmp_path):
@@ -266,4 +279,5 @@ def test_comparator_input_stage(schematic_models, tmp_path):
     assert names == ["xiso_bb", "xiso_th", "xhold_bb", "xhold_th", "xtail", "xin1", "xin2", "xkbb", "xkth"]
     assert noise.latch_device(schematic_cells()) == "m.xcomparator.xlat1n.msky130_fd_pr__nfet_01v8"
     deck = noise.stage_deck("tt", tmp_path, 1.9, 1.2e9)
-    assert re.search(r"^noise v\(difference\) vinput dec 20 10 1\.2e\+09 1$", deck, re.MULTILINE)
+    assert re.search(r"^noise v\(difference\) vinput dec 20 0\.01 1\.2e\+09 1$", deck, re.MULTILINE)
+    assert re.search(r"^ac lin 1 10 10$", deck, re.MULTILINE)

@@ -1,15 +1,13 @@
 * Listening receiver for the contributor groups, typed with device names and nets in the form of Magic's extraction
 Rsupply supply vdd 1
-Xreceiver rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst ct_hold rst_n vdd 0 det_out det_ref bb_out vref ct plus oxwake_afe_listening
+Xreceiver rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst ct_hold rst_n vdd 0 oxwake_afe
+Idet 0 xreceiver.det_out dc 0 ac 0
 
-.subckt oxwake_afe_listening rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst ct_hold rst_n vdd vss det_out det_ref bb_out vref ct plus
+.subckt oxwake_afe rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst ct_hold rst_n vdd vss
 Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd vss oxwake_detector
-xota_amp sum plus ib_ota bb_out vdd vss oxwake_ota_amp
-xota_fb det_out sum vref rst_late bb_out vdd vss oxwake_ota_feedback
+Xota det_out det_ref vref bb_rst ib_ota bb_out vdd vss oxwake_ota
 Xbias ibias ib_det ib_ota vref rst_n vdd vss oxwake_bias
-* operating-point aid across Cf
-Laid sum bb_out 1e30
-.ends oxwake_afe_listening
+.ends oxwake_afe
 
 .subckt oxwake_detector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd vss
 X1 det_out sec_p vss vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.4
