@@ -89,6 +89,12 @@ main: deps rtl extract
 constants: deps
 	$(PYTHON) -m oxwake.calibrate --fix-constants
 
+# Seeded calibrations at every corner and coil scale, and bit errors counted at the nominal coil,
+# in the model, printed and written to build/model_sweeps/summary.txt
+.PHONY: model-sweeps
+model-sweeps: deps rtl extract
+	$(PYTHON) -m oxwake.model --sweeps
+
 signoff: all
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

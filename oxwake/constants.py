@@ -9,3 +9,7 @@ V_TH = 0.0412
 
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
 PILOT_DBM = -40.9
+
+# 3-sigma listening offset of bb_out from vref at tt (mV). This is a placeholder until the listen
+# bench's 30-sample run at tt gives the figure.
+LISTEN_OFFSET_MV = 5.0

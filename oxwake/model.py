@@ -12,7 +12,7 @@ from scipy.special import erfc
 
 from oxwake import blocks, chain, ngspice
 from oxwake.blocks import CHANNELS, CODES
-from oxwake.constants import PILOT_DBM, V_TH
+from oxwake.constants import LISTEN_OFFSET_MV, PILOT_DBM, V_TH
 
 ROOT = chain.ROOT
 SOURCES = [ROOT / "rtl" / "oxwake_clock_gate.sv", ROOT / "rtl" / "oxwake_fsm.sv",
@@ -22,7 +22,6 @@ HALF_COUNT = 32
 STEP_NS = 20
 RESET_DELAY = 0.3e-6
 DETECTOR_FIT = 0.06  # V, the largest differential amplitude fitted, about -30 dBm at the best code
-TIMEOUT = 600
 
 
 class ModelError(RuntimeError):
@@ -154,6 +153,7 @@ def parameters_from(corner, figures):
         parameters.noise_rms = figures["noise"]["noise_total_uv"] * 1e-6
         parameters.ktc_rms = figures["noise"]["plus_ktc_uv"] * 1e-6
         parameters.notes["noise"] = figures["noise"]
+        parameters.notes["reference_offset_gain"] = figures["reference_offset_gain"]
     return parameters
 
 
@@ -183,7 +183,7 @@ class Model:
         for name, value in plusargs.items():
             arguments.append(f"+{name}" if value is True else f"+{name}={value}")
         result = subprocess.run(["vvp", "-n", str(self.binary)] + arguments, capture_output=True, text=True,
-                                timeout=TIMEOUT, cwd=self.workdir)
+                                cwd=self.workdir)
         text = result.stdout + result.stderr
         if result.returncode != 0 or "error:" in text or "FATAL" in text:
             raise ModelError(f"model run {mode} {plusargs} failed: {text[-2000:]}")
@@ -286,16 +286,71 @@ def poisson_band(expected, sigmas=3.0):
 
 SEEDS = 20
 COMPARATOR_OFFSET_3SIGMA = 10e-3  # the comparator_offset row's bound, as the sensitivity budget takes it
+ERROR_TERMS = ("comparator", "listen", "sampled")
+# The receiver listens long after its last reset, so the budget takes the (+) node's sampled
+# charge as it remains one second after done
+SAMPLED_AFTER = 1.0
 COUNTED_ERRORS = 20
 SENSITIVITY_BITS = 511
+SENSITIVITY_DBM = -42.0
+STRETCH_DBM = -46.0
 TARGET_BER = 1e-3
 CURVE_DBM = np.arange(-50.0, -29.0, 2.0)
 CHECK_DBM = -40.0
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COIL_SCALES = (0.9, 1.0, 1.1)
 
 
-def threshold_error(parameters):
-    """3-sigma threshold error: the comparator's offset and the (+) node's sampled kT/C together."""
-    return 3 * np.hypot(COMPARATOR_OFFSET_3SIGMA / 3, parameters.ktc_rms)
+def error_terms(parameters, after=SAMPLED_AFTER):
+    """3-sigma terms of the threshold error (V) at one corner.
+
+    The listening offset is LISTEN_OFFSET_MV at the reference corner, scaled by the offset gain
+    1 + G_j/G_f at this corner over that at the reference corner. The (+) node's kT/C at bb_out
+    decays with the (+) side's high-pass time constant."""
+    notes = parameters.notes
+    for name in ("offset_gain", "reference_offset_gain"):
+        value = notes.get(name)
+        if value is None or not (np.isfinite(value) and value > 0):
+            raise ModelError(f"{name} = {value} must be positive")
+    return {
+        "comparator": COMPARATOR_OFFSET_3SIGMA,
+        "listen": LISTEN_OFFSET_MV * 1e-3 * notes["offset_gain"] / notes["reference_offset_gain"],
+        "sampled": 3 * parameters.ktc_rms * float(np.exp(-after / parameters.tau_plus)),
+    }
+
+
+def threshold_error(terms):
+    """Root sum of squares of the 3-sigma terms of the threshold error, one of each of ERROR_TERMS."""
+    if set(terms) != set(ERROR_TERMS):
+        raise ModelError(f"the threshold error needs the terms {', '.join(ERROR_TERMS)}, "
+                         f"not {', '.join(sorted(terms))}")
+    values = []
+    for name in ERROR_TERMS:
+        try:
+            value = float(terms[name])
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"threshold error term {name} = {terms[name]!r} is not a number") from error
+        if not np.isfinite(value) or value < 0:
+            raise ModelError(f"threshold error term {name} = {value} must be finite and not negative")
+        values.append(value)
+    return float(np.sqrt(np.sum(np.square(values))))
+
+
+def baseband_step(chain_model, code, dbm):
+    """Noise-free plateau of bb_out over its rest on the 8-bit pattern (V)."""
+    _, figures = chain_model.margins(code, dbm, bits=8, pattern=True)
+    if "plateau_mv" not in figures:
+        raise ModelError(f"the pattern at {dbm} dBm printed no plateau")
+    return figures["plateau_mv"] * 1e-3
+
+
+def budget(chain_model, parameters, code):
+    """Step at the sensitivity level, noise at the decisions and threshold error at one code (V)."""
+    if not parameters.noise_rms > 0:
+        raise ModelError("the budget needs the noise from .noise")
+    terms = error_terms(parameters)
+    return {"step": baseband_step(chain_model, code, SENSITIVITY_DBM), "sigma": parameters.noise_rms,
+            "terms": terms, "error": threshold_error(terms)}
 
 
 def landing(chain_model, parameters, seeds=SEEDS, pilot_dbm=PILOT_DBM):
@@ -309,19 +364,63 @@ def landing(chain_model, parameters, seeds=SEEDS, pilot_dbm=PILOT_DBM):
     return codes
 
 
-def run(corner, workdir, coil_scale=1.0, sensitivity=True):
-    workdir = Path(workdir).resolve()
-    parameters = measure_parameters(corner, workdir, coil_scale=coil_scale, noise=True)
+def ber_curve(chain_model, code, sigma, error, corner):
+    """Bit error rate over CURVE_DBM, and the sensitivity where the curve reaches the target.
+    Returns the curve, the sensitivity or None, and the margins by input level."""
+    cache = {}
+
+    def margins_at(dbm):
+        key = round(dbm, 4)
+        if key not in cache:
+            cache[key] = chain_model.margins(code, dbm, bits=SENSITIVITY_BITS)[0]
+        return cache[key]
+
+    curve = [(dbm, bit_error_rate(margins_at(dbm), sigma, error)) for dbm in CURVE_DBM]
+    for dbm, rate in curve:
+        print(f"model {corner}: {dbm:.1f} dBm, bit error rate {rate:.3e}")
+    if curve[-1][1] > TARGET_BER:
+        return curve, None, margins_at
+    return curve, sensitivity_dbm(margins_at, sigma, error, high=CURVE_DBM[-1]), margins_at
+
+
+def print_blocks(corner, parameters):
     notes = parameters.notes
     print(f"model {corner}: det_out {notes['det_ohm'] / 1e3:.0f} kohm with its envelope pole at "
           f"{notes['envelope_pole_hz'] / 1e3:.0f} kHz, baseband {parameters.ota_gain:.2f} V/V to "
           f"{notes['bandwidth_hz'] / 1e6:.2f} MHz, high-pass {notes['highpass_hz']:.3g} Hz and "
-          f"{notes['highpass_plus_hz']:.3g} Hz on the (+) side (schematic OTA, extracted core)")
+          f"{notes['highpass_plus_hz']:.3g} Hz on the (+) side, offset gain {notes['offset_gain']:.3g} "
+          "(schematic OTA, extracted core)")
     print(f"model {corner}: detector k2 {parameters.k2:.4g} /V, k4 {parameters.k4:.4g} /V3, swing "
           f"{parameters.swing * 1e3:.0f} mV with knee {parameters.knee:.2f} (fit within "
           f"{notes['limit_error'] * 1e3:.1f} mV of the staircase)")
-    print(f"model {corner}: noise {parameters.noise_rms * 1e6:.0f} uV rms a decision, (+) node "
-          f"{parameters.ktc_rms * 1e6:.0f} uV rms at each reset (estimates from .noise)")
+
+
+def print_budget(corner, parameters, figures):
+    notes = parameters.notes
+    terms = figures["terms"]
+    low = notes["noise"]["band_low_hz"]
+    print(f"model {corner}: noise at bb_out from {low:.3g} Hz to 100 MHz with the comparator's own, and the (+) "
+          f"node's kT/C of {3 * parameters.ktc_rms * 1e3:.2f} mV at 3 sigma at each reset (estimates from .noise)")
+    print(f"model {corner}: error_listen_mv is {LISTEN_OFFSET_MV:g} mV at tt (LISTEN_OFFSET_MV, a placeholder) "
+          f"times the offset gain {notes['offset_gain']:.4g} over {notes['reference_offset_gain']:.4g} at tt")
+    print(f"model {corner}: error_sampled_mv is that kT/C {SAMPLED_AFTER:g} s after done, decayed with the (+) "
+          f"side's time constant of {parameters.tau_plus:.3g} s")
+    print(f"step_42_mv = {figures['step'] * 1e3:.3f}")
+    print(f"noise_mv = {figures['sigma'] * 1e3:.3f}")
+    print(f"noise_from_hz = {low:g}")
+    for name in ERROR_TERMS:
+        print(f"error_{name}_mv = {terms[name] * 1e3:.3f}")
+    print(f"error_sampled_after_s = {SAMPLED_AFTER:g}")
+    print(f"error_mv = {figures['error'] * 1e3:.3f}")
+    print(f"vth_mv = {V_TH * 1e3:.2f}")
+    print(f"zeros_margin_sigma = {(V_TH - figures['error']) / figures['sigma']:.3f}")
+    print(f"ones_margin_sigma = {(figures['step'] - V_TH - figures['error']) / figures['sigma']:.3f}")
+
+
+def run(corner, workdir, coil_scale=1.0, sensitivity=True):
+    workdir = Path(workdir).resolve()
+    parameters = measure_parameters(corner, workdir, coil_scale=coil_scale, noise=sensitivity)
+    print_blocks(corner, parameters)
     chain_model = Model(parameters, workdir / "model")
     best = parameters.best_code()
 
@@ -346,51 +445,64 @@ def run(corner, workdir, coil_scale=1.0, sensitivity=True):
     print(f"cal_return_loss_db = {parameters.return_loss[code]:.3f}")
     edges = [20 * np.log10(parameters.gains[channel][code]) for channel in (0, len(CHANNELS) - 1)]
     print(f"band_droop_db = {parameters.gain_db(code) - min(edges):.3f}")
+    print(f"cal_loss_db = {parameters.gain_db(best) - parameters.gain_db(code):.4f}")
+    if not sensitivity:
+        print(f"model {corner}: the noise, the threshold budget and sensitivity are found at the nominal coil only, "
+              "and the seeded calibrations by make model-sweeps")
+        return
+
+    # Threshold budget at the calibrated code
+    figures = budget(chain_model, parameters, code)
+    print_budget(corner, parameters, figures)
+
+    # Bit error rate against input power at the calibrated code
+    sigma, error = figures["sigma"], figures["error"]
+    print(f"model {corner}: bits judged on the third and fourth decisions after each bit starts, with the worse "
+          "sign of the threshold error")
+    curve, level, margins_at = ber_curve(chain_model, code, sigma, error, corner)
+    (workdir / "ber.txt").write_text("".join(f"{dbm:.2f} {rate:.6e}\n" for dbm, rate in curve))
+    print(f"ber_floor = {curve[-1][1]:.4e}")
+    if level is None:
+        # The zeros alone miss the target, so no input level gives a bit error rate of 1e-3
+        print(f"model {corner}: the bit error rate stays above {TARGET_BER:g} up to {CURVE_DBM[-1]:g} dBm, "
+              "so sensitivity_dbm is not printed")
+    else:
+        print(f"sensitivity_dbm = {level:.3f}")
+        print(f"stretch_gap_db = {level - STRETCH_DBM:.3f}")
+    print(f"ber_stretch = {bit_error_rate(margins_at(STRETCH_DBM), sigma, error):.4e}")
+
+    # Baseband at -35 dBm, for the comparison with the transistors
+    print(f"baseband_mv = {baseband_step(chain_model, code, -35.0) * 1e3:.3f}")
+
+
+def sweeps(corner, workdir, coil_scale=1.0):
+    """Calibrations with noise over SEEDS seeds, and at the nominal coil bit errors counted with noise."""
+    workdir = Path(workdir).resolve()
+    parameters = measure_parameters(corner, workdir, coil_scale=coil_scale, noise=True)
+    chain_model = Model(parameters, workdir / "model")
+    best = parameters.best_code()
+    code = chain_model.calibrate()["code"]
+    label = f"model {corner}, coil at {coil_scale:g}"
 
     # Calibration with noise, one run a seed
     codes = landing(chain_model, parameters)
     losses = {landed: parameters.gain_db(best) - parameters.gain_db(landed) for landed in set(codes) | {code}}
-    print(f"model {corner}: landing codes of {len(codes)} seeds: {' '.join(str(landed) for landed in codes)}")
+    print(f"{label}: code {code} without noise, landing codes of {len(codes)} seeds: "
+          f"{' '.join(str(landed) for landed in codes)}")
     for landed in sorted(set(codes)):
-        print(f"model {corner}: code {landed}: {codes.count(landed)} seeds, return loss "
+        print(f"{label}: code {landed}: {codes.count(landed)} seeds, return loss "
               f"{parameters.return_loss[landed]:.2f} dB, {losses[landed]:.3f} dB under the best code")
-    print(f"landing_rl_min_db = {min(parameters.return_loss[landed] for landed in codes):.3f}")
-    print(f"landing_spread = {max(codes) - min(codes)}")
-    print(f"cal_loss_db = {max(losses.values()):.4f}")
+    result = {"corner": corner, "coil_scale": coil_scale, "code": code, "codes": codes,
+              "landing_rl_min_db": min(parameters.return_loss[landed] for landed in codes),
+              "landing_spread": max(codes) - min(codes), "landing_loss_db": max(losses.values())}
+    if coil_scale != 1.0:
+        return result
 
-    if not sensitivity:
-        print(f"model {corner}: sensitivity is found at the nominal coil only")
-        return
-
-    # Bit error rate against input power at the calibrated code
-    sigma = parameters.noise_rms
-    error = threshold_error(parameters)
-    print(f"model {corner}: bits judged on the third and fourth decisions after each bit starts, "
-          f"noise {sigma * 1e6:.0f} uV rms, threshold error {error * 1e3:.2f} mV at 3 sigma")
-    cache = {}
-
-    def margins_at(dbm):
-        key = round(dbm, 4)
-        if key not in cache:
-            cache[key] = chain_model.margins(code, dbm, bits=SENSITIVITY_BITS)[0]
-        return cache[key]
-
-    curve = [(dbm, bit_error_rate(margins_at(dbm), sigma, error)) for dbm in CURVE_DBM]
-    for dbm, rate in curve:
-        print(f"model {corner}: {dbm:.1f} dBm, bit error rate {rate:.3e}")
-    (workdir / "ber.txt").write_text("".join(f"{dbm:.2f} {rate:.6e}\n" for dbm, rate in curve))
-    floor = curve[-1][1]
-    print(f"ber_floor = {floor:.4e}")
-    if floor > TARGET_BER:
-        # The zeros alone miss the target, so no input level gives a bit error rate of 1e-3
-        print(f"model {corner}: the bit error rate stays above {TARGET_BER:g} up to {CURVE_DBM[-1]:g} dBm, "
-              "so sensitivity_dbm is not printed")
-        level = CHECK_DBM
-    else:
-        level = sensitivity_dbm(margins_at, sigma, error, high=CURVE_DBM[-1])
-        print(f"sensitivity_dbm = {level:.3f}")
-
-    # Count errors with noise on, at that level or on the floor, with the worse sign of the threshold error
+    # Count errors with noise on, at the sensitivity level or on the floor, with the worse sign of the threshold error
+    figures = budget(chain_model, parameters, code)
+    sigma, error = figures["sigma"], figures["error"]
+    _, level, margins_at = ber_curve(chain_model, code, sigma, error, corner)
+    level = CHECK_DBM if level is None else level
     rates = {sign: shifted_error_rate(margins_at(level), sigma, sign * error) for sign in (1.0, -1.0)}
     sign = max(rates, key=rates.get)
     bits = int(np.ceil(COUNTED_ERRORS / min(max(rates[sign], TARGET_BER), 1.0)))
@@ -398,14 +510,25 @@ def run(corner, workdir, coil_scale=1.0, sensitivity=True):
                                  offset=f"{sign * error:.6e}")
     errors = int(counted["errors"])
     low, high = poisson_band(rates[sign] * bits)
-    print(f"model {corner}: {errors} errors in {bits} bits at {level:.2f} dBm against {rates[sign] * bits:.1f} "
+    print(f"{label}: {errors} errors in {bits} bits at {level:.2f} dBm against {rates[sign] * bits:.1f} "
           f"estimated ({low:.0f} to {high:.0f} at 3 sigma)")
-    print(f"ber_counted = {errors / bits:.4e}")
-    print(f"ber_estimate = {rates[sign]:.4e}")
+    result.update(level_dbm=level, bits=bits, errors=errors, estimate=rates[sign] * bits,
+                  inside=int(low <= errors <= high))
+    return result
 
-    # Baseband at -35 dBm, for the comparison with the transistors
-    _, pattern = chain_model.margins(code, -35.0, bits=8, pattern=True)
-    print(f"baseband_mv = {pattern['plateau_mv']:.3f}")
+
+def sweep_lines(results):
+    """Summary lines of the sweeps, one a corner and coil scale."""
+    lines = []
+    for result in results:
+        line = (f"{result['corner']} coil {result['coil_scale']:g}: code {result['code']}, landing "
+                f"{' '.join(str(code) for code in result['codes'])}, spread {result['landing_spread']}, worst loss "
+                f"{result['landing_loss_db']:.3f} dB, least return loss {result['landing_rl_min_db']:.2f} dB")
+        if "errors" in result:
+            line += (f", {result['errors']} errors in {result['bits']} bits at {result['level_dbm']:.2f} dBm "
+                     f"against {result['estimate']:.1f} estimated")
+        lines.append(line)
+    return lines
 
 
 def main(argv=None):
@@ -414,7 +537,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Real-number model of the receiver at one corner")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--coil-scale", type=float, default=None)
+    parser.add_argument("--sweeps", action="store_true",
+                        help="seeded calibrations and counted errors, at every corner and coil scale unless given")
     args = parser.parse_args(argv)
+    if args.sweeps:
+        corners = [args.corner] if args.corner else CORNERS
+        scales = [args.coil_scale] if args.coil_scale is not None else COIL_SCALES
+        folder = ROOT / "build" / "model_sweeps"
+        results = [sweeps(corner, folder / f"{corner}_{scale:g}", scale) for corner in corners for scale in scales]
+        lines = sweep_lines(results)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "summary.txt").write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        return 0
     corner = args.corner or chain.corner_name() or "tt"
     given = os.environ.get("SIGNOFF_COIL_SCALE")
     scale = args.coil_scale if args.coil_scale is not None else float(given) if given else 1.0

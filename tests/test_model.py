@@ -202,3 +202,54 @@ def test_transistor_benches_take_the_model_code(monkeypatch, tmp_path):
     direct = model.Model(parameters(), tmp_path / "direct").calibrate(-40.9)
     assert result["code"] == direct["code"] == 11
     assert result["counts"] == direct["counts"]
+
+
+def test_threshold_error_of_known_terms():
+    print("threshold error: root sum of squares of 6, 8 and 0 mV, and of 2, 3 and 6 mV")
+    assert model.threshold_error({"comparator": 6e-3, "listen": 8e-3, "sampled": 0.0}) == pytest.approx(10e-3)
+    assert model.threshold_error({"sampled": 6e-3, "listen": 3e-3, "comparator": 2e-3}) == pytest.approx(7e-3)
+    assert model.threshold_error({"comparator": 10e-3, "listen": 0.0, "sampled": 0.0}) == pytest.approx(10e-3)
+
+
+@pytest.mark.parametrize("terms", [
+    {"comparator": 10e-3, "listen": 5e-3},
+    {"comparator": 10e-3, "listen": 5e-3, "sampled": 0.0, "other": 1e-3},
+    {"comparator": 10e-3, "listen": "5 mV", "sampled": 0.0},
+    {"comparator": 10e-3, "listen": None, "sampled": 0.0},
+    {"comparator": 10e-3, "listen": float("nan"), "sampled": 0.0},
+    {"comparator": 10e-3, "listen": -5e-3, "sampled": 0.0},
+])
+def test_threshold_error_rejects_garbled_terms(terms):
+    print(f"threshold error of {terms}")
+    with pytest.raises(model.ModelError):
+        model.threshold_error(terms)
+
+
+def budget_parameters(offset_gain, reference, ktc, tau_plus):
+    figures = parameters(ktc_rms=ktc, tau_plus=tau_plus)
+    figures.notes.update(offset_gain=offset_gain, reference_offset_gain=reference)
+    return figures
+
+
+def test_error_terms_scale_the_listening_offset():
+    print("listening offset scaled by the offset gain over tt's, kT/C decayed over one second")
+    terms = model.error_terms(budget_parameters(3.0, 1.5, 1e-3, 1e-3))
+    assert terms["comparator"] == pytest.approx(10e-3)
+    assert terms["listen"] == pytest.approx(2 * model.LISTEN_OFFSET_MV * 1e-3)
+    assert terms["sampled"] == pytest.approx(0.0, abs=1e-30)
+    lower = model.error_terms(budget_parameters(1.5, 3.0, 1e-3, 1e-3))
+    assert lower["listen"] == pytest.approx(0.5 * model.LISTEN_OFFSET_MV * 1e-3)
+    # A (+) node that forgets over 1000 s keeps nearly all of its sampled charge after one second
+    slow = model.error_terms(budget_parameters(1.0, 1.0, 1e-3, 1e3))
+    assert slow["sampled"] == pytest.approx(3e-3 * np.exp(-1e-3), rel=1e-9)
+    assert model.error_terms(budget_parameters(1.0, 1.0, 1e-3, 1.0), after=2.0)["sampled"] == \
+        pytest.approx(3e-3 * np.exp(-2.0), rel=1e-9)
+
+
+def test_error_terms_need_both_offset_gains():
+    for gains in ((None, 1.0), (1.0, None), (0.0, 1.0), (1.0, float("nan"))):
+        figures = parameters()
+        figures.notes.update({name: value for name, value in zip(("offset_gain", "reference_offset_gain"), gains)
+                              if value is not None})
+        with pytest.raises(model.ModelError):
+            model.error_terms(figures)
