@@ -5,11 +5,13 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from oxwake import chain, model
 from oxwake.constants import PILOT_DBM, V_TH
 
 ROOT = chain.ROOT
-SENSITIVITY_DBM = -42.0
+SENSITIVITY_DBM = model.SENSITIVITY_DBM
 CODES = range(model.CODES)
 
 
@@ -32,23 +34,73 @@ def calibrate(corner, workdir, pilot_dbm=PILOT_DBM):
     }
 
 
-def fix_constants(workdir):
-    """Threshold and pilot level from the chain model at ss_cold's best code.
+def place_threshold(budgets):
+    """Threshold that maximises the smaller of the zeros' margin (V_TH - e) / sigma and the ones'
+    margin (S - V_TH - e) / sigma, each the worst over the corners.
 
-    The threshold sits halfway up the baseband step that the sensitivity limit (-42 dBm) gives,
-    which balances the two error kinds of an on-off keyed signal with equal noise on both levels.
-    The pilot is 3 dB above the level at which that threshold gives half count."""
+    budgets maps each corner to its step S, noise sigma and threshold error e (V). Every margin is
+    a straight line in V_TH, so the best threshold lies where a zeros' line crosses a ones' line,
+    and each crossing is tried. Returns the threshold, its margin in sigma, and the corners whose
+    zeros and whose ones set it."""
+    if not budgets:
+        raise model.ModelError("no corner to place the threshold over")
+    for corner, budget in budgets.items():
+        try:
+            step, sigma, error = (float(budget[name]) for name in ("step", "sigma", "error"))
+        except (KeyError, TypeError, ValueError) as problem:
+            raise model.ModelError(f"{corner}: the budget needs a numeric step, sigma and error") from problem
+        if not (np.isfinite([step, sigma, error]).all() and step > 0 and sigma > 0 and error >= 0):
+            raise model.ModelError(f"{corner}: step {step}, sigma {sigma} and error {error} must be finite, "
+                                   "with a positive step and sigma")
+
+    def zeros(threshold, corner):
+        budget = budgets[corner]
+        return (threshold - budget["error"]) / budget["sigma"]
+
+    def ones(threshold, corner):
+        budget = budgets[corner]
+        return (budget["step"] - threshold - budget["error"]) / budget["sigma"]
+
+    def worst(threshold):
+        return min(min(zeros(threshold, corner), ones(threshold, corner)) for corner in budgets)
+
+    crossings = []
+    for low in budgets.values():
+        for high in budgets.values():
+            weight = 1 / low["sigma"] + 1 / high["sigma"]
+            crossings.append((low["error"] / low["sigma"] + (high["step"] - high["error"]) / high["sigma"]) / weight)
+    threshold = max(crossings, key=worst)
+    zeros_corner = min(budgets, key=lambda corner: zeros(threshold, corner))
+    ones_corner = min(budgets, key=lambda corner: ones(threshold, corner))
+    return float(threshold), float(worst(threshold)), zeros_corner, ones_corner
+
+
+def fix_constants(workdir):
+    """Threshold from the budgets of the three corners, and the pilot level from ss_cold's best code.
+
+    Every corner's budget is taken at its best code. The pilot is 3 dB above the level at which
+    the new threshold gives ss_cold's best code half count."""
     workdir = Path(workdir).resolve()
-    parameters = model.measure_parameters("ss_cold", workdir)
+    budgets, measured = {}, {}
+    for corner in model.CORNERS:
+        parameters = model.measure_parameters(corner, workdir / corner, noise=True)
+        best = parameters.best_code()
+        chain_model = model.Model(parameters, workdir / corner / "model")
+        budgets[corner] = model.budget(chain_model, parameters, best)
+        measured[corner] = parameters
+        budget = budgets[corner]
+        print(f"{corner} best code {best}: step {budget['step'] * 1e3:.2f} mV at {SENSITIVITY_DBM:g} dBm, noise "
+              f"{budget['sigma'] * 1e3:.2f} mV rms, threshold error {budget['error'] * 1e3:.2f} mV at 3 sigma")
+    threshold, margin, zeros, ones = place_threshold(budgets)
+    print(f"threshold {threshold * 1e3:.2f} mV clears the zeros of {zeros} and the ones of {ones} "
+          f"by {margin:.2f} sigma")
+
+    # place the pilot with the new threshold
+    parameters = measured["ss_cold"]
     best = parameters.best_code()
-    chain_model = model.Model(parameters, workdir / "model")
-    _, figures = chain_model.margins(best, SENSITIVITY_DBM, bits=8, pattern=True)
-    threshold = figures["plateau_mv"] * 1e-3 / 2
     parameters.threshold += threshold - V_TH
-    chain_model = model.Model(parameters, workdir / "model_fixed")
-    half = chain_model.half_count_dbm(best)
-    print(f"ss_cold best code {best}: baseband {2 * threshold * 1e3:.2f} mV at {SENSITIVITY_DBM:g} dBm, "
-          f"half count at {half:.2f} dBm")
+    half = model.Model(parameters, workdir / "ss_cold" / "model_fixed").half_count_dbm(best)
+    print(f"ss_cold best code {best}: half count at {half:.2f} dBm")
     print(f"V_TH = {threshold:.4f}")
     print(f"PILOT_DBM = {half + 3:.1f}")
     return threshold, half + 3

@@ -253,3 +253,37 @@ def test_error_terms_need_both_offset_gains():
                               if value is not None})
         with pytest.raises(model.ModelError):
             model.error_terms(figures)
+
+
+def test_threshold_between_the_noisy_zeros_and_the_small_ones():
+    print("threshold placed between the zeros of a noisy corner and the ones of a small-step corner")
+    from oxwake import calibrate
+
+    # The noisy corner's zeros and the small corner's ones cross at 40 mV, 3 sigma from each
+    noisy = {"step": 100e-3, "sigma": 10e-3, "error": 10e-3}
+    small = {"step": 60e-3, "sigma": 5e-3, "error": 5e-3}
+    for budgets in ({"noisy": noisy, "small": small}, {"small": small, "noisy": noisy}):
+        threshold, margin, zeros, ones = calibrate.place_threshold(budgets)
+        assert threshold == pytest.approx(40e-3)
+        assert margin == pytest.approx(3.0)
+        assert (zeros, ones) == ("noisy", "small")
+    # One corner alone: halfway up its step
+    threshold, margin, _, _ = calibrate.place_threshold({"tt": {"step": 80e-3, "sigma": 10e-3, "error": 10e-3}})
+    assert threshold == pytest.approx(40e-3)
+    assert margin == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("budget", [
+    {"step": 80e-3, "sigma": 0.0, "error": 10e-3},
+    {"step": 80e-3, "sigma": 10e-3},
+    {"step": float("nan"), "sigma": 10e-3, "error": 10e-3},
+    {"step": 80e-3, "sigma": 10e-3, "error": "ten"},
+    {"step": 80e-3, "sigma": 10e-3, "error": -1e-3},
+])
+def test_threshold_placement_rejects_garbled_budgets(budget):
+    from oxwake import calibrate
+
+    with pytest.raises(model.ModelError):
+        calibrate.place_threshold({"tt": {"step": 80e-3, "sigma": 10e-3, "error": 10e-3}, "ss_cold": budget})
+    with pytest.raises(model.ModelError):
+        calibrate.place_threshold({})
