@@ -116,8 +116,12 @@ Iout 0 {inside}.det_out dc 0 ac 1
 Iref 0 {inside}.det_ref dc 0 ac 0
 Iplus 0 {inside}.xota.plus dc 0 ac 0
 """
-    det_out, det_ref, bb_out, plus = (f"v({inside}.{node})" for node in ("det_out", "det_ref", "bb_out", "xota.plus"))
+    det_out, det_ref, bb_out, plus, vref = (f"v({inside}.{node})"
+                                            for node in ("det_out", "det_ref", "bb_out", "xota.plus", "vref"))
     control = f"""{chain.listening_op(inside + ".")}
+let listen_offset_mv = ({bb_out} - {vref}) * 1000
+echo "listen_offset_mv = $&listen_offset_mv"
+
 ac dec 20 1e-6 1e8
 let zdet = mag({det_out})
 let forward = mag({bb_out} / {det_out})
@@ -288,6 +292,8 @@ def measure_small_signal(corner, workdir, netlist):
                  "offset_gain"):
         if name not in small or not small[name] > 0:
             raise ngspice.SimulationError(f"small-signal deck gave no positive {name}")
+    if "listen_offset_mv" not in small:
+        raise ngspice.SimulationError("small-signal deck printed no listen_offset_mv")
     return small
 
 

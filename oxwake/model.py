@@ -390,6 +390,8 @@ def print_blocks(corner, parameters):
           f"{notes['bandwidth_hz'] / 1e6:.2f} MHz, high-pass {notes['highpass_hz']:.3g} Hz and "
           f"{notes['highpass_plus_hz']:.3g} Hz on the (+) side, offset gain {notes['offset_gain']:.3g} "
           "(schematic OTA, extracted core)")
+    print(f"model {corner}: listening bb_out {notes['listen_offset_mv']:.2f} mV from vref at the operating point "
+          "of the small-signal deck")
     print(f"model {corner}: detector k2 {parameters.k2:.4g} /V, k4 {parameters.k4:.4g} /V3, swing "
           f"{parameters.swing * 1e3:.0f} mV with knee {parameters.knee:.2f} (fit within "
           f"{notes['limit_error'] * 1e3:.1f} mV of the staircase)")
