@@ -507,10 +507,15 @@ def sweeps(corner, workdir, coil_scale=1.0):
     level = CHECK_DBM if level is None else level
     rates = {sign: shifted_error_rate(margins_at(level), sigma, sign * error) for sign in (1.0, -1.0)}
     sign = max(rates, key=rates.get)
-    bits = int(np.ceil(COUNTED_ERRORS / min(max(rates[sign], TARGET_BER), 1.0)))
-    counted, _ = chain_model.run("bits", code=code, dbm=f"{level:.5f}", bits=bits, noise=True, seed=1,
-                                 offset=f"{sign * error:.6e}")
-    errors = int(counted["errors"])
+    # Count over bursts from rest, as the estimate takes them, because over a longer stream the
+    # high-pass moves the baseline towards the stream's mean
+    bursts = int(np.ceil(COUNTED_ERRORS / min(max(rates[sign], TARGET_BER), 1.0) / SENSITIVITY_BITS))
+    bits = bursts * SENSITIVITY_BITS
+    errors = 0
+    for seed in range(1, bursts + 1):
+        counted, _ = chain_model.run("bits", code=code, dbm=f"{level:.5f}", bits=SENSITIVITY_BITS, noise=True,
+                                     seed=seed, offset=f"{sign * error:.6e}")
+        errors += int(counted["errors"])
     low, high = poisson_band(rates[sign] * bits)
     print(f"{label}: {errors} errors in {bits} bits at {level:.2f} dBm against {rates[sign] * bits:.1f} "
           f"estimated ({low:.0f} to {high:.0f} at 3 sigma)")
