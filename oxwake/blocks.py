@@ -109,9 +109,7 @@ def small_signal_deck(corner, netlist):
     holds the summing node on the (+) node, so this is the DC gain 1 + G_j/G_f from an offset at the
     amplifier's input to bb_out, with G_j the leakage on the summing node and G_f its DC path."""
     inside = chain.RECEIVER
-    body = chain.receiver("Vrf rf_source 0 0", "0", LISTEN_CODE, clock=False)
-    body += chain.cf_aid(f"{inside}.xota", f"{inside}.bb_out")
-    body += f"""* AC probes
+    body = chain.receiver("Vrf rf_source 0 0", "0", LISTEN_CODE, clock=False) + f"""* AC probes
 Iout 0 {inside}.det_out dc 0 ac 1
 Iref 0 {inside}.det_ref dc 0 ac 0
 Iplus 0 {inside}.xota.plus dc 0 ac 0
@@ -163,9 +161,8 @@ echo "offset_gain = $&offset_gain"
 def front_deck(corner, workdir, netlist=None):
     """Detector and baseband with a swept differential drive in place of the balun.
 
-    The baseband gain comes from a transient step after a baseline reset, not from AC: at the cold
-    corner the operating point alone leaves bb_out at a rail, because the pseudo-resistors conduct
-    less than gmin."""
+    The baseband gain comes from a transient step after a baseline reset, as the calibration's
+    counts see it."""
     body = f"""* Bench supply and bias
 Vsupply supply 0 {{vdd}}
 Rsupply supply vdd 1

@@ -41,16 +41,8 @@ end"""
 LISTENING_OP = listening_op()
 
 
-def cf_aid(ota, bb_out):
-    """Operating-point aid across Cf of the OTA instance at path ota.
-
-    The pseudo-resistors conduct less than the junctions on the summing node, so the listening
-    state has no operating point of its own. A 1e30 H inductor shorts Cf at DC, as a bb_rst pulse
-    does in a transient, and is 6e25 ohm at 10 uHz."""
-    return f"Laid {ota}.sum {bb_out} 1e30\n"
-
-
-# ngspice's default gmin of 1e-12 S across every junction outweighs the OTA's pseudo-resistors
+# ngspice's default gmin of 1e-12 S across every junction would outweigh the leakage that the OTA's
+# DC path must beat
 OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"
 
 

@@ -54,13 +54,14 @@ REPLICA = "replica and its filter"
 FEED = "centre-tap feed"
 OTA_PAIR = "OTA input pair"
 OTA_LOAD = "OTA load and tail"
-PSEUDO = "pseudo-resistors"
+DC_PATH = "DC path"
+DC_BIAS = "DC path bias"
 SWITCHES = "OTA reset switches"
 BIAS = "bias"
 COMPARATOR = "comparator"
 FRONT = "balun and bank"
 BENCH = "bench sources"
-GROUPS = (DETECTOR, REPLICA, FEED, OTA_PAIR, OTA_LOAD, PSEUDO, SWITCHES, BIAS, COMPARATOR, FRONT, BENCH)
+GROUPS = (DETECTOR, REPLICA, FEED, OTA_PAIR, OTA_LOAD, DC_PATH, DC_BIAS, SWITCHES, BIAS, COMPARATOR, FRONT, BENCH)
 
 OTA_PAIR_DEVICES = {"xns", "xnr", "xps", "xpr"}
 KIT_PREFIX = "sky130_fd_pr__"
@@ -403,8 +404,11 @@ def group_of(location, cells):
     if block == "oxwake_ota_core":
         return OTA_PAIR if instance.name in OTA_PAIR_DEVICES else OTA_LOAD
     if block in ("oxwake_ota_feedback", "oxwake_ota_reference"):
-        diode = "pfet" in instance.model and instance.nodes[1] in (instance.nodes[0], instance.nodes[2])
-        return PSEUDO if diode else SWITCHES
+        return SWITCHES
+    if block == "oxwake_ota_dc_path":
+        return DC_PATH
+    if block == "oxwake_ota_dc_bias":
+        return DC_BIAS
     if block == "oxwake_ota_reset_delay":
         return SWITCHES
     if block == "oxwake_bias":
@@ -454,8 +458,7 @@ def table(title, powers, limit=None):
 def listening_receiver():
     """Bench sources and the front end as it is, listening: bb_rst and ct_hold low, code 16 held,
     clock stopped, no carrier."""
-    lines = chain.receiver("Vrf rf_source 0 0", "0", LISTEN_CODE, clock=False)
-    return lines + chain.cf_aid(f"{chain.RECEIVER}.xota", PROBES["bb_out"])
+    return chain.receiver("Vrf rf_source 0 0", "0", LISTEN_CODE, clock=False)
 
 
 def noise_run(section, output, source, low, stop, workdir, run):

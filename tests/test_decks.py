@@ -99,7 +99,7 @@ def test_small_signal_deck_probes_the_whole_ota(no_models):
         assert line in lines, line
 
 
-def test_model_decks_hold_no_aid_but_the_one_across_cf(no_models, tmp_path):
+def test_model_decks_hold_no_aid(no_models, tmp_path):
     from oxwake import noise
 
     inductors = re.compile(r"^L\w*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -108,5 +108,5 @@ def test_model_decks_hold_no_aid_but_the_one_across_cf(no_models, tmp_path):
     for name in ("band", "small_signal", "front", "noise"):
         netlist = decks[name].split("\n.control\n")[0]
         aids = [match.groups() for match in inductors.finditer(netlist) if float(match.group(3)) >= 1]
-        print(f"{name}: aids {aids}")
-        assert aids in ([], [("xreceiver.xota.sum", "xreceiver.bb_out", "1e30")]), name
+        print(f"{name}: inductors of 1 H or more {aids}")
+        assert not aids, name

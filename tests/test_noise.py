@@ -243,6 +243,8 @@ def test_receiver_deck_keeps_the_front_end(schematic_models, tmp_path):
     for line in ("Idet 0 xreceiver.det_out dc 0 ac 0", "Iplus 0 xreceiver.xota.plus dc 0 ac 0",
                  "Ict 0 xreceiver.ct dc 0 ac 0"):
         assert line in lines
+    bench = lines[lines.index(f".include {chain.AFE}"):lines.index(".control")]
+    assert not [line for line in bench if line[:1].lower() == "l"], "the listening state needs no aid"
     assert re.search(r"^if abs\(v\(xreceiver\.bb_out\) - v\(xreceiver\.vref\)\) > 0\.05$", deck, re.MULTILINE)
 
 
@@ -252,8 +254,14 @@ def test_receiver_cells_reach_the_ota(schematic_models, tmp_path):
     location = noise.locate("m.xreceiver.xota.xamp.xcore.xnr.msky130_fd_pr__nfet_01v8_lvt", cells)
     assert location.cells == ["", "oxwake_afe", "oxwake_ota", "oxwake_ota_amp", "oxwake_ota_core"]
     assert noise.group_of(location, cells) == noise.OTA_PAIR
-    assert noise.group_of(noise.locate("m.xreceiver.xota.xfb.xpra1.msky130_fd_pr__pfet_01v8", cells),
-                          cells) == noise.PSEUDO
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xfb.xdc.xn.msky130_fd_pr__nfet_01v8", cells),
+                          cells) == noise.DC_PATH
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xref.xdc.xp.msky130_fd_pr__pfet_01v8_lvt", cells),
+                          cells) == noise.DC_PATH
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xdcbias.xsink.msky130_fd_pr__nfet_01v8", cells),
+                          cells) == noise.DC_BIAS
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xfb.xsw.msky130_fd_pr__pfet_01v8_lvt", cells),
+                          cells) == noise.SWITCHES
     assert noise.group_of(noise.locate("rsupply", cells), cells) == noise.BENCH
 
 
