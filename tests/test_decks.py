@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from oxwake import calibrate, chain, code_step, constants, model, pattern, power, rf
+from oxwake import blocks, chain, code_step, constants, pattern, power, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 GMIN = re.compile(r"^\s*\.options?\b.*\bgmin\s*=\s*([0-9.eE+-]+)", re.IGNORECASE | re.MULTILINE)
@@ -24,9 +24,9 @@ def no_models(monkeypatch):
 
 def generated_decks(workdir):
     return {
-        "band": model.band_deck("tt", "* models\n"),
-        "small_signal": model.small_signal_deck("tt", "* models\n"),
-        "front": calibrate.front_deck("tt", workdir),
+        "band": blocks.band_deck("tt", "* models\n"),
+        "small_signal": blocks.small_signal_deck("tt", "* models\n"),
+        "front": blocks.front_deck("tt", workdir),
         "pattern": pattern.pattern_deck("tt", 16, workdir),
         "power": power.power_deck("tt", 16, workdir),
         "rf": rf.rf_deck("tt", 16, workdir),
@@ -107,3 +107,29 @@ def test_committed_decks_slice_at_the_project_threshold():
             assert value == constants.V_TH, f"{path.name} slices at {value} V, not V_TH = {constants.V_TH} V"
             found += 1
     assert found >= 3, f"only {found} threshold sources found in benches/"
+
+
+def test_small_signal_deck_probes_the_whole_ota(no_models):
+    print("small-signal deck: the front end as it is, and the offset gain at 1 uHz")
+    deck = blocks.small_signal_deck("tt", "* models\n")
+    lines = deck.splitlines()
+    receiver = [line for line in lines if line.lower().startswith("xreceiver ")]
+    assert len(receiver) == 1 and receiver[0].split()[-1] == "oxwake_afe"
+    assert not re.search(r"oxwake_ota_(amp|feedback|reference)\b", deck)
+    for line in ("Iout 0 xreceiver.det_out dc 0 ac 1", "Iref 0 xreceiver.det_ref dc 0 ac 0",
+                 "Iplus 0 xreceiver.xota.plus dc 0 ac 0", "ac lin 1 1e-06 1e-06",
+                 "let offset_gain = mag(v(xreceiver.bb_out) / v(xreceiver.xota.plus))"):
+        assert line in lines, line
+
+
+def test_model_decks_hold_no_aid(no_models, tmp_path):
+    from oxwake import noise
+
+    inductors = re.compile(r"^L\w*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$", re.IGNORECASE | re.MULTILINE)
+    decks = generated_decks(tmp_path)
+    decks["noise"] = noise.receiver_deck("tt", tmp_path)
+    for name in ("band", "small_signal", "front", "noise"):
+        netlist = decks[name].split("\n.control\n")[0]
+        aids = [match.groups() for match in inductors.finditer(netlist) if float(match.group(3)) >= 1]
+        print(f"{name}: inductors of 1 H or more {aids}")
+        assert not aids, name

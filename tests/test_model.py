@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from oxwake import model
+from oxwake import blocks, model
 
 SWING = np.linspace(-0.12, 0.12, 121)
 
@@ -86,7 +86,7 @@ L9 a b 1e-9
 
 def test_coil_scale_moves_only_the_coil_inductors():
     print("coil inductances at 0.9 of nominal, couplings and other cells untouched")
-    scaled = model.scale_coil(COIL, 0.9)
+    scaled = blocks.scale_coil(COIL, 0.9)
     assert "L1 p2 pri_b 2.25e-09" in scaled
     assert "LS1 p1 p2 5.4e-11" in scaled
     assert "L2A a2 ct 5.85e-09" in scaled
@@ -96,11 +96,11 @@ def test_coil_scale_moves_only_the_coil_inductors():
 
 
 def test_coil_scale_moves_every_copy_and_needs_a_coil():
-    scaled = model.scale_coil(COIL + COIL, 1.1)
+    scaled = blocks.scale_coil(COIL + COIL, 1.1)
     assert scaled.count("L1 p2 pri_b 2.75e-09") == 2
     assert "2.5e-09" not in scaled
-    with pytest.raises(model.ModelError):
-        model.scale_coil(COIL.replace("oxwake_coil", "nokit_coil"), 1.1)
+    with pytest.raises(blocks.BlockError):
+        blocks.scale_coil(COIL.replace("oxwake_coil", "nokit_coil"), 1.1)
 
 
 def test_bit_error_rate_of_a_known_case():
@@ -197,8 +197,93 @@ def test_transistor_benches_take_the_model_code(monkeypatch, tmp_path):
     print("calibrate.calibrate returns the code of the chain model's calibration")
     from oxwake import calibrate
 
-    monkeypatch.setattr(model, "measure_blocks", lambda corner, workdir: parameters())
+    monkeypatch.setattr(model, "measure_parameters", lambda corner, workdir: parameters())
     result = calibrate.calibrate("tt", tmp_path, pilot_dbm=-40.9)
     direct = model.Model(parameters(), tmp_path / "direct").calibrate(-40.9)
     assert result["code"] == direct["code"] == 11
     assert result["counts"] == direct["counts"]
+
+
+def test_threshold_error_of_known_terms():
+    print("threshold error: root sum of squares of 6, 8 and 0 mV, and of 2, 3 and 6 mV")
+    assert model.threshold_error({"comparator": 6e-3, "listen": 8e-3, "sampled": 0.0}) == pytest.approx(10e-3)
+    assert model.threshold_error({"sampled": 6e-3, "listen": 3e-3, "comparator": 2e-3}) == pytest.approx(7e-3)
+    assert model.threshold_error({"comparator": 10e-3, "listen": 0.0, "sampled": 0.0}) == pytest.approx(10e-3)
+
+
+@pytest.mark.parametrize("terms", [
+    {"comparator": 10e-3, "listen": 5e-3},
+    {"comparator": 10e-3, "listen": 5e-3, "sampled": 0.0, "other": 1e-3},
+    {"comparator": 10e-3, "listen": "5 mV", "sampled": 0.0},
+    {"comparator": 10e-3, "listen": None, "sampled": 0.0},
+    {"comparator": 10e-3, "listen": float("nan"), "sampled": 0.0},
+    {"comparator": 10e-3, "listen": -5e-3, "sampled": 0.0},
+])
+def test_threshold_error_rejects_garbled_terms(terms):
+    print(f"threshold error of {terms}")
+    with pytest.raises(model.ModelError):
+        model.threshold_error(terms)
+
+
+def budget_parameters(offset_gain, reference, ktc, tau_plus):
+    figures = parameters(ktc_rms=ktc, tau_plus=tau_plus)
+    figures.notes.update(offset_gain=offset_gain, reference_offset_gain=reference)
+    return figures
+
+
+def test_error_terms_scale_the_listening_offset():
+    print("listening offset scaled by the offset gain over tt's, kT/C decayed over one second")
+    terms = model.error_terms(budget_parameters(3.0, 1.5, 1e-3, 1e-3))
+    assert terms["comparator"] == pytest.approx(10e-3)
+    assert terms["listen"] == pytest.approx(2 * model.LISTEN_OFFSET_MV * 1e-3)
+    assert terms["sampled"] == pytest.approx(0.0, abs=1e-30)
+    lower = model.error_terms(budget_parameters(1.5, 3.0, 1e-3, 1e-3))
+    assert lower["listen"] == pytest.approx(0.5 * model.LISTEN_OFFSET_MV * 1e-3)
+    # A (+) node that forgets over 1000 s keeps nearly all of its sampled charge after one second
+    slow = model.error_terms(budget_parameters(1.0, 1.0, 1e-3, 1e3))
+    assert slow["sampled"] == pytest.approx(3e-3 * np.exp(-1e-3), rel=1e-9)
+    assert model.error_terms(budget_parameters(1.0, 1.0, 1e-3, 1.0), after=2.0)["sampled"] == \
+        pytest.approx(3e-3 * np.exp(-2.0), rel=1e-9)
+
+
+def test_error_terms_need_both_offset_gains():
+    for gains in ((None, 1.0), (1.0, None), (0.0, 1.0), (1.0, float("nan"))):
+        figures = parameters()
+        figures.notes.update({name: value for name, value in zip(("offset_gain", "reference_offset_gain"), gains)
+                              if value is not None})
+        with pytest.raises(model.ModelError):
+            model.error_terms(figures)
+
+
+def test_threshold_between_the_noisy_zeros_and_the_small_ones():
+    print("threshold placed between the zeros of a noisy corner and the ones of a small-step corner")
+    from oxwake import calibrate
+
+    # The noisy corner's zeros and the small corner's ones cross at 40 mV, 3 sigma from each
+    noisy = {"step": 100e-3, "sigma": 10e-3, "error": 10e-3}
+    small = {"step": 60e-3, "sigma": 5e-3, "error": 5e-3}
+    for budgets in ({"noisy": noisy, "small": small}, {"small": small, "noisy": noisy}):
+        threshold, margin, zeros, ones = calibrate.place_threshold(budgets)
+        assert threshold == pytest.approx(40e-3)
+        assert margin == pytest.approx(3.0)
+        assert (zeros, ones) == ("noisy", "small")
+    # One corner alone: halfway up its step
+    threshold, margin, _, _ = calibrate.place_threshold({"tt": {"step": 80e-3, "sigma": 10e-3, "error": 10e-3}})
+    assert threshold == pytest.approx(40e-3)
+    assert margin == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("budget", [
+    {"step": 80e-3, "sigma": 0.0, "error": 10e-3},
+    {"step": 80e-3, "sigma": 10e-3},
+    {"step": float("nan"), "sigma": 10e-3, "error": 10e-3},
+    {"step": 80e-3, "sigma": 10e-3, "error": "ten"},
+    {"step": 80e-3, "sigma": 10e-3, "error": -1e-3},
+])
+def test_threshold_placement_rejects_garbled_budgets(budget):
+    from oxwake import calibrate
+
+    with pytest.raises(model.ModelError):
+        calibrate.place_threshold({"tt": {"step": 80e-3, "sigma": 10e-3, "error": 10e-3}, "ss_cold": budget})
+    with pytest.raises(model.ModelError):
+        calibrate.place_threshold({})
