@@ -17,6 +17,7 @@ OTA_INPUT = 14.0  # um, MIM side of about 0.4 pF for the OTA's Cin
 BIAS = 100e-9
 BATCH = 4
 WORKERS = 4
+MIM_SIDES = (30.0, 10.0)  # um
 
 
 class LoadError(RuntimeError):
@@ -46,10 +47,19 @@ class Load:
         return y.imag / y.real
 
 
-def deck(capbank, detector, corner, codes=range(CODES), header=None, output="load.txt"):
-    """One AC run with some codes of the bank and its detector side by side."""
-    lines = [f"oxwake secondary load, {corner}", (header or kit_header(corner)).rstrip(),
-             f".include {Path(capbank).resolve()}", f".include {Path(detector).resolve()}",
+def cells(capbank, detector, corner):
+    """Kit header and includes of the bank and detector netlists."""
+    for path in (capbank, detector):
+        if not Path(path).is_file():
+            raise LoadError(f"{path}: no such netlist")
+    return (kit_header(corner) + f".include {Path(capbank).resolve()}\n"
+            + f".include {Path(detector).resolve()}\n")
+
+
+def deck(netlist, corner, codes=range(CODES), output="load.txt"):
+    """One AC run with some codes of the bank and its detector side by side. netlist holds the
+    model header and the two subcircuits."""
+    lines = [f"oxwake secondary load, {corner}", netlist.rstrip(),
              "Vdd vdd 0 {vdd}",
              "* The centre-tap feed is hundreds of gigaohms, so gmin must stay below its conductance.",
              ".option gmin=1e-15"]
@@ -98,17 +108,22 @@ def parse(path, count):
     return frequency, values.T
 
 
+def passive(corner, admittance):
+    """Reject a load that is not a lossy capacitance at every code and frequency."""
+    if not np.all(np.isfinite(admittance)):
+        raise LoadError(f"{corner}: NaN in the load")
+    if np.any(admittance.real <= 0):
+        raise LoadError(f"{corner}: the load is not passive at every code")
+    if np.any(admittance.imag <= 0):
+        raise LoadError(f"{corner}: the load is not capacitive at every code")
+
+
 def check(load):
     """Reject load data that no bank and detector could give."""
     y = load.admittance
     if y.shape != (CODES, load.frequency.size) or load.frequency.size < 2:
         raise LoadError(f"{load.corner}: load data has shape {y.shape}")
-    if not np.all(np.isfinite(y)):
-        raise LoadError(f"{load.corner}: NaN in the load")
-    if np.any(y.real <= 0):
-        raise LoadError(f"{load.corner}: the load is not passive at every code")
-    if np.any(y.imag <= 0):
-        raise LoadError(f"{load.corner}: the load is not capacitive at every code")
+    passive(load.corner, y)
     capacitance = load.capacitance()
     if capacitance[-1] <= 1.5 * capacitance[0]:
         raise LoadError(f"{load.corner}: code 31 ({capacitance[-1] * 1e15:.0f} fF) is not above code 0 "
@@ -116,44 +131,50 @@ def check(load):
     return load
 
 
-def measure(capbank, detector, corner, workdir):
-    """Differential admittance of the bank and detector at every code, less the bench chokes."""
-    for path in (capbank, detector):
-        if not Path(path).is_file():
-            raise LoadError(f"{path}: no such netlist")
-    # Run the codes in small batches side by side, because ngspice's set-up time grows faster than the netlist
-    workdir = Path(workdir)
+def admittance(frequency, impedance):
+    """Port admittance of the bank and detector, less the two bench chokes in series across it."""
+    if np.any(impedance == 0):
+        raise LoadError("zero impedance across the load port")
+    return 1 / impedance - 1 / (2j * np.pi * frequency * 2 * CHOKE)
 
+
+def measure_codes(netlist, corner, codes, workdir, name="load"):
+    """Differential admittance of the bank and detector at the given codes, in one run."""
+    codes = list(codes)
+    workdir = Path(workdir)
+    output = workdir / f"{name}.txt"
+    output.unlink(missing_ok=True)
+    try:
+        run(deck(netlist, corner, codes, output=output.name), workdir, name)
+    except SimulationError as error:
+        raise LoadError(str(error)) from error
+    frequency, impedance = parse(output, len(codes))
+    values = admittance(frequency, impedance)
+    passive(corner, values)
+    return frequency, values
+
+
+def measure(capbank, detector, corner, workdir):
+    """Differential admittance of the bank and detector at every code."""
+    netlist = cells(capbank, detector, corner)
+
+    # Run the codes in small batches side by side, because ngspice's set-up time grows faster than the netlist
     def batch(first):
         codes = range(first, min(first + BATCH, CODES))
-        output = workdir / f"load_{first}.txt"
-        output.unlink(missing_ok=True)
-        try:
-            run(deck(capbank, detector, corner, codes, output=output.name), workdir, f"load_{first}")
-        except SimulationError as error:
-            raise LoadError(str(error)) from error
-        return parse(output, len(codes))
+        return measure_codes(netlist, corner, codes, workdir, f"load_{first}")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         columns = list(pool.map(batch, range(0, CODES, BATCH)))
-    output = workdir / "load_*.txt"
     if any(not np.array_equal(frequency, columns[0][0]) for frequency, _ in columns):
-        raise LoadError(f"{output}: sweep differs between batches")
+        raise LoadError(f"{Path(workdir) / 'load_*.txt'}: sweep differs between batches")
     frequency = columns[0][0]
-    impedance = np.concatenate([values for _, values in columns])
-    if np.any(impedance == 0):
-        raise LoadError(f"{output}: zero impedance")
-
-    # Remove the two chokes in series across the port
-    admittance = 1 / impedance - 1 / (2j * np.pi * frequency * 2 * CHOKE)
-    return check(Load(corner, frequency, admittance))
+    return check(Load(corner, frequency, np.concatenate([values for _, values in columns])))
 
 
-def mim(corner, workdir):
+def mim(corner, workdir, header=None):
     """Density (F/um^2) and edge correction (um) of cap_mim_m3_1 from two devices in one AC run."""
-    sides = (30.0, 10.0)
-    lines = [f"oxwake mim spread, {corner}", kit_header(corner).rstrip()]
-    for i, side in enumerate(sides):
+    lines = [f"oxwake mim spread, {corner}", (header or kit_header(corner)).rstrip()]
+    for i, side in enumerate(MIM_SIDES):
         lines += [f"V{i} m{i} 0 dc 0 ac 1", f"X{i} m{i} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
     lines += [".control", "set num_threads=1", "ac lin 1 915meg 915meg",
               "wrdata mim.txt i(v0) i(v1)", ".endc", ".end"]
@@ -163,16 +184,24 @@ def mim(corner, workdir):
         run("\n".join(lines) + "\n", workdir, "mim")
     except SimulationError as error:
         raise LoadError(str(error)) from error
-    frequency, current = parse(workdir / "mim.txt", 2)
+    return mim_fit(workdir / "mim.txt")
+
+
+def mim_fit(path):
+    """Density and edge correction from the currents of the two MIM devices at 1 V."""
+    frequency, current = parse(path, len(MIM_SIDES))
     capacitance = -current[:, 0].imag / (2 * np.pi * frequency[0])
     if np.any(capacitance <= 0):
-        raise LoadError(f"{corner}: MIM capacitance is not positive")
+        raise LoadError(f"{path}: MIM capacitance is not positive")
+    if capacitance[0] <= capacitance[1]:
+        raise LoadError(f"{path}: the {MIM_SIDES[0]:g} um device is not the larger")
 
-    # C = density (side + edge)^2 for both sides
+    # Solve C = density (side + edge)^2 for both sides
     root = np.sqrt(capacitance)
-    density = ((root[0] - root[1]) / (sides[0] - sides[1])) ** 2
-    edge = root[0] / np.sqrt(density) - sides[0]
+    density = ((root[0] - root[1]) / (MIM_SIDES[0] - MIM_SIDES[1])) ** 2
+    edge = root[0] / np.sqrt(density) - MIM_SIDES[0]
     return density, edge
 
 
-__all__ = ["CORNERS", "Load", "LoadError", "deck", "parse", "check", "measure", "mim"]
+__all__ = ["CORNERS", "Load", "LoadError", "cells", "deck", "parse", "passive", "check", "admittance", "measure_codes",
+           "measure", "mim", "mim_fit"]

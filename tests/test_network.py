@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from oxwake import network
+from oxwake import load
 from oxwake.load import LoadError, parse
 from oxwake.transformer import Geometry, Transformer
 
@@ -122,3 +123,37 @@ def test_load_file_parses():
 def test_bad_load_files_raise(name, count):
     with pytest.raises(LoadError):
         parse(CASES / name, count)
+
+
+def test_chokes_are_removed_from_the_load():
+    print("removing the bench chokes from a lossy 1 pF load")
+    frequency = np.array([900e6, 915e6, 930e6])
+    omega = 2 * np.pi * frequency
+    admittance = 1e-4 + 1j * omega * 1e-12
+    impedance = 1 / (admittance + 1 / (1j * omega * 2 * load.CHOKE))
+    assert np.allclose(load.admittance(frequency, impedance), admittance, rtol=1e-9, atol=0)
+    with pytest.raises(LoadError):
+        load.admittance(frequency, np.array([1.0, 0.0, 1.0]))
+
+
+@pytest.mark.parametrize("admittance", [np.array([[1e-4 + 1e-3j, -1e-5 + 1e-3j]]),
+                                        np.array([[1e-4 + 1e-3j, 1e-4 - 1e-3j]]),
+                                        np.array([[1e-4 + 1e-3j, np.nan]])])
+def test_load_that_is_not_a_lossy_capacitance_is_rejected(admittance):
+    with pytest.raises(LoadError):
+        load.passive("tt", admittance)
+
+
+def test_mim_fit_of_two_devices():
+    # 2.0399 pF and 0.23406 pF from the 30 um and 10 um devices at ss_cold (kit model, search run)
+    density, edge = load.mim_fit(CASES / "balun_mim_ss_cold.txt")
+    assert density == pytest.approx(2.230e-15, rel=1e-4)
+    assert edge == pytest.approx(0.245, abs=1e-3)
+    assert density * (30 + edge) ** 2 == pytest.approx(2.03991e-12, rel=1e-5)
+    assert density * (10 + edge) ** 2 == pytest.approx(0.234061e-12, rel=1e-5)
+
+
+@pytest.mark.parametrize("name", ["balun_mim_swapped.txt", "balun_load_garbled.txt", "balun_no_such_file.txt"])
+def test_bad_mim_files_raise(name):
+    with pytest.raises(LoadError):
+        load.mim_fit(CASES / name)
