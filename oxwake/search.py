@@ -5,6 +5,7 @@ import os
 import itertools
 import json
 import math
+import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -372,6 +373,101 @@ def netlist(point, transformer, figures, corners):
         lines += point.shunt.instances("CP", "vss", "pri")
     lines += ["XCOIL pri vss sec_p sec_n ct vss oxwake_coil", ".ends oxwake_balun", ""]
     return "\n".join(lines), "\n".join(coil)
+
+
+GEOMETRY_LINE = re.compile(r"^\* Geometry 1:(\d+), (\d+) primary turns, ([0-9.]+) um width, ([0-9.]+) um outer\s*$",
+                           re.MULTILINE)
+CAPACITOR_LINE = re.compile(r"^X(CS|CP)\d+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)\s*$",
+                            re.MULTILINE | re.IGNORECASE)
+CAPACITOR_NODES = {"CS": ("pri", "rf_in"), "CP": ("vss", "pri")}
+COIL_TOLERANCE = 2e-5  # relative, for the six digits that the coil netlist keeps
+
+
+def subcircuits(text, name):
+    """Every .subckt NAME to .ends block of a netlist."""
+    pattern = re.compile(rf"^\.subckt\s+{name}\b.*?^\.ends\b", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return pattern.findall(text)
+
+
+def _capacitor(lines, tag):
+    found = [line for line in lines if line[0].upper() == tag]
+    if not found:
+        return None
+    sides = set()
+    for _, plus, minus, width, length in found:
+        if (plus.lower(), minus.lower()) != CAPACITOR_NODES[tag]:
+            raise ValueError(f"X{tag} sits on {plus} {minus}, not {' '.join(CAPACITOR_NODES[tag])}")
+        if float(width) != float(length):
+            raise ValueError(f"X{tag} is not square (w={width} l={length})")
+        sides.add(float(width))
+    if len(sides) != 1:
+        raise ValueError(f"the X{tag} copies differ in side: {sorted(sides)}")
+    return Capacitor(len(found), sides.pop())
+
+
+def _coil_elements(block):
+    elements = {}
+    for line in block.splitlines()[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if len(fields) != 4:
+            raise ValueError(f"unreadable coil line: {line}")
+        elements[fields[0].upper()] = (fields[1].lower(), fields[2].lower(), float(fields[3]))
+    return elements
+
+
+def read_point(balun_text, netlist_text):
+    """The point of a balun that netlist() wrote, its geometry from the balun's header and its
+    capacitors and coil from the simulated netlist, which must hold the geometry's own coil."""
+    match = GEOMETRY_LINE.search(balun_text)
+    if not match:
+        raise ValueError("the balun netlist names no geometry")
+    ratio, turns, width, diameter = match.groups()
+    geometry = Geometry(int(ratio), int(turns), float(width), float(diameter))
+    transformer = Transformer(geometry)
+
+    # Take Cs and Cp from every balun subcircuit, which must agree
+    baluns = subcircuits(netlist_text, "oxwake_balun")
+    if not baluns:
+        raise ValueError("the netlist holds no oxwake_balun subcircuit")
+    found = set()
+    for block in baluns:
+        lines = CAPACITOR_LINE.findall(block)
+        series = _capacitor(lines, "CS")
+        if series is None:
+            raise ValueError("the balun has no series capacitor")
+        found.add((series, _capacitor(lines, "CP")))
+    if len(found) != 1:
+        raise ValueError("the netlist holds baluns with different capacitors")
+    series, shunt = found.pop()
+
+    # Check every coil copy against the geometry's model
+    coils = subcircuits(netlist_text, "oxwake_coil")
+    if not coils:
+        raise ValueError("the netlist holds no oxwake_coil subcircuit")
+    expected = _coil_elements(transformer.spice())
+    for block in coils:
+        elements = _coil_elements(block)
+        if elements.keys() != expected.keys():
+            raise ValueError(f"the coil's elements differ from those of {geometry.label()}")
+        for label, (plus, minus, value) in expected.items():
+            got = elements[label]
+            if got[:2] != (plus, minus) or abs(got[2] - value) > COIL_TOLERANCE * abs(value):
+                raise ValueError(f"coil element {label} is {' '.join(map(str, got))}, "
+                                 f"{geometry.label()} gives {plus} {minus} {value:.6g}")
+    return Point(geometry, series, shunt)
+
+
+def band_return_loss(point, load, fit):
+    """Worst return loss over BAND of a point, the secondary's load given at BAND and Cs and Cp at
+    the fit's MIM."""
+    transformer = Transformer(point.geometry)
+    series = point.series.value(fit)
+    shunt = point.shunt.value(fit) if point.shunt else 0.0
+    impedance, _ = network.balun(BAND, transformer.two_port(BAND), load, series, shunt)
+    loss, _ = network.min_return_loss(BAND, network.reflection(impedance))
+    return float(loss)
 
 
 def describe(point):

@@ -1,12 +1,15 @@
 """Balun search tests"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from oxwake import search
+from oxwake import load, search
 from oxwake.transformer import Geometry, Transformer
+
+CASES = Path(__file__).parent / "cases"
 
 
 def passing_figures():
@@ -153,3 +156,60 @@ def test_tuning_outside_the_sweep_is_counted_at_its_ends():
     frequency = search.tuning(transformer, {"tt": {"sweep": load}})["tt"]
     assert frequency[0] == search.SWEEP[-1]
     assert frequency[-1] == search.SWEEP[0]
+
+
+def written_balun():
+    return (CASES / "balun_written.spice").read_text()
+
+
+def test_written_balun_reads_back():
+    print("reading the geometry and capacitors of a written balun")
+    text = written_balun()
+    point = search.read_point(text, text)
+    assert point.geometry == Geometry(3, 2, 4.0, 350.0)
+    assert point.series == search.Capacitor(2, 26.0)
+    assert point.shunt == search.Capacitor(2, 26.8)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("* Geometry 1:3, 2 primary", "* Geometry 1:3,  2 primary"),
+    ("350 um outer", "340 um outer"),
+    ("L2A a2 ct 6.55633e-09", "L2A a2 ct 1.31127e-08"),
+    ("K1A L1 L2A 0.654709", "K1A L1 L2A -0.654709"),
+    ("R2B b2 sec_n 4.75789", "R2B sec_n b2 4.75789"),
+    ("XCS1 pri rf_in sky130_fd_pr__cap_mim_m3_1 w=26 l=26", "XCS1 pri rf_in sky130_fd_pr__cap_mim_m3_1 w=26 l=13"),
+    ("XCS2 pri rf_in sky130_fd_pr__cap_mim_m3_1 w=26 l=26", "XCS2 pri rf_in sky130_fd_pr__cap_mim_m3_1 w=13 l=13"),
+    ("XCP1 vss pri", "XCP1 vss rf_in"),
+    (".subckt oxwake_coil", ".subckt oxwake_coil_copy"),
+])
+def test_garbled_balun_is_rejected(old, new):
+    text = written_balun()
+    assert old in text
+    garbled = text.replace(old, new)
+    with pytest.raises(ValueError):
+        search.read_point(garbled, garbled)
+
+
+def test_balun_without_series_capacitor_is_rejected():
+    text = "\n".join(line for line in written_balun().splitlines() if not line.startswith("XCS"))
+    with pytest.raises(ValueError):
+        search.read_point(text, text)
+
+
+def test_search_network_return_loss_at_ss_cold():
+    print("return loss of the written balun at codes 12 and 13, ss_cold")
+    text = written_balun()
+    point = search.read_point(text, text)
+    frequency, impedance = load.parse(CASES / "balun_load_ss_cold.txt", 2)
+    secondary = load.Load("ss_cold", frequency, load.admittance(frequency, impedance)).at(search.BAND)
+    fit = load.mim_fit(CASES / "balun_mim_ss_cold.txt")
+    losses = [search.band_return_loss(point, row, fit) for row in secondary]
+
+    # The search's run on the extracted core gave 10.20 and 13.03 dB (search model), and the rf deck's
+    # AC of the receiver 10.09 and 13.16 dB (extracted core, ss_cold, outside signoff)
+    assert losses == pytest.approx([10.200, 13.035], abs=2e-3)
+    assert losses == pytest.approx([10.09, 13.16], abs=0.5)
+
+    # Twice the series capacitance leaves the match
+    doubled = search.Point(point.geometry, search.Capacitor(4, 26.0), point.shunt)
+    assert search.band_return_loss(doubled, secondary[1], fit) < 8.0
