@@ -11,7 +11,7 @@ ibias vdd ibias 100n
 xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
 vdet det 0 {vdd - 0.4}
 xota det det vref 0 ib_ota bb_out vdd 0 oxwake_ota
-xdcbias ib_ota vref dc_n dc_p vdd 0 oxwake_ota_dc_bias
+xdcbias ib_ota vref dc_n dc_p dc_f vdd 0 oxwake_ota_dc_bias
 xpath far vref dc_n dc_p vdd 0 oxwake_ota_dc_path
 vacross far vref dc 0
 

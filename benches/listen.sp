@@ -11,7 +11,7 @@ Oxwake listening baseline over a long transient
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Ibias vdd ibias 100n
-Vthreshold vth_source 0 {vdd/2 + 0.0412}
+Vthreshold vth_source 0 {vdd/2 + 0.0459}
 Rthreshold vth_source vth 10k
 Vcode_high code_high 0 {vdd}
 Vcode_low code_low 0 0
@@ -40,7 +40,6 @@ Cw_bb_out bb_out 0 5f
 Cw_vref vref 0 10f
 Cdata data_out 0 5f
 Iprobe 0 det_out dc 0 ac 1
-Iprobe_ref 0 det_ref dc 0 ac 0
 
 .control
 set num_threads=1
@@ -55,22 +54,14 @@ end
 let offset_mv = (v(bb_out) - v(vref))*1000
 echo "offset_mv = $&offset_mv"
 
-* high-pass corners of both sides
+* high-pass corner, det_out to bb_out
 ac dec 10 1e-6 1e6
 let forward = mag(v(bb_out))/mag(v(det_out))
 meas ac gain_mid find forward at=1e4
 let corner_level = gain_mid/sqrt(2)
 meas ac highpass_hz when forward=corner_level rise=1
 set highpass = "$&highpass_hz"
-alter iprobe acmag = 0
-alter iprobe_ref acmag = 1
-ac dec 10 1e-6 1e6
-let plus_side = mag(v(bb_out))/mag(v(det_ref))
-meas ac plus_mid find plus_side at=1e4
-let plus_level = plus_mid/sqrt(2)
-meas ac highpass_plus_hz when plus_side=plus_level rise=1
 echo "highpass_hz = $highpass"
-echo "highpass_plus_hz = $&highpass_plus_hz"
 
 * one reset, then 30 s of listening
 tran 10n 30 0 1

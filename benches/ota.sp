@@ -15,7 +15,7 @@ vdd_aux vdd_aux 0 {vdd}
 * clock held low so the comparators rest in reset
 vclk clk_src 0 0
 rclk clk_src clk 1k
-vvth vth_src 0 {vdd/2 + 0.0412}
+vvth vth_src 0 {vdd/2 + 0.0459}
 rvth vth_src vth 10k
 
 * bias and detector
@@ -54,21 +54,22 @@ xbias_a ibias_a ib_det_a ib_a vref_a rst_n_a vdd_aux 0 oxwake_bias
 xamp_a sum_a plus_a ib_a out_a vdd_aux 0 oxwake_ota_amp
 xfb_a det_a sum_a vref_a 0 out_a dcn_a dcp_a vdd_aux 0 oxwake_ota_feedback
 xref_a ref_a plus_a vref_a 0 dcn_a dcp_a vdd_aux 0 oxwake_ota_reference
-xdcb_a ib_a vref_a dcn_a dcp_a vdd_aux 0 oxwake_ota_dc_bias
+xdcb_a ib_a vref_a dcn_a dcp_a dcf_a vdd_aux 0 oxwake_ota_dc_bias
 xcmp_a out_a vth clk data_a vdd_aux 0 oxwake_comparator
 cw_a out_a 0 5f
 
-* Closed loop, AC current into det_ref
+* Closed loop, AC current into the filtered det_ref behind Cin'
 xdet_b sp_b sn_b ct_b ib_det_b hold det_b ref_b vdd_aux 0 oxwake_detector
 xsec_p_b sp_b ct_b 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_b sn_b ct_b 0 sky130_fd_pr__res_high_po w=1 l=3
-iac_b 0 ref_b dc 0 ac 1
+iac_b 0 quiet_b dc 0 ac 1
 ibias_b vdd_aux ibias_b 100n
 xbias_b ibias_b ib_det_b ib_b vref_b rst_n_b vdd_aux 0 oxwake_bias
 xamp_b sum_b plus_b ib_b out_b vdd_aux 0 oxwake_ota_amp
 xfb_b det_b sum_b vref_b 0 out_b dcn_b dcp_b vdd_aux 0 oxwake_ota_feedback
-xref_b ref_b plus_b vref_b 0 dcn_b dcp_b vdd_aux 0 oxwake_ota_reference
-xdcb_b ib_b vref_b dcn_b dcp_b vdd_aux 0 oxwake_ota_dc_bias
+xquiet_b ref_b quiet_b 0 dcf_b vdd_aux 0 oxwake_ota_replica_filter
+xref_b quiet_b plus_b vref_b 0 dcn_b dcp_b vdd_aux 0 oxwake_ota_reference
+xdcb_b ib_b vref_b dcn_b dcp_b dcf_b vdd_aux 0 oxwake_ota_dc_bias
 xcmp_b out_b vth clk data_b vdd_aux 0 oxwake_comparator
 cw_b out_b 0 5f
 
@@ -82,7 +83,7 @@ xbias_k ibias_k ib_det_k ib_k vref_k rst_n_k vdd_aux 0 oxwake_bias
 xamp_k sum_k plus_k ib_k out_k vdd_aux 0 oxwake_ota_amp
 xfb_k det_k sum_k vref_k 0 out_k dcn_k dcp_k vdd_aux 0 oxwake_ota_feedback
 xref_k ref_k plus_k vref_k 0 dcn_k dcp_k vdd_aux 0 oxwake_ota_reference
-xdcb_k ib_k vref_k dcn_k dcp_k vdd_aux 0 oxwake_ota_dc_bias
+xdcb_k ib_k vref_k dcn_k dcp_k dcf_k vdd_aux 0 oxwake_ota_dc_bias
 xcmp_k out_k vth clk data_k vdd_aux 0 oxwake_comparator
 cw_k out_k 0 5f
 btemp temp_c 0 v = temper
@@ -98,7 +99,7 @@ vprobe_l fwd_l ret_l dc 0 ac 1
 iinj_l 0 fwd_l dc 0 ac 0
 xfb_l det_l sum_l vref_l 0 fwd_l dcn_l dcp_l vdd_aux 0 oxwake_ota_feedback
 xref_l ref_l plus_l vref_l 0 dcn_l dcp_l vdd_aux 0 oxwake_ota_reference
-xdcb_l ib_l vref_l dcn_l dcp_l vdd_aux 0 oxwake_ota_dc_bias
+xdcb_l ib_l vref_l dcn_l dcp_l dcf_l vdd_aux 0 oxwake_ota_dc_bias
 xcmp_l fwd_l vth clk data_l vdd_aux 0 oxwake_comparator
 cw_l fwd_l 0 5f
 
@@ -114,7 +115,7 @@ vprobe_r fwd_r ret_r dc 0 ac 1
 iinj_r 0 fwd_r dc 0 ac 0
 xfb_r det_r sum_r vref_r rst_r fwd_r dcn_r dcp_r vdd_aux 0 oxwake_ota_feedback
 xref_r ref_r plus_r vref_r rst_r dcn_r dcp_r vdd_aux 0 oxwake_ota_reference
-xdcb_r ib_r vref_r dcn_r dcp_r vdd_aux 0 oxwake_ota_dc_bias
+xdcb_r ib_r vref_r dcn_r dcp_r dcf_r vdd_aux 0 oxwake_ota_dc_bias
 xcmp_r fwd_r vth clk data_r vdd_aux 0 oxwake_comparator
 cw_r fwd_r 0 5f
 
@@ -129,7 +130,7 @@ vprobe_cl fwd_cl ret_cl dc 0 ac 1
 iinj_cl 0 fwd_cl dc 0 ac 0
 xfb_cl det_cl sum_cl vref_cl 0 out_cl dcn_cl dcp_cl vdd_aux 0 oxwake_ota_feedback
 xref_cl ref_cl plus_cl vref_cl 0 dcn_cl dcp_cl vdd_aux 0 oxwake_ota_reference
-xdcb_cl ib_cl vref_cl dcn_cl dcp_cl vdd_aux 0 oxwake_ota_dc_bias
+xdcb_cl ib_cl vref_cl dcn_cl dcp_cl dcf_cl vdd_aux 0 oxwake_ota_dc_bias
 xcmp_cl out_cl vth clk data_cl vdd_aux 0 oxwake_comparator
 cw_cl out_cl 0 5f
 
@@ -144,14 +145,14 @@ vprobe_cr fwd_cr ret_cr dc 0 ac 1
 iinj_cr 0 fwd_cr dc 0 ac 0
 xfb_cr det_cr sum_cr vref_cr rst_r out_cr dcn_cr dcp_cr vdd_aux 0 oxwake_ota_feedback
 xref_cr ref_cr plus_cr vref_cr rst_r dcn_cr dcp_cr vdd_aux 0 oxwake_ota_reference
-xdcb_cr ib_cr vref_cr dcn_cr dcp_cr vdd_aux 0 oxwake_ota_dc_bias
+xdcb_cr ib_cr vref_cr dcn_cr dcp_cr dcf_cr vdd_aux 0 oxwake_ota_dc_bias
 xcmp_cr out_cr vth clk data_cr vdd_aux 0 oxwake_comparator
 cw_cr out_cr 0 5f
 
 .control
 set num_threads=1
 save v(xamp_r.xcore.sn) v(xamp_r.xcore.dn) v(xamp_r.xcore.dp) v(xamp_r.xcore.sp) v(xamp_r.xr) v(vdd_aux) v(vref_r) v(plus_r) v(fwd_r) v(ret_r) i(vprobe_r)
-+ v(out_a) v(det_a) v(out_b) v(ref_b) v(out_k) v(plus_k) v(temp_c) v(plus_l) v(vref_l)
++ v(out_a) v(det_a) v(out_b) v(quiet_b) v(out_k) v(plus_k) v(temp_c) v(plus_l) v(vref_l)
 + v(fwd_l) v(ret_l) i(vprobe_l) v(fwd_cl) v(ret_cl) i(vprobe_cl) v(fwd_cr) v(ret_cr) i(vprobe_cr)
 + v(bb_out) v(vref) i(vdd_ota) v(det_t)
 
@@ -187,7 +188,7 @@ let tv_r = -v(ret_r)/v(fwd_r)
 let tv_cl = -v(ret_cl)/v(fwd_cl)
 let tv_cr = -v(ret_cr)/v(fwd_cr)
 let closed = v(out_a)/v(det_a)
-let closed_plus = v(out_b)/v(ref_b)
+let closed_plus = v(out_b)/v(quiet_b)
 let zplus = v(plus_k)
 let plus_gain = v(out_k)/v(plus_k)
 
@@ -379,10 +380,10 @@ let delay_us = (first - 30u)*1e6
 echo "delay_us = $&delay_us"
 
 * recovery after each fall, from its end plus the delay
-* A band of V_TH/3 (41.2 mV / 3) about the rest level before the fall. The
+* A band of V_TH/3 (45.9 mV / 3) about the rest level before the fall. The
 * last sample outside the band before the window ends sets the recovery, and
 * a fall that never comes back prints 1000 us.
-let band = 0.0412/3
+let band = 0.0459/3
 let start_short = 14.005u + first - 30u
 let outside_short = (abs(v(bb_out) - rest) gt band) * (time gt start_short) * (time lt 29.9u)
 let last_short = vecmax(time * outside_short)

@@ -228,3 +228,102 @@ every corner and coil scale in the sign-off run on commit 59ae05a.
      - code_step runs codes 1, 16 and 31 and the final step as separate
        runs with the FSM's own timing, side by side.
      - the bench times printed by signoff run in CI
+   * - R25
+     - The feedback string across Cf conducts about 1e-24 S against 1e-14 S
+       of junction leakage on sum, so after done nothing holds the baseline:
+       bb_out - vref reached +104 mV at ff_hot within 5 s and -449 mV at tt
+       within 300 s of the last reset.
+     - serious
+     - A DC path of an nfet and a pfet in series, their gates held a fixed
+       drive from vref by replicas at a fixed current, across Cf and one copy
+       from the (+) node to vref. It conducts about 13 pS at every corner and
+       puts the high-pass corner at 83 to 161 Hz (window 50 to 300 Hz). No
+       deck holds an aid.
+     - listen bench (own rows listen_drift, listen_offset, listen_highpass),
+       the pattern bench started from the listening operating point, and the
+       planted fault ota_dc_replica_to_vss
+   * - R26
+     - The noise was integrated from 10 Hz and the threshold error left out
+       bb_out's own offset, so the zeros' rate was near 7e-2 rather than the
+       1.3e-2 reported at tt.
+     - serious
+     - .noise has no aid and starts at 0.01 Hz, a hundred times below the
+       high-pass corner. The threshold error is the root sum of squares of
+       the comparator's 10 mV bound, the listening offset (the corner's rest
+       level plus 3 sigma of the listen bench's samples at tt, scaled by the
+       offset gain) and the (+) node's kT/C left at the decisions.
+     - model bench, which prints S, sigma, every term of e and V_TH at every
+       corner (sensitivity row, unmet and listed in signoff/pending)
+   * - R27
+     - V_TH and the pilot came from ss_cold, where the model was 1.48 dB
+       above the transistors.
+     - serious
+     - The pattern's agreement is an own row at every corner. The constants
+       were fixed again from the model at every corner.
+     - pattern bench's agreement_db at every corner (own row
+       pattern_agreement; ss_cold misses and is listed in signoff/pending)
+   * - R28
+     - The search's held return loss of 10.20 dB at ss_cold differed from
+       the rf bench's 13.62 dB.
+     - minor
+     - The search's network agrees with the AC within 0.13 dB at every code
+       and corner. The 10.20 dB is code 12's, because the search rounds the
+       window's midpoint down where the FSM rounds it up. With the FSM's
+       rounding the committed balun holds 12.00, 13.03 and 11.48 dB (search
+       model), above the search's 11 dB, and a search that ranks with it
+       picks another balun, which has not been taken up.
+     - rf bench's search_return_loss_db and search_difference_db at every
+       corner, tests/test_search.py
+   * - R29
+     - tuning_down's out_of_reach entries were sentences, read as missing
+       files.
+     - minor
+     - Three records in doc/attempts/tuning_down/, which the locked row
+       names.
+     - the sign-off run of the row
+   * - R30
+     - Giving the (+) node 26 times the feedback path's conductance leaves a
+       common move at 12 V/V at f_hp.
+     - serious
+     - One copy of the DC path on the (+) node, which matches the summing
+       node's admittance.
+     - supply_step's AC at the listening operating point (own row
+       supply_rejection, unmet above 100 kHz and listed in signoff/pending),
+       and the listen bench's offset
+   * - R31
+     - One V_TH must serve every corner.
+     - checked
+     - `make constants` places V_TH from the zeros of the noisiest corner and
+       the ones of the smallest step. No threshold clears both at -42 dBm, so
+       V_TH keeps ff_hot's zeros 3.29 sigma clear.
+     - model bench at every corner, held to the transistors by the
+       pattern's agreement
+   * - R32
+     - Leakage acts through the loop gain, so the DC path needs only about
+       G_j, with V_os (1 + G_j/G_f) within V_TH/4.
+     - serious
+     - The high-pass corner is held at 50 to 300 Hz, the offset gain is
+       measured at 1 uHz, and both input pairs were doubled for matching.
+     - listen_offset and listen_highpass rows, the model's pilot margin and
+       cal_gain
+   * - R33
+     - A DC path that conducts exponentially one way drains Cin in an
+       overload.
+     - serious
+     - The series nfet and pfet saturate at about 0.6 and 0.8 pA in the two
+       directions, so an 8 us overload moves about 7 aC against Cf V_TH/3 of
+       about 0.2 fC.
+     - dc_path bench (own row dc_path_charge), ota_recovery
+   * - R34
+     - The benches' own wall-clock limits failed a sound design on a busy
+       machine, and code_step ran four ngspice threads a bench.
+     - minor
+     - No bench keeps a wall-clock limit of its own, and each code_step
+       sequence is a bench with one ngspice.
+     - CI on this machine
+   * - R35
+     - The pattern bench read its plateau where 10110010 has ones.
+     - minor
+     - The step and the delay come from the pattern's own runs of ones.
+     - tests/test_measure.py with two other patterns of known delay
+

@@ -623,3 +623,127 @@ Both model testbenches started with rst_n already low, so the FSM's
 asynchronous reset saw no edge, and its outputs stayed unknown until the first
 clock edge 500 ns later. The chain took the unknown bb_rst as listening during
 that time. rst_n now falls at 0.1 ns, as the POR pulls it low.
+
+Baseline with no DC path
+------------------------
+
+The feedback string of three back-to-back diode-connected pfet_01v8 pairs
+conducted about 1e-24 S at tt, far below the 1e-14 S that the diffusions on
+sum leak, so the listening loop had no DC feedback and nothing held bb_out
+after the last reset. With the clock stopped and no carrier, bb_out - vref
+reached +104 mV at ff_hot within 5 s and -449 mV at tt within 300 s
+(schematic). Every bench had started its bits within 1.5 us of a reset, and
+the AC and .noise decks shorted Cf at DC with a 1e30 H inductor, which hid it.
+The string was replaced by an nfet and a pfet in series whose gates are held a
+fixed drive from vref by replicas at 100 times the width, each fed about
+50 pA from ib_ota. The path conducts about 13 pS at every corner (dc_path
+bench, schematic), which puts the high-pass corner at 93 to 161 Hz, and the
+aids are gone from every deck.
+
+DC path bias outside the kit's bins
+-----------------------------------
+
+The first divider from ib_ota was an nfet_01v8 at W = 1 um and L = 40 um,
+which no model bin covers, and then W = 0.42 um and L = 20 um, whose bin
+fails its parameter check at ss (Pclm negative). It is W = 0.5 um and
+L = 20 um.
+
+DC path saturating unevenly
+---------------------------
+
+With the same current in both replicas the path passed 1.3 pA one way and
+0.6 pA the other at 0.55 V (dc_path bench, tt), because each device's current
+rises with its drain voltage once it saturates, the pfet's more. The nfet
+replica now carries 68 pA and the pfet's 48 pA, which gives 0.56 and 0.83 pA.
+
+Listening offset of the amplifier
+---------------------------------
+
+Once the baseline was held by the DC path, the amplifier's own offset showed
+at bb_out. The listening bb_out rested 1.8 mV below vref at tt, because the
+reference side's drains sit on xr, below out, and with 30 mismatch samples
+the 3-sigma band was -6.7 to +3.0 mV against 5 mV (listen bench, tt). xps was
+widened by 5% to put the mean at -0.1 mV, which left the band at -4.9 to
++4.7 mV, and a new device elsewhere in the netlist moved the seeded draws
+enough to take it to -5.04 mV. Both input pairs were then doubled in width,
+which gives a sigma of 1.16 mV and a band of -3.6 to +3.3 mV. The rest level
+still moves with the corner, -1.8 mV at ss_cold and +2.3 mV at ff_hot, because
+the drains of the two sides differ at every corner.
+
+Middle node of the DC path
+--------------------------
+
+The node between the DC path's two devices has under 1 fF of its own between
+two picoamp devices. A reset edge coupled through the overlaps threw it far
+enough that one mismatch sample at ff_hot stopped on 'Timestep too small'
+(listen bench). An 8 fF capacitor to vss holds it.
+
+Replica noise at bb_out
+-----------------------
+
+With the noise counted from 0.01 Hz and no aid, bb_out carried 13.1 mV rms at
+ff_hot, and 37% of that power was the replica's, whose flicker passes its
+5 kHz filter (.noise of the listening receiver, extracted core). det_ref is
+now taken to Cin' through a pfet pseudo-resistor of about 60 pS onto 4.8 pF,
+a pole near 2 Hz, with the capacitance split between vdd and vss so that the
+filtered node follows a supply move as det_out does. It is shorted while
+bb_rst is high, so it settles at power-up and during the calibration, and it
+opens with bb_rst, before the delayed reset of the two sides ends. The
+replica's share fell to 0.03%, and bb_out's noise to 10.4 mV at ff_hot.
+
+Filtered reference off the supply
+---------------------------------
+
+The first split of the filter capacitance assumed that Cin' loads the node as
+a capacitor to ground, but the (+) node floats, so the filtered node followed
+vdd at 0.945 against det_out's 0.891 at 1 kHz (tt). A 10 mV supply step then
+held bb_out 15.2 mV off its rest 20 us later against the 15 mV row
+(supply_step, tt). The capacitor to vss was enlarged to 15.5 um square,
+which gives 0.891 at tt. det_out's own ratio moves with the corner (0.915 at
+ss_cold, 0.882 at ff_hot), so about 0.5 V/V of mid-band supply gain remains
+there.
+
+Sensitivity with the noise counted from 0.01 Hz
+-----------------------------------------------
+
+Once the DC path held the baseline, the model's .noise ran with no aid from
+0.01 Hz, a hundred times below the high-pass corner, and the threshold error
+took the listening offset. At -42 dBm the step was 84.8, 82.3 and 68.6 mV at
+tt, ss_cold and ff_hot, the noise 12.2, 9.5 and 13.1 mV rms, and the threshold
+error 11.2 mV, which gave -40.12, -40.58 and -38.67 dBm (model bench, extracted
+core, before the replica filter). ff_hot has both the smallest step and the
+most noise, so one threshold must clear its zeros and its ones, which needs
+about 7.5 mV of noise there. The attempts below were run through the model
+bench outside signoff on copies of the design.
+
+- Attempt 1, in the design. The replica filter (its own note above) took the
+  replica's share from 37% to 0.03% and the noise at ff_hot to 10.4 mV, and
+  the sensitivity at ff_hot to -39.16 dBm with V_TH at 41.2 mV.
+- Attempt 2, in the design. `make constants` fixed V_TH again from the three
+  corners. No threshold clears both the zeros and the ones at -42 dBm (at best
+  2.21 sigma), so V_TH is 45.9 mV, which keeps ff_hot's zeros 3.29 sigma
+  clear, and the pilot is -40.3 dBm. This gives -40.27, -40.53 and -38.75 dBm,
+  because the ones at ff_hot are judged on their third decision, before the
+  baseband has settled on its plateau.
+- Attempt 3, not in the design. 0.58 pF more on bb_out, to cut the noise
+  bandwidth, took ff_hot's noise from 13.1 to 11.1 mV without the replica
+  filter, but also the step to 67.5 mV, and gave -38.88 dBm with a floor of
+  7.8e-4 at -30 dBm from the slower settling.
+
+94% of what is left at ff_hot is the detector pair and its load. The pair's
+gate area needs the detector drawn again and the balun searched again on its
+input capacitance. The balun's gain would double in dB at bb_out, but the
+search's grid reaches at most 16.2 dB at tt against today's 15.3 dB, with
+less return loss at the neighbouring codes. The row stays in signoff/pending.
+
+Supply rejection with the DC path
+---------------------------------
+
+The DC path took the rejection's low-frequency part away (0.50 V/V at 1 uHz
+against 10.4 V/V near 0.4 Hz before), and what is left is the old peak above
+100 kHz, where det_out rolls off through R_L and Cin while det_ref follows
+vdd through its capacitors: 4.8 V/V at tt before the replica filter, and 5.1,
+4.3 and 5.2 V/V at tt, ss_cold and ff_hot after it (supply_step). With the filter,
+ib_det also reaches bb_out at up to 2.1 V/V at ff_hot, where the centre-tap
+feed is fast enough that ct follows ib_det above the filter's 2 Hz. The row
+stays in signoff/pending.

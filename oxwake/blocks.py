@@ -103,7 +103,7 @@ def band_deck(corner, netlist):
 
 def small_signal_deck(corner, netlist):
     """det_out's impedance, the baseband amplifier's two sides and its offset gain, by AC currents
-    into det_out, det_ref and the (+) node of the listening receiver at code 16.
+    into det_out, the filtered det_ref behind Cin' and the (+) node of the listening receiver at code 16.
 
     The offset gain is bb_out over the (+) node at 1 uHz, far below the high-pass corner. The loop
     holds the summing node on the (+) node, so this is the DC gain 1 + G_j/G_f from an offset at the
@@ -111,11 +111,11 @@ def small_signal_deck(corner, netlist):
     inside = chain.RECEIVER
     body = chain.receiver("Vrf rf_source 0 0", "0", LISTEN_CODE, clock=False) + f"""* AC probes
 Iout 0 {inside}.det_out dc 0 ac 1
-Iref 0 {inside}.det_ref dc 0 ac 0
+Iref 0 {inside}.xota.ref_quiet dc 0 ac 0
 Iplus 0 {inside}.xota.plus dc 0 ac 0
 """
-    det_out, det_ref, bb_out, plus, vref = (f"v({inside}.{node})"
-                                            for node in ("det_out", "det_ref", "bb_out", "xota.plus", "vref"))
+    det_out, quiet, bb_out, plus, vref = (f"v({inside}.{node})"
+                                          for node in ("det_out", "xota.ref_quiet", "bb_out", "xota.plus", "vref"))
     control = f"""{chain.listening_op(inside + ".")}
 let listen_offset_mv = ({bb_out} - {vref}) * 1000
 echo "listen_offset_mv = $&listen_offset_mv"
@@ -126,7 +126,7 @@ let forward = mag({bb_out} / {det_out})
 alter Iout acmag = 0
 alter Iref acmag = 1
 ac dec 20 1e-6 1e8
-let plus_side = mag({bb_out} / {det_ref})
+let plus_side = mag({bb_out} / {quiet})
 setplot ac1
 meas ac zmid find zdet at={SMALL_SIGNAL_AT:g}
 meas ac gmid find forward at={SMALL_SIGNAL_AT:g}

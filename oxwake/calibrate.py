@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import special
 
 from oxwake import chain, model
 from oxwake.constants import PILOT_DBM, V_TH
@@ -75,6 +76,21 @@ def place_threshold(budgets):
     return float(threshold), float(worst(threshold)), zeros_corner, ones_corner
 
 
+def choose_threshold(budgets, target=model.TARGET_BER):
+    """The placed threshold where it clears every corner's zeros and ones for the target rate, else
+    the lowest threshold that keeps every corner's zeros at half the target, so that the ones alone
+    set the sensitivity rather than a floor of the zeros' errors."""
+    threshold, margin, zeros, ones = place_threshold(budgets)
+    needed = -special.ndtri(target)
+    if margin >= needed:
+        return threshold, f"clears the zeros of {zeros} and the ones of {ones} by {margin:.2f} sigma"
+    clear = -special.ndtri(target / 2)
+    floor = {corner: budget["error"] + clear * budget["sigma"] for corner, budget in budgets.items()}
+    corner = max(floor, key=floor.get)
+    return floor[corner], (f"no threshold clears both by {needed:.2f} sigma (best {margin:.2f} sigma), so it "
+                           f"clears the zeros of {corner} by {clear:.2f} sigma")
+
+
 def fix_constants(workdir):
     """Threshold from the budgets of the three corners, and the pilot level from ss_cold's best code.
 
@@ -91,9 +107,8 @@ def fix_constants(workdir):
         budget = budgets[corner]
         print(f"{corner} best code {best}: step {budget['step'] * 1e3:.2f} mV at {SENSITIVITY_DBM:g} dBm, noise "
               f"{budget['sigma'] * 1e3:.2f} mV rms, threshold error {budget['error'] * 1e3:.2f} mV at 3 sigma")
-    threshold, margin, zeros, ones = place_threshold(budgets)
-    print(f"threshold {threshold * 1e3:.2f} mV clears the zeros of {zeros} and the ones of {ones} "
-          f"by {margin:.2f} sigma")
+    threshold, reason = choose_threshold(budgets)
+    print(f"threshold {threshold * 1e3:.2f} mV {reason}")
 
     # place the pilot with the new threshold
     parameters = measured["ss_cold"]

@@ -1,15 +1,17 @@
 """Project constants fixed from the model"""
 
-# Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model at ss_cold's
-# best code 13: the baseband step is 82.35 mV at -42 dBm, and with the threshold below that code
-# reaches half count at -43.88 dBm.
+# Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model fed from
+# the extracted core. No threshold clears both the zeros and the ones at -42 dBm by 3.09 sigma
+# (at best 2.21 sigma), so the threshold keeps ff_hot's zeros, the noisiest corner's, 3.29 sigma
+# clear (10.45 mV rms, 11.50 mV of threshold error). With it ss_cold's best code 13 reaches half
+# count at -43.26 dBm.
 
-# Slicing threshold above vref (V), half the baseband step at -42 dBm
-V_TH = 0.0412
+# Slicing threshold above vref (V)
+V_TH = 0.0459
 
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
-PILOT_DBM = -40.9
+PILOT_DBM = -40.3
 
-# 3-sigma listening offset of bb_out from vref at tt (mV). This is a placeholder until the listen
-# bench's 30-sample run at tt gives the figure.
-LISTEN_OFFSET_MV = 5.0
+# 3 sigma about the mean of the listening bb_out - vref at tt (mV), from the listen bench's 30
+# mismatch samples (schematic OTA, extracted detector)
+LISTEN_OFFSET_MV = 3.44

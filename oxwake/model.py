@@ -304,17 +304,22 @@ COIL_SCALES = (0.9, 1.0, 1.1)
 def error_terms(parameters, after=SAMPLED_AFTER):
     """3-sigma terms of the threshold error (V) at one corner.
 
-    The listening offset is LISTEN_OFFSET_MV at the reference corner, scaled by the offset gain
-    1 + G_j/G_f at this corner over that at the reference corner. The (+) node's kT/C at bb_out
-    decays with the (+) side's high-pass time constant."""
+    The listening offset is the corner's own rest level of bb_out from vref plus LISTEN_OFFSET_MV,
+    the 3-sigma mismatch spread at the reference corner, scaled by the offset gain 1 + G_j/G_f at
+    this corner over that at the reference corner. The (+) node's kT/C at bb_out decays with the
+    (+) side's high-pass time constant."""
     notes = parameters.notes
     for name in ("offset_gain", "reference_offset_gain"):
         value = notes.get(name)
         if value is None or not (np.isfinite(value) and value > 0):
             raise ModelError(f"{name} = {value} must be positive")
+    rest = notes.get("listen_offset_mv")
+    if rest is None or not np.isfinite(rest):
+        raise ModelError(f"listen_offset_mv = {rest} must be a number")
+    spread = LISTEN_OFFSET_MV * 1e-3 * notes["offset_gain"] / notes["reference_offset_gain"]
     return {
         "comparator": COMPARATOR_OFFSET_3SIGMA,
-        "listen": LISTEN_OFFSET_MV * 1e-3 * notes["offset_gain"] / notes["reference_offset_gain"],
+        "listen": abs(rest) * 1e-3 + spread,
         "sampled": 3 * parameters.ktc_rms * float(np.exp(-after / parameters.tau_plus)),
     }
 
@@ -403,8 +408,9 @@ def print_budget(corner, parameters, figures):
     low = notes["noise"]["band_low_hz"]
     print(f"model {corner}: noise at bb_out from {low:.3g} Hz to 100 MHz with the comparator's own, and the (+) "
           f"node's kT/C of {3 * parameters.ktc_rms * 1e3:.2f} mV at 3 sigma at each reset (estimates from .noise)")
-    print(f"model {corner}: error_listen_mv is {LISTEN_OFFSET_MV:g} mV at tt (LISTEN_OFFSET_MV, a placeholder) "
-          f"times the offset gain {notes['offset_gain']:.4g} over {notes['reference_offset_gain']:.4g} at tt")
+    print(f"model {corner}: error_listen_mv is the rest level of {notes['listen_offset_mv']:.2f} mV plus "
+          f"{LISTEN_OFFSET_MV:g} mV at 3 sigma at tt (listen bench) times the offset gain "
+          f"{notes['offset_gain']:.4g} over {notes['reference_offset_gain']:.4g} at tt")
     print(f"model {corner}: error_sampled_mv is that kT/C {SAMPLED_AFTER:g} s after done, decayed with the (+) "
           f"side's time constant of {parameters.tau_plus:.3g} s")
     print(f"step_42_mv = {figures['step'] * 1e3:.3f}")

@@ -409,6 +409,8 @@ def group_of(location, cells):
         return DC_PATH
     if block == "oxwake_ota_dc_bias":
         return DC_BIAS
+    if block == "oxwake_ota_replica_filter":
+        return REPLICA
     if block == "oxwake_ota_reset_delay":
         return SWITCHES
     if block == "oxwake_bias":

@@ -5,8 +5,9 @@
 * subcircuits so that the ota bench can break each loop for its loop gain.
 xamp sum plus ib_ota bb_out vdd vss oxwake_ota_amp
 xfb det_out sum vref rst_late bb_out dc_n dc_p vdd vss oxwake_ota_feedback
-xref det_ref plus vref rst_late dc_n dc_p vdd vss oxwake_ota_reference
-xdcbias ib_ota vref dc_n dc_p vdd vss oxwake_ota_dc_bias
+xref ref_quiet plus vref rst_late dc_n dc_p vdd vss oxwake_ota_reference
+xdcbias ib_ota vref dc_n dc_p dc_f vdd vss oxwake_ota_dc_bias
+xquiet det_ref ref_quiet bb_rst dc_f vdd vss oxwake_ota_replica_filter
 xdelay bb_rst rst_late vdd vss oxwake_ota_reset_delay
 .ends oxwake_ota
 
@@ -215,7 +216,7 @@ xp mid dc_p b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends oxwake_ota_dc_path
 
-.subckt oxwake_ota_dc_bias ib_ota vref dc_n dc_p vdd vss
+.subckt oxwake_ota_dc_bias ib_ota vref dc_n dc_p dc_f vdd vss
 * The gate drives come from copies of the DC devices at 100 times the width,
 * each carrying 68 pA (nfet) or 48 pA (pfet) between its gate and vref, so
 * the DC path's conductance follows the reference current over U_T at every
@@ -237,6 +238,8 @@ xpnd nd pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=7 ad=0.1218 as=0.1218 pd
 * nfet divider, 1:10
 xndiode nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnp dc_p nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sink for the replica filter's gate drive
+xnf dc_f nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replicas of the DC devices
 xrn dc_n dc_n vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=100 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -248,3 +251,34 @@ xrp vref dc_p dc_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=100 ad=0.1218 as
 xcn dc_n vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp dc_p vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends oxwake_ota_dc_bias
+
+.subckt oxwake_ota_replica_filter det_ref quiet bb_rst bias vdd vss
+* det_ref reaches Cin' through a pole near 2 Hz, so the replica's flicker
+* above it no longer reaches bb_out. Above the pole the capacitors carry
+* a supply move to quiet as det_out's load carries it to det_out.
+
+* pseudo-resistor
+* A pfet whose gate sits a replica's drive below det_ref, about 60 pS at
+* 48 pA in a replica of 30 times the width. det_ref carries no RF, so one
+* device is near enough linear.
+xpath det_ref bias quiet vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep det_ref bias bias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* filter capacitors
+* The split to vdd and vss sets quiet's share of a supply move, 0.891 at tt,
+* which is det_out's own (schematic, 1 kHz). The (+) node floats, so Cin'
+* hardly loads quiet.
+xcq0 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq1 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq2 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq3 quiet vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* short across the path while bb_rst is high
+* 48 pA would take hours to charge 4.8 pF at power-up. The short follows
+* bb_rst itself, so it opens before the delayed reset of the two sides and its
+* charge is reset away.
+xinvp rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvn rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw det_ref rst_b quiet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends oxwake_ota_replica_filter

@@ -225,9 +225,9 @@ def test_threshold_error_rejects_garbled_terms(terms):
         model.threshold_error(terms)
 
 
-def budget_parameters(offset_gain, reference, ktc, tau_plus):
+def budget_parameters(offset_gain, reference, ktc, tau_plus, rest_mv=0.0):
     figures = parameters(ktc_rms=ktc, tau_plus=tau_plus)
-    figures.notes.update(offset_gain=offset_gain, reference_offset_gain=reference)
+    figures.notes.update(offset_gain=offset_gain, reference_offset_gain=reference, listen_offset_mv=rest_mv)
     return figures
 
 
@@ -239,6 +239,10 @@ def test_error_terms_scale_the_listening_offset():
     assert terms["sampled"] == pytest.approx(0.0, abs=1e-30)
     lower = model.error_terms(budget_parameters(1.5, 3.0, 1e-3, 1e-3))
     assert lower["listen"] == pytest.approx(0.5 * model.LISTEN_OFFSET_MV * 1e-3)
+    # The corner's own rest level adds to the spread whatever its sign
+    for rest in (-2.0, 2.0):
+        shifted = model.error_terms(budget_parameters(1.5, 3.0, 1e-3, 1e-3, rest_mv=rest))
+        assert shifted["listen"] == pytest.approx((2.0 + 0.5 * model.LISTEN_OFFSET_MV) * 1e-3)
     # A (+) node that forgets over 1000 s keeps nearly all of its sampled charge after one second
     slow = model.error_terms(budget_parameters(1.0, 1.0, 1e-3, 1e3))
     assert slow["sampled"] == pytest.approx(3e-3 * np.exp(-1e-3), rel=1e-9)
@@ -251,6 +255,18 @@ def test_error_terms_need_both_offset_gains():
         figures = parameters()
         figures.notes.update({name: value for name, value in zip(("offset_gain", "reference_offset_gain"), gains)
                               if value is not None})
+        figures.notes["listen_offset_mv"] = 0.0
+        with pytest.raises(model.ModelError):
+            model.error_terms(figures)
+
+
+def test_error_terms_need_the_rest_level():
+    for rest in (None, float("nan")):
+        figures = budget_parameters(1.0, 1.0, 1e-3, 1e-3)
+        if rest is None:
+            del figures.notes["listen_offset_mv"]
+        else:
+            figures.notes["listen_offset_mv"] = rest
         with pytest.raises(model.ModelError):
             model.error_terms(figures)
 
@@ -271,6 +287,24 @@ def test_threshold_between_the_noisy_zeros_and_the_small_ones():
     threshold, margin, _, _ = calibrate.place_threshold({"tt": {"step": 80e-3, "sigma": 10e-3, "error": 10e-3}})
     assert threshold == pytest.approx(40e-3)
     assert margin == pytest.approx(3.0)
+
+
+def test_threshold_falls_back_to_the_zeros_when_no_threshold_clears_both():
+    print("threshold that keeps the zeros at half the target rate when the ones cannot clear")
+    from oxwake import calibrate
+
+    # Both corners clear by 3.5 sigma at 40 mV, above the 3.09 of a rate of 1e-3
+    wide = {"step": 100e-3, "sigma": 8e-3, "error": 12e-3}
+    threshold, reason = calibrate.choose_threshold({"tt": wide})
+    assert threshold == pytest.approx(50e-3)
+    assert "clears the zeros of tt and the ones of tt" in reason
+    # A small step leaves 2 sigma at best, so the zeros of the noisier corner set it at e + 3.29 sigma
+    noisy = {"step": 70e-3, "sigma": 10e-3, "error": 11e-3}
+    quiet = {"step": 80e-3, "sigma": 6e-3, "error": 11e-3}
+    for budgets in ({"noisy": noisy, "quiet": quiet}, {"quiet": quiet, "noisy": noisy}):
+        threshold, reason = calibrate.choose_threshold(budgets)
+        assert threshold == pytest.approx(11e-3 + 3.2905 * 10e-3, rel=1e-4)
+        assert "zeros of noisy" in reason
 
 
 @pytest.mark.parametrize("budget", [
