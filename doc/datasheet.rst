@@ -2,7 +2,7 @@ Oxwake wake-up receiver
 =======================
 
 Oxwake is a 915 MHz wake-up receiver for SKY130. It listens all the time at
-about 9 uW (9.04 uW at tt, extracted core, in the run that the results name)
+about 9 uW (9.09 uW at tt, extracted core, in the run that the results name)
 and turns an on-off-keyed 250 kb/s burst from a 50 ohm antenna
 into sliced bits on ``data_out``. Its first gain stage is an integrated
 centre-tapped balun, whose secondary is tuned by a 5-bit capacitor bank. At
@@ -15,7 +15,7 @@ Block diagram
 ::
 
    rf_in --50R--Cs--+--L1 ))|(( L2--+-- sec_p --+-- bank --+-- detector --- det_out --Cin-- (-)
-                    Cp              ct         |  code    |   and replica -- det_ref --Cin'- (+)  OTA -- bb_out
+                    Cp              ct         |  code    |   and replica -- det_ref --2 Hz--Cin'- (+)  OTA -- bb_out
                     |                +-- sec_n --+----------+                                       |
                    vss                                                           vth -- comparator -- data_out
    ibias -- bias, PTAT reference, vref, POR -- rst_n -- FSM (clock gated after done) -- code, bb_rst, ct_hold, cal_done
@@ -46,7 +46,7 @@ Pins
      - 100 nA, sunk by the receiver
    * - vth
      - input
-     - slicing threshold, vdd/2 + 41.2 mV
+     - slicing threshold, vdd/2 + 45.9 mV
    * - data_out
      - output
      - sliced bit stream, one decision a clock
@@ -79,14 +79,14 @@ Operating conditions
    * - Data
      - on-off keyed, 250 kb/s (4 us a bit)
    * - Pilot
-     - unmodulated 915 MHz carrier at -40.9 dBm from power-up until 11.0 ms
+     - unmodulated 915 MHz carrier at -40.3 dBm from power-up until 11.0 ms
 
 Start-up
 --------
 
 After power-up the POR holds the FSM in reset until every bias node has
 settled, 424 to 436 us at the three corners (startup bench, extracted core,
-run on 59ae05a). The FSM then
+run on 78a50fb). The FSM then
 runs the steps below. You must apply the pilot from power-up until 11.0 ms
 and send data only after ``cal_done`` has risen.
 
@@ -137,11 +137,25 @@ The sweep ends 9,984 clocks after reset is released and ``cal_done`` rises
 bench with the POR at 800 us). The pilot therefore ends
 inside the final step, and the last baseline reset is taken without it.
 
+Listening
+---------
+
+After ``cal_done`` the receiver listens with no further reset. A DC path
+across the OTA's feedback capacitor, an nfet and a pfet in series whose gates
+are held a fixed drive from vref by replicas at a fixed current, holds
+``bb_out`` at vref, and a copy of it ties the OTA's (+) node to vref. It sets
+the baseband's high-pass corner, which stays between 50 and 300 Hz at every
+corner, so a burst of 8 bits droops by about 2% and a long stream of ones or
+zeros moves the baseline towards its mean. Each path saturates near 1 pA in
+either direction, so an overload moves almost no charge through it. The
+replica's output reaches the (+) side through a 2 Hz filter, which ``bb_rst``
+shorts during the calibration, so the replica adds no noise in the band.
+
 Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 59ae05a (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit 78a50fb (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank and the
 detector extracted from their layouts, the other blocks as schematics),
 schematic, or model (the real-number model of the chain, fed from block
@@ -159,38 +173,58 @@ simulations of the extracted core at the same corner). The corners are tt
      - Status
    * - Listening power, bench bias and FSM leakage included, 1.8 V, 27 C
      - at most 12 uW
-     - 9.04 uW
+     - 9.09 uW
      - extracted
      - met
    * - Return loss over 902 to 928 MHz at the calibrated code
      - at least 10 dB
-     - 12.07 (tt), 13.62 (ss_cold), 11.70 dB (ff_hot)
+     - 12.07 (tt), 13.16 (ss_cold), 11.44 dB (ff_hot)
      - extracted
      - met
    * - Gain from half the source EMF to the detector input at 915 MHz
      - at least 8 dB
-     - 15.16 to 15.26 dB
+     - 15.11 to 15.26 dB
      - extracted
      - met
-   * - Bit errors, 8-bit pattern at -35 dBm
+   * - Bit errors, 8-bit pattern at -35 dBm from the listening state
      - 0
      - 0 at every corner
      - extracted
      - met
    * - Calibrated code's gain under the best code's, coil at 0.9, 1.0 and 1.1
      - at most 1 dB
-     - 0.20 dB at worst
+     - 0.11 dB at worst
      - model
      - met
    * - Sensitivity for a bit error rate of 1e-3, threshold error at 3 sigma
      - at most -42 dBm
-     - -41.76 dBm (ss_cold), floors of 1.3e-2 (tt) and 4.6e-2 (ff_hot)
+     - -40.27 (tt), -40.53 (ss_cold), -38.75 dBm (ff_hot)
      - model
      - missed
    * - Baseband amplitude at -35 dBm, model against transistors, tt
      - at most 1.5 dB
-     - 0.09 dB
+     - 0.02 dB
      - model, extracted
+     - met
+   * - The same at every corner
+     - at most 1 dB
+     - 0.02 to 1.27 dB (ss_cold)
+     - model, extracted
+     - missed
+   * - Listening drift over 30 s after a reset, clock stopped
+     - at most 10 mV
+     - 0.27 to 2.94 mV
+     - extracted
+     - met
+   * - Listening offset, 3 sigma of 30 samples, tt
+     - within 5 mV
+     - -3.58 and +3.30 mV
+     - schematic
+     - met
+   * - Baseband high-pass corner
+     - 50 to 300 Hz
+     - 83 (ss_cold) to 160 Hz (ff_hot)
+     - extracted
      - met
    * - Secondary resonance at code 31 below 915 MHz
      - at least 30%
@@ -204,7 +238,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - OTA phase margin, listening and reset
      - at least 60 deg
-     - 88.0 deg
+     - 82.3 deg
      - schematic
      - met
    * - Power-up to reset release
@@ -219,12 +253,12 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Baseband offset after a reset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -13.8 and +13.2 mV
+     - -12.8 and +14.5 mV
      - schematic
      - missed
    * - Supply rejection at bb_out, 1 uHz to 10 MHz
      - at most 1.5 V/V
-     - 3.9 to 10.4 V/V
+     - 4.3 to 5.2 V/V
      - extracted
      - missed
    * - FSM flow, violations and slack with a 5% derate
@@ -233,20 +267,21 @@ simulations of the extracted core at the same corner). The corners are tt
      - routed FSM
      - met
 
-The calibration settles on codes 17, 13 and 21 at tt, ss_cold and ff_hot. The
-pilot sits 3.8, 3.0 and 3.9 dB above half count at the best code, and 2.4 dB
-at the least over the coil scales (model). With noise and 20 seeds a corner
-the calibration lands within one code of these with the nominal coil, and the
-return loss of every landing code is at least 9.7 dB there (model). The
-noise at bb_out is 12.8 mV rms at tt, 9.9 mV at ss_cold and 14.3 mV at ff_hot
-from 10 Hz to 100 MHz (.noise), with the comparator's 0.76 mV (tt) added as
-an estimate, because ngspice has no periodic noise analysis. The (+) node
-holds a fresh 2.7 mV rms (tt) after each baseline reset, also an estimate.
-That noise, mostly flicker noise of the detector pair and its replica, sets
-the floor of the bit error rate. The sensitivity's threshold error is 3 sigma
-of the comparator's offset, taken at its 10 mV bound, and of the (+) node's
-sample together, 12.8 mV at tt, applied with the worse sign. The missed rows and their attempts are
-recorded in ``doc/failures.rst`` and listed in ``signoff/pending``.
+The calibration settles on codes 17, 13 and 22 at tt, ss_cold and ff_hot. The
+pilot sits 3.6, 2.9 and 3.1 dB above half count at the best code, and 2.2 dB
+at the least over the coil scales (model). At -42 dBm the baseband step is
+84.7, 82.3 and 67.9 mV, and the noise at bb_out is 9.7, 7.8 and 10.4 mV rms
+from 0.01 Hz to 100 MHz (.noise with no aid), with the comparator's 0.75 mV
+(tt) added as an estimate, because ngspice has no periodic noise analysis.
+Nearly all of it is the detector pair and its load. The sensitivity's
+threshold error is the root sum of squares of 3 sigma of the comparator's
+offset, taken at its 10 mV bound, and of the listening offset (the corner's
+rest level plus 3.44 mV from the listen bench at tt), 10.6 to 11.5 mV, applied
+with the worse sign. The (+) node's sample after the last reset has decayed
+away 1 s after done. V_TH keeps the zeros of ff_hot, the noisiest corner,
+3.29 sigma clear, and the ones of ff_hot, whose step is the smallest, set the
+sensitivity. The missed rows and their attempts are recorded in
+``doc/failures.rst`` and listed in ``signoff/pending``.
 
 Area
 ----

@@ -8,7 +8,11 @@ R1 to R12 and R19 to R24 are hand estimates of the reviews of the plan. Those
 of R13 to R18 come from short transients of the first cut's schematics, with
 the code, the supply and the clock moved as the row benches never moved them.
 The model bench that now covers R1, R8, R10, R11, R17, R19 and R21 ran at
-every corner and coil scale in the sign-off run on commit 59ae05a.
+every corner and coil scale in the sign-off run on commit 59ae05a. R25 to R29
+come from a review of the built receiver and R30 to R33 from a review of that
+revision, by hand arithmetic and short transients of the schematics, and R34
+and R35 were found while measuring. The benches that cover R25 to R35 ran in
+the sign-off run of ``.ci/run`` on commit 78a50fb.
 
 .. list-table::
    :header-rows: 1

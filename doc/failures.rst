@@ -747,3 +747,19 @@ vdd through its capacitors: 4.8 V/V at tt before the replica filter, and 5.1,
 ib_det also reaches bb_out at up to 2.1 V/V at ff_hot, where the centre-tap
 feed is fast enough that ct follows ib_det above the filter's 2 Hz. The row
 stays in signoff/pending.
+
+CI time
+-------
+
+The benches no longer stop on a wall-clock limit of their own, and each
+code_step sequence is a bench with one ngspice, so no run starts more threads
+than signoff gives it. The model bench keeps only what its rows need and
+leaves the seeded calibrations and the counted errors to ``make
+model-sweeps``. A clean-clone ``.ci/run`` of 78a50fb on the 8-core machine,
+with nothing else running, still took 71 minutes of wall time and 470
+CPU-minutes, 56 minutes of it in the receiver's spec stage, against the 30
+minutes aimed at. The pattern transient (about 25 minutes a corner), the four
+code_step sequences (each about 6 to 10 minutes with its calibration), the
+start-up transient and the two supply steps together fill the 8 cores for
+most of the stage. Shorter runs of those benches would judge less than their
+rows ask, so none was cut.

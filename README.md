@@ -7,9 +7,9 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
  rf_in --50R--Cs--+--L1 ))|(( L2--+-- sec_p --+---------------+---- gates of the pair --+
                   Cp              ct (Cct)    | code[4:0]     |                         | det_out --Cin-- sum (-)
                   |               +-- sec_n --+---------------+---- gates of the pair --+                       OTA -- bb_out
-                 vss              ct -- replica gates, 4 R_L, filter to vdd ------------- det_ref --Cin'-- (+)
-                                  ct_hold -- centre-tap bypass                            Cf, Cf', pseudo-resistors,
-                                                                                          bb_rst switches
+                 vss              ct -- replica gates, 4 R_L, filter to vdd ------------- det_ref --2 Hz--Cin'-- (+)
+                                  ct_hold -- centre-tap bypass                            Cf, Cf', DC paths from
+                                                                                          replicas, bb_rst switches
                                                           vth ------------------- comparator (StrongARM + SR) -- data_out
  ibias -- bias (mirrors, PTAT reference, vref divider, POR) -- rst_n -- FSM (gated after done) -- code[4:0], bb_rst, ct_hold, cal_done
  clk ---- comparator clock buffer, FSM
@@ -17,20 +17,20 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by one `signoff run signoff/oxwake.toml` (with `signoff/capbank.toml` and `signoff/detector.toml`) through `.ci/run` on a clean clone of commit 59ae05a, which took 31 minutes on 8 cores and ended SIGNOFF OPEN. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). A row that is missed is listed with its reason in `signoff/pending`. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by one `.ci/run` on a clean clone of commit 78a50fb, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml` and ended SIGNOFF OPEN. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). A row that is missed is listed with its reason in `signoff/pending`. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Listening power, bench bias and FSM leakage included, 1.8 V, 27 C | at most 12 uW | 9.04 uW at tt | extracted core, FSM from the flow | met |
-| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.07 (tt), 13.62 (ss_cold), 11.70 dB (ff_hot) | extracted core | met |
-| Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.16 (ss_cold) to 15.26 dB (tt) | extracted core | met |
-| Bit errors, 8-bit pattern at -35 dBm, typical and every corner | 0 | 0 at every corner | extracted core | met |
-| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.09 dB (356 mV against 353 mV) | model and extracted core | met |
-| Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.20 dB at worst (tt, coil at 0.9, over the nominal and 20 seeded calibrations) | model | met |
-| Sensitivity for a BER of 1e-3, comparator offset at 3 sigma | at most -42 dBm | -41.76 dBm at ss_cold, no level at tt (floor 1.3e-2) or ff_hot (4.6e-2) | model | missed |
+| Listening power, bench bias and FSM leakage included, 1.8 V, 27 C | at most 12 uW | 9.09 uW at tt | extracted core, FSM from the flow | met |
+| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.07 (tt), 13.16 (ss_cold), 11.44 dB (ff_hot) | extracted core | met |
+| Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.11 (ff_hot) to 15.26 dB (tt) | extracted core | met |
+| Bit errors, 8-bit pattern at -35 dBm from the listening state, typical and every corner | 0 | 0 at every corner | extracted core | met |
+| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.02 dB (341 mV against 340 mV) | model and extracted core | met |
+| Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.11 dB at worst (ff_hot, nominal coil) | model | met |
+| Sensitivity for a BER of 1e-3, comparator offset at 3 sigma | at most -42 dBm | -40.27 (tt), -40.53 (ss_cold), -38.75 dBm (ff_hot) | model | missed |
 | Secondary resonance at code 31 below 915 MHz | at least 30% | 0.3% (ff_hot), 6.6% (tt), 12.2% (ss_cold) | extracted bank | missed |
 | Secondary resonance at code 0 above 915 MHz | at least 30% | 67.2% (ss_cold) to 78.7% (ff_hot) | extracted bank | met |
-| OTA phase margin, worse of listening and reset | at least 60 deg | 88.0 deg (ff_hot) | schematic | met |
+| OTA phase margin, worse of listening and reset | at least 60 deg | 82.3 deg (ff_hot) | schematic | met |
 | Power-up to reset release with bias settled | at most 1000 us | 424 to 436 us | extracted core | met |
 | Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | -6.0 and +5.5 mV at tt | schematic | met |
 | FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus, and in the model | met |
@@ -40,24 +40,29 @@ The project's own rows, in the same run, on the extracted core with the schemati
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| code_step excursion at the counted decisions | at most 11 mV | 2.2 (tt), 4.7 (ss_cold), 0.9 mV (ff_hot) | met |
+| Listening drift, worst bb_out - vref from one time constant after a reset to 30 s, clock stopped | at most 10 mV | 0.27 (tt), 1.86 (ss_cold), 2.94 mV (ff_hot) | met |
+| Listening offset at the operating point, 3 sigma of 30 samples, tt | within 5 mV | -3.58 and +3.30 mV | met |
+| Listening high-pass corner | 50 to 300 Hz | 111.8 (tt), 83.4 (ss_cold), 160.2 Hz (ff_hot) | met |
+| Charge through the DC path in an 8 us overload | at most 0.2 fC | 0.006 to 0.008 fC | met |
+| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.02 (tt), 1.27 (ss_cold), 0.38 dB (ff_hot) | missed |
+| code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 0.9 to 2.5 mV | met |
 | code_step ones without carrier | 0 | 0 | met |
 | ct moved by a code change, bypass open | at most 40 uV | 0 uV | met |
 | ct moved by a 10 mV supply step, bypass open | at most 20 uV | 9.4 to 12.3 uV | met |
 | supply_step false ones | 0 | 0 | met |
-| supply_step excursion 20 us after the step | at most 15 mV | 1.6 (tt), 2.1 (ss_cold), 3.3 mV (ff_hot) | met |
-| supply_step rejection from 1 uHz to 10 MHz | at most 1.5 V/V | 10.4 (tt), 3.9 (ss_cold), 5.0 V/V (ff_hot) | missed |
-| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 0.90 to 1.14 us | met |
-| OTA inner-loop phase margin | at least 45 deg | 59.8 deg (ff_hot) | met |
-| Baseband offset, 3 sigma of 30 samples | within 5 mV | -13.8 and +13.2 mV | missed |
+| supply_step excursion 20 us after the step | at most 15 mV | 1.8 (tt), 4.0 (ss_cold), 5.5 mV (ff_hot) | met |
+| supply_step rejection from 1 uHz to 10 MHz | at most 1.5 V/V | 5.1 (tt), 4.3 (ss_cold), 5.2 V/V (ff_hot) | missed |
+| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 0.83 to 1.11 us | met |
+| OTA inner-loop phase margin | at least 45 deg | 51.2 deg (ff_hot) | met |
+| Baseband offset after a reset, 3 sigma of 30 samples | within 5 mV | -12.8 and +14.5 mV | missed |
 
-In the same run the drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 32,599 um2. Both planted faults of this configuration were caught (the FSM's half-count slip by fsm_bench, and a feedback capacitor of three units by cal_gain).
+In the same run the drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 and the detector's envelope pole of 633 to 978 kHz (extracted). The bank's area is 23,718 um2 and the detector's 32,599 um2. The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass).
 
-The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.8, 3.0 and 3.9 dB above half count at the best code (2.4 dB at the least, ss_cold with the coil at 0.9) and a droop of under 0.02% during a count. With noise and 20 seeds it landed within one code of these with the nominal coil, and spread over two codes at tt and ff_hot with the coil at 0.9, where the lowest return loss of a landing code is 7.8 dB (ff_hot, model, band deck on the extracted core). Note that 20 seeds set these spreads only roughly: the runs on bf54165 and 59ae05a, whose seeded draws differ, gave worst cal_gain figures of 0.19 and 0.20 dB at different coil scales. Its noise at bb_out is 12.8 mV rms at tt from 10 Hz to 100 MHz (.noise, estimates for the comparator and the (+) node as noted in the bench's log), two thirds of it flicker noise of the detector pair and its replica, and this sets the floor of the bit error rate that misses sensitivity (doc/failures.rst).
+The model calibrated to codes 17, 13 and 22 at tt, ss_cold and ff_hot, with its pilot 3.6, 2.9 and 3.1 dB above half count at the best code (2.2 dB at the least, ff_hot with the coil at 0.9) and a droop of 12 to 19% of the step from the reset to the end of a count, which the high-pass corner sets. At -42 dBm its baseband step is 84.7, 82.3 and 67.9 mV at tt, ss_cold and ff_hot. The noise at bb_out from 0.01 Hz to 100 MHz, a hundred times below the high-pass corner and with no aid, is 9.7, 7.8 and 10.4 mV rms (.noise, with the comparator's noise as an estimate), and 95% of it at tt is the detector pair and its load. The threshold error is 10.6 to 11.5 mV at 3 sigma, the comparator's 10 mV bound with the listening offset (the corner's rest level plus 3.44 mV at 3 sigma from the listen bench, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. ff_hot has both the smallest step and the most noise, so its ones set the sensitivity, which is 3.3 dB short of -42 dBm there and 7.3 dB short of the stretch row's -46 dBm (doc/failures.rst).
 
-The pattern sliced 10110010 at every corner with baseband steps of 353, 331 and 240 mV at tt, ss_cold and ff_hot (extracted core, same run). The model gives 356, 393 and 240 mV, so model and transistors agree within 0.1 dB at tt and ff_hot and differ by 1.5 dB at ss_cold. The pattern's transient uses trapezoidal integration at reltol 1e-3 with an 80 ps step, which stayed within 2% of the converged amplitude in short runs at tt outside signoff (extracted core, recorded in doc/failures.rst).
+The pattern sliced 10110010 at every corner from the listening operating point, with no reset before it, with baseband steps of 340, 336 and 200 mV at tt, ss_cold and ff_hot (extracted core, same run). The model gives 341, 389 and 209 mV, so model and transistors agree within 0.4 dB at tt and ff_hot and differ by 1.27 dB at ss_cold. The pattern's transient uses trapezoidal integration at reltol 1e-3 with an 80 ps step, which stayed within 2% of the converged amplitude in short runs at tt outside signoff (extracted core, recorded in doc/failures.rst).
 
-The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. In the same run the FSM through the stock flow took 312 cells and 3,705 um2 on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
+The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.13 dB at every corner (12.00, 13.03 and 11.47 dB against 12.07, 13.16 and 11.44 dB). In the same run the FSM through the stock flow took 312 cells and 3,705 um2 on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
 ## Set-up
 
@@ -141,8 +146,8 @@ The calibration runs in the real-number model of the chain (`model/oxwake_chain.
 | rtl/ | the calibration FSM and its clock gate |
 | model/ | the real-number model of the chain and its testbench |
 | flow/ | the FSM's configuration, constraints and clock gate for the stock OpenROAD flow |
-| oxwake/ | the transformer model, balun search, calibration and the receiver benches |
+| oxwake/ | the transformer model and balun search, the block simulations that feed the model (`blocks.py`), the model bench, the calibration and the receiver benches |
 | benches/ | ngspice decks and the FSM testbenches |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | the design review table, the design failures, and the layout pictures with their script (`doc/plot_layouts.py`, run by `make plots`) |
+| doc/ | the design review table, the design failures, the records of tuning_down's attempts (`doc/attempts/`), the datasheet, and the pictures with their scripts (`doc/plot_layouts.py` and `doc/plot_datasheet.py`) |
