@@ -199,10 +199,11 @@ cw_plus plus vss 3f
 * An nfet and a pfet in series, each with its gate held a fixed drive from
 * vref. Whichever way the voltage across the pair points, one device has its
 * source on the vref side at the fixed drive and saturates, while the other
-* has growing drive and closes, so the current is limited to about 1 pA in
-* either direction (0.65 pA down, 1.0 pA up at tt) and the charge of an
-* overload stays bounded. Near zero volts both are in series, about
-* 1.6e-11 S, which sets the high-pass corner with Cf. Bodies sit at the rails
+* has growing drive and closes, so the current is limited to under 1 pA in
+* either direction (0.56 pA with a rises, 0.83 pA with a falls, at tt) and
+* the charge of an overload stays bounded. Near zero volts both are in
+* series, about 13 pS at every corner, which sets the high-pass corner with
+* Cf (dc_path bench, schematic). Bodies sit at the rails
 * so that no junction forward-biases when bb_out swings 0.55 V above vref.
 xn a dc_n mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp mid dc_p b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -211,7 +212,7 @@ xp mid dc_p b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=
 * The middle node has under 1 fF of its own between two picoamp devices, so
 * a reset edge coupled through the overlaps threw it far enough that a
 * mismatch sample at ff_hot stopped on 'Timestep too small' (listen bench).
-* 8 fF holds it, and its corner with the path, near 300 Hz, sits where Cf
+* 8 fF holds it, and its corner with the path, near 500 Hz, sits where Cf
 * already carries the feedback.
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends oxwake_ota_dc_path
@@ -222,8 +223,9 @@ xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * the DC path's conductance follows the reference current over U_T at every
 * corner. The shares differ because the pfet's current rises more with its
 * drain voltage once it saturates, and with equal shares the path passed
-* 1.3 pA one way and 0.6 pA the other (dc_path bench, tt, schematic). The two currents meet in vref, and their difference
-* moves vref by microvolts through the divider.
+* 1.3 pA one way and 0.6 pA the other (dc_path bench, tt, schematic). The
+* two currents meet in vref, and their difference moves vref by microvolts
+* through the divider.
 
 * 10 nA from ib_ota
 * W = 0.5 because the kit's bin at W = 0.42 and L = 20 fails its parameter
@@ -275,7 +277,8 @@ xcq2 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq3 quiet vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * short across the path while bb_rst is high
-* 48 pA would take hours to charge 4.8 pF at power-up. The short follows
+* The path passes about 1.6 pA, which would take over an hour to charge
+* 4.8 pF at power-up. The short follows
 * bb_rst itself, so it opens before the delayed reset of the two sides and its
 * charge is reset away.
 xinvp rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
