@@ -763,3 +763,13 @@ code_step sequences (each about 6 to 10 minutes with its calibration), the
 start-up transient and the two supply steps together fill the 8 cores for
 most of the stage. Shorter runs of those benches would judge less than their
 rows ask, so none was cut.
+
+Model above the transistors at ss_cold
+--------------------------------------
+
+With the pattern started from the listening state, model and transistors
+agree within 0.02 dB at tt and 0.38 dB at ff_hot on the baseband step at
+-35 dBm, but at ss_cold the model gives 389 mV against 336 mV, 1.27 dB, over
+the 1 dB of the own row (pattern bench, extracted core, CI run on 78a50fb). It
+was 1.48 dB before the DC path. The OTA swings 0.55 V at ss_cold, so its limit
+does not set it, and no cause was found. The row stays in signoff/pending.
