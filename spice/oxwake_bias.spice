@@ -41,8 +41,8 @@ xsu gp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42
 xsuoff su gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vref divider
-* Two matched strings of about 4.8 Mohm (325 ohm/sq, model) draw 187 nA at
-* tt (schematic, benches/bias.sp).
+* Two matched strings of 4.8 Mohm (348 ohm a drawn square at w = 0.35, op at
+* tt) draw 187 nA at tt (schematic, benches/bias.sp).
 * The filter capacitance is split between the rails so vref follows vdd/2
 * at AC too.
 xrvt vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=4840

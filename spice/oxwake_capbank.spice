@@ -12,7 +12,7 @@
 *   source and drain both on the arm and gate on gate_n, so that the channel and
 *   overlap charge that the switch moves when it turns on or off is taken back on
 *   the same arm
-* - arm bias res_high_po of 280 kohm (w=0.35 l=300): lower costs Q through the
+* - arm bias res_high_po of 300 kohm (w=0.35 l=300): lower costs Q through the
 *   off bits at code 16, higher slows the arms' settling (0.4 us for bit 4 at tt)
 *
 * The layout adds 95 to 125 fF at every code (code 0 at 391 fF, code 16 at 955 fF,

@@ -12,11 +12,12 @@ xbuf2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xbuf2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input isolation
-* Each input is held on 0.2 pF behind 500 kohm, so what is left of the kick
-* lands on the hold capacitor and reaches bb_out spread over 100 ns, and both
-* inputs see the same network. The 1.6 MHz pole is outside the OTA's
-* loop and settles to 0.7% in the 500 ns between the edges. A larger hold
-* capacitor loads bb_out below 1 MHz and slows the OTA's recovery after a one.
+* Each input sees 250 kohm and about 50 fF (11.9 MHz, AC of the pair alone at
+* tt), and both inputs see the same network. It spreads the 1 ns kick that the
+* pair and its cancellation leave on in_bb at each clock edge (185 mV rising,
+* 42 mV falling) into 11 mV and 16 mV at bb_out, and the OTA's loop brings
+* bb_out back within 1 mV of rest by the next edge (extracted core, tt, code 17,
+* receiver without carrier).
 xiso_bb bb_out in_bb vss sky130_fd_pr__res_high_po w=0.35 l=250
 xiso_th vth in_th vss sky130_fd_pr__res_high_po w=0.35 l=250
 xhold_bb in_bb vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
