@@ -22,7 +22,7 @@ module fsm_model_tb;
                   .ct_hold(ct_hold), .cal_done(cal_done));
 
   oxwake_chain chain (.clk(clk), .emf(emf), .channel(1), .code(code), .bb_rst(bb_rst),
-                      .data_out(data_out), .bb(bb));
+                      .listening(cal_done), .data_out(data_out), .bb(bb));
 
   // Assert reset with an edge, as the POR does, so the FSM's outputs are known from the start
   initial #0.1 rst_n = 1'b0;

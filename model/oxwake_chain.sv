@@ -7,6 +7,7 @@ module oxwake_chain (
   input  int         channel,
   input  logic [4:0] code,
   input  logic       bb_rst,
+  input  logic       listening,
   output logic       data_out,
   output real        bb
 );
@@ -16,8 +17,10 @@ module oxwake_chain (
   // Balun and bank, differential gain from half the EMF at 902, 915 and 928 MHz
   real gain [CHANNELS][CODES];
 
-  // Detector, cycle-averaged fall of det_out = k2 a^2 + k4 a^4 for a differential amplitude a
-  real k2, k4, tau_env;
+  // Detector, cycle-averaged fall of det_out = k2 a^2 + k4 a^4 for a differential amplitude a,
+  // with the centre-tap bypass closed through the sweep and open once done
+  real k2_cal, k4_cal, tau_env_cal, k2_listen, k4_listen, tau_env_listen;
+  real k2, k4, decay_env;
 
   // Baseband amplifier
   real ota_gain, tau_hp, tau_plus, tau_bw, swing, knee, reset_delay;
@@ -29,7 +32,8 @@ module oxwake_chain (
   int  seed;
   bit  noisy, sampled_noise;
 
-  real amplitude, drop, envelope, baseline, linear, plus_offset, decay_env, decay_hp, decay_plus, decay_bw;
+  real amplitude, drop, envelope, baseline, linear, plus_offset, rest;
+  real decay_env_cal, decay_env_listen, decay_hp, decay_plus, decay_bw;
   real reset_seen;
   logic in_reset;
 
@@ -56,9 +60,12 @@ module oxwake_chain (
       seen++;
       if ($sscanf(name, "gain%dc%d", which, index) == 2 && which < CHANNELS && index < CODES)
         gain[which][index] = value;
-      else if (name == "k2") k2 = value;
-      else if (name == "k4") k4 = value;
-      else if (name == "tau_env") tau_env = value;
+      else if (name == "k2_cal") k2_cal = value;
+      else if (name == "k4_cal") k4_cal = value;
+      else if (name == "tau_env_cal") tau_env_cal = value;
+      else if (name == "k2_listen") k2_listen = value;
+      else if (name == "k4_listen") k4_listen = value;
+      else if (name == "tau_env_listen") tau_env_listen = value;
       else if (name == "ota_gain") ota_gain = value;
       else if (name == "tau_hp") tau_hp = value;
       else if (name == "tau_plus") tau_plus = value;
@@ -76,8 +83,8 @@ module oxwake_chain (
       end
     end
     $fclose(file);
-    if (seen != CHANNELS * CODES + 14) begin
-      $display("error: %0d parameters in %s, expected %0d", seen, path, CHANNELS * CODES + 14);
+    if (seen != CHANNELS * CODES + 17) begin
+      $display("error: %0d parameters in %s, expected %0d", seen, path, CHANNELS * CODES + 17);
       $fatal(1);
     end
   endtask
@@ -98,7 +105,8 @@ module oxwake_chain (
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     noisy = $test$plusargs("noise");
     sampled_noise = $test$plusargs("ktc");
-    decay_env  = $exp(-step_ns * 1e-9 / tau_env);
+    decay_env_cal    = $exp(-step_ns * 1e-9 / tau_env_cal);
+    decay_env_listen = $exp(-step_ns * 1e-9 / tau_env_listen);
     decay_hp   = $exp(-step_ns * 1e-9 / tau_hp);
     decay_plus = $exp(-step_ns * 1e-9 / tau_plus);
     decay_bw   = $exp(-step_ns * 1e-9 / tau_bw);
@@ -107,6 +115,7 @@ module oxwake_chain (
     linear = 0.0;
     plus_offset = 0.0;
     bb = 0.0;
+    rest = bb_rest;
     data_out = 1'b0;
     in_reset = 1'b1;
     reset_seen = 0.0;
@@ -121,6 +130,20 @@ module oxwake_chain (
     #(step_ns / 2.0);
     forever begin
       in_reset = bb_rst || ($realtime - reset_seen < reset_delay * 1e9);
+
+      // The listening set is taken from done on, although ct reaches its listening level only
+      // through its feed. bb_out's listening rest from vref is counted in the threshold error.
+      if (listening === 1'b1) begin
+        k2 = k2_listen;
+        k4 = k4_listen;
+        decay_env = decay_env_listen;
+        rest = 0.0;
+      end else begin
+        k2 = k2_cal;
+        k4 = k4_cal;
+        decay_env = decay_env_cal;
+        rest = bb_rest;
+      end
 
       amplitude = gain[channel][code] * emf / 2.0;
       drop = k2 * amplitude * amplitude + k4 * amplitude * amplitude * amplitude * amplitude;
@@ -144,10 +167,19 @@ module oxwake_chain (
     end
   end
 
+  // Return to the listening rest, as the chain stands long after its last burst
+  task automatic settle();
+    envelope = 0.0;
+    baseline = 0.0;
+    linear = 0.0;
+    plus_offset = 0.0;
+    bb = 0.0;
+  endtask
+
   // StrongARM decision on the rising clock edge
   always @(posedge clk) begin
     real sampled;
-    sampled = bb + bb_rest + offset + (noisy ? noise_rms * gauss() : 0.0);
+    sampled = bb + rest + offset + (noisy ? noise_rms * gauss() : 0.0);
     data_out <= (sampled > threshold);
   end
 endmodule

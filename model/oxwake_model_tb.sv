@@ -10,6 +10,7 @@ module oxwake_model_tb;
   localparam int PARK_CLOCKS = 16;
   localparam int SETTLE_CLOCKS = 32;
   localparam int SAMPLES = 64;
+  localparam int PRBS_PERIOD = 511;
   localparam logic [7:0] PATTERN = 8'b10110010;
 
   logic       clk = 1'b0;
@@ -22,6 +23,8 @@ module oxwake_model_tb;
   logic       bb_rst;
   logic       fsm_bb_rst;
   logic       held_bb_rst = 1'b1;
+  logic       held_listening = 1'b0;
+  logic       listening;
   logic       ct_hold;
   logic       cal_done;
   logic       data_out;
@@ -34,9 +37,10 @@ module oxwake_model_tb;
 
   assign code   = use_fsm ? fsm_code : held_code;
   assign bb_rst = use_fsm ? fsm_bb_rst : held_bb_rst;
+  assign listening = use_fsm ? cal_done : held_listening;
 
   oxwake_chain chain (.clk(clk), .emf(emf), .channel(channel), .code(code), .bb_rst(bb_rst),
-                      .data_out(data_out), .bb(bb));
+                      .listening(listening), .data_out(data_out), .bb(bb));
 
   // Assert reset with an edge, as the POR does, so the FSM's outputs are known from the start
   initial #0.1 rst_n = 1'b0;
@@ -57,7 +61,7 @@ module oxwake_model_tb;
   endfunction
 
   function automatic real margin();
-    return chain.bb + chain.bb_rest + chain.offset - chain.threshold;
+    return chain.bb + chain.rest + chain.offset - chain.threshold;
   endfunction
 
   function automatic real plusarg_real(input string format, input real fallback);
@@ -66,14 +70,16 @@ module oxwake_model_tb;
     return value;
   endfunction
 
-  // Send bits with each start 500 ns after a rising edge, judged at its third and fourth edges
-  task automatic send(input real level, input int bits, input bit prbs, input int dump,
+  // Send bits with each start 500 ns after a rising edge, judged at its third and fourth edges.
+  // A PRBS9 burst starts phase bits into the sequence.
+  task automatic send(input real level, input int bits, input bit prbs, input int phase, input int dump,
                       output int errors);
     logic [8:0] lfsr;
     logic bit_value;
     int wrong;
     real first, second, level_first, plateau;
     lfsr = 9'h1ff;
+    for (int index = 0; index < phase % PRBS_PERIOD; index++) lfsr = {lfsr[7:0], lfsr[8] ^ lfsr[4]};
     plateau = 0.0;
     errors = 0;
     @(posedge clk);
@@ -171,7 +177,7 @@ module oxwake_model_tb;
       #1 idle_ones += data_out;
       if ((bb < 0.0 ? -bb : bb) > gap_peak) gap_peak = (bb < 0.0 ? -bb : bb);
     end
-    send(data_level, 32, 1'b0, 0, errors);
+    send(data_level, 32, 1'b0, 0, 0, errors);
     $display("idle_ones = %0d", idle_ones);
     $display("idle_peak_mv = %.3f", gap_peak * 1e3);
     $display("handover_errors = %0d", errors);
@@ -201,15 +207,22 @@ module oxwake_model_tb;
     $display("count = %0d", ones);
   endtask
 
-  // Bits at a held code after one baseline reset
+  // Bursts at a held code from the listening state, with no reset before them. Each burst starts
+  // from rest, as one that comes long after the last, and bits further into PRBS9 than the one before.
   task automatic bits_once();
-    int held, bits, errors, dump;
+    int held, bits, bursts, errors, total, dump;
+    real level;
     string path;
     if (!$value$plusargs("code=%d", held)) begin
       $display("error: no +code=N");
       $fatal(1);
     end
-    if (!$value$plusargs("bits=%d", bits)) bits = 511;
+    if (!$value$plusargs("bits=%d", bits)) bits = 64;
+    if (!$value$plusargs("bursts=%d", bursts)) bursts = 1;
+    if (bits < 1 || bursts < 1) begin
+      $display("error: %0d bursts of %0d bits", bursts, bits);
+      $fatal(1);
+    end
     dump = 0;
     if ($value$plusargs("dump=%s", path)) begin
       dump = $fopen(path, "w");
@@ -218,15 +231,20 @@ module oxwake_model_tb;
         $fatal(1);
       end
     end
+    level = source_emf(plusarg_real("dbm=%f", -42.0));
     held_code = held[4:0];
-    held_bb_rst = 1'b1;
-    repeat (PARK_CLOCKS) @(posedge clk);
     held_bb_rst = 1'b0;
-    repeat (SETTLE_CLOCKS) @(posedge clk);
-    send(source_emf(plusarg_real("dbm=%f", -42.0)), bits, !$test$plusargs("pattern"), dump, errors);
+    held_listening = 1'b1;
+    repeat (PARK_CLOCKS) @(posedge clk);
+    total = 0;
+    for (int burst = 0; burst < bursts; burst++) begin
+      chain.settle();
+      send(level, bits, !$test$plusargs("pattern"), burst * bits, dump, errors);
+      total += errors;
+    end
     if (dump != 0) $fclose(dump);
-    $display("bits = %0d", bits);
-    $display("errors = %0d", errors);
+    $display("bits = %0d", bits * bursts);
+    $display("errors = %0d", total);
   endtask
 
   initial begin

@@ -36,6 +36,22 @@ class BlockError(ngspice.SimulationError):
     pass
 
 
+CT_HOLD = re.compile(r"^Vct_hold\s+\S+\s+0\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def bypass_state(deck):
+    """The centre-tap bypass as a deck's Vct_hold source sets it before any alter: open at 0 V,
+    closed at vdd."""
+    found = CT_HOLD.findall(deck)
+    if len(found) != 1:
+        raise BlockError(f"the deck sets ct_hold {len(found)} times, expected once")
+    if found[0] == "0":
+        return "open"
+    if found[0] == "{vdd}":
+        return "closed"
+    raise BlockError(f"ct_hold at {found[0]!r} is neither 0 nor vdd")
+
+
 # Netlists
 
 def scale_coil(netlist, scale):
@@ -103,7 +119,8 @@ def band_deck(corner, netlist):
 
 def small_signal_deck(corner, netlist):
     """det_out's impedance, the baseband amplifier's two sides and its offset gain, by AC currents
-    into det_out, the filtered det_ref behind Cin' and the (+) node of the listening receiver at code 16.
+    into det_out, the filtered det_ref behind Cin' and the (+) node of the listening receiver at code 16,
+    with the centre-tap bypass open. det_out's impedance is then measured again with it closed.
 
     The offset gain is bb_out over the (+) node at 1 uHz, far below the high-pass corner. The loop
     holds the summing node on the (+) node, so this is the DC gain 1 + G_j/G_f from an offset at the
@@ -114,11 +131,14 @@ Iout 0 {inside}.det_out dc 0 ac 1
 Iref 0 {inside}.xota.ref_quiet dc 0 ac 0
 Iplus 0 {inside}.xota.plus dc 0 ac 0
 """
-    det_out, quiet, bb_out, plus, vref = (f"v({inside}.{node})"
-                                          for node in ("det_out", "xota.ref_quiet", "bb_out", "xota.plus", "vref"))
+    det_out, quiet, bb_out, plus, vref, ct = (f"v({inside}.{node})" for node in
+                                              ("det_out", "xota.ref_quiet", "bb_out", "xota.plus", "vref", "ct"))
+    vdd = ngspice.CORNERS[corner]["vdd"]
     control = f"""{chain.listening_op(inside + ".")}
 let listen_offset_mv = ({bb_out} - {vref}) * 1000
 echo "listen_offset_mv = $&listen_offset_mv"
+echo "det_rest = $&{det_out}"
+echo "ct_rest = $&{ct}"
 
 ac dec 20 1e-6 1e8
 let zdet = mag({det_out})
@@ -153,17 +173,36 @@ alter Iplus acmag = 1
 ac lin 1 {OFFSET_GAIN_AT:g} {OFFSET_GAIN_AT:g}
 let offset_gain = mag({bb_out} / {plus})
 echo "offset_gain = $&offset_gain"
+
+* det_out impedance with the bypass closed, as through the FSM's sweep
+alter Iplus acmag = 0
+alter Iout acmag = 1
+alter Vct_hold dc = {vdd}
+op
+echo "det_rest_hold = $&{det_out}"
+echo "ct_rest_hold = $&{ct}"
+ac dec 20 1 1e8
+let zdet_hold = mag({det_out})
+meas ac zmid_hold find zdet_hold at={SMALL_SIGNAL_AT:g}
+let z3_hold = zmid_hold / sqrt(2)
+meas ac envelope_pole_hold when zdet_hold=z3_hold fall=last
+echo "det_ohm_hold = $&zmid_hold"
+echo "envelope_pole_hold_hz = $&envelope_pole_hold"
 """
     return chain.deck("* det_out impedance and baseband response", corner, body, control,
                       options=SMALL_SIGNAL_OPTIONS, cells=netlist)
 
 
-def front_deck(corner, workdir, netlist=None):
-    """Detector and baseband with a swept differential drive in place of the balun.
-
-    The baseband gain comes from a transient step after a baseline reset, as the calibration's
-    counts see it."""
-    body = f"""* Bench supply and bias
+def front_bench(bypass):
+    """Detector, baseband and comparator with a swept differential drive in place of the balun,
+    the centre-tap bypass closed (bypass true, as through the FSM's sweep) or open (as after done)."""
+    hold = "{vdd}" if bypass else "0"
+    state = "closed, as through the FSM's sweep" if bypass else "open, as after done"
+    # With the bypass open the DC solution leaves ct a few uV apart from one sweep point to the
+    # next, which det_out would take twelvefold, so the gates follow a copy of its operating point
+    centre_node = "ct" if bypass else "ct_level"
+    centre = "" if bypass else "* Copy of ct's operating point, set by the control block\nVct_level ct_level 0 0\n"
+    return f"""* Bench supply and bias
 Vsupply supply 0 {{vdd}}
 Rsupply supply vdd 1
 Ibias vdd ibias 100n
@@ -175,21 +214,31 @@ Rthreshold vth_source vth 10k
 Vclock clk 0 pulse(0 {{vdd}} {chain.CLOCK_FIRST_EDGE:g} 2n 2n {chain.CLOCK_PERIOD / 2 - 2e-9:g} {chain.CLOCK_PERIOD:g})
 * Quasi-static drive: each gate moves by half_swing about the centre tap
 Vhalf half_swing 0 0
-Bplus sec_p 0 V = v(ct) + v(half_swing)
-Bminus sec_n 0 V = v(ct) - v(half_swing)
+{centre}Bplus sec_p 0 V = v({centre_node}) + v(half_swing)
+Bminus sec_n 0 V = v({centre_node}) - v(half_swing)
 * Current step into the detector output for the baseband gain
 .param step_current={STEP_CURRENT:g}
 Iprobe 0 det_out pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 10e-9:g} {{step_current}})
 * Staircase pull on the detector output, into the OTA's large-signal range
 Istair det_out 0 pwl({stair_points()})
 Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
-* Centre-tap bypass closed, as through the FSM's sweep
-Vct_hold ct_hold_source 0 {{vdd}}
+* Centre-tap bypass {state}
+Vct_hold ct_hold_source 0 {hold}
 Rct_hold ct_hold_source ct_hold 1k
 Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
 Xota det_out det_ref vref bb_rst ib_ota bb_out vdd 0 oxwake_ota
 Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
 """
+
+
+def front_deck(corner, workdir, netlist=None):
+    """Detector sweep with the bypass closed, for the calibration's counts, and the baseband's
+    step gain and staircase.
+
+    The baseband gain comes from a transient step after a baseline reset, as the calibration's
+    counts see it. The staircase fits the OTA's limit against det_out's own fall, so the bypass's
+    state does not enter it."""
+    body = front_bench(bypass=True)
     swing = HALF_SWING
     # Each level is a mean over one clock period, which removes the comparator's kicks
     before, after = STEP_AT, STEP_AT + STEP_SETTLE
@@ -207,6 +256,7 @@ Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
                         for node in ("bb", "det") for name, end in (("before", before), ("after", after)))
     control = f"""op
 echo "det_rest = $&v(det_out)"
+echo "ct_rest = $&v(ct)"
 echo "vref_rest = $&v(vref)"
 dc Vhalf {swing[0]:g} {swing[-1]:g} {swing[1] - swing[0]:g}
 wrdata {workdir}/det_sweep.txt v(det_out)
@@ -233,6 +283,22 @@ echo "det_drift = $&det_drift"
     return chain.deck("* Detector conversion and baseband gain", corner, body, control, cells=netlist)
 
 
+def listening_detector_deck(corner, workdir, netlist=None):
+    """Detector sweep with the bypass open and ct on its feed, as the receiver listens after done."""
+    swing = HALF_SWING
+    control = f"""op
+let ct_listen = v(ct)
+alter Vct_level dc = $&ct_listen
+op
+echo "det_rest = $&v(det_out)"
+echo "ct_rest = $&v(ct)"
+echo "ct_level = $&v(ct_level)"
+dc Vhalf {swing[0]:g} {swing[-1]:g} {swing[1] - swing[0]:g}
+wrdata {workdir}/det_sweep_listening.txt v(det_out)
+"""
+    return chain.deck("* Detector conversion, listening", corner, front_bench(bypass=False), control, cells=netlist)
+
+
 def stair_points():
     """PWL points of the staircase current, with 10 ns edges."""
     points = [(0.0, 0.0), (STAIR_AT, 0.0)]
@@ -249,9 +315,10 @@ def measure_front(corner, workdir, netlist=None):
     workdir = Path(workdir).resolve()
     sweep_file = workdir / "det_sweep.txt"
     sweep_file.unlink(missing_ok=True)
-    figures = ngspice.parse_figures(ngspice.run(front_deck(corner, workdir, netlist), workdir, "front"))
+    deck = front_deck(corner, workdir, netlist)
+    figures = ngspice.parse_figures(ngspice.run(deck, workdir, "front"))
     stairs = [f"{kind}{index}" for index in range(len(STAIR_CURRENTS)) for kind in ("bb_rise", "det_fall")]
-    for name in ("det_rest", "vref_rest", "bb_rest", "bb_step", "det_step", "bb_drift", "det_drift", *stairs):
+    for name in ("det_rest", "ct_rest", "vref_rest", "bb_rest", "bb_step", "det_step", "bb_drift", "det_drift", *stairs):
         if name not in figures:
             raise ngspice.SimulationError(f"front deck printed no {name}")
     if abs(figures["bb_rest"]) > 0.1:
@@ -266,9 +333,28 @@ def measure_front(corner, workdir, netlist=None):
         "bb_rise": [figures[f"bb_rise{index}"] for index in range(len(STAIR_CURRENTS))],
         "ota_gain": ((figures["bb_step"] - figures["bb_drift"]) / (figures["det_step"] - figures["det_drift"])),
         "det_rest": figures["det_rest"],
+        "ct_rest": figures["ct_rest"],
         "vref_rest": figures["vref_rest"],
         "bb_rest": figures["bb_rest"],
+        "bypass": bypass_state(deck),
     }
+
+
+def measure_listening_detector(corner, workdir, netlist=None):
+    """Detector sweep with the bypass open."""
+    workdir = Path(workdir).resolve()
+    sweep_file = workdir / "det_sweep_listening.txt"
+    sweep_file.unlink(missing_ok=True)
+    deck = listening_detector_deck(corner, workdir, netlist)
+    figures = ngspice.parse_figures(ngspice.run(deck, workdir, "detector_listening"))
+    for name in ("det_rest", "ct_rest"):
+        if name not in figures:
+            raise ngspice.SimulationError(f"listening detector deck printed no {name}")
+    sweep = measure.read_wrdata(sweep_file, ["det_out"])
+    if sweep["time"].size != HALF_SWING.size:
+        raise ngspice.SimulationError(f"{sweep_file}: {sweep['time'].size} points, expected {HALF_SWING.size}")
+    return {"half_swing": sweep["time"], "det_out": sweep["det_out"], "det_rest": figures["det_rest"],
+            "ct_rest": figures["ct_rest"], "bypass": bypass_state(deck)}
 
 
 def measure_band(corner, workdir, netlist):
@@ -284,13 +370,15 @@ def measure_band(corner, workdir, netlist):
 
 
 def measure_small_signal(corner, workdir, netlist):
-    small = ngspice.parse_figures(ngspice.run(small_signal_deck(corner, netlist), workdir, "small_signal"))
+    deck = small_signal_deck(corner, netlist)
+    small = ngspice.parse_figures(ngspice.run(deck, workdir, "small_signal"))
     for name in ("det_ohm", "ota_gain", "envelope_pole_hz", "highpass_hz", "bandwidth_hz", "highpass_plus_hz",
-                 "offset_gain"):
+                 "offset_gain", "det_ohm_hold", "envelope_pole_hold_hz", "det_rest", "det_rest_hold"):
         if name not in small or not small[name] > 0:
             raise ngspice.SimulationError(f"small-signal deck gave no positive {name}")
     if "listen_offset_mv" not in small:
         raise ngspice.SimulationError("small-signal deck printed no listen_offset_mv")
+    small["bypass"] = bypass_state(deck)
     return small
 
 
@@ -305,9 +393,12 @@ def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
     print(f"model {corner}: det_out impedance and the amplifier's two sides", flush=True)
     small = measure_small_signal(corner, workdir, netlist)
 
-    print(f"model {corner}: detector sweep and the amplifier's staircase", flush=True)
+    print(f"model {corner}: detector sweep with the bypass closed and the amplifier's staircase", flush=True)
     front = measure_front(corner, workdir, netlist)
-    figures = {"gains": gains, "return_loss": return_loss, "small": small, "front": front}
+
+    print(f"model {corner}: detector sweep with the bypass open", flush=True)
+    listening = measure_listening_detector(corner, workdir, netlist)
+    figures = {"gains": gains, "return_loss": return_loss, "small": small, "front": front, "listening": listening}
     if noise:
         low = receiver_noise.band_low(min(small["highpass_hz"], small["highpass_plus_hz"]))
         figures["noise"] = receiver_noise.measure(corner, workdir / "noise", low)

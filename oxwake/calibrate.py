@@ -94,8 +94,9 @@ def choose_threshold(budgets, target=model.TARGET_BER):
 def fix_constants(workdir):
     """Threshold from the budgets of the three corners, and the pilot level from ss_cold's best code.
 
-    Every corner's budget is taken at its best code. The pilot is 3 dB above the level at which
-    the new threshold gives ss_cold's best code half count."""
+    Every corner's budget is taken at its best code from the listening state, with the detector's
+    bypass open. The pilot is 3 dB above the level at which the new threshold gives ss_cold's best
+    code half count, counted as the sweep counts, with the bypass closed."""
     workdir = Path(workdir).resolve()
     budgets, measured = {}, {}
     for corner in model.CORNERS:
@@ -105,8 +106,9 @@ def fix_constants(workdir):
         budgets[corner] = model.budget(chain_model, parameters, best)
         measured[corner] = parameters
         budget = budgets[corner]
-        print(f"{corner} best code {best}: step {budget['step'] * 1e3:.2f} mV at {SENSITIVITY_DBM:g} dBm, noise "
-              f"{budget['sigma'] * 1e3:.2f} mV rms, threshold error {budget['error'] * 1e3:.2f} mV at 3 sigma")
+        print(f"{corner} best code {best}: listening step {budget['step'] * 1e3:.2f} mV at {SENSITIVITY_DBM:g} dBm, "
+              f"noise {budget['sigma'] * 1e3:.2f} mV rms, threshold error {budget['error'] * 1e3:.2f} mV at 3 sigma",
+              flush=True)
     threshold, reason = choose_threshold(budgets)
     print(f"threshold {threshold * 1e3:.2f} mV {reason}")
 
@@ -115,7 +117,7 @@ def fix_constants(workdir):
     best = parameters.best_code()
     parameters.threshold += threshold - V_TH
     half = model.Model(parameters, workdir / "ss_cold" / "model_fixed").half_count_dbm(best)
-    print(f"ss_cold best code {best}: half count at {half:.2f} dBm")
+    print(f"ss_cold best code {best}: half count at {half:.2f} dBm with the bypass closed")
     print(f"V_TH = {threshold:.4f}")
     print(f"PILOT_DBM = {half + 3:.1f}")
     return threshold, half + 3

@@ -9,6 +9,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 from scipy.special import erfc
+from scipy.stats import chi2
 
 from oxwake import blocks, chain, ngspice
 from oxwake.blocks import CHANNELS, CODES
@@ -35,9 +36,12 @@ class Parameters:
     """Figures of the blocks at one corner, as the chain model reads them."""
     gains: np.ndarray  # (channel, code), differential gain from half the EMF to the detector input
     return_loss: np.ndarray  # worst over 902 to 928 MHz, each code, dB
-    k2: float
-    k4: float
-    tau_env: float
+    k2_cal: float  # detector with the centre-tap bypass closed, as through the sweep
+    k4_cal: float
+    tau_env_cal: float
+    k2_listen: float  # detector with the bypass open, as after done
+    k4_listen: float
+    tau_env_listen: float
     ota_gain: float
     tau_hp: float
     tau_plus: float
@@ -57,11 +61,12 @@ class Parameters:
             raise ModelError(f"need a positive gain at every code and channel, got shape {self.gains.shape}")
         if self.return_loss.shape != (CODES,) or not np.all(np.isfinite(self.return_loss)):
             raise ModelError("need a finite return loss at every code")
-        for name in ("k2", "tau_env", "ota_gain", "tau_hp", "tau_plus", "tau_bw", "swing", "knee", "threshold"):
+        for name in ("k2_cal", "tau_env_cal", "k2_listen", "tau_env_listen", "ota_gain", "tau_hp", "tau_plus",
+                     "tau_bw", "swing", "knee", "threshold"):
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ModelError(f"{name} = {value} must be positive")
-        for name in ("k4", "bb_rest", "noise_rms", "ktc_rms"):
+        for name in ("k4_cal", "k4_listen", "bb_rest", "noise_rms", "ktc_rms"):
             if not np.isfinite(getattr(self, name)):
                 raise ModelError(f"{name} is not finite")
 
@@ -74,8 +79,9 @@ class Parameters:
     def lines(self):
         lines = [f"gain{channel}c{code} {self.gains[channel][code]:.9g}"
                  for channel in range(len(CHANNELS)) for code in range(CODES)]
-        for name in ("k2", "k4", "tau_env", "ota_gain", "tau_hp", "tau_plus", "tau_bw", "swing", "knee",
-                     "threshold", "bb_rest", "noise_rms", "ktc_rms"):
+        for name in ("k2_cal", "k4_cal", "tau_env_cal", "k2_listen", "k4_listen", "tau_env_listen", "ota_gain",
+                     "tau_hp", "tau_plus", "tau_bw", "swing", "knee", "threshold", "bb_rest", "noise_rms",
+                     "ktc_rms"):
             lines.append(f"{name} {getattr(self, name):.9g}")
         lines.append(f"reset_delay {RESET_DELAY:.9g}")
         return lines
@@ -132,16 +138,28 @@ def fit_limit(det_fall, bb_rise, gain):
 
 
 def parameters_from(corner, figures):
-    """The chain model's parameters from the block figures at one corner."""
-    small, front = figures["small"], figures["front"]
-    k2, k4 = fit_detector(front["half_swing"], front["det_out"])
+    """The chain model's parameters from the block figures at one corner.
+
+    Opening the centre-tap bypass moves ct, so the listening pair carries less current than the
+    calibrated one (3.5% at tt, 17% at ss_cold). The model carries that loss in a second detector
+    set, taken from the sweep and the impedance with the bypass open, rather than the detector
+    holding ct at its calibrated level."""
+    small, front, listening = figures["small"], figures["front"], figures["listening"]
+    for name, deck, state in (("front", front, "closed"), ("listening", listening, "open"), ("small", small, "open")):
+        if deck.get("bypass") != state:
+            raise ModelError(f"the {name} deck ran with the bypass {deck.get('bypass')}, not {state}")
+    k2_cal, k4_cal = fit_detector(front["half_swing"], front["det_out"])
+    k2_listen, k4_listen = fit_detector(listening["half_swing"], listening["det_out"])
     swing, knee, limit_error = fit_limit(front["det_fall"], front["bb_rise"], small["ota_gain"])
     vdd = ngspice.CORNERS[corner]["vdd"]
     notes = dict(small)
-    notes.update(limit_error=limit_error, vref=front["vref_rest"], step_gain=front["ota_gain"])
+    notes.update(limit_error=limit_error, vref=front["vref_rest"], step_gain=front["ota_gain"],
+                 det_rest_sweep=front["det_rest"], det_rest_listen=listening["det_rest"],
+                 ct_rest_sweep=front["ct_rest"], ct_rest_listen=listening["ct_rest"])
     parameters = Parameters(
-        gains=figures["gains"], return_loss=figures["return_loss"], k2=k2, k4=k4,
-        tau_env=1 / (2 * np.pi * small["envelope_pole_hz"]),
+        gains=figures["gains"], return_loss=figures["return_loss"],
+        k2_cal=k2_cal, k4_cal=k4_cal, tau_env_cal=1 / (2 * np.pi * small["envelope_pole_hold_hz"]),
+        k2_listen=k2_listen, k4_listen=k4_listen, tau_env_listen=1 / (2 * np.pi * small["envelope_pole_hz"]),
         ota_gain=small["ota_gain"],
         tau_hp=1 / (2 * np.pi * small["highpass_hz"]),
         tau_plus=1 / (2 * np.pi * small["highpass_plus_hz"]),
@@ -218,17 +236,18 @@ class Model:
                 low = middle
         return high
 
-    def margins(self, code, dbm, bits=511, pattern=False, **plusargs):
-        """Per bit: its value and the noise-free margins over the threshold at its two judged decisions."""
-        path = self.workdir / f"margins_{code}_{dbm:.3f}.txt"
+    def margins(self, code, dbm, bits=64, bursts=1, pattern=False, **plusargs):
+        """Per bit: its value and the noise-free margins over the threshold at its two judged decisions,
+        over bursts from the listening state, each a further bits into PRBS9."""
+        path = self.workdir / f"margins_{code}_{dbm:.3f}_{bits}x{bursts}.txt"
         path.unlink(missing_ok=True)
-        options = dict(code=code, dbm=f"{dbm:.5f}", bits=bits, dump=path, **plusargs)
+        options = dict(code=code, dbm=f"{dbm:.5f}", bits=bits, bursts=bursts, dump=path, **plusargs)
         if pattern:
             options["pattern"] = True
         figures, _ = self.run("bits", **options)
         data = np.loadtxt(path, ndmin=2)
-        if data.shape != (bits, 3):
-            raise ModelError(f"{path}: {data.shape}, expected ({bits}, 3)")
+        if data.shape != (bits * bursts, 3):
+            raise ModelError(f"{path}: {data.shape}, expected ({bits * bursts}, 3)")
         return data, figures
 
 
@@ -286,16 +305,21 @@ def poisson_band(expected, sigmas=3.0):
 
 SEEDS = 20
 COMPARATOR_OFFSET_3SIGMA = 10e-3  # the comparator_offset row's bound, as the sensitivity budget takes it
+# 30 samples of the comparator bench take about 56 s each (tt, one core), so the budget keeps the
+# row's bound rather than the measured 3 sigma raised to its 95% upper bound
+COMPARATOR_SAMPLES = 30
 ERROR_TERMS = ("comparator", "listen", "sampled")
 # The receiver listens long after its last reset, so the budget takes the (+) node's sampled
 # charge as it remains one second after done
 SAMPLED_AFTER = 1.0
 COUNTED_ERRORS = 20
-SENSITIVITY_BITS = 511
+PRBS_PERIOD = 511
+BURST_BITS = 64
+BURST_LENGTHS = (32, 64, 128, 511)
 SENSITIVITY_DBM = -42.0
 STRETCH_DBM = -46.0
 TARGET_BER = 1e-3
-CURVE_DBM = np.arange(-50.0, -29.0, 2.0)
+CURVE_DBM = np.arange(-50.0, -19.0, 2.0)
 CHECK_DBM = -40.0
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COIL_SCALES = (0.9, 1.0, 1.1)
@@ -322,6 +346,13 @@ def error_terms(parameters, after=SAMPLED_AFTER):
         "listen": abs(rest) * 1e-3 + spread,
         "sampled": 3 * parameters.ktc_rms * float(np.exp(-after / parameters.tau_plus)),
     }
+
+
+def comparator_bound_factor(samples=COMPARATOR_SAMPLES, confidence=0.95):
+    """Ratio of the upper confidence bound on sigma to the sample sigma of a count of samples."""
+    if samples < 2:
+        raise ModelError(f"{samples} samples give no sigma")
+    return float(np.sqrt((samples - 1) / chi2.ppf(1 - confidence, samples - 1)))
 
 
 def threshold_error(terms):
@@ -369,23 +400,62 @@ def landing(chain_model, parameters, seeds=SEEDS, pilot_dbm=PILOT_DBM):
     return codes
 
 
-def ber_curve(chain_model, code, sigma, error, corner):
-    """Bit error rate over CURVE_DBM, and the sensitivity where the curve reaches the target.
-    Returns the curve, the sensitivity or None, and the margins by input level."""
+def burst_count(bits):
+    """Bursts of a length that start every bits through PRBS9 and together hold the whole sequence."""
+    if bits < 1:
+        raise ModelError(f"a burst of {bits} bits")
+    return int(np.ceil(PRBS_PERIOD / bits))
+
+
+def burst_margins(chain_model, code, bits):
+    """Margins by input level over the bursts of one length, each level run once."""
     cache = {}
 
     def margins_at(dbm):
         key = round(dbm, 4)
         if key not in cache:
-            cache[key] = chain_model.margins(code, dbm, bits=SENSITIVITY_BITS)[0]
+            cache[key] = chain_model.margins(code, dbm, bits=bits, bursts=burst_count(bits))[0]
         return cache[key]
 
+    return margins_at
+
+
+def bracketed_sensitivity(margins_at, sigma, error, guess, step=2.0, low=-60.0, high=-20.0):
+    """Sensitivity by bisection between two levels step dB apart, found by stepping from guess.
+    Returns None where the target is not met up to high."""
+
+    def meets(dbm):
+        return bit_error_rate(margins_at(dbm), sigma, error) <= TARGET_BER
+
+    upper = min(guess, high)
+    while not meets(upper):
+        if upper >= high:
+            return None
+        upper = min(upper + step, high)
+    lower = upper - step
+    while meets(lower):
+        if lower <= low:
+            raise ModelError(f"bit error rate below {TARGET_BER:g} already at {low} dBm")
+        upper, lower = lower, max(lower - step, low)
+    return sensitivity_dbm(margins_at, sigma, error, low=lower, high=upper)
+
+
+def ber_curve(chain_model, code, sigma, error, corner, bits=BURST_BITS):
+    """Bit error rate over CURVE_DBM on bursts of one length, and the sensitivity where the curve
+    first reaches the target. Returns the curve, the sensitivity or None, and the margins by input level."""
+    margins_at = burst_margins(chain_model, code, bits)
     curve = [(dbm, bit_error_rate(margins_at(dbm), sigma, error)) for dbm in CURVE_DBM]
     for dbm, rate in curve:
         print(f"model {corner}: {dbm:.1f} dBm, bit error rate {rate:.3e}")
-    if curve[-1][1] > TARGET_BER:
+    reached = [index for index, (_, rate) in enumerate(curve) if rate <= TARGET_BER]
+    if not reached:
         return curve, None, margins_at
-    return curve, sensitivity_dbm(margins_at, sigma, error, high=CURVE_DBM[-1]), margins_at
+    first = reached[0]
+    above = [dbm for dbm, rate in curve[first:] if rate > TARGET_BER]
+    if above:
+        print(f"model {corner}: the bit error rate rises above {TARGET_BER:g} again at {above[0]:.1f} dBm")
+    low = CURVE_DBM[first - 1] if first > 0 else -60.0
+    return curve, sensitivity_dbm(margins_at, sigma, error, low=low, high=CURVE_DBM[first]), margins_at
 
 
 def print_blocks(corner, parameters):
@@ -397,9 +467,16 @@ def print_blocks(corner, parameters):
           "(schematic OTA, extracted core)")
     print(f"model {corner}: listening bb_out {notes['listen_offset_mv']:.2f} mV from vref at the operating point "
           "of the small-signal deck")
-    print(f"model {corner}: detector k2 {parameters.k2:.4g} /V, k4 {parameters.k4:.4g} /V3, swing "
-          f"{parameters.swing * 1e3:.0f} mV with knee {parameters.knee:.2f} (fit within "
+    print(f"model {corner}: detector with the bypass closed k2 {parameters.k2_cal:.4g} /V, k4 {parameters.k4_cal:.4g} /V3, "
+          f"envelope pole {notes['envelope_pole_hold_hz'] / 1e3:.0f} kHz, det_out at {notes['det_rest_sweep']:.4f} V "
+          f"and ct at {notes['ct_rest_sweep']:.4f} V")
+    print(f"model {corner}: detector with the bypass open k2 {parameters.k2_listen:.4g} /V, k4 {parameters.k4_listen:.4g} /V3, "
+          f"envelope pole {notes['envelope_pole_hz'] / 1e3:.0f} kHz, det_out at {notes['det_rest_listen']:.4f} V "
+          f"and ct at {notes['ct_rest_listen']:.4f} V ({notes['det_rest']:.4f} V and {notes['ct_rest']:.4f} V "
+          "in the listening receiver)")
+    print(f"model {corner}: baseband swing {parameters.swing * 1e3:.0f} mV with knee {parameters.knee:.2f} (fit within "
           f"{notes['limit_error'] * 1e3:.1f} mV of the staircase)")
+    print(f"detector_listen_db = {20 * np.log10(parameters.k2_listen / parameters.k2_cal):.3f}")
 
 
 def print_budget(corner, parameters, figures):
@@ -413,6 +490,11 @@ def print_budget(corner, parameters, figures):
           f"{notes['offset_gain']:.4g} over {notes['reference_offset_gain']:.4g} at tt")
     print(f"model {corner}: error_sampled_mv is that kT/C {SAMPLED_AFTER:g} s after done, decayed with the (+) "
           f"side's time constant of {parameters.tau_plus:.3g} s")
+    print(f"model {corner}: error_comparator_mv is the comparator_offset row's bound of "
+          f"{COMPARATOR_OFFSET_3SIGMA * 1e3:g} mV at 3 sigma, not the measured 3 sigma raised by "
+          f"{comparator_bound_factor():.3f} (95% upper bound on sigma from {COMPARATOR_SAMPLES} samples)")
+    print(f"model {corner}: S is the noise-free plateau of the 8-bit pattern at {SENSITIVITY_DBM:g} dBm from the "
+          "listening state, with the detector as it listens")
     print(f"step_42_mv = {figures['step'] * 1e3:.3f}")
     print(f"noise_mv = {figures['sigma'] * 1e3:.3f}")
     print(f"noise_from_hz = {low:g}")
@@ -466,7 +548,8 @@ def run(corner, workdir, coil_scale=1.0, sensitivity=True):
     # Bit error rate against input power at the calibrated code
     sigma, error = figures["sigma"], figures["error"]
     print(f"model {corner}: bits judged on the third and fourth decisions after each bit starts, with the worse "
-          "sign of the threshold error")
+          f"sign of the threshold error, over {burst_count(BURST_BITS)} bursts of {BURST_BITS} bits from the listening "
+          f"state with no reset before them, each starting {BURST_BITS} bits further into PRBS9")
     curve, level, margins_at = ber_curve(chain_model, code, sigma, error, corner)
     (workdir / "ber.txt").write_text("".join(f"{dbm:.2f} {rate:.6e}\n" for dbm, rate in curve))
     print(f"ber_floor = {curve[-1][1]:.4e}")
@@ -478,6 +561,19 @@ def run(corner, workdir, coil_scale=1.0, sensitivity=True):
         print(f"sensitivity_dbm = {level:.3f}")
         print(f"stretch_gap_db = {level - STRETCH_DBM:.3f}")
     print(f"ber_stretch = {bit_error_rate(margins_at(STRETCH_DBM), sigma, error):.4e}")
+
+    # Sensitivity against burst length, each length's bursts covering PRBS9 once
+    lengths = []
+    for bits in BURST_LENGTHS:
+        found = level if bits == BURST_BITS else bracketed_sensitivity(
+            burst_margins(chain_model, code, bits), sigma, error, CURVE_DBM[-1] if level is None else level)
+        if found is None:
+            print(f"model {corner}: {burst_count(bits)} bursts of {bits} bits stay above {TARGET_BER:g} up to "
+                  f"{CURVE_DBM[-1]:g} dBm")
+            continue
+        lengths.append((bits, found))
+        print(f"sensitivity_{bits}_dbm = {found:.3f}")
+    (workdir / "bursts.txt").write_text("".join(f"{bits} {found:.3f}\n" for bits, found in lengths))
 
     # Baseband at -35 dBm, for the comparison with the transistors
     print(f"baseband_mv = {baseband_step(chain_model, code, -35.0) * 1e3:.3f}")
@@ -513,14 +609,16 @@ def sweeps(corner, workdir, coil_scale=1.0):
     level = CHECK_DBM if level is None else level
     rates = {sign: shifted_error_rate(margins_at(level), sigma, sign * error) for sign in (1.0, -1.0)}
     sign = max(rates, key=rates.get)
-    # Count over bursts from rest, as the estimate takes them, because over a longer stream the
+    # Count over the same bursts from rest as the estimate, because over a longer stream the
     # high-pass moves the baseline towards the stream's mean
-    bursts = int(np.ceil(COUNTED_ERRORS / min(max(rates[sign], TARGET_BER), 1.0) / SENSITIVITY_BITS))
-    bits = bursts * SENSITIVITY_BITS
+    per_run = BURST_BITS * burst_count(BURST_BITS)
+    runs = int(np.ceil(COUNTED_ERRORS / min(max(rates[sign], TARGET_BER), 1.0) / per_run))
+    bits = runs * per_run
     errors = 0
-    for seed in range(1, bursts + 1):
-        counted, _ = chain_model.run("bits", code=code, dbm=f"{level:.5f}", bits=SENSITIVITY_BITS, noise=True,
-                                     seed=seed, offset=f"{sign * error:.6e}")
+    for seed in range(1, runs + 1):
+        counted, _ = chain_model.run("bits", code=code, dbm=f"{level:.5f}", bits=BURST_BITS,
+                                     bursts=burst_count(BURST_BITS), noise=True, seed=seed,
+                                     offset=f"{sign * error:.6e}")
         errors += int(counted["errors"])
     low, high = poisson_band(rates[sign] * bits)
     print(f"{label}: {errors} errors in {bits} bits at {level:.2f} dBm against {rates[sign] * bits:.1f} "

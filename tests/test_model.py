@@ -1,5 +1,7 @@
 """Chain model parameters, bit error rate and the model in Icarus"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -11,8 +13,8 @@ SWING = np.linspace(-0.12, 0.12, 121)
 def parameters(**changes):
     gains = np.full((3, 32), 2.0)
     gains[1] = 2.0 + 4.0 * np.exp(-0.5 * ((np.arange(32) - 11) / 3.0) ** 2)
-    figures = dict(gains=gains, return_loss=np.full(32, 12.0), k2=16.0, k4=40.0, tau_env=2.2e-7,
-                   ota_gain=25.0, tau_hp=300.0, tau_plus=300.0, tau_bw=1.6e-7, swing=0.5, knee=3.0,
+    figures = dict(gains=gains, return_loss=np.full(32, 12.0), k2_cal=16.0, k4_cal=40.0, tau_env_cal=2.2e-7,
+                   k2_listen=16.0, k4_listen=40.0, tau_env_listen=2.2e-7, ota_gain=25.0, tau_hp=300.0, tau_plus=300.0, tau_bw=1.6e-7, swing=0.5, knee=3.0,
                    threshold=0.0412, bb_rest=0.0)
     figures.update(changes)
     return model.Parameters(**figures)
@@ -166,9 +168,13 @@ def test_parameters_reject_missing_figures():
     with pytest.raises(model.ModelError):
         parameters(gains=np.full((3, 31), 2.0))
     with pytest.raises(model.ModelError):
-        parameters(tau_env=0.0)
+        parameters(tau_env_cal=0.0)
     with pytest.raises(model.ModelError):
-        parameters(k4=np.nan)
+        parameters(tau_env_listen=0.0)
+    with pytest.raises(model.ModelError):
+        parameters(k2_listen=-1.0)
+    with pytest.raises(model.ModelError):
+        parameters(k4_cal=np.nan)
 
 
 def test_model_settles_on_a_known_peak(tmp_path):
@@ -185,7 +191,7 @@ def test_model_settles_on_a_known_peak(tmp_path):
 
 def test_model_run_fails_on_a_garbled_parameter_file(tmp_path):
     chain_model = model.Model(parameters(), tmp_path)
-    chain_model.params.write_text(chain_model.params.read_text().replace("k2 ", "k2x "))
+    chain_model.params.write_text(chain_model.params.read_text().replace("k2_listen ", "k2x "))
     with pytest.raises(model.ModelError):
         chain_model.calibrate()
     chain_model.params.write_text("\n".join(chain_model.params.read_text().splitlines()[:-3]) + "\n")
@@ -321,3 +327,184 @@ def test_threshold_placement_rejects_garbled_budgets(budget):
         calibrate.place_threshold({"tt": {"step": 80e-3, "sigma": 10e-3, "error": 10e-3}, "ss_cold": budget})
     with pytest.raises(model.ModelError):
         calibrate.place_threshold({})
+
+
+# Detector in both states of the centre-tap bypass
+
+def test_bypass_state_of_each_deck():
+    print("front deck closed, listening detector and small-signal decks open, read from their Vct_hold lines")
+    netlist = "* cells"
+    assert blocks.bypass_state(blocks.front_deck("tt", "/tmp", netlist)) == "closed"
+    listening = blocks.listening_detector_deck("tt", "/tmp", netlist)
+    assert blocks.bypass_state(listening) == "open"
+    # Its gates follow the copy of ct that the operating point sets before the sweep
+    assert "Bplus sec_p 0 V = v(ct_level) + v(half_swing)" in listening
+    assert listening.index("alter Vct_level dc = $&ct_listen") < listening.index("dc Vhalf")
+    assert re.search(r"^\.option gmin=1e-15\b", listening, re.MULTILINE)
+    small = blocks.small_signal_deck("tt", netlist)
+    assert blocks.bypass_state(small) == "open"
+    # The closed figures of the small-signal deck follow the alter that closes the bypass
+    closing = small.index("alter Vct_hold dc = 1.8")
+    assert small.index('echo "det_ohm = ') < closing < small.index('echo "det_ohm_hold = ')
+    assert small.index('echo "envelope_pole_hz = ') < closing < small.index('echo "envelope_pole_hold_hz = ')
+
+
+@pytest.mark.parametrize("lines", [
+    "R1 a b 1k\n",
+    "Vct_hold ct_hold_source 0 0\nVct_hold ct_hold_source 0 {vdd}\n",
+    "Vct_hold ct_hold_source 0 0.9\n",
+])
+def test_bypass_state_rejects_an_unknown_hold(lines):
+    with pytest.raises(blocks.BlockError):
+        blocks.bypass_state("* deck\n" + lines + ".end\n")
+
+
+def block_figures(closed_curvature, open_curvature, closed_state="closed", open_state="open"):
+    """Block figures with square-law sweeps of known curvature in each state of the bypass."""
+    det_fall = np.array([1.3, 3.6, 8.1, 12.6, 17.1, 21.6, 26.1, 35.1, 53.1]) * 1e-3
+    small = dict(ota_gain=25.0, highpass_hz=113.0, highpass_plus_hz=120.0, bandwidth_hz=1e6,
+                 envelope_pole_hz=725e3, envelope_pole_hold_hz=716e3, det_ohm=448e3, det_ohm_hold=449e3,
+                 det_rest=1.323, ct_rest=0.4707, listen_offset_mv=-0.13, offset_gain=2.0, bypass="open")
+    front = dict(half_swing=SWING, det_out=1.306 - closed_curvature * SWING ** 2, det_fall=det_fall,
+                 bb_rise=model.soft_limit(25.0 * det_fall, 0.5, 3.0), vref_rest=0.9, ota_gain=25.0,
+                 det_rest=1.306, ct_rest=0.4723, bb_rest=1e-3, bypass=closed_state)
+    listening = dict(half_swing=SWING, det_out=1.323 - open_curvature * SWING ** 2, det_rest=1.323,
+                     ct_rest=0.4707, bypass=open_state)
+    return {"gains": np.full((3, 32), 2.0), "return_loss": np.full(32, 12.0), "small": small, "front": front,
+            "listening": listening}
+
+
+def test_bits_take_the_open_detector_and_counts_the_closed_one():
+    print("k2 of each state from its own sweep (curvature 2.0 and 1.6, then swapped), envelope poles likewise")
+    for closed, opened in ((2.0, 1.6), (1.6, 2.0)):
+        figures = model.parameters_from("tt", block_figures(closed, opened))
+        assert figures.k2_cal == pytest.approx(closed / 8, rel=1e-6)
+        assert figures.k2_listen == pytest.approx(opened / 8, rel=1e-6)
+        assert figures.k4_cal == pytest.approx(0.0, abs=1e-6)
+    assert figures.tau_env_cal == pytest.approx(1 / (2 * np.pi * 716e3))
+    assert figures.tau_env_listen == pytest.approx(1 / (2 * np.pi * 725e3))
+    lines = dict(line.split() for line in figures.lines())
+    assert float(lines["k2_listen"]) == pytest.approx(2.0 / 8) and float(lines["k2_cal"]) == pytest.approx(1.6 / 8)
+
+
+@pytest.mark.parametrize("states", [("open", "open"), ("closed", "closed"), ("open", "closed"), ("closed", None)])
+def test_parameters_need_each_sweep_from_its_own_state(states):
+    print(f"front sweep {states[0]}, listening sweep {states[1]}")
+    with pytest.raises(model.ModelError):
+        model.parameters_from("tt", block_figures(2.0, 1.6, *states))
+    figures = block_figures(2.0, 1.6)
+    figures["small"]["bypass"] = "closed"
+    with pytest.raises(model.ModelError):
+        model.parameters_from("tt", figures)
+
+
+def test_model_switches_its_detector_with_listening(tmp_path):
+    print("bits on the listening k2, counts on the calibration k2: half the k2 halves the step or moves half count by 3.01 dB")
+    square = dict(k4_cal=0.0, k4_listen=0.0)
+    base = model.Model(parameters(**square), tmp_path / "base")
+    half_listen = model.Model(parameters(k2_listen=8.0, **square), tmp_path / "listen")
+    half_cal = model.Model(parameters(k2_cal=8.0, **square), tmp_path / "cal")
+    plateau = {name: chain.margins(11, -50.0, bits=8, pattern=True)[1]["plateau_mv"]
+               for name, chain in (("base", base), ("listen", half_listen), ("cal", half_cal))}
+    print(f"plateaus {plateau}")
+    assert plateau["listen"] / plateau["base"] == pytest.approx(0.5, rel=2e-3)
+    assert plateau["cal"] == pytest.approx(plateau["base"], rel=1e-9)
+    counted = {name: chain.half_count_dbm(11) for name, chain in (("base", base), ("listen", half_listen),
+                                                                  ("cal", half_cal))}
+    print(f"half count {counted}")
+    assert counted["listen"] == pytest.approx(counted["base"], abs=0.011)
+    assert counted["cal"] - counted["base"] == pytest.approx(10 * np.log10(2), abs=0.025)
+
+
+# Bursts from the listening state
+
+def prbs9(count):
+    state = [1] * 9
+    bits = []
+    for _ in range(count):
+        bits.append(state[0])
+        state = state[1:] + [state[0] ^ state[4]]
+    return bits
+
+
+def test_bursts_cover_prbs9_from_rest(tmp_path):
+    print("8 bursts of 64 bits hold PRBS9 in order, each burst from rest")
+    chain = model.Model(parameters(), tmp_path)
+    data, figures = chain.margins(11, -42.0, bits=64, bursts=8)
+    assert data.shape == (512, 3) and figures["bits"] == 512
+    sequence = prbs9(511)
+    assert data[:511, 0].astype(int).tolist() == sequence
+    assert data[511, 0] == sequence[0]
+    # A burst that starts with a one from rest gives that one the same margins whatever came before
+    starts = [data[64 * burst] for burst in range(8) if data[64 * burst, 0] == 1]
+    assert len(starts) >= 2
+    for start in starts[1:]:
+        assert start[1:] == pytest.approx(starts[0][1:], abs=1e-9)
+    # One burst of 511 bits is the whole sequence
+    whole, _ = chain.margins(11, -42.0, bits=511)
+    assert whole[:, 0].astype(int).tolist() == sequence
+
+
+def test_bursts_reject_an_empty_burst(tmp_path):
+    chain = model.Model(parameters(), tmp_path)
+    with pytest.raises(model.ModelError):
+        chain.margins(11, -42.0, bits=0)
+    with pytest.raises(model.ModelError):
+        chain.margins(11, -42.0, bits=64, bursts=0)
+
+
+def test_burst_count_covers_the_sequence():
+    assert [model.burst_count(bits) for bits in (32, 64, 128, 511, 512)] == [16, 8, 4, 1, 1]
+    with pytest.raises(model.ModelError):
+        model.burst_count(0)
+
+
+def linear_margins(dbm):
+    one = 10e-3 * (dbm + 50.0)
+    return np.array([[1, one, one], [0, -40e-3, -40e-3]])
+
+
+def test_bracketed_sensitivity_from_either_side():
+    print("linear detector, sensitivity -49.691 dBm found from guesses above and below")
+    sigma = 1e-3
+    for guess in (-40.0, -49.69, -58.0):
+        level = model.bracketed_sensitivity(linear_margins, sigma, 0.0, guess)
+        assert level == pytest.approx(-50.0 + 0.30902, abs=0.02)
+    # Ones that never rise never reach the target
+    flat = lambda dbm: np.array([[1, 0.0, 0.0], [0, -40e-3, -40e-3]])
+    assert model.bracketed_sensitivity(flat, sigma, 0.0, -40.0) is None
+    with pytest.raises(model.ModelError):
+        model.bracketed_sensitivity(lambda dbm: linear_margins(-20.0), sigma, 0.0, -40.0)
+
+
+class FakeChain:
+    def __init__(self, margins_at):
+        self.margins_at = margins_at
+        self.calls = []
+
+    def margins(self, code, dbm, bits=64, bursts=1, pattern=False):
+        self.calls.append((code, bits, bursts))
+        return self.margins_at(dbm), {}
+
+
+def test_ber_curve_finds_the_first_crossing_on_64_bit_bursts():
+    print("BER curve over 8 bursts of 64 bits: first crossing of the linear detector, then a strong level that fails")
+    fake = FakeChain(linear_margins)
+    _, level, _ = model.ber_curve(fake, 11, 1e-3, 0.0, "tt")
+    assert level == pytest.approx(-50.0 + 0.30902, abs=0.02)
+    assert set(fake.calls) == {(11, 64, 8)}
+
+    def failing_when_strong(dbm):
+        return linear_margins(dbm) if dbm < -25 else np.array([[1, 0.3, 0.3], [0, 0.0, 0.0]])
+
+    curve, level, _ = model.ber_curve(FakeChain(failing_when_strong), 11, 1e-3, 0.0, "tt")
+    assert level == pytest.approx(-50.0 + 0.30902, abs=0.02)
+    assert curve[-1][1] > model.TARGET_BER
+
+
+def test_comparator_bound_factor_of_30_samples():
+    print("95% upper bound on sigma from 30 samples: sqrt(29 / 17.708) = 1.2797")
+    assert model.comparator_bound_factor() == pytest.approx(1.2797, abs=2e-4)
+    assert model.comparator_bound_factor(10) == pytest.approx(np.sqrt(9 / 3.3251), rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.comparator_bound_factor(1)
