@@ -296,7 +296,8 @@ echo "ct_level = $&v(ct_level)"
 dc Vhalf {swing[0]:g} {swing[-1]:g} {swing[1] - swing[0]:g}
 wrdata {workdir}/det_sweep_listening.txt v(det_out)
 """
-    return chain.deck("* Detector conversion, listening", corner, front_bench(bypass=False), control, cells=netlist)
+    body = front_bench(bypass=False)
+    return chain.deck("* Detector conversion, listening", corner, body, control, cells=netlist)
 
 
 def stair_points():

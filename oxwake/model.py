@@ -140,10 +140,10 @@ def fit_limit(det_fall, bb_rise, gain):
 def parameters_from(corner, figures):
     """The chain model's parameters from the block figures at one corner.
 
-    Opening the centre-tap bypass moves ct, so the listening pair carries less current than the
-    calibrated one (3.5% at tt, 17% at ss_cold). The model carries that loss in a second detector
-    set, taken from the sweep and the impedance with the bypass open, rather than the detector
-    holding ct at its calibrated level."""
+    Opening the centre-tap bypass lowers ct by a few mV, so the listening pair carries less current
+    than the calibrated one, most of all at ss_cold. The model carries that loss in a second
+    detector set, from the sweep and the impedance with the bypass open, because the detector
+    does not hold ct at its calibrated level. The counts take the closed set."""
     small, front, listening = figures["small"], figures["front"], figures["listening"]
     for name, deck, state in (("front", front, "closed"), ("listening", listening, "open"), ("small", small, "open")):
         if deck.get("bypass") != state:
@@ -305,8 +305,9 @@ def poisson_band(expected, sigmas=3.0):
 
 SEEDS = 20
 COMPARATOR_OFFSET_3SIGMA = 10e-3  # the comparator_offset row's bound, as the sensitivity budget takes it
-# 30 samples of the comparator bench take about 56 s each (tt, one core), so the budget keeps the
-# row's bound rather than the measured 3 sigma raised to its 95% upper bound
+# One mismatch sample of the comparator bench takes about 56 s (tt, one core), so 30 at each
+# corner would add about half an hour a corner. The budget keeps the row's bound rather than the
+# measured 3 sigma raised to its 95% upper bound.
 COMPARATOR_SAMPLES = 30
 ERROR_TERMS = ("comparator", "listen", "sampled")
 # The receiver listens long after its last reset, so the budget takes the (+) node's sampled
@@ -467,11 +468,11 @@ def print_blocks(corner, parameters):
           "(schematic OTA, extracted core)")
     print(f"model {corner}: listening bb_out {notes['listen_offset_mv']:.2f} mV from vref at the operating point "
           "of the small-signal deck")
-    print(f"model {corner}: detector with the bypass closed k2 {parameters.k2_cal:.4g} /V, k4 {parameters.k4_cal:.4g} /V3, "
-          f"envelope pole {notes['envelope_pole_hold_hz'] / 1e3:.0f} kHz, det_out at {notes['det_rest_sweep']:.4f} V "
+    print(f"model {corner}: detector with the bypass closed k2 {parameters.k2_cal:.4g} /V, k4 "
+          f"{parameters.k4_cal:.4g} /V3, envelope pole {notes['envelope_pole_hold_hz'] / 1e3:.0f} kHz, det_out at {notes['det_rest_sweep']:.4f} V "
           f"and ct at {notes['ct_rest_sweep']:.4f} V")
-    print(f"model {corner}: detector with the bypass open k2 {parameters.k2_listen:.4g} /V, k4 {parameters.k4_listen:.4g} /V3, "
-          f"envelope pole {notes['envelope_pole_hz'] / 1e3:.0f} kHz, det_out at {notes['det_rest_listen']:.4f} V "
+    print(f"model {corner}: detector with the bypass open k2 {parameters.k2_listen:.4g} /V, k4 "
+          f"{parameters.k4_listen:.4g} /V3, envelope pole {notes['envelope_pole_hz'] / 1e3:.0f} kHz, det_out at {notes['det_rest_listen']:.4f} V "
           f"and ct at {notes['ct_rest_listen']:.4f} V ({notes['det_rest']:.4f} V and {notes['ct_rest']:.4f} V "
           "in the listening receiver)")
     print(f"model {corner}: baseband swing {parameters.swing * 1e3:.0f} mV with knee {parameters.knee:.2f} (fit within "

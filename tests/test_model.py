@@ -14,8 +14,8 @@ def parameters(**changes):
     gains = np.full((3, 32), 2.0)
     gains[1] = 2.0 + 4.0 * np.exp(-0.5 * ((np.arange(32) - 11) / 3.0) ** 2)
     figures = dict(gains=gains, return_loss=np.full(32, 12.0), k2_cal=16.0, k4_cal=40.0, tau_env_cal=2.2e-7,
-                   k2_listen=16.0, k4_listen=40.0, tau_env_listen=2.2e-7, ota_gain=25.0, tau_hp=300.0, tau_plus=300.0, tau_bw=1.6e-7, swing=0.5, knee=3.0,
-                   threshold=0.0412, bb_rest=0.0)
+                   k2_listen=16.0, k4_listen=40.0, tau_env_listen=2.2e-7, ota_gain=25.0, tau_hp=300.0,
+                   tau_plus=300.0, tau_bw=1.6e-7, swing=0.5, knee=3.0, threshold=0.0412, bb_rest=0.0)
     figures.update(changes)
     return model.Parameters(**figures)
 
@@ -399,7 +399,8 @@ def test_parameters_need_each_sweep_from_its_own_state(states):
 
 
 def test_model_switches_its_detector_with_listening(tmp_path):
-    print("bits on the listening k2, counts on the calibration k2: half the k2 halves the step or moves half count by 3.01 dB")
+    print("bits on the listening k2, counts on the calibration k2: half the k2 halves the step "
+          "or moves half count by 3.01 dB")
     square = dict(k4_cal=0.0, k4_listen=0.0)
     base = model.Model(parameters(**square), tmp_path / "base")
     half_listen = model.Model(parameters(k2_listen=8.0, **square), tmp_path / "listen")
