@@ -199,9 +199,9 @@ def front_bench(bypass):
     hold = "{vdd}" if bypass else "0"
     state = "closed, as through the FSM's sweep" if bypass else "open, as after done"
     # With the bypass open the DC solution leaves ct a few uV apart from one sweep point to the
-    # next, which det_out would take twelvefold, so the gates follow a copy of its operating point
+    # next, which det_out would take twelvefold, so the gates follow a fixed copy of its level
     centre_node = "ct" if bypass else "ct_level"
-    centre = "" if bypass else "* Copy of ct's operating point, set by the control block\nVct_level ct_level 0 0\n"
+    centre = "" if bypass else "* Listening level of ct, set by the control block\nVct_level ct_level 0 0\n"
     return f"""* Bench supply and bias
 Vsupply supply 0 {{vdd}}
 Rsupply supply vdd 1
@@ -283,11 +283,14 @@ echo "det_drift = $&det_drift"
     return chain.deck("* Detector conversion and baseband gain", corner, body, control, cells=netlist)
 
 
-def listening_detector_deck(corner, workdir, netlist=None):
-    """Detector sweep with the bypass open and ct on its feed, as the receiver listens after done."""
+def listening_detector_deck(corner, workdir, netlist=None, ct_level=None):
+    """Detector sweep with the bypass open, as the receiver listens after done, the gates about
+    ct_level. Without it they sit about the bench's own ct on its feed. The listening receiver's
+    ct is the better level, because the coil joins it to the bank's junctions."""
     swing = HALF_SWING
+    level = "let ct_listen = v(ct)" if ct_level is None else f"let ct_listen = {ct_level:.9g}"
     control = f"""op
-let ct_listen = v(ct)
+{level}
 alter Vct_level dc = $&ct_listen
 op
 echo "det_rest = $&v(det_out)"
@@ -341,21 +344,23 @@ def measure_front(corner, workdir, netlist=None):
     }
 
 
-def measure_listening_detector(corner, workdir, netlist=None):
-    """Detector sweep with the bypass open."""
+def measure_listening_detector(corner, workdir, netlist=None, ct_level=None):
+    """Detector sweep with the bypass open, the gates about ct_level if given."""
     workdir = Path(workdir).resolve()
     sweep_file = workdir / "det_sweep_listening.txt"
     sweep_file.unlink(missing_ok=True)
-    deck = listening_detector_deck(corner, workdir, netlist)
+    deck = listening_detector_deck(corner, workdir, netlist, ct_level)
     figures = ngspice.parse_figures(ngspice.run(deck, workdir, "detector_listening"))
-    for name in ("det_rest", "ct_rest"):
+    for name in ("det_rest", "ct_rest", "ct_level"):
         if name not in figures:
             raise ngspice.SimulationError(f"listening detector deck printed no {name}")
     sweep = measure.read_wrdata(sweep_file, ["det_out"])
     if sweep["time"].size != HALF_SWING.size:
         raise ngspice.SimulationError(f"{sweep_file}: {sweep['time'].size} points, expected {HALF_SWING.size}")
+    if ct_level is not None and abs(figures["ct_level"] - ct_level) > 1e-6:
+        raise ngspice.SimulationError(f"the gates sit about {figures['ct_level']} V, not {ct_level} V")
     return {"half_swing": sweep["time"], "det_out": sweep["det_out"], "det_rest": figures["det_rest"],
-            "ct_rest": figures["ct_rest"], "bypass": bypass_state(deck)}
+            "ct_rest": figures["ct_rest"], "ct_level": figures["ct_level"], "bypass": bypass_state(deck)}
 
 
 def measure_band(corner, workdir, netlist):
@@ -374,7 +379,7 @@ def measure_small_signal(corner, workdir, netlist):
     deck = small_signal_deck(corner, netlist)
     small = ngspice.parse_figures(ngspice.run(deck, workdir, "small_signal"))
     for name in ("det_ohm", "ota_gain", "envelope_pole_hz", "highpass_hz", "bandwidth_hz", "highpass_plus_hz",
-                 "offset_gain", "det_ohm_hold", "envelope_pole_hold_hz", "det_rest", "det_rest_hold"):
+                 "offset_gain", "det_ohm_hold", "envelope_pole_hold_hz", "det_rest", "det_rest_hold", "ct_rest"):
         if name not in small or not small[name] > 0:
             raise ngspice.SimulationError(f"small-signal deck gave no positive {name}")
     if "listen_offset_mv" not in small:
@@ -397,8 +402,8 @@ def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
     print(f"model {corner}: detector sweep with the bypass closed and the amplifier's staircase", flush=True)
     front = measure_front(corner, workdir, netlist)
 
-    print(f"model {corner}: detector sweep with the bypass open", flush=True)
-    listening = measure_listening_detector(corner, workdir, netlist)
+    print(f"model {corner}: detector sweep with the bypass open, about the listening receiver's ct", flush=True)
+    listening = measure_listening_detector(corner, workdir, netlist, small["ct_rest"])
     figures = {"gains": gains, "return_loss": return_loss, "small": small, "front": front, "listening": listening}
     if noise:
         low = receiver_noise.band_low(min(small["highpass_hz"], small["highpass_plus_hz"]))

@@ -155,7 +155,7 @@ def parameters_from(corner, figures):
     notes = dict(small)
     notes.update(limit_error=limit_error, vref=front["vref_rest"], step_gain=front["ota_gain"],
                  det_rest_sweep=front["det_rest"], det_rest_listen=listening["det_rest"],
-                 ct_rest_sweep=front["ct_rest"], ct_rest_listen=listening["ct_rest"])
+                 ct_rest_sweep=front["ct_rest"], ct_rest_listen=listening["ct_level"])
     parameters = Parameters(
         gains=figures["gains"], return_loss=figures["return_loss"],
         k2_cal=k2_cal, k4_cal=k4_cal, tau_env_cal=1 / (2 * np.pi * small["envelope_pole_hold_hz"]),

@@ -1,6 +1,7 @@
 """Chain model parameters, bit error rate and the model in Icarus"""
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -337,9 +338,12 @@ def test_bypass_state_of_each_deck():
     assert blocks.bypass_state(blocks.front_deck("tt", "/tmp", netlist)) == "closed"
     listening = blocks.listening_detector_deck("tt", "/tmp", netlist)
     assert blocks.bypass_state(listening) == "open"
-    # Its gates follow the copy of ct that the operating point sets before the sweep
+    # Its gates sit about a fixed level of ct, the bench's own or the one given, set before the sweep
     assert "Bplus sec_p 0 V = v(ct_level) + v(half_swing)" in listening
+    assert "let ct_listen = v(ct)" in listening
     assert listening.index("alter Vct_level dc = $&ct_listen") < listening.index("dc Vhalf")
+    given = blocks.listening_detector_deck("tt", "/tmp", netlist, ct_level=0.4707)
+    assert "let ct_listen = 0.4707" in given and "let ct_listen = v(ct)" not in given
     assert re.search(r"^\.option gmin=1e-15\b", listening, re.MULTILINE)
     small = blocks.small_signal_deck("tt", netlist)
     assert blocks.bypass_state(small) == "open"
@@ -369,7 +373,7 @@ def block_figures(closed_curvature, open_curvature, closed_state="closed", open_
                  bb_rise=model.soft_limit(25.0 * det_fall, 0.5, 3.0), vref_rest=0.9, ota_gain=25.0,
                  det_rest=1.306, ct_rest=0.4723, bb_rest=1e-3, bypass=closed_state)
     listening = dict(half_swing=SWING, det_out=1.323 - open_curvature * SWING ** 2, det_rest=1.323,
-                     ct_rest=0.4707, bypass=open_state)
+                     ct_rest=0.4709, ct_level=0.4707, bypass=open_state)
     return {"gains": np.full((3, 32), 2.0), "return_loss": np.full(32, 12.0), "small": small, "front": front,
             "listening": listening}
 
@@ -509,3 +513,32 @@ def test_comparator_bound_factor_of_30_samples():
     assert model.comparator_bound_factor(10) == pytest.approx(np.sqrt(9 / 3.3251), rel=1e-3)
     with pytest.raises(model.ModelError):
         model.comparator_bound_factor(1)
+
+
+def fake_listening_run(monkeypatch, log, points=121):
+    """ngspice replaced by a run that writes a square-law sweep and prints log."""
+    def run(deck, workdir, name="run"):
+        swing = np.linspace(-0.12, 0.12, points)
+        rows = "".join(f"{value:.6e} {1.3 - 2.0 * value ** 2:.9e}\n" for value in swing)
+        (Path(workdir) / "det_sweep_listening.txt").write_text(rows)
+        return log
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+
+
+def test_listening_sweep_is_read_with_its_ct_level(monkeypatch, tmp_path):
+    print("listening sweep read back, gates about the given ct")
+    fake_listening_run(monkeypatch, "det_rest = 1.3\nct_rest = 0.4709\nct_level = 0.4707\n")
+    sweep = blocks.measure_listening_detector("tt", tmp_path, "* cells", ct_level=0.4707)
+    assert sweep["bypass"] == "open" and sweep["ct_level"] == pytest.approx(0.4707)
+    assert model.fit_detector(sweep["half_swing"], sweep["det_out"])[0] == pytest.approx(2.0 / 8, rel=1e-5)
+
+
+@pytest.mark.parametrize("log, points", [
+    ("det_rest = 1.3\nct_rest = 0.4709\n", 121),
+    ("det_rest = 1.3\nct_rest = 0.4709\nct_level = 0.4709\n", 121),
+    ("det_rest = 1.3\nct_rest = 0.4709\nct_level = 0.4707\n", 120),
+])
+def test_listening_sweep_rejects_a_garbled_run(monkeypatch, tmp_path, log, points):
+    fake_listening_run(monkeypatch, log, points)
+    with pytest.raises(blocks.ngspice.SimulationError):
+        blocks.measure_listening_detector("tt", tmp_path, "* cells", ct_level=0.4707)
