@@ -773,3 +773,33 @@ agree within 0.02 dB at tt and 0.38 dB at ff_hot on the baseband step at
 the 1 dB of the own row (pattern bench, extracted core, CI run on 78a50fb). It
 was 1.48 dB before the DC path. The OTA swings 0.55 V at ss_cold, so its limit
 does not set it, and no cause was found. The row stays in signoff/pending.
+
+Model above the transistors at ss_cold, cause found
+---------------------------------------------------
+
+The chain model took the detector's conversion from a deck with the
+centre-tap bypass closed, as during the sweep, and used it for the bits after
+done too, where the bypass is open and ct rests on its feed. Opening the
+bypass lowers ct by 1.6, 7.5 and 3.8 mV and the conversion by 0.25, 1.34 and
+0.49 dB at tt, ss_cold and ff_hot (model bench, extracted core), which is the
+1.27 dB of ss_cold. The model now measures the detector in both states, takes
+the closed one for the calibration's counts and the open one for everything
+after done. The loss is carried in the model, not removed in the design. A
+centre-tap feed whose level at zero drive matched the bias diode's would
+remove it.
+
+Listening detector sweep scattered by the floating centre tap
+-------------------------------------------------------------
+
+The first DC sweep of the detector with the bypass open drove the gates about
+v(ct) on the bench's own feed. ct then sits on 268 Gohm and the DC solution
+converges it to a few microvolts only, so det_out scattered by 20 to 40 uV
+from point to point, the sweep's asymmetry reached 42 uV against 0.00 uV with
+the bypass closed, and the fit gave k4 = -30.7 /V^3 against +38.3 closed
+(model, extracted core, tt). Tighter abstol and vntol did not help, and
+reltol 1e-6 took 117 s and still left a broken point. The gates now follow a
+fixed source at the listening receiver's own ct, taken from the small-signal
+deck's operating point, which keeps the sweep symmetric within 0.01 uV (k2
+15.67, k4 40.0 at tt). The receiver's ct is also the better level, because
+the coil joins it to the bank's junctions: at ss_cold it is 0.34 mV from the
+bench's.
