@@ -196,17 +196,28 @@ cw_plus plus vss 3f
 .ends oxwake_ota_reference
 
 .subckt oxwake_ota_dc_path a b dc_n dc_p vdd vss
-* An nfet and a pfet in series, each with its gate held a fixed drive from
-* vref. Whichever way the voltage across the pair points, one device has its
-* source on the vref side at the fixed drive and saturates, while the other
-* has growing drive and closes, so the current is limited to under 1 pA in
-* either direction (0.56 pA with a rises, 0.83 pA with a falls, at tt) and
-* the charge of an overload stays bounded. Near zero volts both are in
+* A pfet on the a end and an nfet on the b end, in series, each with its
+* gate held a fixed drive from vref. With one end at vref, the device on
+* that end has its source there at the fixed drive and saturates, while the
+* other has growing drive and closes, so the current is limited to about
+* 1 pA either way. When a strong burst clips the OTA, sum falls below vref
+* while bb_out rises above it, and both devices then have their sources on
+* the middle node. It settles near vref, where each holds its fixed drive,
+* so the current stays limited there too. In the opposite order the device
+* on sum took sum's fall as drive, and the path passed 1.5 nA at tt with sum
+* 0.22 V below vref and bb_out 0.38 V above it. Near zero volts both are in
 * series, about 13 pS at every corner, which sets the high-pass corner with
-* Cf (dc_path bench, schematic). Bodies sit at the rails
-* so that no junction forward-biases when bb_out swings 0.55 V above vref.
-xn a dc_n mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp mid dc_p b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Cf (dc_path bench, schematic). Bodies sit at the rails so that no
+* junction forward-biases when bb_out swings 0.55 V above vref.
+
+* two parallel devices of W/L 0.42/4 each side
+* Each is its own instance at four times the gate area of one w 0.42 l 4
+* device, because the path's conductance follows threshold mismatch
+* exponentially and the high-pass corner must hold its window at 3 sigma.
+xp1 a dc_p mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 a dc_p mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1 mid dc_n b vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 mid dc_n b vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * middle node capacitor
 * The middle node has under 1 fF of its own between two picoamp devices, so
