@@ -1,0 +1,82 @@
+"""Strong burst, then weak bits, through the transistors"""
+
+import os
+import sys
+
+import numpy as np
+
+from oxwake import bench, chain, measure, ngspice, pattern
+
+STRONG_BITS = [1, 0, 1, 1]
+WEAK_BITS = [1, 0, 1, 0]
+BITS = STRONG_BITS + WEAK_BITS
+STRONG_DBM = -20.0
+WEAK_DBM = pattern.POWER_DBM
+STOP = pattern.FIRST_BIT + len(BITS) * pattern.BIT_TIME + 2e-6
+COLUMNS = ["bb_out", "vref", "data_out", "vth", "sum"]
+
+
+def levels(bits=BITS, strong=len(STRONG_BITS), strong_dbm=STRONG_DBM, weak_dbm=WEAK_DBM):
+    """Carrier amplitude of each bit: the first ones strong, the rest weak, zeros off."""
+    strong_emf = measure.available_emf(strong_dbm)
+    weak_emf = measure.available_emf(weak_dbm)
+    return [bit * (strong_emf if index < strong else weak_emf) for index, bit in enumerate(bits)]
+
+
+def envelope(amplitudes, stop=STOP):
+    """PWL points of the keyed carrier's amplitude, one level a bit, with the pattern's edges."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for index, target in enumerate(amplitudes):
+        start = pattern.FIRST_BIT + index * pattern.BIT_TIME
+        if target != level:
+            points += [(start, level), (start + pattern.EDGE, target)]
+            level = target
+    points.append((stop, level))
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def strong_burst_deck(corner, code, workdir):
+    rf = (f"Venvelope envelope 0 pwl({envelope(levels())})\n"
+          f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {pattern.CARRIER:g} * time)")
+    body = chain.receiver(rf, "0", code)
+    nodes = "v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth) v(xreceiver.xota.sum)"
+    control = f"""save v(xreceiver.bb_out) v(xreceiver.vref) v(xreceiver.det_out) v(xreceiver.det_ref) v(vdd) v(data_out) v(vth) v(xreceiver.xota.sum)
+{chain.listening_op("xreceiver.")}
+tran {pattern.PRINT_STEP:g} {STOP:g} 0 {pattern.MAX_STEP:g}
+linearize {nodes}
+wrdata {workdir}/strong_burst.txt {nodes}"""
+    return chain.deck("* Strong burst, then weak bits", corner, body, control, pattern.OPTIONS)
+
+
+def sum_excursion(wave):
+    """Lowest sum - vref over the run (V), negative when sum falls below vref."""
+    for name in ("sum", "vref"):
+        if name not in wave:
+            raise measure.MeasurementError(f"no {name} column in the waveform")
+    return float(np.min(wave["sum"] - wave["vref"]))
+
+
+def run(corner, workdir):
+    result, wave = bench.calibrated_run("strong_burst", corner, workdir, strong_burst_deck, COLUMNS,
+                                        f"listening operating point, then a transient of {STOP * 1e6:.0f} us")
+    vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
+    amplitude, delay, sliced, errors = pattern.judge(wave, vdd, bits=BITS)
+    baseband = wave["bb_out"] - wave["vref"]
+    print(f"strong_burst {corner}: sent {''.join(map(str, BITS))} at {STRONG_DBM:g} dBm then {WEAK_DBM:g} dBm, "
+          f"sliced {''.join(str(values[0]) for values in sliced)}")
+    print(f"code = {result['code']}")
+    print(f"delay_us = {delay * 1e6:.4f}")
+    print(f"errors = {errors}")
+    print(f"baseband_peak_mv = {np.max(baseband) * 1e3:.3f}")
+    print(f"baseband_low_mv = {np.min(baseband) * 1e3:.3f}")
+    print(f"sum_low_mv = {sum_excursion(wave) * 1e3:.3f}")
+    return errors
+
+
+def main(argv=None):
+    return bench.main("strong_burst", "Strong burst then weak bits on transistors", run, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

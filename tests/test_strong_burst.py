@@ -1,0 +1,95 @@
+"""Strong-burst bench: its carrier levels, deck and figures"""
+
+import re
+
+import numpy as np
+import pytest
+
+from oxwake import chain, measure, pattern, strong_burst
+
+
+@pytest.fixture
+def no_models(monkeypatch):
+    monkeypatch.setattr(chain, "models_and_cells", lambda corner: "* models\n")
+
+
+def envelope_points(text):
+    values = [float(field) for field in text.split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def level_at(points, when):
+    times = [time for time, _ in points]
+    values = [value for _, value in points]
+    return float(np.interp(when, times, values))
+
+
+def test_levels_put_the_strong_bits_first():
+    print("levels: four bits at -20 dBm, then four at -35 dBm")
+    amplitudes = strong_burst.levels()
+    strong = measure.available_emf(-20.0)
+    weak = measure.available_emf(-35.0)
+    assert amplitudes == pytest.approx([strong, 0, strong, strong, weak, 0, weak, 0], rel=1e-12)
+    assert strong / weak == pytest.approx(10 ** (15 / 20), rel=1e-9)
+
+
+def test_a_weak_one_follows_the_strong_bits_closely():
+    print("bits: a -35 dBm one within two bits of the last strong bit")
+    assert strong_burst.STRONG_BITS[-1] == 1
+    assert 1 in strong_burst.WEAK_BITS[:2]
+
+
+def test_envelope_levels_sit_in_their_bits():
+    print("envelope: each bit's level read in its middle")
+    amplitudes = [3.0, 0.0, 3.0, 1.0, 0.0]
+    points = envelope_points(strong_burst.envelope(amplitudes, stop=30e-6))
+    for index, expected in enumerate(amplitudes):
+        middle = pattern.FIRST_BIT + (index + 0.5) * pattern.BIT_TIME
+        assert level_at(points, middle) == pytest.approx(expected, abs=1e-12)
+    assert level_at(points, pattern.FIRST_BIT / 2) == 0.0
+    first_edge = [time for time, value in points if value == 3.0][0]
+    assert first_edge == pytest.approx(pattern.FIRST_BIT + pattern.EDGE, rel=1e-9)
+
+
+def test_deck_takes_the_pattern_options(no_models, monkeypatch, tmp_path):
+    print("deck: pattern.OPTIONS read when the deck is made")
+    monkeypatch.setattr(pattern, "OPTIONS", ".option gmin=1e-15 abstol=1e-15 reltol=1e-3\n")
+    deck = strong_burst.strong_burst_deck("ss_cold", 13, tmp_path)
+    assert ".option gmin=1e-15 abstol=1e-15 reltol=1e-3\n" in deck
+
+
+def test_deck_listens_from_the_operating_point(no_models, tmp_path):
+    print("deck: bb_rst low, operating point checked, then one transient")
+    deck = strong_burst.strong_burst_deck("ss_cold", 13, tmp_path)
+    assert "Vbb_rst bb_rst_source 0 0" in deck.splitlines()
+    control = deck.split(".control")[1].split(".endc")[0].splitlines()
+    analyses = [line.split()[0] for line in control if re.match(r"^(op|tran|ac|dc|noise)\b", line)]
+    assert analyses == ["op", "tran"]
+    assert "v(xreceiver.xota.sum)" in deck
+    tran = [line for line in control if line.startswith("tran ")][0]
+    assert tran.split()[2] == f"{strong_burst.STOP:g}"
+
+
+def test_sum_excursion_reads_the_lowest_sum():
+    print("sum excursion: known dip, both orders")
+    times = np.linspace(0, 1e-5, 11)
+    vref = np.full(11, 0.9)
+    dip = np.full(11, 0.9)
+    dip[3] = 0.7
+    dip[7] = 0.8
+    assert strong_burst.sum_excursion({"time": times, "sum": dip, "vref": vref}) == pytest.approx(-0.2, abs=1e-12)
+    assert strong_burst.sum_excursion({"time": times, "sum": dip[::-1], "vref": vref}) == pytest.approx(-0.2, abs=1e-12)
+
+
+def test_sum_excursion_without_sum_fails():
+    print("sum excursion: missing column")
+    with pytest.raises(measure.MeasurementError):
+        strong_burst.sum_excursion({"time": np.zeros(2), "vref": np.zeros(2)})
+
+
+def test_garbled_waveform_fails(tmp_path):
+    print("waveform: garbled row")
+    path = tmp_path / "strong_burst.txt"
+    path.write_text("0 0.9 0 0.9 0 0 0 0.95 0 0.9\n1e-9 0.9 1e-9 nope 1e-9 0 1e-9 0.95 1e-9 0.9\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(path, strong_burst.COLUMNS)
