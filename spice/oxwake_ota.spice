@@ -245,12 +245,18 @@ xsink pd ib_ota vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=
 
 * pfet divider, 1:147 and 7:147
 xpdiode pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=147 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpn dc_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two parallel devices of twice the unit's length, as one unit with four
+* times its gate area, because the path's conductance follows these
+* mirrors' mismatch as closely as its own devices'.
+xpn1 dc_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn2 dc_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpnd nd pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nfet divider, 1:10
 xndiode nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnp dc_p nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two parallel devices, as for the nfet's drive
+xnp1 dc_p nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnp2 dc_p nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sink for the replica filter's gate drive
 xnf dc_f nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
