@@ -130,14 +130,18 @@ xcf out sum sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 xdc sum out dc_n dc_p vdd vss oxwake_ota_dc_path
 
 * reset switch
-* A pfet in the vref well keeps the switch's diffusions on sum at zero bias,
-* so they leak nothing into the summing node. Even at the minimum width the
-* on-resistance is low enough that the reset load below acts as a capacitor,
-* and each step down from W = 1.5 cut the two sides' charge mismatch at
-* bb_out (baseband_offset, tt, doc/failures.rst).
+* A pfet whose well sits on bb_out keeps the switch's diffusions on sum at
+* zero bias in the listening state, so they leak nothing into the summing
+* node. In the vref well, bb_out's diffusion forward-biased once a strong
+* burst clipped the OTA 0.68 V above vref at ss_cold, and the switch then
+* passed 294 pA into sum (1.1 pA with the well on bb_out), which left the
+* baseline 305 mV low after 8 us of -20 dBm (strong_burst bench). Even at
+* the minimum width the on-resistance is low enough that the reset load
+* below acts as a capacitor, and each step down from W = 1.5 cut the two
+* sides' charge mismatch at bb_out (baseband_offset, tt, doc/failures.rst).
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw sum bb_rst_b out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset load on sum
 * The reset loop runs at unity feedback, where Cin hangs on the detector's
