@@ -130,14 +130,18 @@ xcf out sum sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 xdc sum out dc_n dc_p vdd vss oxwake_ota_dc_path
 
 * reset switch
-* A pfet in the vref well keeps the switch's diffusions on sum at zero bias,
-* so they leak nothing into the summing node. Even at the minimum width the
-* on-resistance is low enough that the reset load below acts as a capacitor,
-* and each step down from W = 1.5 cut the two sides' charge mismatch at
-* bb_out (baseband_offset, tt, doc/failures.rst).
+* A pfet whose well sits on bb_out keeps the switch's diffusions on sum at
+* zero bias in the listening state, so they leak nothing into the summing
+* node. In the vref well, bb_out's diffusion forward-biased once a strong
+* burst clipped the OTA 0.68 V above vref at ss_cold, and the switch then
+* passed 294 pA into sum (1.1 pA with the well on bb_out), which left the
+* baseline 305 mV low after 8 us of -20 dBm (strong_burst bench). Even at
+* the minimum width the on-resistance is low enough that the reset load
+* below acts as a capacitor, and each step down from W = 1.5 cut the two
+* sides' charge mismatch at bb_out (baseband_offset, tt, doc/failures.rst).
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw sum bb_rst_b out vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw sum bb_rst_b out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset load on sum
 * The reset loop runs at unity feedback, where Cin hangs on the detector's
@@ -196,17 +200,28 @@ cw_plus plus vss 3f
 .ends oxwake_ota_reference
 
 .subckt oxwake_ota_dc_path a b dc_n dc_p vdd vss
-* An nfet and a pfet in series, each with its gate held a fixed drive from
-* vref. Whichever way the voltage across the pair points, one device has its
-* source on the vref side at the fixed drive and saturates, while the other
-* has growing drive and closes, so the current is limited to under 1 pA in
-* either direction (0.56 pA with a rises, 0.83 pA with a falls, at tt) and
-* the charge of an overload stays bounded. Near zero volts both are in
+* A pfet on the a end and an nfet on the b end, in series, each with its
+* gate held a fixed drive from vref. With one end at vref, the device on
+* that end has its source there at the fixed drive and saturates, while the
+* other has growing drive and closes, so the current is limited to about
+* 1 pA either way. When a strong burst clips the OTA, sum falls below vref
+* while bb_out rises above it, and both devices then have their sources on
+* the middle node. It settles near vref, where each holds its fixed drive,
+* so the current stays limited there too. In the opposite order the device
+* on sum took sum's fall as drive, and the path passed 1.5 nA at tt with sum
+* 0.22 V below vref and bb_out 0.38 V above it. Near zero volts both are in
 * series, about 13 pS at every corner, which sets the high-pass corner with
-* Cf (dc_path bench, schematic). Bodies sit at the rails
-* so that no junction forward-biases when bb_out swings 0.55 V above vref.
-xn a dc_n mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp mid dc_p b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Cf (dc_path bench, schematic). Bodies sit at the rails so that no
+* junction forward-biases when bb_out swings 0.55 V above vref.
+
+* two parallel devices of W/L 0.42/4 each side
+* Each is its own instance at four times the gate area of one w 0.42 l 4
+* device, because the path's conductance follows threshold mismatch
+* exponentially and the high-pass corner must hold its window at 3 sigma.
+xp1 a dc_p mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 a dc_p mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1 mid dc_n b vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 mid dc_n b vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * middle node capacitor
 * The middle node has under 1 fF of its own between two picoamp devices, so
@@ -234,12 +249,18 @@ xsink pd ib_ota vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=
 
 * pfet divider, 1:147 and 7:147
 xpdiode pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=147 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpn dc_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two parallel devices of twice the unit's length, as one unit with four
+* times its gate area, because the path's conductance follows these
+* mirrors' mismatch as closely as its own devices'.
+xpn1 dc_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn2 dc_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpnd nd pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nfet divider, 1:10
 xndiode nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnp dc_p nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two parallel devices, as for the nfet's drive
+xnp1 dc_p nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnp2 dc_p nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sink for the replica filter's gate drive
 xnf dc_f nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
