@@ -19,7 +19,7 @@ xdelay bb_rst rst_late vdd vss oxwake_ota_reset_delay
 * ff_hot and ss_cold (the delay alone, schematic), between the kicks of the
 * two clock edges. The FSM steps the code one clock later.
 
-* RC of 0.44 us
+* RC of 0.31 us at tt (AC of the pair alone)
 xr bb_rst rc vss sky130_fd_pr__res_high_po w=0.35 l=340
 xc rc vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
@@ -210,7 +210,7 @@ cw_plus plus vss 3f
 * so the current stays limited there too. In the opposite order the device
 * on sum took sum's fall as drive, and the path passed 1.5 nA at tt with sum
 * 0.22 V below vref and bb_out 0.38 V above it. Near zero volts both are in
-* series, about 13 pS at every corner, which sets the high-pass corner with
+* series, 18 to 24 pS over the corners, which sets the high-pass corner with
 * Cf (dc_path bench, schematic). Bodies sit at the rails so that no
 * junction forward-biases when bb_out swings 0.55 V above vref.
 
