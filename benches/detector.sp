@@ -1,7 +1,7 @@
 Envelope detector figures
 
 * The centre-tap feed conducts only about 4e-12 S, so gmin must be far lower
-.option gmin=1e-15
+.option gmin=1e-15 abstol=1e-13
 
 .param vd=12.6m
 

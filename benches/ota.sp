@@ -6,7 +6,7 @@ Oxwake baseband OTA loops, gain, recovery and current
 
 * The DC path across Cf conducts about 1e-11 S, and ngspice's default gmin
 * puts 1 pS across every junction, so gmin is lowered for every deck with the OTA.
-.option gmin=1e-15
+.option gmin=1e-15 abstol=1e-13
 
 * supplies, one for the transient copy so the OTA's own current is read
 vdd_ota vdd_ota 0 {vdd}

@@ -1,7 +1,7 @@
 Power-up of the receiver with the calibration FSM from reset
 
 * The OTA's DC path needs gmin far below ngspice's default
-.option gmin=1e-15 reltol=1e-4 method=gear
+.option gmin=1e-15 reltol=1e-4 method=gear abstol=1e-13
 
 .include $ROOT/spice/oxwake_afe.spice
 

@@ -230,7 +230,7 @@ let det_drift = det_before - det_after
 echo "bb_drift = $&bb_drift"
 echo "det_drift = $&det_drift"
 """
-    return chain.deck("* Detector conversion and baseband gain", corner, body, control, cells=netlist)
+    return chain.deck("* Detector conversion and baseband gain", corner, body, control, chain.GEAR_OPTIONS, cells=netlist)
 
 
 def stair_points():

@@ -1,5 +1,6 @@
 """Netlists of the receiver for the calibration and the transistor benches"""
 
+import math
 import os
 from pathlib import Path
 
@@ -44,6 +45,29 @@ LISTENING_OP = listening_op()
 # ngspice's default gmin of 1e-12 S across every junction would outweigh the leakage that the OTA's
 # DC path must beat
 OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"
+
+# With the default abstol of 1 pA, ct (about 268 Gohm and 10.8 pF) climbed by several uV/us under a
+# carrier, where holding it showed about 0.1 uV/us. At 1e-13 A it stays within that, at no cost in
+# run time.
+TOLERANCES = "abstol=1e-13"
+TRANSIENT_OPTIONS = f".option gmin=1e-15 reltol=1e-3 method=trap {TOLERANCES}\n"
+GEAR_OPTIONS = f".option gmin=1e-15 reltol=1e-4 method=gear {TOLERANCES}\n"
+
+# Trapezoidal steps shrink the tank's amplitude by about 2% at 80 ps and 0.3% at 51 ps (as the
+# fourth power of the step), while the tank's own truncation error allows steps of 135 ps. A fixed
+# ceiling would also hold the carrier-off stretches, over half of a pattern, to the same step.
+# These capacitors ask for about 60 ps while their gate is at 1 and nothing while it is at 0,
+# and three phases keep the asked step nearly even over a cycle, so few steps are rejected.
+PACE = 2.15e9
+
+
+def step_pacer(gate, scale=1.0):
+    """Idle capacitors whose truncation error paces the steps while v(gate) / scale is 1."""
+    lines = ["* Step pacer, isolated from the receiver"]
+    for phase in range(3):
+        lines.append(f"Bpace{phase} pace{phase} 0 V = v({gate}) / {scale:.6g} * sin(2 * pi * {PACE:g} * time + {phase * 2 * math.pi / 3:.7f})")
+        lines.append(f"Cpace{phase} pace{phase} 0 1p")
+    return "\n".join(lines) + "\n"
 
 
 def corner_name():

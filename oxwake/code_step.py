@@ -86,7 +86,7 @@ def code_step_deck(corner, name, result_code, workdir):
 tran 10n {stop:.10g} {keep_from:.10g}
 linearize {nodes}
 wrdata {workdir}/{name}.txt {nodes}"""
-    return chain.deck(f"* Code step {name}", corner, body, control), count_start
+    return chain.deck(f"* Code step {name}", corner, body, control, chain.GEAR_OPTIONS), count_start
 
 
 def judge(wave, count_start, vdd):

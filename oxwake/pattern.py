@@ -20,11 +20,9 @@ GUARD = 0.5e-6
 # Largest bb_out - vref in the listening operating point that still counts as the listening state
 LISTENING_OFFSET = 0.05
 PRINT_STEP = 10e-9
-MAX_STEP = 80e-12
-# Trapezoidal steps keep the tank's amplitude. Over the first 3 us of carrier at tt this setting
-# gave bb_out 2% under runs at 40 ps or reltol 1e-4, in about half their time, where Gear at
-# reltol 1e-4 and 80 ps lost 3% to its damping in 2.4 times the time.
-OPTIONS = ".option gmin=1e-15 reltol=1e-3 method=trap\n"
+# No fixed ceiling beyond the print step, since the step pacer holds the carrier's steps
+MAX_STEP = PRINT_STEP
+OPTIONS = chain.TRANSIENT_OPTIONS
 STOP = FIRST_BIT + len(BITS) * BIT_TIME + 2e-6
 
 
@@ -42,10 +40,16 @@ def envelope(bits, amplitude):
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
 
+def carrier_lines(bits, power_dbm):
+    """On-off keyed carrier into rf_source, with the step pacer on its envelope."""
+    emf = measure.available_emf(power_dbm)
+    return (f"Venvelope envelope 0 pwl({envelope(bits, emf)})\n"
+            f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {CARRIER:g} * time)\n"
+            + chain.step_pacer("envelope", emf))
+
+
 def pattern_deck(corner, code, workdir):
-    emf = measure.available_emf(POWER_DBM)
-    rf = (f"Venvelope envelope 0 pwl({envelope(BITS, emf)})\n"
-          f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {CARRIER:g} * time)")
+    rf = carrier_lines(BITS, POWER_DBM)
     # Hold bb_rst low and start from the DC solution, as the receiver listens long after done
     body = chain.receiver(rf, "0", code)
     control = f"""save v(xreceiver.bb_out) v(xreceiver.vref) v(xreceiver.det_out) v(xreceiver.det_ref) v(vdd) v(data_out) v(vth)
@@ -63,6 +67,7 @@ if abs(v(xreceiver.bb_out) - v(xreceiver.vref)) > {LISTENING_OFFSET:g}
   quit 1
 end
 tran {PRINT_STEP:g} {STOP:g} 0 {MAX_STEP:g}
+rusage trantime accept rejected
 linearize v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)
 wrdata {workdir}/pattern.txt v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth)"""
     return chain.deck("* Eight-bit pattern at -35 dBm", corner, body, control, OPTIONS)

@@ -17,7 +17,7 @@ def power_deck(corner, code, workdir):
 tran 10n {STOP:g} 0 5n
 linearize i(Vsupply) v(supply)
 wrdata {workdir}/power.txt i(Vsupply) v(supply)"""
-    return chain.deck("* Listening power", corner, body, control)
+    return chain.deck("* Listening power", corner, body, control, chain.GEAR_OPTIONS)
 
 
 def run(corner, workdir):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from oxwake import blocks, chain, code_step, constants, pattern, power, rf
+from oxwake import blocks, chain, code_step, constants, long_burst, pattern, power, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 GMIN = re.compile(r"^\s*\.options?\b.*\bgmin\s*=\s*([0-9.eE+-]+)", re.IGNORECASE | re.MULTILINE)
@@ -133,3 +133,29 @@ def test_model_decks_hold_no_aid(no_models, tmp_path):
         aids = [match.groups() for match in inductors.finditer(netlist) if float(match.group(3)) >= 1]
         print(f"{name}: inductors of 1 H or more {aids}")
         assert not aids, name
+
+
+def test_transients_through_floating_nodes_set_the_tolerances(no_models, tmp_path):
+    print("transient decks: abstol of the floating nodes and the step pacer on the carrier")
+    decks = generated_decks(tmp_path)
+    decks["long_burst"] = long_burst.burst_deck("tt", 16, tmp_path)
+    for name in ("front", "pattern", "power", "code_step", "final_step", "long_burst"):
+        options = [line for line in decks[name].splitlines() if line.startswith(".option")]
+        assert any(chain.TOLERANCES in line for line in options), name
+    for name in ("pattern", "long_burst"):
+        assert decks[name].count("Cpace") == 3, name
+        assert re.search(r"^Bpace0 pace0 0 V = v\(envelope\) / ", decks[name], re.MULTILINE), name
+    for path in ("listen", "supply_step", "baseband_offset", "startup", "ota", "bank", "detector"):
+        text = (ROOT / "benches" / f"{path}.sp").read_text()
+        assert re.search(rf"^\.option .*\b{chain.TOLERANCES}\b", text, re.MULTILINE), path
+
+
+def test_long_burst_starts_from_the_listening_state(no_models, tmp_path):
+    deck = long_burst.burst_deck("tt", 16, tmp_path)
+    assert "Vbb_rst bb_rst_source 0 0" in deck.splitlines()
+    control = deck.split(".control")[1].split(".endc")[0].splitlines()
+    analyses = [line.split()[0] for line in control if re.match(r"^(op|tran|ac|dc|noise)\b", line)]
+    assert analyses == ["op", "tran"]
+    assert long_burst.BURST >= 32e-6 and long_burst.TAIL >= 20e-6
+    tran = [line for line in control if line.startswith("tran ")][0]
+    assert float(tran.split()[2]) == pytest.approx(long_burst.STOP)
