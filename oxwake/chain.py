@@ -53,19 +53,20 @@ TOLERANCES = "abstol=1e-13"
 TRANSIENT_OPTIONS = f".option gmin=1e-15 reltol=1e-3 method=trap {TOLERANCES}\n"
 GEAR_OPTIONS = f".option gmin=1e-15 reltol=1e-4 method=gear {TOLERANCES}\n"
 
-# Trapezoidal steps shrink the tank's amplitude by about 2% at 80 ps and 0.3% at 51 ps (as the
-# fourth power of the step), while the tank's own truncation error allows steps of 135 ps. A fixed
-# ceiling would also hold the carrier-off stretches, over half of a pattern, to the same step.
-# These capacitors ask for about 60 ps while their gate is at 1 and nothing while it is at 0,
-# and three phases keep the asked step nearly even over a cycle, so few steps are rejected.
-PACE = 2.15e9
+# A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, 1% at
+# 60 ps, which cost the secondary 1.6% of its AC amplitude at tt (where the calibrated tank sits
+# off its peak) and 0.6% at ss_cold. At 45 ps the shift is 0.55%. The tank's own truncation error
+# allows 135 ps, and a fixed ceiling would also hold the carrier-off stretches, over half of a
+# pattern, to the same step. These capacitors ask for about 45 ps while their gate is at 1 and
+# nothing while it is at 0, and three phases keep the asked step nearly even over a cycle.
+PACE = 2.87e9
 
 
-def step_pacer(gate, scale=1.0):
+def step_pacer(gate, scale=1.0, frequency=PACE):
     """Idle capacitors whose truncation error paces the steps while v(gate) / scale is 1."""
     lines = ["* Step pacer, isolated from the receiver"]
     for phase in range(3):
-        lines.append(f"Bpace{phase} pace{phase} 0 V = v({gate}) / {scale:.6g} * sin(2 * pi * {PACE:g} * time + {phase * 2 * math.pi / 3:.7f})")
+        lines.append(f"Bpace{phase} pace{phase} 0 V = v({gate}) / {scale:.6g} * sin(2 * pi * {frequency:g} * time + {phase * 2 * math.pi / 3:.7f})")
         lines.append(f"Cpace{phase} pace{phase} 0 1p")
     return "\n".join(lines) + "\n"
 

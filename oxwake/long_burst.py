@@ -20,6 +20,10 @@ TAIL_FROM = 3e-6
 AFTER_WINDOW = 5e-6
 # ct's slope is fitted from 2 us into the carrier, after the detector's own settling
 SLOPE_FROM = 2e-6
+# Steps of about 60 ps, which keep the secondary within 1.6% of its AC amplitude, since the bench
+# judges the baseline after the burst and not the step. The pattern's 45 ps would add a third to
+# the longest run.
+PACE = 2.15e9
 COLUMNS = ["bb_out", "vref", "ct", "data_out"]
 OPTIONS = chain.TRANSIENT_OPTIONS
 
@@ -30,7 +34,7 @@ def burst_deck(corner, code, workdir, options=OPTIONS, max_step=None):
     envelope = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
     rf = (f"Venvelope envelope 0 pwl({envelope})\n"
           f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {CARRIER:g} * time)\n"
-          + chain.step_pacer("envelope", emf))
+          + chain.step_pacer("envelope", emf, PACE))
     body = chain.receiver(rf, "0", code)
     ceiling = "" if max_step is None else f" {max_step:g}"
     nodes = "v(xreceiver.bb_out) v(xreceiver.vref) v(xreceiver.ct) v(data_out)"
@@ -56,7 +60,9 @@ def decision_values(times, baseband, start, stop):
 
 def judge(wave, lead=LEAD, burst=BURST, tail=TAIL, threshold=V_TH):
     """ct's move and slope over the carrier, and the zeros' level before, after and at their
-    highest in the tail, each read at the comparator's decisions."""
+    highest in the tail, each read at the comparator's decisions.
+
+    ct carries the carrier's ripple, so its move is taken between means over a microsecond."""
     missing = [name for name in ("time", *COLUMNS[:3]) if name not in wave]
     if missing:
         raise measure.MeasurementError(f"waveform lacks {', '.join(missing)}")
@@ -77,7 +83,7 @@ def judge(wave, lead=LEAD, burst=BURST, tail=TAIL, threshold=V_TH):
     after = decision_values(times, baseband, end + tail - AFTER_WINDOW, end + tail)
     highest = float(tail_values.max())
     return {
-        "ct_move_uv": (measure.value_at(times, ct, end) - measure.value_at(times, ct, lead)) * 1e6,
+        "ct_move_uv": (measure.mean_between(times, ct, end - 1e-6, end) - measure.mean_between(times, ct, lead - 1e-6, lead)) * 1e6,
         "ct_slope_uv_per_us": slope,
         "carrier_mv": measure.mean_between(times, baseband, end - 4e-6, end) * 1e3,
         "zeros_before_mv": float(before.mean()) * 1e3,

@@ -27,7 +27,8 @@ def test_known_waveform():
     print("long burst: flat 8 mV tail and ct at 5 uV/us")
     figures = long_burst.judge(burst_wave(), threshold=V_TH)
     assert figures["ct_slope_uv_per_us"] == pytest.approx(5.0, rel=1e-3)
-    assert figures["ct_move_uv"] == pytest.approx(5.0 * long_burst.BURST * 1e6, rel=1e-3)
+    # The move is taken between means over a microsecond, half a microsecond from each end
+    assert figures["ct_move_uv"] == pytest.approx(5.0 * (long_burst.BURST - 0.5e-6) * 1e6, rel=1e-3)
     assert figures["carrier_mv"] == pytest.approx(70.0, rel=1e-3)
     assert figures["zeros_before_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["zeros_after_mv"] == pytest.approx(8.0, rel=1e-6)
