@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from oxwake import blocks, chain, code_step, constants, long_burst, pattern, power, rf
+from oxwake import blocks, chain, code_step, constants, long_burst, pattern, power, rf, strong_burst
 
 ROOT = Path(__file__).resolve().parent.parent
 GMIN = re.compile(r"^\s*\.options?\b.*\bgmin\s*=\s*([0-9.eE+-]+)", re.IGNORECASE | re.MULTILINE)
@@ -27,6 +27,8 @@ def generated_decks(workdir):
         "band": blocks.band_deck("tt", "* models\n"),
         "small_signal": blocks.small_signal_deck("tt", "* models\n"),
         "front": blocks.front_deck("tt", workdir),
+        "listening_detector": blocks.listening_detector_deck("tt", workdir),
+        "strong_burst": strong_burst.strong_burst_deck("tt", 16, workdir),
         "pattern": pattern.pattern_deck("tt", 16, workdir),
         "power": power.power_deck("tt", 16, workdir),
         "rf": rf.rf_deck("tt", 16, workdir),
@@ -139,12 +141,15 @@ def test_transients_through_floating_nodes_set_the_tolerances(no_models, tmp_pat
     print("transient decks: abstol of the floating nodes and the step pacer on the carrier")
     decks = generated_decks(tmp_path)
     decks["long_burst"] = long_burst.burst_deck("tt", 16, tmp_path)
-    for name in ("front", "pattern", "power", "code_step", "final_step", "long_burst"):
+    for name in ("front", "pattern", "power", "code_step", "final_step", "long_burst",
+                 "strong_burst"):
         options = [line for line in decks[name].splitlines() if line.startswith(".option")]
         assert any(chain.TOLERANCES in line for line in options), name
     for name in ("pattern", "long_burst"):
         assert decks[name].count("Cpace") == 3, name
         assert re.search(r"^Bpace0 pace0 0 V = v\(envelope\) / ", decks[name], re.MULTILINE), name
+    assert decks["strong_burst"].count("Cpace") == 3
+    assert re.search(r"^Bpace0 pace0 0 V = v\(pace_gate\) / 1 ", decks["strong_burst"], re.MULTILINE)
     for path in ("listen", "supply_step", "baseband_offset", "startup", "ota", "bank", "detector"):
         text = (ROOT / "benches" / f"{path}.sp").read_text()
         assert re.search(rf"^\.option .*\b{chain.TOLERANCES}\b", text, re.MULTILINE), path

@@ -254,9 +254,9 @@ def test_receiver_cells_reach_the_ota(schematic_models, tmp_path):
     location = noise.locate("m.xreceiver.xota.xamp.xcore.xnr.msky130_fd_pr__nfet_01v8_lvt", cells)
     assert location.cells == ["", "oxwake_afe", "oxwake_ota", "oxwake_ota_amp", "oxwake_ota_core"]
     assert noise.group_of(location, cells) == noise.OTA_PAIR
-    assert noise.group_of(noise.locate("m.xreceiver.xota.xfb.xdc.xn.msky130_fd_pr__nfet_01v8", cells),
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xfb.xdc.xn1.msky130_fd_pr__nfet_01v8", cells),
                           cells) == noise.DC_PATH
-    assert noise.group_of(noise.locate("m.xreceiver.xota.xref.xdc.xp.msky130_fd_pr__pfet_01v8_lvt", cells),
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xref.xdc.xp2.msky130_fd_pr__pfet_01v8_lvt", cells),
                           cells) == noise.DC_PATH
     assert noise.group_of(noise.locate("m.xreceiver.xota.xdcbias.xsink.msky130_fd_pr__nfet_01v8", cells),
                           cells) == noise.DC_BIAS
