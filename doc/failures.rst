@@ -803,3 +803,86 @@ deck's operating point, which keeps the sweep symmetric within 0.01 uV (k2
 15.67, k4 40.0 at tt). The receiver's ct is also the better level, because
 the coil joins it to the bank's junctions: at ss_cold it is 0.34 mV from the
 bench's.
+
+Floating nodes drift with the default absolute tolerance
+--------------------------------------------------------
+
+With abstol at the kit's default of 1 pA, a transient let ct (268 Gohm, 10.8
+pF) and with it bb_out climb under a carrier. The long-burst bench at tt
+(code 17, 32 us at -42 dBm from the listening operating point, trapezoidal,
+reltol 1e-3, a fixed 80 ps step, extracted core, plain deck) saw ct climb by
+4.84 uV/us and the zeros stay at +38.8 mV, 0.86 V_TH, from 3 to 20 us after
+the carrier, against 0.25 V_TH for the bench's own row. Short runs at ss_cold
+(code 13, 4 us of carrier) showed that abstol alone sets it: ct moved by 6.5
+uV/us at 1 pA, 0.03 uV/us at 1e-13 A and 0.018 uV/us at 1e-15 A, against the
+0.12 uV/us that ct held by a source predicts, while vntol 1e-10 and chgtol
+1e-20 with the default abstol gave 0.08 uV/us in 1.9 times the time. Every
+transient through ct, sum or plus now sets abstol 1e-13, for about 4% more
+Newton iterations.
+
+Tank amplitude set by the step
+------------------------------
+
+A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the
+carrier. Against the AC's 14.39 mV at ss_cold the secondary carried 14.34,
+14.30, 14.11 and 13.21 mV at 51, 60, 80 and 117 ps, and at tt, where the
+calibrated tank sits off its peak, 60 ps cost 1.64% (plain decks, extracted
+core, -42 dBm). The tank's own truncation error would allow 135 ps and 13.7%
+of loss. A fixed 45 ps ceiling would hold the carrier-off half of a pattern to
+the same step, so three idle 1 pF capacitors driven at 2.87 GHz while the
+carrier is on (the step pacer, isolated from the receiver) ask for about 45
+ps then and nothing while it is off. The secondary is then 0.74% under the AC
+at tt and 0.91% at ff_hot. The pattern at tt took 360,678 accepted and 38,438
+rejected points in 2437 s on a loaded machine, about 0.9 times the old fixed
+80 ps.
+
+DC path under a clip
+--------------------
+
+A strong burst clips the OTA, and the loop opens. sum then falls below vref
+while bb_out rises above it. With the nfet on sum and the pfet on bb_out, the
+device on sum took sum's fall as extra drive, and a copy of the path passed
+1.5 nA at tt with sum 0.22 V below vref and bb_out 0.38 V above it. The pfet
+now sits on sum and the nfet on bb_out, so under a clip both have their
+sources on the middle node, which stays near vref at the fixed drive. The
+path passes 0.80, 0.83 and 1.02 pA at worst over the clip's range at tt,
+ff_hot and ss_cold, and moves 0.0069 to 0.0090 fC in an 8 us clip (dc_path,
+schematic OTA).
+
+Drives referenced to bb_out, abandoned
+--------------------------------------
+
+Three ways of holding the DC path limited by drives taken from bb_out failed
+in scratch runs of the dc_path and listen decks (schematic OTA). With the lvt
+pfet's well on vdd, its body effect raised the current to 180 to 600 pA while
+bb_out was clipped. With the well on bb_out, the lvt replica's drive at
+ff_hot fell to 0.1 mV and the path passed 86 pA. Coupling the nfet's gate to
+sum pushed the replicas' restoring current into sum, and the listening drift
+reached 68 mV at ff_hot with the gain at 20.2. Holding the nfet's gate to
+vref instead trapped charge on the middle node, 3.5 fC still owed to sum 2 us
+after an 8 us clip at tt.
+
+High-pass corner over mismatch
+------------------------------
+
+The DC path's single w 0.42 l 4 devices spread f_hp to about 350 Hz at 3
+sigma at ff_hot, over the 300 Hz of the own row. Four times the gate area in
+the path alone still left ss_cold at 42.6 Hz at 3 sigma, because the gate
+drives' mirrors carry the same mismatch. Mirrors of 2 x 2 series-parallel
+units put 2 of 30 samples near 260 Hz at both corners. With the path and the
+mirrors as two parallel w 0.42 l 8 devices each (four times the area, the
+same W/L), f_hp is 86.5 to 237.3 Hz at ff_hot and 59.8 to 250.1 Hz at
+ss_cold at 3 sigma of 30 samples (listen deck, schematic OTA).
+
+Reset switch leak under a clip
+------------------------------
+
+The feedback side's reset switch sat in the vref well. When a -20 dBm burst
+clipped the OTA 0.68 V above vref at ss_cold, its diffusion on bb_out
+forward-biased into the well, and the switch passed 294 pA into sum (DC check
+of the switch alone). The strong-burst bench then gave 2 errors, with the
+zeros 305 mV low after the strong bits. In a well on bb_out the switch passes
+1.1 pA, and the bench slices every bit right, the zeros 53 to 58 mV low after
+the strong bits (strong_burst, ss_cold, schematic OTA, extracted core). The
+remaining fall means that about 0.8 fC still reaches sum by another route
+during the clip, which the dc_path bench, holding the path alone, does not see.
