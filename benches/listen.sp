@@ -11,7 +11,7 @@ Oxwake listening baseline over a long transient
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Ibias vdd ibias 100n
-Vthreshold vth_source 0 {vdd/2 + 0.0459}
+Vthreshold vth_source 0 {vdd/2 + 0.0455}
 Rthreshold vth_source vth 10k
 Vcode_high code_high 0 {vdd}
 Vcode_low code_low 0 0

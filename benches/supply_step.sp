@@ -9,7 +9,7 @@ Oxwake supply steps and supply rejection of the listening receiver
 .include $ROOT/spice/oxwake_afe.spice
 
 * shared bench sources
-Vthreshold vth_source 0 {vdd/2 + 0.0459}
+Vthreshold vth_source 0 {vdd/2 + 0.0455}
 Vcode_high code_high 0 {vdd}
 Vcode_low code_low 0 0
 

@@ -331,3 +331,57 @@ the sign-off run of ``.ci/run`` on commit 78a50fb.
      - The step and the delay come from the pattern's own runs of ones.
      - tests/test_measure.py with two other patterns of known delay
 
+   * - R36
+     - The sensitivity counted 511 bits after a reset, and with f_hp at 163 Hz
+       at ff_hot the baseline falls within the burst.
+     - serious
+     - The sensitivity row counts eight 64-bit bursts from the listening
+       state with no reset before them, each 64 bits further into PRBS9, and
+       the model prints 32, 128 and 511 bits beside it. The goal of 511 bits
+       within 1 dB of 64 is not met, and f_hp has not been lowered.
+     - model bench (sensitivity_dbm and sensitivity_511_dbm at every corner)
+   * - R37
+     - The model took the detector with the centre-tap bypass closed for the
+       bits after done too.
+     - serious
+     - The detector is measured in both states. The counts take the closed
+       one, the bits, V_TH, the sensitivity and the pattern's prediction the
+       open one, and the loss of 0.25 to 1.34 dB is carried in the model.
+     - pattern_agreement at every corner, tests/test_model.py (the bits'
+       sweep comes from a deck with ct_hold low)
+   * - R38
+     - The baseband passes four times the band that 250 kb/s needs.
+     - serious
+     - Not built yet. The redrawn detector and the matched baseband are the
+       next step of the design.
+     - model bench's sensitivity (unmet, signoff/pending)
+   * - R39
+     - The DC path's minimum devices spread f_hp beyond its window under
+       mismatch.
+     - serious
+     - The path and its gate-drive mirrors are two parallel w 0.42 l 8
+       devices a side, four times the gate area at the same W/L.
+     - listen_highpass_mismatch, 30 samples at ff_hot and ss_cold
+   * - R40
+     - The default abstol of 1 pA lets ct, sum and plus drift in a transient
+       under a carrier.
+     - serious
+     - abstol 1e-13 in every transient through those nodes.
+     - long_burst bench (own row long_burst_tail at tt), and its run with the
+       default abstol recorded in doc/failures.rst
+   * - R41
+     - The tank's transient amplitude reads low.
+     - minor
+     - The step, not the tolerance, sets it. A step pacer holds about 45 ps
+       while the carrier is on, within 1% of the AC at every corner.
+     - pattern_agreement at every corner
+   * - R42
+     - A strong burst clips the OTA and knocks the baseline down for
+       milliseconds.
+     - serious
+     - The DC path's pfet sits on sum and its nfet on bb_out, so a clip leaves
+       both at their fixed drive, and the feedback side's reset switch sits
+       in a well on bb_out, so its diffusion no longer forward-biases.
+     - dc_path bench with both ends swept as a clip places them (own rows
+       dc_path_clip_charge and dc_path_clip_charge_short, every corner), and
+       strong_burst at ss_cold (own row strong_burst_errors)

@@ -1,16 +1,17 @@
 """Project constants fixed from the model"""
 
 # Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model fed from
-# the extracted core. No threshold clears both the zeros and the ones at -42 dBm by 3.09 sigma
-# (at best 2.21 sigma), so the threshold keeps ff_hot's zeros, the noisiest corner's, 3.29 sigma
-# clear (10.45 mV rms, 11.50 mV of threshold error). With it ss_cold's best code 13 reaches half
-# count at -43.26 dBm.
+# the extracted core, with the detector as it listens for the threshold and as it calibrates for
+# the pilot. No threshold clears both the zeros and the ones at -42 dBm by 3.09 sigma (at best 2.01
+# sigma), so the threshold keeps ff_hot's zeros, the noisiest corner's, 3.29 sigma clear (10.22 mV
+# rms, 11.91 mV of threshold error). With it ss_cold's best code 13 reaches half count at
+# -42.86 dBm with the centre-tap bypass closed.
 
 # Slicing threshold above vref (V)
-V_TH = 0.0459
+V_TH = 0.0455
 
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
-PILOT_DBM = -40.3
+PILOT_DBM = -39.9
 
 # 3 sigma about the mean of the listening bb_out - vref at tt (mV), from the listen bench's 30
 # mismatch samples (schematic OTA, extracted detector)

@@ -84,19 +84,23 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | power | command, calibration then a 30 us transient of the receiver | listen_uw |
 | rf | command, calibration then AC at the calibrated code | return_loss_db, gain_db |
 | pattern | command, calibration then 10110010 at -35 dBm from the listening operating point, with no bb_rst pulse | errors, baseband_mv, agreement_db |
+| long_burst | command, calibration then 32 us of carrier at -42 dBm from the listening operating point and 20 us without, at tt | ct_move_uv, zeros_before_mv, zeros_after_mv, tail_fraction |
+| strong_burst | command, calibration then 1011 at -20 dBm and 1010 at -35 dBm right after it from the listening operating point, at ss_cold | errors, baseband_peak_mv, baseband_low_mv, sum_low_mv |
 | code_step_1, code_step_16, code_step_31, code_step_final | command, calibration then the FSM's own timing for code 1, 16 or 31 or for the final step, no carrier, one sequence and one ngspice a bench | excursion_mv, ones |
 | supply_step | deck, the listening receiver from its operating point with code and done held, vdd stepped by +10 and -10 mV, and AC of bb_out over vdd and ib_det from 1 uHz to 10 MHz at that operating point | false_ones, excursion_mv, rejection_vv |
-| listen | deck, the listening receiver without carrier, clock stopped, one reset, then 30 s with steps up to 1 s, its operating point with no aid and the high-pass corner by AC, 30 mismatch samples at tt | drift_mv, offset_mv, highpass_hz |
-| dc_path | deck, a copy of the DC path across Cf swept from -0.6 to +0.6 V about vref | conductance_ps, overload_charge_fc |
+| listen | deck, the listening receiver without carrier, clock stopped, one reset, then 30 s with steps up to 1 s, its operating point with no aid and the high-pass corner by AC, 30 mismatch samples at tt (offset) and at ff_hot and ss_cold (high-pass corner) | drift_mv, offset_mv, highpass_hz |
+| dc_path | deck, a copy of the DC path across Cf swept from -0.6 to +0.6 V about vref, and with both ends swept as a clip places them (sum below vref, bb_out above it) | conductance_ps, overload_charge_fc, clip_charge_8us_fc, clip_charge_4us_fc |
 | bank | deck, secondary resonance with the primary open, and ct after code and supply steps | tune_down_pct, tune_up_pct, ct_code16_uv, ct_code31_uv, ct_supply_uv |
 | ota | deck, loop gain of both configurations and of the inner loops, recovery from 4 us and 8 us overloads | phase_margin_deg, inner_pm_deg, recovery_us, gain_vv, bandwidth_mhz, highpass_hz |
 | comparator | deck, 30 mismatch samples | offset_mv, power_uw |
 | baseband_offset | deck, bb_out - vref after a baseline reset, 30 mismatch samples | offset_mv |
 | startup | deck, supply ramp with the FSM in Icarus (d_cosim) | ready_us, por_us |
 | bias, detector | decks | block figures for `signoff sim`, which no row of this configuration uses |
-| model | command, block simulations at the corner and coil scale, then the real-number model with the FSM: calibration without noise, and at nominal coil .noise with no aid from 0.01 Hz, the threshold error's terms and bit error rate against input power | cal_loss_db, pilot_margin_db, droop_pct, sensitivity_dbm, step_42_mv, noise_mv, error_mv and its terms, vth_mv |
+| model | command, block simulations at the corner and coil scale (the detector with the centre-tap bypass closed and open), then the real-number model with the FSM: calibration without noise, and at nominal coil .noise with no aid from 0.01 Hz, the threshold error's terms and bit error rate against input power up to -20 dBm over 64-bit bursts from the listening state | cal_loss_db, pilot_margin_db, droop_pct, detector_listen_db, sensitivity_dbm and its 32, 128 and 511-bit figures, step_42_mv, noise_mv, error_mv and its terms, vth_mv |
 | fsm | command, self-checking testbenches (decision streams, and the FSM inside the model) and the reset test in Icarus | failures, reset_unknowns |
 | flow | command, the FSM's routed layout from the stock OpenROAD flow (`make flow`), timed at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, fsm_leakage_uw |
+
+Every transient that holds ct, sum or plus sets abstol to 1e-13, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need.
 
 The capacitor bank and the detector are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml` and `signoff/detector.toml`, which runs DRC, LVS and extraction and holds one row on that block alone (the bank's Q at code 16 and the detector's envelope pole). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the extracted core.
 
@@ -113,16 +117,16 @@ The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above h
 | final | 2,048 | result | 1 | 1, then 0 for the last 256 |
 | done | | result | 0 | 0 |
 
-After done nothing resets the baseline again. A DC path across Cf, an nfet and a pfet in series whose gates are held a fixed drive from vref by replicas at a fixed current, holds bb_out at vref for as long as the receiver listens, with a high-pass corner of 50 to 300 Hz at every corner, and a copy of it ties the (+) node to vref. Each saturates near 1 pA, so an overload moves little charge through it. det_ref reaches the (+) side through a 2 Hz filter that bb_rst shorts, so the replica's flicker no longer reaches bb_out.
+After done nothing resets the baseline again. A DC path across Cf, a pfet on sum and an nfet on bb_out in series whose gates are held a fixed drive from vref by replicas at a fixed current, holds bb_out at vref for as long as the receiver listens, with a high-pass corner of 50 to 300 Hz at every corner and under mismatch, and a copy of it ties the (+) node to vref. Each saturates near 1 pA, so an overload moves little charge through it. When a strong burst clips the OTA, sum falls below vref while bb_out rises above it, and both devices then have their sources on the middle node at the fixed drive, so the path stays limited. The feedback side's reset switch sits in a well on bb_out, so its diffusion does not forward-bias under the clip. det_ref reaches the (+) side through a 2 Hz filter that bb_rst shorts, so the replica's flicker no longer reaches bb_out.
 
 The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge at ff_hot and ss_cold (the delay alone, schematic, in short runs outside signoff) and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
-The calibration runs in the real-number model of the chain (`model/oxwake_chain.sv`), with the FSM RTL in the loop, in Icarus. `python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner on the extracted core (balun gain and return loss at every code by AC, det_out's impedance and the OTA's gain, bandwidth and both high-pass corners by AC, the detector's conversion by a DC sweep, and the baseband's limit by a transient staircase) and runs the model from power-up through done with the pilot on until 11.0 ms. Every transistor bench that involves the bank uses the code that this gives at its corner. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed from the model by `make constants`: V_TH from the step, noise and threshold error of every corner, and the pilot at ss_cold's best code.
+The calibration runs in the real-number model of the chain (`model/oxwake_chain.sv`), with the FSM RTL in the loop, in Icarus. `python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner on the extracted core (balun gain and return loss at every code by AC, det_out's impedance and the OTA's gain, bandwidth and both high-pass corners by AC, the detector's conversion by a DC sweep, and the baseband's limit by a transient staircase) and runs the model from power-up through done with the pilot on until 11.0 ms. Every transistor bench that involves the bank uses the code that this gives at its corner. The detector is measured twice, with the centre-tap bypass closed as during the sweep and open as after done. The calibration's counts take the closed state, and the bits, the sensitivity, V_TH and the pattern's prediction take the open one, because ct falls by a few millivolts when the bypass opens and the listening pair carries less current. The loss is carried in the model, not removed in the design. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed from the model by `make constants`: V_TH from the step, noise and threshold error of every corner, and the pilot at ss_cold's best code.
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 45.9 mV above vref | the lowest threshold that keeps the zeros of the noisiest corner (ff_hot) 3.29 sigma clear, because no threshold clears both the zeros and the ones at -42 dBm (model, `make constants` on the extracted core) |
-| PILOT_DBM | -40.3 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
+| V_TH | 45.5 mV above vref | the lowest threshold that keeps the zeros of the noisiest corner (ff_hot) 3.29 sigma clear, because no threshold clears both the zeros and the ones at -42 dBm (model, `make constants` on the extracted core) |
+| PILOT_DBM | -39.9 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
 
 ## Pins
 
