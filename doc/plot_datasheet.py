@@ -74,6 +74,18 @@ def plot_ber(run):
     save(figure, "datasheet_ber.png")
 
 
+def plot_bursts(run):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = np.loadtxt(bench_dir(run, "model", corner) / "bursts.txt", ndmin=2)
+        axis.semilogx(data[:, 0], data[:, 1], marker="o", color=COLOURS[corner], label=corner, base=2)
+    axis.axhline(-42, color="grey", linestyle="--", linewidth=0.8)
+    axis.set(xlabel="Burst length from the listening state (bits)", ylabel="Sensitivity (dBm)",
+             title="Sensitivity for a bit error rate of 1e-3 (model)")
+    axis.legend()
+    save(figure, "datasheet_bursts.png")
+
+
 def plot_pattern(run, corner="tt"):
     data = measure.read_wrdata(bench_dir(run, "pattern", corner) / "pattern.txt", ["bb_out", "vref", "data_out", "vth"])
     time = data["time"] * 1e6
@@ -95,6 +107,7 @@ def main(argv=None):
     plot_rf(args.run)
     plot_counts(args.run)
     plot_ber(args.run)
+    plot_bursts(args.run)
     plot_pattern(args.run)
     return 0
 
