@@ -62,13 +62,28 @@ GEAR_OPTIONS = f".option gmin=1e-15 reltol=1e-4 method=gear {TOLERANCES}\n"
 PACE = 2.87e9
 
 
-def step_pacer(gate, scale=1.0, frequency=PACE):
+def step_pacer(gate, scale=1.0, frequency=PACE, name="pace"):
     """Idle capacitors whose truncation error paces the steps while v(gate) / scale is 1."""
     lines = ["* Step pacer, isolated from the receiver"]
     for phase in range(3):
-        lines.append(f"Bpace{phase} pace{phase} 0 V = v({gate}) / {scale:.6g} * sin(2 * pi * {frequency:g} * time + {phase * 2 * math.pi / 3:.7f})")
-        lines.append(f"Cpace{phase} pace{phase} 0 1p")
+        lines.append(f"B{name}{phase} {name}{phase} 0 V = v({gate}) / {scale:.6g} * sin(2 * pi * {frequency:g} * time + {phase * 2 * math.pi / 3:.7f})")
+        lines.append(f"C{name}{phase} {name}{phase} 0 1p")
     return "\n".join(lines) + "\n"
+
+
+# With only the carrier paced and a 10 ns ceiling, the comparator sliced bb_out 44 mV under vth as a
+# one at two edges after the pattern's last one at ff_hot, where bb_out and vth were the same as at
+# the edges before, which it sliced right. Its internal nodes hold charges under the default chgtol,
+# so their truncation error hardly limits the step. A gate of 30 ns at every clock edge paces the
+# steps of the latch's decision and precharge as the carrier's pacer does.
+EDGE_WINDOW = 30e-9
+
+
+def edge_pacer(first_edge=CLOCK_FIRST_EDGE, period=CLOCK_PERIOD, window=EDGE_WINDOW):
+    """Step pacer gated on for a window at each rising and falling clock edge."""
+    half = period / 2
+    gate = (f"Vedge_gate edge_gate 0 pulse(0 1 {first_edge - 1e-9:g} 0.1n 0.1n {window:g} {half:g})\n")
+    return gate + step_pacer("edge_gate", name="edge")
 
 
 def corner_name():

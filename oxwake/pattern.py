@@ -45,7 +45,7 @@ def carrier_lines(bits, power_dbm):
     emf = measure.available_emf(power_dbm)
     return (f"Venvelope envelope 0 pwl({envelope(bits, emf)})\n"
             f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {CARRIER:g} * time)\n"
-            + chain.step_pacer("envelope", emf))
+            + chain.step_pacer("envelope", emf) + chain.edge_pacer())
 
 
 def pattern_deck(corner, code, workdir):

@@ -41,7 +41,7 @@ def strong_burst_deck(corner, code, workdir):
     rf = (f"Venvelope envelope 0 pwl({envelope(levels())})\n"
           f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {pattern.CARRIER:g} * time)\n"
           f"Vpace_gate pace_gate 0 pwl({envelope([float(bit) for bit in BITS])})\n"
-          + chain.step_pacer("pace_gate"))
+          + chain.step_pacer("pace_gate") + chain.edge_pacer())
     body = chain.receiver(rf, "0", code)
     nodes = "v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth) v(xreceiver.xota.sum)"
     control = f"""save v(xreceiver.bb_out) v(xreceiver.vref) v(xreceiver.det_out) v(xreceiver.det_ref) v(vdd) v(data_out) v(vth) v(xreceiver.xota.sum)

@@ -149,6 +149,14 @@ def test_transients_through_floating_nodes_set_the_tolerances(no_models, tmp_pat
         assert decks[name].count("Cpace") == 3, name
         assert re.search(r"^Bpace0 pace0 0 V = v\(envelope\) / ", decks[name], re.MULTILINE), name
     assert decks["strong_burst"].count("Cpace") == 3
+    for name in ("pattern", "strong_burst"):
+        print(f"{name}: steps paced at every clock edge for the comparator's decisions")
+        assert decks[name].count("Cedge") == 3, name
+        gate = re.search(r"^Vedge_gate edge_gate 0 pulse\(0 1 (\S+) \S+ \S+ (\S+) (\S+)\)$", decks[name], re.MULTILINE)
+        assert gate, name
+        first, window, period = (float(value) for value in gate.groups())
+        assert first < chain.CLOCK_FIRST_EDGE < first + window, name
+        assert period == pytest.approx(chain.CLOCK_PERIOD / 2), name
     assert re.search(r"^Bpace0 pace0 0 V = v\(pace_gate\) / 1 ", decks["strong_burst"], re.MULTILINE)
     for path in ("listen", "supply_step", "baseband_offset", "startup", "ota", "bank", "detector"):
         text = (ROOT / "benches" / f"{path}.sp").read_text()
