@@ -886,3 +886,30 @@ zeros 305 mV low after the strong bits. In a well on bb_out the switch passes
 the strong bits (strong_burst, ss_cold, schematic OTA, extracted core). The
 remaining fall means that about 0.8 fC still reaches sum by another route
 during the clip, which the dc_path bench, holding the path alone, does not see.
+
+Comparator decisions with only the carrier paced
+------------------------------------------------
+
+With the step pacer on the carrier alone and a 10 ns ceiling elsewhere, the
+pattern at ff_hot counted 1 error: at 34.5 and 36.5 us, after the pattern's
+last one, the comparator sliced bb_out 44 mV under vth as a one, where bb_out
+and vth were the same as at the edges before and after, which it sliced
+right (pattern bench, extracted core, CI run on 0ec75dd). The comparator's
+internal nodes hold charges under the default chgtol of 1e-14 C, so their
+truncation error hardly limits the step after a clock edge. A 21 us run of
+1100 at ff_hot sliced every decision right with and without a fix, so the
+fault did not show in a short run. The pattern and strong-burst transients
+now also pace the steps for 30 ns at every rising and falling clock edge,
+which adds about 9% of time points (that short run, 197,527 against 180,414
+accepted points).
+
+High-pass corner over mismatch in signoff's samples
+---------------------------------------------------
+
+With the DC path and its gate-drive mirrors at four times the gate area, a
+sampler outside signoff put f_hp at 59.8 to 250.1 Hz at ss_cold at 3 sigma of
+30 samples, but signoff's own 30 samples gave 28.8 to 308.9 Hz there (84 to
+317 Hz, mean 169 Hz, sigma 47 Hz), and 73.6 to 263.5 Hz at ff_hot (listen
+bench, CI run on 0ec75dd). The listen_highpass_mismatch row stays in
+signoff/pending. More gate area on the mirrors and the replicas is the next
+attempt.
