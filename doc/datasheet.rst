@@ -46,7 +46,7 @@ Pins
      - 100 nA, sunk by the receiver
    * - vth
      - input
-     - slicing threshold, vdd/2 + 45.9 mV
+     - slicing threshold, vdd/2 + 45.5 mV
    * - data_out
      - output
      - sliced bit stream, one decision a clock
@@ -79,14 +79,14 @@ Operating conditions
    * - Data
      - on-off keyed, 250 kb/s (4 us a bit)
    * - Pilot
-     - unmodulated 915 MHz carrier at -40.3 dBm from power-up until 11.0 ms
+     - unmodulated 915 MHz carrier at -39.9 dBm from power-up until 11.0 ms
 
 Start-up
 --------
 
 After power-up the POR holds the FSM in reset until every bias node has
 settled, 424 to 436 us at the three corners (startup bench, extracted core,
-run on 78a50fb). The FSM then
+run on 0ec75dd). The FSM then
 runs the steps below. You must apply the pilot from power-up until 11.0 ms
 and send data only after ``cal_done`` has risen.
 
@@ -141,21 +141,30 @@ Listening
 ---------
 
 After ``cal_done`` the receiver listens with no further reset. A DC path
-across the OTA's feedback capacitor, an nfet and a pfet in series whose gates
-are held a fixed drive from vref by replicas at a fixed current, holds
-``bb_out`` at vref, and a copy of it ties the OTA's (+) node to vref. It sets
-the baseband's high-pass corner, which stays between 50 and 300 Hz at every
-corner, so a burst of 8 bits droops by about 2% and a long stream of ones or
-zeros moves the baseline towards its mean. Each path saturates near 1 pA in
-either direction, so an overload moves almost no charge through it. The
-replica's output reaches the (+) side through a 2 Hz filter, which ``bb_rst``
-shorts during the calibration, so the replica adds no noise in the band.
+across the OTA's feedback capacitor, a pfet on the summing node and an nfet on
+``bb_out`` in series whose gates are held a fixed drive from vref by replicas
+at a fixed current, holds ``bb_out`` at vref, and a copy of it ties the OTA's
+(+) node to vref. It sets the baseband's high-pass corner, 150 to 165 Hz over
+the corners with nominal devices, so a burst of 8 bits droops by about 2% and
+a long stream of ones or zeros moves the baseline towards its mean. Each path
+saturates near 1 pA in either direction, so an overload moves almost no
+charge through it. A strong burst that clips the OTA pulls the summing node
+below vref while ``bb_out`` rises above it, and both devices then keep their
+fixed drive, so the path stays limited there too. The replica's output
+reaches the (+) side through a 2 Hz filter, which ``bb_rst`` shorts during
+the calibration, so the replica adds no noise in the band.
+
+The sensitivity is given for a wake-up burst of 64 bits from the listening
+state, with no reset before it, as the receiver meets it long after
+``cal_done``. A longer burst loses some of its margin, because the baseline
+falls by about half the ones' duty times the step within the burst, and the
+curve of sensitivity against burst length below shows by how much.
 
 Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 78a50fb (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit 0ec75dd (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank and the
 detector extracted from their layouts, the other blocks as schematics),
 schematic, or model (the real-number model of the chain, fed from block
@@ -178,53 +187,68 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Return loss over 902 to 928 MHz at the calibrated code
      - at least 10 dB
-     - 12.07 (tt), 13.16 (ss_cold), 11.44 dB (ff_hot)
+     - 12.07 (tt), 13.16 (ss_cold), 11.70 dB (ff_hot)
      - extracted
      - met
    * - Gain from half the source EMF to the detector input at 915 MHz
      - at least 8 dB
-     - 15.11 to 15.26 dB
+     - 15.16 to 15.26 dB
      - extracted
      - met
    * - Bit errors, 8-bit pattern at -35 dBm from the listening state
      - 0
-     - 0 at every corner
+     - 0 at tt and ss_cold, 1 at ff_hot (see below)
      - extracted
-     - met
+     - missed
    * - Calibrated code's gain under the best code's, coil at 0.9, 1.0 and 1.1
      - at most 1 dB
-     - 0.11 dB at worst
+     - 0.08 dB at worst
      - model
      - met
-   * - Sensitivity for a bit error rate of 1e-3, threshold error at 3 sigma
+   * - Sensitivity for a bit error rate of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma
      - at most -42 dBm
-     - -40.27 (tt), -40.53 (ss_cold), -38.75 dBm (ff_hot)
+     - -41.45 (tt), -41.02 (ss_cold), -40.11 dBm (ff_hot)
      - model
      - missed
+   * - The same on 511 bits
+     - (none)
+     - -39.66 (tt), -39.14 (ss_cold), -38.28 dBm (ff_hot)
+     - model
+     - printed
    * - Baseband amplitude at -35 dBm, model against transistors, tt
      - at most 1.5 dB
-     - 0.02 dB
+     - 0.38 dB
      - model, extracted
      - met
    * - The same at every corner
      - at most 1 dB
-     - 0.02 to 1.27 dB (ss_cold)
+     - 0.17 to 0.38 dB
      - model, extracted
-     - missed
+     - met
    * - Listening drift over 30 s after a reset, clock stopped
      - at most 10 mV
-     - 0.27 to 2.94 mV
+     - 0.40 to 3.49 mV
      - extracted
      - met
    * - Listening offset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -3.58 and +3.30 mV
+     - -3.60 and +3.31 mV
      - schematic
      - met
-   * - Baseband high-pass corner
+   * - Baseband high-pass corner, nominal devices
      - 50 to 300 Hz
-     - 83 (ss_cold) to 160 Hz (ff_hot)
+     - 152 (tt) to 165 Hz (ff_hot)
      - extracted
+     - met
+   * - The same, 3 sigma of 30 samples at ff_hot and ss_cold
+     - 50 to 300 Hz
+     - 73.6 to 263.5 Hz (ff_hot), 28.8 to 308.9 Hz (ss_cold)
+     - schematic
+     - missed
+   * - Charge through the DC path in an 8 us clip
+     - at most 0.13 fC
+     - 0.0069 to 0.0090 fC
+     - schematic
      - met
    * - Secondary resonance at code 31 below 915 MHz
      - at least 30%
@@ -238,7 +262,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - OTA phase margin, listening and reset
      - at least 60 deg
-     - 82.3 deg
+     - 82.0 deg
      - schematic
      - met
    * - Power-up to reset release
@@ -248,17 +272,17 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Comparator offset, 3 sigma of 30 samples, tt
      - within 10 mV
-     - -6.0 and +5.5 mV
+     - -7.6 and +7.4 mV
      - schematic
      - met
    * - Baseband offset after a reset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -12.8 and +14.5 mV
+     - -8.5 and +11.3 mV
      - schematic
      - missed
    * - Supply rejection at bb_out, 1 uHz to 10 MHz
      - at most 1.5 V/V
-     - 4.3 to 5.2 V/V
+     - 4.2 to 5.0 V/V
      - extracted
      - missed
    * - FSM flow, violations and slack with a 5% derate
@@ -267,21 +291,27 @@ simulations of the extracted core at the same corner). The corners are tt
      - routed FSM
      - met
 
-The calibration settles on codes 17, 13 and 22 at tt, ss_cold and ff_hot. The
-pilot sits 3.6, 2.9 and 3.1 dB above half count at the best code, and 2.2 dB
-at the least over the coil scales (model). At -42 dBm the baseband step is
-84.7, 82.3 and 67.9 mV, and the noise at bb_out is 9.7, 7.8 and 10.4 mV rms
-from 0.01 Hz to 100 MHz (.noise with no aid), with the comparator's 0.75 mV
-(tt) added as an estimate, because ngspice has no periodic noise analysis.
-Nearly all of it is the detector pair and its load. The sensitivity's
-threshold error is the root sum of squares of 3 sigma of the comparator's
-offset, taken at its 10 mV bound, and of the listening offset (the corner's
-rest level plus 3.44 mV from the listen bench at tt), 10.6 to 11.5 mV, applied
-with the worse sign. The (+) node's sample after the last reset has decayed
-away 1 s after done. V_TH keeps the zeros of ff_hot, the noisiest corner,
-3.29 sigma clear, and the ones of ff_hot, whose step is the smallest, set the
-sensitivity. The missed rows and their attempts are recorded in
-``doc/failures.rst`` and listed in ``signoff/pending``.
+In that run the pattern at ff_hot sliced bb_out 44 mV under the threshold as
+a one at two clock edges after its last one, which the simulator resolved
+wrongly with its steps paced only on the carrier. The benches now also pace
+the steps at every clock edge, and no whole sign-off run has been made with
+that change yet.
+
+The calibration settles on codes 17, 13 and 21 at tt, ss_cold and ff_hot. The
+pilot sits 3.8, 2.9 and 3.6 dB above half count at the best code, and 2.4 dB
+at the least over the coil scales (model). The model takes the detector as it
+listens, with the centre-tap bypass open, for everything after ``cal_done``.
+At -42 dBm the baseband step is 80.8, 69.1 and 65.2 mV, and the noise at
+bb_out is 9.5, 7.6 and 10.2 mV rms from 0.01 Hz to 100 MHz (.noise with no
+aid), with the comparator's noise added as an estimate, because ngspice has
+no periodic noise analysis. Nearly all of it is the detector pair and its
+load. The sensitivity's threshold error is the root sum of squares of 3 sigma
+of the comparator's offset, taken at its 10 mV bound, and of the listening
+offset (the corner's rest level plus 3.44 mV from the listen bench at tt),
+10.6 to 11.9 mV, applied with the worse sign. V_TH keeps the zeros of ff_hot,
+the noisiest corner, 3.29 sigma clear, and the ones of ff_hot, whose step is
+the smallest, set the sensitivity. The missed rows and their attempts are
+recorded in ``doc/failures.rst`` and listed in ``signoff/pending``.
 
 Area
 ----
@@ -330,9 +360,14 @@ names.
 
 .. figure:: datasheet_ber.png
 
-   Bit error rate against input power at the calibrated code, with the
-   threshold error at 3 sigma (model bench, chain model with noise from
-   .noise).
+   Bit error rate against input power at the calibrated code on 64-bit
+   bursts from the listening state, with the threshold error at 3 sigma
+   (model bench, chain model with noise from .noise).
+
+.. figure:: datasheet_bursts.png
+
+   Sensitivity for a bit error rate of 1e-3 against the length of the burst
+   from the listening state (model bench, chain model).
 
 .. figure:: datasheet_pattern.png
 

@@ -12,7 +12,10 @@ every corner and coil scale in the sign-off run on commit 59ae05a. R25 to R29
 come from a review of the built receiver and R30 to R33 from a review of that
 revision, by hand arithmetic and short transients of the schematics, and R34
 and R35 were found while measuring. The benches that cover R25 to R35 ran in
-the sign-off run of ``.ci/run`` on commit 78a50fb.
+the sign-off run of ``.ci/run`` on commit 78a50fb. R36 to R42 come from
+measuring the listening receiver for longer and harder than its benches did,
+and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
+``.ci/run`` on commit 0ec75dd. R38 is not built yet.
 
 .. list-table::
    :header-rows: 1
