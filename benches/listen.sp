@@ -59,8 +59,9 @@ ac dec 10 1e-6 1e6
 let forward = mag(v(bb_out))/mag(v(det_out))
 meas ac gain_mid find forward at=1e4
 let corner_level = gain_mid/sqrt(2)
-meas ac highpass_hz when forward=corner_level rise=1
-set highpass = "$&highpass_hz"
+* measured under another name, so that each sample prints highpass_hz once
+meas ac corner_found when forward=corner_level rise=1
+set highpass = "$&corner_found"
 echo "highpass_hz = $highpass"
 
 * one reset, then 30 s of listening

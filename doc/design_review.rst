@@ -371,8 +371,9 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
        under a carrier.
      - serious
      - abstol 1e-13 in every transient through those nodes.
-     - long_burst bench (own row long_burst_tail at tt), and its run with the
-       default abstol recorded in doc/failures.rst
+     - long_burst bench (own row long_burst_tail at tt, 0.031 of V_TH), and
+       its run with the default abstol (0.86 of V_TH) recorded in
+       doc/failures.rst
    * - R41
      - The tank's transient amplitude reads low.
      - minor
@@ -388,4 +389,4 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
        in a well on bb_out, so its diffusion no longer forward-biases.
      - dc_path bench with both ends swept as a clip places them (own rows
        dc_path_clip_charge and dc_path_clip_charge_short, every corner), and
-       strong_burst at ss_cold (own row strong_burst_errors)
+       strong_burst at ss_cold (own row strong_burst_errors, 0 errors)

@@ -43,12 +43,12 @@ The project's own rows, in the same run, on the extracted core with the schemati
 | Listening drift, worst bb_out - vref from one time constant after a reset to 30 s, clock stopped | at most 10 mV | 0.40 (tt), 1.85 (ss_cold), 3.49 mV (ff_hot) | met |
 | Listening offset at the operating point, 3 sigma of 30 samples, tt | within 5 mV | -3.60 and +3.31 mV | met |
 | Listening high-pass corner, nominal devices | 50 to 300 Hz | 152.4 (tt), 163.4 (ss_cold), 164.7 Hz (ff_hot) | met |
-| Listening high-pass corner, 3 sigma of 30 samples at ff_hot and ss_cold | 50 to 300 Hz | 73.6 to 263.5 Hz (ff_hot), 28.8 to 308.9 Hz (ss_cold) | missed |
+| Listening high-pass corner, 3 sigma of 30 samples at ff_hot and ss_cold | 50 to 300 Hz | 73.6 to 263.5 Hz (ff_hot), 28.8 to 308.9 Hz (ss_cold), from the samples' logs, because signoff could not judge the row in that run (each sample printed highpass_hz twice, fixed in benches/listen.sp since) | missed |
 | Charge through the DC path in an 8 us overload | at most 0.2 fC | 0.010 to 0.012 fC | met |
 | Charge through the DC path in an 8 us and a 4 us clip, both ends swept as a clip places them | at most 0.13 fC | 0.0069 to 0.0090 fC and 0.0037 to 0.0049 fC | met |
 | Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.38 (tt), 0.17 (ss_cold), 0.38 dB (ff_hot) | met |
-| Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | LONG_BURST_FIGURE | LONG_BURST_STATUS |
-| Bit errors of 1011 at -20 dBm then 1010 at -35 dBm from the listening state, ss_cold | 0 | STRONG_BURST_FIGURE | STRONG_BURST_STATUS |
+| Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | 0.031 (1.39 mV, with ct moved by 7.8 uV over the carrier) | met |
+| Bit errors of 1011 at -20 dBm then 1010 at -35 dBm from the listening state, ss_cold | 0 | 0 (bb_out clipped at +692 mV and fell to -20 mV after the strong bits) | met |
 | code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 0.5 to 3.6 mV | met |
 | code_step ones without carrier | 0 | 0 | met |
 | ct moved by a code change, bypass open | at most 40 uV | 0 uV | met |
