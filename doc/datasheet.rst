@@ -242,7 +242,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - The same, 3 sigma of 30 samples at ff_hot and ss_cold
      - 50 to 300 Hz
-     - 73.6 to 263.5 Hz (ff_hot), 28.8 to 308.9 Hz (ss_cold)
+     - 73.6 to 263.5 Hz (ff_hot), 27.6 to 310.1 Hz (ss_cold)
      - schematic
      - missed
    * - Charge through the DC path in an 8 us clip

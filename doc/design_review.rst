@@ -365,7 +365,7 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
      - The path and its gate-drive mirrors are two parallel w 0.42 l 8
        devices a side, four times the gate area at the same W/L.
      - listen_highpass_mismatch, 30 samples at ff_hot and ss_cold (unmet at
-       ss_cold, 28.8 to 308.9 Hz, listed in signoff/pending)
+       ss_cold, 27.6 to 310.1 Hz, listed in signoff/pending)
    * - R40
      - The default abstol of 1 pA lets ct, sum and plus drift in a transient
        under a carrier.

@@ -908,8 +908,8 @@ High-pass corner over mismatch in signoff's samples
 
 With the DC path and its gate-drive mirrors at four times the gate area, a
 sampler outside signoff put f_hp at 59.8 to 250.1 Hz at ss_cold at 3 sigma of
-30 samples, but signoff's own 30 samples gave 28.8 to 308.9 Hz there (84 to
-317 Hz, mean 169 Hz, sigma 47 Hz), and 73.6 to 263.5 Hz at ff_hot (listen
-bench, CI run on 0ec75dd). The listen_highpass_mismatch row stays in
+30 samples, but signoff's own 30 samples gave 27.6 to 310.1 Hz there (84 to
+317 Hz, sigma 47 Hz, signoff sim of the listen bench), and 73.6 to 263.5 Hz
+at ff_hot (from the samples' logs of the CI run on 0ec75dd). The listen_highpass_mismatch row stays in
 signoff/pending. More gate area on the mirrors and the replicas is the next
 attempt.

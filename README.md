@@ -43,7 +43,7 @@ The project's own rows, in the same run, on the extracted core with the schemati
 | Listening drift, worst bb_out - vref from one time constant after a reset to 30 s, clock stopped | at most 10 mV | 0.40 (tt), 1.85 (ss_cold), 3.49 mV (ff_hot) | met |
 | Listening offset at the operating point, 3 sigma of 30 samples, tt | within 5 mV | -3.60 and +3.31 mV | met |
 | Listening high-pass corner, nominal devices | 50 to 300 Hz | 152.4 (tt), 163.4 (ss_cold), 164.7 Hz (ff_hot) | met |
-| Listening high-pass corner, 3 sigma of 30 samples at ff_hot and ss_cold | 50 to 300 Hz | 73.6 to 263.5 Hz (ff_hot), 28.8 to 308.9 Hz (ss_cold), from the samples' logs, because signoff could not judge the row in that run (each sample printed highpass_hz twice, fixed in benches/listen.sp since) | missed |
+| Listening high-pass corner, 3 sigma of 30 samples at ff_hot and ss_cold | 50 to 300 Hz | 73.6 to 263.5 Hz (ff_hot), from the samples' logs, because signoff could not judge the row in that run (each sample printed highpass_hz twice, fixed in benches/listen.sp since), and 27.6 to 310.1 Hz (ss_cold, `signoff sim` of the fixed deck) | missed |
 | Charge through the DC path in an 8 us overload | at most 0.2 fC | 0.010 to 0.012 fC | met |
 | Charge through the DC path in an 8 us and a 4 us clip, both ends swept as a clip places them | at most 0.13 fC | 0.0069 to 0.0090 fC and 0.0037 to 0.0049 fC | met |
 | Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.38 (tt), 0.17 (ss_cold), 0.38 dB (ff_hot) | met |
