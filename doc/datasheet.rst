@@ -294,8 +294,9 @@ simulations of the extracted core at the same corner). The corners are tt
 In that run the pattern at ff_hot sliced bb_out 44 mV under the threshold as
 a one at two clock edges after its last one, which the simulator resolved
 wrongly with its steps paced only on the carrier. The benches now also pace
-the steps at every clock edge, and no whole sign-off run has been made with
-that change yet.
+the steps at every clock edge, and with that the pattern at ff_hot sliced
+every decision right (``signoff sim`` of the pattern bench), but no whole
+sign-off run has been made with that change yet.
 
 The calibration settles on codes 17, 13 and 21 at tt, ss_cold and ff_hot. The
 pilot sits 3.8, 2.9 and 3.6 dB above half count at the best code, and 2.4 dB

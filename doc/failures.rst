@@ -901,7 +901,8 @@ truncation error hardly limits the step after a clock edge. A 21 us run of
 fault did not show in a short run. The pattern and strong-burst transients
 now also pace the steps for 30 ns at every rising and falling clock edge,
 which adds about 9% of time points (that short run, 197,527 against 180,414
-accepted points).
+accepted points). With it the pattern at ff_hot sliced every decision right
+(signoff sim of the pattern bench on 571841e).
 
 High-pass corner over mismatch in signoff's samples
 ---------------------------------------------------
