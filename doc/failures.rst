@@ -914,3 +914,16 @@ sampler outside signoff put f_hp at 59.8 to 250.1 Hz at ss_cold at 3 sigma of
 at ff_hot (from the samples' logs of the CI run on 0ec75dd). The listen_highpass_mismatch row stays in
 signoff/pending. More gate area on the mirrors and the replicas is the next
 attempt.
+
+CI time with the long transients
+--------------------------------
+
+A clean-clone ``.ci/run`` of 0ec75dd on the 8-core machine took 96 minutes
+in the receiver's spec stage alone (5784 s), against 56 minutes on 78a50fb.
+signoff starts the benches in the order of their rows, and the long-burst
+transient (about 55 minutes) started 42 minutes into the stage, behind the
+code_step sequences, with the strong burst (about 42 minutes) after it. Their
+rows now come first among the own rows, so both start once the locked rows'
+benches have their slots, about 25 minutes into the stage. That should bring
+the stage near 80 minutes and the whole run under 100, which no whole run has
+shown yet.
