@@ -17,7 +17,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by one `.ci/run` on a clean clone of commit 0ec75dd, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run is not signed off. The pattern at ff_hot counted 1 error there, a comparator decision that the simulator resolved wrongly after the last one with the steps paced only on the carrier, and commit 571841e paces them at every clock edge too (doc/failures.rst). `signoff sim` of the pattern at ff_hot on that commit sliced every decision right (213.5 mV against 204.4 mV in the model, 0.38 dB), but no whole CI run was made on it in the same session. A row that is missed is listed with its reason in `signoff/pending`. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by one `.ci/run` on a clean clone of commit 0ec75dd, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run ended SIGNOFF FAIL, on the pattern at ff_hot and on the high-pass corner's mismatch row, which it could not judge. The pattern at ff_hot counted 1 error there, a comparator decision that the simulator resolved wrongly after the last one with the steps paced only on the carrier, and commit 571841e paces them at every clock edge too (doc/failures.rst). `signoff sim` of the pattern at ff_hot on that commit sliced every decision right (213.5 mV against 204.4 mV in the model, 0.38 dB), but no whole CI run was made on it in the same session. A row that is missed is listed with its reason in `signoff/pending`. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
