@@ -26,18 +26,22 @@ OPTIONS = chain.TRANSIENT_OPTIONS
 STOP = FIRST_BIT + len(BITS) * BIT_TIME + 2e-6
 
 
-def envelope(bits, amplitude):
-    """PWL points of the on-off keyed carrier's amplitude with 20 ns edges."""
+def keyed_envelope(levels, stop):
+    """PWL points of a keyed carrier's amplitude, one level a bit, with 20 ns edges."""
     points = [(0.0, 0.0)]
     level = 0.0
-    for index, bit in enumerate(bits):
+    for index, target in enumerate(levels):
         start = FIRST_BIT + index * BIT_TIME
-        target = amplitude * bit
         if target != level:
             points += [(start, level), (start + EDGE, target)]
             level = target
-    points.append((STOP, level))
+    points.append((stop, level))
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def envelope(bits, amplitude):
+    """PWL points of the on-off keyed carrier's amplitude with 20 ns edges."""
+    return keyed_envelope([amplitude * bit for bit in bits], STOP)
 
 
 def carrier_lines(bits, power_dbm):

@@ -23,24 +23,11 @@ def levels(bits=BITS, strong=len(STRONG_BITS), strong_dbm=STRONG_DBM, weak_dbm=W
     return [bit * (strong_emf if index < strong else weak_emf) for index, bit in enumerate(bits)]
 
 
-def envelope(amplitudes, stop=STOP):
-    """PWL points of the keyed carrier's amplitude, one level a bit, with the pattern's edges."""
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for index, target in enumerate(amplitudes):
-        start = pattern.FIRST_BIT + index * pattern.BIT_TIME
-        if target != level:
-            points += [(start, level), (start + pattern.EDGE, target)]
-            level = target
-    points.append((stop, level))
-    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
-
-
 def strong_burst_deck(corner, code, workdir):
     # Pace the steps from a gate of its own, because the pacer's step follows its amplitude
-    rf = (f"Venvelope envelope 0 pwl({envelope(levels())})\n"
+    rf = (f"Venvelope envelope 0 pwl({pattern.keyed_envelope(levels(), STOP)})\n"
           f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {pattern.CARRIER:g} * time)\n"
-          f"Vpace_gate pace_gate 0 pwl({envelope([float(bit) for bit in BITS])})\n"
+          f"Vpace_gate pace_gate 0 pwl({pattern.keyed_envelope([float(bit) for bit in BITS], STOP)})\n"
           + chain.step_pacer("pace_gate") + chain.edge_pacer())
     body = chain.receiver(rf, "0", code)
     nodes = "v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth) v(xreceiver.xota.sum)"

@@ -42,7 +42,7 @@ def test_a_weak_one_follows_the_strong_bits_closely():
 def test_envelope_levels_sit_in_their_bits():
     print("envelope: each bit's level read in its middle")
     amplitudes = [3.0, 0.0, 3.0, 1.0, 0.0]
-    points = envelope_points(strong_burst.envelope(amplitudes, stop=30e-6))
+    points = envelope_points(pattern.keyed_envelope(amplitudes, 30e-6))
     for index, expected in enumerate(amplitudes):
         middle = pattern.FIRST_BIT + (index + 0.5) * pattern.BIT_TIME
         assert level_at(points, middle) == pytest.approx(expected, abs=1e-12)
