@@ -47,8 +47,9 @@ LISTENING_OP = listening_op()
 OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"
 
 # With the default abstol of 1 pA, ct (about 268 Gohm and 10.8 pF) climbed by several uV/us under a
-# carrier, where holding it showed about 0.1 uV/us. At 1e-13 A it stays within that, at no cost in
-# run time.
+# carrier at ss_cold, where holding it showed about 0.1 uV/us. At 1e-13 A it stays within that there,
+# for about 4% more Newton iterations. At tt a free ct still climbs 0.7 uV/us under -42 dBm, which
+# a held run has not yet matched.
 TOLERANCES = "abstol=1e-13"
 TRANSIENT_OPTIONS = f".option gmin=1e-15 reltol=1e-3 method=trap {TOLERANCES}\n"
 GEAR_OPTIONS = f".option gmin=1e-15 reltol=1e-4 method=gear {TOLERANCES}\n"
