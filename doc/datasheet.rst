@@ -242,9 +242,9 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - The same, 3 sigma of 30 samples at ff_hot and ss_cold
      - 50 to 300 Hz
-     - 73.6 to 263.5 Hz (ff_hot), 27.6 to 310.1 Hz (ss_cold)
+     - 117.0 to 219.5 Hz (ff_hot), 102.8 to 233.8 Hz (ss_cold)
      - schematic
-     - missed
+     - met
    * - Charge through the DC path in an 8 us clip
      - at most 0.13 fC
      - 0.0069 to 0.0090 fC

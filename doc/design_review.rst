@@ -363,9 +363,12 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
        mismatch.
      - serious
      - The path and its gate-drive mirrors are two parallel w 0.42 l 8
-       devices a side, four times the gate area at the same W/L.
-     - listen_highpass_mismatch, 30 samples at ff_hot and ss_cold (unmet at
-       ss_cold, 27.6 to 310.1 Hz, listed in signoff/pending)
+       devices a side, four times the gate area at the same W/L, and the
+       multi-unit replicas and dividers carry mult beside m, so that the
+       kit's mismatch takes their whole area and not one unit's.
+     - listen_highpass_mismatch, 30 samples at ff_hot and ss_cold (102.8 to
+       233.8 Hz at ss_cold and 117.0 to 219.5 Hz at ff_hot in signoff sim;
+       the whole run is named in the README)
    * - R40
      - The default abstol of 1 pA lets ct, sum and plus drift in a transient
        under a carrier.

@@ -911,9 +911,22 @@ With the DC path and its gate-drive mirrors at four times the gate area, a
 sampler outside signoff put f_hp at 59.8 to 250.1 Hz at ss_cold at 3 sigma of
 30 samples, but signoff's own 30 samples gave 27.6 to 310.1 Hz there (84 to
 317 Hz, sigma 47 Hz, signoff sim of the listen bench), and 73.6 to 263.5 Hz
-at ff_hot (from the samples' logs of the CI run on 0ec75dd). The listen_highpass_mismatch row stays in
-signoff/pending. More gate area on the mirrors and the replicas is the next
-attempt.
+at ff_hot (from the samples' logs of the CI run on 0ec75dd).
+
+Cause: the kit's mismatch divides each threshold's spread by the square root
+of w, l and mult, and the netlist gave the multi-unit devices m alone. The
+replicas of 100 units, the dividers' diodes of 147, 7 and 10 units and the
+replica filter's 30-unit copy were each sampled with the spread of one unit,
+and the pfet replica, a low-threshold device of w 0.42 l 4, has the largest
+spread of the kit's devices there. A scratch run at tt shows it: the log of
+an m = 100 nfet's current spread by 0.105 over 12 seeds, as one unit's did,
+and by 0.0106 with mult = 100 beside m. Those devices now carry mult beside
+m, which changes nothing in a run without mismatch. signoff sim of the
+listen bench with 30 samples then gave 102.8 to 233.8 Hz at ss_cold, 117.0
+to 219.5 Hz at ff_hot and 100.9 to 211.8 Hz at tt at 3 sigma, and the row
+left signoff/pending. listen_offset at tt (-3.60 and +3.32 mV) and
+baseband_offset at tt (-8.52 and +11.33 mV) hardly moved, because neither
+depends on those devices.
 
 CI time with the long transients
 --------------------------------
