@@ -376,7 +376,8 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
      - abstol 1e-13 in every transient through those nodes.
      - long_burst bench (own row long_burst_tail at tt, 0.031 of V_TH), and
        its run with the default abstol (0.86 of V_TH) recorded in
-       doc/failures.rst
+       doc/failures.rst, with scratch runs of a free ct against a held one
+       at every corner (within 0.25 uV/us)
    * - R41
      - The tank's transient amplitude reads low.
      - minor

@@ -820,6 +820,25 @@ uV/us at 1 pA, 0.03 uV/us at 1e-13 A and 0.018 uV/us at 1e-15 A, against the
 transient through ct, sum or plus now sets abstol 1e-13, for about 4% more
 Newton iterations.
 
+At tt a first check disagreed: a free ct at a 45 ps pace climbed 0.71 uV/us,
+while a held ct at an 80 ps ceiling drew 2.86 pA, which points to -0.27
+uV/us, and the held current was still settling. The two runs were paced
+differently, and the held source carries the tank's common-mode current of
+some nA at the carrier, which reltol 1e-3 over abstol 1e-13 does not resolve
+to a picoamp: over 8 us of -42 dBm (code 17, the long-burst bench's 60 ps
+pace in both) the held current's mean moved between 6.9 and 13.3 pA from
+window to window at 1e-13 A. Held at abstol 1e-14, it is steady and predicts
+0.09 and 0.23 uV/us over 2.2 to 5.2 and 5.2 to 8.2 us, against 0.34 and 0.32
+uV/us for a free ct at 1e-13 A and 0.11 and 0.08 uV/us at 1e-14 A. At ff_hot
+(code 21) a ct held at abstol 1e-15, vntol 1e-10 and chgtol 1e-20 predicts
+0.12 and 0.20 uV/us, against 0.12 and 0.16 uV/us free at 1e-13 A and 0.03
+uV/us free at the held run's tolerances (scratch decks, extracted core); the
+held mean still moves by about 2 pA from window to window there, 0.2
+uV/us. abstol 1e-13 therefore keeps a free ct within 0.25
+uV/us of a resolved held run at tt, 0.04 uV/us at ff_hot and 0.09 uV/us at
+ss_cold, inside the 0.5 uV/us that the tolerances were chosen for, and the
+transient decks keep it.
+
 Tank amplitude set by the step
 ------------------------------
 
@@ -939,4 +958,9 @@ code_step sequences, with the strong burst (about 42 minutes) after it. Their
 rows now come first among the own rows, so both start once the locked rows'
 benches have their slots, about 25 minutes into the stage. That should bring
 the stage near 80 minutes and the whole run under 100, which no whole run has
-shown yet.
+shown yet. The landing's CI of 1ad4e43 then passed in 5901 s, under 100 minutes but
+with little to spare. The startup bench, whose three corners run before the
+long transients start, ran gear at reltol 1e-4 with 30% of its steps
+rejected; at reltol 1e-3 it takes half the points and gives the same
+ready_us within 0.01 us at tt (433.71 us), 435.68 us at ss_cold and 423.85 us
+at ff_hot (signoff sim), so the long transients start some minutes earlier.
