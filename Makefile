@@ -22,11 +22,14 @@ FLOW_FINAL := $(FLOW_WORK)/results/sky130hd/oxwake_fsm/base/6_final.odb
 
 flow: $(FLOW_WORK)/finished
 
-# The stamp is written last, so a run that fails after 6_final.odb is started again from scratch
+# The stamp is written last, so a run that fails after 6_final.odb is started again from scratch.
+# The stock flow's own Makefile runs its stages one at a time: under make -j4 it stopped on a
+# missing rule for 2_1_floorplan.sdc, so its sub-make is held to -j1 while the layouts, the
+# extraction and the balun search run beside it.
 $(FLOW_WORK)/finished: flow/config.mk flow/oxwake.sdc flow/post_cts.tcl flow/oxwake_clock_gate.v rtl/oxwake_fsm.sv
 	rm -rf $(FLOW_WORK)
 	@mkdir -p $(FLOW_WORK)
-	TMPDIR=/tmp $(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	TMPDIR=/tmp $(MAKE) -j1 -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
 	  DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(FLOW_WORK) finish
 	@test -s $(FLOW_FINAL) || { echo "no $(FLOW_FINAL) written"; exit 1; }
 	@touch $@

@@ -86,7 +86,7 @@ Start-up
 
 After power-up the POR holds the FSM in reset until every bias node has
 settled, 424 to 436 us at the three corners (startup bench, extracted core,
-run on 0ec75dd). The FSM then
+run on 0cc71cc). The FSM then
 runs the steps below. You must apply the pilot from power-up until 11.0 ms
 and send data only after ``cal_done`` has risen.
 
@@ -164,7 +164,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 0ec75dd (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit 0cc71cc (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank and the
 detector extracted from their layouts, the other blocks as schematics),
 schematic, or model (the real-number model of the chain, fed from block
@@ -197,9 +197,9 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Bit errors, 8-bit pattern at -35 dBm from the listening state
      - 0
-     - 0 at tt and ss_cold, 1 at ff_hot (see below)
+     - 0 at every corner
      - extracted
-     - missed
+     - met
    * - Calibrated code's gain under the best code's, coil at 0.9, 1.0 and 1.1
      - at most 1 dB
      - 0.08 dB at worst
@@ -222,7 +222,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - The same at every corner
      - at most 1 dB
-     - 0.17 to 0.38 dB
+     - 0.18 to 0.38 dB
      - model, extracted
      - met
    * - Listening drift over 30 s after a reset, clock stopped
@@ -232,7 +232,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Listening offset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -3.60 and +3.31 mV
+     - -3.60 and +3.32 mV
      - schematic
      - met
    * - Baseband high-pass corner, nominal devices
@@ -272,7 +272,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Comparator offset, 3 sigma of 30 samples, tt
      - within 10 mV
-     - -7.6 and +7.4 mV
+     - -6.0 and +5.5 mV
      - schematic
      - met
    * - Baseband offset after a reset, 3 sigma of 30 samples, tt
@@ -291,12 +291,10 @@ simulations of the extracted core at the same corner). The corners are tt
      - routed FSM
      - met
 
-In that run the pattern at ff_hot sliced bb_out 44 mV under the threshold as
-a one at two clock edges after its last one, which the simulator resolved
-wrongly with its steps paced only on the carrier. The benches now also pace
-the steps at every clock edge, and with that the pattern at ff_hot sliced
-every decision right (``signoff sim`` of the pattern bench), but no whole
-sign-off run has been made with that change yet.
+The pattern and strong-burst benches pace the simulator's steps for 30 ns at
+every clock edge as well as on the carrier: with the carrier paced alone, an
+earlier run's pattern at ff_hot sliced bb_out 44 mV under the threshold as a
+one after its last one, a decision that the simulator resolved wrongly.
 
 The calibration settles on codes 17, 13 and 21 at tt, ss_cold and ff_hot. The
 pilot sits 3.8, 2.9 and 3.6 dB above half count at the best code, and 2.4 dB

@@ -15,7 +15,7 @@ and R35 were found while measuring. The benches that cover R25 to R35 ran in
 the sign-off run of ``.ci/run`` on commit 78a50fb. R36 to R42 come from
 measuring the listening receiver for longer and harder than its benches did,
 and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
-``.ci/run`` on commit 0ec75dd. R38 is not built yet.
+``.ci/run`` on commit 0cc71cc, which passed. R38 is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -367,8 +367,7 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
        multi-unit replicas and dividers carry mult beside m, so that the
        kit's mismatch takes their whole area and not one unit's.
      - listen_highpass_mismatch, 30 samples at ff_hot and ss_cold (102.8 to
-       233.8 Hz at ss_cold and 117.0 to 219.5 Hz at ff_hot in signoff sim;
-       the whole run is named in the README)
+       233.8 Hz at ss_cold and 117.0 to 219.5 Hz at ff_hot, met)
    * - R40
      - The default abstol of 1 pA lets ct, sum and plus drift in a transient
        under a carrier.

@@ -964,3 +964,21 @@ long transients start, ran gear at reltol 1e-4 with 30% of its steps
 rejected; at reltol 1e-3 it takes half the points and gives the same
 ready_us within 0.01 us at tt (433.71 us), 435.68 us at ss_cold and 423.85 us
 at ff_hot (signoff sim), so the long transients start some minutes earlier.
+
+The clean-clone ``.ci/run`` of 0cc71cc, with the startup bench at reltol
+1e-3, then passed in 101.9 minutes (573 CPU-minutes), over the 100 minutes
+that the project keeps it under. The long transients still started 24
+minutes into the receiver's stage: the startup bench's three corners and the
+comparator's 30 samples share the five slots that the three patterns leave,
+and the comparator samples ended last. The long burst then ran 59 minutes
+and ended last, the stage took 84.4 minutes, and the planted faults 9.4
+minutes, because the feedback-units fault runs the model bench at nine
+conditions two at a time. A coarser ceiling for the comparator bench (20 ns
+in place of the 2 ns print step) would have ended its samples sooner, but it
+moved the offset's 3 sigma from -6.0 and +5.5 mV to -12.1 and +8.5 mV
+(signoff sim, 30 samples at tt), so the latch's decision needs the fine step
+and the bench keeps it. The build now runs the flow beside the layouts, the
+extraction and the balun search (``make -j4 all``, the flow's own sub-make
+held to -j1), 5.6 minutes in a clean clone against 7.7 for a serial build,
+with the same balun, extracted netlists and routed netlist. No whole CI run
+has been made with that change.

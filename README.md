@@ -17,14 +17,14 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by one `.ci/run` on a clean clone of commit 0ec75dd, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run ended SIGNOFF FAIL, on the pattern at ff_hot and on the high-pass corner's mismatch row, which it could not judge. The pattern at ff_hot counted 1 error there, a comparator decision that the simulator resolved wrongly after the last one with the steps paced only on the carrier, and commit 571841e paces them at every clock edge too (doc/failures.rst). `signoff sim` of the pattern at ff_hot on that commit sliced every decision right (213.5 mV against 204.4 mV in the model, 0.38 dB), but no whole CI run was made on it in the same session. A row that is missed is listed with its reason in `signoff/pending`. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by one `.ci/run` on a clean clone of commit 0cc71cc, with an empty HOME, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run passed: the capacitor bank and the detector ended SIGNOFF PASS, and the receiver SIGNOFF OPEN, with 41 of its 45 rows met and the four that are missed listed with their reasons in `signoff/pending` (sensitivity, tuning_down, supply_rejection and baseband_offset). It took 101.9 minutes on the 8-core machine (573 CPU-minutes), over the 100 minutes that the project keeps CI under: the receiver's rows took 84.4 minutes, and the long-burst bench, about 59 minutes from its start 24 minutes into them, was the last to end. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | Listening power, bench bias and FSM leakage included, 1.8 V, 27 C | at most 12 uW | 9.09 uW at tt | extracted core, FSM from the flow | met |
 | Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.07 (tt), 13.16 (ss_cold), 11.70 dB (ff_hot) | extracted core | met |
 | Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.16 (ss_cold) to 15.26 dB (tt) | extracted core | met |
-| Bit errors, 8-bit pattern at -35 dBm from the listening state, typical and every corner | 0 | 0 at tt and ss_cold, 1 at ff_hot on 0ec75dd, 0 at ff_hot on 571841e (see above) | extracted core | met on 571841e, by `signoff sim` at ff_hot |
+| Bit errors, 8-bit pattern at -35 dBm from the listening state, typical and every corner | 0 | 0 at every corner | extracted core | met |
 | Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.38 dB (347 mV against 332 mV) | model and extracted core | met |
 | Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.08 dB at worst (tt, nominal coil) | model | met |
 | Sensitivity for a BER of 1e-3 on 64-bit bursts from the listening state, comparator offset at 3 sigma | at most -42 dBm | -41.45 (tt), -41.02 (ss_cold), -40.11 dBm (ff_hot) | model | missed |
@@ -32,7 +32,7 @@ The figures below were printed by one `.ci/run` on a clean clone of commit 0ec75
 | Secondary resonance at code 0 above 915 MHz | at least 30% | 67.2% (ss_cold) to 78.7% (ff_hot) | extracted bank | met |
 | OTA phase margin, worse of listening and reset | at least 60 deg | 82.0 deg (ff_hot) | schematic | met |
 | Power-up to reset release with bias settled | at most 1000 us | 424 to 436 us | extracted core | met |
-| Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | -7.6 and +7.4 mV at tt | schematic | met |
+| Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | -6.0 and +5.5 mV at tt | schematic | met |
 | FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus, and in the model | met |
 | FSM flow violations, setup and hold slack | 0, at least 0 ns | 0, 16.95 ns, 0.225 ns | routed FSM, 5% derate | met |
 
@@ -41,14 +41,14 @@ The project's own rows, in the same run, on the extracted core with the schemati
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Listening drift, worst bb_out - vref from one time constant after a reset to 30 s, clock stopped | at most 10 mV | 0.40 (tt), 1.85 (ss_cold), 3.49 mV (ff_hot) | met |
-| Listening offset at the operating point, 3 sigma of 30 samples, tt | within 5 mV | -3.60 and +3.31 mV | met |
+| Listening offset at the operating point, 3 sigma of 30 samples, tt | within 5 mV | -3.60 and +3.32 mV | met |
 | Listening high-pass corner, nominal devices | 50 to 300 Hz | 152.4 (tt), 163.4 (ss_cold), 164.7 Hz (ff_hot) | met |
-| Listening high-pass corner, 3 sigma of 30 samples at ff_hot and ss_cold | 50 to 300 Hz | 73.6 to 263.5 Hz (ff_hot), from the samples' logs, because signoff could not judge the row in that run (each sample printed highpass_hz twice, fixed in benches/listen.sp since), and 27.6 to 310.1 Hz (ss_cold, `signoff sim` of the fixed deck) | missed |
+| Listening high-pass corner, 3 sigma of 30 samples at ff_hot and ss_cold | 50 to 300 Hz | 117.0 to 219.5 Hz (ff_hot), 102.8 to 233.8 Hz (ss_cold) | met |
 | Charge through the DC path in an 8 us overload | at most 0.2 fC | 0.010 to 0.012 fC | met |
 | Charge through the DC path in an 8 us and a 4 us clip, both ends swept as a clip places them | at most 0.13 fC | 0.0069 to 0.0090 fC and 0.0037 to 0.0049 fC | met |
-| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.38 (tt), 0.17 (ss_cold), 0.38 dB (ff_hot) | met |
+| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.38 (tt), 0.18 (ss_cold), 0.38 dB (ff_hot) | met |
 | Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | 0.031 (1.39 mV, with ct moved by 7.8 uV over the carrier) | met |
-| Bit errors of 1011 at -20 dBm then 1010 at -35 dBm from the listening state, ss_cold | 0 | 0 (bb_out clipped at +692 mV and fell to -20 mV after the strong bits) | met |
+| Bit errors of 1011 at -20 dBm then 1010 at -35 dBm from the listening state, ss_cold | 0 | 0 (bb_out clipped at +692 mV and fell to -18 mV after the strong bits) | met |
 | code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 0.5 to 3.6 mV | met |
 | code_step ones without carrier | 0 | 0 | met |
 | ct moved by a code change, bypass open | at most 40 uV | 0 uV | met |
@@ -64,7 +64,7 @@ In the same run the drawn blocks pass DRC and LVS in their own configurations, w
 
 The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.8, 2.9 and 3.6 dB above half count at the best code (2.4 dB at the least, ss_cold with the coil at 0.9) and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.25, 1.34 and 0.72 dB of conversion against the closed bypass. At -42 dBm its listening step S is 80.8, 69.1 and 65.2 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 9.50, 7.63 and 10.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 10.62, 11.30 and 11.93 mV at 3 sigma. e is the root sum of squares of the comparator_offset row's 10 mV bound (the measured 3 sigma raised to the 95% upper bound of 30 samples is not used) and the listening offset (the corner's rest level plus 3.44 mV at 3 sigma from the listen bench, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 45.5 mV, sensitivity on 64-bit bursts from the listening state is -41.45, -41.02 and -40.11 dBm, and on 511 bits -39.66, -39.14 and -38.28 dBm, 1.8 to 1.9 dB worse, because the baseline falls within a long burst at an f_hp of 150 to 165 Hz. The stretch row's -46 dBm is 4.5 to 5.9 dB away. ff_hot has both the smallest step and the most noise, so its ones set the sensitivity (doc/failures.rst).
 
-The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 347, 342 and 213 mV at tt, ss_cold and ff_hot (extracted core, same run), against 332, 336 and 204 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13 and the carrier's steps paced at about 45 ps. With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
+The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 347, 342 and 213 mV at tt, ss_cold and ff_hot (extracted core, same run), against 332, 336 and 204 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. The long burst moved ct by 7.8 uV over its 32 us of carrier, 0.33 uV/us, and left the zeros 1.39 mV above vref after it; scratch runs of a free ct against a held one under the same carrier put the free ct within 0.25 uV/us of the held run's prediction at every corner (doc/failures.rst). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
 
 The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.13 dB at every corner (12.00, 13.03 and 11.66 dB against 12.07, 13.16 and 11.70 dB). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
@@ -104,7 +104,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | fsm | command, self-checking testbenches (decision streams, and the FSM inside the model) and the reset test in Icarus | failures, reset_unknowns |
 | flow | command, the FSM's routed layout from the stock OpenROAD flow (`make flow`), timed at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, fsm_leakage_uw |
 
-Every transient that holds ct, sum or plus sets abstol to 1e-13, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need.
+Every transient that holds ct, sum or plus sets abstol to 1e-13, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot.
 
 The capacitor bank and the detector are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml` and `signoff/detector.toml`, which runs DRC, LVS and extraction and holds one row on that block alone (the bank's Q at code 16 and the detector's envelope pole). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the extracted core.
 
