@@ -1,12 +1,15 @@
 Oxwake comparator offset and power
 * Switching points are read from the source EMFs, since kickback disturbs the pins
-* just after each edge. The input ramps 25 mV either side of vth at 0.5 mV a clock, up and back down.
+* just after each edge. The input ramps 15 mV either side of vth at 0.5 mV a clock, up and back down,
+* 2.5 times the offset's 3 sigma at tt; a sample whose offset lies beyond it finds no decision and
+* fails the bench. The span was 25 mV, and the 30 samples' runs then kept the long transients
+* from starting in CI until they had ended.
 * Averaging the two switching points cancels hysteresis and the half-step bias.
 
 .param vcm = {vdd/2 + 0.03}
-.param span = 0.025
+.param span = 0.015
 .param tstart = 5u
-.param tramp = 100u
+.param tramp = 60u
 
 * supplies
 vdd vdd 0 {vdd}
@@ -40,7 +43,7 @@ cloadp data_outp 0 5f
 .control
 set num_threads=1
 save v(in_src) v(vth_src) v(data_out) v(vddp) i(vddp)
-tran 2n 210u
+tran 2n 130u
 
 * switching point on the way up
 let t_up = -1
@@ -54,7 +57,7 @@ meas tran vth_up find v(vth_src) at=t_up
 
 * switching point on the way down
 let t_dn = -1
-meas tran t_dn when v(data_out)=0.9 fall=1 from=105u
+meas tran t_dn when v(data_out)=0.9 fall=1 from=65u
 if t_dn < 0
   echo "error: no falling decision found"
   quit 1
@@ -70,8 +73,8 @@ echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 
 * supply power over ten clocks
-meas tran ivdd avg i(vddp) from=190u to=200u
-meas tran vsupply avg v(vddp) from=190u to=200u
+meas tran ivdd avg i(vddp) from=110u to=120u
+meas tran vsupply avg v(vddp) from=110u to=120u
 let power_uw = -ivdd * vsupply * 1e6
 echo "power_uw = $&power_uw"
 .endc

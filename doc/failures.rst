@@ -977,8 +977,11 @@ conditions two at a time. A coarser ceiling for the comparator bench (20 ns
 in place of the 2 ns print step) would have ended its samples sooner, but it
 moved the offset's 3 sigma from -6.0 and +5.5 mV to -12.1 and +8.5 mV
 (signoff sim, 30 samples at tt), so the latch's decision needs the fine step
-and the bench keeps it. The build now runs the flow beside the layouts, the
+and the bench keeps it. Its input now ramps 15 mV either side of vth in place
+of 25 mV, at the same 0.5 mV a clock, so each sample runs 130 us in place of
+210 us; the 30 samples gave the same -6.0 and +5.45 mV (signoff sim at tt),
+and a sample beyond the span finds no decision and fails the bench. The build now runs the flow beside the layouts, the
 extraction and the balun search (``make -j4 all``, the flow's own sub-make
 held to -j1), 5.6 minutes in a clean clone against 7.7 for a serial build,
 with the same balun, extracted netlists and routed netlist. No whole CI run
-has been made with that change.
+has been made with these two changes.
