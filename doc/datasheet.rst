@@ -292,9 +292,10 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
 
 The pattern and strong-burst benches pace the simulator's steps for 30 ns at
-every clock edge as well as on the carrier: with the carrier paced alone, an
-earlier run's pattern at ff_hot sliced bb_out 44 mV under the threshold as a
-one after its last one, a decision that the simulator resolved wrongly.
+every clock edge as well as on the carrier: with the carrier paced alone, the
+pattern at ff_hot in the CI run on 0ec75dd (extracted core) sliced bb_out 44
+mV under the threshold as a one after its last one, a decision that the
+simulator resolved wrongly.
 
 The calibration settles on codes 17, 13 and 21 at tt, ss_cold and ff_hot. The
 pilot sits 3.8, 2.9 and 3.6 dB above half count at the best code, and 2.4 dB

@@ -286,11 +286,10 @@ xcp dc_p vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * a supply move to quiet as det_out's load carries it to det_out.
 
 * pseudo-resistor
-* The replica carries mult beside m for the kit's mismatch, as in the DC
-* path's bias.
 * A pfet whose gate sits a replica's drive below det_ref, about 60 pS at
 * 48 pA in a replica of 30 times the width. det_ref carries no RF, so one
-* device is near enough linear.
+* device is near enough linear. The replica carries mult beside m for the
+* kit's mismatch, as in the DC path's bias.
 xpath det_ref bias quiet vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrep det_ref bias bias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=30 mult=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10

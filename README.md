@@ -17,7 +17,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by one `.ci/run` on a clean clone of commit 0cc71cc, with an empty HOME, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run passed: the capacitor bank and the detector ended SIGNOFF PASS, and the receiver SIGNOFF OPEN, with 41 of its 45 rows met and the four that are missed listed with their reasons in `signoff/pending` (sensitivity, tuning_down, supply_rejection and baseband_offset). It took 101.9 minutes on the 8-core machine (573 CPU-minutes), over the 100 minutes that the project keeps CI under: the receiver's rows took 84.4 minutes, and the long-burst bench, about 59 minutes from its start 24 minutes into them, was the last to end. Two later commits change only how long CI takes: the build runs the flow beside the layouts and the balun search, and the comparator bench's input ramps over 15 mV in place of 25 mV either side of vth (its 30 samples gave the same offset in `signoff sim`); no whole CI run has been made with them (doc/failures.rst). `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by one `.ci/run` on a clean clone of commit 0cc71cc, with an empty HOME, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run passed: the capacitor bank and the detector ended SIGNOFF PASS, and the receiver SIGNOFF OPEN, with 41 of its 45 rows met and the four that are missed listed with their reasons in `signoff/pending` (sensitivity, tuning_down, supply_rejection and baseband_offset). It took 101.9 minutes on the 8-core machine (573 CPU-minutes), over the 100 minutes that the project keeps CI under: the receiver's rows took 84.4 minutes, and the long-burst bench, about 59 minutes from its start 24 minutes into them, was the last to end. Two later commits change only how long CI takes: the build runs the flow beside the layouts and the balun search, and the comparator bench's input ramps over 15 mV in place of 25 mV either side of vth (its 30 samples gave the same offset, -6.0 and +5.45 mV, in `signoff sim` at tt, schematic comparator); no whole CI run has been made with them (doc/failures.rst). `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ In the same run the drawn blocks pass DRC and LVS in their own configurations, w
 
 The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.8, 2.9 and 3.6 dB above half count at the best code (2.4 dB at the least, ss_cold with the coil at 0.9) and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.25, 1.34 and 0.72 dB of conversion against the closed bypass. At -42 dBm its listening step S is 80.8, 69.1 and 65.2 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 9.50, 7.63 and 10.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 10.62, 11.30 and 11.93 mV at 3 sigma. e is the root sum of squares of the comparator_offset row's 10 mV bound (the measured 3 sigma raised to the 95% upper bound of 30 samples is not used) and the listening offset (the corner's rest level plus 3.44 mV at 3 sigma from the listen bench, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 45.5 mV, sensitivity on 64-bit bursts from the listening state is -41.45, -41.02 and -40.11 dBm, and on 511 bits -39.66, -39.14 and -38.28 dBm, 1.8 to 1.9 dB worse, because the baseline falls within a long burst at an f_hp of 150 to 165 Hz. The stretch row's -46 dBm is 4.5 to 5.9 dB away. ff_hot has both the smallest step and the most noise, so its ones set the sensitivity (doc/failures.rst).
 
-The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 347, 342 and 213 mV at tt, ss_cold and ff_hot (extracted core, same run), against 332, 336 and 204 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. The long burst moved ct by 7.8 uV over its 32 us of carrier, 0.33 uV/us, and left the zeros 1.39 mV above vref after it; scratch runs of a free ct against a held one under the same carrier put the free ct within 0.25 uV/us of the held run's prediction at every corner (doc/failures.rst). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
+The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 347, 342 and 213 mV at tt, ss_cold and ff_hot (extracted core, same run), against 332, 336 and 204 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. The long burst moved ct by 7.8 uV over its 32 us of carrier, 0.33 uV/us, and left the zeros 1.39 mV above vref after it; scratch runs of a free ct against a held one under the same carrier put the free ct within 0.25 uV/us of the held run's prediction at every corner (scratch decks outside signoff, extracted core, recorded in doc/failures.rst). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
 
 The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on, and chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor. Its model figures are written in the header of `spice/oxwake_balun.spice`, and it prints the frontier of return loss at codes 15 and 17 against gain. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.13 dB at every corner (12.00, 13.03 and 11.66 dB against 12.07, 13.16 and 11.70 dB). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
