@@ -2,8 +2,7 @@ Oxwake comparator offset and power
 * Switching points are read from the source EMFs, since kickback disturbs the pins
 * just after each edge. The input ramps 15 mV either side of vth at 0.5 mV a clock, up and back down,
 * 2.5 times the offset's 3 sigma at tt; a sample whose offset lies beyond it finds no decision and
-* fails the bench. The span was 25 mV, and the 30 samples' runs then kept the long transients
-* from starting in CI until they had ended.
+* fails the bench. Against the 25 mV span before, a sample runs 130 us in place of 210 us.
 * Averaging the two switching points cancels hysteresis and the half-step bias.
 
 .param vcm = {vdd/2 + 0.03}

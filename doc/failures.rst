@@ -983,5 +983,12 @@ of 25 mV, at the same 0.5 mV a clock, so each sample runs 130 us in place of
 and a sample beyond the span finds no decision and fails the bench. The build now runs the flow beside the layouts, the
 extraction and the balun search (``make -j4 all``, the flow's own sub-make
 held to -j1), 5.6 minutes in a clean clone against 7.7 for a serial build,
-with the same balun, extracted netlists and routed netlist. No whole CI run
-has been made with these two changes.
+with the same balun, extracted netlists and routed netlist. A clean-clone
+``.ci/run`` of 116223b, which has both, reached the receiver's rows 7.7
+minutes after it started (about 9 before), and its comparator samples took
+48.8 s each against 63.5 s, but the long transients still started 27.2
+minutes into the rows, later than the 24.3 of the run before, because the
+rows ahead of them ran slower throughout that run. That run had not ended
+when this was written, so no whole run has shown CI under 100 minutes. The
+critical path stays the long burst's 59 minutes behind the locked rows'
+benches.

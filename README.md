@@ -17,7 +17,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by one `.ci/run` on a clean clone of commit 0cc71cc, with an empty HOME, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run passed: the capacitor bank and the detector ended SIGNOFF PASS, and the receiver SIGNOFF OPEN, with 41 of its 45 rows met and the four that are missed listed with their reasons in `signoff/pending` (sensitivity, tuning_down, supply_rejection and baseband_offset). It took 101.9 minutes on the 8-core machine (573 CPU-minutes), over the 100 minutes that the project keeps CI under: the receiver's rows took 84.4 minutes, and the long-burst bench, about 59 minutes from its start 24 minutes into them, was the last to end. Two later commits change only how long CI takes: the build runs the flow beside the layouts and the balun search, and the comparator bench's input ramps over 15 mV in place of 25 mV either side of vth (its 30 samples gave the same offset, -6.0 and +5.45 mV, in `signoff sim` at tt, schematic comparator); no whole CI run has been made with them (doc/failures.rst). `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by one `.ci/run` on a clean clone of commit 0cc71cc, with an empty HOME, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run passed: the capacitor bank and the detector ended SIGNOFF PASS, and the receiver SIGNOFF OPEN, with 41 of its 45 rows met and the four that are missed listed with their reasons in `signoff/pending` (sensitivity, tuning_down, supply_rejection and baseband_offset). It took 101.9 minutes on the 8-core machine (573 CPU-minutes), over the 100 minutes that the project keeps CI under: the receiver's rows took 84.4 minutes, and the long-burst bench, about 59 minutes from its start 24 minutes into them, was the last to end. Two later commits change only how long CI takes: the build runs the flow beside the layouts and the balun search, and the comparator bench's input ramps over 15 mV in place of 25 mV either side of vth (its 30 samples gave the same offset, -6.0 and +5.45 mV, in `signoff sim` at tt, schematic comparator); a clean-clone run with them had not ended when this was written, and its long transients started no earlier (doc/failures.rst). `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
