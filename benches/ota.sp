@@ -1,15 +1,15 @@
-Oxwake baseband OTA loops, gain, recovery and current
+Oxwake baseband OTA loops and gain
 * Loop gain is found by Middlebrook's double injection, at the amplifier's
 * output for the outer loops and at the pfet tail's gate for the common-mode
 * loop. A voltage run gives Tv = -v(return)/v(forward), a current run gives
-* Ti = i(return)/i(forward), and T = (Tv*Ti - 1)/(Tv + Ti + 2).
+* Ti = i(return)/i(forward), and T = (Tv*Ti - 1)/(Tv + Ti + 2). The current,
+* clipping and recovery from overloads are in benches/ota_recovery.sp.
 
 * The DC path across Cf conducts about 1e-11 S, and ngspice's default gmin
 * puts 1 pS across every junction, so gmin is lowered for every deck with the OTA.
 .option gmin=1e-15 abstol=1e-13
 
-* supplies, one for the transient copy so the OTA's own current is read
-vdd_ota vdd_ota 0 {vdd}
+* supply
 vdd_aux vdd_aux 0 {vdd}
 
 * clock held low so the comparators rest in reset
@@ -25,25 +25,6 @@ rvth vth_src vth 10k
 * signal is.
 vhold hold 0 0
 
-* Closed loop, transient copy
-* bb_rst falls at 2 us. det_out falls by 30 mV for 4 us at 10 us and for 8 us
-* at 30 us, which overdrives bb_out. The pull is scaled to the detector's
-* output resistance before the run.
-xdet_t sp_t sn_t ct_t ib_det_t hold det_t ref_t vdd_aux 0 oxwake_detector
-xsec_p_t sp_t ct_t 0 sky130_fd_pr__res_high_po w=1 l=3
-xsec_n_t sn_t ct_t 0 sky130_fd_pr__res_high_po w=1 l=3
-vshape shape 0 pwl(0 0 10u 0 10.005u 1 14.005u 1 14.01u 0 30u 0 30.005u 1 38.005u 1 38.01u 0)
-vscale scale 0 60n
-bpull det_t 0 i = v(shape)*v(scale)
-iprobe det_t 0 dc 0
-ibias_t vdd_aux ibias_t 100n
-xbias_t ibias_t ib_det_t ib_ota vref rst_n_t vdd_aux 0 oxwake_bias
-vrst rst_src 0 pulse({vdd} 0 2u 2n 2n 1 2)
-rrst rst_src bb_rst 1k
-xdut det_t ref_t vref bb_rst ib_ota bb_out vdd_ota 0 oxwake_ota
-xcmp bb_out vth clk data_out vdd_aux 0 oxwake_comparator
-cw_t bb_out 0 5f
-
 * Closed loop, AC current into det_out
 xdet_a sp_a sn_a ct_a ib_det_a hold det_a ref_a vdd_aux 0 oxwake_detector
 xsec_p_a sp_a ct_a 0 sky130_fd_pr__res_high_po w=1 l=3
@@ -58,18 +39,14 @@ xdcb_a ib_a vref_a dcn_a dcp_a dcf_a vdd_aux 0 oxwake_ota_dc_bias
 xcmp_a out_a vth clk data_a vdd_aux 0 oxwake_comparator
 cw_a out_a 0 5f
 
-* Closed loop, AC current into the filtered det_ref behind Cin'
+* Closed loop, the whole OTA, AC current into the filtered det_ref behind Cin'
 xdet_b sp_b sn_b ct_b ib_det_b hold det_b ref_b vdd_aux 0 oxwake_detector
 xsec_p_b sp_b ct_b 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_b sn_b ct_b 0 sky130_fd_pr__res_high_po w=1 l=3
-iac_b 0 quiet_b dc 0 ac 1
+iac_b 0 xota_b.ref_quiet dc 0 ac 1
 ibias_b vdd_aux ibias_b 100n
 xbias_b ibias_b ib_det_b ib_b vref_b rst_n_b vdd_aux 0 oxwake_bias
-xamp_b sum_b plus_b ib_b out_b vdd_aux 0 oxwake_ota_amp
-xfb_b det_b sum_b vref_b 0 out_b dcn_b dcp_b vdd_aux 0 oxwake_ota_feedback
-xquiet_b ref_b quiet_b 0 dcf_b vdd_aux 0 oxwake_ota_replica_filter
-xref_b quiet_b plus_b vref_b 0 dcn_b dcp_b vdd_aux 0 oxwake_ota_reference
-xdcb_b ib_b vref_b dcn_b dcp_b dcf_b vdd_aux 0 oxwake_ota_dc_bias
+xota_b det_b ref_b vref_b 0 ib_b out_b vdd_aux 0 oxwake_ota
 xcmp_b out_b vth clk data_b vdd_aux 0 oxwake_comparator
 cw_b out_b 0 5f
 
@@ -152,9 +129,8 @@ cw_cr out_cr 0 5f
 .control
 set num_threads=1
 save v(xamp_r.xcore.sn) v(xamp_r.xcore.dn) v(xamp_r.xcore.dp) v(xamp_r.xcore.sp) v(xamp_r.xr) v(vdd_aux) v(vref_r) v(plus_r) v(fwd_r) v(ret_r) i(vprobe_r)
-+ v(out_a) v(det_a) v(out_b) v(quiet_b) v(out_k) v(plus_k) v(temp_c) v(plus_l) v(vref_l)
++ v(out_a) v(det_a) v(out_b) v(xota_b.ref_quiet) v(out_k) v(plus_k) v(temp_c) v(plus_l) v(vref_l)
 + v(fwd_l) v(ret_l) i(vprobe_l) v(fwd_cl) v(ret_cl) i(vprobe_cl) v(fwd_cr) v(ret_cr) i(vprobe_cr)
-+ v(bb_out) v(vref) i(vdd_ota) v(det_t)
 
 * amplifier offset and headroom in the reset loop
 op
@@ -179,7 +155,6 @@ echo "head_tail_p_v = $&head_tail_p_v"
 echo "head_ref_n_v = $&head_ref_n_v"
 echo "head_ref_p_v = $&head_ref_p_v"
 let temp_k = v(temp_c) + 273.15
-let det_rest = v(det_t)
 
 * voltage injection
 ac dec 20 1e-5 1g
@@ -188,7 +163,7 @@ let tv_r = -v(ret_r)/v(fwd_r)
 let tv_cl = -v(ret_cl)/v(fwd_cl)
 let tv_cr = -v(ret_cr)/v(fwd_cr)
 let closed = v(out_a)/v(det_a)
-let closed_plus = v(out_b)/v(quiet_b)
+let closed_plus = v(out_b)/v(xota_b.ref_quiet)
 let zplus = v(plus_k)
 let plus_gain = v(out_k)/v(plus_k)
 
@@ -340,78 +315,5 @@ echo "plus_node_ff = $&cplus_ff"
 echo "plus_noise_gain = $&gplus"
 echo "plus_ktc_mv = $&plus_ktc_mv"
 
-* scale the overdrive to a 30 mV fall of det_out
-alter iprobe dc = 60n
-op
-let det_ohm = (op1.det_rest - v(det_t))/60n
-let det_kohm = det_ohm/1000
-echo "det_out_kohm = $&det_kohm"
-alter iprobe dc = 0
-let pull = 0.03/det_ohm
-alter vscale dc = $&pull
-
-* current, rest level, clipping and recovery after a bb_rst pulse
-tran 5n 50u 0 5n
-meas tran iota avg i(vdd_ota) from=6u to=9u
-meas tran rest avg v(bb_out) from=6u to=9.9u
-meas tran vref_rest avg v(vref) from=6u to=9.9u
-meas tran peak max v(bb_out) from=10u to=14.01u
-meas tran rest_long avg v(bb_out) from=26u to=29.9u
-meas tran plateau avg v(bb_out) from=34u to=38u
-let ota_current_ua = -iota*1e6
-let rest_offset_mv = (rest - vref_rest)*1000
-let swing_v = peak - rest
-echo "ota_current_ua = $&ota_current_ua"
-echo "rest_offset_mv = $&rest_offset_mv"
-echo "swing_v = $&swing_v"
-
-* delay of the chain, from the start of the long fall to half its plateau
-let half = (plateau + rest_long)/2
-let above = v(bb_out) gt half
-let after = time gt 30u
-let before = time lt 38u
-let rising = above * after * before
-if vecmax(rising) < 0.5
-  echo "error: bb_out never reaches half its plateau"
-  quit 1
-end
-let first = vecmin(time + 1 - rising)
-let delay_us = (first - 30u)*1e6
-echo "delay_us = $&delay_us"
-
-* recovery after each fall, from its end plus the delay
-* A band of V_TH/3 (45.5 mV / 3) about the rest level before the fall. The
-* last sample outside the band before the window ends sets the recovery, and
-* a fall that never comes back prints 1000 us.
-let band = 0.0455/3
-let start_short = 14.005u + first - 30u
-let outside_short = (abs(v(bb_out) - rest) gt band) * (time gt start_short) * (time lt 29.9u)
-let last_short = vecmax(time * outside_short)
-let recovery_short_us = (last_short - start_short)*1e6
-if last_short < start_short
-  let recovery_short_us = 0
-end
-if last_short > 29.5u
-  let recovery_short_us = 1000
-  echo "note: bb_out is not back within V_TH/3 of rest after the 4 us fall"
-end
-let start_long = 38.005u + first - 30u
-let outside_long = (abs(v(bb_out) - rest_long) gt band) * (time gt start_long)
-let last_long = vecmax(time * outside_long)
-let recovery_long_us = (last_long - start_long)*1e6
-if last_long < start_long
-  let recovery_long_us = 0
-end
-if last_long > 49.5u
-  let recovery_long_us = 1000
-  echo "note: bb_out is not back within V_TH/3 of rest after the 8 us fall"
-end
-let recovery_us = recovery_short_us
-if recovery_long_us > recovery_us
-  let recovery_us = recovery_long_us
-end
-echo "recovery_short_us = $&recovery_short_us"
-echo "recovery_long_us = $&recovery_long_us"
-echo "recovery_us = $&recovery_us"
 .endc
 .end

@@ -221,7 +221,7 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
      - minor
      - Recovery is counted from the chain's measured delay, with 4 us and
        8 us overloads.
-     - ota bench's recovery_us at every corner (own row ota_recovery)
+     - ota_recovery bench's recovery_us at every corner (own row ota_recovery)
    * - R23
      - With the bypass closed, bit 4's switching pulse leaves a residue on
        ct that a 16-clock settle step does not remove.

@@ -158,7 +158,7 @@ def test_transients_through_floating_nodes_set_the_tolerances(no_models, tmp_pat
         assert first < chain.CLOCK_FIRST_EDGE < first + window, name
         assert period == pytest.approx(chain.CLOCK_PERIOD / 2), name
     assert re.search(r"^Bpace0 pace0 0 V = v\(pace_gate\) / 1 ", decks["strong_burst"], re.MULTILINE)
-    for path in ("listen", "supply_step", "baseband_offset", "startup", "ota", "bank", "detector"):
+    for path in ("listen", "supply_step", "baseband_offset", "startup", "ota_recovery", "bank", "detector"):
         text = (ROOT / "benches" / f"{path}.sp").read_text()
         assert re.search(rf"^\.option .*\b{chain.TOLERANCES}\b", text, re.MULTILINE), path
 

@@ -95,7 +95,8 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | listen | deck, the listening receiver without carrier, clock stopped, one reset, then 30 s with steps up to 1 s, its operating point with no aid and the high-pass corner by AC, 30 mismatch samples at tt (offset) and at ff_hot and ss_cold (high-pass corner) | drift_mv, offset_mv, highpass_hz |
 | dc_path | deck, a copy of the DC path across Cf swept from -0.6 to +0.6 V about vref, and with both ends swept as a clip places them (sum below vref, bb_out above it) | conductance_ps, overload_charge_fc, clip_charge_8us_fc, clip_charge_4us_fc |
 | bank | deck, secondary resonance with the primary open, and ct after code and supply steps | tune_down_pct, tune_up_pct, ct_code16_uv, ct_code31_uv, ct_supply_uv |
-| ota | deck, loop gain of both configurations and of the inner loops, recovery from 4 us and 8 us overloads | phase_margin_deg, inner_pm_deg, recovery_us, gain_vv, bandwidth_mhz, highpass_hz |
+| ota | deck, loop gain of both configurations and of the inner loops, closed-loop gain and corners of both inputs | phase_margin_deg, inner_pm_deg, gain_vv, bandwidth_mhz, highpass_hz |
+| ota_recovery | deck, one closed-loop OTA with its own detector and bias, overloaded by 30 mV falls of det_out for 4 us and 8 us | recovery_us, ota_current_ua, swing_v, delay_us |
 | comparator | deck, 30 mismatch samples | offset_mv, power_uw |
 | baseband_offset | deck, bb_out - vref after a baseline reset, 30 mismatch samples | offset_mv |
 | startup | deck, supply ramp with the FSM in Icarus (d_cosim) | ready_us, por_us |
