@@ -86,7 +86,7 @@ Start-up
 
 After power-up the POR holds the FSM in reset until every bias node has
 settled, 424 to 436 us at the three corners (startup bench, extracted core,
-run on 0cc71cc). The FSM then
+run on 3152b25). The FSM then
 runs the steps below. You must apply the pilot from power-up until 11.0 ms
 and send data only after ``cal_done`` has risen.
 
@@ -164,7 +164,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 0cc71cc (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit 3152b25 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank and the
 detector extracted from their layouts, the other blocks as schematics),
 schematic, or model (the real-number model of the chain, fed from block
@@ -272,7 +272,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Comparator offset, 3 sigma of 30 samples, tt
      - within 10 mV
-     - -6.0 and +5.5 mV
+     - -6.3 and +5.9 mV
      - schematic
      - met
    * - Baseband offset after a reset, 3 sigma of 30 samples, tt

@@ -15,7 +15,8 @@ and R35 were found while measuring. The benches that cover R25 to R35 ran in
 the sign-off run of ``.ci/run`` on commit 78a50fb. R36 to R42 come from
 measuring the listening receiver for longer and harder than its benches did,
 and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
-``.ci/run`` on commit 0cc71cc, which passed. R38 is not built yet.
+``.ci/run`` on commit 0cc71cc, which passed, and again in the one on 3152b25,
+which passed in 90.9 minutes with the same figures. R38 is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +87,8 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
      - serious
      - The OTA's pfet pair has its own bias or low threshold, and the OTA file
        carries a headroom table at ss_cold.
-     - ota bench (phase margin, gain, swing) and pattern_corners
+     - ota bench (phase margin, gain), ota_recovery bench (swing) and
+       pattern_corners
    * - R8
      - Pseudo-resistor leakage at ff_hot moves a 50 Hz high-pass corner to
        1 to 2.5 kHz, so the pilot droops during a count.
@@ -166,7 +168,8 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
        pair's channel charge, and 0.3 pF compensates the OTA's common-mode
        loop through the pfet tail. Every loop of the OTA is shown stable.
      - pattern_corners, the ota bench's inner-loop margins (own row
-       ota_inner_margin) and recovery (own row ota_recovery), code_step's
+       ota_inner_margin), the ota_recovery bench's recovery (own row
+       ota_recovery), code_step's
        excursion
    * - R17
      - Return loss holds only at the exact code, and a window that is not

@@ -992,3 +992,30 @@ rows ahead of them ran slower throughout that run. That run had not ended
 when this was written, so no whole run has shown CI under 100 minutes. The
 critical path stays the long burst's 59 minutes behind the locked rows'
 benches.
+
+The clean-clone ``.ci/run`` of 3152b25 passed in 90.9 minutes (570
+CPU-minutes). Two benches of the locked rows, which run before the long
+transients, simulated more than they measured. The comparator bench carried a
+second comparator at a static 20 mV for the power alone; the comparator under
+test now holds 20 mV for its first 12 us, the power is read there, and the
+ramps follow. Each sample then ran in 0.4 minutes in CI, against about 1
+minute. The offset's 3 sigma moved from -6.0 and +5.45 mV to -6.33 and +5.90 mV
+(30 samples at tt), with one comparator in place of two on the bench's 1 kohm
+clock driver; no run has separated the causes. The OTA bench ran its 50 us overload
+transient with the eight copies of the loop-gain and AC decks in it. That
+transient is now ``benches/ota_recovery.sp``, with its one copy, and it gave the
+same recovery_us and OTA current at every corner (``signoff sim``). The loop-gain
+deck's copy for the (+) side is now the whole OTA in place of its parts, since
+signoff needs the deck to hold the cell; its gain and corner are unchanged and
+the phase margins moved by at most 0.03 degree. The ota bench then took 0.4
+minutes a corner in place of 5. In that run the long burst started 15.9
+minutes into the receiver's rows (24.4 before), ran 61.1 minutes and ended
+last. The rows took 77.1 minutes (84.4 before) and the planted faults 7.2
+(9.4). The long burst is the critical path by itself now: about 533,000 steps
+of 60 ps on the carrier at about 6.5 ms each, rejected steps included, and
+three Newton iterations a step (scratch run below).
+A scratch copy of its deck with 1.5 us of carrier at tt took 154 s with the
+extracted bank and 84 s with the bank's schematic in its place, for the same
+25,485 steps. The extraction gives each of the bank's 124 switch and dummy
+fingers a device of its own, which is about 46% of every step of the benches
+that simulate the extracted core.

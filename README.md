@@ -17,7 +17,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by one `.ci/run` on a clean clone of commit 0cc71cc, with an empty HOME, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run passed: the capacitor bank and the detector ended SIGNOFF PASS, and the receiver SIGNOFF OPEN, with 41 of its 45 rows met and the four that are missed listed with their reasons in `signoff/pending` (sensitivity, tuning_down, supply_rejection and baseband_offset). It took 101.9 minutes on the 8-core machine (573 CPU-minutes), over the 100 minutes that the project keeps CI under: the receiver's rows took 84.4 minutes, and the long-burst bench, about 59 minutes from its start 24 minutes into them, was the last to end. Two later commits change only how long CI takes: the build runs the flow beside the layouts and the balun search, and the comparator bench's input ramps over 15 mV in place of 25 mV either side of vth (its 30 samples gave the same offset, -6.0 and +5.45 mV, in `signoff sim` at tt, schematic comparator); a clean-clone run with them had not ended when this was written, and its long transients started no earlier (doc/failures.rst). `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by one `.ci/run` on a clean clone of commit 3152b25, with an empty HOME, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run passed: the capacitor bank and the detector ended SIGNOFF PASS, and the receiver SIGNOFF OPEN, with 41 of its 45 rows met and the four that are missed listed with their reasons in `signoff/pending` (sensitivity, tuning_down, supply_rejection and baseband_offset). It took 90.9 minutes on the 8-core machine (570 CPU-minutes): 6.6 minutes of tools, build, tests and the two blocks' sign-offs, 77.1 minutes of the receiver's rows and 7.2 minutes of planted faults. The longest bench was the long burst, 61 minutes from its start 16 minutes into the rows, and it ended last. Every figure of that run equals the one of the run on 0cc71cc before it except the comparator's offset, whose bench now simulates one comparator in place of two (doc/failures.rst). `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The figures below were printed by one `.ci/run` on a clean clone of commit 0cc71
 | Secondary resonance at code 0 above 915 MHz | at least 30% | 67.2% (ss_cold) to 78.7% (ff_hot) | extracted bank | met |
 | OTA phase margin, worse of listening and reset | at least 60 deg | 82.0 deg (ff_hot) | schematic | met |
 | Power-up to reset release with bias settled | at most 1000 us | 424 to 436 us | extracted core | met |
-| Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | -6.0 and +5.5 mV at tt | schematic | met |
+| Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | -6.3 and +5.9 mV at tt | schematic | met |
 | FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus, and in the model | met |
 | FSM flow violations, setup and hold slack | 0, at least 0 ns | 0, 16.95 ns, 0.225 ns | routed FSM, 5% derate | met |
 
