@@ -20,9 +20,8 @@ rvth vth_src vth 10k
 
 * bias and detector
 * Each copy has its own bias block and detector, the detector's inputs quiet,
-* so vref, ib_ota, det_out and det_ref have their real impedances. Overdrive
-* and AC signals are currents into det_out or det_ref, as the detector's own
-* signal is.
+* so vref, ib_ota, det_out and det_ref have their real impedances. AC signals
+* are currents into det_out or det_ref, as the detector's own signal is.
 vhold hold 0 0
 
 * Closed loop, AC current into det_out

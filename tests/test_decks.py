@@ -111,6 +111,13 @@ def test_committed_decks_slice_at_the_project_threshold():
     assert found >= 3, f"only {found} threshold sources found in benches/"
 
 
+def test_recovery_band_is_a_third_of_the_project_threshold():
+    print("ota_recovery deck: the recovery band is V_TH/3")
+    text = (ROOT / "benches" / "ota_recovery.sp").read_text()
+    bands = re.findall(r"^let band = ([0-9.]+)/3$", text, re.MULTILINE)
+    assert bands == [f"{constants.V_TH:g}"], bands
+
+
 def test_small_signal_deck_probes_the_whole_ota(no_models):
     print("small-signal deck: the front end as it is, and the offset gain at 1 uHz")
     deck = blocks.small_signal_deck("tt", "* models\n")
