@@ -1019,3 +1019,10 @@ extracted bank and 84 s with the bank's schematic in its place, for the same
 25,485 steps. The extraction gives each of the bank's 124 switch and dummy
 fingers a device of its own, which is about 46% of every step of the benches
 that simulate the extracted core.
+
+A second clean-clone ``.ci/run``, of b4305c8 (a comment and a test after
+3152b25) in a clone with nothing beside it, passed in 94.9 minutes (568
+CPU-minutes) with the same 47 figures. The long burst started 12 minutes into
+the rows but ran 65.4 minutes, the rows took 78.4 minutes and the planted
+faults 11.1, so the same work varies by about 4 minutes between runs on this
+machine, and CI keeps about 5 minutes under 100.
