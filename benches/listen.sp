@@ -84,5 +84,9 @@ echo "tau_ms = $&tau_ms"
 echo "drift_mv = $&drift_mv"
 echo "drift_1s_mv = $&drift_1s_mv"
 echo "drift_30s_mv = $&drift_30s_mv"
+
+* drift over the slicing threshold
+let drift_fraction = drift_mv / (1000 * 0.0455)
+echo "drift_fraction = $&drift_fraction"
 .endc
 .end

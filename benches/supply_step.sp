@@ -220,5 +220,9 @@ if $up_excursion > excursion_mv
 end
 echo "false_ones = $&false_ones"
 echo "excursion_mv = $&excursion_mv"
+
+* excursion over the slicing threshold
+let excursion_fraction = excursion_mv / (1000 * 0.0455)
+echo "excursion_fraction = $&excursion_fraction"
 .endc
 .end

@@ -17,8 +17,8 @@ SMALL_SIGNAL_AT = 1e4
 OFFSET_GAIN_AT = 1e-6
 LISTEN_CODE = 16
 
-# The listening offset is measured under mismatch at this corner alone
-REFERENCE_CORNER = "tt"
+# The listening offset is bounded under mismatch at this corner, where the threshold budget closes
+REFERENCE_CORNER = "ff_hot"
 # reltol stays at its default here, because at 1e-4 the listening operating point fails at ss_cold
 SMALL_SIGNAL_OPTIONS = ".option gmin=1e-15 method=gear\n"
 
@@ -410,14 +410,15 @@ def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
         figures["noise"] = receiver_noise.measure(corner, workdir / "noise", low)
         for line in receiver_noise.report(figures["noise"]):
             print(line)
-        figures["reference_offset_gain"] = reference_offset_gain(corner, workdir, small)
+        reference = reference_listening(corner, workdir, small, coil_scale)
+        figures["reference_offset_gain"] = reference["offset_gain"]
+        figures["reference_offset_mv"] = reference["listen_offset_mv"]
     return figures
 
 
-def reference_offset_gain(corner, workdir, small):
-    """Offset gain of the listening receiver at the reference corner, with the nominal coil."""
-    if corner == REFERENCE_CORNER:
-        return small["offset_gain"]
-    print(f"model {corner}: offset gain at {REFERENCE_CORNER}", flush=True)
-    reference = measure_small_signal(REFERENCE_CORNER, workdir / REFERENCE_CORNER, cells_at(REFERENCE_CORNER))
-    return reference["offset_gain"]
+def reference_listening(corner, workdir, small, coil_scale=1.0):
+    """Offset gain and rest level of the listening receiver at the reference corner, nominal coil."""
+    if corner == REFERENCE_CORNER and coil_scale == 1.0:
+        return small
+    print(f"model {corner}: offset gain and rest level at {REFERENCE_CORNER}", flush=True)
+    return measure_small_signal(REFERENCE_CORNER, workdir / REFERENCE_CORNER, cells_at(REFERENCE_CORNER))

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from oxwake import calibrate, chain, measure, ngspice
+from oxwake.constants import V_TH
 
 # FSM step lengths in clocks, as in rtl/oxwake_fsm.sv
 PARK_CLOCKS = 16
@@ -127,6 +128,7 @@ def run(corner, workdir, sequence):
     print(f"code_step {corner}: {name} worst bb_out - vref {excursion * 1e3:+.3f} mV at the counted decisions")
     print(f"code = {code}")
     print(f"excursion_mv = {abs(excursion) * 1e3:.3f}")
+    print(f"excursion_fraction = {measure.threshold_fraction(excursion, V_TH):.4f}")
     print(f"ones = {ones}")
     print(f"ct_drift_uv = {ct_move * 1e6:.2f}")
     return ones

@@ -1,4 +1,4 @@
-"""Project constants fixed from the model"""
+"""Project constants"""
 
 # Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model fed from
 # the extracted core, with the detector as it listens for the threshold and as it calibrates for
@@ -13,6 +13,10 @@ V_TH = 0.0455
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
 PILOT_DBM = -39.9
 
-# 3 sigma about the mean of the listening bb_out - vref at tt (mV), from the listen bench's 30
-# mismatch samples (schematic OTA, extracted detector)
-LISTEN_OFFSET_MV = 3.44
+# Bounds on 3 sigma about the mean of 30 mismatch samples (mV), each held by its own row at this
+# value on the bench that measures it: the comparator's offset and the listening bb_out - vref at
+# ff_hot, where the threshold budget closes, and bb_out - vref after a baseline reset at tt, which
+# the seeded calibrations draw
+COMPARATOR_OFFSET_MV = 7.8
+LISTEN_OFFSET_MV = 6.6
+RESET_OFFSET_MV = 11.3

@@ -227,3 +227,13 @@ def count_high(times, data, vdd, instants):
     if not instants:
         raise MeasurementError("no instants to judge")
     return sum(int(value_at(times, data, when) > vdd / 2) for when in instants)
+
+
+def threshold_fraction(value, threshold):
+    """Size of a disturbance over the slicing threshold, whatever its sign."""
+    for name, number in (("value", value), ("threshold", threshold)):
+        if not isinstance(number, (int, float, np.floating)) or not math.isfinite(number):
+            raise MeasurementError(f"{name} {number!r} is not a finite number")
+    if threshold <= 0:
+        raise MeasurementError(f"threshold {threshold} must be positive")
+    return abs(value) / threshold

@@ -13,7 +13,7 @@ from scipy.stats import chi2
 
 from oxwake import blocks, chain, ngspice
 from oxwake.blocks import CHANNELS, CODES
-from oxwake.constants import LISTEN_OFFSET_MV, PILOT_DBM, V_TH
+from oxwake.constants import COMPARATOR_OFFSET_MV, LISTEN_OFFSET_MV, PILOT_DBM, RESET_OFFSET_MV, V_TH
 
 ROOT = chain.ROOT
 SOURCES = [ROOT / "rtl" / "oxwake_clock_gate.sv", ROOT / "rtl" / "oxwake_fsm.sv",
@@ -172,6 +172,7 @@ def parameters_from(corner, figures):
         parameters.ktc_rms = figures["noise"]["plus_ktc_uv"] * 1e-6
         parameters.notes["noise"] = figures["noise"]
         parameters.notes["reference_offset_gain"] = figures["reference_offset_gain"]
+        parameters.notes["reference_offset_mv"] = figures["reference_offset_mv"]
     return parameters
 
 
@@ -304,10 +305,8 @@ def poisson_band(expected, sigmas=3.0):
 # The model bench
 
 SEEDS = 20
-COMPARATOR_OFFSET_3SIGMA = 10e-3  # the comparator_offset row's bound, as the sensitivity budget takes it
-# One mismatch sample of the comparator bench takes about 56 s (tt, one core), so 30 at each
-# corner would add about half an hour a corner. The budget keeps the row's bound rather than the
-# measured 3 sigma raised to its 95% upper bound.
+# The comparator bench's 30 samples give the 3 sigma that its own row holds at ff_hot, so the
+# budget raises it to the 95% upper bound on sigma from that many samples
 COMPARATOR_SAMPLES = 30
 ERROR_TERMS = ("comparator", "listen", "sampled")
 # The receiver listens long after its last reset, so the budget takes the (+) node's sampled
@@ -320,7 +319,9 @@ BURST_LENGTHS = (32, 64, 128, 511)
 SENSITIVITY_DBM = -42.0
 STRETCH_DBM = -46.0
 TARGET_BER = 1e-3
-CURVE_DBM = np.arange(-50.0, -19.0, 2.0)
+# The curve reaches the top of the stated input range
+INPUT_TOP_DBM = -15.0
+CURVE_DBM = np.append(np.arange(-50.0, INPUT_TOP_DBM, 2.0), INPUT_TOP_DBM)
 CHECK_DBM = -40.0
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COIL_SCALES = (0.9, 1.0, 1.1)
@@ -329,22 +330,29 @@ COIL_SCALES = (0.9, 1.0, 1.1)
 def error_terms(parameters, after=SAMPLED_AFTER):
     """3-sigma terms of the threshold error (V) at one corner.
 
-    The listening offset is the corner's own rest level of bb_out from vref plus LISTEN_OFFSET_MV,
-    the 3-sigma mismatch spread at the reference corner, scaled by the offset gain 1 + G_j/G_f at
-    this corner over that at the reference corner. The (+) node's kT/C at bb_out decays with the
-    (+) side's high-pass time constant."""
+    The comparator's term is COMPARATOR_OFFSET_MV, its 3-sigma bound at the reference corner, raised
+    to the 95% upper bound on sigma from its samples. The listening offset is the corner's own rest
+    level of bb_out from vref plus the spread that LISTEN_OFFSET_MV leaves above the reference
+    corner's rest level, scaled by the offset gain 1 + G_j/G_f at this corner over that at the
+    reference corner, so at the reference corner it is LISTEN_OFFSET_MV itself. The (+) node's kT/C
+    at bb_out decays with the (+) side's high-pass time constant."""
     notes = parameters.notes
     for name in ("offset_gain", "reference_offset_gain"):
         value = notes.get(name)
         if value is None or not (np.isfinite(value) and value > 0):
             raise ModelError(f"{name} = {value} must be positive")
-    rest = notes.get("listen_offset_mv")
-    if rest is None or not np.isfinite(rest):
-        raise ModelError(f"listen_offset_mv = {rest} must be a number")
-    spread = LISTEN_OFFSET_MV * 1e-3 * notes["offset_gain"] / notes["reference_offset_gain"]
+    for name in ("listen_offset_mv", "reference_offset_mv"):
+        value = notes.get(name)
+        if value is None or not np.isfinite(value):
+            raise ModelError(f"{name} = {value} must be a number")
+    spread_mv = LISTEN_OFFSET_MV - abs(notes["reference_offset_mv"])
+    if spread_mv < 0:
+        raise ModelError(f"the reference corner rests {notes['reference_offset_mv']:.2f} mV from vref, beyond "
+                         f"LISTEN_OFFSET_MV = {LISTEN_OFFSET_MV} mV")
+    spread = spread_mv * 1e-3 * notes["offset_gain"] / notes["reference_offset_gain"]
     return {
-        "comparator": COMPARATOR_OFFSET_3SIGMA,
-        "listen": abs(rest) * 1e-3 + spread,
+        "comparator": COMPARATOR_OFFSET_MV * 1e-3 * comparator_bound_factor(),
+        "listen": abs(notes["listen_offset_mv"]) * 1e-3 + spread,
         "sampled": 3 * parameters.ktc_rms * float(np.exp(-after / parameters.tau_plus)),
     }
 
@@ -390,12 +398,21 @@ def budget(chain_model, parameters, code):
             "terms": terms, "error": threshold_error(terms)}
 
 
+def landing_offset(seed):
+    """Offset of one die's counts (V): the comparator's and the baseline reset's, each drawn from
+    its 3-sigma bound."""
+    draw = np.random.default_rng(seed)
+    comparator = draw.normal(0.0, COMPARATOR_OFFSET_MV * 1e-3 / 3)
+    reset = draw.normal(0.0, RESET_OFFSET_MV * 1e-3 / 3)
+    return float(comparator + reset)
+
+
 def landing(chain_model, parameters, seeds=SEEDS, pilot_dbm=PILOT_DBM):
-    """Codes that the calibration lands on with noise, a fresh (+) node sample at each reset and a
-    comparator offset drawn for each seed."""
+    """Codes that the calibration lands on with noise, a fresh (+) node sample at each reset, and
+    the comparator's and the baseline reset's offsets drawn for each seed."""
     codes = []
     for seed in range(1, seeds + 1):
-        offset = np.random.default_rng(seed).normal(0.0, COMPARATOR_OFFSET_3SIGMA / 3)
+        offset = landing_offset(seed)
         figures = chain_model.calibrate(pilot_dbm, seed=seed, offset=f"{offset:.6e}", noise=True, ktc=True)
         codes.append(figures["code"])
     return codes
@@ -459,6 +476,14 @@ def ber_curve(chain_model, code, sigma, error, corner, bits=BURST_BITS):
     return curve, sensitivity_dbm(margins_at, sigma, error, low=low, high=CURVE_DBM[first]), margins_at
 
 
+def worst_above(curve, level):
+    """Highest bit error rate of the curve at and above an input level."""
+    rates = [rate for dbm, rate in curve if dbm >= level]
+    if not rates:
+        raise ModelError(f"no point of the curve at or above {level} dBm")
+    return max(rates)
+
+
 def print_blocks(corner, parameters):
     notes = parameters.notes
     print(f"model {corner}: det_out {notes['det_ohm'] / 1e3:.0f} kohm with its envelope pole at "
@@ -486,14 +511,15 @@ def print_budget(corner, parameters, figures):
     low = notes["noise"]["band_low_hz"]
     print(f"model {corner}: noise at bb_out from {low:.3g} Hz to 100 MHz with the comparator's own, and the (+) "
           f"node's kT/C of {3 * parameters.ktc_rms * 1e3:.2f} mV at 3 sigma at each reset (estimates from .noise)")
-    print(f"model {corner}: error_listen_mv is the rest level of {notes['listen_offset_mv']:.2f} mV plus "
-          f"{LISTEN_OFFSET_MV:g} mV at 3 sigma at tt (listen bench) times the offset gain "
-          f"{notes['offset_gain']:.4g} over {notes['reference_offset_gain']:.4g} at tt")
+    print(f"model {corner}: error_listen_mv is the rest level of {notes['listen_offset_mv']:.2f} mV plus the "
+          f"{LISTEN_OFFSET_MV:g} mV 3-sigma bound at {blocks.REFERENCE_CORNER} (listen bench) less that corner's "
+          f"rest level of {notes['reference_offset_mv']:.2f} mV, times the offset gain {notes['offset_gain']:.4g} "
+          f"over {notes['reference_offset_gain']:.4g} at {blocks.REFERENCE_CORNER}")
     print(f"model {corner}: error_sampled_mv is that kT/C {SAMPLED_AFTER:g} s after done, decayed with the (+) "
           f"side's time constant of {parameters.tau_plus:.3g} s")
-    print(f"model {corner}: error_comparator_mv is the comparator_offset row's bound of "
-          f"{COMPARATOR_OFFSET_3SIGMA * 1e3:g} mV at 3 sigma, not the measured 3 sigma raised by "
-          f"{comparator_bound_factor():.3f} (95% upper bound on sigma from {COMPARATOR_SAMPLES} samples)")
+    print(f"model {corner}: error_comparator_mv is the comparator's {COMPARATOR_OFFSET_MV:g} mV 3-sigma bound at "
+          f"{blocks.REFERENCE_CORNER} (comparator bench) raised by {comparator_bound_factor():.3f}, the 95% upper "
+          f"bound on sigma from {COMPARATOR_SAMPLES} samples")
     print(f"model {corner}: S is the noise-free plateau of the 8-bit pattern at {SENSITIVITY_DBM:g} dBm from the "
           "listening state, with the detector as it listens")
     print(f"step_42_mv = {figures['step'] * 1e3:.3f}")
@@ -561,6 +587,7 @@ def run(corner, workdir, coil_scale=1.0, sensitivity=True):
     else:
         print(f"sensitivity_dbm = {level:.3f}")
         print(f"stretch_gap_db = {level - STRETCH_DBM:.3f}")
+        print(f"ber_to_top = {worst_above(curve, level):.4e}")
     print(f"ber_stretch = {bit_error_rate(margins_at(STRETCH_DBM), sigma, error):.4e}")
 
     # Sensitivity against burst length, each length's bursts covering PRBS9 once

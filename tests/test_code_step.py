@@ -179,4 +179,7 @@ def test_signoff_runs_each_sequence_as_its_own_bench():
         assert rows[f"code_step_excursion_{sequence}"]["max"] == 11
         assert rows[f"code_step_ones_{sequence}"]["figure"] == f"code_step_{sequence}.ones"
         assert rows[f"code_step_ones_{sequence}"]["max"] == 0
-    assert len(rows) == 2 * len(code_step.SEQUENCES)
+        assert rows[f"code_step_fraction_{sequence}"]["figure"] == f"code_step_{sequence}.excursion_fraction"
+        assert rows[f"code_step_fraction_{sequence}"]["max"] == pytest.approx(11 / 45.5, abs=1e-4)
+        assert rows[f"code_step_fraction_{sequence}"]["max"] <= 11 / 45.5
+    assert len(rows) == 3 * len(code_step.SEQUENCES)

@@ -111,6 +111,18 @@ def test_committed_decks_slice_at_the_project_threshold():
     assert found >= 3, f"only {found} threshold sources found in benches/"
 
 
+def test_committed_fractions_divide_by_the_project_threshold():
+    print("supply_step, listen and dc_path decks: each fraction is over V_TH")
+    fraction = re.compile(r"^let (\w+_fraction) = .*\* ([0-9.]+)\)$", re.MULTILINE)
+    found = {}
+    for name in ("supply_step", "listen", "dc_path"):
+        for match in fraction.finditer((ROOT / "benches" / f"{name}.sp").read_text()):
+            found[f"{name}.{match.group(1)}"] = float(match.group(2))
+    assert sorted(found) == ["dc_path.clip_4us_fraction", "dc_path.clip_8us_fraction", "listen.drift_fraction",
+                             "supply_step.excursion_fraction"], found
+    assert set(found.values()) == {constants.V_TH}, found
+
+
 def test_recovery_band_is_a_third_of_the_project_threshold():
     print("ota_recovery deck: the recovery band is V_TH/3")
     text = (ROOT / "benches" / "ota_recovery.sp").read_text()

@@ -291,3 +291,17 @@ def test_pattern_waves_garbled_or_missing_fail(tmp_path):
         measure.read_wrdata(Path(__file__).parent / "cases" / "pattern_garbled.txt", columns)
     with pytest.raises(measure.MeasurementError, match="no such file"):
         measure.read_wrdata(tmp_path / "pattern.txt", columns)
+
+
+def test_threshold_fraction_of_either_sign():
+    print("an 11 mV excursion of either sign is 0.2418 of a 45.5 mV threshold, and half that of 91 mV")
+    for value in (-0.011, 0.011):
+        assert measure.threshold_fraction(value, 0.0455) == pytest.approx(0.24176, rel=1e-4)
+    assert measure.threshold_fraction(0.011, 0.091) == pytest.approx(0.12088, rel=1e-4)
+
+
+@pytest.mark.parametrize("value, threshold", [(0.01, 0.0), (0.01, -0.0455), (float("nan"), 0.0455),
+                                              (0.01, float("inf")), ("11 mV", 0.0455), (None, 0.0455)])
+def test_threshold_fraction_rejects_garbled_input(value, threshold):
+    with pytest.raises(measure.MeasurementError):
+        measure.threshold_fraction(value, threshold)

@@ -232,16 +232,16 @@ def test_threshold_error_rejects_garbled_terms(terms):
         model.threshold_error(terms)
 
 
-def budget_parameters(offset_gain, reference, ktc, tau_plus, rest_mv=0.0):
+def budget_parameters(offset_gain, reference, ktc, tau_plus, rest_mv=0.0, reference_mv=0.0):
     figures = parameters(ktc_rms=ktc, tau_plus=tau_plus)
-    figures.notes.update(offset_gain=offset_gain, reference_offset_gain=reference, listen_offset_mv=rest_mv)
+    figures.notes.update(offset_gain=offset_gain, reference_offset_gain=reference, listen_offset_mv=rest_mv,
+                         reference_offset_mv=reference_mv)
     return figures
 
 
 def test_error_terms_scale_the_listening_offset():
-    print("listening offset scaled by the offset gain over tt's, kT/C decayed over one second")
+    print("listening offset scaled by the offset gain over the reference corner's, kT/C decayed over one second")
     terms = model.error_terms(budget_parameters(3.0, 1.5, 1e-3, 1e-3))
-    assert terms["comparator"] == pytest.approx(10e-3)
     assert terms["listen"] == pytest.approx(2 * model.LISTEN_OFFSET_MV * 1e-3)
     assert terms["sampled"] == pytest.approx(0.0, abs=1e-30)
     lower = model.error_terms(budget_parameters(1.5, 3.0, 1e-3, 1e-3))
@@ -257,25 +257,56 @@ def test_error_terms_scale_the_listening_offset():
         pytest.approx(3e-3 * np.exp(-2.0), rel=1e-9)
 
 
+def test_error_terms_hold_the_bound_at_the_reference_corner():
+    print("the reference corner's listening term is LISTEN_OFFSET_MV, its rest level counted once")
+    bound = model.LISTEN_OFFSET_MV
+    for rest in (-1.0, 1.0):
+        terms = model.error_terms(budget_parameters(2.0, 2.0, 1e-3, 1e-3, rest_mv=rest, reference_mv=rest))
+        assert terms["listen"] == pytest.approx(bound * 1e-3)
+    # Another corner with a larger rest level and twice the offset gain
+    for reference in (-1.0, 1.0):
+        terms = model.error_terms(budget_parameters(4.0, 2.0, 1e-3, 1e-3, rest_mv=3.0, reference_mv=reference))
+        assert terms["listen"] == pytest.approx((3.0 + 2 * (bound - 1.0)) * 1e-3)
+    with pytest.raises(model.ModelError):
+        model.error_terms(budget_parameters(1.0, 1.0, 1e-3, 1e-3, reference_mv=bound + 0.5))
+
+
+def test_error_terms_raise_the_comparator_bound():
+    print("comparator term is its 3-sigma bound raised by 1.28 for 30 samples")
+    terms = model.error_terms(budget_parameters(1.0, 1.0, 1e-3, 1e-3))
+    assert terms["comparator"] == pytest.approx(model.COMPARATOR_OFFSET_MV * 1e-3 * 1.2797, rel=2e-4)
+
+
+def test_landing_offsets_draw_both_terms():
+    print("seeded landing offsets spread as the comparator and the reset offset together")
+    offsets = np.array([model.landing_offset(seed) for seed in range(1, 2001)])
+    expected = np.hypot(model.COMPARATOR_OFFSET_MV, model.RESET_OFFSET_MV) * 1e-3 / 3
+    assert np.std(offsets) == pytest.approx(expected, rel=0.06)
+    assert abs(np.mean(offsets)) < 0.1 * expected
+    assert model.landing_offset(3) == model.landing_offset(3)
+    assert model.landing_offset(3) != model.landing_offset(4)
+
+
 def test_error_terms_need_both_offset_gains():
     for gains in ((None, 1.0), (1.0, None), (0.0, 1.0), (1.0, float("nan"))):
         figures = parameters()
         figures.notes.update({name: value for name, value in zip(("offset_gain", "reference_offset_gain"), gains)
                               if value is not None})
-        figures.notes["listen_offset_mv"] = 0.0
+        figures.notes.update(listen_offset_mv=0.0, reference_offset_mv=0.0)
         with pytest.raises(model.ModelError):
             model.error_terms(figures)
 
 
-def test_error_terms_need_the_rest_level():
-    for rest in (None, float("nan")):
-        figures = budget_parameters(1.0, 1.0, 1e-3, 1e-3)
-        if rest is None:
-            del figures.notes["listen_offset_mv"]
-        else:
-            figures.notes["listen_offset_mv"] = rest
-        with pytest.raises(model.ModelError):
-            model.error_terms(figures)
+def test_error_terms_need_the_rest_levels():
+    for name in ("listen_offset_mv", "reference_offset_mv"):
+        for rest in (None, float("nan")):
+            figures = budget_parameters(1.0, 1.0, 1e-3, 1e-3)
+            if rest is None:
+                del figures.notes[name]
+            else:
+                figures.notes[name] = rest
+            with pytest.raises(model.ModelError):
+                model.error_terms(figures)
 
 
 def test_threshold_between_the_noisy_zeros_and_the_small_ones():
@@ -542,3 +573,36 @@ def test_listening_sweep_rejects_a_garbled_run(monkeypatch, tmp_path, log, point
     fake_listening_run(monkeypatch, log, points)
     with pytest.raises(blocks.ngspice.SimulationError):
         blocks.measure_listening_detector("tt", tmp_path, "* cells", ct_level=0.4707)
+
+
+def test_budget_constants_are_held_by_their_rows():
+    print("each bound that the budget takes is the limit of its own row, at the corner where it closes")
+    import tomllib
+
+    from oxwake import blocks, constants
+
+    config = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "oxwake.toml").read_text())
+    rows = {row["name"]: row for row in config["spec"]}
+    for name, value, corner in (("comparator_offset_budget", constants.COMPARATOR_OFFSET_MV, blocks.REFERENCE_CORNER),
+                                ("listen_offset_budget", constants.LISTEN_OFFSET_MV, blocks.REFERENCE_CORNER),
+                                ("baseband_offset_budget", constants.RESET_OFFSET_MV, "tt")):
+        row = rows[name]
+        assert (row["min"], row["max"]) == (-value, value), name
+        assert row["samples"] == model.COMPARATOR_SAMPLES and row["statistic"] == "3sigma", name
+        assert row["corners"] == [corner], name
+
+
+def test_worst_above_a_level():
+    print("highest rate at and above a level, with the rise either before or after the level")
+    curve = [(-44.0, 1e-1), (-42.0, 5e-4), (-40.0, 1e-6), (-38.0, 2e-3), (-36.0, 1e-9)]
+    assert model.worst_above(curve, -42.5) == pytest.approx(2e-3)
+    assert model.worst_above(list(reversed(curve)), -42.5) == pytest.approx(2e-3)
+    assert model.worst_above(curve, -37.0) == pytest.approx(1e-9)
+    assert model.worst_above(curve, -44.0) == pytest.approx(1e-1)
+    with pytest.raises(model.ModelError):
+        model.worst_above(curve, -30.0)
+
+
+def test_curve_reaches_the_top_of_the_input_range():
+    assert model.CURVE_DBM[-1] == model.INPUT_TOP_DBM == -15.0
+    assert np.all(np.diff(model.CURVE_DBM) > 0)
