@@ -1026,3 +1026,18 @@ CPU-minutes) with the same 47 figures. The long burst started 12 minutes into
 the rows but ran 65.4 minutes, the rows took 78.4 minutes and the planted
 faults 11.1, so the same work varies by about 4 minutes between runs on this
 machine, and CI keeps about 5 minutes under 100.
+
+Pattern tolerances against a tight run
+--------------------------------------
+
+The pattern bench drives -35 dBm, and its transients run at abstol 1e-13 with
+the kit's default vntol and chgtol. A strong carrier left a false baseline under
+those tolerances (R47), so the pattern deck was run twice at ff_hot, where that
+residue was largest, from the listening operating point at the model's code 21:
+once as the bench runs it and once with abstol 1e-15, vntol 1e-10 and chgtol
+1e-20 (scratch copies of the bench's deck outside signoff, extracted core with
+the nfet_01v8 detector, V_TH = 45.5 mV). Both sliced 10110010 without error. At
+the 16 judged decisions bb_out - vref differs by 0.12 to 0.53 mV between them,
+the largest on the last zeros, and the step on the ones by 0.17 mV (213.56
+against 213.38 mV). The tight run took 3,765 CPU-seconds against 2,124, so the
+bench keeps its tolerances.
