@@ -13,9 +13,10 @@ STOP = 30e-6
 def power_deck(corner, code, workdir):
     reset = f"pwl(0 {{vdd}} {RESET_END:g} {{vdd}} {RESET_END + 2e-9:g} 0)"
     body = chain.receiver("Vrf rf_source 0 0", reset, code)
+    # Write the simulator's own points, because a 10 ns grid misses most of the 1 to 2 ns supply
+    # pulses at the clock edges and read the power 0.4 uW low
     control = f"""save i(Vsupply) v(supply)
 tran 10n {STOP:g} 0 5n
-linearize i(Vsupply) v(supply)
 wrdata {workdir}/power.txt i(Vsupply) v(supply)"""
     return chain.deck("* Listening power", corner, body, control, chain.GEAR_OPTIONS)
 

@@ -191,3 +191,10 @@ def test_long_burst_starts_from_the_listening_state(no_models, tmp_path):
     assert long_burst.BURST >= 32e-6 and long_burst.TAIL >= 20e-6
     tran = [line for line in control if line.startswith("tran ")][0]
     assert float(tran.split()[2]) == pytest.approx(long_burst.STOP)
+
+
+def test_power_is_read_from_the_simulator_points(no_models, tmp_path):
+    print("power deck: the supply current is written on the simulator's own steps, not a 10 ns grid")
+    deck = generated_decks(tmp_path)["power"]
+    assert "linearize" not in deck
+    assert re.search(r"^wrdata \S+/power\.txt i\(Vsupply\) v\(supply\)$", deck, re.MULTILINE)
