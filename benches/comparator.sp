@@ -1,16 +1,16 @@
 Oxwake comparator offset and power
 * Switching points are read from the source EMFs, since kickback disturbs the pins
-* just after each edge. The input ramps 15 mV either side of vth at 0.5 mV a clock, up and back down,
-* 2.5 times the offset's 3 sigma at tt; a sample whose offset lies beyond it finds no decision and
-* fails the bench. Averaging the two switching points cancels hysteresis and the half-step bias.
+* just after each edge. The input ramps 10 mV either side of vth at 0.5 mV a clock, up and back down,
+* about three times the offset's 3 sigma at ff_hot; a sample whose offset lies beyond it finds no
+* decision and fails the bench. Averaging the two switching points cancels hysteresis and the half-step bias.
 * Power is read from the same comparator over ten clocks at a static 20 mV before the ramps, so the
 * bench simulates one comparator.
 
 .param vcm = {vdd/2 + 0.03}
-.param span = 0.015
+.param span = 0.010
 .param tpower = 12u
 .param tstart = 17u
-.param tramp = 60u
+.param tramp = 40u
 
 * supply
 vdd vdd 0 {vdd}
@@ -37,7 +37,7 @@ cload data_out 0 5f
 .control
 set num_threads=1
 save v(in_src) v(vth_src) v(data_out) v(vdd) i(vdd)
-tran 2n 137u
+tran 2n 97u
 
 * switching point on the way up
 let t_up = -1
@@ -51,7 +51,7 @@ meas tran vth_up find v(vth_src) at=t_up
 
 * switching point on the way down
 let t_dn = -1
-meas tran t_dn when v(data_out)=0.9 fall=1 from=77u
+meas tran t_dn when v(data_out)=0.9 fall=1 from=57u
 if t_dn < 0
   echo "error: no falling decision found"
   quit 1

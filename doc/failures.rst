@@ -1026,3 +1026,30 @@ CPU-minutes) with the same 47 figures. The long burst started 12 minutes into
 the rows but ran 65.4 minutes, the rows took 78.4 minutes and the planted
 faults 11.1, so the same work varies by about 4 minutes between runs on this
 machine, and CI keeps about 5 minutes under 100.
+
+Comparator latch pulses with long latch devices
+-----------------------------------------------
+
+The first comparator sized for a smaller offset had its input pair at w 8,
+l 3 and its latch at four times its area with l = 1. At ff_hot its offset's
+3 sigma about the mean read -6.73 and +4.00 mV, and the hysteresis ran from
+-10.5 to 0 mV (signoff sim of the comparator bench, 30 samples, schematic).
+The decisions themselves, read half a clock after each edge in sample 18's
+waveform, switched within 1 mV of balance. Within about 10 mV of balance
+every rising clock edge set the SR latch for under 1 ns before the decision
+reset it, and the bench took the first such pulse as the upward switching
+point. At l = 1 the latch regenerates far more slowly for its capacitance,
+so near balance both latch nodes fell to about 0.8 to 0.9 V, under the
+isolating inverters' threshold, before one of them recovered (1.0 to 1.15 V
+with the first latch at the same inputs).
+
+The latch now keeps l = 0.5 and takes its area in width, and the bench gives
+a hysteresis of -0.5 to +1.0 mV at ff_hot. Near balance a single pulse can
+still come one clock before the output switches, as it did with the first
+latch, which moves that sample's upward switching point by one 0.5 mV step.
+
+The first sizing also raised the comparator's power at ff_hot from 0.45 to
+1.30 uW (sample 18 of the bench, both netlists), because the channel charge
+of the pair and of the cancellation grows with their gate area and is drawn
+from the supply at every clock. The pair is now 18 um2 a device, which gives
+0.72 uW at tt and 1.03 to 1.07 uW at ff_hot.

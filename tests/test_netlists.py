@@ -36,3 +36,70 @@ def test_every_multi_unit_device_gives_mult(path):
     misses = [f"{path.name}:{number}: {reason}" for number, line in enumerate(path.read_text().splitlines(), 1)
               if (reason := units_unsampled(line))]
     assert not misses, "\n".join(misses)
+
+
+COMPARATOR = ROOT / "spice" / "oxwake_comparator.spice"
+# Each pair holds the two sides of one matched device, and the cancellation mirrors the input pair
+MATCHED = [("xin1", "xin2"), ("xkbb", "xkth"), ("xlat1n", "xlat2n"), ("xlat1p", "xlat2p"),
+           ("xiso_bb", "xiso_th"), ("xhold_bb", "xhold_th"), ("xin1", "xkbb")]
+INSTANCE = re.compile(r"^\s*(x\S+)\s.*?\b(sky130_fd_pr__\S+)\s+(.*)$", re.IGNORECASE)
+SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)")
+
+
+def instance_sizes(text):
+    """Kit model, w and l of every instance in a netlist, by name."""
+    sizes = {}
+    for line in text.splitlines():
+        match = INSTANCE.match(line)
+        if match:
+            found = dict(SIZE.findall(match.group(3)))
+            sizes[match.group(1).lower()] = (match.group(2), found.get("w"), found.get("l"))
+    return sizes
+
+
+def unmatched(text):
+    """Reasons why the comparator's matched devices differ, each a line."""
+    sizes = instance_sizes(text)
+    reasons = []
+    for first, second in MATCHED:
+        if first not in sizes or second not in sizes:
+            reasons.append(f"{first} or {second} is missing")
+        elif sizes[first] != sizes[second]:
+            reasons.append(f"{first} {sizes[first]} differs from {second} {sizes[second]}")
+    return reasons
+
+
+def matched_netlist(**changes):
+    lines = {
+        "xin1": "p1 in_bb tail vss sky130_fd_pr__nfet_01v8 w=6 l=3",
+        "xin2": "p2 in_th tail vss sky130_fd_pr__nfet_01v8 w=6 l=3",
+        "xkbb": "clki in_bb clki vss sky130_fd_pr__nfet_01v8 w=6 l=3",
+        "xkth": "clki in_th clki vss sky130_fd_pr__nfet_01v8 w=6 l=3",
+        "xlat1n": "o1 o2 p1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+        "xlat2n": "o2 o1 p2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+        "xlat1p": "o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5",
+        "xlat2p": "o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5",
+        "xiso_bb": "bb_out in_bb vss sky130_fd_pr__res_high_po w=0.35 l=250",
+        "xiso_th": "vth in_th vss sky130_fd_pr__res_high_po w=0.35 l=250",
+        "xhold_bb": "in_bb vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3",
+        "xhold_th": "in_th vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3",
+    }
+    lines.update(changes)
+    return "\n".join(f"{name} {body}" for name, body in lines.items() if body is not None)
+
+
+def test_matched_devices_reader():
+    print("matched comparator devices: equal, resized, missing and of another model")
+    assert unmatched(matched_netlist()) == []
+    assert unmatched(matched_netlist(xin2="p2 in_th tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5")) == [
+        "xin1 ('sky130_fd_pr__nfet_01v8', '6', '3') differs from xin2 ('sky130_fd_pr__nfet_01v8', '6', '1.5')"]
+    assert len(unmatched(matched_netlist(xin1="p1 in_bb tail vss sky130_fd_pr__nfet_01v8 w=12 l=3"))) == 2
+    assert unmatched(matched_netlist(xhold_th="in_th vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8"))
+    assert unmatched(matched_netlist(xlat1p="o1 o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.5"))
+    assert unmatched(matched_netlist(xkth=None)) == ["xkbb or xkth is missing"]
+
+
+def test_comparator_matched_devices_are_equal_instances():
+    text = COMPARATOR.read_text()
+    print(f"{COMPARATOR.name}: {len(MATCHED)} matched pairs")
+    assert not unmatched(text), "\n".join(unmatched(text))
