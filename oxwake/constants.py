@@ -17,6 +17,6 @@ PILOT_DBM = -39.9
 # value on the bench that measures it: the comparator's offset and the listening bb_out - vref at
 # ff_hot, where the threshold budget closes, and bb_out - vref after a baseline reset at tt, which
 # the seeded calibrations draw
-COMPARATOR_OFFSET_MV = 7.8
+COMPARATOR_OFFSET_MV = 3.5
 LISTEN_OFFSET_MV = 6.6
 RESET_OFFSET_MV = 11.3
