@@ -670,6 +670,44 @@ which gives a sigma of 1.16 mV and a band of -3.6 to +3.3 mV. The rest level
 still moves with the corner, -1.8 mV at ss_cold and +2.3 mV at ff_hot, because
 the drains of the two sides differ at every corner.
 
+Listening rest level over the corners
+-------------------------------------
+
+The listening bb_out rested 2.62 mV above vref at ff_hot, -0.13 mV at tt and
+-1.83 mV at ss_cold (listen bench, schematic OTA, extracted core). A scratch copy
+of the listen deck with the DC paths' currents probed showed that 2.30 mV of the 2.62 mV at ff_hot was
+the amplifier's own offset, and the rest the two DC paths' leakage, which
+nearly cancel. The reference pair's drains sat on xr, the pfet tail's gate,
+which moves from 0.56 V at ss_cold to 1.11 V at ff_hot, while the output
+pair's drains are held by cascodes near vref. The nfet pairs' drain voltages
+then differed by 0.44 V at ff_hot and the pfet pairs' by 0.73 V at ss_cold,
+and the 5% wider xps that centred tt could not centre the other corners.
+
+Cascodes on the reference drains, on the output cascodes' gates, put the
+pairs' drains within 0.1 V of each other at every corner. At L = 0.5 the
+pfet cascode took the inner margin to 43.0 degrees at ff_hot, so it is
+drawn at L = 0.35, and the common-mode compensation grew from 0.3 to 0.4
+pF. xps is now 1% wider than xpr (21.2 against 21 um). The table gives the
+listen bench's results (signoff sim, 30 samples, schematic OTA, extracted
+core).
+
+=========  ===========  ==========  ===========  ==================
+Corner     Rest before  Rest after  Sigma after  3-sigma band
+=========  ===========  ==========  ===========  ==================
+ff_hot     +2.62 mV     -0.03 mV    1.27 mV      -3.73 to +3.87 mV
+tt         -0.13 mV     -0.86 mV    1.11 mV      -4.16 to +2.48 mV
+ss_cold    -1.83 mV     -0.97 mV    1.11 mV      -4.27 to +2.37 mV
+=========  ===========  ==========  ===========  ==================
+
+At ff_hot the spread was 1.34 mV sigma before the change. The inner margin
+is 50.2 degrees at ff_hot (51.2 before) and the outer margin at least 78.1
+degrees (ota bench). The pfet pair carries about three quarters of the
+offset's variance by the kit's mismatch coefficients, but a pfet pair of
+L = 3 cut the inner margin to 36 degrees at ff_hot. With the pair's well on
+vdd as well it gave 45.1 degrees, and 49.2 degrees with 0.5 pF of
+compensation, for a spread of 1.16 mV sigma at ff_hot and a closed-loop
+gain that rose from 24.5 to 25.7, so the pair keeps its size.
+
 Middle node of the DC path
 --------------------------
 

@@ -41,18 +41,21 @@ xcore inm inp ib_ota out xr xr vdd vss oxwake_ota_core
 .ends oxwake_ota_amp
 
 .subckt oxwake_ota_core inm inp ib_ota out xr tail_gate vdd vss
-* Headroom at ss_cold (1.62 V, 0 C) with bb_out at rest, schematic,
-* benches/ota.sp at ss_cold (reset loop operating point):
-*   device               across      V
-*   xtail  nfet tail     sn          0.20
-*   xns    nfet pair     dn - sn     0.20
-*   xcn    nfet cascode  out - dn    0.41
-*   xcp    pfet cascode  dp - out    0.53
-*   xps    pfet pair     sp - dp     0.16
-*   xtop   pfet tail     vdd - sp    0.12
-*   xnr    nfet, ref     xr - sn     0.36
-*   xpr    pfet, ref     sp - xr     0.94
-* bb_out reaches 0.57 V above rest under a 30 mV overdrive in the same run.
+* Headroom at ss_cold (1.62 V, 0 C) with bb_out at rest, schematic, at the
+* listen deck's operating point:
+*   device               across       V
+*   xtail  nfet tail     sn           0.24
+*   xns    nfet pair     dn - sn      0.19
+*   xcn    nfet cascode  out - dn     0.38
+*   xcp    pfet cascode  dp - out     0.49
+*   xps    pfet pair     sp - dp      0.16
+*   xtop   pfet tail     vdd - sp     0.17
+*   xnr    nfet, ref     dnr - sn     0.19
+*   xcnr   nfet, ref     xr - dnr     0.13
+*   xcpr   pfet, ref     dpr - xr     0.63
+*   xpr    pfet, ref     sp - dpr     0.26
+* bb_out reached 0.57 V above rest under a 30 mV overdrive (benches/ota.sp,
+* before the reference-side cascodes).
 
 * bias diode for ib_ota
 * Long channel so the tail mirror matches without cascodes.
@@ -69,16 +72,19 @@ xtail sn ib_ota vss vss sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.5
 * amplifier's own offset (3 sigma of 3.6 mV with both pairs at this size,
 * against 4.9 mV at half the width, listen bench at tt).
 xns dn inm sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnr xr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pfet input pair
 * Low-threshold and wide for weak inversion, so the pair's sources stay
 * below the supply at ss_cold with both gates at vdd/2. Their own well is
-* tied to sp to drop the body effect. xps is 5% wider than xpr because xr
-* sits lower than out, and with equal widths the listening bb_out rested
-* 1.8 mV below vref at tt (listen bench, schematic).
-xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xpr xr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tied to sp to drop the body effect. xps is 1% wider than xpr, which puts
+* the listening bb_out 0.03 mV below vref at ff_hot, where the sensitivity
+* budget closes, and 0.86 and 0.97 mV below it at tt and ss_cold (listen
+* bench, schematic). By the kit's mismatch coefficients this pair carries
+* about three quarters of the offset's variance, but L = 3 here cost 14
+* degrees of the inner margin at ff_hot (benches/ota.sp).
+xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=21.2 l=2 ad=6.148 as=6.148 pd=42.98 ps=42.98
+xpr dpr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * pfet tail driven from the reference-side drain
 * Its gate closes the common-mode loop and returns the reference side's
@@ -92,6 +98,18 @@ xtop sp tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=
 * which left the closed loop at 19.
 xcn out vcn dn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcp out vcp dp sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* reference-side cascodes
+* xr is the pfet tail's gate, so it sits one pfet drive below vdd, from
+* 0.56 V at ss_cold to 1.11 V at ff_hot, while out stays at vref. With the reference drains on xr the
+* pairs' drain voltages differed by up to 0.73 V, which moved the listening
+* bb_out from -1.8 mV at ss_cold to +2.6 mV at ff_hot. With these cascodes
+* on the same gates, xnr and xpr sit within 0.1 V of xns and xps at every
+* corner. xcpr is short because at L = 0.5 the inner margin fell to 43
+* degrees at ff_hot (benches/ota.sp). At ff_hot it has only 20 mV across
+* it and acts as a switch, which still leaves xpr within 20 mV of xps.
+xcnr xr vcn dnr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcpr xr vcp dpr sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascode bias from the pair sources
 * Each gate is a narrow, long diode stacked on sn or sp at about 20 times the
@@ -109,10 +127,12 @@ cw_xr xr vss 2f
 
 * common-mode loop compensation
 * Without it the loop through the pfet tail crossed at 78 MHz with 8 degrees
-* of margin and rang at 70 MHz after every comparator edge. 0.3 pF on the
-* tail's gate brings its crossover to about 17 MHz with 61 degrees at tt and
-* 58 at ff_hot (schematic, benches/ota.sp), well above the outer loop's 3 MHz.
-xcc vdd xr sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* of margin and rang at 70 MHz after every comparator edge. 0.4 pF on the
+* tail's gate, enlarged from 0.3 pF for the reference-side cascodes, brings
+* its crossover to 9.5 to 12.4 MHz with at least 50.2 degrees (reset, ff_hot)
+* over the three corners (schematic, benches/ota.sp), above the listening
+* loop's 1.9 to 2.5 MHz.
+xcc vdd xr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 .ends oxwake_ota_core
 
