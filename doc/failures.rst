@@ -434,7 +434,7 @@ samples at tt (schematic, baseband_offset, signoff run on 831120b), against
 5 mV. The mismatch of the reset switches' charge between the two sides gave
 6.0 mV sigma and the amplifier 1.6 mV. The (+) side's copied switches and the
 trimmed dummies (Reference reset residue above) cancel the systematic charge
-only. Three attempts on the spread are recorded, each at tt with the 30
+only. The attempts on the spread are recorded below, each at tt with the 30
 samples of baseband_offset.
 
 1. Reset switches and dummies halved to 0.75 and 0.8 um at the same length.
@@ -453,12 +453,36 @@ samples of baseband_offset.
    amplifier's offset halved to 0.86 mV sigma, but the charge mismatch stayed
    at 5.1 mV sigma (15.8 mV at 3 sigma), and the inner loop's phase margin
    fell to 25 degrees, so this was not kept.
+4. Every switch and dummy on sum and plus as an nfet_01v8_lvt of 0.42 by
+   0.15 um in the substrate. The injected charge fell to 0.62 mV sigma and
+   the row gave -4.29 and +3.88 mV. At ff_hot the four nfet diffusions on
+   each side drew 300 fA from the substrate (6 fA at tt), so each DC path
+   carried 20 mV, and the listening offset spread by 2.51 mV sigma at
+   ff_hot against 1.27 mV (listen bench, 30 samples). The reset load's
+   capacitor, floating behind its off switch, also took the listening
+   drift to 9.2 mV until a switch held it to vref. This was not kept.
+5. The same nfets in an isolated p-well on vref (a scratch run, without a
+   model of the p-well's junction to the deep n-well). The row gave -3.81
+   and +4.49 mV, but the listening spread at ff_hot rose to 1.73 mV sigma,
+   each sample's offset 1.2 to 1.5 times that of the same sample without
+   the change. The diffusions at zero bias on vref conduct toward vref
+   beside the DC path's 20 pS at 70 C and so raise the amplifier's noise
+   gain at DC. This was not kept.
+6. Every switch and dummy as a standard-threshold pfet_01v8 of 0.42 by 0.15
+   um, which by the kit's mismatch coefficients leaves about a third of the
+   low-threshold pfet's charge spread. The injected charge fell to 1.16 mV
+   sigma and the row gave -6.00 and +4.86 mV.
+7. The switches of attempt 6 without the dummies. The dummies' own charge
+   had nearly tripled the variance, while the reference side's copied
+   switches cancel the systematic charge. The injected charge is 0.69 mV
+   sigma, the amplifier's share 1.24 mV sigma, and the row gives -3.79 and
+   +4.67 mV (met). The on-resistance of about 290 kohm at ss_cold leaves the
+   reset loop 70.8 degrees (ota bench), and code_step at code 16 gives a
+   worst bb_out of -0.97 mV at tt, against -1.9 mV before. This is the
+   design in use.
 
-The charge that the reset switches leave sets the spread, and even with the
-amplifier's offset halved the row would stay near 13 mV. It needs a reset
-whose charge does not reach bb_out through Cf, such as an offset-cancelled
-reset that stores the amplifier's offset and samples the residue on a larger
-capacitor.
+The amplifier's own offset, stored by the reset, now sets most of the
+spread.
 
 Pattern run over its time limit
 -------------------------------
@@ -688,21 +712,22 @@ pairs' drains within 0.1 V of each other at every corner. At L = 0.5 the
 pfet cascode took the inner margin to 43.0 degrees at ff_hot, so it is
 drawn at L = 0.35, and the common-mode compensation grew from 0.3 to 0.4
 pF. xps is now 1% wider than xpr (21.2 against 21 um). The table gives the
-listen bench's results (signoff sim, 30 samples, schematic OTA, extracted
-core).
+listen bench's results with the reset switches of Baseband offset below
+(signoff sim, 30 samples, schematic OTA, extracted core).
 
 =========  ===========  ==========  ===========  ==================
 Corner     Rest before  Rest after  Sigma after  3-sigma band
 =========  ===========  ==========  ===========  ==================
-ff_hot     +2.62 mV     -0.03 mV    1.27 mV      -3.73 to +3.87 mV
-tt         -0.13 mV     -0.86 mV    1.11 mV      -4.16 to +2.48 mV
-ss_cold    -1.83 mV     -0.97 mV    1.11 mV      -4.27 to +2.37 mV
+ff_hot     +2.62 mV     -0.03 mV    1.30 mV      -3.87 to +3.93 mV
+tt         -0.13 mV     -0.86 mV    1.10 mV      -4.15 to +2.47 mV
+ss_cold    -1.83 mV     -0.97 mV    1.10 mV      -4.26 to +2.36 mV
 =========  ===========  ==========  ===========  ==================
 
 At ff_hot the spread was 1.34 mV sigma before the change. The inner margin
-is 50.2 degrees at ff_hot (51.2 before) and the outer margin at least 78.1
-degrees (ota bench). The pfet pair carries about three quarters of the
-offset's variance by the kit's mismatch coefficients, but a pfet pair of
+is 50.1 degrees at ff_hot (51.2 before) and the outer margin at least 70.8
+degrees, in the reset loop at ss_cold (ota bench). The pfet pair carries
+about three quarters of the offset's variance by the kit's mismatch
+coefficients, but a pfet pair of
 L = 3 cut the inner margin to 36 degrees at ff_hot. With the pair's well on
 vdd as well it gave 45.1 degrees, and 49.2 degrees with 0.5 pF of
 compensation, for a spread of 1.16 mV sigma at ff_hot and a closed-loop

@@ -27,8 +27,8 @@ xc rc vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * L = 1 limits the crowbar current while the ramp crosses the threshold.
 xp1 mid rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn1 mid rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* driver of both sides' switch inverters and dummies
-* Sized as a logic driver, so the dummies see an edge of a few ns, as they
+* driver of both sides' switch inverters
+* Sized as a logic driver, so the switches see an edge of a few ns, as they
 * did when the bench drove bb_rst directly.
 xp2 rst_late mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 rst_late mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,8 +106,9 @@ xcp out vcp dp sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.5
 * bb_out from -1.8 mV at ss_cold to +2.6 mV at ff_hot. With these cascodes
 * on the same gates, xnr and xpr sit within 0.1 V of xns and xps at every
 * corner. xcpr is short because at L = 0.5 the inner margin fell to 43
-* degrees at ff_hot (benches/ota.sp). At ff_hot it has only 20 mV across
-* it and acts as a switch, which still leaves xpr within 20 mV of xps.
+* degrees at ff_hot with 0.3 pF of compensation (benches/ota.sp). At ff_hot
+* it has only 20 mV across it and acts as a switch, which still leaves xpr
+* within 20 mV of xps.
 xcnr xr vcn dnr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcpr xr vcp dpr sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -129,7 +130,7 @@ cw_xr xr vss 2f
 * Without it the loop through the pfet tail crossed at 78 MHz with 8 degrees
 * of margin and rang at 70 MHz after every comparator edge. 0.4 pF on the
 * tail's gate, enlarged from 0.3 pF for the reference-side cascodes, brings
-* its crossover to 9.5 to 12.4 MHz with at least 50.2 degrees (reset, ff_hot)
+* its crossover to 9.5 to 12.4 MHz with at least 50.1 degrees (reset, ff_hot)
 * over the three corners (schematic, benches/ota.sp), above the listening
 * loop's 1.9 to 2.5 MHz.
 xcc vdd xr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -155,29 +156,36 @@ xdc sum out dc_n dc_p vdd vss oxwake_ota_dc_path
 * node. In the vref well, bb_out's diffusion forward-biased once a strong
 * burst clipped the OTA 0.68 V above vref at ss_cold, and the switch then
 * passed 294 pA into sum (1.1 pA with the well on bb_out), which left the
-* baseline 305 mV low after 8 us of -20 dBm (strong_burst bench). Even at
-* the minimum width the on-resistance is low enough that the reset load
-* below acts as a capacitor, and each step down from W = 1.5 cut the two
-* sides' charge mismatch at bb_out (baseband_offset, tt, doc/failures.rst).
+* baseline 305 mV low after 8 us of -20 dBm (strong_burst bench).
+* The channel charge that a switch leaves spreads with the threshold
+* mismatch times the square root of W L, so every switch on sum and plus is
+* a standard-threshold pfet at the kit's minimum of 0.42 by 0.15, about a
+* third of the low-threshold pfet's spread at 0.42 by 0.35. The two sides'
+* charge mismatch at bb_out fell from 3.26 to 0.69 mV sigma (baseband_offset,
+* tt, 30 samples). Its on-resistance is about 290 kohm at ss_cold, where the
+* reset loop keeps 70.8 degrees (benches/ota.sp). No nfet is placed on sum,
+* because with nfet switches the four diffusions on each side drew 300 fA
+* from the substrate at ff_hot, 20 mV across each DC path. Held 0.22 V below
+* vref with bb_out 0.68 V above it, the switch alone passes 1.9 fA at
+* ss_cold and 1.3 pA at ff_hot, against 124 fA and 418 pA for the
+* low-threshold switch (DC check of one device).
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw sum bb_rst_b out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw sum bb_rst_b out out sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset load on sum
 * The reset loop runs at unity feedback, where Cin hangs on the detector's
 * 500 kohm and hides from the loop above 1 MHz. A second switch puts 0.5 pF
 * on sum during reset only. With the first, wider switches the reset loop
 * then crossed at 4.5 MHz, not at 32 MHz with 22 degrees short of stability,
-* and with the minimum switches it crosses at 7.1 MHz with 96 degrees
+* and with the minimum switches it crosses at 7.7 MHz with 85 degrees
 * (schematic, benches/ota.sp at tt). The listening loop keeps its bandwidth.
-xswr sum bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* No dummy is placed, because a dummy's own channel charge nearly tripled
+* the variance of the injected charge (1.16 against 0.69 mV sigma), while
+* the reference side's copy of both switches cancels their systematic
+* charge.
+xswr sum bb_rst_b cr vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-
-* charge-injection dummy
-* Driven in antiphase, it takes back most of the charge that both switches
-* leave on sum when reset ends, and the reference side's copy cancels most of
-* the rest.
-xdum sum bb_rst sum vref sky130_fd_pr__pfet_01v8_lvt w=0.45 l=0.35 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * wire load estimates
 cw_sum sum vss 3f
@@ -203,16 +211,11 @@ xdc plus vref dc_n dc_p vdd vss oxwake_ota_dc_path
 * reset switches and load, as on the inverting side
 xrstb bb_rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstbn bb_rst_b bb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw plus bb_rst_b vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xswr plus bb_rst_b cr vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-
-* charge-injection dummy
 * Charge left on plus reaches bb_out with the same weight as charge left on
-* sum and the opposite sign, so the two sides' residues cancel. W = 0.42,
-* against 0.45 on sum, leaves bb_out within 4.5 mV of vref through the count
-* after a code step at every corner (code_step at code 16, extracted core).
-xdum plus bb_rst plus vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sum and the opposite sign, so the two sides' residues cancel.
+xsw plus bb_rst_b vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswr plus bb_rst_b cr vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcr cr vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * wire load estimates
 cw_plus plus vss 3f

@@ -260,7 +260,7 @@ def test_receiver_cells_reach_the_ota(schematic_models, tmp_path):
                           cells) == noise.DC_PATH
     assert noise.group_of(noise.locate("m.xreceiver.xota.xdcbias.xsink.msky130_fd_pr__nfet_01v8", cells),
                           cells) == noise.DC_BIAS
-    assert noise.group_of(noise.locate("m.xreceiver.xota.xfb.xsw.msky130_fd_pr__pfet_01v8_lvt", cells),
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xfb.xsw.msky130_fd_pr__pfet_01v8", cells),
                           cells) == noise.SWITCHES
     assert noise.group_of(noise.locate("rsupply", cells), cells) == noise.BENCH
 
