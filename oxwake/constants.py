@@ -18,5 +18,5 @@ PILOT_DBM = -39.9
 # ff_hot, where the threshold budget closes, and bb_out - vref after a baseline reset at tt, which
 # the seeded calibrations draw
 COMPARATOR_OFFSET_MV = 3.5
-LISTEN_OFFSET_MV = 6.6
-RESET_OFFSET_MV = 11.3
+LISTEN_OFFSET_MV = 4.0
+RESET_OFFSET_MV = 4.7
