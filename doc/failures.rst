@@ -1026,3 +1026,38 @@ CPU-minutes) with the same 47 figures. The long burst started 12 minutes into
 the rows but ran 65.4 minutes, the rows took 78.4 minutes and the planted
 faults 11.1, so the same work varies by about 4 minutes between runs on this
 machine, and CI keeps about 5 minutes under 100.
+
+False baseline after a -15 dBm burst
+------------------------------------
+
+With the strong bits at -15 dBm, the top of the input range, and the shared
+transient tolerances (abstol 1e-13, the default vntol of 1 uV and chgtol of
+1e-14 C), the strong-burst bench gave 2 errors at ss_cold. bb_out sat 52.4
+and 53.2 mV above vref at the zeros after the strong bits, over V_TH, and the
+weak ones read about 48 mV high. Every run clips bb_out near 683 mV and sum
+about 652 mV below vref during the strong bits, and the tight run (abstol
+1e-15, vntol 1e-10, chgtol 1e-20) puts the zeros back within 0.5 mV of vref,
+so the offset is the simulator's charge error on the floating feedback
+nodes, not the circuit's. Newton's voltage tolerance is what matters: vntol
+1e-10 alone holds every judged decision within 0.21 mV of the tight run, at
+about 1.5 times the CPU time of the shared tolerances, while the tight run
+takes twice that time.
+
+=========================================  ==========  =========  ======  =======
+Tolerances                                 Zeros (mV)  Ones (mV)  Errors  CPU (s)
+=========================================  ==========  =========  ======  =======
+abstol 1e-13                               52.4, 53.2  392.1      2       2334
+abstol 1e-13, vntol 1e-10                  0.53, 0.30  344.6      0       about 3450
+abstol 1e-15, vntol 1e-10, chgtol 1e-20    0.44, 0.31  344.8      0       4655
+=========================================  ==========  =========  ======  =======
+
+The zeros are the first decisions of bits 5 and 7, and the one is the first
+decision of bit 4. The first and third rows are scratch decks written with
+the bench's functions (ss_cold, code 13, extracted core, one ngspice each on
+a loaded machine). The second row is ``signoff sim`` of the bench at ss_cold,
+whose 3897 s of CPU include about 450 s of calibration. Its baseband peak,
+baseband low and sum low (704.01, -14.23 and -651.37 mV) are 0.76, 0.02 and
+1.07 mV from the tight run's. The bench keeps the shared abstol and sets
+vntol to 1e-10 in its own deck, so no other bench changes. With reltol 1e-3
+the tight run still leaves the zeros 0.03 to 0.53 mV above vref after the
+strong bits.

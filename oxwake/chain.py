@@ -51,7 +51,14 @@ OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"
 # for about 4% more Newton iterations. At tt a free ct still climbs 0.7 uV/us under -42 dBm, which
 # a held run has not yet matched.
 TOLERANCES = "abstol=1e-13"
-TRANSIENT_OPTIONS = f".option gmin=1e-15 reltol=1e-3 method=trap {TOLERANCES}\n"
+
+
+def transient_options(tolerances=TOLERANCES):
+    """Options line of the trapezoidal transients, with the given absolute tolerances."""
+    return f".option gmin=1e-15 reltol=1e-3 method=trap {tolerances}\n"
+
+
+TRANSIENT_OPTIONS = transient_options()
 GEAR_OPTIONS = f".option gmin=1e-15 reltol=1e-4 method=gear {TOLERANCES}\n"
 
 # A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, 1% at

@@ -10,10 +10,15 @@ from oxwake import bench, chain, measure, ngspice, pattern
 STRONG_BITS = [1, 0, 1, 1]
 WEAK_BITS = [1, 0, 1, 0]
 BITS = STRONG_BITS + WEAK_BITS
-STRONG_DBM = -20.0
+STRONG_DBM = -15.0
 WEAK_DBM = pattern.POWER_DBM
 STOP = pattern.FIRST_BIT + len(BITS) * pattern.BIT_TIME + 2e-6
 COLUMNS = ["bb_out", "vref", "data_out", "vth", "sum"]
+# Tighten vntol here alone, because the shared tolerances left the zeros 52 mV above vref after
+# 1011 at -15 dBm at ss_cold, and vntol 1e-10 holds them within 0.1 mV of a tight run for about
+# half the extra time that the tight run costs
+TOLERANCES = f"{chain.TOLERANCES} vntol=1e-10"
+OPTIONS = chain.transient_options(TOLERANCES)
 
 
 def levels(bits=BITS, strong=len(STRONG_BITS), strong_dbm=STRONG_DBM, weak_dbm=WEAK_DBM):
@@ -36,7 +41,7 @@ def strong_burst_deck(corner, code, workdir):
 tran {pattern.PRINT_STEP:g} {STOP:g} 0 {pattern.MAX_STEP:g}
 linearize {nodes}
 wrdata {workdir}/strong_burst.txt {nodes}"""
-    return chain.deck("* Strong burst, then weak bits", corner, body, control, pattern.OPTIONS)
+    return chain.deck("* Strong burst, then weak bits", corner, body, control, OPTIONS)
 
 
 def sum_excursion(wave):
@@ -47,6 +52,22 @@ def sum_excursion(wave):
     return float(np.min(wave["sum"] - wave["vref"]))
 
 
+def decision_levels(wave, delay, bits=BITS, before=5e-9):
+    """bb_out - vref just before each judged decision of each bit (V), one list a bit."""
+    for name in ("bb_out", "vref"):
+        if name not in wave:
+            raise measure.MeasurementError(f"no {name} column in the waveform")
+    times = wave["time"]
+    baseband = wave["bb_out"] - wave["vref"]
+    levels = []
+    for index in range(len(bits)):
+        start = pattern.FIRST_BIT + index * pattern.BIT_TIME + delay
+        edges = [measure.next_edge(start + offset, chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD)
+                 for offset in pattern.SAMPLES]
+        levels.append([measure.value_at(times, baseband, edge - before) for edge in edges])
+    return levels
+
+
 def run(corner, workdir):
     result, wave = bench.calibrated_run("strong_burst", corner, workdir, strong_burst_deck, COLUMNS,
                                         f"listening operating point, then a transient of {STOP * 1e6:.0f} us")
@@ -55,6 +76,9 @@ def run(corner, workdir):
     baseband = wave["bb_out"] - wave["vref"]
     print(f"strong_burst {corner}: sent {''.join(map(str, BITS))} at {STRONG_DBM:g} dBm then {WEAK_DBM:g} dBm, "
           f"sliced {''.join(str(values[0]) for values in sliced)}")
+    for index, values in enumerate(decision_levels(wave, delay)[len(STRONG_BITS):], len(STRONG_BITS)):
+        print(f"strong_burst {corner}: bit {index} ({BITS[index]}), bb_out - vref at its decisions "
+              + ", ".join(f"{value * 1e3:.3f}" for value in values) + " mV")
     print(f"code = {result['code']}")
     print(f"delay_us = {delay * 1e6:.4f}")
     print(f"errors = {errors}")

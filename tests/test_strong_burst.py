@@ -25,12 +25,18 @@ def level_at(points, when):
 
 
 def test_levels_put_the_strong_bits_first():
-    print("levels: four bits at -20 dBm, then four at -35 dBm")
+    print("levels: four bits at -15 dBm, then four at -35 dBm")
     amplitudes = strong_burst.levels()
-    strong = measure.available_emf(-20.0)
+    strong = measure.available_emf(-15.0)
     weak = measure.available_emf(-35.0)
     assert amplitudes == pytest.approx([strong, 0, strong, strong, weak, 0, weak, 0], rel=1e-12)
-    assert strong / weak == pytest.approx(10 ** (15 / 20), rel=1e-9)
+    assert strong / weak == pytest.approx(10 ** (20 / 20), rel=1e-9)
+
+
+def test_strong_bits_sit_at_the_top_of_the_input_range():
+    print("levels: strong bits at -15 dBm into 50 ohm")
+    assert strong_burst.STRONG_DBM == -15.0
+    assert strong_burst.levels()[0] == pytest.approx(0.112468, rel=1e-5)
 
 
 def test_a_weak_one_follows_the_strong_bits_closely():
@@ -51,11 +57,13 @@ def test_envelope_levels_sit_in_their_bits():
     assert first_edge == pytest.approx(pattern.FIRST_BIT + pattern.EDGE, rel=1e-9)
 
 
-def test_deck_takes_the_pattern_options(no_models, monkeypatch, tmp_path):
-    print("deck: pattern.OPTIONS read when the deck is made")
-    monkeypatch.setattr(pattern, "OPTIONS", ".option gmin=1e-15 abstol=1e-15 reltol=1e-3\n")
+def test_deck_takes_its_own_tolerances(no_models, tmp_path):
+    print("deck: the shared abstol with vntol tightened, the other transients unchanged")
     deck = strong_burst.strong_burst_deck("ss_cold", 13, tmp_path)
-    assert ".option gmin=1e-15 abstol=1e-15 reltol=1e-3\n" in deck
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert options == [".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-10"]
+    assert "vntol" not in pattern.OPTIONS
+    assert chain.TRANSIENT_OPTIONS == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13\n"
 
 
 def test_deck_listens_from_the_operating_point(no_models, tmp_path):
@@ -93,3 +101,49 @@ def test_garbled_waveform_fails(tmp_path):
     path.write_text("0 0.9 0 0.9 0 0 0 0.95 0 0.9\n1e-9 0.9 1e-9 nope 1e-9 0 1e-9 0.95 1e-9 0.9\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_wrdata(path, strong_burst.COLUMNS)
+
+
+def clocked_wave(levels_mv):
+    """bb_out - vref held at one level a clock period, edge to edge, from the first clock edge."""
+    period = chain.CLOCK_PERIOD
+    edges = chain.CLOCK_FIRST_EDGE + period * np.arange(len(levels_mv))
+    times = np.concatenate(([0.0], np.ravel(np.column_stack((edges + 10e-9, edges + period - 1e-9)))))
+    values = np.concatenate(([levels_mv[0]], np.repeat(levels_mv, 2)))
+    return {"time": times, "bb_out": 0.9 + values * 1e-3, "vref": np.full(times.size, 0.9)}
+
+
+def test_decision_levels_read_before_each_judged_edge():
+    print("decision levels: a level a clock period, read before the judged edges")
+    levels_mv = np.arange(40, dtype=float)
+    wave = clocked_wave(levels_mv)
+    delay = 0.3e-6
+    read = strong_burst.decision_levels(wave, delay)
+    assert len(read) == len(strong_burst.BITS)
+    for index, values in enumerate(read):
+        start = pattern.FIRST_BIT + index * pattern.BIT_TIME + delay
+        # the level before an edge is the one of the period that ends there
+        expected = [levels_mv[round((measure.next_edge(start + offset, chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD)
+                                      - chain.CLOCK_FIRST_EDGE) / chain.CLOCK_PERIOD) - 1]
+                    for offset in pattern.SAMPLES]
+        assert [value * 1e3 for value in values] == pytest.approx(expected, abs=1e-9)
+    assert read[4][0] * 1e3 == pytest.approx(20.0, abs=1e-9)
+    assert read[4][1] * 1e3 == pytest.approx(21.0, abs=1e-9)
+
+
+def test_decision_levels_keep_the_sign():
+    print("decision levels: bb_out below vref reads negative, in both orders")
+    levels_mv = -np.arange(40, dtype=float)
+    read = strong_burst.decision_levels(clocked_wave(levels_mv), 0.3e-6)
+    assert read[4][0] * 1e3 == pytest.approx(-20.0, abs=1e-9)
+    read = strong_burst.decision_levels(clocked_wave(levels_mv[::-1]), 0.3e-6)
+    assert read[4][0] * 1e3 == pytest.approx(-19.0, abs=1e-9)
+
+
+def test_decision_levels_without_vref_fail():
+    print("decision levels: missing column and a run too short")
+    wave = clocked_wave(np.zeros(40))
+    with pytest.raises(measure.MeasurementError):
+        strong_burst.decision_levels({"time": wave["time"], "bb_out": wave["bb_out"]}, 0.3e-6)
+    short = clocked_wave(np.zeros(10))
+    with pytest.raises(measure.MeasurementError):
+        strong_burst.decision_levels(short, 0.3e-6)
