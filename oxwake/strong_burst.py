@@ -8,7 +8,9 @@ import numpy as np
 from oxwake import bench, chain, measure, ngspice, pattern
 
 STRONG_BITS = [1, 0, 1, 1]
-WEAK_BITS = [1, 0, 1, 0]
+# One weak one and the zero after it, because the tightened vntol costs about 1.5 times the CPU
+# time, and with a second weak pair the bench would take about 76 minutes in CI
+WEAK_BITS = [1, 0]
 BITS = STRONG_BITS + WEAK_BITS
 STRONG_DBM = -15.0
 WEAK_DBM = pattern.POWER_DBM

@@ -25,11 +25,11 @@ def level_at(points, when):
 
 
 def test_levels_put_the_strong_bits_first():
-    print("levels: four bits at -15 dBm, then four at -35 dBm")
+    print("levels: four bits at -15 dBm, then two at -35 dBm")
     amplitudes = strong_burst.levels()
     strong = measure.available_emf(-15.0)
     weak = measure.available_emf(-35.0)
-    assert amplitudes == pytest.approx([strong, 0, strong, strong, weak, 0, weak, 0], rel=1e-12)
+    assert amplitudes == pytest.approx([strong, 0, strong, strong, weak, 0], rel=1e-12)
     assert strong / weak == pytest.approx(10 ** (20 / 20), rel=1e-9)
 
 
