@@ -79,7 +79,9 @@ Operating conditions
    * - Data
      - on-off keyed, 250 kb/s (4 us a bit)
    * - Pilot
-     - unmodulated 915 MHz carrier at -39.9 dBm from power-up until 11.0 ms
+     - unmodulated 915 MHz carrier at -41.6 dBm from power-up until 11.0 ms
+   * - Input range
+     - from the sensitivity to -15 dBm at the RF port, -16 dBm at ff_hot (see Results)
 
 Start-up
 --------
@@ -323,7 +325,7 @@ Area
      - Area
      - Source
    * - Coil and its two capacitors (1:3, 2 turns, 4 um, 350 um outer)
-     - 125,288 um2
+     - 125,247 um2
      - balun search, model
    * - Capacitor bank
      - 23,718 um2 (118.0 x 201.0 um)

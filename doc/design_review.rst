@@ -17,6 +17,8 @@ measuring the listening receiver for longer and harder than its benches did,
 and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
 ``.ci/run`` on commit 0cc71cc, which passed, and again in the one on 3152b25,
 which passed in 90.9 minutes with the same figures. R38 is not built yet.
+R43 to R47 come from measuring that receiver again and R48 to R52 from a
+review of the revision that answers them.
 
 .. list-table::
    :header-rows: 1
@@ -396,3 +398,90 @@ which passed in 90.9 minutes with the same figures. R38 is not built yet.
      - dc_path bench with both ends swept as a clip places them (own rows
        dc_path_clip_charge and dc_path_clip_charge_short, every corner), and
        strong_burst at ss_cold (own row strong_burst_errors, 0 errors)
+   * - R43
+     - The threshold error is a floor that the noise levers cannot move
+       (11.9 mV at ff_hot from the comparator_offset row's 10 mV bound and
+       6.5 mV of listening offset).
+     - serious
+     - The comparator's pair takes three times its area and its latch four
+       times, and the OTA's reference side gets cascodes so that the
+       listening rest level at ff_hot falls from 2.62 to -0.03 mV. e is now
+       the root sum of squares of the comparator's 3-sigma bound raised by
+       1.28 and the listening bound, 6.0 to 6.3 mV at every corner.
+     - model bench's error terms and sensitivity at every corner
+   * - R44
+     - The budget's constants were held by no row at their values and were
+       sampled at tt while the budget closes at ff_hot.
+     - minor
+     - COMPARATOR_OFFSET_MV (3.5 mV) and LISTEN_OFFSET_MV (4.0 mV) are held
+       at ff_hot and RESET_OFFSET_MV (4.7 mV) at tt, each by its own row at
+       that value.
+     - comparator_offset_budget, listen_offset_budget and
+       baseband_offset_budget, tests/test_model.py (the constants equal the
+       rows' limits)
+   * - R45
+     - Gate area for the pair's flicker lands on the tank, and the kit has a
+       quieter device.
+     - serious
+     - The pair, the replica and the bias diode use nfet_01v8_lvt at the
+       same sizes, so the input capacitance is unchanged, and the balun
+       search ran again on the redrawn detector. The pair's current is not
+       raised yet.
+     - detector configuration (DRC, LVS, envelope_pole), tune_up_pct at every
+       corner, search_agreement, the model's noise table
+   * - R46
+     - CI's CPU time leaves no room on a machine of 2 cores.
+     - minor
+     - The bank keeps its fingers (R49), the pattern keeps its tolerances
+       after a tight run at ff_hot, and only the strong burst tightens vntol.
+       The risk on a 2-core machine stays.
+     - CI's printed times
+   * - R47
+     - The transients' tolerances hold ct under a weak carrier but not under
+       a strong one.
+     - serious
+     - The strong-burst bench runs at -15 dBm, the top of the input range,
+       with vntol 1e-10 in its own deck, within 0.21 mV of a tight run at
+       every judged decision. The pattern's tolerances hold within 0.53 mV of
+       a tight run at ff_hot.
+     - strong_burst_errors at ss_cold, and the tight runs recorded in
+       doc/failures.rst
+   * - R48
+     - An envelope near 300 kHz cannot recover from the strong bursts that
+       the receiver must slice.
+     - serious
+     - The envelope pole is kept, 673 kHz or more at ss_cold. The model's
+       curve still rises above 1e-3 at -15 dBm at ff_hot.
+     - envelope_pole, strong_burst_errors, ber_to_top (unmet, signoff/pending)
+   * - R49
+     - Fewer, wider bank fingers would put gate poly into the tank unseen.
+     - serious
+     - The bank keeps its 5 um fingers.
+     - the bank's layout script, unchanged
+   * - R50
+     - At a lower V_TH the baseline reset's offset skews the calibration
+       window.
+     - serious
+     - The OTA's reset switches are minimum standard-threshold pfets without
+       dummies, so baseband_offset is met (within 4.7 mV at 3 sigma), and the
+       seeded landings draw it. The balun search's windows are not yet set
+       from the measured offsets.
+     - baseband_offset and baseband_offset_budget at tt, cal_gain, make
+       model-sweeps
+   * - R51
+     - The rows that bound disturbances are written in millivolts from
+       V_TH = 45.5 mV.
+     - serious
+     - Each gets a twin row over V_TH at the fraction that its limit had at
+       45.5 mV. The model's e does not take the listening drift yet.
+     - code_step_fraction_1, 16, 31 and final, supply_excursion_fraction,
+       listen_drift_fraction, dc_path_clip_fraction and
+       dc_path_clip_fraction_short, at every corner
+   * - R52
+     - A larger comparator costs clock power and kick.
+     - minor
+     - The hold capacitors and the kick cancellation scale with the pair.
+       The comparator draws 0.72 uW at tt against 0.30 uW, and listening
+       power is 10.08 uW at tt, over the 10 uW aim.
+     - comparator bench's power, listen_power, code_step and pattern at the
+       new V_TH

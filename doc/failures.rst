@@ -1166,3 +1166,67 @@ baseband low and sum low (704.01, -14.23 and -651.37 mV) are 0.76, 0.02 and
 vntol to 1e-10 in its own deck, so no other bench changes. With reltol 1e-3
 the tight run still leaves the zeros 0.03 to 0.53 mV above vref after the
 strong bits.
+
+Detector pair's flicker
+-----------------------
+
+With the pair, the replica and the bias diode on nfet_01v8 at w 5, l 0.4,
+about half of bb_out's noise power at ff_hot was the pair's flicker, and the
+replica's flicker dominated det_ref (281 uV rms against 31 uV of white noise
+at tt, extracted, benches/detector.sp). The three now use nfet_01v8_lvt at the
+same sizes, which keeps the input capacitance (22.42 against 22.36 fF at tt,
+extracted) and the layout's footprint. det_out's noise is now 0.6% above its
+white part (6.7% before) and det_ref's is 75 uV rms. The lower threshold
+raises each side of the pair from 494 to 553 nA at tt (476 and 662 nA at
+ss_cold and ff_hot), through the same 1:4 ratio, and det_out rests at 1.25 V
+at tt and 1.10 V at ss_cold. The conversion rises by about 18% (2.89 against
+2.45 mV at det_out for 12.5 mV across the secondary, tt) and the envelope pole
+stays at 673 kHz or more (ss_cold). In the chain model at ff_hot, with the
+constants of the time, the step at -42 dBm rose from 65.0 to 76.5 mV and the
+noise at bb_out fell from 10.22 to 7.79 mV rms. The balun search on the
+redrawn detector kept the coil and moved Cs from 26 to 25.6 um a side.
+
+Power read on a 10 ns grid
+--------------------------
+
+The power bench averaged the supply current after ``linearize`` at 10 ns,
+which misses most of the 1 to 2 ns pulses that the comparator and its clock
+buffer draw at each clock edge. It read 9.09 uW at tt where the simulator's
+own points give 9.37 uW, and with the larger comparator 9.12 uW against
+9.78 uW. The bench now writes the simulator's own points and takes their
+time-weighted mean, which gives 10.08 uW at tt with the larger comparator and
+the lvt detector (``signoff sim`` of the power bench, before the CI run).
+
+Coarser step pacer for the strong burst
+---------------------------------------
+
+The strong-burst bench judges only bit errors, so its step pacer was tried at
+half frequency (about 90 ps) to save CPU time, with vntol 1e-10, on a scratch
+copy of its deck at ss_cold (code 13, -15 dBm, extracted core with the
+nfet_01v8 detector). It took 1,362 CPU-seconds against about 3,450, but the
+zeros after the strong bits sat 3.6 to 3.9 mV above vref against 0.03 to
+0.44 mV in the tight run, and the weak ones read 4.4% low. The bench keeps the
+45 ps pacer.
+
+Strong burst's length in CI
+---------------------------
+
+At -15 dBm with vntol 1e-10 the strong-burst bench of 1011 and 1010 would
+take about 76 minutes in CI (3,897 CPU-seconds in ``signoff sim`` on a loaded
+machine, against 54 minutes in CI for the bench at -20 dBm with the shared
+tolerances), and it starts about 16 minutes into the receiver's rows, so CI
+would pass 100 minutes. The weak part is now one weak one and the zero after
+it (1011 then 10). In the four runs at -15 dBm above, the second weak zero
+sat within 0.8 mV of the first at its judged decisions and the second weak one
+within 2 mV of the first, so the second pair showed nothing that the first did
+not.
+
+Model's bit error rate at the top of the input range
+----------------------------------------------------
+
+With V_TH at 38.0 mV the model's curve at ff_hot rises from 5.6e-4 at
+-16 dBm to 2.0e-3 at -15 dBm (model bench, ``signoff sim`` before the CI
+run), while tt and ss_cold stay below 1e-8 there. The baseband's tail after a
+clipped one is still above V_TH at the following zero's decisions. The
+ber_to_top row stays pending. A higher V_TH would widen the range and cost
+sensitivity, which has 0.52 dB of margin at ff_hot.

@@ -48,9 +48,11 @@ xin2 p2 in_th tail vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 
 * moves by +21 mV at the rising edges and -27 mV at the falling ones (+12 and
 * -20 mV with the first pair), and bb_out - vref is -3.9 to -1.3 mV at the
 * counted decisions (+2.5 to +3.5 mV), in code_step_16 at ff_hot, code 21,
-* read at 10 ns. The same bench gives -4.1 to -3.2 mV at tt and -4.7 to
-* -4.1 mV at ss_cold, where the falling edge's tail is still settling. The cancellation takes 0.30 of the comparator's 0.72 uW at tt
-* (benches/comparator.sp without mismatch, with and without these devices).
+* read at 10 ns, with the nfet_01v8 detector and the OTA before its reference
+* cascodes. The same bench gives -4.1 to -3.2 mV at tt and -4.7 to -4.1 mV at
+* ss_cold, where the falling edge's tail is still settling. The cancellation
+* takes 0.30 of the comparator's 0.72 uW at tt (benches/comparator.sp without
+* mismatch, with and without these devices).
 xkbb clki in_bb clki vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xkth clki in_th clki vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

@@ -85,27 +85,27 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 
 | Bench | Kind | Figures |
 |---|---|---|
-| power | command, calibration then a 30 us transient of the receiver | listen_uw |
-| rf | command, calibration then AC at the calibrated code | return_loss_db, gain_db |
+| power | command, calibration then a 30 us transient of the receiver, its supply current averaged over the simulator's own points | listen_uw |
+| rf | command, calibration then AC at the calibrated code, beside the balun search's network at that code | return_loss_db, gain_db, search_difference_db |
 | pattern | command, calibration then 10110010 at -35 dBm from the listening operating point, with no bb_rst pulse | errors, baseband_mv, agreement_db |
 | long_burst | command, calibration then 32 us of carrier at -42 dBm from the listening operating point and 20 us without, at tt | ct_move_uv, zeros_before_mv, zeros_after_mv, tail_fraction |
-| strong_burst | command, calibration then 1011 at -20 dBm and 1010 at -35 dBm right after it from the listening operating point, at ss_cold | errors, baseband_peak_mv, baseband_low_mv, sum_low_mv |
-| code_step_1, code_step_16, code_step_31, code_step_final | command, calibration then the FSM's own timing for code 1, 16 or 31 or for the final step, no carrier, one sequence and one ngspice a bench | excursion_mv, ones |
-| supply_step | deck, the listening receiver from its operating point with code and done held, vdd stepped by +10 and -10 mV, and AC of bb_out over vdd and ib_det from 1 uHz to 10 MHz at that operating point | false_ones, excursion_mv, rejection_vv |
-| listen | deck, the listening receiver without carrier, clock stopped, one reset, then 30 s with steps up to 1 s, its operating point with no aid and the high-pass corner by AC, 30 mismatch samples at tt (offset) and at ff_hot and ss_cold (high-pass corner) | drift_mv, offset_mv, highpass_hz |
-| dc_path | deck, a copy of the DC path across Cf swept from -0.6 to +0.6 V about vref, and with both ends swept as a clip places them (sum below vref, bb_out above it) | conductance_ps, overload_charge_fc, clip_charge_8us_fc, clip_charge_4us_fc |
+| strong_burst | command, calibration then 1011 at -15 dBm, the top of the input range, and 10 at -35 dBm right after it from the listening operating point, at ss_cold, with vntol 1e-10 | errors, baseband_peak_mv, baseband_low_mv, sum_low_mv |
+| code_step_1, code_step_16, code_step_31, code_step_final | command, calibration then the FSM's own timing for code 1, 16 or 31 or for the final step, no carrier, one sequence and one ngspice a bench | excursion_mv, excursion_fraction, ones |
+| supply_step | deck, the listening receiver from its operating point with code and done held, vdd stepped by +10 and -10 mV, and AC of bb_out over vdd and ib_det from 1 uHz to 10 MHz at that operating point | false_ones, excursion_mv, excursion_fraction, rejection_vv |
+| listen | deck, the listening receiver without carrier, clock stopped, one reset, then 30 s with steps up to 1 s, its operating point with no aid and the high-pass corner by AC, 30 mismatch samples at tt (offset), ff_hot (offset and high-pass corner) and ss_cold (high-pass corner) | drift_mv, drift_fraction, offset_mv, highpass_hz |
+| dc_path | deck, a copy of the DC path across Cf swept from -0.6 to +0.6 V about vref, and with both ends swept as a clip places them (sum below vref, bb_out above it) | conductance_ps, overload_charge_fc, clip_charge_8us_fc, clip_charge_4us_fc and both over Cf V_TH |
 | bank | deck, secondary resonance with the primary open, and ct after code and supply steps | tune_down_pct, tune_up_pct, ct_code16_uv, ct_code31_uv, ct_supply_uv |
 | ota | deck, loop gain of both configurations and of the inner loops, closed-loop gain and corners of both inputs | phase_margin_deg, inner_pm_deg, gain_vv, bandwidth_mhz, highpass_hz |
 | ota_recovery | deck, one closed-loop OTA with its own detector and bias, overloaded by 30 mV falls of det_out for 4 us and 8 us | recovery_us, ota_current_ua, swing_v, delay_us |
-| comparator | deck, 30 mismatch samples | offset_mv, power_uw |
+| comparator | deck, 30 mismatch samples at tt and at ff_hot | offset_mv, power_uw |
 | baseband_offset | deck, bb_out - vref after a baseline reset, 30 mismatch samples | offset_mv |
 | startup | deck, supply ramp with the FSM in Icarus (d_cosim) | ready_us, por_us |
 | bias, detector | decks | block figures for `signoff sim`, which no row of this configuration uses |
-| model | command, block simulations at the corner and coil scale (the detector with the centre-tap bypass closed and open), then the real-number model with the FSM: calibration without noise, and at nominal coil .noise with no aid from 0.01 Hz, the threshold error's terms and bit error rate against input power up to -20 dBm over 64-bit bursts from the listening state | cal_loss_db, pilot_margin_db, droop_pct, detector_listen_db, sensitivity_dbm and its 32, 128 and 511-bit figures, step_42_mv, noise_mv, error_mv and its terms, vth_mv |
+| model | command, block simulations at the corner and coil scale (the detector with the centre-tap bypass closed and open), then the real-number model with the FSM: calibration without noise, and at nominal coil .noise with no aid from 0.01 Hz, the threshold error's terms from the bounds that their own rows hold, and bit error rate against input power up to -15 dBm over 64-bit bursts from the listening state | cal_loss_db, pilot_margin_db, droop_pct, detector_listen_db, sensitivity_dbm and its 32, 128 and 511-bit figures, ber_to_top, step_42_mv, noise_mv, error_mv and its terms, vth_mv |
 | fsm | command, self-checking testbenches (decision streams, and the FSM inside the model) and the reset test in Icarus | failures, reset_unknowns |
 | flow | command, the FSM's routed layout from the stock OpenROAD flow (`make flow`), timed at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, fsm_leakage_uw |
 
-Every transient that holds ct, sum or plus sets abstol to 1e-13, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot.
+Every transient that holds ct, sum or plus sets abstol to 1e-13, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot. The strong-burst deck also sets vntol to 1e-10, because at -15 dBm the shared tolerances left its zeros 52 mV above vref at ss_cold, where a tight run (abstol 1e-15, vntol 1e-10, chgtol 1e-20) leaves them within 0.5 mV, and with vntol alone every judged decision is within 0.21 mV of that run (doc/failures.rst). The pattern's figures at ff_hot are within 0.53 mV of the same tight run, so its deck keeps the shared tolerances.
 
 The capacitor bank and the detector are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml` and `signoff/detector.toml`, which runs DRC, LVS and extraction and holds one row on that block alone (the bank's Q at code 16 and the detector's envelope pole). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the extracted core.
 
