@@ -1230,3 +1230,20 @@ run), while tt and ss_cold stay below 1e-8 there. The baseband's tail after a
 clipped one is still above V_TH at the following zero's decisions. The
 ber_to_top row stays pending. A higher V_TH would widen the range and cost
 sensitivity, which has 0.52 dB of margin at ff_hot.
+
+Baseband bandwidth after the reference cascodes
+-----------------------------------------------
+
+The reference-side cascodes and the tail's larger compensation capacitor
+(0.4 pF) lowered the baseband's closed-loop bandwidth from 0.83 to 0.35 MHz
+at ff_hot and from 1.09 to 0.47 MHz at ss_cold (0.41 MHz at tt), as the
+model bench's small-signal deck and the ota bench's bandwidth_mhz give them,
+against the 1 MHz that the plan asked for to keep the eye open after a one
+(R6). No row holds the bandwidth. The narrower band lowers the noise at
+bb_out, and the model bench's sensitivity at ff_hot moved from -42.23 to
+-42.52 dBm with it and the larger comparator together. The pattern's
+decisions come 2 and 3 us into each bit, far beyond the tail's few hundred
+nanoseconds at -35 dBm, but at -15 dBm the tail after a clipped one is what
+leaves ff_hot's zeros above V_TH in the model (ber_to_top). The bandwidth is
+not restored yet, and no run has separated the cascodes' share from the
+capacitor's.
