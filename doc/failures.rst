@@ -1226,9 +1226,10 @@ Model's bit error rate at the top of the input range
 
 With V_TH at 38.0 mV the model's curve at ff_hot rises from 5.6e-4 at
 -16 dBm to 2.0e-3 at -15 dBm (model bench, ``signoff sim`` before the CI
-run), while tt and ss_cold stay below 1e-8 there. The baseband's tail after a
-clipped one is still above V_TH at the following zero's decisions. The
-ber_to_top row stays pending. A higher V_TH would widen the range and cost
+run), while tt and ss_cold stay below 1e-8 there. The likely cause is the
+baseband's tail after a clipped one at the following zero's decisions, with
+the narrower baseband below, but the model's margins bit by bit have not been
+read. The ber_to_top row stays pending. A higher V_TH would widen the range and cost
 sensitivity, which has 0.52 dB of margin at ff_hot.
 
 Baseband bandwidth after the reference cascodes
@@ -1243,7 +1244,7 @@ against the 1 MHz that the plan asked for to keep the eye open after a one
 bb_out, and the model bench's sensitivity at ff_hot moved from -42.23 to
 -42.52 dBm with it and the larger comparator together. The pattern's
 decisions come 2 and 3 us into each bit, far beyond the tail's few hundred
-nanoseconds at -35 dBm, but at -15 dBm the tail after a clipped one is what
-leaves ff_hot's zeros above V_TH in the model (ber_to_top). The bandwidth is
-not restored yet, and no run has separated the cascodes' share from the
-capacitor's.
+nanoseconds at -35 dBm. At -15 dBm a slower tail after a clipped one is the
+likely cause of ff_hot's errors in the model (ber_to_top), but the model's
+margins bit by bit have not been read. The bandwidth is not restored yet, and
+no run has separated the cascodes' share from the capacitor's.
