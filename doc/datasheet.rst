@@ -79,9 +79,9 @@ Operating conditions
    * - Data
      - on-off keyed, 250 kb/s (4 us a bit)
    * - Pilot
-     - unmodulated 915 MHz carrier at -41.6 dBm from power-up until 11.0 ms
+     - unmodulated 915 MHz carrier at -39.9 dBm from power-up until 11.0 ms
    * - Input range
-     - from the sensitivity to -15 dBm at the RF port, -16 dBm at ff_hot (see Results)
+     - from the sensitivity to -15 dBm at the RF port, the strong-burst bench's level
 
 Start-up
 --------
@@ -172,6 +172,11 @@ detector extracted from their layouts, the other blocks as schematics),
 schematic, or model (the real-number model of the chain, fed from block
 simulations of the extracted core at the same corner). The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
+
+The comparator, the OTA, the strong-burst bench and the threshold budget have
+changed since that run, and no clean-clone run of the changed design has
+ended yet. The figures that ``signoff sim`` gave for them are in the
+project's design failures, its review table and signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +330,7 @@ Area
      - Area
      - Source
    * - Coil and its two capacitors (1:3, 2 turns, 4 um, 350 um outer)
-     - 125,247 um2
+     - 125,288 um2
      - balun search, model
    * - Capacitor bank
      - 23,718 um2 (118.0 x 201.0 um)

@@ -423,12 +423,12 @@ review of the revision that answers them.
      - Gate area for the pair's flicker lands on the tank, and the kit has a
        quieter device.
      - serious
-     - The pair, the replica and the bias diode use nfet_01v8_lvt at the
-       same sizes, so the input capacitance is unchanged, and the balun
-       search ran again on the redrawn detector. The pair's current is not
-       raised yet.
-     - detector configuration (DRC, LVS, envelope_pole), tune_up_pct at every
-       corner, search_agreement, the model's noise table
+     - Not built. The pair, the replica and the bias diode on nfet_01v8_lvt
+       at the same sizes, with the detector redrawn and the balun searched
+       again, met sensitivity at every corner in the model, but took
+       supply_excursion to 17.1 mV at ff_hot, so the detector is back on
+       nfet_01v8 (doc/failures.rst).
+     - detector configuration, supply_excursion, the model's noise table
    * - R46
      - CI's CPU time leaves no room on a machine of 2 cores.
      - minor
@@ -450,7 +450,7 @@ review of the revision that answers them.
      - An envelope near 300 kHz cannot recover from the strong bursts that
        the receiver must slice.
      - serious
-     - The envelope pole is kept, 673 kHz or more at ss_cold. The model's
+     - The envelope pole is kept, 633 kHz or more at ss_cold. The model's
        curve still rises above 1e-3 at -15 dBm at ff_hot.
      - envelope_pole, strong_burst_errors, ber_to_top (unmet, signoff/pending)
    * - R49
@@ -482,6 +482,6 @@ review of the revision that answers them.
      - minor
      - The hold capacitors and the kick cancellation scale with the pair.
        The comparator draws 0.72 uW at tt against 0.30 uW, and listening
-       power is 10.08 uW at tt, over the 10 uW aim.
+       power is 9.78 uW at tt.
      - comparator bench's power, listen_power, code_step and pattern at the
        new V_TH

@@ -1171,20 +1171,28 @@ Detector pair's flicker
 -----------------------
 
 With the pair, the replica and the bias diode on nfet_01v8 at w 5, l 0.4,
-about half of bb_out's noise power at ff_hot was the pair's flicker, and the
-replica's flicker dominated det_ref (281 uV rms against 31 uV of white noise
-at tt, extracted, benches/detector.sp). The three now use nfet_01v8_lvt at the
-same sizes, which keeps the input capacitance (22.42 against 22.36 fF at tt,
-extracted) and the layout's footprint. det_out's noise is now 0.6% above its
-white part (6.7% before) and det_ref's is 75 uV rms. The lower threshold
-raises each side of the pair from 494 to 553 nA at tt (476 and 662 nA at
-ss_cold and ff_hot), through the same 1:4 ratio, and det_out rests at 1.25 V
-at tt and 1.10 V at ss_cold. The conversion rises by about 18% (2.89 against
-2.45 mV at det_out for 12.5 mV across the secondary, tt) and the envelope pole
-stays at 673 kHz or more (ss_cold). In the chain model at ff_hot, with the
-constants of the time, the step at -42 dBm rose from 65.0 to 76.5 mV and the
-noise at bb_out fell from 10.22 to 7.79 mV rms. The balun search on the
-redrawn detector kept the coil and moved Cs from 26 to 25.6 um a side.
+about half of bb_out's noise power at ff_hot is the pair's flicker, and the
+replica's flicker dominates det_ref (281 uV rms against 31 uV of white noise
+at tt, extracted, benches/detector.sp). The three were moved to nfet_01v8_lvt
+at the same sizes, with the detector redrawn (DRC and LVS clean, envelope pole
+673 kHz or more) and the balun searched again (Cs 25.6 um in place of 26 um).
+det_out's noise then sat 0.6% above its white part (6.7% before), det_ref's
+fell to 75 uV rms, each side of the pair rose from 494 to 553 nA at tt, and
+in the chain model at ff_hot the step at -42 dBm rose from 65.0 to 76.5 mV
+while the noise at bb_out fell from 10.22 to 7.79 mV rms. With the larger
+comparator, the OTA's reference cascodes, V_TH at 38.0 mV and the pilot at
+-41.6 dBm, the model bench met sensitivity at every corner (-43.59, -43.30
+and -42.52 dBm), and the CI run on 4b43f10 met every pattern, rf, model,
+code_step, bank, ota and strong-burst row. But supply_excursion failed: bb_out
+sat 17.1 mV from rest 20 us after a 10 mV supply step at ff_hot and 12.2 mV
+at tt, against 15 mV (supply_step in that run, extracted core). With the
+nfet_01v8 detector and everything else the same, the same bench gives
+4.67 mV at ff_hot. The replica filter's split is not the cause: nine, eight
+and ten of its ten units on vdd gave 15.78, 15.76 and 15.81 mV at ff_hot
+(schematic, ``signoff sim``). The lvt pair's output resistance and ct's
+supply dependence are the next suspects, and no run has separated them. The
+detector is back on nfet_01v8, with V_TH and the pilot at their former
+45.5 mV and -39.9 dBm, until the lvt pair's supply path is found.
 
 Power read on a 10 ns grid
 --------------------------
@@ -1194,8 +1202,8 @@ which misses most of the 1 to 2 ns pulses that the comparator and its clock
 buffer draw at each clock edge. It read 9.09 uW at tt where the simulator's
 own points give 9.37 uW, and with the larger comparator 9.12 uW against
 9.78 uW. The bench now writes the simulator's own points and takes their
-time-weighted mean, which gives 10.08 uW at tt with the larger comparator and
-the lvt detector (``signoff sim`` of the power bench, before the CI run).
+time-weighted mean, which gives 9.78 uW at tt with the larger comparator, and
+gave 10.08 uW with the lvt detector (``signoff sim`` of the power bench).
 
 Coarser step pacer for the strong burst
 ---------------------------------------
@@ -1224,13 +1232,13 @@ not.
 Model's bit error rate at the top of the input range
 ----------------------------------------------------
 
-With V_TH at 38.0 mV the model's curve at ff_hot rises from 5.6e-4 at
--16 dBm to 2.0e-3 at -15 dBm (model bench, ``signoff sim`` before the CI
-run), while tt and ss_cold stay below 1e-8 there. The likely cause is the
-baseband's tail after a clipped one at the following zero's decisions, with
-the narrower baseband below, but the model's margins bit by bit have not been
-read. The ber_to_top row stays pending. A higher V_TH would widen the range and cost
-sensitivity, which has 0.52 dB of margin at ff_hot.
+With V_TH at 38.0 mV and the lvt detector the model's curve at ff_hot rose
+from 5.6e-4 at -16 dBm to 2.0e-3 at -15 dBm, and with the nfet_01v8 detector
+and V_TH at 45.5 mV it reaches 3.3e-3 there (model bench, ``signoff sim``),
+while tt and ss_cold stay below 1e-6. The likely cause is the baseband's tail
+after a clipped one at the following zero's decisions, with the narrower
+baseband below, but the model's margins bit by bit have not been read. The
+ber_to_top row stays pending.
 
 Baseband bandwidth after the reference cascodes
 -----------------------------------------------
@@ -1241,8 +1249,8 @@ at ff_hot and from 1.09 to 0.47 MHz at ss_cold (0.41 MHz at tt), as the
 model bench's small-signal deck and the ota bench's bandwidth_mhz give them,
 against the 1 MHz that the plan asked for to keep the eye open after a one
 (R6). No row holds the bandwidth. The narrower band lowers the noise at
-bb_out, and the model bench's sensitivity at ff_hot moved from -42.23 to
--42.52 dBm with it and the larger comparator together. The pattern's
+bb_out, which helps the sensitivity, and no run has separated its share from
+the larger comparator's. The pattern's
 decisions come 2 and 3 us into each bit, far beyond the tail's few hundred
 nanoseconds at -35 dBm. At -15 dBm a slower tail after a clipped one is the
 likely cause of ff_hot's errors in the model (ber_to_top), but the model's

@@ -19,6 +19,8 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 The figures below were printed by one `.ci/run` on a clean clone of commit 3152b25, with an empty HOME, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run passed: the capacitor bank and the detector ended SIGNOFF PASS, and the receiver SIGNOFF OPEN, with 41 of its 45 rows met and the four that are missed listed with their reasons in `signoff/pending` (sensitivity, tuning_down, supply_rejection and baseband_offset). It took 90.9 minutes on the 8-core machine (570 CPU-minutes): 6.6 minutes of tools, build, tests and the two blocks' sign-offs, 77.1 minutes of the receiver's rows and 7.2 minutes of planted faults. The longest bench was the long burst, 61 minutes from its start 16 minutes into the rows, and it ended last. Every figure of that run equals the one of the run on 0cc71cc before it except the comparator's offset, whose bench now simulates one comparator in place of two (doc/failures.rst). `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
+Since that run the comparator, the OTA, the strong-burst bench, the power bench and the threshold budget have changed. Their figures from `signoff sim` runs on the changed netlists are recorded in `doc/failures.rst`, `doc/design_review.rst` and `signoff/pending`; a clean-clone CI run of an intermediate commit (4b43f10, with an nfet_01v8_lvt detector that is not in use) was stopped after its rows showed supply_excursion failing, so no clean-clone run of the submitted netlists has ended yet, and the tables below are those of 3152b25.
+
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | Listening power, bench bias and FSM leakage included, 1.8 V, 27 C | at most 12 uW | 9.09 uW at tt | extracted core, FSM from the flow | met |
