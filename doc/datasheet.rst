@@ -81,7 +81,7 @@ Operating conditions
    * - Pilot
      - unmodulated 915 MHz carrier at -39.9 dBm from power-up until 11.0 ms
    * - Input range
-     - from the sensitivity to -15 dBm at the RF port, the strong-burst bench's level
+     - from the sensitivity to -15 dBm at the RF port, the strong-burst bench's level (extracted core at ss_cold, 0 errors in ``signoff sim`` with the previous OTA and comparator, not yet run on these netlists, and the model's curve reaches 3.3e-3 there at ff_hot)
 
 Start-up
 --------
