@@ -37,7 +37,7 @@ proc device {name generator parameters} {
 }
 
 puts "oxwake_detector: generating devices"
-device oxwake_detector_unit sky130_fd_pr__nfet_01v8 {w 5 l 0.4 nf 1 guard 0 topc 0 botc 1}
+device oxwake_detector_unit sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.4 nf 1 guard 0 topc 0 botc 1}
 device oxwake_detector_feed sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.35 nf 1 guard 0 topc 0 botc 1}
 device oxwake_detector_bypass sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}
 device oxwake_detector_loads sky130_fd_pr__res_high_po_0p35 \

@@ -2,23 +2,26 @@
 .subckt oxwake_detector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd vss
 
 * Input pair, 4 units a side
-* Unit w=5 l=0.4 keeps each side in weak inversion at 500 nA for 19 fF of
-* differential input capacitance, and l=0.4 has just enough DIBL at det_out
-* against the diode that the 1:4 ratio gives 2 x 494 nA. det_out rests at 1.31 V
-* (tt, benches/detector.sp), and the pair stays saturated down to about 0.2 V,
-* far below the fall of about 13 mV at -35 dBm. The input capacitance is 19.5 fF
-* on the schematic and 22.4 fF extracted (tt, benches/detector.sp).
-Xpair_p0 det_out sec_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_p1 det_out sec_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_p2 det_out sec_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_p3 det_out sec_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_n0 det_out sec_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_n1 det_out sec_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_n2 det_out sec_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_n3 det_out sec_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* nfet_01v8_lvt has about a thirtieth of nfet_01v8's flicker at this size, so
+* det_out's noise is 0.6% above its white part and det_ref's is 75 uV rms, against
+* 6.7% and 281 uV with nfet_01v8 (extracted, tt, benches/detector.sp).
+* Unit w=5 l=0.4 keeps each side in weak inversion at about 550 nA for 22.4 fF
+* of differential input capacitance (extracted), and l=0.4 has just enough DIBL
+* at det_out against the diode that the 1:4 ratio gives 2 x 553 nA at tt
+* (476 nA at ss_cold, 662 nA at ff_hot). det_out rests at 1.25 V at tt and
+* 1.10 V at ss_cold, and the pair stays saturated down to about 0.2 V, far below
+* the fall of about 13 mV at -35 dBm.
+Xpair_p0 det_out sec_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpair_p1 det_out sec_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpair_p2 det_out sec_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpair_p3 det_out sec_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpair_n0 det_out sec_n vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpair_n1 det_out sec_n vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpair_n2 det_out sec_n vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpair_n3 det_out sec_n vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Bias diode, one unit of the pair
-Xdiode ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Bias diode, one unit of the pair, so ct follows the pair's device
+Xdiode ib_det ib_det vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Load, 4 x 125 kohm
 * w=0.35 keeps the body's capacitance to substrate near 20 fF for 500 kohm. The
@@ -61,8 +64,8 @@ Xcct5 ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Two units with their gates on ct carry 1/4 of the pair's current into 4 R_L,
 * so det_ref rests where det_out does and follows vdd, the bias, ct and the
 * temperature as det_out does.
-Xrep0 det_ref ct vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrep1 det_ref ct vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrep0 det_ref ct vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrep1 det_ref ct vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xrload0 vdd rload1 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 Xrload1 rload1 rload2 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 Xrload2 rload2 rload3 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
