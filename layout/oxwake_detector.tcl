@@ -43,7 +43,6 @@ device oxwake_detector_bypass sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 
 device oxwake_detector_loads sky130_fd_pr__res_high_po_0p35 \
     {w 0.35 l 124.7 nx 22 guard 1 viagl 100 viagr 100}
 device oxwake_detector_cap sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
-device oxwake_detector_trim sky130_fd_pr__cap_mim_m3_1 {w 21.2 l 21.2 nx 1 ny 1}
 
 load oxwake_detector -silent
 
@@ -232,9 +231,9 @@ rect metal3 [expr {[cap_column 3] - 16.25}] $sheet_bottom [expr {[cap_column 5] 
 rect metal4 [expr {[cap_column 0] - 1.5}] $bar_y [expr {[cap_column 2] + 0.5}] [expr {$bar_y + 1.0}]
 rect metal4 [expr {[cap_column 3] - 1.5}] $bar_y [expr {[cap_column 4] + 0.5}] [expr {$bar_y + 1.0}]
 
-# Add the filter's unit and a half on vss beside Cct, on Cct's sheet
-# det_out follows vdd at about 0.85 above the filter's pole, so that share of
-# the filter returns to vss. The top plates join the filter's bar over Cct's.
+# Add the filter's unit on vss beside Cct, on Cct's sheet
+# det_out follows vdd at about 0.9 above the filter's pole, so a tenth of the
+# filter returns to vss. Its top plate joins the filter's bar over Cct's.
 set extra_x [cap_column 5]
 set extra_y [expr {$cap_y + 2 * $cap_pitch}]
 place oxwake_detector_cap $extra_x $extra_y
@@ -242,9 +241,6 @@ set over_y [expr {$bar_y + 2.5}]
 rect metal4 [expr {[cap_column 2] - 1.5}] $bar_y [expr {[cap_column 2] + 0.5}] [expr {$over_y + 1.0}]
 rect metal4 [expr {[cap_column 2] - 1.5}] $over_y [expr {$extra_x + 0.5}] [expr {$over_y + 1.0}]
 rect metal4 [expr {$extra_x - 1.5}] [expr {$extra_y + 14.5}] [expr {$extra_x + 0.5}] [expr {$over_y + 1.0}]
-set trim_y [expr {$cap_y + $cap_pitch}]
-place oxwake_detector_trim $extra_x $trim_y
-rect metal4 [expr {$extra_x - 1.5}] [expr {$trim_y + 10.1}] [expr {$extra_x + 0.5}] [expr {$extra_y - 14.5}]
 
 # Take det_ref up to the filter's top plates
 via via2 2.0 $ref_y $v2

@@ -83,14 +83,15 @@ Xrload13 rload13 rload14 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 Xrload14 rload14 rload15 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 Xrload15 rload15 det_ref vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 
-* Replica filter, nine units to vdd and one and a half to vss
-* 10.5 x 1.8 pF on 2 Mohm put the pole near 4.8 kHz at tt. det_ref takes the
-* top plates, so the bottom plates' capacitance to substrate lands on vdd and
-* a supply step reaches det_ref at once. det_out follows vdd at 0.83 to 0.87
-* through the lvt pair's output resistance (ff_hot to ss_cold, supply_step,
-* extracted core), so the split gives det_ref about 0.85 of the step. With one
-* unit on vss det_ref took 0.89 of it, and a +10 mV step at ff_hot left bb_out
-* 17.1 mV from rest 20 us later.
+* Replica filter, nine units to vdd and one to vss
+* 9 x 1.8 pF on 1.8 Mohm put the pole at 5.0 kHz at tt and 6.2 kHz at ff_hot
+* (extracted, benches/detector.sp), and the tenth unit lowers it by a tenth.
+* det_ref takes the top plates, so the bottom plates' capacitance to substrate
+* lands on vdd and a supply step still reaches det_ref.
+* det_out follows vdd at about 0.9 through the pair's output resistance, so a
+* tenth unit returns to vss. With nine units on vdd alone, a +10 mV step at
+* ff_hot took bb_out 38 mV above vref and sliced a one (supply_step, extracted
+* core).
 Xrfilt0 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xrfilt1 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xrfilt2 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -101,6 +102,5 @@ Xrfilt6 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xrfilt7 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xrfilt8 det_ref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xrfilt9 det_ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xrfilt10 det_ref vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 
 .ends oxwake_detector
