@@ -318,13 +318,15 @@ xrep det_ref bias bias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=30 mult=30 a
 xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * filter capacitors
-* The split to vdd and vss sets quiet's share of a supply move, 0.891 at tt,
-* which is det_out's own (schematic, 1 kHz). The (+) node floats, so Cin'
-* hardly loads quiet.
+* The split to vdd and vss sets quiet's share of a supply move, which must be
+* det_out's own. The lvt pair's det_out takes 0.831, 0.845 and 0.869 of a step
+* at ff_hot, tt and ss_cold (supply_step, extracted core), and quiet took 0.891
+* with a 15.5 um unit on vss, which left bb_out 17.1 mV from rest 20 us after a
+* 10 mV step at ff_hot. The (+) node floats, so Cin' hardly loads quiet.
 xcq0 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq1 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq2 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcq3 quiet vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcq3 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * short across the path while bb_rst is high
 * The path passes about 1.6 pA, which would take over an hour to charge
