@@ -2,17 +2,15 @@
 
 # Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model fed from
 # the extracted core, with the detector as it listens for the threshold and as it calibrates for
-# the pilot, before the larger comparator and the OTA's reference cascodes. No threshold then
-# cleared both the zeros and the ones at -42 dBm by 3.09 sigma (at best 2.01 sigma), so the
-# threshold keeps ff_hot's zeros, the noisiest corner's, 3.29 sigma clear (10.22 mV rms, 11.91 mV
-# of threshold error). With it ss_cold's best code 13 reaches half count at -42.86 dBm with the
-# centre-tap bypass closed.
+# the pilot. The threshold balances ff_hot's zeros and ones at -42 dBm, each 5.24 sigma clear
+# (6.11 mV rms, 6.01 mV of threshold error, 76.04 mV of step). With it ss_cold's best code 13
+# reaches half count at -44.58 dBm with the centre-tap bypass closed.
 
 # Slicing threshold above vref (V)
-V_TH = 0.0455
+V_TH = 0.038
 
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
-PILOT_DBM = -39.9
+PILOT_DBM = -41.6
 
 # Bounds on 3 sigma about the mean of 30 mismatch samples (mV), each held by its own row at this
 # value on the bench that measures it: the comparator's offset and the listening bb_out - vref at

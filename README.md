@@ -132,8 +132,8 @@ The calibration runs in the real-number model of the chain (`model/oxwake_chain.
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 45.5 mV above vref | the lowest threshold that kept the zeros of the noisiest corner (ff_hot) 3.29 sigma clear before the larger comparator and the OTA's reference cascodes, because no threshold then cleared both the zeros and the ones at -42 dBm (model, `make constants` on the extracted core); it is not fixed again yet |
-| PILOT_DBM | -39.9 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
+| V_TH | 38.0 mV above vref | the threshold that balances the zeros and the ones of ff_hot at -42 dBm, each 5.24 sigma clear, which also clears every other corner (model, `make constants` on the extracted core) |
+| PILOT_DBM | -41.6 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
 
 ## Pins
 
