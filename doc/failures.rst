@@ -1185,14 +1185,24 @@ comparator, the OTA's reference cascodes, V_TH at 38.0 mV and the pilot at
 and -42.52 dBm), and the CI run on 4b43f10 met every pattern, rf, model,
 code_step, bank, ota and strong-burst row. But supply_excursion failed: bb_out
 sat 17.1 mV from rest 20 us after a 10 mV supply step at ff_hot and 12.2 mV
-at tt, against 15 mV (supply_step in that run, extracted core). With the
-nfet_01v8 detector and everything else the same, the same bench gives
-4.67 mV at ff_hot. The replica filter's split is not the cause: nine, eight
-and ten of its ten units on vdd gave 15.78, 15.76 and 15.81 mV at ff_hot
-(schematic, ``signoff sim``). The lvt pair's output resistance and ct's
-supply dependence are the next suspects, and no run has separated them. The
-detector is back on nfet_01v8, with V_TH and the pilot at their former
-45.5 mV and -39.9 dBm, until the lvt pair's supply path is found.
+at tt, against 15 mV (supply_step in that run, extracted core). The
+detector went back to nfet_01v8 for one commit while the supply path was
+found.
+
+The cause is the OTA's quiet filter, not the detector's. det_ref reaches the
+(+) side through a 2 Hz pseudo-resistor pole, so within tens of microseconds
+of a supply step only the quiet node's capacitors decide how much of the step
+the (+) side sees, and their split (three 27 um units on vdd, a 15.5 um unit
+on vss) gave quiet 0.891 of it, nfet_01v8's det_out share. A probe of the
+same bench with the lvt pair showed det_out taking 0.831, 0.845 and 0.869 of
+the 10 mV step 20 us after it at ff_hot, tt and ss_cold, because the lvt
+pair's output resistance is lower against R_L. That is why moving the
+detector's own filter split changed nothing: nine of its units to vdd and one
+and a half to vss gave 17.10 mV at ff_hot against 17.12 mV (``signoff sim``,
+extracted core). The quiet filter's vss unit is now 19 um, which gives quiet
+about 0.85 of a step, and supply_excursion is 7.14, 1.96 and 4.18 mV at
+ff_hot, tt and ss_cold (``signoff sim`` of supply_step, extracted core). The
+detector is on nfet_01v8_lvt again.
 
 Power read on a 10 ns grid
 --------------------------
