@@ -78,13 +78,13 @@ xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 * Low-threshold and wide for weak inversion, so the pair's sources stay
 * below the supply at ss_cold with both gates at vdd/2. Their own well is
 * tied to sp to drop the body effect. xps is 1% wider than xpr, which puts
-* the listening bb_out 0.03 mV below vref at ff_hot, where the sensitivity
-* budget closes, and 0.86 and 0.97 mV below it at tt and ss_cold (listen
-* bench, schematic). By the kit's mismatch coefficients this pair carries
-* about three quarters of the offset's variance, but L = 3 here cost 14
-* degrees of the inner margin at ff_hot (benches/ota.sp).
-xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=21.2 l=2 ad=6.148 as=6.148 pd=42.98 ps=42.98
-xpr dpr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* the listening bb_out close to vref at ff_hot, where the sensitivity budget
+* closes. W = 31.8 takes the listening offset at ff_hot from -4.48 to -3.70
+* mV at 3 sigma (listen bench, 30 samples, schematic), inside the budget's
+* 4 mV, for 2% of the closed-loop gain and bandwidth (benches/ota.sp). L = 3
+* here cost 14 degrees of the inner margin at ff_hot.
+xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=31.8 l=2 ad=9.222 as=9.222 pd=64.18 ps=64.18
+xpr dpr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=31.5 l=2 ad=9.135 as=9.135 pd=63.58 ps=63.58
 
 * pfet tail driven from the reference-side drain
 * Its gate closes the common-mode loop and returns the reference side's
