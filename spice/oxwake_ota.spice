@@ -333,7 +333,10 @@ xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * and with all six on the resistor no length kept every corner under
 * 1.6 V/V, because det_out rolls off more gently than one pole where the
 * loop stops holding sum to plus (supply_step AC, extracted core).
-* 157 um at R_L's width, so the RC follows R_L and the MIM over the corners
+* 157 um at R_L's width, so the RC follows R_L and the MIM over the corners.
+* Quiet carries 10 pF rather than 5 pF, so for the same RC the resistor is
+* half as long and adds half the noise power, 495 uV rms at bb_out against
+* 6.13 mV in all at ff_hot (noise of the model bench, extracted core).
 xrsupply vdd supply_return vss sky130_fd_pr__res_high_po w=0.35 l=157
 xcq0 quiet supply_return sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq1 quiet supply_return sky130_fd_pr__cap_mim_m3_1 w=27 l=27
