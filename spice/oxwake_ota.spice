@@ -335,8 +335,8 @@ xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * loop stops holding sum to plus (supply_step AC, extracted core).
 * 157 um at R_L's width, so the RC follows R_L and the MIM over the corners.
 * Quiet carries 10 pF rather than 5 pF, so for the same RC the resistor is
-* half as long and adds half the noise power, 495 uV rms at bb_out against
-* 6.13 mV in all at ff_hot (noise of the model bench, extracted core).
+* half as long and adds half the noise power, about 490 uV rms at bb_out
+* against 6.10 mV in all at ff_hot (model bench, extracted core).
 xrsupply vdd supply_return vss sky130_fd_pr__res_high_po w=0.35 l=157
 xcq0 quiet supply_return sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq1 quiet supply_return sky130_fd_pr__cap_mim_m3_1 w=27 l=27
