@@ -1266,3 +1266,64 @@ nanoseconds at -35 dBm. At -15 dBm a slower tail after a clipped one is the
 likely cause of ff_hot's errors in the model (ber_to_top), but the model's
 margins bit by bit have not been read. The bandwidth is not restored yet, and
 no run has separated the cascodes' share from the capacitor's.
+
+Listening offset with the lvt detector
+--------------------------------------
+
+With the detector on nfet_01v8_lvt the listen bench at ff_hot gave -4.48 and
++3.82 mV at 3 sigma of its 30 samples, outside listen_offset_budget's 4.0 mV,
+where the nfet_01v8 detector had given -3.87 and +3.93 mV (``signoff sim``,
+extracted core). The nominal rest level stayed at -0.03 mV. The detector
+reaches bb_out only through Cin and Cin', so it adds no offset of its own, but
+its devices take their own mismatch draws and move every later device's, and
+the mean of 30 samples moves by about 0.25 mV at one standard error. A bound
+that the spread met by 2% could not hold through such a change. The OTA's
+pfet input pair (about three quarters of the offset's variance by the kit's
+coefficients) is now half as wide again, W = 31.8 and 31.5, which gives -3.70
+and +3.81 mV at ff_hot for 2% of the closed-loop gain and of the bandwidth
+(0.343 against 0.350 MHz, ota bench). Twice the width gave -3.16 and +3.86 mV
+and cost 4% of the bandwidth, so the spread is no longer the pfet pair's
+alone.
+
+Supply rejection, the quiet node's roll-off
+-------------------------------------------
+
+AC runs of the supply_step receiver at ff_hot showed det_out taking 0.832 of
+a supply move up to about 100 kHz, 0.675 at 500 kHz and 0.52 to 0.56 from 2 to
+10 MHz, while the quiet node, through its capacitors alone, took 0.850 at
+every frequency, so bb_out peaked at 3.87 V/V near 400 kHz. Five of quiet's
+six vdd units now return to vdd through a high_po resistor (w 0.35, l 157,
+the same segment width as R_L, so it tracks R_L over the corners) and one
+stays on vdd, which gives a shelf that follows det_out's roll-off. Putting all
+six on the resistor left 1.64 V/V at best, with the best length moving from
+corner to corner. The filter's capacitance doubled, so the resistor is half
+as long and adds about 490 uV rms at bb_out (0.66% of its noise power at
+ff_hot), and the pseudo-resistor's replica went from 30 to 15 units to keep
+the 2 Hz pole. The supply path is now 0.95, 1.24 and 0.89 V/V at tt, ss_cold
+and ff_hot. The row is still missed at ff_hot, where ib_det reaches bb_out at
+3.51 V/V: ct follows ib_det there with a pole near 2.4 Hz and det_out moves
+12.3 times ct, flat up to the DC path's high-pass near 175 Hz. A faster quiet
+filter would follow that path, but a pole near 800 Hz, the first to bring it
+under 1.5 V/V (1.14 V/V), let the replica's noise raise bb_out's by 0.24 dB
+(scratch AC decks and ``python3 -m oxwake.noise``, ff_hot). A slower centre-tap
+feed at ff_hot is the next lever.
+
+More detector current, paid by the OTA
+--------------------------------------
+
+The bias block's ib_det mirror was doubled in width, which gives 163 nA at tt
+and 2 x 818 nA in the pair with R_L kept at 500 kohm, and the OTA's tail and
+cascode bias were taken to 0.735 of their current, which kept listen_uw at
+9.86 uW at tt (power bench). In the model at ff_hot S at -42 dBm rose from 76.3
+to 93.7 mV and sigma from 6.08 to 6.21 mV, 1.60 dB more S over sigma, and the
+sensitivity moved from -42.06 to -43.11 dBm (tt -44.30, ss_cold -43.92 dBm),
+each with V_TH at 45.5 mV and the pilot at -39.9 dBm, before they were fixed
+again for the lvt detector (model bench, ``signoff sim``). But the OTA's closed-loop bandwidth fell from 0.350 to
+0.279 MHz at ff_hot, and ber_to_top rose to 1.95e-2 at ff_hot and 5.9e-3 at tt,
+at the third decision of the zero after PRBS9's nine ones. With the former
+OTA bandwidth the same detector gives 1.8e-6 at ff_hot in the model, so the
+tail, not the detector, sets the top of the range, and the OTA cannot give up
+current without more bandwidth per microampere. Keeping the OTA's current
+would take listen_uw to about 11.35 uW. The change is not in the design. The
+replica, a fixed quarter of the pair, would also carry 0.41 uA at tt against
+the plan's 0.25 uA (0.28 uA today).
