@@ -2,15 +2,15 @@
 
 # Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model fed from
 # the extracted core, with the detector as it listens for the threshold and as it calibrates for
-# the pilot. The threshold balances ff_hot's zeros and ones at -42 dBm, each 5.24 sigma clear
-# (6.11 mV rms, 6.01 mV of threshold error, 76.04 mV of step). With it ss_cold's best code 13
-# reaches half count at -44.58 dBm with the centre-tap bypass closed.
+# the pilot. The threshold clears tt's zeros and ff_hot's ones at -42 dBm, each 5.07 sigma clear
+# (ff_hot: 5.95 mV rms, 6.01 mV of threshold error, 72.55 mV of step). With it ss_cold's best code
+# 13 reaches half count at -44.71 dBm with the centre-tap bypass closed.
 
 # Slicing threshold above vref (V)
-V_TH = 0.038
+V_TH = 0.0364
 
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
-PILOT_DBM = -41.6
+PILOT_DBM = -41.7
 
 # Bounds on 3 sigma about the mean of 30 mismatch samples (mV), each held by its own row at this
 # value on the bench that measures it: the comparator's offset and the listening bb_out - vref at
