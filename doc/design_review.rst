@@ -404,10 +404,12 @@ review of the revision that answers them.
        6.5 mV of listening offset).
      - serious
      - The comparator's pair takes three times its area and its latch four
-       times, and the OTA's reference side gets cascodes so that the
-       listening rest level at ff_hot falls from 2.62 to -0.03 mV. e is now
-       the root sum of squares of the comparator's 3-sigma bound raised by
-       1.28 and the listening bound, 6.0 to 6.3 mV at every corner.
+       times, the OTA's reference side gets cascodes so that the listening
+       rest level at ff_hot falls from 2.62 mV to near zero, and the OTA's
+       pfet pair is half as wide again, so the listening spread at ff_hot
+       stays inside its 4 mV bound. e is now the root sum of squares of the
+       comparator's 3-sigma bound raised by 1.28 and the listening bound,
+       about 6.0 to 6.3 mV at every corner.
      - model bench's error terms and sensitivity at every corner
    * - R44
      - The budget's constants were held by no row at their values and were
@@ -423,12 +425,14 @@ review of the revision that answers them.
      - Gate area for the pair's flicker lands on the tank, and the kit has a
        quieter device.
      - serious
-     - Not built. The pair, the replica and the bias diode on nfet_01v8_lvt
-       at the same sizes, with the detector redrawn and the balun searched
-       again, met sensitivity at every corner in the model, but took
-       supply_excursion to 17.1 mV at ff_hot, so the detector is back on
-       nfet_01v8 (doc/failures.rst).
-     - detector configuration, supply_excursion, the model's noise table
+     - The pair, the replica and the bias diode are on nfet_01v8_lvt at the
+       same sizes, with the detector redrawn and the balun searched again.
+       Its det_out takes 0.83 to 0.87 of a supply step, so the OTA's quiet
+       node now takes the same share, and supply_excursion is 6.9 mV at
+       worst (ff_hot). More pair current paid by the OTA is not built,
+       because the narrower baseband broke ber_to_top (doc/failures.rst).
+     - detector configuration, supply_excursion and
+       supply_excursion_fraction at every corner, the model's noise table
    * - R46
      - CI's CPU time leaves no room on a machine of 2 cores.
      - minor
@@ -442,8 +446,9 @@ review of the revision that answers them.
      - serious
      - The strong-burst bench runs at -15 dBm, the top of the input range,
        with vntol 1e-10 in its own deck, within 0.21 mV of a tight run at
-       every judged decision. The pattern's tolerances hold within 0.53 mV of
-       a tight run at ff_hot.
+       every judged decision. The pattern's tolerances hold every judged
+       decision within 0.98 mV of a tight run at ff_hot with the lvt
+       detector.
      - strong_burst_errors at ss_cold, and the tight runs recorded in
        doc/failures.rst
    * - R48

@@ -1327,3 +1327,15 @@ current without more bandwidth per microampere. Keeping the OTA's current
 would take listen_uw to about 11.35 uW. The change is not in the design. The
 replica, a fixed quarter of the pair, would also carry 0.41 uA at tt against
 the plan's 0.25 uA (0.28 uA today).
+
+Pattern against a tight run, lvt detector
+-----------------------------------------
+
+With the lvt detector (V_TH 38.0 mV, before the wider OTA pair) the pattern
+bench at ff_hot was run as it stands and as a copy with abstol 1e-15, vntol
+1e-10 and chgtol 1e-20 (``signoff sim``, extracted core, code 21). Both sliced
+10110010 without error, with baseband steps of 224.5 and 224.3 mV. The judged
+decisions of the bench's run sat above the tight run's by 0.16 mV on the
+first one, rising to 0.98 mV on the last zero, so the shared tolerances hold
+within 1 mV over the pattern but drift with its length. The tight run took
+about 84 minutes against 35.
