@@ -487,6 +487,7 @@ review of the revision that answers them.
      - minor
      - The hold capacitors and the kick cancellation scale with the pair.
        The comparator draws 0.72 uW at tt against 0.30 uW, and listening
-       power is 9.78 uW at tt.
+       power is 10.07 uW at tt with the lvt detector, over the plan's 10 uW
+       (listen_power_aim in signoff/pending).
      - comparator bench's power, listen_power, code_step and pattern at the
        new V_TH
