@@ -80,10 +80,11 @@ xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 * tied to sp to drop the body effect. xps is 1% wider than xpr, which puts
 * the listening bb_out 0.34 mV above vref at ff_hot, where the sensitivity
 * budget closes, and 0.78 and 0.89 mV below it at tt and ss_cold (model
-* bench's operating point, schematic OTA). W = 31.8 takes the listening offset at ff_hot from -4.48 to -3.70
-* mV at 3 sigma (listen bench, 30 samples, schematic), inside the budget's
-* 4 mV, for 2% of the closed-loop gain and bandwidth (benches/ota.sp). L = 3
-* here cost 14 degrees of the inner margin at ff_hot.
+* bench's operating point, schematic OTA). W = 31.8 takes the listening
+* offset at ff_hot from -4.48 mV to -3.69 and +3.74 mV at 3 sigma (listen
+* bench, 30 samples), inside the budget's 4 mV, for 2% of the closed-loop
+* gain and bandwidth (benches/ota.sp). L = 3 here cost 14 degrees of the
+* inner margin at ff_hot.
 xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=31.8 l=2 ad=9.222 as=9.222 pd=64.18 ps=64.18
 xpr dpr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=31.5 l=2 ad=9.135 as=9.135 pd=63.58 ps=63.58
 
