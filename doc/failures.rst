@@ -1292,21 +1292,30 @@ AC runs of the supply_step receiver at ff_hot showed det_out taking 0.832 of
 a supply move up to about 100 kHz, 0.675 at 500 kHz and 0.52 to 0.56 from 2 to
 10 MHz, while the quiet node, through its capacitors alone, took 0.850 at
 every frequency, so bb_out peaked at 3.87 V/V near 400 kHz. Five of quiet's
-six vdd units now return to vdd through a high_po resistor (w 0.35, l 157,
+six vdd units were returned to vdd through a high_po resistor (w 0.35, l 157,
 the same segment width as R_L, so it tracks R_L over the corners) and one
-stays on vdd, which gives a shelf that follows det_out's roll-off. Putting all
+stayed on vdd, which gave a shelf that follows det_out's roll-off. Putting all
 six on the resistor left 1.64 V/V at best, with the best length moving from
-corner to corner. The filter's capacitance doubled, so the resistor is half
-as long and adds about 490 uV rms at bb_out (0.66% of its noise power at
+corner to corner. The filter's capacitance was doubled, so the resistor was
+half as long and added about 490 uV rms at bb_out (0.66% of its noise power at
 ff_hot), and the pseudo-resistor's replica went from 30 to 15 units to keep
-the 2 Hz pole. The supply path is now 0.95, 1.24 and 0.89 V/V at tt, ss_cold
-and ff_hot. The row is still missed at ff_hot, where ib_det reaches bb_out at
+the 2 Hz pole. The supply path was then 0.95, 1.24 and 0.89 V/V at tt, ss_cold
+and ff_hot, and the row was still missed at ff_hot, where ib_det reaches bb_out at
 3.51 V/V: ct follows ib_det there with a pole near 2.4 Hz and det_out moves
 12.3 times ct, flat up to the DC path's high-pass near 175 Hz. A faster quiet
 filter would follow that path, but a pole near 800 Hz, the first to bring it
 under 1.5 V/V (1.14 V/V), let the replica's noise raise bb_out's by 0.24 dB
 (scratch AC decks and ``python3 -m oxwake.noise``, ff_hot). A slower centre-tap
 feed at ff_hot is the next lever.
+
+The change was then taken out again. With it the code-step bench at ff_hot
+left bb_out 8.97 mV under vref at the counted decisions of code 1 and 9.33 mV
+in the final step, a fraction of 0.246 and 0.256 of V_TH = 36.4 mV, against
+code_step_fraction's 0.2417, where the same bench without it gave 7.40 mV
+(``signoff sim`` of code_step_1 and code_step_final, extracted core). bb_out
+sat about 9 mV under vref from the end of the reset and relaxed through the
+DC path, so with the change the reset left about 1.6 mV more offset at
+ff_hot. Which part of the change sets it has not been separated.
 
 More detector current, paid by the OTA
 --------------------------------------

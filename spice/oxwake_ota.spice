@@ -311,13 +311,12 @@ xcp dc_p vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * a supply move to quiet as det_out's load carries it to det_out.
 
 * pseudo-resistor
-* A pfet whose gate sits a replica's drive below det_ref, about 120 pS at
-* 48 pA in a replica of 15 times the width, which keeps the pole near 2 Hz
-* on quiet's 10 pF. det_ref carries no RF, so one device is near enough
-* linear. The replica carries mult beside m for the kit's mismatch, as in
-* the DC path's bias.
+* A pfet whose gate sits a replica's drive below det_ref, about 60 pS at
+* 48 pA in a replica of 30 times the width. det_ref carries no RF, so one
+* device is near enough linear. The replica carries mult beside m for the
+* kit's mismatch, as in the DC path's bias.
 xpath det_ref bias quiet vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrep det_ref bias bias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=15 mult=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep det_ref bias bias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=30 mult=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * filter capacitors
@@ -325,33 +324,15 @@ xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * det_out's own. The lvt pair's det_out takes 0.831, 0.845 and 0.869 of a step
 * at ff_hot, tt and ss_cold (supply_step, extracted core), and quiet took 0.891
 * with a 15.5 um unit on vss, which left bb_out 17.1 mV from rest 20 us after a
-* 10 mV step at ff_hot. The two 19.6 um units put quiet's share between the
-* pair's at ff_hot and at ss_cold, where bb_out takes 0.61 and 0.56 V/V of a
-* supply move at 1 kHz (supply_step AC, extracted core). The (+) node floats,
-* so Cin' hardly loads quiet.
-* Five of the six vdd units return through xrsupply, so quiet's share falls
-* above a few hundred kHz as det_out's does through R_L. With all six on vdd
-* directly, bb_out took up to 3.99 V/V of a supply move near 400 kHz at tt,
-* and with all six on the resistor no length kept every corner under
-* 1.6 V/V, because det_out rolls off more gently than one pole where the
-* loop stops holding sum to plus (supply_step AC, extracted core).
-* 157 um at R_L's width, so the RC follows R_L and the MIM over the corners.
-* Quiet carries 10 pF rather than 5 pF, so for the same RC the resistor is
-* half as long and adds half the noise power, about 490 uV rms at bb_out
-* against 6.10 mV in all at ff_hot (model bench, extracted core).
-xrsupply vdd supply_return vss sky130_fd_pr__res_high_po w=0.35 l=157
-xcq0 quiet supply_return sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcq1 quiet supply_return sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcq2 quiet supply_return sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcq3 quiet supply_return sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcq4 quiet supply_return sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcq5 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcq6 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6
-xcq7 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6
+* 10 mV step at ff_hot. The (+) node floats, so Cin' hardly loads quiet.
+xcq0 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq1 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq2 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq3 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * short across the path while bb_rst is high
-* The path passes about 1.6 pA, which would take hours to charge quiet's
-* 10 pF at power-up. The short follows
+* The path passes about 1.6 pA, which would take over an hour to charge
+* 4.8 pF at power-up. The short follows
 * bb_rst itself, so it opens before the delayed reset of the two sides and its
 * charge is reset away.
 xinvp rst_b bb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
