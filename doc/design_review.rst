@@ -428,7 +428,7 @@ review of the revision that answers them.
      - The pair, the replica and the bias diode are on nfet_01v8_lvt at the
        same sizes, with the detector redrawn and the balun searched again.
        Its det_out takes 0.83 to 0.87 of a supply step, so the OTA's quiet
-       node now takes the same share, and supply_excursion is 6.9 mV at
+       node now takes the same share, and supply_excursion is 7.8 mV at
        worst (ff_hot). More pair current paid by the OTA is not built,
        because the narrower baseband broke ber_to_top (doc/failures.rst).
      - detector configuration, supply_excursion and

@@ -1201,8 +1201,9 @@ detector's own filter split changed nothing: nine of its units to vdd and one
 and a half to vss gave 17.10 mV at ff_hot against 17.12 mV (``signoff sim``,
 extracted core). The quiet filter's vss unit is now 19 um, which gives quiet
 about 0.85 of a step, and supply_excursion is 7.14, 1.96 and 4.18 mV at
-ff_hot, tt and ss_cold (``signoff sim`` of supply_step, extracted core). The
-detector is on nfet_01v8_lvt again.
+ff_hot, tt and ss_cold (``signoff sim`` of supply_step, extracted core), and
+7.76, 1.99 and 4.15 mV with the wider OTA pair below. The detector is on
+nfet_01v8_lvt again.
 
 Power read on a 10 ns grid
 --------------------------
