@@ -2,7 +2,7 @@ Oxwake wake-up receiver
 =======================
 
 Oxwake is a 915 MHz wake-up receiver for SKY130. It listens all the time at
-about 9 uW (9.09 uW at tt, extracted core, in the run that the results name)
+about 10 uW (10.08 uW at tt, extracted core, in the run that the results name)
 and turns an on-off-keyed 250 kb/s burst from a 50 ohm antenna
 into sliced bits on ``data_out``. Its first gain stage is an integrated
 centre-tapped balun, whose secondary is tuned by a 5-bit capacitor bank. At
@@ -81,14 +81,14 @@ Operating conditions
    * - Pilot
      - unmodulated 915 MHz carrier at -41.8 dBm from power-up until 11.0 ms
    * - Input range
-     - from the sensitivity to -15 dBm at the RF port, the strong-burst bench's level (extracted core at ss_cold, 0 errors in ``signoff sim`` with the previous OTA and comparator, not yet run on these netlists, and the model's curve reaches 3.3e-3 there at ff_hot)
+     - from the sensitivity to -15 dBm at the RF port, the strong-burst bench's level (extracted core at ss_cold, 0 errors), and to about -19 dBm at ff_hot, where the model's curve reaches 2.1e-3 at -18 dBm
 
 Start-up
 --------
 
 After power-up the POR holds the FSM in reset until every bias node has
 settled, 424 to 436 us at the three corners (startup bench, extracted core,
-run on 3152b25). The FSM then
+run on 0236f6c). The FSM then
 runs the steps below. You must apply the pilot from power-up until 11.0 ms
 and send data only after ``cal_done`` has risen.
 
@@ -166,17 +166,12 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 3152b25 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit 0236f6c (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank and the
 detector extracted from their layouts, the other blocks as schematics),
 schematic, or model (the real-number model of the chain, fed from block
 simulations of the extracted core at the same corner). The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
-
-The comparator, the OTA, the strong-burst bench and the threshold budget have
-changed since that run, and no clean-clone run of the changed design has
-ended yet. The figures that ``signoff sim`` gave for them are in the
-project's design failures, its review table and signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -189,17 +184,17 @@ project's design failures, its review table and signoff/pending.
      - Status
    * - Listening power, bench bias and FSM leakage included, 1.8 V, 27 C
      - at most 12 uW
-     - 9.09 uW
+     - 10.08 uW
      - extracted
      - met
    * - Return loss over 902 to 928 MHz at the calibrated code
      - at least 10 dB
-     - 12.07 (tt), 13.16 (ss_cold), 11.70 dB (ff_hot)
+     - 12.11 (tt), 13.47 (ss_cold), 11.20 dB (ff_hot)
      - extracted
      - met
    * - Gain from half the source EMF to the detector input at 915 MHz
      - at least 8 dB
-     - 15.16 to 15.26 dB
+     - 15.18 to 15.27 dB
      - extracted
      - met
    * - Bit errors, 8-bit pattern at -35 dBm from the listening state
@@ -209,47 +204,52 @@ project's design failures, its review table and signoff/pending.
      - met
    * - Calibrated code's gain under the best code's, coil at 0.9, 1.0 and 1.1
      - at most 1 dB
-     - 0.08 dB at worst
+     - 0.19 dB at worst
      - model
      - met
    * - Sensitivity for a bit error rate of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma
      - at most -42 dBm
-     - -41.45 (tt), -41.02 (ss_cold), -40.11 dBm (ff_hot)
+     - -43.73 (tt), -43.44 (ss_cold), -42.58 dBm (ff_hot)
      - model
-     - missed
+     - met
    * - The same on 511 bits
      - (none)
-     - -39.66 (tt), -39.14 (ss_cold), -38.28 dBm (ff_hot)
+     - -41.92 (tt), -41.55 (ss_cold), -40.67 dBm (ff_hot)
      - model
      - printed
+   * - Highest bit error rate from the sensitivity level to -15 dBm
+     - at most 1e-3
+     - 2.7e-8 (tt), 1.4e-9 (ss_cold), 5.9e-3 (ff_hot)
+     - model
+     - missed
    * - Baseband amplitude at -35 dBm, model against transistors, tt
      - at most 1.5 dB
-     - 0.38 dB
+     - 0.12 dB
      - model, extracted
      - met
    * - The same at every corner
      - at most 1 dB
-     - 0.18 to 0.38 dB
+     - 0.11 to 0.38 dB
      - model, extracted
      - met
    * - Listening drift over 30 s after a reset, clock stopped
      - at most 10 mV
-     - 0.40 to 3.49 mV
+     - 0.53 to 0.94 mV
      - extracted
      - met
    * - Listening offset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -3.60 and +3.32 mV
+     - -4.26 and +2.17 mV
      - schematic
      - met
    * - Baseband high-pass corner, nominal devices
      - 50 to 300 Hz
-     - 152 (tt) to 165 Hz (ff_hot)
+     - 152 (tt) to 173 Hz (ff_hot)
      - extracted
      - met
    * - The same, 3 sigma of 30 samples at ff_hot and ss_cold
      - 50 to 300 Hz
-     - 117.0 to 219.5 Hz (ff_hot), 102.8 to 233.8 Hz (ss_cold)
+     - 96.9 to 231.9 Hz
      - schematic
      - met
    * - Charge through the DC path in an 8 us clip
@@ -269,7 +269,7 @@ project's design failures, its review table and signoff/pending.
      - met
    * - OTA phase margin, listening and reset
      - at least 60 deg
-     - 82.0 deg
+     - 79.2 deg
      - schematic
      - met
    * - Power-up to reset release
@@ -279,17 +279,17 @@ project's design failures, its review table and signoff/pending.
      - met
    * - Comparator offset, 3 sigma of 30 samples, tt
      - within 10 mV
-     - -6.3 and +5.9 mV
+     - -3.36 and +2.77 mV
      - schematic
      - met
    * - Baseband offset after a reset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -8.5 and +11.3 mV
+     - -2.70 and +3.65 mV
      - schematic
-     - missed
+     - met
    * - Supply rejection at bb_out, 1 uHz to 10 MHz
      - at most 1.5 V/V
-     - 4.2 to 5.0 V/V
+     - 3.54 to 3.96 V/V
      - extracted
      - missed
    * - FSM flow, violations and slack with a 5% derate
@@ -305,20 +305,22 @@ mV under the threshold as a one after its last one, a decision that the
 simulator resolved wrongly.
 
 The calibration settles on codes 17, 13 and 21 at tt, ss_cold and ff_hot. The
-pilot sits 3.8, 2.9 and 3.6 dB above half count at the best code, and 2.4 dB
-at the least over the coil scales (model). The model takes the detector as it
-listens, with the centre-tap bypass open, for everything after ``cal_done``.
-At -42 dBm the baseband step is 80.8, 69.1 and 65.2 mV, and the noise at
-bb_out is 9.5, 7.6 and 10.2 mV rms from 0.01 Hz to 100 MHz (.noise with no
-aid), with the comparator's noise added as an estimate, because ngspice has
-no periodic noise analysis. Nearly all of it is the detector pair and its
-load. The sensitivity's threshold error is the root sum of squares of 3 sigma
-of the comparator's offset, taken at its 10 mV bound, and of the listening
-offset (the corner's rest level plus 3.44 mV from the listen bench at tt),
-10.6 to 11.9 mV, applied with the worse sign. V_TH keeps the zeros of ff_hot,
-the noisiest corner, 3.29 sigma clear, and the ones of ff_hot, whose step is
-the smallest, set the sensitivity. The missed rows and their attempts are
-recorded in ``doc/failures.rst`` and listed in ``signoff/pending``.
+pilot sits 3.6, 3.0 and 3.1 dB above half count at the best code (model). The
+model takes the detector as it listens, with the centre-tap bypass open, for
+everything after ``cal_done``. At -42 dBm the baseband step is 96.5, 88.8 and
+72.5 mV, and the noise at bb_out is 5.97, 5.41 and 5.90 mV rms from 0.01 Hz to
+100 MHz (.noise with no aid), with the comparator's noise added as an
+estimate, because ngspice has no periodic noise analysis. Nearly all of it is
+the detector pair and its load. The sensitivity's threshold error is the root
+sum of squares of the comparator's 3.5 mV bound at ff_hot, raised by 1.28 for
+its 30 samples, and of the listening offset (the corner's rest level plus the
+spread that the 4.0 mV bound at ff_hot leaves), 5.99 to 6.06 mV, applied with
+the worse sign. V_TH clears the zeros of tt and the ones of ff_hot by the same
+5.07 sigma at -42 dBm, and ff_hot's ones set the sensitivity, 0.58 dB inside
+the row. Above about -19 dBm at ff_hot the zeros right after strong ones sit
+in the baseband's tail in the model, so its curve rises above 1e-3 there. The
+missed rows and their attempts are recorded in ``doc/failures.rst`` and listed
+in ``signoff/pending``.
 
 Area
 ----

@@ -18,7 +18,8 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
 ``.ci/run`` on commit 0cc71cc, which passed, and again in the one on 3152b25,
 which passed in 90.9 minutes with the same figures. R38 is not built yet.
 R43 to R47 come from measuring that receiver again and R48 to R52 from a
-review of the revision that answers them.
+review of the revision that answers them, and the benches that cover them
+ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
 
 .. list-table::
    :header-rows: 1

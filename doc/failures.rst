@@ -1349,3 +1349,33 @@ decisions of the bench's run sat above the tight run's by 0.16 mV on the
 first one, rising to 0.98 mV on the last zero, so the shared tolerances hold
 within 1 mV over the pattern but drift with its length. The tight run took
 about 84 minutes against 35.
+
+Model's amplifier after a clipped one
+-------------------------------------
+
+The chain model's amplifier state was unbounded, so under a -15 dBm one it
+reached about 40 V (24.5 times an envelope of 1.64 V) while only its output
+was limited, and the same drive pulled the baseline down by about 178 mV at
+the output for each strong bit. On transistors at ff_hot (strong_burst,
+code 21, extracted core) bb_out clips 384 to 386 mV above vref with sum 600
+mV below it, leaves the clip as soon as det_out recovers (343, 213, 87 and
+35 mV at 0.2, 0.5, 1.0 and 1.5 us after the edge) and then decays at about
+0.5 us. The zero after a strong one read 29.6 and -121.5 mV in the model and
+4.09 and -0.08 mV on transistors with tight tolerances. A model whose state
+is held to its drive or to a reach fitted by an overload deck on the block
+(312.6 mV at ff_hot, 492.7 mV at tt, 629.7 mV at ss_cold), and whose baseline
+sees no more of the envelope than that reach, agrees with the tight
+transistor runs within 2.6 mV at ff_hot and 4.7 mV at ss_cold, leaves the
+curve from -50 to -38 dBm unchanged and puts the error rate at -15 dBm at
+ff_hot at 2.2e-11 (model bench on a branch with V_TH at 45.5 mV, 24 new tests
+of its fit). It is not in this design yet, because it came after the last CI
+run began, so ber_to_top stays pending on the unbounded model.
+
+The same runs showed that the strong-burst bench's tolerances (abstol 1e-13,
+vntol 1e-10) do not hold at ff_hot. While the OTA clips, the (+) node creeps
+by about +0.027 mV/us, which left bb_out's rest 14 mV high after the three
+strong ones (8.44 and 4.26 mV at the zero after the first strong one, against
+4.09 and -0.08 mV with reltol 1e-4, vntol 1e-11 and abstol 1e-14), and 36 mV
+high after eight strong ones in a scratch run. The tight run holds the (+)
+node within 0.003 mV, so the creep is the solver's. The bench runs at
+ss_cold, where vntol 1e-10 holds within 0.21 mV of a tight run.

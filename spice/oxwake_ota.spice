@@ -78,8 +78,8 @@ xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 * Low-threshold and wide for weak inversion, so the pair's sources stay
 * below the supply at ss_cold with both gates at vdd/2. Their own well is
 * tied to sp to drop the body effect. xps is 1% wider than xpr, which puts
-* the listening bb_out 0.31 mV above vref at ff_hot, where the sensitivity
-* budget closes, and 0.79 and 0.91 mV below it at tt and ss_cold (model
+* the listening bb_out 0.34 mV above vref at ff_hot, where the sensitivity
+* budget closes, and 0.79 and 0.89 mV below it at tt and ss_cold (model
 * bench's operating point, schematic OTA). W = 31.8 takes the listening
 * offset at ff_hot from -4.48 mV to -3.70 and +3.81 mV at 3 sigma (listen
 * bench, 30 samples), inside the budget's 4 mV, for 2% of the closed-loop
