@@ -1275,10 +1275,11 @@ With the detector on nfet_01v8_lvt the listen bench at ff_hot gave -4.48 and
 +3.82 mV at 3 sigma of its 30 samples, outside listen_offset_budget's 4.0 mV,
 where the nfet_01v8 detector had given -3.87 and +3.93 mV (``signoff sim``,
 extracted core). The nominal rest level stayed at -0.03 mV. The detector
-reaches bb_out only through Cin and Cin', so it adds no offset of its own, but
-its devices take their own mismatch draws and move every later device's, and
-the mean of 30 samples moves by about 0.25 mV at one standard error. A bound
-that the spread met by 2% could not hold through such a change. The OTA's
+reaches bb_out only through Cin and Cin', so it should add no offset of its
+own. The likely cause, not shown by a run, is that its devices take their own
+mismatch draws and so move the other devices' samples, and the mean of 30
+samples moves by about 0.25 mV at one standard error. A bound that the spread
+met by 2% could not be expected to hold through such a change. The OTA's
 pfet input pair (about three quarters of the offset's variance by the kit's
 coefficients) is now half as wide again, W = 31.8 and 31.5, which gives -3.70
 and +3.81 mV at ff_hot for 2% of the closed-loop gain and of the bandwidth

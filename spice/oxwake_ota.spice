@@ -324,7 +324,8 @@ xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * det_out's own. The lvt pair's det_out takes 0.831, 0.845 and 0.869 of a step
 * at ff_hot, tt and ss_cold (supply_step, extracted core), and quiet took 0.891
 * with a 15.5 um unit on vss, which left bb_out 17.1 mV from rest 20 us after a
-* 10 mV step at ff_hot. The (+) node floats, so Cin' hardly loads quiet.
+* 10 mV step at ff_hot. The 19 um unit gives quiet about 0.85 and leaves 7.8 mV
+* there (supply_step). The (+) node floats, so Cin' hardly loads quiet.
 xcq0 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq1 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq2 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
