@@ -23,7 +23,7 @@ module oxwake_chain (
   real k2, k4, decay_env;
 
   // Baseband amplifier
-  real ota_gain, tau_hp, tau_plus, tau_bw, swing, knee, reset_delay;
+  real ota_gain, tau_hp, tau_plus, tau_bw, swing, knee, reach, reset_delay;
 
   // Comparator and its reference
   real threshold, bb_rest, offset, noise_rms, ktc_rms;
@@ -32,7 +32,7 @@ module oxwake_chain (
   int  seed;
   bit  noisy, sampled_noise;
 
-  real amplitude, drop, envelope, baseline, linear, plus_offset, rest;
+  real amplitude, drop, envelope, baseline, linear, plus_offset, rest, sensed, drive, bound;
   real decay_env_cal, decay_env_listen, decay_hp, decay_plus, decay_bw;
   real reset_seen;
   logic in_reset;
@@ -72,6 +72,7 @@ module oxwake_chain (
       else if (name == "tau_bw") tau_bw = value;
       else if (name == "swing") swing = value;
       else if (name == "knee") knee = value;
+      else if (name == "reach") reach = value;
       else if (name == "reset_delay") reset_delay = value;
       else if (name == "threshold") threshold = value;
       else if (name == "bb_rest") bb_rest = value;
@@ -83,8 +84,8 @@ module oxwake_chain (
       end
     end
     $fclose(file);
-    if (seen != CHANNELS * CODES + 17) begin
-      $display("error: %0d parameters in %s, expected %0d", seen, path, CHANNELS * CODES + 17);
+    if (seen != CHANNELS * CODES + 18) begin
+      $display("error: %0d parameters in %s, expected %0d", seen, path, CHANNELS * CODES + 18);
       $fatal(1);
     end
   endtask
@@ -155,10 +156,22 @@ module oxwake_chain (
         linear = 0.0;
         plus_offset = sampled_noise ? ktc_rms * gauss() : 0.0;
       end else begin
-        baseline = envelope + (baseline - envelope) * decay_hp;
+        // Past the output's reach the summing node leaves vref, so the DC path across Cf sees
+        // no more of the envelope than the output can reach
+        sensed = envelope;
+        if (sensed > baseline + reach / ota_gain) sensed = baseline + reach / ota_gain;
+        if (sensed < baseline - reach / ota_gain) sensed = baseline - reach / ota_gain;
+        baseline = sensed + (baseline - sensed) * decay_hp;
         plus_offset = plus_offset * decay_plus;
-        linear = ota_gain * (envelope - baseline) + plus_offset
-                 + (linear - ota_gain * (envelope - baseline) - plus_offset) * decay_bw;
+        drive = ota_gain * (envelope - baseline) + plus_offset;
+        linear = drive + (linear - drive) * decay_bw;
+
+        // A clipped amplifier holds no state beyond its drive, so it leaves the clip as the
+        // drive falls and settles through tau_bw only from within its reach
+        bound = (drive < 0.0) ? -drive : drive;
+        if (bound < reach) bound = reach;
+        if (linear > bound) linear = bound;
+        if (linear < -bound) linear = -bound;
       end
 
       // Soft limit of the output swing

@@ -11,6 +11,7 @@ module oxwake_model_tb;
   localparam int SETTLE_CLOCKS = 32;
   localparam int SAMPLES = 64;
   localparam int PRBS_PERIOD = 511;
+  localparam int BURST_LIMIT = 1024;
   localparam logic [7:0] PATTERN = 8'b10110010;
 
   logic       clk = 1'b0;
@@ -247,6 +248,64 @@ module oxwake_model_tb;
     $display("errors = %0d", total);
   endtask
 
+  // One burst from the listening state, each bit at its own level from a file of "bit dBm" lines,
+  // with bb at the bit's two judged decisions written a line a bit
+  task automatic burst_once();
+    int held, file, dump, status, count, bit_value;
+    int values [BURST_LIMIT];
+    real levels [BURST_LIMIT];
+    real dbm, first;
+    string path, target, line;
+    if (!$value$plusargs("code=%d", held) || !$value$plusargs("burst=%s", path)
+        || !$value$plusargs("dump=%s", target)) begin
+      $display("error: burst mode needs +code=N, +burst=FILE and +dump=FILE");
+      $fatal(1);
+    end
+    dump = $fopen(target, "w");
+    file = $fopen(path, "r");
+    if (file == 0 || dump == 0) begin
+      $display("error: cannot open %s or %s", path, target);
+      $fatal(1);
+    end
+    count = 0;
+    while (!$feof(file)) begin
+      line = "";
+      status = $fgets(line, file);
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      if ($sscanf(line, "%d %f", bit_value, dbm) != 2 || bit_value < 0 || bit_value > 1
+          || count == BURST_LIMIT) begin
+        $display("error: unreadable bit or more than %0d bits in %s: %s", BURST_LIMIT, path, line);
+        $fatal(1);
+      end
+      values[count] = bit_value;
+      levels[count] = dbm;
+      count++;
+    end
+    $fclose(file);
+    if (count == 0) begin
+      $display("error: no bits in %s", path);
+      $fatal(1);
+    end
+    held_code = held[4:0];
+    held_bb_rst = 1'b0;
+    held_listening = 1'b1;
+    repeat (PARK_CLOCKS) @(posedge clk);
+    chain.settle();
+    @(posedge clk);
+    #(FIRST_EDGE_NS);
+    for (int index = 0; index < count; index++) begin
+      emf = values[index] ? source_emf(levels[index]) : 0.0;
+      repeat (3) @(posedge clk);
+      first = bb;
+      @(posedge clk);
+      $fdisplay(dump, "%0d %.6e %.6e", values[index], first, bb);
+      #(FIRST_EDGE_NS);
+    end
+    emf = 0.0;
+    $fclose(dump);
+    $display("bits = %0d", count);
+  endtask
+
   initial begin
     if (!$value$plusargs("mode=%s", mode)) mode = "calibrate";
     if ($value$plusargs("channel=%d", channel) && (channel < 0 || channel > 2)) begin
@@ -257,6 +316,7 @@ module oxwake_model_tb;
     if (mode == "calibrate") calibrate();
     else if (mode == "count") count_once();
     else if (mode == "bits") bits_once();
+    else if (mode == "burst") burst_once();
     else begin
       $display("error: unknown mode %s", mode);
       $fatal(1);

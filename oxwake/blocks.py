@@ -30,6 +30,13 @@ STEP_CURRENT = 2e-9
 STAIR_AT = 9e-6
 STAIR_STEP = 3e-6
 STAIR_CURRENTS = (5e-9, 10e-9, 20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 80e-9, 120e-9, 200e-9, 300e-9)
+# One bit of overload from the listening state. The pull is scaled for a 1 V fall of det_out by its
+# small-signal resistance, near the 1.29 V of a one at -15 dBm (strong_burst bench, ff_hot,
+# extracted core).
+OVERLOAD_AT = 4e-6
+OVERLOAD_TIME = 4e-6
+OVERLOAD_FALL = 1.0
+RECOVERY_TIME = 4e-6
 
 
 class BlockError(ngspice.SimulationError):
@@ -193,15 +200,19 @@ echo "envelope_pole_hold_hz = $&envelope_pole_hold"
                       options=SMALL_SIGNAL_OPTIONS, cells=netlist)
 
 
-def front_bench(bypass):
+def front_bench(bypass, pull=None, step=True):
     """Detector, baseband and comparator with a swept differential drive in place of the balun,
-    the centre-tap bypass closed (bypass true, as through the FSM's sweep) or open (as after done)."""
+    the centre-tap bypass closed (bypass true, as through the FSM's sweep) or open (as after done).
+    pull holds the PWL points of the current drawn from det_out, the staircase unless given, and
+    step false leaves out the small current step for the baseband gain."""
     hold = "{vdd}" if bypass else "0"
     state = "closed, as through the FSM's sweep" if bypass else "open, as after done"
     # With the bypass open the DC solution leaves ct a few uV apart from one sweep point to the
     # next, which det_out would take twelvefold, so the gates follow a fixed copy of its level
     centre_node = "ct" if bypass else "ct_level"
     centre = "" if bypass else "* Listening level of ct, set by the control block\nVct_level ct_level 0 0\n"
+    probe = (f"* Current step into the detector output for the baseband gain\n.param step_current={STEP_CURRENT:g}\n"
+             f"Iprobe 0 det_out pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 10e-9:g} {{step_current}})\n") if step else ""
     return f"""* Bench supply and bias
 Vsupply supply 0 {{vdd}}
 Rsupply supply vdd 1
@@ -216,11 +227,8 @@ Vclock clk 0 pulse(0 {{vdd}} {chain.CLOCK_FIRST_EDGE:g} 2n 2n {chain.CLOCK_PERIO
 Vhalf half_swing 0 0
 {centre}Bplus sec_p 0 V = v({centre_node}) + v(half_swing)
 Bminus sec_n 0 V = v({centre_node}) - v(half_swing)
-* Current step into the detector output for the baseband gain
-.param step_current={STEP_CURRENT:g}
-Iprobe 0 det_out pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 10e-9:g} {{step_current}})
-* Staircase pull on the detector output, into the OTA's large-signal range
-Istair det_out 0 pwl({stair_points()})
+{probe}* Pull on the detector output, into the OTA's large-signal range
+Istair det_out 0 pwl({stair_points() if pull is None else pull})
 Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
 * Centre-tap bypass {state}
 Vct_hold ct_hold_source 0 {hold}
@@ -303,6 +311,26 @@ wrdata {workdir}/det_sweep_listening.txt v(det_out)
     return chain.deck("* Detector conversion, listening", corner, body, control, cells=netlist)
 
 
+def overload_deck(corner, workdir, netlist, det_ohm, ct_level):
+    """One bit of overload from the listening state and the bit after it: det_out pulled for
+    OVERLOAD_TIME by a current scaled for an OVERLOAD_FALL by det_ohm, with the bypass open and the
+    gates about ct_level."""
+    pull = OVERLOAD_FALL / det_ohm
+    release = OVERLOAD_AT + OVERLOAD_TIME
+    points = f"0 0 {OVERLOAD_AT:g} 0 {OVERLOAD_AT + 10e-9:g} {pull:.6g} {release:g} {pull:.6g} {release + 10e-9:g} 0"
+    body = front_bench(bypass=False, pull=points, step=False)
+    stop = release + RECOVERY_TIME + 0.1e-6
+    control = f"""op
+alter Vct_level dc = {ct_level:.9g}
+op
+echo "ct_level = $&v(ct_level)"
+tran 10n {stop:g} 0 10n
+linearize v(bb_out) v(vref) v(det_out)
+wrdata {workdir}/overload.txt v(bb_out) v(vref) v(det_out)
+"""
+    return chain.deck("* Baseband overload and recovery", corner, body, control, chain.GEAR_OPTIONS, cells=netlist)
+
+
 def stair_points():
     """PWL points of the staircase current, with 10 ns edges."""
     points = [(0.0, 0.0), (STAIR_AT, 0.0)]
@@ -363,6 +391,35 @@ def measure_listening_detector(corner, workdir, netlist=None, ct_level=None):
             "ct_rest": figures["ct_rest"], "ct_level": figures["ct_level"], "bypass": bypass_state(deck)}
 
 
+def measure_overload(corner, workdir, netlist, det_ohm, ct_level):
+    """det_out's fall and bb_out's rise over their rests through one bit of overload and the bit
+    after it, each rest the mean over the clock period before the pull."""
+    workdir = Path(workdir).resolve()
+    wave_file = workdir / "overload.txt"
+    wave_file.unlink(missing_ok=True)
+    figures = ngspice.parse_figures(ngspice.run(overload_deck(corner, workdir, netlist, det_ohm, ct_level),
+                                                workdir, "overload"))
+    if "ct_level" not in figures or abs(figures["ct_level"] - ct_level) > 1e-6:
+        raise ngspice.SimulationError(f"the overload deck's gates sit about {figures.get('ct_level')} V, not {ct_level} V")
+    return overload_levels(measure.read_wrdata(wave_file, ["bb_out", "vref", "det_out"]))
+
+
+def overload_levels(wave):
+    """Falls and rises of an overload run over the rests before its pull, from OVERLOAD_AT - one
+    clock period on."""
+    times = wave["time"]
+    release = OVERLOAD_AT + OVERLOAD_TIME
+    if times[0] > OVERLOAD_AT - chain.CLOCK_PERIOD or times[-1] < release + RECOVERY_TIME:
+        raise ngspice.SimulationError(f"the overload run covers {times[0]:g} to {times[-1]:g} s, not the pull and "
+                                      "the bit after it")
+    before = (times >= OVERLOAD_AT - chain.CLOCK_PERIOD) & (times < OVERLOAD_AT)
+    baseband = wave["bb_out"] - wave["vref"]
+    kept = times >= OVERLOAD_AT - chain.CLOCK_PERIOD
+    return {"time": times[kept], "det_fall": np.mean(wave["det_out"][before]) - wave["det_out"][kept],
+            "bb_rise": baseband[kept] - np.mean(baseband[before]), "release": release,
+            "window": RECOVERY_TIME}
+
+
 def measure_band(corner, workdir, netlist):
     """Gain at the three channels and the worst return loss over the band, at every code."""
     figures = ngspice.parse_figures(ngspice.run(band_deck(corner, netlist), workdir, "band"))
@@ -404,7 +461,11 @@ def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
 
     print(f"model {corner}: detector sweep with the bypass open, about the listening receiver's ct", flush=True)
     listening = measure_listening_detector(corner, workdir, netlist, small["ct_rest"])
-    figures = {"gains": gains, "return_loss": return_loss, "small": small, "front": front, "listening": listening}
+
+    print(f"model {corner}: one bit of overload on det_out and the bit after it", flush=True)
+    overload = measure_overload(corner, workdir, netlist, small["det_ohm"], small["ct_rest"])
+    figures = {"gains": gains, "return_loss": return_loss, "small": small, "front": front, "listening": listening,
+               "overload": overload}
     if noise:
         low = receiver_noise.band_low(min(small["highpass_hz"], small["highpass_plus_hz"]))
         figures["noise"] = receiver_noise.measure(corner, workdir / "noise", low)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 from scipy.special import erfc
 from scipy.stats import chi2
 
@@ -48,6 +48,7 @@ class Parameters:
     tau_bw: float
     swing: float
     knee: float
+    reach: float  # drive beyond which the amplifier holds no state, fitted to its overload recovery
     threshold: float
     bb_rest: float
     noise_rms: float = 0.0
@@ -62,7 +63,7 @@ class Parameters:
         if self.return_loss.shape != (CODES,) or not np.all(np.isfinite(self.return_loss)):
             raise ModelError("need a finite return loss at every code")
         for name in ("k2_cal", "tau_env_cal", "k2_listen", "tau_env_listen", "ota_gain", "tau_hp", "tau_plus",
-                     "tau_bw", "swing", "knee", "threshold"):
+                     "tau_bw", "swing", "knee", "reach", "threshold"):
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ModelError(f"{name} = {value} must be positive")
@@ -80,8 +81,8 @@ class Parameters:
         lines = [f"gain{channel}c{code} {self.gains[channel][code]:.9g}"
                  for channel in range(len(CHANNELS)) for code in range(CODES)]
         for name in ("k2_cal", "k4_cal", "tau_env_cal", "k2_listen", "k4_listen", "tau_env_listen", "ota_gain",
-                     "tau_hp", "tau_plus", "tau_bw", "swing", "knee", "threshold", "bb_rest", "noise_rms",
-                     "ktc_rms"):
+                     "tau_hp", "tau_plus", "tau_bw", "swing", "knee", "reach", "threshold", "bb_rest",
+                     "noise_rms", "ktc_rms"):
             lines.append(f"{name} {getattr(self, name):.9g}")
         lines.append(f"reset_delay {RESET_DELAY:.9g}")
         return lines
@@ -137,6 +138,76 @@ def fit_limit(det_fall, bb_rise, gain):
     return float(fit.x[0]), float(fit.x[1]), float(np.max(np.abs(fit.fun)))
 
 
+def amplifier_response(det_fall, step, ota_gain, tau_bw, tau_hp, swing, knee, reach):
+    """bb over its rest from rest for a fall of det_out sampled every step (s), by the chain
+    model's equations of the baseband amplifier in the listening state."""
+    decay_bw = np.exp(-step / tau_bw)
+    decay_hp = np.exp(-step / tau_hp)
+    baseline = linear = 0.0
+    linears = np.empty(len(det_fall))
+    for index, envelope in enumerate(det_fall):
+        sensed = min(max(envelope, baseline - reach / ota_gain), baseline + reach / ota_gain)
+        baseline = sensed + (baseline - sensed) * decay_hp
+        drive = ota_gain * (envelope - baseline)
+        linear = drive + (linear - drive) * decay_bw
+        bound = max(abs(drive), reach)
+        linear = min(max(linear, -bound), bound)
+        linears[index] = linear
+    return soft_limit(linears, swing, knee)
+
+
+def recovery_area(times, values, start, length, points=2001):
+    """Integral of values over start to start + length (V s), trapezoidal on an even grid."""
+    if not times[0] <= start < start + length <= times[-1]:
+        raise ModelError(f"the run covers {times[0]:g} to {times[-1]:g} s, not {start:g} s and {length:g} s after")
+    level = np.interp(np.linspace(start, start + length, points), times, values)
+    return float(np.sum(level[1:] + level[:-1]) / 2 * length / (points - 1))
+
+
+def fit_reach(overload, ota_gain, tau_bw, tau_hp, swing, knee, step=STEP_NS * 1e-9, low=1e-3):
+    """Reach of the amplifier's state that gives the model the transistors' recovery, as equal
+    areas of bb over its rest through the bit after one bit of overload.
+
+    overload holds time, det_fall and bb_rise of the transistor run, the release time of its pull
+    and the length of the window after it. A larger reach lengthens the tail but also lets the
+    baseline follow more of the overload, so the area is not monotonic in the reach, and the
+    smallest reach that matches is taken. Above the overload's deepest drive the reach no longer
+    acts. Returns the reach (V) and both areas (V s)."""
+    try:
+        times, fall, rise = (np.asarray(overload[name], dtype=float) for name in ("time", "det_fall", "bb_rise"))
+        release, window = float(overload["release"]), float(overload["window"])
+    except (KeyError, TypeError, ValueError) as problem:
+        raise ModelError(f"the overload run needs time, det_fall, bb_rise, release and window: {problem}") from problem
+    if times.ndim != 1 or times.size < 10 or fall.shape != times.shape or rise.shape != times.shape:
+        raise ModelError("the overload run needs at least 10 points of time, det_fall and bb_rise")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(fall)) and np.all(np.isfinite(rise))):
+        raise ModelError("the overload run holds non-finite values")
+    if np.any(np.diff(times) <= 0) or not times[0] < release < release + window <= times[-1]:
+        raise ModelError("the overload run's times must rise and cover the release and the window after it")
+    deepest = ota_gain * float(np.max(fall))
+    if deepest < 2 * swing:
+        raise ModelError(f"the overload's deepest fall of {np.max(fall) * 1e3:.1f} mV never clips the amplifier")
+    grid = np.arange(times[0], times[-1], step)
+    drive = np.interp(grid, times, fall)
+    measured = recovery_area(times, rise, release, window)
+
+    def excess(reach):
+        answer = amplifier_response(drive, step, ota_gain, tau_bw, tau_hp, swing, knee, reach)
+        return recovery_area(grid, answer, release, window) - measured
+
+    trials = np.geomspace(low, deepest, 41)
+    excesses = [excess(reach) for reach in trials]
+    if excesses[0] > 0:
+        raise ModelError(f"the transistors recover faster ({measured * 1e9:.1f} mV us) than a state held to "
+                         f"{low:g} V")
+    above = [index for index, value in enumerate(excesses) if value >= 0]
+    if not above:
+        raise ModelError(f"the transistors recover slower ({measured * 1e9:.1f} mV us) than any state up to the "
+                         f"overload's drive of {deepest:.2f} V")
+    reach = brentq(excess, trials[above[0] - 1], trials[above[0]], xtol=1e-6)
+    return float(reach), measured, excess(reach) + measured
+
+
 def parameters_from(corner, figures):
     """The chain model's parameters from the block figures at one corner.
 
@@ -151,20 +222,23 @@ def parameters_from(corner, figures):
     k2_cal, k4_cal = fit_detector(front["half_swing"], front["det_out"])
     k2_listen, k4_listen = fit_detector(listening["half_swing"], listening["det_out"])
     swing, knee, limit_error = fit_limit(front["det_fall"], front["bb_rise"], small["ota_gain"])
+    tau_bw = 1 / (2 * np.pi * small["bandwidth_hz"])
+    tau_hp = 1 / (2 * np.pi * small["highpass_hz"])
+    reach, recovery, recovery_model = fit_reach(figures["overload"], small["ota_gain"], tau_bw, tau_hp, swing, knee)
     vdd = ngspice.CORNERS[corner]["vdd"]
     notes = dict(small)
     notes.update(limit_error=limit_error, vref=front["vref_rest"], step_gain=front["ota_gain"],
+                 recovery=recovery, recovery_model=recovery_model,
+                 overload_peak=float(np.max(figures["overload"]["bb_rise"])),
                  det_rest_sweep=front["det_rest"], det_rest_listen=listening["det_rest"],
                  ct_rest_sweep=front["ct_rest"], ct_rest_listen=listening["ct_level"])
     parameters = Parameters(
         gains=figures["gains"], return_loss=figures["return_loss"],
         k2_cal=k2_cal, k4_cal=k4_cal, tau_env_cal=1 / (2 * np.pi * small["envelope_pole_hold_hz"]),
         k2_listen=k2_listen, k4_listen=k4_listen, tau_env_listen=1 / (2 * np.pi * small["envelope_pole_hz"]),
-        ota_gain=small["ota_gain"],
-        tau_hp=1 / (2 * np.pi * small["highpass_hz"]),
+        ota_gain=small["ota_gain"], tau_hp=tau_hp,
         tau_plus=1 / (2 * np.pi * small["highpass_plus_hz"]),
-        tau_bw=1 / (2 * np.pi * small["bandwidth_hz"]),
-        swing=swing, knee=knee,
+        tau_bw=tau_bw, swing=swing, knee=knee, reach=reach,
         threshold=V_TH + vdd / 2 - front["vref_rest"],
         bb_rest=front["bb_rest"], notes=notes)
     if "noise" in figures:
@@ -250,6 +324,22 @@ class Model:
         if data.shape != (bits * bursts, 3):
             raise ModelError(f"{path}: {data.shape}, expected ({bits * bursts}, 3)")
         return data, figures
+
+    def burst(self, code, levels):
+        """bb at the two judged decisions of each bit of one burst from the listening state, the bits
+        given as (bit, dBm) pairs. Returns rows (bit, first, second)."""
+        levels = [(int(bit), float(dbm)) for bit, dbm in levels]
+        if not levels or any(bit not in (0, 1) or not np.isfinite(dbm) for bit, dbm in levels):
+            raise ModelError("a burst needs bits of 0 or 1, each with a finite level")
+        source = self.workdir / f"burst_{code}.txt"
+        source.write_text("".join(f"{bit} {dbm:.5f}\n" for bit, dbm in levels))
+        path = self.workdir / f"burst_levels_{code}.txt"
+        path.unlink(missing_ok=True)
+        self.run("burst", code=code, burst=source, dump=path)
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape != (len(levels), 3):
+            raise ModelError(f"{path}: {data.shape}, expected ({len(levels)}, 3)")
+        return data
 
 
 # Bit errors
@@ -502,7 +592,12 @@ def print_blocks(corner, parameters):
           "in the listening receiver)")
     print(f"model {corner}: baseband swing {parameters.swing * 1e3:.0f} mV with knee {parameters.knee:.2f} (fit within "
           f"{notes['limit_error'] * 1e3:.1f} mV of the staircase)")
+    print(f"model {corner}: amplifier state held to its drive or {parameters.reach * 1e3:.0f} mV, the larger, for an "
+          f"area of bb over its rest of {notes['recovery_model'] * 1e9:.1f} mV us through the bit after one bit of "
+          f"overload, against {notes['recovery'] * 1e9:.1f} mV us on transistors, which clipped "
+          f"{notes['overload_peak'] * 1e3:.0f} mV above their rest (schematic OTA, extracted core)")
     print(f"detector_listen_db = {20 * np.log10(parameters.k2_listen / parameters.k2_cal):.3f}")
+    print(f"reach_mv = {parameters.reach * 1e3:.2f}")
 
 
 def print_budget(corner, parameters, figures):

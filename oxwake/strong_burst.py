@@ -78,7 +78,7 @@ def run(corner, workdir):
     baseband = wave["bb_out"] - wave["vref"]
     print(f"strong_burst {corner}: sent {''.join(map(str, BITS))} at {STRONG_DBM:g} dBm then {WEAK_DBM:g} dBm, "
           f"sliced {''.join(str(values[0]) for values in sliced)}")
-    for index, values in enumerate(decision_levels(wave, delay)[len(STRONG_BITS):], len(STRONG_BITS)):
+    for index, values in enumerate(decision_levels(wave, delay)):
         print(f"strong_burst {corner}: bit {index} ({BITS[index]}), bb_out - vref at its decisions "
               + ", ".join(f"{value * 1e3:.3f}" for value in values) + " mV")
     print(f"code = {result['code']}")

@@ -16,7 +16,7 @@ def parameters(**changes):
     gains[1] = 2.0 + 4.0 * np.exp(-0.5 * ((np.arange(32) - 11) / 3.0) ** 2)
     figures = dict(gains=gains, return_loss=np.full(32, 12.0), k2_cal=16.0, k4_cal=40.0, tau_env_cal=2.2e-7,
                    k2_listen=16.0, k4_listen=40.0, tau_env_listen=2.2e-7, ota_gain=25.0, tau_hp=300.0,
-                   tau_plus=300.0, tau_bw=1.6e-7, swing=0.5, knee=3.0, threshold=0.0412, bb_rest=0.0)
+                   tau_plus=300.0, tau_bw=1.6e-7, swing=0.5, knee=3.0, reach=0.5, threshold=0.0412, bb_rest=0.0)
     figures.update(changes)
     return model.Parameters(**figures)
 
@@ -176,6 +176,8 @@ def test_parameters_reject_missing_figures():
         parameters(k2_listen=-1.0)
     with pytest.raises(model.ModelError):
         parameters(k4_cal=np.nan)
+    with pytest.raises(model.ModelError):
+        parameters(reach=0.0)
 
 
 def test_model_settles_on_a_known_peak(tmp_path):
@@ -405,8 +407,25 @@ def block_figures(closed_curvature, open_curvature, closed_state="closed", open_
                  det_rest=1.306, ct_rest=0.4723, bb_rest=1e-3, bypass=closed_state)
     listening = dict(half_swing=SWING, det_out=1.323 - open_curvature * SWING ** 2, det_rest=1.323,
                      ct_rest=0.4709, ct_level=0.4707, bypass=open_state)
+    overload = overload_run(0.4, ota_gain=25.0, tau_bw=1 / (2 * np.pi * 1e6), tau_hp=1 / (2 * np.pi * 113.0),
+                            swing=0.5, knee=3.0)
     return {"gains": np.full((3, 32), 2.0), "return_loss": np.full(32, 12.0), "small": small, "front": front,
-            "listening": listening}
+            "listening": listening, "overload": overload}
+
+
+def overload_run(reach, ota_gain=25.0, tau_bw=4.5e-7, tau_hp=9e-4, swing=0.34, knee=1.3, fall=1.0, tau_det=1.2e-7):
+    """An overload run as the chain model's amplifier answers it: det_out falls by fall through a pole
+    of tau_det for one bit from OVERLOAD_AT, sampled on the model's step."""
+    step = model.STEP_NS * 1e-9
+    start = blocks.OVERLOAD_AT - 1e-6
+    release = blocks.OVERLOAD_AT + blocks.OVERLOAD_TIME
+    times = start + step * np.arange(int(round((release + blocks.RECOVERY_TIME + 0.1e-6 - start) / step)) + 1)
+    pulled = fall * (1 - np.exp(-np.clip(times - blocks.OVERLOAD_AT, 0, None) / tau_det))
+    at_release = fall * (1 - np.exp(-blocks.OVERLOAD_TIME / tau_det))
+    det_fall = np.where(times < release, pulled, at_release * np.exp(-np.clip(times - release, 0, None) / tau_det))
+    bb_rise = model.amplifier_response(det_fall, step, ota_gain, tau_bw, tau_hp, swing, knee, reach)
+    return {"time": times, "det_fall": det_fall, "bb_rise": bb_rise, "release": release,
+            "window": blocks.RECOVERY_TIME}
 
 
 def test_bits_take_the_open_detector_and_counts_the_closed_one():
@@ -418,6 +437,7 @@ def test_bits_take_the_open_detector_and_counts_the_closed_one():
         assert figures.k4_cal == pytest.approx(0.0, abs=1e-6)
     assert figures.tau_env_cal == pytest.approx(1 / (2 * np.pi * 716e3))
     assert figures.tau_env_listen == pytest.approx(1 / (2 * np.pi * 725e3))
+    assert figures.reach == pytest.approx(0.4, rel=1e-3)
     lines = dict(line.split() for line in figures.lines())
     assert float(lines["k2_listen"]) == pytest.approx(2.0 / 8) and float(lines["k2_cal"]) == pytest.approx(1.6 / 8)
 
