@@ -406,18 +406,19 @@ def measure_overload(corner, workdir, netlist, det_ohm, ct_level):
 
 def overload_levels(wave):
     """Falls and rises of an overload run over the rests before its pull, from OVERLOAD_AT - one
-    clock period on."""
+    clock period on, and the clip, the mean rise over the pull's last clock period."""
     times = wave["time"]
     release = OVERLOAD_AT + OVERLOAD_TIME
     if times[0] > OVERLOAD_AT - chain.CLOCK_PERIOD or times[-1] < release + RECOVERY_TIME:
         raise ngspice.SimulationError(f"the overload run covers {times[0]:g} to {times[-1]:g} s, not the pull and "
                                       "the bit after it")
     before = (times >= OVERLOAD_AT - chain.CLOCK_PERIOD) & (times < OVERLOAD_AT)
+    held = (times >= release - chain.CLOCK_PERIOD) & (times < release)
     baseband = wave["bb_out"] - wave["vref"]
     kept = times >= OVERLOAD_AT - chain.CLOCK_PERIOD
+    rise = baseband - np.mean(baseband[before])
     return {"time": times[kept], "det_fall": np.mean(wave["det_out"][before]) - wave["det_out"][kept],
-            "bb_rise": baseband[kept] - np.mean(baseband[before]), "release": release,
-            "window": RECOVERY_TIME}
+            "bb_rise": rise[kept], "clip": float(np.mean(rise[held])), "release": release, "window": RECOVERY_TIME}
 
 
 def measure_band(corner, workdir, netlist):

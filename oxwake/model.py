@@ -229,7 +229,7 @@ def parameters_from(corner, figures):
     notes = dict(small)
     notes.update(limit_error=limit_error, vref=front["vref_rest"], step_gain=front["ota_gain"],
                  recovery=recovery, recovery_model=recovery_model,
-                 overload_peak=float(np.max(figures["overload"]["bb_rise"])),
+                 overload_clip=figures["overload"]["clip"],
                  det_rest_sweep=front["det_rest"], det_rest_listen=listening["det_rest"],
                  ct_rest_sweep=front["ct_rest"], ct_rest_listen=listening["ct_level"])
     parameters = Parameters(
@@ -595,7 +595,7 @@ def print_blocks(corner, parameters):
     print(f"model {corner}: amplifier state held to its drive or {parameters.reach * 1e3:.0f} mV, the larger, for an "
           f"area of bb over its rest of {notes['recovery_model'] * 1e9:.1f} mV us through the bit after one bit of "
           f"overload, against {notes['recovery'] * 1e9:.1f} mV us on transistors, which clipped "
-          f"{notes['overload_peak'] * 1e3:.0f} mV above their rest (schematic OTA, extracted core)")
+          f"{notes['overload_clip'] * 1e3:.0f} mV above their rest (schematic OTA, extracted core)")
     print(f"detector_listen_db = {20 * np.log10(parameters.k2_listen / parameters.k2_cal):.3f}")
     print(f"reach_mv = {parameters.reach * 1e3:.2f}")
 

@@ -424,8 +424,8 @@ def overload_run(reach, ota_gain=25.0, tau_bw=4.5e-7, tau_hp=9e-4, swing=0.34, k
     at_release = fall * (1 - np.exp(-blocks.OVERLOAD_TIME / tau_det))
     det_fall = np.where(times < release, pulled, at_release * np.exp(-np.clip(times - release, 0, None) / tau_det))
     bb_rise = model.amplifier_response(det_fall, step, ota_gain, tau_bw, tau_hp, swing, knee, reach)
-    return {"time": times, "det_fall": det_fall, "bb_rise": bb_rise, "release": release,
-            "window": blocks.RECOVERY_TIME}
+    return {"time": times, "det_fall": det_fall, "bb_rise": bb_rise, "clip": float(np.max(bb_rise)),
+            "release": release, "window": blocks.RECOVERY_TIME}
 
 
 def test_bits_take_the_open_detector_and_counts_the_closed_one():

@@ -128,6 +128,7 @@ def test_overload_levels_over_their_rests():
     assert levels["bb_rise"][pulled] == pytest.approx(0.38, abs=1e-12)
     assert np.max(np.abs(levels["bb_rise"][~pulled])) < 1e-12
     assert levels["release"] == pytest.approx(blocks.OVERLOAD_AT + blocks.OVERLOAD_TIME)
+    assert levels["clip"] == pytest.approx(0.38, abs=1e-12)
 
 
 def test_overload_levels_need_the_bit_after_the_pull():
