@@ -204,7 +204,8 @@ def fit_reach(overload, ota_gain, tau_bw, tau_hp, swing, knee, step=STEP_NS * 1e
     if not above:
         raise ModelError(f"the transistors recover slower ({measured * 1e9:.1f} mV us) than any state up to the "
                          f"overload's drive of {deepest:.2f} V")
-    reach = brentq(excess, trials[above[0] - 1], trials[above[0]], xtol=1e-6)
+    first = above[0]
+    reach = trials[0] if first == 0 else brentq(excess, trials[first - 1], trials[first], xtol=1e-6)
     return float(reach), measured, excess(reach) + measured
 
 
