@@ -15,7 +15,7 @@ xdut ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
 
 * loads like the detector's and the OTA's diodes
 vsdet ib_det det_diode 0
-xdetdiode det_diode det_diode 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdetdiode det_diode det_diode 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vsota ib_ota ota_diode 0
 xotadiode ota_diode ota_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 crst rst_n 0 5f

@@ -5,10 +5,10 @@ Envelope detector figures
 
 .param vd=12.6m
 
-* Supply and PTAT bias, 100 nA at 27 C
+* Supply and PTAT bias, 163 nA at 27 C as the bias block gives ib_det at tt
 Vsupply vdd 0 {vdd}
 Vbias_supply bias_supply 0 {vdd}
-Bib_det bias_supply ib_det i=100n*(temper+273.15)/300.15
+Bib_det bias_supply ib_det i=163n*(temper+273.15)/300.15
 
 * Centre-tap bypass, closed in DC analyses until altered
 * Each transient sets its own release time below.

@@ -46,7 +46,7 @@ Pins
      - 100 nA, sunk by the receiver
    * - vth
      - input
-     - slicing threshold, vdd/2 + 36.3 mV
+     - slicing threshold, vdd/2 + 37.8 mV
    * - data_out
      - output
      - sliced bit stream, one decision a clock
@@ -79,7 +79,7 @@ Operating conditions
    * - Data
      - on-off keyed, 250 kb/s (4 us a bit)
    * - Pilot
-     - unmodulated 915 MHz carrier at -41.8 dBm from power-up until 11.0 ms
+     - unmodulated 915 MHz carrier at -42.7 dBm from power-up until 11.0 ms
    * - Input range
      - from the sensitivity to -15 dBm at the RF port, the strong-burst bench's level (extracted core at ss_cold, 0 errors), and to about -19 dBm at ff_hot, where the model's curve reaches 2.1e-3 at -18 dBm
 

@@ -1369,8 +1369,9 @@ sees no more of the envelope than that reach, agrees with the tight
 transistor runs within 2.6 mV at ff_hot and 4.7 mV at ss_cold, leaves the
 curve from -50 to -38 dBm unchanged and puts the error rate at -15 dBm at
 ff_hot at 2.2e-11 (model bench on a branch with V_TH at 45.5 mV, 24 new tests
-of its fit). It is not in this design yet, because it came after the last CI
-run began, so ber_to_top stays pending on the unbounded model.
+of its fit). It is now in the design, and on the receiver of the CI run on
+0236f6c it gave ber_to_top 4.97e-7, 5.14e-5 and 9.54e-6 at tt, ss_cold and
+ff_hot, with the sensitivity unchanged (model bench, ``signoff sim``).
 
 The same runs showed that the strong-burst bench's tolerances (abstol 1e-13,
 vntol 1e-10) do not hold at ff_hot. While the OTA clips, the (+) node creeps
@@ -1380,3 +1381,56 @@ strong ones (8.44 and 4.26 mV at the zero after the first strong one, against
 high after eight strong ones in a scratch run. The tight run holds the (+)
 node within 0.003 mV, so the creep is the solver's. The bench runs at
 ss_cold, where vntol 1e-10 holds within 0.21 mV of a tight run.
+
+More detector current with the held amplifier model
+---------------------------------------------------
+
+With the chain model's amplifier state held to its fitted reach, the same
+change as above (the ib_det mirror at W = 9.44 for 163 nA at tt and 2 x 819 nA
+in the pair, R_L kept at 500 kohm, the OTA's tail at 2.2 uA) no longer breaks
+ber_to_top. With V_TH at 37.3 mV the model bench gave ber_to_top 9.97e-6,
+1.15e-4 and 8.93e-7 at tt, ss_cold and ff_hot and a sensitivity of -44.73,
+-44.45 and -43.53 dBm, and listen_uw was 9.86 uW (``signoff sim``, extracted
+core). So the earlier failure was the model's unbounded state, not the
+baseband.
+
+The narrower baseband failed elsewhere. The code-step bench at ff_hot left
+11.20 mV at the counted decisions of the final step, over
+code_step_excursion_final's 11 mV and 0.300 of V_TH against 0.2417. bb_out
+sat 4.8 mV under vref after the reset, against 2.4 mV with the OTA's full
+current in the CI run on 0236f6c, and the tail of the comparator's
+falling-edge kick at the next decision grew from 5.2 to 6.5 mV. The
+listening offset at ff_hot also moved 0.75 mV up, to +4.53 mV at 3 sigma,
+outside listen_offset_budget, until xps was made 1.3% narrower than xpr.
+The OTA keeps its 3.0 uA tail and its pair as before, and with the detector's
+current listen_uw is 11.35 uW at tt, inside the specification's 12 uW but
+over the design's 10 uW (listen_power_aim in signoff/pending). With the full
+tail the code-step excursion at ff_hot is 7.81 mV.
+
+Quiet filter's split with more detector current
+-----------------------------------------------
+
+With 2 x 819 nA in the pair det_out takes 0.752, 0.774 and 0.811 of a supply
+move at ff_hot, tt and ss_cold, against 0.831 to 0.869 before, because the
+pair's output resistance falls with its current against the same R_L (AC of
+the supply_step receiver from 1 to 21 kHz, extracted core). The quiet node's
+19 um unit on vss had been chosen for the former share. With the OTA's tail
+at 2.2 uA, a 24 um unit left bb_out 13.24 mV from rest at ff_hot and 5.88 mV
+at ss_cold after a 10 mV step, 24.8 um left 10.83 and 8.18 mV and 25.2 um
+9.60 and 12.62 mV, so ss_cold rises faster than ff_hot falls and the unit is
+24.8 um. With the full tail the step leaves 0.90, 8.29 and 9.17 mV at tt,
+ss_cold and ff_hot (``signoff sim`` of supply_step). supply_rejection rose
+from 3.96, 3.54 and 3.76 V/V to 4.70, 4.04 and 4.58 V/V, and stays pending.
+
+Sensitivity's margin at ff_hot
+------------------------------
+
+The sensitivity row was met with 0.58 dB of margin at ff_hot against the
+1 dB that the design aims at (CI run on 0236f6c). Three attempts are recorded
+above: more pair current paid by the OTA (in the unbounded model, ber_to_top
+failed), the same with the held model (the code-step excursion failed), and
+the same with the OTA's full current, which is the design. ``make constants``
+also placed V_TH where the zeros at tt and the ones at ff_hot cleared
+-42 dBm by the same margin, so a larger step at ff_hot would raise V_TH and
+spend part of the gain on the zeros. It now places V_TH at -43 dBm, the row
+less the design's margin, which gives 37.8 mV with both 4.73 sigma clear.

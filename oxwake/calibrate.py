@@ -12,7 +12,7 @@ from oxwake import chain, model
 from oxwake.constants import PILOT_DBM, V_TH
 
 ROOT = chain.ROOT
-SENSITIVITY_DBM = model.SENSITIVITY_DBM
+PLACED_DBM = model.SENSITIVITY_DBM - model.MARGIN_DB
 CODES = range(model.CODES)
 
 
@@ -95,18 +95,20 @@ def fix_constants(workdir):
     """Threshold from the budgets of the three corners, and the pilot level from ss_cold's best code.
 
     Every corner's budget is taken at its best code from the listening state, with the detector's
-    bypass open. The pilot is 3 dB above the level at which the new threshold gives ss_cold's best
-    code half count, counted as the sweep counts, with the bypass closed."""
+    bypass open, at the sensitivity row's level less the design's margin, so that the threshold
+    balances the zeros and the ones where the row is aimed. The pilot is 3 dB above the level at
+    which the new threshold gives ss_cold's best code half count, counted as the sweep counts, with
+    the bypass closed."""
     workdir = Path(workdir).resolve()
     budgets, measured = {}, {}
     for corner in model.CORNERS:
         parameters = model.measure_parameters(corner, workdir / corner, noise=True)
         best = parameters.best_code()
         chain_model = model.Model(parameters, workdir / corner / "model")
-        budgets[corner] = model.budget(chain_model, parameters, best)
+        budgets[corner] = model.budget(chain_model, parameters, best, PLACED_DBM)
         measured[corner] = parameters
         budget = budgets[corner]
-        print(f"{corner} best code {best}: listening step {budget['step'] * 1e3:.2f} mV at {SENSITIVITY_DBM:g} dBm, "
+        print(f"{corner} best code {best}: listening step {budget['step'] * 1e3:.2f} mV at {PLACED_DBM:g} dBm, "
               f"noise {budget['sigma'] * 1e3:.2f} mV rms, threshold error {budget['error'] * 1e3:.2f} mV at 3 sigma",
               flush=True)
     threshold, reason = choose_threshold(budgets)

@@ -2,15 +2,16 @@
 
 # Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model fed from
 # the extracted core, with the detector as it listens for the threshold and as it calibrates for
-# the pilot. The threshold clears tt's zeros and ff_hot's ones at -42 dBm, each 5.07 sigma clear
-# (ff_hot: 5.93 mV rms, 6.01 mV of threshold error, 72.32 mV of step). With it ss_cold's best code
-# 13 reaches half count at -44.79 dBm with the centre-tap bypass closed.
+# the pilot. The threshold clears tt's zeros and ff_hot's ones at -43 dBm, 1 dB below the
+# sensitivity row, each 4.73 sigma clear (ff_hot: 6.64 mV rms, 6.01 mV of threshold error,
+# 75.17 mV of step). With it ss_cold's best code 13 reaches half count at -45.73 dBm with the
+# centre-tap bypass closed.
 
 # Slicing threshold above vref (V)
-V_TH = 0.0363
+V_TH = 0.0378
 
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
-PILOT_DBM = -41.8
+PILOT_DBM = -42.7
 
 # Bounds on 3 sigma about the mean of 30 mismatch samples (mV), each held by its own row at this
 # value on the bench that measures it: the comparator's offset and the listening bb_out - vref at

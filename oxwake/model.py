@@ -408,6 +408,8 @@ PRBS_PERIOD = 511
 BURST_BITS = 64
 BURST_LENGTHS = (32, 64, 128, 511)
 SENSITIVITY_DBM = -42.0
+# The threshold is placed for the sensitivity row with the design's margin below it
+MARGIN_DB = 1.0
 STRETCH_DBM = -46.0
 TARGET_BER = 1e-3
 # The curve reaches the top of the stated input range
@@ -480,12 +482,13 @@ def baseband_step(chain_model, code, dbm):
     return figures["plateau_mv"] * 1e-3
 
 
-def budget(chain_model, parameters, code):
-    """Step at the sensitivity level, noise at the decisions and threshold error at one code (V)."""
+def budget(chain_model, parameters, code, dbm=SENSITIVITY_DBM):
+    """Step at an input level, the sensitivity row's unless given, noise at the decisions and
+    threshold error at one code (V)."""
     if not parameters.noise_rms > 0:
         raise ModelError("the budget needs the noise from .noise")
     terms = error_terms(parameters)
-    return {"step": baseband_step(chain_model, code, SENSITIVITY_DBM), "sigma": parameters.noise_rms,
+    return {"step": baseband_step(chain_model, code, dbm), "sigma": parameters.noise_rms,
             "terms": terms, "error": threshold_error(terms)}
 
 

@@ -27,10 +27,13 @@ xptr4 rs3 rs4 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 xptr5 rs4 rs5 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 xptr6 rs5 vss vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 
-* ib_det, 100 nA at tt
-* W = 4.72 against the core pfets' 2 gives 100.0 nA into the detector's
-* diode at tt (schematic, benches/bias.sp).
-xpdet ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=4.72 l=4 ad=1.37 as=1.37 pd=10.02 ps=10.02
+* ib_det, 163 nA at tt
+* W = 9.44 against the core pfets' 2 gives 163 nA into the detector's diode
+* at tt, 128 nA at ss_cold and 223 nA at ff_hot (schematic, benches/bias.sp),
+* for 2 x 819 nA in its pair at tt. The copy is not linear in W, twice the
+* width giving 1.63 times the current, so a new current must be checked on
+* the bench.
+xpdet ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=9.44 l=4 ad=2.74 as=2.74 pd=19.46 ps=19.46
 
 * PTAT start-up
 * The capacitor lifts su with vdd at power-up, and xsu pulls gp down until the

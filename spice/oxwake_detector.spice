@@ -5,12 +5,13 @@
 * nfet_01v8_lvt has about a thirtieth of nfet_01v8's flicker at this size, so
 * det_out's noise is 0.6% above its white part and det_ref's is 75 uV rms, against
 * 6.7% and 281 uV with nfet_01v8 (extracted, tt, benches/detector.sp).
-* Unit w=5 l=0.4 keeps each side in weak inversion at about 550 nA for 22.4 fF
-* of differential input capacitance (extracted), and l=0.4 has just enough DIBL
-* at det_out against the diode that the 1:4 ratio gives 2 x 553 nA at tt
-* (476 nA at ss_cold, 662 nA at ff_hot). det_out rests at 1.25 V at tt and
-* 1.10 V at ss_cold, and the pair stays saturated down to about 0.2 V, far below
-* the fall of about 13 mV at -35 dBm.
+* Unit w=5 l=0.4 keeps each side in weak inversion at about 820 nA for 23.0 fF
+* of differential input capacitance, and l=0.4 has just enough DIBL at det_out
+* against the diode that the 1:4 ratio gives 2 x 819 nA at tt from 163 nA.
+* det_out rests at 0.98 V at tt, and the pair stays saturated down to about
+* 0.2 V, far below the fall of about 16 mV at -35 dBm (extracted,
+* benches/detector.sp). The pair's shot noise is most of bb_out's noise, so
+* the step grows faster than the noise with the current.
 Xpair_p0 det_out sec_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xpair_p1 det_out sec_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xpair_p2 det_out sec_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -321,15 +321,16 @@ xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * filter capacitors
 * The split to vdd and vss sets quiet's share of a supply move, which must be
-* det_out's own. The lvt pair's det_out takes 0.831, 0.845 and 0.869 of a step
-* at ff_hot, tt and ss_cold (supply_step, extracted core), and quiet took 0.891
-* with a 15.5 um unit on vss, which left bb_out 17.1 mV from rest 20 us after a
-* 10 mV step at ff_hot. The 19 um unit gives quiet about 0.85 and leaves 7.8 mV
-* there (supply_step). The (+) node floats, so Cin' hardly loads quiet.
+* det_out's own. With 2 x 819 nA in the lvt pair det_out takes 0.752, 0.774
+* and 0.811 of a move at ff_hot, tt and ss_cold, because the pair's output
+* resistance falls with its current (AC of the supply_step receiver, extracted
+* core, 1 to 21 kHz). The 24.8 um unit on vss puts quiet between them, and a
+* 10 mV step leaves bb_out 9.17 mV from rest at ff_hot and 8.29 mV at ss_cold
+* (supply_step). The (+) node floats, so Cin' hardly loads quiet.
 xcq0 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq1 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq2 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcq3 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xcq3 quiet vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 
 * short across the path while bb_rst is high
 * The path passes about 1.6 pA, which would take over an hour to charge

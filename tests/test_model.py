@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from oxwake import blocks, model
+from oxwake import blocks, calibrate, model
 
 SWING = np.linspace(-0.12, 0.12, 121)
 
@@ -309,6 +309,25 @@ def test_error_terms_need_the_rest_levels():
                 figures.notes[name] = rest
             with pytest.raises(model.ModelError):
                 model.error_terms(figures)
+
+
+def test_budget_takes_its_step_at_the_level_given(monkeypatch):
+    print("budget's step read at the row's level unless another is given, and the threshold placed 1 dB below it")
+    levels = []
+
+    def step(chain_model, code, dbm):
+        levels.append(dbm)
+        return 0.1 * 10 ** ((dbm + 42.0) / 10)
+
+    monkeypatch.setattr(model, "baseband_step", step)
+    figures = budget_parameters(1.0, 1.0, 1e-4, 1e-3)
+    figures.noise_rms = 5e-3
+    at_row = model.budget(None, figures, 16)
+    lower = model.budget(None, figures, 16, calibrate.PLACED_DBM)
+    assert levels == [-42.0, -43.0]
+    assert at_row["step"] == pytest.approx(0.1)
+    assert lower["step"] == pytest.approx(0.1 * 10 ** -0.1)
+    assert lower["sigma"] == at_row["sigma"] == 5e-3
 
 
 def test_threshold_between_the_noisy_zeros_and_the_small_ones():
