@@ -2,7 +2,7 @@ Oxwake wake-up receiver
 =======================
 
 Oxwake is a 915 MHz wake-up receiver for SKY130. It listens all the time at
-about 10 uW (10.08 uW at tt, extracted core, in the run that the results name)
+about 10 uW (11.35 uW at tt, extracted core, in the run that the results name)
 and turns an on-off-keyed 250 kb/s burst from a 50 ohm antenna
 into sliced bits on ``data_out``. Its first gain stage is an integrated
 centre-tapped balun, whose secondary is tuned by a 5-bit capacitor bank. At
@@ -81,14 +81,14 @@ Operating conditions
    * - Pilot
      - unmodulated 915 MHz carrier at -42.7 dBm from power-up until 11.0 ms
    * - Input range
-     - from the sensitivity to -15 dBm at the RF port, the strong-burst bench's level (extracted core at ss_cold, 0 errors), and to about -19 dBm at ff_hot, where the model's curve reaches 2.1e-3 at -18 dBm
+     - from the sensitivity to -15 dBm at the RF port, the strong-burst bench's level (extracted core at ss_cold, 0 errors), with the model's curve under 1e-3 over the whole range at every corner
 
 Start-up
 --------
 
 After power-up the POR holds the FSM in reset until every bias node has
 settled, 424 to 436 us at the three corners (startup bench, extracted core,
-run on 0236f6c). The FSM then
+run on 6f29090). The FSM then
 runs the steps below. You must apply the pilot from power-up until 11.0 ms
 and send data only after ``cal_done`` has risen.
 
@@ -166,7 +166,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 0236f6c (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit 6f29090 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank and the
 detector extracted from their layouts, the other blocks as schematics),
 schematic, or model (the real-number model of the chain, fed from block
@@ -184,12 +184,12 @@ simulations of the extracted core at the same corner). The corners are tt
      - Status
    * - Listening power, bench bias and FSM leakage included, 1.8 V, 27 C
      - at most 12 uW
-     - 10.08 uW
+     - 11.35 uW
      - extracted
      - met
    * - Return loss over 902 to 928 MHz at the calibrated code
      - at least 10 dB
-     - 12.11 (tt), 13.47 (ss_cold), 11.20 dB (ff_hot)
+     - 12.04 (tt), 13.41 (ss_cold), 11.28 dB (ff_hot)
      - extracted
      - met
    * - Gain from half the source EMF to the detector input at 915 MHz
@@ -204,37 +204,37 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Calibrated code's gain under the best code's, coil at 0.9, 1.0 and 1.1
      - at most 1 dB
-     - 0.19 dB at worst
+     - 0.08 dB at worst
      - model
      - met
    * - Sensitivity for a bit error rate of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma
      - at most -42 dBm
-     - -43.73 (tt), -43.44 (ss_cold), -42.58 dBm (ff_hot)
+     - -44.64 (tt), -44.36 (ss_cold), -43.47 dBm (ff_hot)
      - model
      - met
    * - The same on 511 bits
      - (none)
-     - -41.92 (tt), -41.55 (ss_cold), -40.67 dBm (ff_hot)
+     - -42.81 (tt), -42.47 (ss_cold), -41.58 dBm (ff_hot)
      - model
      - printed
    * - Highest bit error rate from the sensitivity level to -15 dBm
      - at most 1e-3
-     - 2.7e-8 (tt), 1.4e-9 (ss_cold), 5.9e-3 (ff_hot)
+     - 3.2e-6 (tt), 4.1e-5 (ss_cold), 1.3e-7 (ff_hot)
      - model
-     - missed
+     - met
    * - Baseband amplitude at -35 dBm, model against transistors, tt
      - at most 1.5 dB
-     - 0.12 dB
+     - 0.18 dB
      - model, extracted
      - met
    * - The same at every corner
      - at most 1 dB
-     - 0.11 to 0.38 dB
+     - 0.11 to 0.18 dB
      - model, extracted
      - met
    * - Listening drift over 30 s after a reset, clock stopped
      - at most 10 mV
-     - 0.53 to 0.94 mV
+     - 0.49 to 0.94 mV
      - extracted
      - met
    * - Listening offset, 3 sigma of 30 samples, tt
@@ -269,7 +269,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - OTA phase margin, listening and reset
      - at least 60 deg
-     - 79.2 deg
+     - 79.4 deg
      - schematic
      - met
    * - Power-up to reset release
@@ -284,12 +284,12 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Baseband offset after a reset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -2.70 and +3.65 mV
+     - -2.65 and +3.44 mV
      - schematic
      - met
    * - Supply rejection at bb_out, 1 uHz to 10 MHz
      - at most 1.5 V/V
-     - 3.54 to 3.96 V/V
+     - 4.03 to 4.70 V/V
      - extracted
      - missed
    * - FSM flow, violations and slack with a 5% derate
@@ -305,22 +305,24 @@ mV under the threshold as a one after its last one, a decision that the
 simulator resolved wrongly.
 
 The calibration settles on codes 17, 13 and 21 at tt, ss_cold and ff_hot. The
-pilot sits 3.6, 3.0 and 3.1 dB above half count at the best code (model). The
+pilot sits 3.7, 3.0 and 3.1 dB above half count at the best code (model). The
 model takes the detector as it listens, with the centre-tap bypass open, for
-everything after ``cal_done``. At -42 dBm the baseband step is 96.5, 88.8 and
-72.5 mV, and the noise at bb_out is 5.97, 5.41 and 5.90 mV rms from 0.01 Hz to
-100 MHz (.noise with no aid), with the comparator's noise added as an
-estimate, because ngspice has no periodic noise analysis. Nearly all of it is
-the detector pair and its load. The sensitivity's threshold error is the root
-sum of squares of the comparator's 3.5 mV bound at ff_hot, raised by 1.28 for
-its 30 samples, and of the listening offset (the corner's rest level plus the
-spread that the 4.0 mV bound at ff_hot leaves), 5.99 to 6.06 mV, applied with
-the worse sign. V_TH clears the zeros of tt and the ones of ff_hot by the same
-5.07 sigma at -42 dBm, and ff_hot's ones set the sensitivity, 0.58 dB inside
-the row. Above about -19 dBm at ff_hot the zeros right after strong ones sit
-in the baseband's tail in the model, so its curve rises above 1e-3 there. The
-missed rows and their attempts are recorded in ``doc/failures.rst`` and listed
-in ``signoff/pending``.
+everything after ``cal_done``. The detector's pair carries 2 x 819 nA at tt.
+At -42 dBm the baseband step is 124.8, 116.4 and 90.6 mV, and the noise at
+bb_out is 6.71, 6.12 and 6.60 mV rms from 0.01 Hz to 100 MHz (.noise with no
+aid), with the comparator's noise added as an estimate, because ngspice has no
+periodic noise analysis. Nearly all of it is the detector pair and its load.
+The sensitivity's threshold error is the root sum of squares of the
+comparator's 3.5 mV bound at ff_hot, raised by 1.28 for its 30 samples, and of
+the listening offset (the corner's rest level plus the spread that the 4.0 mV
+bound at ff_hot leaves), 5.99 to 6.06 mV, applied with the worse sign. V_TH
+clears the zeros of tt and the ones of ff_hot by the same 4.73 sigma at
+-43 dBm, 1 dB below the row, and ff_hot's ones set the sensitivity, 1.47 dB
+inside the row. The curve stays under 1e-3 up to -15 dBm at every corner.
+Listening power is 11.35 uW at tt, over the design's 10 uW, because the OTA
+keeps its full current beside the detector's. The missed rows and their
+attempts are recorded in ``doc/failures.rst`` and listed in
+``signoff/pending``.
 
 Area
 ----

@@ -410,8 +410,11 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        pfet pair is half as wide again, so the listening spread at ff_hot
        stays inside its 4 mV bound. e is now the root sum of squares of the
        comparator's 3-sigma bound raised by 1.28 and the listening bound,
-       about 6.0 to 6.3 mV at every corner.
-     - model bench's error terms and sensitivity at every corner
+       about 6.0 to 6.1 mV at every corner. With the detector's larger
+       current (R45) V_TH is placed at -43 dBm, 1 dB below the row, and the
+       sensitivity keeps that margin at every corner.
+     - model bench's error terms and sensitivity at every corner, own row
+       sensitivity_margin
    * - R44
      - The budget's constants were held by no row at their values and were
        sampled at tt while the budget closes at ff_hot.
@@ -428,11 +431,13 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
      - serious
      - The pair, the replica and the bias diode are on nfet_01v8_lvt at the
        same sizes, with the detector redrawn and the balun searched again.
-       Its det_out takes 0.83 to 0.87 of a supply step, so the OTA's quiet
-       node now takes the same share, and supply_excursion is 7.8 mV at
-       worst (ff_hot). More pair current paid by the OTA is not built,
-       because the narrower baseband broke ber_to_top (doc/failures.rst).
-     - detector configuration, supply_excursion and
+       The bias block's ib_det mirror is twice as wide, so the pair carries
+       2 x 819 nA at tt against 2 x 553 nA with R_L kept. Its det_out then
+       takes 0.75 to 0.81 of a supply step, and the OTA's quiet node takes a
+       share between them, so supply_excursion is 9.2 mV at worst (ff_hot).
+       The OTA keeps its current, because with its tail at 2.2 uA the
+       code-step excursion at ff_hot failed its row (doc/failures.rst).
+     - detector configuration, bias bench, supply_excursion and
        supply_excursion_fraction at every corner, the model's noise table
    * - R46
      - CI's CPU time leaves no room on a machine of 2 cores.
@@ -449,16 +454,20 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        with vntol 1e-10 in its own deck, within 0.21 mV of a tight run at
        every judged decision. The pattern's tolerances hold every judged
        decision within 0.98 mV of a tight run at ff_hot with the lvt
-       detector.
+       detector at its former current. No tight run has been made with the
+       detector's larger current.
      - strong_burst_errors at ss_cold, and the tight runs recorded in
        doc/failures.rst
    * - R48
      - An envelope near 300 kHz cannot recover from the strong bursts that
        the receiver must slice.
      - serious
-     - The envelope pole is kept, 633 kHz or more at ss_cold. The model's
-       curve still rises above 1e-3 at -15 dBm at ff_hot.
-     - envelope_pole, strong_burst_errors, ber_to_top (unmet, signoff/pending)
+     - The envelope pole is kept, 726 kHz or more at ss_cold with the
+       detector's larger current. The chain model's amplifier state is held
+       to a reach fitted on an overload deck of the block, so its tail after
+       a clipped one follows the transistors', and the curve stays under
+       1e-3 up to -15 dBm at every corner.
+     - envelope_pole, strong_burst_errors, ber_to_top
    * - R49
      - Fewer, wider bank fingers would put gate poly into the tank unseen.
      - serious
@@ -487,8 +496,9 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
      - A larger comparator costs clock power and kick.
      - minor
      - The hold capacitors and the kick cancellation scale with the pair.
-       The comparator draws 0.72 uW at tt against 0.30 uW, and listening
-       power is 10.07 uW at tt with the lvt detector, over the plan's 10 uW
-       (listen_power_aim in signoff/pending).
+       The comparator draws 0.72 uW at tt against 0.30 uW. With the
+       detector's larger current and the OTA at its full current listening
+       power is 11.35 uW at tt, under the specification's 12 uW but over the
+       design's 10 uW (listen_power_aim in signoff/pending).
      - comparator bench's power, listen_power, code_step and pattern at the
        new V_TH

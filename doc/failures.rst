@@ -1434,3 +1434,6 @@ also placed V_TH where the zeros at tt and the ones at ff_hot cleared
 -42 dBm by the same margin, so a larger step at ff_hot would raise V_TH and
 spend part of the gain on the zeros. It now places V_TH at -43 dBm, the row
 less the design's margin, which gives 37.8 mV with both 4.73 sigma clear.
+In the CI run on 6f29090 the sensitivity is -44.64, -44.36 and -43.47 dBm at
+tt, ss_cold and ff_hot, 1.47 dB inside the row at worst, with ber_to_top at
+3.2e-6, 4.1e-5 and 1.3e-7 and the code-step excursion at ff_hot at 7.77 mV.
