@@ -11,7 +11,7 @@ from scipy.optimize import brentq, least_squares
 from scipy.special import erfc
 from scipy.stats import chi2
 
-from oxwake import blocks, chain, ngspice
+from oxwake import blocks, chain, measure, ngspice
 from oxwake.blocks import CHANNELS, CODES
 from oxwake.constants import COMPARATOR_OFFSET_MV, LISTEN_OFFSET_MV, PILOT_DBM, RESET_OFFSET_MV, V_TH
 
@@ -156,12 +156,12 @@ def amplifier_response(det_fall, step, ota_gain, tau_bw, tau_hp, swing, knee, re
     return soft_limit(linears, swing, knee)
 
 
-def recovery_area(times, values, start, length, points=2001):
-    """Integral of values over start to start + length (V s), trapezoidal on an even grid."""
-    if not times[0] <= start < start + length <= times[-1]:
-        raise ModelError(f"the run covers {times[0]:g} to {times[-1]:g} s, not {start:g} s and {length:g} s after")
-    level = np.interp(np.linspace(start, start + length, points), times, values)
-    return float(np.sum(level[1:] + level[:-1]) / 2 * length / (points - 1))
+def recovery_area(times, values, start, length):
+    """Integral of values over start to start + length (V s)."""
+    try:
+        return measure.mean_between(times, values, start, start + length) * length
+    except measure.MeasurementError as problem:
+        raise ModelError(str(problem)) from problem
 
 
 def fit_reach(overload, ota_gain, tau_bw, tau_hp, swing, knee, step=STEP_NS * 1e-9, low=1e-3):
