@@ -8,10 +8,9 @@
 * Unit w=5 l=0.4 keeps each side in weak inversion at about 820 nA for 23.0 fF
 * of differential input capacitance, and l=0.4 has just enough DIBL at det_out
 * against the diode that the 1:4 ratio gives 2 x 819 nA at tt from 163 nA.
-* det_out rests at 0.98 V at tt, and the pair stays saturated down to about
-* 0.2 V, far below the fall of about 16 mV at -35 dBm (extracted,
-* benches/detector.sp). The pair's shot noise is most of bb_out's noise, so
-* the step grows faster than the noise with the current.
+* det_out rests at 0.98 V at tt (extracted, benches/detector.sp), and the pair
+* stays saturated down to about 0.2 V. The pair's shot noise is most of
+* bb_out's noise, so the step grows faster than the noise with the current.
 Xpair_p0 det_out sec_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xpair_p1 det_out sec_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xpair_p2 det_out sec_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58

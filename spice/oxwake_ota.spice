@@ -325,8 +325,9 @@ xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * and 0.811 of a move at ff_hot, tt and ss_cold, because the pair's output
 * resistance falls with its current (AC of the supply_step receiver, extracted
 * core, 1 to 21 kHz). The 24.8 um unit on vss puts quiet between them, and a
-* 10 mV step leaves bb_out 9.17 mV from rest at ff_hot and 8.29 mV at ss_cold
-* (supply_step). The (+) node floats, so Cin' hardly loads quiet.
+* 10 mV step leaves bb_out 9.18 mV from rest at ff_hot and 8.91 mV at ss_cold
+* (supply_step, CI run on 6f29090). The (+) node floats, so Cin' hardly loads
+* quiet.
 xcq0 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq1 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq2 quiet vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27

@@ -76,7 +76,7 @@ The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its 
 
 The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 388, 497 and 223 mV at tt, ss_cold and ff_hot (extracted core, same run), against 397, 488 and 226 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. The long burst left the zeros 0.054 V_TH above vref after its 32 us of carrier at -42 dBm. A tight run of the pattern at ff_hot (abstol 1e-15, vntol 1e-10, chgtol 1e-20, lvt detector at 2 x 553 nA, before the wider OTA pair) put every judged decision within 0.98 mV of the bench's run, and no tight run has been made with the detector's present current, and the strong-burst bench's vntol 1e-10 holds within 0.21 mV of a tight run at ss_cold, where it runs, but not at ff_hot (signoff/pending). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
 
-The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on. It chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. The search's windows are not yet set from the measured offsets. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.10 dB at every corner (12.05, 13.33 and 11.17 dB against 12.04, 13.41 and 11.28 dB). The search loads the balun with the detector biased at 100 nA. A search with 163 nA, the bias block's ib_det at tt, chose the same coil with a series capacitor of 2 x 26 um rather than 2 x 25.6 um (12.4 dB of return loss at code 16 against 12.2 dB, model), and it has not been run on transistors, so the committed balun is the 100 nA one. In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
+The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on. It chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. The search's windows are not yet set from the measured offsets. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.10 dB at every corner (12.05, 13.33 and 11.17 dB against 12.04, 13.41 and 11.28 dB). The search loads the balun with the detector biased at 100 nA. A search with 163 nA, the bias block's ib_det at tt, chose the same coil with a series capacitor of 2 x 26 um rather than 2 x 25.6 um (12.4 dB of return loss at code 16 against 12.2 dB, model, one `python3 -m oxwake.search` run outside CI on a copy with that bias), and it has not been run on transistors, so the committed balun is the 100 nA one. In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
 ## Set-up
 
