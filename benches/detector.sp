@@ -70,13 +70,13 @@ if ( rest_out >= vdd_v - 0.1 | rest_ref >= vdd_v - 0.1 | supply_total <= 0 )
 end
 
 * Split the supply current between the two loads
-* The replica's load is exactly four of R_L's segments a segment, so the two
-* drops and the total fix R_L and both currents.
+* The replica's load is exactly eight R_L of the same segment, so the two drops
+* and the total fix R_L and both currents.
 let drop_out = vdd_v - rest_out
 let drop_ref = vdd_v - rest_ref
-let r_load = (drop_out + drop_ref/4)/supply_total
+let r_load = (drop_out + drop_ref/8)/supply_total
 let pair_na = drop_out/r_load/2*1e9
-let replica_ua = drop_ref/(4*r_load)*1e6
+let replica_ua = drop_ref/(8*r_load)*1e6
 let r_load_kohm = r_load/1e3
 let ref_offset_mv = (rest_ref - rest_out)*1e3
 let det_dc_v = rest_out

@@ -40,8 +40,9 @@ puts "oxwake_detector: generating devices"
 device oxwake_detector_unit sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.4 nf 1 guard 0 topc 0 botc 1}
 device oxwake_detector_feed sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.35 nf 1 guard 0 topc 0 botc 1}
 device oxwake_detector_bypass sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}
+set segments 38
 device oxwake_detector_loads sky130_fd_pr__res_high_po_0p35 \
-    {w 0.35 l 124.7 nx 22 guard 1 viagl 100 viagr 100}
+    [list w 0.35 l 124.7 nx $segments guard 1 viagl 100 viagr 100]
 device oxwake_detector_cap sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
 
 load oxwake_detector -silent
@@ -59,13 +60,14 @@ set v2 0.28
 set v3 0.32
 
 # Place the pair, replica, diode and dummies in one row
-# Every net shares the row's centroid: pair sides at 1 3 9 11 and 2 4 8 10,
-# replica at 5 and 7, bias diode at 6, dummies at the ends. The strip and gate
+# The pair's sides at 1 3 9 11 and 2 4 8 10 share the bias diode's centroid at 6.
+# The replica is one pair unit at 5, beside the diode, and the dummy at 7 gives
+# the pair's inner units at 4 and 8 the same surroundings. The strip and gate
 # pad offsets used below are where the kit's generator puts them for w=5 l=0.4
 # (strips 0.23 to 0.46 um either side, gate pad from -2.735 to -2.505 um).
 puts "oxwake_detector: transistor array"
 set pitch 1.7
-set row {dummy p n p n rep bias rep n p n p dummy}
+set row {dummy p n p n rep bias dummy n p n p dummy}
 set index 0
 foreach kind $row {
     set x [expr {$index * $pitch}]
@@ -143,15 +145,17 @@ sky130::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bo
 
 # Draw the row's buses, m2
 puts "oxwake_detector: buses"
-set res_x -14.0
+set res_x -20.64
 set res_y 80.0
-set segment {{k} {expr {$::res_x - 8.715 + 0.83 * $k}}}
-set out_x [apply $segment 20]
+set res_half [expr {0.83 * ($segments - 1) / 2.0}]
+set res_side [expr {$res_half + 0.685}]
+set segment {{k} {expr {$::res_x - $::res_half + 0.83 * $k}}}
+set out_x [apply $segment 36]
 set ref_x [apply $segment 1]
 set port_x -3.0
-rect metal2 [expr {$res_x - 9.6}] [expr {$vss_y - 0.2}] 21.2 [expr {$vss_y + 0.2}]
+rect metal2 [expr {$res_x - $res_side - 0.2}] [expr {$vss_y - 0.2}] 21.2 [expr {$vss_y + 0.2}]
 rect metal2 [expr {$out_x - 0.13}] [expr {$out_y - 0.2}] 19.2 [expr {$out_y + 0.2}]
-rect metal2 [expr {$ref_x - 0.13}] [expr {$ref_y - 0.2}] 12.5 [expr {$ref_y + 0.2}]
+rect metal2 [expr {$ref_x - 0.13}] [expr {$ref_y - 0.2}] 9.1 [expr {$ref_y + 0.2}]
 rect metal2 10.2 [expr {$bias_y - 0.2}] 31.0 [expr {$bias_y + 0.2}]
 rect metal2 $port_x [expr {$secp_y - 0.2}] 19.0 [expr {$secp_y + 0.2}]
 rect metal2 $port_x [expr {$secn_y - 0.2}] 17.3 [expr {$secn_y + 0.2}]
@@ -163,9 +167,9 @@ rect metal2 [expr {$bypass_x - 0.2}] [expr {$secp_y - 0.2}] 35.0 [expr {$secp_y 
 via via1 $ring_left $vss_y $v1
 
 # Place the load strings side by side in one ring
-# Segment 0 and 21 are dummies, 17 to 20 form R_L and 1 to 16 the replica's
-# load of 4 R_L, each string starting at vdd between segments 16 and 17.
-# R_L sits next to the row to keep det_out short.
+# Segment 0 and 37 are dummies, 33 to 36 form R_L and 1 to 32 the replica's
+# load of 8 R_L, each string starting at vdd between segments 32 and 33.
+# R_L sits at the right end, next to the row, to keep det_out short.
 puts "oxwake_detector: load strings"
 place oxwake_detector_loads $res_x $res_y
 set pad_top [expr {$res_y + 62.295}]
@@ -173,17 +177,17 @@ set pad_bottom [expr {$res_y - 62.295}]
 proc link {first last y1 y2} {
     rect metal1 [expr {[apply $::segment $first] - 0.125}] $y1 [expr {[apply $::segment $last] + 0.125}] $y2
 }
-foreach {first last} {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {
-    link $first $last [expr {$pad_top + 0.5}] [expr {$pad_top + 1.0}]
+for {set first 1} {$first < 36} {incr first 2} {
+    link $first [expr {$first + 1}] [expr {$pad_top + 0.5}] [expr {$pad_top + 1.0}]
 }
-foreach {first last} {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19} {
-    link $first $last [expr {$pad_bottom - 1.0}] [expr {$pad_bottom - 0.5}]
+for {set first 2} {$first < 35} {incr first 2} {
+    link $first [expr {$first + 1}] [expr {$pad_bottom - 1.0}] [expr {$pad_bottom - 0.5}]
 }
 
 # Tie the dummies to the ring sides
 foreach y [list [expr {$pad_top + 0.5}] [expr {$pad_bottom - 1.0}]] {
-    rect metal1 [expr {$res_x - 9.4}] $y [expr {[apply $segment 0] + 0.125}] [expr {$y + 0.5}]
-    rect metal1 [expr {[apply $segment 21] - 0.125}] $y [expr {$res_x + 9.4}] [expr {$y + 0.5}]
+    rect metal1 [expr {$res_x - $res_side}] $y [expr {[apply $segment 0] + 0.125}] [expr {$y + 0.5}]
+    rect metal1 [expr {[apply $segment 37] - 0.125}] $y [expr {$res_x + $res_side}] [expr {$y + 0.5}]
 }
 
 # Run det_out and det_ref down to their buses, m1
@@ -193,11 +197,11 @@ rect metal1 [expr {$ref_x - 0.125}] [expr {$ref_y - 0.13}] [expr {$ref_x + 0.125
 via via1 $ref_x $ref_y $v1
 
 # Tie the strings' ring to vss
-rect metal2 [expr {$res_x - 9.6}] [expr {$vss_y - 0.2}] [expr {$res_x - 9.3}] [expr {$pad_bottom - 0.5}]
-via via1 [expr {$res_x - 9.455}] [expr {$pad_bottom - 0.8}] $v1
+rect metal2 [expr {$res_x - $res_side - 0.2}] [expr {$vss_y - 0.2}] [expr {$res_x - $res_side + 0.1}] [expr {$pad_bottom - 0.5}]
+via via1 [expr {$res_x - $res_side - 0.055}] [expr {$pad_bottom - 0.8}] $v1
 
 # Take vdd from the strings to the filter's bottom plate, m3
-set vdd_x [expr {([apply $segment 16] + [apply $segment 17]) / 2.0}]
+set vdd_x [expr {([apply $segment 32] + [apply $segment 33]) / 2.0}]
 rect metal1 [expr {$vdd_x - 0.1}] 12.4 [expr {$vdd_x + 0.1}] [expr {$pad_bottom - 0.5}]
 via via1 $vdd_x 12.4 $v1
 rect metal2 [expr {$vdd_x - 0.2}] 12.1 [expr {$vdd_x + 0.6}] 12.7

@@ -158,7 +158,7 @@ def test_detector_groups_by_connection():
         if "fet" in instance.model or "res" in instance.model:
             group = noise.detector_group(instance, schematic)
             counts[group] = counts.get(group, 0) + 1
-    assert counts == {noise.DETECTOR: 12, noise.REPLICA: 18, noise.FEED: 2, noise.BIAS: 1}
+    assert counts == {noise.DETECTOR: 12, noise.REPLICA: 33, noise.FEED: 2, noise.BIAS: 1}
 
 
 def test_group_shares_in_both_orders():
