@@ -1437,3 +1437,16 @@ less the design's margin, which gives 37.8 mV with both 4.73 sigma clear.
 In the CI run on 6f29090 the sensitivity is -44.64, -44.36 and -43.47 dBm at
 tt, ss_cold and ff_hot, 1.47 dB inside the row at worst, with ber_to_top at
 3.2e-6, 4.1e-5 and 1.3e-7 and the code-step excursion at ff_hot at 7.77 mV.
+
+Half-current copies in the bias mirrors
+---------------------------------------
+
+Halving the ibias branch that feeds xpbdiode by sizing alone missed. xinmir at
+w = 0.5 carried 59.0 nA and at l = 8 carried 62.1 nA instead of 50 nA, and
+xpota at w = 2 sourced only 1.05 times the current of xpbdiode at w = 1
+(schematic, a copy of benches/bias.sp at tt). The threshold in the kit's models
+moves with W and L at these sizes, and in weak inversion a few tens of
+millivolts changes the current by that much. The copies are now made of the
+diodes' own units. xinmir is two w = 1, l = 4 units in series and xpota two
+units in parallel, which gives 50.1 nA in the branch and 100.6, 98.2 and
+103.3 nA of ib_ota at tt, ss_cold and ff_hot (schematic, benches/bias.sp).

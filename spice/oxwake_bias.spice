@@ -3,19 +3,26 @@
 .subckt oxwake_bias ibias ib_det ib_ota vref rst_n vdd vss
 
 * ibias diode and its mirrors
-* Long channels so the 100 nA copies match without cascodes.
+* Long channels so the copies match without cascodes. xinmir is two of the
+* diode's units in series for 50 nA, because one device at half the width or
+* twice the length carried 59 and 62 nA in the kit's models (schematic, a
+* copy of benches/bias.sp at tt).
 xindiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinmir gpb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinmir gpb ibias mirror_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinmirlow mirror_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbdiode gpb gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ib_ota, 100 nA sourced
-xpota ib_ota gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two units of xpbdiode, since a single pfet of twice the width copies only
+* 1.05 times the current. This gives 100.6, 98.2 and 103.3 nA at tt, ss_cold
+* and ff_hot (schematic, benches/bias.sp).
+xpota ib_ota gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PTAT core
-* A beta multiplier in weak inversion at about 50 nA a branch. The 4:1
-* nfet pair puts U_T ln 4 across a res_high_po string cut like the
-* detector's load (w = 0.35, l = 124.7 segments), so the current times R_L
-* follows U_T.
+* A beta multiplier in weak inversion at 34 nA a branch at tt (schematic, a
+* copy of benches/bias.sp with sense sources). The 4:1 nfet pair puts about
+* n U_T ln 4 across a res_high_po string cut like the detector's load
+* (w = 0.35, l = 124.7 segments), so the current times R_L follows U_T.
 xptn1 gn gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptn2 gp gn rtop vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xptp1 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,15 +32,21 @@ xptr2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 xptr3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 xptr4 rs3 rs4 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 xptr5 rs4 rs5 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
-xptr6 rs5 vss vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr6 rs5 rs6 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr7 rs6 rs7 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr8 rs7 rs8 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr9 rs8 rs9 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr10 rs9 rs10 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr11 rs10 rs11 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
+xptr12 rs11 vss vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 
 * ib_det, 163 nA at tt
-* W = 9.44 against the core pfets' 2 gives 163 nA into the detector's diode
-* at tt, 128 nA at ss_cold and 223 nA at ff_hot (schematic, benches/bias.sp),
-* for 2 x 819 nA in its pair at tt. The copy is not linear in W, twice the
-* width giving 1.63 times the current, so a new current must be checked on
-* the bench.
-xpdet ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=9.44 l=4 ad=2.74 as=2.74 pd=19.46 ps=19.46
+* W = 21 against the core pfets' 2 gives 162.9 nA into the detector's diode
+* at tt, 128.2 nA at ss_cold and 222.3 nA at ff_hot (schematic,
+* benches/bias.sp). Narrow pfets conduct more per micron in the kit's models,
+* so 10.5 times the width copies only 4.8 times the branch current, and a new
+* current must be checked on the bench.
+xpdet ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * PTAT start-up
 * The capacitor lifts su with vdd at power-up, and xsu pulls gp down until the
@@ -44,12 +57,16 @@ xsu gp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42
 xsuoff su gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vref divider
-* Two matched strings of 4.8 Mohm (348 ohm a drawn square at w = 0.35, op at
-* tt) draw 187 nA at tt (schematic, benches/bias.sp).
+* Two matched strings of 9.6 Mohm (348 ohm a drawn square at w = 0.35, op at
+* tt) draw 93.4 nA at tt (schematic, benches/bias.sp).
 * The filter capacitance is split between the rails so vref follows vdd/2
-* at AC too.
-xrvt vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=4840
-xrvb vref vss vss sky130_fd_pr__res_high_po w=0.35 l=4840
+* at AC too. Pulled to vss with vdd up, vref settles within 1% in 117 us at
+* tt and 144 us at ss_cold (tau 25 and 31 us, schematic, a deck of the
+* divider alone), inside the POR's earliest release at 200 us. From the
+* supply ramp it stays within 1% from 92 us on at tt (startup bench, schematic bias
+* on the extracted core).
+xrvt vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=9680
+xrvb vref vss vss sky130_fd_pr__res_high_po w=0.35 l=9680
 xcvt vdd vref sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcvb vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
