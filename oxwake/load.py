@@ -14,7 +14,8 @@ STOP = 2e9
 POINTS = 301  # 5 MHz steps. The load is nearly G + jwC, so linear interpolation between them is close.
 CHOKE = 1e-3  # H, bench stand-in for the coil's DC path from ct
 OTA_INPUT = 14.0  # um, MIM side of about 0.4 pF for the OTA's Cin
-BIAS = 100e-9
+# ib_det from the bias block at each corner (benches/bias.sp, schematic)
+BIAS = {"tt": 163e-9, "ss_cold": 128e-9, "ff_hot": 222e-9}
 BATCH = 4
 WORKERS = 4
 MIM_SIDES = (30.0, 10.0)  # um
@@ -68,7 +69,7 @@ def deck(netlist, corner, codes=range(CODES), output="load.txt"):
         bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in (4, 3, 2, 1, 0))
         lines += [
             f"* code {code}",
-            f"Ib{code} vdd ib{code} {BIAS:g}",
+            f"Ib{code} vdd ib{code} {BIAS[corner]:g}",
             f"Xbank{code} sp{code} sn{code} {bits} vdd 0 oxwake_capbank",
             f"Xdet{code} sp{code} sn{code} ct{code} ib{code} 0 out{code} ref{code} vdd 0 oxwake_detector",
             f"Xota{code} out{code} 0 sky130_fd_pr__cap_mim_m3_1 w={OTA_INPUT:g} l={OTA_INPUT:g}",

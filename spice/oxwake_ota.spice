@@ -61,11 +61,12 @@ xcore inm inp ib_ota out xr xr vdd vss oxwake_ota_core
 * Long channel so the tail mirror matches without cascodes.
 xdiode ib_ota ib_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nfet tail, 3.0 uA
-* W = 21 keeps the OTA's supply current at 3.1 uA with the cascode bias
-* branch. The ratio is 21 and not 30 because the narrow diode's threshold sits
-* 13 mV higher than the tail's.
-xtail sn ib_ota vss vss sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* nfet tail, 2.6 uA
+* W = 18.4 gives 2.65 uA at tt with 2 x 1.26 uA in the pairs, 8% under the
+* former 2 x 1.37 uA, so that listening power stays under 10 uW. The ratio
+* is 18.4 and not 26 because the narrow diode's threshold sits 13 mV higher
+* than the tail's.
+xtail sn ib_ota vss vss sky130_fd_pr__nfet_01v8 w=18.4 l=4 ad=5.336 as=5.336 pd=37.38 ps=37.38
 
 * nfet input pair
 * W = 8 at L = 4 for matching, because the listening baseline holds the
@@ -77,15 +78,14 @@ xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 * pfet input pair
 * Low-threshold and wide for weak inversion, so the pair's sources stay
 * below the supply at ss_cold with both gates at vdd/2. Their own well is
-* tied to sp to drop the body effect. xps is 1% wider than xpr, which puts
-* the listening bb_out 0.34 mV above vref at ff_hot, where the sensitivity
-* budget closes, and 0.79 and 0.89 mV below it at tt and ss_cold (model
-* bench's operating point, schematic OTA). W = 31.8 takes the listening
-* offset at ff_hot from -4.48 mV to -3.70 and +3.81 mV at 3 sigma (listen
-* bench, 30 samples), inside the budget's 4 mV, for 2% of the closed-loop
-* gain and bandwidth (benches/ota.sp). L = 3 here cost 14 degrees of the
+* tied to sp to drop the body effect. xps is 0.6% narrower than xpr, which
+* centres the listening offset at ff_hot, where the sensitivity budget closes,
+* on -3.81 and +3.72 mV at 3 sigma (listen bench, 30 samples), inside the
+* budget's 4 mV. With the pairs at 2 x 1.26 uA, the replica at an eighth and
+* the leaner bias block, the mean had risen by 0.45 mV at W = 31.8, and each
+* 0.1 um of xps moves it by about 0.11 mV. L = 3 here cost 14 degrees of the
 * inner margin at ff_hot.
-xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=31.8 l=2 ad=9.222 as=9.222 pd=64.18 ps=64.18
+xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=31.3 l=2 ad=9.077 as=9.077 pd=63.18 ps=63.18
 xpr dpr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=31.5 l=2 ad=9.135 as=9.135 pd=63.58 ps=63.58
 
 * pfet tail driven from the reference-side drain
@@ -115,14 +115,21 @@ xcnr xr vcn dnr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 xcpr xr vcp dpr sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascode bias from the pair sources
-* Each gate is a narrow, long diode stacked on sn or sp at about 20 times the
-* cascode's current density, so the bias follows vref and the process.
-xbn vcn vcn sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbp vcp vcp sp sp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 165 nA at tt, a copy of the pfet tail (schematic)
-xsn vcn tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 53 nA at tt, a copy of the bias diode (schematic)
-xsp vcp ib_ota vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each gate is a stack of narrow, long diodes on sn or sp, so the bias follows
+* vref and the process. The stacks hold vcn and vcp within 30 mV of their
+* former levels at a third of the former branch currents (284 and 54 nA at tt),
+* because the lvt models stop at l = 8 and a single device at the lower
+* current left 0.09 V across the nfet pair at tt.
+xbn0 vcn vcn bn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbn1 bn1 vcn bn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbn2 bn2 vcn sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp0 vcp vcp bp1 sp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp1 bp1 vcp sp sp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 105 nA at tt, 141 nA at ss_cold and 78 nA at ff_hot, a copy of the pfet tail
+* (schematic, listening operating point)
+xsn vcn tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 21 nA at tt, a copy of the bias diode (schematic)
+xsp vcp ib_ota vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
 cw_out out vss 5f
