@@ -2,7 +2,7 @@ Oxwake wake-up receiver
 =======================
 
 Oxwake is a 915 MHz wake-up receiver for SKY130. It listens all the time at
-about 10 uW (11.35 uW at tt, extracted core, in the run that the results name)
+about 10 uW (9.82 uW at tt, extracted core, in the run that the results name)
 and turns an on-off-keyed 250 kb/s burst from a 50 ohm antenna
 into sliced bits on ``data_out``. Its first gain stage is an integrated
 centre-tapped balun, whose secondary is tuned by a 5-bit capacitor bank. At
@@ -46,7 +46,7 @@ Pins
      - 100 nA, sunk by the receiver
    * - vth
      - input
-     - slicing threshold, vdd/2 + 37.8 mV
+     - slicing threshold, vdd/2 + 38.0 mV
    * - data_out
      - output
      - sliced bit stream, one decision a clock
@@ -184,12 +184,12 @@ simulations of the extracted core at the same corner). The corners are tt
      - Status
    * - Listening power, bench bias and FSM leakage included, 1.8 V, 27 C
      - at most 12 uW
-     - 11.35 uW
+     - 9.82 uW
      - extracted
      - met
    * - Return loss over 902 to 928 MHz at the calibrated code
      - at least 10 dB
-     - 12.04 (tt), 13.41 (ss_cold), 11.28 dB (ff_hot)
+     - 12.04 (tt), 13.41 (ss_cold), 11.27 dB (ff_hot)
      - extracted
      - met
    * - Gain from half the source EMF to the detector input at 915 MHz
@@ -209,37 +209,37 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Sensitivity for a bit error rate of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma
      - at most -42 dBm
-     - -44.64 (tt), -44.36 (ss_cold), -43.47 dBm (ff_hot)
+     - -44.64 (tt), -44.39 (ss_cold), -43.56 dBm (ff_hot)
      - model
      - met
    * - The same on 511 bits
      - (none)
-     - -42.81 (tt), -42.47 (ss_cold), -41.58 dBm (ff_hot)
+     - -42.83 (tt), -42.50 (ss_cold), -41.67 dBm (ff_hot)
      - model
      - printed
    * - Highest bit error rate from the sensitivity level to -15 dBm
      - at most 1e-3
-     - 3.2e-6 (tt), 4.1e-5 (ss_cold), 1.3e-7 (ff_hot)
+     - 2.5e-6 (tt), 2.9e-5 (ss_cold), 8.1e-8 (ff_hot)
      - model
      - met
    * - Baseband amplitude at -35 dBm, model against transistors, tt
      - at most 1.5 dB
-     - 0.18 dB
+     - 0.19 dB
      - model, extracted
      - met
    * - The same at every corner
      - at most 1 dB
-     - 0.11 to 0.18 dB
+     - 0.13 to 0.19 dB
      - model, extracted
      - met
    * - Listening drift over 30 s after a reset, clock stopped
      - at most 10 mV
-     - 0.49 to 0.94 mV
+     - 0.11 to 1.25 mV
      - extracted
      - met
    * - Listening offset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -4.26 and +2.17 mV
+     - -4.13 and +1.75 mV
      - schematic
      - met
    * - Baseband high-pass corner, nominal devices
@@ -249,12 +249,12 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - The same, 3 sigma of 30 samples at ff_hot and ss_cold
      - 50 to 300 Hz
-     - 96.9 to 231.9 Hz
+     - 119.1 to 206.3 Hz
      - schematic
      - met
    * - Charge through the DC path in an 8 us clip
      - at most 0.13 fC
-     - 0.0069 to 0.0090 fC
+     - 0.0068 to 0.0089 fC
      - schematic
      - met
    * - Secondary resonance at code 31 below 915 MHz
@@ -269,7 +269,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - OTA phase margin, listening and reset
      - at least 60 deg
-     - 79.4 deg
+     - 81.6 deg
      - schematic
      - met
    * - Power-up to reset release
@@ -284,12 +284,12 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Baseband offset after a reset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -2.65 and +3.44 mV
+     - -2.87 and +1.63 mV
      - schematic
      - met
    * - Supply rejection at bb_out, 1 uHz to 10 MHz
      - at most 1.5 V/V
-     - 4.03 to 4.70 V/V
+     - 3.96 to 4.60 V/V
      - extracted
      - missed
    * - FSM flow, violations and slack with a 5% derate
@@ -305,23 +305,23 @@ mV under the threshold as a one after its last one, a decision that the
 simulator resolved wrongly.
 
 The calibration settles on codes 17, 13 and 21 at tt, ss_cold and ff_hot. The
-pilot sits 3.7, 3.0 and 3.1 dB above half count at the best code (model). The
+pilot sits 3.7, 3.0 and 3.0 dB above half count at the best code (model). The
 model takes the detector as it listens, with the centre-tap bypass open, for
 everything after ``cal_done``. The detector's pair carries 2 x 819 nA at tt.
-At -42 dBm the baseband step is 124.8, 116.4 and 90.6 mV, and the noise at
-bb_out is 6.71, 6.12 and 6.60 mV rms from 0.01 Hz to 100 MHz (.noise with no
+At -42 dBm the baseband step is 125.9, 118.1 and 91.6 mV, and the noise at
+bb_out is 6.63, 6.07 and 6.47 mV rms from 0.01 Hz to 100 MHz (.noise with no
 aid), with the comparator's noise added as an estimate, because ngspice has no
 periodic noise analysis. Nearly all of it is the detector pair and its load.
 The sensitivity's threshold error is the root sum of squares of the
 comparator's 3.5 mV bound at ff_hot, raised by 1.28 for its 30 samples, and of
 the listening offset (the corner's rest level plus the spread that the 4.0 mV
-bound at ff_hot leaves), 5.99 to 6.06 mV, applied with the worse sign. V_TH
-clears the zeros of tt and the ones of ff_hot by the same 4.73 sigma at
--43 dBm, 1 dB below the row, and ff_hot's ones set the sensitivity, 1.47 dB
-inside the row. The curve stays under 1e-3 up to -15 dBm at every corner.
-Listening power is 11.35 uW at tt, over the design's 10 uW, because the OTA
-keeps its full current beside the detector's. The missed rows and their
-attempts are recorded in ``doc/failures.rst`` and listed in
+bound at ff_hot leaves), 6.01 to 6.47 mV, applied with the worse sign. V_TH
+clears the zeros of tt and the ones of ff_hot by the same 4.76 sigma at
+-43 dBm, 1 dB below the row, and ff_hot's ones set the sensitivity, 1.56 dB
+inside the row. The curve stays under 1e-3 up to -15 dBm at every corner, with
+the detector's fall held at its peak past the fitted quartic's.
+Listening power is 9.82 uW at tt, under the design's 10 uW. The missed rows
+and their attempts are recorded in ``doc/failures.rst`` and listed in
 ``signoff/pending``.
 
 Area
@@ -334,16 +334,16 @@ Area
      - Area
      - Source
    * - Coil and its two capacitors (1:3, 2 turns, 4 um, 350 um outer)
-     - 125,288 um2
+     - 125,247 um2
      - balun search, model
    * - Capacitor bank
      - 23,718 um2 (118.0 x 201.0 um)
      - layout
    * - Envelope detector and replica
-     - 32,599 um2 (215.0 x 151.6 um)
+     - 34,613 um2 (228.3 x 151.6 um)
      - layout
    * - Drawn core, bank and detector
-     - 56,317 um2
+     - 58,331 um2
      - layout
    * - FSM with its clock gate (312 cells, 3,705 um2 of cells)
      - 8,016 um2 (89.5 um square)

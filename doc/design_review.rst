@@ -435,8 +435,10 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        2 x 819 nA at tt against 2 x 553 nA with R_L kept. Its det_out then
        takes 0.75 to 0.81 of a supply step, and the OTA's quiet node takes a
        share between them, so supply_excursion is 9.2 mV at worst (ff_hot).
-       The OTA keeps its current, because with its tail at 2.2 uA the
-       code-step excursion at ff_hot failed its row (doc/failures.rst).
+       The OTA pays for part of it, with its pairs at 2 x 1.26 uA against
+       2 x 1.37 uA and its cascode bias at a third of its current, because
+       with its tail at 2.2 uA the code-step excursion at ff_hot failed its
+       row (doc/failures.rst). The replica runs at an eighth of the pair.
      - detector configuration, bias bench, supply_excursion and
        supply_excursion_fraction at every corner, the model's noise table
    * - R46
@@ -455,7 +457,9 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        every judged decision. The pattern's tolerances hold every judged
        decision within 0.98 mV of a tight run at ff_hot with the lvt
        detector at its former current. No tight run has been made with the
-       detector's larger current.
+       detector's larger current. At ff_hot a tight run of the strong burst
+       did not finish within 120 minutes, so that corner stays out of CI
+       (strong_burst_tolerance in signoff/pending).
      - strong_burst_errors at ss_cold, and the tight runs recorded in
        doc/failures.rst
    * - R48
@@ -496,9 +500,9 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
      - A larger comparator costs clock power and kick.
      - minor
      - The hold capacitors and the kick cancellation scale with the pair.
-       The comparator draws 0.72 uW at tt against 0.30 uW. With the
-       detector's larger current and the OTA at its full current listening
-       power is 11.35 uW at tt, under the specification's 12 uW but over the
-       design's 10 uW (listen_power_aim in signoff/pending).
-     - comparator bench's power, listen_power, code_step and pattern at the
-       new V_TH
+       The comparator draws 0.72 uW at tt against 0.30 uW. The replica at an
+       eighth of the pair, the bias block's own branches at half their
+       current and the OTA's pairs 8% lower bring listening power to 9.82 uW
+       at tt, under the design's 10 uW, which an own row now holds.
+     - comparator bench's power, listen_power and listen_power_aim,
+       code_step and pattern at the new V_TH

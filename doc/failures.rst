@@ -1450,3 +1450,59 @@ millivolts changes the current by that much. The copies are now made of the
 diodes' own units. xinmir is two w = 1, l = 4 units in series and xpota two
 units in parallel, which gives 50.1 nA in the branch and 100.6, 98.2 and
 103.3 nA of ib_ota at tt, ss_cold and ff_hot (schematic, benches/bias.sp).
+
+Cascode bias at a third of its current
+--------------------------------------
+
+The OTA's cascode gates were biased by a 284 nA branch through xsn and xbn
+and a 54 nA branch through xsp and xbp at tt, a tenth of the OTA's current.
+With xsn at l = 2.2 for 82 nA and xbn kept as one w = 0.42, l = 8 diode, vcn
+fell by 120 mV and left 0.09 V across the nfet pair at tt, where the pair
+leaves saturation (listening operating point, schematic OTA). A longer xbn at
+l = 25 would not run, because the kit's lvt models stop at l = 8, and xsn at
+l = 0.5 carried 435 nA, more than at l = 0.7. xbn is now three l = 8 units in
+series and xbp an l = 8 and an l = 2 unit, which put vcn within 55 mV and
+vcp within 10 mV of their former levels at every corner with xsn at l = 1.5
+(105 nA at tt) and xsp at l = 12 (21 nA). The reference side's nfet cascode
+then has 0.09 V across it at ss_cold, against 0.13 V before.
+
+Listening offset with the leaner OTA
+------------------------------------
+
+With the pairs at 2 x 1.26 uA, the replica at an eighth and the leaner bias
+block, the listening offset at ff_hot was -3.25 and +4.26 mV at 3 sigma with
+xps at 31.8 um, outside listen_offset_budget's 4 mV (listen bench, 30
+samples, schematic OTA). xps at 31.5 um gave -3.58 and +3.93 mV, and at
+31.3 um -3.81 and +3.72 mV, which is the design.
+
+Detector fall folded over at the top of the input range
+-------------------------------------------------------
+
+With the leaner receiver the model bench gave a bit error rate of 0.607 at
+-15 dBm at ff_hot and 3.9e-8 at -16 dBm, so ber_to_top failed (``signoff
+run`` of the receiver's configuration, model). The listening detector's fit
+gave k4 = -259 /V3 against -84 /V3 before, from sweeps that agree within
+1.6 mV everywhere and within 0.1 mV of fall up to the fit's 60 mV of
+amplitude. The fit covers small amplitudes only, where k4 is a correction of
+a few percent and poorly set, and the quartic k2 a^2 + k4 a^4 peaks at
+a = sqrt(k2 / (-2 k4)), 0.21 V there, and falls to zero at 0.30 V. The carrier
+at -15 dBm gives about 0.32 V at the calibrated code, so the model's strong
+ones had no step at all, while the transistors' fall keeps rising toward
+det_out's floor (0.69 V of cycle-averaged fall at 0.24 V in the same sweep).
+The chain model now holds the fall at its peak past it.
+
+Strong burst at ff_hot against a tight run
+------------------------------------------
+
+The strong-burst bench's tolerances (abstol 1e-13, vntol 1e-10) are not yet
+shown to hold at ff_hot. A tight run of the bench at ff_hot (reltol 1e-4,
+abstol 1e-15, vntol 1e-11, chgtol 1e-20, on the design of 12d43e0) did not
+finish within the bench's 120 minutes beside other runs, so it gave no
+figure. A candidate with abstol 1e-15 and vntol 1e-10 sliced 101110 without
+error at ff_hot in 53 minutes, with the zero after the first strong one at
++8.2 and +4.6 mV at its decisions and the last zero at +15.2 and +13.8 mV
+(12d43e0), and +8.0, +3.8, +13.6 and +12.0 mV on the leaner receiver
+(``signoff sim`` of a copy of the bench). Without the tight run neither
+figure is known to be within 1 mV of the transistors' settled answer, so the
+bench keeps its tolerances and runs at ss_cold, and strong_burst_tolerance
+stays in signoff/pending.

@@ -18,7 +18,8 @@ module oxwake_chain (
   real gain [CHANNELS][CODES];
 
   // Detector, cycle-averaged fall of det_out = k2 a^2 + k4 a^4 for a differential amplitude a,
-  // with the centre-tap bypass closed through the sweep and open once done
+  // held at its peak past it, with the centre-tap bypass closed through the sweep and open once
+  // done
   real k2_cal, k4_cal, tau_env_cal, k2_listen, k4_listen, tau_env_listen;
   real k2, k4, decay_env;
 
@@ -147,6 +148,11 @@ module oxwake_chain (
       end
 
       amplitude = gain[channel][code] * emf / 2.0;
+
+      // Hold the fall at its peak where a negative k4 would fold the quartic over. The fit
+      // covers the small amplitudes only, and a carrier past the peak still pulls det_out down.
+      if (k4 < 0.0 && amplitude * amplitude > k2 / (-2.0 * k4))
+        amplitude = $sqrt(k2 / (-2.0 * k4));
       drop = k2 * amplitude * amplitude + k4 * amplitude * amplitude * amplitude * amplitude;
       envelope = drop + (envelope - drop) * decay_env;
 

@@ -45,14 +45,14 @@ xcore inm inp ib_ota out xr xr vdd vss oxwake_ota_core
 * listen deck's operating point:
 *   device               across       V
 *   xtail  nfet tail     sn           0.24
-*   xns    nfet pair     dn - sn      0.19
-*   xcn    nfet cascode  out - dn     0.38
-*   xcp    pfet cascode  dp - out     0.49
+*   xns    nfet pair     dn - sn      0.24
+*   xcn    nfet cascode  out - dn     0.33
+*   xcp    pfet cascode  dp - out     0.45
 *   xps    pfet pair     sp - dp      0.16
-*   xtop   pfet tail     vdd - sp     0.17
-*   xnr    nfet, ref     dnr - sn     0.19
-*   xcnr   nfet, ref     xr - dnr     0.13
-*   xcpr   pfet, ref     dpr - xr     0.63
+*   xtop   pfet tail     vdd - sp     0.20
+*   xnr    nfet, ref     dnr - sn     0.23
+*   xcnr   nfet, ref     xr - dnr     0.09
+*   xcpr   pfet, ref     dpr - xr     0.59
 *   xpr    pfet, ref     sp - dpr     0.26
 * bb_out reached 0.57 V above rest under a 30 mV overdrive (benches/ota.sp,
 * before the reference-side cascodes).
@@ -116,10 +116,10 @@ xcpr xr vcp dpr sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32
 
 * cascode bias from the pair sources
 * Each gate is a stack of narrow, long diodes on sn or sp, so the bias follows
-* vref and the process. The stacks hold vcn and vcp within 30 mV of their
-* former levels at a third of the former branch currents (284 and 54 nA at tt),
-* because the lvt models stop at l = 8 and a single device at the lower
-* current left 0.09 V across the nfet pair at tt.
+* vref and the process. The branches carry a third of their former 284 and
+* 54 nA at tt, and the stacks hold vcn within 55 mV and vcp within 10 mV of
+* their former levels, because the lvt models stop at l = 8 and one diode at
+* the lower current left 0.09 V across the nfet pair at tt.
 xbn0 vcn vcn bn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn1 bn1 vcn bn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn2 bn2 vcn sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from oxwake import blocks, calibrate, model
+from oxwake import blocks, calibrate, measure, model
 
 SWING = np.linspace(-0.12, 0.12, 121)
 
@@ -490,6 +490,19 @@ def test_model_switches_its_detector_with_listening(tmp_path):
     assert counted["listen"] == pytest.approx(counted["base"], abs=0.011)
     assert counted["cal"] - counted["base"] == pytest.approx(10 * np.log10(2), abs=0.025)
 
+
+
+def test_detector_fall_is_held_at_its_peak(tmp_path):
+    print("k4 < 0 puts the quartic's peak at -40 dBm: -43.01 dBm gives 0.75 of the peak step, "
+          "-36.99 dBm the peak step rather than none")
+    peak_amplitude = 6.0 * measure.available_emf(-40.0) / 2
+    folded = dict(k4_cal=0.0, k4_listen=-16.0 / (2 * peak_amplitude ** 2), ota_gain=5.0)
+    chain_model = model.Model(parameters(**folded), tmp_path)
+    plateau = {dbm: chain_model.margins(11, dbm, bits=8, pattern=True)[1]["plateau_mv"]
+               for dbm in (-43.0103, -40.0, -36.9897)}
+    print(f"plateaus {plateau}")
+    assert plateau[-43.0103] / plateau[-40.0] == pytest.approx(0.75, rel=2e-3)
+    assert plateau[-36.9897] == pytest.approx(plateau[-40.0], rel=1e-3)
 
 # Bursts from the listening state
 

@@ -7,7 +7,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
  rf_in --50R--Cs--+--L1 ))|(( L2--+-- sec_p --+---------------+---- gates of the pair --+
                   Cp              ct (Cct)    | code[4:0]     |                         | det_out --Cin-- sum (-)
                   |               +-- sec_n --+---------------+---- gates of the pair --+                       OTA -- bb_out
-                 vss              ct -- replica gates, 4 R_L, filter to vdd ------------- det_ref --2 Hz--Cin'-- (+)
+                 vss              ct -- replica gate, 8 R_L, filter to vdd -------------- det_ref --2 Hz--Cin'-- (+)
                                   ct_hold -- centre-tap bypass                            Cf, Cf', DC paths from
                                                                                           replicas, bb_rst switches
                                                           vth ------------------- comparator (StrongARM + SR) -- data_out
@@ -17,66 +17,67 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by one `.ci/run` on a clean clone of commit 6f29090, with an empty HOME, which runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml`. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). That run passed: the capacitor bank and the detector ended SIGNOFF PASS, and the receiver SIGNOFF OPEN, with 57 of its 59 rows met and the two that are missed (tuning_down and supply_rejection) listed with their reasons in `signoff/pending`, beside the project's own open items. It took 75.7 minutes on the 8-core machine (491 CPU-minutes), with a one-core balun search beside it for its first 36 minutes: 5.3 minutes of tools, build, tests and the two blocks' sign-offs, 60.3 minutes of the receiver's rows and 10.1 minutes of planted faults. The longest bench was the long burst, whose transient ran about 48 minutes from about 12 minutes into the rows. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by `signoff run signoff/oxwake.toml` on commit f33ed67, whose circuits are those of this page, except the bit error rates up to -15 dBm, which come from `signoff sim signoff/oxwake.toml model` after the chain model's detector fall was held at its peak (the same commit as this page). The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). The detector's own configuration ended SIGNOFF PASS on the same detector (`signoff run signoff/detector.toml`), and the capacitor bank is unchanged since it ended SIGNOFF PASS in the CI run on 6f29090. Of the receiver's 60 rows, 58 are met, and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. `.ci/run` runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml` on a clean clone with an empty HOME, and took 75.7 to 91.8 minutes on the 8-core machine in its last three runs (6f29090, 9cca275 and 12d43e0), the long burst being the longest bench at about 50 minutes. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Listening power, bench bias and FSM leakage included, 1.8 V, 27 C | at most 12 uW | 11.35 uW at tt | extracted core, FSM from the flow | met |
-| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.04 (tt), 13.41 (ss_cold), 11.28 dB (ff_hot) | extracted core | met |
+| Listening power, bench bias and FSM leakage included, 1.8 V, 27 C | at most 12 uW | 9.82 uW at tt | extracted core, FSM from the flow | met |
+| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.04 (tt), 13.41 (ss_cold), 11.27 dB (ff_hot) | extracted core | met |
 | Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.18 (ss_cold) to 15.27 dB (tt) | extracted core | met |
 | Bit errors, 8-bit pattern at -35 dBm from the listening state, typical and every corner | 0 | 0 at every corner | extracted core | met |
-| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.18 dB (388 mV against 397 mV) | model and extracted core | met |
+| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.19 dB (387 mV against 396 mV) | model and extracted core | met |
 | Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.08 dB at worst | model | met |
-| Sensitivity for a BER of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma | at most -42 dBm | -44.64 (tt), -44.36 (ss_cold), -43.47 dBm (ff_hot) | model | met |
-| Stretch sensitivity | at most -46 dBm | -43.47 dBm (ff_hot) | model | missed (stretch) |
-| Highest bit error rate from the sensitivity level to -15 dBm, 64-bit bursts | at most 1e-3 | 3.2e-6 (tt), 4.1e-5 (ss_cold), 1.3e-7 (ff_hot) | model | met |
+| Sensitivity for a BER of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma | at most -42 dBm | -44.64 (tt), -44.39 (ss_cold), -43.56 dBm (ff_hot) | model | met |
+| Stretch sensitivity | at most -46 dBm | -43.56 dBm (ff_hot) | model | missed (stretch) |
+| Highest bit error rate from the sensitivity level to -15 dBm, 64-bit bursts | at most 1e-3 | 2.5e-6 (tt), 2.9e-5 (ss_cold), 8.1e-8 (ff_hot) | model | met |
 | Secondary resonance at code 31 below 915 MHz | at least 30% | 0.3% (ff_hot), 6.6% (tt), 12.2% (ss_cold) | extracted bank | missed |
 | Secondary resonance at code 0 above 915 MHz | at least 30% | 67.2% (ss_cold) to 78.7% (ff_hot) | extracted bank | met |
-| OTA phase margin, worse of listening and reset | at least 60 deg | 79.4 deg (ss_cold, reset) | schematic | met |
+| OTA phase margin, worse of listening and reset | at least 60 deg | 81.6 deg (ss_cold, reset) | schematic | met |
 | Power-up to reset release with bias settled | at most 1000 us | 424 to 436 us | extracted core | met |
 | Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | -3.36 and +2.77 mV at tt | schematic | met |
-| Supply rejection at bb_out from 1 uHz to 10 MHz | at most 1.5 V/V | 4.70 (tt), 4.03 (ss_cold), 4.58 V/V (ff_hot) | extracted core | missed |
+| Supply rejection at bb_out from 1 uHz to 10 MHz | at most 1.5 V/V | 4.60 (tt), 3.96 (ss_cold), 4.42 V/V (ff_hot) | extracted core | missed |
 | FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus, and in the model | met |
 | FSM flow violations, setup and hold slack | 0, at least 0 ns | 0, 16.95 ns, 0.225 ns | routed FSM, 5% derate | met |
 
-The project's own rows, in the same run, on the extracted core with the schematic OTA and comparator:
+The project's own rows, in the same runs, on the extracted core with the schematic OTA and comparator:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Listening drift, worst bb_out - vref from one time constant after a reset to 30 s, clock stopped | at most 10 mV | 0.91 (tt), 0.94 (ss_cold), 0.49 mV (ff_hot) | met |
-| The same over V_TH | at most 0.2197 | 0.025 at worst | met |
-| Listening offset at the operating point, 3 sigma of 30 samples, tt | within 5 mV | -4.26 and +2.17 mV | met |
-| Listening offset, 3 sigma of 30 samples, ff_hot, at the budget's LISTEN_OFFSET_MV | within 4.0 mV | -3.70 and +3.81 mV | met |
+| Listening drift, worst bb_out - vref from one time constant after a reset to 30 s, clock stopped | at most 10 mV | 1.25 (tt), 1.25 (ss_cold), 0.11 mV (ff_hot) | met |
+| The same over V_TH | at most 0.2197 | 0.033 at worst | met |
+| Listening offset at the operating point, 3 sigma of 30 samples, tt | within 5 mV | -4.13 and +1.75 mV | met |
+| Listening offset, 3 sigma of 30 samples, ff_hot, at the budget's LISTEN_OFFSET_MV | within 4.0 mV | -3.81 and +3.72 mV | met |
 | Comparator offset, 3 sigma of 30 samples, ff_hot, at the budget's COMPARATOR_OFFSET_MV | within 3.5 mV | -3.49 and +3.29 mV | met |
-| Baseband offset after a reset, 3 sigma of 30 samples, tt, and at the seeded calibrations' RESET_OFFSET_MV | within 5 mV and 4.7 mV | -2.65 and +3.44 mV | met |
-| Listening high-pass corner, nominal devices | 50 to 300 Hz | 151.5 (tt), 164.9 (ss_cold), 172.6 Hz (ff_hot) | met |
-| Listening high-pass corner, 3 sigma of 30 samples at ff_hot and ss_cold | 50 to 300 Hz | 96.9 to 231.9 Hz at worst | met |
+| Baseband offset after a reset, 3 sigma of 30 samples, tt, and at the seeded calibrations' RESET_OFFSET_MV | within 5 mV and 4.7 mV | -2.87 and +1.63 mV | met |
+| Listening high-pass corner, nominal devices | 50 to 300 Hz | 150.9 (tt), 164.6 (ss_cold), 171.8 Hz (ff_hot) | met |
+| Listening high-pass corner, 3 sigma of 30 samples at ff_hot and ss_cold | 50 to 300 Hz | 119.1 to 206.3 Hz at worst | met |
 | Charge through the DC path in an 8 us overload | at most 0.2 fC | 0.010 to 0.012 fC | met |
-| Charge through the DC path in an 8 us and a 4 us clip, both ends swept as a clip places them | at most 0.13 fC | 0.0069 to 0.0090 fC and 0.0037 to 0.0049 fC | met |
+| Charge through the DC path in an 8 us and a 4 us clip, both ends swept as a clip places them | at most 0.13 fC | 0.0068 to 0.0089 fC and 0.0036 to 0.0048 fC | met |
 | The same over Cf V_TH | at most 0.2421 | 0.020 and 0.011 at worst | met |
-| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.18 (tt), 0.16 (ss_cold), 0.11 dB (ff_hot) | met |
-| Balun search's network against the rf bench on return loss | within 0.5 dB | +0.009 to -0.100 dB | met |
-| Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | 0.054 | met |
-| Bit errors of 1011 at -15 dBm then 10 at -35 dBm from the listening state, ss_cold | 0 | 0 (bb_out clipped at +686 mV, and the weak zero read +9.3 and +6.4 mV) | met |
-| code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 3.0 to 7.8 mV (worst ff_hot, final step) | met |
-| The same over V_TH | at most 0.2417 | 0.206 at worst | met |
+| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.19 (tt), 0.13 (ss_cold), 0.14 dB (ff_hot) | met |
+| Balun search's network against the rf bench on return loss | within 0.5 dB | +0.018 to -0.113 dB | met |
+| Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | 0.043 | met |
+| Bit errors of 1011 at -15 dBm then 10 at -35 dBm from the listening state, ss_cold | 0 | 0 (bb_out clipped at +688 mV, and the weak zero read +8.4 and +4.8 mV) | met |
+| code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 3.6 to 8.7 mV (worst ff_hot, final step) | met |
+| The same over V_TH | at most 0.2417 | 0.229 at worst | met |
 | code_step ones without carrier | 0 | 0 | met |
 | ct moved by a code change, bypass open | at most 40 uV | 0 uV | met |
-| ct moved by a 10 mV supply step, bypass open | at most 20 uV | 9.1 to 12 uV | met |
+| ct moved by a 10 mV supply step, bypass open | at most 20 uV | 8.5 to 11.2 uV | met |
 | supply_step false ones | 0 | 0 | met |
-| supply_step excursion 20 us after the step | at most 15 mV | 0.90 (tt), 8.91 (ss_cold), 9.18 mV (ff_hot) | met |
-| The same over V_TH | at most 0.3296 | 0.243 at worst | met |
-| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 1.42 to 1.63 us | met |
-| OTA inner-loop phase margin | at least 45 deg | 47.2 deg (tt) | met |
-| Sensitivity with the design's 1 dB margin, 64-bit bursts from the listening state (model) | at most -43 dBm | -44.64 (tt), -44.36 (ss_cold), -43.47 dBm (ff_hot) | met |
+| supply_step excursion 20 us after the step | at most 15 mV | 0.58 (tt), 8.55 (ss_cold), 9.10 mV (ff_hot) | met |
+| The same over V_TH | at most 0.3296 | 0.239 at worst | met |
+| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 1.50 to 1.71 us | met |
+| OTA inner-loop phase margin | at least 45 deg | 52.9 deg (tt) | met |
+| Sensitivity with the design's 1 dB margin, 64-bit bursts from the listening state (model) | at most -43 dBm | -44.64 (tt), -44.39 (ss_cold), -43.56 dBm (ff_hot) | met |
+| Listening power, bench bias and FSM leakage included, tt, at the design's aim | at most 10 uW | 9.82 uW | met |
 
-In the same run the drawn blocks pass DRC and LVS in their own configurations, with the bank's Q at code 16 of 45.6 (ss_cold) to 58.9 (extracted). The bank's area is 23,718 um2 and the detector's 32,599 um2. The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught.
+The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q at code 16 is 45.6 (ss_cold) to 58.9 (extracted, bank bench). The bank's area is 23,718 um2 and the detector's 34,613 um2. The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught in the CI run on 12d43e0.
 
-The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.7, 3.0 and 3.1 dB above half count at the best code and a droop of 21 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.59 and 0.22 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 163 nA of ib_det. At -42 dBm its listening step S is 124.8, 116.4 and 90.6 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.71, 6.12 and 6.60 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 5.99, 6.06 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 3.97 to 4.07 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 37.8 mV, sensitivity on 64-bit bursts from the listening state is -44.64, -44.36 and -43.47 dBm, and on 511 bits -42.81, -42.47 and -41.58 dBm, because the baseline falls within a long burst at an f_hp of 149 to 170 Hz. ff_hot has 1.47 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.4 to 2.5 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (470, 608 and 280 mV), so its tail after a clipped one follows the transistors', and the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner. The larger detector current raises listening power to 11.35 uW at tt, inside the specification's 12 uW but over the design's 10 uW, because the OTA keeps its 3.0 uA tail: with the tail at 2.2 uA the code-step excursion at ff_hot failed its row (`signoff/pending`, `doc/failures.rst`).
+The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.7, 3.0 and 3.0 dB above half count at the best code and a droop of 21 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.58 and 0.05 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 163 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 125.9, 118.1 and 91.6 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.63, 6.07 and 6.47 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.44, 6.47 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.67 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 38.0 mV, sensitivity on 64-bit bursts from the listening state is -44.64, -44.39 and -43.56 dBm, and on 511 bits -42.83, -42.50 and -41.67 dBm, because the baseline falls within a long burst at an f_hp of 151 to 172 Hz. ff_hot has 1.56 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.4 to 2.4 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (471, 608 and 282 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 2.5e-6, 2.9e-5 and 8.1e-8 at tt, ss_cold and ff_hot. Listening power is 9.82 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
 
-The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 388, 497 and 223 mV at tt, ss_cold and ff_hot (extracted core, same run), against 397, 488 and 226 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. The long burst left the zeros 0.054 V_TH above vref after its 32 us of carrier at -42 dBm. A tight run of the pattern at ff_hot (abstol 1e-15, vntol 1e-10, chgtol 1e-20, lvt detector at 2 x 553 nA, before the wider OTA pair) put every judged decision within 0.98 mV of the bench's run, and no tight run has been made with the detector's present current, and the strong-burst bench's vntol 1e-10 holds within 0.21 mV of a tight run at ss_cold, where it runs, but not at ff_hot (signoff/pending). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
+The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 387, 498 and 221 mV at tt, ss_cold and ff_hot (extracted core, same run), against 396, 491 and 225 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. The long burst left the zeros 0.043 V_TH above vref after its 32 us of carrier at -42 dBm. A tight run of the pattern at ff_hot (abstol 1e-15, vntol 1e-10, chgtol 1e-20, lvt detector at 2 x 553 nA, before the wider OTA pair) put every judged decision within 0.98 mV of the bench's run, and no tight run has been made with the detector's present current. The strong-burst bench's vntol 1e-10 holds within 0.21 mV of a tight run at ss_cold, where it runs, but not at ff_hot. With abstol 1e-15 as well it sliced 101110 at ff_hot without error on this design, its last zero 13.6 and 12.0 mV above vref, but the tight run that would judge those tolerances did not finish within 120 minutes, so ff_hot stays out of CI (signoff/pending, doc/failures.rst). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
 
-The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on. It chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,288 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. The search's windows are not yet set from the measured offsets. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.10 dB at every corner (12.05, 13.33 and 11.17 dB against 12.04, 13.41 and 11.28 dB). The search loads the balun with the detector biased at 100 nA. A search with 163 nA, the bias block's ib_det at tt, chose the same coil with a series capacitor of 2 x 26 um rather than 2 x 25.6 um (12.4 dB of return loss at code 16 against 12.2 dB, model, one `python3 -m oxwake.search` run outside CI on a copy with that bias), and it has not been run on transistors, so the committed balun is the 100 nA one. In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
+The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on. It chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,247 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. The search's windows are not yet set from the measured offsets. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.12 dB at every corner (11.97, 13.30 and 11.29 dB against 12.04, 13.41 and 11.27 dB). The search loads the detector with the bias block's ib_det at each corner, 163, 128 and 222 nA at tt, ss_cold and ff_hot (benches/bias.sp), and with that load it chose the same network as with the 100 nA it took before. Only the model figures in the header moved, for example 12.28 dB of return loss at code 16 at tt against 12.20 dB. In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
 ## Set-up
 
@@ -140,7 +141,7 @@ The calibration runs in the real-number model of the chain (`model/oxwake_chain.
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 37.8 mV above vref | the threshold that clears the zeros of tt and the ones of ff_hot at -43 dBm, 1 dB below the sensitivity row, each 4.73 sigma clear, which also clears every other corner (model, `make constants` on the extracted core) |
+| V_TH | 38.0 mV above vref | the threshold that clears the zeros of tt and the ones of ff_hot at -43 dBm, 1 dB below the sensitivity row, each 4.73 sigma clear, which also clears every other corner (model, `make constants` on the extracted core) |
 | PILOT_DBM | -42.7 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
 
 ## Pins
