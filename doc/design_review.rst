@@ -179,7 +179,8 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        symmetric about the best code moves the calibration by one code.
      - serious
      - The balun search holds return loss at the lowest and highest codes
-       that any calibration window from 2.5 to 4.5 dB would settle on, and
+       that the calibration's window could settle on at each corner (its
+       depths from the pilot's margins and the offsets, R50), and
        prints the frontier between return loss at codes 15 and 17 and gain.
        The FSM rounds a half-code midpoint up, because the chain model's
        window at ss_cold reaches further below the best code than above it
@@ -483,10 +484,13 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
      - serious
      - The OTA's reset switches are minimum standard-threshold pfets without
        dummies, so baseband_offset is met (within 4.7 mV at 3 sigma), and the
-       seeded landings draw it. The balun search's windows are not yet set
-       from the measured offsets.
+       seeded landings draw it. The balun search takes each corner's window
+       depths from the pilot's margin there (pilot_margin rows) and the
+       comparator's and reset's 3-sigma bounds, 2.90 to 4.55 dB at tt and
+       2.30 to 3.95 dB at ss_cold and ff_hot, and chose the same network.
      - baseband_offset and baseband_offset_budget at tt, cal_gain, make
-       model-sweeps
+       model-sweeps, pilot_margin_tt, pilot_margin_ss_cold and
+       pilot_margin_ff_hot, tests/test_search.py (window_depths)
    * - R51
      - The rows that bound disturbances are written in millivolts from
        V_TH = 45.5 mV.

@@ -1506,3 +1506,28 @@ error at ff_hot in 53 minutes, with the zero after the first strong one at
 figure is known to be within 1 mV of the transistors' settled answer, so the
 bench keeps its tolerances and runs at ss_cold, and strong_burst_tolerance
 stays in signoff/pending.
+
+Balun search's windows from the measured offsets
+------------------------------------------------
+
+The balun search took every window 2.5 to 4.5 dB deep as one that the
+calibration could use. On a die at 3 sigma the comparator's offset (its
+3.5 mV bound raised by 1.28) and the baseline reset's (4.7 mV), 6.49 mV in
+root sum of squares, move half count by -0.69 and +0.81 dB at V_TH = 38.0 mV.
+Taken over every corner and coil scale, the pilot's margins of 2.09 to 4.12 dB
+(model bench, CI run on 450c3b9) give windows 1.30 to 5.05 dB deep, and with
+them the search chose a 1:3 transformer of 380 um, with 10.36 dB of return
+loss at ss_cold's calibrated codes and 11.45 dB at code 16 at tt (search
+model, on the loads of that run). The network in the design would land on
+code 20 at ff_hot, with 8.39 dB, for windows 1.45 to 1.50 and 2.05 to 2.20 dB
+deep (search model, nominal coil). The search models the nominal coil alone,
+so the margins at other coil scales do not belong to its gain curves. Each
+corner now takes its own margin at the nominal coil, each held by a
+pilot_margin row: windows of 2.90 to 4.55 dB at tt and 2.30 to 3.95 dB at
+ss_cold and ff_hot. With them the search chose the network in the design, and
+ff_hot is 0.1 dB of depth above the windows that land on code 20. The coil's
+spread is seen only in the model bench's landings, which give 9.76 to 9.79 dB
+at ff_hot with the coil at 0.9 and 1.1 of nominal and at ss_cold at 1.1 (CI
+run on 450c3b9). The specification's return-loss row is judged at the nominal
+coil.
+

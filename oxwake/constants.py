@@ -20,3 +20,8 @@ PILOT_DBM = -42.7
 COMPARATOR_OFFSET_MV = 3.5
 LISTEN_OFFSET_MV = 4.0
 RESET_OFFSET_MV = 4.7
+
+# Lowest and highest margin of the pilot over half count at the best code (dB), at each corner with
+# the nominal coil, each pair held by its pilot_margin row at these values; the balun search takes
+# the calibration's window depths from them
+PILOT_MARGIN_DB = {"tt": (3.6, 3.7), "ss_cold": (3.0, 3.1), "ff_hot": (3.0, 3.1)}

@@ -15,7 +15,9 @@ from pathlib import Path
 import numpy as np
 
 from oxwake import network
+from oxwake.constants import COMPARATOR_OFFSET_MV, PILOT_MARGIN_DB, RESET_OFFSET_MV, V_TH
 from oxwake.load import CODES, LoadError, measure, mim
+from oxwake.model import comparator_bound_factor
 from oxwake.transformer import Geometry, Transformer
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -25,11 +27,11 @@ RETURN_LOSS = 12.0  # budget at codes 15 to 17 at tt
 RETURN_LOSS_ROW = 10.0  # the specification's, at the calibrated code
 ROW_MARGIN = 1.0  # dB held above the row at each corner's calibrated code
 # The pilot sits 3 dB above half count at ss_cold's best code, and the baseband is square-law, so
-# the calibration's window holds the codes within about 3 dB of the best voltage gain. The
-# transistor calibrations took in codes from 2.8 to 3.8 dB down, depending on corner and pilot,
-# so every window from 2.5 to 4.5 dB is taken as one that the calibration could use.
+# the calibration's window holds the codes within about 3 dB of the best voltage gain. WINDOW_DB
+# picks the code that a network is judged by, and WINDOWS_DB holds every depth that the
+# calibration could use at each corner on a die at 3 sigma (window_depths), from the pilot's
+# margins at the nominal coil. The coil's spread is judged by the model bench's landings.
 WINDOW_DB = 3.5
-WINDOWS_DB = np.arange(2.5, 4.5001, 0.05)
 GAIN_TT = 14.0
 GAIN_CORNER = 13.0
 TUNING = 30.0  # % either side of 915 MHz
@@ -37,6 +39,28 @@ UP_BUDGET = 1270e6  # code 0 at tt
 DOWN_BUDGET = 600e6  # code 31 at tt
 FRONTIER_FLOOR = 6.0  # dB, lowest code-16 return loss kept for the frontier
 WORKERS = min(8, os.cpu_count() or 1)
+
+
+def window_depths(margins, threshold=V_TH, comparator_mv=COMPARATOR_OFFSET_MV, reset_mv=RESET_OFFSET_MV,
+                  step=0.05):
+    """Depths of the calibration's window (dB) from the shallowest to the deepest, on a grid of step.
+
+    The window is as deep as the pilot's margin over half count at the best code. On a die at
+    3 sigma the comparator's offset, raised as the model raises it, and the baseline reset's add
+    to bb_out at the counts as delta, their root sum of squares, so half count falls where the
+    step meets threshold - delta or threshold + delta, and a square-law step moves it by
+    10 log10 of the ratio."""
+    delta = math.hypot(comparator_mv * comparator_bound_factor(), reset_mv) * 1e-3
+    if not 0 < delta < threshold or margins[0] > margins[1]:
+        raise ValueError(f"offset {delta * 1e3:.2f} mV against a threshold of {threshold * 1e3:.2f} mV "
+                         f"and margins {margins} give no window")
+    low = margins[0] - 10 * math.log10((threshold + delta) / threshold)
+    high = margins[1] + 10 * math.log10(threshold / (threshold - delta))
+    first, last = math.floor(low / step + 1e-9), math.ceil(high / step - 1e-9)
+    return np.arange(first, last + 1) * step
+
+
+WINDOWS_DB = {corner: window_depths(PILOT_MARGIN_DB[corner]) for corner in CORNERS}
 
 RATIOS = (1, 2, 3, 4)
 TURNS = (2, 3, 4, 5)
@@ -235,7 +259,7 @@ def evaluate(geometry, loads, capacitors, fits):
         # Worst return loss over the band at the lowest and highest codes that the calibration
         # could settle on
         cal_code[corner] = calibrated_codes(decibels)
-        settled = np.stack([calibrated_codes(decibels, width) for width in WINDOWS_DB])
+        settled = np.stack([calibrated_codes(decibels, width) for width in WINDOWS_DB[corner]])
         low_code[corner], high_code[corner] = settled.min(axis=0), settled.max(axis=0)
         best_loss[corner] = np.full(len(keep), np.inf)
         for codes in (low_code[corner], high_code[corner]):

@@ -213,3 +213,44 @@ def test_search_network_return_loss_at_ss_cold():
     # Twice the series capacitance leaves the match
     doubled = search.Point(point.geometry, search.Capacitor(4, 26.0), point.shunt)
     assert search.band_return_loss(doubled, secondary[1], fit) < 8.0
+
+
+def test_window_depths_known_answer():
+    print("window depths from a margin of 3 dB with only a 6 mV reset offset against 38 mV")
+    depths = search.window_depths((3.0, 3.0), threshold=0.038, comparator_mv=0.0, reset_mv=6.0)
+    # 3 - 10 log10(44 / 38) = 2.363 and 3 + 10 log10(38 / 32) = 3.746, rounded outward to 0.05
+    assert depths[0] == pytest.approx(2.35)
+    assert depths[-1] == pytest.approx(3.75)
+    assert np.allclose(np.diff(depths), 0.05)
+
+
+def test_window_depths_take_the_comparator_raised_and_each_margin():
+    print("the comparator's term is raised by the model's factor, and each end takes its own margin")
+    delta = math.hypot(3.0 * search.comparator_bound_factor(), 4.0) * 1e-3
+    depths = search.window_depths((2.0, 4.5), threshold=0.040, comparator_mv=3.0, reset_mv=4.0, step=0.01)
+    assert depths[0] == pytest.approx(math.floor(100 * (2.0 - 10 * math.log10((0.040 + delta) / 0.040))) / 100)
+    assert depths[-1] == pytest.approx(math.ceil(100 * (4.5 + 10 * math.log10(0.040 / (0.040 - delta)))) / 100)
+    for corner in search.CORNERS:
+        assert search.WINDOWS_DB[corner][0] < search.WINDOW_DB < search.WINDOWS_DB[corner][-1], corner
+
+
+@pytest.mark.parametrize("margins, reset_mv", [((4.0, 2.0), 4.7), ((2.0, 4.0), 40.0), ((2.0, 4.0), 0.0)])
+def test_window_depths_reject_an_impossible_window(margins, reset_mv):
+    with pytest.raises(ValueError):
+        search.window_depths(margins, threshold=0.038, comparator_mv=0.0, reset_mv=reset_mv)
+
+
+def test_pilot_margins_are_held_by_their_rows():
+    print("the margins that the search's windows take are the limits of each corner's pilot_margin row")
+    import tomllib
+
+    from oxwake import constants
+
+    config = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "oxwake.toml").read_text())
+    rows = {row["name"]: row for row in config["spec"]}
+    assert set(constants.PILOT_MARGIN_DB) == set(search.CORNERS)
+    for corner in search.CORNERS:
+        row = rows[f"pilot_margin_{corner}"]
+        assert row["figure"] == "model.pilot_margin_db"
+        assert (row["min"], row["max"]) == constants.PILOT_MARGIN_DB[corner]
+        assert row["corners"] == [corner] and "at" not in row

@@ -77,7 +77,7 @@ The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its 
 
 The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 387, 498 and 221 mV at tt, ss_cold and ff_hot (extracted core, same run), against 396, 491 and 225 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. The long burst left the zeros 0.043 V_TH above vref after its 32 us of carrier at -42 dBm. A tight run of the pattern at ff_hot (abstol 1e-15, vntol 1e-10, chgtol 1e-20, lvt detector at 2 x 553 nA, before the wider OTA pair) put every judged decision within 0.98 mV of the bench's run, and no tight run has been made with the detector's present current. The strong-burst bench's vntol 1e-10 holds within 0.21 mV of a tight run at ss_cold, where it runs, but not at ff_hot. With abstol 1e-15 as well it sliced 101110 at ff_hot without error on this design, its last zero 13.6 and 12.0 mV above vref, but the tight run that would judge those tolerances did not finish within 120 minutes, so ff_hot stays out of CI (signoff/pending, doc/failures.rst). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
 
-The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that any calibration window from 2.5 to 4.5 dB below the best gain would settle on. It chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,247 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. The search's windows are not yet set from the measured offsets. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.12 dB at every corner (11.97, 13.30 and 11.29 dB against 12.04, 13.41 and 11.27 dB). The search loads the detector with the bias block's ib_det at each corner, 163, 128 and 222 nA at tt, ss_cold and ff_hot (benches/bias.sp), and with that load it chose the same network as with the 100 nA it took before. Only the model figures in the header moved, for example 12.28 dB of return loss at code 16 at tt against 12.20 dB. In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
+The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code (3.6 to 3.7 dB at tt, 3.0 to 3.1 dB at ss_cold and ff_hot, model, each held by a pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.90 to 4.55 dB deep at tt and 2.30 to 3.95 dB at ss_cold and ff_hot (`search.window_depths`). It chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,247 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. With these windows it chose the same network as with the fixed 2.5 to 4.5 dB it took before (search rerun on the loads of the CI run on 450c3b9). The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.12 dB at every corner (11.97, 13.30 and 11.29 dB against 12.04, 13.41 and 11.27 dB). The search loads the detector with the bias block's ib_det at each corner, 163, 128 and 222 nA at tt, ss_cold and ff_hot (benches/bias.sp), and with that load it chose the same network as with the 100 nA it took before. Only the model figures in the header moved, for example 12.28 dB of return loss at code 16 at tt against 12.20 dB. In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
 ## Set-up
 
