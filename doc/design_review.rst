@@ -445,21 +445,23 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
    * - R46
      - CI's CPU time leaves no room on a machine of 2 cores.
      - minor
-     - The bank keeps its fingers (R49), the pattern keeps its tolerances
-       after a tight run at ff_hot, and only the strong burst tightens vntol.
-       The risk on a 2-core machine stays.
+     - The bank keeps its fingers (R49). The pattern tightens vntol to 1e-10
+       and the strong burst to 1e-11 (R47), which adds CPU time. The risk on
+       a 2-core machine stays.
      - CI's printed times
    * - R47
      - The transients' tolerances hold ct under a weak carrier but not under
        a strong one.
      - serious
      - The strong-burst bench runs at -15 dBm, the top of the input range,
-       with vntol 1e-10 in its own deck, within 0.21 mV of a tight run at
-       every judged decision. The pattern's tolerances hold every judged
-       decision within 0.98 mV of a tight run at ff_hot with the lvt
-       detector at its former current. No tight run has been made with the
-       detector's larger current. At ff_hot a tight run of the strong burst
-       did not finish within 120 minutes, so that corner stays out of CI
+       with vntol 1e-11 in its own deck. At ff_hot vntol 1e-10 left its last
+       zero 3.2 mV above vntol 1e-11, which is within 0.47 mV of 1e-12 at
+       every judged decision, and with it 101110 sliced without error at
+       ff_hot. The pattern sets vntol 1e-10, which holds every judged
+       decision at ff_hot within 0.43 mV of a run with abstol 1e-15, vntol
+       1e-10 and chgtol 1e-20, where the shared tolerances were 1.43 mV off.
+       No run at reltol 1e-4 finished, the long burst has no tighter run on
+       this design, and ff_hot's strong burst stays out of CI
        (strong_burst_tolerance in signoff/pending).
      - strong_burst_errors at ss_cold, and the tight runs recorded in
        doc/failures.rst
@@ -496,7 +498,13 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        V_TH = 45.5 mV.
      - serious
      - Each gets a twin row over V_TH at the fraction that its limit had at
-       45.5 mV. The model's e does not take the listening drift yet.
+       45.5 mV. The model's e takes no drift term: in the listen bench's 93
+       runs (30 samples and the nominal run at each corner, CI run on
+       450c3b9) bb_out - vref at 1 s and at 30 s sits within 4 uV of the
+       listening operating point's, which e takes, and its largest distance
+       above that level from one high-pass time constant after the reset to
+       30 s is 0.49 mV (ff_hot). No row holds the drift beyond the
+       operating point.
      - code_step_fraction_1, 16, 31 and final, supply_excursion_fraction,
        listen_drift_fraction, dc_path_clip_fraction and
        dc_path_clip_fraction_short, at every corner

@@ -1531,3 +1531,36 @@ at ff_hot with the coil at 0.9 and 1.1 of nominal and at ss_cold at 1.1 (CI
 run on 450c3b9). The specification's return-loss row is judged at the nominal
 coil.
 
+Transients' tolerances against tighter runs, leaner receiver
+------------------------------------------------------------
+
+On the design of 450c3b9 the benches were run as copies with their options
+changed (``signoff sim`` at one corner each, extracted core, up to nine
+ngspice runs side by side on 8 cores), and the judged decisions, bb_out - vref
+5 ns before each counted clock edge, were compared with the bench's run in
+the CI run on 450c3b9.
+
+The pattern at ff_hot (code 21) with the shared tolerances sliced 10110010,
+but its zeros sat 0.44 to 1.43 mV above a run with abstol 1e-15, vntol 1e-10
+and chgtol 1e-20, rising with the pattern's length, the largest on the last
+zero. vntol 1e-10 alone holds every judged decision within 0.43 mV of that
+run, with the step 0.09 mV apart, in 46 minutes of transient against 92. The
+pattern's deck now sets vntol to 1e-10.
+
+The strong burst at ff_hot (code 21, vntol 1e-10 and abstol 1e-15) left its
+last zero at +13.6 and +12.0 mV. With abstol 1e-13 and vntol 1e-11 it sliced
+101110 without error, with the zero after the first strong one at +7.09 and
++2.77 mV and the last zero at +10.78 and +9.04 mV, and vntol 1e-12 moved no
+judged decision by more than 0.47 mV (+10.32 and +8.57 mV at the last zero),
+each in about 58 minutes of transient. The strong-burst deck now sets vntol to
+1e-11.
+
+Runs with reltol 1e-4, vntol 1e-11, abstol 1e-15 and chgtol 1e-20 of the
+pattern and the strong burst at ff_hot, of the strong burst at ss_cold and of
+the long burst at tt, and runs of the strong burst at ff_hot with reltol 1e-4
+and vntol 1e-10 and of the long burst at tt with abstol 1e-15, vntol 1e-10 and
+chgtol 1e-20, had not finished after about 180 minutes, and were stopped or
+left to run beside CI. So no bench is shown against a run at reltol 1e-4, the
+long burst is not shown against a tighter run on this design, and the strong
+burst's vntol 1e-11 is not shown at ss_cold, where CI runs it.
+

@@ -22,7 +22,11 @@ LISTENING_OFFSET = 0.05
 PRINT_STEP = 10e-9
 # No fixed ceiling beyond the print step, since the step pacer holds the carrier's steps
 MAX_STEP = PRINT_STEP
-OPTIONS = chain.TRANSIENT_OPTIONS
+# Newton's voltage tolerance tightened, because at ff_hot the shared tolerances left the last zero
+# 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20, and vntol 1e-10 alone holds
+# every judged decision within 0.43 mV of it in half that run's time
+TOLERANCES = f"{chain.TOLERANCES} vntol=1e-10"
+OPTIONS = chain.transient_options(TOLERANCES)
 STOP = FIRST_BIT + len(BITS) * BIT_TIME + 2e-6
 
 

@@ -8,18 +8,19 @@ import numpy as np
 from oxwake import bench, chain, measure, ngspice, pattern
 
 STRONG_BITS = [1, 0, 1, 1]
-# One weak one and the zero after it, because the tightened vntol costs about 1.5 times the CPU
-# time, and with a second weak pair the bench would take about 76 minutes in CI
+# One weak one and the zero after it, because the tightened vntol costs CPU time (at 1e-10 about
+# 1.5 times the shared tolerances'), and a second weak pair would take the bench to about 76 minutes
+# in CI at 1e-10
 WEAK_BITS = [1, 0]
 BITS = STRONG_BITS + WEAK_BITS
 STRONG_DBM = -15.0
 WEAK_DBM = pattern.POWER_DBM
 STOP = pattern.FIRST_BIT + len(BITS) * pattern.BIT_TIME + 2e-6
 COLUMNS = ["bb_out", "vref", "data_out", "vth", "sum"]
-# Tighten vntol here alone, because the shared tolerances left the zeros 52 mV above vref after
-# 1011 at -15 dBm at ss_cold, and vntol 1e-10 holds them within 0.1 mV of a tight run for about
-# half the extra time that the tight run costs
-TOLERANCES = f"{chain.TOLERANCES} vntol=1e-10"
+# Newton's voltage tolerance tightened, because the shared tolerances left the zeros 52 mV above
+# vref after 1011 at -15 dBm at ss_cold, and at ff_hot, where the clipped OTA lets the (+) node
+# creep, vntol 1e-10 left the last zero 3.2 mV above vntol 1e-11, which is within 0.47 mV of 1e-12
+TOLERANCES = f"{chain.TOLERANCES} vntol=1e-11"
 OPTIONS = chain.transient_options(TOLERANCES)
 
 

@@ -58,11 +58,11 @@ def test_envelope_levels_sit_in_their_bits():
 
 
 def test_deck_takes_its_own_tolerances(no_models, tmp_path):
-    print("deck: the shared abstol with vntol tightened, the other transients unchanged")
+    print("deck: the shared abstol with vntol tightened further than the pattern's, the shared options unchanged")
     deck = strong_burst.strong_burst_deck("ss_cold", 13, tmp_path)
     options = [line for line in deck.splitlines() if line.startswith(".option")]
-    assert options == [".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-10"]
-    assert "vntol" not in pattern.OPTIONS
+    assert options == [".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-11"]
+    assert pattern.OPTIONS == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-10\n"
     assert chain.TRANSIENT_OPTIONS == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13\n"
 
 
