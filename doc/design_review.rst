@@ -460,9 +460,11 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        ff_hot. The pattern sets vntol 1e-10, which holds every judged
        decision at ff_hot within 0.43 mV of a run with abstol 1e-15, vntol
        1e-10 and chgtol 1e-20, where the shared tolerances were 1.43 mV off.
-       No run at reltol 1e-4 finished, the long burst has no tighter run on
-       this design, and ff_hot's strong burst stays out of CI
-       (strong_burst_tolerance in signoff/pending).
+       No run at reltol 1e-4 finished, and ff_hot's strong burst stays out
+       of CI (strong_burst_tolerance in signoff/pending). The long burst's
+       shared tolerances put its zeros after the carrier 2.85 mV above a run
+       with abstol 1e-15, vntol 1e-10 and chgtol 1e-20 at tt, and stay
+       (long_burst_tolerance in signoff/pending).
      - strong_burst_errors at ss_cold, and the tight runs recorded in
        doc/failures.rst
    * - R48

@@ -1555,12 +1555,21 @@ judged decision by more than 0.47 mV (+10.32 and +8.57 mV at the last zero),
 each in about 58 minutes of transient. The strong-burst deck now sets vntol to
 1e-11.
 
+The long burst at tt (code 17) does not hold with the shared tolerances. A
+run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20 put the zeros after the
+carrier at -1.45 mV against the bench's +1.40 mV (tail_fraction -0.032
+against 0.043), with the zeros before it within 0.005 mV and the carrier's
+step 0.50 mV apart, and it moved ct by -1.65 uV over the 32 us of carrier
+against +5.26 uV, so part of ct's climb under the carrier is still the
+solver's. The run took about 152 minutes of transient beside the others,
+against 53 minutes for the bench in CI, where the long burst already sets
+CI's length, so the bench keeps its tolerances until a cheaper one is found
+(long_burst_tolerance in signoff/pending).
+
 Runs with reltol 1e-4, vntol 1e-11, abstol 1e-15 and chgtol 1e-20 of the
 pattern and the strong burst at ff_hot, of the strong burst at ss_cold and of
-the long burst at tt, and runs of the strong burst at ff_hot with reltol 1e-4
-and vntol 1e-10 and of the long burst at tt with abstol 1e-15, vntol 1e-10 and
-chgtol 1e-20, had not finished after about 180 minutes, and were stopped or
-left to run beside CI. So no bench is shown against a run at reltol 1e-4, the
-long burst is not shown against a tighter run on this design, and the strong
-burst's vntol 1e-11 is not shown at ss_cold, where CI runs it.
+the long burst at tt, and one of the strong burst at ff_hot with reltol 1e-4
+and vntol 1e-10, had not finished after about 160 minutes of transient. So no
+bench is shown against a run at reltol 1e-4, and the strong burst's vntol
+1e-11 is not yet shown at ss_cold, where CI runs it.
 
