@@ -166,7 +166,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 6f29090 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit 95ab2e8 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank and the
 detector extracted from their layouts, the other blocks as schematics),
 schematic, or model (the real-number model of the chain, fed from block
@@ -224,12 +224,12 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Baseband amplitude at -35 dBm, model against transistors, tt
      - at most 1.5 dB
-     - 0.19 dB
+     - 0.20 dB
      - model, extracted
      - met
    * - The same at every corner
      - at most 1 dB
-     - 0.13 to 0.19 dB
+     - 0.11 to 0.20 dB
      - model, extracted
      - met
    * - Listening drift over 30 s after a reset, clock stopped

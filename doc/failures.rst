@@ -1545,7 +1545,13 @@ but its zeros sat 0.44 to 1.43 mV above a run with abstol 1e-15, vntol 1e-10
 and chgtol 1e-20, rising with the pattern's length, the largest on the last
 zero. vntol 1e-10 alone holds every judged decision within 0.43 mV of that
 run, with the step 0.09 mV apart, in 46 minutes of transient against 92. The
-pattern's deck now sets vntol to 1e-10.
+pattern's deck now sets vntol to 1e-10. In the CI run on 95ab2e8, with vntol
+1e-10, the pattern's judged zeros at tt and ss_cold sat 1.4 to 5.7 mV below
+those of the CI run on 450c3b9 with the shared tolerances, rising along the
+pattern to 5.67 and 5.64 mV on the last zero, and the ones 0.1 to 1.8 mV
+below, against 1.86 mV at ff_hot. So the shared tolerances were furthest off
+at tt and ss_cold, where no tighter run had been made, and vntol 1e-10 is
+shown against a tighter run at ff_hot alone.
 
 The strong burst at ff_hot (code 21, vntol 1e-10 and abstol 1e-15) left its
 last zero at +13.6 and +12.0 mV. With abstol 1e-13 and vntol 1e-11 it sliced

@@ -17,7 +17,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by `signoff run signoff/oxwake.toml` on commit f33ed67, whose circuits are those of this page, except the bit error rates up to -15 dBm, which come from `signoff sim signoff/oxwake.toml model` after the chain model's detector fall was held at its peak (the same commit as this page). The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). The detector's own configuration ended SIGNOFF PASS on the same detector (`signoff run signoff/detector.toml`), and the capacitor bank is unchanged since it ended SIGNOFF PASS in the CI run on 6f29090. Of the receiver's 60 rows, 58 are met, and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. `.ci/run` runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml` on a clean clone with an empty HOME, and took 75.7 to 91.8 minutes on the 8-core machine in its last three runs (6f29090, 9cca275 and 12d43e0), the long burst being the longest bench at about 50 minutes. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by `.ci/run` on a clean clone of commit 95ab2e8 (`signoff run signoff/oxwake.toml` inside it), whose circuits are those of this page. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). The detector's own configuration ended SIGNOFF PASS on the same detector (`signoff run signoff/detector.toml`), and the capacitor bank is unchanged since it ended SIGNOFF PASS in the CI run on 6f29090. Of the receiver's 60 rows, 58 are met, and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. `.ci/run` runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml` on a clean clone with an empty HOME, and took 89.2 minutes on 450c3b9 and 92.0 minutes on 95ab2e8 on the 8-core machine, the long burst being the longest bench at 56 and 59 minutes. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ The figures below were printed by `signoff run signoff/oxwake.toml` on commit f3
 | Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.04 (tt), 13.41 (ss_cold), 11.27 dB (ff_hot) | extracted core | met |
 | Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.18 (ss_cold) to 15.27 dB (tt) | extracted core | met |
 | Bit errors, 8-bit pattern at -35 dBm from the listening state, typical and every corner | 0 | 0 at every corner | extracted core | met |
-| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.19 dB (387 mV against 396 mV) | model and extracted core | met |
+| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.20 dB (387 mV against 396 mV) | model and extracted core | met |
 | Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.08 dB at worst | model | met |
 | Sensitivity for a BER of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma | at most -42 dBm | -44.64 (tt), -44.39 (ss_cold), -43.56 dBm (ff_hot) | model | met |
 | Stretch sensitivity | at most -46 dBm | -43.56 dBm (ff_hot) | model | missed (stretch) |
@@ -54,10 +54,10 @@ The project's own rows, in the same runs, on the extracted core with the schemat
 | Charge through the DC path in an 8 us overload | at most 0.2 fC | 0.010 to 0.012 fC | met |
 | Charge through the DC path in an 8 us and a 4 us clip, both ends swept as a clip places them | at most 0.13 fC | 0.0068 to 0.0089 fC and 0.0036 to 0.0048 fC | met |
 | The same over Cf V_TH | at most 0.2421 | 0.020 and 0.011 at worst | met |
-| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.19 (tt), 0.13 (ss_cold), 0.14 dB (ff_hot) | met |
+| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.20 (tt), 0.11 (ss_cold), 0.15 dB (ff_hot) | met |
 | Balun search's network against the rf bench on return loss | within 0.5 dB | +0.018 to -0.113 dB | met |
 | Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | 0.043 | met |
-| Bit errors of 1011 at -15 dBm then 10 at -35 dBm from the listening state, ss_cold | 0 | 0 (bb_out clipped at +688 mV, and the weak zero read +8.4 and +4.8 mV) | met |
+| Bit errors of 1011 at -15 dBm then 10 at -35 dBm from the listening state, ss_cold | 0 | 0 (bb_out clipped at +688 mV, and the weak zero read +5.3 and +1.7 mV) | met |
 | code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 3.6 to 8.7 mV (worst ff_hot, final step) | met |
 | The same over V_TH | at most 0.2417 | 0.229 at worst | met |
 | code_step ones without carrier | 0 | 0 | met |
@@ -71,11 +71,11 @@ The project's own rows, in the same runs, on the extracted core with the schemat
 | Sensitivity with the design's 1 dB margin, 64-bit bursts from the listening state (model) | at most -43 dBm | -44.64 (tt), -44.39 (ss_cold), -43.56 dBm (ff_hot) | met |
 | Listening power, bench bias and FSM leakage included, tt, at the design's aim | at most 10 uW | 9.82 uW | met |
 
-The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q at code 16 is 45.6 (ss_cold) to 58.9 (extracted, bank bench). The bank's area is 23,718 um2 and the detector's 34,613 um2. The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught in the CI run on 12d43e0.
+The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q at code 16 is 45.6 (ss_cold) to 58.9 (extracted, bank bench). The bank's area is 23,718 um2 and the detector's 34,613 um2. The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught in the CI runs on 450c3b9 and 95ab2e8.
 
 The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.7, 3.0 and 3.0 dB above half count at the best code and a droop of 21 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.58 and 0.05 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 163 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 125.9, 118.1 and 91.6 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.63, 6.07 and 6.47 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.44, 6.47 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.67 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 38.0 mV, sensitivity on 64-bit bursts from the listening state is -44.64, -44.39 and -43.56 dBm, and on 511 bits -42.83, -42.50 and -41.67 dBm, because the baseline falls within a long burst at an f_hp of 151 to 172 Hz. ff_hot has 1.56 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.4 to 2.4 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (471, 608 and 282 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 2.5e-6, 2.9e-5 and 8.1e-8 at tt, ss_cold and ff_hot. Listening power is 9.82 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
 
-The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 387, 498 and 221 mV at tt, ss_cold and ff_hot (extracted core, same run), against 396, 491 and 225 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. The long burst left the zeros 0.043 V_TH above vref after its 32 us of carrier at -42 dBm. The pattern's deck sets vntol to 1e-10 and the strong-burst deck to 1e-11, chosen against tighter runs at ff_hot on the design of 450c3b9, the same circuits as this page (`signoff sim` of copies of the benches, doc/failures.rst). With the shared tolerances the pattern's last zero sat 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20, and vntol 1e-10 alone holds every judged decision within 0.43 mV of that run. In the strong burst at ff_hot, where the clipped OTA lets the (+) node creep, vntol 1e-10 left the last zero 3.2 mV above vntol 1e-11, and 1e-11 is within 0.47 mV of 1e-12 at every judged decision; with it 101110 sliced without error at ff_hot, its zeros at +7.1 and +2.8 mV after the first strong one and +10.8 and +9.0 mV at the end. The long burst's shared tolerances do not hold within 1 mV: at tt a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20 put its zeros after the carrier at -1.45 mV against the bench's +1.40 mV, and took about three times the bench's time, so the bench keeps them for now (long_burst_tolerance in signoff/pending). Runs at reltol 1e-4 of the pattern, the strong burst and the long burst had not finished after about 160 minutes, so no bench is yet shown against a run at reltol 1e-4, and the strong burst runs in CI at ss_cold alone (signoff/pending). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
+The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 387, 497 and 221 mV at tt, ss_cold and ff_hot (extracted core, same run), against 396, 491 and 225 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. The long burst left the zeros 0.043 V_TH above vref after its 32 us of carrier at -42 dBm. The pattern's deck sets vntol to 1e-10 and the strong-burst deck to 1e-11, chosen against tighter runs at ff_hot on the design of 450c3b9, the same circuits as this page (`signoff sim` of copies of the benches, doc/failures.rst). With the shared tolerances the pattern's last zero sat 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20, and vntol 1e-10 alone holds every judged decision within 0.43 mV of that run. At tt and ss_cold, where no tighter run was made, vntol 1e-10 moved the pattern's last zero by 5.7 mV from the shared tolerances (CI runs on 450c3b9 and 95ab2e8), so there it is not yet shown within 1 mV of a tighter run (signoff/pending). In the strong burst at ss_cold, vntol 1e-11 moved the weak zero by 3.1 mV from 1e-10. In the strong burst at ff_hot, where the clipped OTA lets the (+) node creep, vntol 1e-10 left the last zero 3.2 mV above vntol 1e-11, and 1e-11 is within 0.47 mV of 1e-12 at every judged decision; with it 101110 sliced without error at ff_hot, its zeros at +7.1 and +2.8 mV after the first strong one and +10.8 and +9.0 mV at the end. The long burst's shared tolerances do not hold within 1 mV: at tt a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20 put its zeros after the carrier at -1.45 mV against the bench's +1.40 mV, and took about three times the bench's time, so the bench keeps them for now (long_burst_tolerance in signoff/pending). Runs at reltol 1e-4 of the pattern, the strong burst and the long burst had not finished after about 160 minutes, so no bench is yet shown against a run at reltol 1e-4, and the strong burst runs in CI at ss_cold alone (signoff/pending). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
 
 The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code (3.6 to 3.7 dB at tt, 3.0 to 3.1 dB at ss_cold and ff_hot, model, each held by a pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.90 to 4.55 dB deep at tt and 2.30 to 3.95 dB at ss_cold and ff_hot (`search.window_depths`). It chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,247 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. With these windows it chose the same network as with the fixed 2.5 to 4.5 dB it took before (search rerun on the loads of the CI run on 450c3b9). The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.12 dB at every corner (11.97, 13.30 and 11.29 dB against 12.04, 13.41 and 11.27 dB). The search loads the detector with the bias block's ib_det at each corner, 163, 128 and 222 nA at tt, ss_cold and ff_hot (benches/bias.sp), and with that load it chose the same network as with the 100 nA it took before. Only the model figures in the header moved, for example 12.28 dB of return loss at code 16 at tt against 12.20 dB. In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
