@@ -1576,6 +1576,9 @@ Runs with reltol 1e-4, vntol 1e-11, abstol 1e-15 and chgtol 1e-20 of the
 pattern and the strong burst at ff_hot, of the strong burst at ss_cold and of
 the long burst at tt, and one of the strong burst at ff_hot with reltol 1e-4
 and vntol 1e-10, had not finished after about 160 minutes of transient. So no
-bench is shown against a run at reltol 1e-4, and the strong burst's vntol
-1e-11 is not yet shown at ss_cold, where CI runs it.
+bench is shown against a run at reltol 1e-4. At ss_cold, where CI runs the
+strong burst, vntol 1e-11 moved the weak zero from +8.4 and +4.8 mV to +5.3 and
++1.7 mV (CI runs on 450c3b9 and 95ab2e8), and a scratch copy with vntol 1e-12
+moved no judged decision by more than 0.41 mV from the CI run (+4.92 and
++1.26 mV at the weak zero).
 
