@@ -379,8 +379,11 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
      - The default abstol of 1 pA lets ct, sum and plus drift in a transient
        under a carrier.
      - serious
-     - abstol 1e-13 in every transient through those nodes.
-     - long_burst bench (own row long_burst_tail at tt, 0.031 of V_TH), and
+     - abstol 1e-13 or less in every transient through those nodes, 1e-15
+       in the long burst.
+     - long_burst bench (own row long_burst_tail at tt, -0.030 of V_TH with
+       abstol 1e-15 in a scratch copy, 0.043 with 1e-13 in the CI run on
+       95ab2e8), and
        its run with the default abstol (0.86 of V_TH) recorded in
        doc/failures.rst, with scratch runs of a free ct against a held one
        at every corner (within 0.25 uV/us)
@@ -458,13 +461,16 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        zero 3.2 mV above vntol 1e-11, which is within 0.47 mV of 1e-12 at
        every judged decision, and with it 101110 sliced without error at
        ff_hot. The pattern sets vntol 1e-10, which holds every judged
-       decision at ff_hot within 0.43 mV of a run with abstol 1e-15, vntol
-       1e-10 and chgtol 1e-20, where the shared tolerances were 1.43 mV off.
-       No run at reltol 1e-4 finished, and ff_hot's strong burst stays out
-       of CI (strong_burst_tolerance in signoff/pending). The long burst's
-       shared tolerances put its zeros after the carrier 2.85 mV above a run
-       with abstol 1e-15, vntol 1e-10 and chgtol 1e-20 at tt, and stay
-       (long_burst_tolerance in signoff/pending).
+       decision within 0.57, 0.49 and 0.43 mV of a run with abstol 1e-15,
+       vntol 1e-10 and chgtol 1e-20 at tt, ss_cold and ff_hot, where the
+       shared tolerances were 1.43 mV off at ff_hot. The long burst sets
+       abstol 1e-15, which holds its zeros after the carrier at tt within
+       0.08 mV of such a run, where the shared tolerances were 2.85 mV off;
+       that run's carrier step is 2.9 mV higher, from its finer steps
+       (long_burst_step in signoff/pending). No run at reltol 1e-4, the
+       tight run for a bench that clips the OTA, finished, and ff_hot's
+       strong burst stays out of CI (strong_burst_tolerance in
+       signoff/pending).
      - strong_burst_errors at ss_cold, and the tight runs recorded in
        doc/failures.rst
    * - R48
@@ -506,7 +512,15 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        listening operating point's, which e takes, and its largest distance
        above that level from one high-pass time constant after the reset to
        30 s is 0.49 mV (ff_hot). No row holds the drift beyond the
-       operating point.
+       operating point. That bench starts with ct at its listening level. A
+       scratch copy of its nominal decks (CI run on 95ab2e8) that holds ct
+       from 0.5 to 30 us and ends the reset 256 clocks after the release, as
+       the FSM does, then listens for 600 s, shows ct falling by 1.0, 4.3 and
+       2.4 mV at tt, ss_cold and ff_hot, settled by about 10, 300 and 1 s,
+       and bb_out - vref within 0.37 mV of the operating point's at tt and
+       ss_cold from 1 ms on and at every corner from 10 s to 600 s; at ff_hot it
+       falls to -9.5 mV 2.1 ms after the reset's end and rises to +2.0 mV at
+       0.14 s (release_settling in signoff/pending).
      - code_step_fraction_1, 16, 31 and final, supply_excursion_fraction,
        listen_drift_fraction, dc_path_clip_fraction and
        dc_path_clip_fraction_short, at every corner

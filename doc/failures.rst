@@ -1570,7 +1570,8 @@ against +5.26 uV, so part of ct's climb under the carrier is still the
 solver's. The run took about 152 minutes of transient beside the others,
 against 53 minutes for the bench in CI, where the long burst already sets
 CI's length, so the bench keeps its tolerances until a cheaper one is found
-(long_burst_tolerance in signoff/pending).
+(long_burst_tolerance in signoff/pending, until the cheaper levers
+below).
 
 Runs with reltol 1e-4, vntol 1e-11, abstol 1e-15 and chgtol 1e-20 of the
 pattern and the strong burst at ff_hot, of the strong burst at ss_cold and of
@@ -1582,3 +1583,64 @@ strong burst, vntol 1e-11 moved the weak zero from +8.4 and +4.8 mV to +5.3 and
 moved no judged decision by more than 0.41 mV from the CI run (+4.92 and
 +1.26 mV at the weak zero).
 
+
+Long burst's tolerances, cheaper levers
+---------------------------------------
+
+Three copies of the long-burst bench at tt (design of 450c3b9, extracted core,
+``signoff sim`` beside six other ngspice runs) each changed one tolerance from
+the shared abstol 1e-13, and were compared with the run with abstol 1e-15,
+vntol 1e-10 and chgtol 1e-20 recorded above (zeros after the carrier -1.45
+mV, ct moved by -1.65 uV over the carrier):
+
+- vntol 1e-10: zeros after the carrier -1.94 mV (0.48 mV low), ct -2.65 uV.
+- vntol 1e-11: -2.13 mV (0.67 mV low), ct -3.09 uV.
+- abstol 1e-15: -1.37 mV (0.08 mV high), tail_max within 0.07 mV, ct
+  -1.29 uV.
+
+Each took 539,700 accepted steps, as the shared tolerances did, and about 64
+minutes beside the other runs, against 59 minutes for the bench in CI. The
+tight run took 911,231, and its carrier's step was 2.9 to 3.6 mV (2.3 to 2.9%)
+above all three, from the carrier's first microseconds on. Its chgtol 1e-20
+is the one setting that the three did not have, so the difference is read as
+the truncation error of the 60 ps pace, which the long burst accepts because
+it judges the baseline after the carrier and not the step; with the shared
+tolerances the same 3 mV deficit was hidden under ct's climb, which raised
+the step by about 2.6 mV by the carrier's end. The long burst's deck now sets
+abstol to 1e-15.
+
+The pattern's vntol 1e-10 at tt and ss_cold
+-------------------------------------------
+
+Copies of the pattern bench at tt (code 17) and ss_cold (code 13) with abstol
+1e-15, vntol 1e-10 and chgtol 1e-20 (design of 450c3b9, extracted core,
+``signoff sim`` beside six other ngspice runs, 71 and 78 minutes against about
+44 in CI) sliced 10110010 as the bench did. Against the bench's vntol 1e-10 in
+the CI run on 95ab2e8, every judged decision was within 0.57 mV at tt and 0.49
+mV at ss_cold, the ones 0.44 to 0.57 mV below the tight run and the zeros 0.05
+to 0.39 mV below it, and the step 0.54 and 0.46 mV below (387.52 and 497.44
+mV). The tight runs took 26% and 30% more accepted steps, which is the likely
+cause of the higher ones, as in the long burst. So vntol 1e-10 holds within 1
+mV of a tighter run at every corner. No run of the pattern at reltol 1e-4 was
+made.
+
+ct's release and the first second of listening
+-----------------------------------------------
+
+The listen bench starts from the listening operating point, with ct already
+where the feed holds it, so it cannot show what the release of ct at the end
+of calibration does. Scratch copies of its nominal decks from the CI run on
+95ab2e8 (extracted core) held ct_hold high from 0.5 to 30 us and ended the
+reset at 286 us, 256 clocks after the release as the FSM does, and then ran
+600 s of listening. ct fell by 1.0, 4.3 and 2.4 mV at tt, ss_cold and ff_hot,
+settled by about 10, 300 and 1 s (at ss_cold it falls over more than a minute,
+with a local time constant near 75 s between 30 and 100 s). At tt and ss_cold
+bb_out - vref stayed within 0.37 mV of the operating point's level from 1 ms
+on. At ff_hot it fell to -9.5 mV 2.1 ms after the reset's end, about V_TH/4,
+and rose to +2.0 mV at 0.14 s, and was back within 0.32 mV by 1 s and 0.001 mV
+by 10 s at every corner. The same copy at ff_hot with ct_hold held low and the
+same long reset stayed between -0.09 and +0.41 mV from 1 ms on, so the
+excursion is ct's release, not the reset. code_step_final judges only the 64
+decisions after the final step, so no row sees it. It is not fixed: the lever
+is ct's path at ff_hot, where the feed's 4.3 Gohm puts ct's pole at a few
+hertz (release_settling in signoff/pending).

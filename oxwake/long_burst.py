@@ -25,7 +25,13 @@ SLOPE_FROM = 2e-6
 # the longest run.
 PACE = 2.15e9
 COLUMNS = ["bb_out", "vref", "ct", "data_out"]
-OPTIONS = chain.TRANSIENT_OPTIONS
+# abstol tightened to 1e-15, because with the shared 1e-13 ct climbed 5.26 uV over the carrier
+# at tt and left the zeros after it 2.85 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol
+# 1e-20. abstol 1e-15 alone holds the zeros within 0.08 mV of that run, in the same 540,000
+# steps; vntol 1e-10 alone left them 0.48 mV low. The tight run's chgtol took 1.69 times the
+# steps and raised the carrier's step by 2.9 mV, which is the pace's error and not the baseline's.
+TOLERANCES = "abstol=1e-15"
+OPTIONS = chain.transient_options(TOLERANCES)
 
 
 def burst_deck(corner, code, workdir, options=OPTIONS, max_step=None):

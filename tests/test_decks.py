@@ -163,7 +163,8 @@ def test_transients_through_floating_nodes_set_the_tolerances(no_models, tmp_pat
     for name in ("front", "pattern", "power", "code_step", "final_step", "long_burst",
                  "strong_burst"):
         options = [line for line in decks[name].splitlines() if line.startswith(".option")]
-        assert any(chain.TOLERANCES in line for line in options), name
+        abstols = [float(value) for line in options for value in re.findall(r"\babstol=(\S+)", line)]
+        assert abstols and max(abstols) <= float(chain.TOLERANCES.split("=")[1]), name
     for name in ("pattern", "long_burst"):
         assert decks[name].count("Cpace") == 3, name
         assert re.search(r"^Bpace0 pace0 0 V = v\(envelope\) / ", decks[name], re.MULTILINE), name
@@ -198,3 +199,10 @@ def test_power_is_read_from_the_simulator_points(no_models, tmp_path):
     deck = generated_decks(tmp_path)["power"]
     assert "linearize" not in deck
     assert re.search(r"^wrdata \S+/power\.txt i\(Vsupply\) v\(supply\)$", deck, re.MULTILINE)
+
+
+def test_long_burst_takes_its_own_tolerances(no_models, tmp_path):
+    print("deck: the long burst's abstol tightened to 1e-15, with vntol and chgtol at the kit's defaults")
+    deck = long_burst.burst_deck("tt", 17, tmp_path)
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert options == [".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-15"]
