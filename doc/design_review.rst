@@ -467,9 +467,11 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        abstol 1e-15, which holds its zeros after the carrier at tt within
        0.08 mV of such a run, where the shared tolerances were 2.85 mV off;
        that run's carrier step is 2.9 mV higher, from its finer steps
-       (long_burst_step in signoff/pending). No run at reltol 1e-4, the
-       tight run for a bench that clips the OTA, finished, and ff_hot's
-       strong burst stays out of CI (strong_burst_tolerance in
+       (long_burst_step in signoff/pending). At ss_cold a run of the strong
+       burst with abstol 1e-15, vntol 1e-11 and chgtol 1e-20 put its last
+       zero 1.05 mV above the bench's, from chgtol's finer steps. No run at
+       reltol 1e-4, the tight run for a bench that clips the OTA, finished,
+       and ff_hot's strong burst stays out of CI (strong_burst_tolerance in
        signoff/pending).
      - strong_burst_errors at ss_cold, and the tight runs recorded in
        doc/failures.rst

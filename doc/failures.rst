@@ -1624,6 +1624,24 @@ cause of the higher ones, as in the long burst. So vntol 1e-10 holds within 1
 mV of a tighter run at every corner. No run of the pattern at reltol 1e-4 was
 made.
 
+The strong burst's vntol 1e-11 against abstol 1e-15 and chgtol 1e-20
+--------------------------------------------------------------------
+
+Copies of the strong-burst bench (design of 450c3b9, extracted core,
+``signoff sim``) were compared with its CI run on 95ab2e8 at ss_cold (vntol
+1e-11, abstol 1e-13). One with abstol 1e-15, vntol 1e-11 and chgtol 1e-20
+sliced 101110 as the bench did, but with 575,477 points against 376,189, and
+its weak one sat 0.83 mV and its last zero 1.05 mV above the bench's (+6.37
+and +2.72 mV against +5.33 and +1.67 mV), so the bench misses that run by
+just over 1 mV. abstol 1e-15 alone moved no judged decision by more than 0.07
+mV from the bench, in 376,216 points, so abstol is not the lever; chgtol's
+finer steps are the difference that is left. At ff_hot, abstol 1e-15 with
+vntol 1e-11 moved no judged decision by more than 0.19 mV from vntol 1e-11
+alone (scratch runs). A chgtol of 1e-20 costs the strong burst about 1.5
+times its points, about 25 more minutes on CI's critical path, which would
+take CI past 100 minutes, so the bench keeps its tolerances and the miss is
+listed (strong_burst_tolerance in signoff/pending).
+
 ct's release and the first second of listening
 -----------------------------------------------
 
