@@ -382,8 +382,8 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
      - abstol 1e-13 or less in every transient through those nodes, 1e-15
        in the long burst.
      - long_burst bench (own row long_burst_tail at tt, -0.030 of V_TH with
-       abstol 1e-15 in a scratch copy, 0.043 with 1e-13 in the CI run on
-       95ab2e8), and
+       abstol 1e-15 in the CI run on c516f8a, 0.043 with 1e-13 in the CI run
+       on 95ab2e8), and
        its run with the default abstol (0.86 of V_TH) recorded in
        doc/failures.rst, with scratch runs of a free ct against a held one
        at every corner (within 0.25 uV/us)
@@ -469,10 +469,10 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        that run's carrier step is 2.9 mV higher, from its finer steps
        (long_burst_step in signoff/pending). At ss_cold a run of the strong
        burst with abstol 1e-15, vntol 1e-11 and chgtol 1e-20 put its last
-       zero 1.05 mV above the bench's, from chgtol's finer steps. No run at
-       reltol 1e-4, the tight run for a bench that clips the OTA, finished,
-       and ff_hot's strong burst stays out of CI (strong_burst_tolerance in
-       signoff/pending).
+       zero 1.05 mV above the bench's, from chgtol's finer steps, and a run
+       at reltol 1e-4, the tight run for a bench that clips the OTA, put it
+       3.08 mV below, so the bench's residue errs high. ff_hot's strong
+       burst stays out of CI (strong_burst_tolerance in signoff/pending).
      - strong_burst_errors at ss_cold, and the tight runs recorded in
        doc/failures.rst
    * - R48

@@ -1642,6 +1642,22 @@ times its points, about 25 more minutes on CI's critical path, which would
 take CI past 100 minutes, so the bench keeps its tolerances and the miss is
 listed (strong_burst_tolerance in signoff/pending).
 
+The strong burst at reltol 1e-4
+-------------------------------
+
+A copy of the strong-burst bench at ss_cold with reltol 1e-4, abstol 1e-14
+and vntol 1e-11, the tight run for a bench that clips the OTA, finished after
+about 256 minutes beside other runs, with 1,163,552 points against the
+bench's 376,189. It sliced 101110 as the bench did, with the ones within 0.08
+mV, but the zero after the first strong one sat 1.03 mV and the last zero
+3.08 mV below the bench's (+2.28 and -1.41 mV against +5.33 and +1.67 mV in
+the CI runs on 95ab2e8 and c516f8a). So the residue that the bench leaves
+after a clip is mostly the solver's, and it errs high, against the zeros'
+margin; the bench's tolerances still miss a tight run by 3 mV there. A copy
+of the long burst with the pattern's 45 ps pace and abstol 1e-15 raised the
+carrier's step by 2.0 mV, to 0.9 mV below the run with chgtol 1e-20, and left
+the zeros after the carrier 0.25 mV below that run.
+
 ct's release and the first second of listening
 -----------------------------------------------
 

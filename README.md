@@ -56,7 +56,7 @@ The project's own rows, in the same runs, on the extracted core with the schemat
 | The same over Cf V_TH | at most 0.2421 | 0.020 and 0.011 at worst | met |
 | Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.20 (tt), 0.11 (ss_cold), 0.15 dB (ff_hot) | met |
 | Balun search's network against the rf bench on return loss | within 0.5 dB | +0.018 to -0.113 dB | met |
-| Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | -0.030 (the deck's abstol 1e-15, scratch copy of the bench; 0.043 with abstol 1e-13 in the CI run) | met |
+| Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | -0.030 (the deck's abstol 1e-15, CI run on c516f8a; 0.043 with abstol 1e-13 in the CI run on 95ab2e8) | met |
 | Bit errors of 1011 at -15 dBm then 10 at -35 dBm from the listening state, ss_cold | 0 | 0 (bb_out clipped at +688 mV, and the weak zero read +5.3 and +1.7 mV) | met |
 | code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 3.6 to 8.7 mV (worst ff_hot, final step) | met |
 | The same over V_TH | at most 0.2417 | 0.229 at worst | met |
@@ -75,7 +75,7 @@ The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q 
 
 The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.7, 3.0 and 3.0 dB above half count at the best code and a droop of 21 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.58 and 0.05 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 163 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 125.9, 118.1 and 91.6 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.63, 6.07 and 6.47 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.44, 6.47 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.67 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 38.0 mV, sensitivity on 64-bit bursts from the listening state is -44.64, -44.39 and -43.56 dBm, and on 511 bits -42.83, -42.50 and -41.67 dBm, because the baseline falls within a long burst at an f_hp of 151 to 172 Hz. ff_hot has 1.56 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.4 to 2.4 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (471, 608 and 282 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 2.5e-6, 2.9e-5 and 8.1e-8 at tt, ss_cold and ff_hot. Listening power is 9.82 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
 
-The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 387, 497 and 221 mV at tt, ss_cold and ff_hot (extracted core, same run), against 396, 491 and 225 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13 or less, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. With abstol 1e-13 the long burst left the zeros 0.043 V_TH above vref after its 32 us of carrier at -42 dBm (CI run on 95ab2e8); with the deck's abstol 1e-15 they sat 0.030 V_TH below it (scratch copy of the bench on the same circuits). The pattern's deck sets vntol to 1e-10, the strong-burst deck to 1e-11 and the long burst's abstol to 1e-15, each chosen against tighter runs on the design of 450c3b9, the same circuits as this page (`signoff sim` of copies of the benches, doc/failures.rst). Against runs with abstol 1e-15, vntol 1e-10 and chgtol 1e-20, the pattern's vntol 1e-10 holds every judged decision within 0.57, 0.49 and 0.43 mV at tt, ss_cold and ff_hot, where the shared tolerances left the last zero 1.43 mV high at ff_hot. In the long burst at tt the shared tolerances let ct climb 5.26 uV over the carrier and left the zeros after it 2.85 mV above such a run; abstol 1e-15 holds them within 0.08 mV of it in the same number of steps, while vntol 1e-10 alone left them 0.48 mV low. That run's carrier step is 2.9 mV (2.3%) above the bench's, from its chgtol's 1.69 times as many steps, the 60 ps pace's error, which the long burst accepts since it judges the baseline after the carrier (long_burst_step in signoff/pending). In the strong burst at ss_cold, vntol 1e-11 moved the weak zero by 3.1 mV from 1e-10, and vntol 1e-12 moved no judged decision by more than 0.41 mV from it (scratch copy of the bench), but a run with abstol 1e-15, vntol 1e-11 and chgtol 1e-20 put the last zero 1.05 mV and the weak one 0.83 mV above the bench's, from chgtol's 1.53 times as many steps, so there the bench misses a tight run by just over 1 mV (strong_burst_tolerance in signoff/pending). In the strong burst at ff_hot, where the clipped OTA lets the (+) node creep, vntol 1e-10 left the last zero 3.2 mV above vntol 1e-11, and 1e-11 is within 0.47 mV of 1e-12 at every judged decision; with it 101110 sliced without error at ff_hot, its zeros at +7.1 and +2.8 mV after the first strong one and +10.8 and +9.0 mV at the end. No run at reltol 1e-4 has finished, which is the tight run for a bench that clips the OTA, so the strong burst is not yet shown against one, and it runs in CI at ss_cold alone (signoff/pending). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
+The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 387, 497 and 221 mV at tt, ss_cold and ff_hot (extracted core, same run), against 396, 491 and 225 mV in the model. Every transient through ct, sum and plus ran with abstol 1e-13 or less, the carrier's steps paced at about 45 ps (60 ps in the long burst) and, in the pattern and strong-burst decks, for 30 ns at every clock edge. With abstol 1e-13 the long burst left the zeros 0.043 V_TH above vref after its 32 us of carrier at -42 dBm (CI run on 95ab2e8); with the deck's abstol 1e-15 they sat 0.030 V_TH below it (CI run on c516f8a, whose other figures equal those of the run on 95ab2e8). The pattern's deck sets vntol to 1e-10, the strong-burst deck to 1e-11 and the long burst's abstol to 1e-15, each chosen against tighter runs on the design of 450c3b9, the same circuits as this page (`signoff sim` of copies of the benches, doc/failures.rst). Against runs with abstol 1e-15, vntol 1e-10 and chgtol 1e-20, the pattern's vntol 1e-10 holds every judged decision within 0.57, 0.49 and 0.43 mV at tt, ss_cold and ff_hot, where the shared tolerances left the last zero 1.43 mV high at ff_hot. In the long burst at tt the shared tolerances let ct climb 5.26 uV over the carrier and left the zeros after it 2.85 mV above such a run; abstol 1e-15 holds them within 0.08 mV of it in the same number of steps, while vntol 1e-10 alone left them 0.48 mV low. That run's carrier step is 2.9 mV (2.3%) above the bench's, from its chgtol's 1.69 times as many steps, the 60 ps pace's error, which the long burst accepts since it judges the baseline after the carrier (long_burst_step in signoff/pending). In the strong burst at ss_cold, vntol 1e-11 moved the weak zero by 3.1 mV from 1e-10, and vntol 1e-12 moved no judged decision by more than 0.41 mV from it (scratch copy of the bench), but a run with abstol 1e-15, vntol 1e-11 and chgtol 1e-20 put the last zero 1.05 mV and the weak one 0.83 mV above the bench's, from chgtol's 1.53 times as many steps, so there the bench misses a tight run by just over 1 mV (strong_burst_tolerance in signoff/pending). In the strong burst at ff_hot, where the clipped OTA lets the (+) node creep, vntol 1e-10 left the last zero 3.2 mV above vntol 1e-11, and 1e-11 is within 0.47 mV of 1e-12 at every judged decision; with it 101110 sliced without error at ff_hot, its zeros at +7.1 and +2.8 mV after the first strong one and +10.8 and +9.0 mV at the end. A run of the strong burst at ss_cold with reltol 1e-4, abstol 1e-14 and vntol 1e-11, the tight run for a bench that clips the OTA, put the last zero 3.08 mV below the bench's, so the bench's residue after a clip is mostly the solver's and errs high, and the bench is not yet within 1 mV of that run; it runs in CI at ss_cold alone (signoff/pending). With the default abstol the long-burst bench's zeros sat 0.86 V_TH above vref after the carrier (plain deck at tt, recorded in doc/failures.rst).
 
 The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code (3.6 to 3.7 dB at tt, 3.0 to 3.1 dB at ss_cold and ff_hot, model, each held by a pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.90 to 4.55 dB deep at tt and 2.30 to 3.95 dB at ss_cold and ff_hot (`search.window_depths`). It chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,247 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. With these windows it chose the same network as with the fixed 2.5 to 4.5 dB it took before (search rerun on the loads of the CI run on 450c3b9). The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.12 dB at every corner (11.97, 13.30 and 11.29 dB against 12.04, 13.41 and 11.27 dB). The search loads the detector with the bias block's ib_det at each corner, 163, 128 and 222 nA at tt, ss_cold and ff_hot (benches/bias.sp), and with that load it chose the same network as with the 100 nA it took before. Only the model figures in the header moved, for example 12.28 dB of return loss at code 16 at tt against 12.20 dB. In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
