@@ -17,7 +17,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by `.ci/run` on a clean clone of commit 95ab2e8 (`signoff run signoff/oxwake.toml` inside it), whose circuits are those of this page. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). The detector's own configuration ended SIGNOFF PASS on the same detector (`signoff run signoff/detector.toml`), and the capacitor bank is unchanged since it ended SIGNOFF PASS in the CI run on 6f29090. Of the receiver's 63 rows, 61 are met, and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. `.ci/run` runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml` on a clean clone with an empty HOME, and took 89.2 minutes on 450c3b9 and 92.0 minutes on 95ab2e8 on the 8-core machine, the long burst being the longest bench at 56 and 59 minutes. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by `.ci/run` on a clean clone of commit 95ab2e8 (`signoff run signoff/oxwake.toml` inside it), whose circuits are those of this page. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). The detector's own configuration ended SIGNOFF PASS on the same detector (`signoff run signoff/detector.toml`), and the capacitor bank is unchanged since it ended SIGNOFF PASS in the CI run on 6f29090. Of the receiver's 63 rows, 61 are met, and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. `.ci/run` runs `signoff run` on `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/oxwake.toml` on a clean clone with an empty HOME, and took 89.2 minutes on 450c3b9, 92.0 minutes on 95ab2e8 and 102.9 minutes on c516f8a on the 8-core machine, the last beside five and later four scratch ngspice runs at nice 19, the long burst being the longest bench at 56, 59 and 64 minutes. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
