@@ -1603,7 +1603,8 @@ minutes beside the other runs, against 59 minutes for the bench in CI. The
 tight run took 911,231, and its carrier's step was 2.9 to 3.6 mV (2.3 to 2.9%)
 above all three, from the carrier's first microseconds on. Its chgtol 1e-20
 is the one setting that the three did not have, so the difference is read as
-the truncation error of the 60 ps pace, which the long burst accepts because
+mostly the truncation error of the 60 ps pace (a 45 ps pace raised the step
+by 2.0 mV, below), which the long burst accepts because
 it judges the baseline after the carrier and not the step; with the shared
 tolerances the same 3 mV deficit was hidden under ct's climb, which raised
 the step by about 2.6 mV by the carrier's end. The long burst's deck now sets

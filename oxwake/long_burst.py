@@ -29,7 +29,8 @@ COLUMNS = ["bb_out", "vref", "ct", "data_out"]
 # at tt and left the zeros after it 2.85 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol
 # 1e-20. abstol 1e-15 alone holds the zeros within 0.08 mV of that run, in the same 540,000
 # steps; vntol 1e-10 alone left them 0.48 mV low. The tight run's chgtol took 1.69 times the
-# steps and raised the carrier's step by 2.9 mV, which is the pace's error and not the baseline's.
+# steps and raised the carrier's step by 2.9 mV, mostly the pace's error and not the baseline's:
+# the pattern's 45 ps pace raised the step by 2.0 mV of it.
 TOLERANCES = "abstol=1e-15"
 OPTIONS = chain.transient_options(TOLERANCES)
 
