@@ -53,13 +53,18 @@ OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"
 TOLERANCES = "abstol=1e-13"
 
 
-def transient_options(tolerances=TOLERANCES):
-    """Options line of the trapezoidal transients, with the given absolute tolerances."""
-    return f".option gmin=1e-15 reltol=1e-3 method=trap {tolerances}\n"
+# KLU solves the transients' matrices for 8 to 15% less CPU than the default sparse solver, with
+# the judged decisions unchanged. It breaks .noise, so the noise decks keep the sparse solver.
+SOLVER = "klu"
+
+
+def transient_options(tolerances=TOLERANCES, method="trap", reltol="1e-3"):
+    """Options line of a transient, with the given method, relative and absolute tolerances."""
+    return f".option gmin=1e-15 reltol={reltol} method={method} {tolerances} {SOLVER}\n"
 
 
 TRANSIENT_OPTIONS = transient_options()
-GEAR_OPTIONS = f".option gmin=1e-15 reltol=1e-4 method=gear {TOLERANCES}\n"
+GEAR_OPTIONS = transient_options(method="gear", reltol="1e-4")
 
 # A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, 1% at
 # 60 ps, which cost the secondary 1.6% of its AC amplitude at tt (where the calibrated tank sits

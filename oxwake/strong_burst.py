@@ -7,11 +7,11 @@ import numpy as np
 
 from oxwake import bench, chain, measure, ngspice, pattern
 
-STRONG_BITS = [1, 0, 1, 1]
-# One weak one and the zero after it, because the tightened vntol costs CPU time (at 1e-10 about
-# 1.5 times the shared tolerances'), and a second weak pair would take the bench to about 76 minutes
-# in CI at 1e-10
-WEAK_BITS = [1, 0]
+# Four strong ones, 16 us of clip, the longest that reltol 1e-3 judges within a few millivolts
+STRONG_BITS = [1, 1, 1, 1]
+# The zero straight after the clip, then one weak one and the zero after it. A longer tail would
+# add little, because the steps go to the paced carrier.
+WEAK_BITS = [0, 1, 0]
 BITS = STRONG_BITS + WEAK_BITS
 STRONG_DBM = -15.0
 WEAK_DBM = pattern.POWER_DBM
@@ -71,6 +71,16 @@ def decision_levels(wave, delay, bits=BITS, before=5e-9):
     return levels
 
 
+def highest_zero(levels, bits=BITS, first=len(STRONG_BITS)):
+    """Highest bb_out - vref at the judged decisions of the zeros from bit first on (V)."""
+    if len(levels) != len(bits):
+        raise measure.MeasurementError(f"{len(levels)} bits of decision levels for {len(bits)} bits sent")
+    zeros = [value for index, values in enumerate(levels) if index >= first and bits[index] == 0 for value in values]
+    if not zeros:
+        raise measure.MeasurementError("no zero follows the strong bits")
+    return float(max(zeros))
+
+
 def run(corner, workdir):
     result, wave = bench.calibrated_run("strong_burst", corner, workdir, strong_burst_deck, COLUMNS,
                                         f"listening operating point, then a transient of {STOP * 1e6:.0f} us")
@@ -79,7 +89,8 @@ def run(corner, workdir):
     baseband = wave["bb_out"] - wave["vref"]
     print(f"strong_burst {corner}: sent {''.join(map(str, BITS))} at {STRONG_DBM:g} dBm then {WEAK_DBM:g} dBm, "
           f"sliced {''.join(str(values[0]) for values in sliced)}")
-    for index, values in enumerate(decision_levels(wave, delay)):
+    judged = decision_levels(wave, delay)
+    for index, values in enumerate(judged):
         print(f"strong_burst {corner}: bit {index} ({BITS[index]}), bb_out - vref at its decisions "
               + ", ".join(f"{value * 1e3:.3f}" for value in values) + " mV")
     print(f"code = {result['code']}")
@@ -88,6 +99,7 @@ def run(corner, workdir):
     print(f"baseband_peak_mv = {np.max(baseband) * 1e3:.3f}")
     print(f"baseband_low_mv = {np.min(baseband) * 1e3:.3f}")
     print(f"sum_low_mv = {sum_excursion(wave) * 1e3:.3f}")
+    print(f"zeros_high_mv = {highest_zero(judged) * 1e3:.3f}")
     return errors
 
 

@@ -205,4 +205,18 @@ def test_long_burst_takes_its_own_tolerances(no_models, tmp_path):
     print("deck: the long burst's abstol tightened to 1e-15, with vntol and chgtol at the kit's defaults")
     deck = long_burst.burst_deck("tt", 17, tmp_path)
     options = [line for line in deck.splitlines() if line.startswith(".option")]
-    assert options == [".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-15"]
+    assert options == [".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-15 klu"]
+
+
+def test_transients_solve_with_klu_and_noise_with_sparse(no_models, tmp_path):
+    print("solver: KLU in every generated transient deck, the default sparse solver in the noise deck")
+    decks = generated_decks(tmp_path)
+    decks["long_burst"] = long_burst.burst_deck("tt", 17, tmp_path)
+    for name, deck in decks.items():
+        control = deck.split(".control")[1].split(".endc")[0]
+        options = " ".join(line for line in deck.splitlines() if line.startswith(".option"))
+        if re.search(r"^tran\b", control, re.MULTILINE):
+            assert re.search(r"\bklu\b", options), name
+    from oxwake import noise
+    deck = noise.receiver_deck("tt", tmp_path)
+    assert not re.search(r"\bklu\b", deck, re.IGNORECASE)

@@ -25,11 +25,11 @@ def level_at(points, when):
 
 
 def test_levels_put_the_strong_bits_first():
-    print("levels: four bits at -15 dBm, then two at -35 dBm")
+    print("levels: four ones at -15 dBm, then a zero, a one at -35 dBm and a zero")
     amplitudes = strong_burst.levels()
     strong = measure.available_emf(-15.0)
     weak = measure.available_emf(-35.0)
-    assert amplitudes == pytest.approx([strong, 0, strong, strong, weak, 0], rel=1e-12)
+    assert amplitudes == pytest.approx([strong, strong, strong, strong, 0, weak, 0], rel=1e-12)
     assert strong / weak == pytest.approx(10 ** (20 / 20), rel=1e-9)
 
 
@@ -61,9 +61,9 @@ def test_deck_takes_its_own_tolerances(no_models, tmp_path):
     print("deck: the shared abstol with vntol tightened further than the pattern's, the shared options unchanged")
     deck = strong_burst.strong_burst_deck("ss_cold", 13, tmp_path)
     options = [line for line in deck.splitlines() if line.startswith(".option")]
-    assert options == [".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-11"]
-    assert pattern.OPTIONS == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-10\n"
-    assert chain.TRANSIENT_OPTIONS == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13\n"
+    assert options == [".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-11 klu"]
+    assert pattern.OPTIONS == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-10 klu\n"
+    assert chain.TRANSIENT_OPTIONS == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 klu\n"
 
 
 def test_deck_listens_from_the_operating_point(no_models, tmp_path):
@@ -147,3 +147,17 @@ def test_decision_levels_without_vref_fail():
     short = clocked_wave(np.zeros(10))
     with pytest.raises(measure.MeasurementError):
         strong_burst.decision_levels(short, 0.3e-6)
+
+
+def test_highest_zero_reads_the_zeros_after_the_strong_bits():
+    print("highest zero: zeros after the strong bits only, both orders, wrong length")
+    bits = [1, 0, 1, 1, 0, 1, 0]
+    levels = [[0.5, 0.5], [0.9, 0.9], [0.5, 0.5], [0.5, 0.5], [0.004, 0.002], [0.2, 0.2], [0.001, 0.003]]
+    assert strong_burst.highest_zero(levels, bits, first=4) == pytest.approx(0.004)
+    swapped = levels[:4] + [[0.001, 0.003], [0.2, 0.2], [0.004, 0.002]]
+    assert strong_burst.highest_zero(swapped, bits, first=4) == pytest.approx(0.004)
+    assert strong_burst.highest_zero([[-0.002, -0.001]] * 7, bits, first=4) == pytest.approx(-0.001)
+    with pytest.raises(measure.MeasurementError):
+        strong_burst.highest_zero(levels[:6], bits, first=4)
+    with pytest.raises(measure.MeasurementError):
+        strong_burst.highest_zero(levels, [1, 0, 1, 1, 1, 1, 1], first=4)
