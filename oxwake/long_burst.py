@@ -105,6 +105,8 @@ def run(corner, workdir):
     result, wave = bench.calibrated_run("long_burst", corner, workdir, burst_deck, COLUMNS,
                                         f"listening operating point, then {BURST * 1e6:.0f} us of carrier and {TAIL * 1e6:.0f} us without")
     figures = judge(wave)
+    print(f"long_burst {corner}: the zeros after the carrier are judged, and the carrier's step is printed "
+          "and not judged, because the pace sets it within a few percent")
     print(f"code = {result['code']}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
