@@ -19,7 +19,8 @@ and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
 which passed in 90.9 minutes with the same figures. R38 is not built yet.
 R43 to R47 come from measuring that receiver again and R48 to R52 from a
 review of the revision that answers them, and the benches that cover them
-ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
+ran in the sign-off run of ``.ci/run`` on commit 0236f6c. R63 to R70 come
+from a review of the leaner receiver and of CI's cost.
 
 .. list-table::
    :header-rows: 1
@@ -536,3 +537,78 @@ ran in the sign-off run of ``.ci/run`` on commit 0236f6c.
        at tt, under the design's 10 uW, which an own row now holds.
      - comparator bench's power, listen_power and listen_power_aim,
        code_step and pattern at the new V_TH
+   * - R63
+     - At ff_hot 1111 at -15 dBm left the first zero after it 34.3 mV above
+       vref, over V_TH less e (31.8 mV), at reltol 1e-3 with abstol 1e-15,
+       vntol 1e-10 and chgtol 1e-20. A run at reltol 1e-4 put the zeros at
+       +4.7 to -0.4 mV against +16.5 to +11.9 mV at the bench's tolerances,
+       so the residue is the solver's, and there it errs high.
+     - serious (verification)
+     - The strong-burst bench sends 1111 at -15 dBm (16 us of clip), then
+       010 at -35 dBm, from the listening state at ss_cold and ff_hot. Its
+       printed zero levels are upper bounds where a recorded run at reltol
+       1e-4 shows that the bench errs high.
+     - strong_burst_errors at ss_cold and ff_hot, and the recorded tight run
+       at ff_hot (doc/failures.rst)
+   * - R64
+     - CI's time is spent before the front end is drawn. Clean-clone runs
+       took 93.8 to 104.9 minutes on the developers' machine, and the drawn
+       blocks and the strong burst at ff_hot would take CI past 120 minutes
+       (about 650 CPU-minutes by estimate).
+     - serious
+     - CI's time is a budget, under 75 minutes on the developers' machine
+       before drawing. Every transient is solved with KLU, the benches are
+       listed longest first, code_step's method is chosen against tight runs
+       (R65) and the calibration's share is cut (R69).
+     - the README's table of each bench's CPU time at each corner, and CI's
+       printed wall and CPU time
+   * - R65
+     - A tight run puts code_step_final at ff_hot 0.11 mV under its bound
+       (9.072 mV against 9.19 mV), 0.37 mV above the bench's Gear run, and
+       at tt trapezoidal steps with the edge pacer differed from the Gear
+       run by up to 2.6 mV at code_step_1's counted decisions.
+     - serious
+     - Each code_step sequence is run once against a tight run at ff_hot
+       (trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge
+       pacer). The cheapest method whose judged figures sit within 0.5 mV of
+       it, or within a quarter of the row's margin where that is smaller, is
+       kept at every corner.
+     - code_step_excursion, code_step_fraction and code_step_ones of
+       code_step_1, 16, 31 and final at every corner, and the recorded tight
+       runs
+   * - R68
+     - benches/dc_path.sp sweeps sum to 0.3 V below vref under a clip, while
+       -15 dBm takes it 0.46 V below at ss_cold and 0.41 V at ff_hot, and the
+       strong burst's +12 mV solver residue at ff_hot (0.14 fC on Cf) would
+       hide a path charge over dc_path_clip's 0.13 fC.
+     - serious
+     - benches/dc_path.sp sweeps sum as deep as -15 dBm puts it at every
+       corner, with a margin, and the strong-burst bench prints sum's lowest
+       level.
+     - dc_path_clip_charge, dc_path_clip_charge_short, dc_path_clip_fraction
+       and dc_path_clip_fraction_short over the deeper range
+   * - R69
+     - A calibration cut to what the code needs can drop an input of a
+       binding row. The pattern's predicted plateau takes the open-bypass
+       detector, and the closed-bypass set moves it by up to 0.58 dB at
+       ss_cold, over half of pattern_agreement's 1 dB.
+     - minor
+     - The receiver benches' calibration keeps only the block simulations
+       that the code's choice and the bench's predicted figures need. A test
+       at every corner shows that the code and the predicted figures equal
+       the model bench's.
+     - pattern_agreement, model_agreement and that test
+   * - R70
+     - At reltol 1e-3 the solver's clip error grows by about 0.75 mV for each
+       microsecond of clip at ff_hot, so 24 bits of 110 at -15 dBm (64 us of
+       clip) sliced their last six zeros as ones. At reltol 1e-4 the
+       circuit's own rise is about 0.07 mV/us, but a 64-bit packet could not
+       run in CI.
+     - serious
+     - CI keeps short strong bursts at both corners, with their printed zero
+       levels as bounds. Long strong packets at the top of the range are
+       judged by the model's BER curve, and a make target runs a strong
+       packet of at least 64 us of clip at ff_hot at reltol 1e-4 against the
+       model.
+     - strong_burst_errors at ss_cold and ff_hot, ber_to_top, and the
+       recorded strong-packet target
