@@ -74,6 +74,15 @@ def main(argv=None):
     print("\n".join(table_lines(times)))
     every = sum(minutes for corners in times.values() for _, minutes in corners.values())
     print(f"spec group: {span / 60:.1f} minutes from its first file to its last, {every:.1f} run-minutes in all")
+    faults = Path(args.folder) / "faults"
+    if faults.is_dir():
+        spans = {path.name: run_span(path) for path in sorted(faults.iterdir()) if path.is_dir()}
+        for name, (start, end) in spans.items():
+            print(f"fault {name}: {(end - start) / 60:.1f} minutes")
+        if spans:
+            first = min(start for start, _ in spans.values())
+            last = max(end for _, end in spans.values())
+            print(f"faults: {(last - first) / 60:.1f} minutes from their first file to their last")
     return 0
 
 
