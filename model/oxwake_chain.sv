@@ -33,6 +33,10 @@ module oxwake_chain (
   int  seed;
   bit  noisy, sampled_noise;
 
+  // A calibration's parameters may leave out the listening set and the noise figures, and then
+  // every run that would read them stops
+  bit  has_listening, has_noise, has_ktc;
+
   real amplitude, drop, envelope, baseline, linear, plus_offset, rest, sensed, drive, bound;
   real decay_env_cal, decay_env_listen, decay_hp, decay_plus, decay_bw;
   real reset_seen;
@@ -43,8 +47,11 @@ module oxwake_chain (
     int file, status, index, which;
     string name, line;
     real value;
-    int seen;
+    int seen, listening_seen, noise_seen, ktc_seen;
     seen = 0;
+    listening_seen = 0;
+    noise_seen = 0;
+    ktc_seen = 0;
     file = $fopen(path, "r");
     if (file == 0) begin
       $display("error: cannot open %s", path);
@@ -59,6 +66,7 @@ module oxwake_chain (
         $fatal(1);
       end
       seen++;
+      if (name == "k2_listen" || name == "k4_listen" || name == "tau_env_listen") listening_seen++;
       if ($sscanf(name, "gain%dc%d", which, index) == 2 && which < CHANNELS && index < CODES)
         gain[which][index] = value;
       else if (name == "k2_cal") k2_cal = value;
@@ -77,16 +85,31 @@ module oxwake_chain (
       else if (name == "reset_delay") reset_delay = value;
       else if (name == "threshold") threshold = value;
       else if (name == "bb_rest") bb_rest = value;
-      else if (name == "noise_rms") noise_rms = value;
-      else if (name == "ktc_rms") ktc_rms = value;
+      else if (name == "noise_rms") begin
+        noise_rms = value;
+        noise_seen++;
+      end
+      else if (name == "ktc_rms") begin
+        ktc_rms = value;
+        ktc_seen++;
+      end
       else begin
         $display("error: unknown parameter %s in %s", name, path);
         $fatal(1);
       end
     end
     $fclose(file);
-    if (seen != CHANNELS * CODES + 18) begin
-      $display("error: %0d parameters in %s, expected %0d", seen, path, CHANNELS * CODES + 18);
+    if (listening_seen != 0 && listening_seen != 3 || noise_seen > 1 || ktc_seen > 1) begin
+      $display("error: %s holds %0d of the 3 listening figures, %0d noise_rms and %0d ktc_rms", path,
+               listening_seen, noise_seen, ktc_seen);
+      $fatal(1);
+    end
+    has_listening = (listening_seen == 3);
+    has_noise = (noise_seen == 1);
+    has_ktc = (ktc_seen == 1);
+    if (seen != CHANNELS * CODES + 13 + listening_seen + noise_seen + ktc_seen) begin
+      $display("error: %0d parameters in %s, expected %0d", seen, path,
+               CHANNELS * CODES + 13 + listening_seen + noise_seen + ktc_seen);
       $fatal(1);
     end
   endtask
@@ -107,8 +130,12 @@ module oxwake_chain (
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     noisy = $test$plusargs("noise");
     sampled_noise = $test$plusargs("ktc");
+    if (noisy && !has_noise || sampled_noise && !has_ktc) begin
+      $display("error: +noise or +ktc asked of %s, which holds no noise_rms or ktc_rms", path);
+      $fatal(1);
+    end
     decay_env_cal    = $exp(-step_ns * 1e-9 / tau_env_cal);
-    decay_env_listen = $exp(-step_ns * 1e-9 / tau_env_listen);
+    decay_env_listen = has_listening ? $exp(-step_ns * 1e-9 / tau_env_listen) : 0.0;
     decay_hp   = $exp(-step_ns * 1e-9 / tau_hp);
     decay_plus = $exp(-step_ns * 1e-9 / tau_plus);
     decay_bw   = $exp(-step_ns * 1e-9 / tau_bw);
@@ -135,6 +162,10 @@ module oxwake_chain (
 
       // The listening set is taken from done on, although ct reaches its listening level only
       // through its feed. bb_out's listening rest from vref is counted in the threshold error.
+      if (listening === 1'b1 && !has_listening) begin
+        $display("error: the chain listens, and its parameters hold no detector swept with the bypass open");
+        $fatal(1);
+      end
       if (listening === 1'b1) begin
         k2 = k2_listen;
         k4 = k4_listen;

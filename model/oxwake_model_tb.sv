@@ -38,7 +38,8 @@ module oxwake_model_tb;
 
   assign code   = use_fsm ? fsm_code : held_code;
   assign bb_rst = use_fsm ? fsm_bb_rst : held_bb_rst;
-  assign listening = use_fsm ? cal_done : held_listening;
+  // Without the listening set the chain stays in its sweep state, and the calibration ends at done
+  assign listening = use_fsm ? cal_done && chain.has_listening : held_listening;
 
   oxwake_chain chain (.clk(clk), .emf(emf), .channel(channel), .code(code), .bb_rst(bb_rst),
                       .listening(listening), .data_out(data_out), .bb(bb));
@@ -162,6 +163,7 @@ module oxwake_model_tb;
     $display("final_us = %.3f", final_at / 1e3);
     $display("release_us = %.3f", release_at / 1e3);
     $display("done_us = %.3f", done_at / 1e3);
+    if (!chain.has_listening) return;
 
     // Idle after done, then the pattern, with the code watched throughout
     changes = 0;

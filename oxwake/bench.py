@@ -6,11 +6,15 @@ from pathlib import Path
 
 from oxwake import calibrate, chain, measure, ngspice
 
+# Benches that compare the transistors' bits with the chain model's, which listens with the
+# detector swept with the bypass open
+PREDICTING = ("pattern", "strong_packet")
+
 
 def calibrated_run(name, corner, workdir, make_deck, columns, what):
     """Calibrate at the corner, run the bench's deck at the chosen code and read its waveform."""
     workdir = Path(workdir).resolve()
-    result = calibrate.calibrate(corner, workdir / "calibration")
+    result = calibrate.calibrate(corner, workdir / "calibration", listening=name in PREDICTING)
     code = result["code"]
     print(f"{name} {corner}: calibrated code {code}, {what}", flush=True)
     output = workdir / f"{name}.txt"

@@ -239,13 +239,14 @@ Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
 """
 
 
-def front_deck(corner, workdir, netlist=None):
+def front_deck(corner, workdir, netlist=None, step_gain=True):
     """Detector sweep with the bypass closed, for the calibration's counts, and the baseband's
     step gain and staircase.
 
     The baseband gain comes from a transient step after a baseline reset, as the calibration's
     counts see it. The staircase fits the OTA's limit against det_out's own fall, so the bypass's
-    state does not enter it."""
+    state does not enter it. With step_gain false the repeat that removes the drift from the step
+    is left out, and the step stays in, since the staircase is read with it."""
     body = front_bench(bypass=True)
     swing = HALF_SWING
     # Each level is a mean over one clock period, which removes the comparator's kicks
@@ -278,7 +279,9 @@ let bb_step = bb_after - bb_before
 let det_step = det_before - det_after
 echo "bb_step = $&bb_step"
 echo "det_step = $&det_step"
-* Repeat without the step to remove the drift that follows the reset
+"""
+    if step_gain:
+        control += f"""* Repeat without the step to remove the drift that follows the reset
 alterparam step_current=0
 reset
 tran 10n {after + 0.1e-6:g} 0 10n
@@ -342,15 +345,17 @@ def stair_points():
 
 # Measurements
 
-def measure_front(corner, workdir, netlist=None):
-    """Detector sweep, the baseband's step gain and its staircase into the limit."""
+def measure_front(corner, workdir, netlist=None, step_gain=True):
+    """Detector sweep, the baseband's step gain unless step_gain is false, and its staircase into
+    the limit."""
     workdir = Path(workdir).resolve()
     sweep_file = workdir / "det_sweep.txt"
     sweep_file.unlink(missing_ok=True)
-    deck = front_deck(corner, workdir, netlist)
+    deck = front_deck(corner, workdir, netlist, step_gain)
     figures = ngspice.parse_figures(ngspice.run(deck, workdir, "front"))
     stairs = [f"{kind}{index}" for index in range(len(STAIR_CURRENTS)) for kind in ("bb_rise", "det_fall")]
-    for name in ("det_rest", "ct_rest", "vref_rest", "bb_rest", "bb_step", "det_step", "bb_drift", "det_drift", *stairs):
+    drift = ("bb_drift", "det_drift") if step_gain else ()
+    for name in ("det_rest", "ct_rest", "vref_rest", "bb_rest", "bb_step", "det_step", *drift, *stairs):
         if name not in figures:
             raise ngspice.SimulationError(f"front deck printed no {name}")
     if abs(figures["bb_rest"]) > 0.1:
@@ -358,18 +363,20 @@ def measure_front(corner, workdir, netlist=None):
     sweep = measure.read_wrdata(sweep_file, ["det_out"])
     if sweep["time"].size != HALF_SWING.size:
         raise ngspice.SimulationError(f"{sweep_file}: {sweep['time'].size} points, expected {HALF_SWING.size}")
-    return {
+    front = {
         "half_swing": sweep["time"],
         "det_out": sweep["det_out"],
         "det_fall": [figures[f"det_fall{index}"] for index in range(len(STAIR_CURRENTS))],
         "bb_rise": [figures[f"bb_rise{index}"] for index in range(len(STAIR_CURRENTS))],
-        "ota_gain": ((figures["bb_step"] - figures["bb_drift"]) / (figures["det_step"] - figures["det_drift"])),
         "det_rest": figures["det_rest"],
         "ct_rest": figures["ct_rest"],
         "vref_rest": figures["vref_rest"],
         "bb_rest": figures["bb_rest"],
         "bypass": bypass_state(deck),
     }
+    if step_gain:
+        front["ota_gain"] = (figures["bb_step"] - figures["bb_drift"]) / (figures["det_step"] - figures["det_drift"])
+    return front
 
 
 def measure_listening_detector(corner, workdir, netlist=None, ct_level=None):
@@ -446,9 +453,12 @@ def measure_small_signal(corner, workdir, netlist):
     return small
 
 
-def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
+def measure_blocks(corner, workdir, coil_scale=1.0, noise=False, listening=True, step_gain=True):
     """Figures of every block simulation at one corner, as the chain model's fits take them. With
-    noise, the listening receiver's noise and the offset gain at the reference corner are added."""
+    noise, the listening receiver's noise and the offset gain at the reference corner are added.
+    With listening false the detector is not swept with the bypass open, and with step_gain false
+    the front deck measures no step gain, so the figures hold only what the calibration's sweep
+    reads."""
     workdir = Path(workdir).resolve()
     netlist = cells(corner, coil_scale)
     print(f"model {corner}: balun gain and return loss at 32 codes, coil scale {coil_scale:g}", flush=True)
@@ -458,15 +468,19 @@ def measure_blocks(corner, workdir, coil_scale=1.0, noise=False):
     small = measure_small_signal(corner, workdir, netlist)
 
     print(f"model {corner}: detector sweep with the bypass closed and the amplifier's staircase", flush=True)
-    front = measure_front(corner, workdir, netlist)
+    front = measure_front(corner, workdir, netlist, step_gain)
+    figures = {"gains": gains, "return_loss": return_loss, "small": small, "front": front}
 
-    print(f"model {corner}: detector sweep with the bypass open, about the listening receiver's ct", flush=True)
-    listening = measure_listening_detector(corner, workdir, netlist, small["ct_rest"])
+    if listening:
+        print(f"model {corner}: detector sweep with the bypass open, about the listening receiver's ct", flush=True)
+        figures["listening"] = measure_listening_detector(corner, workdir, netlist, small["ct_rest"])
+    else:
+        print(f"model {corner}: no detector sweep with the bypass open, which only the bits after done read",
+              flush=True)
 
+    # The sweep's amplifier reads the reach at every step, so the overload is always fitted
     print(f"model {corner}: one bit of overload on det_out and the bit after it", flush=True)
-    overload = measure_overload(corner, workdir, netlist, small["det_ohm"], small["ct_rest"])
-    figures = {"gains": gains, "return_loss": return_loss, "small": small, "front": front, "listening": listening,
-               "overload": overload}
+    figures["overload"] = measure_overload(corner, workdir, netlist, small["det_ohm"], small["ct_rest"])
     if noise:
         low = receiver_noise.band_low(min(small["highpass_hz"], small["highpass_plus_hz"]))
         figures["noise"] = receiver_noise.measure(corner, workdir / "noise", low)

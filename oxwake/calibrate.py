@@ -16,10 +16,13 @@ PLACED_DBM = model.SENSITIVITY_DBM - model.MARGIN_DB
 CODES = range(model.CODES)
 
 
-def calibrate(corner, workdir, pilot_dbm=PILOT_DBM):
-    """The code that the chain model's calibration settles on at this corner, without noise."""
+def calibrate(corner, workdir, pilot_dbm=PILOT_DBM, listening=False):
+    """The code that the chain model's calibration settles on at this corner, without noise.
+
+    Only the block simulations that the sweep reads are run, and the detector with the bypass open
+    as well where listening is true, for a bench that predicts bits after done from the model."""
     workdir = Path(workdir).resolve()
-    parameters = model.measure_parameters(corner, workdir)
+    parameters = model.measure_parameters(corner, workdir, listening=listening, step_gain=False)
     chain_model = model.Model(parameters, workdir / "model")
     print(f"calibrate {corner}: full start-up in the chain model with the FSM", flush=True)
     figures = chain_model.calibrate(pilot_dbm)

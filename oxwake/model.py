@@ -23,6 +23,9 @@ HALF_COUNT = 32
 STEP_NS = 20
 RESET_DELAY = 0.3e-6
 DETECTOR_FIT = 0.06  # V, the largest differential amplitude fitted, about -30 dBm at the best code
+LISTENING_SET = ("k2_listen", "k4_listen", "tau_env_listen")
+NOISE_SET = ("noise_rms", "ktc_rms")
+LISTENING_MODES = ("bits", "burst")
 
 
 class ModelError(RuntimeError):
@@ -33,15 +36,16 @@ class ModelError(RuntimeError):
 
 @dataclass
 class Parameters:
-    """Figures of the blocks at one corner, as the chain model reads them."""
+    """Figures of the blocks at one corner, as the chain model reads them.
+
+    The listening set (the detector with the bypass open) and the noise figures are None where
+    their simulations were not run. The chain model then refuses every run that would read them,
+    so a calibration that measured less cannot stand in for the bits after done."""
     gains: np.ndarray  # (channel, code), differential gain from half the EMF to the detector input
     return_loss: np.ndarray  # worst over 902 to 928 MHz, each code, dB
     k2_cal: float  # detector with the centre-tap bypass closed, as through the sweep
     k4_cal: float
     tau_env_cal: float
-    k2_listen: float  # detector with the bypass open, as after done
-    k4_listen: float
-    tau_env_listen: float
     ota_gain: float
     tau_hp: float
     tau_plus: float
@@ -51,8 +55,11 @@ class Parameters:
     reach: float  # drive beyond which the amplifier holds no state, fitted to its overload recovery
     threshold: float
     bb_rest: float
-    noise_rms: float = 0.0
-    ktc_rms: float = 0.0
+    k2_listen: float = None  # detector with the bypass open, as after done
+    k4_listen: float = None
+    tau_env_listen: float = None
+    noise_rms: float = None
+    ktc_rms: float = None
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -62,14 +69,26 @@ class Parameters:
             raise ModelError(f"need a positive gain at every code and channel, got shape {self.gains.shape}")
         if self.return_loss.shape != (CODES,) or not np.all(np.isfinite(self.return_loss)):
             raise ModelError("need a finite return loss at every code")
-        for name in ("k2_cal", "tau_env_cal", "k2_listen", "tau_env_listen", "ota_gain", "tau_hp", "tau_plus",
-                     "tau_bw", "swing", "knee", "reach", "threshold"):
+        given = [name for name in LISTENING_SET if getattr(self, name) is not None]
+        if given and len(given) != len(LISTENING_SET):
+            raise ModelError(f"the listening set holds {', '.join(given)} but not all of {', '.join(LISTENING_SET)}")
+        positive = ["k2_cal", "tau_env_cal", "ota_gain", "tau_hp", "tau_plus", "tau_bw", "swing", "knee", "reach",
+                    "threshold"]
+        finite = ["k4_cal", "bb_rest"]
+        if self.listening:
+            positive += ["k2_listen", "tau_env_listen"]
+            finite.append("k4_listen")
+        for name in positive:
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ModelError(f"{name} = {value} must be positive")
-        for name in ("k4_cal", "k4_listen", "bb_rest", "noise_rms", "ktc_rms"):
+        for name in finite + [name for name in NOISE_SET if getattr(self, name) is not None]:
             if not np.isfinite(getattr(self, name)):
                 raise ModelError(f"{name} is not finite")
+
+    @property
+    def listening(self):
+        return self.k2_listen is not None
 
     def best_code(self):
         return int(np.argmax(self.gains[CENTRE]))
@@ -80,10 +99,11 @@ class Parameters:
     def lines(self):
         lines = [f"gain{channel}c{code} {self.gains[channel][code]:.9g}"
                  for channel in range(len(CHANNELS)) for code in range(CODES)]
-        for name in ("k2_cal", "k4_cal", "tau_env_cal", "k2_listen", "k4_listen", "tau_env_listen", "ota_gain",
-                     "tau_hp", "tau_plus", "tau_bw", "swing", "knee", "reach", "threshold", "bb_rest",
-                     "noise_rms", "ktc_rms"):
-            lines.append(f"{name} {getattr(self, name):.9g}")
+        for name in ("k2_cal", "k4_cal", "tau_env_cal", *LISTENING_SET, "ota_gain", "tau_hp", "tau_plus", "tau_bw",
+                     "swing", "knee", "reach", "threshold", "bb_rest", *NOISE_SET):
+            value = getattr(self, name)
+            if value is not None:
+                lines.append(f"{name} {value:.9g}")
         lines.append(f"reset_delay {RESET_DELAY:.9g}")
         return lines
 
@@ -215,33 +235,41 @@ def parameters_from(corner, figures):
     Opening the centre-tap bypass lowers ct by a few mV, so the listening pair carries less current
     than the calibrated one, most of all at ss_cold. The model carries that loss in a second
     detector set, from the sweep and the impedance with the bypass open, because the detector
-    does not hold ct at its calibrated level. The counts take the closed set."""
-    small, front, listening = figures["small"], figures["front"], figures["listening"]
-    for name, deck, state in (("front", front, "closed"), ("listening", listening, "open"), ("small", small, "open")):
+    does not hold ct at its calibrated level. The counts take the closed set. Without a listening
+    sweep in the figures the second set is left out."""
+    small, front, listening = figures["small"], figures["front"], figures.get("listening")
+    decks = [("front", front, "closed"), ("small", small, "open")]
+    if listening is not None:
+        decks.append(("listening", listening, "open"))
+    for name, deck, state in decks:
         if deck.get("bypass") != state:
             raise ModelError(f"the {name} deck ran with the bypass {deck.get('bypass')}, not {state}")
     k2_cal, k4_cal = fit_detector(front["half_swing"], front["det_out"])
-    k2_listen, k4_listen = fit_detector(listening["half_swing"], listening["det_out"])
     swing, knee, limit_error = fit_limit(front["det_fall"], front["bb_rise"], small["ota_gain"])
     tau_bw = 1 / (2 * np.pi * small["bandwidth_hz"])
     tau_hp = 1 / (2 * np.pi * small["highpass_hz"])
     reach, recovery, recovery_model = fit_reach(figures["overload"], small["ota_gain"], tau_bw, tau_hp, swing, knee)
     vdd = ngspice.CORNERS[corner]["vdd"]
     notes = dict(small)
-    notes.update(limit_error=limit_error, vref=front["vref_rest"], step_gain=front["ota_gain"],
-                 recovery=recovery, recovery_model=recovery_model,
-                 overload_clip=figures["overload"]["clip"],
-                 det_rest_sweep=front["det_rest"], det_rest_listen=listening["det_rest"],
-                 ct_rest_sweep=front["ct_rest"], ct_rest_listen=listening["ct_level"])
+    notes.update(limit_error=limit_error, vref=front["vref_rest"], recovery=recovery, recovery_model=recovery_model,
+                 overload_clip=figures["overload"]["clip"], det_rest_sweep=front["det_rest"],
+                 ct_rest_sweep=front["ct_rest"])
+    if "ota_gain" in front:
+        notes["step_gain"] = front["ota_gain"]
+    detector = {}
+    if listening is not None:
+        k2_listen, k4_listen = fit_detector(listening["half_swing"], listening["det_out"])
+        detector = dict(k2_listen=k2_listen, k4_listen=k4_listen,
+                        tau_env_listen=1 / (2 * np.pi * small["envelope_pole_hz"]))
+        notes.update(det_rest_listen=listening["det_rest"], ct_rest_listen=listening["ct_level"])
     parameters = Parameters(
         gains=figures["gains"], return_loss=figures["return_loss"],
         k2_cal=k2_cal, k4_cal=k4_cal, tau_env_cal=1 / (2 * np.pi * small["envelope_pole_hold_hz"]),
-        k2_listen=k2_listen, k4_listen=k4_listen, tau_env_listen=1 / (2 * np.pi * small["envelope_pole_hz"]),
         ota_gain=small["ota_gain"], tau_hp=tau_hp,
         tau_plus=1 / (2 * np.pi * small["highpass_plus_hz"]),
         tau_bw=tau_bw, swing=swing, knee=knee, reach=reach,
         threshold=V_TH + vdd / 2 - front["vref_rest"],
-        bb_rest=front["bb_rest"], notes=notes)
+        bb_rest=front["bb_rest"], notes=notes, **detector)
     if "noise" in figures:
         parameters.noise_rms = figures["noise"]["noise_total_uv"] * 1e-6
         parameters.ktc_rms = figures["noise"]["plus_ktc_uv"] * 1e-6
@@ -251,9 +279,10 @@ def parameters_from(corner, figures):
     return parameters
 
 
-def measure_parameters(corner, workdir, coil_scale=1.0, noise=False):
+def measure_parameters(corner, workdir, coil_scale=1.0, noise=False, listening=True, step_gain=True):
     """Block simulations at one corner, turned into the chain model's parameters."""
-    return parameters_from(corner, blocks.measure_blocks(corner, workdir, coil_scale=coil_scale, noise=noise))
+    return parameters_from(corner, blocks.measure_blocks(corner, workdir, coil_scale=coil_scale, noise=noise,
+                                                         listening=listening, step_gain=step_gain))
 
 
 # The chain model in Icarus
@@ -273,6 +302,12 @@ class Model:
             raise ModelError(f"iverilog failed: {result.stdout}{result.stderr}")
 
     def run(self, mode, **plusargs):
+        if mode in LISTENING_MODES and not self.parameters.listening:
+            raise ModelError(f"model run {mode} listens, and the parameters hold no detector swept with the "
+                             "bypass open")
+        for flag, name in (("noise", "noise_rms"), ("ktc", "ktc_rms")):
+            if plusargs.get(flag) and getattr(self.parameters, name) is None:
+                raise ModelError(f"model run {mode} with {flag}, and the parameters hold no {name}")
         arguments = [f"+mode={mode}", f"+params={self.params}", f"+step_ns={STEP_NS}"]
         for name, value in plusargs.items():
             arguments.append(f"+{name}" if value is True else f"+{name}={value}")
@@ -442,6 +477,8 @@ def error_terms(parameters, after=SAMPLED_AFTER):
     if spread_mv < 0:
         raise ModelError(f"the reference corner rests {notes['reference_offset_mv']:.2f} mV from vref, beyond "
                          f"LISTEN_OFFSET_MV = {LISTEN_OFFSET_MV} mV")
+    if parameters.ktc_rms is None:
+        raise ModelError("the threshold error needs the (+) node's kT/C from .noise")
     spread = spread_mv * 1e-3 * notes["offset_gain"] / notes["reference_offset_gain"]
     return {
         "comparator": COMPARATOR_OFFSET_MV * 1e-3 * comparator_bound_factor(),
@@ -485,7 +522,7 @@ def baseband_step(chain_model, code, dbm):
 def budget(chain_model, parameters, code, dbm=SENSITIVITY_DBM):
     """Step at an input level, the sensitivity row's unless given, noise at the decisions and
     threshold error at one code (V)."""
-    if not parameters.noise_rms > 0:
+    if parameters.noise_rms is None or not parameters.noise_rms > 0:
         raise ModelError("the budget needs the noise from .noise")
     terms = error_terms(parameters)
     return {"step": baseband_step(chain_model, code, dbm), "sigma": parameters.noise_rms,

@@ -206,8 +206,15 @@ def test_transistor_benches_take_the_model_code(monkeypatch, tmp_path):
     print("calibrate.calibrate returns the code of the chain model's calibration")
     from oxwake import calibrate
 
-    monkeypatch.setattr(model, "measure_parameters", lambda corner, workdir: parameters())
+    asked = []
+
+    def measured(corner, workdir, **options):
+        asked.append(options)
+        return parameters()
+
+    monkeypatch.setattr(model, "measure_parameters", measured)
     result = calibrate.calibrate("tt", tmp_path, pilot_dbm=-40.9)
+    assert asked == [{"listening": False, "step_gain": False}]
     direct = model.Model(parameters(), tmp_path / "direct").calibrate(-40.9)
     assert result["code"] == direct["code"] == 11
     assert result["counts"] == direct["counts"]
