@@ -98,6 +98,12 @@ constants: deps
 model-sweeps: deps rtl extract
 	$(PYTHON) -m oxwake.model --sweeps
 
+# Strong packet at ff_hot at reltol 1e-4 on the extracted core against the chain model, outside
+# signoff, for many hours: printed and written to build/strong_packet/ff_hot/summary.txt
+.PHONY: strong-packet
+strong-packet: deps rtl extract
+	$(PYTHON) -m oxwake.strong_packet --corner ff_hot
+
 signoff: all
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
