@@ -15,7 +15,6 @@ WEAK_BITS = [0, 1, 0]
 BITS = STRONG_BITS + WEAK_BITS
 STRONG_DBM = -15.0
 WEAK_DBM = pattern.POWER_DBM
-STOP = pattern.FIRST_BIT + len(BITS) * pattern.BIT_TIME + 2e-6
 COLUMNS = ["bb_out", "vref", "data_out", "vth", "sum"]
 # Newton's voltage tolerance tightened, because the shared tolerances left the zeros 52 mV above
 # vref after 1011 at -15 dBm at ss_cold, and at ff_hot, where the clipped OTA lets the (+) node
@@ -31,20 +30,27 @@ def levels(bits=BITS, strong=len(STRONG_BITS), strong_dbm=STRONG_DBM, weak_dbm=W
     return [bit * (strong_emf if index < strong else weak_emf) for index, bit in enumerate(bits)]
 
 
-def strong_burst_deck(corner, code, workdir):
+def stop_time(bits):
+    return pattern.FIRST_BIT + len(bits) * pattern.BIT_TIME + 2e-6
+
+
+def strong_burst_deck(corner, code, workdir, bits=BITS, strong=len(STRONG_BITS), options=OPTIONS,
+                      name="strong_burst", title="* Strong burst, then weak bits"):
+    stop = stop_time(bits)
     # Pace the steps from a gate of its own, because the pacer's step follows its amplitude
-    rf = (f"Venvelope envelope 0 pwl({pattern.keyed_envelope(levels(), STOP)})\n"
+    rf = (f"Venvelope envelope 0 pwl({pattern.keyed_envelope(levels(bits, strong), stop)})\n"
           f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {pattern.CARRIER:g} * time)\n"
-          f"Vpace_gate pace_gate 0 pwl({pattern.keyed_envelope([float(bit) for bit in BITS], STOP)})\n"
+          f"Vpace_gate pace_gate 0 pwl({pattern.keyed_envelope([float(bit) for bit in bits], stop)})\n"
           + chain.step_pacer("pace_gate") + chain.edge_pacer())
     body = chain.receiver(rf, "0", code)
     nodes = "v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth) v(xreceiver.xota.sum)"
-    control = f"""save v(xreceiver.bb_out) v(xreceiver.vref) v(xreceiver.det_out) v(xreceiver.det_ref) v(vdd) v(data_out) v(vth) v(xreceiver.xota.sum)
+    control = f"""save {nodes} v(xreceiver.det_out) v(xreceiver.det_ref) v(vdd)
 {chain.listening_op("xreceiver.")}
-tran {pattern.PRINT_STEP:g} {STOP:g} 0 {pattern.MAX_STEP:g}
+tran {pattern.PRINT_STEP:g} {stop:g} 0 {pattern.MAX_STEP:g}
+rusage trantime accept rejected
 linearize {nodes}
-wrdata {workdir}/strong_burst.txt {nodes}"""
-    return chain.deck("* Strong burst, then weak bits", corner, body, control, OPTIONS)
+wrdata {workdir}/{name}.txt {nodes}"""
+    return chain.deck(title, corner, body, control, options)
 
 
 def sum_excursion(wave):
@@ -83,7 +89,7 @@ def highest_zero(levels, bits=BITS, first=len(STRONG_BITS)):
 
 def run(corner, workdir):
     result, wave = bench.calibrated_run("strong_burst", corner, workdir, strong_burst_deck, COLUMNS,
-                                        f"listening operating point, then a transient of {STOP * 1e6:.0f} us")
+                                        f"listening operating point, then a transient of {stop_time(BITS) * 1e6:.0f} us")
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
     amplitude, delay, sliced, errors = pattern.judge(wave, vdd, bits=BITS)
     baseband = wave["bb_out"] - wave["vref"]

@@ -17,7 +17,7 @@ WEAK_BITS = [0, 0, 1, 0]
 BITS = STRONG_BITS + WEAK_BITS
 STRONG_DBM = strong_burst.STRONG_DBM
 WEAK_DBM = strong_burst.WEAK_DBM
-STOP = pattern.FIRST_BIT + len(BITS) * pattern.BIT_TIME + 2e-6
+STOP = strong_burst.stop_time(BITS)
 COLUMNS = strong_burst.COLUMNS
 # The strong burst's tolerances with reltol at 1e-4, because at 1e-3 the solver's charge error
 # under a clip lifted the zeros by about 0.75 mV for each microsecond of clip at ff_hot
@@ -39,21 +39,8 @@ def clip_time(bits=BITS, strong=len(STRONG_BITS)):
 
 
 def packet_deck(corner, code, workdir):
-    # Pace the steps from a gate of its own, because the pacer's step follows its amplitude
-    amplitudes = strong_burst.levels(BITS, len(STRONG_BITS), STRONG_DBM, WEAK_DBM)
-    rf = (f"Venvelope envelope 0 pwl({pattern.keyed_envelope(amplitudes, STOP)})\n"
-          f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {pattern.CARRIER:g} * time)\n"
-          f"Vpace_gate pace_gate 0 pwl({pattern.keyed_envelope([float(bit) for bit in BITS], STOP)})\n"
-          + chain.step_pacer("pace_gate") + chain.edge_pacer())
-    body = chain.receiver(rf, "0", code)
-    nodes = "v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth) v(xreceiver.xota.sum)"
-    control = f"""save {nodes} v(xreceiver.det_out) v(xreceiver.det_ref) v(vdd)
-{chain.listening_op("xreceiver.")}
-tran {pattern.PRINT_STEP:g} {STOP:g} 0 {pattern.MAX_STEP:g}
-rusage trantime accept rejected
-linearize {nodes}
-wrdata {workdir}/strong_packet.txt {nodes}"""
-    return chain.deck("* Strong packet, then weak bits", corner, body, control, OPTIONS)
+    return strong_burst.strong_burst_deck(corner, code, workdir, BITS, len(STRONG_BITS), OPTIONS, "strong_packet",
+                                          "* Strong packet, then weak bits")
 
 
 def zero_rows(bits, measured, predicted):

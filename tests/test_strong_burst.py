@@ -75,7 +75,7 @@ def test_deck_listens_from_the_operating_point(no_models, tmp_path):
     assert analyses == ["op", "tran"]
     assert "v(xreceiver.xota.sum)" in deck
     tran = [line for line in control if line.startswith("tran ")][0]
-    assert tran.split()[2] == f"{strong_burst.STOP:g}"
+    assert tran.split()[2] == f"{strong_burst.stop_time(strong_burst.BITS):g}"
 
 
 def test_sum_excursion_reads_the_lowest_sum():
