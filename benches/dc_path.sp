@@ -7,8 +7,9 @@ Oxwake baseband DC path across the baseband's swing and under a clip
 * it, as the reference side's path sees plus. Its worst current over an 8 us overload must move less charge than
 * Cf V_TH/3, about 0.2 fC with Cf at 16 fF.
 * Under a clip, b rises up to 0.1 V short of vdd, beyond the OTA's clip at
-* ss_cold (+0.68 V), while a falls up to 0.3 V below vref, beyond the lowest
-* sum seen at ff_hot (0.22 V below vref). Each clip is held 8 us or 4 us with
+* ss_cold (+0.68 V), while a falls up to 0.6 V below vref, the depth of the
+* swing sweep and beyond the 0.46 V that -15 dBm puts sum below vref at
+* ss_cold (strong-burst bench). Each clip is held 8 us or 4 us with
 * 100 ns edges. Its charge must stay under Cf V_TH/4, which moves bb_out by
 * a quarter of the threshold, so ones at -35 dBm right after a strong burst
 * still slice and zeros stay zeros. Cf is 11.8 fF at the low capacitance
@@ -49,7 +50,7 @@ op
 let drive_n_v = v(dc_n) - v(vref)
 let drive_p_v = v(vref) - v(dc_p)
 let rise_max = v(vdd) - v(vref) - 0.1
-let drop_max = 0.3
+let drop_max = 0.6
 echo "drive_n_v = $&drive_n_v"
 echo "drive_p_v = $&drive_p_v"
 echo "rise_max_v = $&rise_max"
@@ -95,7 +96,8 @@ foreach rise_part 0.5 1
   let rise_v = $rise_part*$rise_max
   set rise_v = "$&rise_v"
   alter vrise dc = $rise_v
-  foreach drop_part 0 0.5 1
+  * drops in quarters of the depth
+  foreach drop_part 0 0.25 0.5 0.75 1
     let drop_v = $drop_part*$drop_max
     set drop_v = "$&drop_v"
     alter vdrop dc = $drop_v
@@ -126,7 +128,7 @@ foreach rise_part 0.5 1
     set runs = "$&runs"
   end
 end
-if $runs < 6
+if $runs < 10
   echo "error: only $runs clip runs"
   quit 1
 end
