@@ -1,7 +1,7 @@
 Secondary tuning range of the capacitor bank
 
 * The detector's centre-tap feed conducts only about 4e-12 S, so gmin must be far lower
-.option gmin=1e-15 abstol=1e-13
+.option gmin=1e-15 abstol=1e-13 klu
 
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 

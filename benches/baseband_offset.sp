@@ -7,7 +7,7 @@ Oxwake baseband offset after a baseline reset
 * carried beside it as an estimate.
 
 * The OTA's DC path needs gmin far below ngspice's default
-.option gmin=1e-15 reltol=1e-4 method=gear abstol=1e-13
+.option gmin=1e-15 reltol=1e-4 method=gear abstol=1e-13 klu
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

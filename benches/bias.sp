@@ -2,6 +2,8 @@ Oxwake bias start-up, currents, vref and power-on reset
 * The supply ramps from 0 to vdd in 10 us with ibias already flowing, and the
 * run ends after the POR has released.
 
+.option klu
+
 * supply ramp through a small source resistance
 vsupply supply_src 0 pwl(0 0 10u {vdd})
 rsupply supply_src vdd 10

@@ -32,7 +32,7 @@ cload data_out 0 5f
 
 * Gear integration, because trapezoidal steps across a clock edge once flipped
 * the SR latch in the solver while both of its inputs were low.
-.option method=gear
+.option method=gear klu
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ Oxwake baseband DC path across the baseband's swing and under a clip
 * corner, so the limit is 0.13 fC.
 * The transients measure sub-picoamp currents, so the absolute tolerances
 * are far below the kit's defaults.
-.option gmin=1e-15 abstol=1e-16 vntol=1e-10 chgtol=1e-20 method=gear
+.option gmin=1e-15 abstol=1e-16 vntol=1e-10 chgtol=1e-20 method=gear klu
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 100n

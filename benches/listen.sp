@@ -3,7 +3,7 @@ Oxwake listening baseline over a long transient
 * The clock is stopped and there is no carrier. One baseline reset ends at
 * 2 us, and the run then lasts 30 s with steps of up to a second, far beyond
 * ten high-pass time constants, so drift from leakage or offset shows.
-.option gmin=1e-15 method=gear abstol=1e-13
+.option gmin=1e-15 method=gear abstol=1e-13 klu
 
 .include $ROOT/spice/oxwake_afe.spice
 

@@ -6,7 +6,7 @@ Oxwake baseband OTA, current, clipping and recovery from overloads
 
 * The DC path across Cf conducts about 1e-11 S, and ngspice's default gmin
 * puts 1 pS across every junction, so gmin is lowered for every deck with the OTA.
-.option gmin=1e-15 abstol=1e-13
+.option gmin=1e-15 abstol=1e-13 klu
 
 * supplies, one for the OTA so its own current is read
 vdd_ota vdd_ota 0 {vdd}

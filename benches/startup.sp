@@ -4,7 +4,7 @@ Power-up of the receiver with the calibration FSM from reset
 * other transients' 1e-3: at 1e-4 the run took 168,922 accepted and 50,883
 * rejected points against 84,587 and 18,384, and ready_us and every settle
 * time agreed within 0.01 us (signoff sim at tt).
-.option gmin=1e-15 reltol=1e-3 method=gear abstol=1e-13
+.option gmin=1e-15 reltol=1e-3 method=gear abstol=1e-13 klu
 
 .include $ROOT/spice/oxwake_afe.spice
 

@@ -4,7 +4,7 @@ Oxwake supply steps and supply rejection of the listening receiver
 * stays at its default, because at 1e-4 the operating point failed at ss_cold
 * and fell back to a transient one with the detector off. The excursions at
 * tt moved by 0.2 mV between the two settings.
-.option gmin=1e-15 method=gear abstol=1e-13
+.option gmin=1e-15 method=gear abstol=1e-13 klu
 
 .include $ROOT/spice/oxwake_afe.spice
 

@@ -10,11 +10,21 @@ from oxwake import blocks, chain, code_step, constants, long_burst, pattern, pow
 ROOT = Path(__file__).resolve().parent.parent
 GMIN = re.compile(r"^\s*\.options?\b.*\bgmin\s*=\s*([0-9.eE+-]+)", re.IGNORECASE | re.MULTILINE)
 HOLDS_OTA = re.compile(r"\boxwake_(ota|afe)(_amp|_feedback|_reference)?\b")
+OPTIONS = re.compile(r"^\s*\.options?\b(.*)$", re.IGNORECASE | re.MULTILINE)
+ANALYSIS = re.compile(r"^\s*\.?(tran|noise)\b", re.IGNORECASE | re.MULTILINE)
 
 
 def gmin_of(text):
     values = [float(value) for value in GMIN.findall(text)]
     return min(values) if values else None
+
+
+def sets_klu(text):
+    return any(re.search(r"\bklu\b", options, re.IGNORECASE) for options in OPTIONS.findall(text))
+
+
+def analyses_of(text):
+    return {name.lower() for name in ANALYSIS.findall(text)}
 
 
 @pytest.fixture
@@ -219,4 +229,35 @@ def test_transients_solve_with_klu_and_noise_with_sparse(no_models, tmp_path):
             assert re.search(r"\bklu\b", options), name
     from oxwake import noise
     deck = noise.receiver_deck("tt", tmp_path)
-    assert not re.search(r"\bklu\b", deck, re.IGNORECASE)
+    assert not sets_klu(deck)
+
+
+def test_solver_reader():
+    assert sets_klu(".option gmin=1e-15 method=gear klu\n")
+    assert sets_klu(".OPTIONS KLU reltol=1e-4\n")
+    assert not sets_klu("* .option klu\n.option gmin=1e-15\n")
+    assert not sets_klu(".option gmin=1e-15 kluge=1\n")
+    assert not sets_klu("echo klu\n")
+    assert analyses_of("  tran 5n 11.2u 0 5n\n.noise v(out) vin dec 10 1 1g\n") == {"tran", "noise"}
+    assert analyses_of(".tran 1n 1u\nac dec 10 1 1g\n") == {"tran"}
+    assert analyses_of("* tran 1n 1u\nlet transit = 1\nmeas tran t when v(a)=1\n") == set()
+
+
+def test_committed_transient_decks_solve_with_klu_and_noise_with_sparse():
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    assert decks, "no decks found in benches/"
+    transient = set()
+    for path in decks:
+        text = path.read_text()
+        analyses = analyses_of(text)
+        klu = sets_klu(text)
+        print(f"{path.name}: {' and '.join(sorted(analyses)) or 'no transient or noise'}, "
+              f"{'KLU' if klu else 'sparse'}")
+        if "noise" in analyses:
+            assert not klu, f"{path.name} runs .noise under KLU"
+        elif "tran" in analyses:
+            assert klu, f"{path.name} runs a transient without klu"
+            transient.add(path.stem)
+    known = {"bank", "baseband_offset", "bias", "comparator", "dc_path", "listen", "ota_recovery", "startup",
+             "supply_step"}
+    assert known <= transient, f"transient decks not found: {sorted(known - transient)}"
