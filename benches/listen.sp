@@ -3,7 +3,12 @@ Oxwake listening baseline over a long transient
 * The clock is stopped and there is no carrier. One baseline reset ends at
 * 2 us, and the run then lasts 30 s with steps of up to a second, far beyond
 * ten high-pass time constants, so drift from leakage or offset shows.
-.option gmin=1e-15 method=gear abstol=1e-13 klu
+* The transient keeps the default sparse solver. Under KLU the baseline
+* left its own operating point and drifted by up to 7.0, 32.5 and 469 mV
+* with step ceilings of 1 us, 10 us and the bench's 1 s (tt, over 10 ms,
+* 30 ms and 30 s), where the sparse solver held 1.17 mV at 10 us and
+* 1.25 mV at 1 s.
+.option gmin=1e-15 method=gear abstol=1e-13
 
 .include $ROOT/spice/oxwake_afe.spice
 

@@ -13,6 +13,9 @@ HOLDS_OTA = re.compile(r"\boxwake_(ota|afe)(_amp|_feedback|_reference)?\b")
 OPTIONS = re.compile(r"^\s*\.options?\b(.*)$", re.IGNORECASE | re.MULTILINE)
 ANALYSIS = re.compile(r"^\s*\.?(tran|noise)\b", re.IGNORECASE | re.MULTILINE)
 
+# The listening baseline drifts away from its operating point under KLU once the steps pass 1 us
+SPARSE_TRANSIENTS = {"listen"}
+
 
 def gmin_of(text):
     values = [float(value) for value in GMIN.findall(text)]
@@ -255,6 +258,9 @@ def test_committed_transient_decks_solve_with_klu_and_noise_with_sparse():
               f"{'KLU' if klu else 'sparse'}")
         if "noise" in analyses:
             assert not klu, f"{path.name} runs .noise under KLU"
+        elif path.stem in SPARSE_TRANSIENTS:
+            assert "tran" in analyses and not klu, f"{path.name} must keep its transient on the sparse solver"
+            transient.add(path.stem)
         elif "tran" in analyses:
             assert klu, f"{path.name} runs a transient without klu"
             transient.add(path.stem)
