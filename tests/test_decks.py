@@ -30,11 +30,6 @@ def analyses_of(text):
     return {name.lower() for name in ANALYSIS.findall(text)}
 
 
-@pytest.fixture
-def no_models(monkeypatch):
-    monkeypatch.setattr(chain, "models_and_cells", lambda corner: "* models\n")
-
-
 def generated_decks(workdir):
     return {
         "band": blocks.band_deck("tt", "* models\n"),

@@ -8,11 +8,6 @@ import pytest
 from oxwake import chain, measure, pattern, strong_burst
 
 
-@pytest.fixture
-def no_models(monkeypatch):
-    monkeypatch.setattr(chain, "models_and_cells", lambda corner: "* models\n")
-
-
 def envelope_points(text):
     values = [float(field) for field in text.split()]
     return list(zip(values[0::2], values[1::2]))

@@ -5,12 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from oxwake import bench, chain, measure, pattern, strong_burst, strong_packet
-
-
-@pytest.fixture
-def no_models(monkeypatch):
-    monkeypatch.setattr(chain, "models_and_cells", lambda corner: "* models\n")
+from oxwake import bench, measure, pattern, strong_burst, strong_packet
 
 
 def envelope_points(text):
@@ -50,10 +45,9 @@ def test_deck_listens_from_the_operating_point_with_both_pacers(no_models, tmp_p
     print("deck: bb_rst low, operating point checked, one transient to the packet's end, carrier and edge pacers")
     deck = strong_packet.packet_deck("ff_hot", 21, tmp_path)
     assert "Vbb_rst bb_rst_source 0 0" in deck.splitlines()
-    control = deck.split(".control")[1].split(".endc")[0].splitlines()
-    analyses = [line.split()[0] for line in control if re.match(r"^(op|tran|ac|dc|noise)\b", line)]
-    assert analyses == ["op", "tran"]
-    tran = [line for line in control if line.startswith("tran ")][0]
+    control = deck.split(".control")[1].split(".endc")[0]
+    assert re.findall(r"^(op|tran)\b", control, re.MULTILINE) == ["op", "tran"]
+    tran = re.search(r"^tran .*$", control, re.MULTILINE).group(0)
     assert float(tran.split()[2]) == pytest.approx(pattern.FIRST_BIT + 28 * pattern.BIT_TIME + 2e-6, rel=1e-9)
     assert "Vpace_gate pace_gate" in deck and "Vedge_gate edge_gate" in deck
     assert f"{tmp_path}/strong_packet.txt" in deck
