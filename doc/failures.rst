@@ -1144,6 +1144,63 @@ judges 64 decisions). It is not fixed, and the lever is ct's path at ff_hot,
 where the feed's 4.3 Gohm puts ct's pole at a few hertz (release_settling in
 signoff/pending).
 
+KLU in the listening deck
+-------------------------
+
+With ``.option klu`` the listen bench's transient left its own operating point
+from about 56 us on, and its drift grew with the step ceiling: 7.0 mV at 1 us,
+32.5 mV at 10 us and 469 mV at the bench's 1 s at tt, against 1.17 and 1.25 mV
+with the sparse solver, whose operating point agrees with KLU's to 0.1 uV. All
+30 samples at tt then missed listen_drift. The cause is not found. The listen
+deck keeps the sparse solver, and a test names it as the one transient deck
+without KLU (signoff sim at tt on a02963a, Tolerance studies).
+
+Long burst at a 90 ps pace
+--------------------------
+
+A pace of 90 ps in place of 60 ps (the pacer at 1.43 GHz) took the long burst
+at tt from 539,700 to 360,860 accepted points, but moved the zeros after the
+carrier to -1.76 mV and the tail's highest decision to -1.53 mV, 0.41 and
+0.43 mV below the 60 ps run with KLU and 0.31 mV below the tight run's zeros.
+That is within 0.5 mV but leaves almost none of the band, and the long burst
+already fits CI's time on this machine, so the pace stays at 60 ps (signoff
+sim of a copy on a02963a, Tolerance studies).
+
+Strong burst at ff_hot against reltol 1e-4
+------------------------------------------
+
+1111 at -15 dBm then 010 at -35 dBm at ff_hot (code 21) sliced without error
+both under the bench's tolerances and at reltol 1e-4, abstol 1e-14, vntol
+1e-11 and KLU. The zeros after the clip read +16.96, +13.02, +14.21 and
++12.54 mV under the bench's tolerances and +5.06, +0.66, +2.01 and +0.10 mV
+at reltol 1e-4, so the bench errs high by 11.9 to 12.4 mV, the ones agree
+within 0.15 mV and the weak one reads 1.8 mV high. The bench's zero levels are
+upper bounds there, and a reltol of 1e-4 would cost the bench about 3.1 times
+its CPU time (signoff sim of copies on a02963a, Tolerance studies).
+
+code_step read by its method
+----------------------------
+
+The code_step benches ran Gear at reltol 1e-4 and abstol 1e-13, which put the
+worst counted decision after the final step at ff_hot (code 21) at 8.71 mV.
+A run with trapezoidal steps at reltol 1e-4, abstol 1e-15, vntol 1e-10, the
+edge pacer and KLU put it at 9.072 mV, 0.11 mV under code_step_fraction_final's
+9.185 mV, and runs with chgtol 1e-20 under a 2 ns ceiling agree with it (9.122
+mV trapezoidal, 9.064 mV Gear). Trapezoidal steps at reltol 1e-3 read 9.43 mV
+whatever abstol, vntol and ceiling (2 to 10 ns) were tried, over the row. The
+cause is the baseline's recovery after the reset, which the DC path drives with
+about 0.1 pA: under the default chgtol of 1e-14 C the solver's charge error on
+the amplifier's floating nodes sets the drift over the count, down by about
+1 mV in the cheap runs and flat in the tight ones. After codes 1, 16 and 31,
+where ct is held, trapezoidal steps at reltol 1e-3 hold the worst decision
+within 0.25 to 0.34 mV of the tight run and every decision within 0.49 mV, so
+those benches take them. The final step's margin leaves a band of 0.028 mV,
+which only Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol 1e-20 and
+a 2 ns ceiling holds (0.008 mV), so code_step_final runs that at every corner
+(signoff sim of copies on a02963a and b058406, Tolerance studies). The row
+holds with 0.11 mV to spare. What sets it is the reset's residue at done and
+ct's release 256 clocks before it (release_settling in signoff/pending).
+
 Tolerance studies
 -----------------
 
@@ -1573,3 +1630,153 @@ Further rows are appended at the end.
        after the carrier 0.25 mV under that run
      - not recorded
      - scratch copy on 450c3b9
+   * - pattern, code 17
+     - tt
+     - the bench's (trapezoidal, reltol 1e-3, abstol 1e-13, vntol 1e-10), sparse solver
+     - 10110010 sliced, step 386.98 mV, agreement 0.199 dB
+     - 1,012 s
+     - signoff sim of a copy on d917f28
+   * - pattern, code 17
+     - tt
+     - the same with KLU
+     - step 386.99 mV, every judged decision within 0.013 mV of the sparse run
+     - 859 s
+     - signoff sim of a copy on a02963a
+   * - long_burst, code 17
+     - tt
+     - the bench's (abstol 1e-15, 60 ps pace) with KLU
+     - zeros after the carrier -1.347 mV, tail_max -1.108 mV (tail_fraction -0.0292, against -0.0299 with the sparse solver in the CI run on c516f8a)
+     - 1,446 s beside other runs
+     - signoff sim of a copy on a02963a
+   * - long_burst, code 17
+     - tt
+     - the bench's with KLU and a 90 ps pace
+     - zeros after the carrier -1.759 mV, tail_max -1.533 mV, 360,860 points against 539,700
+     - 1,033 s beside other runs
+     - signoff sim of a copy on a02963a
+   * - strong_burst, 1111 then 010, code 21
+     - ff_hot
+     - the bench's (abstol 1e-13, vntol 1e-11), sparse solver
+     - 0 errors, zeros after the clip +16.956, +13.021, +14.214, +12.536 mV
+     - 1,306 s
+     - signoff sim of a copy on a02963a
+   * - strong_burst, 1111 then 010, code 21
+     - ff_hot
+     - the same with KLU
+     - 0 errors, every judged decision within 0.001 mV of the sparse run
+     - 1,405 s beside other runs
+     - signoff sim of a copy on a02963a
+   * - strong_burst, 1111 then 010, code 21
+     - ff_hot
+     - reltol 1e-4, abstol 1e-14, vntol 1e-11, KLU
+     - 0 errors, zeros after the clip +5.057, +0.657, +2.008, +0.103 mV, ones within 0.15 mV of the bench, the weak one 1.8 mV lower
+     - 4,421 s
+     - signoff sim of a copy on a02963a
+   * - model, every block simulation
+     - tt
+     - KLU in the front and overload transients against the sparse solver
+     - sensitivity -44.641 dBm in both, codes equal at every coil scale, reach 470.92 against 471.01 mV, step at -42 dBm within 0.001 mV
+     - 378 s against 368 s for the four points
+     - signoff sim of copies on d917f28 and b058406
+   * - power, code 17
+     - tt
+     - the bench's (Gear, reltol 1e-4, abstol 1e-13), KLU against sparse
+     - listen_uw 9.8191 against 9.8184 uW
+     - 91 s against 113 s
+     - signoff sim of copies on d917f28 and b058406
+   * - deck benches (bank, startup, supply_step, dc_path, ota_recovery, baseband_offset, comparator, bias)
+     - tt, and ff_hot for supply_step and the comparator
+     - each deck's own, KLU against sparse
+     - every judged figure equal to the printed digits except supply_step's excursion (0.582 against 0.598 mV at tt, 9.0979 against 9.0993 mV at ff_hot) and the comparator's 3-sigma offset at tt (-3.295 and +2.728 against -3.356 and +2.773 mV, one 0.5 mV ramp step in a few samples)
+     - 7 to 20% less for the decks over 40 s
+     - signoff sim of copies on a02963a
+   * - listen
+     - tt
+     - the deck's (Gear, abstol 1e-13, steps up to 1 s), KLU against sparse
+     - drift 469.35 mV with KLU against 1.25 mV, every mismatch sample past listen_drift; offset and high-pass corner equal
+     - 10 s against 5 s
+     - signoff sim of copies on a02963a
+   * - code_step_final, code 21
+     - ff_hot
+     - tight: trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge pacer, KLU
+     - worst counted decision -9.072 mV, mean -8.761 mV, the decisions from -8.285 to -9.072 mV
+     - 4,154 s, the transient alone
+     - ngspice on a signoff sim deck of a02963a
+   * - code_step_final, code 21
+     - ff_hot
+     - Gear, reltol 1e-4, abstol 1e-15, vntol 1e-10, chgtol 1e-20, 2 ns ceiling, KLU (the bench's method that followed)
+     - worst -9.064 mV, 0.008 mV from the tight run, every decision within 0.26 mV
+     - 2,902 s
+     - signoff sim of a copy on a02963a
+   * - code_step_final, code 21
+     - ff_hot
+     - trapezoidal, the same tolerances and ceiling
+     - worst -9.122 mV, 0.050 mV from the tight run, every decision within 0.26 mV
+     - 2,504 s
+     - signoff sim of a copy on a02963a
+   * - code_step_final, code 21
+     - ff_hot
+     - trapezoidal, reltol 1e-3, abstol 1e-15, vntol 1e-10, the edge pacer, KLU
+     - worst -9.108 mV, 0.036 mV from the tight run, every decision within 0.22 mV
+     - 1,523 s
+     - signoff sim of a copy on b058406
+   * - code_step_final, code 21
+     - ff_hot
+     - trapezoidal, reltol 1e-3, abstol 1e-15, vntol 1e-10, chgtol 1e-20, KLU
+     - worst -9.020 mV, 0.053 mV from the tight run, every decision within 0.14 mV
+     - 814 s
+     - signoff sim of a copy on b058406
+   * - code_step_final, code 21
+     - ff_hot
+     - trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, KLU
+     - worst -9.363 mV
+     - 302 s
+     - signoff sim of a copy on b058406
+   * - code_step_final, code 21
+     - ff_hot
+     - trapezoidal, reltol 1e-3, abstol 1e-13 or 1e-15, vntol 1 uV or 1e-10, no ceiling or 5, 3 or 2 ns, KLU or sparse
+     - worst -9.29 to -9.49 mV, 0.35 mV from the tight run at no ceiling (every decision within 0.35 mV), KLU against sparse within 0.005 mV
+     - 216 to 641 s
+     - signoff sim of copies on a02963a and b058406
+   * - code_step_final, code 21
+     - ff_hot
+     - Gear, reltol 1e-4, abstol 1e-13 (the bench's method before), KLU and sparse
+     - worst -8.716 and -8.706 mV, 0.36 mV under the tight run, decisions within 0.48 mV
+     - 388 and 456 s
+     - signoff sim of copies on b058406
+   * - code_step_final, code 21
+     - ff_hot
+     - Gear, reltol 1e-4, abstol 1e-15, KLU, without and with vntol 1e-10
+     - worst -9.457 and -9.629 mV
+     - 428 to 485 s
+     - signoff sim of copies on a02963a and b058406
+   * - code_step_final, code 21
+     - ff_hot
+     - reltol 1e-4, abstol 1e-13, 2 ns ceiling, KLU, trapezoidal and Gear; trapezoidal at 1 ns
+     - worst -8.352 and -8.328 mV, and -8.513 mV at 1 ns, the baseline recovering 0.8 to 1.5 mV over the count
+     - 801 to 1,153 s
+     - signoff sim of copies on a02963a
+   * - code_step_1, 16 and 31, code 21
+     - ff_hot
+     - tight, as for the final step
+     - worst -7.782, -7.670 and -7.683 mV
+     - 2,252 to 2,311 s, the transient alone
+     - ngspice on signoff sim decks of a02963a
+   * - code_step_1, 16 and 31, code 21
+     - ff_hot
+     - trapezoidal, reltol 1e-3, abstol 1e-13, KLU (the benches' method that followed)
+     - worst -8.034, -8.013 and -7.961 mV, 0.25, 0.34 and 0.28 mV from the tight runs, every decision within 0.40, 0.46 and 0.49 mV
+     - 182 to 203 s
+     - signoff sim of a copy on a02963a
+   * - code_step_1, code 21
+     - ff_hot
+     - trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, KLU
+     - worst -7.868 mV, 0.086 mV from the tight run, every decision within 0.33 mV
+     - 184 s
+     - signoff sim of a copy on b058406
+   * - code_step_1, 16 and 31, code 21
+     - ff_hot
+     - trapezoidal, reltol 1e-4, abstol 1e-13, 2 ns ceiling, KLU
+     - worst -7.843, -7.840 and -7.785 mV, decisions up to 1.75 mV from the tight runs
+     - 430 to 443 s
+     - signoff sim of a copy on a02963a

@@ -27,6 +27,17 @@ OUTPUT_EDGE = 1e-9
 SEQUENCES = {"1": "code1", "16": "code16", "31": "code31", "final": "final"}
 COLUMNS = ["bb_out", "vref", "data_out", "ct", "det_out", "det_ref"]
 
+# Each sequence takes the cheapest method whose worst counted decision sits within a quarter of its
+# fraction row's margin, and every counted decision within 0.5 mV, of a run at ff_hot with
+# trapezoidal steps at reltol 1e-4, abstol 1e-15, vntol 1e-10 and the edge pacer. After codes 1, 16
+# and 31 trapezoidal steps at reltol 1e-3 read the worst 0.25 to 0.34 mV high. The final step sits
+# 0.11 mV under its row there, and only a tight chgtol keeps the baseline's recovery after the
+# reset off the solver: without it trapezoidal steps read 0.35 mV high and Gear's 0.36 mV low.
+FINAL_OPTIONS = chain.transient_options("abstol=1e-15 vntol=1e-10 chgtol=1e-20", method="gear", reltol="1e-4")
+FINAL_MAX_STEP = 2e-9
+METHODS = {"code1": (chain.TRANSIENT_OPTIONS, None), "code16": (chain.TRANSIENT_OPTIONS, None),
+           "code31": (chain.TRANSIENT_OPTIONS, None), "final": (FINAL_OPTIONS, FINAL_MAX_STEP)}
+
 
 def edge_time(edge):
     return chain.CLOCK_FIRST_EDGE + edge * chain.CLOCK_PERIOD
@@ -83,11 +94,13 @@ def code_step_deck(corner, name, result_code, workdir):
     keep_from = edge_time(count_start) - 2e-6
     nodes = ("v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(xreceiver.ct) "
              "v(xreceiver.det_out) v(xreceiver.det_ref)")
+    options, max_step = METHODS[name]
+    ceiling = "" if max_step is None else f" {max_step:g}"
     control = f"""save {nodes}
-tran 10n {stop:.10g} {keep_from:.10g}
+tran 10n {stop:.10g} {keep_from:.10g}{ceiling}
 linearize {nodes}
 wrdata {workdir}/{name}.txt {nodes}"""
-    return chain.deck(f"* Code step {name}", corner, body, control, chain.GEAR_OPTIONS), count_start
+    return chain.deck(f"* Code step {name}", corner, body, control, options), count_start
 
 
 def judge(wave, count_start, vdd):

@@ -21,6 +21,10 @@ COLUMNS = ["bb_out", "vref", "data_out", "vth", "sum"]
 # creep, vntol 1e-10 left the last zero 3.2 mV above vntol 1e-11, which is within 0.47 mV of 1e-12
 TOLERANCES = f"{chain.TOLERANCES} vntol=1e-11"
 OPTIONS = chain.transient_options(TOLERANCES)
+# Under the clip the solver's charge error at reltol 1e-3 lifts the zeros after the burst. Runs at
+# reltol 1e-4 put them 11.9 to 12.4 mV lower at ff_hot and 1.0 to 3.1 mV lower at ss_cold (the
+# earlier 1011 burst), so there the bench's zero levels are upper bounds
+BOUNDED_CORNERS = ("ss_cold", "ff_hot")
 
 
 def levels(bits=BITS, strong=len(STRONG_BITS), strong_dbm=STRONG_DBM, weak_dbm=WEAK_DBM):
@@ -106,6 +110,9 @@ def run(corner, workdir):
     print(f"baseband_low_mv = {np.min(baseband) * 1e3:.3f}")
     print(f"sum_low_mv = {sum_excursion(wave) * 1e3:.3f}")
     print(f"zeros_high_mv = {highest_zero(judged) * 1e3:.3f}")
+    if corner in BOUNDED_CORNERS:
+        print(f"strong_burst {corner}: the zeros' levels are upper bounds, because a run at reltol 1e-4 put "
+              "them lower at this corner")
     return errors
 
 

@@ -183,3 +183,20 @@ def test_signoff_runs_each_sequence_as_its_own_bench():
         assert rows[f"code_step_fraction_{sequence}"]["max"] == pytest.approx(11 / 45.5, abs=1e-4)
         assert rows[f"code_step_fraction_{sequence}"]["max"] <= 11 / 45.5
     assert len(rows) == 3 * len(code_step.SEQUENCES)
+
+
+def test_each_sequence_takes_its_own_method(no_models, tmp_path):
+    print("code_step: trapezoidal steps at reltol 1e-3 after codes 1, 16 and 31, the tight Gear run with a 2 ns ceiling after the final step")
+    for name in ("code1", "code16", "code31", "final"):
+        deck, _ = code_step.code_step_deck("ff_hot", name, 21, tmp_path)
+        options = [line for line in deck.splitlines() if line.startswith(".option")]
+        tran = [line for line in deck.splitlines() if line.startswith("tran ")]
+        assert len(options) == 1 and len(tran) == 1, name
+        fields = tran[0].split()
+        if name == "final":
+            assert options[0] == ".option gmin=1e-15 reltol=1e-4 method=gear abstol=1e-15 vntol=1e-10 chgtol=1e-20 klu"
+            assert len(fields) == 5 and float(fields[4]) == pytest.approx(2e-9)
+        else:
+            assert options[0] == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 klu"
+            assert len(fields) == 4
+        assert "Cedge" not in deck

@@ -88,7 +88,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Icarus 
 | `make main` | Draws and extracts the core, runs the calibration at tt in the real-number model from block simulations, with the FSM RTL, then the 8-bit pattern at -35 dBm through the transistors, and prints the code and the sliced bits (about 20 minutes, with a line each minute while the transient runs). |
 | `make test` | Runs the project's tests (pytest). This is the test command that `.ci/run` calls. |
 
-`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, takes it through the stock OpenROAD flow into `build/flow/` (`make flow`, about 2.5 minutes), draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core, and `make datasheet-plots` writes the datasheet's curves from the benches of the last `signoff run signoff/oxwake.toml`. `python3 -m oxwake.model --corner CORNER [--coil-scale S]` runs the model bench outside signoff, and `make model-sweeps` runs the seeded calibrations at every corner and coil scale and counts bit errors with noise in the model, which the bench leaves out to keep CI short (results in `build/model_sweeps/summary.txt`).
+`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, takes it through the stock OpenROAD flow into `build/flow/` (`make flow`, about 2.5 minutes), draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core, and `make datasheet-plots` writes the datasheet's curves from the benches of the last `signoff run signoff/oxwake.toml`. `python3 -m oxwake.model --corner CORNER [--coil-scale S]` runs the model bench outside signoff, and `make model-sweeps` runs the seeded calibrations at every corner and coil scale and counts bit errors with noise in the model, which the bench leaves out to keep CI short (results in `build/model_sweeps/summary.txt`). `make strong-packet` runs 24 bits of 110 at -15 dBm (64 us of clip) and then 0010 at -35 dBm at ff_hot at reltol 1e-4, from the listening state, beside the chain model's prediction for the same bits (results in `build/strong_packet/ff_hot/summary.txt`), which takes hours and is not part of CI.
 
 ## Sign-off
 
@@ -116,7 +116,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | fsm | command, self-checking testbenches (decision streams, and the FSM inside the model) and the reset test in Icarus | failures, reset_unknowns |
 | flow | command, the FSM's routed layout from the stock OpenROAD flow (`make flow`), timed at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, fsm_leakage_uw |
 
-Every transient that holds ct, sum or plus sets abstol to 1e-13 or less, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot. The strong-burst deck also sets vntol, to 1e-11, because at -15 dBm the shared tolerances left its zeros 52 mV above vref at ss_cold, and at ff_hot vntol 1e-10 still left its last zero 3.2 mV high. The pattern's deck sets vntol to 1e-10, because at ff_hot the shared tolerances left its last zero 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20. The long burst's deck sets abstol to 1e-15, because with 1e-13 ct still climbed 5.26 uV over its 32 us of carrier at tt and left the zeros after it 2.85 mV above such a run (doc/failures.rst).
+Every transient that holds ct, sum or plus sets abstol to 1e-13 or less, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot. The strong-burst deck also sets vntol, to 1e-11, because at -15 dBm the shared tolerances left its zeros 52 mV above vref at ss_cold, and at ff_hot vntol 1e-10 still left its last zero 3.2 mV high. The pattern's deck sets vntol to 1e-10, because at ff_hot the shared tolerances left its last zero 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20. The long burst's deck sets abstol to 1e-15, because with 1e-13 ct still climbed 5.26 uV over its 32 us of carrier at tt and left the zeros after it 2.85 mV above such a run (doc/failures.rst). Every transient solves with KLU (`.option klu`), which held every judged figure of the pattern, the strong burst, the long burst, code_step, power, the model's block simulations and the deck benches within 0.05 mV of the sparse solver at one corner each (the comparator's 3-sigma offset within 0.06 mV, one step of its 0.5 mV ramp in a few samples), except the listen deck, whose steps of up to a second leave its operating point under KLU, so it keeps the sparse solver, as the noise decks do (doc/failures.rst). code_step_1, 16 and 31 take trapezoidal steps at reltol 1e-3, within 0.34 mV of a tight run at ff_hot (trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge pacer) at the worst counted decision and 0.49 mV at every one. The final step sits only 0.11 mV under its fraction row in that run, and there trapezoidal steps at reltol 1e-3 read 0.35 mV high and Gear at reltol 1e-4 0.36 mV low, because the baseline's recovery after the reset runs on about 0.1 pA. code_step_final therefore takes Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol 1e-20 and a 2 ns step ceiling, which sits 0.008 mV from the tight run.
 
 The capacitor bank and the detector are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml` and `signoff/detector.toml`, which runs DRC, LVS and extraction and holds one row on that block alone (the bank's Q at code 16 and the detector's envelope pole). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the extracted core.
 
@@ -137,7 +137,7 @@ After done nothing resets the baseline again. A DC path across Cf, a pfet on sum
 
 The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge at ff_hot and ss_cold (the delay alone, schematic, in short runs outside signoff) and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
-The calibration runs in the real-number model of the chain (`model/oxwake_chain.sv`), with the FSM RTL in the loop, in Icarus. `python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner on the extracted core (balun gain and return loss at every code by AC, det_out's impedance and the OTA's gain, bandwidth and both high-pass corners by AC, the detector's conversion by a DC sweep, and the baseband's limit by a transient staircase) and runs the model from power-up through done with the pilot on until 11.0 ms. Every transistor bench that involves the bank uses the code that this gives at its corner. The detector is measured twice, with the centre-tap bypass closed as during the sweep and open as after done. The calibration's counts take the closed state, and the bits, the sensitivity, V_TH and the pattern's prediction take the open one, because ct falls by a few millivolts when the bypass opens and the listening pair carries less current. The loss is carried in the model, not removed in the design. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed from the model by `make constants`: V_TH from the step, noise and threshold error of every corner, and the pilot at ss_cold's best code.
+The calibration runs in the real-number model of the chain (`model/oxwake_chain.sv`), with the FSM RTL in the loop, in Icarus. `python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner on the extracted core (balun gain and return loss at every code by AC, det_out's impedance and the OTA's gain, bandwidth and both high-pass corners by AC, the detector's conversion by a DC sweep, and the baseband's limit by a transient staircase) and runs the model from power-up through done with the pilot on until 11.0 ms. Every transistor bench that involves the bank uses the code that this gives at its corner. The model bench measures the detector twice, with the centre-tap bypass closed as during the sweep and open as after done. The calibration's counts take the closed state, and the bits, the sensitivity, V_TH and the pattern's prediction take the open one, because ct falls by a few millivolts when the bypass opens and the listening pair carries less current. The loss is carried in the model, not removed in the design. A receiver bench's own calibration runs only the block simulations that the sweep reads (the balun at every code, the small-signal deck, the closed-bypass detector sweep and staircase, and the overload fit, whose reach the sweep's amplifier takes), and the open-bypass sweep as well for the pattern and strong-packet benches, which predict bits after done. That takes 51 s in place of 68 s at ff_hot, and `tests/test_calibration_share.py` shows at every corner, from block figures of real simulations in `tests/cases/`, that the code, the counts, the pattern's plateau and the strong packet's bits equal those of the whole set. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed from the model by `make constants`: V_TH from the step, noise and threshold error of every corner, and the pilot at ss_cold's best code.
 
 | Constant | Value | Rule |
 |---|---|---|
