@@ -81,7 +81,7 @@ Operating conditions
    * - Pilot
      - unmodulated 915 MHz carrier at -42.7 dBm from power-up until 11.0 ms
    * - Input range
-     - from the sensitivity to -15 dBm at the RF port, the strong-burst bench's level (extracted core at ss_cold, 0 errors), with the model's curve under 1e-3 over the whole range at every corner
+     - from the sensitivity to -15 dBm at the RF port. On transistors (extracted core) -15 dBm is shown for bursts of up to 16 us of clip, 1111 then 010 at -35 dBm at ss_cold and ff_hot with 0 errors. The model's bit error rate stays under 1e-3 over the whole range for 64-bit bursts at every corner. A strong packet of 64 us of clip at reltol 1e-4 (``make strong-packet``) has not been run
 
 Start-up
 --------

@@ -568,11 +568,16 @@ from a review of the leaner receiver and of CI's cost.
        at tt trapezoidal steps with the edge pacer differed from the Gear
        run by up to 2.6 mV at code_step_1's counted decisions.
      - serious
-     - Each code_step sequence is run once against a tight run at ff_hot
+     - Each code_step sequence was run against a tight run at ff_hot
        (trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge
-       pacer). The cheapest method whose judged figures sit within 0.5 mV of
-       it, or within a quarter of the row's margin where that is smaller, is
-       kept at every corner.
+       pacer), which put the final step at 9.072 mV, and runs with chgtol
+       1e-20 under a 2 ns ceiling agree with it within 0.05 mV. Codes 1, 16
+       and 31 take trapezoidal steps at reltol 1e-3, within 0.34 mV of it.
+       The final step's band is 0.028 mV, a quarter of its 0.11 mV margin,
+       and only Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol
+       1e-20 and a 2 ns ceiling holds it (0.008 mV), so that bench runs it
+       at every corner. Both methods at the bench's old tolerances missed by
+       0.35 mV, trapezoidal steps high and Gear low.
      - code_step_excursion, code_step_fraction and code_step_ones of
        code_step_1, 16, 31 and final at every corner, and the recorded tight
        runs
@@ -610,5 +615,6 @@ from a review of the leaner receiver and of CI's cost.
        judged by the model's BER curve, and a make target runs a strong
        packet of at least 64 us of clip at ff_hot at reltol 1e-4 against the
        model.
-     - strong_burst_errors at ss_cold and ff_hot, ber_to_top, and the
-       recorded strong-packet target
+     - strong_burst_errors at ss_cold and ff_hot and ber_to_top; the
+       strong-packet target is built and not yet run in full
+       (strong_packet in signoff/pending)
