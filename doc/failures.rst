@@ -98,16 +98,13 @@ Calibrated code one off at ff_hot
 
 A pilot 3 dB above half count takes in codes within about 3 dB of the best
 voltage gain, not 1.5 dB, because the baseband is square-law in the gain. At
-ff_hot the window's edge sat so close to a code that 0.2 dB of pilot moved the
-result between codes 19 and 20 (8.2 and 12.9 dB of return loss, rf bench),
-and fixed windows of 3.0 and 3.5 dB with 0.5 dB of spread still predicted 20
-alone. The search now takes every window from 2.5 to 4.5 dB in 0.05 dB steps
-and holds the return loss at the lowest and highest code they give. It chose
-a 1:3 transformer, 2 primary turns, 4 um, 350 um, which gives 12.3, 13.6 and
-11.7 dB at codes 16, 13 and 21 at tt, ss_cold and ff_hot and 15.2 to 15.3 dB
-of gain (extracted core, one run a corner outside signoff). The down-range
-fell to 6.9% at tt and 0.6% at ff_hot (model), and V_TH and the pilot became
-42.1 mV and -42.1 dBm.
+ff_hot 0.2 dB of pilot moved the result between codes 19 and 20 (8.2 and
+12.9 dB of return loss, rf bench). The search now takes every window from 2.5
+to 4.5 dB in 0.05 dB steps and holds the return loss at the lowest and highest
+code they give. It chose a 1:3 transformer, 2 primary turns, 4 um, 350 um,
+with 12.3, 13.6 and 11.7 dB at codes 16, 13 and 21 at tt, ss_cold and ff_hot
+(extracted core, one run a corner outside signoff), and the down-range fell to
+6.9% at tt and 0.6% at ff_hot (model).
 
 OTA gain too low
 ----------------
@@ -221,11 +218,10 @@ at the count's decisions, with 9 of 64 sliced as ones without carrier. The
 bank pulled each off arm to vdd and each on arm to vss, so a code change put
 about 2 pC onto the secondary and ct, which the bias diode's 100 nA recharged
 at only 6.5 mV/us. Every arm now returns to vss through its own resistor and
-only the switch gate carries the code. ct moves at most 10 uV 4 us after code
-0 to 16 or 31 and 8 uV after a 10 mV supply step (extracted, bank bench, every
-corner). An off switch now conducts once its arm swings a threshold below vss,
-so the bank's Q holds to 0.3 V peak on each secondary end and falls at 0.5 V
-(915 MHz transient, tt).
+only the switch gate carries the code, so ct moves at most 10 uV 4 us after
+code 0 to 16 or 31 (extracted, bank bench, every corner). An off switch
+conducts once its arm swings a threshold below vss, so the bank's Q holds to
+0.3 V peak on each secondary end (915 MHz transient, tt).
 
 Bank ratio after extraction
 ---------------------------
@@ -252,12 +248,9 @@ met1.2 at the switch gate bars, and the detector broke via.5a, m4.5ab, met1
 spacing and its tap ring's corners. The scripts now use a 9.6 um bank pitch,
 0.32 um metal squares at every via1 and a 31.85 um MIM pitch. LVS read the
 bank's bias snakes as 296.85 um against 300 um, because the bends lose 3.1 um,
-so the drawn segments are 33.68 um.
-
-A tenth filter unit on vss first cut the filter's metal3 sheet between two
-units, which shorted vdd to vss through the unit's bottom plate and broke
-capm.11. The unit stands on Cct's sheet, with its top-plate route 2.5 um
-above Cct's column bars, after 0.25 um broke m4.2.
+so the drawn segments are 33.68 um. A tenth filter unit on vss first cut the
+filter's metal3 sheet, which shorted vdd to vss through its bottom plate, so
+it stands on Cct's sheet, 2.5 um above Cct's column bars (0.25 um broke m4.2).
 
 Replica noise with flicker
 --------------------------
@@ -276,20 +269,15 @@ Switch charge kicked the centre tap
 -----------------------------------
 
 With every arm at vss, code_step still left bb_out 53 to 59 mV below vref
-through the count at codes 16 and 31 (extracted core, tt, no carrier). A
-switch turning on takes channel charge from both arms and couples its gate
-edge through the overlaps, so both arms of bit 4 jump by about 124 mV for
-0.4 us. The common-mode kick reaches ct (25 mV) and det_out (330 mV), and the
-OTA clips at the edge where the baseline reset ends. Each arm carries a dummy
-switch of half the width on the complementary drive, which cut the kick on ct
-to 0.19 mV and the excursion to 11 mV (schematic bank, tt).
-
-Dummies driven from the gate inverter's input trailed the gate by one delay,
-and ct still spiked by 14 to 29 mV. The gate's inverter now has an inverter
-of its own on the code line, so the spike is 8 to 10 mV for 3 ns and ct is
-back within 0.33 mV 20 ns after the edge (extracted, every corner). The
-dummies load every off arm, so code 0 rises from 112 to 268 fF (tt) and
-tuning_up falls from 95% to 43 to 53% (extracted, bank bench).
+through the count at codes 16 and 31 (extracted core, tt), because a switch
+turning on takes channel charge from both arms and kicked ct by 25 mV. Each
+arm carries a dummy switch of half the width on the complementary drive.
+Dummies driven from the gate inverter's input trailed the gate and left ct
+spiking by 14 to 29 mV, so the gate's inverter has an inverter of its own on
+the code line, and ct spikes by 8 to 10 mV for 3 ns and is back within 0.33 mV
+20 ns after the edge (extracted, every corner). The dummies load every off
+arm, so code 0 rises from 112 to 268 fF and tuning_up falls from 95% to 43 to
+53% (extracted, bank bench).
 
 Reference side forgot at the wrong rate
 ---------------------------------------
@@ -353,44 +341,29 @@ Supply rejection
 ----------------
 
 supply_step's AC gave 4.9 to 9.1 V/V from vdd or ib_det to bb_out against
-1.5 V/V (extracted core). Below 1 Hz the pseudo-resistor string conducts about
-1e-24 S, less than sum's diffusions leak into the vref well, so leakage sets
-each side's high-pass corner, the two differ by 6% in opposite directions at
-tt and ff_hot, and ib_det, which moves det_out and det_ref together, gives
-about 9 V/V near 4 mHz at tt. Above 10 kHz det_ref follows vdd one to one
-through its filter capacitor while det_out follows at 0.9 and less above
-800 kHz, which gives up to 6 V/V and 12 to 15 mV 20 us after a 10 mV step.
-
-Moving one and two of the replica filter's nine units from vdd to vss (copy
-of the extracted detector, supply_step AC, ff_hot) cut the worst gain over vdd
-from 6.3 to 5.0 and 4.1 V/V, and with one unit a 10 mV step left 2.5 mV
-against 14.4 mV, but the leakage floor stayed (4.0 V/V over ib_det near
-0.4 Hz). The signoff run on a61b4aa had sliced a false one at ff_hot, because
-V_TH had fallen to 42.1 mV and vref follows half the step while vth is held.
-A unit cannot move inside the drawn array (1.34 um of MIM spacing, units
-1.85 um apart), so a tenth unit on vss stands on Cct's sheet
-(layout/oxwake_detector.tcl, 32,599 um2). The leakage floor was left to the
-DC path (Baseline with no DC path).
+1.5 V/V (extracted core), and the signoff run on a61b4aa sliced a false one at
+ff_hot after a supply step. Below 1 Hz leakage set each side's high-pass
+corner, because the pseudo-resistor string conducts only about 1e-24 S, and
+above 10 kHz det_ref followed vdd one to one while det_out followed at 0.9 and
+less. Moving one and two of the replica filter's nine units to vss cut the
+gain over vdd at ff_hot from 6.3 to 5.0 and 4.1 V/V (copy of the extracted
+detector) but left 4.0 V/V over ib_det near 0.4 Hz. No unit can move in the
+drawn array, so a tenth unit on vss stands on Cct's sheet, and the floor was
+left to the DC path (Baseline with no DC path).
 
 Baseband offset
 ---------------
 
 bb_out - vref after a baseline reset spread by 18.4 mV at 3 sigma over 30
-samples at tt (baseband_offset, signoff run on 831120b), against 5 mV, from
-the reset switches' charge mismatch (6.0 mV sigma) and the amplifier (1.6 mV).
-Switches and dummies halved to 0.75 and 0.8 um gave 13.2 mV, and -16.4 and
-+18.1 mV once a change elsewhere redrew the samples (signoff run on 081357d),
-so 30 samples set the figure only to about a third. Minimum width (0.42 and
-0.45 um) gave 13.8 mV (signoff run on c786acb). Input pairs at twice W and L
-halved the amplifier's share but left the charge at 5.1 mV sigma and the inner
-margin at 25 degrees. nfet_01v8_lvt switches in the substrate gave -4.29 and
-+3.88 mV, but at ff_hot their diffusions drew 300 fA and spread the listening
-offset to 2.51 mV sigma against 1.27 mV, and in a p-well on vref (scratch run)
-they gave -3.81 and +4.49 mV with 1.73 mV sigma. Standard-threshold pfet_01v8
-of 0.42 by 0.15 um gave -6.00 and +4.86 mV, and without dummies, whose charge
-had nearly tripled the variance, -3.79 and +4.67 mV (met), with 70.8 degrees
-in the reset loop at ss_cold and -0.97 mV at code_step's code 16 at tt. That
-is the design, and the amplifier's stored offset now sets most of the spread.
+samples at tt (baseband_offset, signoff run on 831120b) against 5 mV, from the
+reset switches' charge mismatch (6.0 mV sigma) and the amplifier (1.6 mV).
+Halved switches and dummies gave 13.2 mV, then -16.4 and +18.1 mV on redrawn
+samples (signoff run on 081357d), and minimum width 13.8 mV (signoff run on
+c786acb). Input pairs at twice W and L left the charge at 5.1 mV sigma.
+nfet_01v8_lvt switches gave -4.29 and +3.88 mV but spread the listening offset
+at ff_hot to 2.51 mV sigma against 1.27 mV (1.73 mV in a p-well on vref).
+pfet_01v8 switches of 0.42 by 0.15 um without dummies give -3.79 and +4.67 mV
+(met), with 70.8 degrees in the reset loop at ss_cold.
 
 Pattern run over its time limit
 -------------------------------
@@ -408,17 +381,15 @@ next balun, sliced 10110010 at every corner in about 20 minutes each.
 Baseline taken in the clock's kick and the bank's transient
 -----------------------------------------------------------
 
-code_step still left bb_out 10.8 mV below vref through the count at codes 1,
-16 and 31 and 11.5 mV after the final step (tt, extracted core), against
-11 mV. The FSM ended the reset 5 ns after a rising clock edge, inside the
-comparator's kick, and with the code step and the reset's end both 250 ns
-after the edge it gave +1.2 mV. A 0.44 us RC on the reset's end alone gave
-+13.3 mV at tt and +17.9 mV at ff_hot, but -1.9 mV with the code held, so the
-reset, opening 300 ns after the code step, took the bank's transient on ct as
-the baseline. The FSM steps the code one clock after the reset ends, and the
-OTA's reset opens 240 to 380 ns after the edge through the delay, which gives
--1.9, -5.6 and +0.3 mV at code 16 at tt, ss_cold and ff_hot (one run a corner
-outside signoff).
+code_step left bb_out 10.8 mV below vref through the count at codes 1, 16 and
+31 and 11.5 mV after the final step (tt, extracted core), against 11 mV. The
+FSM ended the reset 5 ns after a rising clock edge, inside the comparator's
+kick, and a 0.44 us RC on the reset's end gave +13.3 mV at tt but -1.9 mV with
+the code held, so the reset took the bank's transient on ct as the baseline.
+The FSM now steps the code one clock after the reset ends, and the OTA's reset
+opens 240 to 380 ns after the edge through the delay, which gives -1.9, -5.6
+and +0.3 mV at code 16 at tt, ss_cold and ff_hot (one run a corner outside
+signoff).
 
 Pilot fixed from the quasi-static chain
 ---------------------------------------
@@ -459,16 +430,13 @@ Sensitivity limited by the noise on the zeros
 
 bb_out carried 12.8 mV rms at tt from 10 Hz to 100 MHz (.noise, extracted
 core), against the 5.8 mV that the budget's 0.23 mV at det_out gives, two
-thirds of it the pair's and the replica's flicker (the replica 41%). With
-12.8 mV of threshold error at 3 sigma, V_TH of 41.2 mV sat 2.2 sigma above the
-zeros, for a floor of 1.3e-2 at tt and 4.6e-2 at ff_hot, while ss_cold
-reached 1e-3 at -41.76 dBm (sign-off run on bf54165). On schematic copies of
-the detector, four times the gate area (W 10, L 0.8) gave 9.3 mV and a floor
-of 1.1e-3, the same with 0.3 pF more on bb_out 7.9 mV, 1.5e-4 and -42.4 dBm
-at tt but 2.7e-3 at ff_hot, and sixteen times the area 7.8 mV and -42.8 dBm
-at tt with the best code moved to 10 (model bench). Each needs the detector
-drawn and the balun searched again, so none went in, and the row stayed in
-signoff/pending.
+thirds of it the pair's and the replica's flicker. V_TH of 41.2 mV sat 2.2
+sigma above the zeros, for a floor of 1.3e-2 at tt and 4.6e-2 at ff_hot
+(sign-off run on bf54165). On schematic copies of the detector, four times the
+gate area (W 10, L 0.8) gave 9.3 mV and a floor of 1.1e-3, and with 0.3 pF
+more on bb_out 7.9 mV and -42.4 dBm at tt but 2.7e-3 at ff_hot (model bench).
+Each needs the detector drawn and the balun searched again, so none went in,
+and the row stayed in signoff/pending.
 
 Detector fit unstable at ss_cold
 --------------------------------
@@ -508,15 +476,14 @@ Baseline with no DC path
 ------------------------
 
 The feedback string of three back-to-back pfet_01v8 diode pairs conducted
-about 1e-24 S at tt, far below the 1e-14 S that sum's diffusions leak, so
-nothing held bb_out after the last reset, and with the clock stopped bb_out -
-vref reached +104 mV at ff_hot within 5 s and -449 mV at tt within 300 s.
-Every bench had started its bits within 1.5 us of a reset, and the AC and
-.noise decks shorted Cf at DC with a 1e30 H inductor, which hid it. The string
-is an nfet and a pfet in series whose gates a fixed drive from vref holds
-through replicas of 100 times the width, each fed about 50 pA from ib_ota. The
-path conducts about 13 pS at every corner (dc_path bench), a high-pass corner
-of 93 to 161 Hz, and the aids are gone from every deck.
+about 1e-24 S at tt, far below the 1e-14 S that sum's diffusions leak, so with
+the clock stopped bb_out - vref reached +104 mV at ff_hot within 5 s and
+-449 mV at tt within 300 s. Every bench had started its bits within 1.5 us of
+a reset, and the AC and .noise decks shorted Cf at DC with a 1e30 H inductor,
+which hid it. The string is an nfet and a pfet in series whose gates a fixed
+drive from vref holds through replicas of 100 times the width, each fed about
+50 pA from ib_ota. It conducts about 13 pS at every corner (dc_path bench), a
+high-pass corner of 93 to 161 Hz, and the aids are gone from every deck.
 
 DC path bias outside the kit's bins
 -----------------------------------
@@ -548,19 +515,15 @@ Listening rest level over the corners
 -------------------------------------
 
 The listening bb_out rested +2.62, -0.13 and -1.83 mV from vref at ff_hot, tt
-and ss_cold (listen bench, extracted core), and probing the DC paths (scratch
-copy of the listen deck) put 2.30 mV of ff_hot's offset in the amplifier. The
-reference pair's drains sat on xr, which moves from 0.56 V at ss_cold to
-1.11 V at ff_hot, while the output pair's are held near vref, so the pairs'
-drains differed by 0.44 V (nfet, ff_hot) and 0.73 V (pfet, ss_cold). Cascodes
-on the reference drains, on the output cascodes' gates, put them within 0.1 V
-at every corner. The pfet cascode is at L = 0.35 (L = 0.5 cut the inner
-margin to 43.0 degrees at ff_hot), the compensation is 0.4 pF and xps is
-21.2 um against xpr's 21 um, which leaves 50.1 degrees of inner margin at
-ff_hot. A pfet pair of L = 3 needed its well on vdd and 0.5 pF (49.2 degrees)
-for 1.16 mV sigma at ff_hot and raised the gain from 24.5 to 25.7, so the pair
-keeps its size. The listen bench gives (signoff sim, 30 samples, extracted
-core, reset switches of Baseband offset):
+and ss_cold (listen bench, extracted core), 2.30 mV of ff_hot's in the
+amplifier (scratch copy of the listen deck). The reference pair's drains sat
+on xr, which moves from 0.56 V at ss_cold to 1.11 V at ff_hot, while the
+output pair's are held near vref, so the drains differed by up to 0.73 V
+(pfet, ss_cold). Cascodes on the reference drains, on the output cascodes'
+gates, put the drains within 0.1 V at every corner. The pfet cascode is at
+L = 0.35, the compensation 0.4 pF and xps 21.2 um against xpr's 21 um, for
+50.1 degrees of inner margin at ff_hot. The listen bench gives (signoff sim,
+30 samples, extracted core, reset switches of Baseband offset):
 
 =========  ===========  ==========  ===========  ==================
 Corner     Rest before  Rest after  Sigma after  3-sigma band
@@ -605,16 +568,13 @@ Sensitivity with the noise counted from 0.01 Hz
 
 With the noise from 0.01 Hz and the listening offset in the threshold error,
 the step at -42 dBm was 84.8, 82.3 and 68.6 mV at tt, ss_cold and ff_hot and
-the noise 12.2, 9.5 and 13.1 mV rms, which gave -40.12, -40.58 and -38.67 dBm
-(model bench, extracted core). ff_hot has the smallest step and the most
-noise, and needs about 7.5 mV of noise for one threshold to clear its zeros
-and ones. The replica filter took ff_hot to 10.4 mV and -39.16 dBm, and
-``make constants`` put V_TH at 45.9 mV (ff_hot's zeros 3.29 sigma clear) and
-the pilot at -40.3 dBm, for -40.27, -40.53 and -38.75 dBm, both in the design.
-0.58 pF more on bb_out gave 11.1 mV but a 67.5 mV step and -38.88 dBm, and was
-not kept. 94% of what is left at ff_hot is the detector pair and its load,
-which needs the detector drawn and the balun searched again. The row stayed
-in signoff/pending.
+the noise 12.2, 9.5 and 13.1 mV rms, for -40.12, -40.58 and -38.67 dBm (model
+bench, extracted core). ff_hot needs about 7.5 mV of noise for one threshold
+to clear its zeros and ones. The replica filter took ff_hot to 10.4 mV, and
+``make constants`` put V_TH at 45.9 mV and the pilot at -40.3 dBm, for -40.27,
+-40.53 and -38.75 dBm. 0.58 pF more on bb_out gave 11.1 mV but a 67.5 mV step
+and -38.88 dBm, and was not kept. 94% of what is left at ff_hot is the
+detector pair and its load, so the row stayed in signoff/pending.
 
 Supply rejection with the DC path
 ---------------------------------
@@ -751,44 +711,28 @@ High-pass corner over mismatch in signoff's samples
 
 signoff's 30 samples gave f_hp of 27.6 to 310.1 Hz at ss_cold at 3 sigma
 (signoff sim of the listen bench) and 73.6 to 263.5 Hz at ff_hot (CI run on
-0ec75dd), where a sampler outside signoff gave 59.8 to 250.1 Hz. The kit's
-mismatch divides each threshold's spread by the square root of w, l and mult,
-and the netlist gave its multi-unit devices m alone, so the replicas of 100
-units, the dividers' diodes and the filter's 30-unit copy drew one unit's
-spread (an m = 100 nfet's log current spread by 0.105 over 12 seeds, and by
-0.0106 with mult = 100). Those devices carry mult beside m, and the listen
-bench gives 102.8 to 233.8 Hz at ss_cold, 117.0 to 219.5 Hz at ff_hot and
-100.9 to 211.8 Hz at tt (signoff sim, 30 samples).
+0ec75dd). The kit's mismatch divides each threshold's spread by the square
+root of w, l and mult, and the netlist gave its multi-unit devices m alone, so
+the replicas of 100 units, the dividers' diodes and the filter's 30-unit copy
+drew one unit's spread (an m = 100 nfet's log current spread by 0.105 over 12
+seeds, 0.0106 with mult = 100). With mult beside m the listen bench gives
+102.8 to 233.8, 117.0 to 219.5 and 100.9 to 211.8 Hz at ss_cold, ff_hot and tt
+(signoff sim, 30 samples).
 
 CI time with the long transients
 --------------------------------
 
 The clean-clone ``.ci/run`` of 0ec75dd took 96 minutes in the receiver's spec
 stage alone, against 56 on 78a50fb, because signoff starts benches in row
-order and the long burst (about 55 minutes) started 42 minutes in, behind the
-code_step sequences. The long transients' rows now come first among the own
-rows. The runs after that and their changes:
-
-- 1ad4e43 passed in 5901 s. The startup bench then moved from Gear at reltol
-  1e-4 to 1e-3 (Tolerance studies).
-- 0cc71cc passed in 101.9 minutes (573 CPU-minutes), over the 100 minutes
-  aimed at. A coarser step ceiling for the comparator bench moved its offset
-  (Tolerance studies), so its input ramp is 15 mV either side of vth in place
-  of 25 mV, 130 us a sample against 210 us, with the same offset (-6.0 and
-  +5.45 mV at tt). The build runs the flow beside the layouts and the search
-  (``make -j4 all``, 5.6 against 7.7 minutes in a clean clone).
-- 3152b25 passed in 90.9 minutes (570 CPU-minutes). The comparator bench reads
-  power from its first 12 us in place of a second comparator (-6.33 and
-  +5.90 mV at tt against -6.0 and +5.45 mV, causes not separated), and the
-  OTA's overload transient is ``benches/ota_recovery.sp``, which took the ota
-  bench from 5 to 0.4 minutes a corner with the same figures.
-- b4305c8 passed in 94.9 minutes (568 CPU-minutes), so the same work varies by
-  about 4 minutes between runs on this machine.
-
-The long burst (61 to 65 minutes) is the critical path by itself, about
-533,000 steps of 60 ps at about 6.5 ms each, of which the extracted bank's 124
-switch and dummy devices take about 46% (a 1.5 us scratch copy took 154 s with
-the extracted bank and 84 s with its schematic, for the same 25,485 steps).
+order and the long burst started 42 minutes in, so the long transients' rows
+now come first. Later runs passed in 5901 s on 1ad4e43, 101.9 minutes on
+0cc71cc, 90.9 on 3152b25 and 94.9 on b4305c8. Along the way the startup bench
+moved to reltol 1e-3, the comparator bench's ramp narrowed to 15 mV either
+side of vth and it read power from its first 12 us (-6.33 and +5.90 mV at tt
+against -6.0 and +5.45 mV), and the OTA's overload transient moved to
+``benches/ota_recovery.sp``. The long burst (61 to 65 minutes) is the critical
+path by itself, 46% of it in the extracted bank's 124 switch and dummy
+devices.
 
 Pattern tolerances against a tight run
 --------------------------------------
@@ -805,14 +749,12 @@ Comparator latch pulses with long latch devices
 The first comparator sized for less offset had its pair at w 8, l 3 and its
 latch at four times its area with l = 1. At ff_hot it read -6.73 and +4.00 mV
 at 3 sigma and a hysteresis of -10.5 to 0 mV (signoff sim, 30 samples),
-although sample 18's decisions switched within 1 mV of balance. Within about
-10 mV of balance each rising edge set the SR latch for under 1 ns, because at
-l = 1 the latch regenerates so slowly that both its nodes fell to 0.8 to
-0.9 V, under the isolating inverters' threshold, and the bench took the first
-pulse as the switching point. The latch keeps l = 0.5 and takes its area in
-width, which gives a hysteresis of -0.5 to +1.0 mV at ff_hot. The first sizing
-also raised the comparator's power at ff_hot from 0.45 to 1.30 uW (sample 18),
-so the pair is 18 um2 a device, 0.72 uW at tt and 1.03 to 1.07 uW at ff_hot.
+because within about 10 mV of balance each rising edge set the SR latch for
+under 1 ns. At l = 1 the latch regenerates so slowly that both its nodes fell
+under the isolating inverters' threshold, and the bench took the first pulse
+as the switching point. The latch keeps l = 0.5 and takes its area in width,
+for a hysteresis of -0.5 to +1.0 mV at ff_hot, and the pair is 18 um2 a
+device, 0.72 uW at tt and 1.03 to 1.07 uW at ff_hot (1.30 uW at first).
 
 False baseline after a -15 dBm burst
 ------------------------------------
@@ -829,24 +771,15 @@ Detector pair's flicker
 -----------------------
 
 With the pair, replica and bias diode on nfet_01v8 at w 5, l 0.4, about half
-of bb_out's noise power at ff_hot was the pair's flicker (det_ref 281 uV rms
-against 31 uV of white noise at tt, benches/detector.sp). On nfet_01v8_lvt at
-the same sizes, redrawn (DRC and LVS clean, envelope pole 673 kHz or more) and
-with the balun searched again (Cs 25.6 um), det_out sat 0.6% above its white
-noise, each side rose from 494 to 553 nA, and at ff_hot the step at -42 dBm
-rose from 65.0 to 76.5 mV while bb_out's noise fell from 10.22 to 7.79 mV rms.
-The model bench met sensitivity at every corner (-43.59, -43.30 and -42.52 dBm),
-but supply_excursion failed in the CI run on 4b43f10, 17.1 mV at ff_hot and
-12.2 mV at tt against 15 mV.
-
-The cause was the OTA's quiet filter. Within tens of microseconds of a step
-only quiet's capacitors set the (+) side's share (0.891, nfet_01v8's det_out
-share), while the lvt pair, with less output resistance against R_L, gave
-det_out 0.831, 0.845 and 0.869 at ff_hot, tt and ss_cold, so moving the
-detector's own filter split changed nothing (17.10 against 17.12 mV). quiet's
-vss unit is 19 um, about 0.85 of a step, and supply_excursion is 7.14, 1.96
-and 4.18 mV at ff_hot, tt and ss_cold (``signoff sim`` of supply_step,
-extracted core). The detector is on nfet_01v8_lvt.
+of bb_out's noise power at ff_hot was the pair's flicker
+(benches/detector.sp). On nfet_01v8_lvt, redrawn and with the balun searched
+again, bb_out's noise at ff_hot fell from 10.22 to 7.79 mV rms and the model
+bench met sensitivity at every corner, but supply_excursion failed in the CI
+run on 4b43f10 (17.1 mV at ff_hot against 15 mV). The OTA's quiet filter set
+the (+) side's share at 0.891 while the lvt pair's det_out took 0.831 to
+0.869. quiet's vss unit is now 19 um, about 0.85 of a step, for 7.14, 1.96 and
+4.18 mV at ff_hot, tt and ss_cold (``signoff sim`` of supply_step, extracted
+core).
 
 Power read on a 10 ns grid
 --------------------------
@@ -911,22 +844,16 @@ which gives -3.70 and +3.81 mV for 2% of gain and bandwidth (0.343 against
 Supply rejection, the quiet node's roll-off
 -------------------------------------------
 
-At ff_hot det_out took 0.832 of a supply move up to about 100 kHz, 0.675 at
-500 kHz and 0.52 to 0.56 from 2 to 10 MHz, while quiet took 0.850 everywhere,
-so bb_out peaked at 3.87 V/V near 400 kHz (AC of the supply_step receiver).
-Five of quiet's six vdd units behind a high_po resistor (w 0.35, l 157, like
-R_L) gave a shelf that follows det_out, with the capacitance doubled, 490 uV
-rms more at bb_out and the pseudo-resistor's replica at 15 units. The supply
-path fell to 0.95, 1.24 and 0.89 V/V at tt, ss_cold and ff_hot, but ib_det
-still reached bb_out at 3.51 V/V at ff_hot through ct (a 2.4 Hz pole, det_out
-12.3 times ct). A quiet pole near 800 Hz gave 1.14 V/V but 0.24 dB more noise
-(scratch AC decks, ``python3 -m oxwake.noise``).
-
-The change was taken out, because code_step at ff_hot left 8.97 mV at code 1's
-decisions and 9.33 mV in the final step, 0.246 and 0.256 of V_TH = 36.4 mV,
-against code_step_fraction's 0.2417 and 7.40 mV without it (``signoff sim`` of
-code_step_1 and code_step_final). The reset left about 1.6 mV more offset, and
-which part of the change sets it has not been separated.
+At ff_hot det_out took 0.832 of a supply move up to about 100 kHz and 0.52 to
+0.56 from 2 to 10 MHz, while quiet took 0.850 everywhere, so bb_out peaked at
+3.87 V/V near 400 kHz (AC of the supply_step receiver). Five of quiet's six
+vdd units behind a high_po resistor brought the supply path to 0.95, 1.24 and
+0.89 V/V at tt, ss_cold and ff_hot, but ib_det still reached bb_out at
+3.51 V/V at ff_hot through ct, and a quiet pole near 800 Hz gave 1.14 V/V with
+0.24 dB more noise (scratch AC decks, ``python3 -m oxwake.noise``). The change
+was taken out, because code_step at ff_hot left 0.246 and 0.256 of
+V_TH = 36.4 mV at code 1 and the final step, against code_step_fraction's
+0.2417 (``signoff sim`` of code_step_1 and code_step_final).
 
 More detector current, paid by the OTA
 --------------------------------------
@@ -951,35 +878,29 @@ within 1 mV but drift with length (Tolerance studies).
 Model's amplifier after a clipped one
 -------------------------------------
 
-The chain model's amplifier state was unbounded, so a -15 dBm one drove it to
-about 40 V while only its output was limited, and each strong bit pulled the
-baseline down by about 178 mV. On transistors at ff_hot (strong_burst, code
-21, extracted core) bb_out clips 384 to 386 mV above vref with sum 600 mV
-below it and leaves the clip as det_out recovers, and the zero after a strong
-one read 29.6 and -121.5 mV in the model against 4.09 and -0.08 mV on
-transistors with tight tolerances. The model holds its state to its drive or
-to a reach fitted on an overload deck of the block (312.6, 492.7 and 629.7 mV
-at ff_hot, tt and ss_cold), which agrees with the tight runs within 2.6 mV at
-ff_hot and 4.7 mV at ss_cold, and on the receiver of the CI run on 0236f6c
-gave ber_to_top 4.97e-7, 5.14e-5 and 9.54e-6 at tt, ss_cold and ff_hot.
-
-The same runs showed the strong-burst bench's tolerances failing at ff_hot,
-because while the OTA clips the (+) node creeps by about +0.027 mV/us in the
-solver. The bench ran at ss_cold alone (Tolerance studies).
+The chain model's amplifier state was unbounded, so each -15 dBm bit pulled
+the baseline down by about 178 mV. The zero after a strong one read 29.6 and
+-121.5 mV in the model against 4.09 and -0.08 mV on transistors (strong_burst,
+ff_hot, code 21, extracted core, tight tolerances). The state is held to its
+drive or to a reach fitted on an overload deck of the block (312.6, 492.7 and
+629.7 mV at ff_hot, tt and ss_cold), within 2.6 and 4.7 mV of the tight runs
+at ff_hot and ss_cold, and on the receiver of the CI run on 0236f6c ber_to_top
+is 4.97e-7, 5.14e-5 and 9.54e-6 at tt, ss_cold and ff_hot. The same runs
+showed the strong-burst bench's tolerances failing at ff_hot, so it ran at
+ss_cold alone (Tolerance studies).
 
 More detector current with the held amplifier model
 ---------------------------------------------------
 
 With the state held, the same detector change (ib_det mirror at W = 9.44,
 2 x 819 nA, the OTA's tail at 2.2 uA) no longer broke ber_to_top (9.97e-6,
-1.15e-4 and 8.93e-7 at tt, ss_cold and ff_hot, V_TH 37.3 mV, -44.73, -44.45
-and -43.53 dBm, ``signoff sim``), so the earlier failure was the model's. But
-code_step at ff_hot left 11.20 mV in the final step, over its 11 mV and 0.300
-of V_TH against 0.2417, with bb_out 4.8 mV under vref after the reset against
-2.4 mV in the CI run on 0236f6c, and the listening offset at ff_hot reached
-+4.53 mV until xps was made 1.3% narrower. The OTA keeps its 3.0 uA tail, so
-listen_uw is 11.35 uW at tt, inside the specification's 12 uW but over the
-design's 10 uW, and code_step at ff_hot is 7.81 mV.
+1.15e-4 and 8.93e-7 at tt, ss_cold and ff_hot, ``signoff sim``), so the
+earlier failure was the model's. But code_step at ff_hot left 11.20 mV in the
+final step, over its 11 mV and 0.300 of V_TH against 0.2417, with bb_out
+4.8 mV under vref after the reset against 2.4 mV in the CI run on 0236f6c. The
+OTA keeps its 3.0 uA tail, so listen_uw is 11.35 uW at tt, inside the
+specification's 12 uW but over the design's 10 uW, and code_step at ff_hot is
+7.81 mV.
 
 Quiet filter's split with more detector current
 -----------------------------------------------
@@ -1062,20 +983,18 @@ strong_burst_tolerance stayed in signoff/pending (Tolerance studies).
 Balun search's windows from the measured offsets
 ------------------------------------------------
 
-The comparator's offset (its 3.5 mV bound raised by 1.28) and the reset's
-4.7 mV, 6.49 mV in root sum of squares, move half count by -0.69 and +0.81 dB
-at V_TH = 38.0 mV. Over every corner and coil scale the pilot's margins of 2.09
-to 4.12 dB (CI run on 450c3b9) gave windows 1.30 to 5.05 dB deep, and the
-search chose a 380 um 1:3 transformer with 10.36 dB at ss_cold's calibrated
-codes, while the design's network would land on code 20 at ff_hot with
-8.39 dB for windows 1.45 to 1.50 and 2.05 to 2.20 dB deep (search model). The
-search models the nominal coil alone, so each corner takes its own margin
-there, held by a pilot_margin row, for windows of 2.90 to 4.55 dB at tt and
-2.30 to 3.95 dB at ss_cold and ff_hot. The search then chose the design's
-network, with ff_hot 0.1 dB of depth above the windows that land on code 20.
-The model bench's landings give 9.76 to 9.79 dB at ff_hot with the coil at
-0.9 and 1.1 and at ss_cold at 1.1 (CI run on 450c3b9), and the specification's
-return-loss row is judged at the nominal coil.
+The comparator's and the reset's offsets move half count by -0.69 and +0.81 dB
+at V_TH = 38.0 mV. Over every corner and coil scale the pilot's margins of
+2.09 to 4.12 dB (CI run on 450c3b9) gave windows 1.30 to 5.05 dB deep, and the
+search chose a 380 um 1:3 transformer, while the design's network lands on
+code 20 at ff_hot with 8.39 dB for windows 1.45 to 1.50 and 2.05 to 2.20 dB
+deep (search model). Each corner now takes its margin at the nominal coil, the
+only one the search models (a pilot_margin row), for windows of 2.90 to
+4.55 dB at tt and 2.30 to 3.95 dB at ss_cold and ff_hot, and the search chose
+the design's network, with ff_hot 0.1 dB of depth above the windows that land
+on code 20. Its landings give 9.76 to 9.79 dB at ff_hot with the coil at 0.9
+and 1.1 and at ss_cold at 1.1 (model bench, CI run on 450c3b9), and the
+specification's return-loss row is judged at the nominal coil.
 
 Transients' tolerances against tighter runs, leaner receiver
 ------------------------------------------------------------
