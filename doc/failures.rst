@@ -1699,3 +1699,9 @@ Further rows are appended at the end.
      - worst -7.843, -7.840 and -7.785 mV, decisions up to 1.75 mV from the tight runs
      - 430 to 443 s
      - signoff sim of a copy on a02963a
+   * - code_step_final, code 21
+     - ff_hot
+     - trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, chgtol 1e-20, KLU, no ceiling
+     - worst -9.508 mV, 0.436 mV from the tight run
+     - 2,367 s
+     - signoff sim of a copy on b058406
