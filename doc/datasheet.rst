@@ -166,7 +166,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 95ab2e8 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit 50b7b26 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank and the
 detector extracted from their layouts, the other blocks as schematics),
 schematic, or model (the real-number model of the chain, fed from block
@@ -204,7 +204,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Calibrated code's gain under the best code's, coil at 0.9, 1.0 and 1.1
      - at most 1 dB
-     - 0.08 dB at worst
+     - 0.19 dB at worst
      - model
      - met
    * - Sensitivity for a bit error rate of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma
@@ -229,7 +229,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - The same at every corner
      - at most 1 dB
-     - 0.11 to 0.20 dB
+     - 0.12 to 0.20 dB
      - model, extracted
      - met
    * - Listening drift over 30 s after a reset, clock stopped
@@ -244,7 +244,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Baseband high-pass corner, nominal devices
      - 50 to 300 Hz
-     - 152 (tt) to 173 Hz (ff_hot)
+     - 151 (tt) to 172 Hz (ff_hot)
      - extracted
      - met
    * - The same, 3 sigma of 30 samples at ff_hot and ss_cold
@@ -252,9 +252,9 @@ simulations of the extracted core at the same corner). The corners are tt
      - 119.1 to 206.3 Hz
      - schematic
      - met
-   * - Charge through the DC path in an 8 us clip
+   * - Charge through the DC path in an 8 us clip, sum down to 0.6 V below vref
      - at most 0.13 fC
-     - 0.0068 to 0.0089 fC
+     - 0.0071 to 0.0096 fC
      - schematic
      - met
    * - Secondary resonance at code 31 below 915 MHz
@@ -279,7 +279,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Comparator offset, 3 sigma of 30 samples, tt
      - within 10 mV
-     - -3.36 and +2.77 mV
+     - -3.29 and +2.73 mV
      - schematic
      - met
    * - Baseband offset after a reset, 3 sigma of 30 samples, tt
@@ -289,7 +289,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Supply rejection at bb_out, 1 uHz to 10 MHz
      - at most 1.5 V/V
-     - 3.96 to 4.60 V/V
+     - 3.98 to 4.60 V/V
      - extracted
      - missed
    * - FSM flow, violations and slack with a 5% derate

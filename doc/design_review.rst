@@ -20,7 +20,11 @@ which passed in 90.9 minutes with the same figures. R38 is not built yet.
 R43 to R47 come from measuring that receiver again and R48 to R52 from a
 review of the revision that answers them, and the benches that cover them
 ran in the sign-off run of ``.ci/run`` on commit 0236f6c. R63 to R70 come
-from a review of the leaner receiver and of CI's cost.
+from a review of the leaner receiver and of CI's cost, and the benches that
+cover R63 to R65 and R68 to R70 ran in the sign-off run of ``.ci/run`` on
+commit 50b7b26, which passed in 66.2 minutes. R53 to R62, R66 and R67 set
+how the OTA, the comparator and the bias block are settled and drawn, and
+are not answered yet, so they have no row here.
 
 .. list-table::
    :header-rows: 1
