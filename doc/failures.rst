@@ -1117,7 +1117,9 @@ those benches take them. The final step's margin leaves a band of 0.028 mV,
 which only Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol 1e-20 and
 a 2 ns ceiling holds (0.008 mV), so code_step_final runs that at every corner
 (signoff sim of copies on a02963a and b058406, Tolerance studies). The row
-holds with 0.11 mV to spare. What sets it is the reset's residue at done and
+holds with 0.11 mV to spare, less than the 0.26 mV by which the tight runs
+themselves differ at single decisions early in the count, where the run with
+the pacer starts 0.25 mV higher and still falls at the count's end. What sets it is the reset's residue at done and
 ct's release 256 clocks before it (release_settling in signoff/pending).
 
 Tolerance studies

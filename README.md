@@ -116,7 +116,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | fsm | command, self-checking testbenches (decision streams, and the FSM inside the model) and the reset test in Icarus | failures, reset_unknowns |
 | flow | command, the FSM's routed layout from the stock OpenROAD flow (`make flow`), timed at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, fsm_leakage_uw |
 
-Every transient that holds ct, sum or plus sets abstol to 1e-13 or less, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot. The strong-burst deck also sets vntol, to 1e-11, because at -15 dBm the shared tolerances left its zeros 52 mV above vref at ss_cold, and at ff_hot vntol 1e-10 still left its last zero 3.2 mV high. The pattern's deck sets vntol to 1e-10, because at ff_hot the shared tolerances left its last zero 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20. The long burst's deck sets abstol to 1e-15, because with 1e-13 ct still climbed 5.26 uV over its 32 us of carrier at tt and left the zeros after it 2.85 mV above such a run (doc/failures.rst). Every transient solves with KLU (`.option klu`), which held every judged figure of the pattern, the strong burst, the long burst, code_step, power, the model's block simulations and the deck benches within 0.05 mV of the sparse solver at one corner each (the comparator's 3-sigma offset within 0.06 mV, one step of its 0.5 mV ramp in a few samples), except the listen deck, whose steps of up to a second leave its operating point under KLU, so it keeps the sparse solver, as the noise decks do (doc/failures.rst). code_step_1, 16 and 31 take trapezoidal steps at reltol 1e-3, within 0.34 mV of a tight run at ff_hot (trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge pacer) at the worst counted decision and 0.49 mV at every one. The final step sits only 0.11 mV under its fraction row in that run, and there trapezoidal steps at reltol 1e-3 read 0.35 mV high and Gear at reltol 1e-4 0.36 mV low, because the baseline's recovery after the reset runs on about 0.1 pA. code_step_final therefore takes Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol 1e-20 and a 2 ns step ceiling, which sits 0.008 mV from the tight run.
+Every transient that holds ct, sum or plus sets abstol to 1e-13 or less, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot. The strong-burst deck also sets vntol, to 1e-11, because at -15 dBm the shared tolerances left its zeros 52 mV above vref at ss_cold, and at ff_hot vntol 1e-10 still left its last zero 3.2 mV high. The pattern's deck sets vntol to 1e-10, because at ff_hot the shared tolerances left its last zero 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20. The long burst's deck sets abstol to 1e-15, because with 1e-13 ct still climbed 5.26 uV over its 32 us of carrier at tt and left the zeros after it 2.85 mV above such a run (doc/failures.rst). Every transient solves with KLU (`.option klu`), which held every judged figure of the pattern, the strong burst, the long burst, code_step, power, the model's block simulations and the deck benches within 0.05 mV of the sparse solver at one corner each (the comparator's 3-sigma offset within 0.06 mV, one step of its 0.5 mV ramp in a few samples), except the listen deck, whose steps of up to a second leave its operating point under KLU, so it keeps the sparse solver, as the noise decks do (doc/failures.rst). code_step_1, 16 and 31 take trapezoidal steps at reltol 1e-3, within 0.34 mV of a tight run at ff_hot (trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge pacer) at the worst counted decision and 0.49 mV at every one. The final step sits only 0.11 mV under its fraction row in that run, and there trapezoidal steps at reltol 1e-3 read 0.35 mV high and Gear at reltol 1e-4 0.36 mV low, because the baseline's recovery after the reset runs on about 0.1 pA. code_step_final therefore takes Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol 1e-20 and a 2 ns step ceiling, which sits 0.008 mV from the tight run at the worst decision. The tight runs themselves differ by up to 0.26 mV at single decisions, more than the final step's 0.12 mV of margin.
 
 The capacitor bank and the detector are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml` and `signoff/detector.toml`, which runs DRC, LVS and extraction and holds one row on that block alone (the bank's Q at code 16 and the detector's envelope pole). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the extracted core.
 
