@@ -53,8 +53,9 @@ OPTIONS = ".option gmin=1e-15 reltol=1e-4 method=gear\n"
 TOLERANCES = "abstol=1e-13"
 
 
-# KLU solves the transients' matrices for 8 to 15% less CPU than the default sparse solver, with
-# the judged decisions unchanged. It breaks .noise, so the noise decks keep the sparse solver.
+# KLU took the pattern at tt 15% less CPU than the default sparse solver, with every judged
+# decision within 0.013 mV. It breaks .noise, and the listen deck's steps of up to a second leave
+# its operating point under it, so those keep the sparse solver.
 SOLVER = "klu"
 
 
