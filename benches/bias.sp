@@ -1,6 +1,8 @@
 Oxwake bias start-up, currents, vref and power-on reset
 * The supply ramps from 0 to vdd in 10 us with ibias already flowing, and the
-* run ends after the POR has released.
+* run ends after the POR has released. A 2 nA step into vref at 1.2 ms gives
+* the divider's Thevenin resistance, from which its current follows, because
+* the strings' own devices lose their names in extraction.
 
 .option klu
 
@@ -22,10 +24,13 @@ vsota ib_ota ota_diode 0
 xotadiode ota_diode ota_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 crst rst_n 0 5f
 
+* divider probe, after the other measurements
+ivprobe 0 vref pwl(0 0 1.2m 0 1.201m 2n)
+
 .control
 set num_threads=1
-save v(rst_n) v(vref) v(vdd) i(vsdet) i(vsota) i(vsupply) i(vbench) @r.xdut.xrvb.rbody[i]
-tran 100n 1.2m
+save v(rst_n) v(vref) v(vdd) i(vsdet) i(vsota) i(vsupply) i(vbench)
+tran 100n 1.5m
 
 * release time of the power-on reset
 let t_por = -1
@@ -44,7 +49,7 @@ meas tran vref_avg avg v(vref) from=1.15m to=1.2m
 meas tran isupply avg i(vsupply) from=1.15m to=1.2m
 meas tran ibench avg i(vbench) from=1.15m to=1.2m
 meas tran vsup avg v(vdd) from=1.15m to=1.2m
-meas tran idiv avg @r.xdut.xrvb.rbody[i] from=1.15m to=1.2m
+meas tran vref_probe avg v(vref) from=1.45m to=1.5m
 meas tran vrst_low max v(rst_n) from=20u to=150u
 let ib_det_100us_na = idet_early*1e9
 let ib_det_na = idet*1e9
@@ -57,7 +62,13 @@ echo "ib_ota_na = $&ib_ota_na"
 let vref_v = vref_avg
 echo "vref_v = $&vref_v"
 echo "bias_power_uw = $&bias_power_uw"
-let vref_divider_na = abs(idiv)*1e9
+* divider current from vref, vdd and the Thevenin resistance, I = vref (vdd - vref) / (vdd R)
+let divider_ohm = (vref_probe - vref_avg)/2e-9
+if divider_ohm <= 0
+  echo "error: vref did not move with the probe current"
+  quit 1
+end
+let vref_divider_na = vref_avg*(vsup - vref_avg)/(vsup*divider_ohm)*1e9
 echo "vref_divider_na = $&vref_divider_na"
 echo "rst_n_held_max_v = $&vrst_low"
 .endc

@@ -15,16 +15,25 @@ xpbdiode gpb gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * ib_ota, 100 nA sourced
 * Two units of xpbdiode, since a single pfet of twice the width copies only
 * 1.05 times the current. This gives 100.6, 98.2 and 103.3 nA at tt, ss_cold
-* and ff_hot (schematic, benches/bias.sp).
-xpota ib_ota gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* and ff_hot (schematic, benches/bias.sp). The units are drawn on either side
+* of the diode, with a dummy at each end of the row.
+xpota1 ib_ota gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpota2 ib_ota gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PTAT core
-* A beta multiplier in weak inversion at 34 nA a branch at tt (schematic, a
-* copy of benches/bias.sp with sense sources). The 4:1 nfet pair puts about
-* n U_T ln 4 across a res_high_po string cut like the detector's load
+* A beta multiplier in weak inversion at 32.5 nA a branch at tt (schematic, a
+* copy of benches/bias.sp with sense sources). The nfet pair puts about
+* n U_T ln(64/14) across a res_high_po string cut like the detector's load
 * (w = 0.35, l = 124.7 segments), so the current times R_L follows U_T.
-xptn1 gn gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptn2 gp gn rtop vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The pair is wide so that it sits deep in weak inversion, which gave the
+* branch the widest spread over the corners of the sizes tried. With the
+* old 4 and 16 um pair the five-unit copy below gave 171.1, 142.7 and
+* 216.1 nA at tt, ss_cold and ff_hot (schematic, benches/bias.sp).
+xptn1 gn gn vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xptn2a gp gn rtop vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xptn2b gp gn rtop vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xptn2c gp gn rtop vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xptn2d gp gn rtop vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xptp1 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xptp2 gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xptr1 rtop rs1 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
@@ -41,12 +50,18 @@ xptr11 rs10 rs11 vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 xptr12 rs11 vss vss sky130_fd_pr__res_high_po w=0.35 l=124.7
 
 * ib_det, 163 nA at tt
-* W = 21 against the core pfets' 2 gives 162.9 nA into the detector's diode
-* at tt, 128.2 nA at ss_cold and 222.3 nA at ff_hot (schematic,
-* benches/bias.sp). Narrow pfets conduct more per micron in the kit's models,
-* so 10.5 times the width copies only 4.8 times the branch current, and a new
-* current must be checked on the bench.
-xpdet ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* Five units of the core pfet, interleaved with the core's two in one row
+* with a dummy at each end. This gives 163.7, 132.4 and 213.2 nA at tt,
+* ss_cold and ff_hot (schematic, benches/bias.sp). The single w = 21 pfet it
+* replaces gave 162.9, 128.2 and 222.3 nA, because narrow pfets conduct more
+* per micron by an amount that moves with the process corner. A copy of
+* whole units follows the branch current alone, so the corners cannot all
+* be held within 1% of the old figures.
+xpdet1 ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdet2 ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdet3 ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdet4 ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdet5 ib_det gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PTAT start-up
 * The capacitor lifts su with vdd at power-up, and xsu pulls gp down until the
@@ -58,7 +73,9 @@ xsuoff su gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 
 * vref divider
 * Two matched strings of 9.6 Mohm (348 ohm a drawn square at w = 0.35, op at
-* tt) draw 93.4 nA at tt (schematic, benches/bias.sp).
+* tt) draw 93.4 nA at tt (schematic and extracted, benches/bias.sp). Each
+* string is drawn as four snakes interleaved with the other's, which the
+* match merges back into one resistor.
 * The filter capacitance is split between the rails so vref follows vdd/2
 * at AC too. Pulled to vss with vdd up, vref settles within 1% in 117 us at
 * tt and 144 us at ss_cold (tau 25 and 31 us, schematic, a deck of the
@@ -74,7 +91,8 @@ xcvb vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * The capacitor holds por high from power-up, and a 1:10 copy of ibias
 * drains it. rst_n rises when por falls through the first inverter's
 * threshold near vdd/2, 428 us after the ramp starts at tt (schematic,
-* benches/bias.sp).
+* benches/bias.sp). The extracted block releases at 445 us, because the
+* extraction adds about 4% to every MIM capacitor's own value.
 xcpor vdd por sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 xpordrain por ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -86,10 +104,5 @@ xpinv2p porb pora vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xpinv2n porb pora vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpinv3p rst_n porb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpinv3n rst_n porb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire load estimates
-cw_vref vref vss 5f
-cw_gp gp vss 2f
-cw_gn gn vss 2f
 
 .ends oxwake_bias
