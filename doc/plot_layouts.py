@@ -8,7 +8,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-CELLS = ("oxwake_capbank", "oxwake_detector")
+CELLS = ("oxwake_capbank", "oxwake_detector", "oxwake_bias")
 
 
 def picture(cell, output, width=900, height=700):
