@@ -9,7 +9,8 @@ CORNER ?= tt
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-EXTRACTED := $(BUILD)/extracted/oxwake_capbank.spice $(BUILD)/extracted/oxwake_detector.spice
+EXTRACTED := $(BUILD)/extracted/oxwake_capbank.spice $(BUILD)/extracted/oxwake_detector.spice \
+  $(BUILD)/extracted/oxwake_bias.spice
 
 .PHONY: all deps rtl flow layout extract balun plots datasheet-plots fsm-bench test main signoff constants clean
 

@@ -9,7 +9,7 @@ from oxwake.constants import V_TH
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["oxwake_coil", "oxwake_balun", "oxwake_capbank", "oxwake_detector", "oxwake_ota", "oxwake_comparator", "oxwake_bias"]
-DRAWN = ("oxwake_capbank", "oxwake_detector")
+DRAWN = ("oxwake_capbank", "oxwake_detector", "oxwake_bias")
 AFE = ROOT / "spice" / "oxwake_afe.spice"
 
 RECEIVER = "xreceiver"

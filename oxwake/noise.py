@@ -771,7 +771,7 @@ def measure_comparator(corner, workdir, low):
 def netlist_source():
     if ngspice.corner_header() is not None:
         return "signoff's models and netlist"
-    return "extracted capacitor bank and detector, schematic balun, OTA, comparator and bias"
+    return "extracted capacitor bank, detector and bias, schematic balun, OTA and comparator"
 
 
 def measure(corner, workdir, low=BAND_LOW):
