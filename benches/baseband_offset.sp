@@ -9,6 +9,8 @@ Oxwake baseband offset after a baseline reset
 * The OTA's DC path needs gmin far below ngspice's default
 .option gmin=1e-15 reltol=1e-4 method=gear abstol=1e-13 klu
 
+.include $ROOT/spice/oxwake_afe.spice
+
 * supplies and bench bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 100n

@@ -22,7 +22,12 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 100n
 xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
 vdet det 0 {vdd - 0.4}
-xota det det vref 0 ib_ota bb_out vdd 0 oxwake_ota
+* the OTA from its leaves, both inputs on det and its reset low
+xcore sum plus ib_ota bb_out xr xr vdd 0 oxwake_ota_core
+xinputs det quiet sum plus vref rst_late bb_out ota_dc_n ota_dc_p vdd 0 oxwake_ota_inputs
+xotabias ib_ota vref ota_dc_n ota_dc_p ota_dc_f vdd 0 oxwake_ota_dc_bias
+xquiet det quiet 0 ota_dc_f vdd 0 oxwake_ota_replica_filter
+xdelay 0 rst_late vdd 0 oxwake_ota_reset_delay
 
 * the path and its drives
 xdcbias ib_ota vref dc_n dc_p dc_f vdd 0 oxwake_ota_dc_bias

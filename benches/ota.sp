@@ -31,9 +31,8 @@ xsec_n_a sn_a ct_a 0 sky130_fd_pr__res_high_po w=1 l=3
 iac_a 0 det_a dc 0 ac 1
 ibias_a vdd_aux ibias_a 100n
 xbias_a ibias_a ib_det_a ib_a vref_a rst_n_a vdd_aux 0 oxwake_bias
-xamp_a sum_a plus_a ib_a out_a vdd_aux 0 oxwake_ota_amp
-xfb_a det_a sum_a vref_a 0 out_a dcn_a dcp_a vdd_aux 0 oxwake_ota_feedback
-xref_a ref_a plus_a vref_a 0 dcn_a dcp_a vdd_aux 0 oxwake_ota_reference
+xcore_a sum_a plus_a ib_a out_a xr_a xr_a vdd_aux 0 oxwake_ota_core
+xinputs_a det_a ref_a sum_a plus_a vref_a 0 out_a dcn_a dcp_a vdd_aux 0 oxwake_ota_inputs
 xdcb_a ib_a vref_a dcn_a dcp_a dcf_a vdd_aux 0 oxwake_ota_dc_bias
 xcmp_a out_a vth clk data_a vdd_aux 0 oxwake_comparator
 cw_a out_a 0 5f
@@ -42,10 +41,14 @@ cw_a out_a 0 5f
 xdet_b sp_b sn_b ct_b ib_det_b hold det_b ref_b vdd_aux 0 oxwake_detector
 xsec_p_b sp_b ct_b 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_b sn_b ct_b 0 sky130_fd_pr__res_high_po w=1 l=3
-iac_b 0 xota_b.ref_quiet dc 0 ac 1
+iac_b 0 quiet_b dc 0 ac 1
 ibias_b vdd_aux ibias_b 100n
 xbias_b ibias_b ib_det_b ib_b vref_b rst_n_b vdd_aux 0 oxwake_bias
-xota_b det_b ref_b vref_b 0 ib_b out_b vdd_aux 0 oxwake_ota
+xcore_b sum_b plus_b ib_b out_b xr_b xr_b vdd_aux 0 oxwake_ota_core
+xinputs_b det_b quiet_b sum_b plus_b vref_b rst_late_b out_b dcn_b dcp_b vdd_aux 0 oxwake_ota_inputs
+xdcb_b ib_b vref_b dcn_b dcp_b dcf_b vdd_aux 0 oxwake_ota_dc_bias
+xquiet_b ref_b quiet_b 0 dcf_b vdd_aux 0 oxwake_ota_replica_filter
+xdelay_b 0 rst_late_b vdd_aux 0 oxwake_ota_reset_delay
 xcmp_b out_b vth clk data_b vdd_aux 0 oxwake_comparator
 cw_b out_b 0 5f
 
@@ -56,9 +59,8 @@ xsec_p_k sp_k ct_k 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_k sn_k ct_k 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_k vdd_aux ibias_k 100n
 xbias_k ibias_k ib_det_k ib_k vref_k rst_n_k vdd_aux 0 oxwake_bias
-xamp_k sum_k plus_k ib_k out_k vdd_aux 0 oxwake_ota_amp
-xfb_k det_k sum_k vref_k 0 out_k dcn_k dcp_k vdd_aux 0 oxwake_ota_feedback
-xref_k ref_k plus_k vref_k 0 dcn_k dcp_k vdd_aux 0 oxwake_ota_reference
+xcore_k sum_k plus_k ib_k out_k xr_k xr_k vdd_aux 0 oxwake_ota_core
+xinputs_k det_k ref_k sum_k plus_k vref_k 0 out_k dcn_k dcp_k vdd_aux 0 oxwake_ota_inputs
 xdcb_k ib_k vref_k dcn_k dcp_k dcf_k vdd_aux 0 oxwake_ota_dc_bias
 xcmp_k out_k vth clk data_k vdd_aux 0 oxwake_comparator
 cw_k out_k 0 5f
@@ -70,11 +72,10 @@ xsec_p_l sp_l ct_l 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_l sn_l ct_l 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_l vdd_aux ibias_l 100n
 xbias_l ibias_l ib_det_l ib_l vref_l rst_n_l vdd_aux 0 oxwake_bias
-xamp_l sum_l plus_l ib_l ret_l vdd_aux 0 oxwake_ota_amp
+xcore_l sum_l plus_l ib_l ret_l xr_l xr_l vdd_aux 0 oxwake_ota_core
 vprobe_l fwd_l ret_l dc 0 ac 1
 iinj_l 0 fwd_l dc 0 ac 0
-xfb_l det_l sum_l vref_l 0 fwd_l dcn_l dcp_l vdd_aux 0 oxwake_ota_feedback
-xref_l ref_l plus_l vref_l 0 dcn_l dcp_l vdd_aux 0 oxwake_ota_reference
+xinputs_l det_l ref_l sum_l plus_l vref_l 0 fwd_l dcn_l dcp_l vdd_aux 0 oxwake_ota_inputs
 xdcb_l ib_l vref_l dcn_l dcp_l dcf_l vdd_aux 0 oxwake_ota_dc_bias
 xcmp_l fwd_l vth clk data_l vdd_aux 0 oxwake_comparator
 cw_l fwd_l 0 5f
@@ -86,11 +87,10 @@ xsec_n_r sn_r ct_r 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_r vdd_aux ibias_r 100n
 xbias_r ibias_r ib_det_r ib_r vref_r rst_n_r vdd_aux 0 oxwake_bias
 vrst_r rst_r 0 {vdd}
-xamp_r sum_r plus_r ib_r ret_r vdd_aux 0 oxwake_ota_amp
+xcore_r sum_r plus_r ib_r ret_r xr_r xr_r vdd_aux 0 oxwake_ota_core
 vprobe_r fwd_r ret_r dc 0 ac 1
 iinj_r 0 fwd_r dc 0 ac 0
-xfb_r det_r sum_r vref_r rst_r fwd_r dcn_r dcp_r vdd_aux 0 oxwake_ota_feedback
-xref_r ref_r plus_r vref_r rst_r dcn_r dcp_r vdd_aux 0 oxwake_ota_reference
+xinputs_r det_r ref_r sum_r plus_r vref_r rst_r fwd_r dcn_r dcp_r vdd_aux 0 oxwake_ota_inputs
 xdcb_r ib_r vref_r dcn_r dcp_r dcf_r vdd_aux 0 oxwake_ota_dc_bias
 xcmp_r fwd_r vth clk data_r vdd_aux 0 oxwake_comparator
 cw_r fwd_r 0 5f
@@ -104,8 +104,7 @@ xbias_cl ibias_cl ib_det_cl ib_cl vref_cl rst_n_cl vdd_aux 0 oxwake_bias
 xcore_cl sum_cl plus_cl ib_cl out_cl ret_cl fwd_cl vdd_aux 0 oxwake_ota_core
 vprobe_cl fwd_cl ret_cl dc 0 ac 1
 iinj_cl 0 fwd_cl dc 0 ac 0
-xfb_cl det_cl sum_cl vref_cl 0 out_cl dcn_cl dcp_cl vdd_aux 0 oxwake_ota_feedback
-xref_cl ref_cl plus_cl vref_cl 0 dcn_cl dcp_cl vdd_aux 0 oxwake_ota_reference
+xinputs_cl det_cl ref_cl sum_cl plus_cl vref_cl 0 out_cl dcn_cl dcp_cl vdd_aux 0 oxwake_ota_inputs
 xdcb_cl ib_cl vref_cl dcn_cl dcp_cl dcf_cl vdd_aux 0 oxwake_ota_dc_bias
 xcmp_cl out_cl vth clk data_cl vdd_aux 0 oxwake_comparator
 cw_cl out_cl 0 5f
@@ -119,16 +118,15 @@ xbias_cr ibias_cr ib_det_cr ib_cr vref_cr rst_n_cr vdd_aux 0 oxwake_bias
 xcore_cr sum_cr plus_cr ib_cr out_cr ret_cr fwd_cr vdd_aux 0 oxwake_ota_core
 vprobe_cr fwd_cr ret_cr dc 0 ac 1
 iinj_cr 0 fwd_cr dc 0 ac 0
-xfb_cr det_cr sum_cr vref_cr rst_r out_cr dcn_cr dcp_cr vdd_aux 0 oxwake_ota_feedback
-xref_cr ref_cr plus_cr vref_cr rst_r dcn_cr dcp_cr vdd_aux 0 oxwake_ota_reference
+xinputs_cr det_cr ref_cr sum_cr plus_cr vref_cr rst_r out_cr dcn_cr dcp_cr vdd_aux 0 oxwake_ota_inputs
 xdcb_cr ib_cr vref_cr dcn_cr dcp_cr dcf_cr vdd_aux 0 oxwake_ota_dc_bias
 xcmp_cr out_cr vth clk data_cr vdd_aux 0 oxwake_comparator
 cw_cr out_cr 0 5f
 
 .control
 set num_threads=1
-save v(xamp_r.xcore.sn) v(xamp_r.xcore.dn) v(xamp_r.xcore.dp) v(xamp_r.xcore.sp) v(xamp_r.xr) v(vdd_aux) v(vref_r) v(plus_r) v(fwd_r) v(ret_r) i(vprobe_r)
-+ v(out_a) v(det_a) v(out_b) v(xota_b.ref_quiet) v(out_k) v(plus_k) v(temp_c) v(plus_l) v(vref_l)
+save v(xcore_r.sn) v(xcore_r.dn) v(xcore_r.dp) v(xcore_r.sp) v(xr_r) v(vdd_aux) v(vref_r) v(plus_r) v(fwd_r) v(ret_r) i(vprobe_r)
++ v(out_a) v(det_a) v(out_b) v(quiet_b) v(out_k) v(plus_k) v(temp_c) v(plus_l) v(vref_l)
 + v(fwd_l) v(ret_l) i(vprobe_l) v(fwd_cl) v(ret_cl) i(vprobe_cl) v(fwd_cr) v(ret_cr) i(vprobe_cr)
 
 * amplifier offset and headroom in the reset loop
@@ -137,14 +135,14 @@ let offset_mv = (v(fwd_r) - v(plus_r))*1000
 echo "amp_offset_mv = $&offset_mv"
 let plus_op_mv = (v(plus_l) - v(vref_l))*1000
 echo "plus_op_mv = $&plus_op_mv"
-let head_tail_n_v = v(xamp_r.xcore.sn)
-let head_pair_n_v = v(xamp_r.xcore.dn) - v(xamp_r.xcore.sn)
-let head_casc_n_v = v(fwd_r) - v(xamp_r.xcore.dn)
-let head_casc_p_v = v(xamp_r.xcore.dp) - v(fwd_r)
-let head_pair_p_v = v(xamp_r.xcore.sp) - v(xamp_r.xcore.dp)
-let head_tail_p_v = v(vdd_aux) - v(xamp_r.xcore.sp)
-let head_ref_n_v = v(xamp_r.xr) - v(xamp_r.xcore.sn)
-let head_ref_p_v = v(xamp_r.xcore.sp) - v(xamp_r.xr)
+let head_tail_n_v = v(xcore_r.sn)
+let head_pair_n_v = v(xcore_r.dn) - v(xcore_r.sn)
+let head_casc_n_v = v(fwd_r) - v(xcore_r.dn)
+let head_casc_p_v = v(xcore_r.dp) - v(fwd_r)
+let head_pair_p_v = v(xcore_r.sp) - v(xcore_r.dp)
+let head_tail_p_v = v(vdd_aux) - v(xcore_r.sp)
+let head_ref_n_v = v(xr_r) - v(xcore_r.sn)
+let head_ref_p_v = v(xcore_r.sp) - v(xr_r)
 echo "head_tail_n_v = $&head_tail_n_v"
 echo "head_pair_n_v = $&head_pair_n_v"
 echo "head_casc_n_v = $&head_casc_n_v"
@@ -162,7 +160,7 @@ let tv_r = -v(ret_r)/v(fwd_r)
 let tv_cl = -v(ret_cl)/v(fwd_cl)
 let tv_cr = -v(ret_cr)/v(fwd_cr)
 let closed = v(out_a)/v(det_a)
-let closed_plus = v(out_b)/v(xota_b.ref_quiet)
+let closed_plus = v(out_b)/v(quiet_b)
 let zplus = v(plus_k)
 let plus_gain = v(out_k)/v(plus_k)
 

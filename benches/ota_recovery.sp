@@ -8,6 +8,8 @@ Oxwake baseband OTA, current, clipping and recovery from overloads
 * puts 1 pS across every junction, so gmin is lowered for every deck with the OTA.
 .option gmin=1e-15 abstol=1e-13 klu
 
+.include $ROOT/spice/oxwake_afe.spice
+
 * supplies, one for the OTA so its own current is read
 vdd_ota vdd_ota 0 {vdd}
 vdd_aux vdd_aux 0 {vdd}

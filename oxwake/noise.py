@@ -403,7 +403,7 @@ def group_of(location, cells):
         return detector_group(instance, cells[block])
     if block == "oxwake_ota_core":
         return OTA_PAIR if instance.name in OTA_PAIR_DEVICES else OTA_LOAD
-    if block in ("oxwake_ota_feedback", "oxwake_ota_reference"):
+    if block == "oxwake_ota_inputs":
         return SWITCHES
     if block == "oxwake_ota_dc_path":
         return DC_PATH

@@ -17,3 +17,13 @@ Xbias ibias ib_det ib_ota vref rst_n vdd vss oxwake_bias
 Cw_bb_out bb_out vss 5f
 Cw_vref vref vss 10f
 .ends
+
+.subckt oxwake_ota det_out det_ref vref bb_rst ib_ota bb_out vdd vss
+* Each instance is a leaf cell of its own, split where benches/ota.sp and
+* benches/dc_path.sp break the loops or place a copy.
+xcore sum plus ib_ota bb_out xr xr vdd vss oxwake_ota_core
+xinputs det_out ref_quiet sum plus vref rst_late bb_out dc_n dc_p vdd vss oxwake_ota_inputs
+xdcbias ib_ota vref dc_n dc_p dc_f vdd vss oxwake_ota_dc_bias
+xquiet det_ref ref_quiet bb_rst dc_f vdd vss oxwake_ota_replica_filter
+xdelay bb_rst rst_late vdd vss oxwake_ota_reset_delay
+.ends oxwake_ota

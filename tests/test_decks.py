@@ -144,7 +144,7 @@ def test_small_signal_deck_probes_the_whole_ota(no_models):
     lines = deck.splitlines()
     receiver = [line for line in lines if line.lower().startswith("xreceiver ")]
     assert len(receiver) == 1 and receiver[0].split()[-1] == "oxwake_afe"
-    assert not re.search(r"oxwake_ota_(amp|feedback|reference)\b", deck)
+    assert not re.search(r"oxwake_ota_(core|inputs)\b", deck)
     for line in ("Iout 0 xreceiver.det_out dc 0 ac 1", "Iref 0 xreceiver.xota.ref_quiet dc 0 ac 0",
                  "Iplus 0 xreceiver.xota.plus dc 0 ac 0", "ac lin 1 1e-06 1e-06",
                  "let offset_gain = mag(v(xreceiver.bb_out) / v(xreceiver.xota.plus))"):

@@ -11,8 +11,8 @@ from oxwake import chain, noise
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SCHEMATICS = ["oxwake_coil", "oxwake_balun", "oxwake_capbank", "oxwake_detector", "oxwake_ota",
-              "oxwake_comparator", "oxwake_bias"]
+SCHEMATICS = chain.CELLS
+OTA_LEAVES = [cell for cell in chain.CELLS if cell.startswith("oxwake_ota_")]
 
 
 def schematic_cells():
@@ -20,9 +20,12 @@ def schematic_cells():
 
 
 def case_cells():
-    """The typed-in receiver with its extracted-style detector, and the schematic OTA and bias."""
-    text = (CASES / "noise_netlist.sp").read_text()
-    text += (ROOT / "spice" / "oxwake_ota.spice").read_text() + (ROOT / "spice" / "oxwake_bias.spice").read_text()
+    """The typed-in receiver with its extracted-style detector, and the schematic OTA and bias.
+
+    The front end comes first, so that the case's own oxwake_afe replaces it and only its OTA stays."""
+    text = chain.AFE.read_text() + (CASES / "noise_netlist.sp").read_text()
+    for cell in OTA_LEAVES + ["oxwake_bias"]:
+        text += (ROOT / "spice" / f"{cell}.spice").read_text()
     return noise.parse_netlist(text)
 
 
@@ -111,7 +114,7 @@ def test_contributions_of_a_log():
     assert result["total"] == pytest.approx(5.477226e-3)
     assert set(result["devices"]) == {
         "m.xreceiver.xdetector.x1.msky130_fd_pr__nfet_01v8", "m.xreceiver.xdetector.x30.msky130_fd_pr__nfet_01v8",
-        "r.xreceiver.xdetector.x17.x0.rbody", "m.xreceiver.xota.xamp.xcore.xns.msky130_fd_pr__nfet_01v8_lvt",
+        "r.xreceiver.xdetector.x17.x0.rbody", "m.xreceiver.xota.xcore.xns.msky130_fd_pr__nfet_01v8_lvt",
         "rsupply"}
     pair = {"m.xreceiver.xdetector.x1.msky130_fd_pr__nfet_01v8"}
     assert noise.part_power(result, pair, "id") == pytest.approx(2.4e-3 ** 2)
@@ -135,8 +138,8 @@ def test_locate_walks_to_the_kit_device():
     assert location.instance.nodes == ["det_ref", "ct", "vss", "vss"]
     location = noise.locate("r.xreceiver.xdetector.x19.x0.rbody", cells)
     assert location.instance.nodes == ["vdd", "net_n22_06_142_27", "vss"]
-    location = noise.locate("m.xreceiver.xota.xamp.xcore.xns.msky130_fd_pr__nfet_01v8_lvt", cells)
-    assert location.cells == ["", "oxwake_afe", "oxwake_ota", "oxwake_ota_amp", "oxwake_ota_core"]
+    location = noise.locate("m.xreceiver.xota.xcore.xns.msky130_fd_pr__nfet_01v8_lvt", cells)
+    assert location.cells == ["", "oxwake_afe", "oxwake_ota", "oxwake_ota_core"]
     assert noise.group_of(location, cells) == noise.OTA_PAIR
     assert noise.group_of(noise.locate("rsupply", cells), cells) == noise.BENCH
     with pytest.raises(noise.NoiseError):
@@ -251,16 +254,16 @@ def test_receiver_deck_keeps_the_front_end(schematic_models, tmp_path):
 def test_receiver_cells_reach_the_ota(schematic_models, tmp_path):
     print("noise sources of the deck located through the front end and the OTA")
     cells = noise.receiver_cells(noise.receiver_deck("tt", tmp_path))
-    location = noise.locate("m.xreceiver.xota.xamp.xcore.xnr.msky130_fd_pr__nfet_01v8_lvt", cells)
-    assert location.cells == ["", "oxwake_afe", "oxwake_ota", "oxwake_ota_amp", "oxwake_ota_core"]
+    location = noise.locate("m.xreceiver.xota.xcore.xnr.msky130_fd_pr__nfet_01v8_lvt", cells)
+    assert location.cells == ["", "oxwake_afe", "oxwake_ota", "oxwake_ota_core"]
     assert noise.group_of(location, cells) == noise.OTA_PAIR
-    assert noise.group_of(noise.locate("m.xreceiver.xota.xfb.xdc.xn1.msky130_fd_pr__nfet_01v8", cells),
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xinputs.xdc_sum.xn1.msky130_fd_pr__nfet_01v8", cells),
                           cells) == noise.DC_PATH
-    assert noise.group_of(noise.locate("m.xreceiver.xota.xref.xdc.xp2.msky130_fd_pr__pfet_01v8_lvt", cells),
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xinputs.xdc_plus.xp2.msky130_fd_pr__pfet_01v8_lvt", cells),
                           cells) == noise.DC_PATH
     assert noise.group_of(noise.locate("m.xreceiver.xota.xdcbias.xsink.msky130_fd_pr__nfet_01v8", cells),
                           cells) == noise.DC_BIAS
-    assert noise.group_of(noise.locate("m.xreceiver.xota.xfb.xsw.msky130_fd_pr__pfet_01v8", cells),
+    assert noise.group_of(noise.locate("m.xreceiver.xota.xinputs.xsw_sum.msky130_fd_pr__pfet_01v8", cells),
                           cells) == noise.SWITCHES
     assert noise.group_of(noise.locate("rsupply", cells), cells) == noise.BENCH
 
