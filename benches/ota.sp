@@ -127,6 +127,7 @@ cw_cr out_cr 0 5f
 set num_threads=1
 save v(xcore_r.sn) v(xcore_r.dn) v(xcore_r.dp) v(xcore_r.sp) v(xr_r) v(vdd_aux) v(vref_r) v(plus_r) v(fwd_r) v(ret_r) i(vprobe_r)
 + v(out_a) v(det_a) v(out_b) v(quiet_b) v(out_k) v(plus_k) v(temp_c) v(plus_l) v(vref_l)
++ v(xcore_l.dn) v(xcore_l.dp) v(xcore_l.dnr) v(xcore_l.dpr) v(xr_l)
 + v(fwd_l) v(ret_l) i(vprobe_l) v(fwd_cl) v(ret_cl) i(vprobe_cl) v(fwd_cr) v(ret_cr) i(vprobe_cr)
 
 * amplifier offset and headroom in the reset loop
@@ -151,6 +152,16 @@ echo "head_pair_p_v = $&head_pair_p_v"
 echo "head_tail_p_v = $&head_tail_p_v"
 echo "head_ref_n_v = $&head_ref_n_v"
 echo "head_ref_p_v = $&head_ref_p_v"
+
+* cascode margins in the listening loop
+let margin_cn_v = v(ret_l) - v(xcore_l.dn)
+let margin_cp_v = v(xcore_l.dp) - v(ret_l)
+let margin_cnr_v = v(xr_l) - v(xcore_l.dnr)
+let margin_cpr_v = v(xcore_l.dpr) - v(xr_l)
+echo "margin_cn_v = $&margin_cn_v"
+echo "margin_cp_v = $&margin_cp_v"
+echo "margin_cnr_v = $&margin_cnr_v"
+echo "margin_cpr_v = $&margin_cpr_v"
 let temp_k = v(temp_c) + 273.15
 
 * voltage injection

@@ -4,7 +4,7 @@
 * tail_gate is a port so that the ota bench can break the common-mode loop
 * there. The OTA ties it to xr.
 * Headroom at ss_cold (1.62 V, 0 C) with bb_out at rest, schematic, at the
-* listen deck's operating point:
+* listening operating point of the detector, bias block and OTA (op):
 *   device               across       V
 *   xtail  nfet tail     sn           0.24
 *   xns    nfet pair     dn - sn      0.24
@@ -12,12 +12,15 @@
 *   xcp    pfet cascode  dp - out     0.45
 *   xps    pfet pair     sp - dp      0.16
 *   xtop   pfet tail     vdd - sp     0.20
-*   xnr    nfet, ref     dnr - sn     0.23
-*   xcnr   nfet, ref     xr - dnr     0.09
+*   xnr    nfet, ref     dnr - sn     0.19
+*   xcnr   nfet, ref     xr - dnr     0.14
 *   xcpr   pfet, ref     dpr - xr     0.59
 *   xpr    pfet, ref     sp - dpr     0.26
 * bb_out reached 0.57 V above rest under a 30 mV overdrive (benches/ota.sp,
 * before the reference-side cascodes).
+* benches/ota.sp prints the four cascodes' margins in its listening copy
+* (margin_*_v), 0.33, 0.45, 0.135 and 0.59 V at ss_cold. xcpr's falls to
+* 12 mV at ff_hot, as noted below.
 
 * bias diode for ib_ota
 * Long channel so the tail mirror matches without cascodes.
@@ -46,8 +49,11 @@ xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 * budget's 4 mV. With the pairs at 2 x 1.26 uA, the replica at an eighth and
 * the leaner bias block, the mean had risen by 0.45 mV at W = 31.8, and each
 * 0.1 um of xps moves it by about 0.11 mV. L = 3 here cost 14 degrees of the
-* inner margin at ff_hot.
-xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=31.3 l=2 ad=9.077 as=9.077 pd=63.18 ps=63.18
+* inner margin at ff_hot. The narrower xcnr moved the reset loop's amplifier
+* offset by -0.19 to -0.41 mV over the corners (benches/ota.sp), so xps went
+* from 31.3 to 31.75, which leaves -3.78 and +3.70 mV at ff_hot (listen bench,
+* 30 samples, schematic).
+xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=31.75 l=2 ad=9.2075 as=9.2075 pd=64.08 ps=64.08
 xpr dpr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=31.5 l=2 ad=9.135 as=9.135 pd=63.58 ps=63.58
 
 * pfet tail driven from the reference-side drain
@@ -73,7 +79,11 @@ xcp out vcp dp sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.5
 * degrees at ff_hot with 0.3 pF of compensation (benches/ota.sp). At ff_hot
 * it has only 20 mV across it and acts as a switch, which still leaves xpr
 * within 20 mV of xps.
-xcnr xr vcn dnr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* xcnr is narrower than xcn because xr sits low at ss_cold, where at W = 8
+* it had 0.09 V across it, under 4 U_T, and the common-mode loop's gain
+* moved with vdd. At W = 3 it keeps 0.135 V there (listening copy of
+* benches/ota.sp, ss_cold, schematic), and xnr gives up as much of its own.
+xcnr xr vcn dnr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcpr xr vcp dpr sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascode bias from the pair sources
