@@ -158,6 +158,10 @@ set up_ones = "$&false_ones_up"
 set up_excursion = "$&excursion_up_mv"
 
 * step down
+* The circuit is reset first, because from the end of the step up the
+* operating point at ss_cold failed every stepping method and fell back to a
+* transient one with the detector off, where from the start it converges.
+reset
 alter @vstep[pwl] = [ 0 0 6u 0 7u -0.01 ]
 tran 2n 32u 0 2n
 if v(xreceiver.det_out)[0] > v(vdd)[0] - 0.1
