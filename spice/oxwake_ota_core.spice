@@ -34,11 +34,14 @@ xdiode ib_ota ib_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 xtail sn ib_ota vss vss sky130_fd_pr__nfet_01v8 w=18.4 l=4 ad=5.336 as=5.336 pd=37.38 ps=37.38
 
 * nfet input pair
-* W = 8 at L = 4 for matching, because the listening baseline holds the
-* amplifier's own offset (3 sigma of 3.6 mV with both pairs at this size,
-* against 4.9 mV at half the width, listen bench at tt).
-xns dn inm sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W = 16 at L = 4 for matching, because the listening baseline holds the
+* amplifier's own offset and this pair sets most of it. The listening
+* offset's 3 sigma at ff_hot is -2.82 and +2.88 mV, against -3.53 and
+* +3.37 mV at W = 8, for 5% of the closed-loop bandwidth (listen and ota
+* benches, schematic, 30 samples). A pfet pair half as wide again instead
+* moved the mean by 0.46 mV and left +4.08 mV (listen bench on 323c3c8).
+xns dn inm sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pfet input pair
 * Low-threshold and wide for weak inversion, so the pair's sources stay
