@@ -3,24 +3,23 @@
 .subckt oxwake_ota_core inm inp ib_ota out xr tail_gate vdd vss
 * tail_gate is a port so that the ota bench can break the common-mode loop
 * there. The OTA ties it to xr.
-* Headroom at ss_cold (1.62 V, 0 C) with bb_out at rest, schematic, at the
-* listening operating point of the detector, bias block and OTA (op):
+* Headroom at ss_cold (1.62 V, 0 C) with bb_out at rest, schematic, in the
+* listening copy of benches/ota.sp:
 *   device               across       V
-*   xtail  nfet tail     sn           0.24
+*   xtail  nfet tail     sn           0.27
 *   xns    nfet pair     dn - sn      0.24
-*   xcn    nfet cascode  out - dn     0.33
+*   xcn    nfet cascode  out - dn     0.30
 *   xcp    pfet cascode  dp - out     0.45
 *   xps    pfet pair     sp - dp      0.16
 *   xtop   pfet tail     vdd - sp     0.20
-*   xnr    nfet, ref     dnr - sn     0.19
-*   xcnr   nfet, ref     xr - dnr     0.14
+*   xnr    nfet, ref     dnr - sn     0.17
+*   xcnr   nfet, ref     xr - dnr     0.125
 *   xcpr   pfet, ref     dpr - xr     0.59
 *   xpr    pfet, ref     sp - dpr     0.26
 * bb_out reached 0.57 V above rest under a 30 mV overdrive (benches/ota.sp,
 * before the reference-side cascodes).
-* benches/ota.sp prints the four cascodes' margins in its listening copy
-* (margin_*_v), 0.33, 0.45, 0.135 and 0.59 V at ss_cold. xcpr's falls to
-* 12 mV at ff_hot, as noted below.
+* benches/ota.sp prints the four cascodes' margins (margin_*_v). xcpr's falls
+* to 12 mV at ff_hot, as noted below.
 
 * bias diode for ib_ota
 * Long channel so the tail mirror matches without cascodes.
@@ -84,9 +83,10 @@ xcp out vcp dp sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.5
 * within 20 mV of xps.
 * xcnr is narrower than xcn because xr sits low at ss_cold, where at W = 8
 * it had 0.09 V across it, under 4 U_T, and the common-mode loop's gain
-* moved with vdd. At W = 3 it keeps 0.135 V there (listening copy of
-* benches/ota.sp, ss_cold, schematic), and xnr gives up as much of its own.
-xcnr xr vcn dnr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* moved with vdd. At W = 2 it keeps 0.125 V there with the nfet pair at
+* W = 16 (0.107 V at W = 3, listening copy of benches/ota.sp, ss_cold,
+* schematic), and xnr gives up as much of its own.
+xcnr xr vcn dnr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcpr xr vcp dpr sp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascode bias from the pair sources
