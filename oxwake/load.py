@@ -14,8 +14,8 @@ STOP = 2e9
 POINTS = 301  # 5 MHz steps. The load is nearly G + jwC, so linear interpolation between them is close.
 CHOKE = 1e-3  # H, bench stand-in for the coil's DC path from ct
 OTA_INPUT = 14.0  # um, MIM side of about 0.4 pF for the OTA's Cin
-# ib_det from the bias block at each corner (benches/bias.sp, schematic)
-BIAS = {"tt": 163e-9, "ss_cold": 128e-9, "ff_hot": 222e-9}
+# ib_det from the bias block at each corner (benches/bias.sp, extracted)
+BIAS = {"tt": 164e-9, "ss_cold": 132e-9, "ff_hot": 213e-9}
 BATCH = 4
 WORKERS = 4
 MIM_SIDES = (30.0, 10.0)  # um
