@@ -31,7 +31,7 @@ ROW_MARGIN = 1.0  # dB held above the row at each corner's calibrated code
 # picks the code that a network is judged by, and WINDOWS_DB holds every depth that the
 # calibration could use at each corner on a die at 3 sigma (window_depths), from the pilot's
 # margins at the nominal coil. The coil's spread is judged by the model bench's landings.
-WINDOW_DB = 3.5
+WINDOW_DB = 3.0
 GAIN_TT = 14.0
 GAIN_CORNER = 13.0
 TUNING = 30.0  # % either side of 915 MHz
