@@ -1122,6 +1122,115 @@ themselves differ at single decisions early in the count, where the run with
 the pacer starts 0.25 mV higher and still falls at the count's end. What sets it is the reset's residue at done and
 ct's release 256 clocks before it (release_settling in signoff/pending).
 
+The quiet shelf and the reset
+-----------------------------
+
+With two of quiet's three vdd units behind 157 um of res_high_po, code_step_1
+read 8.225 mV at ff_hot against 8.034 mV without the shelf. With the short
+across the replica filter's path replaced by an ideal switch it read 8.008 mV,
+and the ideal switch alone 8.046 mV (signoff sim of copies on 323c3c8, code
+21). quiet jumps by 90 to 140 uV when the short and then the (+) side's reset
+switch open, and behind the shelf part of that charge moves onto the returned
+units over about half a microsecond, after the two sides' reset has opened, so
+the (+) node follows it.
+
+Centre-tap feed at a quarter of its width
+-----------------------------------------
+
+A feed of w = 1 in place of w = 4 took ib_det's path to bb_out at ff_hot from
+4.2 to 0.98 V/V (AC of copies of the supply_step receiver on 323c3c8). But at
+ss_cold ct then sat 19 mV under ib_det in the operating point, against 4.3 mV,
+and det_out rose from 1.000 to 1.186 V, about a fifth less current in the pair,
+because the feed at zero drive in the cold passes less than the simulator's
+1e-15 S at each junction on ct draws. The feed keeps its width.
+
+Supply path with a faster quiet pole
+------------------------------------
+
+Two of quiet's vdd units returned through 270 um of res_high_po shape its
+supply share like det_out's, and a replica filter pole near 1 kHz (the pseudo-
+resistor 38 times a single replica unit's width, 0.85 to 2.3 kHz over the
+corners) lets quiet follow det_ref, and with it ct, through the high-pass band.
+With the comparator's kick cancellation trimmed to 0.95 of the pair,
+supply_rejection was 0.87, 1.21 and 1.45 V/V at tt, ss_cold and ff_hot, 1.27
+V/V of it from ib_det at ff_hot, and code_step_1 2.26, 2.35 and 0.89 mV
+(signoff sim of copies on 323c3c8, extracted core). On the receiver with the
+drawn bias and the split OTA it was 1.29 V/V at ff_hot. The pole adds about 6%
+to bb_out's noise at every corner, from the replica's flicker above the high-
+pass corner, and costs 0.16 dB of sensitivity at ff_hot (model bench), and a 10
+mV supply step leaves 10.7 mV at ff_hot against 9.1 mV. With the cancellation
+at the pair's width it raised code_step_1 at ff_hot from 7.62 to 8.42 mV, which
+would take the final step over its row, and the trim moves the comparator's
+offset at ff_hot to -3.62 and +3.67 mV at 3 sigma, over its 3.5 mV budget
+(comparator bench, 30 samples). The change is therefore not in the design until
+the comparator has margin on its budget (comparator_offset_margin in
+signoff/pending). Shelves of 200, 300 and 450 um gave 1.71, 3.20 and 4.78 V/V
+at the worst corner.
+
+Kick cancellation at the pair's width
+-------------------------------------
+
+With the cancellation devices at the pair's width each falling clock edge kicks
+bb_out by about -27 mV and each rising one by +12 mV, both with the sign of an
+over-cancelled pair, and the OTA's 0.47 us recovery leaves about -8.6 mV of the
+falling kick at each decision, which sets code_step (8.03 mV at code_step_1 at
+ff_hot). At 0.94, 0.95, 0.96 and 0.97 of the width, with a pair of w = 10,
+code_step_1 read 3.38, 0.76, 2.00 and 5.29 mV at ff_hot, and at 0.8 the pair's
+own kick left 39.5 mV and 47 ones. At 0.95 of w = 6 it reads 1.14, 1.75 and
+0.89 mV at tt, ss_cold and ff_hot (signoff sim, schematic comparator). code_step_final at ff_hot read 2.14 mV under the bench's method and 2.25 mV
+with trapezoidal steps at reltol 1e-3. The trim is not in the design, because it moves the comparator's
+offset over its budget (above).
+
+Comparator pair for offset margin
+---------------------------------
+
+A pair of w = 10 at l = 3 gave -2.91 and +2.85 mV at 3 sigma at ff_hot and w =
+12 -2.49 and +2.35 mV (comparator bench, 30 samples), against -3.49 and +3.29
+mV at w = 6. With the cancellation at 0.95 of the pair's width, listen_uw rose
+to 10.16 and 10.34 uW at tt against the design's 10 uW (power bench), because
+the cancellation's and the pair's channel charge are drawn from the supply at
+every clock. The pair keeps w = 6.
+
+Drawn comparator
+----------------
+
+The comparator was drawn with the trimmed cancellation. Its first cut read a
+mean offset of about -8 mV at tt, because p1 and p2, and o1 and o2, crossed the
+axis at different heights (extracted totals 12.00 against 12.66 fF and 21.81
+against 22.16 fF). Drawn as its own mirror image, with each pair crossing on
+the axis, the pairs' totals agree within 0.06% and the mean sits within 0.2 mV
+of the schematic's over 60 samples. But the extracted comparator's 30 samples,
+drawn anew for its device count, read -4.18/+3.81, -3.74/+3.37 and -4.94/+4.59
+mV at tt, ss_cold and ff_hot, and its wire capacitance takes listen_uw to 10.28
+uW, so it is not in the design (comparator_drawn in signoff/pending). The
+trimmed schematic itself read -3.95 and +3.58 mV at tt on seeds 31 to 60.
+
+OTA arrays kept in units
+------------------------
+
+Wide devices lose the narrow-width threshold shift of the 0.42 um units, by an
+amount that moves with the corner: a wide pfet_01v8 at l = 4 needs 155 mV more
+drive than the units at the same current density, and a wide lvt device needs
+1.10 times the units' width at ss_cold and 3.5 times at ff_hot (DC check of
+each array alone). With all six arrays set again on wide devices the high-pass
+corner moved by -33% at ss_cold and +43% at ff_hot (ota bench). xpdiode and
+xrn, whose errors cancel, are now four devices each and xpnd one, while xndiode
+(10 units), xrp (100 units) and xrep (30 units) keep their units (ota_arrays in
+signoff/pending).
+
+Bias copies of one unit
+-----------------------
+
+The one w = 21 pfet that copied ib_det from the core's w = 2 pfets gave 4.76,
+4.50 and 5.14 times the branch at tt, ss_cold and ff_hot, because narrow pfets
+conduct more per micron by an amount that moves with the corner. Five units of
+the core pfet copy the branch alone, so ib_det is 163.7, 132.4 and 213.2 nA at
+tt, ss_cold and ff_hot against 162.9, 128.2 and 222.3 nA, with the wider PTAT
+pair that spreads the branch the most of the sizes tried (171.1, 142.7 and
+216.1 nA with the former pair, benches/bias.sp, schematic). At ff_hot 4% less
+current in the pair costs 0.16 dB of sensitivity (model bench), and the balun
+search now loads the detector with the new currents.
+
 Tolerance studies
 -----------------
 
@@ -1707,3 +1816,9 @@ Further rows are appended at the end.
      - worst -9.508 mV, 0.436 mV from the tight run
      - 2,367 s
      - signoff sim of a copy on b058406
+   * - code_step_final, code 21, kick cancellation at 0.95 of the pair
+     - ff_hot
+     - trapezoidal, reltol 1e-3, abstol 1e-13, KLU, against the bench's Gear method
+     - worst 2.25 mV against 2.14 mV
+     - 5 minutes of wall time against 80 under load
+     - signoff sim of copies on 323c3c8
