@@ -2,7 +2,7 @@ Oxwake wake-up receiver
 =======================
 
 Oxwake is a 915 MHz wake-up receiver for SKY130. It listens all the time at
-about 10 uW (9.82 uW at tt, extracted core, in the run that the results name)
+about 10 uW (9.84 uW at tt, extracted core, in the run that the results name)
 and turns an on-off-keyed 250 kb/s burst from a 50 ohm antenna
 into sliced bits on ``data_out``. Its first gain stage is an integrated
 centre-tapped balun, whose secondary is tuned by a 5-bit capacitor bank. At
@@ -46,7 +46,7 @@ Pins
      - 100 nA, sunk by the receiver
    * - vth
      - input
-     - slicing threshold, vdd/2 + 38.0 mV
+     - slicing threshold, vdd/2 + 38.8 mV
    * - data_out
      - output
      - sliced bit stream, one decision a clock
@@ -79,7 +79,7 @@ Operating conditions
    * - Data
      - on-off keyed, 250 kb/s (4 us a bit)
    * - Pilot
-     - unmodulated 915 MHz carrier at -42.7 dBm from power-up until 11.0 ms
+     - unmodulated 915 MHz carrier at -43.0 dBm from power-up until 11.0 ms
    * - Input range
      - from the sensitivity to -15 dBm at the RF port. On transistors (extracted core) -15 dBm is shown for bursts of up to 16 us of clip, 1111 then 010 at -35 dBm at ss_cold and ff_hot with 0 errors. The model's bit error rate stays under 1e-3 over the whole range for 64-bit bursts at every corner. A strong packet of 64 us of clip at reltol 1e-4 (``make strong-packet``) has not been run
 
@@ -87,7 +87,7 @@ Start-up
 --------
 
 After power-up the POR holds the FSM in reset until every bias node has
-settled, 424 to 436 us at the three corners (startup bench, extracted core,
+settled, 442 to 453 us at the three corners (startup bench, extracted core,
 run on 6f29090). The FSM then
 runs the steps below. You must apply the pilot from power-up until 11.0 ms
 and send data only after ``cal_done`` has risen.
@@ -166,9 +166,10 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 50b7b26 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
-own configurations). Its source is tagged extracted (the capacitor bank and the
-detector extracted from their layouts, the other blocks as schematics),
+of commit 7fc6c37 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+own configurations). Its source is tagged extracted (the capacitor bank, the
+detector and the bias block extracted from their layouts, the other blocks as
+schematics),
 schematic, or model (the real-number model of the chain, fed from block
 simulations of the extracted core at the same corner). The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
@@ -184,17 +185,17 @@ simulations of the extracted core at the same corner). The corners are tt
      - Status
    * - Listening power, bench bias and FSM leakage included, 1.8 V, 27 C
      - at most 12 uW
-     - 9.82 uW
+     - 9.84 uW
      - extracted
      - met
    * - Return loss over 902 to 928 MHz at the calibrated code
      - at least 10 dB
-     - 12.04 (tt), 13.41 (ss_cold), 11.27 dB (ff_hot)
+     - 11.39 (tt), 10.26 (ss_cold), 14.67 dB (ff_hot)
      - extracted
      - met
    * - Gain from half the source EMF to the detector input at 915 MHz
      - at least 8 dB
-     - 15.18 to 15.27 dB
+     - 15.39 to 15.59 dB
      - extracted
      - met
    * - Bit errors, 8-bit pattern at -35 dBm from the listening state
@@ -204,77 +205,77 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Calibrated code's gain under the best code's, coil at 0.9, 1.0 and 1.1
      - at most 1 dB
-     - 0.19 dB at worst
+     - 0.09 dB at worst
      - model
      - met
    * - Sensitivity for a bit error rate of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma
      - at most -42 dBm
-     - -44.64 (tt), -44.39 (ss_cold), -43.56 dBm (ff_hot)
+     - -44.91 (tt), -44.64 (ss_cold), -43.52 dBm (ff_hot)
      - model
      - met
    * - The same on 511 bits
      - (none)
-     - -42.83 (tt), -42.50 (ss_cold), -41.67 dBm (ff_hot)
+     - -43.08 (tt), -42.77 (ss_cold), -41.67 dBm (ff_hot)
      - model
      - printed
    * - Highest bit error rate from the sensitivity level to -15 dBm
      - at most 1e-3
-     - 2.5e-6 (tt), 2.9e-5 (ss_cold), 8.1e-8 (ff_hot)
+     - 7.8e-7 (tt), 8.8e-6 (ss_cold), 6.2e-8 (ff_hot)
      - model
      - met
    * - Baseband amplitude at -35 dBm, model against transistors, tt
      - at most 1.5 dB
-     - 0.20 dB
+     - 0.21 dB
      - model, extracted
      - met
    * - The same at every corner
      - at most 1 dB
-     - 0.12 to 0.20 dB
+     - 0.10 to 0.24 dB
      - model, extracted
      - met
    * - Listening drift over 30 s after a reset, clock stopped
      - at most 10 mV
-     - 0.11 to 1.25 mV
+     - 0.19 to 1.16 mV
      - extracted
      - met
    * - Listening offset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -4.13 and +1.75 mV
+     - -3.96 and +1.78 mV
      - schematic
      - met
    * - Baseband high-pass corner, nominal devices
      - 50 to 300 Hz
-     - 151 (tt) to 172 Hz (ff_hot)
+     - 154 (tt) to 161 Hz (ss_cold)
      - extracted
      - met
    * - The same, 3 sigma of 30 samples at ff_hot and ss_cold
      - 50 to 300 Hz
-     - 119.1 to 206.3 Hz
+     - 114.0 to 223.5 Hz
      - schematic
      - met
    * - Charge through the DC path in an 8 us clip, sum down to 0.6 V below vref
      - at most 0.13 fC
-     - 0.0071 to 0.0096 fC
+     - 0.0074 to 0.0096 fC
      - schematic
      - met
    * - Secondary resonance at code 31 below 915 MHz
      - at least 30%
-     - 0.3 to 12.2%
+     - 6.3 to 17.4%
      - extracted
      - missed
    * - Secondary resonance at code 0 above 915 MHz
      - at least 30%
-     - 67.2 to 78.7%
+     - 56.7 to 67.4%
      - extracted
      - met
    * - OTA phase margin, listening and reset
      - at least 60 deg
-     - 81.6 deg
+     - 76.5 deg
      - schematic
      - met
    * - Power-up to reset release
      - at most 1000 us
-     - 424 to 436 us
+     - 442 to 453 us
      - extracted
      - met
    * - Comparator offset, 3 sigma of 30 samples, tt
@@ -284,12 +285,12 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Baseband offset after a reset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -2.87 and +1.63 mV
+     - -3.26 and +2.66 mV
      - schematic
      - met
    * - Supply rejection at bb_out, 1 uHz to 10 MHz
      - at most 1.5 V/V
-     - 3.98 to 4.60 V/V
+     - 4.24 to 4.68 V/V
      - extracted
      - missed
    * - FSM flow, violations and slack with a 5% derate
@@ -304,23 +305,23 @@ pattern at ff_hot in the CI run on 0ec75dd (extracted core) sliced bb_out 44
 mV under the threshold as a one after its last one, a decision that the
 simulator resolved wrongly.
 
-The calibration settles on codes 17, 13 and 21 at tt, ss_cold and ff_hot. The
-pilot sits 3.7, 3.0 and 3.0 dB above half count at the best code (model). The
+The calibration settles on codes 16, 13 and 21 at tt, ss_cold and ff_hot. The
+pilot sits 3.4, 3.0 and 2.5 dB above half count at the best code (model). The
 model takes the detector as it listens, with the centre-tap bypass open, for
 everything after ``cal_done``. The detector's pair carries 2 x 819 nA at tt.
-At -42 dBm the baseband step is 125.9, 118.1 and 91.6 mV, and the noise at
-bb_out is 6.63, 6.07 and 6.47 mV rms from 0.01 Hz to 100 MHz (.noise with no
+At -42 dBm the baseband step is 133.7, 125.2 and 90.5 mV, and the noise at
+bb_out is 6.45, 5.96 and 6.20 mV rms from 0.01 Hz to 100 MHz (.noise with no
 aid), with the comparator's noise added as an estimate, because ngspice has no
 periodic noise analysis. Nearly all of it is the detector pair and its load.
 The sensitivity's threshold error is the root sum of squares of the
 comparator's 3.5 mV bound at ff_hot, raised by 1.28 for its 30 samples, and of
 the listening offset (the corner's rest level plus the spread that the 4.0 mV
-bound at ff_hot leaves), 6.01 to 6.47 mV, applied with the worse sign. V_TH
-clears the zeros of tt and the ones of ff_hot by the same 4.76 sigma at
--43 dBm, 1 dB below the row, and ff_hot's ones set the sensitivity, 1.56 dB
+bound at ff_hot leaves), 6.01 to 6.27 mV, applied with the worse sign. V_TH
+clears the zeros of tt and the ones of ff_hot by the same 5.05 sigma at
+-43 dBm, 1 dB below the row, and ff_hot's ones set the sensitivity, 1.52 dB
 inside the row. The curve stays under 1e-3 up to -15 dBm at every corner, with
 the detector's fall held at its peak past the fitted quartic's.
-Listening power is 9.82 uW at tt, under the design's 10 uW. The missed rows
+Listening power is 9.84 uW at tt, under the design's 10 uW. The missed rows
 and their attempts are recorded in ``doc/failures.rst`` and listed in
 ``signoff/pending``.
 
@@ -333,8 +334,8 @@ Area
    * - Part
      - Area
      - Source
-   * - Coil and its two capacitors (1:3, 2 turns, 4 um, 350 um outer)
-     - 125,247 um2
+   * - Coil and its two capacitors (1:3, 2 turns, 4 um, 380 um outer)
+     - 146,304 um2
      - balun search, model
    * - Capacitor bank
      - 23,718 um2 (118.0 x 201.0 um)
@@ -342,15 +343,17 @@ Area
    * - Envelope detector and replica
      - 34,613 um2 (228.3 x 151.6 um)
      - layout
-   * - Drawn core, bank and detector
-     - 58,331 um2
+   * - Bias block, vref divider and power-on reset
+     - 40,884 um2 (215.3 x 189.9 um)
+     - layout
+   * - Drawn blocks, bank, detector and bias
+     - 99,215 um2
      - layout
    * - FSM with its clock gate (312 cells, 3,705 um2 of cells)
      - 8,016 um2 (89.5 um square)
      - routed by the stock flow
 
-The OTA, the comparator and the bias block are not drawn yet, so their area is
-not given.
+The OTA and the comparator are not drawn yet, so their area is not given.
 
 Curves
 ------
@@ -392,3 +395,8 @@ names.
 .. figure:: layout_detector.png
 
    Envelope detector layout.
+
+.. figure:: layout_bias.png
+
+   Bias block layout, with the mirrors' unit rows, the PTAT string, the
+   interleaved vref strings and the POR capacitor.

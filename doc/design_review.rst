@@ -1,32 +1,32 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by working concrete cases through it.
-Each finding below gives the failing case, its severity, the change that
-answers it and the test or run that covers it. Figures in the failing cases of
-R1 to R12 and R19 to R24 are hand estimates of the reviews of the plan. Those
-of R13 to R18 come from short transients of the first cut's schematics, with
-the code, the supply and the clock moved as the row benches never moved them.
-The model bench that now covers R1, R8, R10, R11, R17, R19 and R21 ran at
-every corner and coil scale in the sign-off run on commit 59ae05a. R25 to R29
-come from a review of the built receiver and R30 to R33 from a review of that
-revision, by hand arithmetic and short transients of the schematics, and R34
-and R35 were found while measuring. The benches that cover R25 to R35 ran in
-the sign-off run of ``.ci/run`` on commit 78a50fb. R36 to R42 come from
-measuring the listening receiver for longer and harder than its benches did,
-and the benches that cover R36, R37 and R39 to R42 ran in the sign-off run of
-``.ci/run`` on commit 0cc71cc, which passed, and again in the one on 3152b25,
-which passed in 90.9 minutes with the same figures. R38 is not built yet.
-R43 to R47 come from measuring that receiver again and R48 to R52 from a
-review of the revision that answers them, and the benches that cover them
-ran in the sign-off run of ``.ci/run`` on commit 0236f6c. R63 to R70 come
-from a review of the leaner receiver and of CI's cost, and the benches that
-cover R63 to R65 and R68 to R70 ran in the sign-off run of ``.ci/run`` on
-commit 50b7b26, which passed in 66.2 minutes. R53 to R62, R66 and R67 set
-how the OTA, the comparator and the bias block are settled and drawn, and
+The plan was reviewed before design work by working concrete cases through
+it. Each finding below gives the failing case, its severity, the change that
+answers it and the test or run that covers it. Figures in the failing cases
+of R1 to R12 and R19 to R24 are hand estimates of the reviews of the plan.
+Those of R13 to R18 come from short transients of the first cut's
+schematics, with the code, the supply and the clock moved as the row benches
+never moved them. The model bench that now covers R1, R8, R10, R11, R17, R19
+and R21 ran at every corner and coil scale in the sign-off run on commit
+59ae05a. R25 to R29 come from a review of the built receiver and R30 to R33
+from a review of that revision, by hand arithmetic and short transients of
+the schematics, and R34 and R35 were found while measuring. The benches that
+cover R25 to R35 ran in the sign-off run of ``.ci/run`` on commit 78a50fb.
+R36 to R42 come from measuring the listening receiver for longer and harder
+than its benches did, and the benches that cover R36, R37 and R39 to R42 ran
+in the sign-off run of ``.ci/run`` on commit 0cc71cc, which passed, and
+again in the one on 3152b25, which passed in 90.9 minutes with the same
+figures. R38 is not built yet. R43 to R47 come from measuring that receiver
+again and R48 to R52 from a review of the revision that answers them, and
 the benches that cover them ran in the sign-off run of ``.ci/run`` on commit
-CIHASH. R53, R57 and R58 are about blocks and modes that are not built
-yet.
+0236f6c. R63 to R70 come from a review of the leaner receiver and of CI's
+cost, and the benches that cover R63 to R65 and R68 to R70 ran in the sign-
+off run of ``.ci/run`` on commit 50b7b26, which passed in 66.2 minutes. R53
+to R62, R66 and R67 set how the OTA, the comparator and the bias block are
+settled and drawn, and the benches that cover them ran in the sign-off run
+of ``.ci/run`` on commit 7fc6c37, which passed in 79.1 minutes. R53, R57 and
+R58 are about blocks and modes that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -607,11 +607,12 @@ yet.
        percent of their bounds, and a fresh draw of 30 samples scatters by
        about 13%.
      - minor
-     - The OTA's nfet pair is twice as wide, for about 28% margin on the
-       listening offset's budget. The comparator keeps its pair, because a
-       larger one takes listening power over the design's 10 uW (R67).
-     - listen_offset_budget, and comparator_offset_budget with
-       comparator_offset_margin in signoff/pending
+     - The OTA's nfet pair is twice as wide, which gives -3.50 and +3.03 mV
+       on the listening offset's 4.0 mV, 12% margin and not the 25% asked.
+       The comparator keeps its pair, because a larger one takes listening
+       power over the design's 10 uW (R67).
+     - listen_offset_budget and comparator_offset_budget, with
+       listen_offset_margin and comparator_offset_margin in signoff/pending
    * - R61
      - The OTA's benches break its loops at ports that a flat extraction
        removes.

@@ -1231,6 +1231,33 @@ pair that spreads the branch the most of the sizes tried (171.1, 142.7 and
 current in the pair costs 0.16 dB of sensitivity (model bench), and the balun
 search now loads the detector with the new currents.
 
+Listening offset with the wider nfet pair
+-----------------------------------------
+
+With the replica filter's pole near 1 kHz the nfet pair at twice its width gave
+-2.82 and +2.88 mV at 3 sigma at ff_hot, against -3.53 and +3.37 mV at its
+former width (listen bench, 30 samples, copies of the receiver with the drawn
+bias and the split OTA). Without that pole, as in the design, the wider pair
+gives -3.50 and +3.03 mV (CI run on 7fc6c37), 12% under the 4.0 mV bound, so
+the listening offset's budget keeps less than the 25% of margin that a fresh
+draw needs (listen_offset_margin in signoff/pending).
+
+Pilot margins and the balun network
+-----------------------------------
+
+The drawn bias block's ib_det, 4% lower at ff_hot and 3% higher at ss_cold than
+the former copy's, and the split OTA's arrays and wider nfet pair lowered the
+pilot's margin over half count from 3.67 and 3.04 dB to 3.47 and 2.55 dB at tt
+and ff_hot, outside their pilot_margin rows (model bench, copies of the
+receiver). The OTA's arrays and cascode alone gave 2.96 dB at ff_hot. With the
+margins re-fixed, the balun search's windows at tt and ff_hot were shallower,
+and even windows of 3.5 to 3.6 and 2.9 to 3.0 dB left the 350 um network for
+one of 380 um. With that network `make constants` put V_TH at 38.8 mV and the
+pilot at -43.0 dBm, the margins came to 3.40, 3.01 and 2.45 dB, and the search
+chose the same network again. The search's judging window moved from 3.5 to 3.0
+dB, because ff_hot's windows now end at 3.3 dB, and with it the search chose
+the same network.
+
 Tolerance studies
 -----------------
 

@@ -35,10 +35,11 @@ xtail sn ib_ota vss vss sky130_fd_pr__nfet_01v8 w=18.4 l=4 ad=5.336 as=5.336 pd=
 * nfet input pair
 * W = 16 at L = 4 for matching, because the listening baseline holds the
 * amplifier's own offset and this pair sets most of it. The listening
-* offset's 3 sigma at ff_hot is -2.82 and +2.88 mV, against -3.53 and
-* +3.37 mV at W = 8, for 5% of the closed-loop bandwidth (listen and ota
-* benches, schematic, 30 samples). A pfet pair half as wide again instead
-* moved the mean by 0.46 mV and left +4.08 mV (listen bench on 323c3c8).
+* offset's 3 sigma at ff_hot is -3.50 and +3.03 mV (listen bench, 30
+* samples, CI run on 7fc6c37), against -3.78 and +3.70 mV at W = 8 before the
+* bias block was drawn, for 5% of the closed-loop bandwidth (ota bench, tt,
+* schematic). A pfet pair half as wide again instead moved the mean by
+* 0.46 mV and left +4.08 mV (listen bench on 323c3c8).
 xns dn inm sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -17,67 +17,67 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by `.ci/run` on a clean clone of commit 50b7b26 (`signoff run signoff/oxwake.toml` inside it), whose circuits are those of this page. The capacitor bank and the detector were simulated as extracted from their layouts (extracted), the balun, OTA, comparator and bias as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). In the same run the detector's and the capacitor bank's own configurations ended SIGNOFF PASS. Of the receiver's 63 rows, 61 are met, and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. That run took 66.2 minutes on the 8-core machine, and the section CI time below gives each bench's share. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by `.ci/run` on a clean clone of commit 7fc6c37 (`signoff run signoff/oxwake.toml` inside it), whose circuits are those of this page. The capacitor bank, the detector and the bias block were simulated as extracted from their layouts (extracted), the balun, OTA and comparator as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). In the same run the bias block's, the detector's and the capacitor bank's own configurations ended SIGNOFF PASS. Of the receiver's 63 rows, 61 are met, and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. That run took 79.1 minutes on the 8-core machine, and the section CI time below gives each bench's share. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Listening power, bench bias and FSM leakage included, 1.8 V, 27 C | at most 12 uW | 9.82 uW at tt | extracted core, FSM from the flow | met |
-| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 12.04 (tt), 13.41 (ss_cold), 11.27 dB (ff_hot) | extracted core | met |
-| Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.18 (ss_cold) to 15.27 dB (tt) | extracted core | met |
+| Listening power, bench bias and FSM leakage included, 1.8 V, 27 C | at most 12 uW | 9.84 uW at tt | extracted core and bias, FSM from the flow | met |
+| Return loss over 902 to 928 MHz at the calibrated code | at least 10 dB | 11.39 (tt), 10.26 (ss_cold), 14.67 dB (ff_hot) | extracted core | met |
+| Gain from half the source EMF to the detector input at 915 MHz | at least 8 dB | 15.39 (ss_cold) to 15.59 dB (tt) | extracted core | met |
 | Bit errors, 8-bit pattern at -35 dBm from the listening state, typical and every corner | 0 | 0 at every corner | extracted core | met |
-| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.20 dB (387 mV against 396 mV) | model and extracted core | met |
-| Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.19 dB at worst (ff_hot, coil at 1.1) | model | met |
-| Sensitivity for a BER of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma | at most -42 dBm | -44.64 (tt), -44.39 (ss_cold), -43.56 dBm (ff_hot) | model | met |
-| Stretch sensitivity | at most -46 dBm | -43.56 dBm (ff_hot) | model | missed (stretch) |
-| Highest bit error rate from the sensitivity level to -15 dBm, 64-bit bursts | at most 1e-3 | 2.5e-6 (tt), 2.9e-5 (ss_cold), 8.1e-8 (ff_hot) | model | met |
-| Secondary resonance at code 31 below 915 MHz | at least 30% | 0.3% (ff_hot), 6.6% (tt), 12.2% (ss_cold) | extracted bank | missed |
-| Secondary resonance at code 0 above 915 MHz | at least 30% | 67.2% (ss_cold) to 78.7% (ff_hot) | extracted bank | met |
-| OTA phase margin, worse of listening and reset | at least 60 deg | 81.6 deg (ss_cold, reset) | schematic | met |
-| Power-up to reset release with bias settled | at most 1000 us | 424 to 436 us | extracted core | met |
+| Model and transistors on baseband amplitude at -35 dBm, tt | at most 1.5 dB | 0.21 dB (390 mV against 399 mV) | model and extracted core | met |
+| Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.09 dB at worst (ss_cold, coil at 0.9) | model | met |
+| Sensitivity for a BER of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma | at most -42 dBm | -44.91 (tt), -44.64 (ss_cold), -43.52 dBm (ff_hot) | model | met |
+| Stretch sensitivity | at most -46 dBm | -43.52 dBm (ff_hot) | model | missed (stretch) |
+| Highest bit error rate from the sensitivity level to -15 dBm, 64-bit bursts | at most 1e-3 | 7.8e-7 (tt), 8.8e-6 (ss_cold), 6.2e-8 (ff_hot) | model | met |
+| Secondary resonance at code 31 below 915 MHz | at least 30% | 6.3% (ff_hot), 12.2% (tt), 17.4% (ss_cold) | extracted bank | missed |
+| Secondary resonance at code 0 above 915 MHz | at least 30% | 56.7% (ss_cold) to 67.4% (ff_hot) | extracted bank | met |
+| OTA phase margin, worse of listening and reset | at least 60 deg | 76.5 deg (ss_cold, reset) | schematic | met |
+| Power-up to reset release with bias settled | at most 1000 us | 442 to 453 us | extracted core and bias | met |
 | Comparator offset, 3 sigma of 30 mismatch samples | within 10 mV | -3.29 and +2.73 mV at tt | schematic | met |
-| Supply rejection at bb_out from 1 uHz to 10 MHz | at most 1.5 V/V | 4.60 (tt), 3.98 (ss_cold), 4.42 V/V (ff_hot) | extracted core | missed |
+| Supply rejection at bb_out from 1 uHz to 10 MHz | at most 1.5 V/V | 4.68 (tt), 4.24 (ss_cold), 4.35 V/V (ff_hot) | extracted core and bias | missed |
 | FSM testbench failures and unknown outputs after reset | 0 | 0 and 0 | RTL in Icarus, and in the model | met |
 | FSM flow violations, setup and hold slack | 0, at least 0 ns | 0, 16.95 ns, 0.225 ns | routed FSM, 5% derate | met |
 
-The project's own rows, in the same runs, on the extracted core with the schematic OTA and comparator:
+The project's own rows, in the same runs, on the extracted core and bias with the schematic OTA and comparator:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Listening drift, worst bb_out - vref from one time constant after a reset to 30 s, clock stopped | at most 10 mV | 1.25 (tt), 1.25 (ss_cold), 0.11 mV (ff_hot) | met |
-| The same over V_TH | at most 0.2197 | 0.033 at worst | met |
-| Listening offset at the operating point, 3 sigma of 30 samples, tt | within 5 mV | -4.13 and +1.75 mV | met |
-| Listening offset, 3 sigma of 30 samples, ff_hot, at the budget's LISTEN_OFFSET_MV | within 4.0 mV | -3.81 and +3.72 mV | met |
+| Listening drift, worst bb_out - vref from one time constant after a reset to 30 s, clock stopped | at most 10 mV | 1.16 (tt), 1.09 (ss_cold), 0.19 mV (ff_hot) | met |
+| The same over V_TH | at most 0.2197 | 0.030 at worst | met |
+| Listening offset at the operating point, 3 sigma of 30 samples, tt | within 5 mV | -3.96 and +1.78 mV | met |
+| Listening offset, 3 sigma of 30 samples, ff_hot, at the budget's LISTEN_OFFSET_MV | within 4.0 mV | -3.50 and +3.03 mV | met |
 | Comparator offset, 3 sigma of 30 samples, ff_hot, at the budget's COMPARATOR_OFFSET_MV | within 3.5 mV | -3.49 and +3.29 mV | met |
-| Baseband offset after a reset, 3 sigma of 30 samples, tt, and at the seeded calibrations' RESET_OFFSET_MV | within 5 mV and 4.7 mV | -2.87 and +1.63 mV | met |
-| Listening high-pass corner, nominal devices | 50 to 300 Hz | 150.9 (tt), 164.6 (ss_cold), 171.8 Hz (ff_hot) | met |
-| Listening high-pass corner, 3 sigma of 30 samples at ff_hot and ss_cold | 50 to 300 Hz | 119.1 to 206.3 Hz at worst | met |
+| Baseband offset after a reset, 3 sigma of 30 samples, tt, and at the seeded calibrations' RESET_OFFSET_MV | within 5 mV and 4.7 mV | -3.26 and +2.66 mV | met |
+| Listening high-pass corner, nominal devices | 50 to 300 Hz | 154.1 (tt), 161.2 (ss_cold), 159.2 Hz (ff_hot) | met |
+| Listening high-pass corner, 3 sigma of 30 samples at ff_hot and ss_cold | 50 to 300 Hz | 114.0 to 223.5 Hz at worst | met |
 | Charge through the DC path in an 8 us overload | at most 0.2 fC | 0.010 to 0.012 fC | met |
-| Charge through the DC path in an 8 us and a 4 us clip, both ends swept as a clip places them, sum to 0.6 V below vref | at most 0.13 fC | 0.0071 to 0.0096 fC and 0.0039 to 0.0054 fC | met |
+| Charge through the DC path in an 8 us and a 4 us clip, both ends swept as a clip places them, sum to 0.6 V below vref | at most 0.13 fC | 0.0074 to 0.0096 fC and 0.0041 to 0.0053 fC | met |
 | The same over Cf V_TH | at most 0.2421 | 0.021 and 0.012 at worst | met |
-| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.20 (tt), 0.12 (ss_cold), 0.15 dB (ff_hot) | met |
-| Balun search's network against the rf bench on return loss | within 0.5 dB | +0.018 to -0.113 dB | met |
-| Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | -0.029 | met |
-| Bit errors of 1111 at -15 dBm then 010 at -35 dBm from the listening state, ss_cold and ff_hot | 0 | 0 at both (bb_out clipped at +689 and +420 mV, the zeros after the clip at most +14.8 and +17.0 mV, upper bounds) | met |
-| code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 3.6 to 9.1 mV (worst ff_hot, final step) | met |
-| The same over V_TH | at most 0.2417 | 0.2385 at worst | met |
+| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.21 (tt), 0.10 (ss_cold), 0.24 dB (ff_hot) | met |
+| Balun search's network against the rf bench on return loss | within 0.5 dB | +0.101 to -0.030 dB | met |
+| Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | 0.019 | met |
+| Bit errors of 1111 at -15 dBm then 010 at -35 dBm from the listening state, ss_cold and ff_hot | 0 | 0 at both (bb_out clipped at +687 and +432 mV, the zeros after the clip at most +27.6 and +38.4 mV, upper bounds) | met |
+| code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 3.5 to 9.2 mV (worst ff_hot, final step) | met |
+| The same over V_TH | at most 0.2417 | 0.2369 at worst | met |
 | code_step ones without carrier | 0 | 0 | met |
 | ct moved by a code change, bypass open | at most 40 uV | 0 uV | met |
 | ct moved by a 10 mV supply step, bypass open | at most 20 uV | 8.5 to 11.2 uV | met |
 | supply_step false ones | 0 | 0 | met |
-| supply_step excursion 20 us after the step | at most 15 mV | 0.60 (tt), 8.25 (ss_cold), 9.10 mV (ff_hot) | met |
-| The same over V_TH | at most 0.3296 | 0.239 at worst | met |
-| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 1.50 to 1.71 us | met |
-| OTA inner-loop phase margin | at least 45 deg | 52.9 deg (tt) | met |
-| Sensitivity with the design's 1 dB margin, 64-bit bursts from the listening state (model) | at most -43 dBm | -44.64 (tt), -44.39 (ss_cold), -43.56 dBm (ff_hot) | met |
-| Listening power, bench bias and FSM leakage included, tt, at the design's aim | at most 10 uW | 9.82 uW | met |
+| supply_step excursion 20 us after the step | at most 15 mV | 0.82 (tt), 7.78 (ss_cold), 8.63 mV (ff_hot) | met |
+| The same over V_TH | at most 0.3296 | 0.223 at worst | met |
+| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 1.46 to 1.73 us | met |
+| OTA inner-loop phase margin | at least 45 deg | 49.9 deg (tt) | met |
+| Sensitivity with the design's 1 dB margin, 64-bit bursts from the listening state (model) | at most -43 dBm | -44.91 (tt), -44.64 (ss_cold), -43.52 dBm (ff_hot) | met |
+| Listening power, bench bias and FSM leakage included, tt, at the design's aim | at most 10 uW | 9.84 uW | met |
 
-The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q at code 16 is 45.6 (ss_cold) to 58.9 (extracted, bank bench). The bank's area is 23,718 um2 and the detector's 34,613 um2. The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught in the CI run on 50b7b26.
+The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q at code 16 is 45.6 (ss_cold) to 58.9 (extracted, bank bench). The bank's area is 23,718 um2, the detector's 34,613 um2 and the bias block's 40,884 um2. The bias block copies ib_det with five units of its PTAT core's pfet, interleaved with the core's two, and gives 163.7, 132.4 and 213.2 nA at tt, ss_cold and ff_hot (benches/bias.sp, schematic), against 162.9, 128.2 and 222.3 nA from the single wide copy that it replaces, because a copy of whole units follows the branch alone (`doc/failures.rst`). The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught in the CI run on 7fc6c37.
 
-The model calibrated to codes 17, 13 and 21 at tt, ss_cold and ff_hot, with its pilot 3.7, 3.0 and 3.0 dB above half count at the best code and a droop of 21 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.58 and 0.05 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 163 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 125.9, 118.1 and 91.6 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.63, 6.07 and 6.47 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.44, 6.47 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.67 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 38.0 mV, sensitivity on 64-bit bursts from the listening state is -44.64, -44.39 and -43.56 dBm, and on 511 bits -42.83, -42.50 and -41.67 dBm, because the baseline falls within a long burst at an f_hp of 151 to 172 Hz. ff_hot has 1.56 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.4 to 2.4 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (471, 608 and 282 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 2.5e-6, 2.9e-5 and 8.1e-8 at tt, ss_cold and ff_hot. Listening power is 9.82 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
+The model calibrated to codes 16, 13 and 21 at tt, ss_cold and ff_hot (ff_hot's best code is 20), with its pilot 3.4, 3.0 and 2.5 dB above half count at the best code and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.55 and 0.22 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 164 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 133.7, 125.2 and 90.5 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.45, 5.96 and 6.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.27, 6.24 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.38 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 38.8 mV, sensitivity on 64-bit bursts from the listening state is -44.91, -44.64 and -43.52 dBm, and on 511 bits -43.08, -42.77 and -41.67 dBm, because the baseline falls within a long burst at an f_hp of 154 to 161 Hz. ff_hot has 1.52 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.1 to 2.5 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (447, 596 and 238 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 7.8e-7, 8.8e-6 and 6.2e-8 at tt, ss_cold and ff_hot. Listening power is 9.84 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
 
-The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 387, 497 and 221 mV at tt, ss_cold and ff_hot (extracted core, same run), against 396, 491 and 225 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 456 and 408 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read +14.8, +4.0, +6.3 and +2.7 mV at ss_cold and +17.0, +13.0, +14.2 and +12.5 mV at ff_hot, where a run at reltol 1e-4 put them 11.9 to 12.4 mV lower, so these levels are the solver's upper bounds (strong_burst_tolerance in signoff/pending). The long burst left the zeros after its 32 us of carrier at -42 dBm 1.35 mV below vref at tt (-0.029 of V_TH), 0.10 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20. The final code step's worst counted decision is 9.064 mV at ff_hot, 0.12 mV under its fraction row, and the other code steps stay within 8.03 mV. Against the figures that this page gave from the earlier CI runs with the sparse solver, supply_excursion at ss_cold moved from 8.55 to 8.25 mV, supply_rejection there from 3.96 to 3.98 V/V and the comparator's 3-sigma offset at tt from -3.36 and +2.77 to -3.29 and +2.73 mV, the DC path's clip charges grew with the deeper sweep, and the code steps moved with their methods. Every figure in the tables above is that run's.
+The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 390, 509 and 215 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 503 and 221 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 381 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read +27.6, +15.6, +18.5 and +14.3 mV at ss_cold and +38.4, +35.6, +37.0 and +35.8 mV at ff_hot, against +14.8 and +17.0 mV at most in the CI run on 50b7b26, so at ff_hot the upper bound that the bench's tolerances give now sits 0.4 mV under V_TH (strong_burst_margin in signoff/pending). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.43 mV above vref at tt (0.019 of V_TH). The final code step's worst counted decision is 9.19 mV at ff_hot, 0.19 mV under its fraction row at the new V_TH, and the other code steps stay within 7.49 mV. Every figure in the tables above is that run's.
 
-The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code (3.6 to 3.7 dB at tt, 3.0 to 3.1 dB at ss_cold and ff_hot, model, each held by a pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.90 to 4.55 dB deep at tt and 2.30 to 3.95 dB at ss_cold and ff_hot (`search.window_depths`). It chose a 1:3 transformer with 2 primary turns, 4 um width and 350 um outer diameter, in 125,247 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. With these windows it chose the same network as with the fixed 2.5 to 4.5 dB it took before (search rerun on the loads of the CI run on 450c3b9). The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.12 dB at every corner (11.97, 13.30 and 11.29 dB against 12.04, 13.41 and 11.27 dB). The search loads the detector with the bias block's ib_det at each corner, 163, 128 and 222 nA at tt, ss_cold and ff_hot (benches/bias.sp), and with that load it chose the same network as with the 100 nA it took before. Only the model figures in the header moved, for example 12.28 dB of return loss at code 16 at tt against 12.20 dB. In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
+The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code (3.3 to 3.4 dB at tt, 3.0 to 3.1 dB at ss_cold and 2.4 to 2.5 dB at ff_hot, model, each held by a pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.6 to 4.2 dB deep at tt, 2.3 to 3.9 dB at ss_cold and 1.7 to 3.3 dB at ff_hot (`search.window_depths`), and a network is judged at the code of a 3.0 dB window, which every corner's windows hold. It chose a 1:3 transformer with 2 primary turns, 4 um width and 380 um outer diameter, in 146,304 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. The drawn bias block's ib_det, the split OTA and its wider nfet pair lowered the pilot's margins at tt and ff_hot from 3.6 to 3.7 and 3.0 to 3.1 dB, and with the shallower windows the search left the 350 um network of 125,247 um2 for this one, which has more gain at every corner and more tuning range below 915 MHz. `make constants` then fixed V_TH and the pilot again, and with their margins the search chose the same network, so the two agree. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.11 dB at every corner (11.45, 10.36 and 14.64 dB against 11.39, 10.26 and 14.67 dB). The search loads the detector with the bias block's ib_det at each corner, 164, 132 and 213 nA at tt, ss_cold and ff_hot (benches/bias.sp, extracted). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
 ## Set-up
 
@@ -118,36 +118,36 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 
 Every transient that holds ct, sum or plus sets abstol to 1e-13 or less, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot. The strong-burst deck also sets vntol, to 1e-11, because at -15 dBm the shared tolerances left its zeros 52 mV above vref at ss_cold, and at ff_hot vntol 1e-10 still left its last zero 3.2 mV high. The pattern's deck sets vntol to 1e-10, because at ff_hot the shared tolerances left its last zero 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20. The long burst's deck sets abstol to 1e-15, because with 1e-13 ct still climbed 5.26 uV over its 32 us of carrier at tt and left the zeros after it 2.85 mV above such a run (doc/failures.rst). Every transient solves with KLU (`.option klu`), which held every judged figure of the pattern, the strong burst, the long burst, code_step, power, the model's block simulations and the deck benches within 0.05 mV of the sparse solver at one corner each (the comparator's 3-sigma offset within 0.06 mV, one step of its 0.5 mV ramp in a few samples), except the listen deck, whose steps of up to a second leave its operating point under KLU, so it keeps the sparse solver, as the noise decks do (doc/failures.rst). code_step_1, 16 and 31 take trapezoidal steps at reltol 1e-3, within 0.34 mV of a tight run at ff_hot (trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge pacer) at the worst counted decision and 0.49 mV at every one. The final step sits only 0.11 mV under its fraction row in that run, and there trapezoidal steps at reltol 1e-3 read 0.35 mV high and Gear at reltol 1e-4 0.36 mV low, because the baseline's recovery after the reset runs on about 0.1 pA. code_step_final therefore takes Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol 1e-20 and a 2 ns step ceiling, which sits 0.008 mV from the tight run at the worst decision. The tight runs themselves differ by up to 0.26 mV at single decisions, more than the final step's 0.12 mV of margin.
 
-The capacitor bank and the detector are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml` and `signoff/detector.toml`, which runs DRC, LVS and extraction and holds one row on that block alone (the bank's Q at code 16 and the detector's envelope pole). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the extracted core.
+The capacitor bank, the detector and the bias block are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/bias.toml`, which runs DRC, LVS and extraction and holds rows on that block alone (the bank's Q at code 16, the detector's envelope pole, and ib_det and ib_ota at each corner). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the three blocks extracted. The OTA is split into the leaf cells at which its benches break its loops, so that each can be drawn alone, and the OTA and the comparator are still schematics with estimated wire loads.
 
 ### CI time
 
-CI's time is a budget. The clean-clone `.ci/run` on commit 50b7b26 took 66.2 minutes of wall time on the 8-core machine, against the budget of 75 minutes, and 329 CPU-minutes (326.5 user and 2.7 system, from its closing `times`). Its critical path was the build (2.2 minutes, `make -j4 all`), the tests (0.8 minutes), the capacitor bank's and the detector's configurations (0.4 minutes together), the receiver's spec group (57.3 minutes, set by code_step_final at ff_hot, whose run of 48.0 minutes started 9.2 minutes into the group) and the receiver's three planted faults (5.6 minutes, nearly all of it the model bench rerun for the feedback-capacitor fault). The spec group's runs took 332.8 run-minutes in all, under eight times its longest run (384 minutes).
+CI's time is a budget. The clean-clone `.ci/run` on commit 7fc6c37 took 79.1 minutes of wall time on the 8-core machine, against the budget of 90 minutes with the front end drawn, and 386.5 CPU-minutes (383.5 user and 3.0 system, from its closing `times`). Its critical path was the build (2.0 minutes, `make -j4 all`), the tests (0.7 minutes), the bias block's, the capacitor bank's and the detector's configurations (0.5 minutes together), the receiver's spec group (71.5 minutes, set by code_step_final at ff_hot, whose run of 57.8 minutes started 10.5 minutes into the group) and the receiver's three planted faults (7.6 minutes, nearly all of it the model bench rerun for the feedback-capacitor fault). The spec group's runs took 387.0 run-minutes in all, under eight times its longest run (462 minutes). The receiver's runs took 10 to 20% longer than in the CI run on 50b7b26, with the drawn bias block's devices and the OTA's new arrays in every step, and two scratch transients of the strong burst shared the machine for the run's last 40 minutes.
 
 The table gives each bench's minutes at each corner in that run, one core a run, as `python3 -m oxwake.run_times build/signoff/oxwake` printed them from the first and last file of each run's folder (a mismatch bench's samples are summed). Every run is one ngspice at a time on one thread, after its own calibration for the receiver benches. The wall time of a run under eight parallel runs on eight cores stands in for its CPU time, and is somewhat higher.
 
 | Bench | tt | ss_cold | ff_hot | Minutes in all |
 |---|---|---|---|---|
-| code_step_final | 45.7 | 42.9 | 48.0 | 136.7 |
-| pattern | 13.4 | 13.7 | 13.2 | 40.3 |
-| startup | 12.6 | 12.6 | 12.7 | 37.9 |
-| strong_burst |  | 17.4 | 17.3 | 34.7 |
-| long_burst | 17.5 |  |  | 17.5 |
-| model | 5.6 (4 runs) | 6.8 (4 runs) | 5.1 (4 runs) | 17.5 |
-| comparator | 3.6 (30 runs) |  | 3.5 (30 runs) | 7.1 |
-| code_step_16 | 2.3 | 2.4 | 2.2 | 6.9 |
-| code_step_31 | 2.2 | 2.5 | 2.2 | 6.9 |
-| code_step_1 | 2.2 | 2.4 | 2.2 | 6.8 |
-| supply_step | 1.7 | 1.8 | 1.8 | 5.3 |
-| dc_path | 1.1 | 1.3 | 1.2 | 3.6 |
-| listen | 1.1 (31 runs) | 1.2 (31 runs) | 1.0 (31 runs) | 3.3 |
-| rf | 0.9 | 1.2 | 0.8 | 2.9 |
-| bank | 0.7 | 0.7 | 0.7 | 2.1 |
-| power | 1.2 |  |  | 1.2 |
-| baseband_offset | 1.2 (30 runs) |  |  | 1.2 |
-| ota | 0.2 | 0.1 | 0.1 | 0.5 |
-| fsm | 0.3 |  |  | 0.3 |
+| code_step_final | 54.0 | 51.9 | 57.8 | 163.6 |
+| pattern | 15.8 | 16.0 | 15.4 | 47.3 |
+| startup | 13.8 | 13.7 | 13.9 | 41.5 |
+| strong_burst |  | 20.4 | 18.8 | 39.2 |
+| long_burst | 20.6 |  |  | 20.6 |
+| model | 6.0 (4 runs) | 7.5 (4 runs) | 5.5 (4 runs) | 18.9 |
+| code_step_1 | 2.8 | 3.0 | 2.8 | 8.6 |
+| code_step_16 | 2.7 | 2.7 | 2.5 | 8.0 |
+| code_step_31 | 2.5 | 2.7 | 2.6 | 7.9 |
+| comparator | 3.9 (30 runs) |  | 3.9 (30 runs) | 7.7 |
+| dc_path | 1.8 | 1.7 | 1.8 | 5.4 |
+| supply_step | 1.8 | 1.7 | 1.7 | 5.2 |
+| listen | 1.2 (31 runs) | 1.6 (31 runs) | 1.2 (31 runs) | 4.1 |
+| rf | 1.0 | 1.3 | 0.9 | 3.2 |
+| bank | 0.7 | 0.6 | 0.7 | 2.0 |
+| baseband_offset | 1.4 (30 runs) |  |  | 1.4 |
+| power | 1.3 |  |  | 1.3 |
+| ota | 0.1 | 0.2 | 0.2 | 0.5 |
 | ota_recovery | 0.1 | 0.1 | 0.1 | 0.3 |
+| fsm | 0.3 |  |  | 0.3 |
 | flow | 0.0 |  |  | 0.0 |
 
 ## Calibration
@@ -191,7 +191,7 @@ The calibration runs in the real-number model of the chain (`model/oxwake_chain.
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a block; `oxwake_balun.spice` and `oxwake_coil.spice` are written by the search, `oxwake_afe.spice` joins the blocks |
+| spice/ | one subcircuit a block, the OTA as five leaf cells (`oxwake_ota_core`, `oxwake_ota_inputs`, `oxwake_ota_dc_bias`, `oxwake_ota_replica_filter` and `oxwake_ota_reset_delay`); `oxwake_balun.spice` and `oxwake_coil.spice` are written by the search, `oxwake_afe.spice` joins the blocks and holds the OTA's wrapper |
 | layout/ | one Magic script a drawn block, run by `make layout` |
 | rtl/ | the calibration FSM and its clock gate |
 | model/ | the real-number model of the chain and its testbench |
