@@ -679,8 +679,11 @@ R58 are about blocks and modes that are not built yet.
      - xcnr had 0.09 V across it at ss_cold, at the edge of saturation.
      - minor
      - xcnr is narrower, and keeps 0.125 V at ss_cold with the wider nfet
-       pair. The ota bench prints every cascode's margin.
-     - ota_stability at ss_cold, and the margins that the ota bench prints
+       pair. The ota bench prints every cascode's margin. With it the
+       strong-burst bench's solver error after the clip grew from about 12
+       to about 31 mV at ff_hot, against a run at reltol 1e-4.
+     - ota_stability at ss_cold, the margins that the ota bench prints, and
+       strong_burst_errors with strong_burst_tolerance in signoff/pending
    * - R67
      - A comparator pair large enough for 25% offset margin takes listening
        power over the design's 10 uW.

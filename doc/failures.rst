@@ -1258,6 +1258,25 @@ chose the same network again. The search's judging window moved from 3.5 to 3.0
 dB, because ff_hot's windows now end at 3.3 dB, and with it the search chose
 the same network.
 
+Strong burst after the narrower reference cascode
+-------------------------------------------------
+
+In the CI run on 7fc6c37 the zeros after 1111 at -15 dBm at ff_hot read
++38.4/+35.6 and +37.0/+35.8 mV, 0.4 mV under V_TH = 38.8 mV, against +17.0 mV
+at most in the CI run on 50b7b26, and without an error. Copies of the bench at
+ff_hot put the rise on the reference side's nfet cascode: xcnr at W = 3 with
+xps at 31.75 um alone gave 42.4 mV and two errors, the DC path's new arrays
+alone 16.9 mV, the drawn bias alone 16.8 mV and the 380 um balun with its
+constants alone 18.3 mV, and the split OTA with both OTA changes 42.4 mV and
+two errors (signoff sim of copies, code 21). A run of the landed design at
+reltol 1e-4, abstol 1e-14, vntol 1e-11 and KLU (4,227 s of transient) sliced
+without error, with those zeros at +8.0/+4.0 and +5.7/+3.9 mV, so the bench's
+tolerances now err high by 30 to 32 mV after the clip, against about 12 mV
+before, and the circuit's own residue is about 3 to 5 mV above the 1011 and
+1111 runs at reltol 1e-4 before the change. The errors row holds on an upper
+bound that the solver alone could push over V_TH (strong_burst_tolerance in
+signoff/pending).
+
 Tolerance studies
 -----------------
 
@@ -1849,3 +1868,9 @@ Further rows are appended at the end.
      - worst 2.25 mV against 2.14 mV
      - 5 minutes of wall time against 80 under load
      - signoff sim of copies on 323c3c8
+   * - strong_burst, 1111 at -15 dBm then 010 at -35 dBm, code 21, narrower reference cascode
+     - ff_hot
+     - reltol 1e-4, abstol 1e-14, vntol 1e-11, KLU, against the bench's tolerances
+     - zeros after the clip +8.02/+4.02 and +5.73/+3.87 mV against +38.39/+35.59 and +36.96/+35.79 mV, 0 errors in both
+     - 4,227 s of transient
+     - signoff sim of a copy on 7fc6c37, and its CI run

@@ -75,7 +75,7 @@ The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q 
 
 The model calibrated to codes 16, 13 and 21 at tt, ss_cold and ff_hot (ff_hot's best code is 20), with its pilot 3.4, 3.0 and 2.5 dB above half count at the best code and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.55 and 0.22 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 164 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 133.7, 125.2 and 90.5 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.45, 5.96 and 6.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.27, 6.24 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.38 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 38.8 mV, sensitivity on 64-bit bursts from the listening state is -44.91, -44.64 and -43.52 dBm, and on 511 bits -43.08, -42.77 and -41.67 dBm, because the baseline falls within a long burst at an f_hp of 154 to 161 Hz. ff_hot has 1.52 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.1 to 2.5 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (447, 596 and 238 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 7.8e-7, 8.8e-6 and 6.2e-8 at tt, ss_cold and ff_hot. Listening power is 9.84 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
 
-The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 390, 509 and 215 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 503 and 221 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 381 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read +27.6, +15.6, +18.5 and +14.3 mV at ss_cold and +38.4, +35.6, +37.0 and +35.8 mV at ff_hot, against +14.8 and +17.0 mV at most in the CI run on 50b7b26, so at ff_hot the upper bound that the bench's tolerances give now sits 0.4 mV under V_TH (strong_burst_margin in signoff/pending). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.43 mV above vref at tt (0.019 of V_TH). The final code step's worst counted decision is 9.19 mV at ff_hot, 0.19 mV under its fraction row at the new V_TH, and the other code steps stay within 7.49 mV. Every figure in the tables above is that run's.
+The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 390, 509 and 215 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 503 and 221 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 381 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read +27.6, +15.6, +18.5 and +14.3 mV at ss_cold and +38.4, +35.6, +37.0 and +35.8 mV at ff_hot, against +14.8 and +17.0 mV at most in the CI run on 50b7b26, so at ff_hot the upper bound that the bench's tolerances give now sits 0.4 mV under V_TH. A run at reltol 1e-4 put those zeros at +8.0, +4.0, +5.7 and +3.9 mV, and the rise in the bench's error came with the narrower reference cascode of the OTA (strong_burst_tolerance in signoff/pending, `doc/failures.rst`). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.43 mV above vref at tt (0.019 of V_TH). The final code step's worst counted decision is 9.19 mV at ff_hot, 0.19 mV under its fraction row at the new V_TH, and the other code steps stay within 7.49 mV. Every figure in the tables above is that run's.
 
 The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code (3.3 to 3.4 dB at tt, 3.0 to 3.1 dB at ss_cold and 2.4 to 2.5 dB at ff_hot, model, each held by a pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.6 to 4.2 dB deep at tt, 2.3 to 3.9 dB at ss_cold and 1.7 to 3.3 dB at ff_hot (`search.window_depths`), and a network is judged at the code of a 3.0 dB window, which every corner's windows hold. It chose a 1:3 transformer with 2 primary turns, 4 um width and 380 um outer diameter, in 146,304 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. The drawn bias block's ib_det, the split OTA and its wider nfet pair lowered the pilot's margins at tt and ff_hot from 3.6 to 3.7 and 3.0 to 3.1 dB, and with the shallower windows the search left the 350 um network of 125,247 um2 for this one, which has more gain at every corner and more tuning range below 915 MHz. `make constants` then fixed V_TH and the pilot again, and with their margins the search chose the same network, so the two agree. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.11 dB at every corner (11.45, 10.36 and 14.64 dB against 11.39, 10.26 and 14.67 dB). The search loads the detector with the bias block's ib_det at each corner, 164, 132 and 213 nA at tt, ss_cold and ff_hot (benches/bias.sp, extracted). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
