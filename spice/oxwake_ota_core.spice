@@ -46,16 +46,12 @@ xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58
 * pfet input pair
 * Low-threshold and wide for weak inversion, so the pair's sources stay
 * below the supply at ss_cold with both gates at vdd/2. Their own well is
-* tied to sp to drop the body effect. xps is 0.6% narrower than xpr, which
-* centres the listening offset at ff_hot, where the sensitivity budget closes,
-* on -3.81 and +3.72 mV at 3 sigma (listen bench, 30 samples), inside the
-* budget's 4 mV. With the pairs at 2 x 1.26 uA, the replica at an eighth and
-* the leaner bias block, the mean had risen by 0.45 mV at W = 31.8, and each
-* 0.1 um of xps moves it by about 0.11 mV. L = 3 here cost 14 degrees of the
-* inner margin at ff_hot. The narrower xcnr moved the reset loop's amplifier
-* offset by -0.19 to -0.41 mV over the corners (benches/ota.sp), so xps went
-* from 31.3 to 31.75, which leaves -3.78 and +3.70 mV at ff_hot (listen bench,
-* 30 samples, schematic).
+* tied to sp to drop the body effect. xps is 0.8% wider than xpr, which
+* centres the listening offset at ff_hot, where the sensitivity budget
+* closes, and each 0.1 um of xps moves its mean by about 0.11 mV. xps went
+* from 31.3 to 31.75 um when the narrower xcnr moved the reset loop's
+* amplifier offset by -0.19 to -0.41 mV over the corners (benches/ota.sp).
+* L = 3 here cost 14 degrees of the inner margin at ff_hot.
 xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=31.75 l=2 ad=9.2075 as=9.2075 pd=64.08 ps=64.08
 xpr dpr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=31.5 l=2 ad=9.135 as=9.135 pd=63.58 ps=63.58
 
