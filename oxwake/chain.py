@@ -9,7 +9,8 @@ from oxwake.constants import V_TH
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["oxwake_coil", "oxwake_balun", "oxwake_capbank", "oxwake_detector", "oxwake_ota_core", "oxwake_ota_inputs",
-         "oxwake_ota_dc_bias", "oxwake_ota_replica_filter", "oxwake_ota_reset_delay", "oxwake_comparator", "oxwake_bias"]
+         "oxwake_ota_dc_path", "oxwake_ota_dc_bias", "oxwake_ota_replica_filter", "oxwake_ota_reset_delay",
+         "oxwake_comparator", "oxwake_bias"]
 DRAWN = ("oxwake_capbank", "oxwake_detector", "oxwake_bias")
 AFE = ROOT / "spice" / "oxwake_afe.spice"
 
