@@ -237,8 +237,12 @@ meas ac dc_cl find mag_cl at=1
 meas ac dc_cr find mag_cr at=1
 
 * outer loops
+* cph unwraps from the lowest frequency, so a margin can come out a turn
+* high or low. Fold every margin into (-180, 180].
 let pm_listen_deg = 180 + phl
+let pm_listen_deg = pm_listen_deg - 360*ceil((pm_listen_deg - 180)/360)
 let pm_reset_deg = 180 + phr
+let pm_reset_deg = pm_reset_deg - 360*ceil((pm_reset_deg - 180)/360)
 let phase_margin_deg = pm_listen_deg
 if pm_reset_deg < pm_listen_deg
   let phase_margin_deg = pm_reset_deg
@@ -253,7 +257,9 @@ echo "crossover_reset_mhz = $&crossover_reset_mhz"
 
 * common-mode loop through the pfet tail
 let pm_cm_listen_deg = 180 + phcl
+let pm_cm_listen_deg = pm_cm_listen_deg - 360*ceil((pm_cm_listen_deg - 180)/360)
 let pm_cm_reset_deg = 180 + phcr
+let pm_cm_reset_deg = pm_cm_reset_deg - 360*ceil((pm_cm_reset_deg - 180)/360)
 let inner_pm_deg = pm_cm_listen_deg
 if pm_cm_reset_deg < pm_cm_listen_deg
   let inner_pm_deg = pm_cm_reset_deg
