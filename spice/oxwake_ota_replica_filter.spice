@@ -6,12 +6,24 @@
 * a supply move to quiet as det_out's load carries it to det_out.
 
 * pseudo-resistor
-* A pfet whose gate sits a replica's drive below det_ref, about 60 pS at
-* 48 pA in a replica of 30 times the width. det_ref carries no RF, so one
-* device is near enough linear. The replica carries mult beside m for the
-* kit's mismatch, as in the DC path's bias.
-xpath det_ref bias quiet vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrep det_ref bias bias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=30 mult=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A stack of five pfet units whose gate sits a replica's drive below det_ref,
+* about 60 pS at 48 pA. The replica is six of the same units in parallel, so
+* the stack passes the replica's current over 30 U_T at every corner, as one
+* unit did beside the former 30. A flat extraction gives each unit a device,
+* so the path and replica now take 11 devices in place of 31. No wide device
+* is used, because a wide lvt device loses the narrow units' threshold shift
+* by an amount that moves with the corner. The pole sits at 1.86, 1.41 and
+* 2.51 Hz at tt, ss_cold and ff_hot, against 1.91, 1.45 and 2.66 Hz with the
+* 30 units (AC from det_ref to quiet in the listen bench's receiver,
+* schematic OTA). det_ref carries no RF, so the stack is near enough linear.
+* The replica carries mult beside m for the kit's mismatch, as in the DC
+* path's bias.
+xpath1 det_ref bias path1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpath2 path1 bias path2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpath3 path2 bias path3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpath4 path3 bias path4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpath5 path4 bias quiet vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep det_ref bias bias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcg bias det_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * filter capacitors
