@@ -24,4 +24,4 @@ RESET_OFFSET_MV = 4.7
 # Lowest and highest margin of the pilot over half count at the best code (dB), at each corner with
 # the nominal coil, each pair held by its pilot_margin row at these values; the balun search takes
 # the calibration's window depths from them
-PILOT_MARGIN_DB = {"tt": (3.3, 3.4), "ss_cold": (3.0, 3.1), "ff_hot": (2.4, 2.5)}
+PILOT_MARGIN_DB = {"tt": (3.4, 3.5), "ss_cold": (3.0, 3.1), "ff_hot": (2.4, 2.5)}
