@@ -558,9 +558,10 @@ R58 are about blocks and modes that are not built yet.
        path at ff_hot.
      - serious
      - A shelf of two of quiet's vdd units behind a res_high_po and a
-       replica filter pole near 1 kHz gave 0.87, 1.21 and 1.45 V/V, but
-       only with the comparator's kick cancellation trimmed, which the
-       comparator's offset budget does not yet allow. Not in the design.
+       replica filter pole near 1 kHz gave 0.86, 1.14 and 1.31 V/V with a
+       comparator of lower kick, but the strong burst at ff_hot then sliced
+       two zeros as ones, because quiet follows det_ref's move under the
+       clip. Not in the design, after four recorded attempts.
      - supply_rejection and supply_excursion at every corner, the row in
        signoff/pending
    * - R55
@@ -596,21 +597,24 @@ R58 are about blocks and modes that are not built yet.
      - A flat extraction of the OTA's 394 array units would multiply every RF
        step's cost.
      - serious
-     - xpdiode, xrn and xpnd are four, four and one devices, 149 devices in
-       all. xndiode (10 units), xrp (100 units) and xrep (30 units) keep
-       their units, because wide devices lose the units' narrow-width shift
-       by an amount that moves with the corner.
-     - The DC path's rows and listen_highpass on the new arrays, ota_arrays
-       in signoff/pending
+     - xpdiode, xrn and xpnd are four, four and one devices. xrp is eight
+       units of 0.42/6 fed by a stack of eight nfets, xrep six units beside
+       a path of five in series, and xndiode keeps its 10 units. Every unit
+       keeps the 0.42 um width, because wide devices lose the units'
+       narrow-width shift by an amount that moves with the corner.
+     - The DC path's rows, listen_highpass and the replica pole on the new
+       arrays
    * - R60
      - comparator_offset_budget and listen_offset_budget sat within a few
        percent of their bounds, and a fresh draw of 30 samples scatters by
        about 13%.
      - minor
      - The OTA's nfet pair is twice as wide, which gives -3.50 and +3.03 mV
-       on the listening offset's 4.0 mV, 12% margin and not the 25% asked.
-       The comparator keeps its pair, because a larger one takes listening
-       power over the design's 10 uW (R67).
+       on the listening offset's 4.0 mV over CI's 30 samples, but 200 seeds
+       give about 3.8 mV at 3 sigma. The OTA's pfet pair holds most of the
+       spread, and at 1.7 times its area gave 3.27 mV over 200 seeds, but
+       moved the pilot's margins, with which the balun search does not
+       settle (R67). Neither pair change is in the design.
      - listen_offset_budget and comparator_offset_budget, with
        listen_offset_margin and comparator_offset_margin in signoff/pending
    * - R61
@@ -622,8 +626,8 @@ R58 are about blocks and modes that are not built yet.
        replica filter and the reset delay. benches/ota.sp and
        benches/dc_path.sp build their copies from the leaves.
      - ota_stability, ota_inner_margin and the dc_path rows on the leaves.
-       The DC path inside the input leaf has no cell of its own yet
-       (dc_path_leaf in signoff/pending).
+       The DC path is a cell of its own, placed twice in the input leaf
+       and once by benches/dc_path.sp.
    * - R62
      - The quiet shelf failed code_step at ff_hot once, for a cause not
        known.
@@ -689,10 +693,12 @@ R58 are about blocks and modes that are not built yet.
        power over the design's 10 uW.
      - serious
      - Pairs of w = 10 and 12 gave -2.91/+2.85 and -2.49/+2.35 mV at ff_hot
-       but 10.16 and 10.34 uW, so the pair keeps its size and the comparator
-       is not drawn yet. The kick cancellation at 0.95 of the pair would free
-       about 7 mV at code_step's counted decisions at ff_hot, but moves the
-       offset over its budget.
+       but 10.16 and 10.34 uW. A tail into a reservoir emptied at every
+       precharge, with the pair at w = 12, gave -2.36/+2.33 mV, 9.53 uW and
+       code_step_final 3.60 mV at ff_hot, but with it the pilot's margins and
+       the balun search alternate between two networks, so the comparator
+       keeps its pair and is not drawn yet. Its drawing in rows loaded the
+       latch so that the reservoir no longer decides.
      - listen_power_aim, code_step at every corner and
        comparator_offset_budget, comparator_offset_margin in signoff/pending
    * - R68

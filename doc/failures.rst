@@ -1189,7 +1189,7 @@ A pair of w = 10 at l = 3 gave -2.91 and +2.85 mV at 3 sigma at ff_hot and w =
 mV at w = 6. With the cancellation at 0.95 of the pair's width, listen_uw rose
 to 10.16 and 10.34 uW at tt against the design's 10 uW (power bench), because
 the cancellation's and the pair's channel charge are drawn from the supply at
-every clock. The pair keeps w = 6.
+every clock. The pair keeps w = 6 (Comparator tail into a reservoir).
 
 Drawn comparator
 ----------------
@@ -1205,6 +1205,15 @@ mV at tt, ss_cold and ff_hot, and its wire capacitance takes listen_uw to 10.28
 uW, so it is not in the design (comparator_drawn in signoff/pending). The
 trimmed schematic itself read -3.95 and +3.58 mV at tt on seeds 31 to 60.
 
+The reservoir comparator was drawn in the same rows, DRC and LVS clean in
+18,590 um2. Its extracted wiring put 26 fF on o1 and o2, 20 fF on p1, p2 and
+the tail and 58 fF on clki, against the schematic's 1 fF estimates, and the
+low latch node then stopped at 0.73 V at tt, at the isolating inverters'
+0.72 V threshold, so data_out never rose in a clocked copy of the comparator
+bench. A 16 to 18 um reservoir made it decide but drew about 1.0 uW at tt. The
+drawing is not in the design, and needs a compact floorplan with the latch
+beside the pair.
+
 OTA arrays kept in units
 ------------------------
 
@@ -1214,9 +1223,9 @@ drive than the units at the same current density, and a wide lvt device needs
 1.10 times the units' width at ss_cold and 3.5 times at ff_hot (DC check of
 each array alone). With all six arrays set again on wide devices the high-pass
 corner moved by -33% at ss_cold and +43% at ff_hot (ota bench). xpdiode and
-xrn, whose errors cancel, are now four devices each and xpnd one, while xndiode
-(10 units), xrp (100 units) and xrep (30 units) keep their units (ota_arrays in
-signoff/pending).
+xrn, whose errors cancel, are now four devices each and xpnd one. xrp and xrep
+are now built of fewer units of the same width (DC path's pfet replica on
+eight units), and xndiode keeps its 10 units.
 
 Bias copies of one unit
 -----------------------
@@ -1276,6 +1285,134 @@ before, and the circuit's own residue is about 3 to 5 mV above the 1011 and
 1111 runs at reltol 1e-4 before the change. The errors row holds on an upper
 bound that the solver alone could push over V_TH (strong_burst_tolerance in
 signoff/pending).
+
+Comparator tail into a reservoir
+--------------------------------
+
+A pair large enough for the offset's margin took listen_uw over 10 uW (above),
+because at the end of each 500 ns evaluation the pair sat in triode with its
+whole channel formed, and both that charge and the cancellation's were drawn
+from vdd at every clock. The tail now discharges into a 13 um MIM reservoir
+that is emptied at every precharge, so the pair turns itself off once the
+reservoir has risen near its gates less a threshold. With the pair at w = 12
+the comparator draws about 0.40 uW at tt against 0.72 uW, listen_uw is 9.53 uW,
+and the offset's 3 sigma is -2.32/+2.20, -2.14/+1.96 and -2.36/+2.33 mV at tt,
+ss_cold and ff_hot (comparator bench, 30 samples, schematic). Little of the
+pair's channel is left when it turns off, so the cancellation shrank to 0.22
+of the pair's width, and code_step_1 reads 1.91, 0.37 and 1.08 mV at tt,
+ss_cold and ff_hot and code_step_final 3.60 mV at ff_hot, against 7.47 and
+9.19 mV (signoff sim of copies on 2f2269d). At 10 um the reservoir left the
+low latch node at 0.52 to 0.59 V, where the isolating inverters' crowbar
+current raised the comparator's power by 60%, and the inverters are at l = 0.5
+for the same reason. The change is not in the design, because with it the
+pilot's margins moved out of their windows and the balun search no longer
+settles (Pilot margins and the balun search's two networks).
+
+Comparator bench's solver flips with the reservoir
+--------------------------------------------------
+
+Near balance the reservoir lets the latch nodes fall slowly, and Gear steps of
+about 1 ns flipped the SR latch in the solver while both of its inputs were
+low. data_out pulsed for about 14 ns before the decision, which read as
+negative hysteresis of up to 5 mV in about half of the samples at ff_hot. With
+chgtol 1e-16 and trtol 1 the comparator bench left every sample with 0.5 to
+1.0 mV of hysteresis, and either option alone left such samples at tt or
+ff_hot. The bench then takes about 15 s a sample against 8 s.
+
+Model's baseband levels and the reservoir's kick
+------------------------------------------------
+
+With the reservoir comparator the pilot's margin over half count fell from
+3.40, 3.01 and 2.45 dB to 2.84, 2.75 and 1.60 dB at tt, ss_cold and ff_hot
+(model bench, copies on 2f2269d with the comparator, the OTA's pfet pair and
+arrays, before the constants were fixed again). The front deck read each level
+of bb_out as its mean over one clock period, and the reservoir comparator's
+falling-edge kick of about -38 mV at ff_hot leaves that mean about 3.5 mV
+under bb_out's level before the rising edges, where the comparator decides.
+Read over the 20 ns before the rising edges, bb_out gave margins of 3.24,
+3.05 and 2.08 dB with the constants fixed again (V_TH 39.9 mV, pilot -42.8
+dBm), so the kick's mean explains about 0.25 dB of ff_hot's fall. That reading
+is not in the design either. It was run only with the reservoir comparator,
+and it changes what the model takes from every design.
+
+Pilot margins and the balun search's two networks
+-------------------------------------------------
+
+With the reservoir comparator and the OTA's wider pfet pair the search, given
+the margins that the model then printed, chose the 350 um network over the
+380 um one. With the 350 um network `make constants` put V_TH at 37.9 mV and
+the pilot at -42.5 dBm, the margins came to 3.33, 2.99 and 2.26 dB, and with
+those windows the search chose the 380 um network again, whatever judging
+window between 2.6 and 3.0 dB was tried (model bench and `make balun`, copies
+on 2f2269d). The two networks differ by less than the search can tell once the
+windows move by a few tenths of a decibel, so every change that moves the
+margins can flip the balun. The comparator and the pfet pair wait on a search
+that keeps its network within a stated margin of the other.
+
+Supply shelf against the strong burst
+-------------------------------------
+
+With the reservoir comparator the quiet shelf and the replica pole near 1 kHz
+(Supply path with a faster quiet pole) gave supply_rejection 0.86, 1.14 and
+1.31 V/V at tt, ss_cold and ff_hot and code_step_1 2.24 mV at ff_hot. But the
+strong burst at ff_hot then sliced two zeros as ones after the clip, with the
+zeros up to 42.7 mV above vref, and the shelf on the former comparator 48.6
+mV, against 31.1 mV and no error for the reservoir comparator alone (signoff
+sim of copies on 2f2269d, bench tolerances, code 20). With the pole near 1 kHz
+quiet follows det_ref's move under the clip through the high-pass band, which
+the pole near 2 Hz holds off. No run at reltol 1e-4 was made, so the share of
+the solver's error in those levels is not known. The shelf is not in the
+design, and this is the fourth recorded attempt on supply_rejection.
+
+Listening offset's shares
+-------------------------
+
+With mismatch on one group of devices at a time (the listen bench's operating
+point at ff_hot, 60 samples each, the kit's models without their mismatch
+switch on the other groups) the OTA's pfet pair gave 0.91 mV of the offset's
+sigma, the nfet pair 0.58 mV, the input networks and DC path 0.18 mV and every
+other group under 0.15 mV, of 1.19 mV with every device. The lvt pfet has
+twice the lvt nfet's threshold spread at equal area in the kit. Over 200 seeds
+the design on 2f2269d gave a sigma of 1.26 mV, about 3.8 mV at 3 sigma, so the
+CI run's -3.50/+3.03 mV came from a lucky draw. The pfet pair at 1.7 times its
+area at L = 2.95 gave -2.77/+2.53 mV at ff_hot (listen bench, 30 samples). At L = 2.35 and the same area the closed-loop gain fell 3% at
+ff_hot, W = 1.5 times at L = 2 cost 7 degrees of inner margin at tt, and the
+nfet pair at W = 24 left xcnr 0.111 V at ss_cold. The replica filter's pole
+plays no part in the operating point's offset, so the smaller offset that
+Listening offset with the wider nfet pair credits to it came from the draw.
+Over 200 seeds the wider pfet pair gave a sigma of 1.079 mV, -3.27/+3.20 mV at
+3 sigma. It is not in the design, because it moved the pilot's margin at
+ff_hot to 2.34 dB, out of its window (model bench), and with the reservoir
+comparator the balun search no longer settles (above).
+
+ota bench's unwrapped phase
+---------------------------
+
+The ota bench took each margin as 180 degrees plus the loop's unwrapped phase,
+which at ff_hot put the reset loop's inner margin at 409.5 degrees, a turn
+high, so ota_inner_margin read the listening loop's 64.0 degrees in place of
+49.5 (CI run on 7fc6c37). A wider pfet pair took the real figure to 44.2
+degrees, under the row, which the bench would not have shown. Every margin is
+now folded into (-180, 180] before the smaller is taken.
+
+DC path's pfet replica on eight units
+-------------------------------------
+
+xrp's 100 units of 0.42/4 are eight units of 0.42/6, fed by a stack of eight
+0.42/14 nfets in place of two parallel 0.42/8, so the DC path holds no array
+of 30 or more. Shorter units tracked the former drive by 4 to 12 mV over the
+corners, and a wide device was 2.7, 24 and 43 mV off at ss_cold, tt and ff_hot
+(DC check of the bias cell beside the units). The high-pass corner reads
+151.9, 161.0 and 155.0 Hz against 150.7, 158.2 and 155.9 Hz (ota bench). With
+dc_p's filter on vref dc_p took 24, 28 and 12 ms to settle within 2 mV after a
+10 us supply ramp, so the filter returns to vss, where it takes 3.7 and 2.6 ms
+at tt and ss_cold. xrep's 30 units are a replica of six beside a stack of five
+in the path, with the pole at 1.86, 1.41 and 2.51 Hz. The receiver's
+transients on the schematic OTA took 8 to 11% more CPU at tt with the stacks
+(scratch runs on a loaded machine). Together the two changes moved the pilot's
+margin at tt from 3.40 to 3.44 dB, so its window is 3.4 to 3.5 dB, with which
+`make constants` keeps V_TH at 38.8 mV and the pilot at -43.0 dBm and the
+search keeps the 380 um network.
 
 Tolerance studies
 -----------------
