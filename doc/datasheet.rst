@@ -166,7 +166,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 7fc6c37 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit aed4080 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank, the
 detector and the bias block extracted from their layouts, the other blocks as
 schematics),
@@ -210,7 +210,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Sensitivity for a bit error rate of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma
      - at most -42 dBm
-     - -44.91 (tt), -44.64 (ss_cold), -43.52 dBm (ff_hot)
+     - -44.92 (tt), -44.67 (ss_cold), -43.55 dBm (ff_hot)
      - model
      - met
    * - The same on 511 bits
@@ -316,7 +316,7 @@ periodic noise analysis. Nearly all of it is the detector pair and its load.
 The sensitivity's threshold error is the root sum of squares of the
 comparator's 3.5 mV bound at ff_hot, raised by 1.28 for its 30 samples, and of
 the listening offset (the corner's rest level plus the spread that the 4.0 mV
-bound at ff_hot leaves), 6.01 to 6.27 mV, applied with the worse sign. V_TH
+bound at ff_hot leaves), 6.01 to 6.26 mV, applied with the worse sign. V_TH
 clears the zeros of tt and the ones of ff_hot by the same 5.05 sigma at
 -43 dBm, 1 dB below the row, and ff_hot's ones set the sensitivity, 1.52 dB
 inside the row. The curve stays under 1e-3 up to -15 dBm at every corner, with

@@ -25,7 +25,7 @@ cost, and the benches that cover R63 to R65 and R68 to R70 ran in the sign-
 off run of ``.ci/run`` on commit 50b7b26, which passed in 66.2 minutes. R53
 to R62, R66 and R67 set how the OTA, the comparator and the bias block are
 settled and drawn, and the benches that cover them ran in the sign-off run
-of ``.ci/run`` on commit 7fc6c37, which passed in 79.1 minutes. R53, R57 and
+of ``.ci/run`` on commit aed4080, which passed in 93.6 minutes. R53, R57 and
 R58 are about blocks and modes that are not built yet.
 
 .. list-table::

@@ -1210,9 +1210,17 @@ The reservoir comparator was drawn in the same rows, DRC and LVS clean in
 the tail and 58 fF on clki, against the schematic's 1 fF estimates, and the
 low latch node then stopped at 0.73 V at tt, at the isolating inverters'
 0.72 V threshold, so data_out never rose in a clocked copy of the comparator
-bench. A 16 to 18 um reservoir made it decide but drew about 1.0 uW at tt. The
-drawing is not in the design, and needs a compact floorplan with the latch
-beside the pair.
+bench. A 16 to 18 um reservoir made it decide but drew about 1.0 uW at tt.
+A compact drawing with the latch beside the pair and the pair and
+cancellation in common-centroid cross-quads, 8,401 um2, put 13 fF on o1, o2,
+p1 and p2 and 25 fF on clki. It decides at every clock, its own configuration
+passes with -2.52/+2.10, -2.23/+1.88 and -2.78/+2.36 mV at tt, ss_cold and
+ff_hot (extracted, 30 samples), and listen_uw is 9.73 uW. But code_step_1 at
+ff_hot read 18.5 mV against its 11 mV row, with bb_out 18.8 mV under vref
+before the decisions, against 3.9 mV with the schematic comparator on the
+same tree. Moving the hold nodes' coupling onto vss left 17.9 mV, so the
+kick cancellation's balance on the extracted devices is the suspect, not yet
+shown. Neither drawing is in the design.
 
 OTA arrays kept in units
 ------------------------
