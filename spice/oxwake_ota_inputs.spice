@@ -16,9 +16,9 @@ xcin_sum det_out sum sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcf_sum out sum sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 
 * DC path across Cf
-xdc_sum sum out dc_n dc_p vdd vss oxwake_ota_dc_path
 * The DC path is a cell of its own, so that benches/dc_path.sp can place a
 * drawn copy of it once this cell is extracted flat.
+xdc_sum sum out dc_n dc_p vdd vss oxwake_ota_dc_path
 
 * reset switch
 * A pfet whose well sits on bb_out keeps the switch's diffusions on sum at
