@@ -154,31 +154,51 @@ def ones_step(times, values, bits, first_bit, bit_time, settle, guard, hold):
     return ones_plateau(times, values, bits, first_bit, bit_time, delay, settle, guard), delay
 
 
-def next_edge(when, first_edge, period):
-    """First clock edge at or after a time."""
+def nearest_edge(when, first_edge, period):
+    """The clock edge inside the half-open period [when - period/2, when + period/2)."""
     if period <= 0:
         raise MeasurementError(f"clock period {period} is not positive")
-    return first_edge + max(0, math.ceil((when - first_edge) / period - 1e-9)) * period
+    index = math.ceil((when - first_edge) / period - 0.5 - 1e-9)
+    if index < 0:
+        raise MeasurementError(f"no clock edge near {when:g} s, before the clock's first edge at {first_edge:g} s")
+    return first_edge + index * period
+
+
+def bit_edges(count, first_bit, bit_time, delay, offsets, clock):
+    """Clock edges of each bit's samples, one list a bit.
+
+    Each sample takes the edge nearest its offset after the bit's delayed start, so the edges of a bit
+    lie in [start + first offset - period/2, start + last offset + period/2) whatever the delay. The
+    offsets must lie at least a period apart and a period inside the bit, which keeps every edge
+    half a period clear of the bit's own transition and of the next one."""
+    first_edge, period = clock
+    if period <= 0:
+        raise MeasurementError(f"clock period {period} is not positive")
+    ordered = sorted(offsets)
+    slack = 1e-9 * period
+    if not ordered or ordered[0] < period - slack or ordered[-1] > bit_time - period + slack:
+        raise MeasurementError(f"sample offsets {list(offsets)} must lie a clock period inside a {bit_time:g} s bit")
+    if any(later - earlier < period - slack for earlier, later in zip(ordered, ordered[1:])):
+        raise MeasurementError(f"sample offsets {list(offsets)} must lie a clock period apart")
+    if count < 1:
+        raise MeasurementError("no bit to sample")
+    starts = [first_bit + index * bit_time + delay for index in range(count)]
+    return [[nearest_edge(start + offset, first_edge, period) for offset in offsets] for start in starts]
 
 
 def decisions(times, data, vdd, bits, first_bit, bit_time, delay, offsets, clock=None, latency=0.0):
     """Sliced values of each bit at its sample offsets after the chain delay.
 
-    With clock = (first rising edge, period), each sample is the comparator's decision at the first
-    edge at or after the sample time, read once the latch has settled (latency after that edge)."""
+    With clock = (first rising edge, period), each sample is the comparator's decision at the edge
+    that bit_edges gives, read once the latch has settled (latency after that edge)."""
     if not bits or any(bit not in (0, 1) for bit in bits):
         raise MeasurementError("pattern must be a non-empty list of 0 and 1")
-    result = []
-    for index in range(len(bits)):
-        start = first_bit + index * bit_time + delay
-        values = []
-        for offset in offsets:
-            when = start + offset
-            if clock is not None:
-                when = next_edge(when, *clock) + latency
-            values.append(int(value_at(times, data, when) > vdd / 2))
-        result.append(values)
-    return result
+    if clock is None:
+        instants = [[first_bit + index * bit_time + delay + offset for offset in offsets] for index in range(len(bits))]
+    else:
+        instants = [[edge + latency for edge in edges]
+                    for edges in bit_edges(len(bits), first_bit, bit_time, delay, offsets, clock)]
+    return [[int(value_at(times, data, when) > vdd / 2) for when in bit] for bit in instants]
 
 
 def count_errors(bits, sliced):

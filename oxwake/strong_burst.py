@@ -72,13 +72,9 @@ def decision_levels(wave, delay, bits=BITS, before=5e-9):
             raise measure.MeasurementError(f"no {name} column in the waveform")
     times = wave["time"]
     baseband = wave["bb_out"] - wave["vref"]
-    levels = []
-    for index in range(len(bits)):
-        start = pattern.FIRST_BIT + index * pattern.BIT_TIME + delay
-        edges = [measure.next_edge(start + offset, chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD)
-                 for offset in pattern.SAMPLES]
-        levels.append([measure.value_at(times, baseband, edge - before) for edge in edges])
-    return levels
+    edges = measure.bit_edges(len(bits), pattern.FIRST_BIT, pattern.BIT_TIME, delay, pattern.SAMPLES,
+                              (chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD))
+    return [[measure.value_at(times, baseband, edge - before) for edge in bit] for bit in edges]
 
 
 def highest_zero(levels, bits=BITS, first=len(STRONG_BITS)):

@@ -107,24 +107,138 @@ def clocked_waveform(levels, first_edge, period, stop, latency=5e-9, vdd=1.8, st
     return times, data
 
 
-def test_next_edge():
-    assert measure.next_edge(5.3e-6, 0.5e-6, 1e-6) == pytest.approx(5.5e-6)
-    assert measure.next_edge(5.5e-6, 0.5e-6, 1e-6) == pytest.approx(5.5e-6)
-    assert measure.next_edge(0.1e-6, 0.5e-6, 1e-6) == pytest.approx(0.5e-6)
+def test_nearest_edge_takes_the_half_open_period_about_the_sample():
+    print("nearest edge: edges at 0.5, 1.5, ... us, each owning [edge - 0.5 us, edge + 0.5 us)")
+    assert measure.nearest_edge(5.3e-6, 0.5e-6, 1e-6) == pytest.approx(5.5e-6)
+    assert measure.nearest_edge(5.7e-6, 0.5e-6, 1e-6) == pytest.approx(5.5e-6)
+    assert measure.nearest_edge(4.99e-6, 0.5e-6, 1e-6) == pytest.approx(4.5e-6)
+    assert measure.nearest_edge(5.01e-6, 0.5e-6, 1e-6) == pytest.approx(5.5e-6)
+    assert measure.nearest_edge(5.0e-6, 0.5e-6, 1e-6) == pytest.approx(4.5e-6)
     with pytest.raises(measure.MeasurementError):
-        measure.next_edge(1e-6, 0.5e-6, 0.0)
+        measure.nearest_edge(1e-6, 0.5e-6, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.nearest_edge(-0.1e-6, 0.5e-6, 1e-6)
 
 
-def test_clocked_samples_take_the_next_decision():
-    # Edges at 0.5, 1.5, ... us; the decision at 2.5 us is 1 and at 3.5 us is 0
+CLOCK = (0.5e-6, 1e-6)
+FIRST_BIT, BIT_TIME, OFFSETS = 3e-6, 4e-6, (2e-6, 3e-6)
+
+
+def present_rule(start):
+    """Edges that the first edge at or after start + offset gives, as CI's benches took them."""
+    first_edge, period = CLOCK
+    return [first_edge + math.ceil((start + offset - first_edge) / period - 1e-9) * period for offset in OFFSETS]
+
+
+@pytest.mark.parametrize("delay", [0.19e-6, 0.25e-6, 0.33e-6, 1.19e-6, 1.33e-6])
+def test_edges_at_cis_delays_are_the_present_rules(delay):
+    print(f"delay {delay * 1e6:.2f} us: the same edges as the first edge at or after each sample time")
+    edges = measure.bit_edges(len(BITS), FIRST_BIT, BIT_TIME, delay, OFFSETS, CLOCK)
+    for index, found in enumerate(edges):
+        assert found == pytest.approx(present_rule(FIRST_BIT + index * BIT_TIME + delay), abs=1e-12)
+    # The fifth bit starts at 19 us, so its edges are 21.5 and 22.5 us, or a clock later past 1 us
+    assert edges[4] == pytest.approx([21.5e-6, 22.5e-6] if delay < 1e-6 else [22.5e-6, 23.5e-6], abs=1e-12)
+
+
+@pytest.mark.parametrize("delay", [0.49999e-6, 0.50001e-6, 0.50004e-6, 1.49999e-6, 1.50001e-6])
+def test_edges_near_a_clock_phase_stay_inside_the_bit(delay):
+    print(f"delay {delay * 1e6:.5f} us: both edges of every bit inside its settled part")
+    edges = measure.bit_edges(len(BITS), FIRST_BIT, BIT_TIME, delay, OFFSETS, CLOCK)
+    whole = math.floor(delay / 1e-6 + 1e-9) * 1e-6
+    for index, found in enumerate(edges):
+        bit_start = FIRST_BIT + index * BIT_TIME
+        assert found == pytest.approx([bit_start + whole + 2.5e-6, bit_start + whole + 3.5e-6], abs=1e-12)
+        # The next bit's transition lies at its start plus the delay, at least 0.5 us later
+        assert found[-1] <= bit_start + BIT_TIME + delay - 0.49e-6
+    if delay > 0.5e-6 and delay < 1e-6:
+        assert present_rule(FIRST_BIT + delay)[-1] == pytest.approx(FIRST_BIT + 4.5e-6)
+
+
+def test_edges_hold_two_clocks_inside_every_bit_at_any_delay():
+    print("delays from 0 to 2 us in 10 ns steps: two edges, half a clock clear of both transitions")
+    for delay in np.arange(0.0, 2e-6, 10e-9):
+        for index, found in enumerate(measure.bit_edges(len(BITS), FIRST_BIT, BIT_TIME, delay, OFFSETS, CLOCK)):
+            start = FIRST_BIT + index * BIT_TIME + delay
+            assert len(found) == 2 and found[1] - found[0] == pytest.approx(1e-6)
+            assert start + 0.5e-6 - 1e-12 <= found[0] and found[1] < start + BIT_TIME - 0.5e-6 + 1e-12
+
+
+def latch_output(bits, delay, wrong_edges=(), late=0.1e-6, stop=None, latency=5e-9, vdd=1.8, step=1e-9):
+    """data_out of a comparator that decides each edge the bit whose delayed span holds it.
+
+    An edge within late of the next bit's delayed start already takes the next bit, as a slow
+    transition would, and the edges of wrong_edges (times) take the inverted value."""
+    stop = stop or FIRST_BIT + len(bits) * BIT_TIME + delay + 2e-6
+    times = np.arange(0, stop, step)
+    data = np.zeros_like(times)
+    first_edge, period = CLOCK
+    for edge in first_edge + period * np.arange(int((stop - first_edge) / period) + 1):
+        index = math.floor((edge + late - FIRST_BIT - delay) / BIT_TIME)
+        value = bits[min(max(index, 0), len(bits) - 1)] if index >= 0 else 0
+        if any(abs(edge - wrong) < 1e-12 for wrong in wrong_edges):
+            value = 1 - value
+        data[times >= edge + latency] = value * vdd
+    return times, data
+
+
+@pytest.mark.parametrize("delay", [0.49996e-6, 0.50004e-6])
+def test_a_bit_wrong_only_near_its_transition_counts_no_error(delay):
+    print(f"delay {delay * 1e6:.5f} us: the edges 40 ns before each transition take the next bit, no error")
+    times, data = latch_output(BITS, delay)
+    judged = dict(clock=CLOCK, latency=0.1e-6)
+    assert measure.judge_bits(times, data, 1.8, BITS, FIRST_BIT, BIT_TIME, delay, OFFSETS, **judged) == 0
+    sliced = measure.decisions(times, data, 1.8, BITS, FIRST_BIT, BIT_TIME, delay, OFFSETS, **judged)
+    assert sliced == [[bit, bit] for bit in BITS]
+
+    # The present rule's second edge, 4.5 us into the bit, reads the next bit where it differs
+    def at(when):
+        return int(measure.value_at(times, data, when + 0.1e-6) > 0.9)
+    early = [at(present_rule(FIRST_BIT + index * BIT_TIME + delay)[-1]) for index in range(len(BITS))]
+    if delay > 0.5e-6:
+        assert sum(value != bit for value, bit in zip(early, BITS)) == sum(a != b for a, b in zip(BITS, BITS[1:]))
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_a_wrong_decision_inside_the_bit_is_counted_at_either_sample(which):
+    print(f"one wrong decision on bit 3 at its {'first' if which == 0 else 'second'} sample edge")
+    delay = 0.50004e-6
+    wrong = FIRST_BIT + 3 * BIT_TIME + 2.5e-6 + which * 1e-6
+    times, data = latch_output(BITS, delay, wrong_edges=[wrong])
+    judged = dict(clock=CLOCK, latency=0.1e-6)
+    sliced = measure.decisions(times, data, 1.8, BITS, FIRST_BIT, BIT_TIME, delay, OFFSETS, **judged)
+    assert sliced[3][which] == 1 - BITS[3] and sliced[3][1 - which] == BITS[3]
+    assert measure.count_errors(BITS, sliced) == 1
+
+
+@pytest.mark.parametrize("offsets, count, clock", [
+    ((0.4e-6, 3e-6), 8, CLOCK),
+    ((2e-6, 3.5e-6), 8, CLOCK),
+    ((2e-6, 2.5e-6), 8, CLOCK),
+    ((), 8, CLOCK),
+    ((2e-6, 3e-6), 0, CLOCK),
+    ((2e-6, 3e-6), 8, (0.5e-6, 0.0)),
+    ((2e-6, 3e-6), 8, (6.5e-6, 1e-6)),
+])
+def test_garbled_sample_edges_fail(offsets, count, clock):
+    print(f"offsets {offsets}, {count} bits, clock {clock}: rejected")
+    with pytest.raises(measure.MeasurementError):
+        measure.bit_edges(count, FIRST_BIT, BIT_TIME, 0.3e-6, offsets, clock)
+
+
+def test_clocked_decisions_reject_a_garbled_pattern():
+    times, data = latch_output(BITS, 0.3e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.decisions(times, data, 1.8, [1, 2, 0], FIRST_BIT, BIT_TIME, 0.3e-6, OFFSETS, CLOCK, 0.1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.decisions(times[:1000], data[:1000], 1.8, BITS, FIRST_BIT, BIT_TIME, 0.3e-6, OFFSETS, CLOCK, 0.1e-6)
+
+
+def test_unclocked_samples_keep_their_offsets():
+    # Edges at 0.5, 1.5, ... us; the decision at 2.5 us is 1 and the others 0
     levels = [0, 0, 1, 0, 0, 0]
     times, data = clocked_waveform(levels, 0.5e-6, 1e-6, 6e-6)
-    clock = (0.5e-6, 1e-6)
-    # A sample at 2.2 us belongs to the 2.5 us decision, one at 2.6 us to the 3.5 us decision
-    assert measure.decisions(times, data, 1.8, [1], 0.0, 4e-6, 0.2e-6, (2e-6,), clock, 0.1e-6) == [[1]]
-    assert measure.decisions(times, data, 1.8, [1], 0.0, 4e-6, 0.6e-6, (2e-6,), clock, 0.1e-6) == [[0]]
-    # Without the clock the same sample at 2.2 us still reads the 1.5 us decision
     assert measure.decisions(times, data, 1.8, [1], 0.0, 4e-6, 0.2e-6, (2e-6,)) == [[0]]
+    assert measure.decisions(times, data, 1.8, [1], 0.0, 4e-6, 0.6e-6, (2e-6,)) == [[1]]
 
 
 def test_first_held_rise_ignores_a_spike():

@@ -107,22 +107,32 @@ def clocked_wave(levels_mv):
     return {"time": times, "bb_out": 0.9 + values * 1e-3, "vref": np.full(times.size, 0.9)}
 
 
-def test_decision_levels_read_before_each_judged_edge():
-    print("decision levels: a level a clock period, read before the judged edges")
+@pytest.mark.parametrize("delay", [0.3e-6, 0.49999e-6, 0.50001e-6, 0.9e-6])
+def test_decision_levels_read_before_each_judged_edge(delay):
+    print(f"decision levels at a delay of {delay * 1e6:.5f} us: read before the edges 2.5 and 3.5 us into each bit")
     levels_mv = np.arange(40, dtype=float)
     wave = clocked_wave(levels_mv)
-    delay = 0.3e-6
     read = strong_burst.decision_levels(wave, delay)
     assert len(read) == len(strong_burst.BITS)
     for index, values in enumerate(read):
-        start = pattern.FIRST_BIT + index * pattern.BIT_TIME + delay
-        # the level before an edge is the one of the period that ends there
-        expected = [levels_mv[round((measure.next_edge(start + offset, chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD)
-                                      - chain.CLOCK_FIRST_EDGE) / chain.CLOCK_PERIOD) - 1]
-                    for offset in pattern.SAMPLES]
-        assert [value * 1e3 for value in values] == pytest.approx(expected, abs=1e-9)
+        # Edge n sits at 0.5 + n us, and the level before it is the one of the period that ends there
+        edge = round((pattern.FIRST_BIT + index * pattern.BIT_TIME + 2.5e-6 - chain.CLOCK_FIRST_EDGE)
+                     / chain.CLOCK_PERIOD)
+        assert [value * 1e3 for value in values] == pytest.approx([levels_mv[edge - 1], levels_mv[edge]], abs=1e-9)
     assert read[4][0] * 1e3 == pytest.approx(20.0, abs=1e-9)
     assert read[4][1] * 1e3 == pytest.approx(21.0, abs=1e-9)
+
+
+def test_decision_levels_take_the_pattern_judges_edges():
+    print("decision levels: the edges of the pattern's judge at a delay just past a clock phase")
+    delay = 0.50004e-6
+    edges = measure.bit_edges(len(strong_burst.BITS), pattern.FIRST_BIT, pattern.BIT_TIME, delay, pattern.SAMPLES,
+                              (chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD))
+    wave = clocked_wave(np.arange(40, dtype=float))
+    read = strong_burst.decision_levels(wave, delay)
+    for values, bit in zip(read, edges):
+        assert [value * 1e3 for value in values] == pytest.approx(
+            [round((edge - chain.CLOCK_FIRST_EDGE) / chain.CLOCK_PERIOD) - 1 for edge in bit], abs=1e-9)
 
 
 def test_decision_levels_keep_the_sign():
