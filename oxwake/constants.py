@@ -22,6 +22,7 @@ LISTEN_OFFSET_MV = 4.0
 RESET_OFFSET_MV = 4.7
 
 # Lowest and highest margin of the pilot over half count at the best code (dB), at each corner with
-# the nominal coil, each pair held by its pilot_margin row at these values; the balun search takes
-# the calibration's window depths from them
-PILOT_MARGIN_DB = {"tt": (3.4, 3.5), "ss_cold": (3.0, 3.1), "ff_hot": (2.4, 2.5)}
+# the nominal coil, 0.3 dB either side of the model's margin (search.MARGIN_BAND_DB), each pair held
+# by its pilot_margin row at these values. The balun search judges every network at the window
+# depths of the whole band.
+PILOT_MARGIN_DB = {"tt": (3.15, 3.75), "ss_cold": (2.75, 3.35), "ff_hot": (2.15, 2.75)}

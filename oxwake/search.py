@@ -32,6 +32,9 @@ ROW_MARGIN = 1.0  # dB held above the row at each corner's calibrated code
 # calibration could use at each corner on a die at 3 sigma (window_depths), from the pilot's
 # margins at the nominal coil. The coil's spread is judged by the model bench's landings.
 WINDOW_DB = 3.0
+# Pilot margins within this of the model's margins are judged, so that a change that moves the
+# margins by less keeps the network (the pilot_margin rows hold the same band)
+MARGIN_BAND_DB = 0.3
 GAIN_TT = 14.0
 GAIN_CORNER = 13.0
 TUNING = 30.0  # % either side of 915 MHz
@@ -60,7 +63,17 @@ def window_depths(margins, threshold=V_TH, comparator_mv=COMPARATOR_OFFSET_MV, r
     return np.arange(first, last + 1) * step
 
 
-WINDOWS_DB = {corner: window_depths(PILOT_MARGIN_DB[corner]) for corner in CORNERS}
+def margin_band(margins, band=MARGIN_BAND_DB):
+    """(low, high) pilot margins of each corner, band either side of the model's margin there."""
+    return {corner: (round(margins[corner] - band, 6), round(margins[corner] + band, 6)) for corner in CORNERS}
+
+
+def windows_of(margins):
+    """Window depths of every corner from its (low, high) pilot margins."""
+    return {corner: window_depths(margins[corner]) for corner in CORNERS}
+
+
+WINDOWS_DB = windows_of(PILOT_MARGIN_DB)
 
 RATIOS = (1, 2, 3, 4)
 TURNS = (2, 3, 4, 5)
@@ -216,9 +229,72 @@ def rank(point):
             -round(f["down_pct"]), round(neighbour_shortfall(f), 1), point.area)
 
 
-def evaluate(geometry, loads, capacitors, fits):
-    """Every Cs and Cp of the ladder on one geometry. Returns the geometry's best point and its
-    frontier candidate, or None for a geometry whose coils cannot reach the specification's Q."""
+def pair_figures(transformer, loads, fits, windows, series, shunts, pairs):
+    """Figures of capacitor pairs on one transformer, each an array over the pairs. A pair is
+    (i, j) for series[i] and shunts[j - 1], or no shunt where j is 0."""
+    zband = transformer.two_port(BAND)
+    z915 = transformer.two_port([network.CENTRE])[0]
+    values = {}
+    for corner in CORNERS:
+        values[corner] = (np.array([c.value(fits[corner]) for c in series])[pairs[:, 0]],
+                          np.array([0.0] + [c.value(fits[corner]) for c in shunts])[pairs[:, 1]])
+
+    # Band and neighbouring codes at tt
+    losses = {}
+    cs_tt, cp_tt = values["tt"]
+    for code in NEIGHBOURS:
+        impedance, _ = network.balun(BAND[None, :], zband[None], loads["tt"]["band"][code][None, :],
+                                     cs_tt[:, None], cp_tt[:, None])
+        losses[code], _ = network.min_return_loss(BAND, network.reflection(impedance))
+
+    # Gain over every code at 915 MHz and each corner, Cs and Cp at the corner's MIM
+    found = {"losses": losses, "best_code": {}, "best_gain": {}, "best_loss": {}, "cal_code": {}, "low_code": {},
+             "high_code": {}}
+    for corner in CORNERS:
+        series_values, shunt_values = values[corner]
+        _, gain = network.balun(network.CENTRE, z915, loads[corner]["centre"][None, :],
+                                series_values[:, None], shunt_values[:, None])
+        decibels = network.gain_db(gain)
+        best_code = np.argmax(decibels, axis=1)
+        found["best_code"][corner] = best_code
+        found["best_gain"][corner] = decibels[np.arange(len(pairs)), best_code]
+
+        # Worst return loss over the band at the lowest and highest codes that the calibration
+        # could settle on over every window depth of the corner
+        found["cal_code"][corner] = calibrated_codes(decibels)
+        settled = np.stack([calibrated_codes(decibels, width) for width in windows[corner]])
+        low, high = settled.min(axis=0), settled.max(axis=0)
+        found["low_code"][corner], found["high_code"][corner] = low, high
+        best_loss = np.full(len(pairs), np.inf)
+        for codes in (low, high):
+            impedance, _ = network.balun(BAND[None, :], zband[None], loads[corner]["band"][codes],
+                                         series_values[:, None], shunt_values[:, None])
+            loss, _ = network.min_return_loss(BAND, network.reflection(impedance))
+            best_loss = np.minimum(best_loss, loss)
+        found["best_loss"][corner] = best_loss
+    return found
+
+
+def pair_point(geometry, series, shunts, pairs, common, found, n):
+    """Point of the n-th pair, with the figures that pair_figures gave it."""
+    i, j = pairs[n]
+    chosen = Point(geometry, series[i], shunts[j - 1] if j else None, dict(common))
+    chosen.figures.update({f"return_loss_db_{code}": float(found["losses"][code][n]) for code in NEIGHBOURS})
+    for corner in CORNERS:
+        chosen.figures[f"best_code_{corner}"] = int(found["best_code"][corner][n])
+        chosen.figures[f"best_gain_db_{corner}"] = float(found["best_gain"][corner][n])
+        chosen.figures[f"return_loss_best_db_{corner}"] = float(found["best_loss"][corner][n])
+        chosen.figures[f"cal_code_{corner}"] = int(found["cal_code"][corner][n])
+        chosen.figures[f"cal_codes_{corner}"] = [int(found["low_code"][corner][n]), int(found["high_code"][corner][n])]
+    chosen.figures["peak_code_tt"] = int(found["best_code"]["tt"][n])
+    return chosen
+
+
+def evaluate(geometry, loads, capacitors, fits, windows=None):
+    """Every Cs and Cp of the ladder on one geometry, judged over the window depths of windows
+    (WINDOWS_DB unless given). Returns the geometry's best point and its frontier candidates, or
+    None for a geometry whose coils cannot reach the specification's Q."""
+    windows = WINDOWS_DB if windows is None else windows
     try:
         transformer = Transformer(geometry)
     except ValueError:
@@ -234,72 +310,81 @@ def evaluate(geometry, loads, capacitors, fits):
     keep = np.argwhere(network.return_loss_db(network.reflection(impedance)) >= FRONTIER_FLOOR)
     if keep.size == 0:
         return []
-
-    # Band and neighbouring codes for the survivors
-    zband = transformer.two_port(BAND)
-    cs_kept = cs[keep[:, 0], 0]
-    cp_kept = cp[0, keep[:, 1]]
-    losses = {}
-    for code in NEIGHBOURS:
-        impedance, _ = network.balun(BAND[None, :], zband[None], loads["tt"]["band"][code][None, :],
-                                     cs_kept[:, None], cp_kept[:, None])
-        losses[code], _ = network.min_return_loss(BAND, network.reflection(impedance))
-
-    # Gain over every code at 915 MHz and each corner, Cs and Cp at the corner's MIM
-    best_code, best_gain, best_loss, cal_code, low_code, high_code = {}, {}, {}, {}, {}, {}
-    for corner in CORNERS:
-        series_values = np.array([c.value(fits[corner]) for c in series])[keep[:, 0]]
-        shunt_values = np.array([0.0] + [c.value(fits[corner]) for c in shunts])[keep[:, 1]]
-        _, gain = network.balun(network.CENTRE, z915, loads[corner]["centre"][None, :],
-                                series_values[:, None], shunt_values[:, None])
-        decibels = network.gain_db(gain)
-        best_code[corner] = np.argmax(decibels, axis=1)
-        best_gain[corner] = decibels[np.arange(len(keep)), best_code[corner]]
-
-        # Worst return loss over the band at the lowest and highest codes that the calibration
-        # could settle on
-        cal_code[corner] = calibrated_codes(decibels)
-        settled = np.stack([calibrated_codes(decibels, width) for width in WINDOWS_DB[corner]])
-        low_code[corner], high_code[corner] = settled.min(axis=0), settled.max(axis=0)
-        best_loss[corner] = np.full(len(keep), np.inf)
-        for codes in (low_code[corner], high_code[corner]):
-            impedance, _ = network.balun(BAND[None, :], zband[None], loads[corner]["band"][codes],
-                                         series_values[:, None], shunt_values[:, None])
-            loss, _ = network.min_return_loss(BAND, network.reflection(impedance))
-            best_loss[corner] = np.minimum(best_loss[corner], loss)
+    found = pair_figures(transformer, loads, fits, windows, series, shunts, keep)
+    losses = found["losses"]
 
     # Short of each row, vectorised as in shortfall() and neighbour_shortfall()
     total = np.maximum(0.0, RETURN_LOSS - losses[MID_CODE])
     for corner in CORNERS:
-        total = total + np.maximum(0.0, RETURN_LOSS_ROW + ROW_MARGIN - best_loss[corner])
+        total = total + np.maximum(0.0, RETURN_LOSS_ROW + ROW_MARGIN - found["best_loss"][corner])
     for corner, limit in zip(CORNERS, (GAIN_TT, GAIN_CORNER, GAIN_CORNER)):
-        total = total + np.maximum(0.0, limit - best_gain[corner])
+        total = total + np.maximum(0.0, limit - found["best_gain"][corner])
     neighbours = sum(np.maximum(0.0, RETURN_LOSS - losses[code]) for code in (15, 17))
     area = np.array([series[i].area + (shunts[j - 1].area if j else 0.0) for i, j in keep])
-    peak_miss = np.abs(best_code["tt"] - MID_CODE)
-    gain_met = ((best_gain["tt"] >= GAIN_TT) & (best_gain["ss_cold"] >= GAIN_CORNER)
-                & (best_gain["ff_hot"] >= GAIN_CORNER) & (peak_miss == 0))
+    peak_miss = np.abs(found["best_code"]["tt"] - MID_CODE)
+    gain_met = ((found["best_gain"]["tt"] >= GAIN_TT) & (found["best_gain"]["ss_cold"] >= GAIN_CORNER)
+                & (found["best_gain"]["ff_hot"] >= GAIN_CORNER) & (peak_miss == 0))
 
     def point(n):
-        i, j = keep[n]
-        chosen = Point(geometry, series[i], shunts[j - 1] if j else None, dict(common))
-        chosen.figures.update({f"return_loss_db_{code}": float(losses[code][n]) for code in NEIGHBOURS})
-        for corner in CORNERS:
-            chosen.figures[f"best_code_{corner}"] = int(best_code[corner][n])
-            chosen.figures[f"best_gain_db_{corner}"] = float(best_gain[corner][n])
-            chosen.figures[f"return_loss_best_db_{corner}"] = float(best_loss[corner][n])
-            chosen.figures[f"cal_code_{corner}"] = int(cal_code[corner][n])
-            chosen.figures[f"cal_codes_{corner}"] = [int(low_code[corner][n]), int(high_code[corner][n])]
-        chosen.figures["peak_code_tt"] = int(best_code["tt"][n])
-        return chosen
+        return pair_point(geometry, series, shunts, keep, common, found, n)
 
     order = np.lexsort((area, np.round(neighbours, 1), np.round(total, 1), peak_miss))
-    found = [point(order[0])]
+    result = [point(order[0])]
     if gain_met.any():
         candidates = np.nonzero(gain_met)[0]
-        found.append(point(candidates[np.argmax(losses[MID_CODE][candidates])]))
-        found.append(point(candidates[np.argmax(np.minimum(losses[15], losses[17])[candidates])]))
-    return found
+        result.append(point(candidates[np.argmax(losses[MID_CODE][candidates])]))
+        result.append(point(candidates[np.argmax(np.minimum(losses[15], losses[17])[candidates])]))
+    return result
+
+
+def judge(given, loads, fits, windows=None):
+    """A given network's point with the figures that evaluate() gives every point of the grid."""
+    windows = WINDOWS_DB if windows is None else windows
+    transformer = Transformer(given.geometry)
+    common = tuning_figures(tuning(transformer, loads))
+    shunts = [given.shunt] if given.shunt else []
+    pairs = np.array([[0, 1 if given.shunt else 0]])
+    found = pair_figures(transformer, loads, fits, windows, [given.series], shunts, pairs)
+    return pair_point(given.geometry, [given.series], shunts, pairs, common, found, 0)
+
+
+def holds_every_limit(point):
+    return not misses(point.figures)[0]
+
+
+def tuning_terms(point):
+    """The rank's tuning terms, each lower for the better point."""
+    f = point.figures
+    _, tuned = misses(f)
+    return (int(not tunes_through(f)), sum("code 0" in text for text in tuned), -round(f["down_pct"]))
+
+
+def select(points, incumbent=None):
+    """The point that the search writes, and the reason, from the judged points and the judged
+    incumbent (the committed network) if any.
+
+    Without an incumbent the first point by rank is taken. An incumbent that holds every binding
+    limit is kept unless a point also holds every one, tunes no worse on each of the rank's tuning
+    terms and takes less area, and the first such point by rank then replaces it. An incumbent
+    that misses a binding limit is kept unless a point holds every one, and the first such point
+    by rank replaces it, whatever its area."""
+    ranked = sorted(points, key=rank)
+    if incumbent is None:
+        if not ranked:
+            raise ValueError("no point to choose from")
+        return ranked[0], "first by rank, with no incumbent"
+    holding = [point for point in ranked if holds_every_limit(point)]
+    if not holds_every_limit(incumbent):
+        if holding:
+            return holding[0], "the incumbent misses a binding limit and this point holds every one"
+        return incumbent, "kept, since no point holds every binding limit over the band"
+    own = tuning_terms(incumbent)
+    better = [point for point in holding if point.area < incumbent.area
+              and all(term <= limit for term, limit in zip(tuning_terms(point), own))]
+    if better:
+        return better[0], (f"this point holds every binding limit with {incumbent.area - better[0].area:.0f} um2 "
+                           "less area and tunes no worse")
+    return incumbent, "kept, since no point holds every binding limit over the band with less area and tuning no worse"
 
 
 def calibrated_codes(decibels, window_db=WINDOW_DB):
@@ -483,6 +568,31 @@ def read_point(balun_text, netlist_text):
     return Point(geometry, series, shunt)
 
 
+def read_incumbent(balun_path):
+    """The committed network, from its balun and the coil netlist beside it."""
+    balun_path = Path(balun_path)
+    coil_path = balun_path.with_name("oxwake_coil.spice")
+    for path in (balun_path, coil_path):
+        if not path.is_file():
+            raise ValueError(f"{path}: no incumbent network (--no-incumbent takes the first point by rank)")
+    balun_text = balun_path.read_text()
+    try:
+        return read_point(balun_text, balun_text + "\n" + coil_path.read_text())
+    except ValueError as error:
+        raise ValueError(f"{balun_path}: unreadable incumbent: {error}") from error
+
+
+def parse_margins(text):
+    """The model's pilot margins of each corner from 'tt,ss_cold,ff_hot' in dB."""
+    try:
+        values = [float(field) for field in text.split(",")]
+    except ValueError as error:
+        raise ValueError(f"margins {text!r} are not numbers") from error
+    if len(values) != len(CORNERS) or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"margins {text!r} need one finite value for each of {', '.join(CORNERS)}")
+    return dict(zip(CORNERS, values))
+
+
 def band_return_loss(point, load, fit):
     """Worst return loss over BAND of a point, the secondary's load given at BAND and Cs and Cp at
     the fit's MIM."""
@@ -511,9 +621,26 @@ def main(argv=None):
     parser.add_argument("--coil-output", default=None, help="default: oxwake_coil.spice beside --output")
     parser.add_argument("--json", default="build/balun/search.json")
     parser.add_argument("--workdir", default="build/balun")
+    parser.add_argument("--incumbent", default="spice/oxwake_balun.spice",
+                        help="committed balun, kept unless another point beats it (coil beside it)")
+    parser.add_argument("--no-incumbent", action="store_true", help="take the first point by rank")
+    parser.add_argument("--margins", default=None,
+                        help="the model's pilot margins at tt, ss_cold and ff_hot (dB, commas between), "
+                             f"judged {MARGIN_BAND_DB:g} dB either side in place of PILOT_MARGIN_DB")
     args = parser.parse_args(argv)
     started = time.time()
     workdir = Path(args.workdir)
+
+    # Read the incumbent and the band first, so that neither fails after the long part
+    try:
+        windows = WINDOWS_DB if args.margins is None else windows_of(margin_band(parse_margins(args.margins)))
+        incumbent = None if args.no_incumbent else read_incumbent(args.incumbent)
+    except (OSError, ValueError) as error:
+        print(f"search: cannot run: {error}", file=sys.stderr)
+        return 2
+    for corner in CORNERS:
+        print(f"search: {corner} judged at window depths {windows[corner][0]:.2f} to {windows[corner][-1]:.2f} dB",
+              flush=True)
 
     # Measure the secondary load and the MIM spread
     loads, fits = {}, {}
@@ -540,7 +667,7 @@ def main(argv=None):
     points, unreachable = [], 0
     # Evaluate the geometries in worker processes, in grid order
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        results = pool.map(evaluate, grid, *(itertools.repeat(value) for value in (loads, capacitors, fits)),
+        results = pool.map(evaluate, grid, *(itertools.repeat(value) for value in (loads, capacitors, fits, windows)),
                            chunksize=20)
         for n, found in enumerate(results):
             unreachable += found is None
@@ -554,9 +681,16 @@ def main(argv=None):
 
     # Choose and report
     points.sort(key=rank)
-    chosen = points[0]
+    if incumbent is not None:
+        incumbent = judge(incumbent, loads, fits, windows)
+        print("search: incumbent " + describe(incumbent))
+        for text in sum(misses(incumbent.figures), []):
+            print(f"  misses: {text}")
+        print("search: first by rank " + describe(points[0]))
+    chosen, reason = select(points, incumbent)
     binding, tuned = misses(chosen.figures)
     print("search: chosen " + describe(chosen))
+    print(f"search: {reason}")
     for text in binding + tuned:
         print(f"  misses: {text}")
     print("frontier (down-range against code-16 return loss):")
@@ -586,6 +720,9 @@ def main(argv=None):
               "shunt": {"count": chosen.shunt.count, "side_um": chosen.shunt.side} if chosen.shunt else None,
               "figures": {k: (float(v) if isinstance(v, (float, np.floating)) else v) for k, v in chosen.figures.items()},
               "misses": binding + tuned, "corners": corners,
+              "incumbent": None if incumbent is None else {"path": str(args.incumbent), "kept": chosen is incumbent,
+                                                           "reason": reason},
+              "windows_db": {corner: [float(windows[corner][0]), float(windows[corner][-1])] for corner in CORNERS},
               "netlists": {"capbank": str(args.capbank), "detector": str(args.detector)}}
     Path(args.json).parent.mkdir(parents=True, exist_ok=True)
     Path(args.json).write_text(json.dumps(record, indent=1))
