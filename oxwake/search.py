@@ -363,27 +363,26 @@ def select(points, incumbent=None):
     """The point that the search writes, and the reason, from the judged points and the judged
     incumbent (the committed network) if any.
 
-    Without an incumbent the first point by rank is taken. An incumbent that holds every binding
-    limit is kept unless a point also holds every one, tunes no worse on each of the rank's tuning
-    terms and takes less area, and the first such point by rank then replaces it. An incumbent
-    that misses a binding limit is kept unless a point holds every one, and the first such point
-    by rank replaces it, whatever its area."""
+    Without an incumbent the first point by rank is taken. With one, a point can replace it only
+    if it holds every binding limit over the whole band and tunes no worse on each of the rank's
+    tuning terms. Where the incumbent holds every binding limit too, the point must also take less
+    area. The first such point by rank replaces the incumbent, which is kept otherwise."""
     ranked = sorted(points, key=rank)
     if incumbent is None:
         if not ranked:
             raise ValueError("no point to choose from")
         return ranked[0], "first by rank, with no incumbent"
-    holding = [point for point in ranked if holds_every_limit(point)]
+    own = tuning_terms(incumbent)
+    holding = [point for point in ranked if holds_every_limit(point)
+               and all(term <= limit for term, limit in zip(tuning_terms(point), own))]
     if not holds_every_limit(incumbent):
         if holding:
-            return holding[0], "the incumbent misses a binding limit and this point holds every one"
-        return incumbent, "kept, since no point holds every binding limit over the band"
-    own = tuning_terms(incumbent)
-    better = [point for point in holding if point.area < incumbent.area
-              and all(term <= limit for term, limit in zip(tuning_terms(point), own))]
-    if better:
-        return better[0], (f"this point holds every binding limit with {incumbent.area - better[0].area:.0f} um2 "
-                           "less area and tunes no worse")
+            return holding[0], "the incumbent misses a binding limit, and this point holds every one and tunes no worse"
+        return incumbent, "kept, since no point holds every binding limit over the band and tunes no worse"
+    smaller = [point for point in holding if point.area < incumbent.area]
+    if smaller:
+        return smaller[0], (f"this point holds every binding limit with {incumbent.area - smaller[0].area:.0f} um2 "
+                            "less area and tunes no worse")
     return incumbent, "kept, since no point holds every binding limit over the band with less area and tuning no worse"
 
 

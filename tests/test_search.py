@@ -368,6 +368,10 @@ def test_incumbent_that_misses_a_limit_loses_to_one_that_holds_every_limit(recor
         assert chosen is holding, reason
     chosen, _ = search.select([near], incumbent)
     assert chosen is incumbent
+    untuned = passing_figures()
+    untuned["down_pct_ff_hot"] = untuned["down_pct"] = -2.0
+    chosen, reason = search.select([point(untuned, 400.0)], incumbent)
+    assert chosen is incumbent, reason
 
 
 def test_without_an_incumbent_the_rank_decides():
