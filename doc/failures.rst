@@ -1422,6 +1422,26 @@ margin at tt from 3.40 to 3.44 dB, so its window is 3.4 to 3.5 dB, with which
 `make constants` keeps V_TH at 38.8 mV and the pilot at -43.0 dBm and the
 search keeps the 380 um network.
 
+Model's levels before the decisions
+----------------------------------
+
+The front deck read each level of bb_out as its mean over a clock period. With
+the former comparator bb_out jumps about +23 mV at each rising edge and decays
+slowly, and its -24 mV falling kick is gone by the next rising edge, so at
+ff_hot the mean sat 1.56 mV above bb_out before the rising edges (scratch run
+of the front deck on 895ee34), the opposite sign to the reservoir's. Each level
+of bb_out is now read over the 20 ns before the last rising edge of its period,
+and at tt the rest level moved from -0.08 to -1.34 mV, the pilot's margin from
+3.44 to 3.30 dB and the calibrated code from 16 to 17 (model bench at tt).
+
+Meas windows past a run's end
+-----------------------------
+
+A ``meas tran ... avg`` whose window starts after the transient's end printed 0
+without an error, so a front deck that ended early would have handed the model
+a rest level of zero. The front deck now stops when its transient ends before
+its last level, with a test that runs the deck's own lines in ngspice.
+
 Tolerance studies
 -----------------
 
