@@ -1442,6 +1442,22 @@ without an error, so a front deck that ended early would have handed the model
 a rest level of zero. The front deck now stops when its transient ends before
 its last level, with a test that runs the deck's own lines in ngspice.
 
+Listening offset's pfet pair and the inner loop
+-----------------------------------------------
+
+The OTA's pfet pair at 1.69 times its area and the same W/L (W = 41.3, L = 2.6)
+cut the inner margin from 49.9 to 36.9 degrees at tt and from 49.5 to 36.7
+degrees at ff_hot, with the closed-loop gain 1.2% down at ff_hot (ota bench).
+The pair's well is tied to sp, so its gate capacitance loads sp, the
+common-mode loop's second pole. xcc at 0.55 pF won back 6 degrees. A pair 1.5
+times as wide at L = 2 left xcp 0.107 V at ff_hot and cost 5% of gain there,
+because the smaller source-gate drop lowers sp and vcp. The nfet pair at W = 24,
+L = 6 cost 8% of gain at ff_hot, because its gate capacitance lands on sum and
+plus. The design takes the pfet pair at 1.5 times its area with xcc at 0.66 pF:
+a sigma of 0.963 mV over 200 seeds at ff_hot, -2.90/+2.88 mV at 3 sigma, and
+47.1 degrees of inner margin at ff_hot (schematic, signoff sim of the listen
+and ota benches on d670bc7).
+
 Tolerance studies
 -----------------
 
