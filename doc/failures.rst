@@ -1458,6 +1458,52 @@ a sigma of 0.963 mV over 200 seeds at ff_hot, -2.90/+2.88 mV at 3 sigma, and
 47.1 degrees of inner margin at ff_hot (schematic, signoff sim of the listen
 and ota benches on d670bc7).
 
+Double tail on the reservoir
+----------------------------
+
+A latch with its own pfet tail on clkb, reset low by nfets on p1 and p2, drew
+3.71 uW at tt (scratch copy of the comparator bench). The reservoir stops p1
+and p2 near the pair's gates less a threshold, 0.48 V at tt and about 0.6 V at
+ff_hot, so the reset nfet of the high output stayed on for the rest of the
+evaluation. The reservoir is sized for the drawn loads instead: at 14.5 um it
+decides at every clock at ss_cold with 26 fF on o1 and o2 (decision 312 ns
+after the edge, the low latch node at 0.32 to 0.53 V at every falling edge),
+and 125 ns with the 13 fF of the compact drawing (scratch copies of the
+comparator bench, schematic).
+
+Reservoir size and the kick
+---------------------------
+
+With the pair and its cancellation built of 2.5/3 units at one in six, the
+reservoir's size sets how much of the pair's channel is left at the falling
+edge, and with it the sign of the kick. code_step_1's mean decision level was
+-4.6, +0.3 and +5.9 mV at ff_hot with 14, 14.5 and 15 um reservoirs, and -0.6,
++2.3 and +4.1 mV at ss_cold (signoff sim of copies on 895ee34, schematic
+comparator). The cancellation with its source and drain on the reservoir in
+place of clki saved 80 nW but put code_step_1 at ff_hot at 32.5 mV. The design
+takes 14.5 um, with code_step_1 at 1.32, 2.30 and 2.56 mV at ff_hot, tt and
+ss_cold.
+
+Comparator noise deck and the reservoir
+---------------------------------------
+
+The model's comparator noise deck copies the input stage from the elements on
+the hold nodes and the tail, and stopped on the tail switch, which now reaches
+the reservoir. The stage deck holds the reservoir at its mean level over the
+integration phase (0.27 V at tt), as it holds the drains, so the pair carries
+the current that it carries while the decision forms.
+
+Comparator bench's hysteresis at the ramp's resolution
+------------------------------------------------------
+
+The comparator bench reads both switching points from the source EMFs on a
+ramp of 0.5 mV a clock, so its hysteresis figure reads 0.5 or 1.0 mV plus twice
+the hold node's lag behind the ramp, about 0.035 mV through 250 kohm. Six of
+the 30 samples at ff_hot read 1.026 to 1.028 mV (signoff sim on 5190dd2), with
+no memory in the comparator. The bench keeps its reading, because the offset
+row is read from the same switching points (comparator_hysteresis in
+signoff/pending).
+
 Tolerance studies
 -----------------
 
