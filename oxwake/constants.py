@@ -25,4 +25,4 @@ RESET_OFFSET_MV = 4.7
 # the nominal coil, 0.3 dB either side of the model's margin (search.MARGIN_BAND_DB), each pair held
 # by its pilot_margin row at these values. The balun search judges every network at the window
 # depths of the whole band.
-PILOT_MARGIN_DB = {"tt": (3.15, 3.75), "ss_cold": (2.75, 3.35), "ff_hot": (2.15, 2.75)}
+PILOT_MARGIN_DB = {"tt": (2.84, 3.44), "ss_cold": (2.68, 3.28), "ff_hot": (1.61, 2.21)}
