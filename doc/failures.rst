@@ -1504,6 +1504,16 @@ no memory in the comparator. The bench keeps its reading, because the offset
 row is read from the same switching points (comparator_hysteresis in
 signoff/pending).
 
+Planted feedback fault on a moved comment
+-----------------------------------------
+
+The feedback-capacitor fault's patch kept the context of the input networks
+from before the DC path cell's reason moved above its instance, so it no longer
+applied to the tree, and the fault would have failed to plant in the next
+sign-off run. Its context is taken from the present file, and
+tests/test_faults.py applies every configuration's fault patches with
+``git apply --check``.
+
 Tolerance studies
 -----------------
 
