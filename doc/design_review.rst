@@ -26,7 +26,11 @@ off run of ``.ci/run`` on commit 50b7b26, which passed in 66.2 minutes. R53
 to R62, R66 and R67 set how the OTA, the comparator and the bias block are
 settled and drawn, and the benches that cover them ran in the sign-off run
 of ``.ci/run`` on commit aed4080, which passed in 93.6 minutes. R53, R57 and
-R58 are about blocks and modes that are not built yet.
+R58 are about blocks and modes that are not built yet. R71 to R84 come from a
+review of the receiver with its bias block drawn and of the margins that it
+left, and the benches that cover R71 to R73, R75, R77 and R79 to R83 ran in
+the sign-off run of ``.ci/run`` on commit CIRUN. R74, R76, R78 and R84 are
+open and listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -738,3 +742,120 @@ R58 are about blocks and modes that are not built yet.
      - strong_burst_errors at ss_cold and ff_hot and ber_to_top; the
        strong-packet target is built and not yet run in full
        (strong_packet in signoff/pending)
+   * - R71
+     - The pilot_margin rows held windows 0.1 dB wide and the balun search
+       took its window depths from them, so a change that moved a margin by
+       about 0.2 dB flipped the search between its 350 um and 380 um
+       networks, and with them V_TH and the pilot.
+     - serious
+     - Every network is judged over the window depths that pilot margins
+       within 0.3 dB of the model's margins give, and the committed network
+       is kept unless another holds every binding limit over the whole band
+       with less area and no worse tuning. The pilot_margin rows hold the
+       band.
+     - tests/test_search.py on the recorded loads of both networks (each
+       kept from either network's margins), the pilot_margin rows, and the
+       [[rebuilt]] check of ``make balun`` in CI
+   * - R72
+     - The model read bb_out as its mean over a clock period, while the
+       comparator decides at the rising edge, so a kick at the falling edge
+       moved the pilot's margins and V_TH.
+     - serious
+     - The front deck reads each level of bb_out over the 20 ns before the
+       last rising edge of its period.
+     - tests/test_front_levels.py (a kicked waveform with a known level),
+       model_agreement and pattern_agreement
+   * - R73
+     - The comparator was sized on 1 fF wire loads, and its kick
+       cancellation rested on a width ratio that the drawn devices did not
+       keep.
+     - serious
+     - The tail discharges into a 14.5 um MIM reservoir emptied at every
+       precharge, sized so that the latch decides at ss_cold with 26 fF on
+       o1 and o2. The schematic carries the compact drawing's loads (13 fF
+       on o1, o2, p1 and p2, 20 fF on the tail, 25 fF on clki), and the
+       pair and its cancellation are six units and one unit of one 2.5/3
+       device a side.
+     - comparator bench at every corner, code_step at every corner; the
+       drawing is the next step (comparator_drawn in signoff/pending)
+   * - R74
+     - The strong-burst bench's tolerances err about 30 mV high after the
+       clip at ff_hot, so its errors row could fail on the solver alone.
+     - serious
+     - The bench was run at both corners beside a run of the same deck at
+       reltol 1e-4 on the reservoir comparator. The node search and the
+       bench's method are the next step.
+     - strong_burst_errors at ss_cold and ff_hot, with
+       strong_burst_tolerance in signoff/pending
+   * - R75
+     - code_step_final's 0.23 mV of margin forced the tight Gear run, about
+       an hour a corner, which set CI's length.
+     - serious
+     - With the reservoir comparator every sequence keeps several millivolts
+       under its row, and each takes trapezoidal steps at reltol 1e-3, shown
+       at ff_hot against a run at reltol 1e-4 with abstol 1e-15, vntol 1e-10
+       and the edge pacer.
+     - code_step at every corner, the tolerance studies in
+       doc/failures.rst and the README's time table
+   * - R76
+     - The reference side's pfet cascode xcpr keeps 12 mV at ff_hot.
+     - minor
+     - Not changed yet; the cascode margins get a row in the next step.
+     - cascode_margin_ff_hot in signoff/pending
+   * - R77
+     - A 0.3 dB band is narrower than the revision's own changes together.
+     - serious
+     - The search was judged once, after the comparator, the pfet pair and
+       the reading before the edges were in, with V_TH and the pilot fixed
+       again from them.
+     - the pilot_margin rows, code_step at every corner
+   * - R78
+     - The supply shelf and a strong-burst bench at reltol 1e-4 do not both
+       fit CI.
+     - serious
+     - Left to the next step, after the strong burst's error is found.
+     - supply_rejection and strong_burst_tolerance in signoff/pending
+   * - R79
+     - The comparator could not hold 0.45 uW on drawn loads.
+     - serious
+     - It is budgeted at 0.6 uW at tt on the compact drawing's loads, and
+       its latch decides at the comparator bench's 0.5 mV step at ss_cold
+       well within half a clock (decision_ns).
+     - the comparator bench's power_uw and decision_ns, listen_power_aim
+   * - R80
+     - A kick within V_TH/8 does not keep the final step within V_TH/8,
+       because the final step adds the reset's residue.
+     - serious
+     - Every code_step sequence, the final step with its residue, is held
+       at V_TH/8 or less at every corner.
+     - code_step_final at every corner
+   * - R81
+     - A CPU clause tied to the longest bench fails once that bench is
+       shortened.
+     - minor
+     - The spec group is held to 360 run-minutes on the developers' machine,
+       printed beside the time table.
+     - the README's time table
+   * - R82
+     - The offset margins fell short of 25% under their budget rows.
+     - minor
+     - The OTA's pfet pair has 1.5 times its area with more common-mode
+       compensation, and the comparator's pair six units of 2.5/3 a side.
+       Both are measured over 200 seeds at ff_hot beside the 30-sample rows.
+     - listen_offset_budget and comparator_offset_budget, and the 200-seed
+       runs recorded in doc/failures.rst
+   * - R83
+     - The pattern judge's samples jumped a whole clock when the measured
+       delay crossed a clock phase, onto the next bit's transition.
+     - serious
+     - Each sample takes the clock edge nearest its time after the bit's
+       delayed start, so both lie half a clock or more inside the bit at any
+       delay, and the strong burst's printed levels read the same edges.
+     - tests/test_measure.py at delays on both sides of a clock phase, the
+       pattern and strong-burst benches
+   * - R84
+     - After a long strong packet at ff_hot the transistors' baseline climbs
+       while the model's falls.
+     - serious
+     - Left to the next step.
+     - strong_packet in signoff/pending
