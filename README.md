@@ -73,6 +73,8 @@ The project's own rows, in the same runs, on the extracted core and bias with th
 
 The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q at code 16 is 45.6 (ss_cold) to 58.9 (extracted, bank bench). The bank's area is 23,718 um2, the detector's 34,613 um2 and the bias block's 40,884 um2. The bias block copies ib_det with five units of its PTAT core's pfet, interleaved with the core's two, and gives 163.7, 132.4 and 213.2 nA at tt, ss_cold and ff_hot (benches/bias.sp, schematic), against 162.9, 128.2 and 222.3 nA from the single wide copy that it replaces, because a copy of whole units follows the branch alone (`doc/failures.rst`). The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught in the CI run on aed4080.
 
+The comparator's tail discharges into a 14.5 um MIM reservoir that is emptied at every precharge, so its input pair turns itself off once the reservoir has risen to about a threshold under its gates, and little of the pair's channel charge is left to kick bb_out when the clock falls. Each side of the pair is six units of one 2.5/3 nfet, and the kick cancellation one unit of the same device a side with its source and drain on the buffered clock, so the ratio is a count of units that a common-centroid drawing keeps. The schematic carries the compact drawing's extracted wiring as estimated loads (13 fF on o1, o2, p1 and p2, 20 fF on the tail and 25 fF on the buffered clock), and the reservoir is sized so that the latch still decides at every clock at ss_cold with the 26 fF that a drawing in rows put on o1 and o2. The comparator bench gives 0.565 uW at tt, a decision 125 ns after the clock edge at ss_cold (51 ns at tt, 27 ns at ff_hot) at its 0.5 mV step beyond the offset, and -2.73/+2.68 mV at 3 sigma over 200 seeds at ff_hot against the budget's 3.5 mV (schematic, signoff sim on 9138153). The OTA's pfet pair has 1.5 times its former area at the same W/L, with the common-mode compensation raised from 0.40 to 0.66 pF to keep the inner loop's margin, and the listening offset is -2.90/+2.88 mV at 3 sigma over 200 seeds at ff_hot against the budget's 4.0 mV (schematic, signoff sim on d670bc7).
+
 The model calibrated to codes 16, 13 and 21 at tt, ss_cold and ff_hot (ff_hot's best code is 20), with its pilot 3.4, 3.0 and 2.5 dB above half count at the best code and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.55 and 0.22 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 164 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 133.7, 125.2 and 90.5 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.45, 5.96 and 6.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.26, 6.24 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.38 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 38.8 mV, sensitivity on 64-bit bursts from the listening state is -44.91, -44.64 and -43.52 dBm, and on 511 bits -43.08, -42.77 and -41.67 dBm, because the baseline falls within a long burst at an f_hp of 154 to 161 Hz. ff_hot has 1.52 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.1 to 2.5 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (447, 596 and 238 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 7.8e-7, 8.8e-6 and 6.2e-8 at tt, ss_cold and ff_hot. Listening power is 9.84 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
 
 The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 390, 507 and 215 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 503 and 221 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 381 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read at most +18.8 mV at ss_cold and +38.4 mV at ff_hot (+38.4, +35.6, +37.0 and +35.8 mV in the CI run on 7fc6c37), against +14.8 and +17.0 mV at most in the CI run on 50b7b26, so at ff_hot the upper bound that the bench's tolerances give now sits 0.4 mV under V_TH. A run at reltol 1e-4 put those zeros at +8.0, +4.0, +5.7 and +3.9 mV, and the rise in the bench's error came with the narrower reference cascode of the OTA (strong_burst_tolerance in signoff/pending, `doc/failures.rst`). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.43 mV above vref at tt (0.019 of V_TH). The final code step's worst counted decision is 9.19 mV at ff_hot, 0.19 mV under its fraction row at the new V_TH, and the other code steps stay within 7.49 mV. Every figure in the tables above is that run's.
