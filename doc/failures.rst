@@ -1514,6 +1514,27 @@ sign-off run. Its context is taken from the present file, and
 tests/test_faults.py applies every configuration's fault patches with
 ``git apply --check``.
 
+code_step's methods on the reservoir comparator
+-----------------------------------------------
+
+With the reservoir comparator the decisions of every code step climb nearly
+linearly over the count, and the method sets the slope. After code 1 at ff_hot
+(code 20) the worst decision read +1.70 mV with trapezoidal steps at reltol
+1e-3, +1.52 mV with abstol 1e-15 and vntol 1e-10 added, +5.63 mV at reltol
+5e-4, +12.96 mV at reltol 1e-3 with the edge pacer, and +2.41 mV in the tight
+run (reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge pacer). After codes 16
+and 31 the bench's method read +1.71 and +1.78 mV against +2.34 and +5.86 mV
+in the tight runs (scratch runs of the bench on b352a09's circuits, V_TH at 38.8
+mV on the vth pin). Both of the comparator's kicks pull bb_out down (-11 mV at
+the rising edge, -39 mV at the falling one), so the DC path, which holds
+bb_out's mean over a period at vref, lifts the level before the rising edges,
+and the solver's error in the kicks' area sets how fast. No cheaper method is
+shown within 0.5 mV, so the benches keep trapezoidal steps at reltol 1e-3 for
+codes 1, 16 and 31 and Gear at reltol 1e-4 for the final step, and the tight
+runs stay under the rows (5.86 mV against 9.50 mV at V_TH 39.3 mV), but over
+the V_TH/8 that the design aims at after code 31 (code_step_methods and
+code_step_kick in signoff/pending).
+
 Tolerance studies
 -----------------
 
@@ -2111,3 +2132,16 @@ Further rows are appended at the end.
      - zeros after the clip +8.02/+4.02 and +5.73/+3.87 mV against +38.39/+35.59 and +36.96/+35.79 mV, 0 errors in both
      - 4,227 s of transient
      - signoff sim of a copy on 7fc6c37, and its CI run
+   * - code_step_1, code 20, reservoir comparator
+     - ff_hot
+     - trapezoidal, reltol 1e-3, abstol 1e-13, KLU (the bench), against trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, KLU and the edge pacer
+     - worst +1.702 against +2.409 mV, 0.708 mV at worst at one decision; abstol 1e-15 and vntol 1e-10 added +1.521 mV, reltol 5e-4 +5.629 mV, the edge pacer at reltol 1e-3 +12.964 mV
+     - 161 s against 4,011 s of wall time under load
+     - scratch runs on b352a09's circuits
+   * - code_step_16 and code_step_31, code 20, reservoir comparator
+     - ff_hot
+     - the bench against the same tight run
+     - worst +1.711 against +2.340 mV and +1.779 against +5.863 mV
+     - 160 s against about 4,000 s of wall time under load
+     - scratch runs on b352a09's circuits
+
