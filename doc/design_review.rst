@@ -29,7 +29,7 @@ of ``.ci/run`` on commit aed4080, which passed in 93.6 minutes. R53, R57 and
 R58 are about blocks and modes that are not built yet. R71 to R84 come from a
 review of the receiver with its bias block drawn and of the margins that it
 left, and the benches that cover R71 to R73, R75, R77 and R79 to R83 ran in
-the sign-off run of ``.ci/run`` on commit CIRUN. R74, R76, R78 and R84 are
+the sign-off run of ``.ci/run`` on commit f4f19fc. R74, R76, R78 and R84 are
 open and listed in signoff/pending.
 
 .. list-table::
@@ -783,8 +783,10 @@ open and listed in signoff/pending.
        clip at ff_hot, so its errors row could fail on the solver alone.
      - serious
      - The bench was run at both corners beside a run of the same deck at
-       reltol 1e-4 on the reservoir comparator. The node search and the
-       bench's method are the next step.
+       reltol 1e-4 on the reservoir comparator. At ff_hot the bench's
+       tolerances sliced the first zero after the clip as a one at 39.3 mV,
+       where reltol 1e-4 put it at 14.7 mV with no error, so that corner now
+       runs at reltol 1e-4. The node search is the next step.
      - strong_burst_errors at ss_cold and ff_hot, with
        strong_burst_tolerance in signoff/pending
    * - R75
@@ -792,11 +794,13 @@ open and listed in signoff/pending.
        an hour a corner, which set CI's length.
      - serious
      - With the reservoir comparator every sequence keeps several millivolts
-       under its row, and each takes trapezoidal steps at reltol 1e-3, shown
-       at ff_hot against a run at reltol 1e-4 with abstol 1e-15, vntol 1e-10
-       and the edge pacer.
+       under its row, but its decisions climb over the count at a rate that
+       the method sets, and no method cheaper than the tight run is shown
+       within 0.5 mV of it at ff_hot (trapezoidal steps at reltol 1e-3 read
+       0.63 to 4.08 mV low). code_step_final keeps the tight Gear method.
      - code_step at every corner, the tolerance studies in
-       doc/failures.rst and the README's time table
+       doc/failures.rst, code_step_methods in signoff/pending and the
+       README's time table
    * - R76
      - The reference side's pfet cascode xcpr keeps 12 mV at ff_hot.
      - minor
@@ -826,9 +830,11 @@ open and listed in signoff/pending.
      - A kick within V_TH/8 does not keep the final step within V_TH/8,
        because the final step adds the reset's residue.
      - serious
-     - Every code_step sequence, the final step with its residue, is held
-       at V_TH/8 or less at every corner.
-     - code_step_final at every corner
+     - Every code_step sequence, the final step with its residue, is aimed
+       at V_TH/8 or less at every corner. The benches' methods read every
+       sequence under it, but the tight run after code 31 at ff_hot reads
+       5.86 mV against 4.91 mV.
+     - code_step at every corner, with code_step_kick in signoff/pending
    * - R81
      - A CPU clause tied to the longest bench fails once that bench is
        shortened.
