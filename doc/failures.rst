@@ -1535,6 +1535,21 @@ runs stay under the rows (5.86 mV against 9.50 mV at V_TH 39.3 mV), but over
 the V_TH/8 that the design aims at after code 31 (code_step_methods and
 code_step_kick in signoff/pending).
 
+Strong burst at ff_hot on the reservoir comparator
+--------------------------------------------------
+
+With the reservoir comparator and V_TH at 39.3 mV the strong-burst bench at
+ff_hot (code 20) sliced the first zero after 1111 at -15 dBm as a one, at
++39.34 mV, with the next zeros at +33.2, +36.9 and +35.0 mV. The same deck at
+reltol 1e-4 sliced every bit right, with those zeros at +14.7, +11.0, +13.0
+and +10.8 mV, so the bench's error after the clip is 23 to 25 mV and the
+circuit's own level sits 24.6 mV under V_TH (scratch runs of the bench on
+9138153, 1,609 s against 4,746 s of wall time under load). The bench runs at
+reltol 1e-4 at ff_hot. At ss_cold its tolerances put the zeros at +28.7,
++12.7, +14.9 and +10.2 mV against +23.2, +7.0, +9.1 and +4.2 mV at reltol
+1e-4, 5.5 to 6.0 mV higher, so there its zeros stay upper bounds. The node
+that carries the error is not found yet.
+
 Tolerance studies
 -----------------
 
@@ -2144,4 +2159,16 @@ Further rows are appended at the end.
      - worst +1.711 against +2.340 mV and +1.779 against +5.863 mV
      - 160 s against about 4,000 s of wall time under load
      - scratch runs on b352a09's circuits
+   * - strong_burst, 1111 at -15 dBm then 010 at -35 dBm, code 20, reservoir comparator
+     - ff_hot
+     - reltol 1e-3, abstol 1e-13, vntol 1e-11, KLU (the former bench), against reltol 1e-4 and the same tolerances
+     - zeros after the clip +39.34/+33.16 and +36.87/+34.99 mV with one error, against +14.75/+10.96 and +13.02/+10.81 mV with none
+     - 1,609 s against 4,746 s of wall time under load
+     - scratch runs of the bench on 9138153
+   * - strong_burst, the same bits, code 13, reservoir comparator
+     - ss_cold
+     - reltol 1e-3, abstol 1e-13, vntol 1e-11, KLU (the bench), against reltol 1e-4 and the same tolerances
+     - zeros after the clip +28.74/+12.65 and +14.93/+10.15 mV against +23.23/+7.00 and +9.14/+4.19 mV, 0 errors in both
+     - 1,720 s against 5,452 s of wall time under load
+     - scratch runs of the bench on 9138153
 
