@@ -163,8 +163,10 @@ draws only that charge from the supply, 0.57 uW at tt (comparator bench,
 schematic with the wire loads of a compact drawing as estimates). Its offset
 is -2.73 and +2.68 mV at 3 sigma over 200 mismatch samples at ff_hot
 (schematic). Its kicks settle within the clock period, but both pull
-``bb_out`` down, so the DC path lifts the level before the rising edges by a
-few millivolts over the first hundreds of microseconds after a reset.
+``bb_out`` down, so with the clock running the DC path moves the level before
+the rising edges by a few millivolts within about 1 ms of a reset, to -2.5 mV
+at ff_hot and +4.7 mV at ss_cold (scratch runs of the final step with a long
+count, trapezoidal steps at reltol 1e-3, schematic comparator).
 
 The sensitivity is given for a wake-up burst of 64 bits from the listening
 state, with no reset before it, as the receiver meets it long after

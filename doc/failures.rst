@@ -1533,7 +1533,11 @@ shown within 0.5 mV, so the benches keep trapezoidal steps at reltol 1e-3 for
 codes 1, 16 and 31 and Gear at reltol 1e-4 for the final step, and the tight
 runs stay under the rows (5.86 mV against 9.50 mV at V_TH 39.3 mV), but over
 the V_TH/8 that the design aims at after code 31 (code_step_methods and
-code_step_kick in signoff/pending).
+code_step_kick in signoff/pending). A copy of the final step with a count of
+4,000 clocks shows where the listening decisions settle with the clock
+running: within about 1 ms at -2.5 mV at ff_hot, -2.0 mV after 4 ms, and at
++4.70 mV at ss_cold, under the bench's method (scratch runs on f4f19fc's
+circuits).
 
 Strong burst at ff_hot on the reservoir comparator
 --------------------------------------------------
