@@ -31,15 +31,12 @@ xdut bb_out vth clk data_out vdd 0 oxwake_comparator
 cload data_out 0 5f
 
 * Gear integration, because trapezoidal steps across a clock edge once flipped
-* the SR latch in the solver while both of its inputs were low. The reservoir
-* lets the latch nodes fall slowly near balance, where Gear steps of about 1 ns
-* still flipped it, so chgtol and trtol hold the steps down through each
-* decision.
-.option method=gear klu chgtol=1e-16 trtol=1
+* the SR latch in the solver while both of its inputs were low.
+.option method=gear klu
 
 .control
 set num_threads=1
-save v(in_src) v(vth_src) v(clk) v(data_out) v(vdd) i(vdd)
+save v(in_src) v(vth_src) v(data_out) v(vdd) i(vdd)
 tran 2n 97u
 
 * switching point on the way up
@@ -61,29 +58,6 @@ if t_dn < 0
 end
 meas tran vin_dn find v(in_src) at=t_dn
 meas tran vth_dn find v(vth_src) at=t_dn
-
-* decision time from the clock edge before each switching point
-let clock_half = v(vdd)[0] / 2
-let edge_from = t_up - 1u
-let t_edge_up = -1
-meas tran t_edge_up when v(clk)=$&clock_half rise=1 from=$&edge_from
-if t_edge_up < 0
-  echo "error: no clock edge before the rising decision"
-  quit 1
-end
-let edge_from = t_dn - 1u
-let t_edge_dn = -1
-meas tran t_edge_dn when v(clk)=$&clock_half rise=1 from=$&edge_from
-if t_edge_dn < 0
-  echo "error: no clock edge before the falling decision"
-  quit 1
-end
-let decision = t_up - t_edge_up
-if t_dn - t_edge_dn > decision
-  let decision = t_dn - t_edge_dn
-end
-let decision_ns = decision * 1e9
-echo "decision_ns = $&decision_ns"
 
 let offset = ((vin_up - vth_up) + (vin_dn - vth_dn)) / 2
 let hyst = (vin_up - vth_up) - (vin_dn - vth_dn)

@@ -27,13 +27,12 @@ OUTPUT_EDGE = 1e-9
 SEQUENCES = {"1": "code1", "16": "code16", "31": "code31", "final": "final"}
 COLUMNS = ["bb_out", "vref", "data_out", "ct", "det_out", "det_ref"]
 
-# Each sequence should take the cheapest method whose worst counted decision sits within 0.5 mV, or
-# a quarter of its fraction row's margin where that is smaller, of a run at ff_hot with
-# trapezoidal steps at reltol 1e-4, abstol 1e-15, vntol 1e-10 and the edge pacer. With the
-# reservoir comparator the decisions climb over the count at a rate that the method sets, and
-# trapezoidal steps at reltol 1e-3 read the worst 0.63 to 4.08 mV under such runs after codes 1,
-# 16 and 31, which is listed in signoff/pending. The final step keeps Gear at reltol 1e-4 with a
-# tight chgtol, which kept the baseline's recovery after the reset off the solver before.
+# Each sequence takes the cheapest method whose worst counted decision sits within a quarter of its
+# fraction row's margin, and every counted decision within 0.5 mV, of a run at ff_hot with
+# trapezoidal steps at reltol 1e-4, abstol 1e-15, vntol 1e-10 and the edge pacer. After codes 1, 16
+# and 31 trapezoidal steps at reltol 1e-3 read the worst 0.25 to 0.34 mV high. The final step sits
+# 0.11 mV under its row there, and only a tight chgtol keeps the baseline's recovery after the
+# reset off the solver: without it trapezoidal steps read 0.35 mV high and Gear's 0.36 mV low.
 FINAL_OPTIONS = chain.transient_options("abstol=1e-15 vntol=1e-10 chgtol=1e-20", method="gear", reltol="1e-4")
 FINAL_MAX_STEP = 2e-9
 METHODS = {"code1": (chain.TRANSIENT_OPTIONS, None), "code16": (chain.TRANSIENT_OPTIONS, None),

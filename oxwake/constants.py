@@ -3,15 +3,15 @@
 # Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model fed from
 # the extracted core, with the detector as it listens for the threshold and as it calibrates for
 # the pilot. The threshold clears tt's zeros and ff_hot's ones at -43 dBm, 1 dB below the
-# sensitivity row, each 5.12 sigma clear (ff_hot: 6.23 mV rms, 6.01 mV of threshold error,
-# 77.20 mV of step). With it ss_cold's best code 13 reaches half count at -46.20 dBm with the
+# sensitivity row, each 5.05 sigma clear (ff_hot: 6.24 mV rms, 6.01 mV of threshold error,
+# 76.32 mV of step). With it ss_cold's best code 13 reaches half count at -46.03 dBm with the
 # centre-tap bypass closed.
 
 # Slicing threshold above vref (V)
-V_TH = 0.0393
+V_TH = 0.0388
 
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
-PILOT_DBM = -43.2
+PILOT_DBM = -43.0
 
 # Bounds on 3 sigma about the mean of 30 mismatch samples (mV), each held by its own row at this
 # value on the bench that measures it: the comparator's offset and the listening bb_out - vref at
@@ -25,4 +25,4 @@ RESET_OFFSET_MV = 4.7
 # the nominal coil, 0.3 dB either side of the model's margin (search.MARGIN_BAND_DB), each pair held
 # by its pilot_margin row at these values. The balun search judges every network at the window
 # depths of the whole band.
-PILOT_MARGIN_DB = {"tt": (2.84, 3.44), "ss_cold": (2.68, 3.28), "ff_hot": (1.61, 2.21)}
+PILOT_MARGIN_DB = {"tt": (3.15, 3.75), "ss_cold": (2.75, 3.35), "ff_hot": (2.15, 2.75)}

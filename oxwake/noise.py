@@ -45,10 +45,9 @@ TRANSCONDUCTANCE_AT = 10.0
 PROBES = {node: f"{chain.RECEIVER}.{node}" for node in ("det_out", "det_ref", "bb_out", "vref", "ct")}
 PROBES["plus"] = f"{chain.RECEIVER}.xota.plus"
 
-# Comparator nodes inside and at the edge of its input stage. The tail discharges into the
-# reservoir, which the stage deck holds at its mean level over the integration phase.
+# Comparator nodes inside and at the edge of its input stage
 STAGE_INTERNAL = ("in_bb", "in_th", "tail")
-STAGE_PORTS = ("bb_out", "vth", "clki", "p1", "p2", "res", "vss")
+STAGE_PORTS = ("bb_out", "vth", "clki", "p1", "p2", "vss")
 
 DETECTOR = "detector pair and loads"
 REPLICA = "replica and its filter"
@@ -581,8 +580,8 @@ echo "supply_v = $&supply_v"
 
 * run through the first decision
 tran {COMPARATOR_STEP:g} {stop:g} {start:g} {COMPARATOR_STEP:g}
-linearize v(xcomparator.clki) v(xcomparator.p1) v(xcomparator.p2) v(xcomparator.res)
-wrdata {workdir}/timing.txt v(xcomparator.clki) v(xcomparator.p1) v(xcomparator.p2) v(xcomparator.res)"""
+linearize v(xcomparator.clki) v(xcomparator.p1) v(xcomparator.p2)
+wrdata {workdir}/timing.txt v(xcomparator.clki) v(xcomparator.p1) v(xcomparator.p2)"""
     return chain.deck("* Comparator integration phase", corner, body, control)
 
 
@@ -605,19 +604,18 @@ def integration_phase(times, clock, first, second, supply, latch_vth, after):
     return start, end, waveform.mean_between(times, drains, start, end)
 
 
-def stage_deck(corner, workdir, drain_v, bandwidth, low=BAND_LOW, reservoir_v=0.0):
+def stage_deck(corner, workdir, drain_v, bandwidth, low=BAND_LOW):
     """The input stage at an operating point of the evaluation phase: tail on, both inputs at the
-    threshold, both drains and the reservoir at the integration phase's mean levels. The difference
-    of the drain currents is read as a voltage through two current-controlled sources."""
+    threshold, both drains at the integration phase's mean level. The difference of the drain
+    currents is read as a voltage through two current-controlled sources."""
     body = comparator_input_stage(chain.models_and_cells(corner)) + f"""* Bench sources
 Vinput bb_out 0 dc {{vdd/2 + {V_TH}}} ac 1
 Vthreshold vth 0 dc {{vdd/2 + {V_TH}}}
 Vclock clki 0 {{vdd}}
 Vdrain drain 0 {drain_v:.6g}
-Vreservoir res 0 {reservoir_v:.6g}
 Vsense1 drain p1 0
 Vsense2 drain p2 0
-Xstage bb_out vth clki p1 p2 res 0 oxwake_comparator_input
+Xstage bb_out vth clki p1 p2 0 oxwake_comparator_input
 Hfirst difference half Vsense1 1
 Hsecond half 0 Vsense2 -1
 """
@@ -734,11 +732,10 @@ def measure_comparator(corner, workdir, low):
     timing_file = workdir / "timing.txt"
     timing_file.unlink(missing_ok=True)
     _, figures = run_deck(timing_deck(corner, workdir), workdir, "timing", ["latch_vth_v", "supply_v"])
-    wave = waveform.read_wrdata(timing_file, ["clki", "p1", "p2", "res"])
+    wave = waveform.read_wrdata(timing_file, ["clki", "p1", "p2"])
     start, end, drain_v = integration_phase(wave["time"], wave["clki"], wave["p1"], wave["p2"],
                                             figures["supply_v"], figures["latch_vth_v"],
                                             chain.CLOCK_FIRST_EDGE - 20e-9)
-    reservoir_v = waveform.mean_between(wave["time"], wave["res"], start, end)
     bandwidth = window_bandwidth(end - start)
     if bandwidth <= 10 * low:
         raise NoiseError(f"comparator noise bandwidth of {bandwidth:g} Hz is below the band")
@@ -749,7 +746,7 @@ def measure_comparator(corner, workdir, low):
     # does not raise the referred noise.
     spectrum = workdir / "comparator_spectrum.txt"
     spectrum.unlink(missing_ok=True)
-    deck = stage_deck(corner, workdir, drain_v, bandwidth, low, reservoir_v)
+    deck = stage_deck(corner, workdir, drain_v, bandwidth, low)
     log, stage = run_deck(deck, workdir, "stage", ["comparator_pair_ua", "transconductance_s"])
     transconductance = stage["transconductance_s"]
     if not transconductance > 0:
@@ -763,7 +760,6 @@ def measure_comparator(corner, workdir, low):
     return {
         "integration_s": end - start,
         "drain_v": drain_v,
-        "reservoir_v": reservoir_v,
         "bandwidth_hz": bandwidth,
         "pair_ua": stage["comparator_pair_ua"],
         "transconductance_s": transconductance,

@@ -28,11 +28,10 @@ RETURN_LOSS_ROW = 10.0  # the specification's, at the calibrated code
 ROW_MARGIN = 1.0  # dB held above the row at each corner's calibrated code
 # The pilot sits 3 dB above half count at ss_cold's best code, and the baseband is square-law, so
 # the calibration's window holds the codes within about 3 dB of the best voltage gain. WINDOW_DB
-# gives the calibrated code that the search reports, inside every corner's windows (ff_hot's end
-# at 3.0 dB), and WINDOWS_DB holds every depth that the calibration could use at each corner on a
-# die at 3 sigma (window_depths), from the pilot's margins at the nominal coil. The coil's spread
-# is judged by the model bench's landings.
-WINDOW_DB = 2.6
+# picks the code that a network is judged by, and WINDOWS_DB holds every depth that the
+# calibration could use at each corner on a die at 3 sigma (window_depths), from the pilot's
+# margins at the nominal coil. The coil's spread is judged by the model bench's landings.
+WINDOW_DB = 3.0
 # Pilot margins within this of the model's margins are judged, so that a change that moves the
 # margins by less keeps the network (the pilot_margin rows hold the same band)
 MARGIN_BAND_DB = 0.3

@@ -34,25 +34,26 @@ xtail sn ib_ota vss vss sky130_fd_pr__nfet_01v8 w=18.4 l=4 ad=5.336 as=5.336 pd=
 
 * nfet input pair
 * W = 16 at L = 4 for matching, because the listening baseline holds the
-* amplifier's own offset. Its gate capacitance loads the summing node, so
-* it is not enlarged further: W = 24 at L = 6 took 8% off the closed-loop
-* gain at ff_hot (ota bench, schematic).
+* amplifier's own offset and this pair sets most of it. The listening
+* offset's 3 sigma at ff_hot is -3.50 and +3.03 mV (listen bench, 30
+* samples, CI run on 7fc6c37), against -3.78 and +3.70 mV at W = 8 before the
+* bias block was drawn, for 5% of the closed-loop bandwidth (ota bench, tt,
+* schematic). A pfet pair half as wide again instead moved the mean by
+* 0.46 mV and left +4.08 mV (listen bench on 323c3c8).
 xns dn inm sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnr dnr inp sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pfet input pair
 * Low-threshold and wide for weak inversion, so the pair's sources stay
 * below the supply at ss_cold with both gates at vdd/2. Their own well is
-* tied to sp to drop the body effect. This pair holds 70% of the listening
-* offset's variance at ff_hot. At 1.5 times the former area (31.5 x 2 um) and
-* the same W/L the offset's sigma there fell from 1.10 to 0.96 mV (listen
-* bench, 200 samples, schematic). 1.5 times as wide at L = 2 left xcp 0.107 V
-* at ff_hot and lost 5% of the gain there, and 1.69 times the area at L = 2.6
-* lost 1.2%.
-* xps is 1.66% wider than xpr, which centres the listening offset at ff_hot,
-* and each 0.1 um of xps moves its mean by about 0.085 mV.
-xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=39.22 l=2.45 ad=11.3738 as=11.3738 pd=79.02 ps=79.02
-xpr dpr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=38.58 l=2.45 ad=11.1882 as=11.1882 pd=77.74 ps=77.74
+* tied to sp to drop the body effect. xps is 0.8% wider than xpr, which
+* centres the listening offset at ff_hot, where the sensitivity budget
+* closes, and each 0.1 um of xps moves its mean by about 0.11 mV. xps went
+* from 31.3 to 31.75 um when the narrower xcnr moved the reset loop's
+* amplifier offset by -0.19 to -0.41 mV over the corners (benches/ota.sp).
+* L = 3 here cost 14 degrees of the inner margin at ff_hot.
+xps dp inm sp sp sky130_fd_pr__pfet_01v8_lvt w=31.75 l=2 ad=9.2075 as=9.2075 pd=64.08 ps=64.08
+xpr dpr inp sp sp sky130_fd_pr__pfet_01v8_lvt w=31.5 l=2 ad=9.135 as=9.135 pd=63.58 ps=63.58
 
 * pfet tail driven from the reference-side drain
 * Its gate closes the common-mode loop and returns the reference side's
@@ -108,11 +109,11 @@ cw_xr xr vss 2f
 
 * common-mode loop compensation
 * Without it the loop through the pfet tail crossed at 78 MHz with 8 degrees
-* of margin and rang at 70 MHz after every comparator edge. The pfet pair's
-* gate capacitance sits on sp, the loop's second pole, and at 0.4 pF the
-* wider pair left 40 degrees. 0.66 pF puts the crossover at 5.4 to 6.9 MHz
-* with at least 47.1 degrees (reset, ff_hot) over the three corners
-* (schematic, benches/ota.sp), above the reset loop's 4.3 to 5.0 MHz.
-xcc vdd xr sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* of margin and rang at 70 MHz after every comparator edge. 0.4 pF on the
+* tail's gate, enlarged from 0.3 pF for the reference-side cascodes, brings
+* its crossover to 9.5 to 12.4 MHz with at least 50.1 degrees (reset, ff_hot)
+* over the three corners (schematic, benches/ota.sp), above the listening
+* loop's 1.9 to 2.5 MHz.
+xcc vdd xr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 .ends oxwake_ota_core

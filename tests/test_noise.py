@@ -287,12 +287,8 @@ def test_comparator_input_stage(schematic_models, tmp_path):
     print("comparator input stage and latch device from the schematic")
     stage = noise.comparator_input_stage(schematic_cells())
     names = [line.split()[0] for line in stage.splitlines()[1:-1]]
-    assert stage.splitlines()[0] == ".subckt oxwake_comparator_input bb_out vth clki p1 p2 res vss"
-    assert names[:5] == ["xiso_bb", "xiso_th", "xhold_bb", "xhold_th", "xtail"]
-    assert {"xin1", "xin2", "xkbb", "xkth"} <= set(names)
-    assert not {"xres", "xempty", "xlat1n"} & set(names)
+    assert names == ["xiso_bb", "xiso_th", "xhold_bb", "xhold_th", "xtail", "xin1", "xin2", "xkbb", "xkth"]
     assert noise.latch_device(schematic_cells()) == "m.xcomparator.xlat1n.msky130_fd_pr__nfet_01v8"
-    deck = noise.stage_deck("tt", tmp_path, 1.9, 1.2e9, reservoir_v=0.45)
-    assert "Vreservoir res 0 0.45" in deck.splitlines()
+    deck = noise.stage_deck("tt", tmp_path, 1.9, 1.2e9)
     assert re.search(r"^noise v\(difference\) vinput dec 20 0\.01 1\.2e\+09 1$", deck, re.MULTILINE)
     assert re.search(r"^ac lin 1 10 10$", deck, re.MULTILINE)

@@ -73,13 +73,11 @@ The project's own rows, in the same runs, on the extracted core and bias with th
 
 The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q at code 16 is 45.6 (ss_cold) to 58.9 (extracted, bank bench). The bank's area is 23,718 um2, the detector's 34,613 um2 and the bias block's 40,884 um2. The bias block copies ib_det with five units of its PTAT core's pfet, interleaved with the core's two, and gives 163.7, 132.4 and 213.2 nA at tt, ss_cold and ff_hot (benches/bias.sp, schematic), against 162.9, 128.2 and 222.3 nA from the single wide copy that it replaces, because a copy of whole units follows the branch alone (`doc/failures.rst`). The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught in the CI run on aed4080.
 
-The comparator's tail discharges into a 14.5 um MIM reservoir that is emptied at every precharge, so its input pair turns itself off once the reservoir has risen to about a threshold under its gates, and little of the pair's channel charge is left to kick bb_out when the clock falls. Each side of the pair is six units of one 2.5/3 nfet, and the kick cancellation one unit of the same device a side with its source and drain on the buffered clock, so the ratio is a count of units that a common-centroid drawing keeps. The schematic carries the compact drawing's extracted wiring as estimated loads (13 fF on o1, o2, p1 and p2, 20 fF on the tail and 25 fF on the buffered clock), and the reservoir is sized so that the latch still decides at every clock at ss_cold with the 26 fF that a drawing in rows put on o1 and o2. The comparator bench gives 0.565 uW at tt, a decision 125 ns after the clock edge at ss_cold (51 ns at tt, 27 ns at ff_hot) at its 0.5 mV step beyond the offset, and -2.73/+2.68 mV at 3 sigma over 200 seeds at ff_hot against the budget's 3.5 mV (schematic, signoff sim on 9138153). The OTA's pfet pair has 1.5 times its former area at the same W/L, with the common-mode compensation raised from 0.40 to 0.66 pF to keep the inner loop's margin, and the listening offset is -2.90/+2.88 mV at 3 sigma over 200 seeds at ff_hot against the budget's 4.0 mV (schematic, signoff sim on d670bc7).
-
 The model calibrated to codes 16, 13 and 21 at tt, ss_cold and ff_hot (ff_hot's best code is 20), with its pilot 3.4, 3.0 and 2.5 dB above half count at the best code and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.55 and 0.22 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 164 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 133.7, 125.2 and 90.5 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.45, 5.96 and 6.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.26, 6.24 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.38 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 38.8 mV, sensitivity on 64-bit bursts from the listening state is -44.91, -44.64 and -43.52 dBm, and on 511 bits -43.08, -42.77 and -41.67 dBm, because the baseline falls within a long burst at an f_hp of 154 to 161 Hz. ff_hot has 1.52 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.1 to 2.5 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (447, 596 and 238 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 7.8e-7, 8.8e-6 and 6.2e-8 at tt, ss_cold and ff_hot. Listening power is 9.84 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
 
 The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 390, 507 and 215 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 503 and 221 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 381 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read at most +18.8 mV at ss_cold and +38.4 mV at ff_hot (+38.4, +35.6, +37.0 and +35.8 mV in the CI run on 7fc6c37), against +14.8 and +17.0 mV at most in the CI run on 50b7b26, so at ff_hot the upper bound that the bench's tolerances give now sits 0.4 mV under V_TH. A run at reltol 1e-4 put those zeros at +8.0, +4.0, +5.7 and +3.9 mV, and the rise in the bench's error came with the narrower reference cascode of the OTA (strong_burst_tolerance in signoff/pending, `doc/failures.rst`). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.43 mV above vref at tt (0.019 of V_TH). The final code step's worst counted decision is 9.19 mV at ff_hot, 0.19 mV under its fraction row at the new V_TH, and the other code steps stay within 7.49 mV. Every figure in the tables above is that run's.
 
-The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code, and every network is judged over a band 0.3 dB either side of the model's margins (2.84 to 3.44 dB at tt, 2.68 to 3.28 dB at ss_cold and 1.61 to 2.21 dB at ff_hot, model, each band held by a pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.15 to 4.25 dB deep at tt, 2.0 to 4.1 dB at ss_cold and 0.9 to 3.0 dB at ff_hot (`search.window_depths`). The search reads the committed network as the incumbent and keeps it unless another network holds every binding limit over the whole band with less area and no worse tuning, so a change that moves a margin by less than 0.3 dB needs neither a new network nor new windows. The network is a 1:3 transformer with 2 primary turns, 4 um width and 380 um outer diameter, in 146,304 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. No point of the search's grid meets every binding limit on the extracted core's loads, because nearly all miss the 12 dB budget at codes 15 to 17, so the incumbent stays, and it is also the point that the rank puts first (`make balun` on the reservoir comparator's constants, 164 s). `tests/test_search.py` runs the selection on the recorded loads of this network and of the 350 um network (125,247 um2) between which the search once flipped, and from either network's recorded margins each is kept as the incumbent. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.11 dB at every corner (11.45, 10.36 and 14.64 dB against 11.39, 10.26 and 14.67 dB). The search loads the detector with the bias block's ib_det at each corner, 164, 132 and 213 nA at tt, ss_cold and ff_hot (benches/bias.sp, extracted). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
+The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code (3.4 to 3.5 dB at tt, 3.0 to 3.1 dB at ss_cold and 2.4 to 2.5 dB at ff_hot, model, each held by a pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.7 to 4.3 dB deep at tt, 2.3 to 3.9 dB at ss_cold and 1.7 to 3.3 dB at ff_hot (`search.window_depths`), and a network is judged at the code of a 3.0 dB window, which every corner's windows hold. It chose a 1:3 transformer with 2 primary turns, 4 um width and 380 um outer diameter, in 146,304 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. The drawn bias block's ib_det, the split OTA and its wider nfet pair lowered the pilot's margins at tt and ff_hot from 3.6 to 3.7 and 3.0 to 3.1 dB, and with the shallower windows the search left the 350 um network of 125,247 um2 for this one, which has more gain at every corner and more tuning range below 915 MHz. `make constants` then fixed V_TH and the pilot again, and with their margins the search chose the same network, so the two agree. The DC path's replica and the replica filter's path, each set on a few units, then raised tt's margin to 3.44 dB, and with its window at 3.4 to 3.5 dB `make constants` keeps V_TH and the pilot and the search keeps the network. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.11 dB at every corner (11.45, 10.36 and 14.64 dB against 11.39, 10.26 and 14.67 dB). The search loads the detector with the bias block's ib_det at each corner, 164, 132 and 213 nA at tt, ss_cold and ff_hot (benches/bias.sp, extracted). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
 ## Set-up
 
@@ -102,7 +100,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | rf | command, calibration then AC at the calibrated code, beside the balun search's network at that code | return_loss_db, gain_db, search_difference_db |
 | pattern | command, calibration then 10110010 at -35 dBm from the listening operating point, with no bb_rst pulse | errors, baseband_mv, agreement_db |
 | long_burst | command, calibration then 32 us of carrier at -42 dBm from the listening operating point and 20 us without, at tt | ct_move_uv, zeros_before_mv, zeros_after_mv, tail_fraction |
-| strong_burst | command, calibration then 1111 at -15 dBm (16 us of clip), the top of the input range, and 010 at -35 dBm right after it from the listening operating point, at ss_cold and ff_hot, with vntol 1e-11, and reltol 1e-4 at ff_hot | errors, baseband_peak_mv, baseband_low_mv, sum_low_mv, zeros_high_mv |
+| strong_burst | command, calibration then 1111 at -15 dBm (16 us of clip), the top of the input range, and 010 at -35 dBm right after it from the listening operating point, at ss_cold and ff_hot, with vntol 1e-11 | errors, baseband_peak_mv, baseband_low_mv, sum_low_mv, zeros_high_mv |
 | code_step_1, code_step_16, code_step_31, code_step_final | command, calibration then the FSM's own timing for code 1, 16 or 31 or for the final step, no carrier, one sequence and one ngspice a bench, trapezoidal steps at reltol 1e-3 for the codes and the tight Gear run (reltol 1e-4, abstol 1e-15, vntol 1e-10, chgtol 1e-20, 2 ns ceiling) for the final step | excursion_mv, excursion_fraction, ones |
 | supply_step | deck, the listening receiver from its operating point with code and done held, vdd stepped by +10 and -10 mV, and AC of bb_out over vdd and ib_det from 1 uHz to 10 MHz at that operating point | false_ones, excursion_mv, excursion_fraction, rejection_vv |
 | listen | deck, the listening receiver without carrier, clock stopped, one reset, then 30 s with steps up to 1 s, its operating point with no aid and the high-pass corner by AC, 30 mismatch samples at tt (offset), ff_hot (offset and high-pass corner) and ss_cold (high-pass corner) | drift_mv, drift_fraction, offset_mv, highpass_hz |
@@ -118,7 +116,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | fsm | command, self-checking testbenches (decision streams, and the FSM inside the model) and the reset test in Icarus | failures, reset_unknowns |
 | flow | command, the FSM's routed layout from the stock OpenROAD flow (`make flow`), timed at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, fsm_leakage_uw |
 
-Every transient that holds ct, sum or plus sets abstol to 1e-13 or less, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot. The strong-burst deck also sets vntol, to 1e-11, because at -15 dBm the shared tolerances left its zeros 52 mV above vref at ss_cold, and at ff_hot vntol 1e-10 still left its last zero 3.2 mV high. The pattern's deck sets vntol to 1e-10, because at ff_hot the shared tolerances left its last zero 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20. The long burst's deck sets abstol to 1e-15, because with 1e-13 ct still climbed 5.26 uV over its 32 us of carrier at tt and left the zeros after it 2.85 mV above such a run (doc/failures.rst). Every transient solves with KLU (`.option klu`), which held every judged figure of the pattern, the strong burst, the long burst, code_step, power, the model's block simulations and the deck benches within 0.05 mV of the sparse solver at one corner each (the comparator's 3-sigma offset within 0.06 mV, one step of its 0.5 mV ramp in a few samples), except the listen deck, whose steps of up to a second leave its operating point under KLU, so it keeps the sparse solver, as the noise decks do (doc/failures.rst). code_step_1, 16 and 31 take trapezoidal steps at reltol 1e-3 and code_step_final Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol 1e-20 and a 2 ns step ceiling. With the reservoir comparator the decisions of every code step climb over the count at a rate that the method sets, and at ff_hot trapezoidal steps at reltol 1e-3 read the worst decision 0.71, 0.63 and 4.08 mV under runs at reltol 1e-4 with abstol 1e-15, vntol 1e-10 and the edge pacer after codes 1, 16 and 31 (+1.70, +1.71 and +1.78 against +2.41, +2.34 and +5.86 mV, scratch runs on b352a09's circuits), while reltol 5e-4 and the edge pacer at reltol 1e-3 read higher than the tight run. No cheaper method is shown within 0.5 mV, so the benches' figures are not bounds (code_step_methods in `signoff/pending`), and the tight runs stay under the rows. The strong-burst bench at ff_hot runs at reltol 1e-4, because at reltol 1e-3 its first zero after the clip read +39.3 mV and sliced as a one, where reltol 1e-4 read +14.7 mV and no error (scratch runs of the bench on f4f19fc's circuits).
+Every transient that holds ct, sum or plus sets abstol to 1e-13 or less, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot. The strong-burst deck also sets vntol, to 1e-11, because at -15 dBm the shared tolerances left its zeros 52 mV above vref at ss_cold, and at ff_hot vntol 1e-10 still left its last zero 3.2 mV high. The pattern's deck sets vntol to 1e-10, because at ff_hot the shared tolerances left its last zero 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20. The long burst's deck sets abstol to 1e-15, because with 1e-13 ct still climbed 5.26 uV over its 32 us of carrier at tt and left the zeros after it 2.85 mV above such a run (doc/failures.rst). Every transient solves with KLU (`.option klu`), which held every judged figure of the pattern, the strong burst, the long burst, code_step, power, the model's block simulations and the deck benches within 0.05 mV of the sparse solver at one corner each (the comparator's 3-sigma offset within 0.06 mV, one step of its 0.5 mV ramp in a few samples), except the listen deck, whose steps of up to a second leave its operating point under KLU, so it keeps the sparse solver, as the noise decks do (doc/failures.rst). code_step_1, 16 and 31 take trapezoidal steps at reltol 1e-3, within 0.34 mV of a tight run at ff_hot (trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge pacer) at the worst counted decision and 0.49 mV at every one. The final step sits only 0.11 mV under its fraction row in that run, and there trapezoidal steps at reltol 1e-3 read 0.35 mV high and Gear at reltol 1e-4 0.36 mV low, because the baseline's recovery after the reset runs on about 0.1 pA. code_step_final therefore takes Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol 1e-20 and a 2 ns step ceiling, which sits 0.008 mV from the tight run at the worst decision. The tight runs themselves differ by up to 0.26 mV at single decisions, more than the final step's 0.12 mV of margin.
 
 The capacitor bank, the detector and the bias block are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/bias.toml`, which runs DRC, LVS and extraction and holds rows on that block alone (the bank's Q at code 16, the detector's envelope pole, and ib_det and ib_ota at each corner). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the three blocks extracted. The OTA is split into the leaf cells at which its benches break its loops, so that each can be drawn alone, and the OTA and the comparator are still schematics with estimated wire loads.
 
@@ -169,12 +167,12 @@ After done nothing resets the baseline again. A DC path across Cf, a pfet on sum
 
 The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge at ff_hot and ss_cold (the delay alone, schematic, in short runs outside signoff) and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
-The calibration runs in the real-number model of the chain (`model/oxwake_chain.sv`), with the FSM RTL in the loop, in Icarus. `python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner on the extracted core (balun gain and return loss at every code by AC, det_out's impedance and the OTA's gain, bandwidth and both high-pass corners by AC, the detector's conversion by a DC sweep, and the baseband's limit by a transient staircase, each of its levels read over the 20 ns before a rising clock edge, where the comparator decides) and runs the model from power-up through done with the pilot on until 11.0 ms. Every transistor bench that involves the bank uses the code that this gives at its corner. The model bench measures the detector twice, with the centre-tap bypass closed as during the sweep and open as after done. The calibration's counts take the closed state, and the bits, the sensitivity, V_TH and the pattern's prediction take the open one, because ct falls by a few millivolts when the bypass opens and the listening pair carries less current. The loss is carried in the model, not removed in the design. A receiver bench's own calibration runs only the block simulations that the sweep reads (the balun at every code, the small-signal deck, the closed-bypass detector sweep and staircase, and the overload fit, whose reach the sweep's amplifier takes), and the open-bypass sweep as well for the pattern and strong-packet benches, which predict bits after done. That takes 51 s in place of 68 s at ff_hot, and `tests/test_calibration_share.py` shows at every corner, from block figures of real simulations in `tests/cases/`, that the code, the counts, the pattern's plateau and the strong packet's bits equal those of the whole set. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed from the model by `make constants`: V_TH from the step, noise and threshold error of every corner, and the pilot at ss_cold's best code.
+The calibration runs in the real-number model of the chain (`model/oxwake_chain.sv`), with the FSM RTL in the loop, in Icarus. `python3 -m oxwake.calibrate --corner CORNER` measures the blocks at a corner on the extracted core (balun gain and return loss at every code by AC, det_out's impedance and the OTA's gain, bandwidth and both high-pass corners by AC, the detector's conversion by a DC sweep, and the baseband's limit by a transient staircase) and runs the model from power-up through done with the pilot on until 11.0 ms. Every transistor bench that involves the bank uses the code that this gives at its corner. The model bench measures the detector twice, with the centre-tap bypass closed as during the sweep and open as after done. The calibration's counts take the closed state, and the bits, the sensitivity, V_TH and the pattern's prediction take the open one, because ct falls by a few millivolts when the bypass opens and the listening pair carries less current. The loss is carried in the model, not removed in the design. A receiver bench's own calibration runs only the block simulations that the sweep reads (the balun at every code, the small-signal deck, the closed-bypass detector sweep and staircase, and the overload fit, whose reach the sweep's amplifier takes), and the open-bypass sweep as well for the pattern and strong-packet benches, which predict bits after done. That takes 51 s in place of 68 s at ff_hot, and `tests/test_calibration_share.py` shows at every corner, from block figures of real simulations in `tests/cases/`, that the code, the counts, the pattern's plateau and the strong packet's bits equal those of the whole set. The threshold V_TH and the pilot level are project constants in `oxwake/constants.py`, fixed from the model by `make constants`: V_TH from the step, noise and threshold error of every corner, and the pilot at ss_cold's best code.
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 39.3 mV above vref | the threshold that clears the zeros of tt and the ones of ff_hot at -43 dBm, 1 dB below the sensitivity row, each 5.12 sigma clear, which also clears every other corner (model, `make constants` on the extracted core) |
-| PILOT_DBM | -43.2 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
+| V_TH | 38.8 mV above vref | the threshold that clears the zeros of tt and the ones of ff_hot at -43 dBm, 1 dB below the sensitivity row, each 5.05 sigma clear, which also clears every other corner (model, `make constants` on the extracted core) |
+| PILOT_DBM | -43.0 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
 
 ## Pins
 
