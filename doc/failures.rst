@@ -1429,18 +1429,22 @@ The front deck read each level of bb_out as its mean over a clock period. With
 the former comparator bb_out jumps about +23 mV at each rising edge and decays
 slowly, and its -24 mV falling kick is gone by the next rising edge, so at
 ff_hot the mean sat 1.56 mV above bb_out before the rising edges (scratch run
-of the front deck on 895ee34), the opposite sign to the reservoir's. Each level
-of bb_out is now read over the 20 ns before the last rising edge of its period,
-and at tt the rest level moved from -0.08 to -1.34 mV, the pilot's margin from
-3.44 to 3.30 dB and the calibrated code from 16 to 17 (model bench at tt).
+of the front deck on 895ee34), the opposite sign to the reservoir's. Read over
+the 20 ns before the last rising edge of its period, the rest level at tt moved
+from -0.08 to -1.34 mV, the pilot's margin from 3.44 to 3.30 dB and the
+calibrated code from 16 to 17 (model bench on ff7878f). The reading is not in
+the design, because V_TH and the pilot were fixed again with it only together
+with the reservoir comparator, which is set aside (model_levels in
+signoff/pending).
 
 Meas windows past a run's end
 -----------------------------
 
 A ``meas tran ... avg`` whose window starts after the transient's end printed 0
 without an error, so a front deck that ended early would have handed the model
-a rest level of zero. The front deck now stops when its transient ends before
-its last level, with a test that runs the deck's own lines in ngspice.
+a rest level of zero. A guard that stops the deck when its transient ends
+before its last level was built with the reading before the edges, with a test
+that runs the deck's own lines in ngspice, and is set aside with it.
 
 Listening offset's pfet pair and the inner loop
 -----------------------------------------------
@@ -1453,10 +1457,11 @@ common-mode loop's second pole. xcc at 0.55 pF won back 6 degrees. A pair 1.5
 times as wide at L = 2 left xcp 0.107 V at ff_hot and cost 5% of gain there,
 because the smaller source-gate drop lowers sp and vcp. The nfet pair at W = 24,
 L = 6 cost 8% of gain at ff_hot, because its gate capacitance lands on sum and
-plus. The design takes the pfet pair at 1.5 times its area with xcc at 0.66 pF:
-a sigma of 0.963 mV over 200 seeds at ff_hot, -2.90/+2.88 mV at 3 sigma, and
-47.1 degrees of inner margin at ff_hot (schematic, signoff sim of the listen
-and ota benches on d670bc7).
+plus. The pfet pair at 1.5 times its area with xcc at 0.66 pF gave a sigma of
+0.963 mV over 200 seeds at ff_hot, -2.90/+2.88 mV at 3 sigma, and 47.1 degrees
+of inner margin at ff_hot (schematic, signoff sim of the listen and ota benches
+on d670bc7). It is not in the design, because it moves the pilot's margins,
+which were fixed again only with the reservoir comparator (below).
 
 Double tail on the reservoir
 ----------------------------
@@ -1480,18 +1485,17 @@ edge, and with it the sign of the kick. code_step_1's mean decision level was
 -4.6, +0.3 and +5.9 mV at ff_hot with 14, 14.5 and 15 um reservoirs, and -0.6,
 +2.3 and +4.1 mV at ss_cold (signoff sim of copies on 895ee34, schematic
 comparator). The cancellation with its source and drain on the reservoir in
-place of clki saved 80 nW but put code_step_1 at ff_hot at 32.5 mV. The design
-takes 14.5 um, with code_step_1 at 1.32, 2.30 and 2.56 mV at ff_hot, tt and
-ss_cold.
+place of clki saved 80 nW but put code_step_1 at ff_hot at 32.5 mV. At 14.5 um code_step_1 read 1.32, 2.30 and 2.56 mV
+at ff_hot, tt and ss_cold under the bench's method.
 
 Comparator noise deck and the reservoir
 ---------------------------------------
 
 The model's comparator noise deck copies the input stage from the elements on
-the hold nodes and the tail, and stopped on the tail switch, which now reaches
-the reservoir. The stage deck holds the reservoir at its mean level over the
-integration phase (0.27 V at tt), as it holds the drains, so the pair carries
-the current that it carries while the decision forms.
+the hold nodes and the tail, and stopped on the reservoir comparator's tail switch,
+which reaches the reservoir. Holding the reservoir at its mean level over the
+integration phase (0.27 V at tt), as the deck holds the drains, gave 0.20 mV
+rms at tt. The change is set aside with that comparator.
 
 Comparator bench's hysteresis at the ramp's resolution
 ------------------------------------------------------
@@ -1501,8 +1505,7 @@ ramp of 0.5 mV a clock, so its hysteresis figure reads 0.5 or 1.0 mV plus twice
 the hold node's lag behind the ramp, about 0.035 mV through 250 kohm. Six of
 the 30 samples at ff_hot read 1.026 to 1.028 mV (signoff sim on 5190dd2), with
 no memory in the comparator. The bench keeps its reading, because the offset
-row is read from the same switching points (comparator_hysteresis in
-signoff/pending).
+row is read from the same switching points.
 
 Planted feedback fault on a moved comment
 -----------------------------------------
@@ -1529,15 +1532,13 @@ mV on the vth pin). Both of the comparator's kicks pull bb_out down (-11 mV at
 the rising edge, -39 mV at the falling one), so the DC path, which holds
 bb_out's mean over a period at vref, lifts the level before the rising edges,
 and the solver's error in the kicks' area sets how fast. No cheaper method is
-shown within 0.5 mV, so the benches keep trapezoidal steps at reltol 1e-3 for
-codes 1, 16 and 31 and Gear at reltol 1e-4 for the final step, and the tight
-runs stay under the rows (5.86 mV against 9.50 mV at V_TH 39.3 mV), but over
-the V_TH/8 that the design aims at after code 31 (code_step_methods and
-code_step_kick in signoff/pending). A copy of the final step with a count of
+shown within 0.5 mV on that comparator, and the tight runs stay under the rows
+(5.86 mV against 9.50 mV at V_TH 39.3 mV) but over the V_TH/8 that it was
+aimed at after code 31. The final step at ff_hot read -1.755 mV under
+trapezoidal steps at reltol 1e-3 against -3.376 mV in its own tight run. A copy of the final step with a count of
 4,000 clocks shows where the listening decisions settle with the clock
 running: within about 1 ms at -2.5 mV at ff_hot, -2.0 mV after 4 ms, and at
-+4.70 mV at ss_cold, under the bench's method (scratch runs on f4f19fc's
-circuits).
++4.70 mV at ss_cold, under the bench's method (scratch runs on f4f19fc's circuits). No row judges that level.
 
 Strong burst at ff_hot on the reservoir comparator
 --------------------------------------------------
@@ -1548,11 +1549,25 @@ ff_hot (code 20) sliced the first zero after 1111 at -15 dBm as a one, at
 reltol 1e-4 sliced every bit right, with those zeros at +14.7, +11.0, +13.0
 and +10.8 mV, so the bench's error after the clip is 23 to 25 mV and the
 circuit's own level sits 24.6 mV under V_TH (scratch runs of the bench on
-9138153, 1,609 s against 4,746 s of wall time under load). The bench runs at
-reltol 1e-4 at ff_hot. At ss_cold its tolerances put the zeros at +28.7,
+9138153, 1,609 s against 4,746 s of wall time under load). With that comparator the bench would
+need reltol 1e-4 at ff_hot. At ss_cold its tolerances put the zeros at +28.7,
 +12.7, +14.9 and +10.2 mV against +23.2, +7.0, +9.1 and +4.2 mV at reltol
 1e-4, 5.5 to 6.0 mV higher, so there its zeros stay upper bounds. The node
 that carries the error is not found yet.
+
+Reservoir comparator and the listening loop's phase margin
+----------------------------------------------------------
+
+The ota bench loads the OTA with the comparator, clock held low. With the
+reservoir comparator the listening loop's phase margin at ff_hot fell from
+95.1 to 50.1 degrees, its crossover rising from 1.57 to 1.75 MHz, against
+ota_stability's 60 degrees (ota bench in a clean-clone CI run on f4f19fc, and
+49.7 degrees in signoff sim on 5190dd2 with the former pfet pair). In
+precharge the reservoir comparator's hold node carries less capacitance than
+the former comparator's full-width cancellation, so bb_out is loaded less at
+the crossover. The comparator, the larger pfet pair, the levels before the
+edges and the constants fixed with them are set aside, and the design keeps
+the former comparator (comparator_offset_margin in signoff/pending).
 
 Tolerance studies
 -----------------
