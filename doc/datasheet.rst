@@ -156,18 +156,6 @@ fixed drive, so the path stays limited there too. The replica's output
 reaches the (+) side through a 2 Hz filter, which ``bb_rst`` shorts during
 the calibration, so the replica adds no noise in the band.
 
-The comparator samples ``bb_out`` against ``vth`` at every rising clock edge.
-Its tail discharges into a MIM reservoir that is emptied while the clock is
-low, so its input pair turns itself off once the reservoir has charged and
-draws only that charge from the supply, 0.57 uW at tt (comparator bench,
-schematic with the wire loads of a compact drawing as estimates). Its offset
-is -2.73 and +2.68 mV at 3 sigma over 200 mismatch samples at ff_hot
-(schematic). Its kicks settle within the clock period, but both pull
-``bb_out`` down, so with the clock running the DC path moves the level before
-the rising edges by a few millivolts within about 1 ms of a reset, to -2.5 mV
-at ff_hot and +4.7 mV at ss_cold (scratch runs of the final step with a long
-count, trapezoidal steps at reltol 1e-3, schematic comparator).
-
 The sensitivity is given for a wake-up burst of 64 bits from the listening
 state, with no reset before it, as the receiver meets it long after
 ``cal_done``. A longer burst loses some of its margin, because the baseline

@@ -1562,7 +1562,7 @@ The ota bench loads the OTA with the comparator, clock held low. With the
 reservoir comparator the listening loop's phase margin at ff_hot fell from
 95.1 to 50.1 degrees, its crossover rising from 1.57 to 1.75 MHz, against
 ota_stability's 60 degrees (ota bench in a clean-clone CI run on f4f19fc, and
-49.7 degrees in signoff sim on 5190dd2 with the former pfet pair). In
+49.7 degrees in signoff sim on 5190dd2 with the former pfet pair). The likely cause, not shown, is that in
 precharge the reservoir comparator's hold node carries less capacitance than
 the former comparator's full-width cancellation, so bb_out is loaded less at
 the crossover. The comparator, the larger pfet pair, the levels before the

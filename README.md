@@ -77,7 +77,7 @@ The model calibrated to codes 16, 13 and 21 at tt, ss_cold and ff_hot (ff_hot's 
 
 The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 390, 507 and 215 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 503 and 221 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 381 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read at most +18.8 mV at ss_cold and +38.4 mV at ff_hot (+38.4, +35.6, +37.0 and +35.8 mV in the CI run on 7fc6c37), against +14.8 and +17.0 mV at most in the CI run on 50b7b26, so at ff_hot the upper bound that the bench's tolerances give now sits 0.4 mV under V_TH. A run at reltol 1e-4 put those zeros at +8.0, +4.0, +5.7 and +3.9 mV, and the rise in the bench's error came with the narrower reference cascode of the OTA (strong_burst_tolerance in signoff/pending, `doc/failures.rst`). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.43 mV above vref at tt (0.019 of V_TH). The final code step's worst counted decision is 9.19 mV at ff_hot, 0.19 mV under its fraction row at the new V_TH, and the other code steps stay within 7.49 mV. Every figure in the tables above is that run's.
 
-The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code (3.4 to 3.5 dB at tt, 3.0 to 3.1 dB at ss_cold and 2.4 to 2.5 dB at ff_hot, model, each held by a pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.7 to 4.3 dB deep at tt, 2.3 to 3.9 dB at ss_cold and 1.7 to 3.3 dB at ff_hot (`search.window_depths`), and a network is judged at the code of a 3.0 dB window, which every corner's windows hold. It chose a 1:3 transformer with 2 primary turns, 4 um width and 380 um outer diameter, in 146,304 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. The drawn bias block's ib_det, the split OTA and its wider nfet pair lowered the pilot's margins at tt and ff_hot from 3.6 to 3.7 and 3.0 to 3.1 dB, and with the shallower windows the search left the 350 um network of 125,247 um2 for this one, which has more gain at every corner and more tuning range below 915 MHz. `make constants` then fixed V_TH and the pilot again, and with their margins the search chose the same network, so the two agree. The DC path's replica and the replica filter's path, each set on a few units, then raised tt's margin to 3.44 dB, and with its window at 3.4 to 3.5 dB `make constants` keeps V_TH and the pilot and the search keeps the network. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.11 dB at every corner (11.45, 10.36 and 14.64 dB against 11.39, 10.26 and 14.67 dB). The search loads the detector with the bias block's ib_det at each corner, 164, 132 and 213 nA at tt, ss_cold and ff_hot (benches/bias.sp, extracted). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
+The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code, and every network is judged over a band 0.3 dB either side of the margins that the pilot_margin rows held before (3.15 to 3.75 dB at tt, 2.75 to 3.35 dB at ss_cold and 2.15 to 2.75 dB at ff_hot, model, each band held by its pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.45 to 4.55 dB deep at tt, 2.05 to 4.15 dB at ss_cold and 1.45 to 3.55 dB at ff_hot (`search.window_depths`), and a network's calibrated code is reported at a 3.0 dB window, which every corner's windows hold. The search reads the committed network as the incumbent and keeps it unless another network holds every binding limit over the whole band with less area and no worse tuning, so a change that moves a margin by less than 0.3 dB needs neither a new network nor new windows. The network is a 1:3 transformer with 2 primary turns, 4 um width and 380 um outer diameter, in 146,304 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. No point of the search's grid meets every binding limit on the extracted core's loads, because nearly all miss the 12 dB budget at codes 15 to 17, so the incumbent stays, and it is also the point that the rank puts first (`make balun`, 73 s on 06192b4). `tests/test_search.py` runs the selection on the recorded loads of this network and of the 350 um network (125,247 um2) between which the search once flipped, and from either network's recorded margins each is kept as the incumbent. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.11 dB at every corner (11.45, 10.36 and 14.64 dB against 11.39, 10.26 and 14.67 dB). The search loads the detector with the bias block's ib_det at each corner, 164, 132 and 213 nA at tt, ss_cold and ff_hot (benches/bias.sp, extracted). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
 ## Set-up
 
