@@ -98,7 +98,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 |---|---|---|
 | power | command, calibration then a 30 us transient of the receiver, its supply current averaged over the simulator's own points | listen_uw |
 | rf | command, calibration then AC at the calibrated code, beside the balun search's network at that code | return_loss_db, gain_db, search_difference_db |
-| pattern | command, calibration then 10110010 at -35 dBm from the listening operating point, with no bb_rst pulse | errors, baseband_mv, agreement_db |
+| pattern | command, calibration then 10110010 at -35 dBm from the listening operating point, with no bb_rst pulse, each bit judged at the clock edges nearest 2 and 3 us after its start plus the measured delay, so both lie at least half a clock inside the bit at any delay | errors, baseband_mv, agreement_db |
 | long_burst | command, calibration then 32 us of carrier at -42 dBm from the listening operating point and 20 us without, at tt | ct_move_uv, zeros_before_mv, zeros_after_mv, tail_fraction |
 | strong_burst | command, calibration then 1111 at -15 dBm (16 us of clip), the top of the input range, and 010 at -35 dBm right after it from the listening operating point, at ss_cold and ff_hot, with vntol 1e-11 | errors, baseband_peak_mv, baseband_low_mv, sum_low_mv, zeros_high_mv |
 | code_step_1, code_step_16, code_step_31, code_step_final | command, calibration then the FSM's own timing for code 1, 16 or 31 or for the final step, no carrier, one sequence and one ngspice a bench, trapezoidal steps at reltol 1e-3 for the codes and the tight Gear run (reltol 1e-4, abstol 1e-15, vntol 1e-10, chgtol 1e-20, 2 ns ceiling) for the final step | excursion_mv, excursion_fraction, ones |
