@@ -28,9 +28,10 @@ settled and drawn, and the benches that cover them ran in the sign-off run
 of ``.ci/run`` on commit aed4080, which passed in 93.6 minutes. R53, R57 and
 R58 are about blocks and modes that are not built yet. R71 to R84 come from a
 review of the receiver with its bias block drawn and of the margins that it
-left, and the benches that cover R71 to R73, R75, R77 and R79 to R83 ran in
-the sign-off run of ``.ci/run`` on commit f4f19fc. R74, R76, R78 and R84 are
-open and listed in signoff/pending.
+left. R71 and R83 are answered in the design and covered by tests; no clean-
+clone ``.ci/run`` was completed on them. The others are open and listed in
+signoff/pending, with what was built and measured for them in
+doc/failures.rst.
 
 .. list-table::
    :header-rows: 1
@@ -755,104 +756,91 @@ open and listed in signoff/pending.
        band.
      - tests/test_search.py on the recorded loads of both networks (each
        kept from either network's margins), the pilot_margin rows, and the
-       [[rebuilt]] check of ``make balun`` in CI
+       [[rebuilt]] check of ``make balun``
    * - R72
-     - The model read bb_out as its mean over a clock period, while the
-       comparator decides at the rising edge, so a kick at the falling edge
-       moved the pilot's margins and V_TH.
+     - The model reads bb_out as its mean over a clock period, while the
+       comparator decides at the rising edge.
      - serious
-     - The front deck reads each level of bb_out over the 20 ns before the
-       last rising edge of its period.
-     - tests/test_front_levels.py (a kicked waveform with a known level),
-       model_agreement and pattern_agreement
+     - A reading over the 20 ns before the last rising edge of each period
+       was built and tested, and moved tt's pilot margin from 3.44 to 3.30
+       dB. It is set aside with the reservoir comparator, with whose
+       constants it was fixed.
+     - model_levels in signoff/pending
    * - R73
-     - The comparator was sized on 1 fF wire loads, and its kick
-       cancellation rested on a width ratio that the drawn devices did not
-       keep.
+     - The comparator is sized on 1 fF wire loads, and its kick cancellation
+       rests on a width ratio.
      - serious
-     - The tail discharges into a 14.5 um MIM reservoir emptied at every
-       precharge, sized so that the latch decides at ss_cold with 26 fF on
-       o1 and o2. The schematic carries the compact drawing's loads (13 fF
-       on o1, o2, p1 and p2, 20 fF on the tail, 25 fF on clki), and the
-       pair and its cancellation are six units and one unit of one 2.5/3
-       device a side.
-     - comparator bench at every corner, code_step at every corner; the
-       drawing is the next step (comparator_drawn in signoff/pending)
+     - A tail into a 14.5 um reservoir, with the pair and its cancellation of
+       one unit device and the compact drawing's loads, met its offset,
+       power and decision budgets, but left the OTA's listening loop 50.1
+       degrees of phase margin at ff_hot, under ota_stability's 60, and is
+       set aside.
+     - comparator_offset_margin and comparator_drawn in signoff/pending
    * - R74
      - The strong-burst bench's tolerances err about 30 mV high after the
        clip at ff_hot, so its errors row could fail on the solver alone.
      - serious
-     - The bench was run at both corners beside a run of the same deck at
-       reltol 1e-4 on the reservoir comparator. At ff_hot the bench's
-       tolerances sliced the first zero after the clip as a one at 39.3 mV,
-       where reltol 1e-4 put it at 14.7 mV with no error, so that corner now
-       runs at reltol 1e-4. The node search is the next step.
-     - strong_burst_errors at ss_cold and ff_hot, with
-       strong_burst_tolerance in signoff/pending
+     - With the reservoir comparator the bench sliced the first zero after
+       the clip at ff_hot as a one at 39.3 mV, where reltol 1e-4 put it at
+       14.7 mV. The node search is open.
+     - strong_burst_errors, with strong_burst_tolerance in signoff/pending
    * - R75
-     - code_step_final's 0.23 mV of margin forced the tight Gear run, about
-       an hour a corner, which set CI's length.
+     - code_step_final's 0.23 mV of margin forces the tight Gear run, which
+       sets CI's length.
      - serious
-     - With the reservoir comparator every sequence keeps several millivolts
-       under its row, but its decisions climb over the count at a rate that
-       the method sets, and no method cheaper than the tight run is shown
-       within 0.5 mV of it at ff_hot (trapezoidal steps at reltol 1e-3 read
-       0.63 to 4.08 mV low). code_step_final keeps the tight Gear method.
-     - code_step at every corner, the tolerance studies in
-       doc/failures.rst, code_step_methods in signoff/pending and the
-       README's time table
+     - Open. On the reservoir comparator no method cheaper than the tight
+       run came within 0.5 mV of it at ff_hot, and the final step keeps the
+       Gear run.
+     - code_step_final, and the tolerance studies in doc/failures.rst
    * - R76
      - The reference side's pfet cascode xcpr keeps 12 mV at ff_hot.
      - minor
-     - Not changed yet; the cascode margins get a row in the next step.
+     - Open.
      - cascode_margin_ff_hot in signoff/pending
    * - R77
      - A 0.3 dB band is narrower than the revision's own changes together.
      - serious
-     - The search was judged once, after the comparator, the pfet pair and
-       the reading before the edges were in, with V_TH and the pilot fixed
-       again from them.
-     - the pilot_margin rows, code_step at every corner
+     - The reservoir comparator, the larger pfet pair and the reading
+       before the edges moved ff_hot's margin from about 2.45 to 1.91 dB
+       with the constants fixed again, which the band would have followed
+       with the incumbent network kept. They are set aside.
+     - the pilot_margin rows
    * - R78
      - The supply shelf and a strong-burst bench at reltol 1e-4 do not both
        fit CI.
      - serious
-     - Left to the next step, after the strong burst's error is found.
+     - Open.
      - supply_rejection and strong_burst_tolerance in signoff/pending
    * - R79
-     - The comparator could not hold 0.45 uW on drawn loads.
+     - The comparator cannot hold 0.45 uW on drawn loads.
      - serious
-     - It is budgeted at 0.6 uW at tt on the compact drawing's loads, and
-       its latch decides at the comparator bench's 0.5 mV step at ss_cold
-       well within half a clock (decision_ns).
-     - the comparator bench's power_uw and decision_ns, listen_power_aim
+     - The reservoir comparator drew 0.565 uW at tt on the compact drawing's
+       loads and decided 125 ns after the edge at ss_cold, but is set aside
+       (R73).
+     - comparator_offset_margin in signoff/pending
    * - R80
-     - A kick within V_TH/8 does not keep the final step within V_TH/8,
-       because the final step adds the reset's residue.
+     - A kick within V_TH/8 does not keep the final step within V_TH/8.
      - serious
-     - Every code_step sequence, the final step with its residue, is aimed
-       at V_TH/8 or less at every corner. The benches' methods read every
-       sequence under it, but the tight run after code 31 at ff_hot reads
-       5.86 mV against 4.91 mV.
-     - code_step at every corner, with code_step_kick in signoff/pending
+     - Open. On the reservoir comparator the tight run after code 31 at
+       ff_hot read 5.86 mV against V_TH/8 of 4.91 mV.
+     - code_step at every corner
    * - R81
      - A CPU clause tied to the longest bench fails once that bench is
        shortened.
      - minor
-     - The spec group is held to 360 run-minutes on the developers' machine,
-       printed beside the time table.
-     - the README's time table
+     - The spec group is held to 360 run-minutes on the developers' machine.
+       It is not met while code_step_final keeps the Gear run.
+     - ci_time in signoff/pending
    * - R82
-     - The offset margins fell short of 25% under their budget rows.
+     - The offset margins fall short of 25% under their budget rows.
      - minor
-     - The OTA's pfet pair has 1.5 times its area with more common-mode
-       compensation, and the comparator's pair six units of 2.5/3 a side.
-       Both are measured over 200 seeds at ff_hot beside the 30-sample rows.
-     - listen_offset_budget and comparator_offset_budget, and the 200-seed
-       runs recorded in doc/failures.rst
+     - The reservoir comparator gave -2.73/+2.68 mV and the OTA's pfet pair
+       at 1.5 times its area -2.90/+2.88 mV over 200 seeds at ff_hot. Both
+       are set aside.
+     - comparator_offset_margin and listen_offset_margin in signoff/pending
    * - R83
-     - The pattern judge's samples jumped a whole clock when the measured
-       delay crossed a clock phase, onto the next bit's transition.
+     - The pattern judge's samples jump a whole clock when the measured
+       delay crosses a clock phase, onto the next bit's transition.
      - serious
      - Each sample takes the clock edge nearest its time after the bit's
        delayed start, so both lie half a clock or more inside the bit at any
@@ -863,5 +851,5 @@ open and listed in signoff/pending.
      - After a long strong packet at ff_hot the transistors' baseline climbs
        while the model's falls.
      - serious
-     - Left to the next step.
+     - Open.
      - strong_packet in signoff/pending
