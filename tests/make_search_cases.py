@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from oxwake import load, network, search  # noqa: E402
+from make_calibration_cases import revision  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CASE = CASES / "search_loads.json"
@@ -30,13 +30,6 @@ FORMER = {"geometry": [3, 2, 4.0, 350.0], "series": [2, 25.6], "shunt": [2, 26.8
 def former_network():
     return search.Point(search.Geometry(*FORMER["geometry"]), search.Capacitor(*FORMER["series"]),
                         search.Capacitor(*FORMER["shunt"]))
-
-
-def revision():
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if found.returncode != 0:
-        raise RuntimeError(f"git rev-parse failed: {found.stderr}")
-    return found.stdout.strip()
 
 
 def measured(folder, corner):
