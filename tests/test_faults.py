@@ -19,7 +19,8 @@ def fault_patches():
     return patches
 
 
-def test_every_configuration_plants_a_fault():
+def test_the_configurations_plant_faults():
+    print("the sign-off configurations name their fault patches")
     assert fault_patches(), "no [[fault]] patch in signoff/"
 
 
