@@ -1,5 +1,6 @@
 """Block simulations that feed the chain model"""
 
+import math
 import os
 import re
 from pathlib import Path
@@ -37,6 +38,8 @@ OVERLOAD_AT = 4e-6
 OVERLOAD_TIME = 4e-6
 OVERLOAD_FALL = 1.0
 RECOVERY_TIME = 4e-6
+# bb_out's levels are read over this window before a rising clock edge, where the comparator decides
+DECISION_WINDOW = 20e-9
 
 
 class BlockError(ngspice.SimulationError):
@@ -249,20 +252,19 @@ def front_deck(corner, workdir, netlist=None, step_gain=True):
     is left out, and the step stays in, since the staircase is read with it."""
     body = front_bench(bypass=True)
     swing = HALF_SWING
-    # Each level is a mean over one clock period, which removes the comparator's kicks
     before, after = STEP_AT, STEP_AT + STEP_SETTLE
     period = chain.CLOCK_PERIOD
     stop = STAIR_AT + len(STAIR_CURRENTS) * STAIR_STEP
     stairs = "\n".join(
-        f"meas tran bb_stair{index} avg v(bb_out) from={end - period:g} to={end:g}\n"
-        f"meas tran det_stair{index} avg v(det_out) from={end - period:g} to={end:g}\n"
+        f"{decided_level(f'bb_stair{index}', 'bb_out', end)}\n"
+        f"{period_level(f'det_stair{index}', 'det_out', end)}\n"
         f"let bb_rise{index} = bb_stair{index} - bb_before\n"
         f"let det_fall{index} = det_before - det_stair{index}\n"
         f'echo "bb_rise{index} = $&bb_rise{index}"\n'
         f'echo "det_fall{index} = $&det_fall{index}"'
         for index, end in enumerate(STAIR_AT + STAIR_STEP * (1 + np.arange(len(STAIR_CURRENTS)))))
-    windows = "\n".join(f"meas tran {node}_{name} avg v({node}_out) from={end - period:g} to={end:g}"
-                        for node in ("bb", "det") for name, end in (("before", before), ("after", after)))
+    windows = "\n".join([decided_level(f"bb_{name}", "bb_out", end) for name, end in (("before", before), ("after", after))]
+                        + [period_level(f"det_{name}", "det_out", end) for name, end in (("before", before), ("after", after))])
     control = f"""op
 echo "det_rest = $&v(det_out)"
 echo "ct_rest = $&v(ct)"
@@ -270,6 +272,7 @@ echo "vref_rest = $&v(vref)"
 dc Vhalf {swing[0]:g} {swing[-1]:g} {swing[1] - swing[0]:g}
 wrdata {workdir}/det_sweep.txt v(det_out)
 tran 10n {stop + 0.1e-6:g} 0 10n
+{run_covers(stop)}
 {windows}
 meas tran vref_after avg v(vref) from={after - period:g} to={after:g}
 let bb_rest = bb_before - vref_after
@@ -285,6 +288,7 @@ echo "det_step = $&det_step"
 alterparam step_current=0
 reset
 tran 10n {after + 0.1e-6:g} 0 10n
+{run_covers(after)}
 {windows}
 let bb_drift = bb_after - bb_before
 let det_drift = det_before - det_after
@@ -332,6 +336,38 @@ linearize v(bb_out) v(vref) v(det_out)
 wrdata {workdir}/overload.txt v(bb_out) v(vref) v(det_out)
 """
     return chain.deck("* Baseband overload and recovery", corner, body, control, chain.GEAR_OPTIONS, cells=netlist)
+
+
+def decision_edge(end):
+    """The last rising clock edge at or before end."""
+    index = math.floor((end - chain.CLOCK_FIRST_EDGE) / chain.CLOCK_PERIOD + 1e-9)
+    if index < 0:
+        raise BlockError(f"no rising clock edge by {end:g} s")
+    return chain.CLOCK_FIRST_EDGE + index * chain.CLOCK_PERIOD
+
+
+def decided_level(name, node, end):
+    """meas line of a node's mean over the DECISION_WINDOW before the last rising edge by end.
+
+    The comparator decides at the rising edge and kicks bb_out at the falling one, and the kick
+    moves bb_out's mean over a period by a few mV while it has decayed before the next decision."""
+    edge = decision_edge(end)
+    return f"meas tran {name} avg v({node}) from={edge - DECISION_WINDOW:.9g} to={edge:.9g}"
+
+
+def run_covers(end):
+    """Control lines that stop the deck when its transient ended before end, because a meas window
+    past the run's end reads 0 without an error."""
+    return (f"if time[length(time) - 1] < {end:.9g}\n"
+            f'  echo "error: the transient ended before {end:g} s"\n'
+            "  quit 1\n"
+            "end")
+
+
+def period_level(name, node, end):
+    """meas line of a node's mean over the clock period that ends at end. det_out is read so, since
+    the model takes its level as the input, and the kick moves that mean by under 0.05 mV."""
+    return f"meas tran {name} avg v({node}) from={end - chain.CLOCK_PERIOD:.9g} to={end:.9g}"
 
 
 def stair_points():
@@ -413,7 +449,11 @@ def measure_overload(corner, workdir, netlist, det_ohm, ct_level):
 
 def overload_levels(wave):
     """Falls and rises of an overload run over the rests before its pull, from OVERLOAD_AT - one
-    clock period on, and the clip, the mean rise over the pull's last clock period."""
+    clock period on, and the clip, the mean rise over the pull's last clock period.
+
+    The rests stay means over a period, unlike the front deck's levels of bb_out, because the reach
+    is fitted to bb_out's area over whole periods after the release, where the comparator's kicks
+    add the same mean as they add to the rest."""
     times = wave["time"]
     release = OVERLOAD_AT + OVERLOAD_TIME
     if times[0] > OVERLOAD_AT - chain.CLOCK_PERIOD or times[-1] < release + RECOVERY_TIME:
