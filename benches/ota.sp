@@ -1,7 +1,12 @@
 Oxwake baseband OTA loops and gain
 * Loop gain is found by Middlebrook's double injection, at the amplifier's
-* output for the outer loops and at the pfet tail's gate for the common-mode
-* loop. A voltage run gives Tv = -v(return)/v(forward), a current run gives
+* (-) input gate for the outer loops and at the pfet tail's gate for the
+* common-mode loop. At the output, where the core's output impedance and its
+* load are comparable, the listening loop's return ratio crossed unity three
+* times at ff_hot (30 kHz, 0.5 MHz and 1.75 MHz), the last inside a resonance of
+* the loop broken there, while the closed loop settled from a step in 0.5 us
+* with no overshoot. At the gate it crosses once, at 250 kHz, as that settling
+* gives. A voltage run gives Tv = -v(return)/v(forward), a current run gives
 * Ti = i(return)/i(forward), and T = (Tv*Ti - 1)/(Tv + Ti + 2). The current,
 * clipping and recovery from overloads are in benches/ota_recovery.sp.
 
@@ -66,34 +71,34 @@ xcmp_k out_k vth clk data_k vdd_aux 0 oxwake_comparator
 cw_k out_k 0 5f
 btemp temp_c 0 v = temper
 
-* Listening loop, reset switch open, broken at the output
+* Listening loop, reset switch open, broken at the (-) input gate
 xdet_l sp_l sn_l ct_l ib_det_l hold det_l ref_l vdd_aux 0 oxwake_detector
 xsec_p_l sp_l ct_l 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_l sn_l ct_l 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_l vdd_aux ibias_l 100n
 xbias_l ibias_l ib_det_l ib_l vref_l rst_n_l vdd_aux 0 oxwake_bias
-xcore_l sum_l plus_l ib_l ret_l xr_l xr_l vdd_aux 0 oxwake_ota_core
+xcore_l fwd_l plus_l ib_l out_l xr_l xr_l vdd_aux 0 oxwake_ota_core
 vprobe_l fwd_l ret_l dc 0 ac 1
 iinj_l 0 fwd_l dc 0 ac 0
-xinputs_l det_l ref_l sum_l plus_l vref_l 0 fwd_l dcn_l dcp_l vdd_aux 0 oxwake_ota_inputs
+xinputs_l det_l ref_l ret_l plus_l vref_l 0 out_l dcn_l dcp_l vdd_aux 0 oxwake_ota_inputs
 xdcb_l ib_l vref_l dcn_l dcp_l dcf_l vdd_aux 0 oxwake_ota_dc_bias
-xcmp_l fwd_l vth clk data_l vdd_aux 0 oxwake_comparator
-cw_l fwd_l 0 5f
+xcmp_l out_l vth clk data_l vdd_aux 0 oxwake_comparator
+cw_l out_l 0 5f
 
-* Reset loop, reset switch closed, broken at the output
+* Reset loop, reset switch closed, broken at the (-) input gate
 xdet_r sp_r sn_r ct_r ib_det_r hold det_r ref_r vdd_aux 0 oxwake_detector
 xsec_p_r sp_r ct_r 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_r sn_r ct_r 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_r vdd_aux ibias_r 100n
 xbias_r ibias_r ib_det_r ib_r vref_r rst_n_r vdd_aux 0 oxwake_bias
 vrst_r rst_r 0 {vdd}
-xcore_r sum_r plus_r ib_r ret_r xr_r xr_r vdd_aux 0 oxwake_ota_core
+xcore_r fwd_r plus_r ib_r out_r xr_r xr_r vdd_aux 0 oxwake_ota_core
 vprobe_r fwd_r ret_r dc 0 ac 1
 iinj_r 0 fwd_r dc 0 ac 0
-xinputs_r det_r ref_r sum_r plus_r vref_r rst_r fwd_r dcn_r dcp_r vdd_aux 0 oxwake_ota_inputs
+xinputs_r det_r ref_r ret_r plus_r vref_r rst_r out_r dcn_r dcp_r vdd_aux 0 oxwake_ota_inputs
 xdcb_r ib_r vref_r dcn_r dcp_r dcf_r vdd_aux 0 oxwake_ota_dc_bias
-xcmp_r fwd_r vth clk data_r vdd_aux 0 oxwake_comparator
-cw_r fwd_r 0 5f
+xcmp_r out_r vth clk data_r vdd_aux 0 oxwake_comparator
+cw_r out_r 0 5f
 
 * Common-mode loop, listening, broken at the pfet tail's gate
 xdet_cl sp_cl sn_cl ct_cl ib_det_cl hold det_cl ref_cl vdd_aux 0 oxwake_detector
@@ -125,21 +130,21 @@ cw_cr out_cr 0 5f
 
 .control
 set num_threads=1
-save v(xcore_r.sn) v(xcore_r.dn) v(xcore_r.dp) v(xcore_r.sp) v(xr_r) v(vdd_aux) v(vref_r) v(plus_r) v(fwd_r) v(ret_r) i(vprobe_r)
+save v(xcore_r.sn) v(xcore_r.dn) v(xcore_r.dp) v(xcore_r.sp) v(xr_r) v(vdd_aux) v(vref_r) v(plus_r) v(out_r) v(fwd_r) v(ret_r) i(vprobe_r)
 + v(out_a) v(det_a) v(out_b) v(quiet_b) v(out_k) v(plus_k) v(temp_c) v(plus_l) v(vref_l)
 + v(xcore_l.dn) v(xcore_l.dp) v(xcore_l.dnr) v(xcore_l.dpr) v(xr_l)
-+ v(fwd_l) v(ret_l) i(vprobe_l) v(fwd_cl) v(ret_cl) i(vprobe_cl) v(fwd_cr) v(ret_cr) i(vprobe_cr)
++ v(out_l) v(fwd_l) v(ret_l) i(vprobe_l) v(fwd_cl) v(ret_cl) i(vprobe_cl) v(fwd_cr) v(ret_cr) i(vprobe_cr)
 
 * amplifier offset and headroom in the reset loop
 op
-let offset_mv = (v(fwd_r) - v(plus_r))*1000
+let offset_mv = (v(out_r) - v(plus_r))*1000
 echo "amp_offset_mv = $&offset_mv"
 let plus_op_mv = (v(plus_l) - v(vref_l))*1000
 echo "plus_op_mv = $&plus_op_mv"
 let head_tail_n_v = v(xcore_r.sn)
 let head_pair_n_v = v(xcore_r.dn) - v(xcore_r.sn)
-let head_casc_n_v = v(fwd_r) - v(xcore_r.dn)
-let head_casc_p_v = v(xcore_r.dp) - v(fwd_r)
+let head_casc_n_v = v(out_r) - v(xcore_r.dn)
+let head_casc_p_v = v(xcore_r.dp) - v(out_r)
 let head_pair_p_v = v(xcore_r.sp) - v(xcore_r.dp)
 let head_tail_p_v = v(vdd_aux) - v(xcore_r.sp)
 let head_ref_n_v = v(xr_r) - v(xcore_r.sn)
@@ -154,8 +159,8 @@ echo "head_ref_n_v = $&head_ref_n_v"
 echo "head_ref_p_v = $&head_ref_p_v"
 
 * cascode margins in the listening loop
-let margin_cn_v = v(ret_l) - v(xcore_l.dn)
-let margin_cp_v = v(xcore_l.dp) - v(ret_l)
+let margin_cn_v = v(out_l) - v(xcore_l.dn)
+let margin_cp_v = v(xcore_l.dp) - v(out_l)
 let margin_cnr_v = v(xr_l) - v(xcore_l.dnr)
 let margin_cpr_v = v(xcore_l.dpr) - v(xr_l)
 echo "margin_cn_v = $&margin_cn_v"

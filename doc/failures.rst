@@ -1569,6 +1569,31 @@ the crossover. The comparator, the larger pfet pair, the levels before the
 edges and the constants fixed with them are set aside, and the design keeps
 the former comparator (comparator_offset_margin in signoff/pending).
 
+Listening loop's phase margin read at the output
+------------------------------------------------
+
+The likely cause above was wrong: the figure came from where the bench broke
+the loop. The ota bench injected at the amplifier's output, where the core's
+output impedance and its load are comparable. There the listening loop's
+return ratio at ff_hot stayed within 2 dB of unity from 30 kHz to 1.8 MHz and
+crossed it three times: at 32 kHz (phase -132 degrees), 0.56 MHz (-195) and
+1.76 MHz (-130) with the reservoir comparator, and at about 45 kHz, 0.56 MHz
+and 1.73 MHz (-86) with the former one. The bench read the phase at the last
+crossing, which sits where the loop broken at the output peaks near 1 MHz,
+and a comparator's input load moved it from 94 to 50 degrees. The closed loop
+shows neither: a 0.5 nA step into det_out at ff_hot moved bb_out by 4.0 mV
+with a time constant of about 0.5 us and no overshoot, and bb_out's
+closed-loop impedance falls smoothly from 1.5 Mohm with no peak (scratch
+transient and AC of the bench's closed loop, reservoir comparator). Broken at
+the (-) input gate the return ratio crosses unity once, at 250 kHz with the
+reservoir comparator and 260 kHz with the former one, as that settling gives,
+with 110.5 and 111.4 degrees. The bench now breaks both outer loops at that
+gate. With the former comparator the listening loop reads 109.8, 117.5 and
+111.2 degrees at tt, ss_cold and ff_hot, crossing at 0.39, 0.51 and 0.26 MHz,
+against 110.0, 123.1 and 94.5 degrees at 0.19, 0.43 and 1.71 MHz at the
+output, and the reset loop 82.0, 77.0 and 77.3 degrees against 81.9, 76.4 and
+77.1 (signoff sim of the ota bench, each break point, at each corner).
+
 Tolerance studies
 -----------------
 
