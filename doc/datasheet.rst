@@ -46,7 +46,7 @@ Pins
      - 100 nA, sunk by the receiver
    * - vth
      - input
-     - slicing threshold, vdd/2 + 38.8 mV
+     - slicing threshold, vdd/2 + 39.2 mV
    * - data_out
      - output
      - sliced bit stream, one decision a clock
@@ -79,7 +79,7 @@ Operating conditions
    * - Data
      - on-off keyed, 250 kb/s (4 us a bit)
    * - Pilot
-     - unmodulated 915 MHz carrier at -43.0 dBm from power-up until 11.0 ms
+     - unmodulated 915 MHz carrier at -42.9 dBm from power-up until 11.0 ms
    * - Input range
      - from the sensitivity to -15 dBm at the RF port. On transistors (extracted core) -15 dBm is shown for bursts of up to 16 us of clip, 1111 then 010 at -35 dBm at ss_cold and ff_hot with 0 errors. The model's bit error rate stays under 1e-3 over the whole range for 64-bit bursts at every corner. A strong packet of 64 us of clip at reltol 1e-4 (``make strong-packet``) has not been run
 
