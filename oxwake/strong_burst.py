@@ -21,10 +21,17 @@ COLUMNS = ["bb_out", "vref", "data_out", "vth", "sum"]
 # creep, vntol 1e-10 left the last zero 3.2 mV above vntol 1e-11, which is within 0.47 mV of 1e-12
 TOLERANCES = f"{chain.TOLERANCES} vntol=1e-11"
 OPTIONS = chain.transient_options(TOLERANCES)
-# Under the clip the solver's charge error at reltol 1e-3 lifts the zeros after the burst. Runs at
-# reltol 1e-4 put them 11.9 to 12.4 mV lower at ff_hot and 1.0 to 3.1 mV lower at ss_cold (the
-# earlier 1011 burst), so there the bench's zero levels are upper bounds
-BOUNDED_CORNERS = ("ss_cold", "ff_hot")
+# Under the clip the solver's charge error at reltol 1e-3 lifts the zeros after the burst. At
+# ff_hot it lifted them by about 30 mV, onto V_TH (a zero sliced as a one at +39.5 mV, V_TH at
+# 39.2 mV, code 20), so that corner runs at reltol 1e-4, about three times the cost. At ss_cold a
+# run at reltol 1e-4 put the zeros lower, so there the bench's zero levels are upper bounds
+TIGHT_CORNERS = ("ff_hot",)
+TIGHT_OPTIONS = chain.transient_options(TOLERANCES, reltol="1e-4")
+BOUNDED_CORNERS = ("ss_cold",)
+
+
+def options_for(corner):
+    return TIGHT_OPTIONS if corner in TIGHT_CORNERS else OPTIONS
 
 
 def levels(bits=BITS, strong=len(STRONG_BITS), strong_dbm=STRONG_DBM, weak_dbm=WEAK_DBM):
@@ -88,7 +95,10 @@ def highest_zero(levels, bits=BITS, first=len(STRONG_BITS)):
 
 
 def run(corner, workdir):
-    result, wave = bench.calibrated_run("strong_burst", corner, workdir, strong_burst_deck, COLUMNS,
+    def deck(corner, code, workdir):
+        return strong_burst_deck(corner, code, workdir, options=options_for(corner))
+
+    result, wave = bench.calibrated_run("strong_burst", corner, workdir, deck, COLUMNS,
                                         f"listening operating point, then a transient of {stop_time(BITS) * 1e6:.0f} us")
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
     amplitude, delay, sliced, errors = pattern.judge(wave, vdd, bits=BITS)

@@ -166,3 +166,13 @@ def test_highest_zero_reads_the_zeros_after_the_strong_bits():
         strong_burst.highest_zero(levels[:6], bits, first=4)
     with pytest.raises(measure.MeasurementError):
         strong_burst.highest_zero(levels, [1, 0, 1, 1, 1, 1, 1], first=4)
+
+
+def test_ff_hot_takes_the_tight_relative_tolerance(no_models, tmp_path):
+    print("strong burst: reltol 1e-4 at ff_hot, the bench's 1e-3 elsewhere")
+    assert "reltol=1e-4" in strong_burst.options_for("ff_hot")
+    for corner in ("tt", "ss_cold"):
+        assert "reltol=1e-3" in strong_burst.options_for(corner)
+    deck = strong_burst.strong_burst_deck("ff_hot", 20, tmp_path, options=strong_burst.options_for("ff_hot"))
+    assert re.search(r"^\.option .*reltol=1e-4 .*vntol=1e-11", deck, re.MULTILINE)
+    assert "ff_hot" not in strong_burst.BOUNDED_CORNERS
