@@ -166,7 +166,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit aed4080 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit 0857ad2 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank, the
 detector and the bias block extracted from their layouts, the other blocks as
 schematics),
@@ -190,12 +190,12 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Return loss over 902 to 928 MHz at the calibrated code
      - at least 10 dB
-     - 11.39 (tt), 10.26 (ss_cold), 14.67 dB (ff_hot)
+     - 14.13 (tt), 10.26 (ss_cold), 11.01 dB (ff_hot)
      - extracted
      - met
    * - Gain from half the source EMF to the detector input at 915 MHz
      - at least 8 dB
-     - 15.39 to 15.59 dB
+     - 15.39 to 15.52 dB
      - extracted
      - met
    * - Bit errors, 8-bit pattern at -35 dBm from the listening state
@@ -205,57 +205,57 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Calibrated code's gain under the best code's, coil at 0.9, 1.0 and 1.1
      - at most 1 dB
-     - 0.09 dB at worst
+     - 0.10 dB at worst
      - model
      - met
    * - Sensitivity for a bit error rate of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma
      - at most -42 dBm
-     - -44.92 (tt), -44.67 (ss_cold), -43.55 dBm (ff_hot)
+     - -44.81 (tt), -44.64 (ss_cold), -43.63 dBm (ff_hot)
      - model
      - met
    * - The same on 511 bits
      - (none)
-     - -43.08 (tt), -42.77 (ss_cold), -41.67 dBm (ff_hot)
+     - -42.97 (tt), -42.75 (ss_cold), -41.78 dBm (ff_hot)
      - model
      - printed
    * - Highest bit error rate from the sensitivity level to -15 dBm
      - at most 1e-3
-     - 7.8e-7 (tt), 8.8e-6 (ss_cold), 6.2e-8 (ff_hot)
+     - 7.6e-7 (tt), 8.6e-6 (ss_cold), 5.8e-8 (ff_hot)
      - model
      - met
    * - Baseband amplitude at -35 dBm, model against transistors, tt
      - at most 1.5 dB
-     - 0.21 dB
+     - 0.28 dB
      - model, extracted
      - met
    * - The same at every corner
      - at most 1 dB
-     - 0.10 to 0.24 dB
+     - 0.08 to 0.30 dB
      - model, extracted
      - met
    * - Listening drift over 30 s after a reset, clock stopped
      - at most 10 mV
-     - 0.19 to 1.16 mV
+     - 0.20 to 1.17 mV
      - extracted
      - met
    * - Listening offset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -3.96 and +1.78 mV
+     - -3.97 and +1.79 mV
      - schematic
      - met
    * - Baseband high-pass corner, nominal devices
      - 50 to 300 Hz
-     - 154 (tt) to 161 Hz (ss_cold)
+     - 155 (tt) to 164 Hz (ss_cold)
      - extracted
      - met
    * - The same, 3 sigma of 30 samples at ff_hot and ss_cold
      - 50 to 300 Hz
-     - 114.0 to 223.5 Hz
+     - 108.7 to 240.5 Hz
      - schematic
      - met
    * - Charge through the DC path in an 8 us clip, sum down to 0.6 V below vref
      - at most 0.13 fC
-     - 0.0074 to 0.0096 fC
+     - 0.0075 to 0.0098 fC
      - schematic
      - met
    * - Secondary resonance at code 31 below 915 MHz
@@ -270,7 +270,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - OTA phase margin, listening and reset
      - at least 60 deg
-     - 76.5 deg
+     - 77.0 deg
      - schematic
      - met
    * - Power-up to reset release
@@ -285,7 +285,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - Baseband offset after a reset, 3 sigma of 30 samples, tt
      - within 5 mV
-     - -3.26 and +2.66 mV
+     - -3.28 and +2.67 mV
      - schematic
      - met
    * - Supply rejection at bb_out, 1 uHz to 10 MHz
@@ -305,11 +305,11 @@ pattern at ff_hot in the CI run on 0ec75dd (extracted core) sliced bb_out 44
 mV under the threshold as a one after its last one, a decision that the
 simulator resolved wrongly.
 
-The calibration settles on codes 16, 13 and 21 at tt, ss_cold and ff_hot. The
-pilot sits 3.4, 3.0 and 2.5 dB above half count at the best code (model). The
+The calibration settles on codes 17, 13 and 20 at tt, ss_cold and ff_hot. The
+pilot sits 3.36, 3.00 and 2.41 dB above half count at the best code (model). The
 model takes the detector as it listens, with the centre-tap bypass open, for
 everything after ``cal_done``. The detector's pair carries 2 x 819 nA at tt.
-At -42 dBm the baseband step is 133.7, 125.2 and 90.5 mV, and the noise at
+At -42 dBm the baseband step is 131.0, 125.2 and 92.6 mV, and the noise at
 bb_out is 6.45, 5.96 and 6.20 mV rms from 0.01 Hz to 100 MHz (.noise with no
 aid), with the comparator's noise added as an estimate, because ngspice has no
 periodic noise analysis. Nearly all of it is the detector pair and its load.
@@ -317,8 +317,8 @@ The sensitivity's threshold error is the root sum of squares of the
 comparator's 3.5 mV bound at ff_hot, raised by 1.28 for its 30 samples, and of
 the listening offset (the corner's rest level plus the spread that the 4.0 mV
 bound at ff_hot leaves), 6.01 to 6.26 mV, applied with the worse sign. V_TH
-clears the zeros of tt and the ones of ff_hot by the same 5.05 sigma at
--43 dBm, 1 dB below the row, and ff_hot's ones set the sensitivity, 1.52 dB
+clears the zeros of tt and the ones of ff_hot by the same 5.11 sigma at
+-43 dBm, 1 dB below the row, and ff_hot's ones set the sensitivity, 1.63 dB
 inside the row. The curve stays under 1e-3 up to -15 dBm at every corner, with
 the detector's fall held at its peak past the fitted quartic's.
 Listening power is 9.84 uW at tt, under the design's 10 uW. The missed rows
