@@ -28,9 +28,9 @@ settled and drawn, and the benches that cover them ran in the sign-off run
 of ``.ci/run`` on commit aed4080, which passed in 93.6 minutes. R53, R57 and
 R58 are about blocks and modes that are not built yet. R71 to R84 come from a
 review of the receiver with its bias block drawn and of the margins that it
-left. R71 and R83 are answered in the design and covered by tests; no clean-
-clone ``.ci/run`` was completed on them. The others are open and listed in
-signoff/pending, with what was built and measured for them in
+left. R71, R72 and R83 are answered in the design and covered by tests, and
+ran in the clean-clone ``.ci/run`` on commit 0857ad2. The others are open and
+listed in signoff/pending, with what was built and measured for them in
 doc/failures.rst.
 
 .. list-table::
@@ -761,28 +761,34 @@ doc/failures.rst.
      - The model reads bb_out as its mean over a clock period, while the
        comparator decides at the rising edge.
      - serious
-     - A reading over the 20 ns before the last rising edge of each period
-       was built and tested, and moved tt's pilot margin from 3.44 to 3.30
-       dB. It is set aside with the reservoir comparator, with whose
-       constants it was fixed.
-     - model_levels in signoff/pending
+     - The front deck reads each level of bb_out over the 20 ns before the
+       last rising edge of its period, and V_TH and the pilot were fixed
+       again with it (39.2 mV, -42.9 dBm), with every pilot margin inside
+       its row's band.
+     - tests/test_front_levels.py on a kicked waveform, the model bench's
+       pilot_margin, sensitivity and model_agreement rows, and
+       pattern_agreement
    * - R73
      - The comparator is sized on 1 fF wire loads, and its kick cancellation
        rests on a width ratio.
      - serious
      - A tail into a 14.5 um reservoir, with the pair and its cancellation of
        one unit device and the compact drawing's loads, met its offset,
-       power and decision budgets, but left the OTA's listening loop 50.1
-       degrees of phase margin at ff_hot, under ota_stability's 60, and is
-       set aside.
+       power and decision budgets. The 50.1 degrees of listening-loop phase
+       margin that set it aside came from breaking the loop at the
+       amplifier's output; at the (-) input gate it keeps 110.5 degrees at
+       ff_hot. It waits on its code steps, whose tight run after code 31 at
+       ff_hot read 5.86 mV, and on a method within 0.5 mV of that run.
      - comparator_offset_margin and comparator_drawn in signoff/pending
    * - R74
      - The strong-burst bench's tolerances err about 30 mV high after the
        clip at ff_hot, so its errors row could fail on the solver alone.
      - serious
-     - With the reservoir comparator the bench sliced the first zero after
-       the clip at ff_hot as a one at 39.3 mV, where reltol 1e-4 put it at
-       14.7 mV. The node search is open.
+     - With the levels before the edges the bench sliced the first zero
+       after the clip at ff_hot as a one at 39.46 mV, so ff_hot runs at
+       reltol 1e-4, where CI put those zeros at 8.18 mV. A node-by-node
+       comparison puts the error in the summing node's charge under the
+       clip, not in a floating node.
      - strong_burst_errors, with strong_burst_tolerance in signoff/pending
    * - R75
      - code_step_final's 0.23 mV of margin forces the tight Gear run, which
@@ -790,7 +796,8 @@ doc/failures.rst.
      - serious
      - Open. On the reservoir comparator no method cheaper than the tight
        run came within 0.5 mV of it at ff_hot, and the final step keeps the
-       Gear run.
+       Gear run; on the design it reads 9.103 mV at ff_hot, 0.37 mV under
+       its row.
      - code_step_final, and the tolerance studies in doc/failures.rst
    * - R76
      - The reference side's pfet cascode xcpr keeps 12 mV at ff_hot.
@@ -802,8 +809,9 @@ doc/failures.rst.
      - serious
      - The reservoir comparator, the larger pfet pair and the reading
        before the edges moved ff_hot's margin from about 2.45 to 1.91 dB
-       with the constants fixed again, which the band would have followed
-       with the incumbent network kept. They are set aside.
+       with the constants fixed again. The reading alone moved the margins
+       to 3.357, 3.003 and 2.411 dB, inside every band, and ``make balun``
+       kept its network.
      - the pilot_margin rows
    * - R78
      - The supply shelf and a strong-burst bench at reltol 1e-4 do not both
@@ -829,14 +837,18 @@ doc/failures.rst.
        shortened.
      - minor
      - The spec group is held to 360 run-minutes on the developers' machine.
-       It is not met while code_step_final keeps the Gear run.
+       It is not met while code_step_final keeps the Gear run and the strong
+       burst at ff_hot runs at reltol 1e-4: 524.2 run-minutes and 93.6
+       minutes of wall time in the CI run on 0857ad2.
      - ci_time in signoff/pending
    * - R82
      - The offset margins fall short of 25% under their budget rows.
      - minor
      - The reservoir comparator gave -2.73/+2.68 mV and the OTA's pfet pair
        at 1.5 times its area -2.90/+2.88 mV over 200 seeds at ff_hot. Both
-       are set aside.
+       are set aside: with the former comparator the larger pair raised the
+       final code step at ff_hot to 9.747 mV, over its fraction row, and the
+       strong burst's zeros under the bench's tolerances to 46.8 mV.
      - comparator_offset_margin and listen_offset_margin in signoff/pending
    * - R83
      - The pattern judge's samples jump a whole clock when the measured

@@ -1437,6 +1437,92 @@ the design, because V_TH and the pilot were fixed again with it only together
 with the reservoir comparator, which is set aside (model_levels in
 signoff/pending).
 
+The reading is now in the design with the former comparator. ``make
+constants`` with it fixed V_TH at 39.2 mV (39.19, from 38.8) and the pilot at
+-42.9 dBm (from -43.0), with tt's zeros and ff_hot's ones each 5.11 sigma
+clear and ss_cold's best code reaching half count at -45.90 dBm. The model
+then calibrates to codes 17, 13 and 20 at tt, ss_cold and ff_hot (21 before at
+ff_hot), with pilot margins of 3.357, 3.003 and 2.411 dB, each inside its
+pilot_margin row's band, 1.545 dB at ff_hot with the coil at 0.9, and
+sensitivities of -44.81, -44.64 and -43.63 dBm (signoff sim of the model bench
+at each corner on 8c98537). ``make balun`` kept the network byte for byte.
+At ff_hot the strong-burst bench's tolerances then sliced a zero as a one
+(below, Strong burst with the levels before the edges).
+
+Strong burst with the levels before the edges
+---------------------------------------------
+
+With V_TH at 39.2 mV and ff_hot calibrating to code 20, the strong-burst bench
+at ff_hot (reltol 1e-3, abstol 1e-13, vntol 1e-11, KLU) sliced the first zero
+after 1111 at -15 dBm as a one, with the zeros after the clip at most
++39.46 mV, against +38.39 mV at code 21 with V_TH at 38.8 mV before (signoff
+sim on 8c98537). A run of the former design's deck at reltol 1e-4 had put
+those zeros 30 to 32 mV lower, so the miss is the solver's. The bench now runs
+ff_hot at reltol 1e-4, about three times its time there, and the node that
+carries the error is searched for below (strong_burst_tolerance in
+signoff/pending).
+
+CI time with the strong burst at reltol 1e-4
+--------------------------------------------
+
+The clean-clone ``.ci/run`` on 0857ad2 passed in 93.6 minutes of wall time,
+over the budget of 90 and the 75 minutes aimed at, with the spec group at
+524.2 run-minutes against 360. The strong burst at ff_hot at reltol 1e-4 took
+71.6 minutes from 11.7 minutes into the group and set the critical path, and
+code_step_final's tight Gear run took 54.5 to 58.7 minutes a corner, started
+17.5 to 19.3 minutes into the group behind the specification's rows' benches
+(README, CI time). Both stay until the strong burst's error and
+code_step_final's margin are bought in the circuit (ci_time in
+signoff/pending).
+
+Strong burst's solver error, node by node
+-----------------------------------------
+
+The strong-burst deck at ff_hot (code 20, V_TH 39.2 mV) was run at the
+bench's tolerances and at reltol 1e-4 with every node of the OTA, its input
+networks, the DC path's bias and the comparator saved, and the two compared
+on a 10 ns grid (scratch copies of the bench's deck on 8c98537, 1,290 and
+4,039 s of transient). Under the clip, 3 to 19 us, every one of those nodes
+agrees within 2.3 mV, and none floats away: the summing node differs by
+0.40 mV at 10 us and 0.55 mV at 18.9 us, growing with the time clipped, the
+(+) node by at most 0.43 mV, each DC path's middle node by under 0.3 mV. After the
+release bb_out of the bench's run climbs above the tight run's, by 6.0 mV at
+19.5 us, 26.2 mV at 20.5 us and 33.1 mV at 22.9 us, and stays 33 mV above it
+to the end, while sum and plus stay within 0.6 and 0.1 mV. So the error is
+charge that the solver leaves on the summing node while the OTA clips, about
+0.4 fC, which the recovering loop moves across Cf. The pfet pair's drain dp
+follows it by 5.6 mV and the DC path's middle node on sum's side by -2 mV.
+The same deck with the step pacer held on for 2 us after the release gave
+bb_out within 0.02 mV of the bench's run (960 s), so the steps after the
+release do not set it, and Gear steps at reltol 1e-3 left bb_out 10.6 mV
+above the tight run after the clip (1,581 s), a third of the trapezoidal
+error but not within 1 mV. No node gets a defined state from this, because
+the node that carries the error is the summing node itself, whose charge the
+design keeps by construction. The bench runs ff_hot at reltol 1e-4, where CI
+put the zeros after the clip at +8.18 mV at most with 0 errors in 71.6
+minutes (CI run on 0857ad2).
+
+Listening offset's pfet pair with the former comparator
+-------------------------------------------------------
+
+The pfet pair at 1.5 times its area with xcc at 0.66 pF (d670bc7's core) was
+tried again with the former comparator, the ota bench broken at the input
+gate and the levels before the edges. ``make constants`` fixed V_TH at
+38.6 mV and the pilot at -43.0 dBm, the model's pilot margins were 3.27, 2.95
+and 2.40 dB and its sensitivities -44.89, -44.72 and -43.66 dBm, and the ota
+bench read 106.3, 112.3 and 109.1 degrees for the listening loop, 77.7, 75.7
+and 74.7 for the reset loop and 47.1 degrees of inner margin at ff_hot. But
+at ff_hot (code 21) code_step_1, code_step_16 and code_step_31 read 7.88,
+7.88 and 7.83 mV against 7.47 mV at most in the CI run on aed4080,
+code_step_final 9.747 mV, 0.2525 of V_TH against code_step_fraction_final's
+0.2417 (9.33 mV at 38.6 mV), and the strong-burst bench at reltol 1e-3 sliced two zeros after the clip as ones, at
+up to +46.8 mV (V_TH at 38.8 mV in that run), while ss_cold kept 0 errors at
++22.7 mV (signoff sim of each bench on the pair's tree). The cause of the
+larger code steps is not shown; the pair's added gate capacitance on sum,
+which lowers the listening loop's crossover from 256 to 233 kHz at ff_hot, is
+one candidate. It stays out of the design (listen_offset_margin in
+signoff/pending).
+
 Meas windows past a run's end
 -----------------------------
 
@@ -2215,4 +2301,27 @@ Further rows are appended at the end.
      - zeros after the clip +28.74/+12.65 and +14.93/+10.15 mV against +23.23/+7.00 and +9.14/+4.19 mV, 0 errors in both
      - 1,720 s against 5,452 s of wall time under load
      - scratch runs of the bench on 9138153
-
+   * - strong_burst, 1111 at -15 dBm then 010 at -35 dBm, code 20, every node of the OTA and the comparator saved
+     - ff_hot
+     - reltol 1e-3, abstol 1e-13, vntol 1e-11, KLU (the bench's former tolerances), against reltol 1e-4 and the same tolerances
+     - bb_out after the clip 32.9 to 33.4 mV above the tight run from 22.9 us on, sum within 0.6 mV; under the clip every saved node within 2.3 mV
+     - 1,290 s against 4,039 s of transient
+     - scratch copies of the bench's deck on 8c98537
+   * - the same, step pacer held on until 2 us after the release
+     - ff_hot
+     - reltol 1e-3 with the pacer against reltol 1e-3 without it
+     - bb_out within 0.02 mV of the run without it after the clip
+     - 960 s of transient
+     - scratch copy of the bench's deck on 8c98537
+   * - the same, Gear steps
+     - ff_hot
+     - Gear at reltol 1e-3 against trapezoidal steps at reltol 1e-4
+     - bb_out after the clip 10.6 to 10.7 mV above the tight run
+     - 1,581 s of transient
+     - scratch copy of the bench's deck on 8c98537
+   * - strong_burst, the same bits, code 20, the design
+     - ff_hot
+     - reltol 1e-4, abstol 1e-13, vntol 1e-11, KLU (the bench at ff_hot)
+     - zeros after the clip at most +8.18 mV, 0 errors
+     - 71.6 minutes of wall time under load
+     - CI run on 0857ad2
