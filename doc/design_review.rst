@@ -797,7 +797,8 @@ doc/failures.rst.
      - Open. On the reservoir comparator no method cheaper than the tight
        run came within 0.5 mV of it at ff_hot, and the final step keeps the
        Gear run; on the design it reads 9.103 mV at ff_hot, 0.37 mV under
-       its row.
+       its row. The other three sequences' bench stays within 0.36 mV of
+       their tight runs at ff_hot on the design.
      - code_step_final, and the tolerance studies in doc/failures.rst
    * - R76
      - The reference side's pfet cascode xcpr keeps 12 mV at ff_hot.
