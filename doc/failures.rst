@@ -1497,7 +1497,8 @@ bb_out within 0.02 mV of the bench's run (960 s), so the steps after the
 release do not set it, and Gear steps at reltol 1e-3 left bb_out 10.6 mV
 above the tight run after the clip (1,581 s), a third of the trapezoidal
 error but not within 1 mV, and trapezoidal steps at reltol 1e-3 with trtol 1
-in place of ngspice's 7 left it 7.2 to 7.4 mV above (2,394 s). So the
+in place of ngspice's 7 left it 7.2 to 7.4 mV above (2,394 s), and with
+reltol 5e-4 as well 2.0 mV (4,454 s, no cheaper than reltol 1e-4). So the
 truncation error's bound sets most of it, and it is taken under the clip,
 where the pacer already holds the steps short. No node gets a defined state from this, because
 the node that carries the error is the summing node itself, whose charge the
@@ -2328,12 +2329,24 @@ Further rows are appended at the end.
      - bb_out after the clip 7.2 to 7.4 mV above the tight run
      - 2,394 s of transient
      - scratch copy of the bench's deck on 8c98537
+   * - the same, reltol 5e-4 and trtol 1
+     - ff_hot
+     - trapezoidal steps at reltol 5e-4 and trtol 1 against reltol 1e-4
+     - bb_out after the clip 2.0 mV above the tight run
+     - 4,454 s of transient, more than the tight run's 4,039 s beside other runs
+     - scratch copy of the bench's deck on 8c98537
    * - code_step_1, code_step_16 and code_step_31, code 20, the design
      - ff_hot
      - trapezoidal, reltol 1e-3, abstol 1e-13, KLU (the bench), against trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, KLU and the edge pacer
      - worst 7.450, 7.464 and 7.392 mV against 7.096, 7.216 and 7.735 mV, 0.354, 0.248 and 0.343 mV apart, each within 0.5 mV and within a quarter of the fraction row's margin over the tight run (0.59, 0.56 and 0.43 mV)
      - 3.0 to 3.2 minutes against 2,453 to 2,505 s of wall time
      - CI run on 0857ad2 and scratch runs on 8c98537
+   * - strong_burst, the same bits, code 13, the design
+     - ss_cold
+     - reltol 1e-3, abstol 1e-13, vntol 1e-11, KLU (the bench at ss_cold), against reltol 1e-4 and the same tolerances
+     - zeros after the clip +28.06/+16.04 and +18.95/+14.78 mV against +14.98/+2.33 and +5.25/+0.81 mV, 0 errors in both, so the bench's zeros stay upper bounds there
+     - 25.9 minutes against 3,988 s of wall time
+     - CI run on 0857ad2 and a scratch run on 8c98537
    * - strong_burst, the same bits, code 20, the design
      - ff_hot
      - reltol 1e-4, abstol 1e-13, vntol 1e-11, KLU (the bench at ff_hot)
