@@ -253,7 +253,6 @@ def front_deck(corner, workdir, netlist=None, step_gain=True):
     body = front_bench(bypass=True)
     swing = HALF_SWING
     before, after = STEP_AT, STEP_AT + STEP_SETTLE
-    period = chain.CLOCK_PERIOD
     stop = STAIR_AT + len(STAIR_CURRENTS) * STAIR_STEP
     stairs = "\n".join(
         f"{decided_level(f'bb_stair{index}', 'bb_out', end)}\n"
@@ -274,7 +273,7 @@ wrdata {workdir}/det_sweep.txt v(det_out)
 tran 10n {stop + 0.1e-6:g} 0 10n
 {run_covers(stop)}
 {windows}
-meas tran vref_after avg v(vref) from={after - period:g} to={after:g}
+{period_level('vref_after', 'vref', after)}
 let bb_rest = bb_before - vref_after
 echo "bb_rest = $&bb_rest"
 {stairs}

@@ -45,8 +45,11 @@ def stop_time(bits):
     return pattern.FIRST_BIT + len(bits) * pattern.BIT_TIME + 2e-6
 
 
-def strong_burst_deck(corner, code, workdir, bits=BITS, strong=len(STRONG_BITS), options=OPTIONS,
+def strong_burst_deck(corner, code, workdir, bits=BITS, strong=len(STRONG_BITS), options=None,
                       name="strong_burst", title="* Strong burst, then weak bits"):
+    """Deck of the burst; without options it takes the corner's own (options_for)."""
+    if options is None:
+        options = options_for(corner)
     stop = stop_time(bits)
     # Pace the steps from a gate of its own, because the pacer's step follows its amplitude
     rf = (f"Venvelope envelope 0 pwl({pattern.keyed_envelope(levels(bits, strong), stop)})\n"
@@ -95,10 +98,7 @@ def highest_zero(levels, bits=BITS, first=len(STRONG_BITS)):
 
 
 def run(corner, workdir):
-    def deck(corner, code, workdir):
-        return strong_burst_deck(corner, code, workdir, options=options_for(corner))
-
-    result, wave = bench.calibrated_run("strong_burst", corner, workdir, deck, COLUMNS,
+    result, wave = bench.calibrated_run("strong_burst", corner, workdir, strong_burst_deck, COLUMNS,
                                         f"listening operating point, then a transient of {stop_time(BITS) * 1e6:.0f} us")
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
     amplitude, delay, sliced, errors = pattern.judge(wave, vdd, bits=BITS)

@@ -173,6 +173,8 @@ def test_ff_hot_takes_the_tight_relative_tolerance(no_models, tmp_path):
     assert "reltol=1e-4" in strong_burst.options_for("ff_hot")
     for corner in ("tt", "ss_cold"):
         assert "reltol=1e-3" in strong_burst.options_for(corner)
-    deck = strong_burst.strong_burst_deck("ff_hot", 20, tmp_path, options=strong_burst.options_for("ff_hot"))
+    deck = strong_burst.strong_burst_deck("ff_hot", 20, tmp_path)
     assert re.search(r"^\.option .*reltol=1e-4 .*vntol=1e-11", deck, re.MULTILINE)
+    deck = strong_burst.strong_burst_deck("ss_cold", 13, tmp_path)
+    assert re.search(r"^\.option .*reltol=1e-3 .*vntol=1e-11", deck, re.MULTILINE)
     assert "ff_hot" not in strong_burst.BOUNDED_CORNERS
