@@ -75,7 +75,7 @@ The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q 
 
 The model calibrated to codes 17, 13 and 20 at tt, ss_cold and ff_hot (tt's best code is 16), with its pilot 3.36, 3.00 and 2.41 dB above half count at the best code and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.55 and 0.22 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 164 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 131.0, 125.2 and 92.6 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.45, 5.96 and 6.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.26, 6.24 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.37 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 39.2 mV, sensitivity on 64-bit bursts from the listening state is -44.81, -44.64 and -43.63 dBm, and on 511 bits -42.97, -42.75 and -41.78 dBm, because the baseline falls within a long burst at an f_hp of 155 to 164 Hz. ff_hot has 1.63 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.2 to 2.4 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (443, 593 and 231 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 7.6e-7, 8.6e-6 and 5.8e-8 at tt, ss_cold and ff_hot. Listening power is 9.84 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
 
-The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 386, 509 and 217 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 504 and 225 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 382 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read at most +28.1 mV at ss_cold under the bench's tolerances, an upper bound (+15.0 mV in a run at reltol 1e-4 on 8c98537), and +8.2 mV at ff_hot, which now runs at reltol 1e-4, because with V_TH at 39.2 mV and ff_hot calibrating to code 20 the bench's tolerances sliced the first zero as a one at +39.5 mV there (signoff sim on 8c98537). A comparison of every node of the OTA and the comparator between the two tolerances at ff_hot puts the error in the charge on the summing node under the clip, which the recovering loop moves across Cf, and not in a node that floats (strong_burst_tolerance in signoff/pending, `doc/failures.rst`). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.48 mV below vref at tt (-0.005 of V_TH). The final code step's worst counted decision is 9.10 mV at ff_hot, 0.37 mV under its fraction row at V_TH 39.2 mV, and the other code steps stay within 7.46 mV. Every figure in the tables above is that run's.
+The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 386, 509 and 217 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 504 and 225 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 382 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read at most +28.1 mV at ss_cold under the bench's tolerances, an upper bound (+15.0 mV in a run at reltol 1e-4 on 8c98537, extracted core and bias), and +8.2 mV at ff_hot, which now runs at reltol 1e-4, because with V_TH at 39.2 mV and ff_hot calibrating to code 20 the bench's tolerances sliced the first zero as a one at +39.5 mV there (signoff sim on 8c98537, extracted core and bias). A comparison of every node of the OTA and the comparator between the two tolerances at ff_hot (scratch copies of the bench's deck on 8c98537, schematic OTA and comparator) puts the error in the charge on the summing node under the clip, which the recovering loop moves across Cf, and not in a node that floats (strong_burst_tolerance in signoff/pending, `doc/failures.rst`). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.48 mV below vref at tt (-0.005 of V_TH). The final code step's worst counted decision is 9.10 mV at ff_hot, 0.37 mV under its fraction row at V_TH 39.2 mV, and the other code steps stay within 7.46 mV. Every figure in the tables above is that run's.
 
 The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code, and every network is judged over a band 0.3 dB either side of the margins that the pilot_margin rows held before (3.15 to 3.75 dB at tt, 2.75 to 3.35 dB at ss_cold and 2.15 to 2.75 dB at ff_hot, model, each band held by its pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.45 to 4.55 dB deep at tt, 2.05 to 4.15 dB at ss_cold and 1.45 to 3.55 dB at ff_hot (`search.window_depths`), and a network's calibrated code is reported at a 3.0 dB window, which every corner's windows hold. The search reads the committed network as the incumbent and keeps it unless another network holds every binding limit over the whole band with less area and no worse tuning, so a change that moves a margin by less than 0.3 dB needs neither a new network nor new windows. The network is a 1:3 transformer with 2 primary turns, 4 um width and 380 um outer diameter, in 146,304 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. No point of the search's grid meets every binding limit on the extracted core's loads, because nearly all miss the 12 dB budget at codes 15 to 17, so the incumbent stays, and it is also the point that the rank puts first (`make balun`, 73 s on 06192b4, and 90 s on 8c98537, where it kept the network byte for byte with the margins fixed again). `tests/test_search.py` runs the selection on the recorded loads of this network and of the 350 um network (125,247 um2) between which the search once flipped, and from either network's recorded margins each is kept as the incumbent. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.11 dB at every corner (14.05, 10.36 and 11.03 dB against 14.13, 10.26 and 11.01 dB). The search loads the detector with the bias block's ib_det at each corner, 164, 132 and 213 nA at tt, ss_cold and ff_hot (benches/bias.sp, extracted). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
