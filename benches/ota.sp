@@ -20,7 +20,7 @@ vdd_aux vdd_aux 0 {vdd}
 * clock held low so the comparators rest in reset
 vclk clk_src 0 0
 rclk clk_src clk 1k
-vvth vth_src 0 {vdd/2 + 0.0392}
+vvth vth_src 0 {vdd/2 + 0.0393}
 rvth vth_src vth 10k
 
 * bias and detector

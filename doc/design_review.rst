@@ -779,6 +779,10 @@ doc/failures.rst.
        amplifier's output; at the (-) input gate it keeps 110.5 degrees at
        ff_hot. It waits on its code steps, whose tight run after code 31 at
        ff_hot read 5.86 mV, and on a method within 0.5 mV of that run.
+       Transmission gates before the hold capacitors kept the kick off
+       bb_out (code_step_1 0.71 mV at ff_hot) but, with the hold node
+       floating while the pair decides, met the offset budget only with hold
+       capacitors that the OTA cannot drive; they are not in the design.
      - comparator_offset_margin and comparator_drawn in signoff/pending
    * - R74
      - The strong-burst bench's tolerances err about 30 mV high after the
@@ -798,7 +802,10 @@ doc/failures.rst.
        run came within 0.5 mV of it at ff_hot, and the final step keeps the
        Gear run; on the design it reads 9.103 mV at ff_hot, 0.37 mV under
        its row. The other three sequences' bench stays within 0.36 mV of
-       their tight runs at ff_hot on the design.
+       their tight runs at ff_hot on the design. Those tight runs ran
+       without signoff's ngspice settings, which the project's runs now
+       take; under them trapezoidal steps at reltol 1e-3 read the final
+       step 0.51 mV under the Gear run.
      - code_step_final, and the tolerance studies in doc/failures.rst
    * - R76
      - The reference side's pfet cascode xcpr keeps 12 mV at ff_hot.
@@ -831,7 +838,11 @@ doc/failures.rst.
      - A kick within V_TH/8 does not keep the final step within V_TH/8.
      - serious
      - Open. On the reservoir comparator the tight run after code 31 at
-       ff_hot read 5.86 mV against V_TH/8 of 4.91 mV.
+       ff_hot read 5.86 mV against V_TH/8 of 4.91 mV. Behind transmission
+       gates code_step_1 read 0.08 and 0.71 mV at tt and ff_hot with the
+       former pair, and 0.65, 0.15 and 0.72 mV at tt, ss_cold and ff_hot
+       with a pair of w = 12, but neither meets its offset budget on a load
+       that the OTA drives.
      - code_step at every corner
    * - R81
      - A CPU clause tied to the longest bench fails once that bench is

@@ -1684,6 +1684,61 @@ against 110.0, 123.1 and 94.5 degrees at 0.19, 0.43 and 1.71 MHz at the
 output, and the reset loop 82.0, 77.0 and 77.3 degrees against 81.9, 76.4 and
 77.1 (signoff sim of the ota bench, each break point, at each corner).
 
+Comparator inputs behind hold gates
+-----------------------------------
+
+A transmission gate of minimum devices between each isolating resistor and
+its hold capacitor, open while clk or a copy of clki delayed by two inverters
+is high, and a pfet that holds the tail at vdd while clk is low, keep the
+pair's gate charge off bb_out: it leaves and comes back while the hold node
+is cut off, and the tail's precharge brings the node back within 0.6 mV by
+3 ns after the falling edge (without it the node was still 13 mV short 100 ns
+later, scratch copy of the comparator bench at tt). With the pair at w = 6,
+8.3 um hold capacitors, 250 kohm and no kick cancellation, code_step_1 read
+0.71 mV at ff_hot and 0.08 mV at tt against 7.45 and 5.30 mV, bb_out moving
+by -0.7 to +1.4 mV over a clock at ff_hot (signoff sim, former OTA, V_TH at
+39.2 mV), and 0.41 uW at tt. It is not in the design, because the hold node
+floats while the pair decides: the channel's charge pulls both gates down by
+0.11 to 0.15 V and the held difference to about 0.85 of itself, so the
+offset grows. 30 samples at ff_hot (scratch copies of the comparator bench
+with the kit's ngspice settings, which give the former comparator CI's
+-3.49/+3.29 mV) read -3.69/+3.92 mV at w = 6, -3.78/+3.85 mV at w = 9 with
+14 um and 150 kohm, -3.28/+3.11 mV at w = 12 with 20.4 um and 100 kohm
+(0.70 uW), and -5.58/+4.26 mV at w = 12 with 8.3 um, where data_out pulsed
+near balance; the former cancellation at w = 7 behind the gates gave
+-3.35/+3.11 mV at 0.88 uW and, with the tail's precharge, -3.49/+3.37 mV at
+0.90 uW; a tail of l = 0.3 or 0.5, w = 0.42, 1.68 or 3.36, and isolating
+inverters skewed to a lower threshold, each at w = 6, read between -4.2 and
+-9.0 mV with data_out pulsing near balance. The 20.4 um capacitors behind
+100 kohm load the OTA: the model's baseband fit at ff_hot fell from 0.51 to
+0.12 MHz and ber_to_top rose to 0.124 against 5.8e-8 at w = 6 (model bench,
+signoff sim, V_TH fixed again at 41.6 mV with the OTA's pfet pair at 1.5
+times its area, which gave listen_offset_budget -2.70/+2.82 mV). With the
+gates closing three l = 1 gates after clki and a 0.42 um tail precharge,
+code_step_1's decisions at ff_hot climbed from 0.8 to 5.2 mV over the count;
+two l = 0.5 gates and a 0.84 um precharge kept them within 0.72 mV at ff_hot,
+0.65 mV at tt and 0.15 mV at ss_cold (scratch runs of the bench's deck with
+its method).
+
+Project runs without the kit's ngspice settings
+-----------------------------------------------
+
+signoff starts ngspice with a start-up file that sets ngbehavior=hsa,
+numdgt=10, norefvalue, ng_nomodcheck and one thread for the kit, and
+oxwake.ngspice ran every other deck without it: ``make constants``, the
+balun search's load decks and every scratch run through the project's
+modules, the tight runs of the notes above among them. The comparator
+bench's first sample at ff_hot read -1.5 mV without it against CI's
+-0.25 mV, and its 30 samples -3.91/+4.28 mV against -3.49/+3.29 mV, so where
+a note compares a bench in CI or signoff sim with a scratch run, the two
+differ in the kit's settings as well as in their tolerances. The project's
+runs now take signoff's settings from spice/ngspice/.spiceinit, and a run
+fails without it. ``make constants`` then gives V_TH at 39.28 mV (39.3)
+against 39.2 mV with the same pilot, and the balun search keeps its network.
+Under those settings code_step_final at ff_hot read 8.591 mV with
+trapezoidal steps at reltol 1e-3, 0.51 mV under the bench's Gear run in CI
+(9.103 mV on 0857ad2).
+
 Tolerance studies
 -----------------
 

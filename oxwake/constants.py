@@ -2,13 +2,13 @@
 
 # Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model fed from
 # the extracted core, with the detector as it listens for the threshold and as it calibrates for
-# the pilot. The threshold clears tt's zeros and ff_hot's ones at -43 dBm, 1 dB below the
-# sensitivity row, each 5.11 sigma clear (ff_hot: 6.24 mV rms, 6.01 mV of threshold error,
-# 77.06 mV of step). With it ss_cold's best code 13 reaches half count at -45.90 dBm with the
-# centre-tap bypass closed.
+# the pilot, under the kit's ngspice settings (spice/ngspice/.spiceinit). The threshold clears
+# tt's zeros and ff_hot's ones at -43 dBm, 1 dB below the sensitivity row, each 5.12 sigma clear
+# (ff_hot: 6.20 mV rms, 6.01 mV of threshold error, 77.04 mV of step). With it ss_cold's best
+# code 13 reaches half count at -45.89 dBm with the centre-tap bypass closed.
 
 # Slicing threshold above vref (V)
-V_TH = 0.0392
+V_TH = 0.0393
 
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
 PILOT_DBM = -42.9

@@ -15,6 +15,10 @@ CORNERS = {
 
 PROGRESS_EVERY = 60
 
+# ngspice's start-up file with signoff's settings for the kit (ngbehavior=hsa among them), used
+# wherever signoff has not given its own, so that make targets simulate as the sign-off runs do
+INIT_DIR = Path(__file__).resolve().parent.parent / "spice" / "ngspice"
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -73,8 +77,12 @@ def run(deck, workdir, name="run"):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     log = workdir / f"{name}.log"
+    if not (INIT_DIR / ".spiceinit").is_file():
+        raise SimulationError(f"no ngspice start-up file in {INIT_DIR}")
+    environment = dict(os.environ)
+    environment.setdefault("SPICE_USERINIT_DIR", str(INIT_DIR))
     process = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True)
+                               stderr=subprocess.PIPE, text=True, env=environment)
     waited = 0
     while True:
         try:

@@ -12,7 +12,11 @@ DECK = ROOT / "benches" / "bias.sp"
 BLOCK = ROOT / "tests" / "cases" / "bias_ideal.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def test_ngspice_is_installed():
+    print("ngspice on the path, since the deck's tests need it")
+    assert shutil.which("ngspice") is not None
 
 
 def run_deck(tmp_path, instance):
