@@ -46,7 +46,7 @@ Pins
      - 100 nA, sunk by the receiver
    * - vth
      - input
-     - slicing threshold, vdd/2 + 39.2 mV
+     - slicing threshold, vdd/2 + 39.3 mV
    * - data_out
      - output
      - sliced bit stream, one decision a clock
@@ -166,7 +166,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone
-of commit 0857ad2 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
+of commit cd4d402 (``signoff run signoff/oxwake.toml``, with the drawn blocks'
 own configurations). Its source is tagged extracted (the capacitor bank, the
 detector and the bias block extracted from their layouts, the other blocks as
 schematics),
@@ -220,7 +220,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - printed
    * - Highest bit error rate from the sensitivity level to -15 dBm
      - at most 1e-3
-     - 7.6e-7 (tt), 8.6e-6 (ss_cold), 5.8e-8 (ff_hot)
+     - 7.1e-7 (tt), 8.2e-6 (ss_cold), 5.5e-8 (ff_hot)
      - model
      - met
    * - Baseband amplitude at -35 dBm, model against transistors, tt
@@ -230,7 +230,7 @@ simulations of the extracted core at the same corner). The corners are tt
      - met
    * - The same at every corner
      - at most 1 dB
-     - 0.08 to 0.30 dB
+     - 0.05 to 0.30 dB
      - model, extracted
      - met
    * - Listening drift over 30 s after a reset, clock stopped
@@ -306,10 +306,10 @@ mV under the threshold as a one after its last one, a decision that the
 simulator resolved wrongly.
 
 The calibration settles on codes 17, 13 and 20 at tt, ss_cold and ff_hot. The
-pilot sits 3.36, 3.00 and 2.41 dB above half count at the best code (model). The
+pilot sits 3.35, 2.99 and 2.41 dB above half count at the best code (model). The
 model takes the detector as it listens, with the centre-tap bypass open, for
 everything after ``cal_done``. The detector's pair carries 2 x 819 nA at tt.
-At -42 dBm the baseband step is 131.0, 125.2 and 92.6 mV, and the noise at
+At -42 dBm the baseband step is 131.0, 125.1 and 92.6 mV, and the noise at
 bb_out is 6.45, 5.96 and 6.20 mV rms from 0.01 Hz to 100 MHz (.noise with no
 aid), with the comparator's noise added as an estimate, because ngspice has no
 periodic noise analysis. Nearly all of it is the detector pair and its load.
@@ -317,7 +317,7 @@ The sensitivity's threshold error is the root sum of squares of the
 comparator's 3.5 mV bound at ff_hot, raised by 1.28 for its 30 samples, and of
 the listening offset (the corner's rest level plus the spread that the 4.0 mV
 bound at ff_hot leaves), 6.01 to 6.26 mV, applied with the worse sign. V_TH
-clears the zeros of tt and the ones of ff_hot by the same 5.11 sigma at
+clears the zeros of tt and the ones of ff_hot by the same 5.12 sigma at
 -43 dBm, 1 dB below the row, and ff_hot's ones set the sensitivity, 1.63 dB
 inside the row. The curve stays under 1e-3 up to -15 dBm at every corner, with
 the detector's fall held at its peak past the fitted quartic's.

@@ -29,7 +29,7 @@ of ``.ci/run`` on commit aed4080, which passed in 93.6 minutes. R53, R57 and
 R58 are about blocks and modes that are not built yet. R71 to R84 come from a
 review of the receiver with its bias block drawn and of the margins that it
 left. R71, R72 and R83 are answered in the design and covered by tests, and
-ran in the clean-clone ``.ci/run`` on commit 0857ad2. The others are open and
+ran in the clean-clone ``.ci/run`` on commit 0857ad2 and again on cd4d402. The others are open and
 listed in signoff/pending, with what was built and measured for them in
 doc/failures.rst.
 
@@ -851,7 +851,8 @@ doc/failures.rst.
      - The spec group is held to 360 run-minutes on the developers' machine.
        It is not met while code_step_final keeps the Gear run and the strong
        burst at ff_hot runs at reltol 1e-4: 524.2 run-minutes and 93.6
-       minutes of wall time in the CI run on 0857ad2.
+       minutes of wall time in the CI run on 0857ad2, and 661.2 run-minutes
+       and 119.2 minutes on cd4d402 with two scratch runs beside it.
      - ci_time in signoff/pending
    * - R82
      - The offset margins fall short of 25% under their budget rows.

@@ -1734,10 +1734,21 @@ a note compares a bench in CI or signoff sim with a scratch run, the two
 differ in the kit's settings as well as in their tolerances. The project's
 runs now take signoff's settings from spice/ngspice/.spiceinit, and a run
 fails without it. ``make constants`` then gives V_TH at 39.28 mV (39.3)
-against 39.2 mV with the same pilot, and the balun search keeps its network.
-Under those settings code_step_final at ff_hot read 8.591 mV with
-trapezoidal steps at reltol 1e-3, 0.51 mV under the bench's Gear run in CI
-(9.103 mV on 0857ad2).
+against 39.2 mV with the same pilot, and the balun search keeps its network,
+its header's gain at ff_hot moving from 15.51 to 15.52 dB. The first
+clean-clone CI run with the settings failed in its tests, because
+tests/cases/search_loads.json still held loads recorded without them and the
+kept network's netlist no longer matched the committed one byte for byte; the
+case was generated again from the search's new runs.
+Under those settings code_step_final at ff_hot read 7.872 mV with
+trapezoidal steps at reltol 1e-4, abstol 1e-15, vntol 1e-10 and the edge
+pacer, and 8.591 mV at reltol 1e-3, against 9.096 mV under the bench's Gear
+run in the CI run on cd4d402 (scratch runs on 86df25a's circuits), so the
+two tight methods disagree by 1.22 mV and the bench reads the higher figure;
+no method is shown within a quarter of the row's margin of both. The strong
+burst at ss_cold at reltol 1e-4 under the settings put the zeros after the
+clip at +14.39 mV against the bench's +18.74 mV in that CI run, 0 errors in
+both, so the bench's zeros there stay upper bounds.
 
 Tolerance studies
 -----------------

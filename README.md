@@ -17,7 +17,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by `.ci/run` on a clean clone of commit 0857ad2 (`signoff run signoff/oxwake.toml` inside it), whose circuits are those of this page. The capacitor bank, the detector and the bias block were simulated as extracted from their layouts (extracted), the balun, OTA and comparator as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). In the same run the bias block's, the detector's and the capacitor bank's own configurations ended SIGNOFF PASS. Of the receiver's 63 rows, 61 are met, and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. That run took 93.6 minutes on the 8-core machine, and the section CI time below gives each bench's share. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by `.ci/run` on a clean clone of commit cd4d402 (`signoff run signoff/oxwake.toml` inside it), whose circuits are those of this page. The capacitor bank, the detector and the bias block were simulated as extracted from their layouts (extracted), the balun, OTA and comparator as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). In the same run the bias block's, the detector's and the capacitor bank's own configurations ended SIGNOFF PASS. Of the receiver's 63 rows, 61 are met, and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. That run took 119.2 minutes on the 8-core machine, with two scratch ngspice runs beside it for most of its spec group, and the section CI time below gives each bench's share. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ The figures below were printed by `.ci/run` on a clean clone of commit 0857ad2 (
 | Calibrated code's gain within 1 dB of the best, coil at 0.9 to 1.1 | at most 1 dB | 0.10 dB at worst (tt, nominal coil) | model | met |
 | Sensitivity for a BER of 1e-3 on 64-bit bursts from the listening state, threshold error at 3 sigma | at most -42 dBm | -44.81 (tt), -44.64 (ss_cold), -43.63 dBm (ff_hot) | model | met |
 | Stretch sensitivity | at most -46 dBm | -43.63 dBm (ff_hot) | model | missed (stretch) |
-| Highest bit error rate from the sensitivity level to -15 dBm, 64-bit bursts | at most 1e-3 | 7.6e-7 (tt), 8.6e-6 (ss_cold), 5.8e-8 (ff_hot) | model | met |
+| Highest bit error rate from the sensitivity level to -15 dBm, 64-bit bursts | at most 1e-3 | 7.1e-7 (tt), 8.2e-6 (ss_cold), 5.5e-8 (ff_hot) | model | met |
 | Secondary resonance at code 31 below 915 MHz | at least 30% | 6.3% (ff_hot), 12.2% (tt), 17.4% (ss_cold) | extracted bank | missed |
 | Secondary resonance at code 0 above 915 MHz | at least 30% | 56.7% (ss_cold) to 67.4% (ff_hot) | extracted bank | met |
 | OTA phase margin, worse of listening and reset | at least 60 deg | 77.0 deg (ss_cold, reset) | schematic | met |
@@ -54,28 +54,28 @@ The project's own rows, in the same runs, on the extracted core and bias with th
 | Charge through the DC path in an 8 us overload | at most 0.2 fC | 0.010 to 0.012 fC | met |
 | Charge through the DC path in an 8 us and a 4 us clip, both ends swept as a clip places them, sum to 0.6 V below vref | at most 0.13 fC | 0.0075 to 0.0098 fC and 0.0041 to 0.0055 fC | met |
 | The same over Cf V_TH | at most 0.2421 | 0.021 and 0.012 at worst | met |
-| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.28 (tt), 0.08 (ss_cold), 0.30 dB (ff_hot) | met |
+| Model and transistors on baseband amplitude at -35 dBm, every corner | at most 1 dB | 0.28 (tt), 0.05 (ss_cold), 0.30 dB (ff_hot) | met |
 | Balun search's network against the rf bench on return loss | within 0.5 dB | +0.101 to -0.087 dB | met |
 | Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | -0.005 | met |
-| Bit errors of 1111 at -15 dBm then 010 at -35 dBm from the listening state, ss_cold and ff_hot | 0 | 0 at both (bb_out clipped at +687 and +437 mV, the zeros after the clip at most +28.1 mV at ss_cold, an upper bound, and +8.2 mV at ff_hot at reltol 1e-4) | met |
-| code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 3.5 to 9.1 mV (worst ff_hot, final step) | met |
-| The same over V_TH | at most 0.2417 | 0.2322 at worst | met |
+| Bit errors of 1111 at -15 dBm then 010 at -35 dBm from the listening state, ss_cold and ff_hot | 0 | 0 at both (bb_out clipped at +687 and +437 mV, the zeros after the clip at most +18.7 mV at ss_cold, an upper bound, and +8.1 mV at ff_hot at reltol 1e-4) | met |
+| code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 3.4 to 9.1 mV (worst ff_hot, final step) | met |
+| The same over V_TH | at most 0.2417 | 0.2315 at worst | met |
 | code_step ones without carrier | 0 | 0 | met |
 | ct moved by a code change, bypass open | at most 40 uV | 0.1 uV at worst | met |
 | ct moved by a 10 mV supply step, bypass open | at most 20 uV | 8.5 to 11.2 uV | met |
 | supply_step false ones | 0 | 0 | met |
-| supply_step excursion 20 us after the step | at most 15 mV | 0.85 (tt), 7.76 (ss_cold), 8.64 mV (ff_hot) | met |
-| The same over V_TH | at most 0.3296 | 0.220 at worst | met |
-| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 1.46 to 1.73 us | met |
+| supply_step excursion 20 us after the step | at most 15 mV | 0.84 (tt), 7.72 (ss_cold), 8.62 mV (ff_hot) | met |
+| The same over V_TH | at most 0.3296 | 0.219 at worst | met |
+| OTA recovery after a 4 us and an 8 us overload | at most 2 us | 1.46 to 1.72 us | met |
 | OTA inner-loop phase margin | at least 45 deg | 49.5 deg (ff_hot) | met |
 | Sensitivity with the design's 1 dB margin, 64-bit bursts from the listening state (model) | at most -43 dBm | -44.81 (tt), -44.64 (ss_cold), -43.63 dBm (ff_hot) | met |
 | Listening power, bench bias and FSM leakage included, tt, at the design's aim | at most 10 uW | 9.84 uW | met |
 
-The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q at code 16 is 45.6 (ss_cold) to 58.9 (extracted, bank bench). The bank's area is 23,718 um2, the detector's 34,613 um2 and the bias block's 40,884 um2. The bias block copies ib_det with five units of its PTAT core's pfet, interleaved with the core's two, and gives 163.7, 132.4 and 213.2 nA at tt, ss_cold and ff_hot (benches/bias.sp, schematic), against 162.9, 128.2 and 222.3 nA from the single wide copy that it replaces, because a copy of whole units follows the branch alone (`doc/failures.rst`). The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught in the CI run on 0857ad2.
+The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q at code 16 is 45.6 (ss_cold) to 58.9 (extracted, bank bench). The bank's area is 23,718 um2, the detector's 34,613 um2 and the bias block's 40,884 um2. The bias block copies ib_det with five units of its PTAT core's pfet, interleaved with the core's two, and gives 163.7, 132.4 and 213.2 nA at tt, ss_cold and ff_hot (benches/bias.sp, schematic), against 162.9, 128.2 and 222.3 nA from the single wide copy that it replaces, because a copy of whole units follows the branch alone (`doc/failures.rst`). The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught in the CI run on cd4d402.
 
-The model calibrated to codes 17, 13 and 20 at tt, ss_cold and ff_hot (tt's best code is 16), with its pilot 3.36, 3.00 and 2.41 dB above half count at the best code and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.55 and 0.22 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 164 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 131.0, 125.2 and 92.6 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.45, 5.96 and 6.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.26, 6.24 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.37 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 39.2 mV, sensitivity on 64-bit bursts from the listening state is -44.81, -44.64 and -43.63 dBm, and on 511 bits -42.97, -42.75 and -41.78 dBm, because the baseline falls within a long burst at an f_hp of 155 to 164 Hz. ff_hot has 1.63 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.2 to 2.4 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (443, 593 and 231 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 7.6e-7, 8.6e-6 and 5.8e-8 at tt, ss_cold and ff_hot. Listening power is 9.84 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
+The model calibrated to codes 17, 13 and 20 at tt, ss_cold and ff_hot (tt's best code is 16), with its pilot 3.35, 2.99 and 2.41 dB above half count at the best code and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.55 and 0.22 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 164 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 131.0, 125.1 and 92.6 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.45, 5.96 and 6.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.26, 6.24 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.37 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 39.3 mV, sensitivity on 64-bit bursts from the listening state is -44.81, -44.64 and -43.63 dBm, and on 511 bits -42.97, -42.75 and -41.78 dBm, because the baseline falls within a long burst at an f_hp of 155 to 164 Hz. ff_hot has 1.63 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.2 to 2.4 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (443, 593 and 231 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 7.1e-7, 8.2e-6 and 5.5e-8 at tt, ss_cold and ff_hot. Listening power is 9.84 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
 
-The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 386, 509 and 217 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 504 and 225 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 382 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read at most +28.1 mV at ss_cold under the bench's tolerances, an upper bound (+15.0 mV in a run at reltol 1e-4 on 8c98537, extracted core and bias), and +8.2 mV at ff_hot, which now runs at reltol 1e-4, because with V_TH at 39.2 mV and ff_hot calibrating to code 20 the bench's tolerances sliced the first zero as a one at +39.5 mV there (signoff sim on 8c98537, extracted core and bias). A comparison of every node of the OTA and the comparator between the two tolerances at ff_hot (scratch copies of the bench's deck on 8c98537, schematic OTA and comparator) puts the error in the charge on the summing node under the clip, which the recovering loop moves across Cf, and not in a node that floats (strong_burst_tolerance in signoff/pending, `doc/failures.rst`). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.48 mV below vref at tt (-0.005 of V_TH). The final code step's worst counted decision is 9.10 mV at ff_hot, 0.37 mV under its fraction row at V_TH 39.2 mV, and the other code steps stay within 7.46 mV. Every figure in the tables above is that run's.
+The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 386, 509 and 217 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 504 and 225 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 382 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read at most +18.7 mV at ss_cold under the bench's tolerances, an upper bound (+14.4 mV in a run of its deck at reltol 1e-4 under the kit's ngspice settings on 68b4967, extracted core and bias), and +8.1 mV at ff_hot, which now runs at reltol 1e-4, because with V_TH at 39.2 mV and ff_hot calibrating to code 20 the bench's tolerances sliced the first zero as a one at +39.5 mV there (signoff sim on 8c98537, extracted core and bias). A comparison of every node of the OTA and the comparator between the two tolerances at ff_hot (scratch copies of the bench's deck on 8c98537, schematic OTA and comparator) puts the error in the charge on the summing node under the clip, which the recovering loop moves across Cf, and not in a node that floats (strong_burst_tolerance in signoff/pending, `doc/failures.rst`). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.46 mV below vref at tt (-0.005 of V_TH). The final code step's worst counted decision is 9.10 mV at ff_hot, 0.40 mV under its fraction row at V_TH 39.3 mV, and the other code steps stay within 7.44 mV. Every figure in the tables above is that run's.
 
 The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code, and every network is judged over a band 0.3 dB either side of the margins that the pilot_margin rows held before (3.15 to 3.75 dB at tt, 2.75 to 3.35 dB at ss_cold and 2.15 to 2.75 dB at ff_hot, model, each band held by its pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.45 to 4.55 dB deep at tt, 2.05 to 4.15 dB at ss_cold and 1.45 to 3.55 dB at ff_hot (`search.window_depths`), and a network's calibrated code is reported at a 3.0 dB window, which every corner's windows hold. The search reads the committed network as the incumbent and keeps it unless another network holds every binding limit over the whole band with less area and no worse tuning, so a change that moves a margin by less than 0.3 dB needs neither a new network nor new windows. The network is a 1:3 transformer with 2 primary turns, 4 um width and 380 um outer diameter, in 146,304 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. No point of the search's grid meets every binding limit on the extracted core's loads, because nearly all miss the 12 dB budget at codes 15 to 17, so the incumbent stays, and it is also the point that the rank puts first (`make balun`, 73 s on 06192b4, and 90 s on 8c98537, where it kept the network byte for byte with the margins fixed again). `tests/test_search.py` runs the selection on the recorded loads of this network and of the 350 um network (125,247 um2) between which the search once flipped, and from either network's recorded margins each is kept as the incumbent. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.11 dB at every corner (14.05, 10.36 and 11.03 dB against 14.13, 10.26 and 11.01 dB). The search loads the detector with the bias block's ib_det at each corner, 164, 132 and 213 nA at tt, ss_cold and ff_hot (benches/bias.sp, extracted). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
 
@@ -122,32 +122,32 @@ The capacitor bank, the detector and the bias block are drawn (`layout/`), and e
 
 ### CI time
 
-CI's time is a budget. The clean-clone `.ci/run` on commit 0857ad2 took 93.6 minutes of wall time on the 8-core machine, over the budget of 90 minutes with the front end drawn and over the 75 minutes aimed at for this revision, and 462.6 CPU-minutes (459.2 user and 3.4 system, from its closing `times`). Its critical path was the build (2.0 minutes, `make -j4 all`), the tests (1.0 minute), the bias block's, the capacitor bank's and the detector's configurations (0.5 minutes together), and the receiver's spec group, set by the strong burst at ff_hot at reltol 1e-4, whose run of 71.6 minutes started 11.7 minutes into the group and ended 83.3 minutes into it, followed by the receiver's three planted faults (6.8 minutes, nearly all of it the model bench rerun for the feedback-capacitor fault). The three code_step_final runs, 54.5 to 58.7 minutes each, started 17.5 to 19.3 minutes into the group, because signoff starts the benches of its rows in the order that they first appear and the specification's rows come first. The spec group's runs took 524.2 run-minutes in all, against 360 aimed at. Scratch ngspice runs shared the machine: a code_step_final run for the first 6 minutes, two strong-burst runs for the first 18 minutes and one of them until 64 minutes in, and three more strong-burst runs from 68 minutes in to the end.
+CI's time is a budget. The clean-clone `.ci/run` on commit cd4d402 took 119.2 minutes of wall time on the 8-core machine, over the budget of 90 minutes with the front end drawn, over the 75 minutes aimed at for this revision and within a minute of the 120 minutes past which a run does not land, and 559.3 CPU-minutes (555.5 user and 3.8 system, from its closing `times`). Two scratch ngspice runs shared the machine with it from its start: a code_step_final run at reltol 1e-4 until about 105 minutes in and a strong-burst run at ss_cold at reltol 1e-4 until about 90 minutes in, so up to ten ngspice runs shared eight cores for most of the spec group, and the receiver's runs took up to 45% longer than in the run on 0857ad2 (93.6 minutes, with fewer scratch runs beside it): code_step_1 at tt 4.7 against 3.4 minutes and the strong burst at ff_hot 94.1 against 71.6, while the first runs of the group (power, rf, the pattern) took about as long as before. Its critical path was the build (2.1 minutes, `make -j4 all`), the tests (1.1 minutes), the bias block's, the capacitor bank's and the detector's configurations (0.6 minutes together), and the receiver's spec group, set by the strong burst at ff_hot at reltol 1e-4, whose run of 94.1 minutes started 11.8 minutes into the group and ended 105.9 minutes into it, followed by the receiver's three planted faults (9.4 minutes, nearly all of it the model bench rerun for the feedback-capacitor fault). The three code_step_final runs, 73.4 to 81.4 minutes each, started 18.1 to 20.2 minutes into the group, because signoff starts the benches of its rows in the order that they first appear and the specification's rows come first. The spec group's runs took 661.2 run-minutes in all, against 360 aimed at. The run on 0857ad2 is the one to plan by: 93.6 minutes, 524.2 run-minutes, the strong burst at ff_hot 71.6 minutes and code_step_final 54.5 to 58.7 minutes a corner.
 
-The table gives each bench's minutes at each corner in that run, one core a run, as `python3 -m oxwake.run_times build/signoff/oxwake` printed them from the first and last file of each run's folder (a mismatch bench's samples are summed). Every run is one ngspice at a time on one thread, after its own calibration for the receiver benches. The wall time of a run under eight parallel runs on eight cores stands in for its CPU time, and is somewhat higher.
+The table gives each bench's minutes at each corner in the run on cd4d402, one core a run, as `python3 -m oxwake.run_times build/signoff/oxwake` printed them from the first and last file of each run's folder (a mismatch bench's samples are summed). Every run is one ngspice at a time on one thread, after its own calibration for the receiver benches. The wall time of a run under eight or more parallel runs on eight cores stands in for its CPU time, and is higher.
 
 | Bench | tt | ss_cold | ff_hot | Minutes in all |
 |---|---|---|---|---|
-| code_step_final | 56.9 | 54.5 | 58.7 | 170.1 |
-| strong_burst |  | 25.9 | 71.6 | 97.5 |
-| pattern | 22.7 | 22.9 | 22.7 | 68.3 |
-| startup | 21.0 | 21.0 | 22.7 | 64.7 |
-| model | 9.2 (4 runs) | 11.5 (4 runs) | 8.7 (4 runs) | 29.4 |
-| long_burst | 24.1 |  |  | 24.1 |
-| code_step_1 | 3.4 | 3.8 | 3.0 | 10.2 |
-| comparator | 5.6 (30 runs) |  | 4.2 (30 runs) | 9.8 |
-| code_step_31 | 3.2 | 3.4 | 3.2 | 9.7 |
-| code_step_16 | 3.0 | 3.3 | 3.0 | 9.4 |
-| supply_step | 2.3 | 2.4 | 2.5 | 7.2 |
-| dc_path | 2.0 | 1.8 | 1.9 | 5.7 |
-| rf | 1.5 | 1.8 | 1.3 | 4.7 |
-| listen | 1.4 (31 runs) | 1.8 (31 runs) | 1.5 (31 runs) | 4.7 |
-| bank | 0.9 | 0.9 | 0.9 | 2.8 |
-| power | 2.0 |  |  | 2.0 |
-| baseband_offset | 1.9 (30 runs) |  |  | 1.9 |
-| ota | 0.3 | 0.4 | 0.4 | 1.1 |
+| code_step_final | 77.5 | 73.4 | 81.4 | 232.2 |
+| strong_burst |  | 34.7 | 94.1 | 128.8 |
+| pattern | 23.2 | 24.8 | 25.1 | 73.1 |
+| startup | 22.3 | 21.9 | 24.0 | 68.2 |
+| long_burst | 34.6 |  |  | 34.6 |
+| model | 9.6 (4 runs) | 12.8 (4 runs) | 8.7 (4 runs) | 31.1 |
+| code_step_1 | 4.7 | 4.9 | 4.7 | 14.4 |
+| code_step_31 | 4.8 | 5.1 | 4.3 | 14.2 |
+| code_step_16 | 4.6 | 5.1 | 4.1 | 13.8 |
+| supply_step | 3.7 | 3.4 | 3.8 | 10.9 |
+| comparator | 5.3 (30 runs) |  | 5.3 (30 runs) | 10.6 |
+| dc_path | 2.9 | 2.4 | 2.9 | 8.1 |
+| listen | 2.1 (31 runs) | 2.4 (31 runs) | 2.0 (31 runs) | 6.6 |
+| rf | 1.5 | 2.0 | 1.3 | 4.8 |
+| bank | 1.1 | 1.1 | 1.1 | 3.3 |
+| baseband_offset | 2.7 (30 runs) |  |  | 2.7 |
+| power | 1.8 |  |  | 1.8 |
+| ota | 0.3 | 0.3 | 0.3 | 1.0 |
+| ota_recovery | 0.2 | 0.2 | 0.2 | 0.5 |
 | fsm | 0.5 |  |  | 0.5 |
-| ota_recovery | 0.1 | 0.1 | 0.2 | 0.4 |
 | flow | 0.1 |  |  | 0.1 |
 
 ## Calibration
