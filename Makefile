@@ -6,9 +6,6 @@ RTL    := rtl/oxwake_clock_gate.sv rtl/oxwake_fsm.sv
 IVERILOG := iverilog -g2012
 CORNER ?= tt
 
-# ngspice reads its start-up file from here, with signoff's settings for the kit
-export SPICE_USERINIT_DIR := $(CURDIR)/spice/ngspice
-
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 

@@ -66,6 +66,16 @@ def parse_figures(text):
     return figures
 
 
+def environment():
+    """The process environment for an ngspice run: signoff's start-up folder where signoff gave
+    one, else the project's."""
+    if not (INIT_DIR / ".spiceinit").is_file():
+        raise SimulationError(f"no ngspice start-up file in {INIT_DIR}")
+    variables = dict(os.environ)
+    variables.setdefault("SPICE_USERINIT_DIR", str(INIT_DIR))
+    return variables
+
+
 def run(deck, workdir, name="run"):
     """Run one deck in batch mode and return its log text.
 
@@ -77,12 +87,8 @@ def run(deck, workdir, name="run"):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     log = workdir / f"{name}.log"
-    if not (INIT_DIR / ".spiceinit").is_file():
-        raise SimulationError(f"no ngspice start-up file in {INIT_DIR}")
-    environment = dict(os.environ)
-    environment.setdefault("SPICE_USERINIT_DIR", str(INIT_DIR))
     process = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True, env=environment)
+                               stderr=subprocess.PIPE, text=True, env=environment())
     waited = 0
     while True:
         try:

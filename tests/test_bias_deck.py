@@ -7,11 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from oxwake import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "bias.sp"
 BLOCK = ROOT / "tests" / "cases" / "bias_ideal.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-
 
 
 def test_ngspice_is_installed():
@@ -30,7 +31,7 @@ def run_deck(tmp_path, instance):
     deck = tmp_path / "bias.sp"
     deck.write_text(f"{title}\n.param vdd=1.8\n.include {BLOCK}\n{body}")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
+                            env=ngspice.environment(), timeout=120)
     return result, {name: value for name, value in FIGURE.findall(result.stdout)}
 
 

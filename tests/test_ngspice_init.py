@@ -32,8 +32,18 @@ def test_run_reads_the_start_up_file(tmp_path, monkeypatch):
     assert ngspice.parse_figures(log)["half_v"] == pytest.approx(0.5)
 
 
+def test_signoff_folder_is_kept(tmp_path, monkeypatch):
+    print("signoff's own start-up folder wins over the project's, and the project's fills in")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert ngspice.environment()["SPICE_USERINIT_DIR"] == str(tmp_path)
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    assert ngspice.environment()["SPICE_USERINIT_DIR"] == str(ngspice.INIT_DIR)
+
+
 def test_missing_start_up_file_fails(tmp_path, monkeypatch):
     print("a missing start-up file fails the run")
     monkeypatch.setattr(ngspice, "INIT_DIR", tmp_path / "nowhere")
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(DECK, tmp_path, "divider")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.environment()

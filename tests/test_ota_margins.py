@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from oxwake import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ota.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -28,7 +30,7 @@ def run_margins(tmp_path, phases):
     deck.write_text(f"margins\nrload a 0 1k\n.control\n{given}\n{crossings}\nlet dc_cl = 10\nlet dc_cr = 10\n"
                     f"{margin_lines()}\nquit 0\n.endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=60)
+                            env=ngspice.environment(), timeout=60)
     assert result.returncode == 0, result.stdout[-2000:]
     figures = dict(FIGURE.findall(result.stdout))
     for name in MARGINS:
