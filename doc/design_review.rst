@@ -800,12 +800,13 @@ doc/failures.rst.
      - serious
      - Open. On the reservoir comparator no method cheaper than the tight
        run came within 0.5 mV of it at ff_hot, and the final step keeps the
-       Gear run; on the design it reads 9.103 mV at ff_hot, 0.37 mV under
-       its row. The other three sequences' bench stays within 0.36 mV of
+       Gear run; on the design it reads 9.096 mV at ff_hot, 0.40 mV under
+       its row (CI run on cd4d402). The other three sequences' bench stays within 0.36 mV of
        their tight runs at ff_hot on the design. Those tight runs ran
        without signoff's ngspice settings, which the project's runs now
-       take; under them trapezoidal steps at reltol 1e-3 read the final
-       step 0.51 mV under the Gear run.
+       take; under them the final step at ff_hot read 7.872 mV in a tight
+       trapezoidal run and 8.591 mV at reltol 1e-3, against 9.096 mV under
+       the Gear run, so the two tight methods disagree by 1.22 mV.
      - code_step_final, and the tolerance studies in doc/failures.rst
    * - R76
      - The reference side's pfet cascode xcpr keeps 12 mV at ff_hot.

@@ -1693,14 +1693,16 @@ is high, and a pfet that holds the tail at vdd while clk is low, keep the
 pair's gate charge off bb_out: it leaves and comes back while the hold node
 is cut off, and the tail's precharge brings the node back within 0.6 mV by
 3 ns after the falling edge (without it the node was still 13 mV short 100 ns
-later, scratch copy of the comparator bench at tt). With the pair at w = 6,
+later; scratch copy of the comparator bench at tt, without the kit's ngspice
+settings of the note below). With the pair at w = 6,
 8.3 um hold capacitors, 250 kohm and no kick cancellation, code_step_1 read
 0.71 mV at ff_hot and 0.08 mV at tt against 7.45 and 5.30 mV, bb_out moving
 by -0.7 to +1.4 mV over a clock at ff_hot (signoff sim, former OTA, V_TH at
 39.2 mV), and 0.41 uW at tt. It is not in the design, because the hold node
-floats while the pair decides: the channel's charge pulls both gates down by
-0.11 to 0.15 V and the held difference to about 0.85 of itself, so the
-offset grows. 30 samples at ff_hot (scratch copies of the comparator bench
+floats while the pair decides: the channel's charge pulls both gates down,
+by about 0.2 V at w = 6 with 8.3 um capacitors and 0.11 to 0.15 V at w = 12
+with 20.4 um, and the held difference to about 0.76 and 0.85 of itself
+(the same scratch copies at tt and ff_hot), so the offset grows. 30 samples at ff_hot (scratch copies of the comparator bench
 with the kit's ngspice settings, which give the former comparator CI's
 -3.49/+3.29 mV) read -3.69/+3.92 mV at w = 6, -3.78/+3.85 mV at w = 9 with
 14 um and 150 kohm, -3.28/+3.11 mV at w = 12 with 20.4 um and 100 kohm

@@ -73,7 +73,7 @@ The project's own rows, in the same runs, on the extracted core and bias with th
 
 The drawn blocks pass DRC and LVS in their own configurations, and the bank's Q at code 16 is 45.6 (ss_cold) to 58.9 (extracted, bank bench). The bank's area is 23,718 um2, the detector's 34,613 um2 and the bias block's 40,884 um2. The bias block copies ib_det with five units of its PTAT core's pfet, interleaved with the core's two, and gives 163.7, 132.4 and 213.2 nA at tt, ss_cold and ff_hot (benches/bias.sp, schematic), against 162.9, 128.2 and 222.3 nA from the single wide copy that it replaces, because a copy of whole units follows the branch alone (`doc/failures.rst`). The planted faults of this configuration are the FSM's half-count slip (fsm_bench), a feedback capacitor of three units (cal_gain) and the DC path's nfet replica returned to vss (listen_highpass), and all three were caught in the CI run on cd4d402.
 
-The model calibrated to codes 17, 13 and 20 at tt, ss_cold and ff_hot (tt's best code is 16), with its pilot 3.35, 2.99 and 2.41 dB above half count at the best code and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.55 and 0.22 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 164 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 131.0, 125.1 and 92.6 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.45, 5.96 and 6.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.26, 6.24 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.37 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 39.3 mV, sensitivity on 64-bit bursts from the listening state is -44.81, -44.64 and -43.63 dBm, and on 511 bits -42.97, -42.75 and -41.78 dBm, because the baseline falls within a long burst at an f_hp of 155 to 164 Hz. ff_hot has 1.63 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.2 to 2.4 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (443, 593 and 231 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 7.1e-7, 8.2e-6 and 5.5e-8 at tt, ss_cold and ff_hot. Listening power is 9.84 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
+The model calibrated to codes 17, 13 and 20 at tt, ss_cold and ff_hot (tt's best code is 16), with its pilot 3.35, 2.99 and 2.41 dB above half count at the best code and a droop of 20 to 23% of the step from the reset to the end of a count. The model takes the detector with the centre-tap bypass open for everything after done, which costs 0.11, 0.55 and 0.22 dB of conversion against the closed bypass. The detector's pair carries 2 x 819 nA at tt from 164 nA of ib_det, and its replica an eighth of that. At -42 dBm its listening step S is 131.0, 125.1 and 92.6 mV, the noise sigma at bb_out from 0.01 Hz to 100 MHz with no aid 6.45, 5.96 and 6.20 mV rms (.noise, with the comparator's noise as an estimate), and the threshold error e 6.26, 6.24 and 6.01 mV at 3 sigma. e is the root sum of squares of the comparator's term, 4.48 mV (its 3.5 mV bound at ff_hot raised by 1.28 for 30 samples), and the listening term, 4.00 to 4.37 mV (the corner's rest level plus the spread that the 4.0 mV bound at ff_hot leaves, scaled by the offset gain), and the (+) node's kT/C has decayed away 1 s after done. With V_TH at 39.3 mV, sensitivity on 64-bit bursts from the listening state is -44.81, -44.64 and -43.63 dBm, and on 511 bits -42.97, -42.75 and -41.78 dBm, because the baseline falls within a long burst at an f_hp of 155 to 164 Hz. ff_hot has 1.63 dB of margin against the 1 dB that the design aims at, and the stretch row's -46 dBm is 1.2 to 2.4 dB away. The amplifier's state in the model is held to its drive or to a reach fitted on an overload deck of the block (443, 593 and 234 mV), so its tail after a clipped one follows the transistors'. The detector's fall is the fitted k2 a^2 + k4 a^4, held at its peak past it, because with a negative k4 the quartic folds over above the fit's range (at ff_hot it peaked at 0.21 V of amplitude, under the 0.32 V that -15 dBm gives, `doc/failures.rst`). With it the curve stays under 1e-3 from the sensitivity level to -15 dBm at every corner, at worst 7.1e-7, 8.2e-6 and 5.5e-8 at tt, ss_cold and ff_hot. Listening power is 9.84 uW at tt, under the design's 10 uW: the replica runs at an eighth of the pair, the bias block's own branches at half their current, and the OTA's pairs at 2 x 1.26 uA with their cascode bias at a third of its current (`doc/failures.rst`).
 
 The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 386, 509 and 217 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 504 and 225 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 382 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read at most +18.7 mV at ss_cold under the bench's tolerances, an upper bound (+14.4 mV in a run of its deck at reltol 1e-4 under the kit's ngspice settings on 68b4967, extracted core and bias), and +8.1 mV at ff_hot, which now runs at reltol 1e-4, because with V_TH at 39.2 mV and ff_hot calibrating to code 20 the bench's tolerances sliced the first zero as a one at +39.5 mV there (signoff sim on 8c98537, extracted core and bias). A comparison of every node of the OTA and the comparator between the two tolerances at ff_hot (scratch copies of the bench's deck on 8c98537, schematic OTA and comparator) puts the error in the charge on the summing node under the clip, which the recovering loop moves across Cf, and not in a node that floats (strong_burst_tolerance in signoff/pending, `doc/failures.rst`). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.46 mV below vref at tt (-0.005 of V_TH). The final code step's worst counted decision is 9.10 mV at ff_hot, 0.40 mV under its fraction row at V_TH 39.3 mV, and the other code steps stay within 7.44 mV. Every figure in the tables above is that run's.
 
