@@ -105,6 +105,17 @@ model-sweeps: deps rtl extract
 strong-packet: deps rtl extract
 	$(PYTHON) -m oxwake.strong_packet --corner ff_hot
 
+# Final step counted for COUNT_CLOCKS clocks after done, its clocked listening level against the
+# clock-stopped one, outside signoff: printed and written to build/listen_clocked/CORNER/summary.txt
+COUNT_CLOCKS ?= 4000
+EARLY_CLOCKS ?= 1000
+METHOD ?= bench
+
+.PHONY: listen-clocked
+listen-clocked: deps rtl extract
+	$(PYTHON) -m oxwake.listen_clocked --corner $(CORNER) --count-clocks $(COUNT_CLOCKS) \
+	  --early-clocks $(EARLY_CLOCKS) --method $(METHOD)
+
 signoff: all
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -38,17 +38,33 @@ FINAL_MAX_STEP = 2e-9
 METHODS = {"code1": (chain.TRANSIENT_OPTIONS, None), "code16": (chain.TRANSIENT_OPTIONS, None),
            "code31": (chain.TRANSIENT_OPTIONS, None), "final": (FINAL_OPTIONS, FINAL_MAX_STEP)}
 
+# Tight methods for scratch runs of any sequence, as options, step ceiling and edge pacer
+TRAPEZOIDAL_TIGHT_OPTIONS = chain.transient_options("abstol=1e-15 vntol=1e-10", reltol="1e-4")
+TIGHT_METHODS = {"trapezoidal-tight": (TRAPEZOIDAL_TIGHT_OPTIONS, None, True),
+                 "gear-tight": (FINAL_OPTIONS, FINAL_MAX_STEP, False)}
+METHOD_NAMES = ["bench", *TIGHT_METHODS]
+
+
+def method_of(name, method="bench"):
+    """Options, step ceiling and edge pacer of one sequence under a method, the bench's by default."""
+    if method == "bench":
+        options, max_step = METHODS[name]
+        return options, max_step, False
+    if method not in TIGHT_METHODS:
+        raise ValueError(f"unknown method {method!r}, expected one of {', '.join(METHOD_NAMES)}")
+    return TIGHT_METHODS[method]
+
 
 def edge_time(edge):
     return chain.CLOCK_FIRST_EDGE + edge * chain.CLOCK_PERIOD
 
 
-def count_decisions(count_start):
+def count_decisions(count_start, count_clocks=COUNT_CLOCKS):
     """Rising edges whose decisions the FSM counts, for a count entered at edge count_start.
 
     The FSM samples on every fourth edge the value that it registered on the falling edge before,
     which the comparator decided on the rising edge before that."""
-    return [count_start + SAMPLE_EVERY * (index + 1) - 1 for index in range(COUNT_CLOCKS // SAMPLE_EVERY)]
+    return [count_start + SAMPLE_EVERY * (index + 1) - 1 for index in range(count_clocks // SAMPLE_EVERY)]
 
 
 def sequence(name, result_code):
@@ -85,16 +101,18 @@ def pwl(events, level_of):
     return f"pwl({' '.join(points)})"
 
 
-def code_step_deck(corner, name, result_code, workdir):
+def code_step_deck(corner, name, result_code, workdir, method="bench", count_clocks=COUNT_CLOCKS):
     events, count_start = sequence(name, result_code)
     codes = [pwl(events, lambda event, bit=bit: (event[1] >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+    options, max_step, paced = method_of(name, method)
     body = chain.receiver("Vrf rf_source 0 0", pwl(events, lambda event: event[2]), codes,
                           ct_hold_source=pwl(events, lambda event: event[3]))
-    stop = edge_time(count_start + COUNT_CLOCKS) + 0.2e-6
+    if paced:
+        body += chain.edge_pacer()
+    stop = edge_time(count_start + count_clocks) + 0.2e-6
     keep_from = edge_time(count_start) - 2e-6
     nodes = ("v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(xreceiver.ct) "
              "v(xreceiver.det_out) v(xreceiver.det_ref)")
-    options, max_step = METHODS[name]
     ceiling = "" if max_step is None else f" {max_step:g}"
     control = f"""save {nodes}
 tran 10n {stop:.10g} {keep_from:.10g}{ceiling}
@@ -103,9 +121,9 @@ wrdata {workdir}/{name}.txt {nodes}"""
     return chain.deck(f"* Code step {name}", corner, body, control, options), count_start
 
 
-def judge(wave, count_start, vdd):
+def judge(wave, count_start, vdd, count_clocks=COUNT_CLOCKS):
     """Worst bb_out - vref at the count's decisions, and the ones that the FSM would count."""
-    edges = count_decisions(count_start)
+    edges = count_decisions(count_start, count_clocks)
     before = measure.decision_instants(chain.CLOCK_FIRST_EDGE, chain.CLOCK_PERIOD, edges)
     latched = [edge_time(edge) + chain.CLOCK_PERIOD / 2 - 20e-9 for edge in edges]
     excursion = measure.worst_excursion(wave["time"], wave["bb_out"], wave["vref"], before)
@@ -113,8 +131,8 @@ def judge(wave, count_start, vdd):
     return excursion, ones
 
 
-def run_one(corner, name, result_code, workdir):
-    deck, count_start = code_step_deck(corner, name, result_code, workdir)
+def run_one(corner, name, result_code, workdir, method="bench", count_clocks=COUNT_CLOCKS):
+    deck, count_start = code_step_deck(corner, name, result_code, workdir, method, count_clocks)
     output = workdir / f"{name}.txt"
     output.unlink(missing_ok=True)
     print(f"code_step {corner}: {name} started", flush=True)
@@ -124,19 +142,28 @@ def run_one(corner, name, result_code, workdir):
     return wave, count_start
 
 
-def run(corner, workdir, sequence):
-    """Calibrate at the corner, then run one sequence at the calibrated code and judge its count."""
+def run(corner, workdir, sequence, method="bench", count_clocks=COUNT_CLOCKS, code=None):
+    """Calibrate at the corner unless a code is given, then run one sequence at that code and judge
+    its count. Returns the code, the waveform and the edge at which the count starts."""
     workdir = Path(workdir).resolve()
     name = SEQUENCES[sequence]
-    result = calibrate.calibrate(corner, workdir / "calibration")
-    code = result["code"]
+    if code is None:
+        result = calibrate.calibrate(corner, workdir / "calibration")
+        code = result["code"]
+        print(f"code_step {corner}: calibrated code {code}, sequence {name}", flush=True)
+    else:
+        print(f"code_step {corner}: code {code} given, sequence {name}", flush=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
-    print(f"code_step {corner}: calibrated code {code}, sequence {name}", flush=True)
+    if method != "bench" or count_clocks != COUNT_CLOCKS:
+        options, max_step, paced = method_of(name, method)
+        ceiling = "no step ceiling" if max_step is None else f"a {max_step * 1e9:g} ns step ceiling"
+        print(f"code_step {corner}: method {method} ({options.strip()}, {ceiling}"
+              f"{', edge pacer' if paced else ''}), {count_clocks} clocks counted", flush=True)
 
-    wave, count_start = run_one(corner, name, code, workdir)
-    excursion, ones = judge(wave, count_start, vdd)
+    wave, count_start = run_one(corner, name, code, workdir, method, count_clocks)
+    excursion, ones = judge(wave, count_start, vdd, count_clocks)
     start = edge_time(count_start)
-    ct_move = measure.value_at(wave["time"], wave["ct"], start + COUNT_CLOCKS * chain.CLOCK_PERIOD) \
+    ct_move = measure.value_at(wave["time"], wave["ct"], start + count_clocks * chain.CLOCK_PERIOD) \
         - measure.value_at(wave["time"], wave["ct"], start)
     print(f"code_step {corner}: {name} worst bb_out - vref {excursion * 1e3:+.3f} mV at the counted decisions")
     print(f"code = {code}")
@@ -144,17 +171,34 @@ def run(corner, workdir, sequence):
     print(f"excursion_fraction = {measure.threshold_fraction(excursion, V_TH):.4f}")
     print(f"ones = {ones}")
     print(f"ct_drift_uv = {ct_move * 1e6:.2f}")
-    return ones
+    return {"code": code, "wave": wave, "count_start": count_start, "ones": ones, "excursion": excursion}
+
+
+def clock_count(text):
+    """A count of clocks on the command line: a whole number of at least one sample period."""
+    try:
+        value = int(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of clocks") from error
+    if value < SAMPLE_EVERY:
+        raise argparse.ArgumentTypeError(f"{value} clocks hold no decision that the FSM counts")
+    return value
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="One code step of the calibration sweep on transistors")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--sequence", required=True, choices=list(SEQUENCES))
+    parser.add_argument("--method", default="bench", choices=METHOD_NAMES,
+                        help="bench (the signoff bench's method), or a tight method for scratch runs")
+    parser.add_argument("--count-clocks", type=clock_count, default=COUNT_CLOCKS,
+                        help=f"clocks counted after the count starts (default {COUNT_CLOCKS}, the FSM's)")
+    parser.add_argument("--workdir", default=None)
     args = parser.parse_args(argv)
     corner = args.corner or chain.corner_name() or "tt"
-    workdir = os.environ.get("SIGNOFF_DIR") or chain.ROOT / "build" / f"code_step_{args.sequence}" / corner
-    run(corner, workdir, args.sequence)
+    workdir = (args.workdir or os.environ.get("SIGNOFF_DIR")
+               or chain.ROOT / "build" / f"code_step_{args.sequence}" / corner)
+    run(corner, workdir, args.sequence, args.method, args.count_clocks)
     return 0
 
 

@@ -1,7 +1,9 @@
 """Strong burst, then weak bits, through the transistors"""
 
+import argparse
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -29,9 +31,20 @@ TIGHT_CORNERS = ("ff_hot",)
 TIGHT_OPTIONS = chain.transient_options(TOLERANCES, reltol="1e-4")
 BOUNDED_CORNERS = ("ss_cold",)
 
+# Candidates for the bound, run beside the tight run at a corner
+METHODS = {"reltol-1e-4": TIGHT_OPTIONS,
+           "gear-1e-3": chain.transient_options(TOLERANCES, method="gear"),
+           "trtol-1": chain.transient_options(f"{TOLERANCES} trtol=1")}
+METHOD_NAMES = ["bench", *METHODS]
 
-def options_for(corner):
-    return TIGHT_OPTIONS if corner in TIGHT_CORNERS else OPTIONS
+
+def options_for(corner, method="bench"):
+    """Options line of the deck at a corner, the bench's own unless another method is named."""
+    if method == "bench":
+        return TIGHT_OPTIONS if corner in TIGHT_CORNERS else OPTIONS
+    if method not in METHODS:
+        raise ValueError(f"unknown method {method!r}, expected one of {', '.join(METHOD_NAMES)}")
+    return METHODS[method]
 
 
 def levels(bits=BITS, strong=len(STRONG_BITS), strong_dbm=STRONG_DBM, weak_dbm=WEAK_DBM):
@@ -97,9 +110,15 @@ def highest_zero(levels, bits=BITS, first=len(STRONG_BITS)):
     return float(max(zeros))
 
 
-def run(corner, workdir):
-    result, wave = bench.calibrated_run("strong_burst", corner, workdir, strong_burst_deck, COLUMNS,
-                                        f"listening operating point, then a transient of {stop_time(BITS) * 1e6:.0f} us")
+def run(corner, workdir, method="bench"):
+    what = f"listening operating point, then a transient of {stop_time(BITS) * 1e6:.0f} us"
+    if method != "bench":
+        what += f", method {method} ({options_for(corner, method).strip()})"
+
+    def make_deck(corner, code, workdir):
+        return strong_burst_deck(corner, code, workdir, options=options_for(corner, method))
+
+    result, wave = bench.calibrated_run("strong_burst", corner, workdir, make_deck, COLUMNS, what)
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
     amplitude, delay, sliced, errors = pattern.judge(wave, vdd, bits=BITS)
     baseband = wave["bb_out"] - wave["vref"]
@@ -116,14 +135,23 @@ def run(corner, workdir):
     print(f"baseband_low_mv = {np.min(baseband) * 1e3:.3f}")
     print(f"sum_low_mv = {sum_excursion(wave) * 1e3:.3f}")
     print(f"zeros_high_mv = {highest_zero(judged) * 1e3:.3f}")
-    if corner in BOUNDED_CORNERS:
+    if method == "bench" and corner in BOUNDED_CORNERS:
         print(f"strong_burst {corner}: the zeros' levels are upper bounds, because a run at reltol 1e-4 put "
               "them lower at this corner")
     return errors
 
 
 def main(argv=None):
-    return bench.main("strong_burst", "Strong burst then weak bits on transistors", run, argv)
+    parser = argparse.ArgumentParser(description="Strong burst then weak bits on transistors")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--method", default="bench", choices=METHOD_NAMES,
+                        help="bench (the corner's own choice), or a candidate to run beside the tight run")
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args(argv)
+    corner = args.corner or chain.corner_name() or "tt"
+    workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or chain.ROOT / "build" / "strong_burst" / corner
+    run(corner, Path(workdir), args.method)
+    return 0
 
 
 if __name__ == "__main__":

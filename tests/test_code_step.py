@@ -141,8 +141,8 @@ def made_up_sequence(count_start, excursion, one_at=None):
 def test_one_sequence_a_bench(monkeypatch, tmp_path, capsys, sequence, excursion, one_at):
     runs = []
 
-    def fake_run_one(corner, name, result_code, workdir):
-        runs.append((corner, name, result_code))
+    def fake_run_one(corner, name, result_code, workdir, method, count_clocks):
+        runs.append((corner, name, result_code, method, count_clocks, workdir))
         return made_up_sequence(40, excursion, one_at), 40
 
     monkeypatch.setattr(code_step.calibrate, "calibrate", lambda corner, workdir: {"code": 19})
@@ -152,7 +152,8 @@ def test_one_sequence_a_bench(monkeypatch, tmp_path, capsys, sequence, excursion
     printed = capsys.readouterr().out
     print(printed)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", printed, re.MULTILINE))
-    assert runs == [("ss_cold", code_step.SEQUENCES[sequence], 19)]
+    assert runs == [("ss_cold", code_step.SEQUENCES[sequence], 19, "bench", 256, tmp_path.resolve())]
+    assert "method" not in printed
     assert float(figures["excursion_mv"]) == pytest.approx(abs(excursion) * 1e3, abs=1e-3)
     assert int(float(figures["ones"])) == (0 if one_at is None else 1)
     assert float(figures["ct_drift_uv"]) == pytest.approx(2.0, abs=0.01)
@@ -200,3 +201,86 @@ def test_each_sequence_takes_its_own_method(no_models, tmp_path):
             assert options[0] == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 klu"
             assert len(fields) == 4
         assert "Cedge" not in deck
+
+
+def test_bench_method_is_the_default(no_models, tmp_path):
+    print("code_step: the bench method and the FSM's count unless asked otherwise")
+    for name in ("code1", "code16", "code31", "final"):
+        assert code_step.code_step_deck("ff_hot", name, 21, tmp_path) == \
+            code_step.code_step_deck("ff_hot", name, 21, tmp_path, "bench", 256)
+        assert code_step.method_of(name) == (*code_step.METHODS[name], False)
+    with pytest.raises(ValueError):
+        code_step.method_of("final", "gear")
+
+
+@pytest.mark.parametrize("name", ["code1", "code16", "code31", "final"])
+def test_tight_methods_run_any_sequence(no_models, tmp_path, name):
+    print(f"code_step {name}: trapezoidal steps with the edge pacer, and Gear with chgtol and a 2 ns ceiling")
+    deck, _ = code_step.code_step_deck("ff_hot", name, 21, tmp_path, "trapezoidal-tight")
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    fields = [line for line in deck.splitlines() if line.startswith("tran ")][0].split()
+    assert options == [".option gmin=1e-15 reltol=1e-4 method=trap abstol=1e-15 vntol=1e-10 klu"]
+    assert len(fields) == 4
+    assert chain.edge_pacer() in deck
+    assert deck.count("Cedge") == 3
+
+    deck, _ = code_step.code_step_deck("ff_hot", name, 21, tmp_path, "gear-tight")
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    fields = [line for line in deck.splitlines() if line.startswith("tran ")][0].split()
+    assert options == [".option gmin=1e-15 reltol=1e-4 method=gear abstol=1e-15 vntol=1e-10 chgtol=1e-20 klu"]
+    assert len(fields) == 5 and float(fields[4]) == pytest.approx(2e-9)
+    assert "Cedge" not in deck
+
+
+def test_count_clocks_lengthen_the_run_and_the_count(no_models, tmp_path):
+    print("code_step: a count of 4,000 clocks after done runs and judges 4,000 clocks")
+    deck, done = code_step.code_step_deck("ff_hot", "final", 21, tmp_path, count_clocks=4000)
+    fields = [line for line in deck.splitlines() if line.startswith("tran ")][0].split()
+    assert float(fields[2]) == pytest.approx(code_step.edge_time(done + 4000) + 0.2e-6, rel=1e-9)
+    assert float(fields[3]) == pytest.approx(code_step.edge_time(done) - 2e-6, rel=1e-9)
+    edges = code_step.count_decisions(100, 4000)
+    assert len(edges) == 1000 and edges[0] == 103 and edges[-1] == 4099
+    assert code_step.count_decisions(100) == code_step.count_decisions(100, 256)
+
+
+def test_options_reach_the_run(monkeypatch, tmp_path, capsys):
+    print("code_step: --method, --count-clocks and --workdir on the command line")
+    runs = []
+
+    def fake_run_one(corner, name, result_code, workdir, method, count_clocks):
+        runs.append((name, method, count_clocks, workdir))
+        return made_up_sequence(40, 0.003), 40
+
+    monkeypatch.setattr(code_step.calibrate, "calibrate", lambda corner, workdir: {"code": 19})
+    monkeypatch.setattr(code_step, "run_one", fake_run_one)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    code_step.main(["--corner", "ff_hot", "--sequence", "16", "--method", "gear-tight",
+                    "--workdir", str(tmp_path / "scratch")])
+    code_step.main(["--corner", "ff_hot", "--sequence", "final", "--method", "trapezoidal-tight",
+                    "--count-clocks", "256"])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert runs == [("code16", "gear-tight", 256, (tmp_path / "scratch").resolve()),
+                    ("final", "trapezoidal-tight", 256, (tmp_path / "signoff").resolve())]
+    assert "method gear-tight (.option gmin=1e-15 reltol=1e-4 method=gear" in printed
+    assert "edge pacer" in printed
+
+
+def test_given_code_skips_the_calibration(monkeypatch, tmp_path):
+    print("code_step: a run given its code does not calibrate")
+
+    def no_calibration(corner, workdir):
+        raise AssertionError("calibrated although a code was given")
+
+    monkeypatch.setattr(code_step.calibrate, "calibrate", no_calibration)
+    monkeypatch.setattr(code_step, "run_one", lambda *arguments: (made_up_sequence(40, 0.001), 40))
+    result = code_step.run("tt", tmp_path, "final", code=17)
+    assert result["code"] == 17 and result["count_start"] == 40
+    assert result["excursion"] == pytest.approx(0.001, abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [["--method", "gear"], ["--count-clocks", "2"], ["--count-clocks", "4k"]])
+def test_bad_options_fail(arguments):
+    print(f"code_step: {' '.join(arguments)} refused")
+    with pytest.raises(SystemExit):
+        code_step.main(["--sequence", "final", *arguments])

@@ -178,3 +178,50 @@ def test_ff_hot_takes_the_tight_relative_tolerance(no_models, tmp_path):
     deck = strong_burst.strong_burst_deck("ss_cold", 13, tmp_path)
     assert re.search(r"^\.option .*reltol=1e-3 .*vntol=1e-11", deck, re.MULTILINE)
     assert "ff_hot" not in strong_burst.BOUNDED_CORNERS
+
+
+def test_bench_method_keeps_each_corner_choice(no_models, tmp_path):
+    print("strong burst: the bench method is the corner's own choice, and the default")
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert strong_burst.options_for(corner, "bench") == strong_burst.options_for(corner)
+        assert strong_burst.strong_burst_deck(corner, 20, tmp_path) == \
+            strong_burst.strong_burst_deck(corner, 20, tmp_path, options=strong_burst.options_for(corner, "bench"))
+    with pytest.raises(ValueError):
+        strong_burst.options_for("ff_hot", "gear")
+
+
+@pytest.mark.parametrize("method, expected", [
+    ("reltol-1e-4", ".option gmin=1e-15 reltol=1e-4 method=trap abstol=1e-13 vntol=1e-11 klu"),
+    ("gear-1e-3", ".option gmin=1e-15 reltol=1e-3 method=gear abstol=1e-13 vntol=1e-11 klu"),
+    ("trtol-1", ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-11 trtol=1 klu")])
+def test_candidates_for_the_bound(no_models, tmp_path, method, expected):
+    print(f"strong burst: {method} at both corners, the bench's other tolerances kept")
+    for corner in ("ss_cold", "ff_hot"):
+        assert strong_burst.options_for(corner, method) == expected + "\n"
+
+
+def test_method_and_folder_reach_the_deck(no_models, monkeypatch, tmp_path, capsys):
+    print("strong burst: --method and --workdir on the command line")
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def fake_calibrated_run(name, corner, workdir, make_deck, columns, what):
+        seen.append((corner, workdir, make_deck(corner, 20, workdir), what))
+        raise Stop
+
+    monkeypatch.setattr(strong_burst.bench, "calibrated_run", fake_calibrated_run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    with pytest.raises(Stop):
+        strong_burst.main(["--corner", "ff_hot", "--method", "gear-1e-3", "--workdir", str(tmp_path / "gear")])
+    with pytest.raises(Stop):
+        strong_burst.main(["--corner", "ff_hot"])
+    (corner, workdir, deck, what), (_, bench_workdir, bench_deck, bench_what) = seen
+    assert corner == "ff_hot" and workdir == tmp_path / "gear" and bench_workdir == tmp_path / "signoff"
+    assert re.search(r"^\.option .*reltol=1e-3 method=gear .*vntol=1e-11", deck, re.MULTILINE)
+    assert "gear-1e-3" in what
+    assert bench_deck == strong_burst.strong_burst_deck("ff_hot", 20, tmp_path / "signoff")
+    assert bench_what == f"listening operating point, then a transient of {strong_burst.stop_time(strong_burst.BITS) * 1e6:.0f} us"
+    with pytest.raises(SystemExit):
+        strong_burst.main(["--method", "trtol-7"])
