@@ -31,7 +31,9 @@ review of the receiver with its bias block drawn and of the margins that it
 left. R71, R72 and R83 are answered in the design and covered by tests, and
 ran in the clean-clone ``.ci/run`` on commit 0857ad2 and again on cd4d402. The others are open and
 listed in signoff/pending, with what was built and measured for them in
-doc/failures.rst.
+doc/failures.rst. R85 to R96 come from a review of the comparators tried for
+those margins. R89 and R93 are answered in the design, and the others are
+open.
 
 .. list-table::
    :header-rows: 1
@@ -879,3 +881,81 @@ doc/failures.rst.
      - serious
      - Open.
      - strong_packet in signoff/pending
+   * - R85
+     - Every comparator whose gates hang on bb_out leaves a kick there, which
+       the DC path rectifies and the solver gets wrong.
+     - serious
+     - Open. A cascoded preamplifier before the latch kept bb_out within
+       -1.27/+1.32 mV at the clock edges at ff_hot, but sliced the pattern at
+       tt and ss_cold as 11111011 and is not in the design.
+     - comparator_offset_margin in signoff/pending, doc/failures.rst
+       (Preamplifier comparator, not landed)
+   * - R86
+     - Hold gates trade the kick for offset.
+     - serious
+     - Open, with R85. The hold gates are not in the design.
+     - comparator_offset_margin in signoff/pending
+   * - R87
+     - The final step's two tight methods disagree by more than its margin.
+     - serious
+     - Open. ``python3 -m oxwake.code_step --method trapezoidal-tight`` and
+       ``--method gear-tight`` run either tight method on any sequence.
+     - tight_runs_redesign in signoff/pending, tests/test_code_step.py
+   * - R88
+     - The strong burst at reltol 1e-4 sets CI's floor above its own budget.
+     - serious
+     - Open. ``python3 -m oxwake.strong_burst --method`` runs reltol 1e-4,
+       Gear at reltol 1e-3 and trtol 1 beside the bench's method.
+     - strong_burst_tolerance and ci_time in signoff/pending,
+       tests/test_strong_burst.py
+   * - R89
+     - Scratch and tight runs ran without the kit's ngspice settings.
+     - serious
+     - Every project run reads spice/ngspice/.spiceinit.
+     - tests/test_ngspice_init.py
+   * - R90
+     - No row judges the listening level with the clock running.
+     - serious
+     - ``make listen-clocked`` compares the levels before the rising edges of
+       a long final step with the clock-stopped level. It has not been run
+       at 4,000 clocks.
+     - clocked_listening_level in signoff/pending,
+       tests/test_listen_clocked.py
+   * - R91
+     - An uncascoded preamplifier passes the latch's kick to bb_out.
+     - serious
+     - Open, with R85. The preamplifier tried was cascoded.
+     - doc/failures.rst (Kick through the preamplifier's tail)
+   * - R92
+     - A sourced tail of the bias block's pfet units leaves no input pair that
+       fits.
+     - serious
+     - Open, with R85. The preamplifier tried took a sunk copy of two ibias
+       units, drawn in the bias block on its branch.
+     - doc/failures.rst (Preamplifier comparator, not landed)
+   * - R93
+     - With the strong burst on a bound the long burst sets CI's floor.
+     - serious
+     - The long burst is listed before code_step_final. The strong burst
+       keeps reltol 1e-4 at ff_hot until R88 is answered.
+     - ci_time in signoff/pending
+   * - R94
+     - The tail's 80 nA is not a current of whole units.
+     - minor
+     - Open, with R85. The preamplifier tried ran on one pair of ibias units,
+       49.4, 49.0 and 50.0 nA at tt, ss_cold and ff_hot.
+     - doc/failures.rst (Preamplifier comparator, not landed)
+   * - R95
+     - code_step's rule has no solution while the tight methods disagree by
+       more than 1 mV.
+     - minor
+     - Open, with R87.
+     - tight_runs_redesign in signoff/pending
+   * - R96
+     - The preamplifier's gate capacitance straight on bb_out breaks the reset
+       loop's phase margin.
+     - serious
+     - Open, with R85. The preamplifier tried kept the 250 kohm resistors,
+       with 282 fF behind each at ff_hot against the former comparator's
+       297 fF, and ota_stability at 80.4 to 76.0 degrees.
+     - doc/failures.rst (Preamplifier comparator, not landed)
