@@ -1767,13 +1767,13 @@ deciding ones. Without the capacitor a 400 mV step still held two decisions
 Preamplifier's load against its pole and offset
 -----------------------------------------------
 
-At 25 nA a side the preamplifier's pair has about 0.6 uS, so a gain of 4 with a
-1 MHz pole leaves about 25 fF on each output. Loads small enough for that
-(weak-inversion pfet diodes, or diodes and cross-coupled pfets) carry the
-pfet's 5.9 mV um of mismatch almost one to one to the input, and triode or
-res_high_po loads of about 6 Mohm bring their own pole near 0.1 to 0.3 MHz.
-Long current-source loads with a small diode keep the offset but set the pole
-at 0.19 to 0.23 MHz (comparator bench, schematic), so the pole stays unmet.
+At 25 nA a side the pair has about 0.6 uS, so a gain of 4 at 1 MHz leaves
+about 25 fF on each output, and loads that small carry the pfet's 5.9 mV um
+of mismatch almost one to one to the input. Two pfet sources of w 7.5, l 16 a
+side copying xref, a pfet diode of w 1.5, l 4, cascodes of w 4, l 0.5 biased
+by a pfet copy into an nfet diode of w 0.42, l 16 on the tail, and a latch of
+w 2, l 2 inputs with w 3 and w 2.52 cross-coupled devices gave a gain of 9 to
+10 with the pole at 0.19 to 0.23 MHz (comparator bench, schematic).
 
 Comparator offset with the preamplifier
 ---------------------------------------
