@@ -887,9 +887,13 @@ open.
      - serious
      - Open. A cascoded preamplifier before the latch kept bb_out within
        -1.27/+1.32 mV at the clock edges at ff_hot, but sliced the pattern at
-       tt and ss_cold as 11111011 and is not in the design.
+       tt and ss_cold as 11111011. Without its tail capacitor the pattern
+       sliced at every corner and bb_out moved by -1.77/+2.14 mV, but the
+       strong burst at ff_hot sliced the first zero after the clip as a one.
+       Neither is in the design.
      - comparator_offset_margin in signoff/pending, doc/failures.rst
-       (Preamplifier comparator, not landed)
+       (Preamplifier comparator, not landed; Preamplifier without its tail
+       capacitor, not landed)
    * - R86
      - Hold gates trade the kick for offset.
      - serious
@@ -905,7 +909,10 @@ open.
      - The strong burst at reltol 1e-4 sets CI's floor above its own budget.
      - serious
      - Open. ``python3 -m oxwake.strong_burst --method`` runs reltol 1e-4,
-       Gear at reltol 1e-3 and trtol 1 beside the bench's method.
+       Gear at reltol 1e-3 and trtol 1 beside the bench's method. Gear at
+       reltol 1e-3 at ff_hot on this design read the zeros after the clip at
+       +18.17/+14.60 and +16.19/+14.56 mV in 33.9 minutes, as the review's
+       run did, and zeros_margin_fraction holds them V_TH/4 under V_TH.
      - strong_burst_tolerance and ci_time in signoff/pending,
        tests/test_strong_burst.py
    * - R89
@@ -957,5 +964,6 @@ open.
      - serious
      - Open, with R85. The preamplifier tried kept the 250 kohm resistors,
        with 282 fF behind each at ff_hot against the former comparator's
-       297 fF, and ota_stability at 80.4 to 76.0 degrees.
+       297 fF (278 fF without its tail capacitor), and ota_stability at 80.4
+       to 76.0 degrees (73.2 degrees at worst without it).
      - doc/failures.rst (Preamplifier comparator, not landed)

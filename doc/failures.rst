@@ -1764,6 +1764,18 @@ set only by two small diodes, rose near vdd for about 1 us, so the latch kept
 deciding ones. Without the capacitor a 400 mV step still held two decisions
 (scratch comparator bench, tt). The notes below are its sizing runs.
 
+Preamplifier without its tail capacitor, not landed
+---------------------------------------------------
+
+With the tail capacitor removed (branch h-pn, 3433bef, V_TH at 39.1 mV from
+`make constants` on it) the pattern sliced 10110010 without error at every
+corner, code_step at ff_hot read +1.71, +1.63 and +1.76 mV after codes 1, 16
+and 31 and -1.50 mV after the final step at trapezoidal steps and reltol 1e-3,
+and listen_uw fell to 9.62 uW. The strong burst at ff_hot under Gear at
+reltol 1e-3 sliced 1111010 as 1111110: after 16 us at +337 mV data_out fell
+2.3 us after bb_out crossed vth, with bb_out at +15.8 mV at the first zero's
+decisions (a CI run stopped early and scratch runs on 3433bef).
+
 Preamplifier's load against its pole and offset
 -----------------------------------------------
 
@@ -1778,16 +1790,12 @@ w 2, l 2 inputs with w 3 and w 2.52 cross-coupled devices gave a gain of 9 to
 Comparator offset with the preamplifier
 ---------------------------------------
 
-The first cut, latch input pair w 4, l 2 with the former latch, read
--3.67/+3.51 mV at ff_hot over 30 samples against comparator_offset_budget's
-3.5 mV, and a latch input pair twice as wide 1.68 mV of sigma over 60 samples,
-because its gate capacitance lowers the gain that the preamplifier builds in a
-half clock. With w 2, l 2, the latch's cross-coupled devices at three quarters
-of their width and 0.4 pF on the tail, 30 samples read -3.11/+2.89 mV (signoff
-sim, schematic). A pair twice as long read 1.00 mV of sigma against 1.17 mV,
-but doubles the load behind the isolation resistors. 200 seeds at ff_hot read
-a sigma of 1.14 mV, -3.42/+3.40 mV at 3 sigma, against the 2.8 mV aimed at
-(signoff sim of the comparator bench on 668fc1f, seeds 1 to 200).
+A latch input pair of w 4, l 2 read -3.67/+3.51 mV at ff_hot over 30 samples,
+and one twice as wide 1.68 mV of sigma, because its gate capacitance lowers
+the gain built in a half clock. w 2, l 2 with three-quarter cross-coupled
+devices and 0.4 pF on the tail read -3.11/+2.89 mV, and 200 seeds -3.42/+3.40
+mV. Without the tail capacitor 30 samples read -3.31/+3.49 mV and 200 seeds
+-3.65/+3.75 mV, a sigma of 1.23 mV (signoff sim of the comparator bench).
 
 Preamplifier without an equalizer
 ---------------------------------
@@ -1814,11 +1822,32 @@ replica units feed xref directly.
 Kick through the preamplifier's tail
 ------------------------------------
 
-The preamplifier's pair hangs its gate capacitance on the tail, which moves with
-the latch's common-mode kick on pre_p and pre_n, so bb_out moved by -1.8 mV at
-the rising edges and +2.1 mV at the falling ones in code_step_1 at ff_hot
-(scratch copy of the bench read on the simulator's time points). 0.4 pF on the
-tail brings that to -1.27 and +1.32 mV, and vth moves by 0.08 mV.
+The latch's common-mode kick on pre_p and pre_n reaches bb_out through casc,
+which the cascode bias ties to the tail. Without a tail capacitor bb_out moved
+by -1.77 mV at the rising edges and +2.14 mV at the falling ones in code_step_1
+at ff_hot, and by -0.32/+0.32 mV at ss_cold (scratch copies read on the
+simulator's time points). 0.4 pF on the tail gave -1.27/+1.32 mV, and 0.1 pF
+from casc to vss a third of the kick in a step deck, but each slows recovery.
+
+Preamplifier's recovery after a one
+-----------------------------------
+
+Without the tail capacitor a step deck (vth - 39 mV to vth + 470 mV in 0.3 us
+and back) decides right 1.2 us after a ramp up ends and 2.2 us after a ramp down
+at every corner, because the tail slews at about 0.26 V/us on ib_cmp and the
+off side's cascode source rises to 1.8 V while its channel forms. 0.1 to 0.5 pF
+from casc to vss pinned the rising side in triode for 2.5 us or more, and twice
+the tail current gave 1.2 us both ways, about 0.58 uW (scratch step deck, tt).
+
+Preamplifier with a follower for its cascode bias, not landed
+-------------------------------------------------------------
+
+A pfet follower from the tail in place of xcasdio, drain clamps on dbb and dth,
+seven units of w 2.86, l 4 a side, a third load unit and pfet equalizers
+decided right from the second edge after every step at every corner (branch
+h-cmp2, 687b5ca, scratch step deck), with 30 samples at ff_hot at -3.36/+3.16
+mV. After a 10 us supply ramp its loads took 45 to 80 us to turn on, and no
+receiver bench had run on it when this was written.
 
 ota bench's shared threshold
 ----------------------------

@@ -42,7 +42,9 @@ METHODS = {"code1": (chain.TRANSIENT_OPTIONS, None), "code16": (chain.TRANSIENT_
 TRAPEZOIDAL_TIGHT_OPTIONS = chain.transient_options("abstol=1e-15 vntol=1e-10", reltol="1e-4")
 TIGHT_METHODS = {"trapezoidal-tight": (TRAPEZOIDAL_TIGHT_OPTIONS, None, True),
                  "gear-tight": (FINAL_OPTIONS, FINAL_MAX_STEP, False)}
-METHOD_NAMES = ["bench", *TIGHT_METHODS]
+# Cheaper candidates to run beside the tight ones
+CANDIDATE_METHODS = {"trapezoidal": (chain.TRANSIENT_OPTIONS, None, False)}
+METHOD_NAMES = ["bench", *TIGHT_METHODS, *CANDIDATE_METHODS]
 
 
 def method_of(name, method="bench"):
@@ -50,9 +52,11 @@ def method_of(name, method="bench"):
     if method == "bench":
         options, max_step = METHODS[name]
         return options, max_step, False
-    if method not in TIGHT_METHODS:
-        raise ValueError(f"unknown method {method!r}, expected one of {', '.join(METHOD_NAMES)}")
-    return TIGHT_METHODS[method]
+    if method in TIGHT_METHODS:
+        return TIGHT_METHODS[method]
+    if method in CANDIDATE_METHODS:
+        return CANDIDATE_METHODS[method]
+    raise ValueError(f"unknown method {method!r}, expected one of {', '.join(METHOD_NAMES)}")
 
 
 def edge_time(edge):

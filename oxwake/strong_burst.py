@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from oxwake import bench, chain, measure, ngspice, pattern
+from oxwake.constants import V_TH
 
 # Four strong ones, 16 us of clip, the longest that reltol 1e-3 judges within a few millivolts
 STRONG_BITS = [1, 1, 1, 1]
@@ -110,6 +111,16 @@ def highest_zero(levels, bits=BITS, first=len(STRONG_BITS)):
     return float(max(zeros))
 
 
+def zeros_margin(zeros_high, threshold=V_TH):
+    """Distance of the highest zero after the clip under the threshold, as a fraction of it."""
+    for name, value in (("zeros_high", zeros_high), ("threshold", threshold)):
+        if not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
+            raise measure.MeasurementError(f"{name} {value!r} is not a finite number")
+    if threshold <= 0:
+        raise measure.MeasurementError(f"threshold {threshold} must be positive")
+    return float((threshold - zeros_high) / threshold)
+
+
 def run(corner, workdir, method="bench"):
     what = f"listening operating point, then a transient of {stop_time(BITS) * 1e6:.0f} us"
     if method != "bench":
@@ -134,7 +145,9 @@ def run(corner, workdir, method="bench"):
     print(f"baseband_peak_mv = {np.max(baseband) * 1e3:.3f}")
     print(f"baseband_low_mv = {np.min(baseband) * 1e3:.3f}")
     print(f"sum_low_mv = {sum_excursion(wave) * 1e3:.3f}")
-    print(f"zeros_high_mv = {highest_zero(judged) * 1e3:.3f}")
+    zeros_high = highest_zero(judged)
+    print(f"zeros_high_mv = {zeros_high * 1e3:.3f}")
+    print(f"zeros_margin_fraction = {zeros_margin(zeros_high):.4f}")
     if method == "bench" and corner in BOUNDED_CORNERS:
         print(f"strong_burst {corner}: the zeros' levels are upper bounds, because a run at reltol 1e-4 put "
               "them lower at this corner")

@@ -232,6 +232,18 @@ def test_tight_methods_run_any_sequence(no_models, tmp_path, name):
     assert "Cedge" not in deck
 
 
+def test_trapezoidal_candidate_runs_the_final_step_cheaply(no_models, tmp_path):
+    print("code_step final: the codes' trapezoidal steps at reltol 1e-3 as a candidate beside the tight runs")
+    deck, _ = code_step.code_step_deck("ff_hot", "final", 21, tmp_path, "trapezoidal")
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    fields = [line for line in deck.splitlines() if line.startswith("tran ")][0].split()
+    assert options == [".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 klu"]
+    assert len(fields) == 4
+    assert "Cedge" not in deck
+    assert code_step.method_of("final", "trapezoidal") == (chain.TRANSIENT_OPTIONS, None, False)
+    assert code_step.method_of("final") != code_step.method_of("final", "trapezoidal")
+
+
 def test_count_clocks_lengthen_the_run_and_the_count(no_models, tmp_path):
     print("code_step: a count of 4,000 clocks after done runs and judges 4,000 clocks")
     deck, done = code_step.code_step_deck("ff_hot", "final", 21, tmp_path, count_clocks=4000)

@@ -168,6 +168,17 @@ def test_highest_zero_reads_the_zeros_after_the_strong_bits():
         strong_burst.highest_zero(levels, [1, 0, 1, 1, 1, 1, 1], first=4)
 
 
+def test_zeros_margin_is_the_distance_under_the_threshold():
+    print("strong burst: zeros' margin under V_TH as a fraction of it")
+    assert strong_burst.zeros_margin(0.0098, 0.0392) == pytest.approx(0.75)
+    assert strong_burst.zeros_margin(0.0294, 0.0392) == pytest.approx(0.25)
+    assert strong_burst.zeros_margin(-0.0196, 0.0392) == pytest.approx(1.5)
+    assert strong_burst.zeros_margin(0.0490, 0.0392) == pytest.approx(-0.25)
+    for zeros, threshold in ((float("nan"), 0.0392), (0.01, 0.0), (0.01, -0.04), ("0.01", 0.0392)):
+        with pytest.raises(measure.MeasurementError):
+            strong_burst.zeros_margin(zeros, threshold)
+
+
 def test_ff_hot_takes_the_tight_relative_tolerance(no_models, tmp_path):
     print("strong burst: reltol 1e-4 at ff_hot, the bench's 1e-3 elsewhere")
     assert "reltol=1e-4" in strong_burst.options_for("ff_hot")

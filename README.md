@@ -17,7 +17,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by `.ci/run` on a clean clone of commit cd4d402 (`signoff run signoff/oxwake.toml` inside it), whose circuits are those of this page. The capacitor bank, the detector and the bias block were simulated as extracted from their layouts (extracted), the balun, OTA and comparator as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). In the same run the bias block's, the detector's and the capacitor bank's own configurations ended SIGNOFF PASS. Of the receiver's 63 rows, 61 are met, and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. That run took 119.2 minutes on the 8-core machine, with two scratch ngspice runs beside it for most of its spec group, and the section CI time below gives each bench's share. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by `.ci/run` on a clean clone of commit cd4d402 (`signoff run signoff/oxwake.toml` inside it), whose circuits are those of this page. The capacitor bank, the detector and the bias block were simulated as extracted from their layouts (extracted), the balun, OTA and comparator as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). In the same run the bias block's, the detector's and the capacitor bank's own configurations ended SIGNOFF PASS. Of the receiver's 63 rows in that run, 61 are met (the zeros' margin under V_TH, a 64th, was added after it), and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. That run took 119.2 minutes on the 8-core machine, with two scratch ngspice runs beside it for most of its spec group, and the section CI time below gives each bench's share. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -58,6 +58,7 @@ The project's own rows, in the same runs, on the extracted core and bias with th
 | Balun search's network against the rf bench on return loss | within 0.5 dB | +0.101 to -0.087 dB | met |
 | Zeros after 32 us of carrier at -42 dBm from the listening state, tt, as a fraction of V_TH | at most 0.25 | -0.005 | met |
 | Bit errors of 1111 at -15 dBm then 010 at -35 dBm from the listening state, ss_cold and ff_hot | 0 | 0 at both (bb_out clipped at +687 and +437 mV, the zeros after the clip at most +18.7 mV at ss_cold, an upper bound, and +8.1 mV at ff_hot at reltol 1e-4) | met |
+| Highest zero after the clip under V_TH, as a fraction of V_TH, ss_cold and ff_hot | at least 0.25 | 0.52 (ss_cold, an upper bound) and 0.79 (ff_hot), from that run's zeros, before the row was added | met |
 | code_step excursion at the counted decisions, codes 1, 16, 31 and the final step | at most 11 mV | 3.4 to 9.1 mV (worst ff_hot, final step) | met |
 | The same over V_TH | at most 0.2417 | 0.2315 at worst | met |
 | code_step ones without carrier | 0 | 0 | met |
@@ -88,7 +89,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Icarus 
 | `make main` | Draws and extracts the core, runs the calibration at tt in the real-number model from block simulations, with the FSM RTL, then the 8-bit pattern at -35 dBm through the transistors, and prints the code and the sliced bits (about 12 minutes on a clean clone of the 8-core machine, with a line each minute while the transient runs). |
 | `make test` | Runs the project's tests (pytest). This is the test command that `.ci/run` calls. |
 
-`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, takes it through the stock OpenROAD flow into `build/flow/` (`make flow`, about 2.5 minutes), draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core, and `make datasheet-plots` writes the datasheet's curves from the benches of the last `signoff run signoff/oxwake.toml`. `python3 -m oxwake.model --corner CORNER [--coil-scale S]` runs the model bench outside signoff, and `make model-sweeps` runs the seeded calibrations at every corner and coil scale and counts bit errors with noise in the model, which the bench leaves out to keep CI short (results in `build/model_sweeps/summary.txt`). `make strong-packet` runs 24 bits of 110 at -15 dBm (64 us of clip) and then 0010 at -35 dBm at ff_hot at reltol 1e-4, from the listening state, beside the chain model's prediction for the same bits (results in `build/strong_packet/ff_hot/summary.txt`), which takes hours and is not part of CI. `make listen-clocked CORNER=ff_hot` runs the final step with a count of 4,000 clocks (`COUNT_CLOCKS`) and prints bb_out - vref before the rising edges near 1,000 clocks after done and at the end against the listen bench's clock-stopped level, with their differences over V_TH/16 (results in `build/listen_clocked/CORNER/summary.txt`), which takes hours and has not been run in full. `python3 -m oxwake.code_step --sequence S --method trapezoidal-tight` or `gear-tight`, and `python3 -m oxwake.strong_burst --method reltol-1e-4`, `gear-1e-3` or `trtol-1`, each with `--workdir`, run a bench's sequence under a tight method or a candidate bound beside the bench's own. Every ngspice run of the project's own modules, make targets and tests reads `spice/ngspice/.spiceinit`, the settings that `signoff` gives its runs on this kit (`ngbehavior=hsa` among them), unless `signoff` has given its own, and fails without it.
+`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, takes it through the stock OpenROAD flow into `build/flow/` (`make flow`, about 2.5 minutes), draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core, and `make datasheet-plots` writes the datasheet's curves from the benches of the last `signoff run signoff/oxwake.toml`. `python3 -m oxwake.model --corner CORNER [--coil-scale S]` runs the model bench outside signoff, and `make model-sweeps` runs the seeded calibrations at every corner and coil scale and counts bit errors with noise in the model, which the bench leaves out to keep CI short (results in `build/model_sweeps/summary.txt`). `make strong-packet` runs 24 bits of 110 at -15 dBm (64 us of clip) and then 0010 at -35 dBm at ff_hot at reltol 1e-4, from the listening state, beside the chain model's prediction for the same bits (results in `build/strong_packet/ff_hot/summary.txt`), which takes hours and is not part of CI. `make listen-clocked CORNER=ff_hot` runs the final step with a count of 4,000 clocks (`COUNT_CLOCKS`) and prints bb_out - vref before the rising edges near 1,000 clocks after done and at the end against the listen bench's clock-stopped level, with their differences over V_TH/16 (results in `build/listen_clocked/CORNER/summary.txt`), which takes hours and has not been run in full. `python3 -m oxwake.code_step --sequence S --method trapezoidal-tight` or `gear-tight` (or `trapezoidal`, the codes' own steps, as a cheaper candidate), and `python3 -m oxwake.strong_burst --method reltol-1e-4`, `gear-1e-3` or `trtol-1`, each with `--workdir`, run a bench's sequence under a tight method or a candidate bound beside the bench's own. Every ngspice run of the project's own modules, make targets and tests reads `spice/ngspice/.spiceinit`, the settings that `signoff` gives its runs on this kit (`ngbehavior=hsa` among them), unless `signoff` has given its own, and fails without it.
 
 ## Sign-off
 
@@ -100,7 +101,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | rf | command, calibration then AC at the calibrated code, beside the balun search's network at that code | return_loss_db, gain_db, search_difference_db |
 | pattern | command, calibration then 10110010 at -35 dBm from the listening operating point, with no bb_rst pulse, each bit judged at the clock edges nearest 2 and 3 us after its start plus the measured delay, so both lie at least half a clock inside the bit at any delay | errors, baseband_mv, agreement_db |
 | long_burst | command, calibration then 32 us of carrier at -42 dBm from the listening operating point and 20 us without, at tt | ct_move_uv, zeros_before_mv, zeros_after_mv, tail_fraction |
-| strong_burst | command, calibration then 1111 at -15 dBm (16 us of clip), the top of the input range, and 010 at -35 dBm right after it from the listening operating point, at ss_cold and ff_hot, with vntol 1e-11, and reltol 1e-4 at ff_hot | errors, baseband_peak_mv, baseband_low_mv, sum_low_mv, zeros_high_mv |
+| strong_burst | command, calibration then 1111 at -15 dBm (16 us of clip), the top of the input range, and 010 at -35 dBm right after it from the listening operating point, at ss_cold and ff_hot, with vntol 1e-11, and reltol 1e-4 at ff_hot | errors, baseband_peak_mv, baseband_low_mv, sum_low_mv, zeros_high_mv, zeros_margin_fraction |
 | code_step_1, code_step_16, code_step_31, code_step_final | command, calibration then the FSM's own timing for code 1, 16 or 31 or for the final step, no carrier, one sequence and one ngspice a bench, trapezoidal steps at reltol 1e-3 for the codes and the tight Gear run (reltol 1e-4, abstol 1e-15, vntol 1e-10, chgtol 1e-20, 2 ns ceiling) for the final step | excursion_mv, excursion_fraction, ones |
 | supply_step | deck, the listening receiver from its operating point with code and done held, vdd stepped by +10 and -10 mV, and AC of bb_out over vdd and ib_det from 1 uHz to 10 MHz at that operating point | false_ones, excursion_mv, excursion_fraction, rejection_vv |
 | listen | deck, the listening receiver without carrier, clock stopped, one reset, then 30 s with steps up to 1 s, its operating point with no aid and the high-pass corner by AC, 30 mismatch samples at tt (offset), ff_hot (offset and high-pass corner) and ss_cold (high-pass corner) | drift_mv, drift_fraction, offset_mv, highpass_hz |
