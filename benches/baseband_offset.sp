@@ -33,9 +33,9 @@ xsec_p sec_p ct 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n sec_n ct 0 sky130_fd_pr__res_high_po w=1 l=3
 
 * bias, OTA and comparator as the receiver joins them
-xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
+xbias ibias ib_det ib_ota ib_cmp vref rst_n vdd 0 oxwake_bias
 xota det_out det_ref vref bb_rst ib_ota bb_out vdd 0 oxwake_ota
-xcmp bb_out vth clk data_out vdd 0 oxwake_comparator
+xcmp bb_out vth clk ib_cmp data_out vdd 0 oxwake_comparator
 cw_bb_out bb_out 0 5f
 cw_vref vref 0 10f
 

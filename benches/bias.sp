@@ -15,7 +15,7 @@ vbench bench 0 {vdd}
 ibias bench ibias 100n
 
 * device under test
-xdut ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
+xdut ibias ib_det ib_ota ib_cmp vref rst_n vdd 0 oxwake_bias
 
 * loads like the detector's and the OTA's diodes
 vsdet ib_det det_diode 0

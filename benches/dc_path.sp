@@ -20,7 +20,7 @@ Oxwake baseband DC path across the baseband's swing and under a clip
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 100n
-xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
+xbias ibias ib_det ib_ota ib_cmp vref rst_n vdd 0 oxwake_bias
 vdet det 0 {vdd - 0.4}
 * the OTA from its leaves, both inputs on det and its reset low
 xcore sum plus ib_ota bb_out xr xr vdd 0 oxwake_ota_core

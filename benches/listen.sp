@@ -39,8 +39,8 @@ Xbalun rf sec_p sec_n ct 0 oxwake_balun
 Xbank sec_p sec_n c4 c3 c2 c1 c0 vdd 0 oxwake_capbank
 Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
 Xota det_out det_ref vref bb_rst ib_ota bb_out vdd 0 oxwake_ota
-Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
-Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
+Xcomparator bb_out vth clk ib_cmp data_out vdd 0 oxwake_comparator
+Xbias ibias ib_det ib_ota ib_cmp vref rst_n vdd 0 oxwake_bias
 Cw_bb_out bb_out 0 5f
 Cw_vref vref 0 10f
 Cdata data_out 0 5f

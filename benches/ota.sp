@@ -35,11 +35,11 @@ xsec_p_a sp_a ct_a 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_a sn_a ct_a 0 sky130_fd_pr__res_high_po w=1 l=3
 iac_a 0 det_a dc 0 ac 1
 ibias_a vdd_aux ibias_a 100n
-xbias_a ibias_a ib_det_a ib_a vref_a rst_n_a vdd_aux 0 oxwake_bias
+xbias_a ibias_a ib_det_a ib_a ib_cmp_a vref_a rst_n_a vdd_aux 0 oxwake_bias
 xcore_a sum_a plus_a ib_a out_a xr_a xr_a vdd_aux 0 oxwake_ota_core
 xinputs_a det_a ref_a sum_a plus_a vref_a 0 out_a dcn_a dcp_a vdd_aux 0 oxwake_ota_inputs
 xdcb_a ib_a vref_a dcn_a dcp_a dcf_a vdd_aux 0 oxwake_ota_dc_bias
-xcmp_a out_a vth clk data_a vdd_aux 0 oxwake_comparator
+xcmp_a out_a vth clk ib_cmp_a data_a vdd_aux 0 oxwake_comparator
 cw_a out_a 0 5f
 
 * Closed loop, the whole OTA, AC current into the filtered det_ref behind Cin'
@@ -48,13 +48,13 @@ xsec_p_b sp_b ct_b 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_b sn_b ct_b 0 sky130_fd_pr__res_high_po w=1 l=3
 iac_b 0 quiet_b dc 0 ac 1
 ibias_b vdd_aux ibias_b 100n
-xbias_b ibias_b ib_det_b ib_b vref_b rst_n_b vdd_aux 0 oxwake_bias
+xbias_b ibias_b ib_det_b ib_b ib_cmp_b vref_b rst_n_b vdd_aux 0 oxwake_bias
 xcore_b sum_b plus_b ib_b out_b xr_b xr_b vdd_aux 0 oxwake_ota_core
 xinputs_b det_b quiet_b sum_b plus_b vref_b rst_late_b out_b dcn_b dcp_b vdd_aux 0 oxwake_ota_inputs
 xdcb_b ib_b vref_b dcn_b dcp_b dcf_b vdd_aux 0 oxwake_ota_dc_bias
 xquiet_b ref_b quiet_b 0 dcf_b vdd_aux 0 oxwake_ota_replica_filter
 xdelay_b 0 rst_late_b vdd_aux 0 oxwake_ota_reset_delay
-xcmp_b out_b vth clk data_b vdd_aux 0 oxwake_comparator
+xcmp_b out_b vth clk ib_cmp_b data_b vdd_aux 0 oxwake_comparator
 cw_b out_b 0 5f
 
 * Closed loop, AC current into the (+) node for its capacitance and noise gain
@@ -63,11 +63,11 @@ xdet_k sp_k sn_k ct_k ib_det_k hold det_k ref_k vdd_aux 0 oxwake_detector
 xsec_p_k sp_k ct_k 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_k sn_k ct_k 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_k vdd_aux ibias_k 100n
-xbias_k ibias_k ib_det_k ib_k vref_k rst_n_k vdd_aux 0 oxwake_bias
+xbias_k ibias_k ib_det_k ib_k ib_cmp_k vref_k rst_n_k vdd_aux 0 oxwake_bias
 xcore_k sum_k plus_k ib_k out_k xr_k xr_k vdd_aux 0 oxwake_ota_core
 xinputs_k det_k ref_k sum_k plus_k vref_k 0 out_k dcn_k dcp_k vdd_aux 0 oxwake_ota_inputs
 xdcb_k ib_k vref_k dcn_k dcp_k dcf_k vdd_aux 0 oxwake_ota_dc_bias
-xcmp_k out_k vth clk data_k vdd_aux 0 oxwake_comparator
+xcmp_k out_k vth clk ib_cmp_k data_k vdd_aux 0 oxwake_comparator
 cw_k out_k 0 5f
 btemp temp_c 0 v = temper
 
@@ -76,13 +76,13 @@ xdet_l sp_l sn_l ct_l ib_det_l hold det_l ref_l vdd_aux 0 oxwake_detector
 xsec_p_l sp_l ct_l 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_l sn_l ct_l 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_l vdd_aux ibias_l 100n
-xbias_l ibias_l ib_det_l ib_l vref_l rst_n_l vdd_aux 0 oxwake_bias
+xbias_l ibias_l ib_det_l ib_l ib_cmp_l vref_l rst_n_l vdd_aux 0 oxwake_bias
 xcore_l fwd_l plus_l ib_l out_l xr_l xr_l vdd_aux 0 oxwake_ota_core
 vprobe_l fwd_l ret_l dc 0 ac 1
 iinj_l 0 fwd_l dc 0 ac 0
 xinputs_l det_l ref_l ret_l plus_l vref_l 0 out_l dcn_l dcp_l vdd_aux 0 oxwake_ota_inputs
 xdcb_l ib_l vref_l dcn_l dcp_l dcf_l vdd_aux 0 oxwake_ota_dc_bias
-xcmp_l out_l vth clk data_l vdd_aux 0 oxwake_comparator
+xcmp_l out_l vth clk ib_cmp_l data_l vdd_aux 0 oxwake_comparator
 cw_l out_l 0 5f
 
 * Reset loop, reset switch closed, broken at the (-) input gate
@@ -90,14 +90,14 @@ xdet_r sp_r sn_r ct_r ib_det_r hold det_r ref_r vdd_aux 0 oxwake_detector
 xsec_p_r sp_r ct_r 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_r sn_r ct_r 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_r vdd_aux ibias_r 100n
-xbias_r ibias_r ib_det_r ib_r vref_r rst_n_r vdd_aux 0 oxwake_bias
+xbias_r ibias_r ib_det_r ib_r ib_cmp_r vref_r rst_n_r vdd_aux 0 oxwake_bias
 vrst_r rst_r 0 {vdd}
 xcore_r fwd_r plus_r ib_r out_r xr_r xr_r vdd_aux 0 oxwake_ota_core
 vprobe_r fwd_r ret_r dc 0 ac 1
 iinj_r 0 fwd_r dc 0 ac 0
 xinputs_r det_r ref_r ret_r plus_r vref_r rst_r out_r dcn_r dcp_r vdd_aux 0 oxwake_ota_inputs
 xdcb_r ib_r vref_r dcn_r dcp_r dcf_r vdd_aux 0 oxwake_ota_dc_bias
-xcmp_r out_r vth clk data_r vdd_aux 0 oxwake_comparator
+xcmp_r out_r vth clk ib_cmp_r data_r vdd_aux 0 oxwake_comparator
 cw_r out_r 0 5f
 
 * Common-mode loop, listening, broken at the pfet tail's gate
@@ -105,13 +105,13 @@ xdet_cl sp_cl sn_cl ct_cl ib_det_cl hold det_cl ref_cl vdd_aux 0 oxwake_detector
 xsec_p_cl sp_cl ct_cl 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_cl sn_cl ct_cl 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_cl vdd_aux ibias_cl 100n
-xbias_cl ibias_cl ib_det_cl ib_cl vref_cl rst_n_cl vdd_aux 0 oxwake_bias
+xbias_cl ibias_cl ib_det_cl ib_cl ib_cmp_cl vref_cl rst_n_cl vdd_aux 0 oxwake_bias
 xcore_cl sum_cl plus_cl ib_cl out_cl ret_cl fwd_cl vdd_aux 0 oxwake_ota_core
 vprobe_cl fwd_cl ret_cl dc 0 ac 1
 iinj_cl 0 fwd_cl dc 0 ac 0
 xinputs_cl det_cl ref_cl sum_cl plus_cl vref_cl 0 out_cl dcn_cl dcp_cl vdd_aux 0 oxwake_ota_inputs
 xdcb_cl ib_cl vref_cl dcn_cl dcp_cl dcf_cl vdd_aux 0 oxwake_ota_dc_bias
-xcmp_cl out_cl vth clk data_cl vdd_aux 0 oxwake_comparator
+xcmp_cl out_cl vth clk ib_cmp_cl data_cl vdd_aux 0 oxwake_comparator
 cw_cl out_cl 0 5f
 
 * Common-mode loop, reset, broken at the pfet tail's gate
@@ -119,13 +119,13 @@ xdet_cr sp_cr sn_cr ct_cr ib_det_cr hold det_cr ref_cr vdd_aux 0 oxwake_detector
 xsec_p_cr sp_cr ct_cr 0 sky130_fd_pr__res_high_po w=1 l=3
 xsec_n_cr sn_cr ct_cr 0 sky130_fd_pr__res_high_po w=1 l=3
 ibias_cr vdd_aux ibias_cr 100n
-xbias_cr ibias_cr ib_det_cr ib_cr vref_cr rst_n_cr vdd_aux 0 oxwake_bias
+xbias_cr ibias_cr ib_det_cr ib_cr ib_cmp_cr vref_cr rst_n_cr vdd_aux 0 oxwake_bias
 xcore_cr sum_cr plus_cr ib_cr out_cr ret_cr fwd_cr vdd_aux 0 oxwake_ota_core
 vprobe_cr fwd_cr ret_cr dc 0 ac 1
 iinj_cr 0 fwd_cr dc 0 ac 0
 xinputs_cr det_cr ref_cr sum_cr plus_cr vref_cr rst_r out_cr dcn_cr dcp_cr vdd_aux 0 oxwake_ota_inputs
 xdcb_cr ib_cr vref_cr dcn_cr dcp_cr dcf_cr vdd_aux 0 oxwake_ota_dc_bias
-xcmp_cr out_cr vth clk data_cr vdd_aux 0 oxwake_comparator
+xcmp_cr out_cr vth clk ib_cmp_cr data_cr vdd_aux 0 oxwake_comparator
 cw_cr out_cr 0 5f
 
 .control

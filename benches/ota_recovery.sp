@@ -33,11 +33,11 @@ vscale scale 0 60n
 bpull det_t 0 i = v(shape)*v(scale)
 iprobe det_t 0 dc 0
 ibias_t vdd_aux ibias_t 100n
-xbias_t ibias_t ib_det_t ib_ota vref rst_n_t vdd_aux 0 oxwake_bias
+xbias_t ibias_t ib_det_t ib_ota ib_cmp_t vref rst_n_t vdd_aux 0 oxwake_bias
 vrst rst_src 0 pulse({vdd} 0 2u 2n 2n 1 2)
 rrst rst_src bb_rst 1k
 xdut det_t ref_t vref bb_rst ib_ota bb_out vdd_ota 0 oxwake_ota
-xcmp bb_out vth clk data_out vdd_aux 0 oxwake_comparator
+xcmp bb_out vth clk ib_cmp_t data_out vdd_aux 0 oxwake_comparator
 cw_t bb_out 0 5f
 
 .control

@@ -58,8 +58,8 @@ Xbalun_ac rf_ac sec_p_ac sec_n_ac ct_ac 0 oxwake_balun
 Xbank_ac sec_p_ac sec_n_ac c4_ac c3_ac c2_ac c1_ac c0_ac vdd_ac 0 oxwake_capbank
 Xdetector_ac sec_p_ac sec_n_ac ct_ac ib_det_ac ct_hold_ac det_out_ac det_ref_ac vdd_ac 0 oxwake_detector
 Xota_ac det_out_ac det_ref_ac vref_ac bb_rst_ac ib_ota_ac bb_out_ac vdd_ac 0 oxwake_ota
-Xcomparator_ac bb_out_ac vth_ac clk_ac data_ac vdd_ac 0 oxwake_comparator
-Xbias_ac ibias_ac ib_det_ac ib_ota_ac vref_ac rst_n_ac vdd_ac 0 oxwake_bias
+Xcomparator_ac bb_out_ac vth_ac clk_ac ib_cmp_ac data_ac vdd_ac 0 oxwake_comparator
+Xbias_ac ibias_ac ib_det_ac ib_ota_ac ib_cmp_ac vref_ac rst_n_ac vdd_ac 0 oxwake_bias
 Cw_bb_out_ac bb_out_ac 0 5f
 Cw_vref_ac vref_ac 0 10f
 

@@ -232,13 +232,13 @@ Vhalf half_swing 0 0
 Bminus sec_n 0 V = v({centre_node}) - v(half_swing)
 {probe}* Pull on the detector output, into the OTA's large-signal range
 Istair det_out 0 pwl({stair_points() if pull is None else pull})
-Xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
+Xbias ibias ib_det ib_ota ib_cmp vref rst_n vdd 0 oxwake_bias
 * Centre-tap bypass {state}
 Vct_hold ct_hold_source 0 {hold}
 Rct_hold ct_hold_source ct_hold 1k
 Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd 0 oxwake_detector
 Xota det_out det_ref vref bb_rst ib_ota bb_out vdd 0 oxwake_ota
-Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
+Xcomparator bb_out vth clk ib_cmp data_out vdd 0 oxwake_comparator
 """
 
 

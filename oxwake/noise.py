@@ -566,7 +566,7 @@ Vinput bb_out 0 {{vdd/2 + {V_TH} + {COMPARATOR_DIFFERENCE:g}}}
 Vthreshold vth 0 {{vdd/2 + {V_TH}}}
 Vclock clock_source 0 pulse(0 {{vdd}} {chain.CLOCK_FIRST_EDGE:g} 2n 2n {chain.CLOCK_PERIOD / 2 - 2e-9:g} {chain.CLOCK_PERIOD:g})
 Rclock clock_source clk 100
-Xcomparator bb_out vth clk data_out vdd 0 oxwake_comparator
+Xcomparator bb_out vth clk ib_cmp data_out vdd 0 oxwake_comparator
 Cdata data_out 0 5f
 """
     start = chain.CLOCK_FIRST_EDGE - 50e-9

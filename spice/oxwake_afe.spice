@@ -8,10 +8,10 @@ Xbank sec_p sec_n code4 code3 code2 code1 code0 vdd vss oxwake_capbank
 * Envelope and baseband
 Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd vss oxwake_detector
 Xota det_out det_ref vref bb_rst ib_ota bb_out vdd vss oxwake_ota
-Xcomparator bb_out vth clk data_out vdd vss oxwake_comparator
+Xcomparator bb_out vth clk ib_cmp data_out vdd vss oxwake_comparator
 
 * Bias and power-on reset
-Xbias ibias ib_det ib_ota vref rst_n vdd vss oxwake_bias
+Xbias ibias ib_det ib_ota ib_cmp vref rst_n vdd vss oxwake_bias
 
 * Route estimates between the baseband blocks
 Cw_bb_out bb_out vss 5f

@@ -1,6 +1,6 @@
 * Oxwake bias, vref and power-on reset
 
-.subckt oxwake_bias ibias ib_det ib_ota vref rst_n vdd vss
+.subckt oxwake_bias ibias ib_det ib_ota ib_cmp vref rst_n vdd vss
 
 * ibias diode and its mirrors
 * Long channels so the copies match without cascodes. xinmir is two of the
@@ -11,6 +11,12 @@ xindiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 xinmir gpb ibias mirror_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinmirlow mirror_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbdiode gpb gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ib_cmp, 50 nA sunk
+* The comparator preamplifier's tail, built as xinmir from two of the
+* diode's units in series.
+xcmpmir ib_cmp ibias cmp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmpmirlow cmp_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ib_ota, 100 nA sourced
 * Two units of xpbdiode, since a single pfet of twice the width copies only

@@ -1,6 +1,6 @@
 * Oxwake StrongARM comparator
 
-.subckt oxwake_comparator bb_out vth clk data_out vdd vss
+.subckt oxwake_comparator bb_out vth clk ib_cmp data_out vdd vss
 
 * buffer the clock
 * Minimum devices keep the buffer's own power small. clki still switches in

@@ -6,7 +6,7 @@ Idet 0 xreceiver.det_out dc 0 ac 0
 .subckt oxwake_afe rf_in clk ibias vth data_out code4 code3 code2 code1 code0 bb_rst ct_hold rst_n vdd vss
 Xdetector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd vss oxwake_detector
 Xota det_out det_ref vref bb_rst ib_ota bb_out vdd vss oxwake_ota
-Xbias ibias ib_det ib_ota vref rst_n vdd vss oxwake_bias
+Xbias ibias ib_det ib_ota ib_cmp vref rst_n vdd vss oxwake_bias
 .ends oxwake_afe
 
 .subckt oxwake_detector sec_p sec_n ct ib_det ct_hold det_out det_ref vdd vss
