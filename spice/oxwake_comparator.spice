@@ -1,66 +1,83 @@
-* Oxwake StrongARM comparator
+* Oxwake comparator, preamplifier and StrongARM latch
 
 .subckt oxwake_comparator bb_out vth clk ib_cmp data_out vdd vss
 
 * buffer the clock
-* Minimum devices keep the buffer's own power small. clki still switches in
-* about 1 ns under the larger cancellation (ff_hot).
+* Minimum devices keep the buffer's own power small.
 xbuf1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The second stage drives the tail, the four reset gates and the kick
-* cancellation.
 xbuf2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbuf2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input isolation
-* Both inputs see the same network, 250 kohm into a hold capacitor scaled with
-* the pair's area (pole at 2.0 MHz, AC of the comparator alone at tt), so the
-* 1 ns kick of each clock edge has decayed by the next decision. Capacitors of
-* 10.4 um a side cut the kick's peaks at bb_out to +17 and -22 mV but left
-* bb_out - vref at -4.9 to -2.9 mV at the counted decisions, because the
-* slower network was still settling (code_step_16 at ff_hot, code 21).
+* The preamplifier's gates take the place of the former hold capacitors
+* behind the same 250 kohm, so the OTA sees no more load than before.
 xiso_bb bb_out in_bb vss sky130_fd_pr__res_high_po w=0.35 l=250
 xiso_th vth in_th vss sky130_fd_pr__res_high_po w=0.35 l=250
-xhold_bb in_bb vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
-xhold_th in_th vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
 
-* tail
-* A narrow tail slows the integration, so the input pair sets the decision.
+* preamplifier pair
+* Five units a side for matching, 3.356 mV um over sqrt(80 um2) is 0.38 mV
+* a side. The tail is ib_cmp, sunk by the bias block.
+xpbb1 dbb in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbb2 dbb in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbb3 dbb in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbb4 dbb in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbb5 dbb in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpth1 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpth2 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpth3 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpth4 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpth5 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica units
+* One unit on each input carries a fixed share of the tail whatever the
+* input difference, and sets the loads' current through xref.
+xpbbr drep in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpthr drep in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascodes
+* They keep the latch's kick on pre_n and pre_p off the pair's drains.
+xcbb pre_n casc dbb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcth pre_p casc dth vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcrep rep casc drep vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=4.38 ps=4.38
+
+* cascode bias
+* A narrow, long diode on the tail puts casc about 0.12 V more above the
+* pair's sources than the cascodes' own gate drive, so the pair keeps its
+* drain margin at every corner.
+xcasrc casc rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcasdio casc casc ib_cmp vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* loads
+* Two units of xref on each side carry 80% of a branch, and the diode the
+* rest, which sets the gain. The units are long so that their current
+* matches, because in weak inversion their mismatch reaches the input
+* almost one to one.
+xref rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlnn1 pre_n rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlnn2 pre_n rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlnp1 pre_p rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlnp2 pre_p rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdn pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdp pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* equalize the preamplifier after each decision
+* Whichever of s and r rises with the decision shorts pre_p to pre_n until
+* the precharge, so the latch's kick and the last decision leave no
+* difference, and the preamplifier builds each new one from zero over the
+* half clock before the rising edge.
+xeqs pre_p s pre_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xeqr pre_p r pre_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch tail
 xtail tail clki vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* input pair
-* Threshold mismatch is the kit's only mismatch term for nfet_01v8, 3.36 mV um
-* over sqrt(w l), so 18 um2 gives 0.81 mV a device (model), three times the
-* first pair's area. With the latch the offset's 3 sigma about the mean is
-* -3.5 and +3.3 mV at ff_hot, -3.4 and +2.8 mV at tt and -3.1 and +2.5 mV at
-* ss_cold (schematic, benches/comparator.sp, 30 samples a corner).
-xin1 p1 in_bb tail vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin2 p2 in_th tail vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* kick cancellation
-* The input pair's channel forms when the tail turns on and vanishes at
-* precharge, which pulled its gate charge out of each input at every rising
-* clock edge and gave it back at every falling one. bb_out then moved by up to
-* 160 mV at ff_hot, and its tail through the summing node and det_out moved
-* bb_out by -27 mV at the next decision (-15 mV at tt). A device of the pair's
-* size on each input, its channel driven by clki, forms its channel when the
-* pair's vanishes and the reverse, so the inputs keep their charge. bb_out then
-* moves by +21 mV at the rising edges and -27 mV at the falling ones (+12 and
-* -20 mV with the first pair), and bb_out - vref is -3.9 to -1.3 mV at the
-* counted decisions (+2.5 to +3.5 mV), in code_step_16 at ff_hot, code 21,
-* read at 10 ns, with the nfet_01v8 detector and the OTA before its reference
-* cascodes. The same bench gives -4.1 to -3.2 mV at tt and -4.7 to -4.1 mV at
-* ss_cold, where the falling edge's tail is still settling. The cancellation
-* takes 0.30 of the comparator's 0.72 uW at tt (benches/comparator.sp without
-* mismatch, with and without these devices).
-xkbb clki in_bb clki vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xkth clki in_th clki vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* latch input pair
+* pre_p rises with bb_out, so it drives the side that sets data_out.
+xin1 p1 pre_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2 p2 pre_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled latch
-* The latch has four times its first area, in width at l = 0.5, to keep its
-* offset share small. At l = 1 it regenerated so slowly that both of its nodes
-* fell under the isolating inverters' threshold near balance, and data_out
-* pulsed for under 1 ns at the rising edges (doc/failures.rst).
 xlat1n o1 o2 p1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlat2n o2 o1 p2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlat1p o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
@@ -95,11 +112,15 @@ xoutp data_out qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xoutn data_out qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
-cw_p1 p1 vss 1f
-cw_p2 p2 vss 1f
-cw_o1 o1 vss 1f
-cw_o2 o2 vss 1f
-cw_clki clki vss 1f
+* The latch nodes and the clock take the loads that a compact drawing of
+* the former latch extracted, and the preamplifier's outputs an estimate.
+cw_p1 p1 vss 13f
+cw_p2 p2 vss 13f
+cw_o1 o1 vss 13f
+cw_o2 o2 vss 13f
+cw_clki clki vss 25f
+cw_pre_n pre_n vss 5f
+cw_pre_p pre_p vss 5f
 cw_s s vss 0.5f
 cw_r r vss 0.5f
 cw_q q vss 0.5f
