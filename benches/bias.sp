@@ -24,12 +24,16 @@ vsota ib_ota ota_diode 0
 xotadiode ota_diode ota_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 crst rst_n 0 5f
 
+* the preamplifier's tail, its node held where the pair's sources sit
+vscmp cmp_tail ib_cmp 0
+vcmptail cmp_tail 0 0.5
+
 * divider probe, after the other measurements
 ivprobe 0 vref pwl(0 0 1.2m 0 1.201m 2n)
 
 .control
 set num_threads=1
-save v(rst_n) v(vref) v(vdd) i(vsdet) i(vsota) i(vsupply) i(vbench)
+save v(rst_n) v(vref) v(vdd) i(vsdet) i(vsota) i(vscmp) i(vsupply) i(vbench)
 tran 100n 1.5m
 
 * release time of the power-on reset
@@ -45,6 +49,12 @@ let por_us = t_por*1e6
 meas tran idet_early avg i(vsdet) from=95u to=100u
 meas tran idet avg i(vsdet) from=1.15m to=1.2m
 meas tran iota avg i(vsota) from=1.15m to=1.2m
+let icmp = -1
+meas tran icmp avg i(vscmp) from=1.15m to=1.2m
+if icmp <= 0
+  echo "error: no current sunk at ib_cmp"
+  quit 1
+end
 meas tran vref_avg avg v(vref) from=1.15m to=1.2m
 meas tran isupply avg i(vsupply) from=1.15m to=1.2m
 meas tran ibench avg i(vbench) from=1.15m to=1.2m
@@ -54,11 +64,13 @@ meas tran vrst_low max v(rst_n) from=20u to=150u
 let ib_det_100us_na = idet_early*1e9
 let ib_det_na = idet*1e9
 let ib_ota_na = iota*1e9
+let ib_cmp_na = icmp*1e9
 let bias_power_uw = -(isupply + ibench)*vsup*1e6
 echo "por_us = $&por_us"
 echo "ib_det_100us_na = $&ib_det_100us_na"
 echo "ib_det_na = $&ib_det_na"
 echo "ib_ota_na = $&ib_ota_na"
+echo "ib_cmp_na = $&ib_cmp_na"
 let vref_v = vref_avg
 echo "vref_v = $&vref_v"
 echo "bias_power_uw = $&bias_power_uw"

@@ -63,11 +63,13 @@ device oxwake_bias_cap10 sky130_fd_pr__cap_mim_m3_1 {w 10 l 10 nx 1 ny 1}
 
 load oxwake_bias -silent
 
-# Net columns, m3, right of both rows
-set columns {pora porb gp gn gpb ibias ib_det ib_ota rst_n su por rtop vss vdd}
+# Ring sides, and the net columns on m3 right of both rows
+set ring_left -3.6
+set ring_right 84.4
+set columns {pora porb gp gn gpb ibias ib_det ib_ota ib_cmp rst_n su por rtop vss vdd}
 set index 0
 foreach net $columns {
-    set column($net) [expr {82.0 + $index}]
+    set column($net) [expr {$ring_right + 2.0 + $index}]
     incr index
 }
 
@@ -144,26 +146,28 @@ proc ring {left right bottom top diffusion contact substrate} {
 
 # Place the nfets in one row: the PTAT pair, the ibias mirror, the POR drain,
 # the start-up pair and the reset buffer's nfets
-# The mirror is three units between two dummies, its diode in the middle. The
-# wide pair sits at the ring's left side, because the middle of its 16 um
+# The mirror is five units between two dummies, its diode in the middle, with
+# each series pair (xinmir for gpb, xcmpmir for ib_cmp) split evenly about it.
+# The wide pair sits at the ring's left side, because the middle of its 16 um
 # fingers must stay within 15 um of a tap (LU.2).
 puts "oxwake_bias: nfet row"
-set ring_left -3.6
-set ring_right 80.0
-buses 17.0 -1.2 {vss rtop gp mirror_mid gpb por su pora porb rst_n} {gn ibias su por pora porb}
+buses 17.0 -1.2 {vss rtop gp mirror_mid cmp_mid gpb ib_cmp por su pora porb rst_n} {gn ibias su por pora porb}
 mos oxwake_bias_n_16_2 n 2.0 0 16 2 {rtop gp rtop gp rtop} gn
 mos oxwake_bias_n_14_2 n 8.9 0 14 2 {vss gate} gn
 set x 14.8
-foreach {nets gate} {{vss vss} tie {mirror_mid gpb} ibias {vss gate} ibias {vss mirror_mid} ibias {vss vss} tie} {
+foreach {nets gate} {
+    {vss vss} tie {ib_cmp cmp_mid} ibias {mirror_mid gpb} ibias {vss gate} ibias
+    {vss mirror_mid} ibias {cmp_mid vss} ibias {vss vss} tie
+} {
     mos oxwake_bias_n_1_4 n $x 0 1 4 $nets $gate
     set x [expr {$x + 5.2}]
 }
-mos oxwake_bias_n_0p5_20 n 49.0 0 0.5 20 {vss por} ibias
-mos oxwake_bias_n_0p42_1 n 60.9 0 0.42 1 {vss gp} su
-mos oxwake_bias_n_0p42_1 n 63.3 0 0.42 1 {vss su} gn
-mos oxwake_bias_n_0p42_4 n 67.2 0 0.42 4 {vss pora} por
-mos oxwake_bias_n_0p42_0p15 n 70.7 0 0.42 0.15 {vss porb} pora
-mos oxwake_bias_n_0p42_0p15 n 72.3 0 0.42 0.15 {vss rst_n} porb
+mos oxwake_bias_n_0p5_20 n 59.4 0 0.5 20 {vss por} ibias
+mos oxwake_bias_n_0p42_1 n 71.3 0 0.42 1 {vss gp} su
+mos oxwake_bias_n_0p42_1 n 73.7 0 0.42 1 {vss su} gn
+mos oxwake_bias_n_0p42_4 n 77.6 0 0.42 4 {vss pora} por
+mos oxwake_bias_n_0p42_0p15 n 81.1 0 0.42 0.15 {vss porb} pora
+mos oxwake_bias_n_0p42_0p15 n 82.7 0 0.42 0.15 {vss rst_n} porb
 ring $ring_left $ring_right -6.0 25.2 psd psc pwell
 via via1 $ring_left 17.0
 tap vss 17.0 $ring_left
@@ -281,8 +285,8 @@ puts "oxwake_bias: capacitors"
 set por_x 184.0
 set por_y 113.0
 place oxwake_bias_cap52 $por_x $por_y
-set top_x 118.0
-set bottom_x 160.0
+set top_x 122.4
+set bottom_x 164.4
 set cap_y 18.0
 place oxwake_bias_cap35 $top_x $cap_y
 place oxwake_bias_cap35 $bottom_x $cap_y
@@ -307,10 +311,10 @@ proc top {net x y} {
     rect metal4 [expr {$x - 0.3}] [expr {min($bus, $y)}] [expr {$x + 0.3}] [expr {max($bus, $y)}]
 }
 
-plate vref 112.0 [expr {$cap_y + 17.0}]
-top vdd 125.0 [expr {$cap_y + 16.0}]
-plate vss 150.0 [expr {$cap_y + 17.0}]
-top vref 162.0 [expr {$cap_y + 16.0}]
+plate vref 116.4 [expr {$cap_y + 17.0}]
+top vdd 129.4 [expr {$cap_y + 16.0}]
+plate vss 154.4 [expr {$cap_y + 17.0}]
+top vref 166.4 [expr {$cap_y + 16.0}]
 top vdd 190.0 [expr {$su_y + 4.0}]
 plate su 196.0 [expr {$su_y + 5.0}]
 plate por 170.0 [expr {$por_y - 26.0}]
@@ -342,7 +346,7 @@ foreach net $columns {
 
 # Label the ports and the nodes that benches probe
 puts "oxwake_bias: ports"
-foreach net {ibias ib_det ib_ota rst_n vdd vss} {
+foreach net {ibias ib_det ib_ota ib_cmp rst_n vdd vss} {
     pin $net metal3 $column($net) $label_y($net)
 }
 pin vref metal2 100.0 [dict get $up vref]

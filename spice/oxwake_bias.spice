@@ -14,7 +14,9 @@ xpbdiode gpb gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 
 * ib_cmp, 50 nA sunk
 * The comparator preamplifier's tail, built as xinmir from two of the
-* diode's units in series.
+* diode's units in series. With ib_cmp held at 0.5 V this sinks 49.4, 49.0
+* and 50.0 nA at tt, ss_cold and ff_hot (schematic, benches/bias.sp). The
+* two units are drawn outside xinmir's, one either side of the diode.
 xcmpmir ib_cmp ibias cmp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmpmirlow cmp_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

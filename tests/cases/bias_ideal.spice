@@ -1,10 +1,10 @@
 * Ideal stand-in for oxwake_bias, for the bias deck's own measurements
 
-.subckt oxwake_bias ibias ib_det ib_ota ib_cmp vref rst_n vdd vss params: rtop=9.6meg rbottom=9.6meg
+.subckt oxwake_bias ibias ib_det ib_ota ib_cmp vref rst_n vdd vss params: rtop=9.6meg rbottom=9.6meg icmp=50n
 rin ibias vss 1k
 idet vdd ib_det 163n
 iota vdd ib_ota 100n
-icmp ib_cmp vss 50n
+icmp ib_cmp vss {icmp}
 rtop vdd vref {rtop}
 rbottom vref vss {rbottom}
 ctop vdd vref 2.45p
