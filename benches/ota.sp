@@ -17,11 +17,12 @@ Oxwake baseband OTA loops and gain
 * supply
 vdd_aux vdd_aux 0 {vdd}
 
-* clock held low so the comparators rest in reset
+* clock held low so the comparators rest in reset, each on its own threshold
+* resistor, because a shared vth node carried one copy's signal through the
+* preamplifiers' tails into the others
 vclk clk_src 0 0
 rclk clk_src clk 1k
 vvth vth_src 0 {vdd/2 + 0.0393}
-rvth vth_src vth 10k
 
 * bias and detector
 * Each copy has its own bias block and detector, the detector's inputs quiet,
@@ -39,7 +40,8 @@ xbias_a ibias_a ib_det_a ib_a ib_cmp_a vref_a rst_n_a vdd_aux 0 oxwake_bias
 xcore_a sum_a plus_a ib_a out_a xr_a xr_a vdd_aux 0 oxwake_ota_core
 xinputs_a det_a ref_a sum_a plus_a vref_a 0 out_a dcn_a dcp_a vdd_aux 0 oxwake_ota_inputs
 xdcb_a ib_a vref_a dcn_a dcp_a dcf_a vdd_aux 0 oxwake_ota_dc_bias
-xcmp_a out_a vth clk ib_cmp_a data_a vdd_aux 0 oxwake_comparator
+rvth_a vth_src vth_a 10k
+xcmp_a out_a vth_a clk ib_cmp_a data_a vdd_aux 0 oxwake_comparator
 cw_a out_a 0 5f
 
 * Closed loop, the whole OTA, AC current into the filtered det_ref behind Cin'
@@ -54,7 +56,8 @@ xinputs_b det_b quiet_b sum_b plus_b vref_b rst_late_b out_b dcn_b dcp_b vdd_aux
 xdcb_b ib_b vref_b dcn_b dcp_b dcf_b vdd_aux 0 oxwake_ota_dc_bias
 xquiet_b ref_b quiet_b 0 dcf_b vdd_aux 0 oxwake_ota_replica_filter
 xdelay_b 0 rst_late_b vdd_aux 0 oxwake_ota_reset_delay
-xcmp_b out_b vth clk ib_cmp_b data_b vdd_aux 0 oxwake_comparator
+rvth_b vth_src vth_b 10k
+xcmp_b out_b vth_b clk ib_cmp_b data_b vdd_aux 0 oxwake_comparator
 cw_b out_b 0 5f
 
 * Closed loop, AC current into the (+) node for its capacitance and noise gain
@@ -67,7 +70,8 @@ xbias_k ibias_k ib_det_k ib_k ib_cmp_k vref_k rst_n_k vdd_aux 0 oxwake_bias
 xcore_k sum_k plus_k ib_k out_k xr_k xr_k vdd_aux 0 oxwake_ota_core
 xinputs_k det_k ref_k sum_k plus_k vref_k 0 out_k dcn_k dcp_k vdd_aux 0 oxwake_ota_inputs
 xdcb_k ib_k vref_k dcn_k dcp_k dcf_k vdd_aux 0 oxwake_ota_dc_bias
-xcmp_k out_k vth clk ib_cmp_k data_k vdd_aux 0 oxwake_comparator
+rvth_k vth_src vth_k 10k
+xcmp_k out_k vth_k clk ib_cmp_k data_k vdd_aux 0 oxwake_comparator
 cw_k out_k 0 5f
 btemp temp_c 0 v = temper
 
@@ -82,7 +86,8 @@ vprobe_l fwd_l ret_l dc 0 ac 1
 iinj_l 0 fwd_l dc 0 ac 0
 xinputs_l det_l ref_l ret_l plus_l vref_l 0 out_l dcn_l dcp_l vdd_aux 0 oxwake_ota_inputs
 xdcb_l ib_l vref_l dcn_l dcp_l dcf_l vdd_aux 0 oxwake_ota_dc_bias
-xcmp_l out_l vth clk ib_cmp_l data_l vdd_aux 0 oxwake_comparator
+rvth_l vth_src vth_l 10k
+xcmp_l out_l vth_l clk ib_cmp_l data_l vdd_aux 0 oxwake_comparator
 cw_l out_l 0 5f
 
 * Reset loop, reset switch closed, broken at the (-) input gate
@@ -97,7 +102,8 @@ vprobe_r fwd_r ret_r dc 0 ac 1
 iinj_r 0 fwd_r dc 0 ac 0
 xinputs_r det_r ref_r ret_r plus_r vref_r rst_r out_r dcn_r dcp_r vdd_aux 0 oxwake_ota_inputs
 xdcb_r ib_r vref_r dcn_r dcp_r dcf_r vdd_aux 0 oxwake_ota_dc_bias
-xcmp_r out_r vth clk ib_cmp_r data_r vdd_aux 0 oxwake_comparator
+rvth_r vth_src vth_r 10k
+xcmp_r out_r vth_r clk ib_cmp_r data_r vdd_aux 0 oxwake_comparator
 cw_r out_r 0 5f
 
 * Common-mode loop, listening, broken at the pfet tail's gate
@@ -111,7 +117,8 @@ vprobe_cl fwd_cl ret_cl dc 0 ac 1
 iinj_cl 0 fwd_cl dc 0 ac 0
 xinputs_cl det_cl ref_cl sum_cl plus_cl vref_cl 0 out_cl dcn_cl dcp_cl vdd_aux 0 oxwake_ota_inputs
 xdcb_cl ib_cl vref_cl dcn_cl dcp_cl dcf_cl vdd_aux 0 oxwake_ota_dc_bias
-xcmp_cl out_cl vth clk ib_cmp_cl data_cl vdd_aux 0 oxwake_comparator
+rvth_cl vth_src vth_cl 10k
+xcmp_cl out_cl vth_cl clk ib_cmp_cl data_cl vdd_aux 0 oxwake_comparator
 cw_cl out_cl 0 5f
 
 * Common-mode loop, reset, broken at the pfet tail's gate
@@ -125,7 +132,8 @@ vprobe_cr fwd_cr ret_cr dc 0 ac 1
 iinj_cr 0 fwd_cr dc 0 ac 0
 xinputs_cr det_cr ref_cr sum_cr plus_cr vref_cr rst_r out_cr dcn_cr dcp_cr vdd_aux 0 oxwake_ota_inputs
 xdcb_cr ib_cr vref_cr dcn_cr dcp_cr dcf_cr vdd_aux 0 oxwake_ota_dc_bias
-xcmp_cr out_cr vth clk ib_cmp_cr data_cr vdd_aux 0 oxwake_comparator
+rvth_cr vth_src vth_cr 10k
+xcmp_cr out_cr vth_cr clk ib_cmp_cr data_cr vdd_aux 0 oxwake_comparator
 cw_cr out_cr 0 5f
 
 .control

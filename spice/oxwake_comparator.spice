@@ -29,43 +29,46 @@ xpth3 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.
 xpth4 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpth5 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+xctail ib_cmp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * replica units
 * One unit on each input carries a fixed share of the tail whatever the
-* input difference, and sets the loads' current through xref.
-xpbbr drep in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpthr drep in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input difference, and sets the loads' current through xref. They have no
+* cascode, so their current starts the cascode bias at power-up, which would
+* otherwise leave the whole preamplifier off.
+xpbbr rep in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpthr rep in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascodes
 * They keep the latch's kick on pre_n and pre_p off the pair's drains.
 xcbb pre_n casc dbb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcth pre_p casc dth vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcrep rep casc drep vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=4.38 ps=4.38
 
 * cascode bias
 * A narrow, long diode on the tail puts casc about 0.12 V more above the
 * pair's sources than the cascodes' own gate drive, so the pair keeps its
 * drain margin at every corner.
-xcasrc casc rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcasdio casc casc ib_cmp vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcasrc casc rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcasdio casc casc ib_cmp vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * loads
 * Two units of xref on each side carry 80% of a branch, and the diode the
 * rest, which sets the gain. The units are long so that their current
 * matches, because in weak inversion their mismatch reaches the input
 * almost one to one.
-xref rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlnn1 pre_n rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlnn2 pre_n rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlnp1 pre_p rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlnp2 pre_p rep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xref rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xlnn1 pre_n rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xlnn2 pre_n rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xlnp1 pre_p rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xlnp2 pre_p rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xdn pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdp pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * equalize the preamplifier after each decision
 * Whichever of s and r rises with the decision shorts pre_p to pre_n until
 * the precharge, so the latch's kick and the last decision leave no
-* difference, and the preamplifier builds each new one from zero over the
-* half clock before the rising edge.
+* difference there, and the preamplifier builds each new one from zero over
+* the half clock before the rising edge.
 xeqs pre_p s pre_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xeqr pre_p r pre_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -78,10 +81,10 @@ xin1 p1 pre_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xin2 p2 pre_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled latch
-xlat1n o1 o2 p1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlat2n o2 o1 p2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlat1p o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlat2p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xlat1n o1 o2 p1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlat2n o2 o1 p2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlat1p o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.5 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xlat2p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.5 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * precharge while clk is low
 xrst1 o1 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
