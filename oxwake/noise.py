@@ -38,16 +38,21 @@ PROBE_FREQUENCY = 10e3
 COMPARATOR_DIFFERENCE = 1e-3
 COMPARATOR_STEP = 10e-12
 
-# Transconductance of the comparator's input stage, below its input filters' pole
+# The preamplifier's gain is read where the comparator bench reads it, and the gain that its
+# .noise run implies must agree with it, which catches a single-ended output or a lost factor of 2
+PREAMP_GAIN_AT = 1e3
+GAIN_AGREEMENT = 0.01
+
+# Transconductance of the latch's input pair
 TRANSCONDUCTANCE_AT = 10.0
 
 # Nodes of the listening receiver that the testbench reaches by their hierarchical names
 PROBES = {node: f"{chain.RECEIVER}.{node}" for node in ("det_out", "det_ref", "bb_out", "vref", "ct")}
 PROBES["plus"] = f"{chain.RECEIVER}.xota.plus"
 
-# Comparator nodes inside and at the edge of its input stage
-STAGE_INTERNAL = ("in_bb", "in_th", "tail")
-STAGE_PORTS = ("bb_out", "vth", "clki", "p1", "p2", "vss")
+# Comparator nodes inside and at the edge of the latch's input stage
+STAGE_INTERNAL = ("tail",)
+STAGE_PORTS = ("pre_p", "pre_n", "clki", "p1", "p2", "vss")
 
 DETECTOR = "detector pair and loads"
 REPLICA = "replica and its filter"
@@ -163,6 +168,71 @@ def band_low(highpass_hz):
     if not (math.isfinite(highpass_hz) and highpass_hz > 0):
         raise NoiseError(f"high-pass corner {highpass_hz} Hz is not positive")
     return min(BAND_LOW, highpass_hz / BELOW_HIGHPASS)
+
+
+def read_transfer(spectrum_path, input_path):
+    """Frequency and gain of a .noise run, its output density over its input-referred density."""
+    frequency, output = read_spectrum(spectrum_path)
+    grid, referred = read_spectrum(input_path)
+    if grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-9, atol=0):
+        raise NoiseError(f"{input_path}: frequencies differ from those of {spectrum_path}")
+    if np.any(referred <= 0):
+        raise NoiseError(f"{input_path}: an input-referred density is not positive")
+    return frequency, output / referred
+
+
+def refer(power, gain):
+    """Output noise power (V^2) referred to the input by a voltage gain."""
+    if not (math.isfinite(gain) and gain > 0):
+        raise NoiseError(f"gain {gain} is not positive")
+    if not (math.isfinite(power) and power >= 0):
+        raise NoiseError(f"noise power {power} is negative or not finite")
+    return power / gain ** 2
+
+
+def check_gain(frequency, transfer, gain, at=PREAMP_GAIN_AT):
+    """The gain that a .noise run implies at one frequency, which must match the AC run's gain."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise NoiseError(f"{at:g} Hz lies outside the transfer's {frequency[0]:g} to {frequency[-1]:g} Hz")
+    implied = math.sqrt(_power_at(frequency, np.asarray(transfer, dtype=float) ** 2, at))
+    if not math.isclose(implied, gain, rel_tol=GAIN_AGREEMENT):
+        raise NoiseError(f"the .noise run implies a gain of {implied:.4g} at {at:g} Hz, "
+                         f"the AC run reads {gain:.4g}, a ratio of {implied / gain:.3g}")
+    return implied
+
+
+def noise_bandwidth(frequency, transfer, gain, low=None, high=None):
+    """Bandwidth of white input noise through a transfer, the integral of its square over the
+    square of its low-frequency gain."""
+    return refer(integrate(frequency, transfer, low, high), gain)
+
+
+def pole_frequency(frequency, transfer, gain):
+    """Frequency at which a transfer first falls 3 dB below its low-frequency gain, log-interpolated."""
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=float)
+    if np.any(transfer <= 0):
+        raise NoiseError("the transfer holds a gain that is not positive")
+    level = gain / math.sqrt(2)
+    below = np.flatnonzero(transfer < level)
+    if below.size == 0:
+        raise NoiseError(f"the transfer stays above {level:.4g} up to {frequency[-1]:g} Hz")
+    index = int(below[0])
+    if index == 0:
+        raise NoiseError(f"the transfer starts at {transfer[0]:.4g}, already 3 dB under {gain:.4g}")
+    start, stop = frequency[index - 1], frequency[index]
+    first, last = transfer[index - 1], transfer[index]
+    share = math.log(first / level) / math.log(first / last)
+    return start * (stop / start) ** share
+
+
+def comparator_noise(preamp_power, latch_power, gain):
+    """Noise powers referred to bb_out: the preamplifier's output noise and the latch's own input
+    noise, each divided by the preamplifier's gain squared, and their sum."""
+    preamp = refer(preamp_power, gain)
+    latch = refer(latch_power, gain)
+    return {"preamp": preamp, "latch": latch, "total": preamp + latch}
 
 
 # Device contributions
@@ -463,11 +533,13 @@ def listening_receiver():
     return chain.receiver("Vrf rf_source 0 0", "0", LISTEN_CODE, clock=False)
 
 
-def noise_run(section, output, source, low, stop, workdir, run):
-    """Control lines of the run-th .noise run of a deck, with its spectrum file and device table."""
+def noise_run(section, output, source, low, stop, workdir, run, referred=False):
+    """Control lines of the run-th .noise run of a deck, with its spectrum file and device table,
+    and with its input-referred spectrum too where asked."""
+    written = f"\nwrdata {workdir}/{section}_input.txt inoise_spectrum" if referred else ""
     return f"""noise {output} {source} dec {POINTS_PER_DECADE} {low:.6g} {stop:.6g} 1
 setplot noise{2 * run - 1}
-wrdata {workdir}/{section}_spectrum.txt onoise_spectrum
+wrdata {workdir}/{section}_spectrum.txt onoise_spectrum{written}
 setplot noise{2 * run}
 echo "noise section {section}"
 print all
@@ -527,9 +599,46 @@ def receiver_cells(deck):
     return parse_netlist(deck + "\n" + chain.AFE.read_text())
 
 
-def comparator_input_stage(cells_text):
-    """The comparator's input stage as oxwake_comparator_input: every element on the hold nodes
-    of its inputs and on its tail, copied from the comparator's netlist."""
+def comparator_bench(input_v, clock):
+    """Bench sources of the comparator alone, its tail sunk by the bias block from 100 nA as in
+    the receiver, through a sense source. clock holds the line that drives clk."""
+    return f"""* Bench sources, the tail from the bias block
+Vsupply vdd 0 {{vdd}}
+Ibias vdd ibias 100n
+Vinput bb_out 0 dc {input_v} ac 1
+Vthreshold vth 0 dc {{vdd/2 + {V_TH}}}
+{clock}
+Vtail ib_cmp tail_sink 0
+Xbias ibias ib_det ib_ota tail_sink vref rst_n vdd 0 oxwake_bias
+Xcomparator bb_out vth clk ib_cmp data_out vdd 0 oxwake_comparator
+Cdata data_out 0 5f
+"""
+
+
+def preamp_deck(corner, workdir, low=BAND_LOW):
+    """The comparator with its clock low, both inputs at the threshold, and .noise of the
+    preamplifier's outputs, pre_p - pre_n, against the input."""
+    body = comparator_bench(f"{{vdd/2 + {V_TH}}}", "Vclock clk 0 0")
+    pre_p, pre_n = "xcomparator.pre_p", "xcomparator.pre_n"
+    control = f"""op
+let preamp_common_v = (v({pre_p}) + v({pre_n}))/2
+let preamp_tail_na = i(vtail)*1e9
+echo "preamp_common_v = $&preamp_common_v"
+echo "preamp_tail_na = $&preamp_tail_na"
+
+* gain where the comparator bench reads it
+ac lin 1 {PREAMP_GAIN_AT:g} {PREAMP_GAIN_AT:g}
+let preamp_gain = abs(v({pre_p}) - v({pre_n}))
+echo "preamp_gain = $&preamp_gain"
+
+* noise of the preamplifier's outputs over the model's band
+{noise_run("preamp", f"v({pre_p},{pre_n})", "vinput", low, BAND_HIGH, workdir, 1, referred=True)}"""
+    return chain.deck("* Comparator preamplifier noise", corner, body, control)
+
+
+def latch_input_stage(cells_text):
+    """The latch's input stage as oxwake_latch_input: every element on its tail, copied from the
+    comparator's netlist."""
     _, lines = parse_block(cells_text, "oxwake_comparator")
     kept = []
     for line in lines:
@@ -539,12 +648,12 @@ def comparator_input_stage(cells_text):
         beyond = set(instance.nodes) - set(STAGE_INTERNAL) - set(STAGE_PORTS)
         if beyond:
             raise NoiseError(f"comparator element {instance.name} reaches {', '.join(sorted(beyond))} "
-                             "beyond the input stage")
+                             "beyond the latch's input stage")
         kept.append(line)
     if not kept:
-        raise NoiseError("no comparator element on the input stage's nodes")
-    return "\n".join([f".subckt oxwake_comparator_input {' '.join(STAGE_PORTS)}", *kept,
-                      ".ends oxwake_comparator_input"]) + "\n"
+        raise NoiseError("no comparator element on the latch's input stage")
+    return "\n".join([f".subckt oxwake_latch_input {' '.join(STAGE_PORTS)}", *kept,
+                      ".ends oxwake_latch_input"]) + "\n"
 
 
 def latch_device(cells_text):
@@ -558,19 +667,14 @@ def latch_device(cells_text):
 
 
 def timing_deck(corner, workdir):
-    """The comparator alone at its threshold around its first clock edge."""
+    """The comparator 1 mV above its threshold around its first clock edge."""
     device = latch_device(chain.models_and_cells(corner))
-    body = f"""* Bench sources, the input 1 mV above the threshold
-Vsupply vdd 0 {{vdd}}
-Vinput bb_out 0 {{vdd/2 + {V_TH} + {COMPARATOR_DIFFERENCE:g}}}
-Vthreshold vth 0 {{vdd/2 + {V_TH}}}
-Vclock clock_source 0 pulse(0 {{vdd}} {chain.CLOCK_FIRST_EDGE:g} 2n 2n {chain.CLOCK_PERIOD / 2 - 2e-9:g} {chain.CLOCK_PERIOD:g})
-Rclock clock_source clk 100
-Xcomparator bb_out vth clk ib_cmp data_out vdd 0 oxwake_comparator
-Cdata data_out 0 5f
-"""
+    clock = (f"Vclock clock_source 0 pulse(0 {{vdd}} {chain.CLOCK_FIRST_EDGE:g} 2n 2n "
+             f"{chain.CLOCK_PERIOD / 2 - 2e-9:g} {chain.CLOCK_PERIOD:g})\nRclock clock_source clk 100")
+    body = comparator_bench(f"{{vdd/2 + {V_TH} + {COMPARATOR_DIFFERENCE:g}}}", clock)
     start = chain.CLOCK_FIRST_EDGE - 50e-9
     stop = chain.CLOCK_FIRST_EDGE + 100e-9
+    nodes = " ".join(f"v(xcomparator.{node})" for node in ("clki", "p1", "p2", "pre_p", "pre_n"))
     control = f"""* read the latch nfet's threshold in precharge, its source at vdd
 op
 let latch_vth = @{device}[vth]
@@ -580,13 +684,13 @@ echo "supply_v = $&supply_v"
 
 * run through the first decision
 tran {COMPARATOR_STEP:g} {stop:g} {start:g} {COMPARATOR_STEP:g}
-linearize v(xcomparator.clki) v(xcomparator.p1) v(xcomparator.p2)
-wrdata {workdir}/timing.txt v(xcomparator.clki) v(xcomparator.p1) v(xcomparator.p2)"""
+linearize {nodes}
+wrdata {workdir}/timing.txt {nodes}"""
     return chain.deck("* Comparator integration phase", corner, body, control)
 
 
 def integration_phase(times, clock, first, second, supply, latch_vth, after):
-    """Start, end and mean drain level of the comparator's integration phase.
+    """Start, end and mean drain level of the latch's integration phase.
 
     It starts when the buffered clock rises through vdd/2 and turns the tail on. It ends when the
     mean of p1 and p2 has fallen a latch nfet's threshold below vdd, because the latch then
@@ -604,33 +708,33 @@ def integration_phase(times, clock, first, second, supply, latch_vth, after):
     return start, end, waveform.mean_between(times, drains, start, end)
 
 
-def stage_deck(corner, workdir, drain_v, bandwidth, low=BAND_LOW):
-    """The input stage at an operating point of the evaluation phase: tail on, both inputs at the
-    threshold, both drains at the integration phase's mean level. The difference of the drain
-    currents is read as a voltage through two current-controlled sources."""
-    body = comparator_input_stage(chain.models_and_cells(corner)) + f"""* Bench sources
-Vinput bb_out 0 dc {{vdd/2 + {V_TH}}} ac 1
-Vthreshold vth 0 dc {{vdd/2 + {V_TH}}}
+def stage_deck(corner, workdir, drain_v, gate_v, bandwidth, low=BAND_LOW):
+    """The latch's input stage at an operating point of its integration phase: tail on, both gates
+    at the preamplifier's mean output level, both drains at the phase's mean level. The difference
+    of the drain currents is read as a voltage through two current-controlled sources."""
+    body = latch_input_stage(chain.models_and_cells(corner)) + f"""* Bench sources
+Vgate_p pre_p 0 dc {gate_v:.6g} ac 1
+Vgate_n pre_n 0 dc {gate_v:.6g}
 Vclock clki 0 {{vdd}}
 Vdrain drain 0 {drain_v:.6g}
 Vsense1 drain p1 0
 Vsense2 drain p2 0
-Xstage bb_out vth clki p1 p2 0 oxwake_comparator_input
+Xstage pre_p pre_n clki p1 p2 0 oxwake_latch_input
 Hfirst difference half Vsense1 1
 Hsecond half 0 Vsense2 -1
 """
     control = f"""op
 let pair_ua = i(vsense1)*1e6
-echo "comparator_pair_ua = $&pair_ua"
+echo "latch_pair_ua = $&pair_ua"
 
-* transconductance below the input filters' pole
+* transconductance
 ac lin 1 {TRANSCONDUCTANCE_AT:g} {TRANSCONDUCTANCE_AT:g}
 let transconductance = abs(v(difference))
 echo "transconductance_s = $&transconductance"
 
 * noise of the drain currents up to the window's bandwidth
-{noise_run("comparator", "v(difference)", "vinput", low, bandwidth, workdir, 1)}"""
-    return chain.deck("* Comparator input stage noise", corner, body, control)
+{noise_run("latch", "v(difference)", "vgate_p", low, bandwidth, workdir, 1)}"""
+    return chain.deck("* Comparator latch input stage noise", corner, body, control)
 
 
 # Measurement
@@ -728,44 +832,108 @@ def measure_receiver(corner, workdir, low):
     }
 
 
-def measure_comparator(corner, workdir, low):
+def comparator_entry(name, cells):
+    """Table key and name of a noise source of a comparator deck: a comparator element, the bias
+    block or the bench. Units of one array share their model and connections, so they share a key."""
+    location = locate(name, cells)
+    block, instance = location.cells[-1], location.instance
+    if block in ("oxwake_comparator", "oxwake_latch_input"):
+        return (block, instance.model, *instance.nodes), instance.name
+    if block == "oxwake_bias":
+        return "bias block", "bias block"
+    if len(location.cells) < 2:
+        return BENCH, BENCH
+    raise NoiseError(f"noise source {name} in {' / '.join(location.cells)} is not the comparator's")
+
+
+def referred_devices(result, cells, gain):
+    """Powers of a run's noise sources referred to the input by a gain, an entry for each element
+    or array of units, named by its first unit."""
+    powers, names, units = {}, {}, {}
+    for source, value in sorted(result["devices"].items()):
+        key, name = comparator_entry(source, cells)
+        powers[key] = powers.get(key, 0.0) + refer(value ** 2, gain)
+        names.setdefault(key, name)
+        units.setdefault(key, set()).add(name)
+    return {names[key] + (f" ({len(units[key])} units)" if len(units[key]) > 1 else ""): power
+            for key, power in powers.items()}
+
+
+def measure_preamp(corner, workdir, low):
+    for name in ("preamp_spectrum.txt", "preamp_input.txt"):
+        (workdir / name).unlink(missing_ok=True)
+    deck = preamp_deck(corner, workdir, low)
+    log, figures = run_deck(deck, workdir, "preamp", ["preamp_common_v", "preamp_tail_na", "preamp_gain"])
+    gain = figures["preamp_gain"]
+    if not gain > 1:
+        raise NoiseError(f"the preamplifier's gain of {gain:.4g} does not amplify")
+    if not figures["preamp_tail_na"] > 0:
+        raise NoiseError("the bias block sinks no tail current from the preamplifier")
+    result = checked_run(log, "preamp", workdir / "preamp_spectrum.txt")
+    frequency, transfer = read_transfer(workdir / "preamp_spectrum.txt", workdir / "preamp_input.txt")
+    check_gain(frequency, transfer, gain)
+    _, density = result["spectrum"]
+    return {
+        "gain": gain,
+        "common_v": figures["preamp_common_v"],
+        "tail_na": figures["preamp_tail_na"],
+        "pole_hz": pole_frequency(frequency, transfer, gain),
+        "bandwidth_hz": noise_bandwidth(frequency, transfer, gain),
+        "output_power": result["power"],
+        "top_decade": integrate(frequency, density, BAND_HIGH / 10, BAND_HIGH),
+        "devices": referred_devices(result, parse_netlist(deck), gain),
+    }
+
+
+def measure_latch(corner, workdir, low):
     timing_file = workdir / "timing.txt"
     timing_file.unlink(missing_ok=True)
     _, figures = run_deck(timing_deck(corner, workdir), workdir, "timing", ["latch_vth_v", "supply_v"])
-    wave = waveform.read_wrdata(timing_file, ["clki", "p1", "p2"])
+    try:
+        wave = waveform.read_wrdata(timing_file, ["clki", "p1", "p2", "pre_p", "pre_n"])
+    except waveform.MeasurementError as error:
+        raise NoiseError(str(error)) from error
     start, end, drain_v = integration_phase(wave["time"], wave["clki"], wave["p1"], wave["p2"],
                                             figures["supply_v"], figures["latch_vth_v"],
                                             chain.CLOCK_FIRST_EDGE - 20e-9)
+    gate_v = waveform.mean_between(wave["time"], (wave["pre_p"] + wave["pre_n"]) / 2, start, end)
     bandwidth = window_bandwidth(end - start)
     if bandwidth <= 10 * low:
-        raise NoiseError(f"comparator noise bandwidth of {bandwidth:g} Hz is below the band")
+        raise NoiseError(f"latch noise bandwidth of {bandwidth:g} Hz is below the band")
 
-    # refer the drain currents' noise to the inputs
-    # The stage's spectrum runs from the band's low edge up to 1/(2T) and is divided by the
-    # transconductance at 10 Hz, so the pair's flicker noise counts and the input filters' roll-off
-    # does not raise the referred noise.
-    spectrum = workdir / "comparator_spectrum.txt"
+    # refer the drain currents' noise to the latch's gates
+    # The spectrum runs from the band's low edge up to 1/(2T), so the pair's flicker noise counts.
+    spectrum = workdir / "latch_spectrum.txt"
     spectrum.unlink(missing_ok=True)
-    deck = stage_deck(corner, workdir, drain_v, bandwidth, low)
-    log, stage = run_deck(deck, workdir, "stage", ["comparator_pair_ua", "transconductance_s"])
+    deck = stage_deck(corner, workdir, drain_v, gate_v, bandwidth, low)
+    log, stage = run_deck(deck, workdir, "stage", ["latch_pair_ua", "transconductance_s"])
     transconductance = stage["transconductance_s"]
     if not transconductance > 0:
-        raise NoiseError("the comparator's input stage has no transconductance")
-    result = checked_run(log, "comparator", spectrum)
-    cells = parse_netlist(deck)
-    devices = {}
-    for name, value in result["devices"].items():
-        instance = locate(name, cells).instance.name
-        devices[instance] = devices.get(instance, 0.0) + (value / transconductance) ** 2
+        raise NoiseError("the latch's input stage has no transconductance")
+    result = checked_run(log, "latch", spectrum)
     return {
         "integration_s": end - start,
         "drain_v": drain_v,
+        "gate_v": gate_v,
         "bandwidth_hz": bandwidth,
-        "pair_ua": stage["comparator_pair_ua"],
+        "pair_ua": stage["latch_pair_ua"],
         "transconductance_s": transconductance,
-        "power": result["power"] / transconductance ** 2,
-        "devices": devices,
+        "input_power": refer(result["power"], transconductance),
+        "devices": referred_devices(result, parse_netlist(deck), transconductance),
     }
+
+
+def measure_comparator(corner, workdir, low):
+    """The comparator's noise referred to bb_out: .noise of the preamplifier, and the latch's input
+    stage over its integration phase, divided by the preamplifier's gain."""
+    preamp = measure_preamp(corner, workdir, low)
+    latch = measure_latch(corner, workdir, low)
+    powers = comparator_noise(preamp["output_power"], latch["input_power"], preamp["gain"])
+    devices = dict(preamp["devices"])
+    for name, power in latch["devices"].items():
+        devices[f"latch {name}"] = refer(power, preamp["gain"])
+    return {"preamp": preamp, "latch": latch, "power": powers["total"], "preamp_power": powers["preamp"],
+            "latch_power": powers["latch"], "devices": devices}
 
 
 def netlist_source():
@@ -782,10 +950,11 @@ def measure(corner, workdir, low=BAND_LOW):
     began = time.monotonic()
     print(f"noise {corner}: listening receiver, .noise at bb_out, det_out - det_ref and det_out", flush=True)
     receiver = measure_receiver(corner, workdir, low)
-    print(f"noise {corner}: comparator integration phase and input stage", flush=True)
+    print(f"noise {corner}: comparator preamplifier, latch integration phase and latch input stage", flush=True)
     comparator = measure_comparator(corner, workdir, low)
 
     figures = receiver["figures"]
+    preamp, latch = comparator["preamp"], comparator["latch"]
     bb_uv = math.sqrt(receiver["bb"]["power"]) * 1e6
     comparator_uv = math.sqrt(comparator["power"]) * 1e6
     result = {
@@ -804,11 +973,21 @@ def measure(corner, workdir, low=BAND_LOW):
         "ct_share_kit_pct": receiver["ct_share_kit_pct"],
         "replica_share_pct": shares(receiver["bb_groups"])[REPLICA],
         "comparator_noise_uv": comparator_uv,
-        "comparator_bandwidth_mhz": comparator["bandwidth_hz"] / 1e6,
-        "comparator_integration_ps": comparator["integration_s"] * 1e12,
-        "comparator_drain_v": comparator["drain_v"],
-        "comparator_pair_ua": comparator["pair_ua"],
-        "comparator_gm_us": comparator["transconductance_s"] * 1e6,
+        "comparator_preamp_noise_uv": math.sqrt(comparator["preamp_power"]) * 1e6,
+        "comparator_latch_noise_uv": math.sqrt(comparator["latch_power"]) * 1e6,
+        "comparator_preamp_gain": preamp["gain"],
+        "comparator_preamp_pole_mhz": preamp["pole_hz"] / 1e6,
+        "comparator_preamp_bandwidth_mhz": preamp["bandwidth_hz"] / 1e6,
+        "comparator_preamp_top_decade_uv": math.sqrt(refer(preamp["top_decade"], preamp["gain"])) * 1e6,
+        "comparator_preamp_common_v": preamp["common_v"],
+        "comparator_tail_na": preamp["tail_na"],
+        "comparator_latch_input_uv": math.sqrt(latch["input_power"]) * 1e6,
+        "comparator_latch_bandwidth_mhz": latch["bandwidth_hz"] / 1e6,
+        "comparator_latch_integration_ps": latch["integration_s"] * 1e12,
+        "comparator_latch_gate_v": latch["gate_v"],
+        "comparator_latch_drain_v": latch["drain_v"],
+        "comparator_latch_pair_ua": latch["pair_ua"],
+        "comparator_latch_gm_us": latch["transconductance_s"] * 1e6,
         "plus_node_ff": figures["plus_farad"] * 1e15,
         "plus_noise_gain": figures["plus_noise_gain"],
         "plus_ktc_uv": ktc(figures["temperature_k"], figures["plus_farad"]) * figures["plus_noise_gain"] * 1e6,
@@ -824,9 +1003,12 @@ def measure(corner, workdir, low=BAND_LOW):
 
 FIGURES = ("band_low_hz", "band_high_hz", "det_out_v", "bb_offset_mv", "bb_noise_uv", "bb_lowest_decade_uv",
            "det_noise_uv", "pair_shot_uv", "ct_gohm", "ct_share_pct", "ct_share_kit_pct", "replica_share_pct",
-           "comparator_noise_uv", "comparator_bandwidth_mhz", "comparator_integration_ps", "comparator_drain_v",
-           "comparator_pair_ua", "comparator_gm_us", "plus_node_ff", "plus_noise_gain", "plus_ktc_uv",
-           "noise_total_uv", "run_s")
+           "comparator_noise_uv", "comparator_preamp_noise_uv", "comparator_latch_noise_uv",
+           "comparator_preamp_gain", "comparator_preamp_pole_mhz", "comparator_preamp_bandwidth_mhz",
+           "comparator_preamp_top_decade_uv", "comparator_preamp_common_v", "comparator_tail_na",
+           "comparator_latch_input_uv", "comparator_latch_bandwidth_mhz", "comparator_latch_integration_ps",
+           "comparator_latch_gate_v", "comparator_latch_drain_v", "comparator_latch_pair_ua",
+           "comparator_latch_gm_us", "plus_node_ff", "plus_noise_gain", "plus_ktc_uv", "noise_total_uv", "run_s")
 
 
 def report(result):
@@ -835,13 +1017,20 @@ def report(result):
     band = f"{result['band_low_hz']:g} Hz to {result['band_high_hz'] / 1e6:g} MHz"
     lines = [*table(f"bb_out noise by contributor, {corner}, {band}", result["contributors"]),
              *table(f"det_out - det_ref noise by contributor, {corner}", result["det_contributors"]),
-             *table(f"comparator input stage referred to its inputs, {corner}", result["comparator_contributors"],
-                    limit=6),
+             *table(f"comparator noise referred to bb_out, {corner}", result["comparator_contributors"], limit=10),
              f"noise {corner}: {result['source']}",
              f"noise {corner}: bb_out is taken against ground, so vref's own noise is included",
              f"noise {corner}: ct_share_pct takes the larger of the kit's feed noise and 4kT times ct's conductance",
-             f"noise {corner}: comparator_noise_uv is an estimate, from .noise of the input stage at an operating "
-             f"point of its evaluation phase over a {result['comparator_integration_ps']:.0f} ps window",
+             f"noise {corner}: comparator_preamp_noise_uv is .noise of pre_p - pre_n with the clock low and the "
+             f"inputs at the threshold, integrated over {band} and divided by the preamplifier's gain of "
+             f"{result['comparator_preamp_gain']:.3g} at {PREAMP_GAIN_AT:g} Hz. Its own pole at "
+             f"{result['comparator_preamp_pole_mhz']:.3g} MHz limits what counts to a noise bandwidth of "
+             f"{result['comparator_preamp_bandwidth_mhz']:.3g} MHz",
+             f"noise {corner}: comparator_latch_noise_uv is an estimate, from .noise of the latch's input stage "
+             f"at an operating point of its integration phase over a "
+             f"{result['comparator_latch_integration_ps']:.0f} ps window, divided by the preamplifier's gain",
+             f"noise {corner}: comparator_noise_uv is the root sum of squares of the two, so its latch share "
+             "is an estimate too",
              f"noise {corner}: plus_ktc_uv is an estimate, a fresh offset at each baseline reset, "
              "and is left out of noise_total_uv"]
     lines += [f"{name} = {result[name]:.6g}" for name in FIGURES]

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from oxwake import chain, noise
+from oxwake.constants import V_TH
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -283,12 +284,149 @@ def test_receiver_deck_listens(schematic_models, tmp_path):
     assert re.search(r"^ac dec 20 0\.0005 1e\+08$", lower, re.MULTILINE)
 
 
-def test_comparator_input_stage(schematic_models, tmp_path):
-    print("comparator input stage and latch device from the schematic")
-    stage = noise.comparator_input_stage(schematic_cells())
-    names = [line.split()[0] for line in stage.splitlines()[1:-1]]
-    assert names == ["xiso_bb", "xiso_th", "xhold_bb", "xhold_th", "xtail", "xin1", "xin2", "xkbb", "xkth"]
+def single_pole_preamp(tmp_path, gain, pole, white):
+    """Spectrum files of a preamplifier with white input noise and one pole, as a .noise run
+    writes them: the output density and the input-referred one, which is the output over |H|."""
+    frequency = log_grid(noise.BAND_LOW, noise.BAND_HIGH, noise.POINTS_PER_DECADE)
+    transfer = gain / np.sqrt(1 + (frequency / pole) ** 2)
+    output, referred = tmp_path / "preamp_spectrum.txt", tmp_path / "preamp_input.txt"
+    output.write_text("".join(f"{f:.10e} {math.sqrt(white) * h:.10e}\n" for f, h in zip(frequency, transfer)))
+    referred.write_text("".join(f"{f:.10e} {math.sqrt(white):.10e}\n" for f in frequency))
+    return output, referred
+
+
+def test_single_pole_preamp_referred_by_its_gain(tmp_path):
+    print("single-pole preamplifier: output noise over the band divided by the low-frequency gain")
+    gain, pole, white = 7.0, 3e5, (100e-9) ** 2
+    output, referred = single_pole_preamp(tmp_path, gain, pole, white)
+    frequency, transfer = noise.read_transfer(output, referred)
+    assert transfer[0] == pytest.approx(gain, rel=1e-9)
+    assert noise.check_gain(frequency, transfer, gain) == pytest.approx(gain, rel=1e-5)
+    band = math.atan(noise.BAND_HIGH / pole) - math.atan(noise.BAND_LOW / pole)
+    _, density = noise.read_spectrum(output)
+    power = noise.refer(noise.integrate(frequency, density), gain)
+    assert power == pytest.approx(white * pole * band, rel=2e-3)
+    assert math.sqrt(power) == pytest.approx(100e-9 * math.sqrt(math.pi / 2 * pole), rel=2e-3)
+    assert noise.noise_bandwidth(frequency, transfer, gain) == pytest.approx(pole * band, rel=2e-3)
+    assert noise.pole_frequency(frequency, transfer, gain) == pytest.approx(pole, rel=5e-3)
+
+
+def test_referral_divides_the_power_by_the_gain_squared():
+    print("referral by a gain of 2, and the two shares of the comparator against bb_out")
+    assert noise.refer(4e-12, 2.0) == pytest.approx(1e-12)
+    shares = noise.comparator_noise((700e-6) ** 2, (420e-6) ** 2, 7.0)
+    assert math.sqrt(shares["preamp"]) == pytest.approx(100e-6)
+    assert math.sqrt(shares["latch"]) == pytest.approx(60e-6)
+    assert math.sqrt(shares["total"]) == pytest.approx(math.hypot(100e-6, 60e-6))
+    for gain in (0.0, -7.0, float("nan")):
+        with pytest.raises(noise.NoiseError):
+            noise.refer(1e-12, gain)
+    for power in (-1e-12, float("inf")):
+        with pytest.raises(noise.NoiseError):
+            noise.refer(power, 7.0)
+
+
+def test_gain_of_the_noise_run_must_match_the_ac_gain():
+    print("gain implied by the .noise run: 2 in the case files, a single-ended half or a double caught")
+    frequency, transfer = noise.read_transfer(CASES / "noise_spectrum_white.txt", CASES / "noise_input_white.txt")
+    assert np.allclose(transfer, 2.0)
+    assert noise.check_gain(frequency, transfer, 2.0) == pytest.approx(2.0)
+    assert noise.check_gain(frequency, transfer, 2.0 * (1 + noise.GAIN_AGREEMENT / 2)) == pytest.approx(2.0)
+    for wrong in (1.0, 4.0, 2.0 * (1 + 2 * noise.GAIN_AGREEMENT)):
+        with pytest.raises(noise.NoiseError):
+            noise.check_gain(frequency, transfer, wrong)
+    with pytest.raises(noise.NoiseError):
+        noise.check_gain(frequency, transfer, 2.0, at=2e6)
+
+
+def test_bad_transfers_fail():
+    print("input-referred spectra: missing, garbled, zero, on another grid; a transfer with no pole")
+    output = CASES / "noise_spectrum_white.txt"
+    for name in ("noise_input_missing.txt", "noise_input_garbled.txt", "noise_input_zero.txt",
+                 "noise_input_other_grid.txt"):
+        with pytest.raises(noise.NoiseError):
+            noise.read_transfer(output, CASES / name)
+    with pytest.raises(noise.NoiseError):
+        noise.read_transfer(CASES / "noise_spectrum_garbled.txt", CASES / "noise_input_white.txt")
+    frequency = log_grid(10, 1e6, 5)
+    with pytest.raises(noise.NoiseError):
+        noise.pole_frequency(frequency, np.full_like(frequency, 2.0), 2.0)
+    with pytest.raises(noise.NoiseError):
+        noise.pole_frequency(frequency, np.full_like(frequency, 1.0), 2.0)
+    with pytest.raises(noise.NoiseError):
+        noise.pole_frequency(frequency, np.where(frequency > 1e4, 0.0, 2.0), 2.0)
+
+
+def test_preamp_deck(schematic_models, tmp_path):
+    print("preamplifier deck: clock low, inputs at the threshold, tail from the bias block, sparse solver")
+    deck = noise.preamp_deck("tt", tmp_path)
+    lines = deck.splitlines()
+    threshold = f"{{vdd/2 + {V_TH}}}"
+    for line in (f"Vinput bb_out 0 dc {threshold} ac 1", f"Vthreshold vth 0 dc {threshold}", "Vclock clk 0 0",
+                 "Ibias vdd ibias 100n", "Vtail ib_cmp tail_sink 0",
+                 "Xbias ibias ib_det ib_ota tail_sink vref rst_n vdd 0 oxwake_bias",
+                 "Xcomparator bb_out vth clk ib_cmp data_out vdd 0 oxwake_comparator",
+                 "ac lin 1 1000 1000", "let preamp_gain = abs(v(xcomparator.pre_p) - v(xcomparator.pre_n))",
+                 f"wrdata {tmp_path}/preamp_spectrum.txt onoise_spectrum",
+                 f"wrdata {tmp_path}/preamp_input.txt inoise_spectrum"):
+        assert line in lines, line
+    assert re.findall(r"^noise .*$", deck, re.MULTILINE) == [
+        "noise v(xcomparator.pre_p,xcomparator.pre_n) vinput dec 20 0.01 1e+08 1"]
+    assert not re.search(r"^\.options?\b.*\bklu\b", deck, re.MULTILINE | re.IGNORECASE)
+    lower = noise.preamp_deck("tt", tmp_path, low=5e-4)
+    assert re.search(r"^noise \S+ vinput dec 20 0\.0005 1e\+08 1$", lower, re.MULTILINE)
+
+
+def test_preamp_sources_by_element(schematic_models, tmp_path):
+    print("preamplifier noise sources: units of one array in one entry, the bias block in another")
+    cells = noise.parse_netlist(noise.preamp_deck("tt", tmp_path))
+    result = noise.contributions((CASES / "noise_preamp.log").read_text(), "preamp")
+    devices = noise.referred_devices(result, cells, 2.0)
+    assert devices == pytest.approx({"xpbb1 (2 units)": 2 * 9e-8 / 4, "xiso_bb": 4e-8 / 4, "bias block": 1e-12 / 4})
+    stray = noise.contributions((CASES / "noise_preamp.log").read_text(), "stray")
+    with pytest.raises(noise.NoiseError):
+        noise.referred_devices(stray, cells, 2.0)
+
+
+def test_latch_input_stage(schematic_models, tmp_path):
+    print("latch input stage on pre_p and pre_n, and the latch device, from the schematic")
+    stage = noise.latch_input_stage(schematic_cells())
+    lines = stage.splitlines()
+    assert lines[0] == ".subckt oxwake_latch_input pre_p pre_n clki p1 p2 vss"
+    assert [line.split()[0] for line in lines[1:-1]] == ["xtail", "xin1", "xin2"]
+    assert [line.split()[1:5] for line in lines[2:4]] == [["p1", "pre_p", "tail", "vss"], ["p2", "pre_n", "tail", "vss"]]
     assert noise.latch_device(schematic_cells()) == "m.xcomparator.xlat1n.msky130_fd_pr__nfet_01v8"
-    deck = noise.stage_deck("tt", tmp_path, 1.9, 1.2e9)
-    assert re.search(r"^noise v\(difference\) vinput dec 20 0\.01 1\.2e\+09 1$", deck, re.MULTILINE)
+    deck = noise.stage_deck("tt", tmp_path, 1.4, 0.8, 1.2e9)
+    for line in ("Vgate_p pre_p 0 dc 0.8 ac 1", "Vgate_n pre_n 0 dc 0.8", "Vdrain drain 0 1.4",
+                 "Xstage pre_p pre_n clki p1 p2 0 oxwake_latch_input"):
+        assert line in deck.splitlines(), line
+    assert re.search(r"^noise v\(difference\) vgate_p dec 20 0\.01 1\.2e\+09 1$", deck, re.MULTILINE)
     assert re.search(r"^ac lin 1 10 10$", deck, re.MULTILINE)
+    with pytest.raises(noise.NoiseError):
+        noise.latch_input_stage(schematic_cells().replace("xtail tail clki vss", "xtail tail clki ib_cmp"))
+
+
+def test_timing_deck_biases_the_preamp(schematic_models, tmp_path):
+    print("timing deck: the bias block's tail, 1 mV over the threshold, the preamplifier's outputs written")
+    deck = noise.timing_deck("tt", tmp_path)
+    lines = deck.splitlines()
+    assert "Xbias ibias ib_det ib_ota tail_sink vref rst_n vdd 0 oxwake_bias" in lines
+    assert f"Vinput bb_out 0 dc {{vdd/2 + {V_TH} + 0.001}} ac 1" in lines
+    nodes = "v(xcomparator.clki) v(xcomparator.p1) v(xcomparator.p2) v(xcomparator.pre_p) v(xcomparator.pre_n)"
+    assert f"wrdata {tmp_path}/timing.txt {nodes}" in lines
+
+
+def test_report_names_the_band_and_the_estimate():
+    print("report: the preamplifier's band, pole and noise bandwidth, and the latch share as an estimate")
+    result = {name: 1.0 for name in noise.FIGURES}
+    result.update(corner="tt", source="schematic", band_low_hz=0.01, band_high_hz=1e8, comparator_preamp_gain=6.95,
+                  comparator_preamp_pole_mhz=0.329, comparator_preamp_bandwidth_mhz=0.581,
+                  comparator_latch_integration_ps=4015, contributors={"a": 1e-12}, det_contributors={"a": 1e-12},
+                  comparator_contributors={"xpbb1 (5 units)": 3e-12, "latch xin1": 1e-12})
+    lines = noise.report(result)
+    preamp = [line for line in lines if "comparator_preamp_noise_uv is" in line]
+    assert len(preamp) == 1
+    for words in ("0.01 Hz to 100 MHz", "gain of 6.95 at 1000 Hz", "pole at 0.329 MHz", "noise bandwidth of 0.581 MHz"):
+        assert words in preamp[0], words
+    assert any("comparator_latch_noise_uv is an estimate" in line for line in lines)
+    assert "comparator_noise_uv = 1" in lines and "noise_total_uv = 1" in lines
