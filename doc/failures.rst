@@ -1752,6 +1752,70 @@ burst at ss_cold at reltol 1e-4 under the settings put the zeros after the
 clip at +14.39 mV against the bench's +18.74 mV in that CI run, 0 errors in
 both, so the bench's zeros there stay upper bounds.
 
+Preamplifier's load against its pole and offset
+-----------------------------------------------
+
+At 25 nA a side the preamplifier's pair has about 0.6 uS, so a gain of 4 with a
+1 MHz pole leaves about 25 fF on each output. Loads small enough for that
+(weak-inversion pfet diodes, or diodes and cross-coupled pfets) carry the
+pfet's 5.9 mV um of mismatch almost one to one to the input, and triode or
+res_high_po loads of about 6 Mohm bring their own pole near 0.1 to 0.3 MHz.
+Long current-source loads with a small diode keep the offset but set the pole
+at 0.19 to 0.23 MHz (comparator bench, schematic), so the pole stays unmet.
+
+Comparator offset with the preamplifier
+---------------------------------------
+
+The first cut, latch input pair w 4, l 2 with the former latch, read
+-3.67/+3.51 mV at ff_hot over 30 samples against comparator_offset_budget's
+3.5 mV, and a latch input pair twice as wide 1.68 mV of sigma over 60 samples,
+because its gate capacitance lowers the gain that the preamplifier builds in a
+half clock. With w 2, l 2, the latch's cross-coupled devices at three quarters
+of their width and 0.4 pF on the tail, 30 samples read -3.11/+2.89 mV (signoff
+sim, schematic). A pair twice as long read 1.00 mV of sigma against 1.17 mV,
+but doubles the load behind the isolation resistors.
+
+Preamplifier without an equalizer
+---------------------------------
+
+Without a switch across pre_p and pre_n, the latch's kick at each rising edge
+decayed through the preamplifier's 0.5 us time constant and the decision before
+it set the next one, so the comparator bench read 1.5 to 2.5 mV of hysteresis
+over the corners, where the ramp's resolution alone reads 0.5 or 1.0 mV. A slow inverter on
+clkb as the switch's gate drew 0.628 uW at tt, and a gate from s, r and clkb in
+two NOR gates 0.526 uW. The switch is driven by s and r (signoff sim of the
+comparator bench, schematic).
+
+Preamplifier's operating point at ss_cold
+-----------------------------------------
+
+With its current sources, diode and cascode bias at l = 20, the receiver's
+operating point at ss_cold diverged to nan in every node at 30 of the balun
+deck's 32 codes, gmin and source stepping failing and the transient operating
+point with them (scratch copy of the calibration's band deck). The same deck
+with those devices at l = 16 solves every code. A cascode on the replica units
+gave the preamplifier a second operating point with every branch off, so the
+replica units feed xref directly.
+
+Kick through the preamplifier's tail
+------------------------------------
+
+The preamplifier's pair hangs its gate capacitance on the tail, which moves with
+the latch's common-mode kick on pre_p and pre_n, so bb_out moved by -1.8 mV at
+the rising edges and +2.1 mV at the falling ones in code_step_1 at ff_hot
+(scratch copy of the bench read on the simulator's time points). 0.4 pF on the
+tail brings that to -1.27 and +1.32 mV, and vth moves by 0.08 mV.
+
+ota bench's shared threshold
+----------------------------
+
+With the preamplifier powered while the clock is low, the seven comparator
+copies of benches/ota.sp on one vth node coupled each copy's AC signal into the
+others through their tails, and ota_stability read 1.6 degrees at tt with the
+listening loop crossing at 1.93 MHz. With each copy on its own 10 kohm to the
+threshold source it reads 81.4 degrees, the listening loop crossing at
+0.41 MHz as with the former comparator (signoff sim, schematic).
+
 Tolerance studies
 -----------------
 

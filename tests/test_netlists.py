@@ -39,9 +39,12 @@ def test_every_multi_unit_device_gives_mult(path):
 
 
 COMPARATOR = ROOT / "spice" / "oxwake_comparator.spice"
-# Each pair holds the two sides of one matched device, and the cancellation mirrors the input pair
-MATCHED = [("xin1", "xin2"), ("xkbb", "xkth"), ("xlat1n", "xlat2n"), ("xlat1p", "xlat2p"),
-           ("xiso_bb", "xiso_th"), ("xhold_bb", "xhold_th"), ("xin1", "xkbb")]
+# Each pair holds the two sides of one matched device, and every unit of the preamplifier's pair
+# matches its replica units
+PAIR_UNITS = [(f"xpbb{unit}", f"xpth{unit}") for unit in range(1, 6)]
+MATCHED = [("xin1", "xin2"), ("xlat1n", "xlat2n"), ("xlat1p", "xlat2p"), ("xiso_bb", "xiso_th"),
+           *PAIR_UNITS, ("xpbbr", "xpthr"), ("xpbb1", "xpbbr"), ("xcbb", "xcth"), ("xdn", "xdp"),
+           ("xlnn1", "xlnp1"), ("xlnn2", "xlnp2"), ("xref", "xlnn1"), ("xeqs", "xeqr")]
 INSTANCE = re.compile(r"^\s*(x\S+)\s.*?\b(sky130_fd_pr__\S+)\s+(.*)$", re.IGNORECASE)
 SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)")
 
@@ -71,18 +74,29 @@ def unmatched(text):
 
 def matched_netlist(**changes):
     lines = {
-        "xin1": "p1 in_bb tail vss sky130_fd_pr__nfet_01v8 w=6 l=3",
-        "xin2": "p2 in_th tail vss sky130_fd_pr__nfet_01v8 w=6 l=3",
-        "xkbb": "clki in_bb clki vss sky130_fd_pr__nfet_01v8 w=6 l=3",
-        "xkth": "clki in_th clki vss sky130_fd_pr__nfet_01v8 w=6 l=3",
-        "xlat1n": "o1 o2 p1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5",
-        "xlat2n": "o2 o1 p2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5",
-        "xlat1p": "o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5",
-        "xlat2p": "o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5",
+        "xin1": "p1 pre_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=2",
+        "xin2": "p2 pre_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=2",
+        "xlat1n": "o1 o2 p1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5",
+        "xlat2n": "o2 o1 p2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5",
+        "xlat1p": "o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.5",
+        "xlat2p": "o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.5",
         "xiso_bb": "bb_out in_bb vss sky130_fd_pr__res_high_po w=0.35 l=250",
         "xiso_th": "vth in_th vss sky130_fd_pr__res_high_po w=0.35 l=250",
-        "xhold_bb": "in_bb vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3",
-        "xhold_th": "in_th vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3",
+        **{f"xpbb{unit}": "dbb in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8" for unit in range(1, 6)},
+        **{f"xpth{unit}": "dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8" for unit in range(1, 6)},
+        "xpbbr": "rep in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8",
+        "xpthr": "rep in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8",
+        "xcbb": "pre_n casc dbb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+        "xcth": "pre_p casc dth vss sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+        "xdn": "pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4",
+        "xdp": "pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4",
+        "xref": "rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16",
+        "xlnn1": "pre_n rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16",
+        "xlnn2": "pre_n rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16",
+        "xlnp1": "pre_p rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16",
+        "xlnp2": "pre_p rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=16",
+        "xeqs": "pre_p s pre_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "xeqr": "pre_p r pre_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
     }
     lines.update(changes)
     return "\n".join(f"{name} {body}" for name, body in lines.items() if body is not None)
@@ -91,12 +105,12 @@ def matched_netlist(**changes):
 def test_matched_devices_reader():
     print("matched comparator devices: equal, resized, missing and of another model")
     assert unmatched(matched_netlist()) == []
-    assert unmatched(matched_netlist(xin2="p2 in_th tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5")) == [
-        "xin1 ('sky130_fd_pr__nfet_01v8', '6', '3') differs from xin2 ('sky130_fd_pr__nfet_01v8', '6', '1.5')"]
-    assert len(unmatched(matched_netlist(xin1="p1 in_bb tail vss sky130_fd_pr__nfet_01v8 w=12 l=3"))) == 2
-    assert unmatched(matched_netlist(xhold_th="in_th vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8"))
-    assert unmatched(matched_netlist(xlat1p="o1 o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.5"))
-    assert unmatched(matched_netlist(xkth=None)) == ["xkbb or xkth is missing"]
+    assert unmatched(matched_netlist(xin2="p2 pre_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=1")) == [
+        "xin1 ('sky130_fd_pr__nfet_01v8', '2', '2') differs from xin2 ('sky130_fd_pr__nfet_01v8', '2', '1')"]
+    assert len(unmatched(matched_netlist(xpbb1="dbb in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=4 l=8"))) == 2
+    assert unmatched(matched_netlist(xlnp2="pre_p rep vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=8"))
+    assert unmatched(matched_netlist(xlat1p="o1 o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5"))
+    assert unmatched(matched_netlist(xpth3=None)) == ["xpbb3 or xpth3 is missing"]
 
 
 def test_comparator_matched_devices_are_equal_instances():
