@@ -3,15 +3,15 @@
 # Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model fed from
 # the extracted core, with the detector as it listens for the threshold and as it calibrates for
 # the pilot, under the kit's ngspice settings (spice/ngspice/.spiceinit). The threshold clears
-# tt's zeros and ff_hot's ones at -43 dBm, 1 dB below the sensitivity row, each 5.12 sigma clear
-# (ff_hot: 6.20 mV rms, 6.01 mV of threshold error, 77.04 mV of step). With it ss_cold's best
-# code 13 reaches half count at -45.89 dBm with the centre-tap bypass closed.
+# tt's zeros and ff_hot's ones at -43 dBm, 1 dB below the sensitivity row, each 5.04 sigma clear
+# (ff_hot: 6.27 mV rms, 6.01 mV of threshold error, 76.78 mV of step). With it ss_cold's best
+# code 13 reaches half count at -45.97 dBm with the centre-tap bypass closed.
 
 # Slicing threshold above vref (V)
-V_TH = 0.0393
+V_TH = 0.0392
 
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
-PILOT_DBM = -42.9
+PILOT_DBM = -43.0
 
 # Bounds on 3 sigma about the mean of 30 mismatch samples (mV), each held by its own row at this
 # value on the bench that measures it: the comparator's offset and the listening bb_out - vref at

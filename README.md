@@ -171,8 +171,8 @@ The calibration runs in the real-number model of the chain (`model/oxwake_chain.
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 39.3 mV above vref | the threshold that clears the zeros of tt and the ones of ff_hot at -43 dBm, 1 dB below the sensitivity row, each 5.12 sigma clear, which also clears every other corner (model, `make constants` on the extracted core, under the kit's ngspice settings) |
-| PILOT_DBM | -42.9 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
+| V_TH | 39.2 mV above vref | the threshold that clears the zeros of tt and the ones of ff_hot at -43 dBm, 1 dB below the sensitivity row, each 5.12 sigma clear, which also clears every other corner (model, `make constants` on the extracted core, under the kit's ngspice settings) |
+| PILOT_DBM | -43.0 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
 
 ## Pins
 
