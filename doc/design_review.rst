@@ -31,7 +31,10 @@ review of the receiver with its bias block drawn and of the margins that it
 left. R71, R72 and R83 are answered in the design and covered by tests, and
 ran in the clean-clone ``.ci/run`` on commit 0857ad2 and again on cd4d402. The others are open and
 listed in signoff/pending, with what was built and measured for them in
-doc/failures.rst.
+doc/failures.rst. R85 to R96 come from a review of the comparators tried for
+those margins. R85, R86, R89, R91, R92, R94 and R96 are answered by the
+preamplifier comparator, whose own runs are recorded in doc/failures.rst, and
+the others are open.
 
 .. list-table::
    :header-rows: 1
@@ -879,3 +882,86 @@ doc/failures.rst.
      - serious
      - Open.
      - strong_packet in signoff/pending
+   * - R85
+     - Every comparator whose gates hang on bb_out leaves a kick there, which
+       the DC path rectifies and the solver gets wrong.
+     - serious
+     - A cascoded continuous-time preamplifier on bb_out and vth drives the
+       StrongARM latch, with the hold capacitors and the kick cancellation
+       removed and the preamplifier equalized after each decision. bb_out
+       moves by -1.27 and +1.32 mV at the edges at ff_hot and by -0.22 and
+       +0.21 mV at ss_cold, and code_step_1 reads +1.80 to +1.91 mV at the
+       counted decisions at ff_hot against 7.45 mV before.
+     - A scratch copy of code_step_1 read on the simulator's time points, and
+       code_step at every corner in CI
+   * - R86
+     - Hold gates trade the kick for offset.
+     - serious
+     - The preamplifier drives the latch's inputs while it decides, and the
+       hold gates are not in the design.
+     - comparator bench (comparator_offset_budget)
+   * - R87
+     - The final step's two tight methods disagree by more than its margin.
+     - serious
+     - Open. The options for both tight methods are built, and the runs on
+       the preamplifier's design are not made.
+     - code_step_methods in signoff/pending
+   * - R88
+     - The strong burst at reltol 1e-4 sets CI's floor above its own budget.
+     - serious
+     - Open. The options for the bound's candidates are built, and the runs
+       on the preamplifier's design are not made, so ff_hot keeps reltol 1e-4.
+     - strong_burst_tolerance and ci_time in signoff/pending
+   * - R89
+     - Scratch and tight runs ran without the kit's ngspice settings.
+     - serious
+     - Every project run reads spice/ngspice/.spiceinit, this review's runs
+       among them.
+     - tests/test_ngspice_init.py
+   * - R90
+     - No row judges the listening level with the clock running.
+     - serious
+     - ``make listen-clocked`` runs the final step for a count of any length
+       and compares the levels before the rising edges with the listen
+       bench's clock-stopped level. It has not been run at 4,000 clocks.
+     - clocked_listening_level in signoff/pending, tests/test_listen_clocked.py
+   * - R91
+     - An uncascoded preamplifier passes the latch's kick to bb_out through
+       its own gate-drain capacitance.
+     - serious
+     - The pair is cascoded, and 0.4 pF on the tail holds the pair's sources
+       still under the latch's common-mode kick (doc/failures.rst, Kick
+       through the preamplifier's tail).
+     - the kick readings of R85
+   * - R92
+     - A sourced tail of the bias block's pfet units leaves no input pair that
+       fits.
+     - serious
+     - The pair is nfet_01v8 on ib_cmp, two of the ibias diode's nfet units in
+       series sunk by the bias block, drawn in its mirror row.
+     - ib_cmp rows in signoff/bias.toml, comparator_power
+   * - R93
+     - With the strong burst on a bound the long burst sets CI's floor.
+     - serious
+     - The long burst is listed before code_step_final. The strong burst
+       keeps reltol 1e-4 at ff_hot until its bound is shown (R88).
+     - ci_time in signoff/pending
+   * - R94
+     - The tail's 80 nA is not a current of whole units.
+     - minor
+     - The tail is one pair of ibias units, about 49 nA.
+     - ib_cmp rows in signoff/bias.toml
+   * - R95
+     - code_step's rule has no solution while the tight methods disagree by
+       more than 1 mV.
+     - minor
+     - Open, with R87.
+     - code_step_methods in signoff/pending
+   * - R96
+     - The preamplifier's gate capacitance straight on bb_out breaks the reset
+       loop's phase margin.
+     - serious
+     - The 250 kohm isolation resistors stay, and the load behind each is
+       282 fF at ff_hot and 314 fF at ss_cold against the former comparator's
+       297 and 335 fF (AC at 100 kHz). ota_stability holds at every corner.
+     - ota bench (ota_stability, ota_inner_margin)
