@@ -18,7 +18,7 @@ Block diagram
                     Cp              ct         |  code    |   and replica -- det_ref --2 Hz--Cin'- (+)  OTA -- bb_out
                     |                +-- sec_n --+----------+                                       |
                    vss                                                           vth -- comparator -- data_out
-   ibias -- bias, PTAT reference, vref, POR -- rst_n -- FSM (clock gated after done) -- code, bb_rst, ct_hold, cal_done
+   ibias -- bias, PTAT reference, ib_cmp, vref, POR -- rst_n -- FSM (clock gated after done) -- code, bb_rst, ct_hold, cal_done
    clk ---- comparator, FSM
 
 The balun is a lumped transformer model outside the drawn core. The capacitor
@@ -155,6 +155,14 @@ below vref while ``bb_out`` rises above it, and both devices then keep their
 fixed drive, so the path stays limited there too. The replica's output
 reaches the (+) side through a 2 Hz filter, which ``bb_rst`` shorts during
 the calibration, so the replica adds no noise in the band.
+
+The comparator samples ``bb_out`` against ``vth`` at each rising clock edge.
+A continuous-time preamplifier with a cascoded nfet pair takes both inputs
+through 250 kohm and drives a StrongARM latch, and an SR latch holds the
+decision on ``data_out`` until the next edge. Its tail current (about 49 nA)
+comes from the bias block. The preamplifier's outputs are shorted from each
+decision until the precharge, so each decision is built over the half clock
+before its edge, and ``bb_out`` carries almost none of the latch's kick.
 
 The sensitivity is given for a wake-up burst of 64 bits from the listening
 state, with no reset before it, as the receiver meets it long after

@@ -10,8 +10,8 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
                  vss              ct -- replica gate, 8 R_L, filter to vdd -------------- det_ref --2 Hz--Cin'-- (+)
                                   ct_hold -- centre-tap bypass                            Cf, Cf', DC paths from
                                                                                           replicas, bb_rst switches
-                                                          vth ------------------- comparator (StrongARM + SR) -- data_out
- ibias -- bias (mirrors, PTAT reference, vref divider, POR) -- rst_n -- FSM (gated after done) -- code[4:0], bb_rst, ct_hold, cal_done
+                                                          vth ------------ comparator (preamplifier, StrongARM, SR) -- data_out
+ ibias -- bias (mirrors, PTAT reference, ib_cmp, vref divider, POR) -- rst_n -- FSM (gated after done) -- code[4:0], bb_rst, ct_hold, cal_done
  clk ---- comparator clock buffer, FSM
 ```
 
@@ -108,7 +108,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | bank | deck, secondary resonance with the primary open, and ct after code and supply steps | tune_down_pct, tune_up_pct, ct_code16_uv, ct_code31_uv, ct_supply_uv |
 | ota | deck, loop gain of both configurations broken at the amplifier's (-) input gate and of the inner loops broken at the pfet tail's gate, closed-loop gain and corners of both inputs | phase_margin_deg, inner_pm_deg, gain_vv, bandwidth_mhz, highpass_hz |
 | ota_recovery | deck, one closed-loop OTA with its own detector and bias, overloaded by 30 mV falls of det_out for 4 us and 8 us | recovery_us, ota_current_ua, swing_v, delay_us |
-| comparator | deck, 30 mismatch samples at tt and at ff_hot | offset_mv, power_uw |
+| comparator | deck, a ramp of 0.5 mV a clock about vth through 10 kohm, 30 mismatch samples at tt and at ff_hot, and the preamplifier's gain and pole by AC with the clock low at every corner | offset_mv, hysteresis_mv, power_uw, preamp_gain, preamp_pole_mhz |
 | baseband_offset | deck, bb_out - vref after a baseline reset, 30 mismatch samples | offset_mv |
 | startup | deck, supply ramp with the FSM in Icarus (d_cosim) | ready_us, por_us |
 | bias, detector | decks | block figures for `signoff sim`, which no row of this configuration uses |
@@ -164,6 +164,8 @@ The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above h
 | done | | result | 0 | 0 |
 
 After done nothing resets the baseline again. A DC path across Cf, a pfet on sum and an nfet on bb_out in series whose gates are held a fixed drive from vref by replicas at a fixed current, holds bb_out at vref for as long as the receiver listens, with a high-pass corner of 50 to 300 Hz at every corner and under mismatch, and a copy of it ties the (+) node to vref. Each saturates near 1 pA, so an overload moves little charge through it. When a strong burst clips the OTA, sum falls below vref while bb_out rises above it, and both devices then have their sources on the middle node at the fixed drive, so the path stays limited. The feedback side's reset switch sits in a well on bb_out, so its diffusion does not forward-bias under the clip. det_ref reaches the (+) side through a 2 Hz filter that bb_rst shorts, so the replica's flicker no longer reaches bb_out.
+
+The comparator samples bb_out against vth at each rising clock edge. Both inputs reach a continuous-time preamplifier through 250 kohm, an nfet_01v8 pair of five units a side with nfet cascodes, long pfet current sources set from a replica pair of units, and a small diode that carries the rest of each branch and sets the gain. Its tail is ib_cmp, two of the ibias diode's units in series in the bias block (about 49 nA), held on 0.4 pF. The preamplifier drives a StrongARM latch, and an SR latch holds the decision as data_out. From each decision until the precharge the preamplifier's outputs are shorted, so every decision is built from zero over the half clock before its edge, and the latch's kick stays on the preamplifier's outputs behind the cascodes.
 
 The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge at ff_hot and ss_cold (the delay alone, schematic, in short runs outside signoff) and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
