@@ -46,7 +46,7 @@ Pins
      - 100 nA, sunk by the receiver
    * - vth
      - input
-     - slicing threshold, vdd/2 + 39.3 mV
+     - slicing threshold, vdd/2 + 39.1 mV
    * - data_out
      - output
      - sliced bit stream, one decision a clock
@@ -325,7 +325,7 @@ The sensitivity's threshold error is the root sum of squares of the
 comparator's 3.5 mV bound at ff_hot, raised by 1.28 for its 30 samples, and of
 the listening offset (the corner's rest level plus the spread that the 4.0 mV
 bound at ff_hot leaves), 6.01 to 6.26 mV, applied with the worse sign. V_TH
-clears the zeros of tt and the ones of ff_hot by the same 5.12 sigma at
+clears the zeros of tt and the ones of ff_hot by the same 4.94 sigma at
 -43 dBm, 1 dB below the row, and ff_hot's ones set the sensitivity, 1.63 dB
 inside the row. The curve stays under 1e-3 up to -15 dBm at every corner, with
 the detector's fall held at its peak past the fitted quartic's.

@@ -888,10 +888,12 @@ the others are open.
      - serious
      - A cascoded continuous-time preamplifier on bb_out and vth drives the
        StrongARM latch, with the hold capacitors and the kick cancellation
-       removed and the preamplifier equalized after each decision. bb_out
-       moves by -1.27 and +1.32 mV at the edges at ff_hot and by -0.22 and
-       +0.21 mV at ss_cold, and code_step_1 reads +1.80 to +1.91 mV at the
-       counted decisions at ff_hot against 7.45 mV before.
+       removed, the preamplifier equalized after each decision and no
+       capacitor on its tail. bb_out moves by -1.77 and +2.14 mV at the edges
+       at ff_hot and by -0.32 and +0.32 mV at ss_cold, and code_step_1 reads
+       +1.51 to +1.71 mV at the counted decisions at ff_hot against 7.45 mV
+       before. The 2 mV aimed at is missed at ff_hot (comparator_kick in
+       signoff/pending).
      - A scratch copy of code_step_1 read on the simulator's time points, and
        code_step at every corner in CI
    * - R86
@@ -929,9 +931,10 @@ the others are open.
      - An uncascoded preamplifier passes the latch's kick to bb_out through
        its own gate-drain capacitance.
      - serious
-     - The pair is cascoded, and 0.4 pF on the tail holds the pair's sources
-       still under the latch's common-mode kick (doc/failures.rst, Kick
-       through the preamplifier's tail).
+     - The pair is cascoded. Without a tail capacitor the kick at bb_out is
+       -1.77/+2.14 mV at ff_hot, over the 2 mV aimed at, because a capacitor
+       on the tail or on casc slows the recovery after a one (doc/failures.rst,
+       Kick through the preamplifier's tail).
      - the kick readings of R85
    * - R92
      - A sourced tail of the bias block's pfet units leaves no input pair that

@@ -1773,7 +1773,8 @@ because its gate capacitance lowers the gain that the preamplifier builds in a
 half clock. With w 2, l 2, the latch's cross-coupled devices at three quarters
 of their width and 0.4 pF on the tail, 30 samples read -3.11/+2.89 mV (signoff
 sim, schematic). A pair twice as long read 1.00 mV of sigma against 1.17 mV,
-but doubles the load behind the isolation resistors.
+but doubles the load behind the isolation resistors. Without the tail capacitor the row's 30 samples at ff_hot read
+-3.31/+3.49 mV (signoff sim on the capacitor's removal from 615da45).
 
 Preamplifier without an equalizer
 ---------------------------------
@@ -1800,11 +1801,32 @@ replica units feed xref directly.
 Kick through the preamplifier's tail
 ------------------------------------
 
-The preamplifier's pair hangs its gate capacitance on the tail, which moves with
-the latch's common-mode kick on pre_p and pre_n, so bb_out moved by -1.8 mV at
-the rising edges and +2.1 mV at the falling ones in code_step_1 at ff_hot
-(scratch copy of the bench read on the simulator's time points). 0.4 pF on the
-tail brings that to -1.27 and +1.32 mV, and vth moves by 0.08 mV.
+The latch's common-mode kick on pre_p and pre_n reaches bb_out through casc,
+which the cascode bias ties to the tail. Without a tail capacitor bb_out moved
+by -1.77 mV at the rising edges and +2.14 mV at the falling ones in code_step_1
+at ff_hot (scratch copy of the bench read on the simulator's time points).
+0.4 pF on the tail gave -1.27/+1.32 mV, and 0.1 pF from casc to vss a third of
+the kick in a step deck, but each slows the recovery after a one.
+
+Preamplifier's tail capacitor against the pattern
+-------------------------------------------------
+
+With 0.4 pF on the preamplifier's tail, a clean-clone CI run on 615da45,
+stopped after its pattern runs, sliced the pattern's 10110010 as 11111011 at
+tt and ss_cold. During a one the tail follows in_bb up by about 0.35 V, and
+afterwards it can fall back only at ib_cmp's 50 nA into about 0.6 pF, so the
+pair stayed off for more than a bit. Without the capacitor the pattern sliced
+10110010 without error at tt and ss_cold (signoff sim, schematic comparator).
+
+Preamplifier's recovery after a one
+-----------------------------------
+
+Without the tail capacitor a step deck (vth - 39 mV to vth + 470 mV in 0.3 us
+and back) decides right 1.2 us after a ramp up ends and 2.2 us after a ramp down at
+every corner, because the tail slews at about 0.26 V/us on ib_cmp and the off
+side's cascode source rises to 1.8 V while its channel forms. 0.1 to 0.5 pF
+from casc to vss pinned the rising side in triode for 2.5 us or more, and twice
+the tail current gave 1.2 us both ways, about 0.58 uW (scratch step deck, tt).
 
 ota bench's shared threshold
 ----------------------------
@@ -1815,6 +1837,17 @@ others through their tails, and ota_stability read 1.6 degrees at tt with the
 listening loop crossing at 1.93 MHz. With each copy on its own 10 kohm to the
 threshold source it reads 81.4 degrees, the listening loop crossing at
 0.41 MHz as with the former comparator (signoff sim, schematic).
+
+OTA pair for the listening offset's margin, not landed
+------------------------------------------------------
+
+The pfet pair at 1.5 times its area with 0.66 pF of compensation cut the
+closed-loop bandwidth by 5.9 to 7.7% (ota bench, schematic). An nfet_01v8 pair
+of 40/1.4 in place of the nfet_01v8_lvt 16/4, a pfet pair of 1.75 times the
+area at W/L 20, xcn at 48/1 and xcc at 0.98 pF gave 0.855 mV of sigma over 200
+seeds at ff_hot (-2.61/+2.52 mV), bandwidth within 1.8% and 68.9 degrees of
+reset-loop margin at ss_cold (signoff sim on e5c919a, branch h-ota, d84c836).
+Its noise, code_step, the strong burst and the constants have not run on it.
 
 Tolerance studies
 -----------------

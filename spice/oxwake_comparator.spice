@@ -29,7 +29,9 @@ xpth3 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.
 xpth4 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpth5 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xctail ib_cmp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* The tail carries no capacitor of its own. After a one it has to fall back by
+* the excursion that bb_out gave it, at ib_cmp's slew, and 0.4 pF there kept
+* the decisions at one for a bit after each one.
 
 * replica units
 * One unit on each input carries a fixed share of the tail whatever the

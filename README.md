@@ -88,7 +88,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Icarus 
 | `make main` | Draws and extracts the core, runs the calibration at tt in the real-number model from block simulations, with the FSM RTL, then the 8-bit pattern at -35 dBm through the transistors, and prints the code and the sliced bits (about 12 minutes on a clean clone of the 8-core machine, with a line each minute while the transient runs). |
 | `make test` | Runs the project's tests (pytest). This is the test command that `.ci/run` calls. |
 
-`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, takes it through the stock OpenROAD flow into `build/flow/` (`make flow`, about 2.5 minutes), draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core, and `make datasheet-plots` writes the datasheet's curves from the benches of the last `signoff run signoff/oxwake.toml`. `python3 -m oxwake.model --corner CORNER [--coil-scale S]` runs the model bench outside signoff, and `make model-sweeps` runs the seeded calibrations at every corner and coil scale and counts bit errors with noise in the model, which the bench leaves out to keep CI short (results in `build/model_sweeps/summary.txt`). `make strong-packet` runs 24 bits of 110 at -15 dBm (64 us of clip) and then 0010 at -35 dBm at ff_hot at reltol 1e-4, from the listening state, beside the chain model's prediction for the same bits (results in `build/strong_packet/ff_hot/summary.txt`), which takes hours and is not part of CI. Every ngspice run of the project's own modules, make targets and tests reads `spice/ngspice/.spiceinit`, the settings that `signoff` gives its runs on this kit (`ngbehavior=hsa` among them), unless `signoff` has given its own, and fails without it.
+`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, takes it through the stock OpenROAD flow into `build/flow/` (`make flow`, about 2.5 minutes), draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core, and `make datasheet-plots` writes the datasheet's curves from the benches of the last `signoff run signoff/oxwake.toml`. `python3 -m oxwake.model --corner CORNER [--coil-scale S]` runs the model bench outside signoff, and `make model-sweeps` runs the seeded calibrations at every corner and coil scale and counts bit errors with noise in the model, which the bench leaves out to keep CI short (results in `build/model_sweeps/summary.txt`). `make strong-packet` runs 24 bits of 110 at -15 dBm (64 us of clip) and then 0010 at -35 dBm at ff_hot at reltol 1e-4, from the listening state, beside the chain model's prediction for the same bits (results in `build/strong_packet/ff_hot/summary.txt`), which takes hours and is not part of CI. `make listen-clocked CORNER=ff_hot` runs the final step with a count of 4,000 clocks (`COUNT_CLOCKS`) and prints bb_out - vref before the rising edges near 1,000 clocks after done and at the end against the listen bench's clock-stopped level, with their differences over V_TH/16 (results in `build/listen_clocked/CORNER/summary.txt`), which takes hours and has not been run in full. `python3 -m oxwake.code_step --sequence S --method trapezoidal-tight` or `gear-tight`, and `python3 -m oxwake.strong_burst --method reltol-1e-4`, `gear-1e-3` or `trtol-1`, each with `--workdir`, run a bench's sequence under a tight method or a candidate bound beside the bench's own. Every ngspice run of the project's own modules, make targets and tests reads `spice/ngspice/.spiceinit`, the settings that `signoff` gives its runs on this kit (`ngbehavior=hsa` among them), unless `signoff` has given its own, and fails without it.
 
 ## Sign-off
 
@@ -165,7 +165,7 @@ The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above h
 
 After done nothing resets the baseline again. A DC path across Cf, a pfet on sum and an nfet on bb_out in series whose gates are held a fixed drive from vref by replicas at a fixed current, holds bb_out at vref for as long as the receiver listens, with a high-pass corner of 50 to 300 Hz at every corner and under mismatch, and a copy of it ties the (+) node to vref. Each saturates near 1 pA, so an overload moves little charge through it. When a strong burst clips the OTA, sum falls below vref while bb_out rises above it, and both devices then have their sources on the middle node at the fixed drive, so the path stays limited. The feedback side's reset switch sits in a well on bb_out, so its diffusion does not forward-bias under the clip. det_ref reaches the (+) side through a 2 Hz filter that bb_rst shorts, so the replica's flicker no longer reaches bb_out.
 
-The comparator samples bb_out against vth at each rising clock edge. Both inputs reach a continuous-time preamplifier through 250 kohm, an nfet_01v8 pair of five units a side with nfet cascodes, long pfet current sources set from a replica pair of units, and a small diode that carries the rest of each branch and sets the gain. Its tail is ib_cmp, two of the ibias diode's units in series in the bias block (about 49 nA), held on 0.4 pF. The preamplifier drives a StrongARM latch, and an SR latch holds the decision as data_out. From each decision until the precharge the preamplifier's outputs are shorted, so every decision is built from zero over the half clock before its edge, and the latch's kick stays on the preamplifier's outputs behind the cascodes.
+The comparator samples bb_out against vth at each rising clock edge. Both inputs reach a continuous-time preamplifier through 250 kohm, an nfet_01v8 pair of five units a side with nfet cascodes, long pfet current sources set from a replica pair of units, and a small diode that carries the rest of each branch and sets the gain. Its tail is ib_cmp, two of the ibias diode's units in series in the bias block (about 49 nA), with no capacitor of its own, because after each one the tail must fall back at that current. The preamplifier drives a StrongARM latch, and an SR latch holds the decision as data_out. From each decision until the precharge the preamplifier's outputs are shorted, so every decision is built from zero over the half clock before its edge, and the latch's kick stays on the preamplifier's outputs behind the cascodes.
 
 The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge at ff_hot and ss_cold (the delay alone, schematic, in short runs outside signoff) and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
@@ -173,7 +173,7 @@ The calibration runs in the real-number model of the chain (`model/oxwake_chain.
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 39.2 mV above vref | the threshold that clears the zeros of tt and the ones of ff_hot at -43 dBm, 1 dB below the sensitivity row, each 5.12 sigma clear, which also clears every other corner (model, `make constants` on the extracted core, under the kit's ngspice settings) |
+| V_TH | 39.1 mV above vref | the threshold that clears the zeros of tt and the ones of ff_hot at -43 dBm, 1 dB below the sensitivity row, each 4.94 sigma clear, which also clears every other corner (model, `make constants` on the extracted core, under the kit's ngspice settings) |
 | PILOT_DBM | -43.0 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
 
 ## Pins
