@@ -20,7 +20,7 @@ Oxwake baseband DC path across the baseband's swing and under a clip
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 100n
-xbias ibias ib_det ib_ota vref rst_n vdd 0 oxwake_bias
+xbias ibias ib_det ib_ota ib_cmp vref rst_n vdd 0 oxwake_bias
 vdet det 0 {vdd - 0.4}
 * the OTA from its leaves, both inputs on det and its reset low
 xcore sum plus ib_ota bb_out xr xr vdd 0 oxwake_ota_core
@@ -142,8 +142,8 @@ echo "clip_charge_8us_fc = $clip_charge_8us_fc"
 echo "clip_charge_4us_fc = $clip_charge_4us_fc"
 
 * clip charges as the step they leave on Cf at its low corner, over the slicing threshold
-let clip_8us_fraction = $clip_charge_8us_fc / (11.8 * 0.0393)
-let clip_4us_fraction = $clip_charge_4us_fc / (11.8 * 0.0393)
+let clip_8us_fraction = $clip_charge_8us_fc / (11.8 * 0.0391)
+let clip_4us_fraction = $clip_charge_4us_fc / (11.8 * 0.0391)
 echo "clip_8us_fraction = $&clip_8us_fraction"
 echo "clip_4us_fraction = $&clip_4us_fraction"
 .endc

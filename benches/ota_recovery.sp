@@ -17,7 +17,7 @@ vdd_aux vdd_aux 0 {vdd}
 * clock held low so the comparator rests in reset
 vclk clk_src 0 0
 rclk clk_src clk 1k
-vvth vth_src 0 {vdd/2 + 0.0393}
+vvth vth_src 0 {vdd/2 + 0.0391}
 rvth vth_src vth 10k
 vhold hold 0 0
 
@@ -33,11 +33,11 @@ vscale scale 0 60n
 bpull det_t 0 i = v(shape)*v(scale)
 iprobe det_t 0 dc 0
 ibias_t vdd_aux ibias_t 100n
-xbias_t ibias_t ib_det_t ib_ota vref rst_n_t vdd_aux 0 oxwake_bias
+xbias_t ibias_t ib_det_t ib_ota ib_cmp_t vref rst_n_t vdd_aux 0 oxwake_bias
 vrst rst_src 0 pulse({vdd} 0 2u 2n 2n 1 2)
 rrst rst_src bb_rst 1k
 xdut det_t ref_t vref bb_rst ib_ota bb_out vdd_ota 0 oxwake_ota
-xcmp bb_out vth clk data_out vdd_aux 0 oxwake_comparator
+xcmp bb_out vth clk ib_cmp_t data_out vdd_aux 0 oxwake_comparator
 cw_t bb_out 0 5f
 
 .control
@@ -90,7 +90,7 @@ echo "delay_us = $&delay_us"
 * A band of V_TH/3 (38.0 mV / 3) about the rest level before the fall. The
 * last sample outside the band before the window ends sets the recovery, and
 * a fall that never comes back prints 1000 us.
-let band = 0.0393/3
+let band = 0.0391/3
 let start_short = 14.005u + first - 30u
 let outside_short = (abs(v(bb_out) - rest) gt band) * (time gt start_short) * (time lt 29.9u)
 let last_short = vecmax(time * outside_short)

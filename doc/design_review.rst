@@ -32,8 +32,9 @@ left. R71, R72 and R83 are answered in the design and covered by tests, and
 ran in the clean-clone ``.ci/run`` on commit 0857ad2 and again on cd4d402. The others are open and
 listed in signoff/pending, with what was built and measured for them in
 doc/failures.rst. R85 to R96 come from a review of the comparators tried for
-those margins. R89 and R93 are answered in the design, and the others are
-open.
+those margins. R85, R86, R89, R91, R92, R94 and R96 are answered by the
+preamplifier comparator, whose own runs are recorded in doc/failures.rst, and
+the others are open.
 
 .. list-table::
    :header-rows: 1
@@ -885,85 +886,85 @@ open.
      - Every comparator whose gates hang on bb_out leaves a kick there, which
        the DC path rectifies and the solver gets wrong.
      - serious
-     - Open. A cascoded preamplifier before the latch kept bb_out within
-       -1.27/+1.32 mV at the clock edges at ff_hot, but sliced the pattern at
-       tt and ss_cold as 11111011. Without its tail capacitor the pattern
-       sliced at every corner and bb_out moved by -1.77/+2.14 mV, but the
-       strong burst at ff_hot sliced the first zero after the clip as a one.
-       Neither is in the design.
-     - comparator_offset_margin in signoff/pending, doc/failures.rst
-       (Preamplifier comparator, not landed; Preamplifier without its tail
-       capacitor, not landed)
+     - A cascoded continuous-time preamplifier on bb_out and vth drives the
+       StrongARM latch, with the hold capacitors and the kick cancellation
+       removed, the preamplifier equalized after each decision and no
+       capacitor on its tail. bb_out moves by -1.77 and +2.14 mV at the edges
+       at ff_hot and by -0.32 and +0.32 mV at ss_cold, and code_step_1 reads
+       +1.51 to +1.71 mV at the counted decisions at ff_hot against 7.45 mV
+       before. The 2 mV aimed at is missed at ff_hot (comparator_kick in
+       signoff/pending).
+     - A scratch copy of code_step_1 read on the simulator's time points, and
+       code_step at every corner in CI
    * - R86
      - Hold gates trade the kick for offset.
      - serious
-     - Open, with R85. The hold gates are not in the design.
-     - comparator_offset_margin in signoff/pending
+     - The preamplifier drives the latch's inputs while it decides, and the
+       hold gates are not in the design.
+     - comparator bench (comparator_offset_budget)
    * - R87
      - The final step's two tight methods disagree by more than its margin.
      - serious
-     - Open. ``python3 -m oxwake.code_step --method trapezoidal-tight`` and
-       ``--method gear-tight`` run either tight method on any sequence.
-     - tight_runs_redesign in signoff/pending, tests/test_code_step.py
+     - Open. The options for both tight methods are built, and the runs on
+       the preamplifier's design are not made.
+     - code_step_methods in signoff/pending
    * - R88
      - The strong burst at reltol 1e-4 sets CI's floor above its own budget.
      - serious
-     - Open. ``python3 -m oxwake.strong_burst --method`` runs reltol 1e-4,
-       Gear at reltol 1e-3 and trtol 1 beside the bench's method. Gear at
-       reltol 1e-3 at ff_hot on this design read the zeros after the clip at
-       +18.17/+14.60 and +16.19/+14.56 mV in 33.9 minutes, as the review's
-       run did, and zeros_margin_fraction holds them V_TH/4 under V_TH.
-     - strong_burst_tolerance and ci_time in signoff/pending,
-       tests/test_strong_burst.py
+     - Open. The options for the bound's candidates are built, and the runs
+       on the preamplifier's design are not made, so ff_hot keeps reltol 1e-4.
+     - strong_burst_tolerance and ci_time in signoff/pending
    * - R89
      - Scratch and tight runs ran without the kit's ngspice settings.
      - serious
-     - Every project run reads spice/ngspice/.spiceinit.
+     - Every project run reads spice/ngspice/.spiceinit, this review's runs
+       among them.
      - tests/test_ngspice_init.py
    * - R90
      - No row judges the listening level with the clock running.
      - serious
-     - ``make listen-clocked`` compares the levels before the rising edges of
-       a long final step with the clock-stopped level. It has not been run
-       at 4,000 clocks.
-     - clocked_listening_level in signoff/pending,
-       tests/test_listen_clocked.py
+     - ``make listen-clocked`` runs the final step for a count of any length
+       and compares the levels before the rising edges with the listen
+       bench's clock-stopped level. It has not been run at 4,000 clocks.
+     - clocked_listening_level in signoff/pending, tests/test_listen_clocked.py
    * - R91
-     - An uncascoded preamplifier passes the latch's kick to bb_out.
+     - An uncascoded preamplifier passes the latch's kick to bb_out through
+       its own gate-drain capacitance.
      - serious
-     - Open, with R85. The preamplifier tried was cascoded.
-     - doc/failures.rst (Kick through the preamplifier's tail)
+     - The pair is cascoded. Without a tail capacitor the kick at bb_out is
+       -1.77/+2.14 mV at ff_hot, over the 2 mV aimed at, because a capacitor
+       on the tail or on casc slows the recovery after a one (doc/failures.rst,
+       Kick through the preamplifier's tail).
+     - the kick readings of R85
    * - R92
      - A sourced tail of the bias block's pfet units leaves no input pair that
        fits.
      - serious
-     - Open, with R85. The preamplifier tried took a sunk copy of two ibias
-       units, drawn in the bias block on its branch.
-     - doc/failures.rst (Preamplifier comparator, not landed)
+     - The pair is nfet_01v8 on ib_cmp, two of the ibias diode's nfet units in
+       series sunk by the bias block, drawn in its mirror row.
+     - ib_cmp rows in signoff/bias.toml, comparator_power
    * - R93
      - With the strong burst on a bound the long burst sets CI's floor.
      - serious
      - The long burst is listed before code_step_final. The strong burst
-       keeps reltol 1e-4 at ff_hot until R88 is answered.
+       keeps reltol 1e-4 at ff_hot until its bound is shown (R88).
      - ci_time in signoff/pending
    * - R94
      - The tail's 80 nA is not a current of whole units.
      - minor
-     - Open, with R85. The preamplifier tried ran on one pair of ibias units,
-       49.4, 49.0 and 50.0 nA at tt, ss_cold and ff_hot.
-     - doc/failures.rst (Preamplifier comparator, not landed)
+     - The tail is one pair of ibias units, about 49 nA.
+     - ib_cmp rows in signoff/bias.toml
    * - R95
      - code_step's rule has no solution while the tight methods disagree by
        more than 1 mV.
      - minor
      - Open, with R87.
-     - tight_runs_redesign in signoff/pending
+     - code_step_methods in signoff/pending
    * - R96
      - The preamplifier's gate capacitance straight on bb_out breaks the reset
        loop's phase margin.
      - serious
-     - Open, with R85. The preamplifier tried kept the 250 kohm resistors,
-       with 282 fF behind each at ff_hot against the former comparator's
-       297 fF (278 fF without its tail capacitor), and ota_stability at 80.4
-       to 76.0 degrees (73.2 degrees at worst without it).
-     - doc/failures.rst (Preamplifier comparator, not landed)
+     - The 250 kohm isolation resistors stay, and the load behind each is
+       282 fF at ff_hot and 314 fF at ss_cold against the former comparator's
+       297 and 335 fF (AC at 100 kHz). ota_stability holds at every corner.
+     - ota bench (ota_stability, ota_inner_margin)

@@ -1752,29 +1752,27 @@ burst at ss_cold at reltol 1e-4 under the settings put the zeros after the
 clip at +14.39 mV against the bench's +18.74 mV in that CI run, 0 errors in
 both, so the bench's zeros there stay upper bounds.
 
-Preamplifier comparator, not landed
------------------------------------
+Preamplifier's tail capacitor against the pattern
+-------------------------------------------------
 
 A cascoded preamplifier before the StrongARM latch (branch preamp, 668fc1f)
-kept bb_out within -1.27/+1.32 mV at the clock edges at ff_hot, against
-+21/-27 mV, but in a clean-clone CI run on 615da45, stopped after its pattern
-runs, the pattern at tt and ss_cold sliced 10110010 as 11111011. After a one
-its tail capacitor held the pair's sources up and the outputs' common mode,
-set only by two small diodes, rose near vdd for about 1 us, so the latch kept
-deciding ones. Without the capacitor a 400 mV step still held two decisions
-(scratch comparator bench, tt). The notes below are its sizing runs.
+kept bb_out within -1.27/+1.32 mV at the clock edges at ff_hot, but a
+clean-clone CI run on 615da45, stopped after its pattern runs, sliced the
+pattern at tt and ss_cold as 11111011. After a one its 0.4 pF tail capacitor
+held the pair's sources up, the outputs' common mode rose near vdd for about
+1 us and the latch kept deciding ones. Without the capacitor, as in the
+design, the pattern sliced without error at every corner (stopped CI run on
+3433bef).
 
-Preamplifier without its tail capacitor, not landed
----------------------------------------------------
+Strong burst under Gear on the preamplifier
+-------------------------------------------
 
-With the tail capacitor removed (branch h-pn, 3433bef, V_TH at 39.1 mV from
-`make constants` on it) the pattern sliced 10110010 without error at every
-corner, code_step at ff_hot read +1.71, +1.63 and +1.76 mV after codes 1, 16
-and 31 and -1.50 mV after the final step at trapezoidal steps and reltol 1e-3,
-and listen_uw fell to 9.62 uW. The strong burst at ff_hot under Gear at
-reltol 1e-3 sliced 1111010 as 1111110: after 16 us at +337 mV data_out fell
-2.3 us after bb_out crossed vth, with bb_out at +15.8 mV at the first zero's
-decisions (a CI run stopped early and scratch runs on 3433bef).
+With the preamplifier's tail capacitor removed (3433bef, V_TH at 39.1 mV) the
+strong burst at ff_hot under Gear at reltol 1e-3 sliced 1111010 as 1111110:
+data_out fell 2.3 us after bb_out crossed vth, with bb_out at +15.8 mV at the
+first zero's decisions. Its deck at reltol 1e-4 sliced it without error, the
+zeros after the clip at +5.2 to +5.7 mV (6,503 CPU-seconds under load), so
+Gear is no bound there and ff_hot keeps reltol 1e-4 (scratch runs on 3433bef).
 
 Preamplifier's load against its pole and offset
 -----------------------------------------------
@@ -1868,7 +1866,7 @@ of 40/1.4 in place of the nfet_01v8_lvt 16/4, a pfet pair of 1.75 times the
 area at W/L 20, xcn at 48/1 and xcc at 0.98 pF gave 0.855 mV of sigma over 200
 seeds at ff_hot (-2.61/+2.52 mV), bandwidth within 1.8% and 68.9 degrees of
 reset-loop margin at ss_cold (signoff sim on e5c919a, branch h-ota, d84c836).
-It waits for a comparator without a kick, and for code_step on it.
+Its noise, code_step, the strong burst and the constants have not run on it.
 
 Tolerance studies
 -----------------

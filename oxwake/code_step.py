@@ -38,13 +38,13 @@ FINAL_MAX_STEP = 2e-9
 METHODS = {"code1": (chain.TRANSIENT_OPTIONS, None), "code16": (chain.TRANSIENT_OPTIONS, None),
            "code31": (chain.TRANSIENT_OPTIONS, None), "final": (FINAL_OPTIONS, FINAL_MAX_STEP)}
 
-# Tight methods for scratch runs of any sequence, as options, step ceiling and edge pacer
+# Methods for scratch runs of any sequence beside the bench's, as options, step ceiling and edge
+# pacer: the two tight ones, and the codes' own trapezoidal steps as a cheaper candidate
 TRAPEZOIDAL_TIGHT_OPTIONS = chain.transient_options("abstol=1e-15 vntol=1e-10", reltol="1e-4")
-TIGHT_METHODS = {"trapezoidal-tight": (TRAPEZOIDAL_TIGHT_OPTIONS, None, True),
-                 "gear-tight": (FINAL_OPTIONS, FINAL_MAX_STEP, False)}
-# Cheaper candidates to run beside the tight ones
-CANDIDATE_METHODS = {"trapezoidal": (chain.TRANSIENT_OPTIONS, None, False)}
-METHOD_NAMES = ["bench", *TIGHT_METHODS, *CANDIDATE_METHODS]
+SCRATCH_METHODS = {"trapezoidal-tight": (TRAPEZOIDAL_TIGHT_OPTIONS, None, True),
+                   "gear-tight": (FINAL_OPTIONS, FINAL_MAX_STEP, False),
+                   "trapezoidal": (chain.TRANSIENT_OPTIONS, None, False)}
+METHOD_NAMES = ["bench", *SCRATCH_METHODS]
 
 
 def method_of(name, method="bench"):
@@ -52,11 +52,9 @@ def method_of(name, method="bench"):
     if method == "bench":
         options, max_step = METHODS[name]
         return options, max_step, False
-    if method in TIGHT_METHODS:
-        return TIGHT_METHODS[method]
-    if method in CANDIDATE_METHODS:
-        return CANDIDATE_METHODS[method]
-    raise ValueError(f"unknown method {method!r}, expected one of {', '.join(METHOD_NAMES)}")
+    if method not in SCRATCH_METHODS:
+        raise ValueError(f"unknown method {method!r}, expected one of {', '.join(METHOD_NAMES)}")
+    return SCRATCH_METHODS[method]
 
 
 def edge_time(edge):

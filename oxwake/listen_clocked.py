@@ -71,11 +71,7 @@ def clock_stopped_level(log):
 def compare(early, last, stopped, threshold=V_TH):
     """Differences of the two clocked levels from the clock-stopped one, in V and over the
     threshold, and whether each lies within LIMIT_FRACTION of it."""
-    for name, value in (("early", early), ("last", last), ("stopped", stopped), ("threshold", threshold)):
-        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
-            raise measure.MeasurementError(f"{name} level {value!r} is not a finite number")
-    if threshold <= 0:
-        raise measure.MeasurementError(f"threshold {threshold} must be positive")
+    measure.check_levels(threshold, early=early, last=last, stopped=stopped)
     limit = LIMIT_FRACTION * threshold
     result = {}
     for name, level in (("early", early), ("last", last)):

@@ -249,11 +249,16 @@ def count_high(times, data, vdd, instants):
     return sum(int(value_at(times, data, when) > vdd / 2) for when in instants)
 
 
-def threshold_fraction(value, threshold):
-    """Size of a disturbance over the slicing threshold, whatever its sign."""
-    for name, number in (("value", value), ("threshold", threshold)):
+def check_levels(threshold, **levels):
+    """Fail unless every level and the threshold are finite numbers and the threshold is positive."""
+    for name, number in (*levels.items(), ("threshold", threshold)):
         if not isinstance(number, (int, float, np.floating)) or not math.isfinite(number):
             raise MeasurementError(f"{name} {number!r} is not a finite number")
     if threshold <= 0:
         raise MeasurementError(f"threshold {threshold} must be positive")
+
+
+def threshold_fraction(value, threshold):
+    """Size of a disturbance over the slicing threshold, whatever its sign."""
+    check_levels(threshold, value=value)
     return abs(value) / threshold

@@ -113,11 +113,7 @@ def highest_zero(levels, bits=BITS, first=len(STRONG_BITS)):
 
 def zeros_margin(zeros_high, threshold=V_TH):
     """Distance of the highest zero after the clip under the threshold, as a fraction of it."""
-    for name, value in (("zeros_high", zeros_high), ("threshold", threshold)):
-        if not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
-            raise measure.MeasurementError(f"{name} {value!r} is not a finite number")
-    if threshold <= 0:
-        raise measure.MeasurementError(f"threshold {threshold} must be positive")
+    measure.check_levels(threshold, zeros_high=zeros_high)
     return float((threshold - zeros_high) / threshold)
 
 
