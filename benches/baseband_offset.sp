@@ -18,7 +18,7 @@ ibias vdd ibias 100n
 * comparator held in precharge, threshold at vdd/2 + V_TH
 vclk clk_src 0 0
 rclk clk_src clk 100
-vvth vth_src 0 {vdd/2 + 0.0391}
+vvth vth_src 0 {vdd/2 + 0.039}
 rvth vth_src vth 10k
 
 * baseline reset falling at 2 us

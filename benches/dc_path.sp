@@ -142,8 +142,8 @@ echo "clip_charge_8us_fc = $clip_charge_8us_fc"
 echo "clip_charge_4us_fc = $clip_charge_4us_fc"
 
 * clip charges as the step they leave on Cf at its low corner, over the slicing threshold
-let clip_8us_fraction = $clip_charge_8us_fc / (11.8 * 0.0391)
-let clip_4us_fraction = $clip_charge_4us_fc / (11.8 * 0.0391)
+let clip_8us_fraction = $clip_charge_8us_fc / (11.8 * 0.039)
+let clip_4us_fraction = $clip_charge_4us_fc / (11.8 * 0.039)
 echo "clip_8us_fraction = $&clip_8us_fraction"
 echo "clip_4us_fraction = $&clip_4us_fraction"
 .endc

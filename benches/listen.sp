@@ -16,7 +16,7 @@ Oxwake listening baseline over a long transient
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Ibias vdd ibias 100n
-Vthreshold vth_source 0 {vdd/2 + 0.0391}
+Vthreshold vth_source 0 {vdd/2 + 0.039}
 Rthreshold vth_source vth 10k
 Vcode_high code_high 0 {vdd}
 Vcode_low code_low 0 0
@@ -91,7 +91,7 @@ echo "drift_1s_mv = $&drift_1s_mv"
 echo "drift_30s_mv = $&drift_30s_mv"
 
 * drift over the slicing threshold
-let drift_fraction = drift_mv / (1000 * 0.0391)
+let drift_fraction = drift_mv / (1000 * 0.039)
 echo "drift_fraction = $&drift_fraction"
 .endc
 .end

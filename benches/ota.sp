@@ -22,7 +22,7 @@ vdd_aux vdd_aux 0 {vdd}
 * preamplifiers' tails into the others
 vclk clk_src 0 0
 rclk clk_src clk 1k
-vvth vth_src 0 {vdd/2 + 0.0391}
+vvth vth_src 0 {vdd/2 + 0.039}
 
 * bias and detector
 * Each copy has its own bias block and detector, the detector's inputs quiet,

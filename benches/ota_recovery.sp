@@ -17,7 +17,7 @@ vdd_aux vdd_aux 0 {vdd}
 * clock held low so the comparator rests in reset
 vclk clk_src 0 0
 rclk clk_src clk 1k
-vvth vth_src 0 {vdd/2 + 0.0391}
+vvth vth_src 0 {vdd/2 + 0.039}
 rvth vth_src vth 10k
 vhold hold 0 0
 
@@ -87,10 +87,10 @@ let delay_us = (first - 30u)*1e6
 echo "delay_us = $&delay_us"
 
 * recovery after each fall, from its end plus the delay
-* A band of V_TH/3 (38.0 mV / 3) about the rest level before the fall. The
+* A band of V_TH/3 (39.0 mV / 3) about the rest level before the fall. The
 * last sample outside the band before the window ends sets the recovery, and
 * a fall that never comes back prints 1000 us.
-let band = 0.0391/3
+let band = 0.039/3
 let start_short = 14.005u + first - 30u
 let outside_short = (abs(v(bb_out) - rest) gt band) * (time gt start_short) * (time lt 29.9u)
 let last_short = vecmax(time * outside_short)

@@ -12,7 +12,7 @@ Power-up of the receiver with the calibration FSM from reset
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 1
 Ibias vdd ibias pwl(0 0 10u 100n)
-Bthreshold vth_source 0 V = v(supply) / 2 + 0.0391
+Bthreshold vth_source 0 V = v(supply) / 2 + 0.039
 Rthreshold vth_source vth 10k
 Rrf rf_in 0 50
 

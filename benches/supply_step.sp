@@ -9,7 +9,7 @@ Oxwake supply steps and supply rejection of the listening receiver
 .include $ROOT/spice/oxwake_afe.spice
 
 * shared bench sources
-Vthreshold vth_source 0 {vdd/2 + 0.0391}
+Vthreshold vth_source 0 {vdd/2 + 0.039}
 Vcode_high code_high 0 {vdd}
 Vcode_low code_low 0 0
 
@@ -226,7 +226,7 @@ echo "false_ones = $&false_ones"
 echo "excursion_mv = $&excursion_mv"
 
 * excursion over the slicing threshold
-let excursion_fraction = excursion_mv / (1000 * 0.0391)
+let excursion_fraction = excursion_mv / (1000 * 0.039)
 echo "excursion_fraction = $&excursion_fraction"
 .endc
 .end

@@ -3,12 +3,12 @@
 # Fixed by `make constants` (python3 -m oxwake.calibrate --fix-constants), chain model fed from
 # the extracted core, with the detector as it listens for the threshold and as it calibrates for
 # the pilot, under the kit's ngspice settings (spice/ngspice/.spiceinit). The threshold clears
-# tt's zeros and ff_hot's ones at -43 dBm, 1 dB below the sensitivity row, each 4.94 sigma clear
-# (ff_hot: 6.39 mV rms, 6.01 mV of threshold error, 76.69 mV of step). With it ss_cold's best
-# code 13 reaches half count at -45.98 dBm with the centre-tap bypass closed.
+# tt's zeros and ff_hot's ones at -43 dBm, 1 dB below the sensitivity row, each 4.79 sigma clear
+# (ff_hot: 6.59 mV rms, 6.01 mV of threshold error, 76.61 mV of step). With it ss_cold's best
+# code 13 reaches half count at -46.02 dBm with the centre-tap bypass closed.
 
 # Slicing threshold above vref (V)
-V_TH = 0.0391
+V_TH = 0.039
 
 # Pilot carrier level at the RF port (dBm), 3 dB above half count
 PILOT_DBM = -43.0

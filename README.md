@@ -174,7 +174,7 @@ The calibration runs in the real-number model of the chain (`model/oxwake_chain.
 
 | Constant | Value | Rule |
 |---|---|---|
-| V_TH | 39.1 mV above vref | the threshold that clears the zeros of tt and the ones of ff_hot at -43 dBm, 1 dB below the sensitivity row, each 4.94 sigma clear, which also clears every other corner (model, `make constants` on the extracted core, under the kit's ngspice settings) |
+| V_TH | 39.0 mV above vref | the threshold that clears the zeros of tt and the ones of ff_hot at -43 dBm, 1 dB below the sensitivity row, each 4.79 sigma clear, which also clears every other corner (model, `make constants` on the extracted core, under the kit's ngspice settings) |
 | PILOT_DBM | -43.0 dBm | 3 dB above the level at which ss_cold's best code reaches half count after the code-0 park, with that threshold (model, `make constants` on the extracted core) |
 
 ## Pins
