@@ -162,7 +162,10 @@ through 250 kohm and drives a StrongARM latch, and an SR latch holds the
 decision on ``data_out`` until the next edge. Its tail current (about 49 nA)
 comes from the bias block. The preamplifier's outputs are shorted from each
 decision until the precharge, so each decision is built over the half clock
-before its edge, and ``bb_out`` carries almost none of the latch's kick.
+before its edge, and ``bb_out`` carries almost none of the latch's kick. The
+cascodes' bias follows the tail, so after a strong burst the preamplifier
+decides right from the second clock edge. After a supply ramp faster than
+about 100 us its decisions are not valid for the first 40 to 80 us.
 
 The sensitivity is given for a wake-up burst of 64 bits from the listening
 state, with no reset before it, as the receiver meets it long after
@@ -181,6 +184,14 @@ schematics),
 schematic, or model (the real-number model of the chain, fed from block
 simulations of the extracted core at the same corner). The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
+
+That run had the former comparator. With the preamplifier comparator V_TH is
+39.0 mV, the comparator's offset is -2.75/+3.03 mV at 3 sigma of 30 samples
+at ff_hot, it draws 0.486 uW at tt, bb_out moves by at most 0.42 mV at the
+clock edges, code_step reads 0.30 to 0.63 mV after codes 1, 16 and 31, the
+sensitivity is -44.84, -44.59 and -43.45 dBm and listen_uw is 9.64 uW (one
+``signoff sim`` of each bench on commit f754674). The README's section With
+the preamplifier comparator lists every figure of those runs.
 
 .. list-table::
    :header-rows: 1

@@ -888,14 +888,13 @@ the others are open.
      - serious
      - A cascoded continuous-time preamplifier on bb_out and vth drives the
        StrongARM latch, with the hold capacitors and the kick cancellation
-       removed, the preamplifier equalized after each decision and no
-       capacitor on its tail. bb_out moves by -1.77 and +2.14 mV at the edges
-       at ff_hot and by -0.32 and +0.32 mV at ss_cold, and code_step_1 reads
-       +1.51 to +1.71 mV at the counted decisions at ff_hot against 7.45 mV
-       before. The 2 mV aimed at is missed at ff_hot (comparator_kick in
-       signoff/pending).
-     - A scratch copy of code_step_1 read on the simulator's time points, and
-       code_step at every corner in CI
+       removed, the preamplifier equalized after each decision, no capacitor
+       on its tail and its cascodes biased by a follower on the tail. bb_out
+       moves by -0.42 and +0.39 mV at the edges at ff_hot, by 0.16 mV at tt
+       and by 0.07 mV at ss_cold, vth by 0.03 mV at most, and code_step_1
+       reads 0.48 mV at ff_hot against 7.45 mV before.
+     - A scratch copy of code_step_1 read on the simulator's time points
+       (f754674), and code_step at every corner in CI
    * - R86
      - Hold gates trade the kick for offset.
      - serious
@@ -905,14 +904,18 @@ the others are open.
    * - R87
      - The final step's two tight methods disagree by more than its margin.
      - serious
-     - Open. The options for both tight methods are built, and the runs on
-       the preamplifier's design are not made.
+     - Open. The options for both tight methods are built. On the design's
+       comparator the bench's Gear run reads the final step at 3.02 mV at
+       ff_hot, and no tight run has been made on it.
      - code_step_methods in signoff/pending
    * - R88
      - The strong burst at reltol 1e-4 sets CI's floor above its own budget.
      - serious
-     - Open. The options for the bound's candidates are built, and the runs
-       on the preamplifier's design are not made, so ff_hot keeps reltol 1e-4.
+     - Open. With casc on a diode into the tail, Gear at reltol 1e-3 at
+       ff_hot sliced the first zero after the clip as a one at +15.8 mV while
+       reltol 1e-4 sliced it right at +5.2 to +5.7 mV, so Gear is no bound
+       there. On the design's comparator ff_hot keeps reltol 1e-4 (zeros at
+       most +6.6 mV) and no candidate has been run beside it.
      - strong_burst_tolerance and ci_time in signoff/pending
    * - R89
      - Scratch and tight runs ran without the kit's ngspice settings.
@@ -923,18 +926,19 @@ the others are open.
    * - R90
      - No row judges the listening level with the clock running.
      - serious
-     - ``make listen-clocked`` runs the final step for a count of any length
-       and compares the levels before the rising edges with the listen
-       bench's clock-stopped level. It has not been run at 4,000 clocks.
+     - Open. ``make listen-clocked`` ran 4,000 clocks at every corner under
+       the codes' trapezoidal steps. The clocked level sat within 0.22 mV of
+       the clock-stopped one at tt and ss_cold, and fell to -8.5 mV against
+       -0.18 mV at ff_hot, which is over V_TH/16 and not yet a term of e.
      - clocked_listening_level in signoff/pending, tests/test_listen_clocked.py
    * - R91
      - An uncascoded preamplifier passes the latch's kick to bb_out through
        its own gate-drain capacitance.
      - serious
-     - The pair is cascoded. Without a tail capacitor the kick at bb_out is
-       -1.77/+2.14 mV at ff_hot, over the 2 mV aimed at, because a capacitor
-       on the tail or on casc slows the recovery after a one (doc/failures.rst,
-       Kick through the preamplifier's tail).
+     - The pair is cascoded, and the cascodes' gate follows the tail through a
+       pfet follower. With casc on a diode into the tail the kick at bb_out
+       was -1.77/+2.14 mV at ff_hot, and with the follower it is -0.42/+0.39
+       mV (doc/failures.rst, Kick through the preamplifier's tail).
      - the kick readings of R85
    * - R92
      - A sourced tail of the bias block's pfet units leaves no input pair that
@@ -964,7 +968,10 @@ the others are open.
      - The preamplifier's gate capacitance straight on bb_out breaks the reset
        loop's phase margin.
      - serious
-     - The 250 kohm isolation resistors stay, and the load behind each is
-       282 fF at ff_hot and 314 fF at ss_cold against the former comparator's
-       297 and 335 fF (AC at 100 kHz). ota_stability holds at every corner.
+     - The 250 kohm isolation resistors stay. Behind each, the preamplifier
+       with its tail capacitor put 282 fF at ff_hot and 314 fF at ss_cold
+       against the former comparator's 297 and 335 fF (AC at 100 kHz), and in
+       a deck that drives in_bb directly the design's seven shorter units put
+       222 fF at ff_hot against that version's 263 fF. ota_stability holds
+       at every corner.
      - ota bench (ota_stability, ota_inner_margin)

@@ -1795,6 +1795,17 @@ devices and 0.4 pF on the tail read -3.11/+2.89 mV, and 200 seeds -3.42/+3.40
 mV. Without the tail capacitor 30 samples read -3.31/+3.49 mV and 200 seeds
 -3.65/+3.75 mV, a sigma of 1.23 mV (signoff sim of the comparator bench).
 
+Comparator offset split, and a sizing for 200 seeds
+---------------------------------------------------
+
+At ff_hot the precharge lifts pre_p and pre_n by about 0.57 V, so the gain
+diodes are off before each decision. Of the 1.51 mV2 measured, the latch's
+input pair carries 0.60 mV2 and the preamplifier's pair 0.34 mV2 (one gate
+shifted at a time, scratch decks). A latch pair of w 1.5, diodes of w 0.42
+and narrower replica units gave -2.86/+2.95 mV over 200 seeds at ff_hot
+against 2.8 mV, with casc still on a diode into the tail, so it is not in
+the design (scratch copies on 74fa52e's comparator, branch h-cmp3).
+
 Preamplifier without an equalizer
 ---------------------------------
 
@@ -1837,15 +1848,26 @@ off side's cascode source rises to 1.8 V while its channel forms. 0.1 to 0.5 pF
 from casc to vss pinned the rising side in triode for 2.5 us or more, and twice
 the tail current gave 1.2 us both ways, about 0.58 uW (scratch step deck, tt).
 
-Preamplifier with a follower for its cascode bias, not landed
--------------------------------------------------------------
+Preamplifier's recovery after the strong burst
+----------------------------------------------
 
-A pfet follower from the tail in place of xcasdio, drain clamps on dbb and dth,
-seven units of w 2.86, l 4 a side, a third load unit and pfet equalizers
-decided right from the second edge after every step at every corner (branch
-h-cmp2, 687b5ca, scratch step deck), with 30 samples at ff_hot at -3.36/+3.16
-mV. After a 10 us supply ramp its loads took 45 to 80 us to turn on, and no
-receiver bench had run on it when this was written.
+With the tail capacitor gone but casc still on a diode into the tail (74fa52e,
+V_TH 39.1 mV, code 13) the strong burst at ss_cold sliced 1111010 as 1111110.
+After 16 us of clip the tail had followed in_bb about 0.65 V up, so data_out
+fell 2 us after bb_out crossed vth, with bb_out 31.5 mV under vth at the first
+zero's second decision (signoff sim), and so did its deck at reltol 1e-4. A
+pfet follower for casc, drain clamps and seven units of w 2.86, l 4 a side,
+now in the design, decide right from the second edge after +700 mV steps.
+
+Preamplifier's pfet equalizers
+------------------------------
+
+With the follower, nfet equalizers alone left 0.26 V between pre_p and pre_n
+at ss_cold and a one's difference at ff_hot, and 2 of 6 seeds at ff_hot
+decided wrong after +700 mV steps. A pfet beside each on the falling latch
+node fixed that, but its charge costs about 0.3 mV of offset and 1 mV of
+hysteresis at ff_hot (30 samples -3.36/+3.16 against -3.09/+2.82 mV,
+hysteresis 1.5 against 0.5 mV, scratch runs on branch h-cmp2).
 
 ota bench's shared threshold
 ----------------------------

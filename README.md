@@ -17,7 +17,7 @@ Oxwake is a wake-up receiver IP for a 915 MHz radio on SKY130. It listens all th
 
 ## Results
 
-The figures below were printed by `.ci/run` on a clean clone of commit cd4d402 (`signoff run signoff/oxwake.toml` inside it), whose circuits are those of this page. The capacitor bank, the detector and the bias block were simulated as extracted from their layouts (extracted), the balun, OTA and comparator as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). In the same run the bias block's, the detector's and the capacitor bank's own configurations ended SIGNOFF PASS. Of the receiver's 63 rows in that run, 61 are met (the zeros' margin under V_TH, a 64th, was added after it), and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. That run took 119.2 minutes on the 8-core machine, with two scratch ngspice runs beside it for most of its spec group, and the section CI time below gives each bench's share. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
+The figures below were printed by `.ci/run` on a clean clone of commit cd4d402 (`signoff run signoff/oxwake.toml` inside it), with the former comparator, and the section With the preamplifier comparator below gives the figures of this page's circuits. The capacitor bank, the detector and the bias block were simulated as extracted from their layouts (extracted), the balun, OTA and comparator as schematics (schematic), and the calibration, cal_gain and sensitivity in the real-number model fed from those simulations (model). In the same run the bias block's, the detector's and the capacitor bank's own configurations ended SIGNOFF PASS. Of the receiver's 63 rows in that run, 61 are met (the zeros' margin under V_TH, a 64th, was added after it), and the two that are missed (tuning_down and supply_rejection) are listed with their reasons in `signoff/pending`, beside the project's own open items. That run took 119.2 minutes on the 8-core machine, with two scratch ngspice runs beside it for most of its spec group, and the section CI time below gives each bench's share. `doc/datasheet.rst` gives the same results as a user guide, with its curves.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -79,6 +79,38 @@ The model calibrated to codes 17, 13 and 20 at tt, ss_cold and ff_hot (tt's best
 The pattern sliced 10110010 from the listening operating point, with no reset before it, with baseband steps of 386, 509 and 217 mV at tt, ss_cold and ff_hot (extracted core and bias, same run), against 399, 504 and 225 mV in the model. The strong burst sliced 1111 at -15 dBm then 010 at -35 dBm without error at ss_cold and ff_hot, with sum at most 412 and 382 mV below vref, inside the DC path bench's 0.6 V. Its zeros after the clip read at most +18.7 mV at ss_cold under the bench's tolerances, an upper bound (+14.4 mV in a run of its deck at reltol 1e-4 under the kit's ngspice settings on 68b4967, extracted core and bias), and +8.1 mV at ff_hot, which now runs at reltol 1e-4, because with V_TH at 39.2 mV and ff_hot calibrating to code 20 the bench's tolerances sliced the first zero as a one at +39.5 mV there (signoff sim on 8c98537, extracted core and bias). A comparison of every node of the OTA and the comparator between the two tolerances at ff_hot (scratch copies of the bench's deck on 8c98537, schematic OTA and comparator) puts the error in the charge on the summing node under the clip, which the recovering loop moves across Cf, and not in a node that floats (strong_burst_tolerance in signoff/pending, `doc/failures.rst`). The long burst left the zeros after its 32 us of carrier at -42 dBm 0.46 mV below vref at tt (-0.005 of V_TH). The final code step's worst counted decision is 9.10 mV at ff_hot, 0.40 mV under its fraction row at V_TH 39.3 mV, and the other code steps stay within 7.44 mV. Every figure in the tables above is that run's.
 
 The balun search (`python3 -m oxwake.search`, model, on the extracted core) holds the return loss at the lowest and highest codes that the calibration's window could settle on at each corner on a die at 3 sigma. The window is as deep as the pilot's margin over half count at the best code, and every network is judged over a band 0.3 dB either side of the margins that the pilot_margin rows held before (3.15 to 3.75 dB at tt, 2.75 to 3.35 dB at ss_cold and 2.15 to 2.75 dB at ff_hot, model, each band held by its pilot_margin row), moved by the comparator's 3.5 mV bound raised by 1.28 and the reset's 4.7 mV, which gives windows 2.45 to 4.55 dB deep at tt, 2.05 to 4.15 dB at ss_cold and 1.45 to 3.55 dB at ff_hot (`search.window_depths`), and a network's calibrated code is reported at a 3.0 dB window, which every corner's windows hold. The search reads the committed network as the incumbent and keeps it unless another network holds every binding limit over the whole band with less area and no worse tuning, so a change that moves a margin by less than 0.3 dB needs neither a new network nor new windows. The network is a 1:3 transformer with 2 primary turns, 4 um width and 380 um outer diameter, in 146,304 um2 of coil and capacitor, and its model figures are written in the header of `spice/oxwake_balun.spice`. No point of the search's grid meets every binding limit on the extracted core's loads, because nearly all miss the 12 dB budget at codes 15 to 17, so the incumbent stays, and it is also the point that the rank puts first (`make balun`, 73 s on 06192b4, and 90 s on 8c98537, where it kept the network byte for byte with the margins fixed again). `tests/test_search.py` runs the selection on the recorded loads of this network and of the 350 um network (125,247 um2) between which the search once flipped, and from either network's recorded margins each is kept as the incumbent. The rf bench prints the search network's return loss at the calibrated code beside its AC, and they agree within 0.11 dB at every corner (14.05, 10.36 and 11.03 dB against 14.13, 10.26 and 11.01 dB). The search loads the detector with the bias block's ib_det at each corner, 164, 132 and 213 nA at tt, ss_cold and ff_hot (benches/bias.sp, extracted). In the same run the FSM through the stock flow took 312 cells on a die of 89.5 um square, and leaked 1.7 nW at tt (routed layout), which listen_uw includes.
+
+### With the preamplifier comparator
+
+The comparator changed after that run. On the circuits of commit f754674, those of this page, `make constants` fixed V_TH again at 39.0 mV (4.79 sigma clear) with the pilot at -43.0 dBm, `make balun` kept the network byte for byte (72 s), and each receiver bench below ran once at each corner named with `signoff sim signoff/oxwake.toml BENCH --corner C`, one bench at a time beside the others' runs. code_step_16 and code_step_31 at tt and ss_cold, code_step_final at tt and ss_cold, and the comparator's and the OTA's rows not listed ran only in CI. The source is extracted core and bias (capacitor bank, detector and bias block extracted, OTA and comparator as schematics) unless the row says otherwise.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Comparator offset, 3 sigma of 30 samples at ff_hot (schematic) | at most 3.5 mV | -2.75/+3.03 mV (-2.57/+2.81 mV at tt, -2.39/+2.65 mV at ss_cold) | met |
+| The same over 200 seeds at ff_hot (schematic, seed 1) | 2.8 mV aimed at | -3.19/+3.17 mV, sigma 1.06 mV | not met, in `signoff/pending` |
+| Preamplifier gain (schematic) | at least 4 | 11.8, 10.8 and 12.3 at tt, ss_cold and ff_hot | met |
+| Preamplifier pole (schematic) | at least 1 MHz | 0.21, 0.23 and 0.18 MHz | missed, in `signoff/pending` |
+| Comparator power at tt (schematic) | at most 0.5 uW | 0.486 uW | met |
+| Kick at bb_out at the clock edges in code_step_1, on the simulator's own time points (scratch copy of the bench) | 2 mV aimed at | -0.16/+0.16 (tt), -0.07/+0.07 (ss_cold), -0.42/+0.39 mV (ff_hot), vth within 0.03 mV | met |
+| code_step excursion, codes 1, 16 and 31 | at most 11 mV | code 1 0.30 (tt), 0.63 (ss_cold) and 0.48 mV (ff_hot), codes 16 and 31 0.49 and 0.55 mV (ff_hot) | met |
+| code_step_final excursion at ff_hot, the bench's Gear run | at most 11 mV | 3.02 mV (0.077 of V_TH) | met |
+| Pattern bit errors | 0 | 0 at every corner, model agreement 0.12 to 0.26 dB | met |
+| Strong burst bit errors, ss_cold and ff_hot | 0 | 0 at both, zeros after the clip at most +11.7 mV at ss_cold (an upper bound) and +6.6 mV at ff_hot at reltol 1e-4 | met |
+| Highest zero after the clip under V_TH, over V_TH | at least 0.25 | 0.70 (ss_cold) and 0.83 (ff_hot) | met |
+| Long burst's highest zero after the carrier over V_TH, tt | at most 0.25 | 0.052 | met |
+| Start-up to ready | at most 1000 us | 451, 453 and 442 us | met |
+| supply_step excursion | at most 15 mV | 0.20, 7.51 and 7.90 mV | met |
+| Supply rejection | at most 1.5 V/V | 5.06, 4.56 and 4.67 V/V | missed, in `signoff/pending` |
+| OTA phase margin and inner margin | at least 60 and 45 deg | 80.2 and 49.6 (tt), 72.8 and 56.6 (ss_cold), 75.8 and 49.0 deg (ff_hot) | met |
+| OTA recovery | at most 2 us | 1.01, 1.26 and 0.93 us | met |
+| Listening offset, 3 sigma of 30 samples at ff_hot | at most 4.0 mV | -3.41/+2.93 mV | met |
+| Baseband offset, 3 sigma of 30 samples at tt | at most 4.7 mV | -4.02/+3.24 mV (-4.11/+3.79 mV at ff_hot) | met |
+| Sensitivity with the design's 1 dB margin (model) | at most -43 dBm | -44.84, -44.59 and -43.45 dBm | met |
+| Pilot over half count (model) | the pilot_margin bands | 3.40, 3.02 and 2.47 dB | met |
+| Return loss at the calibrated code | at least 10 dB | 11.39, 10.26 and 14.67 dB | met |
+| Listening power at tt, at the design's aim | at most 10 uW | 9.64 uW | met |
+
+The clocked listening level (`make listen-clocked`, 4,000 clocks, with the codes' trapezoidal steps at reltol 1e-3 in place of the final step's Gear run) sat +0.22 and -0.08 mV from the listen bench's clock-stopped level at tt and +0.15 and +0.01 mV at ss_cold around 1,000 clocks after done and over the last edges, within V_TH/16 (2.4 mV). At ff_hot it fell with a time constant near 0.5 ms to -8.5 mV about 2.9 ms after done, against -0.18 mV with the clock stopped, which is over V_TH/16 and not yet a term of the threshold budget (clocked_listening_level in `signoff/pending`). Those trapezoidal steps were not compared with a tight run on this design.
 
 ## Set-up
 
@@ -166,7 +198,7 @@ The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above h
 
 After done nothing resets the baseline again. A DC path across Cf, a pfet on sum and an nfet on bb_out in series whose gates are held a fixed drive from vref by replicas at a fixed current, holds bb_out at vref for as long as the receiver listens, with a high-pass corner of 50 to 300 Hz at every corner and under mismatch, and a copy of it ties the (+) node to vref. Each saturates near 1 pA, so an overload moves little charge through it. When a strong burst clips the OTA, sum falls below vref while bb_out rises above it, and both devices then have their sources on the middle node at the fixed drive, so the path stays limited. The feedback side's reset switch sits in a well on bb_out, so its diffusion does not forward-bias under the clip. det_ref reaches the (+) side through a 2 Hz filter that bb_rst shorts, so the replica's flicker no longer reaches bb_out.
 
-The comparator samples bb_out against vth at each rising clock edge. Both inputs reach a continuous-time preamplifier through 250 kohm, an nfet_01v8 pair of five units a side with nfet cascodes, long pfet current sources set from a replica pair of units, and a small diode that carries the rest of each branch and sets the gain. Its tail is ib_cmp, two of the ibias diode's units in series in the bias block (about 49 nA), with no capacitor of its own, because after each one the tail must fall back at that current. The preamplifier drives a StrongARM latch, and an SR latch holds the decision as data_out. From each decision until the precharge the preamplifier's outputs are shorted, so every decision is built from zero over the half clock before its edge, and the latch's kick stays on the preamplifier's outputs behind the cascodes.
+The comparator samples bb_out against vth at each rising clock edge. Both inputs reach a continuous-time preamplifier through 250 kohm, an nfet_01v8 pair of seven units a side with nfet cascodes, long pfet current sources set from a replica pair of units, and a small diode that carries the rest of each branch and sets the gain. Its tail is ib_cmp, two of the ibias diode's units in series in the bias block (about 49 nA), with no capacitor of its own. A strong burst drives the tail up with in_bb, so the cascodes' gate follows the tail through a pfet follower and a diode clamp pulls down the drain of a side that was held off, and the preamplifier decides right from the second clock edge after a step of up to 700 mV. The preamplifier drives a StrongARM latch, and an SR latch holds the decision as data_out. From each decision until the precharge the preamplifier's outputs are shorted, so every decision is built from zero over the half clock before its edge, and the latch's kick stays on the preamplifier's outputs behind the cascodes. After a supply ramp faster than about 100 us the loads take 40 to 80 us to turn on, and the comparator's decisions are not valid until then, long before the calibration's first count.
 
 The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge at ff_hot and ss_cold (the delay alone, schematic, in short runs outside signoff) and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
