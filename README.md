@@ -155,33 +155,33 @@ The capacitor bank, the detector and the bias block are drawn (`layout/`), and e
 
 ### CI time
 
-CI's time is a budget. The clean-clone `.ci/run` on commit cd4d402 took 119.2 minutes of wall time on the 8-core machine, over the budget of 90 minutes with the front end drawn, over the 75 minutes aimed at for this revision and within a minute of the 120 minutes past which a run does not land, and 559.3 CPU-minutes (555.5 user and 3.8 system, from its closing `times`). Two scratch ngspice runs shared the machine with it from its start: a code_step_final run at reltol 1e-4 until about 105 minutes in and a strong-burst run at ss_cold at reltol 1e-4 until about 90 minutes in, so up to ten ngspice runs shared eight cores for most of the spec group, and the receiver's runs took up to 45% longer than in the run on 0857ad2 (93.6 minutes, with fewer scratch runs beside it): code_step_1 at tt 4.7 against 3.4 minutes and the strong burst at ff_hot 94.1 against 71.6, while the first runs of the group (power, rf, the pattern) took about as long as before. Its critical path was the build (2.1 minutes, `make -j4 all`), the tests (1.1 minutes), the bias block's, the capacitor bank's and the detector's configurations (0.6 minutes together), and the receiver's spec group, set by the strong burst at ff_hot at reltol 1e-4, whose run of 94.1 minutes started 11.8 minutes into the group and ended 105.9 minutes into it, followed by the receiver's three planted faults (9.4 minutes, nearly all of it the model bench rerun for the feedback-capacitor fault). The three code_step_final runs, 73.4 to 81.4 minutes each, started 18.1 to 20.2 minutes into the group, because signoff starts the benches of its rows in the order that they first appear and the specification's rows come first. The spec group's runs took 661.2 run-minutes in all, against 360 aimed at. The run on 0857ad2 is the one to plan by: 93.6 minutes, 524.2 run-minutes, the strong burst at ff_hot 71.6 minutes and code_step_final 54.5 to 58.7 minutes a corner.
+CI's time is a budget. The clean-clone `.ci/run` on commit 61aab3a, with nothing else running, took 94.1 minutes of wall time on the 8-core machine, over the budget of 90 minutes and the 60 minutes aimed at for this revision, and 470.2 CPU-minutes (467.0 user and 3.1 system, from its closing `times`). Its critical path was the build (1.9 minutes, `make -j4 all`), the tests (0.8 minutes), the drawn blocks' configurations (0.4 minutes together), the receiver's spec group (85.4 minutes), set by the strong burst at ff_hot at reltol 1e-4, whose run took 70.2 minutes from about 12 minutes into the group, and the receiver's three planted faults (8.6 minutes, nearly all of it the model bench rerun for the feedback-capacitor fault). The three code_step_final runs under the Gear method took 45.9 to 58.9 minutes each beside it. The spec group's runs took 474.4 run-minutes in all, against 330 aimed at.
 
-The table gives each bench's minutes at each corner in the run on cd4d402, one core a run, as `python3 -m oxwake.run_times build/signoff/oxwake` printed them from the first and last file of each run's folder (a mismatch bench's samples are summed). Every run is one ngspice at a time on one thread, after its own calibration for the receiver benches. The wall time of a run under eight or more parallel runs on eight cores stands in for its CPU time, and is higher.
+The table gives each bench's minutes at each corner in that run, one core a run, as `python3 -m oxwake.run_times build/signoff/oxwake` printed them from the first and last file of each run's folder (a mismatch bench's samples are summed). Every run is one ngspice at a time on one thread, after its own calibration for the receiver benches. The wall time of a run under eight parallel runs on eight cores stands in for its CPU time.
 
 | Bench | tt | ss_cold | ff_hot | Minutes in all |
 |---|---|---|---|---|
-| code_step_final | 77.5 | 73.4 | 81.4 | 232.2 |
-| strong_burst |  | 34.7 | 94.1 | 128.8 |
-| pattern | 23.2 | 24.8 | 25.1 | 73.1 |
-| startup | 22.3 | 21.9 | 24.0 | 68.2 |
-| long_burst | 34.6 |  |  | 34.6 |
-| model | 9.6 (4 runs) | 12.8 (4 runs) | 8.7 (4 runs) | 31.1 |
-| code_step_1 | 4.7 | 4.9 | 4.7 | 14.4 |
-| code_step_31 | 4.8 | 5.1 | 4.3 | 14.2 |
-| code_step_16 | 4.6 | 5.1 | 4.1 | 13.8 |
-| supply_step | 3.7 | 3.4 | 3.8 | 10.9 |
-| comparator | 5.3 (30 runs) |  | 5.3 (30 runs) | 10.6 |
-| dc_path | 2.9 | 2.4 | 2.9 | 8.1 |
-| listen | 2.1 (31 runs) | 2.4 (31 runs) | 2.0 (31 runs) | 6.6 |
-| rf | 1.5 | 2.0 | 1.3 | 4.8 |
-| bank | 1.1 | 1.1 | 1.1 | 3.3 |
-| baseband_offset | 2.7 (30 runs) |  |  | 2.7 |
-| power | 1.8 |  |  | 1.8 |
-| ota | 0.3 | 0.3 | 0.3 | 1.0 |
-| ota_recovery | 0.2 | 0.2 | 0.2 | 0.5 |
-| fsm | 0.5 |  |  | 0.5 |
-| flow | 0.1 |  |  | 0.1 |
+| code_step_final | 58.9 | 45.9 | 56.2 | 161.0 |
+| strong_burst |  | 23.0 | 70.2 | 93.2 |
+| pattern | 16.5 | 16.8 | 16.1 | 49.4 |
+| startup | 14.4 | 14.8 | 14.7 | 43.9 |
+| model | 7.7 (4 runs) | 9.1 (4 runs) | 7.5 (4 runs) | 24.4 |
+| comparator | 12.0 (31 runs) | 0.4 | 12.1 (31 runs) | 24.4 |
+| long_burst | 22.3 |  |  | 22.3 |
+| code_step_31 | 3.1 | 3.4 | 3.0 | 9.5 |
+| code_step_16 | 3.1 | 3.3 | 3.0 | 9.3 |
+| code_step_1 | 2.9 | 3.3 | 3.0 | 9.2 |
+| supply_step | 2.7 | 2.6 | 2.3 | 7.6 |
+| listen | 1.7 (31 runs) | 1.8 (31 runs) | 1.6 (31 runs) | 5.1 |
+| dc_path | 1.5 | 1.4 | 1.6 | 4.6 |
+| rf | 1.2 | 1.4 | 1.2 | 3.8 |
+| bank | 0.7 | 0.6 | 0.7 | 2.0 |
+| baseband_offset | 1.8 (30 runs) |  |  | 1.8 |
+| power | 1.5 |  |  | 1.5 |
+| ota | 0.3 | 0.3 | 0.3 | 0.8 |
+| ota_recovery | 0.1 | 0.1 | 0.1 | 0.4 |
+| fsm | 0.3 |  |  | 0.3 |
+| flow | 0.0 |  |  | 0.0 |
 
 ## Calibration
 
