@@ -186,12 +186,14 @@ simulations of the extracted core at the same corner). The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 
 That run had the former comparator. With the preamplifier comparator V_TH is
-39.0 mV, the comparator's offset is -2.75/+3.03 mV at 3 sigma of 30 samples
-at ff_hot, it draws 0.486 uW at tt, bb_out moves by at most 0.42 mV at the
-clock edges, code_step reads 0.30 to 0.63 mV after codes 1, 16 and 31, the
-sensitivity is -44.84, -44.59 and -43.45 dBm and listen_uw is 9.64 uW (one
-``signoff sim`` of each bench on commit f754674). The README's section With
-the preamplifier comparator lists every figure of those runs.
+39.0 mV (model). The comparator's offset is -2.75/+3.03 mV at 3 sigma of 30
+samples at ff_hot and it draws 0.486 uW at tt (schematic). bb_out moves by at
+most 0.42 mV at the clock edges, code_step reads 0.30 to 0.63 mV after codes
+1, 16 and 31 and listen_uw is 9.64 uW (extracted core and bias, OTA and
+comparator as schematics), and the sensitivity is -44.84, -44.59 and -43.45
+dBm (model). Each comes from one ``signoff sim`` of its bench on commit
+f754674, and the README's section With the preamplifier comparator lists
+every figure of those runs.
 
 .. list-table::
    :header-rows: 1

@@ -41,7 +41,7 @@ xpth7 dth in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2.86 l=4 ad=0.8294 as=0.829
 * input difference, and sets the loads' current through xref. Their current
 * also starts the loads and the cascode bias at power-up. A vdd ramp faster
 * than about 100 us leaves rep near vdd, and the replica's few nanoamperes
-* take 40 to 70 us to pull it down (tt to ss_cold after a 10 us ramp), so
+* take 45 to 80 us to pull it down (tt to ss_cold after a 10 us ramp), so
 * the first decisions after such a ramp are wrong.
 xpbbr rep in_bb ib_cmp vss sky130_fd_pr__nfet_01v8 w=2.86 l=4 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
 xpthr rep in_th ib_cmp vss sky130_fd_pr__nfet_01v8 w=2.86 l=4 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
