@@ -46,10 +46,10 @@ Pins
      - 100 nA, sunk by the receiver
    * - vth
      - input
-     - slicing threshold, vdd/2 + 39.1 mV
+     - slicing threshold, vdd/2 + 39.0 mV
    * - data_out
      - output
-     - sliced bit stream, one decision a clock
+     - sliced bit stream, one decision a clock, each bit read at its decisions nearest 2 and 3 us after its start plus the chain's delay (see Listening)
    * - code[4:0]
      - output
      - tuning code, frozen after cal_done
@@ -70,6 +70,8 @@ Operating conditions
      - Range
    * - Supply
      - 1.62 to 1.98 V
+   * - Supply ramp
+     - 0 to vdd in 10 us, as the startup bench runs it (see Start-up)
    * - Temperature
      - 0 to 70 C
    * - Clock
@@ -79,18 +81,32 @@ Operating conditions
    * - Data
      - on-off keyed, 250 kb/s (4 us a bit)
    * - Pilot
-     - unmodulated 915 MHz carrier at -42.9 dBm from power-up until 11.0 ms
+     - unmodulated 915 MHz carrier at -43.0 dBm from power-up until 11.0 ms
    * - Input range
      - from the sensitivity to -15 dBm at the RF port. On transistors (extracted core) -15 dBm is shown for bursts of up to 16 us of clip, 1111 then 010 at -35 dBm at ss_cold and ff_hot with 0 errors. The model's bit error rate stays under 1e-3 over the whole range for 64-bit bursts at every corner. A strong packet of 64 us of clip at reltol 1e-4 (``make strong-packet``) has not been run
 
 Start-up
 --------
 
-After power-up the POR holds the FSM in reset until every bias node has
-settled, 442 to 453 us at the three corners (startup bench, extracted core,
-run on 6f29090). The FSM then
-runs the steps below. You must apply the pilot from power-up until 11.0 ms
-and send data only after ``cal_done`` has risen.
+On a supply ramp from 0 to vdd in 10 us the POR holds the FSM in reset until
+every bias node has settled, 442 to 453 us at the three corners (startup
+bench, extracted core, run on 6f29090). The POR is a capacitor from vdd that a
+1:10 copy of ``ibias`` drains, so it holds reset only while the supply rises
+faster than the copy drains it. On a 100 us ramp it still released the FSM 387
+to 396 us after the ramp ended. On ramps of about 1 ms and slower it fails. On
+a 1 ms ramp it released the FSM 127 to 144 us before the ramp ended, at vdd of
+1.41 V (ss_cold), 1.56 V (tt) and 1.70 V (ff_hot), before the supply had
+reached its level. On a 3 ms ramp ``rst_n`` followed vdd from about 0.72 V on
+at every corner and was never low while vdd was above 1 V, so the FSM is not
+held in reset once its logic can run, and may start from whatever state it
+powered up in.
+These ramps ran on the whole receiver with the bench bias ramped with vdd
+(extracted core and bias, scratch copies of the startup bench on 664c385).
+Whether the calibration still lands on its code after the early release on a
+1 ms ramp has not been run.
+
+After the release the FSM runs the steps below. You must apply the pilot from
+power-up until 11.0 ms and send data only after ``cal_done`` has risen.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +179,25 @@ decision on ``data_out`` until the next edge. Its tail current (about 49 nA)
 comes from the bias block. The preamplifier's outputs are shorted from each
 decision until the precharge, so each decision is built over the half clock
 before its edge, and ``bb_out`` carries almost none of the latch's kick. The
-cascodes' bias follows the tail, so after a strong burst the preamplifier
-decides right from the second clock edge. After a supply ramp faster than
-about 100 us its decisions are not valid for the first 40 to 80 us.
+cascodes' bias follows the tail, which shortens the preamplifier's recovery
+after a burst that clips. After a supply ramp faster than about 100 us its
+decisions are not valid for the first 40 to 80 us.
+
+``data_out`` carries one decision a clock, but not every decision carries a
+bit, because the decisions lag ``bb_out``. Read each bit at its decisions
+nearest 2 and 3 us after its start plus the chain's delay (0.16 to 0.28 us at
+-35 dBm), as the pattern bench reads it. The decisions early in a bit can still
+read the bit before it. After a one at -35 dBm ``bb_out`` fell through ``vth``
+0.7 to 1.1 us after the carrier ended, and the decision 1.3 us after the
+carrier ended still read one at every corner, with ``bb_out`` 17 to 31 mV under
+``vth``. The first decision of a one, 0.3 us into it, read zero with ``bb_out``
+143 to 244 mV above ``vth``. After a strong one the decisions read one for
+longer. After 16 us of clip at -15 dBm at ss_cold ``bb_out`` fell through
+``vth`` 1.8 us after the carrier ended, and the decision 2.3 us after it still
+read one with ``bb_out`` 23 mV under ``vth``. These figures come from scratch
+copies of the pattern and strong-burst benches on 664c385 with each bit
+starting 0.3 us before a clock edge (extracted core and bias, schematic OTA
+and comparator).
 
 The sensitivity is given for a wake-up burst of 64 bits from the listening
 state, with no reset before it, as the receiver meets it long after
@@ -219,7 +251,7 @@ every figure of those runs.
      - 15.39 to 15.52 dB
      - extracted
      - met
-   * - Bit errors, 8-bit pattern at -35 dBm from the listening state
+   * - Bit errors, 8-bit pattern at -35 dBm from the listening state, each bit read at its decisions nearest 2 and 3 us after its start plus the chain's delay
      - 0
      - 0 at every corner
      - extracted

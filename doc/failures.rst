@@ -1890,6 +1890,28 @@ seeds at ff_hot (-2.61/+2.52 mV), bandwidth within 1.8% and 68.9 degrees of
 reset-loop margin at ss_cold (signoff sim on e5c919a, branch h-ota, d84c836).
 Its noise, code_step, the strong burst and the constants have not run on it.
 
+Power-on reset on slow supply ramps
+-----------------------------------
+
+The POR's 52 x 52 um capacitor from vdd is drained by a 1:10 copy of ibias, so
+rst_n is held low only while C dV/dt beats about 10 nA. On the whole receiver
+with the bench bias ramped with vdd, rst_n rose 387 to 396 us after a 100 us
+ramp, but 127 to 144 us before the end of a 1 ms ramp (vdd 1.41 to 1.70 V), and
+on a 3 ms ramp it followed vdd from about 0.72 V on at every corner (scratch
+copies of the startup bench on 664c385). No fix is in the design. The datasheet
+states the 10 us ramp of the startup bench, and por_ramp stays open.
+
+Decisions early in a bit
+------------------------
+
+The README and the datasheet said that the preamplifier decides right from the
+second clock edge. With each pattern bit starting 0.3 us before a clock edge,
+the decision 1.3 us after a one's carrier ended read one at every corner with
+bb_out 17 to 31 mV under vth, and a one's first decision read zero with bb_out
+143 to 244 mV above it, while the pattern's own decisions sliced 10110010
+without error (scratch copies of the pattern bench on 664c385). The documents
+now name the decisions that carry a bit, as the pattern bench reads them.
+
 Tolerance studies
 -----------------
 
