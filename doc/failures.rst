@@ -1912,6 +1912,18 @@ bb_out 17 to 31 mV under vth, and a one's first decision read zero with bb_out
 without error (scratch copies of the pattern bench on 664c385). The documents
 now name the decisions that carry a bit, as the pattern bench reads them.
 
+Strong burst at another clock phase
+-----------------------------------
+
+The strong-burst bench starts its bits 0.5 us before a clock edge, so it reads
+the first zero after the clip 2.5 us after the clip ends. With the bits 0.3 us
+before an edge the burst at ss_cold (code 13) sliced 1111010 as 1111110: bb_out
+fell through vth 1.7 to 1.8 us after the carrier ended, and the decision 2.3 us
+after it read one with bb_out 23 mV under vth under the bench's tolerances and
+28 mV at reltol 1e-4, so it is the comparator's recovery and not the solver
+(scratch copies of the bench on 664c385). The datasheet now limits the input
+range's claim to the bench's phase, and strong_burst_phase stays open.
+
 Tolerance studies
 -----------------
 
@@ -2581,3 +2593,9 @@ Further rows are appended at the end.
      - zeros after the clip at most +8.18 mV, 0 errors
      - 71.6 minutes of wall time under load
      - CI run on 0857ad2
+   * - strong_burst, the same bits, each bit starting 0.3 us before a clock edge, code 13, the preamplifier comparator
+     - ss_cold
+     - reltol 1e-3, abstol 1e-13, vntol 1e-11, KLU (the bench at ss_cold), against reltol 1e-4 and the same tolerances
+     - zeros after the clip +14.95/+7.30 and +8.34/+6.61 mV against +9.87/+1.95 and +2.90/+1.05 mV, one error in both (the first zero after the clip read one)
+     - 75 minutes against 247 minutes of wall time under load
+     - scratch copies of the bench on 664c385

@@ -198,7 +198,7 @@ The FSM (`rtl/oxwake_fsm.sv`) runs the steps below from reset. A code is above h
 
 After done nothing resets the baseline again. A DC path across Cf, a pfet on sum and an nfet on bb_out in series whose gates are held a fixed drive from vref by replicas at a fixed current, holds bb_out at vref for as long as the receiver listens, with a high-pass corner of 50 to 300 Hz at every corner and under mismatch, and a copy of it ties the (+) node to vref. Each saturates near 1 pA, so an overload moves little charge through it. When a strong burst clips the OTA, sum falls below vref while bb_out rises above it, and both devices then have their sources on the middle node at the fixed drive, so the path stays limited. The feedback side's reset switch sits in a well on bb_out, so its diffusion does not forward-bias under the clip. det_ref reaches the (+) side through a 2 Hz filter that bb_rst shorts, so the replica's flicker no longer reaches bb_out.
 
-The comparator samples bb_out against vth at each rising clock edge. Both inputs reach a continuous-time preamplifier through 250 kohm, an nfet_01v8 pair of seven units a side with nfet cascodes, long pfet current sources set from a replica pair of units, and a small diode that carries the rest of each branch and sets the gain. Its tail is ib_cmp, two of the ibias diode's units in series in the bias block (about 49 nA), with no capacitor of its own. A strong burst drives the tail up with in_bb, so the cascodes' gate follows the tail through a pfet follower and a diode clamp pulls down the drain of a side that was held off, which shortens the preamplifier's recovery after a clip. Its decisions still lag bb_out: after a one at -35 dBm the decision 1.3 us after the carrier ended read one at every corner with bb_out 17 to 31 mV under vth, and after 16 us of clip at -15 dBm at ss_cold the decision 2.3 us after it read one with bb_out 23 mV under vth (scratch copies of the pattern and strong-burst benches on 664c385 with each bit starting 0.3 us before a clock edge), so a bit is read only at its decisions nearest 2 and 3 us after its start plus the chain's delay, as the pattern bench reads it. The preamplifier drives a StrongARM latch, and an SR latch holds the decision as data_out. From each decision until the precharge the preamplifier's outputs are shorted, so every decision is built from zero over the half clock before its edge, and the latch's kick stays on the preamplifier's outputs behind the cascodes. After a supply ramp faster than about 100 us the loads take 40 to 80 us to turn on, and the comparator's decisions are not valid until then, long before the calibration's first count.
+The comparator samples bb_out against vth at each rising clock edge. Both inputs reach a continuous-time preamplifier through 250 kohm, an nfet_01v8 pair of seven units a side with nfet cascodes, long pfet current sources set from a replica pair of units, and a small diode that carries the rest of each branch and sets the gain. Its tail is ib_cmp, two of the ibias diode's units in series in the bias block (about 49 nA), with no capacitor of its own. A strong burst drives the tail up with in_bb, so the cascodes' gate follows the tail through a pfet follower and a diode clamp pulls down the drain of a side that was held off, which shortens the preamplifier's recovery after a clip. Its decisions still lag bb_out: after a one at -35 dBm the decision 1.3 us after the carrier ended read one at every corner with bb_out 17 to 31 mV under vth, and after 16 us of clip at -15 dBm at ss_cold the decision 2.3 us after it read one with bb_out 23 mV under vth under the bench's tolerances and 28 mV at reltol 1e-4, which lost the first zero after the clip (scratch copies of the pattern and strong-burst benches on 664c385 with each bit starting 0.3 us before a clock edge), so a bit is read only at its decisions nearest 2 and 3 us after its start plus the chain's delay, as the pattern bench reads it. The preamplifier drives a StrongARM latch, and an SR latch holds the decision as data_out. From each decision until the precharge the preamplifier's outputs are shorted, so every decision is built from zero over the half clock before its edge, and the latch's kick stays on the preamplifier's outputs behind the cascodes. After a supply ramp faster than about 100 us the loads take 40 to 80 us to turn on, and the comparator's decisions are not valid until then, long before the calibration's first count.
 
 The code steps one clock after bb_rst falls, so the baseline is taken before the bank switches, and the OTA opens its reset switches through an RC delay, 240 to 380 ns after the clock edge at ff_hot and ss_cold (the delay alone, schematic, in short runs outside signoff) and between the comparator's kicks at the two edges. ct_hold closes the detector's centre-tap bypass through the whole sweep, so ct settles through the bias diode after every code change, and releases it 256 clocks before the last baseline reset ends, so the bypass's own charge is reset away. The bank's arms all rest at vss whatever the code and vdd, and each switch has two half-size dummies driven in antiphase, so a code change leaves no net charge on the secondary.
 
