@@ -49,7 +49,7 @@ Pins
      - slicing threshold, vdd/2 + 39.0 mV
    * - data_out
      - output
-     - sliced bit stream, one decision a clock, each bit read at its decisions nearest 2 and 3 us after its start plus the chain's delay (see Listening)
+     - sliced bit stream, one decision a clock (see Listening for the decisions that carry a bit)
    * - code[4:0]
      - output
      - tuning code, frozen after cal_done
@@ -83,7 +83,7 @@ Operating conditions
    * - Pilot
      - unmodulated 915 MHz carrier at -43.0 dBm from power-up until 11.0 ms
    * - Input range
-     - from the sensitivity to -15 dBm at the RF port. On transistors (extracted core) -15 dBm is shown with 0 errors at ss_cold and ff_hot for one burst, 1111 at -15 dBm (16 us of clip) then 010 at -35 dBm, at one clock phase, each bit starting 0.5 us before a clock edge as the strong-burst bench sends it, where the first zero after the clip is read 2.5 us after the clip ends. With each bit starting 0.3 us before a clock edge the same burst at ss_cold sliced 1111110, because the first zero after the clip read one at its decision 2.3 us into the bit, with bb_out 23 mV under vth under the bench's tolerances and 28 mV at reltol 1e-4 (scratch copies of the strong-burst bench on 664c385). The bit after a burst that clips can therefore be lost at some clock phases. The model's bit error rate stays under 1e-3 over the whole range for 64-bit bursts at every corner, but its comparator decides from bb_out at each edge alone, so that rate leaves out the comparator's recovery. A strong packet of 64 us of clip at reltol 1e-4 (``make strong-packet``) has not been run
+     - from the sensitivity to -15 dBm at the RF port. On transistors (extracted core) -15 dBm is shown with 0 errors at ss_cold and ff_hot for one burst, 1111 at -15 dBm (16 us of clip) then 010 at -35 dBm, at one clock phase, each bit starting 0.5 us before a clock edge as the strong-burst bench sends it, where the first zero after the clip is read 2.5 us after the clip ends. With each bit starting 0.3 us before a clock edge the same burst at ss_cold sliced 1111110, because bb_out fell through vth 1.7 to 1.8 us after the clip ended and the first zero after the clip still read one at its decision 2.3 us into the bit, with bb_out 23 mV under vth under the bench's tolerances and 28 mV at reltol 1e-4 (scratch copies of the strong-burst bench on 664c385). The bit after a burst that clips can therefore be lost at some clock phases. The model's bit error rate stays under 1e-3 over the whole range for 64-bit bursts at every corner, but its comparator decides from bb_out at each edge alone, so that rate leaves out the comparator's recovery. A strong packet of 64 us of clip at reltol 1e-4 (``make strong-packet``) has not been run
 
 Start-up
 --------
@@ -191,14 +191,11 @@ read the bit before it. After a one at -35 dBm ``bb_out`` fell through ``vth``
 0.7 to 1.1 us after the carrier ended, and the decision 1.3 us after the
 carrier ended still read one at every corner, with ``bb_out`` 17 to 31 mV under
 ``vth``. The first decision of a one, 0.3 us into it, read zero with ``bb_out``
-143 to 244 mV above ``vth``. After a strong one the decisions read one for
-longer. After 16 us of clip at -15 dBm at ss_cold ``bb_out`` fell through
-``vth`` 1.7 to 1.8 us after the carrier ended, and the decision 2.3 us after
-it still read one with ``bb_out`` 23 to 28 mV under ``vth`` (see Input range).
-These figures come from scratch copies of the pattern and strong-burst benches
-on 664c385 with each bit starting 0.3 us before a clock edge (extracted core
-and bias, schematic OTA and comparator), the strong burst under the bench's
-tolerances and at reltol 1e-4.
+143 to 244 mV above ``vth``. These figures come from scratch copies of the
+pattern bench on 664c385 with each bit starting 0.3 us before a clock edge
+(extracted core and bias, schematic OTA and comparator). After a strong one the
+decisions read one for longer, so the bit after a burst that clips can be lost
+(see Input range).
 
 The sensitivity is given for a wake-up burst of 64 bits from the listening
 state, with no reset before it, as the receiver meets it long after
@@ -252,7 +249,7 @@ every figure of those runs.
      - 15.39 to 15.52 dB
      - extracted
      - met
-   * - Bit errors, 8-bit pattern at -35 dBm from the listening state, each bit read at its decisions nearest 2 and 3 us after its start plus the chain's delay
+   * - Bit errors, 8-bit pattern at -35 dBm from the listening state, each bit read at its decisions as Listening gives them
      - 0
      - 0 at every corner
      - extracted
