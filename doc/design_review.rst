@@ -801,15 +801,12 @@ the others are open.
      - code_step_final's 0.23 mV of margin forces the tight Gear run, which
        sets CI's length.
      - serious
-     - Open. On the reservoir comparator no method cheaper than the tight
-       run came within 0.5 mV of it at ff_hot, and the final step keeps the
-       Gear run; on the design it reads 9.096 mV at ff_hot, 0.40 mV under
-       its row (CI run on cd4d402). The other three sequences' bench stays within 0.36 mV of
-       their tight runs at ff_hot on the design. Those tight runs ran
-       without signoff's ngspice settings, which the project's runs now
-       take; under them the final step at ff_hot read 7.872 mV in a tight
-       trapezoidal run and 8.591 mV at reltol 1e-3, against 9.096 mV under
-       the Gear run, so the two tight methods disagree by 1.22 mV.
+     - On the preamplifier comparator the final step sits 6.4 mV under its
+       fraction row at ff_hot, so its band is 0.5 mV, and the bench takes
+       the codes' trapezoidal steps at reltol 1e-3: 0.368, 0.727 and 2.612
+       mV at tt, ss_cold and ff_hot against 0.398, 0.727 and 3.017 mV under
+       the Gear run, every counted decision within 0.42 mV, in 8.4 to 8.7
+       minutes against 117 to 157 (scratch copies of the bench on 1d53f43).
      - code_step_final, and the tolerance studies in doc/failures.rst
    * - R76
      - The reference side's pfet cascode xcpr keeps 12 mV at ff_hot.
@@ -904,18 +901,20 @@ the others are open.
    * - R87
      - The final step's two tight methods disagree by more than its margin.
      - serious
-     - Open. The options for both tight methods are built. On the design's
-       comparator the bench's Gear run reads the final step at 3.02 mV at
-       ff_hot, and no tight run has been made on it.
+     - Open. The final step's margin is now 6.4 mV at ff_hot, and its
+       bench sits within 0.42 mV of the Gear run at every counted decision
+       there, but the tight trapezoidal run has not been made on the design.
      - code_step_methods in signoff/pending
    * - R88
      - The strong burst at reltol 1e-4 sets CI's floor above its own budget.
      - serious
-     - Open. With casc on a diode into the tail, Gear at reltol 1e-3 at
-       ff_hot sliced the first zero after the clip as a one at +15.8 mV while
-       reltol 1e-4 sliced it right at +5.2 to +5.7 mV, so Gear is no bound
-       there. On the design's comparator ff_hot keeps reltol 1e-4 (zeros at
-       most +6.6 mV) and no candidate has been run beside it.
+     - At ff_hot the bench keeps reltol 1e-4 with its step pacers at 0.464
+       of their frequency, which put every zero after the clip 5.7 to 5.9
+       mV above the full-pace run (+12.35 against +6.62 mV, 0 errors) in 92
+       against 176 minutes, so its zeros there are upper bounds. Reltol
+       1e-3 sliced two zeros as ones at +38.7 mV, and Gear at 1e-3, reltol
+       3e-4 and chgtol 1e-20 took 97 to 118 minutes (scratch copies of the
+       bench on 1d53f43). CI stays over its budget (ci_time).
      - strong_burst_tolerance and ci_time in signoff/pending
    * - R89
      - Scratch and tight runs ran without the kit's ngspice settings.

@@ -1924,6 +1924,29 @@ after it read one with bb_out 23 mV under vth under the bench's tolerances and
 (scratch copies of the bench on 664c385). The datasheet now limits the input
 range's claim to the bench's phase, and strong_burst_phase stays open.
 
+code_step_final past its time under the Gear run
+------------------------------------------------
+
+In the clean-clone CI run on 604381a every bench took about three times its
+time on 61aab3a, and code_step_final's Gear run at reltol 1e-4 with chgtol
+1e-20 reached its 120-minute limit at tt and ss_cold with no figure. The fix is
+the codes' trapezoidal steps at reltol 1e-3, which read the worst counted
+decision at 0.368, 0.727 and 2.612 mV against the Gear run's 0.398, 0.727 and
+3.017 mV at tt, ss_cold and ff_hot, every decision within 0.42 mV, in 8.4 to 8.7
+minutes against 117 to 157 (scratch copies of the bench on 1d53f43).
+
+Strong burst at ff_hot past its time at reltol 1e-4
+---------------------------------------------------
+
+In the same CI run the strong burst at ff_hot at reltol 1e-4 reached its
+120-minute limit, and a scratch run of it took 176 minutes of transient (code
+21, zeros after the clip at most +6.62 mV). At reltol 1e-3 it sliced two zeros
+as ones at +38.7 mV in 46 minutes; Gear at 1e-3, reltol 3e-4 and chgtol 1e-20
+kept 0 errors at +17.4, +11.4 and +18.1 mV in 97 to 118 minutes. The fix keeps
+reltol 1e-4 with the step pacers at 0.464 of their frequency: every zero 5.7 to
+5.9 mV above the full-pace run, 0 errors, in 92 minutes, so ff_hot's zeros are
+upper bounds (scratch copies of the bench on 1d53f43).
+
 Tolerance studies
 -----------------
 
@@ -2599,3 +2622,21 @@ Further rows are appended at the end.
      - zeros after the clip +14.95/+7.30 and +8.34/+6.61 mV against +9.87/+1.95 and +2.90/+1.05 mV, one error in both (the first zero after the clip read one)
      - 75 minutes against 247 minutes of wall time under load
      - scratch copies of the bench on 664c385
+   * - code_step_final, codes 16, 13 and 21, the preamplifier comparator
+     - tt, ss_cold and ff_hot
+     - trapezoidal, reltol 1e-3, abstol 1e-13, KLU (the bench since), against Gear, reltol 1e-4, abstol 1e-15, vntol 1e-10, chgtol 1e-20, 2 ns ceiling (the bench before)
+     - worst counted decision 0.368, 0.727 and 2.612 mV against 0.398, 0.727 and 3.017 mV, every counted decision within 0.031, 0.003 and 0.416 mV, 0 ones in all
+     - 8.4 to 8.7 minutes against 156.7, 116.7 and 152.3 minutes of transient, wall time beside seven other runs
+     - scratch copies of the bench on 1d53f43
+   * - strong_burst, code 21, the preamplifier comparator
+     - ff_hot
+     - reltol 1e-4, abstol 1e-13, vntol 1e-11, KLU, step pacers at 0.464 of their frequency (the bench since), against the same with the pacers at their own frequency (the bench before)
+     - zeros after the clip +12.35/+11.29 and +11.75/+11.38 mV against +6.62/+5.42 and +6.03/+5.58 mV, each 5.7 to 5.9 mV high, the weak one +216.38 against +216.03 mV, 0 errors in both
+     - 92 against 176 minutes of transient (0.67 against 1.44 million accepted steps), wall time beside up to seven other runs
+     - scratch copies of the bench on 1d53f43
+   * - strong_burst, code 21, the preamplifier comparator
+     - ff_hot
+     - reltol 1e-3; Gear at reltol 1e-3; reltol 3e-4; reltol 1e-3 with chgtol 1e-20; each with abstol 1e-13, vntol 1e-11, KLU and the pacers at their own frequency, against reltol 1e-4 (the row above)
+     - highest zero after the clip +38.69 mV with 2 errors; +17.45, +11.36 and +18.06 mV with 0 errors
+     - 46, 97, 118 and 106 minutes of transient, wall time beside up to seven other runs
+     - scratch copies of the bench on 1d53f43

@@ -95,11 +95,11 @@ def step_pacer(gate, scale=1.0, frequency=PACE, name="pace"):
 EDGE_WINDOW = 30e-9
 
 
-def edge_pacer(first_edge=CLOCK_FIRST_EDGE, period=CLOCK_PERIOD, window=EDGE_WINDOW):
+def edge_pacer(first_edge=CLOCK_FIRST_EDGE, period=CLOCK_PERIOD, window=EDGE_WINDOW, frequency=PACE):
     """Step pacer gated on for a window at each rising and falling clock edge."""
     half = period / 2
     gate = (f"Vedge_gate edge_gate 0 pulse(0 1 {first_edge - 1e-9:g} 0.1n 0.1n {window:g} {half:g})\n")
-    return gate + step_pacer("edge_gate", name="edge")
+    return gate + step_pacer("edge_gate", frequency=frequency, name="edge")
 
 
 def corner_name():

@@ -27,22 +27,26 @@ OUTPUT_EDGE = 1e-9
 SEQUENCES = {"1": "code1", "16": "code16", "31": "code31", "final": "final"}
 COLUMNS = ["bb_out", "vref", "data_out", "ct", "det_out", "det_ref"]
 
-# Each sequence takes the cheapest method whose worst counted decision sits within a quarter of its
-# fraction row's margin, and every counted decision within 0.5 mV, of a run at ff_hot with
-# trapezoidal steps at reltol 1e-4, abstol 1e-15, vntol 1e-10 and the edge pacer. After codes 1, 16
-# and 31 trapezoidal steps at reltol 1e-3 read the worst 0.25 to 0.34 mV high. The final step sits
-# 0.11 mV under its row there, and only a tight chgtol keeps the baseline's recovery after the
-# reset off the solver: without it trapezoidal steps read 0.35 mV high and Gear's 0.36 mV low.
-FINAL_OPTIONS = chain.transient_options("abstol=1e-15 vntol=1e-10 chgtol=1e-20", method="gear", reltol="1e-4")
-FINAL_MAX_STEP = 2e-9
+# Each sequence takes the cheapest method whose judged figures sit within 0.5 mV, or within a
+# quarter of its fraction row's margin where that is smaller, of a tight run. Every sequence takes
+# trapezoidal steps at reltol 1e-3. After codes 1, 16 and 31 they read the worst counted decision
+# 0.25 to 0.35 mV from a tight trapezoidal run at ff_hot (code 20, on 8c98537's circuits). After
+# the final step they read it 0.41 mV from the Gear run below at ff_hot (2.612 against 3.017 mV,
+# code 21), where the fraction row's margin is 6.4 mV, with every counted decision within 0.42 mV,
+# and within 0.03 mV at tt and ss_cold, in 8.4 to 8.7 minutes against 117 to 157 of wall time. The
+# Gear run at reltol 1e-4 with chgtol 1e-20 was the final step's bench while the step sat 0.11 mV
+# under its row, because there only a tight chgtol kept the baseline's recovery after the reset off
+# the solver.
+GEAR_TIGHT_OPTIONS = chain.transient_options("abstol=1e-15 vntol=1e-10 chgtol=1e-20", method="gear", reltol="1e-4")
+GEAR_TIGHT_MAX_STEP = 2e-9
 METHODS = {"code1": (chain.TRANSIENT_OPTIONS, None), "code16": (chain.TRANSIENT_OPTIONS, None),
-           "code31": (chain.TRANSIENT_OPTIONS, None), "final": (FINAL_OPTIONS, FINAL_MAX_STEP)}
+           "code31": (chain.TRANSIENT_OPTIONS, None), "final": (chain.TRANSIENT_OPTIONS, None)}
 
 # Methods for scratch runs of any sequence beside the bench's, as options, step ceiling and edge
-# pacer: the two tight ones, and the codes' own trapezoidal steps as a cheaper candidate
+# pacer: the two tight ones, and the bench's trapezoidal steps
 TRAPEZOIDAL_TIGHT_OPTIONS = chain.transient_options("abstol=1e-15 vntol=1e-10", reltol="1e-4")
 SCRATCH_METHODS = {"trapezoidal-tight": (TRAPEZOIDAL_TIGHT_OPTIONS, None, True),
-                   "gear-tight": (FINAL_OPTIONS, FINAL_MAX_STEP, False),
+                   "gear-tight": (GEAR_TIGHT_OPTIONS, GEAR_TIGHT_MAX_STEP, False),
                    "trapezoidal": (chain.TRANSIENT_OPTIONS, None, False)}
 METHOD_NAMES = ["bench", *SCRATCH_METHODS]
 

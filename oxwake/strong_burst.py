@@ -25,27 +25,40 @@ COLUMNS = ["bb_out", "vref", "data_out", "vth", "sum"]
 TOLERANCES = f"{chain.TOLERANCES} vntol=1e-11"
 OPTIONS = chain.transient_options(TOLERANCES)
 # Under the clip the solver's charge error at reltol 1e-3 lifts the zeros after the burst. At
-# ff_hot it lifted them by about 30 mV, onto V_TH (a zero sliced as a one at +39.5 mV, V_TH at
-# 39.2 mV, code 20), so that corner runs at reltol 1e-4, about three times the cost. At ss_cold a
-# run at reltol 1e-4 put the zeros lower, so there the bench's zero levels are upper bounds
+# ff_hot it lifted them by about 30 mV, onto V_TH (2 errors, zeros at +38.7 mV, code 21), so that
+# corner runs at reltol 1e-4. The pacers' truncation error would then ask for shorter steps than the
+# 45 ps that the other benches take, so at reltol 1e-4 they run at (1e-4 / 1e-3)^(1/3) of their
+# frequency. At code 21 that run put every judged zero after the clip 5.7 to 5.9 mV above the run
+# with the pacers at their own frequency (+12.35 mV at most against +6.62 mV, 0 errors in both),
+# in 92 minutes of transient against 176 (scratch copies of the bench on 1d53f43), so at both
+# corners the bench's zero levels are upper bounds
 TIGHT_CORNERS = ("ff_hot",)
 TIGHT_OPTIONS = chain.transient_options(TOLERANCES, reltol="1e-4")
-BOUNDED_CORNERS = ("ss_cold",)
+TIGHT_PACE = 0.464
+BOUNDED_CORNERS = ("ss_cold", "ff_hot")
 
-# Candidates for the bound, run beside the tight run at a corner
-METHODS = {"reltol-1e-4": TIGHT_OPTIONS,
-           "gear-1e-3": chain.transient_options(TOLERANCES, method="gear"),
-           "trtol-1": chain.transient_options(f"{TOLERANCES} trtol=1")}
+# Other methods for scratch runs beside the bench, as options and the pacers' frequency factor: the
+# tight run at reltol 1e-4 with the pacers at their own frequency, and candidates for the bound
+METHODS = {"reltol-1e-4": (TIGHT_OPTIONS, 1.0),
+           "reltol-1e-3": (OPTIONS, 1.0),
+           "gear-1e-3": (chain.transient_options(TOLERANCES, method="gear"), 1.0),
+           "trtol-1": (chain.transient_options(f"{TOLERANCES} trtol=1"), 1.0)}
 METHOD_NAMES = ["bench", *METHODS]
+
+
+def method_for(corner, method="bench"):
+    """Options line of the deck at a corner and its pacers' frequency factor, the bench's own
+    unless another method is named."""
+    if method == "bench":
+        return (TIGHT_OPTIONS, TIGHT_PACE) if corner in TIGHT_CORNERS else (OPTIONS, 1.0)
+    if method not in METHODS:
+        raise ValueError(f"unknown method {method!r}, expected one of {', '.join(METHOD_NAMES)}")
+    return METHODS[method]
 
 
 def options_for(corner, method="bench"):
     """Options line of the deck at a corner, the bench's own unless another method is named."""
-    if method == "bench":
-        return TIGHT_OPTIONS if corner in TIGHT_CORNERS else OPTIONS
-    if method not in METHODS:
-        raise ValueError(f"unknown method {method!r}, expected one of {', '.join(METHOD_NAMES)}")
-    return METHODS[method]
+    return method_for(corner, method)[0]
 
 
 def levels(bits=BITS, strong=len(STRONG_BITS), strong_dbm=STRONG_DBM, weak_dbm=WEAK_DBM):
@@ -60,16 +73,21 @@ def stop_time(bits):
 
 
 def strong_burst_deck(corner, code, workdir, bits=BITS, strong=len(STRONG_BITS), options=None,
-                      name="strong_burst", title="* Strong burst, then weak bits"):
-    """Deck of the burst; without options it takes the corner's own (options_for)."""
+                      name="strong_burst", title="* Strong burst, then weak bits", pace=None):
+    """Deck of the burst. Without options it takes the corner's own options and pace (method_for),
+    and with options alone the pacers at their own frequency."""
     if options is None:
-        options = options_for(corner)
+        options, own_pace = method_for(corner)
+        pace = own_pace if pace is None else pace
+    elif pace is None:
+        pace = 1.0
     stop = stop_time(bits)
+    frequency = chain.PACE * pace
     # Pace the steps from a gate of its own, because the pacer's step follows its amplitude
     rf = (f"Venvelope envelope 0 pwl({pattern.keyed_envelope(levels(bits, strong), stop)})\n"
           f"Brf rf_source 0 V = v(envelope) * sin(2 * pi * {pattern.CARRIER:g} * time)\n"
           f"Vpace_gate pace_gate 0 pwl({pattern.keyed_envelope([float(bit) for bit in bits], stop)})\n"
-          + chain.step_pacer("pace_gate") + chain.edge_pacer())
+          + chain.step_pacer("pace_gate", frequency=frequency) + chain.edge_pacer(frequency=frequency))
     body = chain.receiver(rf, "0", code)
     nodes = "v(xreceiver.bb_out) v(xreceiver.vref) v(data_out) v(vth) v(xreceiver.xota.sum)"
     control = f"""save {nodes} v(xreceiver.det_out) v(xreceiver.det_ref) v(vdd)
@@ -119,11 +137,12 @@ def zeros_margin(zeros_high, threshold=V_TH):
 
 def run(corner, workdir, method="bench"):
     what = f"listening operating point, then a transient of {stop_time(BITS) * 1e6:.0f} us"
+    options, pace = method_for(corner, method)
     if method != "bench":
-        what += f", method {method} ({options_for(corner, method).strip()})"
+        what += f", method {method} ({options.strip()}, pacers at {pace:g} of their frequency)"
 
     def make_deck(corner, code, workdir):
-        return strong_burst_deck(corner, code, workdir, options=options_for(corner, method))
+        return strong_burst_deck(corner, code, workdir, options=options, pace=pace)
 
     result, wave = bench.calibrated_run("strong_burst", corner, workdir, make_deck, COLUMNS, what)
     vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner]["vdd"]))
@@ -145,8 +164,8 @@ def run(corner, workdir, method="bench"):
     print(f"zeros_high_mv = {zeros_high * 1e3:.3f}")
     print(f"zeros_margin_fraction = {zeros_margin(zeros_high):.4f}")
     if method == "bench" and corner in BOUNDED_CORNERS:
-        print(f"strong_burst {corner}: the zeros' levels are upper bounds, because a run at reltol 1e-4 put "
-              "them lower at this corner")
+        print(f"strong_burst {corner}: the zeros' levels are upper bounds, because a run at reltol 1e-4 with the "
+              "pacers at their own frequency put them lower at this corner")
     return errors
 
 

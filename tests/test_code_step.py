@@ -186,20 +186,15 @@ def test_signoff_runs_each_sequence_as_its_own_bench():
     assert len(rows) == 3 * len(code_step.SEQUENCES)
 
 
-def test_each_sequence_takes_its_own_method(no_models, tmp_path):
-    print("code_step: trapezoidal steps at reltol 1e-3 after codes 1, 16 and 31, the tight Gear run with a 2 ns ceiling after the final step")
+def test_every_sequence_takes_trapezoidal_steps(no_models, tmp_path):
+    print("code_step: trapezoidal steps at reltol 1e-3 with no ceiling and no edge pacer after every code and the final step")
     for name in ("code1", "code16", "code31", "final"):
         deck, _ = code_step.code_step_deck("ff_hot", name, 21, tmp_path)
         options = [line for line in deck.splitlines() if line.startswith(".option")]
         tran = [line for line in deck.splitlines() if line.startswith("tran ")]
         assert len(options) == 1 and len(tran) == 1, name
-        fields = tran[0].split()
-        if name == "final":
-            assert options[0] == ".option gmin=1e-15 reltol=1e-4 method=gear abstol=1e-15 vntol=1e-10 chgtol=1e-20 klu"
-            assert len(fields) == 5 and float(fields[4]) == pytest.approx(2e-9)
-        else:
-            assert options[0] == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 klu"
-            assert len(fields) == 4
+        assert options[0] == ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 klu"
+        assert len(tran[0].split()) == 4
         assert "Cedge" not in deck
 
 
@@ -232,16 +227,15 @@ def test_tight_methods_run_any_sequence(no_models, tmp_path, name):
     assert "Cedge" not in deck
 
 
-def test_trapezoidal_candidate_runs_the_final_step_cheaply(no_models, tmp_path):
-    print("code_step final: the codes' trapezoidal steps at reltol 1e-3 as a candidate beside the tight runs")
-    deck, _ = code_step.code_step_deck("ff_hot", "final", 21, tmp_path, "trapezoidal")
-    options = [line for line in deck.splitlines() if line.startswith(".option")]
-    fields = [line for line in deck.splitlines() if line.startswith("tran ")][0].split()
-    assert options == [".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 klu"]
-    assert len(fields) == 4
-    assert "Cedge" not in deck
+def test_trapezoidal_method_is_the_bench_and_differs_from_the_tight_runs(no_models, tmp_path):
+    print("code_step final: the trapezoidal method is the bench's, and neither tight run is")
+    assert code_step.code_step_deck("ff_hot", "final", 21, tmp_path, "trapezoidal") == \
+        code_step.code_step_deck("ff_hot", "final", 21, tmp_path)
     assert code_step.method_of("final", "trapezoidal") == (chain.TRANSIENT_OPTIONS, None, False)
-    assert code_step.method_of("final") != code_step.method_of("final", "trapezoidal")
+    for tight in ("gear-tight", "trapezoidal-tight"):
+        assert code_step.method_of("final", tight) != code_step.method_of("final")
+        assert code_step.code_step_deck("ff_hot", "final", 21, tmp_path, tight) != \
+            code_step.code_step_deck("ff_hot", "final", 21, tmp_path)
 
 
 def test_count_clocks_lengthen_the_run_and_the_count(no_models, tmp_path):

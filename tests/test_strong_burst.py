@@ -179,36 +179,60 @@ def test_zeros_margin_is_the_distance_under_the_threshold():
             strong_burst.zeros_margin(zeros, threshold)
 
 
-def test_ff_hot_takes_the_tight_relative_tolerance(no_models, tmp_path):
-    print("strong burst: reltol 1e-4 at ff_hot, the bench's 1e-3 elsewhere")
+def pacer_frequencies(deck):
+    """Frequencies (Hz) of the pacers' sources in a deck."""
+    return {float(value) for value in re.findall(r"^Bpace\d .*sin\(2 \* pi \* (\S+) \* time", deck, re.MULTILINE)}, \
+        {float(value) for value in re.findall(r"^Bedge\d .*sin\(2 \* pi \* (\S+) \* time", deck, re.MULTILINE)}
+
+
+def test_ff_hot_takes_the_tight_relative_tolerance_with_slowed_pacers(no_models, tmp_path):
+    print("strong burst: reltol 1e-4 at ff_hot with both pacers at 0.464 of their frequency, the bench's 1e-3 elsewhere")
     assert "reltol=1e-4" in strong_burst.options_for("ff_hot")
     for corner in ("tt", "ss_cold"):
         assert "reltol=1e-3" in strong_burst.options_for(corner)
     deck = strong_burst.strong_burst_deck("ff_hot", 20, tmp_path)
     assert re.search(r"^\.option .*reltol=1e-4 .*vntol=1e-11", deck, re.MULTILINE)
+    carrier, edges = pacer_frequencies(deck)
+    assert carrier == edges and len(carrier) == 1
+    assert carrier.pop() == pytest.approx(0.464 * chain.PACE, rel=1e-4)
+    assert 0.464 == pytest.approx((1e-4 / 1e-3) ** (1 / 3), abs=1e-3)
     deck = strong_burst.strong_burst_deck("ss_cold", 13, tmp_path)
     assert re.search(r"^\.option .*reltol=1e-3 .*vntol=1e-11", deck, re.MULTILINE)
-    assert "ff_hot" not in strong_burst.BOUNDED_CORNERS
+    assert pacer_frequencies(deck) == ({chain.PACE}, {chain.PACE})
+    assert set(strong_burst.BOUNDED_CORNERS) == {"ss_cold", "ff_hot"}
+
+
+def test_given_options_keep_the_pacers_at_their_own_frequency(no_models, tmp_path):
+    print("strong burst: a deck given its options alone, as the strong packet's, paces at the pacers' own frequency")
+    deck = strong_burst.strong_burst_deck("ff_hot", 20, tmp_path, options=strong_burst.TIGHT_OPTIONS)
+    assert pacer_frequencies(deck) == ({chain.PACE}, {chain.PACE})
+    deck = strong_burst.strong_burst_deck("ff_hot", 20, tmp_path, options=strong_burst.TIGHT_OPTIONS, pace=0.5)
+    assert pacer_frequencies(deck) == ({0.5 * chain.PACE}, {0.5 * chain.PACE})
 
 
 def test_bench_method_keeps_each_corner_choice(no_models, tmp_path):
     print("strong burst: the bench method is the corner's own choice, and the default")
     for corner in ("tt", "ss_cold", "ff_hot"):
-        assert strong_burst.options_for(corner, "bench") == strong_burst.options_for(corner)
+        assert strong_burst.method_for(corner, "bench") == strong_burst.method_for(corner)
+        options, pace = strong_burst.method_for(corner, "bench")
         assert strong_burst.strong_burst_deck(corner, 20, tmp_path) == \
-            strong_burst.strong_burst_deck(corner, 20, tmp_path, options=strong_burst.options_for(corner, "bench"))
+            strong_burst.strong_burst_deck(corner, 20, tmp_path, options=options, pace=pace)
     with pytest.raises(ValueError):
         strong_burst.options_for("ff_hot", "gear")
 
 
 @pytest.mark.parametrize("method, expected", [
     ("reltol-1e-4", ".option gmin=1e-15 reltol=1e-4 method=trap abstol=1e-13 vntol=1e-11 klu"),
+    ("reltol-1e-3", ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-11 klu"),
     ("gear-1e-3", ".option gmin=1e-15 reltol=1e-3 method=gear abstol=1e-13 vntol=1e-11 klu"),
     ("trtol-1", ".option gmin=1e-15 reltol=1e-3 method=trap abstol=1e-13 vntol=1e-11 trtol=1 klu")])
 def test_candidates_for_the_bound(no_models, tmp_path, method, expected):
-    print(f"strong burst: {method} at both corners, the bench's other tolerances kept")
+    print(f"strong burst: {method} at both corners with the pacers at their own frequency, the bench's other tolerances kept")
     for corner in ("ss_cold", "ff_hot"):
-        assert strong_burst.options_for(corner, method) == expected + "\n"
+        assert strong_burst.method_for(corner, method) == (expected + "\n", 1.0)
+    options, pace = strong_burst.method_for("ff_hot", method)
+    deck = strong_burst.strong_burst_deck("ff_hot", 20, tmp_path, options=options, pace=pace)
+    assert pacer_frequencies(deck) == ({chain.PACE}, {chain.PACE})
 
 
 def test_method_and_folder_reach_the_deck(no_models, monkeypatch, tmp_path, capsys):

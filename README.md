@@ -93,10 +93,10 @@ The comparator changed after that run. On the circuits of commit f754674, those 
 | Comparator power at tt (schematic) | at most 0.5 uW | 0.486 uW | met |
 | Kick at bb_out at the clock edges in code_step_1, on the simulator's own time points (scratch copy of the bench) | 2 mV aimed at | -0.16/+0.16 (tt), -0.07/+0.07 (ss_cold), -0.42/+0.39 mV (ff_hot), vth within 0.03 mV | met |
 | code_step excursion, codes 1, 16 and 31 | at most 11 mV | code 1 0.30 (tt), 0.63 (ss_cold) and 0.48 mV (ff_hot), codes 16 and 31 0.49 and 0.55 mV (ff_hot) | met |
-| code_step_final excursion at ff_hot, the bench's Gear run | at most 11 mV | 3.02 mV (0.077 of V_TH) | met |
+| code_step_final excursion, the bench's trapezoidal steps (scratch copies of the bench on 1d53f43, same circuits) | at most 11 mV | 0.37 (tt), 0.73 (ss_cold) and 2.61 mV (ff_hot, 0.067 of V_TH), against 0.40, 0.73 and 3.02 mV under the Gear run that the bench took before | met |
 | Pattern bit errors | 0 | 0 at every corner, model agreement 0.12 to 0.26 dB | met |
-| Strong burst bit errors, ss_cold and ff_hot | 0 | 0 at both, zeros after the clip at most +11.7 mV at ss_cold (an upper bound) and +6.6 mV at ff_hot at reltol 1e-4 | met |
-| Highest zero after the clip under V_TH, over V_TH | at least 0.25 | 0.70 (ss_cold) and 0.83 (ff_hot) | met |
+| Strong burst bit errors, ss_cold and ff_hot | 0 | 0 at both, zeros after the clip at most +11.7 mV at ss_cold (an upper bound) and +6.6 mV at ff_hot at reltol 1e-4; the bench's slowed pacers at ff_hot read +12.35 mV, an upper bound (scratch copy of the bench on 1d53f43) | met |
+| Highest zero after the clip under V_TH, over V_TH | at least 0.25 | 0.70 (ss_cold) and 0.83 (ff_hot), 0.68 at ff_hot under the bench's slowed pacers | met |
 | Long burst's highest zero after the carrier over V_TH, tt | at most 0.25 | 0.052 | met |
 | Start-up to ready | at most 1000 us | 451, 453 and 442 us | met |
 | supply_step excursion | at most 15 mV | 0.20, 7.51 and 7.90 mV | met |
@@ -110,7 +110,7 @@ The comparator changed after that run. On the circuits of commit f754674, those 
 | Return loss at the calibrated code | at least 10 dB | 11.39, 10.26 and 14.67 dB | met |
 | Listening power at tt, at the design's aim | at most 10 uW | 9.64 uW | met |
 
-The clocked listening level (`make listen-clocked`, 4,000 clocks, with the codes' trapezoidal steps at reltol 1e-3 in place of the final step's Gear run) sat +0.22 and -0.08 mV from the listen bench's clock-stopped level at tt and +0.15 and +0.01 mV at ss_cold around 1,000 clocks after done and over the last edges, within V_TH/16 (2.4 mV). At ff_hot it fell with a time constant near 0.5 ms to -8.5 mV about 2.9 ms after done, against -0.18 mV with the clock stopped, which is over V_TH/16 and not yet a term of the threshold budget (clocked_listening_level in `signoff/pending`). Those trapezoidal steps were not compared with a tight run on this design.
+The clocked listening level (`make listen-clocked`, 4,000 clocks, with trapezoidal steps at reltol 1e-3, the bench's method since, in place of the Gear run that the final step took then) sat +0.22 and -0.08 mV from the listen bench's clock-stopped level at tt and +0.15 and +0.01 mV at ss_cold around 1,000 clocks after done and over the last edges, within V_TH/16 (2.4 mV). At ff_hot it fell with a time constant near 0.5 ms to -8.5 mV about 2.9 ms after done, against -0.18 mV with the clock stopped, which is over V_TH/16 and not yet a term of the threshold budget (clocked_listening_level in `signoff/pending`). Those trapezoidal steps were compared with a tight run over the final step's 256 counted clocks (within 0.42 mV at ff_hot), not over 4,000.
 
 ## Set-up
 
@@ -133,8 +133,8 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | rf | command, calibration then AC at the calibrated code, beside the balun search's network at that code | return_loss_db, gain_db, search_difference_db |
 | pattern | command, calibration then 10110010 at -35 dBm from the listening operating point, with no bb_rst pulse, each bit judged at the clock edges nearest 2 and 3 us after its start plus the measured delay, so both lie at least half a clock inside the bit at any delay | errors, baseband_mv, agreement_db |
 | long_burst | command, calibration then 32 us of carrier at -42 dBm from the listening operating point and 20 us without, at tt | ct_move_uv, zeros_before_mv, zeros_after_mv, tail_fraction |
-| strong_burst | command, calibration then 1111 at -15 dBm (16 us of clip), the top of the input range, and 010 at -35 dBm right after it from the listening operating point, each bit starting 0.5 us before a clock edge, at ss_cold and ff_hot, with vntol 1e-11, and reltol 1e-4 at ff_hot | errors, baseband_peak_mv, baseband_low_mv, sum_low_mv, zeros_high_mv, zeros_margin_fraction |
-| code_step_1, code_step_16, code_step_31, code_step_final | command, calibration then the FSM's own timing for code 1, 16 or 31 or for the final step, no carrier, one sequence and one ngspice a bench, trapezoidal steps at reltol 1e-3 for the codes and the tight Gear run (reltol 1e-4, abstol 1e-15, vntol 1e-10, chgtol 1e-20, 2 ns ceiling) for the final step | excursion_mv, excursion_fraction, ones |
+| strong_burst | command, calibration then 1111 at -15 dBm (16 us of clip), the top of the input range, and 010 at -35 dBm right after it from the listening operating point, each bit starting 0.5 us before a clock edge, at ss_cold and ff_hot, with vntol 1e-11, and at ff_hot reltol 1e-4 with the step pacers at 0.464 of their frequency | errors, baseband_peak_mv, baseband_low_mv, sum_low_mv, zeros_high_mv, zeros_margin_fraction |
+| code_step_1, code_step_16, code_step_31, code_step_final | command, calibration then the FSM's own timing for code 1, 16 or 31 or for the final step, no carrier, one sequence and one ngspice a bench, trapezoidal steps at reltol 1e-3 | excursion_mv, excursion_fraction, ones |
 | supply_step | deck, the listening receiver from its operating point with code and done held, vdd stepped by +10 and -10 mV, and AC of bb_out over vdd and ib_det from 1 uHz to 10 MHz at that operating point | false_ones, excursion_mv, excursion_fraction, rejection_vv |
 | listen | deck, the listening receiver without carrier, clock stopped, one reset, then 30 s with steps up to 1 s, its operating point with no aid and the high-pass corner by AC, 30 mismatch samples at tt (offset), ff_hot (offset and high-pass corner) and ss_cold (high-pass corner) | drift_mv, drift_fraction, offset_mv, highpass_hz |
 | dc_path | deck, a copy of the DC path across Cf swept from -0.6 to +0.6 V about vref, and with both ends swept as a clip places them (sum below vref, bb_out above it) | conductance_ps, overload_charge_fc, clip_charge_8us_fc, clip_charge_4us_fc and both over Cf V_TH |
@@ -149,7 +149,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | fsm | command, self-checking testbenches (decision streams, and the FSM inside the model) and the reset test in Icarus | failures, reset_unknowns |
 | flow | command, the FSM's routed layout from the stock OpenROAD flow (`make flow`), timed at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, fsm_leakage_uw |
 
-Every transient that holds ct, sum or plus sets abstol to 1e-13 or less, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot. The strong-burst deck also sets vntol, to 1e-11, because at -15 dBm the shared tolerances left its zeros 52 mV above vref at ss_cold, and at ff_hot vntol 1e-10 still left its last zero 3.2 mV high. The pattern's deck sets vntol to 1e-10, because at ff_hot the shared tolerances left its last zero 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20. The long burst's deck sets abstol to 1e-15, because with 1e-13 ct still climbed 5.26 uV over its 32 us of carrier at tt and left the zeros after it 2.85 mV above such a run (doc/failures.rst). Every transient solves with KLU (`.option klu`), which held every judged figure of the pattern, the strong burst, the long burst, code_step, power, the model's block simulations and the deck benches within 0.05 mV of the sparse solver at one corner each (the comparator's 3-sigma offset within 0.06 mV, one step of its 0.5 mV ramp in a few samples), except the listen deck, whose steps of up to a second leave its operating point under KLU, so it keeps the sparse solver, as the noise decks do (doc/failures.rst). code_step_1, 16 and 31 take trapezoidal steps at reltol 1e-3, within 0.34 mV of a tight run at ff_hot (trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge pacer) at the worst counted decision and 0.49 mV at every one. The final step sits only 0.11 mV under its fraction row in that run, and there trapezoidal steps at reltol 1e-3 read 0.35 mV high and Gear at reltol 1e-4 0.36 mV low, because the baseline's recovery after the reset runs on about 0.1 pA. code_step_final therefore takes Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol 1e-20 and a 2 ns step ceiling, which sits 0.008 mV from the tight run at the worst decision. The tight runs themselves differ by up to 0.26 mV at single decisions, more than the final step's 0.12 mV of margin.
+Every transient that holds ct, sum or plus sets abstol to 1e-13 or less, because the default of 1 pA let ct climb by several uV/us under a carrier on its 268 Gohm feed, and the zeros after a long burst with it. The step on the carrier is set by a step pacer, three idle capacitors outside the receiver driven at 2.87 GHz while the carrier is on, whose truncation error asks for about 45 ps then and nothing while it is off. A trapezoidal step h makes the tank respond as if driven (wh)^2/12 above the carrier, so 45 ps holds the secondary within 1% of its AC amplitude at every corner, and the carrier-off stretches run at the steps that the clock and the baseband need. The pattern and strong-burst decks also pace the steps for 30 ns at every clock edge, because with the carrier paced alone the comparator once sliced bb_out 44 mV under vth as a one at ff_hot. At ff_hot the strong-burst deck runs at reltol 1e-4, because at 1e-3 the solver's charge error under the clip lifted the zeros after it to +38.7 mV and sliced two as ones, against +6.6 mV at 1e-4 (code 21). There its pacers run at 0.464, (1e-4/1e-3)^(1/3), of their frequency, because at reltol 1e-4 they asked for shorter steps than the 45 ps that the other benches take (1.44 million steps in 176 minutes): slowed, they put every judged zero 5.7 to 5.9 mV above that run, in 92 minutes, so the bench's zeros at ff_hot are upper bounds, as at ss_cold (scratch copies of the bench on 1d53f43, doc/failures.rst). The strong-burst deck also sets vntol, to 1e-11, because at -15 dBm the shared tolerances left its zeros 52 mV above vref at ss_cold, and at ff_hot vntol 1e-10 still left its last zero 3.2 mV high. The pattern's deck sets vntol to 1e-10, because at ff_hot the shared tolerances left its last zero 1.43 mV above a run with abstol 1e-15, vntol 1e-10 and chgtol 1e-20. The long burst's deck sets abstol to 1e-15, because with 1e-13 ct still climbed 5.26 uV over its 32 us of carrier at tt and left the zeros after it 2.85 mV above such a run (doc/failures.rst). Every transient solves with KLU (`.option klu`), which held every judged figure of the pattern, the strong burst, the long burst, code_step, power, the model's block simulations and the deck benches within 0.05 mV of the sparse solver at one corner each (the comparator's 3-sigma offset within 0.06 mV, one step of its 0.5 mV ramp in a few samples), except the listen deck, whose steps of up to a second leave its operating point under KLU, so it keeps the sparse solver, as the noise decks do (doc/failures.rst). code_step_1, 16 and 31 take trapezoidal steps at reltol 1e-3, which on 8c98537's circuits read within 0.34 mV of a tight run at ff_hot (trapezoidal, reltol 1e-4, abstol 1e-15, vntol 1e-10, the edge pacer) at the worst counted decision and 0.49 mV at every one. code_step_final takes the same steps. They read its worst counted decision at 2.612 mV at ff_hot against 3.017 mV under Gear at reltol 1e-4 with abstol 1e-15, vntol 1e-10, chgtol 1e-20 and a 2 ns step ceiling, with every counted decision within 0.42 mV, and within 0.03 mV of it at tt and ss_cold, in 8.4 to 8.7 minutes of transient against 117 to 157 (scratch copies of the bench on 1d53f43, codes 16, 13 and 21). The Gear run was the final step's bench while the step sat 0.11 mV under its fraction row, because there trapezoidal steps at reltol 1e-3 read 0.35 mV high and only the tight chgtol kept the baseline's recovery after the reset, on about 0.1 pA, off the solver; the row's margin is now 6.4 mV at ff_hot, so the 0.5 mV band holds.
 
 The capacitor bank, the detector and the bias block are drawn (`layout/`), and each has its own configuration of kind analog, `signoff/capbank.toml`, `signoff/detector.toml` and `signoff/bias.toml`, which runs DRC, LVS and extraction and holds rows on that block alone (the bank's Q at code 16, the detector's envelope pole, and ib_det and ib_ota at each corner). Their layout keys in `signoff/oxwake.toml` make every receiver bench simulate the three blocks extracted. The OTA is split into the leaf cells at which its benches break its loops, so that each can be drawn alone, and the OTA and the comparator are still schematics with estimated wire loads.
 
