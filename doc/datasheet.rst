@@ -356,8 +356,9 @@ pattern at ff_hot in the CI run on 0ec75dd (extracted core) sliced bb_out 44
 mV under the threshold as a one after its last one, a decision that the
 simulator resolved wrongly.
 
-The calibration settles on codes 17, 13 and 20 at tt, ss_cold and ff_hot. The
-pilot sits 3.35, 2.99 and 2.41 dB above half count at the best code (model). The
+The calibration settled on codes 16, 13 and 21 at tt, ss_cold and ff_hot, and
+the pilot sat 3.40, 3.02 and 2.47 dB above half count at the best code (model,
+CI run on aabf384). The
 model takes the detector as it listens, with the centre-tap bypass open, for
 everything after ``cal_done``. The detector's pair carries 2 x 819 nA at tt.
 At -42 dBm the baseband step is 131.0, 125.1 and 92.6 mV, and the noise at

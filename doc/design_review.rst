@@ -850,10 +850,11 @@ the others are open.
        shortened.
      - minor
      - The spec group is held to 360 run-minutes on the developers' machine.
-       It is not met while code_step_final keeps the Gear run and the strong
-       burst at ff_hot runs at reltol 1e-4: 524.2 run-minutes and 93.6
-       minutes of wall time in the CI run on 0857ad2, and 661.2 run-minutes
-       and 119.2 minutes on cd4d402 with two scratch runs beside it.
+       It is not met: in the clean-clone CI run on aabf384, on a machine
+       where every bench took about three times its time on 61aab3a, the
+       spec group took 804.8 run-minutes and the whole run 153.5 minutes of
+       wall time, with code_step_final on trapezoidal steps and the strong
+       burst at ff_hot on slowed pacers.
      - ci_time in signoff/pending
    * - R82
      - The offset margins fall short of 25% under their budget rows.

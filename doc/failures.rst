@@ -1423,7 +1423,7 @@ margin at tt from 3.40 to 3.44 dB, so its window is 3.4 to 3.5 dB, with which
 search keeps the 380 um network.
 
 Model's levels before the decisions
-----------------------------------
+-----------------------------------
 
 The front deck read each level of bb_out as its mean over a clock period. With
 the former comparator bb_out jumps about +23 mV at each rising edge and decays

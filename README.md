@@ -155,33 +155,33 @@ The capacitor bank, the detector and the bias block are drawn (`layout/`), and e
 
 ### CI time
 
-CI's time is a budget. The clean-clone `.ci/run` on commit 61aab3a, with nothing else running, took 94.1 minutes of wall time on the 8-core machine, over the budget of 90 minutes and the 60 minutes aimed at for this revision, and 470.2 CPU-minutes (467.0 user and 3.1 system, from its closing `times`). Its critical path was the build (1.9 minutes, `make -j4 all`), the tests (0.8 minutes), the drawn blocks' configurations (0.4 minutes together), the receiver's spec group (85.4 minutes), set by the strong burst at ff_hot at reltol 1e-4, whose run took 70.2 minutes from about 12 minutes into the group, and the receiver's three planted faults (8.6 minutes, nearly all of it the model bench rerun for the feedback-capacitor fault). The three code_step_final runs under the Gear method took 45.9 to 58.9 minutes each beside it. The spec group's runs took 474.4 run-minutes in all, against 330 aimed at.
+CI's time is a budget. The clean-clone `.ci/run` on commit aabf384, with nothing else running, took 153.5 minutes of wall time on the 8-core machine, over the budget of 90 minutes and over 120 minutes, and 788.8 CPU-minutes (783.4 user and 5.4 system, from its closing `times`). On that machine every bench took about three times its time in the run on 61aab3a, 94.1 minutes of wall time then. Its critical path was the build (3.8 minutes, `make -j4 all`), the tests (1.6 minutes), the drawn blocks' configurations (0.8 minutes together), the receiver's spec group (127.8 minutes, 7,666 s), set by the strong burst at ff_hot, whose run took 96.2 minutes from 31.5 minutes into the group, once the specification's own rows had started their runs, and the receiver's three planted faults (19.5 minutes, nearly all of it the model bench rerun for the feedback-capacitor fault). The spec group's runs took 804.8 run-minutes in all, against 330 aimed at. code_step_final now takes trapezoidal steps, 12.5 to 13.1 minutes a corner with its calibration, and the strong burst at ff_hot slowed pacers at reltol 1e-4; the clean-clone run on 604381a, with the Gear run and the full-pace strong burst, did not finish within 180 minutes on the same machine (ci_time in `signoff/pending`).
 
 The table gives each bench's minutes at each corner in that run, one core a run, as `python3 -m oxwake.run_times build/signoff/oxwake` printed them from the first and last file of each run's folder (a mismatch bench's samples are summed). Every run is one ngspice at a time on one thread, after its own calibration for the receiver benches. The wall time of a run under eight parallel runs on eight cores stands in for its CPU time.
 
 | Bench | tt | ss_cold | ff_hot | Minutes in all |
 |---|---|---|---|---|
-| code_step_final | 58.9 | 45.9 | 56.2 | 161.0 |
-| strong_burst |  | 23.0 | 70.2 | 93.2 |
-| pattern | 16.5 | 16.8 | 16.1 | 49.4 |
-| startup | 14.4 | 14.8 | 14.7 | 43.9 |
-| model | 7.7 (4 runs) | 9.1 (4 runs) | 7.5 (4 runs) | 24.4 |
-| comparator | 12.0 (31 runs) | 0.4 | 12.1 (31 runs) | 24.4 |
-| long_burst | 22.3 |  |  | 22.3 |
-| code_step_31 | 3.1 | 3.4 | 3.0 | 9.5 |
-| code_step_16 | 3.1 | 3.3 | 3.0 | 9.3 |
-| code_step_1 | 2.9 | 3.3 | 3.0 | 9.2 |
-| supply_step | 2.7 | 2.6 | 2.3 | 7.6 |
-| listen | 1.7 (31 runs) | 1.8 (31 runs) | 1.6 (31 runs) | 5.1 |
-| dc_path | 1.5 | 1.4 | 1.6 | 4.6 |
-| rf | 1.2 | 1.4 | 1.2 | 3.8 |
-| bank | 0.7 | 0.6 | 0.7 | 2.0 |
-| baseband_offset | 1.8 (30 runs) |  |  | 1.8 |
-| power | 1.5 |  |  | 1.5 |
-| ota | 0.3 | 0.3 | 0.3 | 0.8 |
-| ota_recovery | 0.1 | 0.1 | 0.1 | 0.4 |
-| fsm | 0.3 |  |  | 0.3 |
-| flow | 0.0 |  |  | 0.0 |
+| strong_burst |  | 65.1 | 96.2 | 161.4 |
+| pattern | 48.6 | 49.8 | 48.3 | 146.7 |
+| startup | 37.7 | 39.1 | 38.8 | 115.6 |
+| long_burst | 65.4 |  |  | 65.4 |
+| comparator | 28.9 (31 runs) | 1.1 | 33.8 (31 runs) | 63.8 |
+| model | 18.1 (4 runs) | 22.4 (4 runs) | 21.1 (4 runs) | 61.5 |
+| code_step_final | 12.5 | 13.1 | 12.5 | 38.1 |
+| code_step_16 | 8.6 | 8.4 | 8.1 | 25.1 |
+| code_step_31 | 8.0 | 8.6 | 8.5 | 25.1 |
+| supply_step | 8.3 | 8.1 | 8.0 | 24.3 |
+| code_step_1 | 8.4 | 8.4 | 7.5 | 24.3 |
+| listen | 4.8 (31 runs) | 5.7 (31 runs) | 4.4 (31 runs) | 14.9 |
+| dc_path | 4.1 | 3.7 | 4.5 | 12.3 |
+| rf | 2.5 | 3.0 | 2.6 | 8.1 |
+| bank | 1.8 | 1.6 | 1.6 | 5.1 |
+| baseband_offset | 4.7 (30 runs) |  |  | 4.7 |
+| power | 3.4 |  |  | 3.4 |
+| ota | 1.0 | 1.1 | 0.9 | 3.1 |
+| ota_recovery | 0.4 | 0.4 | 0.5 | 1.3 |
+| fsm | 0.5 |  |  | 0.5 |
+| flow | 0.1 |  |  | 0.1 |
 
 ## Calibration
 
