@@ -42,12 +42,11 @@ GEAR_TIGHT_MAX_STEP = 2e-9
 METHODS = {"code1": (chain.TRANSIENT_OPTIONS, None), "code16": (chain.TRANSIENT_OPTIONS, None),
            "code31": (chain.TRANSIENT_OPTIONS, None), "final": (chain.TRANSIENT_OPTIONS, None)}
 
-# Methods for scratch runs of any sequence beside the bench's, as options, step ceiling and edge
-# pacer: the two tight ones, and the bench's trapezoidal steps
+# The two tight methods for scratch runs of any sequence beside the bench's, as options, step
+# ceiling and edge pacer
 TRAPEZOIDAL_TIGHT_OPTIONS = chain.transient_options("abstol=1e-15 vntol=1e-10", reltol="1e-4")
 SCRATCH_METHODS = {"trapezoidal-tight": (TRAPEZOIDAL_TIGHT_OPTIONS, None, True),
-                   "gear-tight": (GEAR_TIGHT_OPTIONS, GEAR_TIGHT_MAX_STEP, False),
-                   "trapezoidal": (chain.TRANSIENT_OPTIONS, None, False)}
+                   "gear-tight": (GEAR_TIGHT_OPTIONS, GEAR_TIGHT_MAX_STEP, False)}
 METHOD_NAMES = ["bench", *SCRATCH_METHODS]
 
 

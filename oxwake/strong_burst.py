@@ -73,14 +73,11 @@ def stop_time(bits):
 
 
 def strong_burst_deck(corner, code, workdir, bits=BITS, strong=len(STRONG_BITS), options=None,
-                      name="strong_burst", title="* Strong burst, then weak bits", pace=None):
-    """Deck of the burst. Without options it takes the corner's own options and pace (method_for),
-    and with options alone the pacers at their own frequency."""
+                      name="strong_burst", title="* Strong burst, then weak bits", pace=1.0):
+    """Deck of the burst, its pacers at pace times their frequency. Without options it takes the
+    corner's own options and pace (method_for)."""
     if options is None:
-        options, own_pace = method_for(corner)
-        pace = own_pace if pace is None else pace
-    elif pace is None:
-        pace = 1.0
+        options, pace = method_for(corner)
     stop = stop_time(bits)
     frequency = chain.PACE * pace
     # Pace the steps from a gate of its own, because the pacer's step follows its amplitude

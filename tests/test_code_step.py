@@ -227,11 +227,10 @@ def test_tight_methods_run_any_sequence(no_models, tmp_path, name):
     assert "Cedge" not in deck
 
 
-def test_trapezoidal_method_is_the_bench_and_differs_from_the_tight_runs(no_models, tmp_path):
-    print("code_step final: the trapezoidal method is the bench's, and neither tight run is")
-    assert code_step.code_step_deck("ff_hot", "final", 21, tmp_path, "trapezoidal") == \
-        code_step.code_step_deck("ff_hot", "final", 21, tmp_path)
-    assert code_step.method_of("final", "trapezoidal") == (chain.TRANSIENT_OPTIONS, None, False)
+def test_tight_runs_differ_from_the_bench(no_models, tmp_path):
+    print("code_step final: the bench takes the shared trapezoidal steps, and neither tight run is the bench")
+    assert code_step.method_of("final") == (chain.TRANSIENT_OPTIONS, None, False)
+    assert code_step.METHOD_NAMES == ["bench", "trapezoidal-tight", "gear-tight"]
     for tight in ("gear-tight", "trapezoidal-tight"):
         assert code_step.method_of("final", tight) != code_step.method_of("final")
         assert code_step.code_step_deck("ff_hot", "final", 21, tmp_path, tight) != \

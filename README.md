@@ -121,7 +121,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Icarus 
 | `make main` | Draws and extracts the core, runs the calibration at tt in the real-number model from block simulations, with the FSM RTL, then the 8-bit pattern at -35 dBm through the transistors, and prints the code and the sliced bits (about 12 minutes on a clean clone of the 8-core machine, with a line each minute while the transient runs). |
 | `make test` | Runs the project's tests (pytest). This is the test command that `.ci/run` calls. |
 
-`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, takes it through the stock OpenROAD flow into `build/flow/` (`make flow`, about 2.5 minutes), draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core, and `make datasheet-plots` writes the datasheet's curves from the benches of the last `signoff run signoff/oxwake.toml`. `python3 -m oxwake.model --corner CORNER [--coil-scale S]` runs the model bench outside signoff, and `make model-sweeps` runs the seeded calibrations at every corner and coil scale and counts bit errors with noise in the model, which the bench leaves out to keep CI short (results in `build/model_sweeps/summary.txt`). `make strong-packet` runs 24 bits of 110 at -15 dBm (64 us of clip) and then 0010 at -35 dBm at ff_hot at reltol 1e-4, from the listening state, beside the chain model's prediction for the same bits (results in `build/strong_packet/ff_hot/summary.txt`), which takes hours and is not part of CI. `make listen-clocked CORNER=ff_hot` runs the final step with a count of 4,000 clocks (`COUNT_CLOCKS`) and prints bb_out - vref before the rising edges near 1,000 clocks after done and at the end against the listen bench's clock-stopped level, with their differences over V_TH/16 (results in `build/listen_clocked/CORNER/summary.txt`), which takes hours and has not been run in full. `python3 -m oxwake.code_step --sequence S --method trapezoidal-tight` or `gear-tight` (or `trapezoidal`, the codes' own steps, as a cheaper candidate), and `python3 -m oxwake.strong_burst --method reltol-1e-4`, `gear-1e-3` or `trtol-1`, each with `--workdir`, run a bench's sequence under a tight method or a candidate bound beside the bench's own. Every ngspice run of the project's own modules, make targets and tests reads `spice/ngspice/.spiceinit`, the settings that `signoff` gives its runs on this kit (`ngbehavior=hsa` among them), unless `signoff` has given its own, and fails without it.
+`make main CORNER=ss_cold` runs another corner. `make all` builds the FSM for co-simulation, takes it through the stock OpenROAD flow into `build/flow/` (`make flow`, about 2.5 minutes), draws the core with Magic (`make layout`), extracts it with `signoff extract` (`make extract`) and reruns the balun search on the extracted core into `build/balun/`. `make plots` writes the layout pictures in `doc/` from the drawn core, and `make datasheet-plots` writes the datasheet's curves from the benches of the last `signoff run signoff/oxwake.toml`. `python3 -m oxwake.model --corner CORNER [--coil-scale S]` runs the model bench outside signoff, and `make model-sweeps` runs the seeded calibrations at every corner and coil scale and counts bit errors with noise in the model, which the bench leaves out to keep CI short (results in `build/model_sweeps/summary.txt`). `make strong-packet` runs 24 bits of 110 at -15 dBm (64 us of clip) and then 0010 at -35 dBm at ff_hot at reltol 1e-4, from the listening state, beside the chain model's prediction for the same bits (results in `build/strong_packet/ff_hot/summary.txt`), which takes hours and is not part of CI. `make listen-clocked CORNER=ff_hot` runs the final step with a count of 4,000 clocks (`COUNT_CLOCKS`) and prints bb_out - vref before the rising edges near 1,000 clocks after done and at the end against the listen bench's clock-stopped level, with their differences over V_TH/16 (results in `build/listen_clocked/CORNER/summary.txt`), which takes hours and has not been run in full. `python3 -m oxwake.code_step --sequence S --method trapezoidal-tight` or `gear-tight`, and `python3 -m oxwake.strong_burst --method reltol-1e-4` (the pacers at their own frequency), `reltol-1e-3`, `gear-1e-3` or `trtol-1`, each with `--workdir`, run a bench's sequence under a tight method or a candidate bound beside the bench's own. Every ngspice run of the project's own modules, make targets and tests reads `spice/ngspice/.spiceinit`, the settings that `signoff` gives its runs on this kit (`ngbehavior=hsa` among them), unless `signoff` has given its own, and fails without it.
 
 ## Sign-off
 
