@@ -31,12 +31,12 @@ COLUMNS = ["bb_out", "vref", "data_out", "ct", "det_out", "det_ref"]
 # quarter of its fraction row's margin where that is smaller, of a tight run. Every sequence takes
 # trapezoidal steps at reltol 1e-3. After codes 1, 16 and 31 they read the worst counted decision
 # 0.25 to 0.35 mV from a tight trapezoidal run at ff_hot (code 20, on 8c98537's circuits). After
-# the final step they read it 0.41 mV from the Gear run below at ff_hot (2.612 against 3.017 mV,
-# code 21), where the fraction row's margin is 6.4 mV, with every counted decision within 0.42 mV,
-# and within 0.03 mV at tt and ss_cold, in 8.4 to 8.7 minutes against 117 to 157 of wall time. The
-# Gear run at reltol 1e-4 with chgtol 1e-20 was the final step's bench while the step sat 0.11 mV
-# under its row, because there only a tight chgtol kept the baseline's recovery after the reset off
-# the solver.
+# the final step they read it 0.41 mV low, on the row's unsafe side, against the Gear run below at
+# ff_hot (2.612 against 3.017 mV, code 21), where the fraction row's margin is 6.4 mV, with every
+# counted decision within 0.42 mV, and within 0.03 mV at tt and ss_cold, in 8.4 to 8.7 minutes
+# against 117 to 157 of wall time. The Gear run at reltol 1e-4 with chgtol 1e-20 was the final
+# step's bench while the step sat 0.11 mV under its row, because there only a tight chgtol kept the
+# baseline's recovery after the reset off the solver.
 GEAR_TIGHT_OPTIONS = chain.transient_options("abstol=1e-15 vntol=1e-10 chgtol=1e-20", method="gear", reltol="1e-4")
 GEAR_TIGHT_MAX_STEP = 2e-9
 METHODS = {"code1": (chain.TRANSIENT_OPTIONS, None), "code16": (chain.TRANSIENT_OPTIONS, None),
