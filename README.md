@@ -93,9 +93,9 @@ The comparator changed after that run. On the circuits of commit f754674, those 
 | Comparator power at tt (schematic) | at most 0.5 uW | 0.486 uW | met |
 | Kick at bb_out at the clock edges in code_step_1, on the simulator's own time points (scratch copy of the bench) | 2 mV aimed at | -0.16/+0.16 (tt), -0.07/+0.07 (ss_cold), -0.42/+0.39 mV (ff_hot), vth within 0.03 mV | met |
 | code_step excursion, codes 1, 16 and 31 | at most 11 mV | code 1 0.30 (tt), 0.63 (ss_cold) and 0.48 mV (ff_hot), codes 16 and 31 0.49 and 0.55 mV (ff_hot) | met |
-| code_step_final excursion, the bench's trapezoidal steps (scratch copies of the bench on 1d53f43, same circuits) | at most 11 mV | 0.37 (tt), 0.73 (ss_cold) and 2.61 mV (ff_hot, 0.067 of V_TH), against 0.40, 0.73 and 3.02 mV under the Gear run that the bench took before | met |
+| code_step_final excursion, the bench's trapezoidal steps (scratch copies of the bench on 1d53f43 and the CI run on aabf384, same circuits and figures) | at most 11 mV | 0.37 (tt), 0.73 (ss_cold) and 2.61 mV (ff_hot, 0.067 of V_TH), against 0.40, 0.73 and 3.02 mV under the Gear run that the bench took before | met |
 | Pattern bit errors | 0 | 0 at every corner, model agreement 0.12 to 0.26 dB | met |
-| Strong burst bit errors, ss_cold and ff_hot | 0 | 0 at both, zeros after the clip at most +11.7 mV at ss_cold (an upper bound) and +6.6 mV at ff_hot at reltol 1e-4; the bench's slowed pacers at ff_hot read +12.35 mV, an upper bound (scratch copy of the bench on 1d53f43) | met |
+| Strong burst bit errors, ss_cold and ff_hot | 0 | 0 at both, zeros after the clip at most +11.7 mV at ss_cold (an upper bound) and +6.6 mV at ff_hot at reltol 1e-4; the bench's slowed pacers at ff_hot read +12.35 mV, an upper bound (scratch copy of the bench on 1d53f43 and the CI run on aabf384) | met |
 | Highest zero after the clip under V_TH, over V_TH | at least 0.25 | 0.70 (ss_cold) and 0.83 (ff_hot), 0.68 at ff_hot under the bench's slowed pacers | met |
 | Long burst's highest zero after the carrier over V_TH, tt | at most 0.25 | 0.052 | met |
 | Start-up to ready | at most 1000 us | 451, 453 and 442 us | met |
